@@ -1,0 +1,396 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23  # J/K
+CHARGE = 1.602176634e-19  # C
+US = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+# DATA FILES
+
+def read_table(path, scale, real=(), complex_=(), min_rows=2):
+    """Read one ngspice wrdata table and return its columns by vector name."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    header = lines[0].split()
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: header must start with '{scale}', found '{lines[0].strip()[:40]}'")
+
+    columns = {}
+    for name in real:
+        where = [i for i, field in enumerate(header) if field == name]
+        if len(where) != 1:
+            raise MeasureError(f"{path}: expected one real column '{name}', found {len(where)}")
+        columns[name] = where
+    for name in complex_:
+        where = [i for i, field in enumerate(header) if field == name]
+        if len(where) != 2 or where[1] != where[0] + 1:
+            raise MeasureError(f"{path}: expected a complex vector '{name}' (two adjacent columns), "
+                               f"found {len(where)} column(s)")
+        columns[name] = where
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric field in '{line.strip()[:60]}'")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: NaN or infinite value")
+        rows.append(values)
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, need at least {min_rows}")
+
+    table = np.array(rows)
+    data = {scale: table[:, 0]}
+    for name in real:
+        data[name] = table[:, columns[name][0]]
+    for name in complex_:
+        first, second = columns[name]
+        data[name] = table[:, first] + 1j * table[:, second]
+
+    steps = np.diff(data[scale])
+    if scale == "frequency":
+        if data[scale][0] <= 0 or np.any(steps <= 0):
+            raise MeasureError(f"{path}: frequency must be positive and strictly increasing")
+    elif np.any(steps < 0) or data[scale][-1] <= data[scale][0]:
+        raise MeasureError(f"{path}: {scale} must be increasing")
+    return data
+
+
+def default_path(kind, path):
+    if path:
+        return path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no --file given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, f"{kind}.txt")
+
+
+# WINDOWS
+# Transient time steps are uneven. Means are therefore time-weighted (trapezoidal),
+# and every window carries values interpolated at both of its ends.
+
+def window(time, values, start, end, label):
+    slack = 1e-9 * (time[-1] - time[0])
+    if end <= start:
+        raise MeasureError(f"{label}: empty window {start:.6g} s to {end:.6g} s")
+    if start < time[0] - slack or end > time[-1] + slack:
+        raise MeasureError(f"{label}: window {start:.6g} s to {end:.6g} s lies outside the data "
+                           f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    held = (time >= start) & (time <= end)
+    if np.count_nonzero(held) < 2:
+        raise MeasureError(f"{label}: fewer than 2 samples between {start:.6g} s and {end:.6g} s")
+    inside = (time > start) & (time < end)
+    ends = np.interp([start, end], time, values)
+    return (np.concatenate(([start], time[inside], [end])),
+            np.concatenate(([ends[0]], values[inside], [ends[1]])))
+
+
+def mean(time, values, start, end, label):
+    t, v = window(time, values, start, end, label)
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1])) / 2 / (t[-1] - t[0]))
+
+
+def settle_time(time, values, start, end, final, half_width, label):
+    """Time at which values enter final +- half_width and stay there up to end."""
+    t, v = window(time, values, start, end, label)
+    outside = np.abs(v - final) > half_width
+    if outside[-1]:
+        raise MeasureError(f"{label}: never settles inside {final:.6g} +- {half_width:.3g}")
+    if not outside.any():
+        return start
+    k = np.nonzero(outside)[0][-1]
+    level = final + math.copysign(half_width, v[k] - final)
+    fraction = (level - v[k]) / (v[k + 1] - v[k])
+    return float(t[k] + fraction * (t[k + 1] - t[k]))
+
+
+# LOOP GAIN
+
+def level_crossings(values, level):
+    """Segments k where values cross level, with the fraction along each segment."""
+    above = values >= level
+    segments = np.nonzero(above[:-1] != above[1:])[0]
+    fractions = (level - values[segments]) / (values[segments + 1] - values[segments])
+    return segments, fractions
+
+
+def along(values, segments, fractions):
+    return values[segments] + fractions * (values[segments + 1] - values[segments])
+
+
+def measure_loop(args):
+    data = read_table(default_path("loop", args.file), "frequency", complex_=["t"])
+    frequency, gain = data["frequency"], data["t"]
+
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("loop: |T| is exactly zero at some frequency")
+    db = 20 * np.log10(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    log_frequency = np.log10(frequency)
+
+    # A phase near 180 deg at the bottom of the sweep means the loop was broken with the wrong sign.
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop: phase at {frequency[0]:.3g} Hz is {phase[0]:.1f} deg, not near 0")
+
+    # Unity crossings
+    segments, fractions = level_crossings(db, 0.0)
+    if segments.size == 0:
+        raise MeasureError("loop: |T| never crosses 1 in the sweep")
+    downward = db[segments] >= 0
+    if not downward.any():
+        raise MeasureError("loop: |T| never falls through 1 in the sweep")
+    first = np.nonzero(downward)[0][0]
+    ugb = 10 ** along(log_frequency, segments, fractions)[first]
+    # A phase that has climbed past 0 (poles in the right half plane) wraps to a negative margin.
+    margins = (along(phase, segments, fractions) + 360) % 360 - 180
+
+    # Phase crossings of -180 + k 360, on both sides of 0
+    lowest = math.floor((phase.min() + 180) / 360)
+    highest = math.ceil((phase.max() + 180) / 360)
+    gain_margins = []
+    for level in -180 + 360 * np.arange(lowest, highest + 1):
+        at, part = level_crossings(phase, level)
+        gain_margins.extend(-along(db, at, part))
+    if gain_margins:
+        gain_margin = min(gain_margins)
+    else:
+        beyond = frequency > ugb
+        gain_margin = -float(db[beyond].max())
+        print(f"loop: phase stays above -180 deg up to {frequency[-1]:.3g} Hz; gain_margin_db is a "
+              f"lower bound from the largest |T| above {ugb / 1e3:.4g} kHz", file=sys.stderr)
+
+    return [("gain_db", db[0]),
+            ("ugb_khz", ugb / 1e3),
+            ("pm_deg", margins.min()),
+            ("gain_margin_db", gain_margin),
+            ("crossings", int(segments.size))]
+
+
+# STEP RESPONSE
+
+def measure_step(args):
+    edges, stop = args.edges, args.stop
+    if np.any(np.diff(edges) <= 0) or edges[-1] >= stop:
+        raise MeasureError("step: --edges must increase and end before --stop")
+    for name in ("step", "band", "quiet"):
+        if not getattr(args, name) > 0:
+            raise MeasureError(f"step: --{name} must be positive")
+    quiet = args.quiet * US
+    data = read_table(default_path("step", args.file), "time", real=["vin", "out", "vf", "margin"])
+    time = data["time"]
+
+    settles, reversals, per_edge = [], [], []
+    for index, edge in enumerate(edges):
+        number = index + 1
+        label = f"step: edge {number}"
+        direction = 1 if index % 2 == 0 else -1
+        end = edges[index + 1] if number < len(edges) else stop
+        if end - edge <= US:
+            raise MeasureError(f"{label}: window shorter than 1 us")
+
+        # Check the edge against the declared direction and size before trusting the window.
+        vin_move = (mean(time, data["vin"], end - US, end, label)
+                    - float(np.interp(edge, time, data["vin"])))
+        if not 0.5 * args.step <= direction * vin_move <= 1.5 * args.step:
+            raise MeasureError(f"{label}: vin moves {vin_move * 1e3:+.1f} mV, expected "
+                               f"{direction * args.step * 1e3:+.1f} mV")
+        final = mean(time, data["out"], end - US, end, label)
+        start = float(np.interp(edge, time, data["out"]))
+        if direction * (final - start) < 0.5 * args.step:
+            raise MeasureError(f"{label}: out moves {(final - start) * 1e3:+.1f} mV and does not "
+                               "follow vin")
+
+        _, out = window(time, data["out"], edge, end, label)
+        _, vf = window(time, data["vf"], edge, end, label)
+        _, margin = window(time, data["margin"], edge, end, label)
+        settle = settle_time(time, data["out"], edge, end, final, args.band * args.step, label)
+        settles.append(settle - edge)
+        reversals.append(max(0.0, float(np.max(direction * (start - out)))))
+        per_edge.append((number,
+                         max(0.0, float(np.max(direction * (out - final)))),
+                         float(vf.min()),
+                         float(margin.min())))
+
+    rings = []
+    for end in list(edges) + [stop]:
+        _, vf = window(time, data["vf"], end - quiet, end, f"step: quiet window before {end:.6g} s")
+        rings.append(float(np.ptp(vf)))
+
+    figures = [("settle_us", max(settles) / US),
+               ("reversal_mv", max(reversals) * 1e3),
+               ("ring_mv", max(rings) * 1e3)]
+    for number, overshoot, vf_min, margin_min in per_edge:
+        figures += [(f"overshoot_mv_{number}", overshoot * 1e3),
+                    (f"vf_min_mv_{number}", vf_min * 1e3),
+                    (f"margin_min_mv_{number}", margin_min * 1e3)]
+    return figures
+
+
+# BIAS START-UP
+
+def thermal_voltage():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("startup: SIGNOFF_TEMP is not set")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise MeasureError(f"startup: SIGNOFF_TEMP '{text}' is not a number")
+    if not math.isfinite(celsius) or celsius <= -273.15:
+        raise MeasureError(f"startup: SIGNOFF_TEMP '{text}' is not a temperature in Celsius")
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+def measure_startup(args):
+    if not args.tol > 0 or not args.design_ua > 0:
+        raise MeasureError("startup: --tol and --design-ua must be positive")
+    thermal = thermal_voltage()
+    data = read_table(default_path("startup", args.file), "time", real=["ibias", "vres", "vgs_start"])
+    time = data["time"]
+    end = time[-1]
+    label = "startup: final window"
+
+    final = mean(time, data["ibias"], end - US, end, label)
+    ratio = mean(time, data["vres"], end - US, end, label) / thermal
+    vgs = mean(time, data["vgs_start"], end - US, end, label)
+
+    held = [final < 0.5 * args.design_ua * US,
+            not 1.5 <= ratio <= 2.5,
+            vgs >= args.off_below]
+    sentinel = held.index(True) + 1 if any(held) else 0
+    if sentinel:
+        settle = 999.0
+    else:
+        settle = settle_time(time, data["ibias"], time[0], end, final, args.tol * final,
+                             "startup: ibias") / US
+
+    return [("settle_us", settle),
+            ("final_ua", final / US),
+            ("r_ut", ratio),
+            ("vgs_start_mv", vgs * 1e3),
+            ("sentinel", sentinel)]
+
+
+# WHOLE-BUFFER FUNCTION
+
+def measure_function(args):
+    levels = args.levels
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("function: --levels must increase")
+    data = read_table(default_path("function", args.file), "time", real=["vin", "out", "idd"])
+    time = data["time"]
+
+    errors = []
+    for number, end in enumerate(levels, start=1):
+        label = f"function: level {number}"
+        errors.append(abs(mean(time, data["out"], end - 2 * US, end, label)
+                          - mean(time, data["vin"], end - 2 * US, end, label)))
+    supply = mean(time, data["idd"], args.quiet_end - 2 * US, args.quiet_end, "function: idd window")
+
+    # Reject a negative mean. It comes from writing the raw branch current of the supply source,
+    # whose sign ngspice takes into the positive node.
+    if supply <= 0:
+        raise MeasureError(f"function: mean idd is {supply / US:.4g} uA; the deck must write the "
+                           "current drawn from the supply as positive")
+
+    figures = [("error_mv", max(errors) * 1e3)]
+    figures += [(f"error_mv_{number}", error * 1e3) for number, error in enumerate(errors, start=1)]
+    figures.append(("idd_ua", supply / US))
+    return figures
+
+
+# COMMAND LINE
+
+def times(text):
+    try:
+        values = [float(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of numbers")
+    if not all(math.isfinite(value) for value in values):
+        raise argparse.ArgumentTypeError(f"'{text}' holds a non-finite value")
+    return values
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number")
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not finite")
+    return value
+
+
+def parser():
+    main = argparse.ArgumentParser(description="Figures from the adfbamp testbench data.")
+    kinds = main.add_subparsers(dest="kind", required=True)
+
+    loop = kinds.add_parser("loop", help="loop gain from loop.txt")
+    loop.set_defaults(measure=measure_loop)
+
+    step = kinds.add_parser("step", help="200 mV steps from step.txt")
+    step.add_argument("--edges", type=times, required=True, help="edge start times, s")
+    step.add_argument("--stop", type=number, required=True, help="end of the run, s")
+    step.add_argument("--step", type=number, default=0.2, help="step size, V")
+    step.add_argument("--band", type=number, default=0.001, help="settling band, share of the step")
+    step.add_argument("--quiet", type=number, default=5.0, help="quiet window, us")
+    step.set_defaults(measure=measure_step)
+
+    startup = kinds.add_parser("startup", help="bias start-up from startup.txt")
+    startup.add_argument("--off-below", type=number, required=True,
+                         help="start-up device is off below this vgs, V")
+    startup.add_argument("--design-ua", type=number, default=1.0, help="design bias current, uA")
+    startup.add_argument("--tol", type=number, default=0.01, help="settling band, share of final")
+    startup.set_defaults(measure=measure_startup)
+
+    function = kinds.add_parser("function", help="whole buffer from function.txt")
+    function.add_argument("--levels", type=times, required=True, help="end times of input levels, s")
+    function.add_argument("--quiet-end", type=number, required=True, help="end of the idd window, s")
+    function.set_defaults(measure=measure_function)
+
+    for sub in (loop, step, startup, function):
+        sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
+    return main
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        figures = args.measure(args)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {float(value):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+adfbamp input noise of the closed-loop buffer at 1 kHz, inp at 0.9 V through 10 kOhm into 100 pF
+.options num_threads=1
+.include $ROOT/cells/adfbamp.spice
+.include $ROOT/cells/adfbamp_core.spice
+
+* SOURCE, BUFFER AND LOAD
+* The 10 kOhm source resistor is part of the application, so its thermal noise
+* is included in vn_1k_nv. vn_1k_amp_nv removes it in quadrature.
+vdd vdd 0 {vdd}
+vsrc src 0 dc 0.9 ac 1
+rsrc src inp 10k
+xdut vdd 0 inp out out adfbamp
+cl out 0 100p
+
+.control
+op
+
+* BUFFER CHECK
+let out_dc_mv = 1000*(v(out) - v(inp))
+let ibias_ua = 1e6*@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]
+echo "out_dc_mv = $&out_dc_mv"
+echo "ibias_ua = $&ibias_ua"
+if abs(out_dc_mv) > 20 or ibias_ua < 0.5 or ibias_ua > 2
+  echo "error: operating point is not the buffer's"
+  quit 1
+end
+
+* SPECTRUM
+* The default SPARSE solver is kept because KLU gives wrong .noise results.
+noise v(out) vsrc dec 1 100 10k
+setplot noise1
+if abs(frequency[1]/1k - 1) > 1e-6
+  echo "error: no noise point at 1 kHz"
+  quit 1
+end
+let vn_100_nv = 1e9*inoise_spectrum[0]
+let vn_1k_nv = 1e9*inoise_spectrum[1]
+let vn_10k_nv = 1e9*inoise_spectrum[2]
+let kelvin = @rsrc[temp] + 273.15
+let source_v2 = 4*1.380649e-23*kelvin*@rsrc[resistance]
+let vn_1k_amp_nv = 1e9*sqrt(inoise_spectrum[1]^2 - source_v2)
+echo "vn_100_nv = $&vn_100_nv"
+echo "vn_1k_nv = $&vn_1k_nv"
+echo "vn_10k_nv = $&vn_10k_nv"
+echo "vn_1k_amp_nv = $&vn_1k_amp_nv"
+.endc
+.end

@@ -1,0 +1,143 @@
+adfbamp operating point at vin through 10 kOhm, node voltages, device regions and budget lines
+.options num_threads=1
+.include $ROOT/cells/adfbamp.spice
+.include $ROOT/cells/adfbamp_core.spice
+.param vin=0.9
+
+vdd vdd 0 {vdd}
+vsrc src 0 {vin}
+rsrc src inp 10k
+xdut vdd 0 inp out out adfbamp
+cl out 0 100p
+
+.control
+op
+
+* BUFFER CHECK
+* A failed operating point falls back to a transient one and can leave the
+* self-biased loops anywhere, so nothing is printed unless the output follows
+* the input and the bias diode carries a sane current.
+let out_dc_mv = 1000*(v(out) - v(inp))
+let ibias_ua = 1e6*@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]
+echo "out_dc_mv = $&out_dc_mv"
+echo "ibias_ua = $&ibias_ua"
+if abs(out_dc_mv) > 20 or ibias_ua < 0.5 or ibias_ua > 2
+  echo "error: operating point is not the buffer's"
+  quit 1
+end
+
+* NODES
+let node_v1_mv = 1000*v(xdut.xcore.v1)
+let node_v2_mv = 1000*v(xdut.xcore.v2)
+let node_vf_mv = 1000*v(xdut.xcore.xf.vf)
+let node_nr_mv = 1000*v(xdut.xcore.xf.nr)
+let node_nd_mv = 1000*v(xdut.xcore.x1.nd)
+let node_tail_mv = 1000*v(xdut.xcore.x1.tail)
+let node_ftail_mv = 1000*v(xdut.xcore.xf.ftail)
+let node_ibias_mv = 1000*v(xdut.ibias)
+let node_nc_mv = 1000*v(xdut.xcore.x2.nc)
+let node_gi_mv = 1000*v(xdut.xcore.x2.gi)
+let node_out_mv = 1000*v(out)
+echo "node_v1_mv = $&node_v1_mv"
+echo "node_v2_mv = $&node_v2_mv"
+echo "node_vf_mv = $&node_vf_mv"
+echo "node_nr_mv = $&node_nr_mv"
+echo "node_nd_mv = $&node_nd_mv"
+echo "node_tail_mv = $&node_tail_mv"
+echo "node_ftail_mv = $&node_ftail_mv"
+echo "node_ibias_mv = $&node_ibias_mv"
+echo "node_nc_mv = $&node_nc_mv"
+echo "node_gi_mv = $&node_gi_mv"
+echo "node_out_mv = $&node_out_mv"
+
+* SATURATION SPARE
+* Each entry is block, instance path, device, model and a flag that is 1 for a
+* device that must stay saturated. The clamp's sink and switches (m21, m22, m24)
+* and the start-up branch (s1 to s6) sit in triode or off by design, so they are
+* printed but left out of the least spare. The kit reports pfet voltages as
+* magnitudes, and every current below is positive in normal conduction.
+set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
++ stage1 xcore.x1 m4 pfet_01v8_lvt 1 stage1 xcore.x1 m5 nfet_01v8 1
++ stage2 xcore.x2 m6 pfet_01v8_lvt 1 stage2 xcore.x2 m7 nfet_01v8 1
++ stage2 xcore.x2 m20 pfet_01v8_lvt 1 stage2 xcore.x2 m21 nfet_01v8 0
++ stage2 xcore.x2 m22 nfet_01v8 0 stage2 xcore.x2 m24 pfet_01v8 0
++ stage3 xcore.x3 m8 pfet_01v8 1 stage3 xcore.x3 m9 nfet_01v8 1
++ fb xcore.xf m11 nfet_01v8 1 fb xcore.xf m12 nfet_01v8 1 fb xcore.xf m13 nfet_01v8 1
++ fb xcore.xf m14 pfet_01v8 1 fb xcore.xf m16 pfet_01v8 1 fb xcore.xf m17 pfet_01v8 1
++ fb xcore.xf m18 pfet_01v8 1 fb xcore.xf m19 pfet_01v8 1
++ bias xbias n2a nfet_01v8 1 bias xbias n2b nfet_01v8 1
++ bias xbias n2c nfet_01v8 1 bias xbias n2d nfet_01v8 1
++ bias xbias p2 pfet_01v8 1 bias xbias p3a pfet_01v8 1 bias xbias p3b pfet_01v8 1
++ bias xbias s1 pfet_01v8 0 bias xbias s2 pfet_01v8 0 bias xbias s3 pfet_01v8 0
++ bias xbias s4 pfet_01v8 0 bias xbias s5 nfet_01v8 0 bias xbias s6 nfet_01v8 0 )
+let spare_min_mv = 1e6
+set spare_min_device = none
+let field = 0
+while field < $#devices
+  let k = field + 1
+  set block = $devices[$&k]
+  let k = field + 2
+  set path = $devices[$&k]
+  let k = field + 3
+  set device = $devices[$&k]
+  let k = field + 4
+  set model = $devices[$&k]
+  let k = field + 5
+  let counted = $devices[$&k]
+  let vds = abs(@m.xdut.{$path}.x{$device}.msky130_fd_pr__{$model}[vds])
+  let vdsat = abs(@m.xdut.{$path}.x{$device}.msky130_fd_pr__{$model}[vdsat])
+  let spare = 1000*(vds - vdsat)
+  echo "spare_{$block}_{$device}_mv = $&spare"
+  if counted > 0 and spare < spare_min_mv
+    let spare_min_mv = spare
+    set spare_min_device = {$block}_{$device}
+  end
+  let field = field + 5
+end
+
+* DIODES AND MOSCAP
+set diodes = ( core xcore m0 nfet_01v8 stage1 xcore.x1 m3 pfet_01v8_lvt
++ stage2 xcore.x2 m23 pfet_01v8 fb xcore.xf m15 pfet_01v8 fb xcore.xf mc nfet_01v8
++ bias xbias n1 nfet_01v8 bias xbias p1 pfet_01v8 )
+let field = 0
+while field < $#diodes
+  let k = field + 1
+  set block = $diodes[$&k]
+  let k = field + 2
+  set path = $diodes[$&k]
+  let k = field + 3
+  set device = $diodes[$&k]
+  let k = field + 4
+  set model = $diodes[$&k]
+  let vgs = 1000*abs(@m.xdut.{$path}.x{$device}.msky130_fd_pr__{$model}[vgs])
+  echo "vgs_{$block}_{$device}_mv = $&vgs"
+  let field = field + 4
+end
+
+* BUDGET LINES
+let tail_vds_stage1_mv = 1000*@m.xdut.xcore.x1.xm5.msky130_fd_pr__nfet_01v8[vds]
+let tail_vds_fb_mv = 1000*@m.xdut.xcore.xf.xm13.msky130_fd_pr__nfet_01v8[vds]
+let v1_mv = node_v1_mv
+let vf_mv = node_vf_mv
+let moscap_vth_mv = 1000*@m.xdut.xcore.xf.xmc.msky130_fd_pr__nfet_01v8[vth]
+let moscap_margin_mv = v1_mv - vf_mv - moscap_vth_mv
+let moscap_ff = 1e15*@m.xdut.xcore.xf.xmc.msky130_fd_pr__nfet_01v8[cgg]
+let iref = @m.xdut.xcore.xf.xm12.msky130_fd_pr__nfet_01v8[id]
+let ireplica = @m.xdut.xcore.xf.xm14.msky130_fd_pr__pfet_01v8[id]
+let replica_ratio = ireplica/iref
+let diode_ua = 1e6*@m.xdut.xcore.xf.xm15.msky130_fd_pr__pfet_01v8[id]
+let iref_minus_ir_ua = 1e6*(iref - ireplica)
+echo "tail_vds_stage1_mv = $&tail_vds_stage1_mv"
+echo "tail_vds_fb_mv = $&tail_vds_fb_mv"
+echo "v1_mv = $&v1_mv"
+echo "vf_mv = $&vf_mv"
+echo "moscap_vth_mv = $&moscap_vth_mv"
+echo "moscap_margin_mv = $&moscap_margin_mv"
+echo "moscap_ff = $&moscap_ff"
+echo "replica_ratio = $&replica_ratio"
+echo "diode_ua = $&diode_ua"
+echo "iref_minus_ir_ua = $&iref_minus_ir_ua"
+echo "spare_min_mv = $&spare_min_mv"
+echo "least spare: $spare_min_device"
+.endc
+.end

@@ -1,0 +1,41 @@
+.subckt adfbamp_bias vdd vss ibias
+
+* BETA MULTIPLIER
+xn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, W/L 10 puts 0.5 uA in weak inversion, 40 um2 for matching
+xn2a vp vn vr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ K = 4 as four units, each with its own mismatch
+xn2b vp vn vr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2c vp vn vr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2d vp vn vr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr1 vr r1 vss sky130_fd_pr__res_high_po w=0.69 l=48 $ four 48 um segments, 93 kOhm sets 0.5 uA a branch
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=48
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=48
+xr4 r3 vss vss sky130_fd_pr__res_high_po w=0.69 l=48
+xp1 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long and square, 0.1 V overdrive, leaves xn2 0.4 V of drain at ss_cold
+xp2 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* OUTPUT
+xp3a ibias vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two mirror units, 1 uA from the 0.5 uA branches
+xp3b ibias vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* START-UP
+* The pull-up gates sit on vss, not on vn, because their gate area on vn couples
+* the supply ramp into vn and holds the sense device on before the loop runs.
+xs1 vm1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, 135 nA at tt, 76 to 224 nA over corners
+xs2 vm2 vss vm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3 vm3 vss vm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4 vst vss vm3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs5 vst vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xn1, sinks 3 x the pull-up at ff_hot
+xs6 vp vst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up device, a few uA when on, under 1 nA below VGS 0.25 V at every corner
+
+* ESTIMATED WIRE LOADS
+cvn vn vss 5f
+cvp vp vss 5f
+cvr vr vss 2f
+cvst vst vss 2f
+cr1 r1 vss 1f
+cr2 r2 vss 1f
+cr3 r3 vss 1f
+cm1 vm1 vss 1f
+cm2 vm2 vss 1f
+cm3 vm3 vss 1f
+.ends adfbamp_bias

@@ -1,0 +1,40 @@
+.subckt adfbamp_fb vdd vss out inp v2 v1 vbn
+
+* OUTER SENSE PAIR
+* out against inp, both equal at DC, so the pair stays balanced at every corner
+XM11 vdd out ftail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM12 nr inp ftail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* TAIL
+* seven 0.5 uA units, so I_ref is 1.75 uA and the diode keeps current while M8
+* doubles its current on a rising edge at ss_cold into 120 pF
+XM13 ftail vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=2.32 as=2.32 pd=19.09 ps=19.09
+
+* INNER SENSE
+* one finger of the output device (1:50), drain on the reference side, so its current
+* is subtracted from the diode (x about 0.6/1.75)
+XM14 nr v2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* REFERENCE DIODE AND 1:4 MIRROR
+* regular pfet, so the replica sees about the output device's source-drain voltage;
+* short, because this node's pole sits inside both Miller loops
+XM15 nr nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM16 vf nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM17 vf nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM18 vf nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM19 vf nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* LOAD
+* two segments of the bias resistor (half its 92.7 kOhm), so vf and Af follow ratios
+XR1 vf rmid vss sky130_fd_pr__res_high_po w=0.69 l=48
+XR2 rmid vss vss sky130_fd_pr__res_high_po w=0.69 l=48
+
+* MOSCAP
+* gate on the high node v1, channel on the low node vf, so it stays inverted
+XMC vf v1 vf vss sky130_fd_pr__nfet_01v8 w=11 l=10 ad=3.19 as=3.19 pd=22.58 ps=22.58
+
+* ESTIMATED WIRE LOADS
+Cw1 nr vss 3f
+Cw2 ftail vss 3f
+Cw3 vf vss 5f
+.ends adfbamp_fb

@@ -1,0 +1,21 @@
+.subckt adfbamp_stage1 vdd vss inp inn v1 vbn
+
+* INPUT PAIR
+* 25 um2 each for the offset budget, deep weak inversion at 0.25 uA
+XM1 nd inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 v1 inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* MIRROR LOAD
+* lvt, 75 um2 for matching, wide so that v1 stays high at ss_cold
+XM3 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM4 v1 nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* TAIL
+* one 0.5 uA unit of the core mirror
+XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ESTIMATED WIRE LOADS
+Cw1 nd vss 3f
+Cw2 tail vss 3f
+Cw3 v1 vss 5f
+.ends adfbamp_stage1

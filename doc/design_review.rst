@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases at
+the worst corner with real loads. Each finding below was fixed in the plan, and
+the fix was then carried into the circuit. The last column gives what the
+covering run showed at tt, from ``signoff run signoff/adfbamp.toml --only spec``
+and ``signoff sim signoff/adfbamp.toml op --corner tt`` on the schematic
+netlists with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result at tt
+   * - 1
+     - The vf pole sits inside both Miller loops. With a 1:1 mirror and 2.5 uA
+       the inner loop crosses near 6 to 9 MHz at about -200 deg, and the
+       buffer oscillates while the phase margin at the first crossing reads
+       over 100 deg.
+     - fatal
+     - 1:4 mirror of short devices (2/0.5) into two res_high_po segments, so the
+       vf and nr poles sit well above the unity crossing. The loop is swept to
+       1 GHz and its phase margin is wrapped, so a phase that climbs past 0
+       reads as a negative margin.
+     - rows gain_margin and quiet, and the crossings figure of the loop bench
+     - gain margin 30.5, 33.1 and 35.1 dB at 80, 100 and 120 pF, one unity
+       crossing, quiet 0.0015 mV. The worst gain margin over corners is
+       30.1 dB (ff_hot, 80 pF).
+   * - 2
+     - (a/b) gm8/CL is a pole of the main loop. With replica ratio x = 0.8 it
+       sits at 1.24 GBW at 120 pF and the phase margin is at most 51 deg.
+     - serious
+     - The replica is one finger of the 50-finger output device, and the pair
+       tail is seven bias units, so x is 0.38 to 0.40 over corners (0.35 to
+       0.47 over 30 seeds). This is below the plan's 0.44 to 0.6, which is
+       recorded in doc/failures.rst: a lower x moves the pole up.
+     - row phase_margin at 80, 100 and 120 pF at every corner, replica_ratio in
+       the op and offset benches
+     - phase margin 80.5, 77.9 and 75.5 deg, worst 74.5 deg (ss_cold, 120 pF),
+       x = 0.39
+   * - 3
+     - The MOSCAP leaves strong inversion at ss_cold (v1 0.98 V, vf 0.25 V,
+       margin 0.10 V) and Cc falls by about 14%.
+     - serious
+     - Wide lvt mirror (30/2.5) and lvt stage 2 (80/1) keep v1 at 1.11 V at
+       ss_cold. vf at ss_cold is 0.16 V, above the plan's 0.14 V, but the
+       margin that the bound protects is kept.
+     - moscap_margin_mv in the op bench at every corner, margin_min_mv per edge
+       in the step bench
+     - margin 0.65 V, MOSCAP 841 fF. At ss_cold the margin is 0.34 V at DC and
+       0.16 V at least during a falling edge into 120 pF.
+   * - 4
+     - Falling slew at ss_cold is below the input's edge rate, so M8 cuts off,
+       v1 winds down and out undershoots.
+     - serious
+     - 30 uA sink (60 bias units), and an anti-windup clamp on v1 in stage 2
+       that was added after the windup was seen from power-up.
+     - rows settling and no_reversal at every corner, overshoot_mv per edge in
+       the step bench
+     - settling 2.84 us, no reversal, 15.8 mV rising and 17.3 mV falling
+       overshoot at 100 pF. At ss_cold into 120 pF the falling overshoot is
+       44.9 mV and the settling 2.87 us.
+   * - 5
+     - The vf window at ss_cold is narrower than a step needs, so rising
+       edges drive vf to 0 and open the outer loop.
+     - serious
+     - Pair tail of 3.5 uA, so the diode keeps current while the replica
+       doubles on a rising edge.
+     - vf_min_mv and margin_min_mv per edge in the step bench, v1 and vf per
+       seed in the offset bench
+     - least vf 120 mV on the rising and 189 mV on the falling edge at 100 pF.
+       The least over corners and loads is 68 mV (ss_cold, 120 pF).
+   * - 6
+     - The start-up bench could pass a broken generator: a release threshold
+       that never releases at ff_hot, or a dead generator timed at the run's
+       length.
+     - serious
+     - The start-up measurement prints 999 us for a final current under
+       0.5 uA, for a resistor voltage over UT outside 1.5 to 2.5, or for a
+       start-up device whose gate-source voltage is still above 0.25 V.
+     - row startup with 30 seeds at every corner, and the tests of
+       benches/measure.py for each sentinel
+     - 10.6 to 10.7 us over 30 seeds, resistor voltage 1.76 UT, start-up gate
+       at 10 mV. The worst over corners is 11.7 us (ss_cold).
+   * - 7
+     - A summed replica current makes the inner loop regenerative.
+     - minor
+     - The replica drain sits on the reference diode, which carries
+       I_ref - I_r.
+     - diode_ua against iref_minus_ir_ua in the op bench, and the planted
+       fault tests/faults/fb_outer_pair_swapped.patch on the outer pair
+     - 0.984 uA in the diode against 0.984 uA for I_ref - I_r. The planted
+       fault fails row function_tt.
+
+Checked and found sound in the review: the loop signs, stage-1 and pair tail
+headroom at 0.8 V and ss_cold, stage-2 and M8 headroom, systematic offset, the
+feedforward from inp, offset and MOSCAP area, and the CPU time of a whole run.
+The runs agree: at ss_cold with inp at 0.8 V the stage-1 tail has 0.23 V and
+the pair tail 0.16 V of drain voltage, and the systematic output error is under 0.11 mV at every corner.

@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was brought up at the typical
+corner and then run over corners. The figures come from ``signoff sim`` runs of
+the named bench on the schematic netlists.
+
+Inner loop unstable through the mirror pole
+-------------------------------------------
+
+The first feedback block used pfet_01v8 devices of 4/2 for the reference diode
+and the 1:4 mirror. Their 40 um2 of gate on node ``nr`` put a pole near 3 MHz
+next to the vf pole, and the loop bench at tt showed the phase of T rising by
+about 145 deg near 8 MHz with a peak in magnitude, which is a complex pole pair
+in the right half plane. The buffer would oscillate there while the phase margin
+at the unity crossing still read 74 deg (the case of finding 1 of the design
+review). The mirror devices were shortened to 2/0.5. The loop now has one unity
+crossing at every corner, and its lightly damped inner pair near 11 MHz sits at
+least 30 dB below unity.
+
+Replica of the output device off by the narrow-width effect
+-----------------------------------------------------------
+
+A 0.84/0.5 replica beside a 100/0.5 output device with 10 um fingers carried
+far more than its 1:120 share, because the threshold of a narrow pfet_01v8 is
+80 mV lower (0.912 V against 0.992 V at tt). The output device M8 is now drawn
+as 50 fingers of 2/1 (``nf=50``), and the replica is one such finger, so both
+use the same model bin.
+
+Slew windup and a limit cycle at 120 pF
+---------------------------------------
+
+From the supply ramp, the output overshot to 1.3 to 1.7 V and then slewed down
+on the 30 uA sink. While M8 was off, stage 1 wound v1 down from 1.4 V to 0.5 V,
+and winding it back took about as long as the slew, so the output undershot to
+0.2 V, overshot again, and at 120 pF kept cycling between 0.2 V and 1.7 V at
+about 150 kHz (step bench, tt). A linear 0.84 pF capacitor in place of the
+MOSCAP cycled as well, so the cause was the windup and not the MOSCAP leaving
+inversion. Stage 2 now contains an anti-windup clamp: a one-finger copy of its
+input device is compared with two bias units, and past 5.3 times the quiescent
+current a small PMOS mirror feeds v1, which holds v1 about 60 mV below its
+operating point. The buffer now settles from power-up by 12 us at every load,
+and the clamp is off in normal operation (its sense node sits at 10 to 16 mV).
+
+vf driven to ground on a rising edge
+------------------------------------
+
+With a 2.5 uA pair tail (replica ratio x near 0.5), the rising edge at 120 pF
+drove vf to 0 V at tt, because M8 nearly doubles its current to charge the load
+and the replica takes that from the reference diode. With a longer load resistor
+the same edge left the feedback block oscillating (ring 265 mV at 100 pF) while
+the small-signal margins still read 76 deg and 30 dB. The pair tail was raised
+to 3.0 uA and then to 3.5 uA (x about 0.39), which keeps the least vf on a
+rising edge at 68 mV at ss_cold into 120 pF, against the 50 mV floor of the
+plan. The plan's replica window of 0.44 to 0.6 is therefore not kept. A lower x
+only lowers the weight of the inner path, which moves the main-loop pole up, and
+phase margin rose with it (74.5 deg worst against 70.8 deg at x near 0.45).
+
+Start-up pull-up held off by the supply ramp
+--------------------------------------------
+
+The first start-up branch had its pull-up gates on the multiplier's NMOS gate
+vn. Their gate area coupled the supply ramp into vn, which rose to 0.4 V with no
+loop current and kept the sense device on, so at ss_cold the start-up device
+fired only at the end of the ramp. The pull-up gates now sit on vss, and vn
+stays below 0.1 V until the loop runs.
+
+Bias current spread too wide
+----------------------------
+
+The first multiplier sizes (nfet 10/1, pfet 4/4) gave 3.7% sigma of the bias
+current over 30 seeds. Doubling lengths and widths (nfet 20/2, pfet 8/8) halved
+it to 1.8%, at the cost of about 0.5 us of start-up time.
+
+Multiplier ratio close to its bound with bodies on the sources
+--------------------------------------------------------------
+
+With the bodies of the four K = 4 devices tied to their source, the resistor
+voltage over UT came out at 2.25 to 2.30, close to the start-up bench's 2.5
+bound. The bodies stay on vss, which gives 1.73 to 1.87 and needs no isolated
+well.

@@ -1,0 +1,707 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "measure.py"
+CASES = ROOT / "tests" / "cases"
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+EDGES = (10e-6, 60e-6)
+STOP = 110e-6
+STEP = 0.2
+LOW = 0.8
+
+
+# COMMON
+
+def write_table(path, columns):
+    """Write columns the way ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    names, fields = [], []
+    for name, values in columns:
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            fields += [values.real, values.imag]
+        else:
+            names.append(name)
+            fields.append(values)
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for row in zip(*fields):
+        lines.append(" " + "".join(f"{value:<16.8e}" for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(kind, *options, env=None):
+    environment = dict(os.environ)
+    environment.update(env or {})
+    return subprocess.run([sys.executable, str(SCRIPT), kind, *options],
+                          capture_output=True, text=True, env=environment)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+def failed(result):
+    return result.returncode != 0 and result.stderr.strip() != "" and result.stdout == ""
+
+
+def temperature_env(celsius=27):
+    return {"SIGNOFF_TEMP": str(celsius)}
+
+
+def thermal(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+# LOOP GAIN
+
+def sweep(points_per_decade=20):
+    return 10 ** np.linspace(-2, 9, 11 * points_per_decade + 1)
+
+
+def poles(frequency, gain, corners):
+    s = 1j * frequency
+    value = gain * np.ones_like(s)
+    for corner in corners:
+        value = value / (1 + s / corner)
+    return value
+
+
+def bisect(function, low, high):
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if (function(low) > 0) == (function(middle) > 0):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def piecewise(db_knots, phase_knots, points_per_decade=20):
+    """Loop gain whose dB and phase are piecewise linear in log frequency."""
+    frequency = sweep(points_per_decade)
+    log_frequency = np.log10(frequency)
+    db = np.interp(log_frequency, *zip(*db_knots))
+    phase = np.interp(log_frequency, *zip(*phase_knots))
+    return frequency, 10 ** (db / 20) * np.exp(1j * np.radians(phase))
+
+
+def loop_file(tmp_path, frequency, gain):
+    return write_table(tmp_path / "loop.txt", [("frequency", frequency), ("t", gain)])
+
+
+def test_loop_three_pole_from_ngspice():
+    corners = (2.0, 500e3, 2e6)
+    gain = lambda f: 1e5 / np.prod([abs(1 + 1j * f / c) for c in corners])
+    phase = lambda f: -sum(math.degrees(math.atan(f / c)) for c in corners)
+    ugb = bisect(lambda f: gain(f) - 1, 1e3, 1e7)
+    f180 = bisect(lambda f: phase(f) + 180, 1e4, 1e8)
+
+    result = figures(run("loop", "--file", str(CASES / "three_pole.txt")))
+    assert result["gain_db"] == pytest.approx(100.0, abs=0.01)
+    assert result["ugb_khz"] == pytest.approx(ugb / 1e3, rel=0.005)
+    assert result["pm_deg"] == pytest.approx(180 + phase(ugb), abs=0.3)
+    assert result["gain_margin_db"] == pytest.approx(-20 * math.log10(gain(f180)), abs=0.2)
+    assert result["crossings"] == 1
+
+
+def test_loop_single_pole(tmp_path):
+    frequency = sweep()
+    gain = poles(frequency, 1e4, [10.0])
+    ugb = 10.0 * math.sqrt(1e8 - 1)
+    above = frequency > ugb
+    bound = -20 * math.log10(abs(gain[above]).max())
+
+    result = run("loop", "--file", str(loop_file(tmp_path, frequency, gain)))
+    values = figures(result)
+    assert values["gain_db"] == pytest.approx(80.0, abs=0.01)
+    assert values["ugb_khz"] == pytest.approx(ugb / 1e3, rel=0.002)
+    assert values["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(ugb / 10.0)), abs=0.05)
+    assert values["gain_margin_db"] == pytest.approx(bound, abs=0.01)
+    assert values["crossings"] == 1
+    assert "lower bound" in result.stderr
+
+
+@pytest.mark.xfail(strict=True, reason="when the phase never reaches -180 deg the bound comes from "
+                   "the first sample past the unity crossing, where |T| is still close to 1, so it "
+                   "sits near 0 dB however large the real margin is")
+def test_loop_single_pole_bound_reflects_margin(tmp_path):
+    frequency = sweep()
+    result = run("loop", "--file", str(loop_file(tmp_path, frequency, poles(frequency, 1e4, [10.0]))))
+    assert figures(result)["gain_margin_db"] > 10
+
+
+def test_loop_wrong_sign_fails(tmp_path):
+    frequency = sweep()
+    gain = -poles(frequency, 1e4, [10.0, 1e6])
+    assert failed(run("loop", "--file", str(loop_file(tmp_path, frequency, gain))))
+
+
+def test_loop_without_unity_crossing_fails(tmp_path):
+    frequency = sweep()
+    gain = poles(frequency, 0.5, [10.0])
+    assert failed(run("loop", "--file", str(loop_file(tmp_path, frequency, gain))))
+
+
+@pytest.mark.parametrize("margins", [(60, 45, 30), (30, 45, 60), (60, 30, 45)])
+def test_loop_worst_phase_margin(tmp_path, margins):
+    # dB falls through 0 at 10^4.03, rises through it at 10^5.478 and falls again at 10^6.261
+    db_knots = [(-2, 60.3), (5, -9.7), (6, 10.6), (7, -30), (9, -50)]
+    first, second, third = (margin - 180 for margin in margins)
+    phase_knots = [(-2, 0), (-1, -90), (3.5, -90), (3.8, first), (4.3, first), (5.2, second),
+                   (5.8, second), (6.1, third), (6.5, third), (9, -100)]
+    frequency, gain = piecewise(db_knots, phase_knots)
+
+    values = figures(run("loop", "--file", str(loop_file(tmp_path, frequency, gain))))
+    assert values["ugb_khz"] == pytest.approx(10 ** 4.03 / 1e3, rel=1e-4)
+    assert values["pm_deg"] == pytest.approx(30, abs=1e-3)
+    assert values["crossings"] == 3
+
+
+# Phase crosses -180 down at 10^3.6667, up at 10^4.25, down at 10^4.7222 and -540 at 10^6.8873.
+GM_PHASE = [(-2, 0), (-1, -90), (2.5, -90), (3.0, -120), (3.5, -170), (4.0, -200), (4.5, -160),
+            (5.0, -205), (7.0, -560), (9, -560)]
+GM_FALLING = [(-2, 80), (3, 0), (9, -60)]
+
+
+@pytest.mark.parametrize("db_knots, worst", [
+    (GM_FALLING, 3.5 + 0.5 / 3),
+    ([(-2, 80), (3, 0), (4.5, -15), (4.7, -4), (5.0, -20), (9, -60)], 4.5 + 0.5 * 20 / 45),
+    ([(-2, 80), (3, 0), (6.7, -37), (6.9, -2), (7.1, -41), (9, -60)], 5 + 2 * 335 / 355),
+], ids=["first", "third", "minus_540"])
+def test_loop_worst_gain_margin(tmp_path, db_knots, worst):
+    frequency, gain = piecewise(db_knots, GM_PHASE)
+    expected = -np.interp(worst, *zip(*db_knots))
+
+    values = figures(run("loop", "--file", str(loop_file(tmp_path, frequency, gain))))
+    assert values["gain_margin_db"] == pytest.approx(expected, abs=1e-3)
+    assert values["ugb_khz"] == pytest.approx(1.0, rel=1e-4)
+    assert values["pm_deg"] == pytest.approx(60, abs=1e-3)
+
+
+def test_loop_upward_phase_crossing_counts(tmp_path):
+    # Phase dips below -180 then climbs back, and |T| is largest where it climbs.
+    db_knots = [(-2, 80), (3, 0), (4.0, -20), (4.25, -3), (4.5, -25), (9, -60)]
+    frequency, gain = piecewise(db_knots, GM_PHASE[:6] + [(4.5, -160), (9, -160)])
+    values = figures(run("loop", "--file", str(loop_file(tmp_path, frequency, gain))))
+    assert values["gain_margin_db"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_loop_rising_phase_wraps_margin(tmp_path):
+    # A pole pair in the right half plane lifts the phase to +110 deg at the crossing.
+    db_knots = [(-2, 60), (4, 20), (5, 0), (9, -80)]
+    phase_knots = [(-2, 0), (-1, -90), (4, -90), (4.8, 110), (9, 110)]
+    frequency, gain = piecewise(db_knots, phase_knots)
+    values = figures(run("loop", "--file", str(loop_file(tmp_path, frequency, gain))))
+    assert values["pm_deg"] == pytest.approx(-70, abs=1e-3)
+
+
+def test_loop_rising_phase_crossing_of_180(tmp_path):
+    # The phase climbs through +180 deg, which is -180 deg once wrapped, where |T| is 0.5.
+    db_knots = [(-2, 60), (5, 0), (6, -20), (7, -6.0206), (8, -30), (9, -40)]
+    phase_knots = [(-2, 0), (-1, -90), (5.5, -90), (6.5, 90), (7, 180), (7.5, 200), (9, 200)]
+    frequency, gain = piecewise(db_knots, phase_knots)
+    values = figures(run("loop", "--file", str(loop_file(tmp_path, frequency, gain))))
+    assert values["gain_margin_db"] == pytest.approx(6.0206, abs=1e-3)
+
+
+def resonant(frequency):
+    """Two-pole loop with a Q = 200 resonance at 5.6 MHz that peaks above unity."""
+    ratio = 1j * frequency / 5.6e6
+    return poles(frequency, 1e5, [2.0, 2e6]) / (1 + ratio / 200 + ratio ** 2)
+
+
+def test_loop_resonance_case_peaks_above_unity():
+    assert abs(resonant(np.array([5.6e6]))[0]) > 2
+    assert abs(resonant(np.array([5.0e6, 6.3e6]))).max() < 0.1
+
+
+@pytest.mark.xfail(strict=True, reason="a resonance narrower than the sweep spacing falls between "
+                   "two points, so its extra unity crossings and phase turn are not seen")
+def test_loop_narrow_resonance(tmp_path):
+    frequency = sweep(10)
+    values = figures(run("loop", "--file", str(loop_file(tmp_path, frequency, resonant(frequency)))))
+    assert values["crossings"] == 3
+
+
+def test_loop_decreasing_frequency_fails(tmp_path):
+    frequency = sweep()[::-1]
+    gain = poles(frequency, 1e4, [10.0])
+    assert failed(run("loop", "--file", str(loop_file(tmp_path, frequency, gain))))
+
+
+def test_loop_real_vector_fails(tmp_path):
+    frequency = sweep()
+    gain = abs(poles(frequency, 1e4, [10.0]))
+    assert failed(run("loop", "--file", str(loop_file(tmp_path, frequency, gain))))
+
+
+# STEP RESPONSE
+
+def step_time(stop=STOP):
+    return np.arange(int(round(stop / 10e-9)) + 1) * 10e-9
+
+
+def source(time, edges=EDGES):
+    """Input pin with 1 us ramps, rising first."""
+    level = np.full_like(time, LOW)
+    for index, edge in enumerate(edges):
+        direction = 1 if index % 2 == 0 else -1
+        level += direction * STEP * np.clip((time - edge) / 1e-6, 0, 1)
+    return level
+
+
+def first_order(time, taus, edges=EDGES):
+    out = np.full_like(time, LOW)
+    for index, (edge, tau) in enumerate(zip(edges, taus)):
+        direction = 1 if index % 2 == 0 else -1
+        settled = time >= edge
+        out[settled] = LOW + (index % 2 == 0) * STEP
+        out[settled] -= direction * STEP * np.exp(-(time[settled] - edge) / tau)
+        if index + 1 < len(edges):
+            out[time >= edges[index + 1]] = LOW + (index % 2 == 0) * STEP
+    return out
+
+
+def step_file(tmp_path, time, out, vf=None, margin=None, vin=None, order=None, edges=EDGES):
+    columns = {"time": time,
+               "vin": source(time, edges) if vin is None else vin,
+               "out": out,
+               "vf": np.full_like(time, 1.0) if vf is None else vf,
+               "margin": np.full_like(time, 0.3) if margin is None else margin}
+    names = order or list(columns)
+    return write_table(tmp_path / "step.txt", [(name, columns[name]) for name in names])
+
+
+def step(path, *options, edges=EDGES, stop=STOP):
+    return run("step", "--file", str(path), "--edges", ",".join(str(edge) for edge in edges),
+               "--stop", str(stop), *options)
+
+
+def bump(time, centre, width):
+    """Smooth pulse of height 1 at centre, zero outside centre +- width."""
+    phase = np.clip((time - centre) / width, -1, 1)
+    return np.cos(np.pi * phase / 2) ** 2
+
+
+def test_step_rc_from_ngspice():
+    tau, ramp = 2e-6, 1e-6
+    expected = tau * math.log(tau / ramp * (math.exp(ramp / tau) - 1) / 0.001)
+    result = figures(step(CASES / "rc_step.txt"))
+    assert result["settle_us"] == pytest.approx(expected / 1e-6, rel=0.005)
+    assert result["reversal_mv"] == pytest.approx(0, abs=1e-3)
+    assert result["ring_mv"] < 0.01
+    assert result["overshoot_mv_1"] == pytest.approx(0, abs=1e-3)
+    assert result["vf_min_mv_2"] == pytest.approx(800, abs=0.01)
+    assert result["margin_min_mv_1"] == pytest.approx(300, abs=1e-3)
+
+
+@pytest.mark.parametrize("taus", [(2e-6, 3e-6), (3e-6, 2e-6)])
+def test_step_first_order_worst_edge(tmp_path, taus):
+    time = step_time()
+    path = step_file(tmp_path, time, first_order(time, taus))
+    values = figures(step(path))
+    assert values["settle_us"] == pytest.approx(3 * math.log(1000), rel=0.002)
+    assert values["reversal_mv"] == pytest.approx(0, abs=1e-6)
+    assert values["overshoot_mv_1"] == pytest.approx(0, abs=1e-4)
+    assert values["overshoot_mv_2"] == pytest.approx(0, abs=1e-4)
+
+
+def test_step_band_option(tmp_path):
+    time = step_time()
+    path = step_file(tmp_path, time, first_order(time, (2e-6, 2e-6)))
+    values = figures(step(path, "--band", "0.01"))
+    assert values["settle_us"] == pytest.approx(2 * math.log(100), rel=0.002)
+
+
+def dipped(time, dips):
+    """First-order edges that first move the wrong way by dips[i] for 0.4 us."""
+    delay = 0.4e-6
+    out = np.full_like(time, LOW)
+    for index, (edge, dip) in enumerate(zip(EDGES, dips)):
+        direction = 1 if index % 2 == 0 else -1
+        start = LOW + (index % 2 == 1) * STEP
+        span = (time >= edge) & (time < edge + delay)
+        out[span] = start - direction * dip * np.sin(np.pi * (time[span] - edge) / delay)
+        later = time >= edge + delay
+        out[later] = start + direction * STEP * (1 - np.exp(-(time[later] - edge - delay) / 2e-6))
+    return out
+
+
+@pytest.mark.parametrize("dips", [(0.5e-3, 0.3e-3), (0.3e-3, 0.5e-3)])
+def test_step_worst_reversal(tmp_path, dips):
+    time = step_time()
+    values = figures(step(step_file(tmp_path, time, dipped(time, dips))))
+    assert values["reversal_mv"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_step_right_way_overshoot_is_no_reversal(tmp_path):
+    time = step_time()
+    out = first_order(time, (2e-6, 2e-6))
+    out += 4e-3 * bump(time, 40e-6, 5e-6) - 6e-3 * bump(time, 90e-6, 5e-6)
+    values = figures(step(step_file(tmp_path, time, out)))
+    assert values["reversal_mv"] == pytest.approx(0, abs=1e-6)
+    assert values["overshoot_mv_1"] == pytest.approx(4, abs=1e-3)
+    assert values["overshoot_mv_2"] == pytest.approx(6, abs=1e-3)
+    assert values["settle_us"] == pytest.approx(30 + 10 / math.pi * math.acos(math.sqrt(0.2 / 6)),
+                                                abs=0.01)
+
+
+def test_step_wrong_way_bump_is_no_overshoot(tmp_path):
+    time = step_time()
+    out = first_order(time, (2e-6, 2e-6))
+    out += -4e-3 * bump(time, 40e-6, 5e-6) + 6e-3 * bump(time, 90e-6, 5e-6)
+    values = figures(step(step_file(tmp_path, time, out)))
+    assert values["overshoot_mv_1"] == pytest.approx(0, abs=1e-6)
+    assert values["overshoot_mv_2"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.3e-3, 0.2e-3, 0.1e-3), (0.1e-3, 0.3e-3, 0.2e-3),
+                                        (0.2e-3, 0.1e-3, 0.3e-3)])
+def test_step_worst_ring(tmp_path, amplitudes):
+    time = step_time()
+    tone = np.sin(2 * np.pi * 1e6 * time)
+    vf = np.full_like(time, 1.0)
+    vf += np.where((time > EDGES[0]) & (time < EDGES[0] + 10e-6), 50e-3, 0) * tone
+    vf += np.where((time > 2e-6) & (time < EDGES[0]), amplitudes[0], 0) * tone
+    vf += np.where((time > 52e-6) & (time < EDGES[1]), amplitudes[1], 0) * tone
+    vf += np.where(time > STOP - 8e-6, amplitudes[2], 0) * tone
+    path = step_file(tmp_path, time, first_order(time, (2e-6, 2e-6)), vf=vf)
+    values = figures(step(path))
+    assert values["ring_mv"] == pytest.approx(0.6, abs=1e-3)
+    assert values["vf_min_mv_1"] == pytest.approx(950, abs=1e-3)
+
+
+def test_step_quiet_option(tmp_path):
+    time = step_time()
+    vf = 1.0 + np.where((time > 52e-6) & (time < 57e-6), 0.4e-3, 0) * np.sin(2e6 * np.pi * time)
+    path = step_file(tmp_path, time, first_order(time, (2e-6, 2e-6)), vf=vf)
+    assert figures(step(path))["ring_mv"] == pytest.approx(0.8, abs=1e-3)
+    assert figures(step(path, "--quiet", "2"))["ring_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_step_minimum_per_edge(tmp_path):
+    time = step_time()
+    vf = 1.0 - 0.30 * bump(time, 20e-6, 2e-6) - 0.25 * bump(time, 70e-6, 2e-6)
+    margin = 0.3 - 0.18 * bump(time, 30e-6, 2e-6) - 0.22 * bump(time, 90e-6, 2e-6)
+    path = step_file(tmp_path, time, first_order(time, (2e-6, 2e-6)), vf=vf, margin=margin)
+    values = figures(step(path))
+    assert values["vf_min_mv_1"] == pytest.approx(700, abs=1e-3)
+    assert values["vf_min_mv_2"] == pytest.approx(750, abs=1e-3)
+    assert values["margin_min_mv_1"] == pytest.approx(120, abs=1e-3)
+    assert values["margin_min_mv_2"] == pytest.approx(80, abs=1e-3)
+
+
+@pytest.mark.parametrize("slow", [2, 3])
+def test_step_four_edges(tmp_path, slow):
+    edges, stop = (10e-6, 60e-6, 110e-6, 160e-6), 210e-6
+    time = step_time(stop)
+    taus = [2e-6] * 4
+    taus[slow] = 3e-6
+    out = first_order(time, taus, edges)
+    margin = 0.3 - 0.1 * bump(time, 35e-6 + 50e-6 * slow, 2e-6)
+    values = figures(step(step_file(tmp_path, time, out, margin=margin, edges=edges),
+                          edges=edges, stop=stop))
+    assert values["settle_us"] == pytest.approx(3 * math.log(1000), rel=0.002)
+    for number in range(1, 5):
+        assert values[f"margin_min_mv_{number}"] == pytest.approx(
+            200 if number == slow + 1 else 300, abs=1e-3)
+
+
+def test_step_columns_by_name(tmp_path):
+    time = step_time()
+    out = dipped(time, (0.5e-3, 0.3e-3))
+    plain = figures(step(step_file(tmp_path, time, out)))
+    shuffled = step_file(tmp_path, time, out, order=["time", "margin", "out", "vf", "vin"])
+    assert figures(step(shuffled)) == plain
+
+
+def test_step_never_settling_fails(tmp_path):
+    time = step_time()
+    out = first_order(time, (2e-6, 2e-6)) + np.where(time > EDGES[1], 1e3 * (time - EDGES[1]), 0)
+    assert failed(step(step_file(tmp_path, time, out)))
+
+
+def test_step_swapped_edges_fail(tmp_path):
+    time = step_time()
+    out = first_order(time, (2e-6, 2e-6))
+    mirrored = 2 * LOW + STEP - out
+    vin = 2 * LOW + STEP - source(time)
+    assert failed(step(step_file(tmp_path, time, mirrored, vin=vin)))
+
+
+def test_step_stuck_output_fails(tmp_path):
+    time = step_time()
+    assert failed(step(step_file(tmp_path, time, np.full_like(time, LOW))))
+
+
+def test_step_stop_beyond_data_fails(tmp_path):
+    time = step_time()
+    path = step_file(tmp_path, time, first_order(time, (2e-6, 2e-6)))
+    assert failed(run("step", "--file", str(path), "--edges", "10e-6,60e-6", "--stop", "150e-6"))
+
+
+def test_step_quiet_window_before_data_fails(tmp_path):
+    time = step_time()
+    path = step_file(tmp_path, time, first_order(time, (2e-6, 2e-6)))
+    assert failed(step(path, "--quiet", "12"))
+
+
+def test_step_window_without_samples_fails(tmp_path):
+    time = step_time()
+    time = time[(time < 100e-6) | (time >= STOP)]
+    out = first_order(time, (2e-6, 2e-6))
+    assert failed(step(step_file(tmp_path, time, out)))
+
+
+# BIAS START-UP
+
+def startup_file(tmp_path, current=2e-6, ratio=2.0, vgs=0.1, tau=3e-6, ripple=0.0):
+    time = np.arange(6001) * 10e-9
+    ibias = current * (1 - np.exp(-time / tau)) + ripple * np.cos(2 * np.pi * time / 4e-6)
+    vres = np.full_like(time, ratio * thermal(27))
+    return write_table(tmp_path / "startup.txt", [("time", time), ("ibias", ibias), ("vres", vres),
+                                                 ("vgs_start", np.full_like(time, vgs))])
+
+
+def startup(path, *options, celsius=27):
+    return run("startup", "--file", str(path), "--off-below", "0.3", *options,
+               env=temperature_env(celsius))
+
+
+def test_startup_settles(tmp_path):
+    values = figures(startup(startup_file(tmp_path)))
+    assert values["settle_us"] == pytest.approx(3 * math.log(100), rel=0.002)
+    assert values["final_ua"] == pytest.approx(2.0, rel=1e-4)
+    assert values["r_ut"] == pytest.approx(2.0, rel=1e-4)
+    assert values["vgs_start_mv"] == pytest.approx(100, rel=1e-4)
+    assert values["sentinel"] == 0
+
+
+def test_startup_tolerance_option(tmp_path):
+    values = figures(startup(startup_file(tmp_path), "--tol", "0.02"))
+    assert values["settle_us"] == pytest.approx(3 * math.log(50), rel=0.002)
+
+
+def test_startup_temperature_in_celsius(tmp_path):
+    values = figures(startup(startup_file(tmp_path), celsius=85))
+    assert values["r_ut"] == pytest.approx(2.0 * 300.15 / 358.15, rel=1e-4)
+
+
+@pytest.mark.parametrize("current, ratio, vgs, sentinel", [
+    (0.4e-6, 2.0, 0.1, 1),
+    (2e-6, 3.0, 0.1, 2),
+    (2e-6, 1.2, 0.1, 2),
+    (2e-6, 2.0, 0.35, 3),
+    (0.4e-6, 3.0, 0.35, 1),
+    (2e-6, 1.2, 0.35, 2),
+])
+def test_startup_sentinel(tmp_path, current, ratio, vgs, sentinel):
+    values = figures(startup(startup_file(tmp_path, current, ratio, vgs)))
+    assert values["sentinel"] == sentinel
+    assert values["settle_us"] == 999
+    assert values["final_ua"] == pytest.approx(current * 1e6, rel=1e-4)
+
+
+def test_startup_design_current_option(tmp_path):
+    values = figures(startup(startup_file(tmp_path), "--design-ua", "5"))
+    assert values["sentinel"] == 1
+
+
+@pytest.mark.parametrize("temperature", [None, "", "hot", "nan", "-300"])
+def test_startup_bad_temperature_fails(tmp_path, temperature):
+    path = startup_file(tmp_path)
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_TEMP"}
+    if temperature is not None:
+        environment["SIGNOFF_TEMP"] = temperature
+    result = subprocess.run([sys.executable, str(SCRIPT), "startup", "--file", str(path),
+                             "--off-below", "0.3"], capture_output=True, text=True, env=environment)
+    assert failed(result)
+
+
+def test_startup_needs_off_threshold(tmp_path):
+    result = run("startup", "--file", str(startup_file(tmp_path)), env=temperature_env())
+    assert result.returncode != 0
+
+
+def test_startup_ripple_to_the_end_fails(tmp_path):
+    # The ripple peaks on the last sample, 3.4% above the mean of the last 1 us
+    assert failed(startup(startup_file(tmp_path, ripple=0.2e-6)))
+
+
+# WHOLE-BUFFER FUNCTION
+
+LEVEL_ENDS = (40e-6, 60e-6, 80e-6)
+
+
+def function_file(tmp_path, errors, supply=12.5e-6):
+    time = np.arange(9001) * 10e-9
+    vin = np.select([time < 45e-6, time < 65e-6], [0.8, 0.9], 1.0)
+    out = vin + np.select([time < 45e-6, time < 65e-6], errors[:2], errors[2])
+
+    # Large errors and supply spikes outside every window
+    out = out + 0.05 * bump(time, 50e-6, 3e-6) + 0.05 * bump(time, 20e-6, 10e-6)
+    idd = supply + 500e-6 * bump(time, 5e-6, 4e-6) + 100e-6 * bump(time, 60e-6, 3e-6)
+    idd += 50e-6 * (bump(time, 84.5e-6, 1e-6) + bump(time, 89e-6, 0.9e-6))
+    return write_table(tmp_path / "function.txt",
+                       [("time", time), ("vin", vin), ("out", out), ("idd", idd)])
+
+
+def function(path, quiet_end=88e-6):
+    return run("function", "--file", str(path), "--levels", ",".join(map(str, LEVEL_ENDS)),
+               "--quiet-end", str(quiet_end))
+
+
+@pytest.mark.parametrize("errors", [(3e-3, -7e-3, 5e-3), (5e-3, 3e-3, -7e-3), (-7e-3, 5e-3, 3e-3)])
+def test_function_errors(tmp_path, errors):
+    values = figures(function(function_file(tmp_path, errors)))
+    assert values["error_mv"] == pytest.approx(7.0, abs=1e-4)
+    for number, error in enumerate(errors, start=1):
+        assert values[f"error_mv_{number}"] == pytest.approx(abs(error) * 1e3, abs=1e-4)
+    assert values["idd_ua"] == pytest.approx(12.5, abs=1e-4)
+
+
+def test_function_negative_supply_current_fails(tmp_path):
+    assert failed(function(function_file(tmp_path, (0, 0, 0), supply=-12.5e-6)))
+
+
+def test_function_window_beyond_data_fails(tmp_path):
+    assert failed(function(function_file(tmp_path, (0, 0, 0)), quiet_end=95e-6))
+
+
+# FILE CHECKS
+
+VALID = {
+    "loop": lambda tmp_path: loop_file(tmp_path, sweep(), poles(sweep(), 1e4, [10.0, 1e6, 3e6])),
+    "step": lambda tmp_path: step_file(tmp_path, step_time(), first_order(step_time(), (2e-6, 2e-6))),
+    "startup": lambda tmp_path: startup_file(tmp_path),
+    "function": lambda tmp_path: function_file(tmp_path, (0, 0, 0)),
+}
+OPTIONS = {
+    "loop": [],
+    "step": ["--edges", "10e-6,60e-6", "--stop", str(STOP)],
+    "startup": ["--off-below", "0.3"],
+    "function": ["--levels", ",".join(map(str, LEVEL_ENDS)), "--quiet-end", "88e-6"],
+}
+KINDS = list(VALID)
+
+
+def check(kind, path):
+    return run(kind, "--file", str(path), *OPTIONS[kind], env=temperature_env())
+
+
+def edit_lines(path, change):
+    lines = Path(path).read_text().splitlines()
+    Path(path).write_text("\n".join(change(lines)) + "\n")
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_valid_file_passes(tmp_path, kind):
+    assert check(kind, VALID[kind](tmp_path)).returncode == 0
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_default_file_from_signoff_dir(tmp_path, kind):
+    VALID[kind](tmp_path)
+    result = run(kind, *OPTIONS[kind], env={**temperature_env(), "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+
+
+def test_no_file_and_no_signoff_dir_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(SCRIPT), "loop"], capture_output=True, text=True,
+                            env=environment)
+    assert failed(result)
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_missing_file_fails(tmp_path, kind):
+    assert failed(check(kind, tmp_path / f"{kind}.txt"))
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_empty_file_fails(tmp_path, kind):
+    path = tmp_path / f"{kind}.txt"
+    path.write_text("")
+    assert failed(check(kind, path))
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_header_only_fails(tmp_path, kind):
+    path = VALID[kind](tmp_path)
+    edit_lines(path, lambda lines: lines[:1])
+    assert failed(check(kind, path))
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_too_few_rows_fails(tmp_path, kind):
+    path = VALID[kind](tmp_path)
+    edit_lines(path, lambda lines: lines[:2])
+    assert failed(check(kind, path))
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_garbled_line_fails(tmp_path, kind):
+    path = VALID[kind](tmp_path)
+    def garble(lines):
+        fields = lines[50].split()
+        fields[1] = "x" + fields[1][1:]
+        return lines[:50] + ["  ".join(fields)] + lines[51:]
+
+    edit_lines(path, garble)
+    assert failed(check(kind, path))
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_short_line_fails(tmp_path, kind):
+    path = VALID[kind](tmp_path)
+    edit_lines(path, lambda lines: lines[:50] + [lines[50].rsplit(None, 1)[0]] + lines[51:])
+    assert failed(check(kind, path))
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("value", ["nan", "-nan", "inf"])
+def test_not_a_number_fails(tmp_path, kind, value):
+    path = VALID[kind](tmp_path)
+
+    def spoil(lines):
+        fields = lines[60].split()
+        fields[-1] = value
+        return lines[:60] + ["  ".join(fields)] + lines[61:]
+
+    edit_lines(path, spoil)
+    assert failed(check(kind, path))
+
+
+@pytest.mark.parametrize("kind, column", [
+    ("loop", "t"), ("step", "vin"), ("step", "out"), ("step", "vf"), ("step", "margin"),
+    ("startup", "ibias"), ("startup", "vres"), ("startup", "vgs_start"),
+    ("function", "vin"), ("function", "out"), ("function", "idd"),
+])
+def test_missing_column_fails(tmp_path, kind, column):
+    path = VALID[kind](tmp_path)
+    edit_lines(path, lambda lines: [lines[0].replace(f" {column} ", " other ")] + lines[1:])
+    assert failed(check(kind, path))
+
+
+@pytest.mark.parametrize("kind, scale", [("loop", "time"), ("step", "frequency"),
+                                         ("startup", "index"), ("function", "frequency")])
+def test_wrong_scale_fails(tmp_path, kind, scale):
+    path = VALID[kind](tmp_path)
+    edit_lines(path, lambda lines: [lines[0].replace(lines[0].split()[0], scale, 1)] + lines[1:])
+    assert failed(check(kind, path))
