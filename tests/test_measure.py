@@ -22,6 +22,16 @@ LOW = 0.8
 
 # COMMON
 
+def simulate(deck, tmp_path):
+    """Run one of the decks in tests/cases and return the table it writes."""
+    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    table = tmp_path / deck.replace(".cir", ".txt")
+    assert table.is_file(), result.stdout
+    return table
+
+
 def write_table(path, columns):
     """Write columns the way ngspice wrdata does with wr_singlescale and wr_vecnames."""
     names, fields = [], []
@@ -105,14 +115,14 @@ def loop_file(tmp_path, frequency, gain):
     return write_table(tmp_path / "loop.txt", [("frequency", frequency), ("t", gain)])
 
 
-def test_loop_three_pole_from_ngspice():
+def test_loop_three_pole_from_ngspice(tmp_path):
     corners = (2.0, 500e3, 2e6)
     gain = lambda f: 1e5 / np.prod([abs(1 + 1j * f / c) for c in corners])
     phase = lambda f: -sum(math.degrees(math.atan(f / c)) for c in corners)
     ugb = bisect(lambda f: gain(f) - 1, 1e3, 1e7)
     f180 = bisect(lambda f: phase(f) + 180, 1e4, 1e8)
 
-    result = figures(run("loop", "--file", str(CASES / "three_pole.txt")))
+    result = figures(run("loop", "--file", str(simulate("three_pole.cir", tmp_path))))
     assert result["gain_db"] == pytest.approx(100.0, abs=0.01)
     assert result["ugb_khz"] == pytest.approx(ugb / 1e3, rel=0.005)
     assert result["pm_deg"] == pytest.approx(180 + phase(ugb), abs=0.3)
@@ -299,10 +309,10 @@ def bump(time, centre, width):
     return np.cos(np.pi * phase / 2) ** 2
 
 
-def test_step_rc_from_ngspice():
+def test_step_rc_from_ngspice(tmp_path):
     tau, ramp = 2e-6, 1e-6
     expected = tau * math.log(tau / ramp * (math.exp(ramp / tau) - 1) / 0.001)
-    result = figures(step(CASES / "rc_step.txt"))
+    result = figures(step(simulate("rc_step.cir", tmp_path)))
     assert result["settle_us"] == pytest.approx(expected / 1e-6, rel=0.005)
     assert result["reversal_mv"] == pytest.approx(0, abs=1e-3)
     assert result["ring_mv"] < 0.01
