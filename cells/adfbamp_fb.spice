@@ -25,9 +25,9 @@ XM18 vf nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 XM19 vf nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOAD
-* two segments of the bias resistor (half its 92.7 kOhm), so vf and Af follow ratios
-XR1 vf rmid vss sky130_fd_pr__res_high_po w=0.69 l=48
-XR2 rmid vss vss sky130_fd_pr__res_high_po w=0.69 l=48
+* one segment of the bias resistor (a quarter of its 92.7 kOhm), so vf and Af follow
+* ratios; half of the first cut's two segments, which doubled the vf pole
+XR1 vf vss vss sky130_fd_pr__res_high_po w=0.69 l=48
 
 * MOSCAP
 * gate on the high node v1, channel on the low node vf, so it stays inverted

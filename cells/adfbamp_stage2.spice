@@ -5,18 +5,19 @@
 XM6 v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=12.33 pd=100.64 ps=107.97
 
 * SINK
-* six 0.5 uA units
-XM7 v2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=1.74 as=2.32 pd=14.32 ps=19.09
+* three 0.5 uA units, so gm6 over the v2 capacitance places the local loop's crossing
+* well below the vf pole
+XM7 v2 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * ANTI-WINDUP CLAMP
 * While the output slews down, M8 is off and stage 1 would wind v1 down to its
 * tail, so recovery took as long as the slew and the loop limit-cycled at 120 pF.
-* One finger of XM6 copies its current (0.19 uA) against two units (1 uA); past
+* One finger of XM6 copies its current (0.09 uA) against one unit (0.5 uA); past
 * 5.3 times the quiescent current, nc rises and XM24 feeds v1, holding v1 about
 * 60 mV below its operating point. In normal operation nc sits near ground, so
 * XM24 is off and does not load v1.
 XM20 nc v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM21 nc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM21 nc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM22 gi nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM23 gi gi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM24 v1 gi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
