@@ -4,12 +4,16 @@ MAIN_BENCHES := function loop step
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all typical test deps unit signoff clean op
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS := build/layout/adfbamp_core.gds
+
+.PHONY: all typical test deps unit layout signoff clean op png
 
 all: typical
 
 # WHOLE BUFFER AT TYPICAL
-typical:
+typical: layout
 	@for bench in $(MAIN_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -18,11 +22,11 @@ typical:
 	done
 
 # CHECKS
-test: deps unit signoff
+test: deps unit layout signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
 
@@ -45,10 +49,25 @@ signoff:
 clean:
 	rm -rf build
 
+# DRAWN CORE
+# Always redrawn, in seconds, so that a patched script never meets a stale GDS.
+layout:
+	@mkdir -p build/layout
+	@rm -f $(CORE_GDS)
+	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/adfbamp_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -n 20 build/layout/magic.log; exit 1; }
+	@! grep -q "^Error" build/layout/magic.log || { grep "^Error" build/layout/magic.log; rm -f $(CORE_GDS); exit 1; }
+	@test -s $(CORE_GDS) || { tail -n 20 build/layout/magic.log; echo "error: Magic wrote no $(CORE_GDS)"; exit 1; }
+	@echo "wrote $(CORE_GDS)"
+
+# The picture of the drawn core in the README
+png: layout
+	$(KLAYOUT_PYTHON) doc/layout_png.py $(CORE_GDS) doc/adfbamp_core.png --width 900
+
 # OPERATING POINT
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 op:
 	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) op --corner $$corner || exit 1; \
+	  signoff sim $(CONFIG) op --corner $$corner --schematic || exit 1; \
 	done

@@ -200,7 +200,7 @@ def measure_step(args):
         if not getattr(args, name) > 0:
             raise MeasureError(f"step: --{name} must be positive")
     quiet = args.quiet * US
-    data = read_table(default_path("step", args.file), "time", real=["vin", "out", "vf", "margin"])
+    data = read_table(default_path("step", args.file), "time", real=["vin", "out", "vf", "vgc"])
     time = data["time"]
 
     settles, reversals, per_edge = [], [], []
@@ -226,14 +226,14 @@ def measure_step(args):
 
         _, out = window(time, data["out"], edge, end, label)
         _, vf = window(time, data["vf"], edge, end, label)
-        _, margin = window(time, data["margin"], edge, end, label)
+        _, vgc = window(time, data["vgc"], edge, end, label)
         settle = settle_time(time, data["out"], edge, end, final, args.band * args.step, label)
         settles.append(settle - edge)
         reversals.append(max(0.0, float(np.max(direction * (start - out)))))
         per_edge.append((number,
                          max(0.0, float(np.max(direction * (out - final)))),
                          float(vf.min()),
-                         float(margin.min())))
+                         float(vgc.min())))
 
     rings = []
     for end in list(edges) + [stop]:
@@ -243,10 +243,10 @@ def measure_step(args):
     figures = [("settle_us", max(settles) / US),
                ("reversal_mv", max(reversals) * 1e3),
                ("ring_mv", max(rings) * 1e3)]
-    for number, overshoot, vf_min, margin_min in per_edge:
+    for number, overshoot, vf_min, vgc_min in per_edge:
         figures += [(f"overshoot_mv_{number}", overshoot * 1e3),
                     (f"vf_min_mv_{number}", vf_min * 1e3),
-                    (f"margin_min_mv_{number}", margin_min * 1e3)]
+                    (f"vgc_min_mv_{number}", vgc_min * 1e3)]
     return figures
 
 
@@ -317,9 +317,14 @@ def measure_function(args):
         raise MeasureError(f"function: mean idd is {supply / US:.4g} uA; the deck must write the "
                            "current drawn from the supply as positive")
 
+    # Power-up runs until the first level's window opens.
+    t, out = window(time, data["out"], time[0], levels[0] - 2 * US, "function: power-up window")
+    peak = int(np.argmax(out))
+
     figures = [("error_mv", max(errors) * 1e3)]
     figures += [(f"error_mv_{number}", error * 1e3) for number, error in enumerate(errors, start=1)]
     figures.append(("idd_ua", supply / US))
+    figures += [("powerup_peak_mv", out[peak] * 1e3), ("powerup_peak_us", t[peak] / US)]
     return figures
 
 

@@ -17,7 +17,7 @@ op
 
 * BUFFER CHECK
 let out_dc_mv = 1000*(v(out) - v(inp))
-let ibias_ua = 1e6*@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]
+let ibias_ua = 1e6*(@m.xdut.xbias.xp3a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xp3b.msky130_fd_pr__pfet_01v8[id])
 echo "out_dc_mv = $&out_dc_mv"
 echo "ibias_ua = $&ibias_ua"
 if abs(out_dc_mv) > 20 or ibias_ua < 0.5 or ibias_ua > 2

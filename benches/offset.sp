@@ -13,30 +13,22 @@ rsrc src inp 10k
 xdut vdd 0 inp out out adfbamp
 cl out 0 100p
 
-.save v(inp) v(out) v(xdut.xcore.v1) v(xdut.xcore.xf.vf)
-+ @m.xdut.xcore.xf.xm12.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xf.xm14.msky130_fd_pr__pfet_01v8[id]
+.save v(inp) v(out) v(xdut.xcore.v1) v(xdut.xcore.vf)
 
 .control
 tran 50n 40u 0 100n
 
 * QUIET END
 let error = v(out) - v(inp)
-let iref = @m.xdut.xcore.xf.xm12.msky130_fd_pr__nfet_01v8[id]
-let ireplica = @m.xdut.xcore.xf.xm14.msky130_fd_pr__pfet_01v8[id]
 meas tran offset avg error from=36u to=40u
 meas tran v1 avg v(xdut.xcore.v1) from=36u to=40u
-meas tran vf avg v(xdut.xcore.xf.vf) from=36u to=40u
-meas tran iref_avg avg iref from=36u to=40u
-meas tran ireplica_avg avg ireplica from=36u to=40u
+meas tran vf avg v(xdut.xcore.vf) from=36u to=40u
 
 let offset_mv = 1000*offset
 let v1_mv = 1000*v1
 let vf_mv = 1000*vf
-let replica_ratio = ireplica_avg/iref_avg
 echo "offset_mv = $&offset_mv"
 echo "v1_mv = $&v1_mv"
 echo "vf_mv = $&vf_mv"
-echo "replica_ratio = $&replica_ratio"
 .endc
 .end

@@ -29,8 +29,8 @@ end
 * NODES
 let node_v1_mv = 1000*v(xdut.xcore.v1)
 let node_v2_mv = 1000*v(xdut.xcore.v2)
-let node_vf_mv = 1000*v(xdut.xcore.xf.vf)
-let node_nr_mv = 1000*v(xdut.xcore.xf.nr)
+let node_vf_mv = 1000*v(xdut.xcore.vf)
+let node_nr_mv = 1000*v(xdut.xcore.nr)
 let node_nd_mv = 1000*v(xdut.xcore.x1.nd)
 let node_tail_mv = 1000*v(xdut.xcore.x1.tail)
 let node_ftail_mv = 1000*v(xdut.xcore.xf.ftail)

@@ -16,15 +16,17 @@ rsrc src inp 10k
 xdut vdd 0 inp out out adfbamp
 cl out 0 {cload}
 
-.save v(inp) v(out) v(xdut.xcore.xf.vf) v(xdut.xcore.v1) @m.xdut.xcore.xf.xmc.msky130_fd_pr__nfet_01v8[vth]
+* Node voltages only, so that the deck runs on the extracted core. The MOSCAP's
+* threshold comes from the op bench.
+.save v(inp) v(out) v(xdut.xcore.vf) v(xdut.xcore.v1)
 
 .control
 tran 20n 120u 0 50n
 let vin = v(inp)
-let vf = v(xdut.xcore.xf.vf)
-let margin = v(xdut.xcore.v1) - v(xdut.xcore.xf.vf) - @m.xdut.xcore.xf.xmc.msky130_fd_pr__nfet_01v8[vth]
+let vf = v(xdut.xcore.vf)
+let vgc = v(xdut.xcore.v1) - v(xdut.xcore.vf)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt vin out vf margin
+wrdata step.txt vin out vf vgc
 .endc
 .end

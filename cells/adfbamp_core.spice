@@ -10,8 +10,5 @@ x2 vdd vss v1 v2 ibias adfbamp_stage2
 x3 vdd vss v2 out ibias adfbamp_stage3
 
 * COMPENSATION
-xf vdd vss out inp v2 v1 ibias adfbamp_fb
-
-* ESTIMATED WIRE LOADS
-Cw1 ibias vss 10f
+xf vdd vss out inp v2 v1 ibias vf nr adfbamp_fb
 .ends adfbamp_core

@@ -1,4 +1,4 @@
-.subckt adfbamp_fb vdd vss out inp v2 v1 vbn
+.subckt adfbamp_fb vdd vss out inp v2 v1 vbn vf nr
 
 * OUTER SENSE PAIR
 * out against inp, both equal at DC, so the pair stays balanced at every corner
@@ -32,9 +32,4 @@ XR1 vf vss vss sky130_fd_pr__res_high_po w=0.69 l=48
 * MOSCAP
 * gate on the high node v1, channel on the low node vf, so it stays inverted
 XMC vf v1 vf vss sky130_fd_pr__nfet_01v8 w=11 l=10 ad=3.19 as=3.19 pd=22.58 ps=22.58
-
-* ESTIMATED WIRE LOADS
-Cw1 nr vss 3f
-Cw2 ftail vss 3f
-Cw3 vf vss 5f
 .ends adfbamp_fb

@@ -13,9 +13,4 @@ XM4 v1 nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 ad=8.7 as=8.7 pd=60.58 
 * TAIL
 * half a 0.5 uA unit, so gm1 came down with the feedback block's gain and GBW held
 XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ESTIMATED WIRE LOADS
-Cw1 nd vss 3f
-Cw2 tail vss 3f
-Cw3 v1 vss 5f
 .ends adfbamp_stage1

@@ -7,7 +7,4 @@ XM8 out v2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=50 ad=14.5 as=14.79 pd=1
 * SINK
 * sixty 0.5 uA units, 30 uA for the falling slew at ss_cold
 XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=60 ad=17.4 as=17.69 pd=149.28 ps=151.77
-
-* ESTIMATED WIRE LOADS
-Cw1 out vss 20f
 .ends adfbamp_stage3

@@ -79,3 +79,42 @@ With the bodies of the four K = 4 devices tied to their source, the resistor
 voltage over UT came out at 2.25 to 2.30, close to the start-up bench's 2.5
 bound. The bodies stay on vss, which gives 1.73 to 1.87 and needs no isolated
 well.
+
+Local Miller loop through the MOSCAP lightly damped
+---------------------------------------------------
+
+With every loop cut at once at the stage-2 gate (bench local, double injection),
+the first cut crossed unity at 15 MHz with 12.9 deg of phase margin and 5.7 dB of
+gain margin at ff_hot into 80 pF, although the main loop read 80 deg and 33 dB
+there. The loop v1, v2, replica, nr, mirror, vf, MOSCAP, v1 has one integrator
+(gm6 into the v2 capacitance) above the outer path's zero, and its crossing sat
+above the vf pole (46 kOhm against about 380 fF, of which 197 fF is the
+MOSCAP's channel-to-substrate capacitance). The attempts below were run with
+``signoff sim`` of bench local and bench loop at ff_hot, the worst corner, and
+are quoted at 80 pF, the worst load.
+
+1. Body of the MOSCAP on vf (an isolated p-well, with 40 fF of well junction to
+   vdd assumed): 20.0 deg and 6.7 dB. It lifts the vf pole but leaves the
+   crossing where it was. It was dropped, because it also needs a deep n-well
+   whose junction capacitance a C-only extraction does not see.
+2. Half the load resistor (one 48 um segment) with half the stage-1 tail
+   (0.25 uA), so Af and gm1 fall together and GBW holds: 38.4 deg and 12.6 dB,
+   main-loop phase margin 69.1 deg at 120 pF. This doubles the vf pole and
+   halves the local crossing while the outer path's zero stays put.
+3. Attempt 2 with the stage-2 sink cut from six to four units: 44.8 deg and
+   15.2 dB. A 1:8 mirror into a quarter of the resistor in place of this gave
+   45.2 deg but 11.8 dB, because eight gates on nr pull its pole down, and it
+   costs 4 uA, so it was dropped.
+4. Attempt 2 with the stage-2 sink at three units (1.5 uA) and the clamp's sink
+   at one unit, which keeps the clamp's threshold at 5.3 times the quiescent
+   current: 48.0 deg and 17.1 dB, crossing at 7.6 MHz, main-loop phase margin
+   69.2 deg at 120 pF and 74.3 deg at 80 pF. With 15 fF more on nr it reads
+   45.8 deg and 15.4 dB. This is the circuit now.
+
+The same cut still has a conditionally stable dip near 400 to 600 kHz, where
+the phase passes -180 deg with 29 to 35 dB of loop gain. Its gain-reduction
+margin is printed by bench local and gates nothing. The least vf on a rising
+edge is now 30 mV at ss_cold into 120 pF, because vf sits at half its former
+level. The diode still keeps 37% of its quiescent current there (42% before),
+so the plan's 50 mV floor on vf is not kept, while the ratio that it protects
+is about the same.

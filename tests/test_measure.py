@@ -288,12 +288,12 @@ def first_order(time, taus, edges=EDGES):
     return out
 
 
-def step_file(tmp_path, time, out, vf=None, margin=None, vin=None, order=None, edges=EDGES):
+def step_file(tmp_path, time, out, vf=None, vgc=None, vin=None, order=None, edges=EDGES):
     columns = {"time": time,
                "vin": source(time, edges) if vin is None else vin,
                "out": out,
                "vf": np.full_like(time, 1.0) if vf is None else vf,
-               "margin": np.full_like(time, 0.3) if margin is None else margin}
+               "vgc": np.full_like(time, 0.3) if vgc is None else vgc}
     names = order or list(columns)
     return write_table(tmp_path / "step.txt", [(name, columns[name]) for name in names])
 
@@ -318,7 +318,7 @@ def test_step_rc_from_ngspice(tmp_path):
     assert result["ring_mv"] < 0.01
     assert result["overshoot_mv_1"] == pytest.approx(0, abs=1e-3)
     assert result["vf_min_mv_2"] == pytest.approx(800, abs=0.01)
-    assert result["margin_min_mv_1"] == pytest.approx(300, abs=1e-3)
+    assert result["vgc_min_mv_1"] == pytest.approx(300, abs=1e-3)
 
 
 @pytest.mark.parametrize("taus", [(2e-6, 3e-6), (3e-6, 2e-6)])
@@ -408,13 +408,13 @@ def test_step_quiet_option(tmp_path):
 def test_step_minimum_per_edge(tmp_path):
     time = step_time()
     vf = 1.0 - 0.30 * bump(time, 20e-6, 2e-6) - 0.25 * bump(time, 70e-6, 2e-6)
-    margin = 0.3 - 0.18 * bump(time, 30e-6, 2e-6) - 0.22 * bump(time, 90e-6, 2e-6)
-    path = step_file(tmp_path, time, first_order(time, (2e-6, 2e-6)), vf=vf, margin=margin)
+    vgc = 0.3 - 0.18 * bump(time, 30e-6, 2e-6) - 0.22 * bump(time, 90e-6, 2e-6)
+    path = step_file(tmp_path, time, first_order(time, (2e-6, 2e-6)), vf=vf, vgc=vgc)
     values = figures(step(path))
     assert values["vf_min_mv_1"] == pytest.approx(700, abs=1e-3)
     assert values["vf_min_mv_2"] == pytest.approx(750, abs=1e-3)
-    assert values["margin_min_mv_1"] == pytest.approx(120, abs=1e-3)
-    assert values["margin_min_mv_2"] == pytest.approx(80, abs=1e-3)
+    assert values["vgc_min_mv_1"] == pytest.approx(120, abs=1e-3)
+    assert values["vgc_min_mv_2"] == pytest.approx(80, abs=1e-3)
 
 
 @pytest.mark.parametrize("slow", [2, 3])
@@ -424,12 +424,12 @@ def test_step_four_edges(tmp_path, slow):
     taus = [2e-6] * 4
     taus[slow] = 3e-6
     out = first_order(time, taus, edges)
-    margin = 0.3 - 0.1 * bump(time, 35e-6 + 50e-6 * slow, 2e-6)
-    values = figures(step(step_file(tmp_path, time, out, margin=margin, edges=edges),
+    vgc = 0.3 - 0.1 * bump(time, 35e-6 + 50e-6 * slow, 2e-6)
+    values = figures(step(step_file(tmp_path, time, out, vgc=vgc, edges=edges),
                           edges=edges, stop=stop))
     assert values["settle_us"] == pytest.approx(3 * math.log(1000), rel=0.002)
     for number in range(1, 5):
-        assert values[f"margin_min_mv_{number}"] == pytest.approx(
+        assert values[f"vgc_min_mv_{number}"] == pytest.approx(
             200 if number == slow + 1 else 300, abs=1e-3)
 
 
@@ -437,7 +437,7 @@ def test_step_columns_by_name(tmp_path):
     time = step_time()
     out = dipped(time, (0.5e-3, 0.3e-3))
     plain = figures(step(step_file(tmp_path, time, out)))
-    shuffled = step_file(tmp_path, time, out, order=["time", "margin", "out", "vf", "vin"])
+    shuffled = step_file(tmp_path, time, out, order=["time", "vgc", "out", "vf", "vin"])
     assert figures(step(shuffled)) == plain
 
 
@@ -584,6 +584,8 @@ def test_function_errors(tmp_path, errors):
     for number, error in enumerate(errors, start=1):
         assert values[f"error_mv_{number}"] == pytest.approx(abs(error) * 1e3, abs=1e-4)
     assert values["idd_ua"] == pytest.approx(12.5, abs=1e-4)
+    assert values["powerup_peak_mv"] == pytest.approx(850 + errors[0] * 1e3, abs=1e-3)
+    assert values["powerup_peak_us"] == pytest.approx(20, abs=0.011)
 
 
 def test_function_negative_supply_current_fails(tmp_path):
@@ -699,7 +701,7 @@ def test_not_a_number_fails(tmp_path, kind, value):
 
 
 @pytest.mark.parametrize("kind, column", [
-    ("loop", "t"), ("step", "vin"), ("step", "out"), ("step", "vf"), ("step", "margin"),
+    ("loop", "t"), ("step", "vin"), ("step", "out"), ("step", "vf"), ("step", "vgc"),
     ("startup", "ibias"), ("startup", "vres"), ("startup", "vgs_start"),
     ("function", "vin"), ("function", "out"), ("function", "idd"),
 ])

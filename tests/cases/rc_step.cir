@@ -3,7 +3,7 @@ vsrc src 0 pwl(0 0.8 10u 0.8 11u 1.0 60u 1.0 61u 0.8)
 r1 src out 2k
 c1 out 0 1n
 evf vf 0 out 0 1
-vmargin margin 0 dc 0.3
+vgate vgc 0 dc 0.3
 
 .control
 set wr_singlescale
@@ -12,7 +12,7 @@ tran 20n 110u 0 100n
 let vin = v(src)
 let out = v(out)
 let vf = v(vf)
-let margin = v(margin)
-wrdata rc_step.txt vin out vf margin
+let vgc = v(vgc)
+wrdata rc_step.txt vin out vf vgc
 .endc
 .end
