@@ -103,3 +103,95 @@ headroom at 0.8 V and ss_cold, stage-2 and M8 headroom, systematic offset, the
 feedforward from inp, offset and MOSCAP area, and the CPU time of a whole run.
 The runs agree: at ss_cold with inp at 0.8 V the stage-1 tail has 0.23 V and
 the pair tail 0.16 V of drain voltage, and the systematic output error is under 0.11 mV at every corner.
+
+Second round: the first cut and the plan for its layout
+-------------------------------------------------------
+
+The landed first cut and the plan for drawing the core were read again, with
+short simulations at the worst corners, and one more reading of the plan worked
+the local loop by hand. Each case below holds. The results come from
+``signoff run signoff/adfbamp.toml --only spec`` on the C-only extraction of
+the drawn core with the bias generator as schematic, unless a row names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 8
+     - The local Miller loop v1, v2, replica, nr, mirror, vf, MOSCAP, v1 is
+       lightly damped, and the main-loop rows cannot see it. Cut at the
+       stage-2 gate, the first cut crossed unity at 15 MHz with 12.9 deg and
+       5.7 dB at ff_hot into 80 pF.
+     - serious
+     - Half the load resistor and half the stage-1 tail, so Af and gm1 fall
+       together, and a 1.5 uA stage-2 sink, which puts the local crossing near
+       7 MHz, well below the vf pole. The attempts are in doc/failures.rst.
+     - rows local_phase_margin and local_gain_margin at 80, 100 and 120 pF at
+       every corner (bench local)
+     - 49.2 deg and 19.2 dB at ff_hot, 80 pF, the worst of 15 runs (48.0 deg
+       and 17.1 dB on the schematic). The main loop keeps 67.9 deg.
+   * - 9
+     - The obvious repairs make the local loop worse: a series resistor, another
+       replica ratio or more capacitance on v2.
+     - fatal to the repair
+     - None of them is used. The replica ratio stays at 0.39, and no capacitor
+       is added; the loop is repaired by its gains and the vf pole.
+     - bench local; rows settling, no_reversal and quiet at ss_cold, 120 pF;
+       supply_current; vf_min_mv of each edge in bench step
+     - settling 3.73 us, no reversal, quiet 0.0016 mV at ss_cold, 120 pF;
+       42.5 uA at tt. The least vf on a rising edge is 25 mV there (see
+       doc/failures.rst).
+   * - 10
+     - nr is the node that extraction hurts most: 15 fF more costs 3 to 4 deg.
+     - serious
+     - The replica is its own 2/1 finger beside the reference diode, and nr is
+       about 7 um of narrow wire with the generators' metal1 trimmed off its
+       strips. The repair was sized with 15 fF more on nr (45.8 deg, 15.4 dB).
+     - bench local on the extracted core; ``signoff extract
+       signoff/adfbamp_core.toml``
+     - nr carries 3.4 fF of wiring against the 3 fF estimate.
+   * - 11
+     - Benches that probe devices or nets two levels down void their runs on
+       the extracted core.
+     - serious
+     - v1, v2, vf and nr are nets of the core's schematic and labelled in the
+       drawn cell's top level. The step bench writes the gate-channel voltage
+       of the MOSCAP from node voltages, and device figures come from the op
+       bench with ``--schematic``.
+     - every row run with the core extracted
+     - all 14 rows with a bench ran on the extraction.
+   * - 12
+     - A deck cannot cut v1 inside a flat extracted core.
+     - serious
+     - Bench local is a command bench that moves the pfet_01v8_lvt gates on v1
+       to a new node of its copy of the netlist and refuses a netlist with no
+       such gate.
+     - tests/test_local.py; bench local
+     - 17 gates are moved in the extraction (16 fingers of XM6 and XM20), 2 in
+       the schematic.
+   * - 13
+     - An ideal bias source in the core-alone bench biases the core off-corner.
+     - serious
+     - The core-alone bench takes its bias from the bias generator's schematic.
+     - row core_phase_margin in signoff/adfbamp_core.toml
+     - 67.9 deg at ss_cold, 120 pF, the worst of 15 runs. The row stays on
+       signoff/pending, because the sign-off passes no row of kind analog whose
+       bench holds an undrawn cell.
+   * - 14
+     - Worked by hand from the plan's pole positions, the local loop has an
+       integrator, a zero at (a/b) gm8/CL and a pole at vf. With the zero at
+       3 to 4.5 GBW and the vf pole at 4 GBW its margin is near zero at any
+       crossing, and resizing inside those targets cannot cure it.
+     - serious
+     - The same repair as finding 8. The local loop is budgeted on its own at
+       80 to 120 pF, and its crossing is placed by gm6 and the v2 capacitance
+       between the zero and the vf pole.
+     - as finding 8
+     - as finding 8

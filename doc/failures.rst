@@ -118,3 +118,26 @@ edge is now 30 mV at ss_cold into 120 pF, because vf sits at half its former
 level. The diode still keeps 37% of its quiescent current there (42% before),
 so the plan's 50 mV floor on vf is not kept, while the ratio that it protects
 is about the same.
+
+Core wiring open at every metal4 riser
+--------------------------------------
+
+The first drawing of the core drew its via3 contacts at the 0.2 um size of the
+cut. Magic's via3 contact must be at least 0.32 um, so no cut was written, and
+LVS of the core found 30 nets against 15, with every block's supply, bias and
+signal pads left apart from the tracks. The via3 contacts are now 0.32 um.
+
+Substrate shorted to the input
+------------------------------
+
+The riser that joins the two vss tracks ran 0.2 um from the riser of inp and
+overlapped its metal4 landing, so LVS reported vss and inp shorted (that net
+being the substrate's). The vss riser was moved 1.5 um further out.
+
+Pair dummies kept by LVS
+------------------------
+
+With their gates on vss, the end dummies of the stage-1 input pair formed an
+extra device between tail and vss that netgen did not drop. Their gate, source
+and drain are all on tail now, so the diffusion stays continuous to the row
+ends and LVS drops them as shorted.
