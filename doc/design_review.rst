@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases at
 the worst corner with real loads. Each finding below was fixed in the plan, and
 the fix was then carried into the circuit. The last column gives what the
-covering run showed at tt, from ``signoff run signoff/adfbamp.toml --only spec``
-and ``signoff sim signoff/adfbamp.toml op --corner tt`` on the schematic
-netlists with estimated wire loads.
+covering run shows at tt for the circuit as it now stands, from ``signoff run
+signoff/adfbamp.toml --only spec`` on the extraction of the drawn core, and
+from ``signoff sim signoff/adfbamp.toml op --corner tt --schematic`` for device
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +30,9 @@ netlists with estimated wire loads.
        1 GHz and its phase margin is wrapped, so a phase that climbs past 0
        reads as a negative margin.
      - rows gain_margin and quiet, and the crossings figure of the loop bench
-     - gain margin 30.5, 33.1 and 35.1 dB at 80, 100 and 120 pF, one unity
-       crossing, quiet 0.0015 mV. The worst gain margin over corners is
-       30.1 dB (ff_hot, 80 pF).
+     - gain margin 26.4, 26.0 and 25.3 dB at 80, 100 and 120 pF, one unity
+       crossing, quiet 0.0009 mV. The worst gain margin over corners is
+       24.4 dB (ff_cold, 120 pF).
    * - 2
      - (a/b) gm8/CL is a pole of the main loop. With replica ratio x = 0.8 it
        sits at 1.24 GBW at 120 pF and the phase margin is at most 51 deg.
@@ -42,19 +43,19 @@ netlists with estimated wire loads.
        recorded in doc/failures.rst: a lower x moves the pole up.
      - row phase_margin at 80, 100 and 120 pF at every corner, replica_ratio in
        the op and offset benches
-     - phase margin 80.5, 77.9 and 75.5 deg, worst 74.5 deg (ss_cold, 120 pF),
+     - phase margin 73.8, 71.3 and 68.9 deg, worst 67.9 deg (ss_cold, 120 pF),
        x = 0.39
    * - 3
      - The MOSCAP leaves strong inversion at ss_cold (v1 0.98 V, vf 0.25 V,
        margin 0.10 V) and Cc falls by about 14%.
      - serious
-     - Wide lvt mirror (30/2.5) and lvt stage 2 (80/1) keep v1 at 1.11 V at
-       ss_cold. vf at ss_cold is 0.16 V, above the plan's 0.14 V, but the
-       margin that the bound protects is kept.
-     - moscap_margin_mv in the op bench at every corner, margin_min_mv per edge
-       in the step bench
-     - margin 0.65 V, MOSCAP 841 fF. At ss_cold the margin is 0.34 V at DC and
-       0.16 V at least during a falling edge into 120 pF.
+     - Wide lvt mirror (30/2.5) and lvt stage 2 (80/1) keep v1 at 1.14 V at
+       ss_cold, and vf sits at 0.08 V there, below the plan's 0.14 V.
+     - moscap_margin_mv in the op bench at every corner, vgc_min_mv (the least
+       gate-channel voltage) per edge in the step bench
+     - margin 0.80 V, MOSCAP 848 fF. At ss_cold the margin is 0.47 V at DC, and
+       the gate-channel voltage stays at 0.99 V or more during a falling edge
+       into 120 pF, 0.40 V above the 0.59 V threshold.
    * - 4
      - Falling slew at ss_cold is below the input's edge rate, so M8 cuts off,
        v1 winds down and out undershoots.
@@ -63,9 +64,9 @@ netlists with estimated wire loads.
        that was added after the windup was seen from power-up.
      - rows settling and no_reversal at every corner, overshoot_mv per edge in
        the step bench
-     - settling 2.84 us, no reversal, 15.8 mV rising and 17.3 mV falling
+     - settling 2.44 us, no reversal, 19.0 mV rising and 23.5 mV falling
        overshoot at 100 pF. At ss_cold into 120 pF the falling overshoot is
-       44.9 mV and the settling 2.87 us.
+       83.2 mV and the settling 3.73 us.
    * - 5
      - The vf window at ss_cold is narrower than a step needs, so rising
        edges drive vf to 0 and open the outer loop.
@@ -74,8 +75,9 @@ netlists with estimated wire loads.
        doubles on a rising edge.
      - vf_min_mv and margin_min_mv per edge in the step bench, v1 and vf per
        seed in the offset bench
-     - least vf 120 mV on the rising and 189 mV on the falling edge at 100 pF.
-       The least over corners and loads is 68 mV (ss_cold, 120 pF).
+     - least vf 54 mV on the rising and 88 mV on the falling edge at 100 pF.
+       The least over corners and loads is 25 mV (ss_cold, 120 pF), where the
+       diode keeps 31% of its quiescent current (doc/failures.rst).
    * - 6
      - The start-up bench could pass a broken generator: a release threshold
        that never releases at ff_hot, or a dead generator timed at the run's
@@ -86,8 +88,10 @@ netlists with estimated wire loads.
        start-up device whose gate-source voltage is still above 0.25 V.
      - row startup with 30 seeds at every corner, and the tests of
        benches/measure.py for each sentinel
-     - 10.6 to 10.7 us over 30 seeds, resistor voltage 1.76 UT, start-up gate
-       at 10 mV. The worst over corners is 11.7 us (ss_cold).
+     - 10.6 to 10.7 us over 30 seeds, resistor voltage 1.75 to 1.86 UT,
+       start-up gate at 8 to 10 mV. The worst over corners is 11.7 us
+       (ss_cold). The planted fault tests/faults/startup_never_released.patch
+       fails row startup.
    * - 7
      - A summed replica current makes the inner loop regenerative.
      - minor
@@ -101,8 +105,9 @@ netlists with estimated wire loads.
 Checked and found sound in the review: the loop signs, stage-1 and pair tail
 headroom at 0.8 V and ss_cold, stage-2 and M8 headroom, systematic offset, the
 feedforward from inp, offset and MOSCAP area, and the CPU time of a whole run.
-The runs agree: at ss_cold with inp at 0.8 V the stage-1 tail has 0.23 V and
-the pair tail 0.16 V of drain voltage, and the systematic output error is under 0.11 mV at every corner.
+The runs agree: at ss_cold with inp at 0.8 V the stage-1 tail has 0.25 V and
+the pair tail 0.16 V of drain voltage (op bench, ``--schematic``), and the
+systematic output error is under 0.3 mV at every corner.
 
 Second round: the first cut and the plan for its layout
 -------------------------------------------------------
