@@ -4,6 +4,7 @@ MAIN_BENCHES := function loop step
 PYTHON ?= python3
 SHELL := /bin/bash
 
+PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/layout/adfbamp_core.gds

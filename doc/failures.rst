@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was brought up at the typical
-corner and then run over corners. The figures come from ``signoff sim`` runs of
-the named bench on the schematic netlists.
+Each entry is a failure met while the design was brought up at the typical
+corner, run over corners, or drawn. Unless an entry says otherwise, the figures
+come from ``signoff sim`` runs of the named bench on the schematic netlists.
 
 Inner loop unstable through the mirror pole
 -------------------------------------------

@@ -1,6 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/adfbamp_core.tcl
-
 set here [file dirname [file normalize [info script]]]
 foreach block {adfbamp_stage1 adfbamp_stage2 adfbamp_stage3 adfbamp_fb adfbamp_diode} {
     source [file join $here $block.tcl]
@@ -56,6 +53,15 @@ proc pin {name layer x y} {
 proc port_pin {name layer x y} {
     pin $name $layer $x $y
     port make
+}
+# Pad to pad on metal3 through the gap column x, with a riser there to the track
+proc jog {from to x track} {
+    lassign $from xa ya
+    lassign $to xb yb
+    rect m3 $xa [expr {$ya - 0.3}] [expr {$x + 0.3}] [expr {$ya + 0.3}]
+    rect m3 [expr {$x - 0.3}] [expr {min($ya, $yb) - 0.3}] [expr {$x + 0.3}] [expr {max($ya, $yb) + 0.3}]
+    rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] $xb [expr {$yb + 0.3}]
+    riser $x $ya $track
 }
 proc stack {x y} {
     foreach {kind half} {mcon 0.085 via1 0.13} {
@@ -133,23 +139,11 @@ riser 15.5 $y $y_ibias
 
 # V1
 # Stage 1 to stage 2 in the gap between them, then down to the MOSCAP's gate
-lassign [at $s1 30.2 8.1] xa ya
-lassign [at $s2 0.6 11.945] xb yb
-set xg 31.9
-rect m3 $xa [expr {$ya - 0.3}] [expr {$xg + 0.3}] [expr {$ya + 0.3}]
-rect m3 [expr {$xg - 0.3}] [expr {$ya - 0.3}] [expr {$xg + 0.3}] [expr {$yb + 0.3}]
-rect m3 [expr {$xg - 0.3}] [expr {$yb - 0.3}] $xb [expr {$yb + 0.3}]
-riser $xg $ya $y_v1
+jog [at $s1 30.2 8.1] [at $s2 0.6 11.945] 31.9 $y_v1
 riser {*}[at $fb 38.9 17.935] $y_v1
 
 # V2
-lassign [at $s2 32.5 9.075] xa ya
-lassign [at $s3 0.6 20.935] xb yb
-set xg 67.6
-rect m3 $xa [expr {$ya - 0.3}] [expr {$xg + 0.3}] [expr {$ya + 0.3}]
-rect m3 [expr {$xg - 0.3}] [expr {$ya - 0.3}] [expr {$xg + 0.3}] [expr {$yb + 0.3}]
-rect m3 [expr {$xg - 0.3}] [expr {$yb - 0.3}] $xb [expr {$yb + 0.3}]
-riser $xg $ya $y_v2
+jog [at $s2 32.5 9.075] [at $s3 0.6 20.935] 67.6 $y_v2
 riser {*}[at $fb 9.4 18.35] $y_v2
 
 # OUTPUT
