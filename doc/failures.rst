@@ -112,8 +112,9 @@ are quoted at 80 pF, the worst load.
    45.8 deg and 15.4 dB. This is the circuit now.
 
 The same cut still has a conditionally stable dip near 400 to 600 kHz, where
-the phase passes -180 deg with 29 to 35 dB of loop gain. Its gain-reduction
-margin is printed by bench local and gates nothing. The least vf on a rising
+the phase passes -180 deg with 29 to 35 dB of loop gain (26 to 30 dB between
+360 and 720 kHz on the extracted core). Its gain-reduction margin is printed by
+bench local and gates nothing. The least vf on a rising
 edge is now 30 mV at ss_cold into 120 pF (25 mV on the extracted core), because
 vf sits at half its former level. The diode still keeps 37% of its quiescent
 current there (31% on the extracted core, 42% in the first cut), so the plan's

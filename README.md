@@ -55,8 +55,8 @@ seeds.
 | Supply rejection at DC (stretch) | at least 60 dB | 74.8 dB | 74.6 dB | ff_hot | met |
 
 The same spec run prints more figures for the datasheet. The local loop also
-has a conditionally stable dip near 400 to 700 kHz, where the phase passes
--180 deg with 27 to 35 dB of loop gain (bench local, `gain_reduction_db`).
+has a conditionally stable dip between 360 and 720 kHz, where the phase passes
+-180 deg with 26 to 30 dB of loop gain (bench local, `gain_reduction_db`).
 From power-up, the output peaks at 1.28 V at ff_cold, 8 us after the start of
 the supply ramp, and at 0.91 V at tt (bench function, `powerup_peak_mv`, into
 100 pF).
