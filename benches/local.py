@@ -76,8 +76,7 @@ def cut_gates(body):
         if words[0][0].lower() in "xm":
             master, nodes = instance_master(words)
             if master == CUT_MODEL and len(nodes) == 4 and nodes[1] == CUT_NET:
-                gate = 1 + [i for i, word in enumerate(words[1:]) if "=" not in word][1]
-                words[gate] = LOAD_NET
+                words[2] = LOAD_NET
                 line = " ".join(words)
                 moved += 1
         edited.append(line)
