@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/layout/adfbamp_core.gds
 
-.PHONY: all typical test deps unit layout signoff clean op png
+.PHONY: all typical test deps unit layout signoff clean op png plots model-params records
 
 all: typical
 
@@ -72,3 +72,37 @@ op:
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) op --corner $$corner --schematic || exit 1; \
 	done
+
+# DATASHEET PLOTS
+# Each bench gets its own run folder, and -j 2 keeps to two simulations at a time.
+# The loops, steps and power-up are on the extracted core, the operating points
+# on the schematic (the op bench reads device parameters).
+PLOTS := build/plots
+comma := ,
+empty :=
+space := $(empty) $(empty)
+ALL_CORNERS := $(subst $(space),$(comma),$(CORNERS))
+
+plots: layout
+	signoff sim $(CONFIG) loop --corner tt,ss_cold --at cload=100p,120p -j 2 --out $(PLOTS)/loop
+	signoff sim $(CONFIG) local --corner tt,ff_hot --at cload=80p,100p -j 2 --out $(PLOTS)/local
+	signoff sim $(CONFIG) step --corner tt,ss_cold --at cload=80p,120p -j 2 --out $(PLOTS)/step
+	signoff sim $(CONFIG) function --corner tt,ff_cold -j 2 --out $(PLOTS)/function
+	signoff sim $(CONFIG) op --corner $(ALL_CORNERS) --schematic -j 2 --out $(PLOTS)/op
+	signoff sim $(CONFIG) moscap --corner $(ALL_CORNERS) -j 2 --out $(PLOTS)/moscap
+	$(PYTHON) doc/plots.py --runs $(PLOTS) --out doc
+
+# REAL-NUMBER MODEL
+# One parameter file a corner for the chip's simulations, each from a run of the
+# model bench, which also prints the model against the transistors there.
+model-params: layout
+	@mkdir -p model/params
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
+	  cp build/model/$$corner/spec/model/$$corner/adfbamp_params.txt model/params/$$corner.txt; \
+	done
+
+# Records too long for CI, through the model from the committed parameter files.
+# A record that fails is written into the table as such.
+records:
+	$(PYTHON) model/records.py --params model/params --out doc/model_records.txt

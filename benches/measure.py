@@ -143,8 +143,10 @@ def along(values, segments, fractions):
 
 def measure_loop(args):
     data = read_table(default_path("loop", args.file), "frequency", complex_=["t"])
-    frequency, gain = data["frequency"], data["t"]
+    return loop_figures(data["frequency"], data["t"])
 
+
+def loop_figures(frequency, gain):
     magnitude = np.abs(gain)
     if np.any(magnitude == 0):
         raise MeasureError("loop: |T| is exactly zero at some frequency")
@@ -192,18 +194,11 @@ def measure_loop(args):
 
 # STEP RESPONSE
 
-def measure_step(args):
-    edges, stop = args.edges, args.stop
+def step_edges(time, vin, out, edges, stop, step, band):
+    """Each edge's window, levels and settling time, after checking it against the step."""
     if np.any(np.diff(edges) <= 0) or edges[-1] >= stop:
-        raise MeasureError("step: --edges must increase and end before --stop")
-    for name in ("step", "band", "quiet"):
-        if not getattr(args, name) > 0:
-            raise MeasureError(f"step: --{name} must be positive")
-    quiet = args.quiet * US
-    data = read_table(default_path("step", args.file), "time", real=["vin", "out", "vf", "vgc"])
-    time = data["time"]
-
-    settles, reversals, per_edge = [], [], []
+        raise MeasureError("step: the edges must increase and end before the stop time")
+    found = []
     for index, edge in enumerate(edges):
         number = index + 1
         label = f"step: edge {number}"
@@ -213,25 +208,40 @@ def measure_step(args):
             raise MeasureError(f"{label}: window shorter than 1 us")
 
         # Check the edge against the declared direction and size before trusting the window.
-        vin_move = (mean(time, data["vin"], end - US, end, label)
-                    - float(np.interp(edge, time, data["vin"])))
-        if not 0.5 * args.step <= direction * vin_move <= 1.5 * args.step:
+        vin_move = mean(time, vin, end - US, end, label) - float(np.interp(edge, time, vin))
+        if not 0.5 * step <= direction * vin_move <= 1.5 * step:
             raise MeasureError(f"{label}: vin moves {vin_move * 1e3:+.1f} mV, expected "
-                               f"{direction * args.step * 1e3:+.1f} mV")
-        final = mean(time, data["out"], end - US, end, label)
-        start = float(np.interp(edge, time, data["out"]))
-        if direction * (final - start) < 0.5 * args.step:
+                               f"{direction * step * 1e3:+.1f} mV")
+        final = mean(time, out, end - US, end, label)
+        start = float(np.interp(edge, time, out))
+        if direction * (final - start) < 0.5 * step:
             raise MeasureError(f"{label}: out moves {(final - start) * 1e3:+.1f} mV and does not "
                                "follow vin")
+        settle = settle_time(time, out, edge, end, final, band * step, label)
+        found.append({"number": number, "direction": direction, "edge": edge, "end": end,
+                      "start": start, "final": final, "settle": settle - edge, "label": label})
+    return found
 
+
+def measure_step(args):
+    edges, stop = args.edges, args.stop
+    for name in ("step", "band", "quiet"):
+        if not getattr(args, name) > 0:
+            raise MeasureError(f"step: --{name} must be positive")
+    quiet = args.quiet * US
+    data = read_table(default_path("step", args.file), "time", real=["vin", "out", "vf", "vgc"])
+    time = data["time"]
+
+    settles, reversals, per_edge = [], [], []
+    for found in step_edges(time, data["vin"], data["out"], edges, stop, args.step, args.band):
+        edge, end, label, direction = found["edge"], found["end"], found["label"], found["direction"]
         _, out = window(time, data["out"], edge, end, label)
         _, vf = window(time, data["vf"], edge, end, label)
         _, vgc = window(time, data["vgc"], edge, end, label)
-        settle = settle_time(time, data["out"], edge, end, final, args.band * args.step, label)
-        settles.append(settle - edge)
-        reversals.append(max(0.0, float(np.max(direction * (start - out)))))
-        per_edge.append((number,
-                         max(0.0, float(np.max(direction * (out - final)))),
+        settles.append(found["settle"])
+        reversals.append(max(0.0, float(np.max(direction * (found["start"] - out)))))
+        per_edge.append((found["number"],
+                         max(0.0, float(np.max(direction * (out - found["final"])))),
                          float(vf.min()),
                          float(vgc.min())))
 

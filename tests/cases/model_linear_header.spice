@@ -1,0 +1,1 @@
+* No device models: the linear stages need none

@@ -1,0 +1,158 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "doc"))
+
+import plots  # noqa: E402
+
+
+def place(runs, bench, corner, cload, case, name=None):
+    folder = plots.run_folder(runs, bench, corner, cload)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / case, folder / (name or f"{bench}.txt"))
+
+
+def full_tree(runs):
+    for corner, cload in plots.LOOP_RUNS:
+        place(runs, "loop", corner, cload, "plots_loop.txt")
+    for corner, cload in plots.LOCAL_RUNS:
+        place(runs, "local", corner, cload, "plots_loop.txt")
+    for corner, cload in plots.STEP_RUNS:
+        place(runs, "step", corner, cload, "plots_step.txt")
+    for corner in plots.POWERUP_RUNS:
+        place(runs, "function", corner, None, "plots_function.txt")
+    for corner in plots.CORNERS:
+        place(runs, "moscap", corner, None, "plots_moscap.txt")
+        place(runs, "moscap", corner, None, "plots_moscap_run.log", "run.log")
+        place(runs, "op", corner, None, "plots_op_run.log", "run.log")
+
+
+# TABLES
+
+def test_run_folder_layout():
+    assert plots.run_folder("build/plots", "loop", "ss_cold", "120p") == \
+        Path("build/plots/loop/spec/loop/ss_cold_cload_120p")
+    assert plots.run_folder("build/plots", "function", "ff_cold") == \
+        Path("build/plots/function/spec/function/ff_cold")
+
+
+def test_loop_table_read_back(tmp_path):
+    place(tmp_path, "loop", "tt", "100p", "plots_loop.txt")
+    data = plots.table(tmp_path, "loop", "tt", "100p", "frequency", complex_=["t"])
+    assert list(data["frequency"]) == [1, 10, 100, 1e3, 1e4]
+    db, phase = plots.gain_curves(data["t"])
+    assert db == pytest.approx([60, 40, 20, 0, -20], abs=1e-6)
+    # -190 and -260 deg are stored as +170 and +100, so this needs the unwrap
+    assert phase == pytest.approx([0, -90, -170, -190, -260], abs=1e-6)
+
+
+def test_step_table_columns(tmp_path):
+    place(tmp_path, "step", "ss_cold", "80p", "plots_step.txt")
+    data = plots.table(tmp_path, "step", "ss_cold", "80p", real=["vin", "out", "vf", "vgc"])
+    row = list(data["time"]).index(41e-6)
+    assert (data["vin"][row], data["out"][row], data["vf"][row], data["vgc"][row]) == \
+        pytest.approx((1.0, 0.95, 0.0501, 1.3504))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="no table .*tt_cload_100p/loop.txt"):
+        plots.table(tmp_path, "loop", "tt", "100p", "frequency", complex_=["t"])
+
+
+@pytest.mark.parametrize("case, bench, options", [
+    ("plots_truncated.txt", "loop", {"scale": "frequency", "complex_": ["t"]}),
+    ("plots_wrong_columns.txt", "step", {"real": ["vin", "out", "vf", "vgc"]}),
+    ("plots_step.txt", "loop", {"scale": "frequency", "complex_": ["t"]}),
+], ids=["truncated", "column_missing", "wrong_bench"])
+def test_garbled_table_fails(tmp_path, case, bench, options):
+    place(tmp_path, bench, "tt", "100p", case)
+    with pytest.raises(plots.PlotError):
+        plots.table(tmp_path, bench, "tt", "100p", **options)
+
+
+def test_window_not_covered_fails(tmp_path):
+    place(tmp_path, "function", "tt", None, "plots_function.txt")
+    data = plots.table(tmp_path, "function", "tt", real=["vin", "out", "idd"])
+    held = plots.span(data, "time", 0, 40e-6, "function tt")
+    assert held["time"][-1] == 40e-6 and held["idd"][2] == pytest.approx(900e-6)
+    with pytest.raises(plots.PlotError, match="not over"):
+        plots.span(data, "time", 0, 150e-6, "function tt")
+
+
+# PRINTED FIGURES AND OPERATING POINTS
+
+def test_printed_figures():
+    found = plots.printed(CASES / "plots_op_run.log", ["node_v1_mv", "node_vf_mv", "moscap_vth_mv"])
+    assert found == {"node_v1_mv": 1451.9, "node_vf_mv": 97.4, "moscap_vth_mv": 551.2}
+
+
+def test_printed_figure_missing_fails():
+    with pytest.raises(plots.PlotError, match="no knee_mv"):
+        plots.printed(CASES / "plots_op_run.log", ["node_v1_mv", "knee_mv"])
+
+
+def test_printed_figure_twice_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "plots_moscap_run.log").read_text() * 2)
+    with pytest.raises(plots.PlotError, match="twice"):
+        plots.printed(log, ["knee_mv"])
+
+
+def test_printed_figure_not_a_number_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "plots_moscap_run.log").read_text().replace("426.35", "426.35.1"))
+    with pytest.raises(plots.PlotError, match="not a number"):
+        plots.printed(log, ["knee_mv"])
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="cannot read"):
+        plots.printed(tmp_path / "run.log", ["knee_mv"])
+
+
+def test_operating_point_on_curve(tmp_path):
+    place(tmp_path, "moscap", "tt", None, "plots_moscap.txt")
+    curve = plots.table(tmp_path, "moscap", "tt", scale="vgc", real=["cgc", "cgg"])
+    vgc, cgc = plots.operating_point(curve, {"node_v1_mv": 1451.9, "node_vf_mv": 97.4}, "tt")
+    assert vgc == pytest.approx(1.3545)
+    assert cgc == pytest.approx(820e-15 + 0.1545 / 0.3 * 30e-15, rel=1e-6, abs=0)
+
+
+def test_operating_point_outside_sweep_fails(tmp_path):
+    place(tmp_path, "moscap", "tt", None, "plots_moscap.txt")
+    curve = plots.table(tmp_path, "moscap", "tt", scale="vgc", real=["cgc", "cgg"])
+    with pytest.raises(plots.PlotError, match="outside the sweep"):
+        plots.operating_point(curve, {"node_v1_mv": 97.4, "node_vf_mv": 1451.9}, "tt")
+
+
+# WHOLE SCRIPT
+
+def test_every_plot_drawn(tmp_path):
+    runs, out = tmp_path / "runs", tmp_path / "doc"
+    full_tree(runs)
+    out.mkdir()
+    assert plots.main(["--runs", str(runs), "--out", str(out)]) == 0
+
+    from PIL import Image
+    for name in ("loop", "local", "step", "powerup", "moscap"):
+        path = out / f"{name}.png"
+        with Image.open(path) as image:
+            assert image.size == (640, 400)
+            assert image.info.get("Software") == "doc/plots.py"
+        assert path.stat().st_size < 80_000
+
+
+def test_one_missing_table_draws_nothing(tmp_path, capsys):
+    runs, out = tmp_path / "runs", tmp_path / "doc"
+    full_tree(runs)
+    (plots.run_folder(runs, "moscap", "ff_hot") / "moscap.txt").unlink()
+    out.mkdir()
+    assert plots.main(["--runs", str(runs), "--out", str(out)]) == 1
+    assert "ff_hot/moscap.txt" in capsys.readouterr().err
+    assert not list(out.iterdir())
