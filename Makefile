@@ -27,7 +27,7 @@ test: deps unit layout signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice magic signoff; do \
+	@for tool in ngspice magic verilator signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
 

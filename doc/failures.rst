@@ -142,3 +142,28 @@ With their gates on vss, the end dummies of the stage-1 input pair formed an
 extra device between tail and vss that netgen did not drop. Their gate, source
 and drain are all on tail now, so the diffusion stays continuous to the row
 ends and LVS drops them as shorted.
+
+False right-half-plane zero from a lumped stage
+-----------------------------------------------
+
+The first extraction took each stage's admittances at one frequency (1 kHz)
+and carried them as G + sC. Stage 1's transadmittance from inn to v1 then came
+out as gm1 - s 235 fF, which put a right-half-plane zero at 1.96 MHz in the
+model's network, next to a pole at 1.89 MHz. The 235 fF was no capacitor. It
+was the first-order trace of the mirror's pole near 1 MHz, which halves the
+inp-side current at high frequency and forms a pole-zero doublet in the left
+half plane. Each stage is now swept from 1 mHz to 1 GHz, and the network is
+solved at every frequency with the measured admittances, so the doublet stays
+what it is. The network then crosses unity at 307.2 kHz with 70.7 deg at tt,
+against 305.5 kHz and 71.3 deg from the transistors' loop bench.
+
+Fitted zero wandering with the fit's start
+------------------------------------------
+
+Fitting the pair and the zero together to the network's loop gain from a fifth
+to three times the crossing left the zero anywhere from 6.6 to 29 MHz, with
+the pair moving to match and fit errors of 0.04 and 0.18 deg in the two fits
+whose error was printed, because that band does not fix three parameters. The zero is now the lowest gm over
+gate-drain capacitance of stages 2 and 3 (208 MHz at tt, stage 2, extracted
+coupling included), and only the pair is fitted (2.42 MHz, q 0.38, worst error
+0.12 deg).

@@ -8,7 +8,10 @@ Multi-stage CMOS amplifier frequency compensation using a single MOSCAP
 (Section 2), in which one 0.84 pF nfet_01v8 MOSCAP in series with a
 differential feedback block closes both Miller loops. Every block is
 transistors from the PDK, and there is no trim. The amplifier core, bias
-excluded, is drawn in Magic, and every row is judged on its extraction.
+excluded, is drawn in Magic, and every row is judged on its extraction. A
+real-number SystemVerilog model, whose parameters come from the transistors'
+operating points at each corner, serves the chip's simulations. The datasheet
+is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
                  +---------------------- feedback block (fb) ----------------------+
@@ -50,7 +53,7 @@ seeds.
 | Bias start-up after a 10 us ramp, 30 seeds | at most 20 us | 11.7 us | 11.7 us | ss_cold | met |
 | Output error at 0.8, 0.9 and 1.0 V, tt | at most 12 mV | 0.069 mV | 0.084 mV | tt | met |
 | Output error at 0.8, 0.9 and 1.0 V | at most 12 mV | 0.25 mV | 0.27 mV | ff_hot | met |
-| Model against transistors, unity-gain bandwidth | within 15% | | | | not built |
+| Model against transistors, unity-gain bandwidth, tt | within 15% | | 0.52% | tt, model against the extraction | met |
 | Input noise at 1 kHz (stretch) | at most 150 nV/rtHz | 351 nV/rtHz | 355 nV/rtHz | ss_hot | missed |
 | Supply rejection at DC (stretch) | at least 60 dB | 74.8 dB | 74.6 dB | ff_hot | met |
 
@@ -61,13 +64,37 @@ From power-up, the output peaks at 1.28 V at ff_cold, 8 us after the start of
 the supply ramp, and at 0.91 V at tt (bench function, `powerup_peak_mv`, into
 100 pF).
 
-What is not done yet stands in `signoff/pending`, which CI prints: the
-real-number model, its bench and its planted fault, the datasheet, the missed
-stretch row, and the row core_phase_margin, which the sign-off cannot pass
-while its bench holds the undrawn bias generator. That row's figure is met on
-the extraction (67.9 deg at ss_cold, 120 pF). Design failures met so far are
-in `doc/failures.rst`, and the design review with the run that covers each
-finding is in `doc/design_review.rst`.
+The extracted column and the model row were run again by `signoff run
+signoff/adfbamp.toml` at commit 0daadaa, with the same figures, and that run
+caught its three planted faults and ended SIGNOFF PASS. What is not met
+stands in `signoff/pending`, which CI prints: the missed stretch row, and the
+row core_phase_margin, which the sign-off cannot pass while its bench holds the
+undrawn bias generator. That row's figure is met on the extraction (67.9 deg at
+ss_cold, 120 pF). Design failures met so far are in `doc/failures.rst`, and the
+design review with the run that covers each finding is in
+`doc/design_review.rst`.
+
+## Real-number model
+
+`model/adfbamp.sv` models the buffer with the cell's ports as reals (inn tied
+to out by the user). It implements the loop gain's dominant pole, its
+non-dominant pole pair and its right-half-plane zero, the block's feedforward
+from inp, the stage-1 tail limit and the slew limits of both edges (the sink
+falling, the output device rising), in 1 ns steps. It reads one parameter file
+a corner, given by the plusarg `+adfbamp_params=model/params/tt.txt`.
+
+`model/extract.py` writes those files. It runs the buffer's operating point on
+the simulated netlist, sweeps each stage alone from its schematic at that
+operating point, adds the extraction's wire capacitance, solves the network for
+the loop gain and reduces it to the model's poles and zero. The model bench
+(`benches/model.py`, row model_ugb) then runs the transistors' loop and step and
+the model under Verilator at the same corner. At tt the model crosses unity at
+307.1 kHz against 305.5 kHz, with 71.3 deg of phase margin on both sides
+(`make model-params`, which runs the bench at every corner: 0.5 to 3.3% apart).
+The model's tests are in `tests/test_extract.py` and `tests/test_model.py`.
+
+The buffer has no logic (no enable, trim or clock), so there is no RTL beyond
+the model, no reset test and no OpenROAD flow.
 
 ## Drawn core
 
@@ -111,10 +138,13 @@ sensitive to, stays near its estimate.
 | Command | What it does |
 |---|---|
 | `make` | draws the core, then runs the function, loop and step benches at tt through `signoff sim` and prints their tables |
-| `make test` | installs the Python packages, runs the tests of the measurement scripts, draws the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
+| `make test` | installs the Python packages, runs the tests of the measurement scripts, the extraction and the model, draws the core, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
 | `make layout` | draws the core with Magic into `build/layout/adfbamp_core.gds` (never committed) |
 | `make png` | draws the core and renders `doc/adfbamp_core.png` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make op` | the operating-point bench at every corner on the schematic, with node voltages, saturation spare of every device and the DC budget lines (replica ratio, MOSCAP threshold and margin) |
+| `make model-params` | the model bench at every corner, copying each corner's parameter file to `model/params/` |
+| `make records` | the records too long for CI, through the model from `model/params/`: settling against step size and 1 ms of the reference, into `doc/model_records.txt` |
+| `make plots` | the runs behind the datasheet's plots, then `doc/plots.py`, which draws them into `doc/` |
 
 `.ci/run` calls `make test`.
 
@@ -149,6 +179,7 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | tests/faults/fb_outer_pair_swapped.patch | the layout script exchanges the feedback block's out and inp pads, so the outer loop turns positive | row function_tt (509 mV error at tt), signoff/adfbamp.toml |
 | tests/faults/startup_never_released.patch | the start-up sense device is drawn at 0.42 um in place of 20 um, so the start-up branch never turns off | row startup (999 us, bias current 10 times high), signoff/adfbamp.toml |
 | tests/faults/moscap_gate_open.patch | the riser from the MOSCAP's gate pad to v1 is left out of the layout script | lvs, signoff/adfbamp_core.toml |
+| tests/faults/stage1_tail_schematic_only.patch | the stage-1 tail is set back to a whole unit in the schematic but not in the drawn core, so the model, which takes its stages from the schematic, moves and the transistors do not | row model_ugb (96% apart at tt), signoff/adfbamp.toml |
 
 ## Tools
 
@@ -156,8 +187,9 @@ Each is a patch that `signoff run` applies to a copy of the project.
 - Magic 8.3 with the kit's device generators, for the layout; `signoff` runs
   Magic's and KLayout's DRC, netgen's LVS and Magic's extraction.
 - KLayout's Python module (`$PYTHON_EXE`), for the picture of the core only.
-- Python 3.11 with numpy and pytest (installed by `make test` from
-  `requirements.txt`).
+- Verilator 5.046 with `--binary --timing`, for the model.
+- Python 3.11 with numpy, pytest and matplotlib (installed by `make test` from
+  `requirements.txt`; matplotlib draws the datasheet's plots).
 - `signoff`, the project's sign-off. It runs the benches at every corner and
   with fixed-seed mismatch and holds each figure to the specification. Only a
   last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
