@@ -383,7 +383,8 @@ Real-number model
 -----------------
 
 ``model/adfbamp.sv`` is a real-number SystemVerilog model of the buffer for
-the chip's simulations, run under Verilator 5 with ``--timing``. It has the
+the chip's simulations, run under Verilator 5 with ``--timing`` and compiled
+with the package ``model/adfbamp_text.sv``. It has the
 cell's ports (``real inp, inn, out``), and the integrator ties inn to out. Its
 loop gain is::
 

@@ -7,7 +7,7 @@ module adfbamp (
   output real out
 );
 
-  // The 1 ns step is small against the pair, because f0 is at most a few MHz and w0 STEP stays well under 0.05.
+  // A 1 ns step is small against the highest pole, the pair's upper one at 4.6 to 6.1 MHz over corners (w STEP under 0.04).
   localparam real STEP = 1e-9;  // s
   localparam real PI = 3.141592653589793;
   localparam real STEP_LIMIT = 0.5;  // largest w0 STEP accepted
@@ -26,58 +26,6 @@ module adfbamp (
   bit  started;
 
   // PARAMETER FILE
-
-  function automatic bit blank(input byte character);
-    return character == " " || character == "\t" || character == "\r" || character == "\n";
-  endfunction
-
-  function automatic bit digit(input byte character);
-    return character >= "0" && character <= "9";
-  endfunction
-
-  // Words of a line: returns how many, with the first two.
-  function automatic int split(input string line, output string first, output string second);
-    int count = 0;
-    int i = 0;
-    int start;
-
-    first = "";
-    second = "";
-    while (i < line.len()) begin
-      while (i < line.len() && blank(line.getc(i))) i++;
-      if (i >= line.len()) break;
-      start = i;
-      while (i < line.len() && !blank(line.getc(i))) i++;
-      count++;
-      if (count == 1) first = line.substr(start, i - 1);
-      if (count == 2) second = line.substr(start, i - 1);
-    end
-    return count;
-  endfunction
-
-  // $sscanf takes "1e-6e5" as 1e-6, so the whole word is checked against the number syntax first.
-  function automatic bit number(input string text, output real value);
-    int i = 0;
-    int mantissa = 0;
-    int exponent = 0;
-
-    value = 0.0;
-    if (i < text.len() && (text.getc(i) == "+" || text.getc(i) == "-")) i++;
-    while (i < text.len() && digit(text.getc(i))) begin i++; mantissa++; end
-    if (i < text.len() && text.getc(i) == ".") begin
-      i++;
-      while (i < text.len() && digit(text.getc(i))) begin i++; mantissa++; end
-    end
-    if (mantissa == 0) return 0;
-    if (i < text.len() && (text.getc(i) == "e" || text.getc(i) == "E")) begin
-      i++;
-      if (i < text.len() && (text.getc(i) == "+" || text.getc(i) == "-")) i++;
-      while (i < text.len() && digit(text.getc(i))) begin i++; exponent++; end
-      if (exponent == 0) return 0;
-    end
-    if (i != text.len()) return 0;
-    return $sscanf(text, "%f", value) == 1;
-  endfunction
 
   function automatic bit known(input string key);
     case (key)
@@ -108,7 +56,7 @@ module adfbamp (
     if (file == 0) $fatal(1, "adfbamp: cannot open parameter file %s", path);
     while ($fgets(line, file) > 0) begin
       row++;
-      case (split(line, key, text))
+      case (adfbamp_text::split(line, key, text))
         0: continue;
         2: ;
         default: if (key.getc(0) != "#") $fatal(1, "adfbamp: %s:%0d: expected 'key value'", path, row);
@@ -116,7 +64,7 @@ module adfbamp (
       if (key.getc(0) == "#") continue;
       if (!known(key)) $fatal(1, "adfbamp: %s:%0d: unknown key %s", path, row, key);
       if (values.exists(key)) $fatal(1, "adfbamp: %s:%0d: %s given twice", path, row, key);
-      if (!number(text, value)) $fatal(1, "adfbamp: %s:%0d: %s is not a number", path, row, text);
+      if (!adfbamp_text::number(text, value)) $fatal(1, "adfbamp: %s:%0d: %s is not a number", path, row, text);
       values[key] = value;
     end
     $fclose(file);

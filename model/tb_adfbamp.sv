@@ -12,61 +12,11 @@ module tb_adfbamp;
 
   adfbamp dut (.inp(inp), .inn(inn), .out(out));
 
-  // TEXT
-
-  function automatic bit blank(input byte character);
-    return character == " " || character == "\t" || character == "\r" || character == "\n";
-  endfunction
-
-  function automatic bit digit(input byte character);
-    return character >= "0" && character <= "9";
-  endfunction
-
-  function automatic int split(input string line, output string first, output string second);
-    int count = 0;
-    int i = 0;
-    int start;
-
-    first = "";
-    second = "";
-    while (i < line.len()) begin
-      while (i < line.len() && blank(line.getc(i))) i++;
-      if (i >= line.len()) break;
-      start = i;
-      while (i < line.len() && !blank(line.getc(i))) i++;
-      count++;
-      if (count == 1) first = line.substr(start, i - 1);
-      if (count == 2) second = line.substr(start, i - 1);
-    end
-    return count;
-  endfunction
-
-  // The whole word must be a finite number, because $sscanf stops quietly at the first stray character.
-  function automatic bit number(input string text, output real value);
-    int i = 0;
-    int mantissa = 0;
-    int exponent = 0;
-
-    value = 0.0;
-    if (i < text.len() && (text.getc(i) == "+" || text.getc(i) == "-")) i++;
-    while (i < text.len() && digit(text.getc(i))) begin i++; mantissa++; end
-    if (i < text.len() && text.getc(i) == ".") begin
-      i++;
-      while (i < text.len() && digit(text.getc(i))) begin i++; mantissa++; end
-    end
-    if (mantissa == 0) return 0;
-    if (i < text.len() && (text.getc(i) == "e" || text.getc(i) == "E")) begin
-      i++;
-      if (i < text.len() && (text.getc(i) == "+" || text.getc(i) == "-")) i++;
-      while (i < text.len() && digit(text.getc(i))) begin i++; exponent++; end
-      if (exponent == 0) return 0;
-    end
-    if (i != text.len()) return 0;
-    if ($sscanf(text, "%f", value) != 1) return 0;
-    return value - value == 0.0;
-  endfunction
-
   // PLUSARGS
+
+  function automatic bit finite(input string text, output real value);
+    return adfbamp_text::number(text, value) && value - value == 0.0;
+  endfunction
 
   function automatic string text_argument(input string name);
     string text;
@@ -83,7 +33,7 @@ module tb_adfbamp;
       if (required) $fatal(1, "tb_adfbamp: no +%s", name);
       return fallback;
     end
-    if (!number(text, value)) $fatal(1, "tb_adfbamp: +%s=%s is not a finite number", name, text);
+    if (!finite(text, value)) $fatal(1, "tb_adfbamp: +%s=%s is not a finite number", name, text);
     return value;
   endfunction
 
@@ -97,7 +47,7 @@ module tb_adfbamp;
     end
     if (text.len() == 0 || text.len() > 12) $fatal(1, "tb_adfbamp: +%s=%s is not a count", name, text);
     for (int i = 0; i < text.len(); i++)
-      if (!digit(text.getc(i))) $fatal(1, "tb_adfbamp: +%s=%s is not a count", name, text);
+      if (!adfbamp_text::digit(text.getc(i))) $fatal(1, "tb_adfbamp: +%s=%s is not a count", name, text);
     if ($sscanf(text, "%d", value) != 1) $fatal(1, "tb_adfbamp: +%s=%s is not a count", name, text);
     if (value < 1) $fatal(1, "tb_adfbamp: +%s must be at least 1", name);
     return value;
@@ -118,13 +68,13 @@ module tb_adfbamp;
     if (file == 0) $fatal(1, "tb_adfbamp: cannot open %s", path);
     while ($fgets(line, file) > 0) begin
       row++;
-      case (split(line, first, second))
+      case (adfbamp_text::split(line, first, second))
         0: continue;
         2: ;
         default: if (first.getc(0) != "#") $fatal(1, "tb_adfbamp: %s:%0d: expected 'time value'", path, row);
       endcase
       if (first.getc(0) == "#") continue;
-      if (!number(first, time_point) || !number(second, value))
+      if (!finite(first, time_point) || !finite(second, value))
         $fatal(1, "tb_adfbamp: %s:%0d: not a number", path, row);
       if (time_point < 0.0) $fatal(1, "tb_adfbamp: %s:%0d: negative time", path, row);
       if (points_time.size() > 0 && time_point <= points_time[points_time.size() - 1])

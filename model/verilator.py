@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, read_table  # noqa: E402
 
+TEXT = ROOT / "model" / "adfbamp_text.sv"
 MODEL = ROOT / "model" / "adfbamp.sv"
 TESTBENCH = ROOT / "model" / "tb_adfbamp.sv"
 TOP = "tb_adfbamp"
@@ -48,7 +49,7 @@ def build(folder):
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "verilator.log"
     command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", TOP,
-               "-Mdir", str(folder), "-o", TOP, str(MODEL), str(TESTBENCH)]
+               "-Mdir", str(folder), "-o", TOP, str(TEXT), str(MODEL), str(TESTBENCH)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_TIMEOUT)
     except FileNotFoundError:

@@ -81,7 +81,9 @@ to out by the user). It implements the loop gain's dominant pole, its
 non-dominant pole pair and its right-half-plane zero, the block's feedforward
 from inp, the stage-1 tail limit and the slew limits of both edges (the sink
 falling, the output device rising), in 1 ns steps. It reads one parameter file
-a corner, given by the plusarg `+adfbamp_params=model/params/tt.txt`.
+a corner, given by the plusarg `+adfbamp_params=model/params/tt.txt`. It
+compiles with `model/adfbamp_text.sv`, the text parsing that it shares with its
+testbench `model/tb_adfbamp.sv`.
 
 `model/extract.py` writes those files. It runs the buffer's operating point on
 the simulated netlist, sweeps each stage alone from its schematic at that
