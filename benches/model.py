@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import extract  # noqa: E402
 import verilator  # noqa: E402
+from local import environment  # noqa: E402
 from measure import MeasureError, loop_figures, read_table, step_edges  # noqa: E402
 
 LOOP_DECK = ROOT / "benches" / "loop.sp"
@@ -78,13 +78,6 @@ def model_figures(folder, params, values):
 
 
 # COMMAND LINE
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The real-number model against the transistors.")

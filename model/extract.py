@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -11,6 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+from local import environment, logical_lines, subcircuits as read_subcircuits  # noqa: E402
 from measure import MeasureError, read_table  # noqa: E402
 TOP_CELL = ROOT / "cells" / "adfbamp.spice"
 CORE_CELL = ROOT / "cells" / "adfbamp_core.spice"
@@ -80,42 +80,9 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        stripped = stripped.split(";")[0].split(" $ ")[0].rstrip()
-        if stripped.startswith("+"):
-            if not lines:
-                raise ExtractError("netlist starts with a continuation line")
-            lines[-1] += " " + stripped[1:].strip()
-        elif stripped:
-            lines.append(stripped)
-    return lines
-
-
 def subcircuits(text):
     """Map each subcircuit name to its ports and body lines."""
-    found, current = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise ExtractError(f"nested .subckt {words[1]} inside {current}")
-            current = words[1].lower()
-            found[current] = {"ports": [w.lower() for w in words[2:] if "=" not in w], "body": []}
-        elif keyword == ".ends":
-            if current is None:
-                raise ExtractError(".ends without .subckt")
-            current = None
-        elif current is not None:
-            found[current]["body"].append(line)
-    if current is not None:
-        raise ExtractError(f"subcircuit {current} has no .ends")
-    return found
+    return read_subcircuits(logical_lines(text))
 
 
 def wire_capacitors(cell):
@@ -594,13 +561,6 @@ def write_parameters(path, values, notes, corner, source):
 
 
 # COMMAND LINE
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ExtractError(f"{name} is not set")
-    return value
-
 
 def extract(folder, header, netlist, corner, vdd, vin, cload):
     if not corner:
