@@ -1,0 +1,29 @@
+adfbamp input held outside its range, reached from 0.9 V and back through 10 kOhm into cload
+.options num_threads=1
+.include $ROOT/cells/adfbamp.spice
+.include $ROOT/cells/adfbamp_core.spice
+.param cload=100p vhold=0.5
+
+* SUPPLY RAMP
+vdd vdd 0 pwl(0 0 10u {vdd})
+
+* SOURCE
+* 0.9 V until 30 us, vhold from 31 to 61 us, 0.9 V again from 62 us, 1 us edges
+vsrc src 0 pwl(0 0.9 30u 0.9 31u {vhold} 61u {vhold} 62u 0.9)
+rsrc src inp 10k
+
+* BUFFER AND LOAD
+xdut vdd 0 inp out out adfbamp
+cl out 0 {cload}
+
+.save v(inp) v(out) i(vdd)
+
+.control
+tran 20n 90u 0 50n
+let vin = v(inp)
+let idd = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata hold.txt vin out idd
+.endc
+.end
