@@ -338,6 +338,68 @@ def measure_function(args):
     return figures
 
 
+# HELD INPUT
+
+def measure_hold(args):
+    if not args.hold < args.back:
+        raise MeasureError("hold: --hold must come before --back")
+    if not args.window > 0 or not args.band > 0:
+        raise MeasureError("hold: --window and --band must be positive")
+    data = read_table(default_path("hold", args.file), "time", real=["vin", "out", "idd"])
+    time, vin, out = data["time"], data["vin"], data["out"]
+    window_us = args.window * US
+
+    # The input must sit at its hold level through the window and be back at the end.
+    _, held_in = window(time, vin, args.hold - window_us, args.hold, "hold: hold window")
+    if np.ptp(held_in) > 1e-3:
+        raise MeasureError(f"hold: vin moves {np.ptp(held_in) * 1e3:.2f} mV inside the hold window")
+    _, held_out = window(time, out, args.hold - window_us, args.hold, "hold: hold window")
+
+    after, error = window(time, out - vin, args.back, time[-1], "hold: recovery window")
+    if after[-1] - args.back < args.settle * US:
+        raise MeasureError(f"hold: the data end {(after[-1] - args.back) / US:.3g} us after "
+                           f"--back, short of --settle {args.settle:g} us")
+    outside = np.abs(error) > args.band * 1e-3
+    if outside[-1]:
+        recover = 999.0
+    elif not outside.any():
+        recover = 0.0
+    else:
+        k = np.nonzero(outside)[0][-1]
+        level = math.copysign(args.band * 1e-3, error[k])
+        fraction = (level - error[k]) / (error[k + 1] - error[k])
+        recover = (after[k] + fraction * (after[k + 1] - after[k]) - args.back) / US
+
+    _, held_idd = window(time, data["idd"], args.hold - window_us, args.hold, "hold: hold window")
+    return [("pp_mv", float(np.ptp(held_out)) * 1e3),
+            ("out_mv", float(np.mean(held_out)) * 1e3),
+            ("recover_us", recover),
+            ("idd_max_ua", float(held_idd.max()) / US)]
+
+
+# SLOW POWER-UP
+
+def measure_ramp(args):
+    data = read_table(default_path("ramp", args.file), "time",
+                      real=["supply", "vin", "out", "idd"])
+    supply, out = data["supply"], data["out"]
+    reached = np.nonzero(supply >= args.from_vdd)[0]
+    if reached.size == 0:
+        raise MeasureError(f"ramp: the supply never reaches {args.from_vdd:g} V")
+    if data["time"][-1] - data["time"][reached[0]] <= 0 or reached.size < 2:
+        raise MeasureError("ramp: no data after the supply reaches the start level")
+
+    # Total variation beyond the net change: zero for a monotonic output, twice
+    # every excursion that is given back.
+    tail = out[reached[0]:]
+    variation = float(np.sum(np.abs(np.diff(tail))))
+    net = abs(float(tail[-1] - tail[0]))
+    return [("excess_mv", (variation - net) * 1e3),
+            ("net_mv", net * 1e3),
+            ("idd_max_ua", float(data["idd"].max()) / US),
+            ("final_error_mv", float(out[-1] - data["vin"][-1]) * 1e3)]
+
+
 # COMMAND LINE
 
 def times(text):
@@ -387,7 +449,19 @@ def parser():
     function.add_argument("--quiet-end", type=number, required=True, help="end of the idd window, s")
     function.set_defaults(measure=measure_function)
 
-    for sub in (loop, step, startup, function):
+    hold = kinds.add_parser("hold", help="input held outside its range, from hold.txt")
+    hold.add_argument("--hold", type=number, required=True, help="end of the hold, s")
+    hold.add_argument("--back", type=number, required=True, help="input back at its level, s")
+    hold.add_argument("--window", type=number, default=20.0, help="quiet window before --hold, us")
+    hold.add_argument("--band", type=number, default=0.9, help="recovery band about vin, mV")
+    hold.add_argument("--settle", type=number, default=20.0, help="least data after --back, us")
+    hold.set_defaults(measure=measure_hold)
+
+    ramp = kinds.add_parser("ramp", help="slow supply ramp from ramp.txt")
+    ramp.add_argument("--from-vdd", type=number, default=0.9, help="supply level that starts the count, V")
+    ramp.set_defaults(measure=measure_ramp)
+
+    for sub in (loop, step, startup, function, hold, ramp):
         sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
     return main
 

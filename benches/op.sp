@@ -52,22 +52,24 @@ echo "node_out_mv = $&node_out_mv"
 
 * SATURATION SPARE
 * Each entry is block, instance path, device, model and a flag that is 1 for a
-* device that must stay saturated. The clamp's sink and switches (m21, m22, m24)
+* device that must stay saturated. The low-input release devices (m25, m26), which are off
+* in normal operation, the clamp's sink and switches (m21, m22, m24)
 * and the start-up branch (s1 to s6) sit in triode or off by design, so they are
 * printed but left out of the least spare. The kit reports pfet voltages as
 * magnitudes, and every current below is positive in normal conduction.
 set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
 + stage1 xcore.x1 m4 pfet_01v8_lvt 1 stage1 xcore.x1 m5 nfet_01v8 1
++ stage1 xcore.x1 m25 nfet_01v8 0 stage1 xcore.x1 m26 nfet_01v8 0
 + stage2 xcore.x2 m6 pfet_01v8_lvt 1 stage2 xcore.x2 m7 nfet_01v8 1
 + stage2 xcore.x2 m20 pfet_01v8_lvt 1 stage2 xcore.x2 m21 nfet_01v8 0
 + stage2 xcore.x2 m22 nfet_01v8 0 stage2 xcore.x2 m24 pfet_01v8 0
 + stage3 xcore.x3 m8 pfet_01v8 1 stage3 xcore.x3 m9 nfet_01v8 1
-+ fb xcore.xf m11 nfet_01v8 1 fb xcore.xf m12 nfet_01v8 1 fb xcore.xf m13 nfet_01v8 1
-+ fb xcore.xf m14 pfet_01v8 1 fb xcore.xf m16 pfet_01v8 1 fb xcore.xf m17 pfet_01v8 1
-+ fb xcore.xf m18 pfet_01v8 1 fb xcore.xf m19 pfet_01v8 1
++ fb xcore.xf m11 nfet_01v8_lvt 1 fb xcore.xf m12 nfet_01v8_lvt 1 fb xcore.xf m13 nfet_01v8 1
++ fb xcore.xf m14 pfet_01v8 1 fb xcore.xf m16 pfet_01v8_lvt 1 fb xcore.xf m17 pfet_01v8_lvt 1
++ fb xcore.xf m18 pfet_01v8_lvt 1 fb xcore.xf m19 pfet_01v8_lvt 1
 + bias xbias n2a nfet_01v8 1 bias xbias n2b nfet_01v8 1
 + bias xbias n2c nfet_01v8 1 bias xbias n2d nfet_01v8 1
-+ bias xbias p2 pfet_01v8 1 bias xbias p3a pfet_01v8 1 bias xbias p3b pfet_01v8 1
++ bias xbias p2 pfet_01v8_lvt 1 bias xbias p3a pfet_01v8_lvt 1 bias xbias p3b pfet_01v8_lvt 1
 + bias xbias s1 pfet_01v8 0 bias xbias s2 pfet_01v8 0 bias xbias s3 pfet_01v8 0
 + bias xbias s4 pfet_01v8 0 bias xbias s5 nfet_01v8 0 bias xbias s6 nfet_01v8 0 )
 let spare_min_mv = 1e6
@@ -97,8 +99,8 @@ end
 
 * DIODES AND MOSCAP
 set diodes = ( core xcore m0 nfet_01v8 stage1 xcore.x1 m3 pfet_01v8_lvt
-+ stage2 xcore.x2 m23 pfet_01v8 fb xcore.xf m15 pfet_01v8 fb xcore.xf mc nfet_01v8
-+ bias xbias n1 nfet_01v8 bias xbias p1 pfet_01v8 )
++ stage2 xcore.x2 m23 pfet_01v8 fb xcore.xf m15 pfet_01v8_lvt fb xcore.xf mc nfet_01v8
++ bias xbias n1 nfet_01v8 bias xbias p1 pfet_01v8_lvt )
 let field = 0
 while field < $#diodes
   let k = field + 1
@@ -122,10 +124,10 @@ let vf_mv = node_vf_mv
 let moscap_vth_mv = 1000*@m.xdut.xcore.xf.xmc.msky130_fd_pr__nfet_01v8[vth]
 let moscap_margin_mv = v1_mv - vf_mv - moscap_vth_mv
 let moscap_ff = 1e15*@m.xdut.xcore.xf.xmc.msky130_fd_pr__nfet_01v8[cgg]
-let iref = @m.xdut.xcore.xf.xm12.msky130_fd_pr__nfet_01v8[id]
+let iref = @m.xdut.xcore.xf.xm12.msky130_fd_pr__nfet_01v8_lvt[id]
 let ireplica = @m.xdut.xcore.xf.xm14.msky130_fd_pr__pfet_01v8[id]
 let replica_ratio = ireplica/iref
-let diode_ua = 1e6*@m.xdut.xcore.xf.xm15.msky130_fd_pr__pfet_01v8[id]
+let diode_ua = 1e6*@m.xdut.xcore.xf.xm15.msky130_fd_pr__pfet_01v8_lvt[id]
 let iref_minus_ir_ua = 1e6*(iref - ireplica)
 echo "tail_vds_stage1_mv = $&tail_vds_stage1_mv"
 echo "tail_vds_fb_mv = $&tail_vds_fb_mv"

@@ -6,16 +6,16 @@ xn2a vp vn vr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.
 xn2b vp vn vr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xn2c vp vn vr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xn2d vp vn vr vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xr1 vr r1 vss sky130_fd_pr__res_high_po w=0.69 l=48 $ four 48 um segments, 93 kOhm sets 0.5 uA a branch
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=48
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=48
-xr4 r3 vss vss sky130_fd_pr__res_high_po w=0.69 l=48
-xp1 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long and square, 0.1 V overdrive, leaves xn2 0.4 V of drain at ss_cold
-xp2 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1 vr r1 vss sky130_fd_pr__res_high_po w=0.69 l=52 $ four 52 um segments, 100 kOhm sets 0.5 uA a branch
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=52
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=52
+xr4 r3 vss vss sky130_fd_pr__res_high_po w=0.69 l=52
+xp1 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, so the loop reaches full current by vdd 0.92 V, before stage 3 can drive
+xp2 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * OUTPUT
-xp3a ibias vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two mirror units, 1 uA from the 0.5 uA branches
-xp3b ibias vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp3a ibias vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two mirror units, 1 uA from the 0.5 uA branches
+xp3b ibias vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * START-UP
 * The pull-up gates sit on vss, not on vn, because their gate area on vn couples

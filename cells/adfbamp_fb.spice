@@ -1,9 +1,11 @@
 .subckt adfbamp_fb vdd vss out inp v2 v1 vbn vf nr
 
 * OUTER SENSE PAIR
-* out against inp, both equal at DC, so the pair stays balanced at every corner
-XM11 vdd out ftail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM12 nr inp ftail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* out against inp, both equal at DC, so the pair stays balanced at every corner.
+* lvt, so its tail keeps 0.35 V at 0.9 V and the block outlasts stage 1 below
+* the input range.
+XM11 vdd out ftail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM12 nr inp ftail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * TAIL
 * seven 0.5 uA units, so I_ref is 1.75 uA and the diode keeps current while M8
@@ -16,17 +18,18 @@ XM13 ftail vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=2.32 as=2.32 pd=
 XM14 nr v2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REFERENCE DIODE AND 1:4 MIRROR
-* regular pfet, so the replica sees about the output device's source-drain voltage;
-* short, because this node's pole sits inside both Miller loops
-XM15 nr nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM16 vf nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM17 vf nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM18 vf nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM19 vf nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt, which lifts nr by 0.4 V at ss_cold, so the pair stays saturated with inp up
+* to 1.5 V. 1 um long, because at 0.5 um the mirror gained 1:6.3 from the drain
+* voltage; still short, because this node's pole sits inside both Miller loops.
+XM15 nr nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM16 vf nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM17 vf nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM18 vf nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM19 vf nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOAD
-* one segment of the bias resistor (a quarter of its 92.7 kOhm), so vf and Af follow
-* ratios; half of the first cut's two segments, which doubled the vf pole
+* res_high_po like the bias resistor (48 um against its four 52 um segments), so vf
+* and Af follow ratios; half of the first cut's two segments, which doubled the vf pole
 XR1 vf vss vss sky130_fd_pr__res_high_po w=0.69 l=48
 
 * MOSCAP

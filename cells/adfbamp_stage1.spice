@@ -13,4 +13,13 @@ XM4 v1 nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 ad=8.7 as=8.7 pd=60.58 
 * TAIL
 * half a 0.5 uA unit, so gm1 came down with the feedback block's gain and GBW held
 XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LOW-INPUT RELEASE
+* Below the input range two devices on vbn take the tail from the pair, so stage 1
+* gives up before the feedback block does and the loop fails safe. The one on v1
+* then holds stage 2 on and the output low. The one on vdd starves the pair at
+* the hand-back without pulling on v1, which keeps the hand-back gentle on a slow
+* power-up. Both are off by 170 mV of gate at the bottom of the input range.
+XM25 v1 vbn tail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as one pair device, 0.3 mV of offset at 0.8 V
+XM26 vdd vbn tail vss sky130_fd_pr__nfet_01v8 w=20 l=1.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four times the W/L of XM25
 .ends adfbamp_stage1

@@ -603,12 +603,16 @@ VALID = {
     "step": lambda tmp_path: step_file(tmp_path, step_time(), first_order(step_time(), (2e-6, 2e-6))),
     "startup": lambda tmp_path: startup_file(tmp_path),
     "function": lambda tmp_path: function_file(tmp_path, (0, 0, 0)),
+    "hold": lambda tmp_path: hold_file(tmp_path),
+    "ramp": lambda tmp_path: ramp_file(tmp_path),
 }
 OPTIONS = {
     "loop": [],
     "step": ["--edges", "10e-6,60e-6", "--stop", str(STOP)],
     "startup": ["--off-below", "0.3"],
     "function": ["--levels", ",".join(map(str, LEVEL_ENDS)), "--quiet-end", "88e-6"],
+    "hold": ["--hold", "61e-6", "--back", "62e-6"],
+    "ramp": [],
 }
 KINDS = list(VALID)
 
@@ -704,6 +708,8 @@ def test_not_a_number_fails(tmp_path, kind, value):
     ("loop", "t"), ("step", "vin"), ("step", "out"), ("step", "vf"), ("step", "vgc"),
     ("startup", "ibias"), ("startup", "vres"), ("startup", "vgs_start"),
     ("function", "vin"), ("function", "out"), ("function", "idd"),
+    ("hold", "vin"), ("hold", "out"), ("hold", "idd"),
+    ("ramp", "supply"), ("ramp", "out"), ("ramp", "idd"),
 ])
 def test_missing_column_fails(tmp_path, kind, column):
     path = VALID[kind](tmp_path)
@@ -712,8 +718,131 @@ def test_missing_column_fails(tmp_path, kind, column):
 
 
 @pytest.mark.parametrize("kind, scale", [("loop", "time"), ("step", "frequency"),
-                                         ("startup", "index"), ("function", "frequency")])
+                                         ("startup", "index"), ("function", "frequency"),
+                                         ("hold", "frequency"), ("ramp", "frequency")])
 def test_wrong_scale_fails(tmp_path, kind, scale):
     path = VALID[kind](tmp_path)
     edit_lines(path, lambda lines: [lines[0].replace(lines[0].split()[0], scale, 1)] + lines[1:])
     assert failed(check(kind, path))
+
+
+# HELD INPUT
+
+HOLD_END = 61e-6
+BACK = 62e-6
+
+
+def hold_file(tmp_path, level=0.3, ripple=0.0, excursions=((4e-3, 3e-6),), supply=20e-6):
+    time = np.arange(9001) * 10e-9
+    vin = np.interp(time, [0, 30e-6, 31e-6, HOLD_END, BACK, 90e-6], [0.9, 0.9, level, level, 0.9, 0.9])
+    out = vin + ripple / 2 * np.sin(2 * np.pi * time / 4e-6) * (time > 31e-6) * (time < HOLD_END)
+
+    # Each excursion decays from its size at BACK with its own time constant.
+    after = np.clip(time - BACK, 0, None)
+    for size, tau in excursions:
+        out = out + size * np.exp(-after / tau) * (time >= BACK)
+    idd = supply + 300e-6 * bump(time, 5e-6, 2e-6)
+    return write_table(tmp_path / "hold.txt", [("time", time), ("vin", vin), ("out", out), ("idd", idd)])
+
+
+def hold(path, *options):
+    return run("hold", "--file", str(path), "--hold", str(HOLD_END), "--back", str(BACK), *options)
+
+
+@pytest.mark.parametrize("ripple", [2e-3, 20e-3])
+def test_hold_peak_to_peak(tmp_path, ripple):
+    values = figures(hold(hold_file(tmp_path, ripple=ripple)))
+    assert values["pp_mv"] == pytest.approx(ripple * 1e3, rel=1e-3)
+    assert values["out_mv"] == pytest.approx(300, abs=0.1)
+    assert values["idd_max_ua"] == pytest.approx(20, abs=1e-3)
+
+
+@pytest.mark.parametrize("size", [4e-3, -4e-3])
+def test_hold_recovery_time(tmp_path, size):
+    values = figures(hold(hold_file(tmp_path, excursions=((size, 3e-6),))))
+    assert values["recover_us"] == pytest.approx(3 * math.log(4 / 0.9), abs=0.02)
+
+
+@pytest.mark.parametrize("excursions", [((4e-3, 2e-6), (2e-3, 6e-6)), ((2e-3, 6e-6), (4e-3, 2e-6))])
+def test_hold_recovery_takes_the_last_crossing(tmp_path, excursions):
+    path = hold_file(tmp_path, excursions=excursions)
+    time = np.arange(9001) * 10e-9
+    error = sum(size * np.exp(-(time - BACK) / tau) for size, tau in excursions)
+    expected = (time[np.nonzero((time >= BACK) & (np.abs(error) > 0.9e-3))[0][-1]] - BACK) / 1e-6
+    assert figures(hold(path))["recover_us"] == pytest.approx(expected, abs=0.02)
+
+
+def test_hold_band_option(tmp_path):
+    values = figures(hold(hold_file(tmp_path), "--band", "1.8"))
+    assert values["recover_us"] == pytest.approx(3 * math.log(4 / 1.8), abs=0.02)
+
+
+def test_hold_never_recovered(tmp_path):
+    values = figures(hold(hold_file(tmp_path, excursions=((4e-3, 1e-3),))))
+    assert values["recover_us"] == 999
+
+
+def test_hold_already_back(tmp_path):
+    assert figures(hold(hold_file(tmp_path, excursions=())))["recover_us"] == 0
+
+
+def test_hold_moving_input_fails(tmp_path):
+    assert failed(run("hold", "--file", str(hold_file(tmp_path)), "--hold", "64e-6", "--back", "70e-6",
+                      "--settle", "10"))
+
+
+def test_hold_short_data_fails(tmp_path):
+    assert failed(hold(hold_file(tmp_path), "--settle", "30"))
+
+
+def test_hold_swapped_times_fail(tmp_path):
+    assert failed(run("hold", "--file", str(hold_file(tmp_path)), "--hold", str(BACK),
+                      "--back", str(HOLD_END)))
+
+
+# SLOW POWER-UP
+
+def ramp_file(tmp_path, bumps=(), supply_end=1.8, peak=60e-6):
+    time = np.arange(11001) * 100e-9
+    supply = supply_end * np.clip(time / 1e-3, 0, 1)
+
+    # Flat at 0 V up to 500 us, then following vdd/2 up to a flat 0.6 V, so each
+    # bump sits on a flat stretch.
+    out = np.where(time < 500e-6, 0.0, np.minimum(supply / 2, 0.6))
+    for height, centre in bumps:
+        out = out + height * bump(time, centre, 10e-6)
+    idd = 10e-6 + (peak - 10e-6) * bump(time, 700e-6, 5e-6)
+    return write_table(tmp_path / "ramp.txt", [("time", time), ("supply", supply), ("vin", supply / 2),
+                                               ("out", out), ("idd", idd)])
+
+
+def ramp(path, *options):
+    return run("ramp", "--file", str(path), *options)
+
+
+def test_ramp_monotonic(tmp_path):
+    values = figures(ramp(ramp_file(tmp_path)))
+    assert values["excess_mv"] == pytest.approx(0, abs=1e-6)
+    assert values["net_mv"] == pytest.approx(150, abs=0.1)
+    assert values["idd_max_ua"] == pytest.approx(60, abs=0.01)
+    assert values["final_error_mv"] == pytest.approx(600 - 900, abs=1e-3)
+
+
+@pytest.mark.parametrize("height", [5e-3, -5e-3])
+def test_ramp_bump_counts_twice(tmp_path, height):
+    assert figures(ramp(ramp_file(tmp_path, [(height, 800e-6)])))["excess_mv"] == pytest.approx(10, rel=1e-3)
+
+
+@pytest.mark.parametrize("bumps", [((3e-3, 800e-6), (-8e-3, 900e-6)), ((-8e-3, 800e-6), (3e-3, 900e-6))])
+def test_ramp_every_bump_counts(tmp_path, bumps):
+    assert figures(ramp(ramp_file(tmp_path, bumps)))["excess_mv"] == pytest.approx(22, rel=1e-3)
+
+
+def test_ramp_ignores_bumps_below_start_level(tmp_path):
+    path = ramp_file(tmp_path, [(20e-3, 300e-6), (5e-3, 800e-6)])
+    assert figures(ramp(path))["excess_mv"] == pytest.approx(10, rel=1e-3)
+    assert figures(ramp(path, "--from-vdd", "0.3"))["excess_mv"] == pytest.approx(50, rel=1e-3)
+
+
+def test_ramp_supply_short_of_start_fails(tmp_path):
+    assert failed(ramp(ramp_file(tmp_path, supply_end=0.8)))
