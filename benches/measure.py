@@ -397,6 +397,7 @@ def measure_ramp(args):
     return [("excess_mv", (variation - net) * 1e3),
             ("net_mv", net * 1e3),
             ("idd_max_ua", float(data["idd"].max()) / US),
+            ("peak_mv", float(out.max()) * 1e3),
             ("final_error_mv", float(out[-1] - data["vin"][-1]) * 1e3)]
 
 

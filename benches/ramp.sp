@@ -1,15 +1,17 @@
-adfbamp slow power-up, 1 ms supply ramp, inp at vdd/2 through 10 kOhm into cload
+adfbamp power-up by a supply ramp over tramp, inp at vdd/2 through 10 kOhm into cload
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
-.param cload=120p
+.param cload=120p tramp=1m
+.csparam tramp={tramp}
 
 * SUPPLY RAMP
-vdd vdd 0 pwl(0 0 1m {vdd})
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
 * SOURCE
-* two 20 kOhm resistors from the supply, 10 kOhm seen from inp
-vdiv div 0 pwl(0 0 1m {vdd})
+* Two 20 kOhm resistors, 10 kOhm seen from inp, on a copy of the ramp so that
+* their current stays out of the buffer's supply current.
+vdiv div 0 pwl(0 0 {tramp} {vdd})
 rtop div inp 20k
 rbottom inp 0 20k
 
@@ -20,7 +22,12 @@ cl out 0 {cload}
 .save v(vdd) v(inp) v(out) i(vdd)
 
 .control
-tran 100n 1.1m 0 200n
+let stop = tramp + 100u
+let largest = 200n
+if tramp/100 < largest
+  let largest = tramp/100
+end
+tran $&largest $&stop 0 $&largest
 let supply = v(vdd)
 let vin = v(inp)
 let idd = -i(vdd)

@@ -825,6 +825,7 @@ def test_ramp_monotonic(tmp_path):
     assert values["excess_mv"] == pytest.approx(0, abs=1e-6)
     assert values["net_mv"] == pytest.approx(150, abs=0.1)
     assert values["idd_max_ua"] == pytest.approx(60, abs=0.01)
+    assert values["peak_mv"] == pytest.approx(600, abs=1e-3)
     assert values["final_error_mv"] == pytest.approx(600 - 900, abs=1e-3)
 
 
@@ -842,6 +843,10 @@ def test_ramp_ignores_bumps_below_start_level(tmp_path):
     path = ramp_file(tmp_path, [(20e-3, 300e-6), (5e-3, 800e-6)])
     assert figures(ramp(path))["excess_mv"] == pytest.approx(10, rel=1e-3)
     assert figures(ramp(path, "--from-vdd", "0.3"))["excess_mv"] == pytest.approx(50, rel=1e-3)
+
+
+def test_ramp_peak(tmp_path):
+    assert figures(ramp(ramp_file(tmp_path, [(30e-3, 800e-6)])))["peak_mv"] == pytest.approx(630, abs=1e-3)
 
 
 def test_ramp_supply_short_of_start_fails(tmp_path):
