@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, along, level_crossings, read_table  # noqa: E402
+from measure import MeasureError, along, level_crossings  # noqa: E402
+from spice_io import (environment, instance_master, logical_lines, read_table,  # noqa: E402
+                      run_ngspice, subcircuits)
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = [ROOT / "cells" / "adfbamp.spice", ROOT / "cells" / "adfbamp_core.spice"]
@@ -21,52 +20,6 @@ LOAD_NET = "v1_cut"
 
 
 # NETLIST
-
-def logical_lines(text):
-    """Join SPICE continuation lines and drop comments and blank lines."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].split(";")[0].rstrip() if not raw.lstrip().startswith("*") else ""
-        if not line.strip():
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise MeasureError("netlist starts with a continuation line")
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuits(lines, outside=None):
-    """Map each subcircuit name to its ports and body lines; other lines go to outside."""
-    found, current = {}, None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise MeasureError(f"nested .subckt {words[1]} inside {current}")
-            current = words[1].lower()
-            ports = [word.lower() for word in words[2:] if "=" not in word]
-            found[current] = {"ports": ports, "body": []}
-        elif keyword == ".ends":
-            if current is None:
-                raise MeasureError(".ends without .subckt")
-            current = None
-        elif current is not None:
-            found[current]["body"].append(line)
-        elif outside is not None:
-            outside.append(line)
-    if current is not None:
-        raise MeasureError(f"subcircuit {current} has no .ends")
-    return found
-
-
-def instance_master(words):
-    names = [word for word in words[1:] if "=" not in word]
-    return names[-1].lower(), [node.lower() for node in names[:-1]]
-
 
 def cut_gates(body):
     """Move the lvt gates on v1 to the load side of the cut; return the new body and the count."""
@@ -181,22 +134,15 @@ def simulate(folder, header, netlist, path, cload, points):
              "source": f"v.{hierarchy}.vcut"}
     tables = {}
     for kind, acv, aci in (("voltage", 1, 0), ("current", 0, 1)):
-        deck = folder / f"local_{kind}.sp"
         table = folder / f"local_{kind}.txt"
         if table.exists():
             table.unlink()
-        deck.write_text(DECK.format(kind=kind, header=header, netlist=netlist, acv=acv, aci=aci,
-                                    cload=cload, points=points, table=table.name, **names))
-        log = folder / f"local_{kind}.log"
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=600)
-        text = log.read_text(errors="replace")
+        deck = DECK.format(kind=kind, header=header, netlist=netlist, acv=acv, aci=aci,
+                           cload=cload, points=points, table=table.name, **names)
+        text = run_ngspice(folder, f"local_{kind}", deck)
         for line in text.splitlines():
             if line.startswith("out_dc_mv = "):
                 print(f"out_dc_mv_{kind} = {line.split('=')[1].strip()}")
-        if result.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
-            raise MeasureError(f"ngspice failed on {deck.name}, see {log.name}")
         tables[kind] = read_table(table, "frequency", complex_=["vx", "vy", "iy"])
     return tables
 
@@ -272,13 +218,6 @@ def write_loop(path, frequency, gain):
 
 
 # COMMAND LINE
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop gain with every loop cut at the stage-2 gate.")

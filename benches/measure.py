@@ -6,78 +6,14 @@ import sys
 
 import numpy as np
 
+from spice_io import SpiceError as MeasureError, read_table
+
 BOLTZMANN = 1.380649e-23  # J/K
 CHARGE = 1.602176634e-19  # C
 US = 1e-6
 
 
-class MeasureError(Exception):
-    pass
-
-
 # DATA FILES
-
-def read_table(path, scale, real=(), complex_=(), min_rows=2):
-    """Read one ngspice wrdata table and return its columns by vector name."""
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
-
-    while lines and not lines[-1].strip():
-        lines.pop()
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-
-    header = lines[0].split()
-    if not header or header[0] != scale:
-        raise MeasureError(f"{path}: header must start with '{scale}', found '{lines[0].strip()[:40]}'")
-
-    columns = {}
-    for name in real:
-        where = [i for i, field in enumerate(header) if field == name]
-        if len(where) != 1:
-            raise MeasureError(f"{path}: expected one real column '{name}', found {len(where)}")
-        columns[name] = where
-    for name in complex_:
-        where = [i for i, field in enumerate(header) if field == name]
-        if len(where) != 2 or where[1] != where[0] + 1:
-            raise MeasureError(f"{path}: expected a complex vector '{name}' (two adjacent columns), "
-                               f"found {len(where)} column(s)")
-        columns[name] = where
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: non-numeric field in '{line.strip()[:60]}'")
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: NaN or infinite value")
-        rows.append(values)
-    if len(rows) < min_rows:
-        raise MeasureError(f"{path}: {len(rows)} data rows, need at least {min_rows}")
-
-    table = np.array(rows)
-    data = {scale: table[:, 0]}
-    for name in real:
-        data[name] = table[:, columns[name][0]]
-    for name in complex_:
-        first, second = columns[name]
-        data[name] = table[:, first] + 1j * table[:, second]
-
-    steps = np.diff(data[scale])
-    if scale == "frequency":
-        if data[scale][0] <= 0 or np.any(steps <= 0):
-            raise MeasureError(f"{path}: frequency must be positive and strictly increasing")
-    elif np.any(steps < 0) or data[scale][-1] <= data[scale][0]:
-        raise MeasureError(f"{path}: {scale} must be increasing")
-    return data
-
 
 def default_path(kind, path):
     if path:

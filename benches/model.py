@@ -8,8 +8,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import extract  # noqa: E402
 import verilator  # noqa: E402
-from local import environment  # noqa: E402
-from measure import MeasureError, loop_figures, read_table, step_edges  # noqa: E402
+from measure import loop_figures, step_edges  # noqa: E402
+from spice_io import SpiceError, environment, read_table, run_ngspice  # noqa: E402
 
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 STEP_DECK = ROOT / "benches" / "step.sp"
@@ -41,8 +41,8 @@ def bench_deck(path, header, netlist, cells):
 def run_deck(folder, name, deck, table):
     (folder / table).unlink(missing_ok=True)
     try:
-        text = extract.run_ngspice(folder, name, deck)
-    except extract.ExtractError as error:
+        text = run_ngspice(folder, name, deck)
+    except SpiceError as error:
         raise BenchError(str(error))
     for line in text.splitlines():
         if line.startswith("out_dc_mv = "):
@@ -99,7 +99,7 @@ def main(argv=None):
         transistor_ugb, transistor_pm = transistor_loop(folder, header, netlist, cells)
         transistor_settle = transistor_settling(folder, header, netlist, cells)
         model_ugb, model_pm, model_settle = model_figures(folder, params, values)
-    except (BenchError, extract.ExtractError, MeasureError, ValueError) as error:
+    except (BenchError, SpiceError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
 

@@ -2,7 +2,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,8 +9,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from local import environment, logical_lines, subcircuits as read_subcircuits  # noqa: E402
-from measure import MeasureError, read_table  # noqa: E402
+from spice_io import (SpiceError, environment, logical_lines, read_table, run_ngspice,  # noqa: E402
+                      spice_number, subcircuits as read_subcircuits)
 TOP_CELL = ROOT / "cells" / "adfbamp.spice"
 CORE_CELL = ROOT / "cells" / "adfbamp_core.spice"
 CORE = "adfbamp_core"
@@ -62,23 +61,11 @@ RANGES = {
 KEYS = list(RANGES)
 
 
-class ExtractError(Exception):
+class ExtractError(SpiceError):
     pass
 
 
 # SPICE TEXT
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-            "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise ExtractError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
 
 def subcircuits(text):
     """Map each subcircuit name to its ports and body lines."""
@@ -99,26 +86,6 @@ def wire_capacitors(cell):
             raise ExtractError(f"capacitor {words[0]} is negative")
         capacitors.append((words[1].lower(), words[2].lower(), value))
     return capacitors
-
-
-# NGSPICE
-
-def run_ngspice(folder, name, deck):
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(deck)
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=600)
-    except FileNotFoundError:
-        raise ExtractError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise ExtractError(f"ngspice timed out on {path.name}")
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
-        raise ExtractError(f"ngspice failed on {path.name}, see {log}")
-    return text
 
 
 def read_values(text, names, label):
@@ -284,7 +251,7 @@ def stage_admittances(folder, header, netlist, op, vdd, stages=STAGES):
             try:
                 table = read_table(folder / table_name(index, port), "frequency",
                                    complex_=[f"y_{other}" for other in driven], min_rows=POINTS)
-            except MeasureError as error:
+            except SpiceError as error:
                 raise ExtractError(str(error))
             if frequency is None:
                 frequency = table["frequency"]
@@ -600,7 +567,7 @@ def main(argv=None):
                                         environment("SIGNOFF_NETLIST"), corner, vdd,
                                         args.vin, args.cload)
         write_parameters(args.out, values, notes, corner, source)
-    except (ExtractError, MeasureError, ValueError) as error:
+    except (SpiceError, ValueError) as error:
         print(f"extract.py: {error}", file=sys.stderr)
         return 1
     for key in KEYS:

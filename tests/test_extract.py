@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import extract  # noqa: E402
 from extract import ExtractError  # noqa: E402
+from spice_io import SpiceError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 def near(value, rel=1e-6):
@@ -121,7 +122,7 @@ def test_main_path_sign_swapped_is_refused(tmp_path):
 def test_missing_stage_table_fails(tmp_path):
     text = (CASES / "model_linear.spice").read_text().replace(".subckt adfbamp_fb",
                                                               ".subckt adfbamp_other")
-    with pytest.raises(ExtractError, match="ngspice failed"):
+    with pytest.raises(SpiceError, match="ngspice failed"):
         linear_stages(tmp_path, text)
 
 
@@ -216,7 +217,7 @@ def test_spice_numbers_and_wire_capacitors():
     assert extract.spice_number("1.5f") == near(1.5e-15)
     assert extract.spice_number("2meg") == near(2e6)
     assert extract.spice_number("3.3e-15") == near(3.3e-15)
-    with pytest.raises(ExtractError):
+    with pytest.raises(SpiceError):
         extract.spice_number("fast")
     cells = extract.subcircuits(".subckt core a b\nC0 v1 v2 8f\nC1 out vss 1.2e-14\n"
                                 "X0 a b c d model w=1\n.ends core\n")
