@@ -54,14 +54,15 @@ proc port_pin {name layer x y} {
     pin $name $layer $x $y
     port make
 }
-# Pad to pad on metal3 through the gap column x, with a riser there to the track
+# Pad to pad on metal3 through the gap column x, with a riser there from the
+# pad nearer the track
 proc jog {from to x track} {
     lassign $from xa ya
     lassign $to xb yb
     rect m3 $xa [expr {$ya - 0.3}] [expr {$x + 0.3}] [expr {$ya + 0.3}]
     rect m3 [expr {$x - 0.3}] [expr {min($ya, $yb) - 0.3}] [expr {$x + 0.3}] [expr {max($ya, $yb) + 0.3}]
     rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] $xb [expr {$yb + 0.3}]
-    riser $x $ya $track
+    riser $x [expr {abs($ya - $track) < abs($yb - $track) ? $ya : $yb}] $track
 }
 proc stack {x y} {
     foreach {kind half} {mcon 0.085 via1 0.13} {
@@ -77,7 +78,7 @@ proc stack {x y} {
 set s1 {0 0}
 set s2 {33.0 0}
 set s3 {69.2 0}
-set fb {20.0 -30.85}
+set fb {18.5 -30.85}
 set diode {8.0 -25.0}
 place adfbamp_stage1 x1 {*}$s1
 place adfbamp_stage2 x2 {*}$s2
@@ -104,16 +105,16 @@ track $y_vdd -2.5 114.1 1.6
 track $y_vss -3.9 112.0 1.2
 track $y_ibias 9.0 71.0
 track $y_v1 31.6 59.2
-track $y_v2 29.1 67.9
+track $y_v2 25.885 67.9
 track $y_out 18.2 112.0 1.0
 track $y_inp -1.8 17.8
-track $y_vdd_fb 33.1 114.1 1.2
+track $y_vdd_fb 31.6 114.1 1.2
 track $y_vss_fb -3.9 34.0 1.2
 
 # SUPPLIES
 # Pads on the row's bottom edge reach the vss track on metal3. The other
 # supplies rise on metal4, and both pairs of tracks are joined at the ends.
-foreach {origin x y} [list $s1 15.55 17.85 $s2 21.39 13.895 $s3 21.065 26.315] {
+foreach {origin x y} [list $s1 15.55 22.85 $s2 21.39 13.895 $s3 21.065 26.315] {
     riser {*}[at $origin $x $y] $y_vdd
 }
 foreach {origin x} [list $s1 3.0 $s2 5.0 $s3 21.065] {
@@ -139,12 +140,12 @@ riser 15.5 $y $y_ibias
 
 # V1
 # Stage 1 to stage 2 in the gap between them, then down to the MOSCAP's gate
-jog [at $s1 30.2 8.1] [at $s2 0.6 11.945] 31.9 $y_v1
-riser {*}[at $fb 38.9 17.935] $y_v1
+jog [at $s1 30.2 13.1] [at $s2 0.6 11.945] 31.9 $y_v1
+riser {*}[at $fb 40.4 17.935] $y_v1
 
 # V2
 jog [at $s2 32.5 9.075] [at $s3 0.6 20.935] 67.6 $y_v2
-riser {*}[at $fb 9.4 18.35] $y_v2
+riser {*}[at $fb 7.685 18.35] $y_v2
 
 # OUTPUT
 riser {*}[at $s3 41.25 13.645] $y_out 1.0
@@ -156,10 +157,10 @@ riser 18.5 $y $y_out
 lassign [at $fb 0.5 4.475] x y
 rect m3 17.2 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 riser 17.5 $y $y_inp
-lassign [at $s1 0.6 3.275] x y
+lassign [at $s1 0.6 8.275] x y
 rect m3 -1.8 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 riser -1.5 $y $y_inp
-lassign [at $s1 0.6 7.125] x y
+lassign [at $s1 0.6 12.125] x y
 rect m3 -3.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 
 # GUARD RING
@@ -175,7 +176,7 @@ sky130::via2_draw
 port_pin vdd m3 0.0 $y_vdd
 port_pin vss m3 0.0 $y_vss
 port_pin inp m3 0.0 $y_inp
-port_pin inn m3 -2.7 [lindex [at $s1 0 7.125] 1]
+port_pin inn m3 -2.7 [lindex [at $s1 0 12.125] 1]
 port_pin out m3 110.0 $y_out
 port_pin ibias m3 10.0 $y_ibias
 pin v1 m3 40.0 $y_v1

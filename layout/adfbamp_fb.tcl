@@ -42,7 +42,7 @@ proc draw_adfbamp_fb {} {
         select top cell
         set whole [box values]
         box values -1000000 -1000000 1000000 1000000
-        select area [expr {[string match *pfet* $type] ? "pfet" : "nfet"}]
+        select area [string map {sky130_fd_pr__ "" _01v8 "" _ ""} $type]
         set gate [select bbox]
         select clear
         popstack
@@ -81,11 +81,11 @@ proc draw_adfbamp_fb {} {
     set yvf [expr {$yr + 1.35}]    ;# vf bus
     set xpl -11.2                  ;# p-tap ring
     set xpr 11.2
-    set xwl -3.8                   ;# n-well ring
-    set xwr 3.6
-    set xcap 15.11                 ;# MOSCAP
+    set xwl -5.8                   ;# n-well ring
+    set xwr 5.1
+    set xcap 16.61                 ;# MOSCAP
     set ycap [expr {$yr - 1.04}]
-    set xres 18.56                 ;# load resistor
+    set xres 20.06                 ;# load resistor
     set yres 4.42
     set xleft [expr {$xpl - 1.0}]
     set xright [expr {$xcap + 12.09}]
@@ -94,7 +94,7 @@ proc draw_adfbamp_fb {} {
     # SENSE PAIR
     # dummy, XM11, XM12, XM12, XM11, dummy, with nr on the middle diffusion
     set pp 2.79
-    apply $device pair sky130_fd_pr__nfet_01v8 \
+    apply $device pair sky130_fd_pr__nfet_01v8_lvt \
         {w 5 l 2.5 nf 6 guard 0 topc 1 botc 1 viagate 0 viasrc 0 viadrn 0} 0 $yp
     for {set j 0} {$j <= 6} {incr j} {set d($j) [expr {($j - 3) * $pp}]}
     for {set i 0} {$i < 6} {incr i} {set g($i) [expr {($i - 2.5) * $pp}]}
@@ -115,13 +115,13 @@ proc draw_adfbamp_fb {} {
 
     # MIRROR
     # dummy, XM16, XM17, XM15 | XM18, XM19, dummy, with the diode drain on x = 0
-    set mp 0.79
+    set mp 1.29
     for {set j 0} {$j <= 4} {incr j} {set m($j) [expr {($j - 4) * $mp}]}
     for {set j 0} {$j <= 3} {incr j} {set r($j) [expr {$break + $j * $mp}]}
-    apply $device mirrorleft sky130_fd_pr__pfet_01v8 \
-        {w 2 l 0.5 nf 4 guard 0 topc 0 botc 1 viagate 0 viadrn 0 viasrc 0} $m(2) $yr
-    apply $device mirrorright sky130_fd_pr__pfet_01v8 \
-        {w 2 l 0.5 nf 3 guard 0 topc 0 botc 1 viagate 0 viadrn 0 viasrc 0} \
+    apply $device mirrorleft sky130_fd_pr__pfet_01v8_lvt \
+        {w 2 l 1 nf 4 guard 0 topc 0 botc 1 viagate 0 viadrn 0 viasrc 0} $m(2) $yr
+    apply $device mirrorright sky130_fd_pr__pfet_01v8_lvt \
+        {w 2 l 1 nf 3 guard 0 topc 0 botc 1 viagate 0 viadrn 0 viasrc 0} \
         [expr {($r(0) + $r(3)) / 2}] $yr
 
     # REPLICA
@@ -165,7 +165,7 @@ proc draw_adfbamp_fb {} {
     apply $contact subconn_guard $xpl 0 $xpr $ypt
     apply $contact subconn $xpl [expr {$ymid - 0.085}] $xpr [expr {$ymid + 0.085}]
     apply $contact nwell $xwl $ywb $xwr $ywt
-    apply $rect locali 21.0 [expr {$yres + 4.3}] 21.3 [expr {$ycap - 3.15}]
+    apply $rect locali [expr {$xres + 2.44}] [expr {$yres + 4.3}] [expr {$xres + 2.74}] [expr {$ycap - 3.15}]
 
     # vss rail over the p-tap ring and the resistor ring
     apply $rect metal1 [expr {$xpl - 0.115}] -0.3 [expr {$xres + 6.8}] 0.115
@@ -285,11 +285,13 @@ proc draw_adfbamp_fb {} {
     apply $centred via2 [expr {$xleft + 0.5}] [expr {$yp + 2.775}]
 
     # V2
+    # up over the gate of the left mirror dummy, which is tied to vdd
+    set xv2 [expr {($m(0) + $m(1)) / 2}]
     apply $centred mcon [expr {$q1 / 2}] [expr {$ym - 1.32}]
     apply $centred via1 [expr {$q1 / 2}] [expr {$ym - 1.32}]
-    apply $rect metal2 -2.95 [expr {$ym - 1.5}] [expr {$q1 / 2 + 0.13}] [expr {$ym - 1.14}]
-    apply $rect metal2 -2.95 [expr {$ym - 1.5}] -2.65 [expr {$ywt + 0.55}]
-    apply $centred via2 -2.8 [expr {$ywt + 0.4}]
+    apply $rect metal2 [expr {$xv2 - 0.15}] [expr {$ym - 1.5}] [expr {$q1 / 2 + 0.13}] [expr {$ym - 1.14}]
+    apply $rect metal2 [expr {$xv2 - 0.15}] [expr {$ym - 1.5}] [expr {$xv2 + 0.15}] [expr {$ywt + 0.55}]
+    apply $centred via2 $xv2 [expr {$ywt + 0.4}]
 
     # V1
     apply $rect metal1 [expr {$c1 - 0.165}] [expr {$ycap + 2.91}] [expr {$c1 + 0.165}] [expr {$ycap + 3.14}]
@@ -312,7 +314,7 @@ proc draw_adfbamp_fb {} {
         vss [list -0.2 -0.7 0.8 0.3] \
         out [list $xleft [expr {$yp + 2.275}] $xpl [expr {$yp + 3.275}]] \
         inp [list $xleft [expr {$yp - 3.275}] $xpl [expr {$yp - 2.275}]] \
-        v2 [list -3.3 [expr {$ywt - 0.1}] -2.3 [expr {$ywt + 0.9}]] \
+        v2 [list [expr {$xv2 - 0.5}] [expr {$ywt - 0.1}] [expr {$xv2 + 0.5}] [expr {$ywt + 0.9}]] \
         v1 [list [expr {$xright - 1.0}] [expr {$ycap + 2.525}] $xright [expr {$ycap + 3.525}]] \
         vbn [list $xleft 0.9 $xpl 1.9]]
     foreach {name place} $pads {

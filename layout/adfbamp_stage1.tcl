@@ -20,17 +20,24 @@ proc draw_adfbamp_stage1 {} {
         paint $layer
     }}
 
-    # The generators centre each device on its origin when both gate
-    # contacts are drawn, so the instance is moved by its bounding box.
+    # A device is placed by the centre of its channel area, which is also the
+    # centre of its bounding box when both gate contacts are drawn.
     set place {{name device x y params} {
         box values 0 0 0 0
         magic::gencell sky130::$device $name {*}$params
+        pushstack [instance list celldef $name]
+        select top cell
+        set whole [box values]
+        box values -1000000 -1000000 1000000 1000000
+        select area [string map {sky130_fd_pr__ "" _01v8 "" _ ""} $device]
+        set channel [select bbox]
+        select clear
+        popstack
+        set dx [expr {([lindex $channel 0] + [lindex $channel 2]) / 2.0 - [lindex $whole 0]}]
+        set dy [expr {([lindex $channel 1] + [lindex $channel 3]) / 2.0 - [lindex $whole 1]}]
         select cell $name
-        set bb [select bbox]
-        set hw [expr {[magic::i2u [expr {[lindex $bb 2] - [lindex $bb 0]}]] / 2.0}]
-        set hh [expr {[magic::i2u [expr {[lindex $bb 3] - [lindex $bb 1]}]] / 2.0}]
-        box values {*}$bb
-        move to [format %.4fum [expr {$x / 1000.0 - $hw}]] [format %.4fum [expr {$y / 1000.0 - $hh}]]
+        box values {*}[select bbox]
+        move to [expr {round($x / 5.0 - $dx)}]i [expr {round($y / 5.0 - $dy)}]i
         select cell $name
         flatten -doinplace
         select clear
@@ -62,16 +69,18 @@ proc draw_adfbamp_stage1 {} {
         set gate($j) [expr {$col($j) + $pitch / 2}]
     }
     set width 30800
-    set height 18450
+    set height 23450
     set ring_left [expr {$col(0) - 570}]
     set ring_right [expr {$col(10) + 570}]
     set psub_bottom 600
-    set psub_top 7600
-    set nwell_bottom 8565
-    set nwell_top 17850
+    set psub_top 12600
+    set nwell_bottom 13565
+    set nwell_top 22850
     set y_tail 2000               ;# XM5 centre
-    set y_pair 5200               ;# input pair centre
-    set y_mirror 13200            ;# mirror centre
+    set y_bypass 2750             ;# XM26 centre, same gate contact row as XM5
+    set y_release 6550            ;# XM25 centre
+    set y_pair 10200              ;# input pair centre
+    set y_mirror 18200            ;# mirror centre
 
     # INPUT PAIR
     # Columns 1 to 9 alternate tail and drain, so the pairs of fingers
@@ -86,6 +95,19 @@ proc draw_adfbamp_stage1 {} {
     # TAIL
     set x_tail [expr {$col(5) + 1145}]
     apply $place XM5 sky130_fd_pr__nfet_01v8 $x_tail $y_tail {w 1 l 2 nf 1 guard 0 topc 1 botc 1 viagate 0}
+
+    # LOW-INPUT RELEASE
+    # XM25 sits under XM2 on the pair's columns, and its drains rise straight
+    # into the v1 strips. Its drain strips get no metal1 beside the gates,
+    # which keeps v1 light. XM26 shares the bottom row with XM5.
+    apply $place XM25 sky130_fd_pr__nfet_01v8 $col(5) $y_release \
+        {w 2.5 l 2.5 nf 4 guard 0 topc 0 botc 1 viagate 0 viasrc 0}
+    set bypass_pitch 1540          ;# l plus 0.29 um
+    for {set k 0} {$k <= 8} {incr k} {
+        set strip($k) [expr {$col(0) + $k * $bypass_pitch}]
+    }
+    apply $place XM26 sky130_fd_pr__nfet_01v8 [expr {($strip(0) + $strip(8)) / 2}] $y_bypass \
+        {w 2.5 l 1.25 nf 8 guard 0 topc 0 botc 1 viagate 0}
 
     # MIRROR
     # Same columns as the pair, XM3 (diode) on the outer pairs of fingers.
@@ -142,12 +164,40 @@ proc draw_adfbamp_stage1 {} {
     }
 
     # TAIL NET
+    # Column 5 runs from the drain of XM5 through the middle source of XM25
+    # to the pair. A bar between the bottom rows takes the other sources.
     set y_track $y_pair
     apply $rect m2 [expr {$col(0) - 200}] [expr {$y_track - 300}] [expr {$col(10) + 200}] [expr {$y_track + 300}]
     foreach k {0 1 3 5 7 9 10} {
         apply $via1 $col($k) $y_track
     }
-    apply $rect m1 [expr {$col(5) - 115}] [expr {$y_tail + 500}] [expr {$col(5) + 115}] [expr {$y_pair - 1250}]
+    set release_bottom [expr {$y_release - 1250}]
+    set release_top [expr {$y_release + 1250}]
+    apply $rect m1 [expr {$col(5) - 115}] [expr {$y_tail + 500}] [expr {$col(5) + 115}] $release_bottom
+    apply $rect m1 [expr {$col(5) - 115}] $release_top [expr {$col(5) + 115}] [expr {$y_pair - 1250}]
+    set y_bar 4500                ;# between the bottom rows
+    apply $rect m1 [expr {$strip(0) - 160}] [expr {$y_bar - 150}] [expr {$col(7) + 160}] [expr {$y_bar + 150}]
+    foreach k {3 7} {
+        apply $rect m1 [expr {$col($k) - 115}] [expr {$y_bar - 150}] [expr {$col($k) + 115}] $release_bottom
+    }
+    foreach k {0 2 4 6 8} {
+        apply $rect m1 [expr {$strip($k) - 160}] [expr {$y_bypass + 1250}] [expr {$strip($k) + 160}] $y_bar
+    }
+
+    # RELEASE DRAINS
+    # XM25 drains to the v1 strips of XM2 across the inp strap
+    foreach k {4 6} {
+        apply $mcon $col($k) [expr {$release_top - 200}]
+        apply $rect m1 [expr {$col($k) - 115}] [expr {$release_top - 345}] [expr {$col($k) + 115}] [expr {$y_pair - 1250}]
+    }
+
+    # BYPASS DRAINS
+    # XM26 drains to vdd, which comes down the left edge outside the ring
+    set y_bypass_vdd [expr {$y_bypass + 950}]
+    apply $rect m2 190 [expr {$y_bypass_vdd - 250}] [expr {$strip(7) + 200}] [expr {$y_bypass_vdd + 250}]
+    foreach k {1 3 5 7} {
+        apply $via1 $strip($k) $y_bypass_vdd
+    }
 
     # XM5 source to the ring
     set x_source [expr {$x_tail + 1145}]
@@ -157,7 +207,7 @@ proc draw_adfbamp_stage1 {} {
     # SUPPLY AND DRAIN TRACKS
     set y_vdd [expr {$y_mirror + 2000}]
     set y_nd $y_mirror
-    set y_v1 8100                 ;# between the rings, clear of the mirror gates
+    set y_v1 13100                ;# between the rings, clear of the mirror gates
     apply $rect m2 [expr {$ring_left - 200}] [expr {$y_vdd - 300}] [expr {$ring_right + 200}] [expr {$y_vdd + 300}]
     foreach k {0 1 3 5 7 9 10} {
         apply $via1 $col($k) $y_vdd
@@ -166,6 +216,12 @@ proc draw_adfbamp_stage1 {} {
         apply $mcon $x $y_vdd
         apply $via1 $x $y_vdd
     }
+
+    # left edge column to the XM26 drains
+    apply $rect m2 190 [expr {$y_vdd - 300}] $ring_left [expr {$y_vdd + 300}]
+    apply $rect m1 190 $y_bypass_vdd 510 $y_vdd
+    apply $via1 350 $y_vdd
+    apply $via1 350 $y_bypass_vdd
     apply $rect m2 [expr {$col(2) - 200}] [expr {$y_nd - 300}] [expr {$col(8) + 200}] [expr {$y_nd + 300}]
     foreach k {2 8} {
         apply $via1 $col($k) $y_nd
@@ -184,10 +240,17 @@ proc draw_adfbamp_stage1 {} {
     apply $rect m2 400 [expr {$y_inn - 200}] [expr {$gate(3) + 200}] [expr {$y_inn + 200}]
 
     # BIAS INPUT
+    # XM26 and XM5 share one gate strap, and a riser between them reaches
+    # the strap under XM25.
     set y_gate5 [expr {$y_tail - 500 - 275}]
     apply $mcon $x_tail $y_gate5
     apply $via1 $x_tail $y_gate5
     apply $rect m2 [expr {$x_tail - 200}] 400 [expr {$x_tail + 200}] [expr {$y_gate5 + 200}]
+    apply $rect li [expr {$strip(0) + 145}] [expr {$y_gate5 - 85}] [expr {$x_tail - 1000}] [expr {$y_gate5 + 85}]
+    set y_gate25 [expr {$release_bottom - 275}]
+    apply $rect li [expr {$gate(3) - 1250}] [expr {$y_gate25 - 85}] [expr {$gate(6) + 1250}] [expr {$y_gate25 + 85}]
+    set x_riser [expr {($strip(8) + $col(5)) / 2}]
+    apply $rect li [expr {$x_riser - 85}] [expr {$y_gate5 - 85}] [expr {$x_riser + 85}] [expr {$y_gate25 + 85}]
 
     # SUPPLY STACKS
     set x_vss 3000
