@@ -167,3 +167,108 @@ whose error was printed, because that band does not fix three parameters. The ze
 gate-drain capacitance of stages 2 and 3 (208 MHz at tt, stage 2, extracted
 coupling included), and only the pair is fitted (2.42 MHz, q 0.38, worst error
 0.12 deg).
+
+Oscillation outside the input range
+-----------------------------------
+
+With inp held at 0.6 V (ss_cold, 120 pF) or 0.5 V (ff_hot, 80 pF) the buffer
+swung 1.3 to 1.7 V peak-to-peak with 560 to 950 uA supply peaks (bench hold,
+reproduced on the extracted core). The op bench at ss_cold shows the order in
+which the blocks gave up. The feedback block's pair needs more gate than stage
+1's, because it runs seven times the current at the same size, so its tail
+left saturation first (20 mV of spare at 0.7 V, triode at 0.6 V) while stage 1
+kept its gain, Af collapsed and GBW rose into the local loop's dip. The same
+happened above the range: the block's inp device drains into nr, which sat
+only 0.58 V above ground at ss_cold, so with inp at 1.5 V it entered triode
+and the block died while stage 1 ran on (315 mV of oscillation at ss_cold).
+With both pairs off at inp 0 or 0.3 V, v1 floated up on the leakage of the lvt
+mirror at ff_hot and the loop relaxed between 0 and 0.75 V. The attempts, on
+the schematic with ``signoff sim signoff/adfbamp.toml hold`` at every corner:
+
+1. The block's pair as nfet_01v8_lvt at its 10/2.5 size. Its tail gained
+   95 mV, but still sat only 7 mV above stage 1's at 0.7 V, and the holds at
+   0 and 0.3 V went on oscillating.
+2. The lvt pair widened to 25/1 gave 50 mV more. It cost 16% of unity-gain
+   bandwidth (213 against 254 kHz at ss_hot) and 6 deg of local phase margin,
+   so it was dropped.
+3. A fourth device on stage 1's tail, gate on vbn and drain on v1. Below the
+   input range it takes the tail from the pair, so stage 1 gives up before
+   the block, and it then sinks the tail current from v1, so stage 2 holds the
+   output low and the anti-windup clamp catches v1. Every hold below the range
+   went quiet.
+4. The block's diode and 1:4 mirror as pfet_01v8_lvt lift nr by 0.4 V and
+   cure the holds at 1.35 and 1.5 V. At 0.5 um the mirror gained 1:6.3 in
+   place of 1:4 from the drain voltage (vf 158 mV against 97 mV at tt, 63%
+   more Af), so the devices are now 1 um long, which gives 1:4.4.
+5. An nfet from nr to v2 that limits the output device's current once the
+   replica starves the diode. It conducted below threshold at ff_hot and took
+   30 dB of DC gain (74.3 dB), so it was dropped.
+
+Attempts 1 and 4 at 10/2.5 and 2/1 with attempt 3 are the circuit now. Every
+hold at 0, 0.3, 0.5, 0.7, 1.2 and 1.5 V is quiet to under 0.01 mV at every
+corner, and out comes back within 0.9 mV of inp in at most 6.3 us on the
+extracted core (bench hold, ``signoff sim signoff/adfbamp.toml hold ramp``
+at every corner). Below about vbn plus 50 mV (0.67 V at ss_cold, 0.6 V at
+ff_hot) the output sits at 0 V.
+
+Slow power-up through a weak bias
+---------------------------------
+
+A 1 ms supply ramp with inp at vdd/2 overshot out to the supply or cycled
+between 0 and 1 V (total variation beyond the net change 1.0 to 2.1 V) after
+attempt 3 above. The bias generator's pfet mirror needed about 1.3 V to reach
+its full current at ss_cold (0.03 uA at 1.0 V, 0.15 uA at 1.1 V, op bench),
+and while vbn stayed low the release device lost to the pair, stage 1 ran with
+10 nA of tail against a stage 3 that could barely drive, and its catch wound
+v1 to the supply. The multiplier's mirror and output devices are now
+pfet_01v8_lvt, so the bias snaps to its full current at vdd 0.92 V, before
+stage 3 can drive at any corner, and the buffer stays clipped until inp passes
+vbn. The lvt mirror raised the branch current by 7.7%, because the K = 4
+devices now see 0.4 V more drain voltage, and the four resistor segments went
+from 48 to 52 um to bring it back (43.0 uA at tt).
+
+Hand-back overshoot on a slow ramp
+----------------------------------
+
+With a single release device on v1 the hand-back from the clip to the loop
+overshot by 8 to 10 mV, and with a small wake-up bump at 0.92 V the ramp's
+total variation beyond its net change read 22 to 27 mV at ff_cold and ss_cold
+against 20 mV. A larger release device moved the hand-back to a higher supply
+and helped at the hot corners only. Splitting it helped everywhere: XM25 keeps
+the pull on v1, and XM26, with four times its W/L and its drain on vdd,
+starves the pair without pulling on v1, so the pair takes over with a
+fraction of its gm and out rises without overshoot. The figure is now 10.2 mV
+at ff_cold and under 0.1 mV at the hot corners, on the extracted core. The rest
+is the wake-up bump at 0.92 to 0.95 V, where the stage-2 sink turns on before
+the release device has pulled v1 down and stage 3 conducts for about 1 us.
+
+Input noise above its stretch row
+---------------------------------
+
+The stretch row holds the input noise at 1 kHz to 150 nV/rtHz. The circuit
+before the low-input repair read 313 nV/rtHz at tt and 351 at ss_hot on the
+schematic, of which the stage-1 pair's flicker noise was 275 and its thermal
+noise 123 at tt. Three attempts were made on copies of that schematic. Their
+runs, sizes and the noise split by device are in doc/noise_attempts.rst.
+
+1. A larger pair at the 0.25 uA tail: 50/5 reads 168.7 at tt and 200.5 at
+   ss_hot. The phase margin falls to 56.2 deg and the gain margin to 12.2 dB
+   (ff_cold, 120 pF), because the pair's gm/(2 pi Cgg) falls from 4.8 to
+   0.55 MHz against a 0.3 MHz crossing. More area removes only flicker noise,
+   and the thermal floor with the source resistor is 169 at ss_hot.
+2. Twice the tail (0.5 uA) with the pair at 80/5, the MOSCAP at 12.5/10 and
+   the load at 72 um: 126.0 at tt and 147.0 at ss_hot, with every row of
+   80 to 120 pF held (phase margin 58.3 deg, local 35.9 deg). Af Cc rose only
+   1.7 times against gm1's 2.2, because the MOSCAP cannot pass 1 pF and a
+   longer load lowers the vf pole under the local crossing, so GBW rose by a
+   third.
+3. Attempt 2 with a degenerated mirror (15/2.5 on four 48 um res_high_po
+   segments a side): 123.6 at tt and 143.6 at ss_hot, phase margin 58.9 deg
+   and local 36.1 deg at 80 to 120 pF.
+
+The light range above 120 pF decides against all three. Applied to the circuit
+as it now stands, attempt 3 gives 49.2 to 53.9 deg and attempt 1 gives 47.1 to
+53.5 deg at 220 pF over the corners, against 58.0 to 63.2 deg for the circuit
+(loop bench, ``--schematic``), so both break the row mid_phase_margin at
+220 pF, which the circuit meets. No attempt is adopted, and the stretch row
+stays missed with the circuit's own figure.
