@@ -267,8 +267,9 @@ runs, sizes and the noise split by device are in doc/noise_attempts.rst.
    and local 36.1 deg at 80 to 120 pF.
 
 The light range above 120 pF decides against all three. Applied to the circuit
-as it now stands, attempt 3 gives 49.2 to 53.9 deg and attempt 1 gives 47.1 to
-53.5 deg at 220 pF over the corners, against 58.0 to 63.2 deg for the circuit
-(loop bench, ``--schematic``), so both break the row mid_phase_margin at
-220 pF, which the circuit meets. No attempt is adopted, and the stretch row
+as it now stands, the attempts give 47.1 to 53.5 deg (attempt 1), 48.7 to
+53.4 deg (attempt 2) and 49.2 to 53.9 deg (attempt 3) at 220 pF over the
+corners, against 58.0 to 63.2 deg for the circuit (loop bench,
+``--schematic``), so each breaks the row mid_phase_margin at 220 pF, which the
+circuit meets. No attempt is adopted, and the stretch row
 stays missed with the circuit's own figure.
