@@ -90,6 +90,8 @@ plots: layout
 	signoff sim $(CONFIG) function --corner tt,ff_cold -j 2 --out $(PLOTS)/function
 	signoff sim $(CONFIG) op --corner $(ALL_CORNERS) --schematic -j 2 --out $(PLOTS)/op
 	signoff sim $(CONFIG) moscap --corner $(ALL_CORNERS) -j 2 --out $(PLOTS)/moscap
+	signoff sim $(CONFIG) ramp --corner tt,ss_cold --at tramp=1u,1m -j 2 --out $(PLOTS)/ramp
+	signoff sim $(CONFIG) supply --corner tt,ss_cold,ff_hot -j 2 --out $(PLOTS)/supply
 	$(PYTHON) doc/plots.py --runs $(PLOTS) --out doc
 
 # REAL-NUMBER MODEL

@@ -23,11 +23,18 @@ LOOP_RUNS = [("tt", "100p"), ("ss_cold", "100p"), ("ss_cold", "120p")]
 LOCAL_RUNS = [("ff_hot", "80p"), ("tt", "100p")]
 STEP_RUNS = [("tt", "80p"), ("tt", "120p"), ("ss_cold", "80p"), ("ss_cold", "120p")]
 POWERUP_RUNS = ["tt", "ff_cold"]
+RAMP_RUNS = ["tt", "ss_cold"]
+RAMP_FAST, RAMP_SLOW = "tramp_1u", "tramp_1m"
+RAMP_LOAD = "120p"
+SUPPLY_RUNS = ["tt", "ss_cold", "ff_hot"]
 
 STEP_EDGES = (40e-6, 80e-6)  # s, as in benches/step.sp
 STEP_SPAN = (-1e-6, 6e-6)  # s, around each edge
 RAMP_END = 10e-6  # s, end of the supply ramp in benches/function.sp
 POWERUP_END = 40e-6  # s, end of its first input level
+FAST_RAMP_SPAN = 40e-6  # s, shown of the 1 us supply ramp
+SUPPLY_STEP = 60e-6  # s, start of the 50 mV step in benches/supply.sp
+SUPPLY_SPAN = (-5e-6, 60e-6)  # s, around the step
 
 WIDTH, HEIGHT, DPI = 6.4, 4.0, 100
 SCRIPT = "doc/plots.py"
@@ -39,13 +46,16 @@ class PlotError(Exception):
 
 # RUN FOLDERS
 
-def run_folder(runs, bench, corner, cload=None):
+def run_folder(runs, bench, corner, cload=None, other=None):
     name = corner if cload is None else f"{corner}_cload_{cload}"
+    if other is not None:
+        name += f"_{other}"
     return Path(runs) / bench / "spec" / bench / name
 
 
-def table(runs, bench, corner, cload=None, scale="time", real=(), complex_=()):
-    path = run_folder(runs, bench, corner, cload) / f"{bench}.txt"
+def table(runs, bench, corner, cload=None, scale="time", real=(), complex_=(), other=None,
+          name=None):
+    path = run_folder(runs, bench, corner, cload, other) / f"{name or bench}.txt"
     if not path.is_file():
         raise PlotError(f"no table {path}; run 'make plots' to simulate it")
     try:
@@ -106,7 +116,8 @@ def gain_curves(gain):
 # READING
 
 def read_all(runs):
-    loaded = {"loop": {}, "local": {}, "step": {}, "powerup": {}, "moscap": {}}
+    loaded = {"loop": {}, "local": {}, "step": {}, "powerup": {}, "moscap": {}, "ramp": {},
+              "supply": {}}
     for corner, cload in LOOP_RUNS:
         loaded["loop"][corner, cload] = table(runs, "loop", corner, cload, "frequency",
                                               complex_=["t"])
@@ -122,6 +133,21 @@ def read_all(runs):
     for corner in POWERUP_RUNS:
         data = table(runs, "function", corner, real=["vin", "out", "idd"])
         loaded["powerup"][corner] = span(data, "time", 0, POWERUP_END, f"function {corner}")
+
+    for corner in RAMP_RUNS:
+        columns = ["supply", "vin", "out", "idd"]
+        fast = table(runs, "ramp", corner, RAMP_LOAD, real=columns, other=RAMP_FAST)
+        slow = table(runs, "ramp", corner, RAMP_LOAD, real=columns, other=RAMP_SLOW)
+        loaded["ramp"][corner] = {"fast": span(fast, "time", 0, FAST_RAMP_SPAN, f"ramp {corner}"),
+                                  "slow": slow}
+    for corner in SUPPLY_RUNS:
+        rejection = table(runs, "supply", corner, scale="frequency", real=["rejection"],
+                          name="supply_ac")
+        step = table(runs, "supply", corner, real=["error"], name="supply_step")
+        loaded["supply"][corner] = {
+            "rejection": rejection,
+            "step": span(step, "time", SUPPLY_STEP + SUPPLY_SPAN[0], SUPPLY_STEP + SUPPLY_SPAN[1],
+                         f"supply {corner}")}
 
     for corner in CORNERS:
         curve = table(runs, "moscap", corner, scale="vgc", real=["cgc", "cgg"])
@@ -257,6 +283,44 @@ def moscap_plot(path, runs, curves):
     save(fig, path, runs)
 
 
+def ramp_plot(path, runs, curves):
+    fig, (top, bottom) = figure(2, 1)
+    for number, (corner, data) in enumerate(curves.items()):
+        fast, slow = data["fast"], data["slow"]
+        if number == 0:
+            top.plot(fast["time"] * 1e6, fast["supply"], color="0.5", linewidth=0.8,
+                     linestyle="--", label="vdd, tt")
+            bottom.plot(slow["supply"], slow["vin"], color="k", linewidth=0.8, label="vin")
+        top.plot(fast["time"] * 1e6, fast["vin"], color=COLOURS[corner], linewidth=0.6,
+                 linestyle=":", label=f"vin, {corner}")
+        top.plot(fast["time"] * 1e6, fast["out"], color=COLOURS[corner], label=f"out, {corner}")
+        bottom.plot(slow["supply"], slow["out"], color=COLOURS[corner], label=f"out, {corner}")
+    top.set_xlabel("time from the start of a 1 us supply ramp (us)")
+    top.set_ylabel("voltage (V)")
+    bottom.set_xlabel("supply on a 1 ms ramp (V)")
+    bottom.set_ylabel("voltage (V)")
+    top.legend(loc="lower right")
+    bottom.legend(loc="upper left")
+    save(fig, path, runs)
+
+
+def supply_plot(path, runs, curves):
+    fig, (left, right) = figure(1, 2)
+    for corner, data in curves.items():
+        rejection, step = data["rejection"], data["step"]
+        left.semilogx(rejection["frequency"], rejection["rejection"], color=COLOURS[corner],
+                      label=corner)
+        right.plot((step["time"] - SUPPLY_STEP) * 1e6, step["error"] * 1e3, color=COLOURS[corner],
+                   label=corner)
+    left.set_xlabel("frequency (Hz)")
+    left.set_ylabel("supply rejection (dB)")
+    right.set_xlabel("time from a 50 mV supply step in 1 us (us)")
+    right.set_ylabel("out - inp (mV)")
+    left.legend(loc="upper right")
+    right.legend(loc="lower right")
+    save(fig, path, runs)
+
+
 def draw_all(loaded, folder, runs):
     folder = Path(folder)
     bode(folder / "loop.png", runs, loaded["loop"])
@@ -264,6 +328,8 @@ def draw_all(loaded, folder, runs):
     step_plot(folder / "step.png", runs, loaded["step"])
     powerup_plot(folder / "powerup.png", runs, loaded["powerup"])
     moscap_plot(folder / "moscap.png", runs, loaded["moscap"])
+    ramp_plot(folder / "ramp.png", runs, loaded["ramp"])
+    supply_plot(folder / "supply.png", runs, loaded["supply"])
 
 
 # COMMAND LINE
@@ -285,7 +351,7 @@ def main(argv=None):
     for corner, entry in loaded["moscap"].items():
         print(f"moscap {corner}: vgc {entry['vgc'] * 1e3:.0f} mV, cgc {entry['cgc'] * 1e15:.1f} fF, "
               f"knee {entry['knee'] * 1e3:.0f} mV, vth {entry['vth'] * 1e3:.0f} mV")
-    for name in ("loop", "local", "step", "powerup", "moscap"):
+    for name in ("loop", "local", "step", "powerup", "moscap", "ramp", "supply"):
         print(f"wrote {Path(args.out) / (name + '.png')}")
     return 0
 

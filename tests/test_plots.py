@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT / "doc"))
 import plots  # noqa: E402
 
 
-def place(runs, bench, corner, cload, case, name=None):
-    folder = plots.run_folder(runs, bench, corner, cload)
+def place(runs, bench, corner, cload, case, name=None, other=None):
+    folder = plots.run_folder(runs, bench, corner, cload, other)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / case, folder / (name or f"{bench}.txt"))
 
@@ -27,6 +27,12 @@ def full_tree(runs):
         place(runs, "step", corner, cload, "plots_step.txt")
     for corner in plots.POWERUP_RUNS:
         place(runs, "function", corner, None, "plots_function.txt")
+    for corner in plots.RAMP_RUNS:
+        place(runs, "ramp", corner, plots.RAMP_LOAD, "plots_ramp_fast.txt", other=plots.RAMP_FAST)
+        place(runs, "ramp", corner, plots.RAMP_LOAD, "plots_ramp_slow.txt", other=plots.RAMP_SLOW)
+    for corner in plots.SUPPLY_RUNS:
+        place(runs, "supply", corner, None, "plots_supply_ac.txt", "supply_ac.txt")
+        place(runs, "supply", corner, None, "plots_supply_step.txt", "supply_step.txt")
     for corner in plots.CORNERS:
         place(runs, "moscap", corner, None, "plots_moscap.txt")
         place(runs, "moscap", corner, None, "plots_moscap_run.log", "run.log")
@@ -40,6 +46,21 @@ def test_run_folder_layout():
         Path("build/plots/loop/spec/loop/ss_cold_cload_120p")
     assert plots.run_folder("build/plots", "function", "ff_cold") == \
         Path("build/plots/function/spec/function/ff_cold")
+    assert plots.run_folder("build/plots", "ramp", "tt", "120p", "tramp_1u") == \
+        Path("build/plots/ramp/spec/ramp/tt_cload_120p_tramp_1u")
+
+
+def test_supply_tables_read_back(tmp_path):
+    place(tmp_path, "supply", "tt", None, "plots_supply_ac.txt", "supply_ac.txt")
+    place(tmp_path, "supply", "tt", None, "plots_supply_step.txt", "supply_step.txt")
+    rejection = plots.table(tmp_path, "supply", "tt", scale="frequency", real=["rejection"],
+                            name="supply_ac")
+    assert rejection["rejection"][2] == pytest.approx(55)
+    step = plots.table(tmp_path, "supply", "tt", real=["error"], name="supply_step")
+    assert step["error"].min() == pytest.approx(-13e-3)
+    with pytest.raises(plots.PlotError, match="no table .*supply_ac"):
+        plots.table(tmp_path, "supply", "ss_cold", scale="frequency", real=["rejection"],
+                    name="supply_ac")
 
 
 def test_loop_table_read_back(tmp_path):
@@ -140,7 +161,7 @@ def test_every_plot_drawn(tmp_path):
     assert plots.main(["--runs", str(runs), "--out", str(out)]) == 0
 
     from PIL import Image
-    for name in ("loop", "local", "step", "powerup", "moscap"):
+    for name in ("loop", "local", "step", "powerup", "moscap", "ramp", "supply"):
         path = out / f"{name}.png"
         with Image.open(path) as image:
             assert image.size == (640, 400)
