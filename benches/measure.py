@@ -285,9 +285,10 @@ def measure_hold(args):
     time, vin, out = data["time"], data["vin"], data["out"]
     window_us = args.window * US
 
-    # The input must sit at its hold level through the window and be back at the end.
+    # The input must sit at its hold level through the window. An output that
+    # oscillates kicks inp through the source resistor by a few mV, which is allowed.
     _, held_in = window(time, vin, args.hold - window_us, args.hold, "hold: hold window")
-    if np.ptp(held_in) > 1e-3:
+    if np.ptp(held_in) > 10e-3:
         raise MeasureError(f"hold: vin moves {np.ptp(held_in) * 1e3:.2f} mV inside the hold window")
     _, held_out = window(time, out, args.hold - window_us, args.hold, "hold: hold window")
 

@@ -791,6 +791,15 @@ def test_hold_moving_input_fails(tmp_path):
                       "--settle", "10"))
 
 
+def test_hold_input_kicked_by_the_output_passes(tmp_path):
+    path = hold_file(tmp_path, ripple=0.4)
+    edit_lines(path, lambda lines: lines)
+    data = np.loadtxt(path, skiprows=1)
+    kicked = data[:, 1] + 0.01 * (data[:, 2] - data[:, 1])
+    write_table(path, [("time", data[:, 0]), ("vin", kicked), ("out", data[:, 2]), ("idd", data[:, 3])])
+    assert figures(hold(path))["pp_mv"] == pytest.approx(400, rel=1e-3)
+
+
 def test_hold_short_data_fails(tmp_path):
     assert failed(hold(hold_file(tmp_path), "--settle", "30"))
 
