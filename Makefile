@@ -8,6 +8,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/layout/adfbamp_core.gds
+LAYOUT_CELLS := adfbamp_core adfbamp_bias
 
 .PHONY: all typical test deps unit layout signoff clean op png plots model-params records
 
@@ -50,16 +51,19 @@ signoff:
 clean:
 	rm -rf build
 
-# DRAWN CORE
+# DRAWN CELLS
 # Always redrawn, in seconds, so that a patched script never meets a stale GDS.
 layout:
 	@mkdir -p build/layout
-	@rm -f $(CORE_GDS)
-	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/adfbamp_core.tcl > build/layout/magic.log 2>&1 \
-	  || { tail -n 20 build/layout/magic.log; exit 1; }
-	@! grep -q "^Error" build/layout/magic.log || { grep "^Error" build/layout/magic.log; rm -f $(CORE_GDS); exit 1; }
-	@test -s $(CORE_GDS) || { tail -n 20 build/layout/magic.log; echo "error: Magic wrote no $(CORE_GDS)"; exit 1; }
-	@echo "wrote $(CORE_GDS)"
+	@for cell in $(LAYOUT_CELLS); do \
+	  gds=build/layout/$$cell.gds; log=build/layout/$$cell.log; \
+	  rm -f $$gds; \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$cell.tcl > $$log 2>&1 \
+	    || { tail -n 20 $$log; exit 1; }; \
+	  ! grep -q "^Error" $$log || { grep "^Error" $$log; rm -f $$gds; exit 1; }; \
+	  test -s $$gds || { tail -n 20 $$log; echo "error: Magic wrote no $$gds"; exit 1; }; \
+	  echo "wrote $$gds"; \
+	done
 
 # The picture of the drawn core in the README
 png: layout

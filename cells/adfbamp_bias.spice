@@ -26,16 +26,4 @@ xs3 vm3 vss vm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 
 xs4 vst vss vm3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs5 vst vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xn1, sinks 3 x the pull-up at ff_hot
 xs6 vp vst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up device, a few uA when on, under 1 nA below VGS 0.25 V at every corner
-
-* ESTIMATED WIRE LOADS
-cvn vn vss 5f
-cvp vp vss 5f
-cvr vr vss 2f
-cvst vst vss 2f
-cr1 r1 vss 1f
-cr2 r2 vss 1f
-cr3 r3 vss 1f
-cm1 vm1 vss 1f
-cm2 vm2 vss 1f
-cm3 vm3 vss 1f
 .ends adfbamp_bias

@@ -1,0 +1,367 @@
+proc draw_adfbamp_bias {} {
+    set saved_units [units]
+    units microns
+    if {[lsearch -exact [cellname list allcells] adfbamp_bias] < 0} {
+        cellname create adfbamp_bias
+    }
+    load adfbamp_bias
+    foreach instance [cellname list childinst adfbamp_bias] {
+        select cell $instance
+        delete
+    }
+    box values -1000 -1000 1000 1000
+    select area
+    delete
+    select clear
+
+    # DRAWING PRIMITIVES
+    # Coordinates are in um, rounded to the 5 nm grid.
+    set grid {{value} {expr {round($value * 200) / 200.0}}}
+    set area {{x0 y0 x1 y1} {
+        upvar 1 grid grid
+        box values [apply $grid $x0] [apply $grid $y0] [apply $grid $x1] [apply $grid $y1]
+    }}
+    set rect {{layer x0 y0 x1 y1} {
+        upvar 1 grid grid area area
+        apply $area $x0 $y0 $x1 $y1
+        paint $layer
+    }}
+    # The kit's box-based procedures read the box in internal units.
+    set kit {{procedure x0 y0 x1 y1} {
+        upvar 1 grid grid area area
+        apply $area $x0 $y0 $x1 $y1
+        units internal
+        sky130::$procedure
+        units microns
+    }}
+    # The metal1 around a contact is 0.06 um wider along the wire (h or v).
+    set mcon {{x y {along h}} {
+        upvar 1 grid grid area area rect rect
+        lassign [expr {$along eq "h" ? {0.145 0.115} : {0.115 0.145}}] dx dy
+        apply $rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        apply $rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }}
+    set via1 {{x y} {
+        upvar 1 grid grid area area rect rect
+        apply $rect m1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+        apply $rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        apply $rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }}
+    set via2 {{x y} {
+        upvar 1 grid grid area area rect rect
+        apply $rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        apply $rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        apply $rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }}
+
+    # Generated device with the lower left corner of its bounding box on (x, y).
+    # It is generated far away first, so that it lands on nothing.
+    set place {{name device x y params {angle 0}} {
+        upvar 1 grid grid
+        box values -900 -900 -900 -900
+        magic::gencell sky130::$device $name {*}$params
+        select cell $name
+        if {$angle != 0} {rotate $angle}
+        set bb [select bbox]
+        box values {*}$bb
+        move to [apply $grid $x] [apply $grid $y]
+        select clear
+    }}
+
+    # Wiring of a strip: a metal1 stub from the strip end to its line, with a via there.
+    set stub {{x from line} {
+        upvar 1 grid grid area area rect rect via1 via1
+        apply $rect m1 [expr {$x - 0.115}] [expr {min($from, $line)}] [expr {$x + 0.115}] [expr {max($from, $line)}]
+        apply $via1 $x $line
+    }}
+    set line {{y x0 x1} {
+        upvar 1 grid grid area area rect rect
+        apply $rect m2 [expr {$x0 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
+    }}
+
+    # FLOORPLAN
+    # From the bottom: the resistor, the nfet row with its gate bar underneath,
+    # a channel of metal2 lines, then the n-well with the two pfet mirror rows
+    # and, to their right, the start-up pull-ups. Vertical links on the left
+    # join the channels, outside the n-well.
+    set width 81.2                 ;# p-tap ring, centre lines
+    set height 41.6
+    set x_ibias 1.4                ;# vertical links
+    set x_vn 2.4
+    set x_vr 3.4
+    set well_left 4.8              ;# n-tap ring, centre lines
+    set well_right 79.6
+    set well_bottom 23.0
+    set well_top 40.3
+
+    set res_x 4.6                  ;# resistor, turned to lie along x
+    set res_y 1.2
+    set n_y 10.6                   ;# nfet row
+    set n_pitch 5.6
+    set n_x0 11.765
+    set xs5_x 53.1
+    set xs6_x 59.5
+    set xs6_y 19.9
+    set p_x 5.8                    ;# pfet rows
+    set p1_y 27.2
+    set p2_y 32.3
+    set p_pitch 8.29
+    set s_x 57.45                  ;# start-up pull-ups
+    set s_y0 24.4
+    set s_pitch 2.3
+
+    # Channel between the nfet row and the lower pfet row
+    set y_vr 21.9
+    set y_vss 22.8
+    set y_vst 23.7
+    set y_vp 24.6
+    set y_ibias 25.5
+    set y_vdd 26.4
+    # Channel above the upper pfet row
+    set y_ibias_top 37.6
+    set y_vn_top 38.5
+    set y_vdd_top 39.4
+
+    # NFET ROW
+    # dummy, xn2a, xn2b, xn1, xn2c, xn2d, dummy: every unit is its own
+    # two-finger island of 2 x 10/2, so that xn1 sits on the centroid of the
+    # four K units. Gates are contacted underneath, strips leave upwards.
+    set nparams {w 10 l 2 nf 2 guard 0 topc 0 botc 1 viagate 0}
+    set units_n {dn1 xn2a xn2b xn1 xn2c xn2d dn2}
+    for {set k 0} {$k < 7} {incr k} {
+        set xn([lindex $units_n $k]) [expr {$n_x0 + $k * $n_pitch}]
+        apply $place [lindex $units_n $k] sky130_fd_pr__nfet_01v8 $xn([lindex $units_n $k]) $n_y $nparams
+    }
+    set xn(xs5) $xs5_x
+    apply $place xs5 sky130_fd_pr__nfet_01v8 $xs5_x $n_y $nparams
+    apply $place xs6 sky130_fd_pr__nfet_01v8 $xs6_x $xs6_y {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0}
+
+    # Island geometry from its lower left corner
+    set n_strips {0.145 2.435 4.725}
+    set n_top [expr {$n_y + 10.44}]
+    set n_pad0 [expr {$n_y + 0.08}]
+    set n_pad1 [expr {$n_y + 0.25}]
+    set n_strip0 [expr {$n_y + 0.42}]
+
+    # vn gate bar under xn2a to xn2d and xn1, and under xs5
+    apply $rect li [expr {$xn(xn2a) + 0.29}] $n_pad0 [expr {$xn(xn2d) + 4.58}] $n_pad1
+    apply $rect li [expr {$xn(xs5) + 0.29}] $n_pad0 [expr {$xn(xs5) + 4.58}] $n_pad1
+    set y_vn_bar [expr {($n_pad0 + $n_pad1) / 2}]
+    apply $rect m1 [expr {$x_vn - 0.2}] [expr {$y_vn_bar - 0.11}] [expr {$xn(xs5) + 3.5}] [expr {$y_vn_bar + 0.11}]
+    foreach unit {xn2a xn2b xn1 xn2c xn2d xs5} {
+        foreach x {1.29 3.58} {
+            apply $mcon [expr {$xn($unit) + $x}] $y_vn_bar
+        }
+    }
+
+    # xn1 is the diode: its drain drops onto the gate bar.
+    set x [expr {$xn(xn1) + 2.435}]
+    apply $rect li [expr {$x - 0.085}] $n_pad0 [expr {$x + 0.085}] $n_strip0
+
+    # The dummies have gates, sources and drains on vss.
+    foreach unit {dn1 dn2} {
+        apply $rect li [expr {$xn($unit) + 0.06}] $n_pad0 [expr {$xn($unit) + 4.58}] $n_pad1
+        apply $rect li [expr {$xn($unit) + 0.06}] $n_pad0 [expr {$xn($unit) + 0.23}] $n_strip0
+    }
+
+    # strips up to the channel
+    foreach unit {dn1 xn1 dn2 xs5} {
+        foreach x {0.145 4.725} {
+            apply $stub [expr {$xn($unit) + $x}] $n_top $y_vss
+        }
+    }
+    apply $stub [expr {$xn(dn1) + 2.435}] $n_top $y_vss
+    apply $stub [expr {$xn(dn2) + 2.435}] $n_top $y_vss
+    apply $stub [expr {$xn(xs5) + 2.435}] $n_top $y_vst
+    foreach unit {xn2a xn2b xn2c xn2d} {
+        foreach x {0.145 4.725} {
+            apply $stub [expr {$xn($unit) + $x}] $n_top $y_vr
+        }
+        apply $stub [expr {$xn($unit) + 2.435}] $n_top $y_vp
+    }
+
+    # xs6: source to vss, drain to vp, gate up to vst
+    apply $stub [expr {$xs6_x + 0.145}] [expr {$xs6_y + 0.55}] $y_vss
+    apply $stub [expr {$xs6_x + 1.435}] [expr {$xs6_y + 0.55}] $y_vp
+    apply $mcon [expr {$xs6_x + 0.79}] [expr {$xs6_y + 0.825}] v
+    apply $stub [expr {$xs6_x + 0.79}] [expr {$xs6_y + 0.825}] $y_vst
+
+    # PFET ROWS
+    # Each row is dummy, two units of 2 x 4/8, two units, dummy. The lower row
+    # holds xp1 and xp3a and the upper one xp3b and xp2, so each pair of
+    # matched units sits on a diagonal. The rows face each other with their
+    # gates, and their strips leave outwards.
+    apply $place p1row sky130_fd_pr__pfet_01v8 $p_x $p1_y {w 4 l 8 nf 6 guard 0 topc 1 botc 0 viagate 0}
+    apply $place p2row sky130_fd_pr__pfet_01v8 $p_x $p2_y {w 4 l 8 nf 6 guard 0 topc 0 botc 1 viagate 0}
+    for {set s 0} {$s <= 6} {incr s} {
+        set xp($s) [expr {$p_x + 0.325 + $s * $p_pitch}]
+    }
+    set p1_bottom [expr {$p1_y + 0.31}]
+    set p1_strip_top [expr {$p1_y + 4.33}]
+    set p1_pad0 [expr {$p1_y + 4.545}]
+    set p1_pad1 [expr {$p1_y + 4.715}]
+    set p2_top [expr {$p2_y + 4.5}]
+    set p2_strip_bottom [expr {$p2_y + 0.48}]
+    set p2_pad0 [expr {$p2_y + 0.095}]
+    set p2_pad1 [expr {$p2_y + 0.265}]
+
+    # vp gate plate over both rows' active gates
+    apply $rect li [expr {$p_x + 8.76}] $p1_pad0 [expr {$p_x + 41.63}] $p2_pad1
+
+    # xp1 is the diode: strip 2 of the lower row rises onto the plate.
+    apply $rect li [expr {$xp(2) - 0.085}] $p1_strip_top [expr {$xp(2) + 0.085}] $p1_pad0
+
+    # dummy gates to their outer strips, on vdd
+    apply $rect li [expr {$xp(0) - 0.085}] $p1_strip_top [expr {$p_x + 0.6}] $p1_pad1
+    apply $rect li [expr {$p_x + 49.8}] $p1_strip_top [expr {$xp(6) + 0.085}] $p1_pad1
+    apply $rect li [expr {$xp(0) - 0.085}] $p2_pad0 [expr {$p_x + 0.6}] $p2_strip_bottom
+    apply $rect li [expr {$p_x + 49.8}] $p2_pad0 [expr {$xp(6) + 0.085}] $p2_strip_bottom
+
+    # strips to the channels
+    foreach s {0 1 3 5 6} {
+        apply $stub $xp($s) $p1_bottom $y_vdd
+        apply $stub $xp($s) $p2_top $y_vdd_top
+    }
+    apply $stub $xp(2) $p1_bottom $y_vp
+    apply $stub $xp(4) $p1_bottom $y_ibias
+    apply $stub $xp(2) $p2_top $y_ibias_top
+    apply $stub $xp(4) $p2_top $y_vn_top
+
+    # START-UP PULL-UPS
+    # xs4 at the bottom next to vst, xs1 at the top next to vdd. The strips of
+    # neighbouring devices are joined in metal1 at alternate ends.
+    set pullups {xs4 xs3 xs2 xs1}
+    for {set k 0} {$k < 4} {incr k} {
+        set ys($k) [expr {$s_y0 + $k * $s_pitch}]
+        apply $place [lindex $pullups $k] sky130_fd_pr__pfet_01v8 $s_x $ys($k) \
+            {w 0.42 l 20 nf 1 guard 0 topc 1 botc 0 viagate 0}
+    }
+    set xs_left [expr {$s_x + 0.325}]
+    set xs_right [expr {$s_x + 20.615}]
+    set x_gates [expr {$s_x + 21.45}]
+    apply $rect m1 [expr {$xs_right - 0.115}] [expr {$ys(0) + 0.31}] [expr {$xs_right + 0.115}] [expr {$ys(1) + 0.73}]
+    apply $rect m1 [expr {$xs_left - 0.115}] [expr {$ys(1) + 0.31}] [expr {$xs_left + 0.115}] [expr {$ys(2) + 0.73}]
+    apply $rect m1 [expr {$xs_right - 0.115}] [expr {$ys(2) + 0.31}] [expr {$xs_right + 0.115}] [expr {$ys(3) + 0.73}]
+    apply $stub $xs_left [expr {$ys(0) + 0.31}] $y_vst
+    apply $stub $xs_left [expr {$ys(3) + 0.73}] $y_vdd_top
+
+    # gates to vss, down the right side
+    for {set k 0} {$k < 4} {incr k} {
+        apply $rect li [expr {$s_x + 20.4}] [expr {$ys($k) + 0.965}] [expr {$x_gates + 0.085}] [expr {$ys($k) + 1.135}]
+        apply $mcon $x_gates [expr {$ys($k) + 1.05}]
+    }
+    apply $stub $x_gates [expr {$ys(3) + 1.05}] $y_vss
+
+    # RESISTOR
+    # Six segments of 48 um side by side; the outer two are dummies with both
+    # ends on vss. The four inner ones run in series from vr (segment 4, left)
+    # to vss (segment 1, left).
+    apply $place xr sky130_fd_pr__res_high_po_0p69 $res_x $res_y {w 0.69 l 48 nx 6 guard 1} 90
+    for {set k 0} {$k < 6} {incr k} {
+        set yr($k) [expr {$res_y + 1.175 + $k * 1.17}]
+    }
+    set res_left [expr {$res_x + 1.9125}]
+    set res_right [expr {$res_x + 51.9075}]
+    set bridge {{x k0 k1} {
+        upvar 1 grid grid area area rect rect yr yr
+        apply $rect m1 [expr {$x - 1.0}] [expr {$yr($k0) - 0.295}] [expr {$x + 1.0}] [expr {$yr($k1) + 0.295}]
+    }}
+    apply $bridge $res_right 3 4
+    apply $bridge $res_left 2 3
+    apply $bridge $res_right 1 2
+    apply $bridge $res_left 0 1
+
+    # vr to its link
+    apply $rect m1 [expr {$x_vr - 0.16}] [expr {$yr(4) - 0.2}] $res_left [expr {$yr(4) + 0.2}]
+    apply $via1 $x_vr $yr(4)
+    apply $rect m2 [expr {$x_vr - 0.2}] $yr(4) [expr {$x_vr + 0.2}] $y_vr
+
+    # vss ends, over the resistor's own tap ring to the outer one
+    set ring_left [expr {$res_x + 0.265}]
+    set ring_right [expr {$res_x + 53.555}]
+    foreach k {0 1 5} {
+        apply $rect m1 -0.115 [expr {$yr($k) - 0.2}] $res_left [expr {$yr($k) + 0.2}]
+    }
+    foreach k {0 5} {
+        apply $rect m1 $res_right [expr {$yr($k) - 0.2}] $width [expr {$yr($k) + 0.2}]
+    }
+    foreach x [list $ring_left $ring_right] {
+        foreach k {0 5} {
+            apply $rect mcon [expr {$x - 0.085}] [expr {$yr($k) - 0.085}] [expr {$x + 0.085}] [expr {$yr($k) + 0.085}]
+        }
+    }
+
+    # CHANNEL LINES AND LINKS
+    apply $line $y_vr $x_vr [expr {$xn(xn2d) + 4.725}]
+    apply $line $y_vss 0 $width
+    apply $line $y_vst [expr {$xn(xs5) + 2.435}] [expr {$xs6_x + 0.79}]
+    apply $line $y_vp [expr {$xn(xn2a) + 2.435}] [expr {$xs6_x + 1.435}]
+    apply $line $y_ibias $x_ibias $xp(4)
+    apply $line $y_vdd $well_left $xp(6)
+    apply $line $y_ibias_top $x_ibias $xp(2)
+    apply $line $y_vn_top $x_vn $xp(4)
+    apply $line $y_vdd_top $well_left $xs_left
+
+    # vss line onto the ring at both ends
+    foreach x [list 0 $width] {
+        apply $via1 $x $y_vss
+    }
+
+    # vdd lines onto the left side of the n-tap ring
+    foreach y [list $y_vdd $y_vdd_top] {
+        apply $mcon $well_left $y
+        apply $via1 $well_left $y
+    }
+
+    # ibias link, up to its pad
+    apply $rect m2 [expr {$x_ibias - 0.2}] $y_ibias [expr {$x_ibias + 0.2}] $height
+
+    # vn link on metal3, from the gate bar to the upper channel
+    apply $via1 $x_vn $y_vn_bar
+    apply $via2 $x_vn $y_vn_bar
+    apply $via2 $x_vn $y_vn_top
+    apply $rect m3 [expr {$x_vn - 0.2}] $y_vn_bar [expr {$x_vn + 0.2}] $y_vn_top
+
+    # WELL AND SUBSTRATE TIES
+    apply $kit nwell_draw $well_left $well_bottom $well_right $well_top
+    apply $kit subconn_guard_draw 0 0 $width $height
+    foreach y [list 0 $height] {
+        apply $rect mcon 0.3 [expr {$y - 0.085}] [expr {$width - 0.3}] [expr {$y + 0.085}]
+        apply $rect m1 -0.115 [expr {$y - 0.115}] [expr {$width + 0.115}] [expr {$y + 0.115}]
+    }
+    foreach x [list 0 $width] {
+        apply $rect mcon [expr {$x - 0.085}] 0.3 [expr {$x + 0.085}] [expr {$height - 0.3}]
+        apply $rect m1 [expr {$x - 0.115}] -0.115 [expr {$x + 0.115}] [expr {$height + 0.115}]
+    }
+
+    # PORT PADS
+    # On the top edge, facing the core
+    set pads [list ibias [expr {$x_ibias - 0.2}] vss 10.0 vdd 20.0]
+    apply $rect m2 19.8 $y_vdd_top 20.2 $height
+    apply $via1 10.0 $height
+    foreach {name x} $pads {
+        apply $via2 [expr {$x + ($name eq "ibias" ? 0.2 : 0)}] $height
+        apply $rect m3 [expr {$x - 0.6}] [expr {$height - 0.6}] [expr {$x + 0.6}] [expr {$height + 0.6}]
+        label $name c m3
+        port make
+    }
+
+    # PROBED NETS
+    foreach {name x y} [list vr 6.0 $y_vr vst [expr {$xn(xs5) + 3.0}] $y_vst] {
+        apply $area [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        label $name c m2
+    }
+
+    select clear
+    box values 0 0 0 0
+    units {*}$saved_units
+}
+
+set output [expr {[info exists env(ADFBAMP_BIAS_GDS)] ? $env(ADFBAMP_BIAS_GDS) : "build/layout/adfbamp_bias.gds"}]
+drc off
+snap internal
+draw_adfbamp_bias
+select top cell
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
