@@ -276,30 +276,34 @@ def thermal_voltage():
 
 
 def measure_startup(args):
-    if not args.tol > 0 or not args.design_ua > 0:
-        raise MeasureError("startup: --tol and --design-ua must be positive")
+    if not args.tol > 0 or not args.design_ua > 0 or not args.ohms > 0:
+        raise MeasureError("startup: --tol, --design-ua and --ohms must be positive")
     thermal = thermal_voltage()
-    data = read_table(default_path("startup", args.file), "time", real=["ibias", "vres", "vgs_start"])
+    data = read_table(default_path("startup", args.file), "time", real=["vres", "vgs_start"])
     time = data["time"]
     end = time[-1]
     label = "startup: final window"
 
-    final = mean(time, data["ibias"], end - US, end, label)
-    ratio = mean(time, data["vres"], end - US, end, label) / thermal
+    # The delivered current is linear in the resistor voltage, so vres is settled on
+    # and the current is derived from it with the nominal resistor.
+    final = mean(time, data["vres"], end - US, end, label)
+    current = final / args.ohms
+    ratio = final / thermal
     vgs = mean(time, data["vgs_start"], end - US, end, label)
 
-    held = [final < 0.5 * args.design_ua * US,
+    held = [current < 0.5 * args.design_ua * US,
             not 1.5 <= ratio <= 2.5,
             vgs >= args.off_below]
     sentinel = held.index(True) + 1 if any(held) else 0
     if sentinel:
         settle = 999.0
     else:
-        settle = settle_time(time, data["ibias"], time[0], end, final, args.tol * final,
-                             "startup: ibias") / US
+        settle = settle_time(time, data["vres"], time[0], end, final, args.tol * final,
+                             "startup: vres") / US
 
     return [("settle_us", settle),
-            ("final_ua", final / US),
+            ("final_ua", current / US),
+            ("vres_mv", final * 1e3),
             ("r_ut", ratio),
             ("vgs_start_mv", vgs * 1e3),
             ("sentinel", sentinel)]
@@ -379,6 +383,9 @@ def parser():
     startup.add_argument("--off-below", type=number, required=True,
                          help="start-up device is off below this vgs, V")
     startup.add_argument("--design-ua", type=number, default=1.0, help="design bias current, uA")
+    startup.add_argument("--ohms", type=number, default=46.35e3,
+                         help="resistor voltage over the delivered current, ohms (92.7 kOhm over the "
+                              "two output units)")
     startup.add_argument("--tol", type=number, default=0.01, help="settling band, share of final")
     startup.set_defaults(measure=measure_startup)
 

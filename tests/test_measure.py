@@ -481,11 +481,13 @@ def test_step_window_without_samples_fails(tmp_path):
 
 # BIAS START-UP
 
-def startup_file(tmp_path, current=2e-6, ratio=2.0, vgs=0.1, tau=3e-6, ripple=0.0):
+OHMS = 46.35e3
+
+
+def startup_file(tmp_path, ratio=2.0, vgs=0.1, tau=3e-6, ripple=0.0):
     time = np.arange(6001) * 10e-9
-    ibias = current * (1 - np.exp(-time / tau)) + ripple * np.cos(2 * np.pi * time / 4e-6)
-    vres = np.full_like(time, ratio * thermal(27))
-    return write_table(tmp_path / "startup.txt", [("time", time), ("ibias", ibias), ("vres", vres),
+    vres = ratio * thermal(27) * (1 - np.exp(-time / tau)) + ripple * np.cos(2 * np.pi * time / 4e-6)
+    return write_table(tmp_path / "startup.txt", [("time", time), ("vres", vres),
                                                  ("vgs_start", np.full_like(time, vgs))])
 
 
@@ -497,9 +499,16 @@ def startup(path, *options, celsius=27):
 def test_startup_settles(tmp_path):
     values = figures(startup(startup_file(tmp_path)))
     assert values["settle_us"] == pytest.approx(3 * math.log(100), rel=0.002)
-    assert values["final_ua"] == pytest.approx(2.0, rel=1e-4)
+    assert values["vres_mv"] == pytest.approx(2 * thermal(27) * 1e3, rel=1e-4)
+    assert values["final_ua"] == pytest.approx(2 * thermal(27) / OHMS * 1e6, rel=1e-4)
     assert values["r_ut"] == pytest.approx(2.0, rel=1e-4)
     assert values["vgs_start_mv"] == pytest.approx(100, rel=1e-4)
+    assert values["sentinel"] == 0
+
+
+def test_startup_current_from_resistor_voltage(tmp_path):
+    values = figures(startup(startup_file(tmp_path), "--ohms", "25.85e3"))
+    assert values["final_ua"] == pytest.approx(2 * thermal(27) / 25.85e3 * 1e6, rel=1e-4)
     assert values["sentinel"] == 0
 
 
@@ -513,24 +522,39 @@ def test_startup_temperature_in_celsius(tmp_path):
     assert values["r_ut"] == pytest.approx(2.0 * 300.15 / 358.15, rel=1e-4)
 
 
-@pytest.mark.parametrize("current, ratio, vgs, sentinel", [
-    (0.4e-6, 2.0, 0.1, 1),
-    (2e-6, 3.0, 0.1, 2),
-    (2e-6, 1.2, 0.1, 2),
-    (2e-6, 2.0, 0.35, 3),
-    (0.4e-6, 3.0, 0.35, 1),
-    (2e-6, 1.2, 0.35, 2),
+@pytest.mark.parametrize("ratio, vgs, options, sentinel", [
+    (0.0, 0.1, [], 1),
+    (2.0, 0.1, ["--ohms", "200e3"], 1),
+    (3.0, 0.1, [], 2),
+    (1.2, 0.1, [], 2),
+    (2.0, 0.35, [], 3),
+    (0.0, 0.35, [], 1),
+    (1.2, 0.35, [], 2),
 ])
-def test_startup_sentinel(tmp_path, current, ratio, vgs, sentinel):
-    values = figures(startup(startup_file(tmp_path, current, ratio, vgs)))
+def test_startup_sentinel(tmp_path, ratio, vgs, options, sentinel):
+    values = figures(startup(startup_file(tmp_path, ratio, vgs), *options))
     assert values["sentinel"] == sentinel
     assert values["settle_us"] == 999
-    assert values["final_ua"] == pytest.approx(current * 1e6, rel=1e-4)
+    assert values["vres_mv"] == pytest.approx(ratio * thermal(27) * 1e3, abs=1e-3)
+
+
+def test_startup_swapped_sign_is_no_current(tmp_path):
+    # A resistor voltage read with the wrong sign must not pass as a settled generator.
+    values = figures(startup(startup_file(tmp_path, ratio=-2.0)))
+    assert values["sentinel"] == 1
+    assert values["settle_us"] == 999
+    assert values["final_ua"] < 0
 
 
 def test_startup_design_current_option(tmp_path):
     values = figures(startup(startup_file(tmp_path), "--design-ua", "5"))
     assert values["sentinel"] == 1
+
+
+@pytest.mark.parametrize("option", ["--ohms", "--tol", "--design-ua"])
+@pytest.mark.parametrize("value", ["0", "-1"])
+def test_startup_nonpositive_option_fails(tmp_path, option, value):
+    assert failed(startup(startup_file(tmp_path), option, value))
 
 
 @pytest.mark.parametrize("temperature", [None, "", "hot", "nan", "-300"])
@@ -551,7 +575,7 @@ def test_startup_needs_off_threshold(tmp_path):
 
 def test_startup_ripple_to_the_end_fails(tmp_path):
     # The ripple peaks on the last sample, 3.4% above the mean of the last 1 us
-    assert failed(startup(startup_file(tmp_path, ripple=0.2e-6)))
+    assert failed(startup(startup_file(tmp_path, ripple=1.76e-3)))
 
 
 # WHOLE-BUFFER FUNCTION
@@ -702,7 +726,7 @@ def test_not_a_number_fails(tmp_path, kind, value):
 
 @pytest.mark.parametrize("kind, column", [
     ("loop", "t"), ("step", "vin"), ("step", "out"), ("step", "vf"), ("step", "vgc"),
-    ("startup", "ibias"), ("startup", "vres"), ("startup", "vgs_start"),
+    ("startup", "vres"), ("startup", "vgs_start"),
     ("function", "vin"), ("function", "out"), ("function", "idd"),
 ])
 def test_missing_column_fails(tmp_path, kind, column):
