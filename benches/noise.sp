@@ -17,10 +17,12 @@ op
 
 * BUFFER CHECK
 let out_dc_mv = 1000*(v(out) - v(inp))
-let ibias_ua = 1e6*(@m.xdut.xbias.xp3a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xp3b.msky130_fd_pr__pfet_01v8[id])
+let vres_mv = 1000*v(xdut.xbias.vr)
+let thermal_mv = 1000*1.380649e-23*(@rsrc[temp] + 273.15)/1.602176634e-19
+let r_ut = vres_mv/thermal_mv
 echo "out_dc_mv = $&out_dc_mv"
-echo "ibias_ua = $&ibias_ua"
-if abs(out_dc_mv) > 20 or ibias_ua < 0.5 or ibias_ua > 2
+echo "vres_mv = $&vres_mv"
+if abs(out_dc_mv) > 20 or r_ut < 1.5 or r_ut > 2.5
   echo "error: operating point is not the buffer's"
   quit 1
 end
