@@ -100,6 +100,7 @@ proc draw_adfbamp_bias {} {
     set n_pitch 5.6
     set n_x0 11.765
     set xs5_x 53.1
+    set xs5_w 10                   ;# start-up sense device, width of each finger
     set xs6_x 59.5
     set xs6_y 19.9
     set p_x 5.8                    ;# pfet rows
@@ -133,7 +134,8 @@ proc draw_adfbamp_bias {} {
         apply $place [lindex $units_n $k] sky130_fd_pr__nfet_01v8 $xn([lindex $units_n $k]) $n_y $nparams
     }
     set xn(xs5) $xs5_x
-    apply $place xs5 sky130_fd_pr__nfet_01v8 $xs5_x $n_y $nparams
+    apply $place xs5 sky130_fd_pr__nfet_01v8 $xs5_x $n_y \
+        [list w $xs5_w l 2 nf 2 guard 0 topc 0 botc 1 viagate 0]
     apply $place xs6 sky130_fd_pr__nfet_01v8 $xs6_x $xs6_y {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0}
 
     # Island geometry from its lower left corner
@@ -165,14 +167,18 @@ proc draw_adfbamp_bias {} {
     }
 
     # strips up to the channel
-    foreach unit {dn1 xn1 dn2 xs5} {
+    foreach unit {dn1 xn1 dn2} {
         foreach x {0.145 4.725} {
             apply $stub [expr {$xn($unit) + $x}] $n_top $y_vss
         }
     }
     apply $stub [expr {$xn(dn1) + 2.435}] $n_top $y_vss
     apply $stub [expr {$xn(dn2) + 2.435}] $n_top $y_vss
-    apply $stub [expr {$xn(xs5) + 2.435}] $n_top $y_vst
+    set xs5_top [expr {$n_y + 0.44 + $xs5_w}]
+    foreach x {0.145 4.725} {
+        apply $stub [expr {$xs5_x + $x}] $xs5_top $y_vss
+    }
+    apply $stub [expr {$xs5_x + 2.435}] $xs5_top $y_vst
     foreach unit {xn2a xn2b xn2c xn2d} {
         foreach x {0.145 4.725} {
             apply $stub [expr {$xn($unit) + $x}] $n_top $y_vr
