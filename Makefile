@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/layout/adfbamp_core.gds
-LAYOUT_CELLS := adfbamp_core adfbamp_bias
+LAYOUT_CELLS := adfbamp_core adfbamp_bias adfbamp
 
 .PHONY: all typical test deps unit layout signoff clean op png plots model-params records
 
@@ -64,6 +64,8 @@ layout:
 	  test -s $$gds || { tail -n 20 $$log; echo "error: Magic wrote no $$gds"; exit 1; }; \
 	  echo "wrote $$gds"; \
 	done
+	@test -s build/layout/adfbamp.lef || { echo "error: Magic wrote no build/layout/adfbamp.lef"; exit 1; }
+	@echo "wrote build/layout/adfbamp.lef"
 
 # The picture of the drawn core in the README
 png: layout

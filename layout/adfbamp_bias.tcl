@@ -341,9 +341,11 @@ proc draw_adfbamp_bias {} {
     }
 
     # PORT PADS
-    # On the top edge, facing the core
-    set pads [list ibias [expr {$x_ibias - 0.2}] vss 10.0 vdd 20.0]
-    apply $rect m2 19.8 $y_vdd_top 20.2 $height
+    # On the top edge, facing the core. The vdd pad sits where the macro's
+    # supply riser clears the feedback block.
+    set x_vdd 55.455
+    set pads [list ibias [expr {$x_ibias - 0.2}] vss 10.0 vdd $x_vdd]
+    apply $rect m2 [expr {$x_vdd - 0.2}] $y_vdd_top [expr {$x_vdd + 0.2}] $height
     apply $via1 10.0 $height
     foreach {name x} $pads {
         apply $via2 [expr {$x + ($name eq "ibias" ? 0.2 : 0)}] $height
