@@ -2,6 +2,7 @@ set output [expr {[info exists env(ADFBAMP_TOP_GDS)] ? $env(ADFBAMP_TOP_GDS) : "
 set lef_output "[file rootname $output].lef"
 set core_gds [file join [file dirname $output] adfbamp_core.gds]
 set bias_gds [file join [file dirname $output] adfbamp_bias.gds]
+source [file join [file dirname [file normalize [info script]]] adfbamp_draw.tcl]
 
 # SUBCELLS
 # Both are read back from the GDS that their own scripts write.
@@ -15,53 +16,24 @@ foreach gds [list $core_gds $bias_gds] {
     gds read $gds
 }
 
-cellname create adfbamp
-load adfbamp
+draw::cell adfbamp
+draw::frame
 snap internal
 
-# Coordinates are in um, in the core's own frame.
-proc area {x0 y0 x1 y1} {
-    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-}
-proc rect {layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    paint $layer
-}
-# A subcell is placed by its own origin.
-proc place {cell name x y} {
-    area $x $y $x $y
-    getcell $cell child 0 0
-    identify $name
-    select clear
-}
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-proc riser {x y0 y1} {
-    via3 $x $y0
-    via3 $x $y1
-    rect m4 [expr {$x - 0.3}] [expr {min($y0, $y1) - 0.3}] [expr {$x + 0.3}] [expr {max($y0, $y1) + 0.3}]
-}
-
 # PLACEMENT
-# The bias generator sits under the core, with its ibias pad straight below the
-# metal4 riser of the core's bias diode.
+# The bias generator sits under the core, each placed by its own origin, with
+# the ibias pad straight below the metal4 riser of the core's bias diode.
 set bias {9.545 -79.7}
-place adfbamp_core xcore 0 0
-place adfbamp_bias xbias {*}$bias
-proc at {origin x y} {
-    list [expr {[lindex $origin 0] + $x}] [expr {[lindex $origin 1] + $y}]
-}
-set y_pads [lindex [at $bias 0 41.6] 1]
+draw::subcell adfbamp_core xcore 0 0 origin
+draw::subcell adfbamp_bias xbias {*}$bias origin
 
 # BIAS
 # ibias rises 17 um on metal4 to the foot of the diode's riser, left of the
-# feedback block and clear of every out wire.
-riser {*}[at $bias 1.4 41.6] -21.06
-riser {*}[at $bias 10.0 41.6] -32.65
-riser {*}[at $bias 55.455 41.6] -10.4
+# feedback block and clear of every out wire. vss rises to the core's lower
+# vss track, and vdd to its vdd track over the feedback block, right of it.
+draw::riser {*}[draw::at $bias 1.4 41.6] -21.06
+draw::riser {*}[draw::at $bias 10.0 41.6] -32.65
+draw::riser {*}[draw::at $bias 55.455 41.6] -10.4
 
 # PORTS
 # The core's tracks are carried out to the macro's edges on metal3.
@@ -74,9 +46,9 @@ set ports [list \
     inn m3 $left 6.825 -3.0 7.425 \
     out m3 112.0 -7.9 $right -6.9]
 foreach {name layer x0 y0 x1 y1} $ports {
-    rect $layer $x0 $y0 $x1 $y1
+    draw::rect $layer $x0 $y0 $x1 $y1
     set edge [expr {$x0 == $left ? $left : $right - 1.0}]
-    area $edge $y0 [expr {$edge + 1.0}] $y1
+    draw::area $edge $y0 [expr {$edge + 1.0}] $y1
     label $name c $layer
     port make
     switch $name {

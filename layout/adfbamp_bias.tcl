@@ -1,82 +1,24 @@
+source [file join [file dirname [file normalize [info script]]] adfbamp_draw.tcl]
+
 proc draw_adfbamp_bias {} {
-    set saved_units [units]
-    units microns
-    if {[lsearch -exact [cellname list allcells] adfbamp_bias] < 0} {
-        cellname create adfbamp_bias
-    }
-    load adfbamp_bias
-    foreach instance [cellname list childinst adfbamp_bias] {
-        select cell $instance
-        delete
-    }
-    box values -1000 -1000 1000 1000
-    select area
-    delete
-    select clear
+    draw::cell adfbamp_bias
+    draw::frame
 
-    # DRAWING PRIMITIVES
-    # Coordinates are in um, rounded to the 5 nm grid.
-    set grid {{value} {expr {round($value * 200) / 200.0}}}
-    set area {{x0 y0 x1 y1} {
-        upvar 1 grid grid
-        box values [apply $grid $x0] [apply $grid $y0] [apply $grid $x1] [apply $grid $y1]
-    }}
-    set rect {{layer x0 y0 x1 y1} {
-        upvar 1 grid grid area area
-        apply $area $x0 $y0 $x1 $y1
-        paint $layer
-    }}
-    # The kit's box-based procedures read the box in internal units.
-    set kit {{procedure x0 y0 x1 y1} {
-        upvar 1 grid grid area area
-        apply $area $x0 $y0 $x1 $y1
-        units internal
-        sky130::$procedure
-        units microns
-    }}
-    # The metal1 around a contact is 0.06 um wider along the wire (h or v).
-    set mcon {{x y {along h}} {
-        upvar 1 grid grid area area rect rect
+    # WIRING
+    # A contact on a wire has its metal1 0.06 um wider along the wire (h or v).
+    set contact {{x y {along h}} {
+        draw::mcon $x $y
         lassign [expr {$along eq "h" ? {0.145 0.115} : {0.115 0.145}}] dx dy
-        apply $rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        apply $rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    }}
-    set via1 {{x y} {
-        upvar 1 grid grid area area rect rect
-        apply $rect m1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
-        apply $rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        apply $rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    }}
-    set via2 {{x y} {
-        upvar 1 grid grid area area rect rect
-        apply $rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        apply $rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        apply $rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        draw::pad m1 $x $y $dx $dy
     }}
 
-    # Generated device with the lower left corner of its bounding box on (x, y).
-    # It is generated far away first, so that it lands on nothing.
-    set place {{name device x y params {angle 0}} {
-        upvar 1 grid grid
-        box values -900 -900 -900 -900
-        magic::gencell sky130::$device $name {*}$params
-        select cell $name
-        if {$angle != 0} {rotate $angle}
-        set bb [select bbox]
-        box values {*}$bb
-        move to [apply $grid $x] [apply $grid $y]
-        select clear
-    }}
-
-    # Wiring of a strip: a metal1 stub from the strip end to its line, with a via there.
+    # A strip is wired by a metal1 stub from its end to its line, with a via there.
     set stub {{x from line} {
-        upvar 1 grid grid area area rect rect via1 via1
-        apply $rect m1 [expr {$x - 0.115}] [expr {min($from, $line)}] [expr {$x + 0.115}] [expr {max($from, $line)}]
-        apply $via1 $x $line
+        draw::rect m1 [expr {$x - 0.115}] [expr {min($from, $line)}] [expr {$x + 0.115}] [expr {max($from, $line)}]
+        draw::via1 $x $line
     }}
     set line {{y x0 x1} {
-        upvar 1 grid grid area area rect rect
-        apply $rect m2 [expr {$x0 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
+        draw::rect m2 [expr {$x0 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
     }}
 
     # FLOORPLAN
@@ -131,12 +73,12 @@ proc draw_adfbamp_bias {} {
     set units_n {dn1 xn2a xn2b xn1 xn2c xn2d dn2}
     for {set k 0} {$k < 7} {incr k} {
         set xn([lindex $units_n $k]) [expr {$n_x0 + $k * $n_pitch}]
-        apply $place [lindex $units_n $k] sky130_fd_pr__nfet_01v8 $xn([lindex $units_n $k]) $n_y $nparams
+        draw::device_at [lindex $units_n $k] sky130_fd_pr__nfet_01v8 $xn([lindex $units_n $k]) $n_y $nparams
     }
     set xn(xs5) $xs5_x
-    apply $place xs5 sky130_fd_pr__nfet_01v8 $xs5_x $n_y \
+    draw::device_at xs5 sky130_fd_pr__nfet_01v8 $xs5_x $n_y \
         [list w $xs5_w l 2 nf 2 guard 0 topc 0 botc 1 viagate 0]
-    apply $place xs6 sky130_fd_pr__nfet_01v8 $xs6_x $xs6_y {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0}
+    draw::device_at xs6 sky130_fd_pr__nfet_01v8 $xs6_x $xs6_y {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0}
 
     # Island geometry from its lower left corner
     set n_strips {0.145 2.435 4.725}
@@ -146,24 +88,24 @@ proc draw_adfbamp_bias {} {
     set n_strip0 [expr {$n_y + 0.42}]
 
     # vn gate bar under xn2a to xn2d and xn1, and under xs5
-    apply $rect li [expr {$xn(xn2a) + 0.29}] $n_pad0 [expr {$xn(xn2d) + 4.58}] $n_pad1
-    apply $rect li [expr {$xn(xs5) + 0.29}] $n_pad0 [expr {$xn(xs5) + 4.58}] $n_pad1
+    draw::rect li [expr {$xn(xn2a) + 0.29}] $n_pad0 [expr {$xn(xn2d) + 4.58}] $n_pad1
+    draw::rect li [expr {$xn(xs5) + 0.29}] $n_pad0 [expr {$xn(xs5) + 4.58}] $n_pad1
     set y_vn_bar [expr {($n_pad0 + $n_pad1) / 2}]
-    apply $rect m1 [expr {$x_vn - 0.2}] [expr {$y_vn_bar - 0.11}] [expr {$xn(xs5) + 3.5}] [expr {$y_vn_bar + 0.11}]
+    draw::rect m1 [expr {$x_vn - 0.2}] [expr {$y_vn_bar - 0.11}] [expr {$xn(xs5) + 3.5}] [expr {$y_vn_bar + 0.11}]
     foreach unit {xn2a xn2b xn1 xn2c xn2d xs5} {
         foreach x {1.29 3.58} {
-            apply $mcon [expr {$xn($unit) + $x}] $y_vn_bar
+            apply $contact [expr {$xn($unit) + $x}] $y_vn_bar
         }
     }
 
     # xn1 is the diode: its drain drops onto the gate bar.
     set x [expr {$xn(xn1) + 2.435}]
-    apply $rect li [expr {$x - 0.085}] $n_pad0 [expr {$x + 0.085}] $n_strip0
+    draw::rect li [expr {$x - 0.085}] $n_pad0 [expr {$x + 0.085}] $n_strip0
 
     # The dummies have gates, sources and drains on vss.
     foreach unit {dn1 dn2} {
-        apply $rect li [expr {$xn($unit) + 0.06}] $n_pad0 [expr {$xn($unit) + 4.58}] $n_pad1
-        apply $rect li [expr {$xn($unit) + 0.06}] $n_pad0 [expr {$xn($unit) + 0.23}] $n_strip0
+        draw::rect li [expr {$xn($unit) + 0.06}] $n_pad0 [expr {$xn($unit) + 4.58}] $n_pad1
+        draw::rect li [expr {$xn($unit) + 0.06}] $n_pad0 [expr {$xn($unit) + 0.23}] $n_strip0
     }
 
     # strips up to the channel
@@ -189,7 +131,7 @@ proc draw_adfbamp_bias {} {
     # xs6: source to vss, drain to vp, gate up to vst
     apply $stub [expr {$xs6_x + 0.145}] [expr {$xs6_y + 0.55}] $y_vss
     apply $stub [expr {$xs6_x + 1.435}] [expr {$xs6_y + 0.55}] $y_vp
-    apply $mcon [expr {$xs6_x + 0.79}] [expr {$xs6_y + 0.825}] v
+    apply $contact [expr {$xs6_x + 0.79}] [expr {$xs6_y + 0.825}] v
     apply $stub [expr {$xs6_x + 0.79}] [expr {$xs6_y + 0.825}] $y_vst
 
     # PFET ROWS
@@ -197,8 +139,8 @@ proc draw_adfbamp_bias {} {
     # holds xp1 and xp3a and the upper one xp3b and xp2, so each pair of
     # matched units sits on a diagonal. The rows face each other with their
     # gates, and their strips leave outwards.
-    apply $place p1row sky130_fd_pr__pfet_01v8 $p_x $p1_y {w 4 l 8 nf 6 guard 0 topc 1 botc 0 viagate 0}
-    apply $place p2row sky130_fd_pr__pfet_01v8 $p_x $p2_y {w 4 l 8 nf 6 guard 0 topc 0 botc 1 viagate 0}
+    draw::device_at p1row sky130_fd_pr__pfet_01v8 $p_x $p1_y {w 4 l 8 nf 6 guard 0 topc 1 botc 0 viagate 0}
+    draw::device_at p2row sky130_fd_pr__pfet_01v8 $p_x $p2_y {w 4 l 8 nf 6 guard 0 topc 0 botc 1 viagate 0}
     for {set s 0} {$s <= 6} {incr s} {
         set xp($s) [expr {$p_x + 0.325 + $s * $p_pitch}]
     }
@@ -212,16 +154,16 @@ proc draw_adfbamp_bias {} {
     set p2_pad1 [expr {$p2_y + 0.265}]
 
     # vp gate plate over both rows' active gates
-    apply $rect li [expr {$p_x + 8.76}] $p1_pad0 [expr {$p_x + 41.63}] $p2_pad1
+    draw::rect li [expr {$p_x + 8.76}] $p1_pad0 [expr {$p_x + 41.63}] $p2_pad1
 
     # xp1 is the diode: strip 2 of the lower row rises onto the plate.
-    apply $rect li [expr {$xp(2) - 0.085}] $p1_strip_top [expr {$xp(2) + 0.085}] $p1_pad0
+    draw::rect li [expr {$xp(2) - 0.085}] $p1_strip_top [expr {$xp(2) + 0.085}] $p1_pad0
 
     # dummy gates to their outer strips, on vdd
-    apply $rect li [expr {$xp(0) - 0.085}] $p1_strip_top [expr {$p_x + 0.6}] $p1_pad1
-    apply $rect li [expr {$p_x + 49.8}] $p1_strip_top [expr {$xp(6) + 0.085}] $p1_pad1
-    apply $rect li [expr {$xp(0) - 0.085}] $p2_pad0 [expr {$p_x + 0.6}] $p2_strip_bottom
-    apply $rect li [expr {$p_x + 49.8}] $p2_pad0 [expr {$xp(6) + 0.085}] $p2_strip_bottom
+    draw::rect li [expr {$xp(0) - 0.085}] $p1_strip_top [expr {$p_x + 0.6}] $p1_pad1
+    draw::rect li [expr {$p_x + 49.8}] $p1_strip_top [expr {$xp(6) + 0.085}] $p1_pad1
+    draw::rect li [expr {$xp(0) - 0.085}] $p2_pad0 [expr {$p_x + 0.6}] $p2_strip_bottom
+    draw::rect li [expr {$p_x + 49.8}] $p2_pad0 [expr {$xp(6) + 0.085}] $p2_strip_bottom
 
     # strips to the channels
     foreach s {0 1 3 5 6} {
@@ -239,22 +181,22 @@ proc draw_adfbamp_bias {} {
     set pullups {xs4 xs3 xs2 xs1}
     for {set k 0} {$k < 4} {incr k} {
         set ys($k) [expr {$s_y0 + $k * $s_pitch}]
-        apply $place [lindex $pullups $k] sky130_fd_pr__pfet_01v8 $s_x $ys($k) \
+        draw::device_at [lindex $pullups $k] sky130_fd_pr__pfet_01v8 $s_x $ys($k) \
             {w 0.42 l 20 nf 1 guard 0 topc 1 botc 0 viagate 0}
     }
     set xs_left [expr {$s_x + 0.325}]
     set xs_right [expr {$s_x + 20.615}]
     set x_gates [expr {$s_x + 21.45}]
-    apply $rect m1 [expr {$xs_right - 0.115}] [expr {$ys(0) + 0.31}] [expr {$xs_right + 0.115}] [expr {$ys(1) + 0.73}]
-    apply $rect m1 [expr {$xs_left - 0.115}] [expr {$ys(1) + 0.31}] [expr {$xs_left + 0.115}] [expr {$ys(2) + 0.73}]
-    apply $rect m1 [expr {$xs_right - 0.115}] [expr {$ys(2) + 0.31}] [expr {$xs_right + 0.115}] [expr {$ys(3) + 0.73}]
+    draw::rect m1 [expr {$xs_right - 0.115}] [expr {$ys(0) + 0.31}] [expr {$xs_right + 0.115}] [expr {$ys(1) + 0.73}]
+    draw::rect m1 [expr {$xs_left - 0.115}] [expr {$ys(1) + 0.31}] [expr {$xs_left + 0.115}] [expr {$ys(2) + 0.73}]
+    draw::rect m1 [expr {$xs_right - 0.115}] [expr {$ys(2) + 0.31}] [expr {$xs_right + 0.115}] [expr {$ys(3) + 0.73}]
     apply $stub $xs_left [expr {$ys(0) + 0.31}] $y_vst
     apply $stub $xs_left [expr {$ys(3) + 0.73}] $y_vdd_top
 
     # gates to vss, down the right side
     for {set k 0} {$k < 4} {incr k} {
-        apply $rect li [expr {$s_x + 20.4}] [expr {$ys($k) + 0.965}] [expr {$x_gates + 0.085}] [expr {$ys($k) + 1.135}]
-        apply $mcon $x_gates [expr {$ys($k) + 1.05}]
+        draw::rect li [expr {$s_x + 20.4}] [expr {$ys($k) + 0.965}] [expr {$x_gates + 0.085}] [expr {$ys($k) + 1.135}]
+        apply $contact $x_gates [expr {$ys($k) + 1.05}]
     }
     apply $stub $x_gates [expr {$ys(3) + 1.05}] $y_vss
 
@@ -262,15 +204,15 @@ proc draw_adfbamp_bias {} {
     # Six segments of 48 um side by side; the outer two are dummies with both
     # ends on vss. The four inner ones run in series from vr (segment 4, left)
     # to vss (segment 1, left).
-    apply $place xr sky130_fd_pr__res_high_po_0p69 $res_x $res_y {w 0.69 l 48 nx 6 guard 1} 90
+    draw::device_at xr sky130_fd_pr__res_high_po_0p69 $res_x $res_y {w 0.69 l 48 nx 6 guard 1} 90
     for {set k 0} {$k < 6} {incr k} {
         set yr($k) [expr {$res_y + 1.175 + $k * 1.17}]
     }
     set res_left [expr {$res_x + 1.9125}]
     set res_right [expr {$res_x + 51.9075}]
     set bridge {{x k0 k1} {
-        upvar 1 grid grid area area rect rect yr yr
-        apply $rect m1 [expr {$x - 1.0}] [expr {$yr($k0) - 0.295}] [expr {$x + 1.0}] [expr {$yr($k1) + 0.295}]
+        upvar 1 yr yr
+        draw::rect m1 [expr {$x - 1.0}] [expr {$yr($k0) - 0.295}] [expr {$x + 1.0}] [expr {$yr($k1) + 0.295}]
     }}
     apply $bridge $res_right 3 4
     apply $bridge $res_left 2 3
@@ -278,22 +220,22 @@ proc draw_adfbamp_bias {} {
     apply $bridge $res_left 0 1
 
     # vr to its link
-    apply $rect m1 [expr {$x_vr - 0.16}] [expr {$yr(4) - 0.2}] $res_left [expr {$yr(4) + 0.2}]
-    apply $via1 $x_vr $yr(4)
-    apply $rect m2 [expr {$x_vr - 0.2}] $yr(4) [expr {$x_vr + 0.2}] $y_vr
+    draw::rect m1 [expr {$x_vr - 0.16}] [expr {$yr(4) - 0.2}] $res_left [expr {$yr(4) + 0.2}]
+    draw::via1 $x_vr $yr(4)
+    draw::rect m2 [expr {$x_vr - 0.2}] [expr {$yr(4) - 0.2}] [expr {$x_vr + 0.2}] $y_vr
 
     # vss ends, over the resistor's own tap ring to the outer one
     set ring_left [expr {$res_x + 0.265}]
     set ring_right [expr {$res_x + 53.555}]
     foreach k {0 1 5} {
-        apply $rect m1 -0.115 [expr {$yr($k) - 0.2}] $res_left [expr {$yr($k) + 0.2}]
+        draw::rect m1 -0.115 [expr {$yr($k) - 0.2}] $res_left [expr {$yr($k) + 0.2}]
     }
     foreach k {0 5} {
-        apply $rect m1 $res_right [expr {$yr($k) - 0.2}] $width [expr {$yr($k) + 0.2}]
+        draw::rect m1 $res_right [expr {$yr($k) - 0.2}] $width [expr {$yr($k) + 0.2}]
     }
     foreach x [list $ring_left $ring_right] {
         foreach k {0 5} {
-            apply $rect mcon [expr {$x - 0.085}] [expr {$yr($k) - 0.085}] [expr {$x + 0.085}] [expr {$yr($k) + 0.085}]
+            draw::rect mcon [expr {$x - 0.085}] [expr {$yr($k) - 0.085}] [expr {$x + 0.085}] [expr {$yr($k) + 0.085}]
         }
     }
 
@@ -310,34 +252,34 @@ proc draw_adfbamp_bias {} {
 
     # vss line onto the ring at both ends
     foreach x [list 0 $width] {
-        apply $via1 $x $y_vss
+        draw::via1 $x $y_vss
     }
 
     # vdd lines onto the left side of the n-tap ring
     foreach y [list $y_vdd $y_vdd_top] {
-        apply $mcon $well_left $y
-        apply $via1 $well_left $y
+        apply $contact $well_left $y
+        draw::via1 $well_left $y
     }
 
     # ibias link, up to its pad
-    apply $rect m2 [expr {$x_ibias - 0.2}] $y_ibias [expr {$x_ibias + 0.2}] $height
+    draw::rect m2 [expr {$x_ibias - 0.2}] $y_ibias [expr {$x_ibias + 0.2}] $height
 
     # vn link on metal3, from the gate bar to the upper channel
-    apply $via1 $x_vn $y_vn_bar
-    apply $via2 $x_vn $y_vn_bar
-    apply $via2 $x_vn $y_vn_top
-    apply $rect m3 [expr {$x_vn - 0.2}] $y_vn_bar [expr {$x_vn + 0.2}] $y_vn_top
+    draw::via1 $x_vn $y_vn_bar
+    draw::via2 $x_vn $y_vn_bar
+    draw::via2 $x_vn $y_vn_top
+    draw::rect m3 [expr {$x_vn - 0.2}] [expr {$y_vn_bar - 0.2}] [expr {$x_vn + 0.2}] [expr {$y_vn_top + 0.2}]
 
     # WELL AND SUBSTRATE TIES
-    apply $kit nwell_draw $well_left $well_bottom $well_right $well_top
-    apply $kit subconn_guard_draw 0 0 $width $height
+    draw::kit nwell_draw $well_left $well_bottom $well_right $well_top
+    draw::kit subconn_guard_draw 0 0 $width $height
     foreach y [list 0 $height] {
-        apply $rect mcon 0.3 [expr {$y - 0.085}] [expr {$width - 0.3}] [expr {$y + 0.085}]
-        apply $rect m1 -0.115 [expr {$y - 0.115}] [expr {$width + 0.115}] [expr {$y + 0.115}]
+        draw::rect mcon 0.3 [expr {$y - 0.085}] [expr {$width - 0.3}] [expr {$y + 0.085}]
+        draw::rect m1 -0.115 [expr {$y - 0.115}] [expr {$width + 0.115}] [expr {$y + 0.115}]
     }
     foreach x [list 0 $width] {
-        apply $rect mcon [expr {$x - 0.085}] 0.3 [expr {$x + 0.085}] [expr {$height - 0.3}]
-        apply $rect m1 [expr {$x - 0.115}] -0.115 [expr {$x + 0.115}] [expr {$height + 0.115}]
+        draw::rect mcon [expr {$x - 0.085}] 0.3 [expr {$x + 0.085}] [expr {$height - 0.3}]
+        draw::rect m1 [expr {$x - 0.115}] -0.115 [expr {$x + 0.115}] [expr {$height + 0.115}]
     }
 
     # PORT PADS
@@ -345,24 +287,23 @@ proc draw_adfbamp_bias {} {
     # supply riser clears the feedback block.
     set x_vdd 55.455
     set pads [list ibias [expr {$x_ibias - 0.2}] vss 10.0 vdd $x_vdd]
-    apply $rect m2 [expr {$x_vdd - 0.2}] $y_vdd_top [expr {$x_vdd + 0.2}] $height
-    apply $via1 10.0 $height
+    draw::rect m2 [expr {$x_vdd - 0.2}] $y_vdd_top [expr {$x_vdd + 0.2}] $height
+    draw::via1 10.0 $height
     foreach {name x} $pads {
-        apply $via2 [expr {$x + ($name eq "ibias" ? 0.2 : 0)}] $height
-        apply $rect m3 [expr {$x - 0.6}] [expr {$height - 0.6}] [expr {$x + 0.6}] [expr {$height + 0.6}]
+        draw::via2 [expr {$x + ($name eq "ibias" ? 0.2 : 0)}] $height
+        draw::rect m3 [expr {$x - 0.6}] [expr {$height - 0.6}] [expr {$x + 0.6}] [expr {$height + 0.6}]
         label $name c m3
         port make
     }
 
     # PROBED NETS
     foreach {name x y} [list vr 6.0 $y_vr vst [expr {$xn(xs5) + 3.0}] $y_vst] {
-        apply $area [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        draw::area [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         label $name c m2
     }
 
     select clear
     box values 0 0 0 0
-    units {*}$saved_units
 }
 
 set output [expr {[info exists env(ADFBAMP_BIAS_GDS)] ? $env(ADFBAMP_BIAS_GDS) : "build/layout/adfbamp_bias.gds"}]

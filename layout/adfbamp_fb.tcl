@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] adfbamp_draw.tcl]
+
 proc draw_adfbamp_fb {} {
     # Coordinates are in um from the nr column (x) and the bottom vss rail (y).
     # Every shape is shifted by (ox, oy) when painted, which puts the lower-left
@@ -5,69 +7,12 @@ proc draw_adfbamp_fb {} {
     set ox 12.2
     set oy 0.7
 
-    # HELPERS
-    set um {{value} {format %.3fum $value}}
-    set frame {{x0 y0 x1 y1} {
-        upvar ox ox oy oy um um
-        box values [apply $um [expr {$x0 + $ox}]] [apply $um [expr {$y0 + $oy}]] \
-            [apply $um [expr {$x1 + $ox}]] [apply $um [expr {$y1 + $oy}]]
-    }}
-    set rect {{layer x0 y0 x1 y1} {
-        upvar frame frame ox ox oy oy um um
-        apply $frame $x0 $y0 $x1 $y1
-        paint $layer
-    }}
-    set contact {{kind x0 y0 x1 y1} {
-        upvar frame frame ox ox oy oy um um
-        apply $frame $x0 $y0 $x1 $y1
-        sky130::${kind}_draw
-    }}
-    set centred {{kind x y} {
-        upvar contact contact frame frame ox ox oy oy um um
-        set half [dict get {mcon 0.085 via1 0.13 via2 0.14} $kind]
-        apply $contact $kind [expr {$x - $half}] [expr {$y - $half}] \
-            [expr {$x + $half}] [expr {$y + $half}]
-    }}
-    set strip {{x y0 y1} {
-        upvar contact contact frame frame ox ox oy oy um um
-        apply $contact mcon [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-    }}
-
-    # A device is placed by the centre of its channel area.
-    set device {{name type params x y} {
-        upvar ox ox oy oy
-        box values 0 0 0 0
-        magic::gencell sky130::$type $name {*}$params
-        pushstack [instance list celldef $name]
-        select top cell
-        set whole [box values]
-        box values -1000000 -1000000 1000000 1000000
-        select area [expr {[string match *pfet* $type] ? "pfet" : "nfet"}]
-        set gate [select bbox]
-        select clear
-        popstack
-        set dx [expr {([lindex $gate 0] + [lindex $gate 2]) / 2.0 - [lindex $whole 0]}]
-        set dy [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0 - [lindex $whole 1]}]
-        select cell $name
-        move to [expr {round(($x + $ox) * 200 - $dx)}]i [expr {round(($y + $oy) * 200 - $dy)}]i
-        select clear
-    }}
-
     # FRESH CELL
     set units [units]
     units internal
     set caller [cellname list window]
-    if {[cellname list exists adfbamp_fb] eq "0"} {
-        cellname create adfbamp_fb
-    }
-    load adfbamp_fb
-    foreach instance [cellname list childinst adfbamp_fb] {
-        select cell $instance
-        delete
-    }
-    select top cell
-    select area
-    delete
+    draw::cell adfbamp_fb
+    draw::frame 1.0 $ox $oy
 
     # FLOORPLAN
     set yt 1.6                     ;# tail row
@@ -94,7 +39,7 @@ proc draw_adfbamp_fb {} {
     # SENSE PAIR
     # dummy, XM11, XM12, XM12, XM11, dummy, with nr on the middle diffusion
     set pp 2.79
-    apply $device pair sky130_fd_pr__nfet_01v8 \
+    draw::device_by_gate pair sky130_fd_pr__nfet_01v8 \
         {w 5 l 2.5 nf 6 guard 0 topc 1 botc 1 viagate 0 viasrc 0 viadrn 0} 0 $yp
     for {set j 0} {$j <= 6} {incr j} {set d($j) [expr {($j - 3) * $pp}]}
     for {set i 0} {$i < 6} {incr i} {set g($i) [expr {($i - 2.5) * $pp}]}
@@ -108,9 +53,9 @@ proc draw_adfbamp_fb {} {
     for {set i 0} {$i < 8} {incr i} {set tg($i) [expr {$xt + ($i - 3.5) * $tp}]}
     set s0 [expr {$t(8) + $break}]
     set s1 [expr {$s0 + $tp}]
-    apply $device tail sky130_fd_pr__nfet_01v8 \
+    draw::device_by_gate tail sky130_fd_pr__nfet_01v8 \
         {w 2 l 2 nf 8 guard 0 topc 1 botc 0 viagate 0 viadrn 0} $xt $yt
-    apply $device taildummy sky130_fd_pr__nfet_01v8 \
+    draw::device_by_gate taildummy sky130_fd_pr__nfet_01v8 \
         {w 2 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0} [expr {$s0 + $tp / 2}] $yt
 
     # MIRROR
@@ -118,9 +63,9 @@ proc draw_adfbamp_fb {} {
     set mp 0.79
     for {set j 0} {$j <= 4} {incr j} {set m($j) [expr {($j - 4) * $mp}]}
     for {set j 0} {$j <= 3} {incr j} {set r($j) [expr {$break + $j * $mp}]}
-    apply $device mirrorleft sky130_fd_pr__pfet_01v8 \
+    draw::device_by_gate mirrorleft sky130_fd_pr__pfet_01v8 \
         {w 2 l 0.5 nf 4 guard 0 topc 0 botc 1 viagate 0 viadrn 0 viasrc 0} $m(2) $yr
-    apply $device mirrorright sky130_fd_pr__pfet_01v8 \
+    draw::device_by_gate mirrorright sky130_fd_pr__pfet_01v8 \
         {w 2 l 0.5 nf 3 guard 0 topc 0 botc 1 viagate 0 viadrn 0 viasrc 0} \
         [expr {($r(0) + $r(3)) / 2}] $yr
 
@@ -131,9 +76,9 @@ proc draw_adfbamp_fb {} {
     set q1 [expr {-$rp}]
     set u0 $break
     set u1 [expr {$u0 + $rp}]
-    apply $device replica sky130_fd_pr__pfet_01v8 \
+    draw::device_by_gate replica sky130_fd_pr__pfet_01v8 \
         {w 2 l 1 nf 2 guard 0 topc 0 botc 1 viagate 0 viadrn 0} $q1 $ym
-    apply $device replicadummy sky130_fd_pr__pfet_01v8 \
+    draw::device_by_gate replicadummy sky130_fd_pr__pfet_01v8 \
         {w 2 l 1 nf 1 guard 0 topc 0 botc 1 viagate 0} [expr {$u0 + $rp / 2}] $ym
 
     # MOSCAP
@@ -141,7 +86,7 @@ proc draw_adfbamp_fb {} {
     set c0 [expr {$xcap - $cp}]
     set c1 $xcap
     set c2 [expr {$xcap + $cp}]
-    apply $device moscap sky130_fd_pr__nfet_01v8 \
+    draw::device_by_gate moscap sky130_fd_pr__nfet_01v8 \
         {w 5.5 l 10 nf 2 guard 1 topc 1 botc 0} $xcap $ycap
 
     # LOAD RESISTOR
@@ -162,149 +107,149 @@ proc draw_adfbamp_fb {} {
     set footy [expr {$yres - 3.51}]
 
     # WELL AND SUBSTRATE TIES
-    apply $contact subconn_guard $xpl 0 $xpr $ypt
-    apply $contact subconn $xpl [expr {$ymid - 0.085}] $xpr [expr {$ymid + 0.085}]
-    apply $contact nwell $xwl $ywb $xwr $ywt
-    apply $rect locali 21.0 [expr {$yres + 4.3}] 21.3 [expr {$ycap - 3.15}]
+    draw::kit subconn_guard_draw $xpl 0 $xpr $ypt
+    draw::kit subconn_draw $xpl [expr {$ymid - 0.085}] $xpr [expr {$ymid + 0.085}]
+    draw::kit nwell_draw $xwl $ywb $xwr $ywt
+    draw::rect locali 21.0 [expr {$yres + 4.3}] 21.3 [expr {$ycap - 3.15}]
 
     # vss rail over the p-tap ring and the resistor ring
-    apply $rect metal1 [expr {$xpl - 0.115}] -0.3 [expr {$xres + 6.8}] 0.115
-    apply $contact mcon [expr {$xpl + 0.3}] -0.085 [expr {$xpr - 0.3}] 0.085
-    apply $contact mcon [expr {$xres - 6.3}] -0.085 [expr {$xres + 6.3}] 0.085
+    draw::rect metal1 [expr {$xpl - 0.115}] -0.3 [expr {$xres + 6.8}] 0.115
+    draw::kit mcon_draw [expr {$xpl + 0.3}] -0.085 [expr {$xpr - 0.3}] 0.085
+    draw::kit mcon_draw [expr {$xres - 6.3}] -0.085 [expr {$xres + 6.3}] 0.085
 
     # vdd rails over the n-well ring, open where nr crosses its bottom side
-    apply $rect metal1 [expr {$xwl - 0.115}] [expr {$ywt - 0.115}] [expr {$xwr + 0.115}] [expr {$ywt + 0.3}]
-    apply $rect metal1 [expr {$xwl - 0.115}] [expr {$ywb - 0.115}] [expr {$xwl + 0.115}] [expr {$ywt + 0.3}]
-    apply $rect metal1 [expr {$xwr - 0.115}] [expr {$ywb - 0.115}] [expr {$xwr + 0.115}] [expr {$ywt + 0.3}]
-    apply $rect metal1 -8.6 [expr {$ywb - 0.115}] -0.4 [expr {$ywb + 0.115}]
-    apply $rect metal1 0.4 [expr {$ywb - 0.115}] 8.6 [expr {$ywb + 0.115}]
-    apply $contact mcon [expr {$xwl + 0.3}] [expr {$ywt - 0.085}] [expr {$xwr - 0.3}] [expr {$ywt + 0.085}]
-    apply $contact mcon [expr {$xwl - 0.085}] [expr {$ywb + 0.3}] [expr {$xwl + 0.085}] [expr {$ywt - 0.3}]
-    apply $contact mcon [expr {$xwr - 0.085}] [expr {$ywb + 0.3}] [expr {$xwr + 0.085}] [expr {$ywt - 0.3}]
-    apply $contact mcon [expr {$xwl + 0.3}] [expr {$ywb - 0.085}] -0.6 [expr {$ywb + 0.085}]
-    apply $contact mcon 0.6 [expr {$ywb - 0.085}] [expr {$xwr - 0.3}] [expr {$ywb + 0.085}]
+    draw::rect metal1 [expr {$xwl - 0.115}] [expr {$ywt - 0.115}] [expr {$xwr + 0.115}] [expr {$ywt + 0.3}]
+    draw::rect metal1 [expr {$xwl - 0.115}] [expr {$ywb - 0.115}] [expr {$xwl + 0.115}] [expr {$ywt + 0.3}]
+    draw::rect metal1 [expr {$xwr - 0.115}] [expr {$ywb - 0.115}] [expr {$xwr + 0.115}] [expr {$ywt + 0.3}]
+    draw::rect metal1 -8.6 [expr {$ywb - 0.115}] -0.4 [expr {$ywb + 0.115}]
+    draw::rect metal1 0.4 [expr {$ywb - 0.115}] 8.6 [expr {$ywb + 0.115}]
+    draw::kit mcon_draw [expr {$xwl + 0.3}] [expr {$ywt - 0.085}] [expr {$xwr - 0.3}] [expr {$ywt + 0.085}]
+    draw::kit mcon_draw [expr {$xwl - 0.085}] [expr {$ywb + 0.3}] [expr {$xwl + 0.085}] [expr {$ywt - 0.3}]
+    draw::kit mcon_draw [expr {$xwr - 0.085}] [expr {$ywb + 0.3}] [expr {$xwr + 0.085}] [expr {$ywt - 0.3}]
+    draw::kit mcon_draw [expr {$xwl + 0.3}] [expr {$ywb - 0.085}] -0.6 [expr {$ywb + 0.085}]
+    draw::kit mcon_draw 0.6 [expr {$ywb - 0.085}] [expr {$xwr - 0.3}] [expr {$ywb + 0.085}]
 
     # STRIP CONTACTS
     # The pair, the mirror, the replica drains and the ftail side of the tail
     # come without metal1 from the generators, so that no metal runs beside
     # the gates. Each strip gets a short contact where its wire leaves.
     foreach x [list $d(0) $d(1) $d(3) $d(5) $d(6)] {
-        apply $strip $x [expr {$yp + 2.1}] [expr {$yp + 2.38}]
+        draw::strip $x [expr {$yp + 2.1}] [expr {$yp + 2.38}]
     }
     foreach x [list $d(2) $d(4)] {
-        apply $strip $x [expr {$yp - 2.38}] [expr {$yp - 2.1}]
+        draw::strip $x [expr {$yp - 2.38}] [expr {$yp - 2.1}]
     }
     foreach x [list $t(2) $t(4) $t(6) $t(8)] {
-        apply $strip $x [expr {$yt + 0.6}] [expr {$yt + 0.88}]
+        draw::strip $x [expr {$yt + 0.6}] [expr {$yt + 0.88}]
     }
-    apply $strip $t(0) [expr {$yt - 0.88}] [expr {$yt - 0.6}]
+    draw::strip $t(0) [expr {$yt - 0.88}] [expr {$yt - 0.6}]
     foreach x [list $m(0) $m(1) $m(2) $m(3) $r(0) $r(1) $r(2) $r(3)] {
-        apply $strip $x [expr {$yr + 0.6}] [expr {$yr + 0.88}]
+        draw::strip $x [expr {$yr + 0.6}] [expr {$yr + 0.88}]
     }
-    apply $strip $q0 [expr {$ym - 0.88}] [expr {$ym + 0.88}]
-    apply $strip 0 [expr {$ym - 0.94}] [expr {$ym - 0.7}]
+    draw::strip $q0 [expr {$ym - 0.88}] [expr {$ym + 0.88}]
+    draw::strip 0 [expr {$ym - 0.94}] [expr {$ym - 0.7}]
 
     # DUMMY GATES
     # each tied to its outer diffusion through local interconnect
-    apply $rect locali [expr {$d(0) - 0.085}] [expr {$yp + 2.4}] [expr {$d(0) + 0.5}] [expr {$yp + 2.86}]
-    apply $rect locali [expr {$d(6) - 0.5}] [expr {$yp + 2.4}] [expr {$d(6) + 0.085}] [expr {$yp + 2.86}]
-    apply $rect locali [expr {$t(0) - 0.085}] [expr {$yt + 0.9}] [expr {$t(0) + 0.5}] [expr {$yt + 1.36}]
-    apply $rect locali [expr {$s1 - 0.5}] [expr {$yt + 0.9}] [expr {$s1 + 0.085}] [expr {$yt + 1.36}]
-    apply $rect locali [expr {$m(0) - 0.085}] [expr {$yr - 1.405}] [expr {$m(0) + 0.3}] [expr {$yr - 0.9}]
-    apply $rect locali [expr {$r(3) - 0.3}] [expr {$yr - 1.405}] [expr {$r(3) + 0.085}] [expr {$yr - 0.9}]
-    apply $rect locali [expr {$q0 - 0.085}] [expr {$ym - 1.405}] [expr {$q0 + 0.4}] [expr {$ym - 0.9}]
-    apply $rect locali [expr {$u1 - 0.4}] [expr {$ym - 1.405}] [expr {$u1 + 0.085}] [expr {$ym - 0.9}]
+    draw::rect locali [expr {$d(0) - 0.085}] [expr {$yp + 2.4}] [expr {$d(0) + 0.5}] [expr {$yp + 2.86}]
+    draw::rect locali [expr {$d(6) - 0.5}] [expr {$yp + 2.4}] [expr {$d(6) + 0.085}] [expr {$yp + 2.86}]
+    draw::rect locali [expr {$t(0) - 0.085}] [expr {$yt + 0.9}] [expr {$t(0) + 0.5}] [expr {$yt + 1.36}]
+    draw::rect locali [expr {$s1 - 0.5}] [expr {$yt + 0.9}] [expr {$s1 + 0.085}] [expr {$yt + 1.36}]
+    draw::rect locali [expr {$m(0) - 0.085}] [expr {$yr - 1.405}] [expr {$m(0) + 0.3}] [expr {$yr - 0.9}]
+    draw::rect locali [expr {$r(3) - 0.3}] [expr {$yr - 1.405}] [expr {$r(3) + 0.085}] [expr {$yr - 0.9}]
+    draw::rect locali [expr {$q0 - 0.085}] [expr {$ym - 1.405}] [expr {$q0 + 0.4}] [expr {$ym - 0.9}]
+    draw::rect locali [expr {$u1 - 0.4}] [expr {$ym - 1.405}] [expr {$u1 + 0.085}] [expr {$ym - 0.9}]
 
     # VDD
     foreach x [list $d(0) $d(1) $d(5) $d(6)] {
-        apply $rect metal1 [expr {$x - 0.115}] [expr {$yp + 2.1}] [expr {$x + 0.115}] $ywb
+        draw::rect metal1 [expr {$x - 0.115}] [expr {$yp + 2.1}] [expr {$x + 0.115}] $ywb
     }
     foreach x [list $q0 $q1 $u0 $u1] {
-        apply $rect metal1 [expr {$x - 0.115}] $ywb [expr {$x + 0.115}] [expr {$ym - 0.8}]
+        draw::rect metal1 [expr {$x - 0.115}] $ywb [expr {$x + 0.115}] [expr {$ym - 0.8}]
     }
     foreach x [list $m(0) $m(1) $m(3) $r(0) $r(2) $r(3)] {
-        apply $rect metal1 [expr {$x - 0.115}] [expr {$yr + 0.6}] [expr {$x + 0.115}] $ywt
+        draw::rect metal1 [expr {$x - 0.115}] [expr {$yr + 0.6}] [expr {$x + 0.115}] $ywt
     }
 
     # VSS
     foreach x [list $t(0) $t(1) $t(3) $t(5) $t(7) $s0 $s1] {
-        apply $rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] [expr {$yt - 0.6}]
+        draw::rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] [expr {$yt - 0.6}]
     }
-    apply $contact mcon [expr {$footx - 0.7}] [expr {$footy - 0.085}] [expr {$footx + 0.7}] [expr {$footy + 0.085}]
-    apply $rect metal1 [expr {$footx - 0.76}] -0.3 [expr {$footx + 0.76}] [expr {$footy + 0.2}]
+    draw::kit mcon_draw [expr {$footx - 0.7}] [expr {$footy - 0.085}] [expr {$footx + 0.7}] [expr {$footy + 0.085}]
+    draw::rect metal1 [expr {$footx - 0.76}] -0.3 [expr {$footx + 0.76}] [expr {$footy + 0.2}]
 
     # NR
     # XM12 drain straight up to the replica drain, then local interconnect up
     # to the gate bar of the mirror, which also takes the diode drain
-    apply $rect metal1 -0.1 [expr {$yp + 2.1}] 0.1 [expr {$ym - 0.7}]
-    apply $rect locali -0.085 [expr {$ym + 0.9}] 0.085 [expr {$yr - 0.9}]
-    apply $rect locali [expr {$m(1) + 0.145}] [expr {$yr - 1.405}] [expr {$r(2) - 0.145}] [expr {$yr - 1.235}]
+    draw::rect metal1 -0.1 [expr {$yp + 2.1}] 0.1 [expr {$ym - 0.7}]
+    draw::rect locali -0.085 [expr {$ym + 0.9}] 0.085 [expr {$yr - 0.9}]
+    draw::rect locali [expr {$m(1) + 0.145}] [expr {$yr - 1.405}] [expr {$r(2) - 0.145}] [expr {$yr - 1.235}]
 
     # FTAIL
     foreach x [list $d(2) $d(4)] {
-        apply $rect metal1 [expr {$x - 0.115}] [expr {$yt + 1.55}] [expr {$x + 0.115}] [expr {$yp - 2.1}]
+        draw::rect metal1 [expr {$x - 0.115}] [expr {$yt + 1.55}] [expr {$x + 0.115}] [expr {$yp - 2.1}]
     }
     foreach x [list $t(2) $t(4) $t(6) $t(8)] {
-        apply $rect metal1 [expr {$x - 0.115}] [expr {$yt + 0.6}] [expr {$x + 0.115}] [expr {$yt + 1.85}]
+        draw::rect metal1 [expr {$x - 0.115}] [expr {$yt + 0.6}] [expr {$x + 0.115}] [expr {$yt + 1.85}]
     }
-    apply $rect metal1 [expr {$t(2) - 0.115}] [expr {$yt + 1.55}] [expr {$t(8) + 0.115}] [expr {$yt + 1.85}]
+    draw::rect metal1 [expr {$t(2) - 0.115}] [expr {$yt + 1.55}] [expr {$t(8) + 0.115}] [expr {$yt + 1.85}]
 
     # VF
     foreach x [list $m(2) $r(1)] {
-        apply $rect metal1 [expr {$x - 0.115}] [expr {$yr + 0.6}] [expr {$x + 0.115}] [expr {$yvf + 0.13}]
+        draw::rect metal1 [expr {$x - 0.115}] [expr {$yr + 0.6}] [expr {$x + 0.115}] [expr {$yvf + 0.13}]
     }
     foreach x [list $m(2) $r(1) $c0 $c1 $c2] {
-        apply $centred via1 $x $yvf
+        draw::contact via1 $x $yvf
     }
-    apply $rect metal2 [expr {$m(2) - 0.13}] [expr {$yvf - 0.18}] [expr {$c2 + 0.13}] [expr {$yvf + 0.18}]
-    apply $contact mcon [expr {$headx - 0.7}] [expr {$heady - 0.085}] [expr {$headx + 0.7}] [expr {$heady + 0.085}]
-    apply $rect metal1 [expr {$headx - 0.76}] [expr {$heady - 0.2}] [expr {$c1 + 0.115}] [expr {$heady + 0.2}]
-    apply $rect metal1 [expr {$c1 - 0.115}] [expr {$heady - 0.2}] [expr {$c1 + 0.115}] [expr {$ycap - 2.6}]
+    draw::rect metal2 [expr {$m(2) - 0.13}] [expr {$yvf - 0.18}] [expr {$c2 + 0.13}] [expr {$yvf + 0.18}]
+    draw::kit mcon_draw [expr {$headx - 0.7}] [expr {$heady - 0.085}] [expr {$headx + 0.7}] [expr {$heady + 0.085}]
+    draw::rect metal1 [expr {$headx - 0.76}] [expr {$heady - 0.2}] [expr {$c1 + 0.115}] [expr {$heady + 0.2}]
+    draw::rect metal1 [expr {$c1 - 0.115}] [expr {$heady - 0.2}] [expr {$c1 + 0.115}] [expr {$ycap - 2.6}]
 
     # VBN
-    apply $rect locali [expr {$tg(1) - 1.0}] [expr {$yt + 1.19}] [expr {$tg(7) + 1.0}] [expr {$yt + 1.36}]
-    apply $centred mcon $tg(1) [expr {$yt + 1.275}]
-    apply $rect metal1 [expr {$xleft + 0.35}] [expr {$yt + 1.16}] [expr {$tg(1) + 0.145}] [expr {$yt + 1.39}]
-    apply $centred via1 [expr {$xleft + 0.5}] [expr {$yt + 1.275}]
-    apply $rect metal2 [expr {$xleft + 0.37}] 1.1 [expr {$xleft + 0.63}] [expr {$yt + 1.405}]
-    apply $centred via2 [expr {$xleft + 0.5}] 1.4
+    draw::rect locali [expr {$tg(1) - 1.0}] [expr {$yt + 1.19}] [expr {$tg(7) + 1.0}] [expr {$yt + 1.36}]
+    draw::contact mcon $tg(1) [expr {$yt + 1.275}]
+    draw::rect metal1 [expr {$xleft + 0.35}] [expr {$yt + 1.16}] [expr {$tg(1) + 0.145}] [expr {$yt + 1.39}]
+    draw::contact via1 [expr {$xleft + 0.5}] [expr {$yt + 1.275}]
+    draw::rect metal2 [expr {$xleft + 0.37}] 1.1 [expr {$xleft + 0.63}] [expr {$yt + 1.405}]
+    draw::contact via2 [expr {$xleft + 0.5}] 1.4
 
     # INP
-    foreach i {2 3} {apply $centred mcon $g($i) [expr {$yp - 2.775}]}
-    apply $rect metal1 [expr {$g(2) - 0.145}] [expr {$yp - 2.89}] [expr {$g(3) + 0.145}] [expr {$yp - 2.66}]
-    apply $centred via1 $g(2) [expr {$yp - 2.775}]
-    apply $rect metal2 [expr {$xleft + 0.25}] [expr {$yp - 2.955}] [expr {$g(2) + 0.13}] [expr {$yp - 2.595}]
-    apply $centred via2 [expr {$xleft + 0.5}] [expr {$yp - 2.775}]
+    foreach i {2 3} {draw::contact mcon $g($i) [expr {$yp - 2.775}]}
+    draw::rect metal1 [expr {$g(2) - 0.145}] [expr {$yp - 2.89}] [expr {$g(3) + 0.145}] [expr {$yp - 2.66}]
+    draw::contact via1 $g(2) [expr {$yp - 2.775}]
+    draw::rect metal2 [expr {$xleft + 0.25}] [expr {$yp - 2.955}] [expr {$g(2) + 0.13}] [expr {$yp - 2.595}]
+    draw::contact via2 [expr {$xleft + 0.5}] [expr {$yp - 2.775}]
 
     # OUT
     foreach i {1 4} {
-        apply $centred mcon $g($i) [expr {$yp + 2.775}]
-        apply $centred via1 $g($i) [expr {$yp + 2.775}]
+        draw::contact mcon $g($i) [expr {$yp + 2.775}]
+        draw::contact via1 $g($i) [expr {$yp + 2.775}]
     }
-    apply $rect metal2 [expr {$xleft + 0.25}] [expr {$yp + 2.595}] [expr {$g(4) + 0.13}] [expr {$yp + 2.955}]
-    apply $centred via2 [expr {$xleft + 0.5}] [expr {$yp + 2.775}]
+    draw::rect metal2 [expr {$xleft + 0.25}] [expr {$yp + 2.595}] [expr {$g(4) + 0.13}] [expr {$yp + 2.955}]
+    draw::contact via2 [expr {$xleft + 0.5}] [expr {$yp + 2.775}]
 
     # V2
-    apply $centred mcon [expr {$q1 / 2}] [expr {$ym - 1.32}]
-    apply $centred via1 [expr {$q1 / 2}] [expr {$ym - 1.32}]
-    apply $rect metal2 -2.95 [expr {$ym - 1.5}] [expr {$q1 / 2 + 0.13}] [expr {$ym - 1.14}]
-    apply $rect metal2 -2.95 [expr {$ym - 1.5}] -2.65 [expr {$ywt + 0.55}]
-    apply $centred via2 -2.8 [expr {$ywt + 0.4}]
+    draw::contact mcon [expr {$q1 / 2}] [expr {$ym - 1.32}]
+    draw::contact via1 [expr {$q1 / 2}] [expr {$ym - 1.32}]
+    draw::rect metal2 -2.95 [expr {$ym - 1.5}] [expr {$q1 / 2 + 0.13}] [expr {$ym - 1.14}]
+    draw::rect metal2 -2.95 [expr {$ym - 1.5}] -2.65 [expr {$ywt + 0.55}]
+    draw::contact via2 -2.8 [expr {$ywt + 0.4}]
 
     # V1
-    apply $rect metal1 [expr {$c1 - 0.165}] [expr {$ycap + 2.91}] [expr {$c1 + 0.165}] [expr {$ycap + 3.14}]
-    apply $rect metal1 [expr {$c2 - 0.165}] [expr {$ycap + 2.91}] [expr {$xright - 0.5}] [expr {$ycap + 3.14}]
-    apply $centred via1 [expr {$xright - 0.7}] [expr {$ycap + 3.025}]
-    apply $rect metal2 [expr {$xright - 0.83}] [expr {$ycap + 2.845}] [expr {$xright - 0.25}] [expr {$ycap + 3.205}]
-    apply $centred via2 [expr {$xright - 0.4}] [expr {$ycap + 3.025}]
+    draw::rect metal1 [expr {$c1 - 0.165}] [expr {$ycap + 2.91}] [expr {$c1 + 0.165}] [expr {$ycap + 3.14}]
+    draw::rect metal1 [expr {$c2 - 0.165}] [expr {$ycap + 2.91}] [expr {$xright - 0.5}] [expr {$ycap + 3.14}]
+    draw::contact via1 [expr {$xright - 0.7}] [expr {$ycap + 3.025}]
+    draw::rect metal2 [expr {$xright - 0.83}] [expr {$ycap + 2.845}] [expr {$xright - 0.25}] [expr {$ycap + 3.205}]
+    draw::contact via2 [expr {$xright - 0.4}] [expr {$ycap + 3.025}]
 
     # VDD AND VSS
-    apply $centred via1 1.0 [expr {$ywt + 0.1}]
-    apply $rect metal2 0.87 [expr {$ywt - 0.08}] 1.6 [expr {$ywt + 0.28}]
-    apply $centred via2 1.44 [expr {$ywt + 0.1}]
-    apply $centred via1 -0.1 -0.1
-    apply $rect metal2 -0.23 -0.28 0.6 0.08
-    apply $centred via2 0.44 -0.1
+    draw::contact via1 1.0 [expr {$ywt + 0.1}]
+    draw::rect metal2 0.87 [expr {$ywt - 0.08}] 1.6 [expr {$ywt + 0.28}]
+    draw::contact via2 1.44 [expr {$ywt + 0.1}]
+    draw::contact via1 -0.1 -0.1
+    draw::rect metal2 -0.23 -0.28 0.6 0.08
+    draw::contact via2 0.44 -0.1
 
     # PORT PADS
     set pads [list \
@@ -316,7 +261,7 @@ proc draw_adfbamp_fb {} {
         v1 [list [expr {$xright - 1.0}] [expr {$ycap + 2.525}] $xright [expr {$ycap + 3.525}]] \
         vbn [list $xleft 0.9 $xpl 1.9]]
     foreach {name place} $pads {
-        apply $rect metal3 {*}$place
+        draw::rect metal3 {*}$place
         label $name c metal3
         port make
         if {$name eq "vdd"} {port use power}
@@ -331,7 +276,7 @@ proc draw_adfbamp_fb {} {
             nr metal1 [list -0.1 [expr {$ywb + 0.2}] 0.1 [expr {$ywb + 0.4}]] \
             vf metal2 [list 5.0 [expr {$yvf - 0.1}] 5.4 [expr {$yvf + 0.1}]] \
             ftail metal1 [list 0 [expr {$yt + 1.6}] 0.4 [expr {$yt + 1.8}]]] {
-        apply $frame {*}$place
+        draw::area {*}$place
         label $name c $layer
         lassign $place x0 y0 x1 y1
         dict set ::adfbamp_fb_probes $name [list $layer [expr {$x0 + $ox}] [expr {$y0 + $oy}] \

@@ -1,68 +1,8 @@
+source [file join [file dirname [file normalize [info script]]] adfbamp_draw.tcl]
+
 proc draw_adfbamp_stage3 {} {
-    set saved_units [units]
-    units microns
-    if {[lsearch -exact [cellname list allcells] adfbamp_stage3] < 0} {
-        cellname create adfbamp_stage3
-    }
-    load adfbamp_stage3
-    box values -1000 -1000 1000 1000
-    select area
-    delete
-
-    # DRAWING PRIMITIVES
-    set rect {{layer x1 y1 x2 y2} {
-        box values [expr {round($x1*200)/200.0}] [expr {round($y1*200)/200.0}] \
-            [expr {round($x2*200)/200.0}] [expr {round($y2*200)/200.0}]
-        paint $layer
-    }}
-    # The kit's box-based procedures read the box in internal units.
-    set via {{kind x1 y1 x2 y2} {
-        box values [expr {round($x1*200)/200.0}] [expr {round($y1*200)/200.0}] \
-            [expr {round($x2*200)/200.0}] [expr {round($y2*200)/200.0}]
-        units internal
-        sky130::${kind}_draw
-        units microns
-    }}
-
-    # Ring of taps on the centre lines given, with li, mcon and a closed metal1 ring.
-    set ring {{kind xl yb xr yt} {
-        box values $xl $yb $xr $yt
-        units internal
-        if {$kind eq "ntap"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
-        units microns
-        foreach y [list $yb $yt] {
-            box values [expr {$xl + 0.3}] [expr {$y - 0.085}] [expr {$xr - 0.3}] [expr {$y + 0.085}]
-            paint mcon
-            box values [expr {$xl - 0.115}] [expr {$y - 0.115}] [expr {$xr + 0.115}] [expr {$y + 0.115}]
-            paint m1
-        }
-        foreach x [list $xl $xr] {
-            box values [expr {$x - 0.085}] [expr {$yb + 0.3}] [expr {$x + 0.085}] [expr {$yt - 0.3}]
-            paint mcon
-            box values [expr {$x - 0.115}] [expr {$yb - 0.115}] [expr {$x + 0.115}] [expr {$yt + 0.115}]
-            paint m1
-        }
-    }}
-
-    # Generated device with its first contact strip centred on x0 and its
-    # diffusion starting at y0. It is generated far away first, so that the
-    # contact search finds this device alone.
-    set place {{inst device contact x0 y0 params} {
-        box values -1000 -1000 -1000 -1000
-        magic::gencell sky130::$device $inst {*}$params
-        select cell $inst
-        set bb [select bbox]
-        box values {*}$bb
-        select area $contact
-        set cb [select bbox]
-        set dx [expr {$x0 - ([lindex $cb 0] + 0.085)}]
-        set dy [expr {$y0 - ([lindex $cb 1] - 0.06)}]
-        select cell $inst
-        box values {*}$bb
-        move to [expr {round(([lindex $bb 0] + $dx)*200)/200.0}] \
-            [expr {round(([lindex $bb 1] + $dy)*200)/200.0}]
-        select clear
-    }}
+    draw::cell adfbamp_stage3
+    draw::frame
 
     # FLOORPLAN
     set ring_left 2.2
@@ -118,9 +58,9 @@ proc draw_adfbamp_stage3 {} {
         set mid_y [expr {$y0 + $w/2}]
         set pad_half [expr {$l/2 - 0.02}]
 
-        apply $place $inst $device $contact $ring_x0 $y0 \
+        draw::device_by_strip $inst $device $contact $ring_x0 $y0 \
             [list w $w l $l nf $nf guard 0 topc 0 botc 1]
-        apply $ring $tap $ring_left $ring_bottom $ring_right $ring_top
+        draw::ring $tap $ring_left $ring_bottom $ring_right $ring_top
 
         # sources up to the ring above, drains onto the out bar
         set first_drain ""
@@ -129,14 +69,14 @@ proc draw_adfbamp_stage3 {} {
             set drain [expr {$s > $dummies && $s < $nf - $dummies && ($s - $dummies) % 2 == 1}]
             if {$drain} {
                 if {$first_drain eq ""} {set first_drain $x}
-                apply $via via1 [expr {$x - 0.13}] [expr {$mid_y - 0.3}] \
+                draw::kit via1_draw [expr {$x - 0.13}] [expr {$mid_y - 0.3}] \
                     [expr {$x + 0.13}] [expr {$mid_y + 0.3}]
             } else {
-                apply $rect m1 [expr {$x - 0.115}] [expr {$y0 + $w - 0.05}] \
+                draw::rect m1 [expr {$x - 0.115}] [expr {$y0 + $w - 0.05}] \
                     [expr {$x + 0.115}] $ring_top
             }
         }
-        apply $rect m2 [expr {$first_drain - 0.2}] [expr {$mid_y - 0.4}] \
+        draw::rect m2 [expr {$first_drain - 0.2}] [expr {$mid_y - 0.4}] \
             [expr {[lindex $out_trunk 0] + 0.1}] [expr {$mid_y + 0.4}]
         lappend out_bars $mid_y
 
@@ -144,21 +84,21 @@ proc draw_adfbamp_stage3 {} {
         for {set f 0} {$f < $nf} {incr f} {
             if {$f >= $dummies && $f < $nf - $dummies} continue
             set x [expr {$ring_x0 + ($f + 0.5)*$pitch}]
-            apply $rect m1 [expr {$x - 0.25}] $ring_bottom [expr {$x + 0.25}] $gate_y
+            draw::rect m1 [expr {$x - 0.25}] $ring_bottom [expr {$x + 0.25}] $gate_y
         }
         foreach {f0 f1} [list 0 [expr {$dummies - 1}] [expr {$nf - $dummies}] [expr {$nf - 1}]] {
-            apply $rect m1 [expr {$ring_x0 + ($f0 + 0.5)*$pitch}] [expr {$gate_y - 0.115}] \
+            draw::rect m1 [expr {$ring_x0 + ($f0 + 0.5)*$pitch}] [expr {$gate_y - 0.115}] \
                 [expr {$ring_x0 + ($f1 + 0.5)*$pitch}] [expr {$gate_y + 0.115}]
         }
 
         # gate bar of the active fingers, picked up at its left end
         set g0 [expr {$ring_x0 + ($dummies + 0.5)*$pitch}]
         set g1 [expr {$ring_x0 + ($nf - $dummies - 0.5)*$pitch}]
-        apply $rect m1 [expr {$g0 - $pad_half}] [expr {$gate_y - 0.215}] \
+        draw::rect m1 [expr {$g0 - $pad_half}] [expr {$gate_y - 0.215}] \
             [expr {$g1 + $pad_half}] [expr {$gate_y + 0.115}]
-        apply $via via1 [expr {$g0 - 0.3}] [expr {$gate_y - 0.18}] \
+        draw::kit via1_draw [expr {$g0 - 0.3}] [expr {$gate_y - 0.18}] \
             [expr {$g0 + 0.3}] [expr {$gate_y + 0.08}]
-        apply $rect m2 [lindex $trunk_left 0] [expr {$gate_y - 0.23}] \
+        draw::rect m2 [lindex $trunk_left 0] [expr {$gate_y - 0.23}] \
             [expr {$g0 + 0.3}] [expr {$gate_y + 0.13}]
         if {$type eq "p"} {lappend v2_stubs $gate_y} else {lappend vbn_stubs $gate_y}
     }
@@ -166,34 +106,34 @@ proc draw_adfbamp_stage3 {} {
     set n_top [expr {$n_base + 5*$n_pitch}]
 
     # One well over the whole pfet region
-    apply $rect nwell [expr {$ring_left - 0.385}] [expr {$p_base - 0.385}] \
+    draw::rect nwell [expr {$ring_left - 0.385}] [expr {$p_base - 0.385}] \
         [expr {$ring_right + 0.385}] [expr {$p_top + 0.385}]
 
     # TRUNKS
     lassign $trunk_left tx0 tx1
     set v2_lo [expr {[lindex $v2_stubs 0] - 0.23}]
     set v2_hi [expr {[lindex $v2_stubs end] + 0.13}]
-    apply $rect m2 $tx0 $v2_lo $tx1 $v2_hi
+    draw::rect m2 $tx0 $v2_lo $tx1 $v2_hi
     set vbn_lo [expr {[lindex $vbn_stubs 0] - 0.23}]
     set vbn_hi [expr {[lindex $vbn_stubs end] + 0.13}]
-    apply $rect m2 $tx0 $vbn_lo $tx1 $vbn_hi
+    draw::rect m2 $tx0 $vbn_lo $tx1 $vbn_hi
     lassign $out_trunk ox0 ox1
     set out_lo [expr {[lindex $out_bars 0] - 0.4}]
     set out_hi [expr {[lindex $out_bars end] + 0.4}]
-    apply $rect m2 $ox0 $out_lo $ox1 $out_hi
+    draw::rect m2 $ox0 $out_lo $ox1 $out_hi
 
     # PADS
     set xc [expr {($ring_left + $ring_right)/2}]
     set pads {}
 
     # vdd over the top ring
-    apply $via via1 [expr {$xc - 3}] [expr {$p_top - 0.13}] [expr {$xc + 3}] [expr {$p_top + 0.13}]
-    apply $rect m2 [expr {$xc - 3.2}] [expr {$p_top - 0.18}] [expr {$xc + 3.2}] [expr {$p_top + 1.55}]
+    draw::kit via1_draw [expr {$xc - 3}] [expr {$p_top - 0.13}] [expr {$xc + 3}] [expr {$p_top + 0.13}]
+    draw::rect m2 [expr {$xc - 3.2}] [expr {$p_top - 0.18}] [expr {$xc + 3.2}] [expr {$p_top + 1.55}]
     lappend pads vdd [list [expr {$xc - 3}] [expr {$p_top + 0.4}] [expr {$xc + 3}] [expr {$p_top + 1.6}]]
 
     # vss under the bottom ring
-    apply $via via1 [expr {$xc - 3}] [expr {$n_base - 0.13}] [expr {$xc + 3}] [expr {$n_base + 0.13}]
-    apply $rect m2 [expr {$xc - 3.2}] 0.1 [expr {$xc + 3.2}] [expr {$n_base + 0.18}]
+    draw::kit via1_draw [expr {$xc - 3}] [expr {$n_base - 0.13}] [expr {$xc + 3}] [expr {$n_base + 0.13}]
+    draw::rect m2 [expr {$xc - 3.2}] 0.1 [expr {$xc + 3.2}] [expr {$n_base + 0.18}]
     lappend pads vss [list [expr {$xc - 3}] 0 [expr {$xc + 3}] 1.2]
 
     set y [expr {($v2_lo + $v2_hi)/2}]
@@ -205,15 +145,14 @@ proc draw_adfbamp_stage3 {} {
 
     foreach {name pad} $pads {
         lassign $pad x1 y1 x2 y2
-        apply $rect m3 $x1 $y1 $x2 $y2
-        apply $rect via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-        apply $rect m2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-        apply $rect m3 $x1 $y1 $x2 $y2
+        draw::rect m3 $x1 $y1 $x2 $y2
+        draw::rect via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+        draw::rect m2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+        draw::rect m3 $x1 $y1 $x2 $y2
         label $name c m3
         port make
     }
 
     select clear
     box values 0 0 0 0
-    units {*}$saved_units
 }

@@ -1,0 +1,245 @@
+# FRAME
+# Every coordinate is given in the frame of the block being drawn: its unit in
+# um (0.001 for a block written in nm) and its origin. Shapes land on the 5 nm
+# grid.
+namespace eval draw {
+    variable unit 1.0
+    variable origin {0 0}
+}
+
+proc draw::frame {{scale 1.0} {x 0} {y 0}} {
+    set ::draw::unit $scale
+    set ::draw::origin [list $x $y]
+}
+
+proc draw::um {value {axis 0}} {
+    variable unit
+    variable origin
+    format %.3fum [expr {round(($value * $unit + [lindex $origin $axis]) * 200) / 200.0}]
+}
+
+proc draw::area {x0 y0 x1 y1} {
+    box values [um $x0 0] [um $y0 1] [um $x1 0] [um $y1 1]
+}
+
+proc draw::rect {layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# The kit's box-based procedures read the box in internal units.
+proc draw::kit {procedure x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    set saved [units]
+    units internal
+    sky130::$procedure
+    units {*}$saved
+}
+
+# A rectangle centred on a point of the frame, with half sizes in um
+proc draw::pad {layer x y half_x {half_y ""}} {
+    variable unit
+    if {$half_y eq ""} {set half_y $half_x}
+    set dx [expr {$half_x / $unit}]
+    set dy [expr {$half_y / $unit}]
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# A cell emptied for drawing
+proc draw::cell {name} {
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        cellname create $name
+    }
+    load $name
+    foreach instance [cellname list childinst $name] {
+        select cell $instance
+        delete
+    }
+    box values -1000um -1000um 1000um 1000um
+    select area
+    delete
+    select clear
+}
+
+# CONTACTS
+proc draw::mcon {x y} {
+    pad mcon $x $y 0.085
+}
+
+proc draw::via1 {x y} {
+    pad m1 $x $y 0.16 0.2
+    pad via1 $x $y 0.13
+}
+
+proc draw::via2 {x y} {
+    pad m2 $x $y 0.2
+    pad via2 $x $y 0.14
+}
+
+# A contact of the kit's size for its kind, drawn by the kit, centred on (x, y)
+proc draw::contact {kind x y} {
+    variable unit
+    set half [expr {[dict get {mcon 0.085 via1 0.13 via2 0.14} $kind] / $unit}]
+    kit ${kind}_draw [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A column of mcon on the diffusion strip at x, from y0 to y1
+proc draw::strip {x y0 y1} {
+    variable unit
+    set half [expr {0.085 / $unit}]
+    kit mcon_draw [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+# A port pad on metal3 with a via2 at its centre
+proc draw::port_pad {name x0 y0 x1 y1} {
+    via2 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+    rect m3 $x0 $y0 $x1 $y1
+    label $name c metal3
+    port make
+}
+
+# A via3 (0.32 um, the kit's contact size in Magic) on a metal3 pad or track,
+# and a metal4 riser between two of them
+proc draw::via3 {x y} {
+    pad m3 $x $y 0.3
+    pad m4 $x $y 0.3
+    pad via3 $x $y 0.16
+}
+
+proc draw::riser {x y0 y1 {width 0.6}} {
+    variable unit
+    via3 $x $y0
+    via3 $x $y1
+    set half [expr {$width / 2.0}]
+    set end [expr {0.3 / $unit}]
+    rect m4 [expr {$x - $half / $unit}] [expr {min($y0, $y1) - $end}] \
+        [expr {$x + $half / $unit}] [expr {max($y0, $y1) + $end}]
+}
+
+# Ring of taps on the centre lines given, with li, mcon and a closed metal1 ring
+proc draw::ring {kind xl yb xr yt} {
+    variable unit
+    kit [expr {$kind eq "ntap" ? "nwell_draw" : "subconn_guard_draw"}] $xl $yb $xr $yt
+    set inset [expr {0.3 / $unit}]
+    set half [expr {0.085 / $unit}]
+    set metal [expr {0.115 / $unit}]
+    foreach y [list $yb $yt] {
+        rect mcon [expr {$xl + $inset}] [expr {$y - $half}] [expr {$xr - $inset}] [expr {$y + $half}]
+        rect m1 [expr {$xl - $metal}] [expr {$y - $metal}] [expr {$xr + $metal}] [expr {$y + $metal}]
+    }
+    foreach x [list $xl $xr] {
+        rect mcon [expr {$x - $half}] [expr {$yb + $inset}] [expr {$x + $half}] [expr {$yt - $inset}]
+        rect m1 [expr {$x - $metal}] [expr {$yb - $metal}] [expr {$x + $metal}] [expr {$yt + $metal}]
+    }
+}
+
+# DEVICES
+# Each generated device is placed by a different handle: its bounding box,
+# its first contact strip or its gate. The procedures work in internal units
+# and leave the units as they found them.
+
+# The device generated with the box at (at, at) um, selected; returns its
+# bounding box in internal units
+proc draw::generate {name device params at} {
+    box values ${at}um ${at}um ${at}um ${at}um
+    magic::gencell sky130::$device $name {*}$params
+    select cell $name
+    select bbox
+}
+
+# Bounding box centred on (x, y), then flattened into the cell
+proc draw::device_centred {name device x y params} {
+    variable unit
+    variable origin
+    set saved [units]
+    units internal
+    set bb [generate $name $device $params 0]
+    set hw [expr {[magic::i2u [expr {[lindex $bb 2] - [lindex $bb 0]}]] / 2.0}]
+    set hh [expr {[magic::i2u [expr {[lindex $bb 3] - [lindex $bb 1]}]] / 2.0}]
+    box values {*}$bb
+    move to [format %.4fum [expr {$x * $unit + [lindex $origin 0] - $hw}]] \
+        [format %.4fum [expr {$y * $unit + [lindex $origin 1] - $hh}]]
+    select cell $name
+    flatten -doinplace
+    select clear
+    units {*}$saved
+}
+
+# First contact strip (layer contact) centred on x0, diffusion starting at y0.
+# The device is generated far away first, so that the contact search finds it
+# alone.
+proc draw::device_by_strip {name device contact x0 y0 params} {
+    variable unit
+    variable origin
+    set saved [units]
+    units internal
+    set bb [generate $name $device $params -1000]
+    box values {*}$bb
+    select area $contact
+    set cb [select bbox]
+    set dx [expr {$x0 * $unit + [lindex $origin 0] - ([magic::i2u [lindex $cb 0]] + 0.085)}]
+    set dy [expr {$y0 * $unit + [lindex $origin 1] - ([magic::i2u [lindex $cb 1]] - 0.06)}]
+    select cell $name
+    box values {*}$bb
+    move to [format %.3fum [expr {round(([magic::i2u [lindex $bb 0]] + $dx) * 200) / 200.0}]] \
+        [format %.3fum [expr {round(([magic::i2u [lindex $bb 1]] + $dy) * 200) / 200.0}]]
+    select clear
+    units {*}$saved
+}
+
+# Centre of the channel area on (x, y)
+proc draw::device_by_gate {name device params x y} {
+    variable unit
+    variable origin
+    set saved [units]
+    units internal
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$params
+    pushstack [instance list celldef $name]
+    select top cell
+    set whole [box values]
+    box values -1000000 -1000000 1000000 1000000
+    select area [expr {[string match *pfet* $device] ? "pfet" : "nfet"}]
+    set gate [select bbox]
+    select clear
+    popstack
+    set dx [expr {([lindex $gate 0] + [lindex $gate 2]) / 2.0 - [lindex $whole 0]}]
+    set dy [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0 - [lindex $whole 1]}]
+    select cell $name
+    move to [expr {round(($x * $unit + [lindex $origin 0]) * 200 - $dx)}]i \
+        [expr {round(($y * $unit + [lindex $origin 1]) * 200 - $dy)}]i
+    select clear
+    units {*}$saved
+}
+
+# Lower left corner of the bounding box on (x, y), after an optional turn.
+# The device is generated far away first, so that it lands on nothing.
+proc draw::device_at {name device x y params {angle 0}} {
+    set saved [units]
+    units internal
+    generate $name $device $params -900
+    if {$angle != 0} {rotate $angle}
+    set bb [select bbox]
+    box values {*}$bb
+    move to [um $x 0] [um $y 1]
+    select clear
+    units {*}$saved
+}
+
+# A point of a subcell placed at origin
+proc draw::at {origin x y} {
+    list [expr {[lindex $origin 0] + $x}] [expr {[lindex $origin 1] + $y}]
+}
+
+# A subcell with the lower left corner of its bounding box, or its own origin,
+# on (x, y)
+proc draw::subcell {cell name x y {handle corner}} {
+    area $x $y $x $y
+    if {$handle eq "origin"} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell
+    }
+    identify $name
+    select clear
+}
