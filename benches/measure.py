@@ -6,78 +6,14 @@ import sys
 
 import numpy as np
 
+from spice_io import SpiceError as MeasureError, read_table
+
 BOLTZMANN = 1.380649e-23  # J/K
 CHARGE = 1.602176634e-19  # C
 US = 1e-6
 
 
-class MeasureError(Exception):
-    pass
-
-
 # DATA FILES
-
-def read_table(path, scale, real=(), complex_=(), min_rows=2):
-    """Read one ngspice wrdata table and return its columns by vector name."""
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
-
-    while lines and not lines[-1].strip():
-        lines.pop()
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-
-    header = lines[0].split()
-    if not header or header[0] != scale:
-        raise MeasureError(f"{path}: header must start with '{scale}', found '{lines[0].strip()[:40]}'")
-
-    columns = {}
-    for name in real:
-        where = [i for i, field in enumerate(header) if field == name]
-        if len(where) != 1:
-            raise MeasureError(f"{path}: expected one real column '{name}', found {len(where)}")
-        columns[name] = where
-    for name in complex_:
-        where = [i for i, field in enumerate(header) if field == name]
-        if len(where) != 2 or where[1] != where[0] + 1:
-            raise MeasureError(f"{path}: expected a complex vector '{name}' (two adjacent columns), "
-                               f"found {len(where)} column(s)")
-        columns[name] = where
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: non-numeric field in '{line.strip()[:60]}'")
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: NaN or infinite value")
-        rows.append(values)
-    if len(rows) < min_rows:
-        raise MeasureError(f"{path}: {len(rows)} data rows, need at least {min_rows}")
-
-    table = np.array(rows)
-    data = {scale: table[:, 0]}
-    for name in real:
-        data[name] = table[:, columns[name][0]]
-    for name in complex_:
-        first, second = columns[name]
-        data[name] = table[:, first] + 1j * table[:, second]
-
-    steps = np.diff(data[scale])
-    if scale == "frequency":
-        if data[scale][0] <= 0 or np.any(steps <= 0):
-            raise MeasureError(f"{path}: frequency must be positive and strictly increasing")
-    elif np.any(steps < 0) or data[scale][-1] <= data[scale][0]:
-        raise MeasureError(f"{path}: {scale} must be increasing")
-    return data
-
 
 def default_path(kind, path):
     if path:
@@ -342,6 +278,69 @@ def measure_function(args):
     return figures
 
 
+# HELD INPUT
+
+def measure_hold(args):
+    if not args.hold < args.back:
+        raise MeasureError("hold: --hold must come before --back")
+    if not args.window > 0 or not args.band > 0:
+        raise MeasureError("hold: --window and --band must be positive")
+    data = read_table(default_path("hold", args.file), "time", real=["vin", "out", "idd"])
+    time, vin, out = data["time"], data["vin"], data["out"]
+    window_us = args.window * US
+
+    # The input must sit at its hold level through the window and be back at the end.
+    _, held_in = window(time, vin, args.hold - window_us, args.hold, "hold: hold window")
+    if np.ptp(held_in) > 1e-3:
+        raise MeasureError(f"hold: vin moves {np.ptp(held_in) * 1e3:.2f} mV inside the hold window")
+    _, held_out = window(time, out, args.hold - window_us, args.hold, "hold: hold window")
+
+    after, error = window(time, out - vin, args.back, time[-1], "hold: recovery window")
+    if after[-1] - args.back < args.settle * US:
+        raise MeasureError(f"hold: the data end {(after[-1] - args.back) / US:.3g} us after "
+                           f"--back, short of --settle {args.settle:g} us")
+    outside = np.abs(error) > args.band * 1e-3
+    if outside[-1]:
+        recover = 999.0
+    elif not outside.any():
+        recover = 0.0
+    else:
+        k = np.nonzero(outside)[0][-1]
+        level = math.copysign(args.band * 1e-3, error[k])
+        fraction = (level - error[k]) / (error[k + 1] - error[k])
+        recover = (after[k] + fraction * (after[k + 1] - after[k]) - args.back) / US
+
+    _, held_idd = window(time, data["idd"], args.hold - window_us, args.hold, "hold: hold window")
+    return [("pp_mv", float(np.ptp(held_out)) * 1e3),
+            ("out_mv", float(np.mean(held_out)) * 1e3),
+            ("recover_us", recover),
+            ("idd_max_ua", float(held_idd.max()) / US)]
+
+
+# SLOW POWER-UP
+
+def measure_ramp(args):
+    data = read_table(default_path("ramp", args.file), "time",
+                      real=["supply", "vin", "out", "idd"])
+    supply, out = data["supply"], data["out"]
+    reached = np.nonzero(supply >= args.from_vdd)[0]
+    if reached.size == 0:
+        raise MeasureError(f"ramp: the supply never reaches {args.from_vdd:g} V")
+    if data["time"][-1] - data["time"][reached[0]] <= 0 or reached.size < 2:
+        raise MeasureError("ramp: no data after the supply reaches the start level")
+
+    # Total variation beyond the net change: zero for a monotonic output, twice
+    # every excursion that is given back.
+    tail = out[reached[0]:]
+    variation = float(np.sum(np.abs(np.diff(tail))))
+    net = abs(float(tail[-1] - tail[0]))
+    return [("excess_mv", (variation - net) * 1e3),
+            ("net_mv", net * 1e3),
+            ("idd_max_ua", float(data["idd"].max()) / US),
+            ("peak_mv", float(out.max()) * 1e3),
+            ("final_error_mv", float(out[-1] - data["vin"][-1]) * 1e3)]
+
+
 # COMMAND LINE
 
 def times(text):
@@ -394,7 +393,19 @@ def parser():
     function.add_argument("--quiet-end", type=number, required=True, help="end of the idd window, s")
     function.set_defaults(measure=measure_function)
 
-    for sub in (loop, step, startup, function):
+    hold = kinds.add_parser("hold", help="input held outside its range, from hold.txt")
+    hold.add_argument("--hold", type=number, required=True, help="end of the hold, s")
+    hold.add_argument("--back", type=number, required=True, help="input back at its level, s")
+    hold.add_argument("--window", type=number, default=20.0, help="quiet window before --hold, us")
+    hold.add_argument("--band", type=number, default=0.9, help="recovery band about vin, mV")
+    hold.add_argument("--settle", type=number, default=20.0, help="least data after --back, us")
+    hold.set_defaults(measure=measure_hold)
+
+    ramp = kinds.add_parser("ramp", help="slow supply ramp from ramp.txt")
+    ramp.add_argument("--from-vdd", type=number, default=0.9, help="supply level that starts the count, V")
+    ramp.set_defaults(measure=measure_ramp)
+
+    for sub in (loop, step, startup, function, hold, ramp):
         sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
     return main
 

@@ -43,7 +43,7 @@ set ports [list \
     vdd m3 $left 28.2 -2.5 29.8 \
     vss m3 $left -2.4 -3.9 -1.2 \
     inp m3 $left -9.1 -1.8 -8.5 \
-    inn m3 $left 6.825 -3.0 7.425 \
+    inn m3 $left 11.825 -3.0 12.425 \
     out m3 112.0 -7.9 $right -6.9]
 foreach {name layer x0 y0 x1 y1} $ports {
     draw::rect $layer $x0 $y0 $x1 $y1

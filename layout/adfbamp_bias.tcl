@@ -139,8 +139,8 @@ proc draw_adfbamp_bias {} {
     # holds xp1 and xp3a and the upper one xp3b and xp2, so each pair of
     # matched units sits on a diagonal. The rows face each other with their
     # gates, and their strips leave outwards.
-    draw::device_at p1row sky130_fd_pr__pfet_01v8 $p_x $p1_y {w 4 l 8 nf 6 guard 0 topc 1 botc 0 viagate 0}
-    draw::device_at p2row sky130_fd_pr__pfet_01v8 $p_x $p2_y {w 4 l 8 nf 6 guard 0 topc 0 botc 1 viagate 0}
+    draw::device_at p1row sky130_fd_pr__pfet_01v8_lvt $p_x $p1_y {w 4 l 8 nf 6 guard 0 topc 1 botc 0 viagate 0}
+    draw::device_at p2row sky130_fd_pr__pfet_01v8_lvt $p_x $p2_y {w 4 l 8 nf 6 guard 0 topc 0 botc 1 viagate 0}
     for {set s 0} {$s <= 6} {incr s} {
         set xp($s) [expr {$p_x + 0.325 + $s * $p_pitch}]
     }
@@ -201,15 +201,15 @@ proc draw_adfbamp_bias {} {
     apply $stub $x_gates [expr {$ys(3) + 1.05}] $y_vss
 
     # RESISTOR
-    # Six segments of 48 um side by side; the outer two are dummies with both
+    # Six segments of 52 um side by side; the outer two are dummies with both
     # ends on vss. The four inner ones run in series from vr (segment 4, left)
     # to vss (segment 1, left).
-    draw::device_at xr sky130_fd_pr__res_high_po_0p69 $res_x $res_y {w 0.69 l 48 nx 6 guard 1} 90
+    draw::device_at xr sky130_fd_pr__res_high_po_0p69 $res_x $res_y {w 0.69 l 52 nx 6 guard 1} 90
     for {set k 0} {$k < 6} {incr k} {
         set yr($k) [expr {$res_y + 1.175 + $k * 1.17}]
     }
     set res_left [expr {$res_x + 1.9125}]
-    set res_right [expr {$res_x + 51.9075}]
+    set res_right [expr {$res_x + 55.9075}]
     set bridge {{x k0 k1} {
         upvar 1 yr yr
         draw::rect m1 [expr {$x - 1.0}] [expr {$yr($k0) - 0.295}] [expr {$x + 1.0}] [expr {$yr($k1) + 0.295}]
@@ -226,7 +226,7 @@ proc draw_adfbamp_bias {} {
 
     # vss ends, over the resistor's own tap ring to the outer one
     set ring_left [expr {$res_x + 0.265}]
-    set ring_right [expr {$res_x + 53.555}]
+    set ring_right [expr {$res_x + 57.555}]
     foreach k {0 1 5} {
         draw::rect m1 -0.115 [expr {$yr($k) - 0.2}] $res_left [expr {$yr($k) + 0.2}]
     }

@@ -187,8 +187,9 @@ proc draw::device_by_strip {name device contact x0 y0 params} {
     units {*}$saved
 }
 
-# Centre of the channel area on (x, y)
-proc draw::device_by_gate {name device params x y} {
+# Centre of the channel area on (x, y), optionally flattened into the cell.
+# The channel layer is named after the device (nfet, pfetlvt and so on).
+proc draw::device_by_gate {name device params x y {flat 0}} {
     variable unit
     variable origin
     set saved [units]
@@ -199,7 +200,7 @@ proc draw::device_by_gate {name device params x y} {
     select top cell
     set whole [box values]
     box values -1000000 -1000000 1000000 1000000
-    select area [expr {[string match *pfet* $device] ? "pfet" : "nfet"}]
+    select area [string map {sky130_fd_pr__ "" _01v8 "" _ ""} $device]
     set gate [select bbox]
     select clear
     popstack
@@ -208,6 +209,10 @@ proc draw::device_by_gate {name device params x y} {
     select cell $name
     move to [expr {round(($x * $unit + [lindex $origin 0]) * 200 - $dx)}]i \
         [expr {round(($y * $unit + [lindex $origin 1]) * 200 - $dy)}]i
+    if {$flat} {
+        select cell $name
+        flatten -doinplace
+    }
     select clear
     units {*}$saved
 }

@@ -26,11 +26,11 @@ proc draw_adfbamp_fb {} {
     set yvf [expr {$yr + 1.35}]    ;# vf bus
     set xpl -11.2                  ;# p-tap ring
     set xpr 11.2
-    set xwl -3.8                   ;# n-well ring
-    set xwr 3.6
-    set xcap 15.11                 ;# MOSCAP
+    set xwl -5.8                   ;# n-well ring
+    set xwr 5.1
+    set xcap 16.61                 ;# MOSCAP
     set ycap [expr {$yr - 1.04}]
-    set xres 18.56                 ;# load resistor
+    set xres 20.06                 ;# load resistor
     set yres 4.42
     set xleft [expr {$xpl - 1.0}]
     set xright [expr {$xcap + 12.09}]
@@ -39,7 +39,7 @@ proc draw_adfbamp_fb {} {
     # SENSE PAIR
     # dummy, XM11, XM12, XM12, XM11, dummy, with nr on the middle diffusion
     set pp 2.79
-    draw::device_by_gate pair sky130_fd_pr__nfet_01v8 \
+    draw::device_by_gate pair sky130_fd_pr__nfet_01v8_lvt \
         {w 5 l 2.5 nf 6 guard 0 topc 1 botc 1 viagate 0 viasrc 0 viadrn 0} 0 $yp
     for {set j 0} {$j <= 6} {incr j} {set d($j) [expr {($j - 3) * $pp}]}
     for {set i 0} {$i < 6} {incr i} {set g($i) [expr {($i - 2.5) * $pp}]}
@@ -60,13 +60,13 @@ proc draw_adfbamp_fb {} {
 
     # MIRROR
     # dummy, XM16, XM17, XM15 | XM18, XM19, dummy, with the diode drain on x = 0
-    set mp 0.79
+    set mp 1.29
     for {set j 0} {$j <= 4} {incr j} {set m($j) [expr {($j - 4) * $mp}]}
     for {set j 0} {$j <= 3} {incr j} {set r($j) [expr {$break + $j * $mp}]}
-    draw::device_by_gate mirrorleft sky130_fd_pr__pfet_01v8 \
-        {w 2 l 0.5 nf 4 guard 0 topc 0 botc 1 viagate 0 viadrn 0 viasrc 0} $m(2) $yr
-    draw::device_by_gate mirrorright sky130_fd_pr__pfet_01v8 \
-        {w 2 l 0.5 nf 3 guard 0 topc 0 botc 1 viagate 0 viadrn 0 viasrc 0} \
+    draw::device_by_gate mirrorleft sky130_fd_pr__pfet_01v8_lvt \
+        {w 2 l 1 nf 4 guard 0 topc 0 botc 1 viagate 0 viadrn 0 viasrc 0} $m(2) $yr
+    draw::device_by_gate mirrorright sky130_fd_pr__pfet_01v8_lvt \
+        {w 2 l 1 nf 3 guard 0 topc 0 botc 1 viagate 0 viadrn 0 viasrc 0} \
         [expr {($r(0) + $r(3)) / 2}] $yr
 
     # REPLICA
@@ -110,7 +110,7 @@ proc draw_adfbamp_fb {} {
     draw::kit subconn_guard_draw $xpl 0 $xpr $ypt
     draw::kit subconn_draw $xpl [expr {$ymid - 0.085}] $xpr [expr {$ymid + 0.085}]
     draw::kit nwell_draw $xwl $ywb $xwr $ywt
-    draw::rect locali 21.0 [expr {$yres + 4.3}] 21.3 [expr {$ycap - 3.15}]
+    draw::rect locali [expr {$xres + 2.44}] [expr {$yres + 4.3}] [expr {$xres + 2.74}] [expr {$ycap - 3.15}]
 
     # vss rail over the p-tap ring and the resistor ring
     draw::rect metal1 [expr {$xpl - 0.115}] -0.3 [expr {$xres + 6.8}] 0.115
@@ -230,11 +230,13 @@ proc draw_adfbamp_fb {} {
     draw::contact via2 [expr {$xleft + 0.5}] [expr {$yp + 2.775}]
 
     # V2
+    # up over the gate of the left mirror dummy, which is tied to vdd
+    set xv2 [expr {($m(0) + $m(1)) / 2}]
     draw::contact mcon [expr {$q1 / 2}] [expr {$ym - 1.32}]
     draw::contact via1 [expr {$q1 / 2}] [expr {$ym - 1.32}]
-    draw::rect metal2 -2.95 [expr {$ym - 1.5}] [expr {$q1 / 2 + 0.13}] [expr {$ym - 1.14}]
-    draw::rect metal2 -2.95 [expr {$ym - 1.5}] -2.65 [expr {$ywt + 0.55}]
-    draw::contact via2 -2.8 [expr {$ywt + 0.4}]
+    draw::rect metal2 [expr {$xv2 - 0.15}] [expr {$ym - 1.5}] [expr {$q1 / 2 + 0.13}] [expr {$ym - 1.14}]
+    draw::rect metal2 [expr {$xv2 - 0.15}] [expr {$ym - 1.5}] [expr {$xv2 + 0.15}] [expr {$ywt + 0.55}]
+    draw::contact via2 $xv2 [expr {$ywt + 0.4}]
 
     # V1
     draw::rect metal1 [expr {$c1 - 0.165}] [expr {$ycap + 2.91}] [expr {$c1 + 0.165}] [expr {$ycap + 3.14}]
@@ -257,7 +259,7 @@ proc draw_adfbamp_fb {} {
         vss [list -0.2 -0.7 0.8 0.3] \
         out [list $xleft [expr {$yp + 2.275}] $xpl [expr {$yp + 3.275}]] \
         inp [list $xleft [expr {$yp - 3.275}] $xpl [expr {$yp - 2.275}]] \
-        v2 [list -3.3 [expr {$ywt - 0.1}] -2.3 [expr {$ywt + 0.9}]] \
+        v2 [list [expr {$xv2 - 0.5}] [expr {$ywt - 0.1}] [expr {$xv2 + 0.5}] [expr {$ywt + 0.9}]] \
         v1 [list [expr {$xright - 1.0}] [expr {$ycap + 2.525}] $xright [expr {$ycap + 3.525}]] \
         vbn [list $xleft 0.9 $xpl 1.9]]
     foreach {name place} $pads {

@@ -17,39 +17,54 @@ proc draw_adfbamp_stage1 {} {
         set gate($j) [expr {$col($j) + $pitch / 2}]
     }
     set width 30800
-    set height 18450
+    set height 23450
     set ring_left [expr {$col(0) - 570}]
     set ring_right [expr {$col(10) + 570}]
     set psub_bottom 600
-    set psub_top 7600
-    set nwell_bottom 8565
-    set nwell_top 17850
+    set psub_top 12600
+    set nwell_bottom 13565
+    set nwell_top 22850
     set y_tail 2000               ;# XM5 centre
-    set y_pair 5200               ;# input pair centre
-    set y_mirror 13200            ;# mirror centre
+    set y_bypass 2750             ;# XM26 centre, same gate contact row as XM5
+    set y_release 6550            ;# XM25 centre
+    set y_pair 10200              ;# input pair centre
+    set y_mirror 18200            ;# mirror centre
 
     # INPUT PAIR
     # Columns 1 to 9 alternate tail and drain, so the pairs of fingers
     # read D1 XM1 XM1 XM2 XM2 XM2 XM2 XM1 XM1 D2 around one centroid.
     set nparams {w 2.5 l 2.5 guard 0 topc 1 botc 1 viagate 0}
-    draw::device_centred DN1 sky130_fd_pr__nfet_01v8 $gate(0) $y_pair [list nf 1 {*}$nparams]
-    draw::device_centred XM1A sky130_fd_pr__nfet_01v8 $col(2) $y_pair [list nf 2 {*}$nparams]
-    draw::device_centred XM2 sky130_fd_pr__nfet_01v8 $col(5) $y_pair [list nf 4 {*}$nparams]
-    draw::device_centred XM1B sky130_fd_pr__nfet_01v8 $col(8) $y_pair [list nf 2 {*}$nparams]
-    draw::device_centred DN2 sky130_fd_pr__nfet_01v8 $gate(9) $y_pair [list nf 1 {*}$nparams]
+    draw::device_by_gate DN1 sky130_fd_pr__nfet_01v8 [list nf 1 {*}$nparams] $gate(0) $y_pair 1
+    draw::device_by_gate XM1A sky130_fd_pr__nfet_01v8 [list nf 2 {*}$nparams] $col(2) $y_pair 1
+    draw::device_by_gate XM2 sky130_fd_pr__nfet_01v8 [list nf 4 {*}$nparams] $col(5) $y_pair 1
+    draw::device_by_gate XM1B sky130_fd_pr__nfet_01v8 [list nf 2 {*}$nparams] $col(8) $y_pair 1
+    draw::device_by_gate DN2 sky130_fd_pr__nfet_01v8 [list nf 1 {*}$nparams] $gate(9) $y_pair 1
 
     # TAIL
     set x_tail [expr {$col(5) + 1145}]
-    draw::device_centred XM5 sky130_fd_pr__nfet_01v8 $x_tail $y_tail {w 1 l 2 nf 1 guard 0 topc 1 botc 1 viagate 0}
+    draw::device_by_gate XM5 sky130_fd_pr__nfet_01v8 {w 1 l 2 nf 1 guard 0 topc 1 botc 1 viagate 0} $x_tail $y_tail 1
+
+    # LOW-INPUT RELEASE
+    # XM25 sits under XM2 on the pair's columns, and its drains rise straight
+    # into the v1 strips. Its drain strips get no metal1 beside the gates,
+    # which keeps v1 light. XM26 shares the bottom row with XM5.
+    draw::device_by_gate XM25 sky130_fd_pr__nfet_01v8 \
+        {w 2.5 l 2.5 nf 4 guard 0 topc 0 botc 1 viagate 0 viasrc 0} $col(5) $y_release 1
+    set bypass_pitch 1540          ;# l plus 0.29 um
+    for {set k 0} {$k <= 8} {incr k} {
+        set strip($k) [expr {$col(0) + $k * $bypass_pitch}]
+    }
+    draw::device_by_gate XM26 sky130_fd_pr__nfet_01v8 \
+        {w 2.5 l 1.25 nf 8 guard 0 topc 0 botc 1 viagate 0} [expr {($strip(0) + $strip(8)) / 2}] $y_bypass 1
 
     # MIRROR
     # Same columns as the pair, XM3 (diode) on the outer pairs of fingers.
     set pparams {w 7.5 l 2.5 guard 0 topc 1 botc 1 viagate 0}
-    draw::device_centred DP1 sky130_fd_pr__pfet_01v8_lvt $gate(0) $y_mirror [list nf 1 {*}$pparams]
-    draw::device_centred XM3A sky130_fd_pr__pfet_01v8_lvt $col(2) $y_mirror [list nf 2 {*}$pparams]
-    draw::device_centred XM4 sky130_fd_pr__pfet_01v8_lvt $col(5) $y_mirror [list nf 4 {*}$pparams]
-    draw::device_centred XM3B sky130_fd_pr__pfet_01v8_lvt $col(8) $y_mirror [list nf 2 {*}$pparams]
-    draw::device_centred DP2 sky130_fd_pr__pfet_01v8_lvt $gate(9) $y_mirror [list nf 1 {*}$pparams]
+    draw::device_by_gate DP1 sky130_fd_pr__pfet_01v8_lvt [list nf 1 {*}$pparams] $gate(0) $y_mirror 1
+    draw::device_by_gate XM3A sky130_fd_pr__pfet_01v8_lvt [list nf 2 {*}$pparams] $col(2) $y_mirror 1
+    draw::device_by_gate XM4 sky130_fd_pr__pfet_01v8_lvt [list nf 4 {*}$pparams] $col(5) $y_mirror 1
+    draw::device_by_gate XM3B sky130_fd_pr__pfet_01v8_lvt [list nf 2 {*}$pparams] $col(8) $y_mirror 1
+    draw::device_by_gate DP2 sky130_fd_pr__pfet_01v8_lvt [list nf 1 {*}$pparams] $gate(9) $y_mirror 1
 
     # GUARD RINGS
     draw::kit subconn_guard_draw $ring_left $psub_bottom $ring_right $psub_top
@@ -95,12 +110,40 @@ proc draw_adfbamp_stage1 {} {
     }
 
     # TAIL NET
+    # Column 5 runs from the drain of XM5 through the middle source of XM25
+    # to the pair. A bar between the bottom rows takes the other sources.
     set y_track $y_pair
     draw::rect m2 [expr {$col(0) - 200}] [expr {$y_track - 300}] [expr {$col(10) + 200}] [expr {$y_track + 300}]
     foreach k {0 1 3 5 7 9 10} {
         draw::via1 $col($k) $y_track
     }
-    draw::rect m1 [expr {$col(5) - 115}] [expr {$y_tail + 500}] [expr {$col(5) + 115}] [expr {$y_pair - 1250}]
+    set release_bottom [expr {$y_release - 1250}]
+    set release_top [expr {$y_release + 1250}]
+    draw::rect m1 [expr {$col(5) - 115}] [expr {$y_tail + 500}] [expr {$col(5) + 115}] $release_bottom
+    draw::rect m1 [expr {$col(5) - 115}] $release_top [expr {$col(5) + 115}] [expr {$y_pair - 1250}]
+    set y_bar 4500                ;# between the bottom rows
+    draw::rect m1 [expr {$strip(0) - 160}] [expr {$y_bar - 150}] [expr {$col(7) + 160}] [expr {$y_bar + 150}]
+    foreach k {3 7} {
+        draw::rect m1 [expr {$col($k) - 115}] [expr {$y_bar - 150}] [expr {$col($k) + 115}] $release_bottom
+    }
+    foreach k {0 2 4 6 8} {
+        draw::rect m1 [expr {$strip($k) - 160}] [expr {$y_bypass + 1250}] [expr {$strip($k) + 160}] $y_bar
+    }
+
+    # RELEASE DRAINS
+    # XM25 drains to the v1 strips of XM2 across the inp strap
+    foreach k {4 6} {
+        draw::mcon $col($k) [expr {$release_top - 200}]
+        draw::rect m1 [expr {$col($k) - 115}] [expr {$release_top - 345}] [expr {$col($k) + 115}] [expr {$y_pair - 1250}]
+    }
+
+    # BYPASS DRAINS
+    # XM26 drains to vdd, which comes down the left edge outside the ring
+    set y_bypass_vdd [expr {$y_bypass + 950}]
+    draw::rect m2 190 [expr {$y_bypass_vdd - 250}] [expr {$strip(7) + 200}] [expr {$y_bypass_vdd + 250}]
+    foreach k {1 3 5 7} {
+        draw::via1 $strip($k) $y_bypass_vdd
+    }
 
     # XM5 source to the ring
     set x_source [expr {$x_tail + 1145}]
@@ -110,7 +153,7 @@ proc draw_adfbamp_stage1 {} {
     # SUPPLY AND DRAIN TRACKS
     set y_vdd [expr {$y_mirror + 2000}]
     set y_nd $y_mirror
-    set y_v1 8100                 ;# between the rings, clear of the mirror gates
+    set y_v1 13100                ;# between the rings, clear of the mirror gates
     draw::rect m2 [expr {$ring_left - 200}] [expr {$y_vdd - 300}] [expr {$ring_right + 200}] [expr {$y_vdd + 300}]
     foreach k {0 1 3 5 7 9 10} {
         draw::via1 $col($k) $y_vdd
@@ -119,6 +162,12 @@ proc draw_adfbamp_stage1 {} {
         draw::mcon $x $y_vdd
         draw::via1 $x $y_vdd
     }
+
+    # left edge column to the XM26 drains
+    draw::rect m2 190 [expr {$y_vdd - 300}] $ring_left [expr {$y_vdd + 300}]
+    draw::rect m1 190 $y_bypass_vdd 510 $y_vdd
+    draw::via1 350 $y_vdd
+    draw::via1 350 $y_bypass_vdd
     draw::rect m2 [expr {$col(2) - 200}] [expr {$y_nd - 300}] [expr {$col(8) + 200}] [expr {$y_nd + 300}]
     foreach k {2 8} {
         draw::via1 $col($k) $y_nd
@@ -137,10 +186,17 @@ proc draw_adfbamp_stage1 {} {
     draw::rect m2 400 [expr {$y_inn - 200}] [expr {$gate(3) + 200}] [expr {$y_inn + 200}]
 
     # BIAS INPUT
+    # XM26 and XM5 share one gate strap, and a riser between them reaches
+    # the strap under XM25.
     set y_gate5 [expr {$y_tail - 500 - 275}]
     draw::mcon $x_tail $y_gate5
     draw::via1 $x_tail $y_gate5
     draw::rect m2 [expr {$x_tail - 200}] 400 [expr {$x_tail + 200}] [expr {$y_gate5 + 200}]
+    draw::rect li [expr {$strip(0) + 145}] [expr {$y_gate5 - 85}] [expr {$x_tail - 1000}] [expr {$y_gate5 + 85}]
+    set y_gate25 [expr {$release_bottom - 275}]
+    draw::rect li [expr {$gate(3) - 1250}] [expr {$y_gate25 - 85}] [expr {$gate(6) + 1250}] [expr {$y_gate25 + 85}]
+    set x_riser [expr {($strip(8) + $col(5)) / 2}]
+    draw::rect li [expr {$x_riser - 85}] [expr {$y_gate5 - 85}] [expr {$x_riser + 85}] [expr {$y_gate25 + 85}]
 
     # SUPPLY STACKS
     set x_vss 3000
