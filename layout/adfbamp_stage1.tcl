@@ -1,63 +1,11 @@
+source [file join [file dirname [file normalize [info script]]] adfbamp_draw.tcl]
+
 proc draw_adfbamp_stage1 {} {
     set cell adfbamp_stage1
 
-    # CELL
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-        cellname create $cell
-    }
-    load $cell
-    box values -1000um -1000um 1000um 1000um
-    select area
-    delete
-    select clear
-
     # Coordinates are in nm and every value is a multiple of 5 nm.
-    set area {{x0 y0 x1 y1} {
-        box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum [expr {$v / 1000.0}]}]
-    }}
-    set rect {{layer x0 y0 x1 y1} {
-        box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum [expr {$v / 1000.0}]}]
-        paint $layer
-    }}
-
-    # A device is placed by the centre of its channel area, which is also the
-    # centre of its bounding box when both gate contacts are drawn.
-    set place {{name device x y params} {
-        box values 0 0 0 0
-        magic::gencell sky130::$device $name {*}$params
-        pushstack [instance list celldef $name]
-        select top cell
-        set whole [box values]
-        box values -1000000 -1000000 1000000 1000000
-        select area [string map {sky130_fd_pr__ "" _01v8 "" _ ""} $device]
-        set channel [select bbox]
-        select clear
-        popstack
-        set dx [expr {([lindex $channel 0] + [lindex $channel 2]) / 2.0 - [lindex $whole 0]}]
-        set dy [expr {([lindex $channel 1] + [lindex $channel 3]) / 2.0 - [lindex $whole 1]}]
-        select cell $name
-        box values {*}[select bbox]
-        move to [expr {round($x / 5.0 - $dx)}]i [expr {round($y / 5.0 - $dy)}]i
-        select cell $name
-        flatten -doinplace
-        select clear
-    }}
-
-    # VIAS
-    set via1 {{x y} {
-        upvar 1 rect rect
-        apply $rect m1 [expr {$x - 160}] [expr {$y - 200}] [expr {$x + 160}] [expr {$y + 200}]
-        apply $rect via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
-    }}
-    set mcon {{x y} {
-        upvar 1 rect rect
-        apply $rect mcon [expr {$x - 85}] [expr {$y - 85}] [expr {$x + 85}] [expr {$y + 85}]
-    }}
-    set via2 {{x y} {
-        upvar 1 rect rect
-        apply $rect m2 [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]
-        apply $rect via2 [expr {$x - 140}] [expr {$y - 140}] [expr {$x + 140}] [expr {$y + 140}]
-    }}
+    draw::cell $cell
+    draw::frame 0.001
 
     # GRID
     set pitch 2790                ;# l plus twice the 0.145 um gate to contact centre
@@ -86,43 +34,41 @@ proc draw_adfbamp_stage1 {} {
     # Columns 1 to 9 alternate tail and drain, so the pairs of fingers
     # read D1 XM1 XM1 XM2 XM2 XM2 XM2 XM1 XM1 D2 around one centroid.
     set nparams {w 2.5 l 2.5 guard 0 topc 1 botc 1 viagate 0}
-    apply $place DN1 sky130_fd_pr__nfet_01v8 $gate(0) $y_pair [list nf 1 {*}$nparams]
-    apply $place XM1A sky130_fd_pr__nfet_01v8 $col(2) $y_pair [list nf 2 {*}$nparams]
-    apply $place XM2 sky130_fd_pr__nfet_01v8 $col(5) $y_pair [list nf 4 {*}$nparams]
-    apply $place XM1B sky130_fd_pr__nfet_01v8 $col(8) $y_pair [list nf 2 {*}$nparams]
-    apply $place DN2 sky130_fd_pr__nfet_01v8 $gate(9) $y_pair [list nf 1 {*}$nparams]
+    draw::device_by_gate DN1 sky130_fd_pr__nfet_01v8 [list nf 1 {*}$nparams] $gate(0) $y_pair 1
+    draw::device_by_gate XM1A sky130_fd_pr__nfet_01v8 [list nf 2 {*}$nparams] $col(2) $y_pair 1
+    draw::device_by_gate XM2 sky130_fd_pr__nfet_01v8 [list nf 4 {*}$nparams] $col(5) $y_pair 1
+    draw::device_by_gate XM1B sky130_fd_pr__nfet_01v8 [list nf 2 {*}$nparams] $col(8) $y_pair 1
+    draw::device_by_gate DN2 sky130_fd_pr__nfet_01v8 [list nf 1 {*}$nparams] $gate(9) $y_pair 1
 
     # TAIL
     set x_tail [expr {$col(5) + 1145}]
-    apply $place XM5 sky130_fd_pr__nfet_01v8 $x_tail $y_tail {w 1 l 2 nf 1 guard 0 topc 1 botc 1 viagate 0}
+    draw::device_by_gate XM5 sky130_fd_pr__nfet_01v8 {w 1 l 2 nf 1 guard 0 topc 1 botc 1 viagate 0} $x_tail $y_tail 1
 
     # LOW-INPUT RELEASE
     # XM25 sits under XM2 on the pair's columns, and its drains rise straight
     # into the v1 strips. Its drain strips get no metal1 beside the gates,
     # which keeps v1 light. XM26 shares the bottom row with XM5.
-    apply $place XM25 sky130_fd_pr__nfet_01v8 $col(5) $y_release \
-        {w 2.5 l 2.5 nf 4 guard 0 topc 0 botc 1 viagate 0 viasrc 0}
+    draw::device_by_gate XM25 sky130_fd_pr__nfet_01v8 \
+        {w 2.5 l 2.5 nf 4 guard 0 topc 0 botc 1 viagate 0 viasrc 0} $col(5) $y_release 1
     set bypass_pitch 1540          ;# l plus 0.29 um
     for {set k 0} {$k <= 8} {incr k} {
         set strip($k) [expr {$col(0) + $k * $bypass_pitch}]
     }
-    apply $place XM26 sky130_fd_pr__nfet_01v8 [expr {($strip(0) + $strip(8)) / 2}] $y_bypass \
-        {w 2.5 l 1.25 nf 8 guard 0 topc 0 botc 1 viagate 0}
+    draw::device_by_gate XM26 sky130_fd_pr__nfet_01v8 \
+        {w 2.5 l 1.25 nf 8 guard 0 topc 0 botc 1 viagate 0} [expr {($strip(0) + $strip(8)) / 2}] $y_bypass 1
 
     # MIRROR
     # Same columns as the pair, XM3 (diode) on the outer pairs of fingers.
     set pparams {w 7.5 l 2.5 guard 0 topc 1 botc 1 viagate 0}
-    apply $place DP1 sky130_fd_pr__pfet_01v8_lvt $gate(0) $y_mirror [list nf 1 {*}$pparams]
-    apply $place XM3A sky130_fd_pr__pfet_01v8_lvt $col(2) $y_mirror [list nf 2 {*}$pparams]
-    apply $place XM4 sky130_fd_pr__pfet_01v8_lvt $col(5) $y_mirror [list nf 4 {*}$pparams]
-    apply $place XM3B sky130_fd_pr__pfet_01v8_lvt $col(8) $y_mirror [list nf 2 {*}$pparams]
-    apply $place DP2 sky130_fd_pr__pfet_01v8_lvt $gate(9) $y_mirror [list nf 1 {*}$pparams]
+    draw::device_by_gate DP1 sky130_fd_pr__pfet_01v8_lvt [list nf 1 {*}$pparams] $gate(0) $y_mirror 1
+    draw::device_by_gate XM3A sky130_fd_pr__pfet_01v8_lvt [list nf 2 {*}$pparams] $col(2) $y_mirror 1
+    draw::device_by_gate XM4 sky130_fd_pr__pfet_01v8_lvt [list nf 4 {*}$pparams] $col(5) $y_mirror 1
+    draw::device_by_gate XM3B sky130_fd_pr__pfet_01v8_lvt [list nf 2 {*}$pparams] $col(8) $y_mirror 1
+    draw::device_by_gate DP2 sky130_fd_pr__pfet_01v8_lvt [list nf 1 {*}$pparams] $gate(9) $y_mirror 1
 
     # GUARD RINGS
-    apply $area $ring_left $psub_bottom $ring_right $psub_top
-    sky130::subconn_guard_draw
-    apply $area $ring_left $nwell_bottom $ring_right $nwell_top
-    sky130::nwell_draw
+    draw::kit subconn_guard_draw $ring_left $psub_bottom $ring_right $psub_top
+    draw::kit nwell_draw $ring_left $nwell_bottom $ring_right $nwell_top
 
     # GATE STRAPS
     # Pair gate contacts sit 0.275 um off the diffusion, mirror ones 0.32 um.
@@ -132,133 +78,133 @@ proc draw_adfbamp_stage1 {} {
     set ntop [expr {$y_pair + 1250 + 275}]
     set y_inp [expr {$nbot - 85 - 200 - 115}]
     set y_inn [expr {$ntop + 85 + 200 + 115}]
-    apply $rect li [expr {$gate(1) - 300}] [expr {$y_inp - 115}] [expr {$gate(8) + 300}] [expr {$y_inp + 115}]
+    draw::rect li [expr {$gate(1) - 300}] [expr {$y_inp - 115}] [expr {$gate(8) + 300}] [expr {$y_inp + 115}]
     foreach j {1 2 7 8} {
-        apply $rect li [expr {$gate($j) - 300}] $y_inp [expr {$gate($j) + 300}] $nbot
+        draw::rect li [expr {$gate($j) - 300}] $y_inp [expr {$gate($j) + 300}] $nbot
     }
-    apply $rect li [expr {$gate(3) - 300}] [expr {$y_inn - 115}] [expr {$gate(6) + 300}] [expr {$y_inn + 115}]
+    draw::rect li [expr {$gate(3) - 300}] [expr {$y_inn - 115}] [expr {$gate(6) + 300}] [expr {$y_inn + 115}]
     foreach j {3 4 5 6} {
-        apply $rect li [expr {$gate($j) - 300}] $ntop [expr {$gate($j) + 300}] $y_inn
+        draw::rect li [expr {$gate($j) - 300}] $ntop [expr {$gate($j) + 300}] $y_inn
     }
 
     set pbot [expr {$y_mirror - 3750 - 320}]
     set ptop [expr {$y_mirror + 3750 + 320}]
-    apply $rect li [expr {$gate(1) - 1250}] [expr {$pbot - 85}] [expr {$gate(8) + 1250}] [expr {$pbot + 85}]
+    draw::rect li [expr {$gate(1) - 1250}] [expr {$pbot - 85}] [expr {$gate(8) + 1250}] [expr {$pbot + 85}]
 
     # DUMMY GATES
     # The pair dummies have gate, source and drain on tail, so the diffusion
     # stays continuous to the row ends and LVS drops them as shorted.
-    apply $rect li [expr {$col(0) - 85}] [expr {$y_pair + 1150}] [expr {$col(0) + 200}] [expr {$ntop + 85}]
-    apply $rect li [expr {$col(10) - 200}] [expr {$y_pair + 1150}] [expr {$col(10) + 85}] [expr {$ntop + 85}]
-    apply $rect li [expr {$ring_left - 85}] [expr {$ptop - 85}] [expr {$gate(0) - 1250}] [expr {$ptop + 85}]
-    apply $rect li [expr {$gate(9) + 1250}] [expr {$ptop - 85}] [expr {$ring_right + 85}] [expr {$ptop + 85}]
+    draw::rect li [expr {$col(0) - 85}] [expr {$y_pair + 1150}] [expr {$col(0) + 200}] [expr {$ntop + 85}]
+    draw::rect li [expr {$col(10) - 200}] [expr {$y_pair + 1150}] [expr {$col(10) + 85}] [expr {$ntop + 85}]
+    draw::rect li [expr {$ring_left - 85}] [expr {$ptop - 85}] [expr {$gate(0) - 1250}] [expr {$ptop + 85}]
+    draw::rect li [expr {$gate(9) + 1250}] [expr {$ptop - 85}] [expr {$ring_right + 85}] [expr {$ptop + 85}]
 
     # DRAIN COLUMNS
     # nd (columns 2 and 8) and v1 (columns 4 and 6) run straight up from
     # the pair to the mirror on metal1, over the li of both rings.
     foreach k {2 4 6 8} {
-        apply $rect m1 [expr {$col($k) - 115}] [expr {$y_pair + 1250}] [expr {$col($k) + 115}] [expr {$y_mirror - 3750}]
+        draw::rect m1 [expr {$col($k) - 115}] [expr {$y_pair + 1250}] [expr {$col($k) + 115}] [expr {$y_mirror - 3750}]
     }
     foreach k {2 8} {
-        apply $mcon $col($k) $pbot
+        draw::mcon $col($k) $pbot
     }
 
     # TAIL NET
     # Column 5 runs from the drain of XM5 through the middle source of XM25
     # to the pair. A bar between the bottom rows takes the other sources.
     set y_track $y_pair
-    apply $rect m2 [expr {$col(0) - 200}] [expr {$y_track - 300}] [expr {$col(10) + 200}] [expr {$y_track + 300}]
+    draw::rect m2 [expr {$col(0) - 200}] [expr {$y_track - 300}] [expr {$col(10) + 200}] [expr {$y_track + 300}]
     foreach k {0 1 3 5 7 9 10} {
-        apply $via1 $col($k) $y_track
+        draw::via1 $col($k) $y_track
     }
     set release_bottom [expr {$y_release - 1250}]
     set release_top [expr {$y_release + 1250}]
-    apply $rect m1 [expr {$col(5) - 115}] [expr {$y_tail + 500}] [expr {$col(5) + 115}] $release_bottom
-    apply $rect m1 [expr {$col(5) - 115}] $release_top [expr {$col(5) + 115}] [expr {$y_pair - 1250}]
+    draw::rect m1 [expr {$col(5) - 115}] [expr {$y_tail + 500}] [expr {$col(5) + 115}] $release_bottom
+    draw::rect m1 [expr {$col(5) - 115}] $release_top [expr {$col(5) + 115}] [expr {$y_pair - 1250}]
     set y_bar 4500                ;# between the bottom rows
-    apply $rect m1 [expr {$strip(0) - 160}] [expr {$y_bar - 150}] [expr {$col(7) + 160}] [expr {$y_bar + 150}]
+    draw::rect m1 [expr {$strip(0) - 160}] [expr {$y_bar - 150}] [expr {$col(7) + 160}] [expr {$y_bar + 150}]
     foreach k {3 7} {
-        apply $rect m1 [expr {$col($k) - 115}] [expr {$y_bar - 150}] [expr {$col($k) + 115}] $release_bottom
+        draw::rect m1 [expr {$col($k) - 115}] [expr {$y_bar - 150}] [expr {$col($k) + 115}] $release_bottom
     }
     foreach k {0 2 4 6 8} {
-        apply $rect m1 [expr {$strip($k) - 160}] [expr {$y_bypass + 1250}] [expr {$strip($k) + 160}] $y_bar
+        draw::rect m1 [expr {$strip($k) - 160}] [expr {$y_bypass + 1250}] [expr {$strip($k) + 160}] $y_bar
     }
 
     # RELEASE DRAINS
     # XM25 drains to the v1 strips of XM2 across the inp strap
     foreach k {4 6} {
-        apply $mcon $col($k) [expr {$release_top - 200}]
-        apply $rect m1 [expr {$col($k) - 115}] [expr {$release_top - 345}] [expr {$col($k) + 115}] [expr {$y_pair - 1250}]
+        draw::mcon $col($k) [expr {$release_top - 200}]
+        draw::rect m1 [expr {$col($k) - 115}] [expr {$release_top - 345}] [expr {$col($k) + 115}] [expr {$y_pair - 1250}]
     }
 
     # BYPASS DRAINS
     # XM26 drains to vdd, which comes down the left edge outside the ring
     set y_bypass_vdd [expr {$y_bypass + 950}]
-    apply $rect m2 190 [expr {$y_bypass_vdd - 250}] [expr {$strip(7) + 200}] [expr {$y_bypass_vdd + 250}]
+    draw::rect m2 190 [expr {$y_bypass_vdd - 250}] [expr {$strip(7) + 200}] [expr {$y_bypass_vdd + 250}]
     foreach k {1 3 5 7} {
-        apply $via1 $strip($k) $y_bypass_vdd
+        draw::via1 $strip($k) $y_bypass_vdd
     }
 
     # XM5 source to the ring
     set x_source [expr {$x_tail + 1145}]
-    apply $rect m1 [expr {$x_source - 115}] [expr {$psub_bottom - 150}] [expr {$x_source + 115}] [expr {$y_tail - 500}]
-    apply $mcon $x_source $psub_bottom
+    draw::rect m1 [expr {$x_source - 115}] [expr {$psub_bottom - 150}] [expr {$x_source + 115}] [expr {$y_tail - 500}]
+    draw::mcon $x_source $psub_bottom
 
     # SUPPLY AND DRAIN TRACKS
     set y_vdd [expr {$y_mirror + 2000}]
     set y_nd $y_mirror
     set y_v1 13100                ;# between the rings, clear of the mirror gates
-    apply $rect m2 [expr {$ring_left - 200}] [expr {$y_vdd - 300}] [expr {$ring_right + 200}] [expr {$y_vdd + 300}]
+    draw::rect m2 [expr {$ring_left - 200}] [expr {$y_vdd - 300}] [expr {$ring_right + 200}] [expr {$y_vdd + 300}]
     foreach k {0 1 3 5 7 9 10} {
-        apply $via1 $col($k) $y_vdd
+        draw::via1 $col($k) $y_vdd
     }
     foreach x [list $ring_left $ring_right] {
-        apply $mcon $x $y_vdd
-        apply $via1 $x $y_vdd
+        draw::mcon $x $y_vdd
+        draw::via1 $x $y_vdd
     }
 
     # left edge column to the XM26 drains
-    apply $rect m2 190 [expr {$y_vdd - 300}] $ring_left [expr {$y_vdd + 300}]
-    apply $rect m1 190 $y_bypass_vdd 510 $y_vdd
-    apply $via1 350 $y_vdd
-    apply $via1 350 $y_bypass_vdd
-    apply $rect m2 [expr {$col(2) - 200}] [expr {$y_nd - 300}] [expr {$col(8) + 200}] [expr {$y_nd + 300}]
+    draw::rect m2 190 [expr {$y_vdd - 300}] $ring_left [expr {$y_vdd + 300}]
+    draw::rect m1 190 $y_bypass_vdd 510 $y_vdd
+    draw::via1 350 $y_vdd
+    draw::via1 350 $y_bypass_vdd
+    draw::rect m2 [expr {$col(2) - 200}] [expr {$y_nd - 300}] [expr {$col(8) + 200}] [expr {$y_nd + 300}]
     foreach k {2 8} {
-        apply $via1 $col($k) $y_nd
+        draw::via1 $col($k) $y_nd
     }
-    apply $rect m2 [expr {$col(4) - 200}] [expr {$y_v1 - 200}] [expr {$width - 400}] [expr {$y_v1 + 200}]
+    draw::rect m2 [expr {$col(4) - 200}] [expr {$y_v1 - 200}] [expr {$width - 400}] [expr {$y_v1 + 200}]
     foreach k {4 6} {
-        apply $via1 $col($k) $y_v1
+        draw::via1 $col($k) $y_v1
     }
 
     # INPUT EXITS
-    apply $mcon $gate(1) $y_inp
-    apply $via1 $gate(1) $y_inp
-    apply $rect m2 400 [expr {$y_inp - 200}] [expr {$gate(1) + 200}] [expr {$y_inp + 200}]
-    apply $mcon $gate(3) $y_inn
-    apply $via1 $gate(3) $y_inn
-    apply $rect m2 400 [expr {$y_inn - 200}] [expr {$gate(3) + 200}] [expr {$y_inn + 200}]
+    draw::mcon $gate(1) $y_inp
+    draw::via1 $gate(1) $y_inp
+    draw::rect m2 400 [expr {$y_inp - 200}] [expr {$gate(1) + 200}] [expr {$y_inp + 200}]
+    draw::mcon $gate(3) $y_inn
+    draw::via1 $gate(3) $y_inn
+    draw::rect m2 400 [expr {$y_inn - 200}] [expr {$gate(3) + 200}] [expr {$y_inn + 200}]
 
     # BIAS INPUT
     # XM26 and XM5 share one gate strap, and a riser between them reaches
     # the strap under XM25.
     set y_gate5 [expr {$y_tail - 500 - 275}]
-    apply $mcon $x_tail $y_gate5
-    apply $via1 $x_tail $y_gate5
-    apply $rect m2 [expr {$x_tail - 200}] 400 [expr {$x_tail + 200}] [expr {$y_gate5 + 200}]
-    apply $rect li [expr {$strip(0) + 145}] [expr {$y_gate5 - 85}] [expr {$x_tail - 1000}] [expr {$y_gate5 + 85}]
+    draw::mcon $x_tail $y_gate5
+    draw::via1 $x_tail $y_gate5
+    draw::rect m2 [expr {$x_tail - 200}] 400 [expr {$x_tail + 200}] [expr {$y_gate5 + 200}]
+    draw::rect li [expr {$strip(0) + 145}] [expr {$y_gate5 - 85}] [expr {$x_tail - 1000}] [expr {$y_gate5 + 85}]
     set y_gate25 [expr {$release_bottom - 275}]
-    apply $rect li [expr {$gate(3) - 1250}] [expr {$y_gate25 - 85}] [expr {$gate(6) + 1250}] [expr {$y_gate25 + 85}]
+    draw::rect li [expr {$gate(3) - 1250}] [expr {$y_gate25 - 85}] [expr {$gate(6) + 1250}] [expr {$y_gate25 + 85}]
     set x_riser [expr {($strip(8) + $col(5)) / 2}]
-    apply $rect li [expr {$x_riser - 85}] [expr {$y_gate5 - 85}] [expr {$x_riser + 85}] [expr {$y_gate25 + 85}]
+    draw::rect li [expr {$x_riser - 85}] [expr {$y_gate5 - 85}] [expr {$x_riser + 85}] [expr {$y_gate25 + 85}]
 
     # SUPPLY STACKS
     set x_vss 3000
-    apply $mcon $x_vss $psub_bottom
-    apply $via1 $x_vss $psub_bottom
+    draw::mcon $x_vss $psub_bottom
+    draw::via1 $x_vss $psub_bottom
     set x_vdd $col(5)
-    apply $mcon $x_vdd $nwell_top
-    apply $via1 $x_vdd $nwell_top
+    draw::mcon $x_vdd $nwell_top
+    draw::via1 $x_vdd $nwell_top
 
     # PORT PADS
     # nd and tail stay unlabelled, so that a flattened parent cannot join
@@ -271,12 +217,7 @@ proc draw_adfbamp_stage1 {} {
         v1 [expr {$width - 1200}] [expr {$y_v1 - 600}] $width [expr {$y_v1 + 600}] \
         vbn [expr {$x_tail - 600}] 0 [expr {$x_tail + 600}] 1200]
     foreach {name px0 py0 px1 py1} $pads {
-        set cx [expr {($px0 + $px1) / 2}]
-        set cy [expr {($py0 + $py1) / 2}]
-        apply $via2 $cx $cy
-        apply $rect m3 $px0 $py0 $px1 $py1
-        label $name c metal3
-        port make
+        draw::port_pad $name $px0 $py0 $px1 $py1
     }
 
     select clear
