@@ -66,9 +66,9 @@ proc draw_adfbamp_bias {} {
     set y_vdd_top 39.4
 
     # NFET ROW
-    # dummy, xn2a, xn2b, xn1, xn2c, xn2d, dummy: every unit is its own
-    # two-finger island of 2 x 10/2, so that xn1 sits on the centroid of the
-    # four K units. Gates are contacted underneath, strips leave upwards.
+    # dummy, xn2a, xn2b, xn1, xn2c, xn2d, dummy: every unit is an island of
+    # two 10/2 fingers, so that xn1 sits on the centroid of the four K units.
+    # Gates are contacted underneath, and the strips leave upwards.
     set nparams {w 10 l 2 nf 2 guard 0 topc 0 botc 1 viagate 0}
     set units_n {dn1 xn2a xn2b xn1 xn2c xn2d dn2}
     for {set k 0} {$k < 7} {incr k} {
@@ -81,7 +81,6 @@ proc draw_adfbamp_bias {} {
     draw::device_at xs6 sky130_fd_pr__nfet_01v8 $xs6_x $xs6_y {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0}
 
     # Island geometry from its lower left corner
-    set n_strips {0.145 2.435 4.725}
     set n_top [expr {$n_y + 10.44}]
     set n_pad0 [expr {$n_y + 0.08}]
     set n_pad1 [expr {$n_y + 0.25}]
@@ -135,10 +134,10 @@ proc draw_adfbamp_bias {} {
     apply $stub [expr {$xs6_x + 0.79}] [expr {$xs6_y + 0.825}] $y_vst
 
     # PFET ROWS
-    # Each row is dummy, two units of 2 x 4/8, two units, dummy. The lower row
-    # holds xp1 and xp3a and the upper one xp3b and xp2, so each pair of
-    # matched units sits on a diagonal. The rows face each other with their
-    # gates, and their strips leave outwards.
+    # Each row is a dummy finger, two units of two 4/8 fingers and a dummy
+    # finger. The lower row holds xp1 and xp3a and the upper one xp3b and xp2,
+    # so that each pair of matched units sits on a diagonal. The rows face each
+    # other with their gates, and their strips leave outwards.
     draw::device_at p1row sky130_fd_pr__pfet_01v8 $p_x $p1_y {w 4 l 8 nf 6 guard 0 topc 1 botc 0 viagate 0}
     draw::device_at p2row sky130_fd_pr__pfet_01v8 $p_x $p2_y {w 4 l 8 nf 6 guard 0 topc 0 botc 1 viagate 0}
     for {set s 0} {$s <= 6} {incr s} {
@@ -286,11 +285,11 @@ proc draw_adfbamp_bias {} {
     # On the top edge, facing the core. The vdd pad sits where the macro's
     # supply riser clears the feedback block.
     set x_vdd 55.455
-    set pads [list ibias [expr {$x_ibias - 0.2}] vss 10.0 vdd $x_vdd]
+    set pads [list ibias $x_ibias vss 10.0 vdd $x_vdd]
     draw::rect m2 [expr {$x_vdd - 0.2}] $y_vdd_top [expr {$x_vdd + 0.2}] $height
     draw::via1 10.0 $height
     foreach {name x} $pads {
-        draw::via2 [expr {$x + ($name eq "ibias" ? 0.2 : 0)}] $height
+        draw::via2 $x $height
         draw::rect m3 [expr {$x - 0.6}] [expr {$height - 0.6}] [expr {$x + 0.6}] [expr {$height + 0.6}]
         label $name c m3
         port make
