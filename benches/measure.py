@@ -383,8 +383,8 @@ def parser():
     startup.add_argument("--off-below", type=number, required=True,
                          help="start-up device is off below this vgs, V")
     startup.add_argument("--design-ua", type=number, default=1.0, help="design bias current, uA")
-    startup.add_argument("--ohms", type=number, default=46.35e3,
-                         help="resistor voltage over the delivered current, ohms (92.7 kOhm over the "
+    startup.add_argument("--ohms", type=number, default=50.2e3,
+                         help="resistor voltage over the delivered current, ohms (100.4 kOhm over the "
                               "two output units)")
     startup.add_argument("--tol", type=number, default=0.01, help="settling band, share of final")
     startup.set_defaults(measure=measure_startup)

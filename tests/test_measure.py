@@ -481,7 +481,7 @@ def test_step_window_without_samples_fails(tmp_path):
 
 # BIAS START-UP
 
-OHMS = 46.35e3
+OHMS = 50.2e3
 
 
 def startup_file(tmp_path, ratio=2.0, vgs=0.1, tau=3e-6, ripple=0.0):
