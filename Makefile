@@ -67,9 +67,10 @@ layout:
 	@test -s build/layout/adfbamp.lef || { echo "error: Magic wrote no build/layout/adfbamp.lef"; exit 1; }
 	@echo "wrote build/layout/adfbamp.lef"
 
-# The picture of the drawn core in the README
+# The pictures of the drawn core and macro in the README
 png: layout
 	$(KLAYOUT_PYTHON) doc/layout_png.py $(CORE_GDS) doc/adfbamp_core.png --width 900
+	$(KLAYOUT_PYTHON) doc/layout_png.py build/layout/adfbamp.gds doc/adfbamp.png --cell adfbamp --width 700
 
 # OPERATING POINT
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot

@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases at
 the worst corner with real loads. Each finding below was fixed in the plan, and
 the fix was then carried into the circuit. The last column gives what the
-covering run shows at tt for the circuit as it now stands, from ``signoff run
+covering run showed at tt for the circuit of commit 0daadaa, before the
+low-input repair of the third round, from ``signoff run
 signoff/adfbamp.toml --only spec`` on the extraction of the drawn core, and
 from ``signoff sim signoff/adfbamp.toml op --corner tt --schematic`` for device
-figures.
+figures. The third round's table gives the circuit as it now stands.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +43,7 @@ figures.
        0.47 over 30 seeds). This is below the plan's 0.44 to 0.6, which is
        recorded in doc/failures.rst: a lower x moves the pole up.
      - row phase_margin at 80, 100 and 120 pF at every corner, replica_ratio in
-       the op and offset benches
+       the op bench
      - phase margin 73.8, 71.3 and 68.9 deg, worst 67.9 deg (ss_cold, 120 pF),
        x = 0.39
    * - 3
@@ -77,7 +78,9 @@ figures.
        seed in the offset bench
      - least vf 54 mV on the rising and 88 mV on the falling edge at 100 pF.
        The least over corners and loads is 25 mV (ss_cold, 120 pF), where the
-       diode keeps 31% of its quiescent current (doc/failures.rst).
+       diode keeps about 31% of its quiescent current, read as that vf over
+       the 81 mV of vf at rest, because the mirror copies the diode's current
+       into the load (doc/failures.rst).
    * - 6
      - The start-up bench could pass a broken generator: a release threshold
        that never releases at ff_hot, or a dead generator timed at the run's
@@ -115,9 +118,9 @@ Second round: the first cut and the plan for its layout
 The landed first cut and the plan for drawing the core were read again, with
 short simulations at the worst corners, and one more reading of the plan worked
 the local loop by hand. Each case below holds. The results come from
-``signoff run signoff/adfbamp.toml --only spec`` on the C-only extraction of
-the drawn core with the bias generator as schematic, unless a row names another
-run.
+``signoff run signoff/adfbamp.toml --only spec`` at commit 0daadaa on the C-only
+extraction of the drawn core with the bias generator as schematic, unless a row
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +143,8 @@ run.
        7 MHz, well below the vf pole. The attempts are in doc/failures.rst.
      - rows local_phase_margin and local_gain_margin at 80, 100 and 120 pF at
        every corner (bench local)
-     - 49.2 deg and 19.2 dB at ff_hot, 80 pF, the worst of 15 runs (48.0 deg
-       and 17.1 dB on the schematic). The main loop keeps 67.9 deg.
+     - 49.2 deg and 19.2 dB at ff_hot, 80 pF, the worst of 15 runs (48.7 deg
+       and 17.4 dB on the schematic). The main loop keeps 67.9 deg.
    * - 9
      - The obvious repairs make the local loop worse: a series resistor, another
        replica ratio or more capacitance on v2.
@@ -171,7 +174,7 @@ run.
        of the MOSCAP from node voltages, and device figures come from the op
        bench with ``--schematic``.
      - every row run with the core extracted
-     - all 14 rows with a bench ran on the extraction.
+     - all 17 rows with a bench ran on the extraction.
    * - 12
      - A deck cannot cut v1 inside a flat extracted core.
      - serious
@@ -200,3 +203,124 @@ run.
        between the zero and the vf pole.
      - as finding 8
      - as finding 8
+
+Third round: outside the input range, the drawn macro and the load range
+------------------------------------------------------------------------
+
+The landed buffer was run outside its small-signal range on its extracted core,
+its documents were read against a clean CI run, and the plan for the drawn
+macro and the class-AB output was broken with short simulations. The results
+below come from run A of the README, ``signoff run signoff/adfbamp.toml`` on the
+extractions of the drawn core and bias generator, and from ``signoff run`` on
+the three configurations of kind analog, unless a row names another run.
+Findings 19, 20, 22 and 23 belong to the heavy range, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 15
+     - Below the input range the buffer oscillates instead of clipping: inp
+       held at 0.6 V (ss_cold, 120 pF) or 0.5 V (ff_hot, 80 pF) gives 1.3 to
+       1.9 V peak-to-peak, because the feedback block's tail leaves saturation
+       before stage 1's does.
+     - serious
+     - The block's pair is lvt, so its tail keeps 0.35 V at 0.9 V. Two release
+       devices on stage 1's tail, gates on vbn, take the tail from the pair
+       below the input range, so stage 1 gives up first, and the one on v1 then
+       holds the output at 0 V. The block's diode and mirror are lvt, which
+       keeps the block alive above the range too (doc/failures.rst).
+     - project rows hold_quiet and hold_recovery, inp held at 0, 0.3, 0.5,
+       0.7, 1.2 and 1.5 V at 80 and 120 pF at every corner; the planted fault
+       tests/faults/release_gates_on_vss.patch
+     - @@F15@@
+   * - 16
+     - Every slow power-up passes through that state: a 1 ms supply ramp with
+       inp at vdd/2 oscillates 0.54 to 0.95 V peak-to-peak for about 200 us,
+       and a 1 us ramp overshoots out to 1.61 V at ss_cold.
+     - serious
+     - The same repair, and an lvt mirror in the bias generator, so that it
+       reaches its full current at 0.92 V, before stage 3 can drive. The
+       release device is split in two, so the hand-back is gentle.
+     - project rows ramp_monotonic and ramp_current at 120 pF at every corner;
+       bench ramp at tramp = 1 us for the datasheet
+     - @@F16@@
+   * - 17
+     - core_phase_margin's pending row blames the sign-off for the undrawn
+       bias generator.
+     - minor
+     - The bias generator is drawn, so the row runs on both extractions.
+     - ``signoff run signoff/adfbamp_core.toml``
+     - @@F17@@
+   * - 18
+     - More input area cannot reach 150 nV/rtHz at 0.25 uA of tail.
+     - serious for the stretch row
+     - Three attempts: a larger pair, twice the tail with Af Cc raised, a
+       degenerated mirror. The second and third reach the figure on the
+       schematic but each breaks the light-range phase margin at 220 pF, so
+       none is adopted.
+     - bench noise at tt and ss_hot with every binding row of each attempt,
+       doc/failures.rst and doc/noise_attempts.rst
+     - @@F18@@
+   * - 19
+     - The class-A buffer cannot serve 1 nF at a GBW that meets 200 kHz at
+       100 pF.
+     - serious
+     - class AB by current subtraction and a heavy input (not built yet)
+     - locked mid_* and heavy_* rows
+     - mid rows run on today's circuit: @@F19@@; every heavy_* row is listed
+       as not built in signoff/pending
+   * - 20
+     - Toggling heavy while running glitches out by 19 to 25 mV.
+     - serious
+     - keep the DC current into nr across the change (not built yet)
+     - a project row on toggling heavy at 330 pF
+     - not built yet (signoff/pending, range_change)
+   * - 21
+     - Drawing the bias voids the start-up row and its fault, because benches
+       read @m probes inside it.
+     - serious
+     - vr and vst are labelled in the bias generator's top cell and the
+       benches read v(xdut.xbias.vr) and v(xdut.xbias.vst). The start-up fault
+       edits the bias generator's layout script.
+     - rows startup and bias_startup on the extraction; the fault
+       tests/faults/startup_never_released.patch
+     - @@F21@@
+   * - 22
+     - Several heavy rows would pass on a circuit whose heavy input does
+       nothing.
+     - minor
+     - each *_heavy bench also runs heavy low (not built yet)
+     - the planted fault with heavy unconnected
+     - not built yet (signoff/pending, fault_heavy_open)
+   * - 23
+     - In heavy the stage-1 pair works 23 to 32 mV lower, against the block's
+       drop-out.
+     - minor
+     - The release devices now set where stage 1 gives up, 0.6 to 0.67 V,
+       against the block's drop-out near 0.45 V at ss_cold, which leaves more
+       than the 32 mV. The rows in the heavy range are not built yet.
+     - the hold rows in both ranges once heavy exists
+     - not built yet (signoff/pending, heavy_no_oscillation)
+   * - 24
+     - The documents hide supply current at the extreme corners, the load of
+       the settling row and the meaning of the "schematic" label.
+     - minor
+     - The datasheet gives the supply current at every corner, names the
+       settling row at 100 pF with 120 pF as an extra figure, and the README
+       explains the label.
+     - doc/datasheet.rst and README.md
+     - @@F24@@
+   * - 25
+     - A fast supply step drives out to the rail.
+     - minor
+     - Supply rejection against frequency and a 50 mV step in 1 us are plotted
+       in the datasheet.
+     - bench supply at tt, ss_cold and ff_hot (no row)
+     - @@F25@@

@@ -107,18 +107,22 @@ are quoted at 80 pF, the worst load.
    costs 4 uA, so it was dropped.
 4. Attempt 2 with the stage-2 sink at three units (1.5 uA) and the clamp's sink
    at one unit, which keeps the clamp's threshold at 5.3 times the quiescent
-   current: 48.0 deg and 17.1 dB, crossing at 7.6 MHz, main-loop phase margin
-   69.2 deg at 120 pF and 74.3 deg at 80 pF. With 15 fF more on nr it reads
-   45.8 deg and 15.4 dB. This is the circuit now.
+   current: 48.0 deg and 17.1 dB when it was tried, crossing at 7.6 MHz,
+   main-loop phase margin 69.2 deg at 120 pF and 74.3 deg at 80 pF. With 15 fF
+   more on nr it reads 45.8 deg and 15.4 dB. This was the landed circuit until
+   the low-input repair below, and its landed schematic read 48.7 deg and
+   17.4 dB (bench local at ff_hot, 80 pF, commit 0daadaa).
 
 The same cut still has a conditionally stable dip near 400 to 600 kHz, where
 the phase passes -180 deg with 29 to 35 dB of loop gain (26 to 30 dB between
 360 and 720 kHz on the extracted core). Its gain-reduction margin is printed by
 bench local and gates nothing. The least vf on a rising
-edge is now 30 mV at ss_cold into 120 pF (25 mV on the extracted core), because
-vf sits at half its former level. The diode still keeps 37% of its quiescent
-current there (31% on the extracted core, 42% in the first cut), so the plan's
-50 mV floor on vf is not kept, while the current that it protects is kept.
+edge was then 30 mV at ss_cold into 120 pF (25 mV on the extracted core),
+because vf sits at half its former level. vf follows the diode's current
+through the mirror, so the least vf over the vf at rest (81 mV, op bench) says
+that the diode still kept about 37% of its quiescent current there (31% on the
+extracted core, 42% in the first cut). The plan's 50 mV floor on vf is not
+kept, while the current that it protects is kept.
 
 Core wiring open at every metal4 riser
 --------------------------------------
@@ -273,3 +277,42 @@ corners, against 58.0 to 63.2 deg for the circuit (loop bench,
 ``--schematic``), so each breaks the row mid_phase_margin at 220 pF, which the
 circuit meets. No attempt is adopted, and the stretch row
 stays missed with the circuit's own figure.
+
+Layout of the bias generator and the macro
+------------------------------------------
+
+- Magic's ``getcell`` lines up a subcell's bounding-box corner, not its
+  origin, so the first macro shifted the core by (4.7, 35.3) um and the bias
+  generator by 0.2 um, the risers missed their pads, and the first LEF read
+  126.9 by 146.7 um. The subcells are now placed by their own origins.
+- A shared procedure named ``draw::instance`` hid Magic's own ``instance``
+  command inside the namespace, and the core script stopped with "wrong # args".
+  It is now ``draw::subcell``.
+- After the drawing procedures moved into one file, a layer-by-layer XOR of
+  every GDS showed that the shared via procedures left off half a pad at the
+  ends of the vr metal2 link and the vn metal3 link. Both links now extend over
+  their vias.
+- The start-up fault first drew a narrower sense device whose strip stubs still
+  started at the top of the 10 um fingers, so it would have been an open, not
+  a small device. The stubs now start at the drawn finger width.
+- The extracted bias nets carry far more than the old estimates (vn 37.5 fF
+  and vp 34.5 fF against 5 fF). Start-up stays at 11.3 us at worst.
+
+Layout of the release devices and the lvt feedback block
+--------------------------------------------------------
+
+- For nf = 4 the kit's generator takes the outer and middle strips as drains,
+  so ``viadrn 0`` stripped the metal from XM25's tail strips and would have
+  left them open. It is now ``viasrc 0``, found by dumping the shapes before
+  LVS.
+- The feedback block's placement looked for the channel layers nfet and pfet,
+  which Magic names nfetlvt and pfetlvt for the lvt devices. The layer name now
+  comes from the device name.
+- The 1 um mirror would have run the n-well into the MOSCAP's p-tap with 0.3 um
+  to spare, and the old v2 riser would have crossed the vf bus. The MOSCAP and
+  the load resistor moved 1.5 um right and the v2 riser moved over the left
+  dummy's gate.
+- nr gained 1.0 fF (4.4 against 3.4 fF) from the 1 um mirror gates. Trial
+  layouts gave the same 4.4 fF for regular pfets at 1 um and 3.4 fF for lvt at
+  0.5 um, so the length, not the route, adds it. Raising the vf bus by 0.2 um
+  to win it back gained nothing on nr and added 0.5 fF to vf.
