@@ -239,7 +239,7 @@ Findings 19, 20, 22 and 23 belong to the heavy range, which is not built yet.
      - project rows hold_quiet and hold_recovery, inp held at 0, 0.3, 0.5,
        0.7, 1.2 and 1.5 V at 80 and 120 pF at every corner; the planted fault
        tests/faults/release_gates_on_vss.patch
-     - @@F15@@
+     - out moves by at most 0.0018 mV in any hold (ss_cold, 120 pF, inp at 0.7 V) and is back within 0.9 mV in at most 6.3 us. Below about 0.6 to 0.67 V out sits at 0 V. @@F15_FAULT@@
    * - 16
      - Every slow power-up passes through that state: a 1 ms supply ramp with
        inp at vdd/2 oscillates 0.54 to 0.95 V peak-to-peak for about 200 us,
@@ -250,14 +250,14 @@ Findings 19, 20, 22 and 23 belong to the heavy range, which is not built yet.
        release device is split in two, so the hand-back is gentle.
      - project rows ramp_monotonic and ramp_current at 120 pF at every corner;
        bench ramp at tramp = 1 us for the datasheet
-     - @@F16@@
+     - 8.5 mV at worst (ff_cold) and at most 84.3 uA (ff_hot). The 1 us ramp peaks at 1.10 V at ss_cold, against 1.61 V before (run D of the datasheet).
    * - 17
      - core_phase_margin's pending row blames the sign-off for the undrawn
        bias generator.
      - minor
      - The bias generator is drawn, so the row runs on both extractions.
      - ``signoff run signoff/adfbamp_core.toml``
-     - @@F17@@
+     - core_phase_margin @@CORE_PM@@ on both extractions, and the row left signoff/pending.
    * - 18
      - More input area cannot reach 150 nV/rtHz at 0.25 uA of tail.
      - serious for the stretch row
@@ -267,14 +267,14 @@ Findings 19, 20, 22 and 23 belong to the heavy range, which is not built yet.
        none is adopted.
      - bench noise at tt and ss_hot with every binding row of each attempt,
        doc/failures.rst and doc/noise_attempts.rst
-     - @@F18@@
+     - 294 to 355 nV/rtHz on the extraction. The attempts read 143.6 to 200.5 nV/rtHz at ss_hot on the schematic and 47.1 to 53.9 deg at 220 pF.
    * - 19
      - The class-A buffer cannot serve 1 nF at a GBW that meets 200 kHz at
        100 pF.
      - serious
      - class AB by current subtraction and a heavy input (not built yet)
      - locked mid_* and heavy_* rows
-     - mid rows run on today's circuit: @@F19@@; every heavy_* row is listed
+     - mid rows run on today's circuit: mid_gain_margin 19.8 dB, mid_local_phase_margin 55.3 deg, mid_local_gain_margin 16.2 dB, mid_settling 12.1 us and mid_no_reversal 0 mV are met. mid_phase_margin meets 220 pF (58.9 deg) and misses 330 pF (50.8 deg, ff_cold), and stands in signoff/pending; every heavy_* row is listed
        as not built in signoff/pending
    * - 20
      - Toggling heavy while running glitches out by 19 to 25 mV.
@@ -291,7 +291,7 @@ Findings 19, 20, 22 and 23 belong to the heavy range, which is not built yet.
        edits the bias generator's layout script.
      - rows startup and bias_startup on the extraction; the fault
        tests/faults/startup_never_released.patch
-     - @@F21@@
+     - startup 11.1 us at worst on the extracted bias generator, bias_startup @@BIAS_ST@@ us. @@F21_FAULT@@
    * - 22
      - Several heavy rows would pass on a circuit whose heavy input does
        nothing.
@@ -316,11 +316,11 @@ Findings 19, 20, 22 and 23 belong to the heavy range, which is not built yet.
        settling row at 100 pF with 120 pF as an extra figure, and the README
        explains the label.
      - doc/datasheet.rst and README.md
-     - @@F24@@
+     - supply current 33.7 uA (ss_cold) to 59.7 uA (ff_hot), 43.1 uA at tt; settling 3.12 us at 100 pF and 3.78 us at 120 pF.
    * - 25
      - A fast supply step drives out to the rail.
      - minor
      - Supply rejection against frequency and a 50 mV step in 1 us are plotted
        in the datasheet.
      - bench supply at tt, ss_cold and ff_hot (no row)
-     - @@F25@@
+     - the 50 mV step in 1 us moves out by 10.9 to 16.1 mV for about 1 us; rejection is 80.7 dB at 10 Hz and 14.9 dB at 100 kHz at tt.

@@ -3,14 +3,15 @@
 adfbamp is a microwatt three-stage unity-gain buffer for SKY130. It holds the
 mid-supply reference and electrode bias of a wearable biopotential chip, driving
 100 pF (80 to 120 pF) from a 1.62 to 1.98 V supply between 0 and 85 C, and
-draws @@IDD_TT@@ uA at tt with its bias. It is the reversed nested Miller variant of
+draws 43.1 uA at tt with its bias. It is the reversed nested Miller variant of
 Multi-stage CMOS amplifier frequency compensation using a single MOSCAP
 (Section 2), in which one 0.85 pF nfet_01v8 MOSCAP in series with a
 differential feedback block closes both Miller loops. Every block is
 transistors from the PDK, and there is no trim. The whole buffer is drawn in
 Magic as one macro with its core and bias generator as subcells, every row is
 judged on the extraction of the drawn blocks, and the buffer neither
-oscillates nor latches with its input or supply outside their ranges. A
+oscillates nor latches with its input held outside its range or through a
+slow power-up. A
 real-number SystemVerilog model, whose parameters come from the transistors'
 operating points at each corner, serves the chip's simulations. The datasheet
 is [doc/datasheet.rst](doc/datasheet.rst).
@@ -33,18 +34,45 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 
 Worst case over the five corners (tt; ss and ff at 1.62 and 1.98 V, 0 and
 85 C) and the loads that each row names. Every figure comes from run A,
-`signoff run signoff/adfbamp.toml` at commit @@RUN_COMMIT@@, which simulates the
+`signoff run signoff/adfbamp.toml` at commit 4680e7c, which simulates the
 C-only extractions of the drawn core and bias generator with the top level
 from `cells/adfbamp.spice`. Mismatch rows use 30 fixed seeds. The rows marked
 "project" are the project's own and are held in signoff/adfbamp.toml.
 
 | Row | Limit | Extracted | Where | Status |
 |---|---|---|---|---|
-@@RESULTS_TABLE@@
+| Open-loop DC gain | at least 90 dB | 103.8 dB | ff_hot, 100 pF | met |
+| Unity-gain bandwidth into 100 pF | at least 200 kHz | 244.6 kHz | ss_hot, 100 pF | met |
+| Phase margin, 80 to 120 pF | at least 55 deg | 69.2 deg | ss_cold, 120 pF | met |
+| Gain margin, 80 to 120 pF | at least 10 dB | 24.6 dB | ff_cold, 120 pF | met |
+| Supply current with bias, tt | at most 50 uA | 43.1 uA | tt | met |
+| Settling of a 200 mV step into 100 pF to 0.1% | at most 20 us | 3.12 us | ss_hot, 100 pF | met |
+| Wrong-way excursion on a step | at most 0.2 mV | 0 mV | every corner | met |
+| vf peak-to-peak before each edge, 80 to 120 pF | at most 1 mV | 0.0011 mV | ss_cold, 120 pF | met |
+| Local loop phase margin, cut at the stage-2 gate, 80 to 120 pF | at least 30 deg | 43.9 deg | ff_hot, 80 pF | met |
+| Local loop gain margin, same cut | at least 10 dB | 15.4 dB | ff_hot, 80 pF | met |
+| Input offset, 3 sigma of 30 seeds | within 12 mV | 6.52 mV | ss_hot, inp at 0.9 V | met |
+| Bias start-up after a 10 us ramp, 30 seeds | at most 20 us | 11.1 us | ss_cold | met |
+| Output error at 0.8, 0.9 and 1.0 V, tt | at most 12 mV | 0.280 mV | tt | met |
+| Output error at 0.8, 0.9 and 1.0 V | at most 12 mV | 0.496 mV | ff_hot | met |
+| Model against transistors, unity-gain bandwidth, tt | at most 15% | 0.473% | tt | met |
+| Input noise at 1 kHz (stretch) | at most 150 nV/rtHz | 355.1 nV/rtHz | ss_hot | missed (stretch) |
+| Supply rejection at DC (stretch) | at least 60 dB | 75.2 dB | ff_hot | met (stretch) |
+| Phase margin, 220 and 330 pF | at least 55 deg | 50.8 deg | ff_cold, 330 pF | missed |
+| Gain margin, 220 and 330 pF | at least 10 dB | 19.8 dB | ss_cold, 330 pF | met |
+| Local loop phase margin, 220 and 330 pF | at least 30 deg | 55.3 deg | ff_hot, 220 pF | met |
+| Local loop gain margin, 220 and 330 pF | at least 10 dB | 16.2 dB | ff_hot, 220 pF | met |
+| Settling of a 200 mV step into 330 pF | at most 20 us | 12.1 us | ss_cold, 330 pF | met |
+| Wrong-way excursion into 330 pF | at most 0.2 mV | 0 mV | every corner | met |
+| Output peak-to-peak with inp held outside its range | at most 10 mV | 0.0018 mV | ss_cold, 120 pF, inp at 0.7 V | met, project |
+| Recovery from a held input to within 0.9 mV | at most 20 us | 6.29 us | ss_cold, 120 pF, inp at 0.5 V | met, project |
+| Total variation beyond the net change on a 1 ms supply ramp | at most 20 mV | 8.53 mV | ff_cold, 120 pF | met, project |
+| Largest supply current on a 1 ms supply ramp | at most 100 uA | 84.3 uA | ff_hot, 120 pF | met, project |
+| Every heavy_* row, 330 pF to 1 nF |  |  |  | not built yet |
 
 The same run prints more figures for the datasheet. The local loop also has a
 conditionally stable dip below its crossing, where the phase passes -180 deg
-with @@DIP@@ dB of loop gain (bench local, `gain_reduction_db`). What is not met
+with 25.9 to 33.8 dB of loop gain (bench local, `gain_reduction_db`). What is not met
 stands in `signoff/pending`, which CI prints: row mid_phase_margin at 330 pF,
 the missed stretch row, and every part of the heavy range, which is not built
 yet. Design failures met so far are in `doc/failures.rst`, and the design
@@ -72,8 +100,7 @@ in its LEF.
 
 The macro uses li1 and metal1 to metal4. Its LEF has obstructions on nwell,
 li1 and metal1 to metal4, so metal5 is free over it. vdd and vss are single
-pins and must be joined to the chip's rails at the left edge. Keep fast nets
-off inp and v1's area, and route out with its load.
+pins and must be joined to the chip's rails at the left edge.
 
 An integrator takes:
 
@@ -88,11 +115,12 @@ An integrator takes:
 The supply may come up at any rate from 1 us to 1 ms and may sit anywhere from
 0 to 1.98 V. The bias generator reaches its full current at 0.92 V, and until inp
 passes vbn plus about 50 mV (0.67 V at ss_cold, 0.6 V at ff_hot) the output
-sits at 0 V. inp may sit anywhere from 0 V to vdd. Below the input range the
-output goes to 0 V, above it the output follows inp up to 1.5 V at ss_cold,
-and the buffer comes back within 0.9 mV of inp in under 20 us once inp returns.
+sits at 0 V. Held inputs are run from 0 to 1.5 V: below the input range the
+output goes to 0 V, above it the output follows inp up to 1.5 V at every
+corner, and the buffer comes back within 0.9 mV of inp in under 20 us once inp
+returns. Inputs between 1.5 V and vdd are not run.
 Input edges must be 1 us or slower, as in the specification. A 50 mV supply
-step in 1 us moves out by up to @@SUPPLY_STEP@@ mV (datasheet, Supply).
+step in 1 us moves out by up to 16 mV (datasheet, Supply).
 
 ## Real-number model
 
@@ -111,8 +139,8 @@ operating point, adds the extraction's wire capacitance, solves the network for
 the loop gain and reduces it to the model's poles and zero. The model bench
 (`benches/model.py`, row model_ugb) then runs the transistors' loop and step and
 the model under Verilator at the same corner. At tt the model crosses unity at
-@@MODEL_UGB@@ kHz against @@TRANS_UGB@@ kHz (run A, @@MODEL_ERR@@%). `make model-params`
-runs the bench at every corner and writes `model/params/` (@@MODEL_SPREAD@@ apart).
+296.1 kHz against 294.7 kHz (run A, 0.47%). `make model-params`
+runs the bench at every corner and writes `model/params/` (0.5 to 3.2% apart).
 The model's tests are in `tests/test_extract.py` and `tests/test_model.py`.
 
 The buffer has no logic (no enable, trim or clock), so there is no RTL beyond
@@ -160,10 +188,11 @@ the net summed, coupling included):
 | vp (bias) | 34.5 fF | |
 | vr (bias) | 21.7 fF | |
 
-`signoff run` passes drc (Magic and KLayout), lvs and pex on each of the
-three configurations of kind analog (core, bias and macro), the macro's LEF,
-and the rows of each block alone: core_phase_margin @@CORE_PM@@ deg, bias_startup
-@@BIAS_ST@@ us and top_function @@TOP_FN@@ mV (run B below).
+Run B, `signoff run` on the three configurations of kind analog at the same
+commit as run A, passes drc (Magic and KLayout), lvs and pex on the core, the
+bias generator and the macro, the macro's LEF, and the row of each block
+alone: core_phase_margin @@CORE_PM@@ deg, bias_startup @@BIAS_ST@@ us and
+top_function @@TOP_FN@@ mV.
 
 ## Commands
 
@@ -193,13 +222,13 @@ and the rows of each block alone: core_phase_margin @@CORE_PM@@ deg, bias_startu
 
 | Block | Schematic | Layout | Current at tt |
 |---|---|---|---|
-| adfbamp | cells/adfbamp.spice | layout/adfbamp.tcl | @@IDD_TT@@ uA |
+| adfbamp | cells/adfbamp.spice | layout/adfbamp.tcl | 43.1 uA |
 | adfbamp_bias | cells/adfbamp_bias.spice | layout/adfbamp_bias.tcl | 2.2 uA including the 1 uA delivered |
 | adfbamp_core | cells/adfbamp_core.spice | layout/adfbamp_core.tcl, with the bias diode in layout/adfbamp_diode.tcl | 1 uA bias diode |
 | adfbamp_stage1 | cells/adfbamp_stage1.spice | layout/adfbamp_stage1.tcl | 0.25 uA |
 | adfbamp_stage2 | cells/adfbamp_stage2.spice | layout/adfbamp_stage2.tcl | 1.6 uA with the clamp |
 | adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 30 uA |
-| adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | 7.5 uA |
+| adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | 8.3 uA |
 
 ## Planted faults
 
