@@ -239,7 +239,7 @@ Findings 19, 20, 22 and 23 belong to the heavy range, which is not built yet.
      - project rows hold_quiet and hold_recovery, inp held at 0, 0.3, 0.5,
        0.7, 1.2 and 1.5 V at 80 and 120 pF at every corner; the planted fault
        tests/faults/release_gates_on_vss.patch
-     - out moves by at most 0.0018 mV in any hold (ss_cold, 120 pF, inp at 0.7 V) and is back within 0.9 mV in at most 6.3 us. Below about 0.6 to 0.67 V out sits at 0 V. @@F15_FAULT@@
+     - out moves by at most 0.0018 mV in any hold (ss_cold, 120 pF, inp at 0.7 V) and is back within 0.9 mV in at most 6.3 us. Below about 0.6 to 0.67 V out sits at 0 V. The planted fault with the release devices' gates on vss swings 941 mV peak-to-peak (ss_cold, 120 pF, inp at 0.5 V), and row hold_quiet fails.
    * - 16
      - Every slow power-up passes through that state: a 1 ms supply ramp with
        inp at vdd/2 oscillates 0.54 to 0.95 V peak-to-peak for about 200 us,
@@ -257,7 +257,7 @@ Findings 19, 20, 22 and 23 belong to the heavy range, which is not built yet.
      - minor
      - The bias generator is drawn, so the row runs on both extractions.
      - ``signoff run signoff/adfbamp_core.toml``
-     - core_phase_margin @@CORE_PM@@ on both extractions, and the row left signoff/pending.
+     - core_phase_margin 69.2 deg (ss_cold, 120 pF) on both extractions, SIGNOFF PASS, and the row left signoff/pending.
    * - 18
      - More input area cannot reach 150 nV/rtHz at 0.25 uA of tail.
      - serious for the stretch row
@@ -291,7 +291,7 @@ Findings 19, 20, 22 and 23 belong to the heavy range, which is not built yet.
        edits the bias generator's layout script.
      - rows startup and bias_startup on the extraction; the fault
        tests/faults/startup_never_released.patch
-     - startup 11.1 us at worst on the extracted bias generator, bias_startup @@BIAS_ST@@ us. @@F21_FAULT@@
+     - startup 11.1 us at worst on the extracted bias generator, bias_startup 11.1 us. The start-up fault in the bias generator's layout script reads 999 us in all 150 runs.
    * - 22
      - Several heavy rows would pass on a circuit whose heavy input does
        nothing.

@@ -191,8 +191,8 @@ the net summed, coupling included):
 Run B, `signoff run` on the three configurations of kind analog at the same
 commit as run A, passes drc (Magic and KLayout), lvs and pex on the core, the
 bias generator and the macro, the macro's LEF, and the row of each block
-alone: core_phase_margin @@CORE_PM@@ deg, bias_startup @@BIAS_ST@@ us and
-top_function @@TOP_FN@@ mV.
+alone: core_phase_margin 69.2 deg, bias_startup 11.1 us and
+top_function 0.496 mV.
 
 ## Commands
 
