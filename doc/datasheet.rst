@@ -379,8 +379,7 @@ there. The hand-over is near vbn plus 50 mV, 0.67 V at ss_cold and 0.6 V at
 ff_hot, so out follows inp down to about 0.7 V at every corner. Above the range
 the lvt devices of the block keep it working, and out follows inp up to 1.5 V
 at every corner, the highest level run (inputs between 1.5 V and vdd are not
-run). With inp
-held at 0, 0.3, 0.5, 0.7, 1.2 or 1.5 V for 30 us, at 80 and 120 pF, out moves by
+run). With inp held at 0, 0.3, 0.5, 0.7, 1.2 or 1.5 V for 30 us, at 80 and 120 pF, out moves by
 at most 0.0018 mV over the last 20 us of each hold, and it is back within
 0.9 mV of inp 6.3 us after inp returns to 0.9 V (rows hold_quiet and
 hold_recovery, run A).
@@ -413,8 +412,8 @@ Supply
 
 v2 follows vdd through the gate capacitance of M8 and stage 2, so a fast supply
 edge reaches out before the loop can answer. Above about 100 kHz the rejection
-falls under 20 dB. A chip that steps its supply must do so in 10 us or more, or
-filter the buffer's supply.
+falls under 20 dB, so a supply that can step fast should reach the buffer
+through a filter.
 
 The MOSCAP
 ----------
