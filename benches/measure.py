@@ -296,20 +296,15 @@ def measure_hold(args):
         raise MeasureError(f"hold: vin moves {np.ptp(held_in) * 1e3:.2f} mV inside the hold window")
     _, held_out = window(time, out, args.hold - window_us, args.hold, "hold: hold window")
 
-    after, error = window(time, out - vin, args.back, time[-1], "hold: recovery window")
-    if after[-1] - args.back < args.settle * US:
-        raise MeasureError(f"hold: the data end {(after[-1] - args.back) / US:.3g} us after "
+    if time[-1] - args.back < args.settle * US:
+        raise MeasureError(f"hold: the data end {(time[-1] - args.back) / US:.3g} us after "
                            f"--back, short of --settle {args.settle:g} us")
-    outside = np.abs(error) > args.band * 1e-3
-    if outside[-1]:
+    error = out - vin
+    if abs(error[-1]) > args.band * 1e-3:
         recover = 999.0
-    elif not outside.any():
-        recover = 0.0
     else:
-        k = np.nonzero(outside)[0][-1]
-        level = math.copysign(args.band * 1e-3, error[k])
-        fraction = (level - error[k]) / (error[k + 1] - error[k])
-        recover = (after[k] + fraction * (after[k + 1] - after[k]) - args.back) / US
+        recover = (settle_time(time, error, args.back, time[-1], 0.0, args.band * 1e-3,
+                               "hold: recovery window") - args.back) / US
 
     _, held_idd = window(time, data["idd"], args.hold - window_us, args.hold, "hold: hold window")
     return [("pp_mv", float(np.ptp(held_out)) * 1e3),
