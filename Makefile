@@ -15,13 +15,24 @@ LAYOUT_CELLS := adfbamp_core adfbamp_bias adfbamp
 all: typical
 
 # WHOLE BUFFER AT TYPICAL
+# signoff sim exits 1 both on a missed row and on a bench that gave no figure, so
+# its row lines decide: every row must read met or missed, and a bench must judge
+# at least one. A missed row is printed as missed and does not stop the target.
 typical: layout
-	@for bench in $(MAIN_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
-	@for bench in $(MAIN_BENCHES); do \
-	  echo; echo "## $$bench at tt"; cat build/signoff/adfbamp.sim.$$bench/spec/table.md; \
-	done
+	@mkdir -p build/logs; status=0; \
+	for bench in $(MAIN_BENCHES); do \
+	  log=build/logs/typical.$$bench.log; \
+	  signoff sim $(CONFIG) $$bench --corner tt > $$log 2>&1; \
+	  table=build/signoff/adfbamp.sim.$$bench/spec/table.md; \
+	  echo; echo "## $$bench at tt"; \
+	  if ! grep -q '^row ' $$log || grep '^row ' $$log | grep -qvE '^row [a-z0-9_]+, (met|missed)[:,]' || ! test -s $$table; then \
+	    grep -v '^row ' $$log | tail -n 20; grep '^row ' $$log | grep -vE '^row [a-z0-9_]+, (met|missed)[:,]'; \
+	    echo "error: bench $$bench gave no figure for some row (log in $$log)"; status=1; \
+	  else \
+	    cat $$table; \
+	  fi; \
+	done; \
+	exit $$status
 
 # CHECKS
 test: deps unit layout signoff

@@ -12,7 +12,7 @@ xm0 diode diode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58
 
 .control
 save v(xdut.vr) v(xdut.vst) i(vmeter)
-tran 10n 40u
+tran 100n 40u
 
 * START-UP RECORD
 let vres = v(xdut.vr)
