@@ -337,6 +337,45 @@ def measure_ramp(args):
             ("final_error_mv", float(out[-1] - data["vin"][-1]) * 1e3)]
 
 
+# POWER-UP AND BROWN-OUT
+
+def measure_powerup(args):
+    if not args.settle > 0 or not args.from_vdd > 0:
+        raise MeasureError("powerup: --settle and --from-vdd must be positive")
+    data = read_table(default_path("powerup", args.file), "time",
+                      real=["supply", "vin", "out", "v1", "vf", "idd"])
+    time, supply = data["time"], data["supply"]
+    final = float(supply[-1])
+    if not final > args.from_vdd:
+        raise MeasureError(f"powerup: the supply ends at {final:.3g} V, below --from-vdd")
+
+    # The overshoot counts from the supply's last rise through --from-vdd, so the
+    # return from a brown-out is judged while it ramps. The data must run on for
+    # --settle after the supply reaches 99% of its final level.
+    below = np.nonzero(supply < args.from_vdd)[0]
+    if below.size == 0:
+        raise MeasureError(f"powerup: the supply never sits below {args.from_vdd:g} V")
+    rise = float(time[below[-1] + 1])
+    back = float(time[np.nonzero(supply < 0.99 * final)[0][-1] + 1])
+    if time[-1] - back < args.settle * US:
+        raise MeasureError(f"powerup: the data end {(time[-1] - back) / US:.3g} us after the "
+                           f"supply is back, short of --settle {args.settle:g} us")
+
+    # Excursion beyond either rail, positive when a node leaves them
+    beyond = {}
+    for node in ("v1", "vf"):
+        values = data[node]
+        beyond[node] = float(np.max(np.maximum(values - supply, -values)))
+    after = time >= rise
+    overshoot = float(np.max(data["out"][after] - data["vin"][after]))
+    return [("beyond_mv", max(beyond.values()) * 1e3),
+            ("v1_beyond_mv", beyond["v1"] * 1e3),
+            ("vf_beyond_mv", beyond["vf"] * 1e3),
+            ("overshoot_mv", overshoot * 1e3),
+            ("rise_us", rise / US),
+            ("idd_max_ua", float(data["idd"].max()) / US)]
+
+
 # COMMAND LINE
 
 def times(text):
@@ -401,7 +440,14 @@ def parser():
     ramp.add_argument("--from-vdd", type=number, default=0.9, help="supply level that starts the count, V")
     ramp.set_defaults(measure=measure_ramp)
 
-    for sub in (loop, step, startup, function, hold, ramp):
+    powerup = kinds.add_parser("powerup", help="power-up or brown-out from powerup.txt")
+    powerup.add_argument("--settle", type=number, default=20.0,
+                         help="least data after the supply is back, us")
+    powerup.add_argument("--from-vdd", type=number, default=0.95,
+                         help="the overshoot counts from the supply's last rise through this, V")
+    powerup.set_defaults(measure=measure_powerup)
+
+    for sub in (loop, step, startup, function, hold, ramp, powerup):
         sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
     return main
 

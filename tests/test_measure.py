@@ -629,6 +629,7 @@ VALID = {
     "function": lambda tmp_path: function_file(tmp_path, (0, 0, 0)),
     "hold": lambda tmp_path: hold_file(tmp_path),
     "ramp": lambda tmp_path: ramp_file(tmp_path),
+    "powerup": lambda tmp_path: powerup_file(tmp_path),
 }
 OPTIONS = {
     "loop": [],
@@ -637,6 +638,7 @@ OPTIONS = {
     "function": ["--levels", ",".join(map(str, LEVEL_ENDS)), "--quiet-end", "88e-6"],
     "hold": ["--hold", "61e-6", "--back", "62e-6"],
     "ramp": [],
+    "powerup": [],
 }
 KINDS = list(VALID)
 
@@ -734,6 +736,8 @@ def test_not_a_number_fails(tmp_path, kind, value):
     ("function", "vin"), ("function", "out"), ("function", "idd"),
     ("hold", "vin"), ("hold", "out"), ("hold", "idd"),
     ("ramp", "supply"), ("ramp", "out"), ("ramp", "idd"),
+    ("powerup", "supply"), ("powerup", "vin"), ("powerup", "out"), ("powerup", "v1"),
+    ("powerup", "vf"), ("powerup", "idd"),
 ])
 def test_missing_column_fails(tmp_path, kind, column):
     path = VALID[kind](tmp_path)
@@ -743,7 +747,8 @@ def test_missing_column_fails(tmp_path, kind, column):
 
 @pytest.mark.parametrize("kind, scale", [("loop", "time"), ("step", "frequency"),
                                          ("startup", "index"), ("function", "frequency"),
-                                         ("hold", "frequency"), ("ramp", "frequency")])
+                                         ("hold", "frequency"), ("ramp", "frequency"),
+                                         ("powerup", "frequency")])
 def test_wrong_scale_fails(tmp_path, kind, scale):
     path = VALID[kind](tmp_path)
     edit_lines(path, lambda lines: [lines[0].replace(lines[0].split()[0], scale, 1)] + lines[1:])
@@ -884,3 +889,90 @@ def test_ramp_peak(tmp_path):
 
 def test_ramp_supply_short_of_start_fails(tmp_path):
     assert failed(ramp(ramp_file(tmp_path, supply_end=0.8)))
+
+
+# POWER-UP AND BROWN-OUT
+
+def powerup_file(tmp_path, v1_bump=(0.0, 1.5e-6), vf_bump=(0.0, 1.5e-6), out_bumps=(),
+                 dip=False, supply_end=1.8):
+    """Supply up in 1 us (or up, down to 0.9 V and back for a dip), v1 at the supply."""
+    time = np.arange(8001) * 10e-9
+    supply = supply_end * np.clip(time / 1e-6, 0, 1)
+    if dip:
+        supply = np.interp(time, [0, 1e-6, 10e-6, 11e-6, 30e-6, 31e-6, 80e-6],
+                           [0, supply_end, supply_end, 0.9, 0.9, supply_end, supply_end])
+    vin = np.full_like(time, 0.9)
+    out = np.minimum(supply, 0.9)
+    for height, centre in out_bumps:
+        out = out + height * bump(time, centre, 0.5e-6)
+    v1 = supply + v1_bump[0] * bump(time, v1_bump[1], 50e-9)
+    vf = 0.1 * supply / supply_end - vf_bump[0] * bump(time, vf_bump[1], 50e-9)
+    idd = 40e-6 + 1e-3 * bump(time, 1.5e-6, 30e-9)
+    return write_table(tmp_path / "powerup.txt", [("time", time), ("supply", supply), ("vin", vin),
+                                                  ("out", out), ("v1", v1), ("vf", vf),
+                                                  ("idd", idd)])
+
+
+def powerup(path, *options):
+    return run("powerup", "--file", str(path), *options)
+
+
+def test_powerup_quiet(tmp_path):
+    values = figures(powerup(powerup_file(tmp_path)))
+    assert values["beyond_mv"] == pytest.approx(0, abs=1e-6)
+    assert values["overshoot_mv"] == pytest.approx(0, abs=1e-6)
+    assert values["rise_us"] == pytest.approx(0.53, abs=0.011)
+    assert values["idd_max_ua"] == pytest.approx(1040, rel=1e-3)
+
+
+@pytest.mark.parametrize("v1_height, vf_depth", [(0.4, 0.3), (0.3, 0.5)])
+def test_powerup_worst_node_beyond_rail(tmp_path, v1_height, vf_depth):
+    # v1 rises above vdd, vf falls from 0.1 V to below vss
+    values = figures(powerup(powerup_file(tmp_path, (v1_height, 2e-6), (vf_depth, 3e-6))))
+    assert values["v1_beyond_mv"] == pytest.approx(v1_height * 1e3, rel=1e-3)
+    assert values["vf_beyond_mv"] == pytest.approx(vf_depth * 1e3 - 100, rel=1e-3)
+    assert values["beyond_mv"] == pytest.approx(400, rel=1e-3)
+
+
+def test_powerup_node_below_supply_is_not_beyond(tmp_path):
+    values = figures(powerup(powerup_file(tmp_path, (-0.3, 2e-6))))
+    assert values["v1_beyond_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bumps, worst", [(((30e-3, 5e-6), (-50e-3, 8e-6)), 30),
+                                          (((-50e-3, 5e-6), (30e-3, 8e-6)), 30),
+                                          (((10e-3, 5e-6), (45e-3, 8e-6)), 45)])
+def test_powerup_overshoot_above_input(tmp_path, bumps, worst):
+    assert figures(powerup(powerup_file(tmp_path, out_bumps=bumps)))["overshoot_mv"] == \
+        pytest.approx(worst, rel=1e-3)
+
+
+def test_powerup_overshoot_counts_from_the_return(tmp_path):
+    # The bump at 20 us sits inside the dip, the one at 30.3 us on the return
+    # ramp (supply 1.17 to 1.71 V), and the one at 40 us after it.
+    path = powerup_file(tmp_path, out_bumps=((200e-3, 20e-6), (60e-3, 30.3e-6), (20e-3, 40e-6)),
+                        dip=True)
+    values = figures(powerup(path))
+    assert values["rise_us"] == pytest.approx(30.06, abs=0.011)
+    assert values["overshoot_mv"] == pytest.approx(60, rel=1e-3)
+    assert figures(powerup(path, "--from-vdd", "1.75"))["overshoot_mv"] == pytest.approx(20, rel=1e-3)
+
+
+def test_powerup_unpowered_fails(tmp_path):
+    assert failed(powerup(powerup_file(tmp_path, supply_end=0.8)))
+
+
+def test_powerup_short_data_after_supply_fails(tmp_path):
+    assert failed(powerup(powerup_file(tmp_path), "--settle", "100"))
+
+
+def test_powerup_supply_never_below_start_fails(tmp_path):
+    assert failed(powerup(powerup_file(tmp_path), "--from-vdd", "0"))
+    assert failed(powerup(powerup_file(tmp_path, dip=True), "--from-vdd", "1.9"))
+
+
+def test_powerup_flat_supply_fails(tmp_path):
+    path = powerup_file(tmp_path)
+    edit_lines(path, lambda lines: [lines[0]] + [line for line in lines[1:]
+                                                if float(line.split()[0]) >= 1e-6])
+    assert failed(powerup(path))

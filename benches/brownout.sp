@@ -1,0 +1,32 @@
+adfbamp brown-out, the supply down to 0.9 V for 300 us and back in 10 us, inp at 0.9 V through 10 kOhm into cload
+.options num_threads=1
+.include $ROOT/cells/adfbamp.spice
+.include $ROOT/cells/adfbamp_core.spice
+.param cload=120p
+
+* SUPPLY
+* up in 10 us, down from 50 to 60 us, at 0.9 V until 360 us, back by 370 us
+vdd vdd 0 pwl(0 0 10u {vdd} 50u {vdd} 60u 0.9 360u 0.9 370u {vdd})
+
+* SOURCE
+vsrc src 0 0.9
+rsrc src inp 10k
+
+* BUFFER AND LOAD
+xdut vdd 0 inp out out adfbamp
+cl out 0 {cload}
+
+.save v(vdd) v(inp) v(out) v(xdut.xcore.v1) v(xdut.xcore.vf) i(vdd)
+
+.control
+tran 20n 430u 0 100n
+let supply = v(vdd)
+let vin = v(inp)
+let v1 = v(xdut.xcore.v1)
+let vf = v(xdut.xcore.vf)
+let idd = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.txt supply vin out v1 vf idd
+.endc
+.end
