@@ -32,8 +32,8 @@ draw::subcell adfbamp_bias xbias {*}$bias origin
 # feedback block and clear of every out wire. vss rises to the core's lower
 # vss track, and vdd to its vdd track over the feedback block, right of it.
 draw::riser {*}[draw::at $bias 1.4 41.6] -21.06
-draw::riser {*}[draw::at $bias 10.0 41.6] -32.65
-draw::riser {*}[draw::at $bias 55.455 41.6] -10.4
+draw::riser {*}[draw::at $bias 10.0 41.6] -32.65 0.6 {2 2}
+draw::riser {*}[draw::at $bias 55.455 41.6] -10.4 0.6 {2 2}
 
 # PORTS
 # The core's tracks are carried out to the macro's edges on metal3.

@@ -12,10 +12,15 @@ proc draw_adfbamp_bias {} {
         draw::pad m1 $x $y $dx $dy
     }}
 
-    # A strip is wired by a metal1 stub from its end to its line, with a via there.
+    # A strip is wired by a metal1 stub from its end to its line, with a via
+    # there. Each stub is kept in stubs, so that the n-tap ring's strap can
+    # open where one crosses it.
+    set stubs {}
     set stub {{x from line} {
+        upvar 1 stubs stubs
         draw::rect m1 [expr {$x - 0.115}] [expr {min($from, $line)}] [expr {$x + 0.115}] [expr {max($from, $line)}]
         draw::via1 $x $line
+        lappend stubs [list $x [expr {min($from, $line) - 0.2}] [expr {max($from, $line) + 0.2}]]
     }}
     set line {{y x0 x1} {
         draw::rect m2 [expr {$x0 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
@@ -271,6 +276,18 @@ proc draw_adfbamp_bias {} {
 
     # WELL AND SUBSTRATE TIES
     draw::kit nwell_draw $well_left $well_bottom $well_right $well_top
+    set crossings {}
+    foreach stub_span $stubs {
+        lassign $stub_span x y0 y1
+        if {$y0 < $well_bottom + 0.4 && $y1 > $well_bottom - 0.4} {
+            lappend crossings [list [expr {$x - 0.16}] [expr {$x + 0.16}]]
+        }
+    }
+    draw::strap_ring $well_left $well_bottom $well_right $well_top [dict create bottom $crossings]
+
+    # the resistor's own ring, open where vr leaves it
+    draw::strap_ring [expr {$res_x + 0.265}] [expr {$res_y + 0.265}] [expr {$res_x + 57.555}] [expr {$res_y + 7.935}] \
+        [dict create left [list [list [expr {$yr(4) - 0.2}] [expr {$yr(4) + 0.2}]]]]
     draw::kit subconn_guard_draw 0 0 $width $height
     foreach y [list 0 $height] {
         draw::rect mcon 0.3 [expr {$y - 0.085}] [expr {$width - 0.3}] [expr {$y + 0.085}]
@@ -287,9 +304,9 @@ proc draw_adfbamp_bias {} {
     set x_vdd 55.455
     set pads [list ibias $x_ibias vss 10.0 vdd $x_vdd]
     draw::rect m2 [expr {$x_vdd - 0.2}] $y_vdd_top [expr {$x_vdd + 0.2}] $height
-    draw::via1 10.0 $height
+    draw::via1 10.0 $height 2
     foreach {name x} $pads {
-        draw::via2 $x $height
+        draw::via2 $x $height [expr {$name eq "ibias" ? 1 : 2}]
         draw::rect m3 [expr {$x - 0.6}] [expr {$height - 0.6}] [expr {$x + 0.6}] [expr {$height + 0.6}]
         label $name c m3
         port make

@@ -56,7 +56,7 @@ draw::subcell adfbamp_stage1 x1 {*}$s1
 draw::subcell adfbamp_stage2 x2 {*}$s2
 draw::subcell adfbamp_stage3 x3 {*}$s3
 draw::subcell adfbamp_fb xf {*}$fb
-draw::subcell adfbamp_diode xm0 {*}$diode
+draw::subcell adfbamp_diode xm0 {*}$diode origin
 
 # TRACKS
 set y_vdd 29.0
@@ -83,19 +83,19 @@ track $y_vss_fb -3.9 34.0 1.2
 # Pads on the row's bottom edge reach the vss track on metal3. The other
 # supplies rise on metal4, and both pairs of tracks are joined at the ends.
 foreach {origin x y} [list $s1 15.55 22.85 $s2 21.39 13.895 $s3 21.065 26.315] {
-    draw::riser {*}[draw::at $origin $x $y] $y_vdd
+    draw::riser {*}[draw::at $origin $x $y] $y_vdd 0.6 {2 2}
 }
 foreach {origin x} [list $s1 3.0 $s2 5.0 $s3 21.065] {
     set x [lindex [draw::at $origin $x 0] 0]
     draw::rect m3 [expr {$x - 0.5}] $y_vss [expr {$x + 0.5}] 0.6
 }
-draw::riser {*}[draw::at $fb 13.4 18.35] $y_vdd_fb
-draw::riser 113.5 $y_vdd_fb $y_vdd
+draw::riser {*}[draw::at $fb 13.4 18.35] $y_vdd_fb 0.6 {2 2}
+draw::riser 113.5 $y_vdd_fb $y_vdd 0.6 {2 2}
 set x [lindex [draw::at $fb 12.5 0] 0]
 draw::rect m3 [expr {$x - 0.5}] $y_vss_fb [expr {$x + 0.5}] [expr {[lindex $fb 1] + 0.5}]
 set x [lindex [draw::at $diode 2.945 0] 0]
 draw::rect m3 [expr {$x - 0.5}] $y_vss_fb [expr {$x + 0.5}] [expr {[lindex $diode 1] + 0.6}]
-draw::riser -3.5 $y_vss_fb $y_vss
+draw::riser -3.5 $y_vss_fb $y_vss 0.6 {2 2}
 
 # BIAS
 draw::riser {*}[draw::at $s1 16.695 0.6] $y_ibias
@@ -116,10 +116,10 @@ jog [draw::at $s2 32.5 9.075] [draw::at $s3 0.6 20.935] 67.6 $y_v2
 draw::riser {*}[draw::at $fb 7.685 18.35] $y_v2
 
 # OUTPUT
-draw::riser {*}[draw::at $s3 41.25 13.645] $y_out 1.0
+draw::riser {*}[draw::at $s3 41.25 13.645] $y_out 1.0 {2 2}
 lassign [draw::at $fb 0.5 10.025] x y
 draw::rect m3 18.2 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-draw::riser 18.5 $y $y_out
+draw::riser 18.5 $y $y_out 0.6 {2 2}
 
 # INPUTS
 lassign [draw::at $fb 0.5 4.475] x y
@@ -133,6 +133,7 @@ draw::rect m3 -3.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 
 # GUARD RING
 draw::kit subconn_guard_draw -4.5 -35.0 116.0 31.5
+draw::strap_ring -4.5 -35.0 116.0 31.5
 stack 0.0 -35.0
 draw::rect m2 -0.3 -35.3 0.3 [expr {$y_vss_fb + 0.3}]
 draw::contact via2 0.0 $y_vss_fb

@@ -30,6 +30,7 @@ proc draw_adfbamp_diode {} {
 
     # GUARD RING
     draw::kit subconn_guard_draw $ring_left $ring_bottom $ring_right $ring_top
+    draw::strap_ring $ring_left $ring_bottom $ring_right $ring_top
 
     # DIODE CONNECTION
     set y_gate [expr {$dy + 2405}]
@@ -47,15 +48,14 @@ proc draw_adfbamp_diode {} {
     draw::rect m2 [expr {$x_drain - 200}] [expr {$y_riser - 200}] [expr {$x_drain + 200}] $ring_top
 
     # SUBSTRATE STACK
-    draw::mcon $x_drain $ring_bottom
-    draw::via1 $x_drain $ring_bottom
+    draw::via1 $x_drain $ring_bottom 2
 
     # PORT PADS
     set pads [list \
         ibias [expr {$x_drain - 600}] [expr {$height - 1200}] [expr {$x_drain + 600}] $height \
         vss [expr {$x_drain - 600}] 0 [expr {$x_drain + 600}] 1200]
     foreach {name px0 py0 px1 py1} $pads {
-        draw::port_pad $name $px0 $py0 $px1 $py1
+        draw::port_pad $name $px0 $py0 $px1 $py1 [expr {$name eq "vss" ? 2 : 1}]
     }
 
     select clear

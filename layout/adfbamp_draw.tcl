@@ -62,18 +62,34 @@ proc draw::cell {name} {
 }
 
 # CONTACTS
+# A via given a count n is an n x n array of cuts, with its metals grown to
+# enclose the array.
 proc draw::mcon {x y} {
     pad mcon $x $y 0.085
 }
 
-proc draw::via1 {x y} {
-    pad m1 $x $y 0.16 0.2
-    pad via1 $x $y 0.13
+proc draw::via1 {x y {n 1}} {
+    if {$n == 1} {
+        pad m1 $x $y 0.16 0.2
+        pad via1 $x $y 0.13
+        return
+    }
+    set half [expr {(0.32 * $n - 0.06) / 2.0}]
+    pad m1 $x $y [expr {$half + 0.03}]
+    pad m2 $x $y [expr {$half + 0.03}]
+    pad via1 $x $y $half
 }
 
-proc draw::via2 {x y} {
-    pad m2 $x $y 0.2
-    pad via2 $x $y 0.14
+proc draw::via2 {x y {n 1}} {
+    if {$n == 1} {
+        pad m2 $x $y 0.2
+        pad via2 $x $y 0.14
+        return
+    }
+    set half [expr {(0.4 * $n - 0.12) / 2.0}]
+    pad m2 $x $y [expr {$half + 0.05}]
+    pad m3 $x $y [expr {$half + 0.03}]
+    pad via2 $x $y $half
 }
 
 # A contact of the kit's size for its kind, drawn by the kit, centred on (x, y)
@@ -90,30 +106,89 @@ proc draw::strip {x y0 y1} {
     kit mcon_draw [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
-# A port pad on metal3 with a via2 at its centre
-proc draw::port_pad {name x0 y0 x1 y1} {
-    via2 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
+# A port pad on metal3 with a via2 (n x n cuts) at its centre
+proc draw::port_pad {name x0 y0 x1 y1 {n 1}} {
+    via2 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] $n
     rect m3 $x0 $y0 $x1 $y1
     label $name c metal3
     port make
 }
 
-# A via3 (0.32 um, the kit's contact size in Magic) on a metal3 pad or track,
-# and a metal4 riser between two of them
-proc draw::via3 {x y} {
-    pad m3 $x $y 0.3
-    pad m4 $x $y 0.3
-    pad via3 $x $y 0.16
+# A via3 of nx by ny cuts (0.2 um at a 0.4 um pitch) on a metal3 pad or track,
+# and a metal4 riser between two of them. Supply and out risers take 2 x 2
+# cuts at each end, the others two cuts along the riser.
+proc draw::via3 {x y {nx 1} {ny 1}} {
+    set half_x [expr {(0.4 * $nx - 0.08) / 2.0}]
+    set half_y [expr {(0.4 * $ny - 0.08) / 2.0}]
+    pad m3 $x $y [expr {max(0.3, $half_x + 0.04)}] [expr {max(0.3, $half_y + 0.04)}]
+    pad m4 $x $y [expr {max(0.3, $half_x + 0.04)}] [expr {max(0.3, $half_y + 0.04)}]
+    pad via3 $x $y $half_x $half_y
 }
 
-proc draw::riser {x y0 y1 {width 0.6}} {
+proc draw::riser {x y0 y1 {width 0.6} {cuts {1 2}}} {
     variable unit
-    via3 $x $y0
-    via3 $x $y1
+    via3 $x $y0 {*}$cuts
+    via3 $x $y1 {*}$cuts
     set half [expr {$width / 2.0}]
     set end [expr {0.3 / $unit}]
     rect m4 [expr {$x - $half / $unit}] [expr {min($y0, $y1) - $end}] \
         [expr {$x + $half / $unit}] [expr {max($y0, $y1) + $end}]
+}
+
+# TAP RINGS
+# A side of a tap ring strapped on metal1, with an mcon column over its li.
+# The side runs along axis (x or y) on the centre line at, from a to b, and
+# its contacts stop ends um short of a and b. Each span of gaps is metal1 of
+# another net crossing the side, which the strap clears by the metal1 spacing.
+proc draw::strap {axis at a b {gaps {}} {ends 0.06}} {
+    variable unit
+    set clear [expr {0.14 / $unit}]
+    set inner [expr {0.06 / $unit}]
+    set shortest [expr {0.37 / $unit}]
+    set ends [expr {$ends / $unit}]
+    set pieces {}
+    set start $a
+    foreach gap [lsort -real -index 0 $gaps] {
+        lassign $gap g0 g1
+        set stop [expr {$g0 - $clear}]
+        if {$stop > $start} {lappend pieces [list $start $stop]}
+        set start [expr {max($start, $g1 + $clear)}]
+    }
+    if {$b > $start} {lappend pieces [list $start $b]}
+    set metal [expr {0.115 / $unit}]
+    set half [expr {0.085 / $unit}]
+    foreach piece $pieces {
+        lassign $piece p0 p1
+        if {$p1 - $p0 < $shortest} continue
+        set c0 [expr {$p0 == $a ? $a + $ends : $p0 + $inner}]
+        set c1 [expr {$p1 == $b ? $b - $ends : $p1 - $inner}]
+        if {$axis eq "x"} {
+            rect m1 $p0 [expr {$at - $metal}] $p1 [expr {$at + $metal}]
+        } else {
+            rect m1 [expr {$at - $metal}] $p0 [expr {$at + $metal}] $p1
+        }
+        if {$c1 - $c0 < 2 * $half} continue
+        if {$axis eq "x"} {
+            rect mcon $c0 [expr {$at - $half}] $c1 [expr {$at + $half}]
+        } else {
+            rect mcon [expr {$at - $half}] $c0 [expr {$at + $half}] $c1
+        }
+    }
+}
+
+# The four sides of a ring on the centre lines given, each with its own gaps
+# (a dict of bottom, top, left and right)
+proc draw::strap_ring {xl yb xr yt {gaps {}}} {
+    variable unit
+    set metal [expr {0.115 / $unit}]
+    foreach {side axis at a b ends} [list \
+            bottom x $yb [expr {$xl - $metal}] [expr {$xr + $metal}] 0.06 \
+            top x $yt [expr {$xl - $metal}] [expr {$xr + $metal}] 0.06 \
+            left y $xl [expr {$yb - $metal}] [expr {$yt + $metal}] 0.415 \
+            right y $xr [expr {$yb - $metal}] [expr {$yt + $metal}] 0.415] {
+        set side_gaps [expr {[dict exists $gaps $side] ? [dict get $gaps $side] : {}}]
+        strap $axis $at $a $b $side_gaps $ends
+    }
 }
 
 # Ring of taps on the centre lines given, with li, mcon and a closed metal1 ring

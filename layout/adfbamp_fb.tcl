@@ -112,6 +112,30 @@ proc draw_adfbamp_fb {} {
     draw::kit nwell_draw $xwl $ywb $xwr $ywt
     draw::rect locali [expr {$xres + 2.44}] [expr {$yres + 4.3}] [expr {$xres + 2.74}] [expr {$ycap - 3.15}]
 
+    # Straps on metal1. The bottom sides of the p-tap ring and the resistor's
+    # ring lie under the vss rail. The strip between tail and pair is open
+    # under the ftail bar, which covers it from t(2) to t(8).
+    set columns {}
+    foreach x [list $d(0) $d(1) $d(5) $d(6)] {
+        lappend columns [list [expr {$x - 0.115}] [expr {$x + 0.115}]]
+    }
+    lappend columns {-0.1 0.1}
+    draw::strap x $ypt [expr {$xpl - 0.115}] [expr {$xpr + 0.115}] $columns
+    draw::strap y $xpl -0.115 [expr {$ypt + 0.115}] [list [list [expr {$yt + 1.16}] [expr {$yt + 1.39}]]] 0.415
+    draw::strap y $xpr -0.115 [expr {$ypt + 0.115}] {} 0.415
+    draw::strap x $ymid $xpl $xpr [list [list [expr {$t(2) - 0.115}] [expr {$t(8) + 0.115}]]] 0.3
+
+    # The generators' rings, on the centre lines they draw for these sizes
+    set vf_column [list [list [expr {$c1 - 0.115}] [expr {$c1 + 0.115}]]]
+    set res_left [expr {$xres - 6.675}]
+    set res_right [expr {$xres + 6.675}]
+    set res_top [expr {$yres + 4.42}]
+    draw::strap x $res_top [expr {$res_left - 0.115}] [expr {$res_right + 0.115}] $vf_column
+    draw::strap y $res_left -0.115 [expr {$res_top + 0.115}] {} 0.415
+    draw::strap y $res_right -0.115 [expr {$res_top + 0.115}] {} 0.415
+    draw::strap_ring [expr {$xcap - 10.86}] [expr {$ycap - 3.225}] [expr {$xcap + 10.86}] [expr {$ycap + 3.535}] \
+        [dict create bottom $vf_column right [list [list [expr {$ycap + 2.91}] [expr {$ycap + 3.14}]]]]
+
     # vss rail over the p-tap ring and the resistor ring
     draw::rect metal1 [expr {$xpl - 0.115}] -0.3 [expr {$xres + 6.8}] 0.115
     draw::kit mcon_draw [expr {$xpl + 0.3}] -0.085 [expr {$xpr - 0.3}] 0.085
@@ -227,7 +251,7 @@ proc draw_adfbamp_fb {} {
         draw::contact via1 $g($i) [expr {$yp + 2.775}]
     }
     draw::rect metal2 [expr {$xleft + 0.25}] [expr {$yp + 2.595}] [expr {$g(4) + 0.13}] [expr {$yp + 2.955}]
-    draw::contact via2 [expr {$xleft + 0.5}] [expr {$yp + 2.775}]
+    draw::via2 [expr {$xleft + 0.5}] [expr {$yp + 2.775}] 2
 
     # V2
     # up over the gate of the left mirror dummy, which is tied to vdd
@@ -246,12 +270,10 @@ proc draw_adfbamp_fb {} {
     draw::contact via2 [expr {$xright - 0.4}] [expr {$ycap + 3.025}]
 
     # VDD AND VSS
-    draw::contact via1 1.0 [expr {$ywt + 0.1}]
-    draw::rect metal2 0.87 [expr {$ywt - 0.08}] 1.6 [expr {$ywt + 0.28}]
-    draw::contact via2 1.44 [expr {$ywt + 0.1}]
-    draw::contact via1 -0.1 -0.1
-    draw::rect metal2 -0.23 -0.28 0.6 0.08
-    draw::contact via2 0.44 -0.1
+    draw::via1 1.2 [expr {$ywt + 0.2}] 2
+    draw::via2 1.2 [expr {$ywt + 0.4}] 2
+    draw::via1 0.2 -0.2 2
+    draw::via2 0.2 -0.2 2
 
     # PORT PADS
     set pads [list \

@@ -70,6 +70,14 @@ proc draw_adfbamp_stage1 {} {
     draw::kit subconn_guard_draw $ring_left $psub_bottom $ring_right $psub_top
     draw::kit nwell_draw $ring_left $nwell_bottom $ring_right $nwell_top
 
+    # both strapped on metal1, open where the drain columns cross
+    set columns {}
+    foreach k {2 4 6 8} {
+        lappend columns [list [expr {$col($k) - 115}] [expr {$col($k) + 115}]]
+    }
+    draw::strap_ring $ring_left $psub_bottom $ring_right $psub_top [dict create top $columns]
+    draw::strap_ring $ring_left $nwell_bottom $ring_right $nwell_top [dict create bottom $columns]
+
     # GATE STRAPS
     # Pair gate contacts sit 0.275 um off the diffusion, mirror ones 0.32 um.
     # The inp and inn straps run 0.2 um outside the contact rows and pick up
@@ -200,11 +208,9 @@ proc draw_adfbamp_stage1 {} {
 
     # SUPPLY STACKS
     set x_vss 3000
-    draw::mcon $x_vss $psub_bottom
-    draw::via1 $x_vss $psub_bottom
+    draw::via1 $x_vss $psub_bottom 2
     set x_vdd $col(5)
-    draw::mcon $x_vdd $nwell_top
-    draw::via1 $x_vdd $nwell_top
+    draw::via1 $x_vdd $nwell_top 2
 
     # PORT PADS
     # nd and tail stay unlabelled, so that a flattened parent cannot join
@@ -217,7 +223,7 @@ proc draw_adfbamp_stage1 {} {
         v1 [expr {$width - 1200}] [expr {$y_v1 - 600}] $width [expr {$y_v1 + 600}] \
         vbn [expr {$x_tail - 600}] 0 [expr {$x_tail + 600}] 1200]
     foreach {name px0 py0 px1 py1} $pads {
-        draw::port_pad $name $px0 $py0 $px1 $py1
+        draw::port_pad $name $px0 $py0 $px1 $py1 [expr {$name in {vdd vss} ? 2 : 1}]
     }
 
     select clear
