@@ -50,7 +50,7 @@ proc draw_adfbamp_bias {} {
     set xs5_w 10                   ;# start-up sense device, width of each finger
     set xs6_x 59.5
     set xs6_y 19.9
-    set p_x 5.8                    ;# pfet rows
+    set p_x 5.2                    ;# pfet rows
     set p1_y 27.2
     set p2_y 32.3
     set p_pitch 8.29
@@ -65,6 +65,7 @@ proc draw_adfbamp_bias {} {
     set y_vp 24.6
     set y_ibias 25.5
     set y_vdd 26.4
+    set y_vn 27.0                  ;# xp2 drain of the lower row
     # Channel above the upper pfet row
     set y_ibias_top 37.6
     set y_vn_top 38.5
@@ -139,15 +140,28 @@ proc draw_adfbamp_bias {} {
     apply $stub [expr {$xs6_x + 0.79}] [expr {$xs6_y + 0.825}] $y_vst
 
     # PFET ROWS
-    # Each row is a dummy finger, two units of two 4/8 fingers and a dummy
-    # finger. The lower row holds xp1 and xp3a and the upper one xp3b and xp2,
-    # so that each pair of matched units sits on a diagonal. The rows face each
-    # other with their gates, and their strips leave outwards.
-    draw::device_at p1row sky130_fd_pr__pfet_01v8_lvt $p_x $p1_y {w 4 l 8 nf 6 guard 0 topc 1 botc 0 viagate 0}
-    draw::device_at p2row sky130_fd_pr__pfet_01v8_lvt $p_x $p2_y {w 4 l 8 nf 6 guard 0 topc 0 botc 1 viagate 0}
-    for {set s 0} {$s <= 6} {incr s} {
-        set xp($s) [expr {$p_x + 0.325 + $s * $p_pitch}]
+    # Every mirror device is two single 4/8 fingers, one in each row. The
+    # lower row reads xp1 xp3a xp3b xp2 and the upper one xp2 xp3b xp3a xp1,
+    # so that all four devices share one centroid and each one's two fingers
+    # carry current in opposite directions. xp3a and xp3b share the middle
+    # drain strip (ibias). The end strips are drains, so the dummy fingers at
+    # the row ends sit on diffusions of their own with every terminal on vdd.
+    # The rows face each other with their gates, and their strips leave
+    # outwards.
+    set unit_params {w 4 l 8 guard 0 viagate 0}
+    set dummy_width 8.94           ;# one 4/8 finger, bounding box
+    set row_width 33.81            ;# four fingers
+    set xa [expr {$p_x + $dummy_width}]
+    set xb [expr {$xa + $row_width}]
+    foreach {row y contacts} [list p1 $p1_y {topc 1 botc 0} p2 $p2_y {topc 0 botc 1}] {
+        draw::device_at ${row}left sky130_fd_pr__pfet_01v8_lvt $p_x $y [list nf 1 {*}$unit_params {*}$contacts]
+        draw::device_at ${row}row sky130_fd_pr__pfet_01v8_lvt $xa $y [list nf 4 {*}$unit_params {*}$contacts]
+        draw::device_at ${row}right sky130_fd_pr__pfet_01v8_lvt $xb $y [list nf 1 {*}$unit_params {*}$contacts]
     }
+    for {set s 0} {$s <= 4} {incr s} {
+        set xp($s) [expr {$xa + 0.325 + $s * $p_pitch}]
+    }
+    set dummy_strips [list [expr {$p_x + 0.325}] [expr {$xa - 0.325}] [expr {$xb + 0.325}] [expr {$xb + $dummy_width - 0.325}]]
     set p1_bottom [expr {$p1_y + 0.31}]
     set p1_strip_top [expr {$p1_y + 4.33}]
     set p1_pad0 [expr {$p1_y + 4.545}]
@@ -157,27 +171,31 @@ proc draw_adfbamp_bias {} {
     set p2_pad0 [expr {$p2_y + 0.095}]
     set p2_pad1 [expr {$p2_y + 0.265}]
 
-    # vp gate plate over both rows' active gates
-    draw::rect li [expr {$p_x + 8.76}] $p1_pad0 [expr {$p_x + 41.63}] $p2_pad1
+    # vp gate plate over both rows' active gates, out to the end strips
+    draw::rect li [expr {$xp(0) - 0.085}] $p1_pad0 [expr {$xp(4) + 0.085}] $p2_pad1
 
-    # xp1 is the diode: strip 2 of the lower row rises onto the plate.
-    draw::rect li [expr {$xp(2) - 0.085}] $p1_strip_top [expr {$xp(2) + 0.085}] $p1_pad0
+    # xp1 is the diode: its drain strips, the lower row's first and the upper
+    # row's last, reach onto the plate.
+    draw::rect li [expr {$xp(0) - 0.085}] $p1_strip_top [expr {$xp(0) + 0.085}] $p1_pad0
+    draw::rect li [expr {$xp(4) - 0.085}] $p2_pad1 [expr {$xp(4) + 0.085}] $p2_strip_bottom
 
     # dummy gates to their outer strips, on vdd
-    draw::rect li [expr {$xp(0) - 0.085}] $p1_strip_top [expr {$p_x + 0.6}] $p1_pad1
-    draw::rect li [expr {$p_x + 49.8}] $p1_strip_top [expr {$xp(6) + 0.085}] $p1_pad1
-    draw::rect li [expr {$xp(0) - 0.085}] $p2_pad0 [expr {$p_x + 0.6}] $p2_strip_bottom
-    draw::rect li [expr {$p_x + 49.8}] $p2_pad0 [expr {$xp(6) + 0.085}] $p2_strip_bottom
+    lassign $dummy_strips outer_left - - outer_right
+    draw::rect li [expr {$outer_left - 0.085}] $p1_strip_top [expr {$outer_left + 0.275}] $p1_pad1
+    draw::rect li [expr {$outer_right - 0.275}] $p1_strip_top [expr {$outer_right + 0.085}] $p1_pad1
+    draw::rect li [expr {$outer_left - 0.085}] $p2_pad0 [expr {$outer_left + 0.275}] $p2_strip_bottom
+    draw::rect li [expr {$outer_right - 0.275}] $p2_pad0 [expr {$outer_right + 0.085}] $p2_strip_bottom
 
     # strips to the channels
-    foreach s {0 1 3 5 6} {
-        apply $stub $xp($s) $p1_bottom $y_vdd
-        apply $stub $xp($s) $p2_top $y_vdd_top
+    foreach x [concat $dummy_strips $xp(1) $xp(3)] {
+        apply $stub $x $p1_bottom $y_vdd
+        apply $stub $x $p2_top $y_vdd_top
     }
-    apply $stub $xp(2) $p1_bottom $y_vp
-    apply $stub $xp(4) $p1_bottom $y_ibias
+    apply $stub $xp(0) $p1_bottom $y_vp
+    apply $stub $xp(2) $p1_bottom $y_ibias
+    apply $stub $xp(4) $p1_bottom $y_vn
+    apply $stub $xp(0) $p2_top $y_vn_top
     apply $stub $xp(2) $p2_top $y_ibias_top
-    apply $stub $xp(4) $p2_top $y_vn_top
 
     # START-UP PULL-UPS
     # xs4 at the bottom next to vst, xs1 at the top next to vdd. The strips of
@@ -247,11 +265,12 @@ proc draw_adfbamp_bias {} {
     apply $line $y_vr $x_vr [expr {$xn(xn2d) + 4.725}]
     apply $line $y_vss 0 $width
     apply $line $y_vst [expr {$xn(xs5) + 2.435}] [expr {$xs6_x + 0.79}]
-    apply $line $y_vp [expr {$xn(xn2a) + 2.435}] [expr {$xs6_x + 1.435}]
-    apply $line $y_ibias $x_ibias $xp(4)
-    apply $line $y_vdd $well_left $xp(6)
+    apply $line $y_vp $xp(0) [expr {$xs6_x + 1.435}]
+    apply $line $y_ibias $x_ibias $xp(2)
+    apply $line $y_vdd $well_left $outer_right
+    apply $line $y_vn $x_vn $xp(4)
     apply $line $y_ibias_top $x_ibias $xp(2)
-    apply $line $y_vn_top $x_vn $xp(4)
+    apply $line $y_vn_top $x_vn $xp(0)
     apply $line $y_vdd_top $well_left $xs_left
 
     # vss line onto the ring at both ends
@@ -271,6 +290,7 @@ proc draw_adfbamp_bias {} {
     # vn link on metal3, from the gate bar to the upper channel
     draw::via1 $x_vn $y_vn_bar
     draw::via2 $x_vn $y_vn_bar
+    draw::via2 $x_vn $y_vn
     draw::via2 $x_vn $y_vn_top
     draw::rect m3 [expr {$x_vn - 0.2}] [expr {$y_vn_bar - 0.2}] [expr {$x_vn + 0.2}] [expr {$y_vn_top + 0.2}]
 
