@@ -576,9 +576,46 @@ Drawn blocks
 .. figure:: adfbamp.png
 
    The macro, 123.5 by 111.63 um, rendered by ``make png`` from the GDS that
-   ``layout/adfbamp.tcl`` writes, with the core (120 by 67.5 um) above and the
-   bias generator (81.2 by 41.6 um) below. Run B passes DRC, LVS, extraction
-   and the LEF on it.
+   ``layout/adfbamp.tcl`` writes, with the core (120.92 by 67.01 um) above and
+   the bias generator (81.62 by 42.41 um) below. Run B passes DRC, LVS,
+   extraction and the LEF on it.
+
+Every block is drawn from the kit's device generators, with no router. The
+blocks are joined by 21 metal4 risers between metal3 pads and tracks, with
+these via3 cuts at each end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Risers
+     - Nets
+     - via3 cuts at each end
+     - Stack under a pad end
+   * - 10 (6 vdd, 2 vss, 2 out)
+     - vdd, vss, out
+     - 4 (2 x 2)
+     - via2 2 x 2, and via1 2 x 2 where the pad has one, or two rows of 14
+       via2 and 18 via1 cuts on the stage-2 and stage-3 vdd pads
+   * - 11 (5 ibias, 2 inp, 2 v1, 2 v2)
+     - other nets
+     - 2 (1 x 2, along the riser)
+     - as the block's pad has it
+
+The ibias riser from the bias generator continues the core's riser from its
+bias diode, so that shape has three via sites of 2 cuts, and 126 via3 cuts
+are drawn in all.
+
+The bias generator's pfet mirror (xp1, xp2, xp3a and xp3b, each 8/8) is drawn
+as single 4/8 fingers, one of each device in each row. The lower row reads
+xp1 xp3a xp3b xp2 and the upper row xp2 xp3b xp3a xp1, so that all four
+devices share one centroid, and each device's two fingers carry current in
+opposite directions. A dummy finger with every terminal on vdd ends each row
+on its own diffusion, because the row's end strips are drains.
+
+Every tap ring is strapped on metal1 with mcon over its li, and opens only
+where metal1 of another net crosses it. No two contacts along any ring are
+more than 2.4 um apart. The widest spacing is on the bias generator's n-tap
+ring, across the stubs that leave its nfet row.
 
 Not covered
 -----------

@@ -113,8 +113,8 @@ proc draw_adfbamp_fb {} {
     draw::rect locali [expr {$xres + 2.44}] [expr {$yres + 4.3}] [expr {$xres + 2.74}] [expr {$ycap - 3.15}]
 
     # Straps on metal1. The bottom sides of the p-tap ring and the resistor's
-    # ring lie under the vss rail. The strip between tail and pair is open
-    # under the ftail bar, which covers it from t(2) to t(8).
+    # ring lie under the vss rail. The strip between tail and pair opens
+    # where the ftail columns cross it.
     set columns {}
     foreach x [list $d(0) $d(1) $d(5) $d(6)] {
         lappend columns [list [expr {$x - 0.115}] [expr {$x + 0.115}]]
@@ -123,7 +123,12 @@ proc draw_adfbamp_fb {} {
     draw::strap x $ypt [expr {$xpl - 0.115}] [expr {$xpr + 0.115}] $columns
     draw::strap y $xpl -0.115 [expr {$ypt + 0.115}] [list [list [expr {$yt + 1.16}] [expr {$yt + 1.39}]]] 0.415
     draw::strap y $xpr -0.115 [expr {$ypt + 0.115}] {} 0.415
-    draw::strap x $ymid $xpl $xpr [list [list [expr {$t(2) - 0.115}] [expr {$t(8) + 0.115}]]] 0.3
+    set columns {}
+    foreach x [list $t(2) $d(2) $t(4) $t(8)] {
+        lappend columns [list [expr {$x - 0.18}] [expr {$x + 0.18}]]
+    }
+    lappend columns [list [expr {$d(4) - 0.18}] [expr {$t(6) + 0.18}]]
+    draw::strap x $ymid $xpl $xpr $columns 0.3
 
     # The generators' rings, on the centre lines they draw for these sizes
     set vf_column [list [list [expr {$c1 - 0.115}] [expr {$c1 + 0.115}]]]
@@ -210,13 +215,21 @@ proc draw_adfbamp_fb {} {
     draw::rect locali [expr {$m(1) + 0.145}] [expr {$yr - 1.405}] [expr {$r(2) - 0.145}] [expr {$yr - 1.235}]
 
     # FTAIL
+    # The bar is on metal2 below the tap strip, so that the strip's strap
+    # only opens at the columns. d(4) and t(6) are 0.35 um apart and share a
+    # via.
+    set yftail [expr {$yt + 1.4}]
     foreach x [list $d(2) $d(4)] {
-        draw::rect metal1 [expr {$x - 0.115}] [expr {$yt + 1.55}] [expr {$x + 0.115}] [expr {$yp - 2.1}]
+        draw::rect metal1 [expr {$x - 0.115}] [expr {$yftail - 0.2}] [expr {$x + 0.115}] [expr {$yp - 2.1}]
     }
     foreach x [list $t(2) $t(4) $t(6) $t(8)] {
-        draw::rect metal1 [expr {$x - 0.115}] [expr {$yt + 0.6}] [expr {$x + 0.115}] [expr {$yt + 1.85}]
+        draw::rect metal1 [expr {$x - 0.115}] [expr {$yt + 0.6}] [expr {$x + 0.115}] [expr {$yftail + 0.2}]
     }
-    draw::rect metal1 [expr {$t(2) - 0.115}] [expr {$yt + 1.55}] [expr {$t(8) + 0.115}] [expr {$yt + 1.85}]
+    draw::rect metal1 [expr {$d(4) - 0.115}] [expr {$yftail - 0.2}] [expr {$t(6) + 0.115}] [expr {$yftail + 0.2}]
+    foreach x [list $t(2) $d(2) $t(4) $t(6) $t(8)] {
+        draw::contact via1 $x $yftail
+    }
+    draw::rect metal2 [expr {$t(2) - 0.13}] [expr {$yftail - 0.18}] [expr {$t(8) + 0.13}] [expr {$yftail + 0.18}]
 
     # VF
     foreach x [list $m(2) $r(1)] {
@@ -299,7 +312,7 @@ proc draw_adfbamp_fb {} {
     foreach {name layer place} [list \
             nr metal1 [list -0.1 [expr {$ywb + 0.2}] 0.1 [expr {$ywb + 0.4}]] \
             vf metal2 [list 5.0 [expr {$yvf - 0.1}] 5.4 [expr {$yvf + 0.1}]] \
-            ftail metal1 [list 0 [expr {$yt + 1.6}] 0.4 [expr {$yt + 1.8}]]] {
+            ftail metal2 [list 0 [expr {$yftail - 0.1}] 0.4 [expr {$yftail + 0.1}]]] {
         draw::area {*}$place
         label $name c $layer
         lassign $place x0 y0 x1 y1

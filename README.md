@@ -92,11 +92,11 @@ in its LEF.
 
 | Port | Direction | Layer | Pin (um) | Description |
 |---|---|---|---|---|
-| vdd | supply | met3 | x 0 to 21.39, y 108.115 to 109.715, left edge | 1.62 to 1.98 V |
-| vss | supply | met3 | x 0 to 2.34, y 77.515 to 78.715, left edge | ground, also the substrate |
+| vdd | supply | met3 | x 0 to 21.19, y 108.115 to 109.715, left edge | 1.62 to 1.98 V |
+| vss | supply | met3 | x 0 to 2.14, y 77.515 to 78.715, left edge | ground, also the substrate |
 | inp | input | met3 | x 0 to 4.34, y 70.815 to 71.415, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
 | inn | input | met3 | x 0 to 6.46, y 91.74 to 92.34, left edge | tie to out |
-| out | output | met3 | x 116.61 to 123.5, y 72.015 to 73.015, right edge | 80 to 120 pF to ground |
+| out | output | met3 | x 116.81 to 123.5, y 72.015 to 73.015, right edge | 80 to 120 pF to ground |
 
 The macro uses li1 and metal1 to metal4. Its LEF has obstructions on nwell,
 li1 and metal1 to metal4, so metal5 is free over it. vdd and vss are single
@@ -157,39 +157,53 @@ Every layout script draws from the kit's device generators through the shared
 procedures of `layout/adfbamp_draw.tcl`, one block a file, and places the
 wiring itself, with no router.
 
-- The core (`layout/adfbamp_core.tcl`, 120 um by 67.5 um) has the gain stages
-  in one row in signal order and the feedback block below them, with a
-  channel of metal3 tracks between. The input pair and the feedback block's
-  pair are common-centroid with dummies, the mirrors are interleaved with
-  dummies, the replica of M8 is its own 2/1 finger beside the reference diode,
-  the release devices sit under the pair on its own columns, the MOSCAP sits
-  beside the feedback block's mirror, and a p-tap ring surrounds the core. v1,
-  v2, vf and nr are labelled in the core's top cell.
-- The bias generator (`layout/adfbamp_bias.tcl`, 81.2 um by 41.6 um) has its
-  K = 4 units and xn1 common-centroid with dummies, the four res_high_po
-  segments side by side with a dummy at each end, the pfet mirror units in two
-  cross-coupled rows, the start-up branch beside them and its own p-tap ring.
-  vr and vst are labelled in its top cell.
+- The core (`layout/adfbamp_core.tcl`) has the gain stages in one row in
+  signal order and the feedback block below them, with a channel of metal3
+  tracks between. The input pair and the feedback block's pair are
+  common-centroid with dummies, the mirrors are interleaved with dummies, the
+  replica of M8 is its own 2/1 finger beside the reference diode, the release
+  devices sit under the pair on its own columns, the MOSCAP sits beside the
+  feedback block's mirror, and a p-tap ring surrounds the core. The ring is
+  120.5 um by 66.5 um on its centre lines, and the core's bounding box is
+  120.92 um by 67.01 um. v1, v2, vf and nr are labelled in the core's top cell.
+- The bias generator (`layout/adfbamp_bias.tcl`, 81.2 um by 41.6 um on its
+  p-tap ring, 81.62 um by 42.41 um bounding box) has its K = 4 units and xn1
+  common-centroid with dummies, the four res_high_po segments side by side
+  with a dummy at each end, the start-up branch beside the pfet mirror and its
+  own p-tap ring. The mirror is drawn in single 4/8 fingers, one of each
+  device in each row: xp1 xp3a xp3b xp2 in the lower row over xp2 xp3b xp3a
+  xp1 in the upper one, so that xp1, xp2 and the output pair share one
+  centroid. A dummy finger on its own diffusion ends each row. vr and vst are
+  labelled in its top cell.
 - The macro (`layout/adfbamp.tcl`) places both by their origins, carries
   ibias 17 um up on metal4 to the core's bias diode, clear of every out wire,
   and brings the ports to its edges. The same script writes the LEF.
+
+The 21 metal4 risers (`draw::riser`) have two via3 cuts at each end, stacked
+along the riser, and the ten on vdd, vss or out have 2 x 2. Where such a
+riser lands on a block's pad, the via2 and via1 under it are 2 x 2 as well,
+or longer arrays of two rows on the stage-2 and stage-3 vdd pads. Every tap
+ring, the generators' own rings around the resistors and the MOSCAP
+included, is strapped on metal1 (`draw::strap`) with mcon over its li and
+opens only where metal1 of another net crosses it, so that no two contacts
+along a ring are more than 2.4 um apart.
 
 Wiring capacitance of the extractions (`signoff extract`, every capacitor on
 the net summed, coupling included):
 
 | Net | Extracted | Largest part |
 |---|---|---|
-| v1 | 48.6 fF | 16.2 fF to vdd, 11.5 fF to vss, 8.0 fF to v2 |
-| v2 | 71.9 fF | 41.4 fF to vdd (the gate bars of M8), 13.0 fF to out |
-| vf | 9.1 fF | 3.5 fF to vss, 3.4 fF to v1 |
-| nr | 4.4 fF | 2.8 fF to vdd |
-| out | 82.3 fF in the macro | 28.3 fF to vss, 19.6 fF to vdd, 17.6 fF to ibias |
-| vn (bias) | 37.5 fF | |
-| vp (bias) | 34.5 fF | |
-| vr (bias) | 21.7 fF | |
+| v1 | 51.3 fF | 16.7 fF to vdd, 13.8 fF to vss, 8.0 fF to v2 |
+| v2 | 72.0 fF | 41.4 fF to vdd (the gate bars of M8), 13.0 fF to out |
+| vf | 9.6 fF | 4.3 fF to vss, 3.4 fF to v1 |
+| nr | 4.5 fF | 2.8 fF to vdd |
+| out | 83.2 fF in the macro | 29.9 fF to vss, 19.7 fF to vdd, 17.6 fF to ibias |
+| vn (bias) | 43.4 fF | |
+| vp (bias) | 36.7 fF | |
+| vr (bias) | 21.9 fF | |
 
-Run B, `signoff run` on the three configurations of kind analog at the same
-commit as run A, passes drc (Magic and KLayout), lvs and pex on the core, the
+Run B, `signoff run` on the three configurations of kind analog on this
+drawing, passes drc (Magic and KLayout), lvs and pex on the core, the
 bias generator and the macro, the macro's LEF, and the row of each block
 alone: core_phase_margin 69.2 deg, bias_startup 11.1 us and
 top_function 0.496 mV.
