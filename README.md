@@ -181,8 +181,8 @@ wiring itself, with no router.
 
 The 21 metal4 risers (`draw::riser`) have two via3 cuts at each end, stacked
 along the riser, and the ten on vdd, vss or out have 2 x 2. Where such a
-riser lands on a block's pad, the via2 and via1 under it are 2 x 2 as well,
-or longer arrays of two rows on the stage-2 and stage-3 vdd pads. Every tap
+riser lands on a block's pad, the via2 under it, and the via1 where the pad
+has one, are 2 x 2 as well, or larger arrays on the stage-2 and stage-3 pads. Every tap
 ring, the generators' own rings around the resistors and the MOSCAP
 included, is strapped on metal1 (`draw::strap`) with mcon over its li and
 opens only where metal1 of another net crosses it, so that no two contacts
