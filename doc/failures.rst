@@ -316,3 +316,48 @@ Layout of the release devices and the lvt feedback block
   layouts gave the same 4.4 fF for regular pfets at 1 um and 3.4 fF for lvt at
   0.5 um, so the length, not the route, adds it. Raising the vf bus by 0.2 um
   to win it back gained nothing on nr and added 0.5 fF to vf.
+
+Cuts, tap straps and the bias mirror
+------------------------------------
+
+- Replacing the single mcon and via1 on stage 1's ring with a 2 x 2 via1
+  dropped the mcon, and LVS found stage 1's n-well cut off from vdd. The strap's
+  mcon column now carries that link.
+- A 2 x 2 via1 centred at (0.3, -0.2) on the feedback block's vss stack left a
+  0.115 um metal1 notch to the vss column beside it (met1.2). It is centred at
+  0.2 now.
+- The feedback block's tap strip between its tail and pair could not be
+  strapped while the ftail bar covered it on metal1, which left 14 um of strip
+  without a contact. The bar moved to metal2, and the strap opens only at the
+  six device columns.
+
+Start-up kick through the bias generator
+----------------------------------------
+
+Every power-up lifts v1 above vdd (finding 27). The power-up bench reproduces
+it on the extraction at the commit with the strapped rings: on a 1 us ramp v1
+reaches vdd + 0.49 V at ss_cold and vdd + 0.70 V at ff_hot, and out overshoots
+inp by 44.5 mV at ss_cold.
+
+The cause is the bias generator's start-up. The start-up device xs6 (0.42/1)
+has vst near 1.0 to 1.5 V on its gate while the multiplier is still off, so it
+drags vp down with 20 to 35 uA until vn has charged its 240 um2 of gate and
+the sense device xs5 pulls vst low. By then every pfet of the mirror is far on,
+and the bias generator alone, into the core's bias diode, delivers a peak of
+15 to 36 uA against its 0.75 to 1.38 uA (schematic, 1 us ramp, every corner),
+with vbn up to 0.94 V against 0.57 to 0.63 V. In the core the feedback block's
+tail carries tens of times its current for about 100 ns while out is still at
+0 V and v2 at vdd, so its pair sends the whole tail into nr, the 1:4 mirror
+drives vf to 1.4 to 1.6 V, and the MOSCAP lifts v1 until the pfet drain
+junctions on v1 clamp it. The supply current peaks at 1.26 to 2.57 mA.
+
+A longer start-up device was tried on copies of the schematic. At 0.42/8 the
+peak fell to 3.6 to 9.5 uA on a 1 us ramp, start-up took 10.0 to 11.4 us from
+a 10 us ramp, and v1 rose to vdd + 0.34 to 0.40 V (tt, ss_cold, ff_hot). At
+0.42/20 the peak was 3.3 to 5.0 uA and v1 vdd + 0.30 V at tt and ff_hot, while
+the ss corners stopped at the operating point at t = 0 and gave no figure. But
+the slower bias start left the class-A output overshooting inp on the same
+ramps by up to 0.71 V (ss_cold, 0.42/8) and 0.89 V (tt, 0.42/20), because M8 then drives out with v2 low for
+microseconds before the sink and the outer loop take over.
+The start-up stays as it is until the class-AB output, whose sink follows M8,
+is in; the repair is then made on both together.
