@@ -212,7 +212,7 @@ top_function 0.496 mV.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the blocks, then runs the function, loop and step benches at tt through `signoff sim` and prints their tables |
+| `make` | draws the blocks, then runs the function, loop and step benches at tt through `signoff sim` and prints their tables, where a missed row reads "missed"; it exits 0 unless a bench cannot run or leaves a row without a figure |
 | `make test` | installs the Python packages, runs the tests of the measurement scripts, the extraction, the model and the plots, draws the blocks, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
 | `make layout` | draws the core, the bias generator and the macro with Magic into `build/layout/` (GDS and LEF, never committed), logs in `build/layout/CELL.log` |
 | `make png` | draws the blocks and renders `doc/adfbamp_core.png` and `doc/adfbamp.png` with KLayout's Python module (`$PYTHON_EXE`) |
@@ -227,9 +227,9 @@ top_function 0.496 mV.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/adfbamp.toml | models | every locked row and the project's rows, on the extractions of the core and the bias generator, and four planted faults |
+| signoff/adfbamp.toml | models | every locked row and the project's rows, on the extractions of the core and the bias generator, and three planted faults |
 | signoff/adfbamp_core.toml | analog | the drawn core: DRC, LVS, extraction, core_phase_margin, one planted fault |
-| signoff/adfbamp_bias.toml | analog | the drawn bias generator: DRC, LVS, extraction, bias_startup, one planted fault |
+| signoff/adfbamp_bias.toml | analog | the drawn bias generator: DRC, LVS, extraction, bias_startup, two planted faults |
 | signoff/adfbamp_top.toml | analog | the drawn macro: DRC, LVS, extraction, LEF, top_function |
 
 ## Blocks
@@ -251,7 +251,7 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/fb_outer_pair_swapped.patch | the layout script exchanges the feedback block's out and inp pads, so the outer loop turns positive | row function_tt, signoff/adfbamp.toml |
-| tests/faults/startup_never_released.patch | the bias generator's start-up sense device is drawn with fingers of 0.42 um (0.84 um in all, against 20 um), so the start-up branch never turns off | row startup (999 us in every run), signoff/adfbamp.toml |
+| tests/faults/startup_never_released.patch | the bias generator's start-up sense device is drawn with fingers of 0.42 um (0.84 um in all, against 20 um), so the start-up branch never turns off | row bias_startup (999 us in every run), signoff/adfbamp_bias.toml |
 | tests/faults/stage1_tail_schematic_only.patch | the stage-1 tail is set back to a whole unit in the schematic but not in the drawn core, so the model, which takes its stages from the schematic, moves and the transistors do not | row model_ugb, signoff/adfbamp.toml |
 | tests/faults/release_gates_on_vss.patch | the gates of stage 1's release devices are tied to vss in the schematic and the layout, so stage 1 never gives up below the input range | row hold_quiet, signoff/adfbamp.toml |
 | tests/faults/moscap_gate_open.patch | the riser from the MOSCAP's gate pad to v1 is left out of the layout script | lvs, signoff/adfbamp_core.toml |
