@@ -11,21 +11,23 @@ XM8 out v2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=100 ad=14.5 as=14.645 pd
 XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=4.93 pd=41.28 ps=43.86
 
 * CLASS-AB CONTROL
-* Two fingers of M8 (1:50) take their current from a 1 uA reference, and the remainder
-* is mirrored 1:50 into the sink, so the sink falls as M8 pushes and rises as it lets go,
-* with about the same gm as M8. The quiescent current is then
-* (floor + 50 Iref)/2, a ratio of vbn units at every corner.
+* Two fingers of M8 (1:50) take their current from a 1.34 uA reference and the
+* remainder is mirrored 1:30 into the sink, so the sink falls as M8 pushes and rises
+* as it lets go, with 0.6 times the gm of M8. The quiescent current is
+* (floor + 30 Iref)/1.6, a ratio of vbn devices at every corner. At r = 1 the
+* replica took the whole reference once M8 passed 1.7 times its quiescent current,
+* and out rang by 17 mV after the hand-over of a 1 ms supply ramp.
 XM30 na v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM31 na v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM32 na vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units
+XM32 na vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ 2.5 um fingers carry 1.34 times a pair of units
 
 * REMAINDER MIRROR
-* The regular-Vt diode holds the replica drain 1.0 to 1.1 V below vdd, near the
-* 0.72 to 1.08 V across M8, so the replica tracks M8 within 4% at every corner.
-* Two units in the nfet diode against fifty in the sink keep that node's pole near
-* 2 MHz, under the local loop's crossing.
-XM33 na na vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM34 ng na vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* lvt, so the diode still carries the reference at 0.92 V of supply when the bias
+* starts (a regular-Vt diode let out rise 29 mV there at ss_cold). The replica
+* drain sits 0.47 to 0.71 V below vdd against 0.72 to 1.08 V across M8, which
+* keeps the replica within 4.2% of M8 at every corner.
+XM33 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM34 ng na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XM35 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM36 out ng vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=50 ad=14.5 as=14.79 pd=129 ps=131.58
+XM36 out ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=30 ad=8.7 as=8.99 pd=77.4 ps=79.98
 .ends adfbamp_stage3
