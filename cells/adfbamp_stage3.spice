@@ -7,7 +7,7 @@ XM8 out v2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=100 ad=14.5 as=14.645 pd
 
 * SINK FLOOR
 * sixteen 0.5 uA units, about a quarter of the quiescent current, which the control
-* only adds to, so the sink holds out while v2 sits low as the bias starts
+* only adds to, so the sink never starves while v2 sits low as the bias starts
 XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=4.93 pd=41.28 ps=43.86
 
 * CLASS-AB CONTROL
@@ -28,6 +28,6 @@ XM32 na vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=2 ad=0.725 as=1.45 pd=5.5
 * keeps the replica within 4.2% of M8 at every corner.
 XM33 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM34 ng na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM35 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM35 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units against thirty put the sink path's pole near 6 MHz
 XM36 out ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=30 ad=8.7 as=8.99 pd=77.4 ps=79.98
 .ends adfbamp_stage3
