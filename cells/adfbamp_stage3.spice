@@ -1,10 +1,33 @@
 .subckt adfbamp_stage3 vdd vss v2 out vbn
 
 * OUTPUT DEVICE
-* 50 fingers of 2/1, so that one finger in the feedback block is an exact 1:50 replica
-XM8 out v2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=50 ad=14.5 as=14.79 pd=129 ps=131.58
+* 100 fingers of 1/1, so that every replica here and in the feedback block is a whole
+* finger of it. A 2/1 finger carries only 1.1 times a 1/1 finger at the same gate.
+XM8 out v2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=100 ad=14.5 as=14.645 pd=158 ps=159.58
 
-* SINK
-* sixty 0.5 uA units, 30 uA for the falling slew at ss_cold
-XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=60 ad=17.4 as=17.69 pd=149.28 ps=151.77
+* SINK FLOOR
+* sixteen 0.5 uA units, about a quarter of the quiescent current, which the control
+* only adds to, so the sink never starves while v2 sits low as the bias starts
+XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=4.93 pd=41.28 ps=43.86
+
+* CLASS-AB CONTROL
+* Two fingers of M8 (1:50) take their current from a 1.34 uA reference and the
+* remainder is mirrored 1:30 into the sink, so the sink falls as M8 pushes and rises
+* as it lets go, with 0.6 times the gm of M8. The quiescent current is
+* (floor + 30 Iref)/1.6, a ratio of vbn devices at every corner. At r = 1 the
+* replica took the whole reference once M8 passed 1.7 times its quiescent current,
+* and out rang by 17 mV after the hand-over of a 1 ms supply ramp.
+XM30 na v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM31 na v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM32 na vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ 2.5 um fingers carry 1.34 times a pair of units
+
+* REMAINDER MIRROR
+* lvt, so the diode still carries the reference at 0.92 V of supply when the bias
+* starts (a regular-Vt diode let out rise 29 mV there at ss_cold). The replica
+* drain sits 0.47 to 0.71 V below vdd against 0.72 to 1.08 V across M8, which
+* keeps the replica within 4.2% of M8 at every corner.
+XM33 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM34 ng na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM35 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units against thirty put the sink path's pole near 6 MHz
+XM36 out ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=30 ad=8.7 as=8.99 pd=77.4 ps=79.98
 .ends adfbamp_stage3
