@@ -2,7 +2,7 @@ adfbamp input held outside its range, reached from 0.9 V and back through 10 kOh
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
-.param cload=100p vhold=0.5
+.param heavy=0 cload=100p vhold=0.5
 
 * SUPPLY RAMP
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -12,8 +12,13 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vsrc src 0 pwl(0 0.9 30u 0.9 31u {vhold} 61u {vhold} 62u 0.9)
 rsrc src inp 10k
 
+* LOAD RANGE
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
 * BUFFER AND LOAD
-xdut vdd 0 inp out out adfbamp
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 {cload}
 
 .save v(inp) v(out) i(vdd)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -97,12 +98,14 @@ DECK = """adfbamp loop cut at the stage-2 gate, {kind} injection
 .options num_threads=1
 .include {header}
 .include {netlist}
-.param acv={acv} aci={aci}
+.param acv={acv} aci={aci} heavy={heavy}
 
 vdd vdd 0 {{vdd}}
 vsrc src 0 0.9
 rsrc src inp 10k
-xdut vdd 0 inp out out adfbamp
+eheavy hdrive 0 vdd 0 {{heavy}}
+rheavy hdrive heavy 1k
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 {cload}
 
 .control
@@ -126,7 +129,7 @@ quit 0
 """
 
 
-def simulate(folder, header, netlist, path, cload, points):
+def simulate(folder, header, netlist, path, cload, points, heavy="0"):
     hierarchy = ".".join(["xdut"] + path)
     # The driver side is found from the load side less the injected voltage, because v1 is
     # a port of the subcircuit and its node name belongs to the level above.
@@ -138,7 +141,7 @@ def simulate(folder, header, netlist, path, cload, points):
         if table.exists():
             table.unlink()
         deck = DECK.format(kind=kind, header=header, netlist=netlist, acv=acv, aci=aci,
-                           cload=cload, points=points, table=table.name, **names)
+                           cload=cload, points=points, heavy=heavy, table=table.name, **names)
         text = run_ngspice(folder, f"local_{kind}", deck)
         for line in text.splitlines():
             if line.startswith("out_dc_mv = "):
@@ -228,6 +231,7 @@ def main(argv=None):
         header = environment("SIGNOFF_HEADER")
         netlist = Path(environment("SIGNOFF_NETLIST"))
         cload = environment("SIGNOFF_CLOAD")
+        heavy = os.environ.get("SIGNOFF_HEAVY", "0")
         try:
             parents = [path.read_text() for path in PARENTS]
             source = netlist.read_text()
@@ -239,7 +243,7 @@ def main(argv=None):
         print(f"moved_gates = {moved}")
         print(f"cut in {holder} at xdut.{'.'.join(path)}", file=sys.stderr)
 
-        tables = simulate(folder, header, edited.name, path, cload, args.points)
+        tables = simulate(folder, header, edited.name, path, cload, args.points, heavy)
         frequency = tables["voltage"]["frequency"]
         gain = combine(tables["voltage"], tables["current"])
         write_loop(folder / "local.txt", frequency, gain)

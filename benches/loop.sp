@@ -2,12 +2,17 @@ adfbamp loop gain, broken at the inverting input, into cload
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
-.param cload=100p
+.param heavy=0 cload=100p
 
 vdd vdd 0 {vdd}
 vsrc src 0 0.9
 rsrc src inp 10k
-xdut vdd 0 inp inn out adfbamp
+* LOAD RANGE
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
+xdut vdd 0 inp inn out heavy adfbamp
 cl out 0 {cload}
 
 * LOOP BREAK

@@ -2,6 +2,12 @@ adfbamp input noise of the closed-loop buffer at 1 kHz, inp at 0.9 V through 10 
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
+.param heavy=0
+
+* LOAD RANGE
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
 
 * SOURCE, BUFFER AND LOAD
 * The 10 kOhm source resistor is part of the application, so its thermal noise
@@ -9,7 +15,7 @@ adfbamp input noise of the closed-loop buffer at 1 kHz, inp at 0.9 V through 10 
 vdd vdd 0 {vdd}
 vsrc src 0 dc 0.9 ac 1
 rsrc src inp 10k
-xdut vdd 0 inp out out adfbamp
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 100p
 
 .control

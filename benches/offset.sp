@@ -2,15 +2,20 @@ adfbamp input offset from power-up, inp at vin through 10 kOhm
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
-.param vin=0.9
+.param heavy=0 vin=0.9
 
 * SUPPLY RAMP AND SOURCE
 vdd vdd 0 pwl(0 0 10u {vdd})
 vsrc src 0 {vin}
 rsrc src inp 10k
 
+* LOAD RANGE
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
 * BUFFER AND LOAD
-xdut vdd 0 inp out out adfbamp
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 100p
 
 .save v(inp) v(out) v(xdut.xcore.v1) v(xdut.xcore.vf)

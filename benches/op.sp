@@ -2,12 +2,17 @@ adfbamp operating point at vin through 10 kOhm, node voltages, device regions an
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
-.param vin=0.9
+.param heavy=0 vin=0.9
 
 vdd vdd 0 {vdd}
 vsrc src 0 {vin}
 rsrc src inp 10k
-xdut vdd 0 inp out out adfbamp
+* LOAD RANGE
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 100p
 
 .control
@@ -125,7 +130,7 @@ let moscap_vth_mv = 1000*@m.xdut.xcore.xf.xmc.msky130_fd_pr__nfet_01v8[vth]
 let moscap_margin_mv = v1_mv - vf_mv - moscap_vth_mv
 let moscap_ff = 1e15*@m.xdut.xcore.xf.xmc.msky130_fd_pr__nfet_01v8[cgg]
 let iref = @m.xdut.xcore.xf.xm12.msky130_fd_pr__nfet_01v8_lvt[id]
-let ireplica = @m.xdut.xcore.xf.xm14.msky130_fd_pr__pfet_01v8[id]
+let ireplica = @m.xdut.xcore.xf.xm14.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xf.xm34.msky130_fd_pr__pfet_01v8_lvt[id]
 let replica_ratio = ireplica/iref
 let diode_ua = 1e6*@m.xdut.xcore.xf.xm15.msky130_fd_pr__pfet_01v8_lvt[id]
 let iref_minus_ir_ua = 1e6*(iref - ireplica)
@@ -140,6 +145,38 @@ echo "replica_ratio = $&replica_ratio"
 echo "diode_ua = $&diode_ua"
 echo "iref_minus_ir_ua = $&iref_minus_ir_ua"
 echo "spare_min_mv = $&spare_min_mv"
+
+* LOAD RANGE
+* Currents into nr: the fixed finger, the steered finger and the replacement.
+* The replica's share counts the fixed finger and the steered finger's part in nr.
+let finger_ua = 1e6*@m.xdut.xcore.xf.xm14.msky130_fd_pr__pfet_01v8[id]
+let steered_finger_ua = 1e6*@m.xdut.xcore.xf.xm14b.msky130_fd_pr__pfet_01v8[id]
+let finger_to_nr_ua = 1e6*@m.xdut.xcore.xf.xm34.msky130_fd_pr__pfet_01v8_lvt[id]
+let replacement_ua = 1e6*@m.xdut.xcore.xf.xm40.msky130_fd_pr__pfet_01v8[id]
+let replacement_to_nr_ua = 1e6*@m.xdut.xcore.xf.xm36.msky130_fd_pr__pfet_01v8_lvt[id]
+let steered_to_nr_ua = finger_to_nr_ua + replacement_to_nr_ua
+let tail_fixed_ua = 1e6*@m.xdut.xcore.x1.xm5.msky130_fd_pr__nfet_01v8[id]
+let tail_segment_ua = 1e6*@m.xdut.xcore.x1.xm31.msky130_fd_pr__nfet_01v8[id]
+let tail_ua = tail_fixed_ua + tail_segment_ua
+let node_heavy_mv = 1000*v(heavy)
+let node_ramp_mv = 1000*v(xdut.xcore.ramp)
+let node_vmid_mv = 1000*v(xdut.xcore.vmid)
+let node_rd_mv = 1000*v(xdut.xcore.xf.rd)
+let node_rs_mv = 1000*v(xdut.xcore.xf.rs)
+echo "finger_ua = $&finger_ua"
+echo "steered_finger_ua = $&steered_finger_ua"
+echo "finger_to_nr_ua = $&finger_to_nr_ua"
+echo "replacement_ua = $&replacement_ua"
+echo "replacement_to_nr_ua = $&replacement_to_nr_ua"
+echo "steered_to_nr_ua = $&steered_to_nr_ua"
+echo "tail_fixed_ua = $&tail_fixed_ua"
+echo "tail_segment_ua = $&tail_segment_ua"
+echo "tail_ua = $&tail_ua"
+echo "node_heavy_mv = $&node_heavy_mv"
+echo "node_ramp_mv = $&node_ramp_mv"
+echo "node_vmid_mv = $&node_vmid_mv"
+echo "node_rd_mv = $&node_rd_mv"
+echo "node_rs_mv = $&node_rs_mv"
 echo "least spare: $spare_min_device"
 .endc
 .end

@@ -2,11 +2,17 @@ adfbamp supply rejection, AC on vdd, inp at 0.9 V through 10 kOhm into 100 pF
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
+.param heavy=0
 
 vdd vdd 0 dc {vdd} ac 1
 vsrc src 0 0.9
 rsrc src inp 10k
-xdut vdd 0 inp out out adfbamp
+* LOAD RANGE
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 100p
 
 .control

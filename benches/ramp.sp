@@ -2,7 +2,7 @@ adfbamp power-up by a supply ramp over tramp, inp at vdd/2 through 10 kOhm into 
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
-.param cload=120p tramp=1m
+.param heavy=0 cload=120p tramp=1m
 .csparam tramp={tramp}
 
 * SUPPLY RAMP
@@ -15,8 +15,13 @@ vdiv div 0 pwl(0 0 {tramp} {vdd})
 rtop div inp 20k
 rbottom inp 0 20k
 
+* LOAD RANGE
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
 * BUFFER AND LOAD
-xdut vdd 0 inp out out adfbamp
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 {cload}
 
 .save v(vdd) v(inp) v(out) i(vdd)

@@ -2,12 +2,18 @@ adfbamp bias start-up from a supply ramp
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
+.param heavy=0
 
 * SUPPLY RAMP, INPUT AND LOAD
 vdd vdd 0 pwl(0 0 10u {vdd})
 vin in 0 0.9
 rin in inp 10k
-xdut vdd 0 inp out out adfbamp
+* LOAD RANGE
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
+xdut vdd 0 inp out out heavy adfbamp
 cload out 0 100p
 
 .control

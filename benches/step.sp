@@ -2,7 +2,7 @@ adfbamp step response, 0.8 to 1.0 to 0.8 V through 10 kOhm into cload
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
-.param cload=100p
+.param heavy=0 cload=100p
 
 * SUPPLY RAMP
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -12,8 +12,13 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vsrc src 0 pwl(0 0.8 40u 0.8 41u 1.0 80u 1.0 81u 0.8)
 rsrc src inp 10k
 
+* LOAD RANGE
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
 * BUFFER AND LOAD
-xdut vdd 0 inp out out adfbamp
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 {cload}
 
 * Node voltages only, so that the deck runs on the extracted core. The MOSCAP's

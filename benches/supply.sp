@@ -2,14 +2,19 @@ adfbamp supply rejection from 10 Hz to 10 MHz and a 50 mV supply step in 1 us, i
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
-.param cload=100p
+.param heavy=0 cload=100p
 .csparam supply={vdd}
 
 * The step source rides on the supply, so the same deck serves both runs.
 vdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 60u {vdd} 61u {vdd + 0.05} 120u {vdd + 0.05})
 vsrc src 0 0.9
 rsrc src inp 10k
-xdut vdd 0 inp out out adfbamp
+* LOAD RANGE
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 {cload}
 
 .control

@@ -1,4 +1,4 @@
-.subckt adfbamp_fb vdd vss out inp v2 v1 vbn vf nr
+.subckt adfbamp_fb vdd vss out inp v2 v1 vbn vf nr ramp vmid
 
 * OUTER SENSE PAIR
 * out against inp, both equal at DC, so the pair stays balanced at every corner.
@@ -13,9 +13,28 @@ XM12 nr inp ftail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20
 XM13 ftail vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=2.32 as=2.32 pd=19.09 ps=19.09
 
 * INNER SENSE
-* one finger of the output device (1:50), drain on the reference side, so its current
-* is subtracted from the diode (x about 0.6/1.75)
-XM14 nr v2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two whole 1/1 fingers of the output device (1:50 together), drains on the reference
+* side, so their current is subtracted from the diode (x about 0.6/1.75)
+XM14 nr v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM14B rd v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light range only
+
+* RANGE STEERING
+* The heavy range turns XM14B away from nr and a fixed current of the same size in,
+* so the DC current into nr holds. Both move by steering pairs on ramp against vmid,
+* with the ramp's devices on opposite sides, so their shares change at the same
+* instant and the sum into nr holds through the ramp. lvt, so the shared sources
+* stay above nr. 1 um long, because at 0.5 um the devices that drain to vss took a
+* larger share through their drain voltage and the sum dipped by half at the crossing.
+XM34 nr ramp rd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM35 vss vmid rd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM36 nr vmid rs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM37 vss ramp rs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* REPLACEMENT CURRENT
+* half a unit mirrored up, sized to XM14B's quiescent current
+XM38 pr vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM39 pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM40 rs pr vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=1 ad=0.94 as=0.94 pd=7.08 ps=7.08
 
 * REFERENCE DIODE AND 1:4 MIRROR
 * lvt, which lifts nr by 0.4 V at ss_cold, so the pair stays saturated with inp up

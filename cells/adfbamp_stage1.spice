@@ -1,4 +1,4 @@
-.subckt adfbamp_stage1 vdd vss inp inn v1 vbn
+.subckt adfbamp_stage1 vdd vss inp inn v1 vbn hb
 
 * INPUT PAIR
 * 25 um2 each for the offset budget, deep weak inversion at 0.25 uA
@@ -11,8 +11,12 @@ XM3 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 ad=8.7 as=8.7 pd=60.58 
 XM4 v1 nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * TAIL
-* half a 0.5 uA unit, so gm1 came down with the feedback block's gain and GBW held
-XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Half a 0.5 uA unit in the light range, so gm1 came down with the feedback block's
+* gain and GBW held. The heavy range opens the switch and keeps the fixed segment
+* alone, so gm1 falls to 0.45 times in weak inversion.
+XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.77 l=4 ad=0.22 as=0.22 pd=2.12 ps=2.12 $ fixed segment
+XM31 seg vbn vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=4 ad=0.27 as=0.27 pd=2.44 ps=2.44 $ switched segment
+XM32 tail hb seg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while heavy is low
 
 * LOW-INPUT RELEASE
 * Below the input range two devices on vbn take the tail from the pair, so stage 1
