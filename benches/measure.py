@@ -337,6 +337,50 @@ def measure_ramp(args):
             ("final_error_mv", float(out[-1] - data["vin"][-1]) * 1e3)]
 
 
+# RANGE CHANGE
+
+def measure_range(args):
+    toggles = args.toggles
+    if np.any(np.diff(toggles) <= 0) or toggles[-1] >= args.stop:
+        raise MeasureError("range: the toggles must increase and end before the stop time")
+    if not args.window > 0 or not args.band > 0:
+        raise MeasureError("range: --window and --band must be positive")
+    data = read_table(default_path("range", args.file), "time", real=["pin", "supply", "out"])
+    time, pin, supply, out = data["time"], data["pin"], data["supply"], data["out"]
+    settled = args.window * US
+
+    figures = []
+    moves, recoveries = [], []
+    for index, toggle in enumerate(toggles):
+        number = index + 1
+        label = f"range: toggle {number}"
+        end = toggles[index + 1] if number < len(toggles) else args.stop
+        if end - toggle <= 2 * settled:
+            raise MeasureError(f"{label}: window shorter than twice --window")
+
+        # The pin must change state at the toggle: low to high first, then back.
+        rising = index % 2 == 0
+        before = mean(time, pin, toggle - settled, toggle, label) / \
+            mean(time, supply, toggle - settled, toggle, label)
+        after = mean(time, pin, end - settled, end, label) / mean(time, supply, end - settled, end, label)
+        if (rising and not (before < 0.1 and after > 0.9)) or \
+                (not rising and not (before > 0.9 and after < 0.1)):
+            raise MeasureError(f"{label}: heavy goes from {before:.2f} to {after:.2f} of vdd, "
+                               f"expected a {'rise' if rising else 'fall'}")
+
+        old = mean(time, out, toggle - settled, toggle, label)
+        new = mean(time, out, end - settled, end, label)
+        _, moved = window(time, out, toggle, end, label)
+        move = float(np.max(np.abs(moved - old)))
+        recover = (settle_time(time, out, toggle, end, new, args.band * 1e-3, label) - toggle) / US
+        moves.append(move)
+        recoveries.append(recover)
+        figures += [(f"glitch_mv_{number}", move * 1e3), (f"recover_us_{number}", recover),
+                    (f"shift_mv_{number}", (new - old) * 1e3)]
+
+    return [("glitch_mv", max(moves) * 1e3), ("recover_us", max(recoveries))] + figures
+
+
 # COMMAND LINE
 
 def times(text):
@@ -401,7 +445,15 @@ def parser():
     ramp.add_argument("--from-vdd", type=number, default=0.9, help="supply level that starts the count, V")
     ramp.set_defaults(measure=measure_ramp)
 
-    for sub in (loop, step, startup, function, hold, ramp):
+    change = kinds.add_parser("range", help="heavy toggled while running, from range.txt")
+    change.add_argument("--toggles", type=times, required=True, help="heavy edge start times, s")
+    change.add_argument("--stop", type=number, required=True, help="end of the run, s")
+    change.add_argument("--window", type=number, default=5.0,
+                        help="settled windows before each toggle and at the end, us")
+    change.add_argument("--band", type=number, default=0.9, help="recovery band about the new level, mV")
+    change.set_defaults(measure=measure_range)
+
+    for sub in (loop, step, startup, function, hold, ramp, change):
         sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
     return main
 
