@@ -372,7 +372,12 @@ def measure_range(args):
         new = mean(time, out, end - settled, end, label)
         _, moved = window(time, out, toggle, end, label)
         move = float(np.max(np.abs(moved - old)))
-        recover = (settle_time(time, out, toggle, end, new, args.band * 1e-3, label) - toggle) / US
+        # An output still moving in the final window has no settled level to come back to.
+        _, last = window(time, out, end - settled, end, label)
+        if np.ptp(last) > args.band * 1e-3:
+            recover = 999.0
+        else:
+            recover = (settle_time(time, out, toggle, end, new, args.band * 1e-3, label) - toggle) / US
         moves.append(move)
         recoveries.append(recover)
         figures += [(f"glitch_mv_{number}", move * 1e3), (f"recover_us_{number}", recover),

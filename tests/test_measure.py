@@ -629,6 +629,7 @@ VALID = {
     "function": lambda tmp_path: function_file(tmp_path, (0, 0, 0)),
     "hold": lambda tmp_path: hold_file(tmp_path),
     "ramp": lambda tmp_path: ramp_file(tmp_path),
+    "range": lambda tmp_path: range_file(tmp_path),
 }
 OPTIONS = {
     "loop": [],
@@ -637,6 +638,7 @@ OPTIONS = {
     "function": ["--levels", ",".join(map(str, LEVEL_ENDS)), "--quiet-end", "88e-6"],
     "hold": ["--hold", "61e-6", "--back", "62e-6"],
     "ramp": [],
+    "range": ["--toggles", "60e-6,120e-6", "--stop", "180e-6"],
 }
 KINDS = list(VALID)
 
@@ -734,6 +736,7 @@ def test_not_a_number_fails(tmp_path, kind, value):
     ("function", "vin"), ("function", "out"), ("function", "idd"),
     ("hold", "vin"), ("hold", "out"), ("hold", "idd"),
     ("ramp", "supply"), ("ramp", "out"), ("ramp", "idd"),
+    ("range", "pin"), ("range", "supply"), ("range", "out"),
 ])
 def test_missing_column_fails(tmp_path, kind, column):
     path = VALID[kind](tmp_path)
@@ -743,7 +746,8 @@ def test_missing_column_fails(tmp_path, kind, column):
 
 @pytest.mark.parametrize("kind, scale", [("loop", "time"), ("step", "frequency"),
                                          ("startup", "index"), ("function", "frequency"),
-                                         ("hold", "frequency"), ("ramp", "frequency")])
+                                         ("hold", "frequency"), ("ramp", "frequency"),
+                                         ("range", "frequency")])
 def test_wrong_scale_fails(tmp_path, kind, scale):
     path = VALID[kind](tmp_path)
     edit_lines(path, lambda lines: [lines[0].replace(lines[0].split()[0], scale, 1)] + lines[1:])
@@ -884,3 +888,95 @@ def test_ramp_peak(tmp_path):
 
 def test_ramp_supply_short_of_start_fails(tmp_path):
     assert failed(ramp(ramp_file(tmp_path, supply_end=0.8)))
+
+
+# RANGE CHANGE
+
+TOGGLES = (60e-6, 120e-6)
+RANGE_STOP = 180e-6
+
+
+def range_file(tmp_path, bumps=((5e-3, 2e-6), (-5e-3, 2e-6)), shifts=(0.5e-3, -0.5e-3), falling_first=False,
+               supply=1.8, ripple=0.0):
+    """out at 0.9 V, with at each toggle a step to a new level and a decaying bump on top."""
+    time = np.arange(9001) * 20e-9
+    rise, fall = (TOGGLES[1], TOGGLES[0]) if falling_first else TOGGLES
+    pin = supply * np.interp(time, [0, rise, rise + 1e-6, fall, fall + 1e-6, RANGE_STOP],
+                             [0, 0, 1, 1, 0, 0])
+    if falling_first:
+        pin = supply - pin
+    out = 0.9 + ripple / 2 * np.sin(2 * np.pi * time / 4e-6) * (time > TOGGLES[0])
+    for toggle, (size, tau), shift in zip(TOGGLES, bumps, shifts):
+        after = np.clip(time - toggle, 0, None)
+        out = out + shift * (1 - np.exp(-after / 0.2e-6)) + size * (after / tau) * np.exp(1 - after / tau)
+    return write_table(tmp_path / "range.txt", [("time", time), ("pin", pin),
+                                                ("supply", np.full_like(time, supply)), ("out", out)])
+
+
+def change(path, *options):
+    return run("range", "--file", str(path), "--toggles", ",".join(map(str, TOGGLES)),
+               "--stop", str(RANGE_STOP), *options)
+
+
+def bump_recovery(size, tau, band=0.9e-3):
+    """Last time after the toggle at which size (t/tau) e^(1 - t/tau) falls through band."""
+    t = np.linspace(tau, 40 * tau, 200001)
+    return t[np.nonzero(size * (t / tau) * np.exp(1 - t / tau) > band)[0][-1]] / 1e-6
+
+
+def test_range_glitch_and_recovery(tmp_path):
+    values = figures(change(range_file(tmp_path, shifts=(0, 0))))
+    assert values["glitch_mv_1"] == pytest.approx(5, rel=1e-3)
+    assert values["glitch_mv_2"] == pytest.approx(5, rel=1e-3)
+    assert values["recover_us_1"] == pytest.approx(bump_recovery(5e-3, 2e-6), abs=0.03)
+    assert values["shift_mv_1"] == pytest.approx(0, abs=1e-3)
+
+
+def test_range_glitch_counts_from_the_old_level(tmp_path):
+    values = figures(change(range_file(tmp_path, bumps=((1e-6, 2e-6), (1e-6, 2e-6)), shifts=(3e-3, -3e-3))))
+    assert values["glitch_mv_1"] == pytest.approx(3, rel=1e-2)
+    assert values["shift_mv_1"] == pytest.approx(3, rel=1e-2)
+    assert values["shift_mv_2"] == pytest.approx(-3, rel=1e-2)
+
+
+@pytest.mark.parametrize("bumps", [((8e-3, 2e-6), (3e-3, 1e-6)), ((3e-3, 1e-6), (8e-3, 2e-6))])
+def test_range_worst_toggle(tmp_path, bumps):
+    values = figures(change(range_file(tmp_path, bumps=bumps, shifts=(0, 0))))
+    assert values["glitch_mv"] == pytest.approx(8, rel=1e-3)
+    assert values["recover_us"] == pytest.approx(bump_recovery(8e-3, 2e-6), abs=0.03)
+
+
+@pytest.mark.parametrize("size", [4e-3, -4e-3])
+def test_range_sign_of_the_bump(tmp_path, size):
+    values = figures(change(range_file(tmp_path, bumps=((size, 2e-6), (size, 2e-6)), shifts=(0, 0))))
+    assert values["glitch_mv"] == pytest.approx(4, rel=1e-3)
+
+
+def test_range_band_option(tmp_path):
+    path = range_file(tmp_path, shifts=(0, 0))
+    assert figures(change(path, "--band", "1.8"))["recover_us_1"] == \
+        pytest.approx(bump_recovery(5e-3, 2e-6, 1.8e-3), abs=0.03)
+
+
+def test_range_quiet_output_recovers_at_once(tmp_path):
+    values = figures(change(range_file(tmp_path, bumps=((0.1e-3, 2e-6), (0.1e-3, 2e-6)), shifts=(0, 0))))
+    assert values["recover_us"] == 0
+
+
+def test_range_pin_falling_first_fails(tmp_path):
+    assert failed(change(range_file(tmp_path, falling_first=True)))
+
+
+def test_range_ringing_never_recovers(tmp_path):
+    values = figures(change(range_file(tmp_path, ripple=4e-3)))
+    assert values["recover_us"] == 999
+
+
+def test_range_swapped_toggles_fail(tmp_path):
+    assert failed(run("range", "--file", str(range_file(tmp_path)), "--toggles", "120e-6,60e-6",
+                      "--stop", str(RANGE_STOP)))
+
+
+def test_range_stop_beyond_data_fails(tmp_path):
+    assert failed(run("range", "--file", str(range_file(tmp_path)), "--toggles", "60e-6,120e-6",
+                      "--stop", "200e-6"))
