@@ -7,6 +7,7 @@ adfbamp loop gain, broken at the inverting input, into cload
 vdd vdd 0 {vdd}
 vsrc src 0 0.9
 rsrc src inp 10k
+
 * LOAD RANGE
 * heavy follows the supply, through a gate driver's resistance
 eheavy hdrive 0 vdd 0 {heavy}

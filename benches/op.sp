@@ -7,6 +7,7 @@ adfbamp operating point at vin through 10 kOhm, node voltages, device regions an
 vdd vdd 0 {vdd}
 vsrc src 0 {vin}
 rsrc src inp 10k
+
 * LOAD RANGE
 * heavy follows the supply, through a gate driver's resistance
 eheavy hdrive 0 vdd 0 {heavy}

@@ -7,6 +7,7 @@ adfbamp supply rejection, AC on vdd, inp at 0.9 V through 10 kOhm into 100 pF
 vdd vdd 0 dc {vdd} ac 1
 vsrc src 0 0.9
 rsrc src inp 10k
+
 * LOAD RANGE
 * heavy follows the supply, through a gate driver's resistance
 eheavy hdrive 0 vdd 0 {heavy}

@@ -8,6 +8,7 @@ adfbamp bias start-up from a supply ramp
 vdd vdd 0 pwl(0 0 10u {vdd})
 vin in 0 0.9
 rin in inp 10k
+
 * LOAD RANGE
 * heavy follows the supply, through a gate driver's resistance
 eheavy hdrive 0 vdd 0 {heavy}

@@ -9,6 +9,7 @@ adfbamp supply rejection from 10 Hz to 10 MHz and a 50 mV supply step in 1 us, i
 vdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 60u {vdd} 61u {vdd + 0.05} 120u {vdd + 0.05})
 vsrc src 0 0.9
 rsrc src inp 10k
+
 * LOAD RANGE
 * heavy follows the supply, through a gate driver's resistance
 eheavy hdrive 0 vdd 0 {heavy}
