@@ -2,7 +2,7 @@ adfbamp brown-out, the supply down to 0.9 V for 300 us and back in 10 us, inp at
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
-.param cload=120p
+.param heavy=0 cload=120p
 
 * SUPPLY
 * up in 10 us, down from 50 to 60 us, at 0.9 V until 360 us, back by 370 us
@@ -12,8 +12,12 @@ vdd vdd 0 pwl(0 0 10u {vdd} 50u {vdd} 60u 0.9 360u 0.9 370u {vdd})
 vsrc src 0 0.9
 rsrc src inp 10k
 
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
 * BUFFER AND LOAD
-xdut vdd 0 inp out out adfbamp
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 {cload}
 
 .save v(vdd) v(inp) v(out) v(xdut.xcore.v1) v(xdut.xcore.vf) i(vdd)

@@ -2,7 +2,7 @@ adfbamp power-up by a supply ramp over tramp, inp at 0.9 V through 10 kOhm into 
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
-.param cload=120p tramp=1u
+.param heavy=0 cload=120p tramp=1u
 .csparam tramp={tramp}
 
 * SUPPLY RAMP
@@ -12,8 +12,12 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vsrc src 0 0.9
 rsrc src inp 10k
 
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
 * BUFFER AND LOAD
-xdut vdd 0 inp out out adfbamp
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 {cload}
 
 .save v(vdd) v(inp) v(out) v(xdut.xcore.v1) v(xdut.xcore.vf) i(vdd)
