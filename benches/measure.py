@@ -79,7 +79,13 @@ def along(values, segments, fractions):
 
 def measure_loop(args):
     data = read_table(default_path("loop", args.file), "frequency", complex_=["t"])
-    return loop_figures(data["frequency"], data["t"])
+    figures = loop_figures(data["frequency"], data["t"])
+    if args.proof is None:
+        return figures
+    low = read_table(default_path("loop_low", args.low_file), "frequency", complex_=["t"])
+    ugb_low = dict(loop_figures(low["frequency"], low["t"]))["ugb_khz"]
+    ratio = range_ratio(dict(figures)["ugb_khz"], ugb_low, args.proof, "loop")
+    return figures + [("ugb_low_khz", ugb_low), ("ugb_ratio", ratio)]
 
 
 def loop_figures(frequency, gain):
@@ -126,6 +132,31 @@ def loop_figures(frequency, gain):
             ("pm_deg", margins.min()),
             ("gain_margin_db", gain_margin),
             ("crossings", int(segments.size))]
+
+
+# RANGE PROOF
+# A heavy-range bench also runs its circuit with heavy low, and its figures stand
+# only if the loop's unity-gain bandwidth with heavy as given is at most a set
+# share of that one.
+
+def range_ratio(given, low, max_ratio, label):
+    if not 0 < max_ratio < 1:
+        raise MeasureError(f"{label}: --proof must lie between 0 and 1")
+    ratio = given / low
+    if ratio > max_ratio:
+        raise MeasureError(f"{label}: unity-gain bandwidth {given:.4g} kHz is {ratio:.3f} of the "
+                           f"{low:.4g} kHz with heavy low, above {max_ratio:g}, so the range "
+                           "change does not show")
+    return ratio
+
+
+def range_proof(given_path, low_path, max_ratio, label):
+    ugb = []
+    for kind, path in (("loop", given_path), ("loop_low", low_path)):
+        data = read_table(default_path(kind, path), "frequency", complex_=["t"])
+        ugb.append(dict(loop_figures(data["frequency"], data["t"]))["ugb_khz"])
+    return [("proof_ugb_khz", ugb[0]), ("proof_ugb_low_khz", ugb[1]),
+            ("ugb_ratio", range_ratio(ugb[0], ugb[1], max_ratio, label))]
 
 
 # STEP RESPONSE
@@ -189,6 +220,8 @@ def measure_step(args):
     figures = [("settle_us", max(settles) / US),
                ("reversal_mv", max(reversals) * 1e3),
                ("ring_mv", max(rings) * 1e3)]
+    if args.proof is not None:
+        figures += range_proof(args.loop_file, args.low_file, args.proof, "step")
     for number, overshoot, vf_min, vgc_min in per_edge:
         figures += [(f"overshoot_mv_{number}", overshoot * 1e3),
                     (f"vf_min_mv_{number}", vf_min * 1e3),
@@ -275,6 +308,23 @@ def measure_function(args):
     figures += [(f"error_mv_{number}", error * 1e3) for number, error in enumerate(errors, start=1)]
     figures.append(("idd_ua", supply / US))
     figures += [("powerup_peak_mv", out[peak] * 1e3), ("powerup_peak_us", t[peak] / US)]
+    if args.proof is not None:
+        figures += range_proof(args.loop_file, args.low_file, args.proof, "function")
+    return figures
+
+
+# INPUT OFFSET
+
+def measure_offset(args):
+    if len(args.window) != 2:
+        raise MeasureError("offset: --window takes a start and an end time")
+    start, end = args.window
+    data = read_table(default_path("offset", args.file), "time", real=["error", "v1", "vf"])
+    time = data["time"]
+    figures = [(f"{name}_mv", mean(time, data[column], start, end, "offset: quiet window") * 1e3)
+               for name, column in (("offset", "error"), ("v1", "v1"), ("vf", "vf"))]
+    if args.proof is not None:
+        figures += range_proof(args.loop_file, args.low_file, args.proof, "offset")
     return figures
 
 
@@ -451,6 +501,9 @@ def parser():
     kinds = main.add_subparsers(dest="kind", required=True)
 
     loop = kinds.add_parser("loop", help="loop gain from loop.txt")
+    loop.add_argument("--proof", type=number,
+                      help="refuse unless the UGB is at most this share of loop_low.txt's")
+    loop.add_argument("--low-file", help="loop gain with heavy low (default $SIGNOFF_DIR/loop_low.txt)")
     loop.set_defaults(measure=measure_loop)
 
     step = kinds.add_parser("step", help="200 mV steps from step.txt")
@@ -475,6 +528,10 @@ def parser():
     function.add_argument("--levels", type=times, required=True, help="end times of input levels, s")
     function.add_argument("--quiet-end", type=number, required=True, help="end of the idd window, s")
     function.set_defaults(measure=measure_function)
+
+    offset = kinds.add_parser("offset", help="input offset from offset.txt")
+    offset.add_argument("--window", type=times, required=True, help="start and end of the quiet window, s")
+    offset.set_defaults(measure=measure_offset)
 
     hold = kinds.add_parser("hold", help="input held outside its range, from hold.txt")
     hold.add_argument("--hold", type=number, required=True, help="end of the hold, s")
@@ -503,8 +560,13 @@ def parser():
     change.add_argument("--band", type=number, default=0.9, help="recovery band about the new level, mV")
     change.set_defaults(measure=measure_range)
 
-    for sub in (loop, step, startup, function, hold, ramp, powerup, change):
+    for sub in (loop, step, startup, function, offset, hold, ramp, powerup, change):
         sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
+    for sub in (step, function, offset):
+        sub.add_argument("--proof", type=number,
+                         help="refuse unless the UGB in loop.txt is at most this share of loop_low.txt's")
+        sub.add_argument("--loop-file", help="loop gain (default $SIGNOFF_DIR/loop.txt)")
+        sub.add_argument("--low-file", help="loop gain with heavy low (default $SIGNOFF_DIR/loop_low.txt)")
     return main
 
 

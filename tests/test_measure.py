@@ -754,9 +754,7 @@ def test_missing_column_fails(tmp_path, kind, column):
 @pytest.mark.parametrize("kind, scale", [("loop", "time"), ("step", "frequency"),
                                          ("startup", "index"), ("function", "frequency"),
                                          ("hold", "frequency"), ("ramp", "frequency"),
-                                         ("powerup", "frequency")])
-
-                                         ("range", "frequency")])
+                                         ("powerup", "frequency"), ("range", "frequency")])
 def test_wrong_scale_fails(tmp_path, kind, scale):
     path = VALID[kind](tmp_path)
     edit_lines(path, lambda lines: [lines[0].replace(lines[0].split()[0], scale, 1)] + lines[1:])

@@ -1,0 +1,51 @@
+adfbamp step response in the heavy range, 0.8 to 1.0 to 0.8 V through 10 kOhm into cload
+.options num_threads=1
+.include $ROOT/cells/adfbamp.spice
+.include $ROOT/cells/adfbamp_core.spice
+.param heavy=1 cload=1n
+
+* SUPPLY RAMP
+* The dc values hold the operating point of the sweeps after the transient.
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* SOURCE
+* 1 us edges at 40 us and 80 us
+vsrc src 0 dc 0.9 pwl(0 0.8 40u 0.8 41u 1.0 80u 1.0 81u 0.8)
+rsrc src inp 10k
+
+* LOAD RANGE
+* heavy follows the supply, through a gate driver's resistance
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+
+* BUFFER AND LOAD
+* vinj closes the loop at 0 V and carries the test signal of the proof
+vinj inn out dc 0 ac 0
+xdut vdd 0 inp inn out heavy adfbamp
+cl out 0 {cload}
+
+.save v(inp) v(inn) v(out) v(xdut.xcore.vf) v(xdut.xcore.v1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 120u 0 50n
+let vin = v(inp)
+let vf = v(xdut.xcore.vf)
+let vgc = v(xdut.xcore.v1) - v(xdut.xcore.vf)
+wrdata step.txt vin out vf vgc
+
+* RANGE PROOF
+* Loop gain through vinj with heavy as given, then with heavy low, both from the
+* dc values of the sources. The closed-loop bandwidth would not do, because the
+* feedforward from inp peaks it differently in each range.
+alter @vinj[acmag] = 1
+ac dec 20 10m 100Meg
+let t = -v(out)/v(inn)
+wrdata loop.txt t
+alter @eheavy[gain] = 0
+ac dec 20 10m 100Meg
+let t = -v(out)/v(inn)
+wrdata loop_low.txt t
+.endc
+.end
