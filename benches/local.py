@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, along, level_crossings  # noqa: E402
+from measure import MeasureError, along, level_crossings, range_proof  # noqa: E402
 from spice_io import (environment, instance_master, logical_lines, read_table,  # noqa: E402
                       run_ngspice, subcircuits)
 
@@ -105,7 +105,8 @@ vsrc src 0 0.9
 rsrc src inp 10k
 eheavy hdrive 0 vdd 0 {{heavy}}
 rheavy hdrive heavy 1k
-xdut vdd 0 inp out out heavy adfbamp
+vinj inn out dc 0 ac 0
+xdut vdd 0 inp inn out heavy adfbamp
 cl out 0 {cload}
 
 .control
@@ -123,13 +124,27 @@ let iy = -i({source})
 set wr_singlescale
 set wr_vecnames
 wrdata {table} vx vy iy
-quit 0
+{proof}quit 0
 .endc
 .end
 """
 
 
-def simulate(folder, header, netlist, path, cload, points, heavy="0"):
+# The range proof: the main loop through vinj, with the cut's source off, with heavy
+# as given and then with heavy low
+PROOF = """alter @{source}[acmag] = 0
+alter @vinj[acmag] = 1
+ac dec 20 10m 100Meg
+let t = -v(out)/v(inn)
+wrdata local_loop.txt t
+alter @eheavy[gain] = 0
+ac dec 20 10m 100Meg
+let t = -v(out)/v(inn)
+wrdata local_loop_low.txt t
+"""
+
+
+def simulate(folder, header, netlist, path, cload, points, heavy="0", proof=False):
     hierarchy = ".".join(["xdut"] + path)
     # The driver side is found from the load side less the injected voltage, because v1 is
     # a port of the subcircuit and its node name belongs to the level above.
@@ -140,8 +155,10 @@ def simulate(folder, header, netlist, path, cload, points, heavy="0"):
         table = folder / f"local_{kind}.txt"
         if table.exists():
             table.unlink()
+        extra = PROOF.format(source=names["source"]) if proof and kind == "voltage" else ""
         deck = DECK.format(kind=kind, header=header, netlist=netlist, acv=acv, aci=aci,
-                           cload=cload, points=points, heavy=heavy, table=table.name, **names)
+                           cload=cload, points=points, heavy=heavy, table=table.name,
+                           proof=extra, **names)
         text = run_ngspice(folder, f"local_{kind}", deck)
         for line in text.splitlines():
             if line.startswith("out_dc_mv = "):
@@ -225,6 +242,9 @@ def write_loop(path, frequency, gain):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop gain with every loop cut at the stage-2 gate.")
     parser.add_argument("--points", type=int, default=40, help="AC points a decade")
+    parser.add_argument("--proof", type=float,
+                        help="refuse unless the main loop's UGB is at most this share of its UGB "
+                             "with heavy low")
     args = parser.parse_args(argv)
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -243,11 +263,17 @@ def main(argv=None):
         print(f"moved_gates = {moved}")
         print(f"cut in {holder} at xdut.{'.'.join(path)}", file=sys.stderr)
 
-        tables = simulate(folder, header, edited.name, path, cload, args.points, heavy)
+        for name in ("local_loop.txt", "local_loop_low.txt"):
+            (folder / name).unlink(missing_ok=True)
+        tables = simulate(folder, header, edited.name, path, cload, args.points, heavy,
+                          args.proof is not None)
         frequency = tables["voltage"]["frequency"]
         gain = combine(tables["voltage"], tables["current"])
         write_loop(folder / "local.txt", frequency, gain)
         values = figures(frequency, gain)
+        if args.proof is not None:
+            values += range_proof(str(folder / "local_loop.txt"), str(folder / "local_loop_low.txt"),
+                                  args.proof, "local")
     except MeasureError as error:
         print(f"local.py: {error}", file=sys.stderr)
         return 1
