@@ -22,13 +22,15 @@ INPUTS = ["inp", "inn"]
 # Each stage alone, with its ports in the order of its .subckt line. Ports marked
 # "supply" are held at DC and are AC ground; the others are held at the buffer's
 # operating point and excited one at a time.
+# The range controls (hb, ramp, vmid) are static and held like the bias. The range
+# block carries no loop node, so it enters only through their levels.
 STAGES = {
-    "adfbamp_stage1": ["vdd", "vss", "inp", "inn", "v1", "vbn"],
+    "adfbamp_stage1": ["vdd", "vss", "inp", "inn", "v1", "vbn", "hb"],
     "adfbamp_stage2": ["vdd", "vss", "v1", "v2", "vbn"],
     "adfbamp_stage3": ["vdd", "vss", "v2", "out", "vbn"],
-    "adfbamp_fb": ["vdd", "vss", "out", "inp", "v2", "v1", "vbn", "vf", "nr"],
+    "adfbamp_fb": ["vdd", "vss", "out", "inp", "v2", "v1", "vbn", "vf", "nr", "ramp", "vmid"],
 }
-SUPPLIES = {"vdd", "vss", "vbn"}
+SUPPLIES = {"vdd", "vss", "vbn", "hb", "ramp", "vmid"}
 OUTPUT_STAGE = "adfbamp_stage3"
 
 # AC sweep of each stage alone, from near DC to well above every pole of the loop
@@ -120,7 +122,9 @@ OP_DECK = """adfbamp model extraction, operating point of the whole buffer
 vdd vdd 0 {vdd}
 vsrc src 0 {vin}
 rsrc src inp 10k
-xdut vdd 0 inp out out adfbamp
+eheavy hdrive 0 vdd 0 {heavy}
+rheavy hdrive heavy 1k
+xdut vdd 0 inp out out heavy adfbamp
 cl out 0 {cload}
 
 .control
@@ -133,6 +137,7 @@ quit 0
 
 OP_PROBES = {"inp": "v(inp)", "out": "v(out)", "v1": "v(xdut.xcore.v1)", "v2": "v(xdut.xcore.v2)",
              "vf": "v(xdut.xcore.vf)", "nr": "v(xdut.xcore.nr)", "vbn": "v(xdut.ibias)",
+             "hb": "v(xdut.xcore.hb)", "ramp": "v(xdut.xcore.ramp)", "vmid": "v(xdut.xcore.vmid)",
              "idd": "-i(vdd)"}
 
 
@@ -153,9 +158,9 @@ def parent_includes(cells):
     return "\n".join(includes)
 
 
-def buffer_op(folder, header, netlist, cells, vdd, vin, cload):
+def buffer_op(folder, header, netlist, cells, vdd, vin, cload, heavy=0):
     deck = OP_DECK.format(header=header, netlist=netlist, parents=parent_includes(cells), vdd=vdd,
-                          vin=vin, cload=cload,
+                          vin=vin, cload=cload, heavy=heavy,
                           echoes=echo_lines([(f"op_{k}", v) for k, v in OP_PROBES.items()]))
     text = run_ngspice(folder, "model_op", deck)
     values = read_values(text, [f"op_{k}" for k in OP_PROBES], "operating point")
@@ -189,6 +194,9 @@ def stage_deck(header, netlist, op, vdd, stages):
         levels.setdefault("inn", op["out"])
     control = ["op"]
     for index, (cell, ports) in enumerate(stages.items(), start=1):
+        missing = [port for port in ports if port not in levels]
+        if missing:
+            raise ExtractError(f"{cell}: no operating level for {', '.join(missing)}")
         nodes = [f"s{index}_{port}" for port in ports]
         lines.append(f"x{index} {' '.join(nodes)} {cell}")
         for port, node in zip(ports, nodes):

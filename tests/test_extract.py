@@ -17,7 +17,8 @@ def near(value, rel=1e-6):
     return pytest.approx(value, rel=rel, abs=0)
 
 
-LINEAR_OP = {"inp": 0.9, "out": 0.9, "v1": 1.4, "v2": 0.76, "vf": 0.1, "nr": 0.8, "vbn": 0.6}
+LINEAR_OP = {"inp": 0.9, "out": 0.9, "v1": 1.4, "v2": 0.76, "vf": 0.1, "nr": 0.8, "vbn": 0.6,
+             "hb": 1.8, "ramp": 1.2, "vmid": 1.0}
 
 # Values of tests/cases/model_linear.spice
 GM1, R1, C1 = 3e-6, 25e6, 100e-15
@@ -72,6 +73,21 @@ def test_linear_stages_read_back(tmp_path):
     assert stages["adfbamp_stage1"]["dc"]["vss"] == near(0.24e-6, rel=1e-6)
     assert measured["slew_sink"] == near(460e-6 * 1.04, rel=1e-6)
     assert measured["slew_rise"] == near(460e-6 * 0.76, rel=1e-6)
+
+
+def test_range_controls_are_held(tmp_path):
+    stages = linear_stages(tmp_path)["stages"]
+    for cell, port in (("adfbamp_stage1", "hb"), ("adfbamp_fb", "ramp"), ("adfbamp_fb", "vmid")):
+        assert not any(port in pair for pair in stages[cell]["y"])
+        assert port in stages[cell]["dc"]
+
+
+def test_missing_range_level_fails(tmp_path):
+    op = {key: value for key, value in LINEAR_OP.items() if key != "vmid"}
+    netlist = tmp_path / "stages.spice"
+    netlist.write_text((CASES / "model_linear.spice").read_text())
+    with pytest.raises(ExtractError, match="adfbamp_fb: no operating level for vmid"):
+        extract.stage_admittances(tmp_path, CASES / "model_linear_header.spice", netlist, op, 1.8)
 
 
 # WHOLE EXTRACTION ON THE LINEAR STAGES

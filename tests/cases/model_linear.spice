@@ -2,7 +2,7 @@
 * A0 = gm1 r1 gm2 r2 gm3 r3 = 3u 25meg 30u 1.4meg 460u 240k, and the lowest
 * right-half-plane zero is gm2 over 10 fF
 
-.subckt adfbamp_stage1 vdd vss inp inn v1 vbn
+.subckt adfbamp_stage1 vdd vss inp inn v1 vbn hb
 g1 0 v1 inp inn 3u
 r1 v1 0 25meg
 c1 v1 0 100f
@@ -28,7 +28,7 @@ cgd v2 out 50f
 .ends adfbamp_stage3
 
 * vf = a (inp - out) + b v2 with a = 60u 28k and b = 30u 28k
-.subckt adfbamp_fb vdd vss out inp v2 v1 vbn vf nr
+.subckt adfbamp_fb vdd vss out inp v2 v1 vbn vf nr ramp vmid
 ga 0 vf inp out 60u
 gb 0 vf v2 0 30u
 rf vf 0 28k
