@@ -1073,3 +1073,146 @@ def test_range_swapped_toggles_fail(tmp_path):
 def test_range_stop_beyond_data_fails(tmp_path):
     assert failed(run("range", "--file", str(range_file(tmp_path)), "--toggles", "60e-6,120e-6",
                       "--stop", "200e-6"))
+
+
+# RANGE PROOF
+
+def proof_files(tmp_path, given_a0, low_a0):
+    """Single-pole loops at 10 Hz, so each UGB is 10 Hz times its DC gain."""
+    frequency = sweep()
+    given = write_table(tmp_path / "loop.txt", [("frequency", frequency),
+                                                ("t", poles(frequency, given_a0, [10.0]))])
+    low = write_table(tmp_path / "loop_low.txt", [("frequency", frequency),
+                                                  ("t", poles(frequency, low_a0, [10.0]))])
+    return given, low
+
+
+def test_loop_proof_ratio(tmp_path):
+    given, low = proof_files(tmp_path, 1e4, 2e4)
+    values = figures(run("loop", "--file", str(given), "--low-file", str(low), "--proof", "0.75"))
+    assert values["ugb_khz"] == pytest.approx(100.0, rel=0.002)
+    assert values["ugb_low_khz"] == pytest.approx(200.0, rel=0.002)
+    assert values["ugb_ratio"] == pytest.approx(0.5, rel=0.002)
+
+
+def test_loop_proof_swapped_levels_fail(tmp_path):
+    given, low = proof_files(tmp_path, 2e4, 1e4)
+    assert failed(run("loop", "--file", str(given), "--low-file", str(low), "--proof", "0.75"))
+
+
+@pytest.mark.parametrize("low_a0", [1e4, 1.25e4])
+def test_loop_proof_without_range_change_fails(tmp_path, low_a0):
+    # 1.25 times is a change, but smaller than the proof asks for
+    given, low = proof_files(tmp_path, 1e4, low_a0)
+    result = run("loop", "--file", str(given), "--low-file", str(low), "--proof", "0.75")
+    assert failed(result)
+    assert "range change does not show" in result.stderr
+
+
+def test_loop_proof_missing_low_file_fails(tmp_path):
+    given, low = proof_files(tmp_path, 1e4, 2e4)
+    low.unlink()
+    assert failed(run("loop", "--file", str(given), "--low-file", str(low), "--proof", "0.75"))
+
+
+def test_loop_proof_garbled_low_file_fails(tmp_path):
+    given, low = proof_files(tmp_path, 1e4, 2e4)
+    edit_lines(low, lambda lines: lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:])
+    assert failed(run("loop", "--file", str(given), "--low-file", str(low), "--proof", "0.75"))
+
+
+@pytest.mark.parametrize("share", ["0", "1", "1.5", "-0.5"])
+def test_loop_proof_share_outside_range_fails(tmp_path, share):
+    given, low = proof_files(tmp_path, 1e4, 2e4)
+    assert failed(run("loop", "--file", str(given), "--low-file", str(low), "--proof", share))
+
+
+def test_loop_proof_defaults_to_signoff_dir(tmp_path):
+    proof_files(tmp_path, 1e4, 2e4)
+    values = figures(run("loop", "--proof", "0.75", env={"SIGNOFF_DIR": str(tmp_path)}))
+    assert values["ugb_ratio"] == pytest.approx(0.5, rel=0.002)
+
+
+def test_step_proof(tmp_path):
+    path = step_file(tmp_path, step_time(), first_order(step_time(), (2e-6, 2e-6)))
+    given, low = proof_files(tmp_path, 1e4, 2.5e4)
+    values = figures(step(path, "--loop-file", str(given), "--low-file", str(low), "--proof", "0.75"))
+    assert values["ugb_ratio"] == pytest.approx(0.4, rel=0.002)
+    assert values["proof_ugb_khz"] == pytest.approx(100.0, rel=0.002)
+
+
+def test_step_proof_without_range_change_fails(tmp_path):
+    path = step_file(tmp_path, step_time(), first_order(step_time(), (2e-6, 2e-6)))
+    given, low = proof_files(tmp_path, 1e4, 1e4)
+    assert failed(step(path, "--loop-file", str(given), "--low-file", str(low), "--proof", "0.75"))
+
+
+def test_function_proof_missing_loop_fails(tmp_path):
+    path = function_file(tmp_path, (0, 0, 0))
+    given, low = proof_files(tmp_path, 1e4, 2e4)
+    given.unlink()
+    assert failed(run("function", "--file", str(path), "--levels", ",".join(map(str, LEVEL_ENDS)),
+                      "--quiet-end", "88e-6", "--loop-file", str(given), "--low-file", str(low),
+                      "--proof", "0.75"))
+
+
+# INPUT OFFSET
+
+def offset_file(tmp_path, error=2e-3):
+    # Uneven steps, and a large error outside the window
+    time = np.concatenate([np.linspace(0, 36e-6, 50, endpoint=False), np.linspace(36e-6, 40e-6, 7)])
+    errors = np.where(time < 36e-6, 0.3, error)
+    return write_table(tmp_path / "offset.txt", [("time", time), ("error", errors),
+                                                 ("v1", np.full_like(time, 1.45)),
+                                                 ("vf", np.full_like(time, 0.1))])
+
+
+def offset(path, *options):
+    return run("offset", "--file", str(path), "--window", "36e-6,40e-6", *options)
+
+
+@pytest.mark.parametrize("error", [2e-3, -2e-3])
+def test_offset_mean_and_sign(tmp_path, error):
+    values = figures(offset(offset_file(tmp_path, error)))
+    assert values["offset_mv"] == pytest.approx(error * 1e3, rel=1e-6)
+    assert values["v1_mv"] == pytest.approx(1450.0, rel=1e-9)
+    assert values["vf_mv"] == pytest.approx(100.0, rel=1e-9)
+
+
+def test_offset_time_weighted(tmp_path):
+    # A short spike between two long steps counts by its time, not its sample count
+    time = np.array([36e-6, 36.1e-6, 36.2e-6, 40e-6])
+    errors = np.array([1e-3, 1e-3, 1e-3, 1e-3])
+    errors[1] = 11e-3
+    path = write_table(tmp_path / "offset.txt", [("time", time), ("error", errors),
+                                                 ("v1", np.ones(4)), ("vf", np.ones(4))])
+    values = figures(offset(path))
+    assert values["offset_mv"] == pytest.approx(1.0 + 10.0 * 0.1e-6 / 4e-6, rel=1e-6)
+
+
+def test_offset_proof(tmp_path):
+    given, low = proof_files(tmp_path, 1e4, 2e4)
+    values = figures(offset(offset_file(tmp_path), "--loop-file", str(given), "--low-file", str(low),
+                            "--proof", "0.75"))
+    assert values["offset_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert values["ugb_ratio"] == pytest.approx(0.5, rel=0.002)
+
+
+def test_offset_proof_without_range_change_fails(tmp_path):
+    given, low = proof_files(tmp_path, 1e4, 1e4)
+    assert failed(offset(offset_file(tmp_path), "--loop-file", str(given), "--low-file", str(low),
+                         "--proof", "0.75"))
+
+
+def test_offset_missing_column_fails(tmp_path):
+    path = offset_file(tmp_path)
+    edit_lines(path, lambda lines: [lines[0].replace(" vf ", " other ")] + lines[1:])
+    assert failed(offset(path))
+
+
+def test_offset_window_beyond_data_fails(tmp_path):
+    assert failed(run("offset", "--file", str(offset_file(tmp_path)), "--window", "36e-6,50e-6"))
+
+
+def test_offset_window_needs_two_times(tmp_path):
+    assert failed(run("offset", "--file", str(offset_file(tmp_path)), "--window", "36e-6"))
