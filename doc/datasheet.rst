@@ -37,7 +37,7 @@ marked "project" are the project's own.
      - met
    * - Unity-gain bandwidth into 100 pF
      - at least 200 kHz
-     - 244.6 kHz
+     - 244.5 kHz
      - ss_hot, 100 pF
      - met
    * - Phase margin, 80 to 120 pF
@@ -57,7 +57,7 @@ marked "project" are the project's own.
      - met
    * - Settling of a 200 mV step into 100 pF to 0.1%
      - at most 20 us
-     - 3.12 us
+     - 3.11 us
      - ss_hot, 100 pF
      - met
    * - Wrong-way excursion on a step
@@ -92,7 +92,7 @@ marked "project" are the project's own.
      - met
    * - Output error at 0.8, 0.9 and 1.0 V, tt
      - at most 12 mV
-     - 0.280 mV
+     - 0.281 mV
      - tt
      - met
    * - Output error at 0.8, 0.9 and 1.0 V
@@ -102,7 +102,7 @@ marked "project" are the project's own.
      - met
    * - Model against transistors, unity-gain bandwidth, tt
      - at most 15%
-     - 0.473%
+     - 0.506%
      - tt
      - met
    * - Input noise at 1 kHz (stretch)
@@ -152,12 +152,12 @@ marked "project" are the project's own.
      - met, project
    * - Recovery from a held input to within 0.9 mV
      - at most 20 us
-     - 6.29 us
+     - 6.30 us
      - ss_cold, 120 pF, inp at 0.5 V
      - met, project
    * - Total variation beyond the net change on a 1 ms supply ramp
      - at most 20 mV
-     - 8.53 mV
+     - 9.63 mV
      - ff_cold, 120 pF
      - met, project
    * - Largest supply current on a 1 ms supply ramp
@@ -195,18 +195,26 @@ Supply current with the bias generator, from the function bench of run A at
 
 The runs:
 
-- Run A: ``signoff run signoff/adfbamp.toml`` at commit 4680e7c, whole. Its
+- Run A: ``signoff run signoff/adfbamp.toml`` at commit b4fcde6, whole. Its
   spec check ran every row above on the extractions of the drawn core and
   bias generator, with the top level from ``cells/adfbamp.spice``, and its
-  fault check caught all four planted faults of that configuration.
+  fault check caught all three planted faults of that configuration. The
+  start-up row runs the bias generator alone into the core's bias diode.
 - Run B: ``signoff run`` on signoff/adfbamp_core.toml, adfbamp_bias.toml and
-  adfbamp_top.toml at the same commit: DRC (Magic and KLayout), LVS,
+  adfbamp_top.toml on the same drawing (commit 4d8f872 for the core and the
+  macro, b4fcde6 for the bias generator): DRC (Magic and KLayout), LVS,
   extraction and the row of each drawn block alone, the macro's LEF and the
-  two planted layout faults.
+  three planted faults of those configurations.
 - Run C: ``make model-params``, the model bench at every corner.
 - Run D: ``make plots``, the runs behind the plots below and the operating
   points.
 - Run E: ``make records``, the long records through the model.
+
+Runs C to E were made on the drawing of commit 4680e7c, before every riser had
+two or four cuts and every tap ring its metal1 strap. Those repairs added 2.7 fF
+to v1 and under 1 fF to v2, vf and nr. Against the same configuration's run at
+4680e7c they moved the 1 ms ramp's variation from 8.53 to 9.63 mV, and every
+other figure of run A by under 0.1 kHz, 0.01 us or 0.04 of a percent.
 
 Application
 -----------

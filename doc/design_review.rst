@@ -324,3 +324,129 @@ Findings 19, 20, 22 and 23 belong to the heavy range, which is not built yet.
        in the datasheet.
      - bench supply at tt, ss_cold and ff_hot (no row)
      - the 50 mV step in 1 us moves out by 10.9 to 16.1 mV for about 1 us; rejection is 80.7 dB at 10 Hz and 14.9 dB at 100 kHz at tt.
+
+Fourth round: the drawn macro outside its range, its layout and its CI
+----------------------------------------------------------------------
+
+The drawn buffer was run on its extraction in cases that its own benches did
+not run, its layout and LEF were read and rendered, its CI was timed on a
+clean clone, and the plan for the class-AB output and the heavy range was broken
+with short simulations on copies (findings 34 to 37). The results below come
+from run A of the README at commit b4fcde6, from run B, and from the power-up
+and brown-out benches (``signoff sim signoff/adfbamp.toml powerup`` with
+``--at tramp=1u,10u`` and ``brownout``, extracted), unless a row names another
+run. The class-AB output, the heavy input and the repairs of findings 26 to
+28 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 26
+     - Held at 1.6 V at ss_cold (vdd 1.62 V, 120 pF) the buffer limit-cycles
+       at 17.4 mV peak-to-peak, because M8 leaves saturation while its replica
+       does not and vf collapses.
+     - serious
+     - with the class-AB output (not built yet)
+     - rows hold_quiet and hold_recovery with inp also at 1.6 and 1.7 V and
+       at vdd
+     - not built yet (signoff/pending, hold_high)
+   * - 27
+     - Every power-up lifts v1 above vdd, by 0.49 V at ss_cold and 0.70 V at
+       ff_hot on a 1 us ramp.
+     - serious
+     - The cause is the bias generator's start-up kick (doc/failures.rst,
+       "Start-up kick through the bias generator"). Every tap ring is now
+       strapped on metal1 (finding 29). The repair waits for the class-AB
+       output.
+     - bench powerup, a row once repaired
+     - reproduced on the extraction: v1 at vdd + 0.494 V (ss_cold) and
+       vdd + 0.703 V (ff_hot) on a 1 us ramp, 1.26 to 2.57 mA of supply
+       (signoff/pending, powerup_quiet)
+   * - 28
+     - A brown-out to 0.9 V with a 10 us return overshoots out far above inp.
+     - serious
+     - the same repair as finding 27 (not built yet)
+     - bench brownout, a row once repaired
+     - reproduced: out 447 mV above inp at ss_cold, 120 pF, while the supply
+       returns (signoff/pending, powerup_quiet)
+   * - 29
+     - Single via3 cuts on every metal4 riser, a bias mirror whose matching
+       claim was untrue, tap rings tied at one to three contacts, a wrong core
+       size.
+     - serious
+     - Two cuts at each end of every riser and 2 x 2 on the ten supply and
+       out risers, with the vias under them; the bias mirror in single 4/8
+       fingers, xp1 xp3a xp3b xp2 over xp2 xp3b xp3a xp1; every tap ring
+       strapped on metal1; the sizes from the drawing.
+     - DRC, LVS and pex of every drawn configuration (run B); the README's
+       "Drawn blocks"
+     - 126 via3 cuts on 21 risers, at most 2.35 um between ring contacts,
+       core 120.5 by 66.5 um on its ring; drc, lvs and pex pass on the core,
+       the bias generator and the macro, with core_phase_margin 69.2 deg,
+       bias_startup 11.1 us and top_function 0.496 mV
+   * - 30
+     - CI took 48 min on 8 cores, most of it the start-up fault rerunning the
+       whole buffer's 30-seed row.
+     - serious
+     - The start-up row and its fault run the bias generator into the core's
+       bias diode with a 100 ns step limit, and the fault moved to
+       signoff/adfbamp_bias.toml.
+     - .ci/run on a clean clone under ``time``
+     - run A took 6.8 min and 31.9 CPU-minutes (it took 40 min before); the
+       start-up row reads 11.1 us as before
+   * - 31
+     - The release device on v1 leaks 0.3 mV of offset at 0.8 V, -65.9 dB of
+       THD for 0.9 +/- 0.1 V at 1 kHz.
+     - minor
+     - none in the circuit
+     - row offset at 0.8, 0.9 and 1.0 V
+     - offset 6.52 mV at worst (ss_hot, 0.9 V); the THD figure in both ranges
+       is not run yet
+   * - 32
+     - The class-A sink undershoots 75 mV on the falling step into 120 pF at
+       ss_cold.
+     - minor
+     - class AB (not built yet)
+     - bench step
+     - not built yet
+   * - 33
+     - A 0.36 V supply fall in 1 us drives out 767 mV high.
+     - minor
+     - none in the circuit; the datasheet advises a filtered supply
+     - bench supply
+     - as in the third round's finding 25
+   * - 34
+     - A slow gate ramp alone leaves about 11 mV of range-change glitch at
+       ss_cold.
+     - serious
+     - steering pairs from one ramp (not built yet)
+     - project rows on toggling heavy at 330 pF
+     - not built yet (signoff/pending, range_change)
+   * - 35
+     - A class-AB sink that follows v2 gets nothing while the bias starts.
+     - serious
+     - a fixed vbn floor in the sink (not built yet)
+     - the power-up and 1 ms ramp rows in both ranges
+     - not built yet
+   * - 36
+     - The CI budget does not close with the levers first named.
+     - serious
+     - as finding 30, and every heavy-low proof the cheapest run that shows
+       the change
+     - .ci/run on a clean clone under ``time``
+     - the start-up row and fault are on the bias generator; the heavy rows
+       are not built yet
+   * - 37
+     - Switching the release devices with the tail would move the hand-over
+       toward the block's drop-out.
+     - minor
+     - the release devices stay unswitched
+     - offset at 0.8 V and the held-input rows in both ranges
+     - not built yet

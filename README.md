@@ -34,7 +34,7 @@ is [doc/datasheet.rst](doc/datasheet.rst).
 
 Worst case over the five corners (tt; ss and ff at 1.62 and 1.98 V, 0 and
 85 C) and the loads that each row names. Every figure comes from run A,
-`signoff run signoff/adfbamp.toml` at commit 4680e7c, which simulates the
+`signoff run signoff/adfbamp.toml` at commit b4fcde6, which simulates the
 C-only extractions of the drawn core and bias generator with the top level
 from `cells/adfbamp.spice`. Mismatch rows use 30 fixed seeds. The rows marked
 "project" are the project's own and are held in signoff/adfbamp.toml.
@@ -42,20 +42,20 @@ from `cells/adfbamp.spice`. Mismatch rows use 30 fixed seeds. The rows marked
 | Row | Limit | Extracted | Where | Status |
 |---|---|---|---|---|
 | Open-loop DC gain | at least 90 dB | 103.8 dB | ff_hot, 100 pF | met |
-| Unity-gain bandwidth into 100 pF | at least 200 kHz | 244.6 kHz | ss_hot, 100 pF | met |
+| Unity-gain bandwidth into 100 pF | at least 200 kHz | 244.5 kHz | ss_hot, 100 pF | met |
 | Phase margin, 80 to 120 pF | at least 55 deg | 69.2 deg | ss_cold, 120 pF | met |
 | Gain margin, 80 to 120 pF | at least 10 dB | 24.6 dB | ff_cold, 120 pF | met |
 | Supply current with bias, tt | at most 50 uA | 43.1 uA | tt | met |
-| Settling of a 200 mV step into 100 pF to 0.1% | at most 20 us | 3.12 us | ss_hot, 100 pF | met |
+| Settling of a 200 mV step into 100 pF to 0.1% | at most 20 us | 3.11 us | ss_hot, 100 pF | met |
 | Wrong-way excursion on a step | at most 0.2 mV | 0 mV | every corner | met |
 | vf peak-to-peak before each edge, 80 to 120 pF | at most 1 mV | 0.0011 mV | ss_cold, 120 pF | met |
 | Local loop phase margin, cut at the stage-2 gate, 80 to 120 pF | at least 30 deg | 43.9 deg | ff_hot, 80 pF | met |
 | Local loop gain margin, same cut | at least 10 dB | 15.4 dB | ff_hot, 80 pF | met |
 | Input offset, 3 sigma of 30 seeds | within 12 mV | 6.52 mV | ss_hot, inp at 0.9 V | met |
-| Bias start-up after a 10 us ramp, 30 seeds | at most 20 us | 11.1 us | ss_cold | met |
-| Output error at 0.8, 0.9 and 1.0 V, tt | at most 12 mV | 0.280 mV | tt | met |
+| Bias start-up after a 10 us ramp into the core's bias diode, 30 seeds | at most 20 us | 11.1 us | ss_cold | met |
+| Output error at 0.8, 0.9 and 1.0 V, tt | at most 12 mV | 0.281 mV | tt | met |
 | Output error at 0.8, 0.9 and 1.0 V | at most 12 mV | 0.496 mV | ff_hot | met |
-| Model against transistors, unity-gain bandwidth, tt | at most 15% | 0.473% | tt | met |
+| Model against transistors, unity-gain bandwidth, tt | at most 15% | 0.506% | tt | met |
 | Input noise at 1 kHz (stretch) | at most 150 nV/rtHz | 355.1 nV/rtHz | ss_hot | missed (stretch) |
 | Supply rejection at DC (stretch) | at least 60 dB | 75.2 dB | ff_hot | met (stretch) |
 | Phase margin, 220 and 330 pF | at least 55 deg | 50.8 deg | ff_cold, 330 pF | missed |
@@ -65,8 +65,8 @@ from `cells/adfbamp.spice`. Mismatch rows use 30 fixed seeds. The rows marked
 | Settling of a 200 mV step into 330 pF | at most 20 us | 12.1 us | ss_cold, 330 pF | met |
 | Wrong-way excursion into 330 pF | at most 0.2 mV | 0 mV | every corner | met |
 | Output peak-to-peak with inp held outside its range | at most 10 mV | 0.0018 mV | ss_cold, 120 pF, inp at 0.7 V | met, project |
-| Recovery from a held input to within 0.9 mV | at most 20 us | 6.29 us | ss_cold, 120 pF, inp at 0.5 V | met, project |
-| Total variation beyond the net change on a 1 ms supply ramp | at most 20 mV | 8.53 mV | ff_cold, 120 pF | met, project |
+| Recovery from a held input to within 0.9 mV | at most 20 us | 6.30 us | ss_cold, 120 pF, inp at 0.5 V | met, project |
+| Total variation beyond the net change on a 1 ms supply ramp | at most 20 mV | 9.63 mV | ff_cold, 120 pF | met, project |
 | Largest supply current on a 1 ms supply ramp | at most 100 uA | 84.3 uA | ff_hot, 120 pF | met, project |
 | Every heavy_* row, 330 pF to 1 nF |  |  |  | not built yet |
 
@@ -139,7 +139,7 @@ operating point, adds the extraction's wire capacitance, solves the network for
 the loop gain and reduces it to the model's poles and zero. The model bench
 (`benches/model.py`, row model_ugb) then runs the transistors' loop and step and
 the model under Verilator at the same corner. At tt the model crosses unity at
-296.1 kHz against 294.7 kHz (run A, 0.47%). `make model-params`
+296.2 kHz against 294.7 kHz (run A, 0.51%). `make model-params`
 runs the bench at every corner and writes `model/params/` (0.5 to 3.2% apart).
 The model's tests are in `tests/test_extract.py` and `tests/test_model.py`.
 
