@@ -8,8 +8,9 @@ adfbamp input held outside its range, reached from 0.9 V and back through 10 kOh
 vdd vdd 0 pwl(0 0 10u {vdd})
 
 * SOURCE
-* 0.9 V until 30 us, vhold from 31 to 61 us, 0.9 V again from 62 us, 1 us edges
-vsrc src 0 pwl(0 0.9 30u 0.9 31u {vhold} 61u {vhold} 62u 0.9)
+* 0.9 V until 30 us, vhold from 31 to 61 us, 0.9 V again from 62 us, 1 us edges;
+* a vhold above the supply holds inp at vdd
+vsrc src 0 pwl(0 0.9 30u 0.9 31u {min(vhold, vdd)} 61u {min(vhold, vdd)} 62u 0.9)
 rsrc src inp 10k
 
 * LOAD RANGE
