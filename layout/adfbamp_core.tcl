@@ -1,6 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here adfbamp_draw.tcl]
-foreach block {adfbamp_stage1 adfbamp_stage2 adfbamp_stage3 adfbamp_fb adfbamp_diode} {
+foreach block {adfbamp_stage1 adfbamp_stage2 adfbamp_stage3 adfbamp_fb adfbamp_range adfbamp_diode} {
     source [file join $here $block.tcl]
 }
 set output [expr {[info exists env(ADFBAMP_GDS)] ? $env(ADFBAMP_GDS) : "build/layout/adfbamp_core.gds"}]
@@ -8,7 +8,7 @@ set output [expr {[info exists env(ADFBAMP_GDS)] ? $env(ADFBAMP_GDS) : "build/la
 # BLOCKS
 drc off
 snap internal
-foreach block {adfbamp_stage1 adfbamp_stage2 adfbamp_stage3 adfbamp_fb adfbamp_diode} {
+foreach block {adfbamp_stage1 adfbamp_stage2 adfbamp_stage3 adfbamp_fb adfbamp_range adfbamp_diode} {
     draw_$block
 }
 
@@ -44,55 +44,71 @@ proc stack {x y} {
 }
 
 # PLACEMENT
-# The gain stages sit in one row in signal order, with the feedback block below
-# a channel of metal3 tracks. Stage pads on the row's bottom edge rise to the
-# tracks on metal4.
+# The gain stages sit in one row in signal order, with the feedback block and
+# the load-range block below a channel of metal3 tracks. Stage pads on the
+# row's bottom edge rise to the tracks on metal4.
 set s1 {0 0}
 set s2 {33.0 0}
 set s3 {69.2 0}
-set fb {18.5 -30.85}
+set fb {18.5 -33.3}
+set range {63.8 -33.225}
 set diode {8.0 -25.0}
 draw::subcell adfbamp_stage1 x1 {*}$s1
 draw::subcell adfbamp_stage2 x2 {*}$s2
 draw::subcell adfbamp_stage3 x3 {*}$s3
 draw::subcell adfbamp_fb xf {*}$fb
+draw::subcell adfbamp_range xr {*}$range
 draw::subcell adfbamp_diode xm0 {*}$diode origin
 
+proc pad_at {origin pads name} {
+    draw::at $origin {*}[dict get $pads $name]
+}
+proc fb_pad {name} {pad_at $::fb $::adfbamp_fb_pads $name}
+proc s3_pad {name} {pad_at $::s3 $::adfbamp_stage3_pads $name}
+proc range_pad {name} {pad_at $::range $::adfbamp_range_pads $name}
+
 # TRACKS
-set y_vdd 29.0
+set y_vdd 35.0
 set y_vss -1.8
 set y_ibias -3.6
 set y_v1 -4.8
 set y_v2 -6.0
 set y_out -7.4
 set y_inp -8.8
+set y_hb -8.8
 set y_vdd_fb -10.4
-set y_vss_fb -32.65
+set y_vss_fb -34.9
+set y_heavy -36.3
 
 track $y_vdd -2.5 114.1 1.6
 track $y_vss -3.9 112.0 1.2
-track $y_ibias 9.0 71.0
-track $y_v1 31.6 59.2
+track $y_ibias 9.0 78.3
+track $y_v1 31.6 62.5
 track $y_v2 25.885 67.9
 track $y_out 18.2 112.0 1.0
 track $y_inp -1.8 17.8
+track $y_hb 26.8 71.9
 track $y_vdd_fb 31.6 114.1 1.2
-track $y_vss_fb -3.9 34.0 1.2
+track $y_vss_fb -3.9 [expr {[lindex [range_pad vss] 0] + 0.5}] 1.2
+track $y_heavy -4.8 [expr {[lindex [range_pad heavy] 0] + 0.3}]
 
 # SUPPLIES
 # Pads on the row's bottom edge reach the vss track on metal3. The other
 # supplies rise on metal4, and both pairs of tracks are joined at the ends.
-foreach {origin x y} [list $s1 15.55 22.85 $s2 21.39 13.895 $s3 21.065 26.315] {
+foreach {origin x y} [list $s1 15.55 22.85 $s2 21.39 13.895] {
     draw::riser {*}[draw::at $origin $x $y] $y_vdd 0.6 {2 2}
 }
-foreach {origin x} [list $s1 3.0 $s2 5.0 $s3 21.065] {
-    set x [lindex [draw::at $origin $x 0] 0]
+draw::riser {*}[s3_pad vdd] $y_vdd 0.6 {2 2}
+foreach x [list [lindex [draw::at $s1 3.0 0] 0] [lindex [draw::at $s2 5.0 0] 0] [lindex [s3_pad vss] 0]] {
     draw::rect m3 [expr {$x - 0.5}] $y_vss [expr {$x + 0.5}] 0.6
 }
-draw::riser {*}[draw::at $fb 13.4 18.35] $y_vdd_fb 0.6 {2 2}
+draw::riser {*}[fb_pad vdd] $y_vdd_fb 0.6 {2 2}
+draw::riser {*}[range_pad vdd] $y_vdd_fb 0.6 {2 2}
 draw::riser 113.5 $y_vdd_fb $y_vdd 0.6 {2 2}
-set x [lindex [draw::at $fb 12.5 0] 0]
-draw::rect m3 [expr {$x - 0.5}] $y_vss_fb [expr {$x + 0.5}] [expr {[lindex $fb 1] + 0.5}]
+foreach xy [list [fb_pad vss] [range_pad vss]] {
+    lassign $xy x y
+    draw::rect m3 [expr {$x - 0.5}] $y_vss_fb [expr {$x + 0.5}] $y
+}
 set x [lindex [draw::at $diode 2.945 0] 0]
 draw::rect m3 [expr {$x - 0.5}] $y_vss_fb [expr {$x + 0.5}] [expr {[lindex $diode 1] + 0.6}]
 draw::riser -3.5 $y_vss_fb $y_vss 0.6 {2 2}
@@ -100,29 +116,30 @@ draw::riser -3.5 $y_vss_fb $y_vss 0.6 {2 2}
 # BIAS
 draw::riser {*}[draw::at $s1 16.695 0.6] $y_ibias
 draw::riser {*}[draw::at $s2 13.23 0.6] $y_ibias
-draw::riser {*}[draw::at $s3 0.6 8.4] $y_ibias
+draw::riser {*}[s3_pad vbn] $y_ibias
 draw::riser {*}[draw::at $diode 2.945 3.94] $y_ibias
-lassign [draw::at $fb 0.5 2.1] x y
+draw::riser {*}[range_pad vbn] $y_ibias
+lassign [fb_pad vbn] x y
 draw::rect m3 15.2 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 draw::riser 15.5 $y $y_ibias
 
 # V1
 # Stage 1 to stage 2 in the gap between them, then down to the MOSCAP's gate
 jog [draw::at $s1 30.2 13.1] [draw::at $s2 0.6 11.945] 31.9 $y_v1
-draw::riser {*}[draw::at $fb 40.4 17.935] $y_v1
+draw::riser {*}[fb_pad v1] $y_v1
 
 # V2
-jog [draw::at $s2 32.5 9.075] [draw::at $s3 0.6 20.935] 67.6 $y_v2
-draw::riser {*}[draw::at $fb 7.685 18.35] $y_v2
+jog [draw::at $s2 32.5 9.075] [s3_pad v2] 67.6 $y_v2
+draw::riser {*}[fb_pad v2] $y_v2
 
 # OUTPUT
-draw::riser {*}[draw::at $s3 41.25 13.645] $y_out 1.0 {2 2}
-lassign [draw::at $fb 0.5 10.025] x y
+draw::riser {*}[s3_pad out] $y_out 1.0 {2 2}
+lassign [fb_pad out] x y
 draw::rect m3 18.2 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 draw::riser 18.5 $y $y_out 0.6 {2 2}
 
 # INPUTS
-lassign [draw::at $fb 0.5 4.475] x y
+lassign [fb_pad inp] x y
 draw::rect m3 17.2 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 draw::riser 17.5 $y $y_inp
 lassign [draw::at $s1 0.6 8.275] x y
@@ -131,27 +148,48 @@ draw::riser -1.5 $y $y_inp
 lassign [draw::at $s1 0.6 12.125] x y
 draw::rect m3 -3.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 
+# LOAD RANGE
+# heavy from the core's left edge, hb to the stage-1 switch, and the ramp and
+# mid level across the gap to the feedback block's steering pairs
+lassign [range_pad heavy] x y
+draw::riser $x $y $y_heavy
+draw::riser {*}[range_pad hb] $y_hb
+draw::riser {*}[draw::at $s1 27.105 0.6] $y_hb
+lassign [fb_pad ramp] xa ya
+lassign [range_pad ramp] xb yb
+draw::rect m3 $xa [expr {min($ya, $yb) - 0.3}] $xb [expr {max($ya, $yb) + 0.3}]
+lassign [fb_pad vmid] xa ya
+lassign [range_pad vmid] xb yb
+set x [expr {($xa + $xb) / 2}]
+draw::rect m3 $xa [expr {$ya - 0.3}] [expr {$x + 0.3}] [expr {$ya + 0.3}]
+draw::rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$ya + 0.3}]
+draw::rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] $xb [expr {$yb + 0.3}]
+
 # GUARD RING
-draw::kit subconn_guard_draw -4.5 -35.0 116.0 31.5
-draw::strap_ring -4.5 -35.0 116.0 31.5
-stack 0.0 -35.0
-draw::rect m2 -0.3 -35.3 0.3 [expr {$y_vss_fb + 0.3}]
+draw::kit subconn_guard_draw -4.5 -37.5 116.0 37.5
+draw::strap_ring -4.5 -37.5 116.0 37.5
+stack 0.0 -37.5
+draw::rect m2 -0.3 -37.8 0.3 [expr {$y_vss_fb + 0.3}]
 draw::contact via2 0.0 $y_vss_fb
 
 # LABELS
-# Ports, and the nets v1, v2, vf and nr for probing, are labelled in this cell.
+# Ports, and the nets v1, v2, vf, nr, rd, rs, ramp and vmid for probing, are
+# labelled in this cell.
 port_pin vdd m3 0.0 $y_vdd
 port_pin vss m3 0.0 $y_vss
 port_pin inp m3 0.0 $y_inp
 port_pin inn m3 -2.7 [lindex [draw::at $s1 0 12.125] 1]
 port_pin out m3 110.0 $y_out
 port_pin ibias m3 10.0 $y_ibias
+port_pin heavy m3 -4.2 $y_heavy
 pin v1 m3 40.0 $y_v1
 pin v2 m3 40.0 $y_v2
+pin ramp m3 [expr {[lindex [fb_pad ramp] 0] + 0.6}] [lindex [fb_pad ramp] 1]
+pin vmid m3 [expr {[lindex [fb_pad vmid] 0] + 0.6}] [lindex [fb_pad vmid] 1]
 
-# vf and nr live inside the feedback block, so a copy of the block's own label
-# shape is painted here and labelled in this cell.
-foreach net {nr vf} {
+# vf, nr, rd and rs live inside the feedback block, so a copy of the block's
+# own label shape is painted here and labelled in this cell.
+foreach net {nr vf rd rs} {
     lassign [dict get $adfbamp_fb_probes $net] layer x0 y0 x1 y1
     draw::rect $layer {*}[draw::at $fb $x0 $y0] {*}[draw::at $fb $x1 $y1]
     label $net c $layer

@@ -4,7 +4,7 @@ proc draw_adfbamp_fb {} {
     # Coordinates are in um from the nr column (x) and the bottom vss rail (y).
     # Every shape is shifted by (ox, oy) when painted, which puts the lower-left
     # corner of the cell on the origin.
-    set ox 12.2
+    set ox 15.2
     set oy 0.7
 
     # FRESH CELL
@@ -19,14 +19,15 @@ proc draw_adfbamp_fb {} {
     set yp [expr {$yt + 4.95}]     ;# sense pair row
     set ypt [expr {$yp + 3.2}]     ;# top of the p-tap ring
     set ywb [expr {$ypt + 0.8}]    ;# bottom of the n-well ring
-    set ym [expr {$ywb + 1.75}]    ;# replica row
-    set yr [expr {$ym + 2.95}]     ;# mirror row
+    set ys [expr {$ywb + 1.9}]     ;# steering row
+    set ym [expr {$ys + 2.8}]      ;# replica row
+    set yr [expr {$ym + 2.45}]     ;# mirror row
     set ywt [expr {$yr + 2.0}]     ;# top of the n-well ring
     set ymid [expr {$yt + 1.7}]    ;# tap strip between tail and pair
     set yvf [expr {$yr + 1.35}]    ;# vf bus
-    set xpl -11.2                  ;# p-tap ring
+    set xpl -14.2                  ;# p-tap ring
     set xpr 11.2
-    set xwl -5.8                   ;# n-well ring
+    set xwl -11.2                  ;# n-well ring
     set xwr 5.1
     set xcap 16.61                 ;# MOSCAP
     set ycap [expr {$yr - 1.04}]
@@ -70,16 +71,41 @@ proc draw_adfbamp_fb {} {
         [expr {($r(0) + $r(3)) / 2}] $yr
 
     # REPLICA
-    # dummy, XM14 | dummy, with the drain of XM14 under the diode drain
+    # dummy, XM14 | XM14B, dummy, with the drain of XM14 under the diode drain
+    # and XM14B turned so that its drain (rd) faces it across the break
     set rp 1.29
     set q0 [expr {-2 * $rp}]
     set q1 [expr {-$rp}]
     set u0 $break
     set u1 [expr {$u0 + $rp}]
+    set u2 [expr {$u1 + $rp}]
     draw::device_by_gate replica sky130_fd_pr__pfet_01v8 \
-        {w 2 l 1 nf 2 guard 0 topc 0 botc 1 viagate 0 viadrn 0} $q1 $ym
-    draw::device_by_gate replicadummy sky130_fd_pr__pfet_01v8 \
-        {w 2 l 1 nf 1 guard 0 topc 0 botc 1 viagate 0} [expr {$u0 + $rp / 2}] $ym
+        {w 1 l 1 nf 2 guard 0 topc 0 botc 1 viagate 0 viadrn 0} $q1 $ym
+    draw::device_by_gate replicalight sky130_fd_pr__pfet_01v8 \
+        {w 1 l 1 nf 2 guard 0 topc 0 botc 1 viagate 0 viadrn 0} $u1 $ym
+
+    # STEERING
+    # XM37, XM36, XM34, XM35 on one lvt diffusion: vss, rs, nr, rd, vss, with
+    # nr on the diode's column. vmid gates are picked up below, ramp gates above.
+    set sp 1.29
+    for {set j -2} {$j <= 2} {incr j} {set st($j) [expr {$j * $sp}]}
+    for {set i 0} {$i < 4} {incr i} {set sg($i) [expr {($i - 1.5) * $sp}]}
+    draw::device_by_gate steering sky130_fd_pr__pfet_01v8_lvt \
+        {w 2 l 1 nf 4 guard 0 topc 1 botc 1 viagate 0 viadrn 0 viasrc 0} 0 $ys
+
+    # REPLACEMENT CURRENT
+    # XM38 at the left end of the tail row, XM39 and XM40 in the well beside
+    # the steering row
+    set x38 [expr {$t(0) - $break - $tp / 2}]
+    draw::device_by_gate xm38 sky130_fd_pr__nfet_01v8 \
+        {w 1 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0} $x38 $yt
+    set x39 -9.3
+    set x40 -7.0
+    set y40 [expr {$ys + 0.4}]
+    draw::device_by_gate xm39 sky130_fd_pr__pfet_01v8 \
+        {w 2 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0} $x39 $ys
+    draw::device_by_gate xm40 sky130_fd_pr__pfet_01v8 \
+        {w 3.25 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0} $x40 $y40
 
     # MOSCAP
     set cp 10.29
@@ -146,17 +172,20 @@ proc draw_adfbamp_fb {} {
     draw::kit mcon_draw [expr {$xpl + 0.3}] -0.085 [expr {$xpr - 0.3}] 0.085
     draw::kit mcon_draw [expr {$xres - 6.3}] -0.085 [expr {$xres + 6.3}] 0.085
 
-    # vdd rails over the n-well ring, open where nr crosses its bottom side
+    # vdd rails over the n-well ring, open where nr and the vss columns of the
+    # steering row cross its bottom side
     draw::rect metal1 [expr {$xwl - 0.115}] [expr {$ywt - 0.115}] [expr {$xwr + 0.115}] [expr {$ywt + 0.3}]
     draw::rect metal1 [expr {$xwl - 0.115}] [expr {$ywb - 0.115}] [expr {$xwl + 0.115}] [expr {$ywt + 0.3}]
     draw::rect metal1 [expr {$xwr - 0.115}] [expr {$ywb - 0.115}] [expr {$xwr + 0.115}] [expr {$ywt + 0.3}]
-    draw::rect metal1 -8.6 [expr {$ywb - 0.115}] -0.4 [expr {$ywb + 0.115}]
-    draw::rect metal1 0.4 [expr {$ywb - 0.115}] 8.6 [expr {$ywb + 0.115}]
+    foreach {x0 x1} [list [expr {$xwl - 0.115}] -2.835 -2.325 -0.4 0.4 2.325 2.835 8.6] {
+        draw::rect metal1 $x0 [expr {$ywb - 0.115}] $x1 [expr {$ywb + 0.115}]
+    }
     draw::kit mcon_draw [expr {$xwl + 0.3}] [expr {$ywt - 0.085}] [expr {$xwr - 0.3}] [expr {$ywt + 0.085}]
     draw::kit mcon_draw [expr {$xwl - 0.085}] [expr {$ywb + 0.3}] [expr {$xwl + 0.085}] [expr {$ywt - 0.3}]
     draw::kit mcon_draw [expr {$xwr - 0.085}] [expr {$ywb + 0.3}] [expr {$xwr + 0.085}] [expr {$ywt - 0.3}]
-    draw::kit mcon_draw [expr {$xwl + 0.3}] [expr {$ywb - 0.085}] -0.6 [expr {$ywb + 0.085}]
-    draw::kit mcon_draw 0.6 [expr {$ywb - 0.085}] [expr {$xwr - 0.3}] [expr {$ywb + 0.085}]
+    foreach {x0 x1} [list [expr {$xwl + 0.3}] -2.9 -2.26 -0.6 0.6 2.26 2.9 [expr {$xwr - 0.3}]] {
+        draw::kit mcon_draw $x0 [expr {$ywb - 0.085}] $x1 [expr {$ywb + 0.085}]
+    }
 
     # STRIP CONTACTS
     # The pair, the mirror, the replica drains and the ftail side of the tail
@@ -175,8 +204,20 @@ proc draw_adfbamp_fb {} {
     foreach x [list $m(0) $m(1) $m(2) $m(3) $r(0) $r(1) $r(2) $r(3)] {
         draw::strip $x [expr {$yr + 0.6}] [expr {$yr + 0.88}]
     }
-    draw::strip $q0 [expr {$ym - 0.88}] [expr {$ym + 0.88}]
-    draw::strip 0 [expr {$ym - 0.94}] [expr {$ym - 0.7}]
+    foreach x [list $q0 $u2] {
+        draw::strip $x [expr {$ym - 0.38}] [expr {$ym + 0.38}]
+    }
+    draw::strip 0 [expr {$ym - 0.38}] [expr {$ym + 0.38}]
+    draw::strip $u0 [expr {$ym - 0.3}] [expr {$ym + 0.3}]
+    draw::strip $st(0) [expr {$ys - 0.88}] [expr {$ys + 0.88}]
+    foreach x [list $st(-2) $st(2)] {
+        draw::strip $x [expr {$ys - 0.88}] [expr {$ys - 0.6}]
+    }
+    draw::strip $st(-1) [expr {$ys - 0.15}] [expr {$ys + 0.15}]
+    draw::strip $st(1) [expr {$ys + 0.6}] [expr {$ys + 0.88}]
+    foreach x [list $m(3) $r(2)] {
+        draw::strip $x [expr {$yr - 0.88}] [expr {$yr - 0.6}]
+    }
 
     # DUMMY GATES
     # each tied to its outer diffusion through local interconnect
@@ -186,15 +227,21 @@ proc draw_adfbamp_fb {} {
     draw::rect locali [expr {$s1 - 0.5}] [expr {$yt + 0.9}] [expr {$s1 + 0.085}] [expr {$yt + 1.36}]
     draw::rect locali [expr {$m(0) - 0.085}] [expr {$yr - 1.405}] [expr {$m(0) + 0.3}] [expr {$yr - 0.9}]
     draw::rect locali [expr {$r(3) - 0.3}] [expr {$yr - 1.405}] [expr {$r(3) + 0.085}] [expr {$yr - 0.9}]
-    draw::rect locali [expr {$q0 - 0.085}] [expr {$ym - 1.405}] [expr {$q0 + 0.4}] [expr {$ym - 0.9}]
-    draw::rect locali [expr {$u1 - 0.4}] [expr {$ym - 1.405}] [expr {$u1 + 0.085}] [expr {$ym - 0.9}]
+    draw::rect locali [expr {$q0 - 0.085}] [expr {$ym - 0.905}] [expr {$q0 + 0.4}] [expr {$ym - 0.4}]
+    draw::rect locali [expr {$u2 - 0.4}] [expr {$ym - 0.905}] [expr {$u2 + 0.085}] [expr {$ym - 0.4}]
 
     # VDD
     foreach x [list $d(0) $d(1) $d(5) $d(6)] {
         draw::rect metal1 [expr {$x - 0.115}] [expr {$yp + 2.1}] [expr {$x + 0.115}] $ywb
     }
-    foreach x [list $q0 $q1 $u0 $u1] {
-        draw::rect metal1 [expr {$x - 0.115}] $ywb [expr {$x + 0.115}] [expr {$ym - 0.8}]
+    # The replica's sources reach the mirror's vdd strips above it.
+    draw::rect metal1 [expr {$q0 - 0.115}] [expr {$ym + 0.1}] [expr {$q1 + 0.115}] [expr {$ym + 0.38}]
+    draw::rect metal1 [expr {$u1 - 0.115}] [expr {$ym + 0.1}] [expr {$u2 + 0.115}] [expr {$ym + 0.38}]
+    foreach x [list $q1 $u2] {
+        draw::rect metal1 [expr {$x - 0.115}] [expr {$ym + 0.1}] [expr {$x + 0.115}] [expr {$yr - 0.6}]
+    }
+    foreach {strip y} [list [expr {$x39 + 0.645}] $ys [expr {$x40 - 0.645}] $y40] {
+        draw::rect metal1 [expr {$strip - 0.115}] $ywb [expr {$strip + 0.115}] [expr {$y - 0.5}]
     }
     foreach x [list $m(0) $m(1) $m(3) $r(0) $r(2) $r(3)] {
         draw::rect metal1 [expr {$x - 0.115}] [expr {$yr + 0.6}] [expr {$x + 0.115}] $ywt
@@ -204,14 +251,19 @@ proc draw_adfbamp_fb {} {
     foreach x [list $t(0) $t(1) $t(3) $t(5) $t(7) $s0 $s1] {
         draw::rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] [expr {$yt - 0.6}]
     }
+    foreach x [list $st(-2) $st(2)] {
+        draw::rect metal1 [expr {$x - 0.115}] $ypt [expr {$x + 0.115}] [expr {$ys - 0.6}]
+    }
+    set x [expr {$x38 - $tp / 2}]
+    draw::rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] [expr {$yt - 0.4}]
     draw::kit mcon_draw [expr {$footx - 0.7}] [expr {$footy - 0.085}] [expr {$footx + 0.7}] [expr {$footy + 0.085}]
     draw::rect metal1 [expr {$footx - 0.76}] -0.3 [expr {$footx + 0.76}] [expr {$footy + 0.2}]
 
     # NR
     # XM12 drain straight up to the replica drain, then local interconnect up
     # to the gate bar of the mirror, which also takes the diode drain
-    draw::rect metal1 -0.1 [expr {$yp + 2.1}] 0.1 [expr {$ym - 0.7}]
-    draw::rect locali -0.085 [expr {$ym + 0.9}] 0.085 [expr {$yr - 0.9}]
+    draw::rect metal1 -0.1 [expr {$yp + 2.1}] 0.1 [expr {$ym + 0.1}]
+    draw::rect locali -0.085 [expr {$ym + 0.4}] 0.085 [expr {$yr - 0.9}]
     draw::rect locali [expr {$m(1) + 0.145}] [expr {$yr - 1.405}] [expr {$r(2) - 0.145}] [expr {$yr - 1.235}]
 
     # FTAIL
@@ -269,10 +321,60 @@ proc draw_adfbamp_fb {} {
     # V2
     # up over the gate of the left mirror dummy, which is tied to vdd
     set xv2 [expr {($m(0) + $m(1)) / 2}]
-    draw::contact mcon [expr {$q1 / 2}] [expr {$ym - 1.32}]
-    draw::contact via1 [expr {$q1 / 2}] [expr {$ym - 1.32}]
-    draw::rect metal2 [expr {$xv2 - 0.15}] [expr {$ym - 1.5}] [expr {$q1 / 2 + 0.13}] [expr {$ym - 1.14}]
-    draw::rect metal2 [expr {$xv2 - 0.15}] [expr {$ym - 1.5}] [expr {$xv2 + 0.15}] [expr {$ywt + 0.55}]
+    set yg [expr {$ym - 0.82}]
+    draw::rect locali [expr {$q1 / 2 - 0.3}] [expr {$yg - 0.085}] [expr {$u1 - $rp / 2 + 0.3}] [expr {$yg + 0.085}]
+    draw::contact mcon [expr {$q1 / 2}] $yg
+    draw::contact via1 [expr {$q1 / 2}] $yg
+    draw::rect metal2 [expr {$xv2 - 0.15}] [expr {$yg - 0.18}] [expr {$q1 / 2 + 0.13}] [expr {$yg + 0.18}]
+    draw::rect metal2 [expr {$xv2 - 0.15}] [expr {$yg - 0.18}] [expr {$xv2 + 0.15}] [expr {$ywt + 0.55}]
+
+    # RD
+    set x $st(1)
+    draw::rect metal1 [expr {$x - 0.115}] [expr {$ys + 0.6}] [expr {$x + 0.115}] [expr {$ym + 0.3}]
+    draw::rect metal1 [expr {$u0 - 0.115}] [expr {$ym - 0.05}] [expr {$x + 0.115}] [expr {$ym + 0.3}]
+
+    # RS
+    set x [expr {$x40 + 0.645}]
+    draw::contact via1 $x $ys
+    draw::contact via1 $st(-1) $ys
+    draw::rect metal2 [expr {$x - 0.13}] [expr {$ys - 0.15}] [expr {$st(-1) + 0.13}] [expr {$ys + 0.15}]
+
+    # PR
+    # XM38's drain rises on metal3 to the diode XM39, whose gate bar also
+    # takes the gate of XM40
+    set x [expr {$x38 + $tp / 2}]
+    set ypr [expr {$y40 + 1.945}]
+    set xpr_via -10.5
+    draw::contact via1 $x [expr {$yt - 0.1}]
+    draw::via2 $x [expr {$yt - 0.1}]
+    draw::rect metal3 [expr {$x - 0.2}] [expr {$yt - 0.3}] [expr {$x + 0.2}] [expr {$ypr + 0.2}]
+    draw::rect metal3 [expr {$x - 0.2}] [expr {$ypr - 0.2}] [expr {$xpr_via + 0.2}] [expr {$ypr + 0.2}]
+    draw::via2 $xpr_via $ypr
+    draw::contact via1 $xpr_via $ypr
+    draw::rect metal1 [expr {$xpr_via - 0.2}] [expr {$ypr - 0.15}] [expr {$x40 + 0.2}] [expr {$ypr + 0.15}]
+    set x [expr {$x39 - 0.645}]
+    draw::rect metal1 [expr {$x - 0.115}] [expr {$ys + 0.5}] [expr {$x + 0.115}] [expr {$ypr + 0.15}]
+    draw::contact mcon $x39 [expr {$ys + 1.32}]
+    draw::rect metal1 [expr {$x39 - 0.2}] [expr {$ys + 1.175}] [expr {$x39 + 0.2}] $ypr
+    draw::contact mcon $x40 $ypr
+
+    # VBN TO XM38
+    draw::contact mcon $x38 [expr {$yt + 0.775}]
+    draw::rect metal1 [expr {$x38 - 0.2}] [expr {$yt + 0.63}] [expr {$x38 + 0.2}] [expr {$yt + 1.39}]
+
+    # VMID AND RAMP
+    # on metal2 out of the well, then on metal3 to the right edge
+    set xexit 5.4
+    foreach {net y fingers} [list vmid [expr {$ys - 1.32}] {1 3} ramp [expr {$ys + 1.32}] {0 2}] {
+        foreach i $fingers {
+            draw::contact mcon $sg($i) $y
+            draw::contact via1 $sg($i) $y
+        }
+        draw::rect metal2 [expr {$sg([lindex $fingers 0]) - 0.13}] [expr {$y - 0.15}] [expr {$xexit + 0.2}] [expr {$y + 0.15}]
+        draw::via2 $xexit $y
+        draw::rect metal3 [expr {$xexit - 0.2}] [expr {$y - 0.3}] $xright [expr {$y + 0.3}]
+        set ypad($net) $y
+    }
     draw::contact via2 $xv2 [expr {$ywt + 0.4}]
 
     # V1
@@ -296,11 +398,16 @@ proc draw_adfbamp_fb {} {
         inp [list $xleft [expr {$yp - 3.275}] $xpl [expr {$yp - 2.275}]] \
         v2 [list [expr {$xv2 - 0.5}] [expr {$ywt - 0.1}] [expr {$xv2 + 0.5}] [expr {$ywt + 0.9}]] \
         v1 [list [expr {$xright - 1.0}] [expr {$ycap + 2.525}] $xright [expr {$ycap + 3.525}]] \
-        vbn [list $xleft 0.9 $xpl 1.9]]
+        vbn [list $xleft 0.9 $xpl 1.9] \
+        ramp [list [expr {$xright - 1.0}] [expr {$ypad(ramp) - 0.5}] $xright [expr {$ypad(ramp) + 0.5}]] \
+        vmid [list [expr {$xright - 1.0}] [expr {$ypad(vmid) - 0.5}] $xright [expr {$ypad(vmid) + 0.5}]]]
+    set ::adfbamp_fb_pads [dict create]
     foreach {name place} $pads {
         draw::rect metal3 {*}$place
         label $name c metal3
         port make
+        lassign $place x0 y0 x1 y1
+        dict set ::adfbamp_fb_pads $name [list [expr {($x0 + $x1) / 2 + $ox}] [expr {($y0 + $y1) / 2 + $oy}]]
         if {$name eq "vdd"} {port use power}
         if {$name eq "vss"} {port use ground}
     }
@@ -312,7 +419,9 @@ proc draw_adfbamp_fb {} {
     foreach {name layer place} [list \
             nr metal1 [list -0.1 [expr {$ywb + 0.2}] 0.1 [expr {$ywb + 0.4}]] \
             vf metal2 [list 5.0 [expr {$yvf - 0.1}] 5.4 [expr {$yvf + 0.1}]] \
-            ftail metal2 [list 0 [expr {$yftail - 0.1}] 0.4 [expr {$yftail + 0.1}]]] {
+            ftail metal2 [list 0 [expr {$yftail - 0.1}] 0.4 [expr {$yftail + 0.1}]] \
+            rd metal1 [list [expr {$st(1) - 0.1}] [expr {$ys + 1.6}] [expr {$st(1) + 0.1}] [expr {$ys + 1.9}]] \
+            rs metal2 [list -4.0 [expr {$ys - 0.1}] -3.6 [expr {$ys + 0.1}]]] {
         draw::area {*}$place
         label $name c $layer
         lassign $place x0 y0 x1 y1

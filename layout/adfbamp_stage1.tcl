@@ -24,7 +24,7 @@ proc draw_adfbamp_stage1 {} {
     set psub_top 12600
     set nwell_bottom 13565
     set nwell_top 22850
-    set y_tail 2000               ;# XM5 centre
+    set y_tail 1885               ;# XM5 centre
     set y_bypass 2750             ;# XM26 centre, same gate contact row as XM5
     set y_release 6550            ;# XM25 centre
     set y_pair 10200              ;# input pair centre
@@ -41,8 +41,16 @@ proc draw_adfbamp_stage1 {} {
     draw::device_by_gate DN2 sky130_fd_pr__nfet_01v8 [list nf 1 {*}$nparams] $gate(9) $y_pair 1
 
     # TAIL
-    set x_tail [expr {$col(5) + 1145}]
-    draw::device_by_gate XM5 sky130_fd_pr__nfet_01v8 {w 1 l 2 nf 1 guard 0 topc 1 botc 1 viagate 0} $x_tail $y_tail 1
+    # XM5, then the switched segment XM31 and its switch XM32, all with their
+    # gate contacts on the row shared with XM26
+    set x_tail [expr {$col(5) + 2145}]
+    set x_seg [expr {$x_tail + 4290 + 590}]
+    set x_switch [expr {$x_seg + 2145 + 590 + 395}]
+    set y_seg 1965
+    set y_switch 2000
+    draw::device_by_gate XM5 sky130_fd_pr__nfet_01v8 {w 0.77 l 4 nf 1 guard 0 topc 1 botc 1 viagate 0} $x_tail $y_tail 1
+    draw::device_by_gate XM31 sky130_fd_pr__nfet_01v8 {w 0.93 l 4 nf 1 guard 0 topc 1 botc 1 viagate 0} $x_seg $y_seg 1
+    draw::device_by_gate XM32 sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 1 botc 1 viagate 0} $x_switch $y_switch 1
 
     # LOW-INPUT RELEASE
     # XM25 sits under XM2 on the pair's columns, and its drains rise straight
@@ -127,10 +135,12 @@ proc draw_adfbamp_stage1 {} {
     }
     set release_bottom [expr {$y_release - 1250}]
     set release_top [expr {$y_release + 1250}]
-    draw::rect m1 [expr {$col(5) - 115}] [expr {$y_tail + 500}] [expr {$col(5) + 115}] $release_bottom
+    draw::rect m1 [expr {$col(5) - 115}] [expr {$y_tail + 385}] [expr {$col(5) + 115}] $release_bottom
     draw::rect m1 [expr {$col(5) - 115}] $release_top [expr {$col(5) + 115}] [expr {$y_pair - 1250}]
     set y_bar 4500                ;# between the bottom rows
-    draw::rect m1 [expr {$strip(0) - 160}] [expr {$y_bar - 150}] [expr {$col(7) + 160}] [expr {$y_bar + 150}]
+    set x_switch_drain [expr {$x_switch + 395}]
+    draw::rect m1 [expr {$strip(0) - 160}] [expr {$y_bar - 150}] [expr {$x_switch_drain + 115}] [expr {$y_bar + 150}]
+    draw::rect m1 [expr {$x_switch_drain - 115}] [expr {$y_switch + 400}] [expr {$x_switch_drain + 115}] $y_bar
     foreach k {3 7} {
         draw::rect m1 [expr {$col($k) - 115}] [expr {$y_bar - 150}] [expr {$col($k) + 115}] $release_bottom
     }
@@ -153,10 +163,14 @@ proc draw_adfbamp_stage1 {} {
         draw::via1 $strip($k) $y_bypass_vdd
     }
 
-    # XM5 source to the ring
-    set x_source [expr {$x_tail + 1145}]
-    draw::rect m1 [expr {$x_source - 115}] [expr {$psub_bottom - 150}] [expr {$x_source + 115}] [expr {$y_tail - 500}]
-    draw::mcon $x_source $psub_bottom
+    # XM5 and XM31 sources to the ring
+    foreach x [list [expr {$x_tail + 2145}] [expr {$x_seg - 2145}]] {
+        draw::rect m1 [expr {$x - 115}] [expr {$psub_bottom - 150}] [expr {$x + 115}] [expr {$y_tail - 300}]
+        draw::mcon $x $psub_bottom
+    }
+
+    # seg across the diffusion break
+    draw::rect m1 [expr {$x_seg + 2145 - 115}] [expr {$y_seg - 150}] [expr {$x_switch - 395 + 115}] [expr {$y_seg + 150}]
 
     # SUPPLY AND DRAIN TRACKS
     set y_vdd [expr {$y_mirror + 2000}]
@@ -196,11 +210,23 @@ proc draw_adfbamp_stage1 {} {
     # BIAS INPUT
     # XM26 and XM5 share one gate strap, and a riser between them reaches
     # the strap under XM25.
-    set y_gate5 [expr {$y_tail - 500 - 275}]
-    draw::mcon $x_tail $y_gate5
-    draw::via1 $x_tail $y_gate5
-    draw::rect m2 [expr {$x_tail - 200}] 400 [expr {$x_tail + 200}] [expr {$y_gate5 + 200}]
+    set y_gate5 [expr {$y_tail - 385 - 275}]
+    set x_vbn [expr {$col(5) + 1145}]
+    draw::mcon $x_vbn $y_gate5
+    draw::via1 $x_vbn $y_gate5
+    draw::rect m2 [expr {$x_vbn - 200}] 400 [expr {$x_vbn + 200}] [expr {$y_gate5 + 200}]
     draw::rect li [expr {$strip(0) + 145}] [expr {$y_gate5 - 85}] [expr {$x_tail - 1000}] [expr {$y_gate5 + 85}]
+    draw::rect li $x_tail [expr {$y_gate5 - 85}] $x_seg [expr {$y_gate5 + 85}]
+
+    # HEAVY-RANGE SWITCH
+    # picked up clear of the switch's strips
+    set x_hb [expr {$x_switch + 1400}]
+    set x_pick [expr {$x_switch + 1000}]
+    draw::rect li $x_switch [expr {$y_gate5 - 85}] $x_pick [expr {$y_gate5 + 85}]
+    draw::mcon $x_pick $y_gate5
+    draw::via1 $x_pick $y_gate5
+    draw::rect m2 [expr {$x_pick - 200}] [expr {$y_gate5 - 200}] [expr {$x_hb + 200}] [expr {$y_gate5 + 200}]
+    draw::rect m2 [expr {$x_hb - 200}] 400 [expr {$x_hb + 200}] [expr {$y_gate5 + 200}]
     set y_gate25 [expr {$release_bottom - 275}]
     draw::rect li [expr {$gate(3) - 1250}] [expr {$y_gate25 - 85}] [expr {$gate(6) + 1250}] [expr {$y_gate25 + 85}]
     set x_riser [expr {($strip(8) + $col(5)) / 2}]
@@ -221,7 +247,8 @@ proc draw_adfbamp_stage1 {} {
         inp 0 [expr {$y_inp - 600}] 1200 [expr {$y_inp + 600}] \
         inn 0 [expr {$y_inn - 600}] 1200 [expr {$y_inn + 600}] \
         v1 [expr {$width - 1200}] [expr {$y_v1 - 600}] $width [expr {$y_v1 + 600}] \
-        vbn [expr {$x_tail - 600}] 0 [expr {$x_tail + 600}] 1200]
+        vbn [expr {$x_vbn - 600}] 0 [expr {$x_vbn + 600}] 1200 \
+        hb [expr {$x_hb - 600}] 0 [expr {$x_hb + 600}] 1200]
     foreach {name px0 py0 px1 py1} $pads {
         draw::port_pad $name $px0 $py0 $px1 $py1 [expr {$name in {vdd vss} ? 2 : 1}]
     }

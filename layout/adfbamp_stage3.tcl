@@ -9,38 +9,57 @@ proc draw_adfbamp_stage3 {} {
     set ring_right 39.93
     set ring_x0 [expr {$ring_left + 0.545}]
     set trunk_left {0.1 1.1}
+    set ng_trunk 1.8
     set out_trunk {40.5 42.0}
-    set n_pitch 3.175
-    set p_pitch 3.22
+    set n_pitch 3.775
+    set p_pitch 2.22
+    set c_pitch 3.675
     set n_base 1.6
-    set p_base [expr {$n_base + 5*$n_pitch + 1.4}]
+    set n_rows 4
+    set p_rows 4
+    set n_top [expr {$n_base + $n_rows*$n_pitch}]
+    set c_base [expr {$n_top + 1.4}]
+    set c_top [expr {$c_base + $c_pitch}]
+    set p_base [expr {$c_top + 1.4}]
+    set p_top [expr {$p_base + $p_rows*$p_pitch}]
 
-    # Rows from the bottom (name, type, dummies per end, active fingers, ring).
-    # XM8 is split into rows of 24 and 26 fingers, because an even count puts
-    # sources at both row ends. The shorter row takes two dummies per end, so
-    # both rows have the same length. XM9 is five rows of 12 fingers, and two
-    # dummies per end bring them to the length of the XM8 rows.
+    # Rows from the bottom (name, type, dummies per end, fingers, ring bottom).
+    # The sink rows hold twelve 2/2 fingers each, in pairs that share a drain:
+    # B A B B A B, with A a pair of the floor XM9 and B a pair of XM36. The
+    # diode XM35 takes the third pair of the third row, so it is a unit of
+    # the sink row itself. XM8 is four rows of 1/1 fingers with even counts,
+    # which puts sources at both active ends. The two replica fingers XM30 and
+    # XM31 share the na drain at the left end of the lowest row, next to its
+    # dummy. Rows of 24 fingers take two dummies per end, so that every row has
+    # the same length.
     set rows {}
-    for {set k 0} {$k < 5} {incr k} {
-        lappend rows [list xm9_$k n 2 12 [expr {$n_base + $k*$n_pitch}]]
+    for {set k 0} {$k < $n_rows} {incr k} {
+        set pairs {ng vbn ng ng vbn ng}
+        if {$k == 2} {set pairs {ng vbn diode ng vbn ng}}
+        lappend rows [list xm9_$k n 2 $pairs [expr {$n_base + $k*$n_pitch}]]
     }
-    lappend rows [list xm8_0 p 2 24 $p_base]
-    lappend rows [list xm8_1 p 1 26 [expr {$p_base + $p_pitch}]]
+    lappend rows [list xm8_0 p 1 [concat replica [lrepeat 12 out]] $p_base]
+    lappend rows [list xm8_1 p 1 [lrepeat 13 out] [expr {$p_base + $p_pitch}]]
+    lappend rows [list xm8_2 p 1 [lrepeat 13 out] [expr {$p_base + 2*$p_pitch}]]
+    lappend rows [list xm8_3 p 2 [lrepeat 12 out] [expr {$p_base + 3*$p_pitch}]]
 
     # DEVICES AND ROW WIRING
     set v2_stubs {}
     set vbn_stubs {}
+    set ng_stubs {}
     set out_bars {}
     foreach row $rows {
-        lassign $row inst type dummies active ring_bottom
+        lassign $row inst type dummies pairs ring_bottom
+        set active [expr {2 * [llength $pairs]}]
         if {$type eq "p"} {
             set device sky130_fd_pr__pfet_01v8
             set tap ntap
             set contact pdc
-            set w 2.0
+            set w 1.0
             set l 1.0
             set gpc 0.32
             set row_pitch $p_pitch
+            set gate_y [expr {$ring_bottom + 0.5}]
         } else {
             set device sky130_fd_pr__nfet_01v8
             set tap ptap
@@ -49,31 +68,46 @@ proc draw_adfbamp_stage3 {} {
             set l 2.0
             set gpc 0.275
             set row_pitch $n_pitch
+            set gate_y [expr {$ring_bottom + 1.1}]
         }
         set nf [expr {$active + 2*$dummies}]
         set pitch [expr {$l + 0.29}]
-        set gate_y [expr {$ring_bottom + 0.5}]
         set y0 [expr {$gate_y + $gpc}]
         set ring_top [expr {$ring_bottom + $row_pitch}]
         set mid_y [expr {$y0 + $w/2}]
         set pad_half [expr {$l/2 - 0.02}]
+        set bus_y [expr {$ring_bottom + 0.5}]
 
         draw::device_by_strip $inst $device $contact $ring_x0 $y0 \
             [list w $w l $l nf $nf guard 0 topc 0 botc 1]
         draw::ring $tap $ring_left $ring_bottom $ring_right $ring_top
 
-        # sources up to the ring above, drains onto the out bar
+        # sources up to the ring above, out drains onto the out bar
         set first_drain ""
         for {set s 0} {$s <= $nf} {incr s} {
             set x [expr {$ring_x0 + $s*$pitch}]
             set drain [expr {$s > $dummies && $s < $nf - $dummies && ($s - $dummies) % 2 == 1}]
-            if {$drain} {
-                if {$first_drain eq ""} {set first_drain $x}
-                draw::kit via1_draw [expr {$x - 0.13}] [expr {$mid_y - 0.3}] \
-                    [expr {$x + 0.13}] [expr {$mid_y + 0.3}]
-            } else {
+            if {!$drain} {
                 draw::rect m1 [expr {$x - 0.115}] [expr {$y0 + $w - 0.05}] \
                     [expr {$x + 0.115}] $ring_top
+                continue
+            }
+            set net [lindex $pairs [expr {($s - $dummies) / 2}]]
+            switch $net {
+                diode {
+                    draw::rect m1 [expr {$x - 0.115}] $gate_y [expr {$x + 0.115}] [expr {$y0 + 0.3}]
+                }
+                replica {
+                    draw::kit via1_draw [expr {$x - 0.13}] [expr {$mid_y - 0.3}] \
+                        [expr {$x + 0.13}] [expr {$mid_y + 0.3}]
+                    draw::via2 $x $mid_y
+                    set na_top [list $x $mid_y]
+                }
+                default {
+                    if {$first_drain eq ""} {set first_drain $x}
+                    draw::kit via1_draw [expr {$x - 0.13}] [expr {$mid_y - 0.3}] \
+                        [expr {$x + 0.13}] [expr {$mid_y + 0.3}]
+                }
             }
         }
         draw::rect m2 [expr {$first_drain - 0.2}] [expr {$mid_y - 0.4}] \
@@ -91,21 +125,125 @@ proc draw_adfbamp_stage3 {} {
                 [expr {$ring_x0 + ($f1 + 0.5)*$pitch}] [expr {$gate_y + 0.115}]
         }
 
-        # gate bar of the active fingers, picked up at its left end
-        set g0 [expr {$ring_x0 + ($dummies + 0.5)*$pitch}]
-        set g1 [expr {$ring_x0 + ($nf - $dummies - 0.5)*$pitch}]
-        draw::rect m1 [expr {$g0 - $pad_half}] [expr {$gate_y - 0.215}] \
-            [expr {$g1 + $pad_half}] [expr {$gate_y + 0.115}]
-        draw::kit via1_draw [expr {$g0 - 0.3}] [expr {$gate_y - 0.18}] \
-            [expr {$g0 + 0.3}] [expr {$gate_y + 0.08}]
-        draw::rect m2 [lindex $trunk_left 0] [expr {$gate_y - 0.23}] \
-            [expr {$g0 + 0.3}] [expr {$gate_y + 0.13}]
-        if {$type eq "p"} {lappend v2_stubs $gate_y} else {lappend vbn_stubs $gate_y}
-    }
-    set p_top [expr {$p_base + 2*$p_pitch}]
-    set n_top [expr {$n_base + 5*$n_pitch}]
+        if {$type eq "p"} {
+            # gate bar of the active fingers, picked up at its left end
+            set g0 [expr {$ring_x0 + ($dummies + 0.5)*$pitch}]
+            set g1 [expr {$ring_x0 + ($nf - $dummies - 0.5)*$pitch}]
+            draw::rect m1 [expr {$g0 - $pad_half}] [expr {$gate_y - 0.215}] \
+                [expr {$g1 + $pad_half}] [expr {$gate_y + 0.115}]
+            draw::kit via1_draw [expr {$g0 - 0.3}] [expr {$gate_y - 0.18}] \
+                [expr {$g0 + 0.3}] [expr {$gate_y + 0.08}]
+            draw::rect m2 [lindex $trunk_left 0] [expr {$gate_y - 0.23}] \
+                [expr {$g0 + 0.3}] [expr {$gate_y + 0.13}]
+            lappend v2_stubs $gate_y
+            continue
+        }
 
-    # One well over the whole pfet region
+        # Each pair has its own gate bar. vbn pairs are picked up on a metal2
+        # bus at the bar, ng pairs through a stub down to a bus under it.
+        set last_vbn 0
+        set last_ng 0
+        set p 0
+        foreach net $pairs {
+            set f [expr {$dummies + 2*$p}]
+            set xd [expr {$ring_x0 + ($f + 1)*$pitch}]
+            draw::rect m1 [expr {$xd - $pitch/2 - $pad_half}] [expr {$gate_y - 0.215}] \
+                [expr {$xd + $pitch/2 + $pad_half}] [expr {$gate_y + 0.115}]
+            if {$net eq "vbn"} {
+                draw::kit via1_draw [expr {$xd - 0.3}] [expr {$gate_y - 0.18}] \
+                    [expr {$xd + 0.3}] [expr {$gate_y + 0.08}]
+                set last_vbn $xd
+            } else {
+                draw::rect m1 [expr {$xd - 0.35}] [expr {$bus_y - 0.2}] [expr {$xd + 0.35}] $gate_y
+                draw::kit via1_draw [expr {$xd - 0.3}] [expr {$bus_y - 0.13}] \
+                    [expr {$xd + 0.3}] [expr {$bus_y + 0.13}]
+                set last_ng $xd
+            }
+            incr p
+        }
+        draw::rect m2 [lindex $trunk_left 0] [expr {$gate_y - 0.23}] \
+            [expr {$last_vbn + 0.3}] [expr {$gate_y + 0.13}]
+        draw::rect m2 [expr {$ng_trunk - 0.2}] [expr {$bus_y - 0.18}] \
+            [expr {$last_ng + 0.3}] [expr {$bus_y + 0.18}]
+        draw::via2 $ng_trunk $bus_y
+        lappend vbn_stubs $gate_y
+        lappend ng_stubs $bus_y
+    }
+
+    # CONTROL ROW
+    # The mirror XM34 (two fingers) and its diode XM33 are one lvt row with
+    # a common gate bar: vdd, ng, vdd, na from the left. The reference XM32
+    # sits right of it in a ring of its own, with one dummy per end.
+    set pc_x0 $ring_x0
+    set pc_pitch 2.29
+    set pc_right [expr {$pc_x0 + 3*$pc_pitch + 0.545}]
+    set pc_gate [expr {$c_base + 0.5}]
+    set pc_y0 [expr {$pc_gate + 0.32}]
+    set pc_mid [expr {$pc_y0 + 1.0}]
+    draw::device_by_strip xm33 sky130_fd_pr__pfet_01v8_lvt pdc $pc_x0 $pc_y0 \
+        {w 2 l 2 nf 3 guard 0 topc 0 botc 1}
+    draw::ring ntap $ring_left $c_base $pc_right $c_top
+    draw::rect nwell [expr {$ring_left - 0.385}] [expr {$c_base - 0.385}] \
+        [expr {$pc_right + 0.385}] $p_base
+    foreach s {0 2} {
+        set x [expr {$pc_x0 + $s*$pc_pitch}]
+        draw::rect m1 [expr {$x - 0.115}] [expr {$pc_y0 + 1.95}] [expr {$x + 0.115}] $c_top
+    }
+    set x_na [expr {$pc_x0 + 3*$pc_pitch}]
+    draw::rect m1 [expr {$pc_x0 + 0.5*$pc_pitch - 0.98}] [expr {$pc_gate - 0.215}] \
+        [expr {$x_na + 0.115}] [expr {$pc_gate + 0.115}]
+    draw::rect m1 [expr {$x_na - 0.115}] $pc_gate [expr {$x_na + 0.115}] [expr {$pc_y0 + 0.3}]
+    draw::kit via1_draw [expr {$x_na - 0.13}] [expr {$pc_mid - 0.3}] \
+        [expr {$x_na + 0.13}] [expr {$pc_mid + 0.3}]
+
+    # ng to its trunk, which feeds the bus of every sink row
+    set x_ng [expr {$pc_x0 + $pc_pitch}]
+    draw::kit via1_draw [expr {$x_ng - 0.13}] [expr {$pc_mid - 0.3}] \
+        [expr {$x_ng + 0.13}] [expr {$pc_mid + 0.3}]
+    draw::rect m2 [expr {$ng_trunk - 0.2}] [expr {$pc_mid - 0.2}] [expr {$x_ng + 0.2}] [expr {$pc_mid + 0.2}]
+    draw::via2 $ng_trunk $pc_mid
+    draw::rect m3 [expr {$ng_trunk - 0.2}] [expr {[lindex $ng_stubs 0] - 0.2}] \
+        [expr {$ng_trunk + 0.2}] [expr {$pc_mid + 0.2}]
+
+    set nc_left [expr {$pc_right + 1.44}]
+    set nc_x0 [expr {$nc_left + 0.545}]
+    set nc_right [expr {$nc_x0 + 4*$pc_pitch + 0.545}]
+    set nc_gate [expr {$c_base + 0.5}]
+    set nc_y0 [expr {$nc_gate + 0.275}]
+    set nc_mid [expr {$nc_y0 + 1.25}]
+    draw::device_by_strip xm32 sky130_fd_pr__nfet_01v8 ndc $nc_x0 $nc_y0 \
+        {w 2.5 l 2 nf 4 guard 0 topc 0 botc 1}
+    draw::ring ptap $nc_left $c_base $nc_right $c_top
+    foreach s {0 1 3 4} {
+        set x [expr {$nc_x0 + $s*$pc_pitch}]
+        draw::rect m1 [expr {$x - 0.115}] [expr {$nc_y0 + 2.45}] [expr {$x + 0.115}] $c_top
+    }
+    foreach f {0 3} {
+        set x [expr {$nc_x0 + ($f + 0.5)*$pc_pitch}]
+        draw::rect m1 [expr {$x - 0.25}] $c_base [expr {$x + 0.25}] $nc_gate
+    }
+    set g0 [expr {$nc_x0 + 1.5*$pc_pitch}]
+    draw::rect m1 [expr {$g0 - 0.98}] [expr {$nc_gate - 0.215}] \
+        [expr {$g0 + $pc_pitch + 0.98}] [expr {$nc_gate + 0.115}]
+    draw::kit via1_draw [expr {$g0 - 0.3}] [expr {$nc_gate - 0.18}] \
+        [expr {$g0 + 0.3}] [expr {$nc_gate + 0.08}]
+    draw::rect m2 [lindex $trunk_left 0] [expr {$nc_gate - 0.23}] \
+        [expr {$g0 + 0.3}] [expr {$nc_gate + 0.13}]
+    lappend vbn_stubs $nc_gate
+
+    # NA
+    # diode to reference on metal2, then up on metal3 to the replica drain
+    set x_ref [expr {$nc_x0 + 2*$pc_pitch}]
+    draw::kit via1_draw [expr {$x_ref - 0.13}] [expr {$nc_mid - 0.3}] \
+        [expr {$x_ref + 0.13}] [expr {$nc_mid + 0.3}]
+    draw::rect m2 [expr {$x_na - 0.2}] [expr {$pc_mid - 0.2}] [expr {$x_ref + 0.2}] [expr {$pc_mid + 0.2}]
+    draw::rect m2 [expr {$x_ref - 0.2}] [expr {$pc_mid - 0.2}] [expr {$x_ref + 0.2}] [expr {$nc_mid + 0.35}]
+    draw::via2 $x_na $pc_mid
+    lassign $na_top xr yr
+    draw::rect m3 [expr {$x_na - 0.2}] [expr {$pc_mid - 0.2}] [expr {$x_na + 0.2}] [expr {$yr + 0.2}]
+    draw::rect m3 [expr {$xr - 0.2}] [expr {$yr - 0.2}] [expr {$x_na + 0.2}] [expr {$yr + 0.2}]
+
+    # One well over the whole XM8 region
     draw::rect nwell [expr {$ring_left - 0.385}] [expr {$p_base - 0.385}] \
         [expr {$ring_right + 0.385}] [expr {$p_top + 0.385}]
 
@@ -132,18 +270,28 @@ proc draw_adfbamp_stage3 {} {
     draw::rect m2 [expr {$xc - 3.2}] [expr {$p_top - 0.18}] [expr {$xc + 3.2}] [expr {$p_top + 1.55}]
     lappend pads vdd [list [expr {$xc - 3}] [expr {$p_top + 0.4}] [expr {$xc + 3}] [expr {$p_top + 1.6}]]
 
+    # The control row's ntap ring reaches vdd through the XM8 row above it.
+    draw::rect m1 [expr {$ring_left - 0.115}] $c_top [expr {$ring_left + 0.115}] $p_base
+    draw::rect m1 [expr {$pc_right - 0.115}] $c_top [expr {$pc_right + 0.115}] $p_base
+
     # vss under the bottom ring
     draw::kit via1_draw [expr {$xc - 3}] [expr {$n_base - 0.13}] [expr {$xc + 3}] [expr {$n_base + 0.13}]
     draw::rect m2 [expr {$xc - 3.2}] 0.1 [expr {$xc + 3.2}] [expr {$n_base + 0.18}]
     lappend pads vss [list [expr {$xc - 3}] 0 [expr {$xc + 3}] 1.2]
 
+    # The control row's ptap ring reaches vss through the top sink row.
+    draw::rect m1 [expr {$nc_right - 0.115}] $n_top [expr {$nc_right + 0.115}] $c_base
+    draw::rect m1 [expr {$nc_left - 0.115}] $n_top [expr {$nc_left + 0.115}] $c_base
+
     set y [expr {($v2_lo + $v2_hi)/2}]
     lappend pads v2 [list 0 [expr {$y - 0.6}] 1.2 [expr {$y + 0.6}]]
     set y [expr {($out_lo + $out_hi)/2}]
     lappend pads out [list [expr {$ox0 - 0.1}] [expr {$y - 1.5}] [expr {$ox1 + 0.1}] [expr {$y + 1.5}]]
-    set y [expr {($vbn_lo + $vbn_hi)/2}]
+    set y [expr {[lindex $vbn_stubs 0] - 0.05}]
     lappend pads vbn [list 0 [expr {$y - 0.6}] 1.2 [expr {$y + 0.6}]]
 
+    # Pad centres (um from the cell origin) for the core's risers
+    set ::adfbamp_stage3_pads [dict create]
     foreach {name pad} $pads {
         lassign $pad x1 y1 x2 y2
         draw::rect m3 $x1 $y1 $x2 $y2
@@ -152,6 +300,7 @@ proc draw_adfbamp_stage3 {} {
         draw::rect m3 $x1 $y1 $x2 $y2
         label $name c m3
         port make
+        dict set ::adfbamp_stage3_pads $name [list [expr {($x1 + $x2)/2}] [expr {($y1 + $y2)/2}]]
     }
 
     select clear
