@@ -23,16 +23,16 @@ snap internal
 # PLACEMENT
 # The bias generator sits under the core, each placed by its own origin, with
 # the ibias pad straight below the metal4 riser of the core's bias diode.
-set bias {9.545 -79.7}
+set bias {9.545 -82.3}
 draw::subcell adfbamp_core xcore 0 0 origin
 draw::subcell adfbamp_bias xbias {*}$bias origin
 
 # BIAS
-# ibias rises 17 um on metal4 to the foot of the diode's riser, left of the
+# ibias rises 20 um on metal4 to the foot of the diode's riser, left of the
 # feedback block and clear of every out wire. vss rises to the core's lower
-# vss track, and vdd to its vdd track over the feedback block, right of it.
+# vss track, and vdd to its vdd track over the load-range block.
 draw::riser {*}[draw::at $bias 1.4 41.6] -21.06
-draw::riser {*}[draw::at $bias 10.0 41.6] -32.65 0.6 {2 2}
+draw::riser {*}[draw::at $bias 10.0 41.6] -34.9 0.6 {2 2}
 draw::riser {*}[draw::at $bias 55.455 41.6] -10.4 0.6 {2 2}
 
 # PORTS
@@ -40,11 +40,12 @@ draw::riser {*}[draw::at $bias 55.455 41.6] -10.4 0.6 {2 2}
 set left -6.0
 set right 117.5
 set ports [list \
-    vdd m3 $left 28.2 -2.5 29.8 \
+    vdd m3 $left 34.2 -2.5 35.8 \
     vss m3 $left -2.4 -3.9 -1.2 \
     inp m3 $left -9.1 -1.8 -8.5 \
     inn m3 $left 11.825 -3.0 12.425 \
-    out m3 112.0 -7.9 $right -6.9]
+    out m3 112.0 -7.9 $right -6.9 \
+    heavy m3 $left -36.6 -3.9 -36.0]
 foreach {name layer x0 y0 x1 y1} $ports {
     draw::rect $layer $x0 $y0 $x1 $y1
     set edge [expr {$x0 == $left ? $left : $right - 1.0}]

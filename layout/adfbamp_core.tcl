@@ -90,7 +90,6 @@ track $y_inp -1.8 17.8
 track $y_hb 26.8 71.9
 track $y_vdd_fb 31.6 114.1 1.2
 track $y_vss_fb -3.9 [expr {[lindex [range_pad vss] 0] + 0.5}] 1.2
-track $y_heavy -4.8 [expr {[lindex [range_pad heavy] 0] + 0.3}]
 
 # SUPPLIES
 # Pads on the row's bottom edge reach the vss track on metal3. The other
@@ -151,8 +150,14 @@ draw::rect m3 -3.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 # LOAD RANGE
 # heavy from the core's left edge, hb to the stage-1 switch, and the ramp and
 # mid level across the gap to the feedback block's steering pairs
+# heavy runs on metal2 under the feedback block, so that the pin stops at the
+# core's edge
 lassign [range_pad heavy] x y
 draw::riser $x $y $y_heavy
+draw::via2 $x $y_heavy 2
+draw::via2 -1.0 $y_heavy 2
+track $y_heavy -3.9 -0.6
+draw::rect m2 -1.0 [expr {$y_heavy - 0.3}] $x [expr {$y_heavy + 0.3}]
 draw::riser {*}[range_pad hb] $y_hb
 draw::riser {*}[draw::at $s1 27.105 0.6] $y_hb
 lassign [fb_pad ramp] xa ya
@@ -168,9 +173,9 @@ draw::rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] $xb [expr {$yb + 0.3}]
 # GUARD RING
 draw::kit subconn_guard_draw -4.5 -37.5 116.0 37.5
 draw::strap_ring -4.5 -37.5 116.0 37.5
-stack 0.0 -37.5
-draw::rect m2 -0.3 -37.8 0.3 [expr {$y_vss_fb + 0.3}]
-draw::contact via2 0.0 $y_vss_fb
+stack -2.0 -37.5
+draw::rect m2 -2.3 -37.8 -1.7 [expr {$y_vss_fb + 0.3}]
+draw::contact via2 -2.0 $y_vss_fb
 
 # LABELS
 # Ports, and the nets v1, v2, vf, nr, rd, rs, ramp and vmid for probing, are
@@ -181,7 +186,7 @@ port_pin inp m3 0.0 $y_inp
 port_pin inn m3 -2.7 [lindex [draw::at $s1 0 12.125] 1]
 port_pin out m3 110.0 $y_out
 port_pin ibias m3 10.0 $y_ibias
-port_pin heavy m3 -4.2 $y_heavy
+port_pin heavy m3 -3.6 $y_heavy
 pin v1 m3 40.0 $y_v1
 pin v2 m3 40.0 $y_v2
 pin ramp m3 [expr {[lindex [fb_pad ramp] 0] + 0.6}] [lindex [fb_pad ramp] 1]
