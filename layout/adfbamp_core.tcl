@@ -150,8 +150,8 @@ draw::rect m3 -3.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 # LOAD RANGE
 # heavy from the core's left edge, hb to the stage-1 switch, and the ramp and
 # mid level across the gap to the feedback block's steering pairs
-# heavy runs on metal2 under the feedback block, so that the pin stops at the
-# core's edge
+# heavy runs on metal2 along the bottom edge, so that the macro's pin stops at
+# the core's edge
 lassign [range_pad heavy] x y
 draw::riser $x $y $y_heavy
 draw::via2 $x $y_heavy 2
@@ -178,8 +178,8 @@ draw::rect m2 -2.3 -37.8 -1.7 [expr {$y_vss_fb + 0.3}]
 draw::contact via2 -2.0 $y_vss_fb
 
 # LABELS
-# Ports, and the nets v1, v2, vf, nr, rd, rs, ramp and vmid for probing, are
-# labelled in this cell.
+# Ports, and the nets v1, v2, vf, nr, ramp and vmid for probing, are labelled
+# in this cell.
 port_pin vdd m3 0.0 $y_vdd
 port_pin vss m3 0.0 $y_vss
 port_pin inp m3 0.0 $y_inp
@@ -192,9 +192,9 @@ pin v2 m3 40.0 $y_v2
 pin ramp m3 [expr {[lindex [fb_pad ramp] 0] + 0.6}] [lindex [fb_pad ramp] 1]
 pin vmid m3 [expr {[lindex [fb_pad vmid] 0] + 0.6}] [lindex [fb_pad vmid] 1]
 
-# vf, nr, rd and rs live inside the feedback block, so a copy of the block's
-# own label shape is painted here and labelled in this cell.
-foreach net {nr vf rd rs} {
+# vf and nr live inside the feedback block, so a copy of the block's own label
+# shape is painted here and labelled in this cell.
+foreach net {nr vf} {
     lassign [dict get $adfbamp_fb_probes $net] layer x0 y0 x1 y1
     draw::rect $layer {*}[draw::at $fb $x0 $y0] {*}[draw::at $fb $x1 $y1]
     label $net c $layer

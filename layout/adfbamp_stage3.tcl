@@ -30,8 +30,8 @@ proc draw_adfbamp_stage3 {} {
     # the sink row itself. XM8 is four rows of 1/1 fingers with even counts,
     # which puts sources at both active ends. The two replica fingers XM30 and
     # XM31 share the na drain at the left end of the lowest row, next to its
-    # dummy. Rows of 24 fingers take two dummies per end, so that every row has
-    # the same length.
+    # dummy. The top row holds 24 fingers and takes two dummies per end, so that
+    # every XM8 row is 28 fingers long.
     set rows {}
     for {set k 0} {$k < $n_rows} {incr k} {
         set pairs {ng vbn ng ng vbn ng}

@@ -86,17 +86,18 @@ stage's schematic on purpose.
 
 ## Integration
 
-The buffer is delivered as one macro, 123.5 um by 111.63 um, with every port on
+The buffer is delivered as one macro, 123.5 um by 120.23 um, with every port on
 metal3 at its edge. Coordinates below are from the macro's lower-left corner, as
 in its LEF.
 
 | Port | Direction | Layer | Pin (um) | Description |
 |---|---|---|---|---|
-| vdd | supply | met3 | x 0 to 21.19, y 108.115 to 109.715, left edge | 1.62 to 1.98 V |
-| vss | supply | met3 | x 0 to 2.14, y 77.515 to 78.715, left edge | ground, also the substrate |
-| inp | input | met3 | x 0 to 4.34, y 70.815 to 71.415, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
-| inn | input | met3 | x 0 to 6.46, y 91.74 to 92.34, left edge | tie to out |
-| out | output | met3 | x 116.81 to 123.5, y 72.015 to 73.015, right edge | 80 to 120 pF to ground |
+| vdd | supply | met3 | x 0 to 21.19, y 116.715 to 118.315, left edge | 1.62 to 1.98 V |
+| vss | supply | met3 | x 0 to 2.14, y 80.115 to 81.315, left edge | ground, also the substrate |
+| inp | input | met3 | x 0 to 4.34, y 73.415 to 74.015, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
+| inn | input | met3 | x 0 to 6.46, y 94.34 to 94.94, left edge | tie to out |
+| out | output | met3 | x 116.81 to 123.5, y 74.615 to 75.615, right edge | 80 to 120 pF to ground |
+| heavy | input | met3 | x 0 to 4.66, y 45.915 to 46.515, left edge | high selects the heavy load range; left open, it is pulled to vss by about 60 nA and selects the light range |
 
 The macro uses li1 and metal1 to metal4. Its LEF has obstructions on nwell,
 li1 and metal1 to metal4, so metal5 is free over it. vdd and vss are single
@@ -158,14 +159,34 @@ procedures of `layout/adfbamp_draw.tcl`, one block a file, and places the
 wiring itself, with no router.
 
 - The core (`layout/adfbamp_core.tcl`) has the gain stages in one row in
-  signal order and the feedback block below them, with a channel of metal3
-  tracks between. The input pair and the feedback block's pair are
-  common-centroid with dummies, the mirrors are interleaved with dummies, the
-  replica of M8 is its own 2/1 finger beside the reference diode, the release
-  devices sit under the pair on its own columns, the MOSCAP sits beside the
-  feedback block's mirror, and a p-tap ring surrounds the core. The ring is
-  120.5 um by 66.5 um on its centre lines, and the core's bounding box is
-  120.92 um by 67.01 um. v1, v2, vf and nr are labelled in the core's top cell.
+  signal order, and the feedback block and the load-range block below them,
+  with a channel of metal3 tracks between. A p-tap ring surrounds the core.
+  The ring is 120.5 um by 75 um on its centre lines, and the core's bounding
+  box is 121.01 um by 75.51 um. v1, v2, vf, nr, ramp and vmid are labelled in
+  the core's top cell. heavy enters on metal3 at the core's left edge and runs
+  on metal2 along the core's bottom edge to the load-range block.
+- Stage 1 has its input pair common-centroid with dummies, its mirror
+  interleaved with dummies and the release devices under the pair on its own
+  columns. The tail XM5, the switched segment XM31 and its switch XM32 sit in
+  one row with XM26, all with their gate contacts on the same line.
+- Stage 3 draws M8 as four rows of 1/1 fingers, 100 in all, with dummies at
+  the row ends. The class-AB replicas XM30 and XM31 are two further 1/1
+  fingers of the lowest row, at its left end, on a drain of their own. The
+  sink is four rows of twelve 2/2 fingers in pairs, ordered B A B B A B in
+  every row, with A a pair of the floor XM9 and B a pair of XM36, and the
+  diode XM35 takes one B pair of the third row. The mirror XM34 and its diode
+  XM33 share one lvt diffusion, beside the reference XM32.
+- The feedback block keeps its pair common-centroid with dummies and its
+  mirror interleaved with dummies. The replica is two 1/1 fingers below the
+  reference diode, XM14 with its drain on the diode's column and XM14B across
+  a break. Under them, the steering devices XM37, XM36, XM34 and XM35 share
+  one lvt diffusion with nr on the same column, so nr runs straight from the
+  pair to the mirror. XM39 and XM40 sit in the same well, and XM38 at the end
+  of the tail row. The MOSCAP sits beside the mirror.
+- The load-range block (`layout/adfbamp_range.tcl`) has an nfet row and a
+  pfet row, each in its own tap ring, and the ramp capacitor XM53 in a third
+  ring. The clamps and XM53 are drawn as parallel fingers of the schematic's
+  widths.
 - The bias generator (`layout/adfbamp_bias.tcl`, 81.2 um by 41.6 um on its
   p-tap ring, 81.62 um by 42.41 um bounding box) has its K = 4 units and xn1
   common-centroid with dummies, the four res_high_po segments side by side
@@ -176,11 +197,11 @@ wiring itself, with no router.
   centroid. A dummy finger on its own diffusion ends each row. vr and vst are
   labelled in its top cell.
 - The macro (`layout/adfbamp.tcl`) places both by their origins, carries
-  ibias 17 um up on metal4 to the core's bias diode, clear of every out wire,
+  ibias 20 um up on metal4 to the core's bias diode, clear of every out wire,
   and brings the ports to its edges. The same script writes the LEF.
 
-The 21 metal4 risers (`draw::riser`) have two via3 cuts at each end, stacked
-along the riser, and the ten on vdd, vss or out have 2 x 2. Where such a
+The 27 metal4 risers (`draw::riser`) have two via3 cuts at each end, stacked
+along the riser, and the eleven on vdd, vss or out have 2 x 2. Where such a
 riser lands on a block's pad, the via2 under it, and the via1 where the pad
 has one, are 2 x 2 as well, or larger arrays on the stage-2 and stage-3 pads. Every tap
 ring, the generators' own rings around the resistors and the MOSCAP
@@ -193,20 +214,23 @@ the net summed, coupling included):
 
 | Net | Extracted | Largest part |
 |---|---|---|
-| v1 | 51.3 fF | 16.7 fF to vdd, 13.8 fF to vss, 8.0 fF to v2 |
-| v2 | 72.0 fF | 41.4 fF to vdd (the gate bars of M8), 13.0 fF to out |
-| vf | 9.6 fF | 4.3 fF to vss, 3.4 fF to v1 |
-| nr | 4.5 fF | 2.8 fF to vdd |
-| out | 83.2 fF in the macro | 29.9 fF to vss, 19.7 fF to vdd, 17.6 fF to ibias |
+| v1 | 53.0 fF | 16.7 fF to vdd, 13.6 fF to vss, 8.3 fF to v2 |
+| v2 | 106.1 fF | 68.4 fF to vdd (the gate bars of M8), 18.4 fF to out |
+| vf | 10.1 fF | 4.5 fF to vss, 3.4 fF to v1 |
+| nr | 5.4 fF | 2.8 fF to vdd |
+| out | 100.3 fF in the macro | 27.4 fF to vss, 27.2 fF to vdd, 18.4 fF to v2 |
+| rd | 1.0 fF | 0.3 fF to vdd |
+| rs | 1.5 fF | 0.7 fF to vdd |
+| ramp | 27.7 fF | 13.7 fF to vss, 5.7 fF to vdd, 3.1 fF to vmid |
+| vmid | 19.5 fF | 6.2 fF to vss, 4.3 fF to vdd, 3.1 fF to hb |
 | vn (bias) | 43.4 fF | |
 | vp (bias) | 36.7 fF | |
 | vr (bias) | 21.9 fF | |
 
-Run B, `signoff run` on the three configurations of kind analog on this
-drawing, passes drc (Magic and KLayout), lvs and pex on the core, the
-bias generator and the macro, the macro's LEF, and the row of each block
-alone: core_phase_margin 69.2 deg, bias_startup 11.1 us and
-top_function 0.496 mV.
+`signoff run` on the three configurations of kind analog on this drawing
+passes drc (Magic and KLayout), lvs and pex on the core, the bias generator
+and the macro, the macro's LEF, and the row of each block alone:
+core_phase_margin 74.1 deg, bias_startup 11.1 us and top_function 0.319 mV.
 
 ## Commands
 
