@@ -188,9 +188,11 @@ proc draw_adfbamp_fb {} {
     }
 
     # STRIP CONTACTS
-    # The pair, the mirror, the replica drains and the ftail side of the tail
-    # come without metal1 from the generators, so that no metal runs beside
-    # the gates. Each strip gets a short contact where its wire leaves.
+    # The pair, the mirror, the steering row, the replica drains and the ftail
+    # side of the tail come without metal1 from the generators, so that no
+    # metal runs beside the gates. Each strip gets a short contact where its
+    # wire leaves, except the steering row's nr strip, which the nr column
+    # crosses whole.
     foreach x [list $d(0) $d(1) $d(3) $d(5) $d(6)] {
         draw::strip $x [expr {$yp + 2.1}] [expr {$yp + 2.38}]
     }

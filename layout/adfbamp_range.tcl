@@ -176,8 +176,8 @@ proc draw_adfbamp_range {} {
     draw::frame
 
     # ROWS
-    # The clamps and the ramp capacitor are drawn as parallel fingers of the
-    # schematic's widths.
+    # The clamps, the ramp capacitor and XM44 are drawn as parallel fingers
+    # that add up to the schematic's widths.
     set row_n [range::layout_row {
         {xm55 nfet_01v8_lvt 2.5 0.5 4 {vdd ramp vdd ramp vdd} vmid}
         {xm51 nfet_01v8 0.42 0.5 1 {ramp down} hb}

@@ -185,8 +185,8 @@ wiring itself, with no router.
   of the tail row. The MOSCAP sits beside the mirror.
 - The load-range block (`layout/adfbamp_range.tcl`) has an nfet row and a
   pfet row, each in its own tap ring, and the ramp capacitor XM53 in a third
-  ring. The clamps and XM53 are drawn as parallel fingers of the schematic's
-  widths.
+  ring. The clamps, XM53 and XM44 are drawn as parallel fingers that add up
+  to the schematic's widths.
 - The bias generator (`layout/adfbamp_bias.tcl`, 81.2 um by 41.6 um on its
   p-tap ring, 81.62 um by 42.41 um bounding box) has its K = 4 units and xn1
   common-centroid with dummies, the four res_high_po segments side by side
