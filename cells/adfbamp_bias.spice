@@ -20,10 +20,14 @@ xp3b ibias vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.
 * START-UP
 * The pull-up gates sit on vss, not on vn, because their gate area on vn couples
 * the supply ramp into vn and holds the sense device on before the loop runs.
-xs1 vm1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, 135 nA at tt, 76 to 224 nA over corners
-xs2 vm2 vss vm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs3 vm3 vss vm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs4 vst vss vm3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs5 vst vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xn1, sinks 3 x the pull-up at ff_hot
-xs6 vp vst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up device, a few uA when on, under 1 nA below VGS 0.25 V at every corner
+* xs6 mirrors the pull-up current from the diode xs7, so the start-up can never
+* drag vp by more than four times that current. With xs6 driven straight from vst
+* it took 20 to 35 uA and the bias delivered 15 to 36 uA for about 100 ns.
+xs1 vm1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so the start-up runs by vdd 0.9 V, 160 to 500 nA over corners
+xs2 vm2 vss vm1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3 vm3 vss vm2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4 vst vss vm3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs5 vst vn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xn1, holds vst under 0.1 V once the loop runs
+xs7 vst vst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs6 vp vst vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.4 ps=3.4 $ start-up device, 1:4 from xs7
 .ends adfbamp_bias
