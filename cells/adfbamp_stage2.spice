@@ -26,21 +26,27 @@ XM24 v1 gi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * While out slews up from far below inp, stage 1 winds v1 up to vdd. With M8 past
 * 175 uA the feedback block's replica takes its whole tail, vf sits at 0, and M8
 * stayed fully on for microseconds after out passed inp. One finger of M8 (1:100)
-* is compared with two units, and the excess past 100 uA is mirrored out of v1, so
-* vf keeps its range through the slew. In normal operation nm sits near ground.
+* is compared with two units, and four times the excess past 100 uA is drawn out of
+* v1, so vf keeps its range through the slew. In normal operation nm sits near ground.
 XM48 nm v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM49 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XM51 nm nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* START-UP HOLD
-* While vbn is low, XM43 holds v2 at vdd and XM52 pulls v1 down onto the anti-windup
-* clamp, so M8 stays off while the bias starts and stage 1 takes v1 from there.
+* START-UP AND DROP-OUT HOLD
+* While nh is high, XM43 holds v2 at vdd and XM52 pulls v1 down onto the anti-windup
+* clamp, so M8 stays off and stage 1 takes v1 from there once nh falls. nh is high
+* while vbn is low (bias starting) and while M8 at full gate drive could not carry
+* 100 uA (a brown-out). Otherwise v1 wound up to vdd and v2 to 0 during the dip,
+* and M8 came back fully on with the supply.
 XM40 nh1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, as the bias generator's first pull-up
 XM45 nh2 vss nh1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM46 nh3 vss nh2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM47 nh vss nh3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM41 nh vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit
+XM60 nd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half a finger of M8 at full gate drive
+XM61 nd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, so nd falls below 100 uA in M8
+XM62 nh nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so it still switches at 0.9 V of supply
 XM42 gh nh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM44 gh nh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM43 v2 gh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
