@@ -27,12 +27,13 @@ XM24 v1 gi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * fully on. Past 67 uA in M8 the class-AB control's replica takes its whole
 * reference, past 175 uA the feedback block's replica takes its whole tail and vf
 * sits at 0, and M8 then stayed on for microseconds after out passed inp. One finger
-* of M8 (1:100) is compared with one unit, and four times the excess past 50 uA is
-* drawn out of v1. In normal operation nm sits near ground and XM50 is off.
+* of M8 (1:100) is compared with one unit, and the excess past 50 uA is mirrored
+* out of v1. Four times the excess made the clamp limit-cycle with inp held at 1.7 V
+* (ss_cold). In normal operation nm sits near ground and XM50 is off.
 XM48 nm v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM49 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM51 nm nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * START-UP AND DROP-OUT HOLD
 * While nh is high, XM43 holds v2 at vdd and XM52 pulls v1 down onto the anti-windup
