@@ -361,3 +361,97 @@ ramps by up to 0.71 V (ss_cold, 0.42/8) and 0.89 V (tt, 0.42/20), because M8 the
 microseconds before the sink and the outer loop take over.
 The start-up stays as it is until the class-AB output, whose sink follows M8,
 is in; the repair is then made on both together.
+
+Class-AB output stage
+---------------------
+
+- A fast sink mirror at r = 1 (a 1:5 pfet and 1:10 nfet mirror, L = 2 and then
+  L = 1) put the sink path's pole at 3 to 10 MHz. The loop gained a 15 dB peak
+  near 3 MHz, and the local loop at 80 pF (tt) fell to 12.4 deg with the 2/1
+  replica and 30.9 deg with two 1/1 fingers, because the doubled output gm
+  raises the outer path's zero toward the vf pole. The remainder now reaches
+  the sink through a two-unit nfet diode, with its pole near 2 to 6 MHz.
+- A regular-Vt remainder diode could not carry the reference while the bias
+  started (0.92 V of supply, ss_cold), so the control added nothing, out rose
+  28.6 mV and the 1 ms ramp read 110 mV (ss_cold) and 105 mV (ff_cold). The
+  diode and its mirror are lvt.
+- At r = 1 with a 1.02 uA reference the replica took the whole reference once
+  M8 passed 1.7 times its quiescent current, and out overshot and rang by
+  17 mV at the hand-over of the 1 ms ramp (50 and 53 mV of variation). A
+  larger floor (24 units, r = 0.72) made it worse. The stage runs at r = 0.6
+  with a 1.34 uA reference. r = 0.4 also passed the ramp but left 56.1 deg at
+  330 pF (ff_cold).
+- Once M8 was drawn as 1/1 fingers, the feedback block's 2/1 replica carried
+  1.1 times one finger instead of two, x fell from 0.38 to 0.20, and the local
+  loop read 19.7 to 30.6 deg at 80 and 100 pF. The replica is two 1/1 fingers.
+
+Heavy input and range change
+----------------------------
+
+- A mid level of regular pfet drops sat 18 mV (tt) to 90 mV (ss_cold) from
+  where it should, because a regular pfet needs 0.8 to 1.0 V at 0.1 uA, and
+  the off steering device on nr conducted backwards. The steering devices and
+  the mid-level ladder are lvt.
+- Steering the tail segment with lvt nfets against the ramp fed about 120 nA
+  back into the tail in heavy, because the segment's drain rose above it. The
+  segment has a series switch on hb.
+- 0.5 um steering devices let the sum into nr dip by half at the crossing (305
+  to 160 nA), because drain-induced barrier lowering favours the devices that
+  drain to vss. At 1 um the dip is 60 nA.
+- A pfet gate capacitor on the ramp sat near its threshold at the crossing, so
+  the steered current moved in 1.9 us instead of 5 us. The ramp capacitor is an
+  lvt nfet.
+- The closed-loop -3 dB bandwidth does not show the range change: at 1 nF the
+  feedforward from inp and the light range's peaking put it at 595 kHz with
+  heavy high against 456 kHz with heavy low. The heavy benches' proof sweeps
+  the loop gain through a 0 V source at inn at both levels.
+
+Power-up, brown-out and the start-up kick
+-----------------------------------------
+
+The start-up kick recorded above is repaired in the bias generator and in
+stage 2.
+
+- A 1:1 mirror of the start-up current with regular-Vt pull-ups removed the
+  kick, but the bias then started at 1.0 to 1.07 V of supply and rose slowly,
+  crossed stage 1's hand-over while out could follow inp, and the 1 ms ramp
+  pulsed out by about 0.55 V. A 1:8 ratio still gave 83 to 815 mV. The
+  pull-ups are lvt and the ratio is 1:4.
+- Feeding the pull-up current into vn through a diode needed vst near 1 V and
+  started the bias at about 1.05 V of supply.
+- A 0.42/8 start-up device with the stage-2 hold removed the overshoots, but a
+  kick of two to three times the bias remained and v1 rose 317 to 540 mV
+  above vdd.
+- A rising clamp at seven times the quiescent current left vf at 0 and
+  overshoots up to 210 mV, and at 3.3 times (100 uA) the 1 ms ramp into 1 nF
+  drew 102 to 142 uA. It acts past 50 uA in M8.
+- A hold detector of a third of a unit never released at ff_cold, because the
+  pull-up chain's current depends strongly on vdd.
+- A rising clamp mirrored at four times its excess limit-cycled by 33 to 70 mV
+  with inp held at 1.7 V (ss_cold). It mirrors 1:1.
+- A drop-out threshold at 12.5 uA in M8 released the hold at 0.92 V at ss_hot,
+  and out overshot 115 mV. The threshold is 100 uA.
+
+Drawing the class-AB stage and the heavy devices
+------------------------------------------------
+
+- ``expr {min({*}$xs)}`` stopped the range block's script, because ``{*}`` is
+  not accepted inside ``expr``. It is ``tcl::mathfunc::min {*}$xs``.
+- XM40, 3.25 um wide and centred on the steering row, touched the n-tap ring
+  (diff/tap.3), and its vdd strap first landed on the drain strip, which shorted
+  rs to vdd. It moved up 0.4 um with its gate contact on top, and the strap is
+  on the source strip.
+- A metal3 wire that ended at the centre of a single via2 failed met3.4,
+  because ``draw::via2`` with one cut paints no metal3. The wire extends over
+  the via.
+- The control row's n-well in stage 3 sat 0.63 um from M8's (nwell.2a). The
+  two wells are merged.
+- The v1 track ended at 59.2 um while the feedback block's v1 pad moved to
+  61.9 um, which left the MOSCAP's gate open. The track is longer.
+- Magic's LEF writer carried the heavy pin 107 um along its metal3 run to the
+  first via. heavy leaves the edge on metal2.
+- The default pivot threshold of ngspice's sparse solver gave numerical noise in
+  place of the loop gain above 2 kHz on the extracted core at ss_cold in the
+  heavy range (11 unity crossings, -156 deg). KLU and a pivot threshold of 1e-2
+  agree with each other and with the schematic (124.2 kHz, 62.5 deg), so every
+  simulation runs with pivrel=1e-2.
