@@ -8,9 +8,9 @@ adfbamp input held outside its range, reached from 0.9 V and back through 10 kOh
 vdd vdd 0 pwl(0 0 10u {vdd})
 
 * SOURCE
-* 0.9 V until 30 us, vhold from 31 to 61 us, 0.9 V again from 62 us, 1 us edges;
+* 0.9 V until 30 us, vhold from 31 to 81 us, 0.9 V again from 82 us, 1 us edges;
 * a vhold above the supply holds inp at vdd
-vsrc src 0 pwl(0 0.9 30u 0.9 31u {min(vhold, vdd)} 61u {min(vhold, vdd)} 62u 0.9)
+vsrc src 0 pwl(0 0.9 30u 0.9 31u {min(vhold, vdd)} 81u {min(vhold, vdd)} 82u 0.9)
 rsrc src inp 10k
 
 * LOAD RANGE
@@ -25,7 +25,7 @@ cl out 0 {cload}
 .save v(inp) v(out) i(vdd)
 
 .control
-tran 20n 90u 0 50n
+tran 20n 110u 0 50n
 let vin = v(inp)
 let idd = -i(vdd)
 set wr_singlescale

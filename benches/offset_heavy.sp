@@ -5,7 +5,9 @@ adfbamp input offset from power-up in the heavy range, inp at vin through 10 kOh
 .param heavy=1 vin=0.9 cload=1n
 
 * SUPPLY RAMP AND SOURCE
-* The dc values hold the operating point of the sweeps after the transient.
+* The dc values hold the operating point of the sweeps after the transient. The
+* offset is read from 66 to 70 us, because at ss_cold the rising clamp lets
+* out rise into 1 nF at about 25 mV/us and some seeds were still rising at 40 us.
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vsrc src 0 dc {vin}
 rsrc src inp 10k
@@ -26,7 +28,7 @@ cl out 0 {cload}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 40u 0 100n
+tran 50n 70u 0 100n
 let error = v(out) - v(inp)
 let v1 = v(xdut.xcore.v1)
 let vf = v(xdut.xcore.vf)
