@@ -6,9 +6,12 @@ XM1 nd inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps
 XM2 v1 inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * MIRROR LOAD
-* lvt, 75 um2 for matching, wide so that v1 stays high at ss_cold
-XM3 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM4 v1 nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* lvt, 50 um2 for matching. The width sets the diode's drop against stage 2's, so
+* the two ranges' systematic offsets sit either side of zero: at 30 um the heavy
+* range's halved current left the diode 41 mV short of v1 at ff_hot and out
+* 1.3 mV high, at 20 um both ranges read -0.64 to +0.50 mV over corners.
+XM3 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4 v1 nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * TAIL
 * Half a 0.5 uA unit in the light range, so gm1 came down with the feedback block's

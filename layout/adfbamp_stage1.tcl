@@ -67,7 +67,7 @@ proc draw_adfbamp_stage1 {} {
 
     # MIRROR
     # Same columns as the pair, XM3 (diode) on the outer pairs of fingers.
-    set pparams {w 7.5 l 2.5 guard 0 topc 1 botc 1 viagate 0}
+    set pparams {w 5 l 2.5 guard 0 topc 1 botc 1 viagate 0}
     draw::device_by_gate DP1 sky130_fd_pr__pfet_01v8_lvt [list nf 1 {*}$pparams] $gate(0) $y_mirror 1
     draw::device_by_gate XM3A sky130_fd_pr__pfet_01v8_lvt [list nf 2 {*}$pparams] $col(2) $y_mirror 1
     draw::device_by_gate XM4 sky130_fd_pr__pfet_01v8_lvt [list nf 4 {*}$pparams] $col(5) $y_mirror 1
@@ -103,8 +103,8 @@ proc draw_adfbamp_stage1 {} {
         draw::rect li [expr {$gate($j) - 300}] $ntop [expr {$gate($j) + 300}] $y_inn
     }
 
-    set pbot [expr {$y_mirror - 3750 - 320}]
-    set ptop [expr {$y_mirror + 3750 + 320}]
+    set pbot [expr {$y_mirror - 2500 - 320}]
+    set ptop [expr {$y_mirror + 2500 + 320}]
     draw::rect li [expr {$gate(1) - 1250}] [expr {$pbot - 85}] [expr {$gate(8) + 1250}] [expr {$pbot + 85}]
 
     # DUMMY GATES
@@ -119,7 +119,7 @@ proc draw_adfbamp_stage1 {} {
     # nd (columns 2 and 8) and v1 (columns 4 and 6) run straight up from
     # the pair to the mirror on metal1, over the li of both rings.
     foreach k {2 4 6 8} {
-        draw::rect m1 [expr {$col($k) - 115}] [expr {$y_pair + 1250}] [expr {$col($k) + 115}] [expr {$y_mirror - 3750}]
+        draw::rect m1 [expr {$col($k) - 115}] [expr {$y_pair + 1250}] [expr {$col($k) + 115}] [expr {$y_mirror - 2500}]
     }
     foreach k {2 8} {
         draw::mcon $col($k) $pbot
