@@ -48,8 +48,11 @@ proc draw_adfbamp_bias {} {
     set n_x0 11.765
     set xs5_x 53.1
     set xs5_w 10                   ;# start-up sense device, width of each finger
-    set xs6_x 59.5
-    set xs6_y 19.9
+    set xs6_x 59.5                 ;# start-up device, xs7 beside it
+    set xs6_w 1.68
+    set xs6_y [expr {21.14 - $xs6_w}]
+    set xs7_x 61.5
+    set xs7_y 20.72
     set p_x 5.2                    ;# pfet rows
     set p1_y 27.2
     set p2_y 32.3
@@ -84,7 +87,9 @@ proc draw_adfbamp_bias {} {
     set xn(xs5) $xs5_x
     draw::device_at xs5 sky130_fd_pr__nfet_01v8 $xs5_x $n_y \
         [list w $xs5_w l 2 nf 2 guard 0 topc 0 botc 1 viagate 0]
-    draw::device_at xs6 sky130_fd_pr__nfet_01v8 $xs6_x $xs6_y {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0}
+    draw::device_at xs6 sky130_fd_pr__nfet_01v8 $xs6_x $xs6_y \
+        [list w $xs6_w l 1 nf 1 guard 0 topc 1 botc 0 viagate 0]
+    draw::device_at xs7 sky130_fd_pr__nfet_01v8 $xs7_x $xs7_y {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0}
 
     # Island geometry from its lower left corner
     set n_top [expr {$n_y + 10.44}]
@@ -133,11 +138,18 @@ proc draw_adfbamp_bias {} {
         apply $stub [expr {$xn($unit) + 2.435}] $n_top $y_vp
     }
 
-    # xs6: source to vss, drain to vp, gate up to vst
-    apply $stub [expr {$xs6_x + 0.145}] [expr {$xs6_y + 0.55}] $y_vss
-    apply $stub [expr {$xs6_x + 1.435}] [expr {$xs6_y + 0.55}] $y_vp
-    apply $contact [expr {$xs6_x + 0.79}] [expr {$xs6_y + 0.825}] v
-    apply $stub [expr {$xs6_x + 0.79}] [expr {$xs6_y + 0.825}] $y_vst
+    # xs6 and xs7 share their length, orientation and strip tops. xs6: source
+    # to vss, drain to vp, gate up to vst. xs7 is the diode on vst.
+    set strip_top [expr {$xs6_y + $xs6_w + 0.13}]
+    set gate_y [expr {$xs6_y + $xs6_w + 0.405}]
+    apply $stub [expr {$xs6_x + 0.145}] $strip_top $y_vss
+    apply $stub [expr {$xs6_x + 1.435}] $strip_top $y_vp
+    apply $contact [expr {$xs6_x + 0.79}] $gate_y v
+    apply $stub [expr {$xs6_x + 0.79}] $gate_y $y_vst
+    apply $stub [expr {$xs7_x + 0.145}] $strip_top $y_vss
+    apply $stub [expr {$xs7_x + 1.435}] $strip_top $y_vst
+    apply $contact [expr {$xs7_x + 0.79}] $gate_y v
+    apply $stub [expr {$xs7_x + 0.79}] $gate_y $y_vst
 
     # PFET ROWS
     # Every mirror device is two single 4/8 fingers, one in each row. The
@@ -203,7 +215,7 @@ proc draw_adfbamp_bias {} {
     set pullups {xs4 xs3 xs2 xs1}
     for {set k 0} {$k < 4} {incr k} {
         set ys($k) [expr {$s_y0 + $k * $s_pitch}]
-        draw::device_at [lindex $pullups $k] sky130_fd_pr__pfet_01v8 $s_x $ys($k) \
+        draw::device_at [lindex $pullups $k] sky130_fd_pr__pfet_01v8_lvt $s_x $ys($k) \
             {w 0.42 l 20 nf 1 guard 0 topc 1 botc 0 viagate 0}
     }
     set xs_left [expr {$s_x + 0.325}]
@@ -264,7 +276,7 @@ proc draw_adfbamp_bias {} {
     # CHANNEL LINES AND LINKS
     apply $line $y_vr $x_vr [expr {$xn(xn2d) + 4.725}]
     apply $line $y_vss 0 $width
-    apply $line $y_vst [expr {$xn(xs5) + 2.435}] [expr {$xs6_x + 0.79}]
+    apply $line $y_vst [expr {$xn(xs5) + 2.435}] [expr {$xs7_x + 1.435}]
     apply $line $y_vp $xp(0) [expr {$xs6_x + 1.435}]
     apply $line $y_ibias $x_ibias $xp(2)
     apply $line $y_vdd $well_left $outer_right
