@@ -138,6 +138,236 @@ proc draw_adfbamp_stage2 {} {
     draw::kit via1_draw [expr {$vbn_x - 0.3}] [expr {$n_gate - 0.18}] [expr {$vbn_x + 0.3}] [expr {$n_gate + 0.08}]
     draw::rect m2 [expr {$vbn_x - 0.5}] 0.1 [expr {$vbn_x + 0.5}] [expr {$n_gate + 0.13}]
 
+    # CLAMP AND HOLD
+    # Three rings above the lvt row. The nfets of both sections sit in one row
+    # in a p-tap ring, XM48 and XM43 in a small n-well on the lvt ring's top side
+    # at the v2 end, and the four long pull-ups with XM60, XM62 and XM42 in an
+    # n-tap ring at the top. Their nets run on metal2 lines in the channel
+    # between the p-tap ring and the top ring, and each strip or gate reaches
+    # its line on a metal1 stub through an opening in the ring's strap.
+    set stubs {}
+    set stub {{x from line} {
+        upvar 1 stubs stubs
+        draw::rect m1 [expr {$x - 0.115}] [expr {min($from, $line)}] [expr {$x + 0.115}] [expr {max($from, $line)}]
+        draw::via1 $x $line
+        lappend stubs [list $x [expr {min($from, $line)}] [expr {max($from, $line)}]]
+    }}
+    set line {{y x0 x1} {
+        draw::rect m2 [expr {$x0 - 0.2}] [expr {$y - 0.2}] [expr {$x1 + 0.2}] [expr {$y + 0.2}]
+    }}
+    set gate {{x y} {
+        draw::mcon $x $y
+        draw::pad m1 $x $y 0.115 0.145
+    }}
+    set tie {{x y0 y1} {
+        draw::rect m1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
+    }}
+    # openings of a strap side at y for the stubs that cross it
+    set openings {{y} {
+        upvar 1 stubs stubs
+        set spans {}
+        foreach span $stubs {
+            lassign $span x y0 y1
+            if {$y0 < $y + 0.3 && $y1 > $y - 0.3} {
+                lappend spans [list [expr {$x - 0.16}] [expr {$x + 0.16}]]
+            }
+        }
+        return $spans
+    }}
+
+    set hold_p_left $ring_left
+    set hold_p_bottom 14.9
+    set hold_p_right 27.0
+    set hold_p_top 18.5
+    set hold_n_left 28.6
+    set hold_n_right 33.0
+    set hold_n_bottom [expr {$p_top + 0.75}]
+    set hold_n_top [expr {$hold_n_bottom + 3.1}]
+    set top_bottom 22.1
+    set top_top 30.9
+    set n_row 15.4
+    set y_vbn 19.1
+    set y_nm 19.7
+    set y_nd 20.3
+    set y_gh 20.9
+    set y_nh 21.5
+
+    # NFET ROW
+    # XM52 XM50 XM51 XM49 XM41 XM61 XM44, gates on top. Each entry gives the
+    # device, its left strip net, right strip net, gate net and gate contact x
+    # from the device's left edge.
+    set nfets {
+        xm52 0.42 8 vss v1 nh 4.3
+        xm50 1 1 v1 vss nm 0.79
+        xm51 1 1 vss nm nm 0.79
+        xm49 2 2 nm vss vbn 1.29
+        xm41 1 2 vss nh vbn 1.29
+        xm61 2 2 vss nd vbn 1.29
+        xm44 0.42 1 vss gh nh 0.79
+    }
+    set lines [dict create vbn $y_vbn nm $y_nm nd $y_nd gh $y_gh nh $y_nh]
+    set x [expr {$hold_p_left + 0.5}]
+    foreach {name width length left right gate_net gate_dx} $nfets {
+        draw::device_at $name sky130_fd_pr__nfet_01v8 $x $n_row \
+            [list w $width l $length nf 1 guard 0 topc 1 botc 0 viagate 0]
+        set strip_top [expr {$n_row + 0.13 + $width}]
+        set strip_mid [expr {$n_row + 0.13 + $width / 2.0}]
+        set gate_y [expr {$n_row + $width + 0.405}]
+        foreach net [list $left $right] sx [list [expr {$x + 0.145}] [expr {$x + $length + 0.435}]] {
+            set nstrip($name,$net) $sx
+            if {$net eq "vss"} {
+                apply $tie $sx $hold_p_bottom $strip_mid
+            } elseif {$net ne "v1"} {
+                apply $stub $sx $strip_mid [dict get $lines $net]
+            }
+        }
+        apply $gate [expr {$x + $gate_dx}] $gate_y
+        apply $stub [expr {$x + $gate_dx}] $gate_y [dict get $lines $gate_net]
+        set x [expr {$x + $length + 0.58 + 0.45}]
+    }
+
+    # v1 from the lvt gate bar straight up to the drains of XM52 and XM50,
+    # which are joined in metal1 across the gap between the two devices
+    set v1_x $nstrip(xm50,v1)
+    set v1_y [expr {$n_row + 0.34}]
+    set bar_x [expr {$row_x0 + 3.5*$row_pitch}]
+    draw::kit via1_draw [expr {$bar_x - 0.13}] [expr {$p_gate - 0.08}] [expr {$bar_x + 0.13}] [expr {$p_gate + 0.18}]
+    draw::rect m2 [expr {$v1_x - 0.2}] [expr {$p_gate - 0.13}] [expr {$bar_x + 0.2}] [expr {$v1_y + 0.2}]
+    draw::via1 $v1_x $v1_y
+    draw::rect m1 [expr {$nstrip(xm52,v1) - 0.115}] [expr {$n_row + 0.13}] [expr {$v1_x + 0.115}] [expr {$n_row + 0.55}]
+
+    # vss from the stage's pad on metal3 to the ring's bottom side
+    draw::rect m3 4.7 0.6 5.3 [expr {$hold_p_bottom + 0.3}]
+    draw::via2 5.0 $hold_p_bottom 2
+    draw::via1 5.0 $hold_p_bottom 2
+
+    # vbn from its pad on metal3 to its line
+    draw::rect m3 [expr {$vbn_x - 0.3}] 0.6 [expr {$vbn_x + 0.3}] [expr {$y_vbn + 0.3}]
+    draw::via2 $vbn_x $y_vbn
+
+    # XM48 AND XM43
+    # XM48 is turned so that its gate faces v2 below, which reaches it and the
+    # XM43 drain from the v2 drain bar of the lvt row. The n-well joins the lvt
+    # row's well.
+    set xm48_x [expr {$hold_n_left + 0.22}]
+    set xm43_x [expr {$xm48_x + 1.94 + 0.35}]
+    set hn_row [expr {$hold_n_bottom + 0.4}]
+    draw::device_at xm48 sky130_fd_pr__pfet_01v8 $xm48_x $hn_row \
+        {w 1 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0} 180
+    draw::device_at xm43 sky130_fd_pr__pfet_01v8 $xm43_x [expr {$hn_row + 0.195}] \
+        {w 1 l 0.5 nf 1 guard 0 topc 1 botc 0 viagate 0}
+    set hn_strip0 [expr {$hn_row + 0.505}]
+    set hn_strip1 [expr {$hn_row + 1.505}]
+    set xm48_gate_x [expr {$xm48_x + 0.97}]
+    set xm48_gate_y [expr {$hn_row + 0.185}]
+    set xm43_drain [expr {$xm43_x + 0.325}]
+    apply $gate $xm48_gate_x $xm48_gate_y
+    draw::via1 $xm48_gate_x $xm48_gate_y
+    draw::via1 $xm43_drain [expr {$hn_strip0 + 0.2}]
+    draw::rect m2 [expr {$xm48_gate_x - 0.2}] [expr {$xm48_gate_y - 0.2}] [expr {$xm43_drain + 0.2}] [expr {$hn_strip0 + 0.4}]
+    draw::rect m2 [expr {$xm43_drain - 0.2}] [expr {$p_mid + 0.1}] [expr {$xm43_drain + 0.2}] [expr {$hn_strip0 + 0.4}]
+    apply $tie [expr {$xm48_x + 0.325}] [expr {$hn_strip0 + 0.5}] $hold_n_top
+    apply $stub [expr {$xm48_x + 1.615}] [expr {$hn_strip0 + 0.5}] $y_nm
+    apply $tie [expr {$xm43_x + 1.115}] [expr {$hn_strip0 + 0.5}] $hold_n_top
+    set xm43_gate_x [expr {$xm43_x + 0.72}]
+    set xm43_gate_y [expr {$hn_row + 0.195 + 1.63}]
+    apply $gate $xm43_gate_x $xm43_gate_y
+    apply $stub $xm43_gate_x $xm43_gate_y $y_gh
+
+    # TOP RING
+    # The pull-ups run from XM40 at the top (vdd) down to XM47 (nh), joined
+    # at alternate ends as in the bias generator. Their gates and the XM60
+    # gate are on vss through one metal1 column from the p-tap ring.
+    set pull_x [expr {$ring_left + 0.22}]
+    set pull_y0 [expr {$top_bottom + 0.09}]
+    set pullups {xm47 xm46 xm45 xm40}
+    for {set k 0} {$k < 4} {incr k} {
+        set yp($k) [expr {$pull_y0 + $k * 2.3}]
+        draw::device_at [lindex $pullups $k] sky130_fd_pr__pfet_01v8 $pull_x $yp($k) \
+            {w 0.42 l 20 nf 1 guard 0 topc 1 botc 0 viagate 0}
+    }
+    set pull_left [expr {$pull_x + 0.325}]
+    set pull_right [expr {$pull_x + 20.615}]
+    apply $tie $pull_right [expr {$yp(0) + 0.31}] [expr {$yp(1) + 0.73}]
+    apply $tie $pull_left [expr {$yp(1) + 0.31}] [expr {$yp(2) + 0.73}]
+    apply $tie $pull_right [expr {$yp(2) + 0.31}] [expr {$yp(3) + 0.73}]
+    apply $stub $pull_left [expr {$yp(0) + 0.52}] $y_nh
+    apply $tie $pull_left [expr {$yp(3) + 0.52}] $top_top
+    set vss_x 17.5
+    apply $tie $vss_x $hold_p_top [expr {$yp(3) + 1.2}]
+    lappend stubs [list $vss_x [expr {$hold_p_top + 0.5}] [expr {$yp(3) + 1.05}]]
+    for {set k 0} {$k < 4} {incr k} {
+        draw::mcon $vss_x [expr {$yp($k) + 1.05}]
+    }
+
+    # XM60, XM62 (lvt) and XM42 beside XM47, gates on top. The XM60 gate
+    # shares the XM47 gate's li.
+    set small_x0 [expr {$pull_x + 22.18}]
+    set small {
+        xm60 sky130_fd_pr__pfet_01v8 0.5 nd vdd vss
+        xm62 sky130_fd_pr__pfet_01v8_lvt 0.42 nh vdd nd
+        xm42 sky130_fd_pr__pfet_01v8 0.42 gh vdd nh
+    }
+    set x $small_x0
+    foreach {name device width left right gate_net} $small {
+        draw::device_at $name $device $x $pull_y0 \
+            [list w $width l 1 nf 1 guard 0 topc 1 botc 0 viagate 0]
+        set strip_mid [expr {$pull_y0 + 0.31 + $width / 2.0}]
+        foreach net [list $left $right] sx [list [expr {$x + 0.325}] [expr {$x + 1.615}]] {
+            if {$net eq "vdd"} {
+                apply $tie $sx $top_bottom $strip_mid
+            } else {
+                apply $stub $sx $strip_mid [dict get $lines $net]
+            }
+        }
+        set gate_y [expr {$pull_y0 + $width + 0.63}]
+        if {$gate_net eq "vss"} {
+            set xm60_gate_li [list [expr {$x + 0.47}] $gate_y]
+        } else {
+            apply $gate [expr {$x + 0.97}] $gate_y
+            apply $stub [expr {$x + 0.97}] $gate_y [dict get $lines $gate_net]
+        }
+        set x [expr {$x + 1.94 + 0.36}]
+    }
+    lassign $xm60_gate_li gate_left gate_y
+    draw::rect li [expr {$pull_x + 20.3}] [expr {$yp(0) + 0.965}] [expr {$pull_x + 21.5}] [expr {$gate_y + 0.085}]
+    draw::rect li [expr {$pull_x + 21.5}] [expr {$gate_y - 0.085}] [expr {$gate_left + 0.1}] [expr {$gate_y + 0.085}]
+
+    # CHANNEL LINES
+    set members [dict create]
+    foreach span $stubs {
+        lassign $span sx y0 y1
+        dict for {net y} $lines {
+            if {abs($y0 - $y) < 0.001 || abs($y1 - $y) < 0.001} {
+                dict lappend members $net $sx
+            }
+        }
+    }
+    dict for {net xs} $members {
+        if {$net eq "vbn"} {lappend xs $vbn_x}
+        apply $line [dict get $lines $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+
+    # RINGS
+    draw::kit subconn_guard_draw $hold_p_left $hold_p_bottom $hold_p_right $hold_p_top
+    draw::strap_ring $hold_p_left $hold_p_bottom $hold_p_right $hold_p_top \
+        [dict create top [apply $openings $hold_p_top]]
+    draw::kit nwell_draw $hold_n_left $hold_n_bottom $hold_n_right $hold_n_top
+    draw::strap_ring $hold_n_left $hold_n_bottom $hold_n_right $hold_n_top \
+        [dict create top [apply $openings $hold_n_top]]
+    draw::kit nwell_draw $ring_left $top_bottom $hold_n_right $top_top
+    draw::strap_ring $ring_left $top_bottom $hold_n_right $top_top \
+        [dict create bottom [apply $openings $top_bottom]]
+    draw::rect nwell [expr {$ring_left - 0.385}] [expr {$top_bottom - 0.385}] \
+        [expr {$hold_n_right + 0.385}] [expr {$top_top + 0.385}]
+    draw::rect nwell [expr {$hold_n_left - 0.385}] [expr {$p_top}] \
+        [expr {$hold_n_right + 0.385}] [expr {$hold_n_top + 0.385}]
+    # vdd from the lvt ring's top side up through the small ring to the top ring
+    foreach x [list $hold_n_left [expr {$xm43_x - 0.1}]] {
+        apply $tie $x $p_top $hold_n_bottom
+    }
+    apply $tie $hold_n_right $hold_n_top $top_bottom
+
     # PADS
     set pads {}
 
