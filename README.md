@@ -169,6 +169,17 @@ wiring itself, with no router.
   interleaved with dummies and the release devices under the pair on its own
   columns. The tail XM5, the switched segment XM31 and its switch XM32 sit in
   one row with XM26, all with their gate contacts on the same line.
+- Stage 2 has its lvt row (XM20, the 16 fingers of XM6 and a dummy at each
+  end, with XM23 and XM24 at its left end) over the nfet row of XM21 and XM7.
+  The rising clamp and the start-up hold sit above the lvt row in three rings
+  of their own. Their nfets share one row in a p-tap ring, XM48 and XM43 sit in
+  a small n-tap ring at the v2 end (XM48 a single 1/1 finger of M8's kind,
+  with its channel along the same axis), and the four 0.42/20 pull-ups XM40 to XM47
+  are stacked in an n-tap ring at the top with XM60, XM62 and XM42 beside them.
+  The internal nets run on metal2 lines between the p-tap ring and the top
+  ring. v1 reaches the drains of XM50 and XM52 on 4.2 um of metal2 from the lvt
+  row's gate bar, and v2 reaches XM43 and the gate of XM48 on about 8 um of
+  metal2 from the row's drain bar.
 - Stage 3 draws M8 as four rows of 1/1 fingers, 100 in all, with dummies at
   the row ends. The class-AB replicas XM30 and XM31 are two further 1/1
   fingers of the lowest row, at its left end, on a drain of their own. The
@@ -191,7 +202,9 @@ wiring itself, with no router.
   p-tap ring, 81.62 um by 42.41 um bounding box) has its K = 4 units and xn1
   common-centroid with dummies, the four res_high_po segments side by side
   with a dummy at each end, the start-up branch beside the pfet mirror and its
-  own p-tap ring. The mirror is drawn in single 4/8 fingers, one of each
+  own p-tap ring. The start-up branch has its four lvt pull-ups stacked
+  beside the mirror rows, and the 1:4 pair of the diode xs7 and xs6 side by
+  side under them, with the same length and orientation. The mirror is drawn in single 4/8 fingers, one of each
   device in each row: xp1 xp3a xp3b xp2 in the lower row over xp2 xp3b xp3a
   xp1 in the upper one, so that xp1, xp2 and the output pair share one
   centroid. A dummy finger on its own diffusion ends each row. vr and vst are
@@ -214,8 +227,8 @@ the net summed, coupling included):
 
 | Net | Extracted | Largest part |
 |---|---|---|
-| v1 | 53.0 fF | 16.7 fF to vdd, 13.6 fF to vss, 8.3 fF to v2 |
-| v2 | 106.1 fF | 68.4 fF to vdd (the gate bars of M8), 18.4 fF to out |
+| v1 | 54.7 fF | 16.8 fF to vdd, 14.3 fF to vss, 8.4 fF to v2 |
+| v2 | 108.6 fF | 70.1 fF to vdd (the gate bars of M8), 18.4 fF to out |
 | vf | 10.1 fF | 4.5 fF to vss, 3.4 fF to v1 |
 | nr | 5.4 fF | 2.8 fF to vdd |
 | out | 100.3 fF in the macro | 27.4 fF to vss, 27.2 fF to vdd, 18.4 fF to v2 |
@@ -224,13 +237,19 @@ the net summed, coupling included):
 | ramp | 27.7 fF | 13.7 fF to vss, 5.7 fF to vdd, 3.1 fF to vmid |
 | vmid | 19.5 fF | 6.2 fF to vss, 4.3 fF to vdd, 3.1 fF to hb |
 | vn (bias) | 43.4 fF | |
-| vp (bias) | 36.7 fF | |
+| vp (bias) | 36.9 fF | |
 | vr (bias) | 21.9 fF | |
 
 `signoff run` on the three configurations of kind analog on this drawing
 passes drc (Magic and KLayout), lvs and pex on the core, the bias generator
-and the macro, the macro's LEF, and the row of each block alone:
-core_phase_margin 74.1 deg, bias_startup 11.1 us and top_function 0.319 mV.
+and the macro, and the macro's LEF. The core and the macro pass their rows
+(core_phase_margin 73.6 deg, top_function 0.319 mV) and the core its planted
+fault. The bias generator misses bias_startup. In one of its 150 extracted
+runs (ff_cold, sample 16) vst settles at 323 mV, above the bench's 0.25 V
+off threshold, while the generator delivers 0.91 uA. The lvt pull-ups source
+160 to 500 nA over the corners against the copy of the 0.5 uA branch in xs5,
+so mismatch can leave the pull-ups ahead of xs5 and xs7 conducting. Its start-up fault is judged only once
+the row passes without it.
 
 ## Commands
 
