@@ -194,8 +194,8 @@ proc draw_adfbamp_stage2 {} {
 
     # NFET ROW
     # XM52 XM50 XM51 XM49 XM41 XM61 XM44, gates on top. Each entry gives the
-    # device, its left strip net, right strip net, gate net and gate contact x
-    # from the device's left edge.
+    # device, its width and length, the nets of its left strip, right strip and
+    # gate, and the gate contact's offset from the device's left edge.
     set nfets {
         xm52 0.42 8 vss v1 nh 4.3
         xm50 1 1 v1 vss nm 0.79

@@ -170,16 +170,17 @@ wiring itself, with no router.
   columns. The tail XM5, the switched segment XM31 and its switch XM32 sit in
   one row with XM26, all with their gate contacts on the same line.
 - Stage 2 has its lvt row (XM20, the 16 fingers of XM6 and a dummy at each
-  end, with XM23 and XM24 at its left end) over the nfet row of XM21 and XM7.
-  The rising clamp and the start-up hold sit above the lvt row in three rings
-  of their own. Their nfets share one row in a p-tap ring, XM48 and XM43 sit in
-  a small n-tap ring at the v2 end (XM48 a single 1/1 finger of M8's kind,
-  with its channel along the same axis), and the four 0.42/20 pull-ups XM40 to XM47
-  are stacked in an n-tap ring at the top with XM60, XM62 and XM42 beside them.
-  The internal nets run on metal2 lines between the p-tap ring and the top
-  ring. v1 reaches the drains of XM50 and XM52 on 4.2 um of metal2 from the lvt
-  row's gate bar, and v2 reaches XM43 and the gate of XM48 on about 8 um of
-  metal2 from the row's drain bar.
+  end, with XM23 and XM24 at its left end) over the nfet ring of XM22, XM21
+  and XM7. The rising clamp and the start-up hold sit above the lvt row in
+  three rings of their own. Their nfets share one row in a p-tap ring, XM48
+  and XM43 sit in a small n-tap ring at the v2 end, and the four 0.42/20
+  pull-ups XM40, XM45, XM46 and XM47 are stacked in an n-tap ring at the top
+  with XM60, XM62 and XM42 beside them. XM48 is a single 1/1 finger of M8's
+  kind, with its channel along the same axis. The internal nets run on metal2
+  lines between the p-tap ring and the top ring. v1 reaches the drains of
+  XM50 and XM52 on 4.2 um of metal2 from the lvt row's gate bar, and v2
+  reaches XM43 and the gate of XM48 on about 8 um of metal2 from the row's
+  drain bar.
 - Stage 3 draws M8 as four rows of 1/1 fingers, 100 in all, with dummies at
   the row ends. The class-AB replicas XM30 and XM31 are two further 1/1
   fingers of the lowest row, at its left end, on a drain of their own. The
