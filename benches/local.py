@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, along, level_crossings, range_proof  # noqa: E402
+from measure import MeasureError, RangeNotShown, along, level_crossings, range_proof  # noqa: E402
 from spice_io import (environment, instance_master, logical_lines, read_table,  # noqa: E402
                       run_ngspice, subcircuits)
 
@@ -274,6 +274,9 @@ def main(argv=None):
         if args.proof is not None:
             values += range_proof(str(folder / "local_loop.txt"), str(folder / "local_loop_low.txt"),
                                   args.proof, "local")
+    except RangeNotShown as refusal:
+        print(f"local.py: {refusal}", file=sys.stderr)
+        values = refusal.figures
     except MeasureError as error:
         print(f"local.py: {error}", file=sys.stderr)
         return 1

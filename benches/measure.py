@@ -137,16 +137,25 @@ def loop_figures(frequency, gain):
 # RANGE PROOF
 # A heavy-range bench also runs its circuit with heavy low, and its figures stand
 # only if the loop's unity-gain bandwidth with heavy as given is at most a set
-# share of that one.
+# share of that one. Where the change does not show, the proof's own figures are
+# printed alone, so that a row on the ratio fails while every other row of the
+# bench has no value.
 
-def range_ratio(given, low, max_ratio, label):
+class RangeNotShown(MeasureError):
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def range_ratio(given, low, max_ratio, label, names=("ugb_khz", "ugb_low_khz")):
     if not 0 < max_ratio < 1:
         raise MeasureError(f"{label}: --proof must lie between 0 and 1")
     ratio = given / low
     if ratio > max_ratio:
-        raise MeasureError(f"{label}: unity-gain bandwidth {given:.4g} kHz is {ratio:.3f} of the "
-                           f"{low:.4g} kHz with heavy low, above {max_ratio:g}, so the range "
-                           "change does not show")
+        raise RangeNotShown(f"{label}: unity-gain bandwidth {given:.4g} kHz is {ratio:.3f} of the "
+                            f"{low:.4g} kHz with heavy low, above {max_ratio:g}, so the range "
+                            "change does not show and the other figures are withheld",
+                            [(names[0], given), (names[1], low), ("ugb_ratio", ratio)])
     return ratio
 
 
@@ -155,8 +164,9 @@ def range_proof(given_path, low_path, max_ratio, label):
     for kind, path in (("loop", given_path), ("loop_low", low_path)):
         data = read_table(default_path(kind, path), "frequency", complex_=["t"])
         ugb.append(dict(loop_figures(data["frequency"], data["t"]))["ugb_khz"])
-    return [("proof_ugb_khz", ugb[0]), ("proof_ugb_low_khz", ugb[1]),
-            ("ugb_ratio", range_ratio(ugb[0], ugb[1], max_ratio, label))]
+    names = ("proof_ugb_khz", "proof_ugb_low_khz")
+    return [(names[0], ugb[0]), (names[1], ugb[1]),
+            ("ugb_ratio", range_ratio(ugb[0], ugb[1], max_ratio, label, names))]
 
 
 # STEP RESPONSE
@@ -574,6 +584,9 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         figures = args.measure(args)
+    except RangeNotShown as refusal:
+        print(f"measure.py: {refusal}", file=sys.stderr)
+        figures = refusal.figures
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

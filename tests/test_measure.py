@@ -1095,18 +1095,27 @@ def test_loop_proof_ratio(tmp_path):
     assert values["ugb_ratio"] == pytest.approx(0.5, rel=0.002)
 
 
-def test_loop_proof_swapped_levels_fail(tmp_path):
+def withheld(result):
+    """The proof's figures alone, with the refusal on stderr."""
+    assert result.returncode == 0, result.stderr
+    assert "range change does not show" in result.stderr
+    return figures(result)
+
+
+def test_loop_proof_swapped_levels_withhold(tmp_path):
     given, low = proof_files(tmp_path, 2e4, 1e4)
-    assert failed(run("loop", "--file", str(given), "--low-file", str(low), "--proof", "0.75"))
+    values = withheld(run("loop", "--file", str(given), "--low-file", str(low), "--proof", "0.75"))
+    assert set(values) == {"ugb_khz", "ugb_low_khz", "ugb_ratio"}
+    assert values["ugb_ratio"] == pytest.approx(2.0, rel=0.002)
 
 
 @pytest.mark.parametrize("low_a0", [1e4, 1.25e4])
-def test_loop_proof_without_range_change_fails(tmp_path, low_a0):
+def test_loop_proof_without_range_change_withholds(tmp_path, low_a0):
     # 1.25 times is a change, but smaller than the proof asks for
     given, low = proof_files(tmp_path, 1e4, low_a0)
-    result = run("loop", "--file", str(given), "--low-file", str(low), "--proof", "0.75")
-    assert failed(result)
-    assert "range change does not show" in result.stderr
+    values = withheld(run("loop", "--file", str(given), "--low-file", str(low), "--proof", "0.75"))
+    assert "pm_deg" not in values and "gain_db" not in values
+    assert values["ugb_ratio"] == pytest.approx(1e4 / low_a0, rel=0.002)
 
 
 def test_loop_proof_missing_low_file_fails(tmp_path):
@@ -1141,10 +1150,12 @@ def test_step_proof(tmp_path):
     assert values["proof_ugb_khz"] == pytest.approx(100.0, rel=0.002)
 
 
-def test_step_proof_without_range_change_fails(tmp_path):
+def test_step_proof_without_range_change_withholds(tmp_path):
     path = step_file(tmp_path, step_time(), first_order(step_time(), (2e-6, 2e-6)))
     given, low = proof_files(tmp_path, 1e4, 1e4)
-    assert failed(step(path, "--loop-file", str(given), "--low-file", str(low), "--proof", "0.75"))
+    values = withheld(step(path, "--loop-file", str(given), "--low-file", str(low), "--proof", "0.75"))
+    assert set(values) == {"proof_ugb_khz", "proof_ugb_low_khz", "ugb_ratio"}
+    assert values["ugb_ratio"] == pytest.approx(1.0, rel=0.002)
 
 
 def test_function_proof_missing_loop_fails(tmp_path):
@@ -1198,10 +1209,12 @@ def test_offset_proof(tmp_path):
     assert values["ugb_ratio"] == pytest.approx(0.5, rel=0.002)
 
 
-def test_offset_proof_without_range_change_fails(tmp_path):
+def test_offset_proof_without_range_change_withholds(tmp_path):
     given, low = proof_files(tmp_path, 1e4, 1e4)
-    assert failed(offset(offset_file(tmp_path), "--loop-file", str(given), "--low-file", str(low),
-                         "--proof", "0.75"))
+    values = withheld(offset(offset_file(tmp_path), "--loop-file", str(given), "--low-file", str(low),
+                             "--proof", "0.75"))
+    assert "offset_mv" not in values
+    assert values["ugb_ratio"] == pytest.approx(1.0, rel=0.002)
 
 
 def test_offset_missing_column_fails(tmp_path):

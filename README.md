@@ -2,32 +2,37 @@
 
 adfbamp is a microwatt three-stage unity-gain buffer for SKY130. It holds the
 mid-supply reference and electrode bias of a wearable biopotential chip, driving
-100 pF (80 to 120 pF) from a 1.62 to 1.98 V supply between 0 and 85 C, and
-draws 43.1 uA at tt with its bias. It is the reversed nested Miller variant of
-Multi-stage CMOS amplifier frequency compensation using a single MOSCAP
-(Section 2), in which one 0.85 pF nfet_01v8 MOSCAP in series with a
-differential feedback block closes both Miller loops. Every block is
-transistors from the PDK, and there is no trim. The whole buffer is drawn in
-Magic as one macro with its core and bias generator as subcells, every row is
-judged on the extraction of the drawn blocks, and the buffer neither
-oscillates nor latches with its input held outside its range or through a
-slow power-up. A
-real-number SystemVerilog model, whose parameters come from the transistors'
-operating points at each corner, serves the chip's simulations. The datasheet
-is [doc/datasheet.rst](doc/datasheet.rst).
+80 to 330 pF in its light range and 330 pF to 1 nF in its heavy range from a
+1.62 to 1.98 V supply between 0 and 85 C. A static input, heavy, selects the
+range. It is the reversed nested Miller variant of Multi-stage CMOS amplifier
+frequency compensation using a single MOSCAP (Section 2), in which one 0.85 pF
+nfet_01v8 MOSCAP in series with a differential feedback block closes both
+Miller loops. The output stage is class AB by current subtraction, so the sink
+lets go as the output device pushes and the falling slew is no longer set by a
+fixed sink. Every block is transistors from the PDK, and there is no trim. The
+whole buffer is drawn in Magic as one macro with its core and bias generator as
+subcells, every row is judged on the extraction of the drawn blocks, and the
+buffer neither oscillates nor latches with its input held anywhere from 0 V to
+vdd or through a power-up or brown-out. A real-number SystemVerilog model,
+whose parameters come from the transistors' operating points at each corner,
+serves the chip's simulations in the light range. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ```
-                 +---------------------- feedback block (fb) ----------------------+
-                 |  lvt pair: out against inp, lvt 1:4 mirror   one finger of M8 on v2 |
-                 +-----------------+------------------------------------^----^----+
-                                   | vf                                 |    |
-                                MOSCAP (gate on v1, channel on vf)      v2   out
-                                   |                                    |    |
- inp ---+---> [stage1: NMOS pair] -+- v1 -+-> [stage2: PMOS CS] -- v2 --+--> [stage3: M8, 30 uA sink] --+-- out --> CL
- inn -------> [ lvt PMOS mirror  ]        |   [anti-windup clamp on v1]                                 |
-        |     [release devices on vbn]                                                                  |
-        +--> fb pair (reference input)              inn is tied to out in the application -------------+
- [bias: beta multiplier, lvt mirror, res_high_po, start-up] -- ibias (1 uA) --> core diode --> every tail and sink
+                 +----------------------- feedback block (fb) -----------------------+
+                 |  lvt pair: out against inp, lvt 1:4 mirror   two 1/1 fingers of M8 |
+                 |  (heavy steers one of them off nr, a fixed current in its place)  |
+                 +-----------------+--------------------------------------^----^-----+
+                                   | vf                                   |    |
+                                MOSCAP (gate on v1, channel on vf)        v2   out
+                                   |                                      |    |
+ inp ---+---> [stage1: NMOS pair] -+- v1 -+-> [stage2: PMOS CS] -- v2 ----+--> [stage3: M8, class-AB sink] --+-- out --> CL
+ inn -------> [ lvt PMOS mirror  ]        |   [anti-windup and rising clamps on v1]                         |
+        |     [release devices on vbn]    |   [start-up and drop-out hold on v2]                            |
+        |     [tail segment off in heavy] |                                                                |
+        +--> fb pair (reference input)              inn is tied to out in the application -----------------+
+ heavy --> [range: pull-down, inverter, mid level, ramp] --> hb (stage 1 tail), ramp and vmid (fb steering)
+ [bias: beta multiplier, lvt mirror, res_high_po, bounded start-up] -- ibias (1 uA) --> core diode --> every tail and sink
 ```
 
 ## Results
@@ -96,7 +101,7 @@ in its LEF.
 | vss | supply | met3 | x 0 to 2.14, y 80.115 to 81.315, left edge | ground, also the substrate |
 | inp | input | met3 | x 0 to 4.34, y 73.415 to 74.015, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
 | inn | input | met3 | x 0 to 6.46, y 94.34 to 94.94, left edge | tie to out |
-| out | output | met3 | x 116.81 to 123.5, y 74.615 to 75.615, right edge | 80 to 120 pF to ground |
+| out | output | met3 | x 116.81 to 123.5, y 74.615 to 75.615, right edge | 80 to 330 pF to ground with heavy low, 330 pF to 1 nF with heavy high |
 | heavy | input | met3 | x 0 to 4.66, y 45.915 to 46.515, left edge | high selects the heavy load range; left open, it is pulled to vss by about 60 nA and selects the light range |
 
 The macro uses li1 and metal1 to metal4. Its LEF has obstructions on nwell,
@@ -114,14 +119,24 @@ An integrator takes:
   corner from `model/params/`, for the chip's real-number simulations.
 
 The supply may come up at any rate from 1 us to 1 ms and may sit anywhere from
-0 to 1.98 V. The bias generator reaches its full current at 0.92 V, and until inp
-passes vbn plus about 50 mV (0.67 V at ss_cold, 0.6 V at ff_hot) the output
-sits at 0 V. Held inputs are run from 0 to 1.5 V: below the input range the
-output goes to 0 V, above it the output follows inp up to 1.5 V at every
-corner, and the buffer comes back within 0.9 mV of inp in under 20 us once inp
-returns. Inputs between 1.5 V and vdd are not run.
-Input edges must be 1 us or slower, as in the specification. A 50 mV supply
-step in 1 us moves out by up to 16 mV (datasheet, Supply).
+0 to 1.98 V. The bias generator reaches its full current at about 0.9 V, and a
+hold in stage 2 keeps v2 at vdd, so the output device off, while the bias is
+starting and while the supply is too low for the output device to carry
+100 uA. Until inp passes vbn plus about 50 mV (0.67 V at ss_cold, 0.6 V at
+ff_hot) the output sits at 0 V. Held inputs are run from 0 V to vdd: below the
+input range the output goes to 0 V, above it the output follows inp up to
+within 30 mV of vdd, and the buffer comes back once inp returns (figures in the
+results below). Input edges must be 1 us or slower, as in the specification. A
+50 mV supply step in 1 us moves out by up to 16 mV (datasheet, Supply).
+
+heavy is a static CMOS input, driven to vdd or vss. High selects the heavy
+range (330 pF to 1 nF), low or open the light range (80 to 330 pF): a
+pull-down of about 60 nA from the bias holds an open pin at vss once the bias
+runs. heavy may change while the buffer runs. The change is ramped inside the
+block over about 5 us, and out moves by under 10 mV and settles within 20 us
+(rows range_glitch and range_recovery). In the heavy range the stage-1 tail is
+0.46 of the light range's and the feedback block's replica weight half, so the
+unity-gain bandwidth at a given load is about 0.5 to 0.65 of the light range's.
 
 ## Real-number model
 
