@@ -48,10 +48,10 @@ proc draw_adfbamp_bias {} {
     set n_x0 11.765
     set xs5_x 53.1
     set xs5_w 10                   ;# start-up sense device, width of each finger
-    set xs6_x 59.5                 ;# start-up device, xs7 beside it
+    set xs6_x 64.5                 ;# start-up device, xs7 beside it
     set xs6_w 1.68
     set xs6_y [expr {21.14 - $xs6_w}]
-    set xs7_x 61.5
+    set xs7_x 66.5
     set xs7_y 20.72
     set p_x 5.2                    ;# pfet rows
     set p1_y 27.2
@@ -86,7 +86,7 @@ proc draw_adfbamp_bias {} {
     }
     set xn(xs5) $xs5_x
     draw::device_at xs5 sky130_fd_pr__nfet_01v8 $xs5_x $n_y \
-        [list w $xs5_w l 2 nf 2 guard 0 topc 0 botc 1 viagate 0]
+        [list w $xs5_w l 2 nf 4 guard 0 topc 0 botc 1 viagate 0]
     draw::device_at xs6 sky130_fd_pr__nfet_01v8 $xs6_x $xs6_y \
         [list w $xs6_w l 1 nf 1 guard 0 topc 1 botc 0 viagate 0]
     draw::device_at xs7 sky130_fd_pr__nfet_01v8 $xs7_x $xs7_y {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0}
@@ -99,13 +99,16 @@ proc draw_adfbamp_bias {} {
 
     # vn gate bar under xn2a to xn2d and xn1, and under xs5
     draw::rect li [expr {$xn(xn2a) + 0.29}] $n_pad0 [expr {$xn(xn2d) + 4.58}] $n_pad1
-    draw::rect li [expr {$xn(xs5) + 0.29}] $n_pad0 [expr {$xn(xs5) + 4.58}] $n_pad1
+    draw::rect li [expr {$xn(xs5) + 0.29}] $n_pad0 [expr {$xn(xs5) + 9.16}] $n_pad1
     set y_vn_bar [expr {($n_pad0 + $n_pad1) / 2}]
-    draw::rect m1 [expr {$x_vn - 0.2}] [expr {$y_vn_bar - 0.11}] [expr {$xn(xs5) + 3.5}] [expr {$y_vn_bar + 0.11}]
-    foreach unit {xn2a xn2b xn1 xn2c xn2d xs5} {
+    draw::rect m1 [expr {$x_vn - 0.2}] [expr {$y_vn_bar - 0.11}] [expr {$xn(xs5) + 8.08}] [expr {$y_vn_bar + 0.11}]
+    foreach unit {xn2a xn2b xn1 xn2c xn2d} {
         foreach x {1.29 3.58} {
             apply $contact [expr {$xn($unit) + $x}] $y_vn_bar
         }
+    }
+    foreach x {1.29 3.58 5.87 8.16} {
+        apply $contact [expr {$xn(xs5) + $x}] $y_vn_bar
     }
 
     # xn1 is the diode: its drain drops onto the gate bar.
@@ -127,10 +130,12 @@ proc draw_adfbamp_bias {} {
     apply $stub [expr {$xn(dn1) + 2.435}] $n_top $y_vss
     apply $stub [expr {$xn(dn2) + 2.435}] $n_top $y_vss
     set xs5_top [expr {$n_y + 0.44 + $xs5_w}]
-    foreach x {0.145 4.725} {
+    foreach x {0.145 4.725 9.305} {
         apply $stub [expr {$xs5_x + $x}] $xs5_top $y_vss
     }
-    apply $stub [expr {$xs5_x + 2.435}] $xs5_top $y_vst
+    foreach x {2.435 7.015} {
+        apply $stub [expr {$xs5_x + $x}] $xs5_top $y_vst
+    }
     foreach unit {xn2a xn2b xn2c xn2d} {
         foreach x {0.145 4.725} {
             apply $stub [expr {$xn($unit) + $x}] $n_top $y_vr

@@ -203,9 +203,11 @@ wiring itself, with no router.
   p-tap ring, 81.62 um by 42.41 um bounding box) has its K = 4 units and xn1
   common-centroid with dummies, the four res_high_po segments side by side
   with a dummy at each end, the start-up branch beside the pfet mirror and its
-  own p-tap ring. The start-up branch has its four lvt pull-ups stacked
-  beside the mirror rows, and the 1:4 pair of the diode xs7 and xs6 side by
-  side under them, with the same length and orientation. The mirror is drawn in single 4/8 fingers, one of each
+  own p-tap ring. In the start-up branch the sense device xs5 continues the
+  nfet row on the same gate bar as four 10/2 fingers of xn1's kind, twice
+  xn1's width. The four lvt pull-ups are stacked beside the mirror rows, and
+  the 1:4 pair of the diode xs7 and xs6 sits side by side under them, right
+  of xs5, with the same length and orientation. The mirror is drawn in single 4/8 fingers, one of each
   device in each row: xp1 xp3a xp3b xp2 in the lower row over xp2 xp3b xp3a
   xp1 in the upper one, so that xp1, xp2 and the output pair share one
   centroid. A dummy finger on its own diffusion ends each row. vr and vst are
@@ -237,20 +239,21 @@ the net summed, coupling included):
 | rs | 1.5 fF | 0.7 fF to vdd |
 | ramp | 27.7 fF | 13.7 fF to vss, 5.7 fF to vdd, 3.1 fF to vmid |
 | vmid | 19.5 fF | 6.2 fF to vss, 4.3 fF to vdd, 3.1 fF to hb |
-| vn (bias) | 43.4 fF | |
-| vp (bias) | 36.9 fF | |
+| vn (bias) | 47.6 fF | |
+| vp (bias) | 37.5 fF | |
 | vr (bias) | 21.9 fF | |
 
 `signoff run` on the three configurations of kind analog on this drawing
 passes drc (Magic and KLayout), lvs and pex on the core, the bias generator
 and the macro, and the macro's LEF. The core and the macro pass their rows
 (core_phase_margin 73.6 deg, top_function 0.319 mV) and the core its planted
-fault. The bias generator misses bias_startup. In one of its 150 extracted
-runs (ff_cold, sample 16) vst settles at 323 mV, above the bench's 0.25 V
-off threshold, while the generator delivers 0.91 uA. The lvt pull-ups source
-160 to 500 nA over the corners against the copy of the 0.5 uA branch in xs5,
-so mismatch can leave the pull-ups ahead of xs5 and xs7 conducting. Its start-up fault is judged only once
-the row passes without it.
+fault. The bias generator passes bias_startup (worst 11.6 us, ss_hot sample
+25) and both its planted faults. The lvt pull-ups source 160 to 500 nA over
+the corners. Once the loop runs, xs5 at twice xn1's width sinks about 1 uA,
+twice the pull-ups' current at ff_cold, so vst settles at 17.8 mV or less in
+all 150 extracted runs against the bench's 0.25 V off threshold. With xs5 as a plain copy of xn1 the pull-ups
+came within about 10% of it at ff_cold, and mismatch held vst at 323 mV in
+one run (ff_cold, sample 16).
 
 ## Commands
 
