@@ -455,3 +455,28 @@ Drawing the class-AB stage and the heavy devices
   heavy range (11 unity crossings, -156 deg). KLU and a pivot threshold of 1e-2
   agree with each other and with the schematic (124.2 kHz, 62.5 deg), so every
   simulation runs with pivrel=1e-2.
+
+Slew into 1 nF after a hold
+---------------------------
+
+With inp held outside its range in the heavy range at 1 nF, out's swing back to
+0.9 V is slew-limited, and the row hold_recovery_heavy (20 us) is missed there.
+330 pF is met. The attempts, on the schematic:
+
+1. The hold first lasted 30 us. Into 1 nF out was still slewing to its held
+   level through the last 20 us (327 to 441 mV peak-to-peak at 0 and 0.5 V),
+   so the hold was lengthened to 50 us. Every hold is then quiet (at most
+   0.61 mV), but the recovery is unchanged: 20.2 to 25.5 us.
+2. The stage-2 rising clamp, which holds M8 near 50 uA above the sink, was set
+   three times higher. The rising recovery from a hold at 0 V fell to 8.6 us
+   (tt) and 10.4 us (ss_cold), but the falling one from a hold at vdd stayed
+   at 21.5 and 22.5 us, and at 3.3 times the 1 ms supply ramp into 1 nF drew
+   102 to 142 uA against its 100 uA row. The clamp stays at 50 uA.
+
+The falling side is set by the class-AB sink, which reaches 1.6 times its
+quiescent current (r = 0.6), 38 to 52 uA over corners, against 0.72 to 1.08 V
+into 1 nF. A larger r raises the quiescent current with it, which the heavy
+supply row (50 uA at tt, 47.9 uA now) does not allow. A sink gain raised in
+the heavy range alone, with the control's reference lowered to keep the
+quiescent current, and a rising clamp set higher in the heavy range alone are
+the next attempt.
