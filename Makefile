@@ -14,25 +14,27 @@ LAYOUT_CELLS := adfbamp_core adfbamp_bias adfbamp
 
 all: typical
 
-# WHOLE BUFFER AT TYPICAL
+# BENCH RUNS THAT MAY MISS A ROW
 # signoff sim exits 1 both on a missed row and on a bench that gave no figure, so
-# its row lines decide: every row must read met or missed, and a bench must judge
+# its row lines decide: every row must read met or missed, and a run must judge
 # at least one. A missed row is printed as missed and does not stop the target.
+# $(call sim,ARGUMENTS,LOG)
+define sim
+signoff sim $(1) > $(2) 2>&1; \
+if ! grep -q '^row ' $(2) || grep '^row ' $(2) | grep -qvE '^row [a-z0-9_]+, (met|missed)( on the schematic)?[:,]'; then \
+  grep -v '^row ' $(2) | tail -n 20; grep '^row ' $(2) | grep -vE '^row [a-z0-9_]+, (met|missed)( on the schematic)?[:,]'; \
+  echo "error: a row of signoff sim $(1) has no figure (log in $(2))"; exit 1; \
+fi; \
+grep '^row [a-z0-9_]*, missed' $(2) || true
+endef
+
+# WHOLE BUFFER AT TYPICAL
 typical: layout
-	@mkdir -p build/logs; status=0; \
-	for bench in $(MAIN_BENCHES); do \
-	  log=build/logs/typical.$$bench.log; \
-	  signoff sim $(CONFIG) $$bench --corner tt > $$log 2>&1; \
-	  table=build/signoff/adfbamp.sim.$$bench/spec/table.md; \
-	  echo; echo "## $$bench at tt"; \
-	  if ! grep -q '^row ' $$log || grep '^row ' $$log | grep -qvE '^row [a-z0-9_]+, (met|missed)[:,]' || ! test -s $$table; then \
-	    grep -v '^row ' $$log | tail -n 20; grep '^row ' $$log | grep -vE '^row [a-z0-9_]+, (met|missed)[:,]'; \
-	    echo "error: bench $$bench gave no figure for some row (log in $$log)"; status=1; \
-	  else \
-	    cat $$table; \
-	  fi; \
-	done; \
-	exit $$status
+	@mkdir -p build/logs
+	@for bench in $(MAIN_BENCHES); do \
+	  $(call sim,$(CONFIG) $$bench --corner tt,build/logs/typical.$$bench.log) >/dev/null; \
+	  echo; echo "## $$bench at tt"; cat build/signoff/adfbamp.sim.$$bench/spec/table.md; \
+	done
 
 # CHECKS
 test: deps unit layout signoff
@@ -102,15 +104,14 @@ space := $(empty) $(empty)
 ALL_CORNERS := $(subst $(space),$(comma),$(CORNERS))
 
 plots: layout
-	signoff sim $(CONFIG) loop --corner tt,ss_cold --at cload=100p,120p -j 2 --out $(PLOTS)/loop
-	signoff sim $(CONFIG) local --corner tt,ff_hot --at cload=80p,100p -j 2 --out $(PLOTS)/local
-	signoff sim $(CONFIG) step --corner tt,ss_cold --at cload=80p,120p -j 2 --out $(PLOTS)/step
-	signoff sim $(CONFIG) function --corner tt,ff_cold -j 2 --out $(PLOTS)/function
+	@mkdir -p $(PLOTS)
+	@$(call sim,$(CONFIG) loop --corner tt$(comma)ss_cold --at cload=100p$(comma)120p -j 2 --out $(PLOTS)/loop,$(PLOTS)/loop.log)
+	@$(call sim,$(CONFIG) local --corner tt$(comma)ff_hot --at cload=80p$(comma)100p -j 2 --out $(PLOTS)/local,$(PLOTS)/local.log)
+	@$(call sim,$(CONFIG) step --corner tt$(comma)ss_cold --at cload=80p$(comma)120p -j 2 --out $(PLOTS)/step,$(PLOTS)/step.log)
+	@$(call sim,$(CONFIG) function --corner tt$(comma)ff_cold -j 2 --out $(PLOTS)/function,$(PLOTS)/function.log)
 	signoff sim $(CONFIG) op --corner $(ALL_CORNERS) --schematic -j 2 --out $(PLOTS)/op
 	signoff sim $(CONFIG) moscap --corner $(ALL_CORNERS) -j 2 --out $(PLOTS)/moscap
-	@# A 1 us ramp is held to no row, and it breaks the current row of the 1 ms ramp,
-	@# so this run's status is not checked; plots.py refuses any table it lacks.
-	-signoff sim $(CONFIG) ramp --corner tt,ss_cold --at tramp=1u,1m -j 2 --out $(PLOTS)/ramp
+	@$(call sim,$(CONFIG) ramp --corner tt$(comma)ss_cold --at tramp=1u$(comma)1m -j 2 --out $(PLOTS)/ramp,$(PLOTS)/ramp.log)
 	signoff sim $(CONFIG) supply --corner tt,ss_cold,ff_hot -j 2 --out $(PLOTS)/supply
 	$(PYTHON) doc/plots.py --runs $(PLOTS) --out doc
 

@@ -70,14 +70,17 @@ set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
 + stage2 xcore.x2 m20 pfet_01v8_lvt 1 stage2 xcore.x2 m21 nfet_01v8 0
 + stage2 xcore.x2 m22 nfet_01v8 0 stage2 xcore.x2 m24 pfet_01v8 0
 + stage3 xcore.x3 m8 pfet_01v8 1 stage3 xcore.x3 m9 nfet_01v8 1
++ stage3 xcore.x3 m30 pfet_01v8 1 stage3 xcore.x3 m31 pfet_01v8 1 stage3 xcore.x3 m32 nfet_01v8 1
++ stage3 xcore.x3 m34 pfet_01v8_lvt 1 stage3 xcore.x3 m36 nfet_01v8 1
 + fb xcore.xf m11 nfet_01v8_lvt 1 fb xcore.xf m12 nfet_01v8_lvt 1 fb xcore.xf m13 nfet_01v8 1
-+ fb xcore.xf m14 pfet_01v8 1 fb xcore.xf m16 pfet_01v8_lvt 1 fb xcore.xf m17 pfet_01v8_lvt 1
++ fb xcore.xf m14 pfet_01v8 1 fb xcore.xf m14b pfet_01v8 1
++ fb xcore.xf m16 pfet_01v8_lvt 1 fb xcore.xf m17 pfet_01v8_lvt 1
 + fb xcore.xf m18 pfet_01v8_lvt 1 fb xcore.xf m19 pfet_01v8_lvt 1
 + bias xbias n2a nfet_01v8 1 bias xbias n2b nfet_01v8 1
 + bias xbias n2c nfet_01v8 1 bias xbias n2d nfet_01v8 1
 + bias xbias p2 pfet_01v8_lvt 1 bias xbias p3a pfet_01v8_lvt 1 bias xbias p3b pfet_01v8_lvt 1
-+ bias xbias s1 pfet_01v8 0 bias xbias s2 pfet_01v8 0 bias xbias s3 pfet_01v8 0
-+ bias xbias s4 pfet_01v8 0 bias xbias s5 nfet_01v8 0 bias xbias s6 nfet_01v8 0 )
++ bias xbias s1 pfet_01v8_lvt 0 bias xbias s2 pfet_01v8_lvt 0 bias xbias s3 pfet_01v8_lvt 0
++ bias xbias s4 pfet_01v8_lvt 0 bias xbias s5 nfet_01v8 0 bias xbias s6 nfet_01v8 0 )
 let spare_min_mv = 1e6
 set spare_min_device = none
 let field = 0

@@ -3,14 +3,16 @@ adfbamp datasheet
 
 adfbamp is a three-stage unity-gain buffer for SKY130 that holds the
 mid-supply reference and electrode bias of a wearable biopotential chip. It
-drives 80 to 120 pF from a 1.62 to 1.98 V supply between 0 and 85 C and draws
-43.1 uA at tt with its bias generator (78 uW at 1.8 V). One nfet_01v8
-MOSCAP of 0.85 pF, in series with a differential feedback block, compensates
-all three stages. The circuit is the reversed nested Miller variant of
-Multi-stage CMOS amplifier frequency compensation using a single MOSCAP
-(Section 2), carried from 0.18 um CMOS at 545 uW to SKY130 at a seventh of that
-power. Every block is built from the PDK's devices, there is no trim, and the
-whole buffer is drawn in Magic as one macro.
+drives 80 to 330 pF in its light range and 330 pF to 1 nF in its heavy range,
+selected by the static input heavy, from a 1.62 to 1.98 V supply between 0 and
+85 C, and draws 48.1 uA at tt with its bias generator (87 uW at 1.8 V) in
+either range. One nfet_01v8 MOSCAP of 0.85 pF, in series with a differential
+feedback block, compensates all three stages. The circuit is the reversed
+nested Miller variant of Multi-stage CMOS amplifier frequency compensation
+using a single MOSCAP (Section 2), carried from 0.18 um CMOS at 545 uW to
+SKY130 at a sixth of that power, with a class-AB output stage. Every block is
+built from the PDK's devices, there is no trim, and the whole buffer is drawn
+in Magic as one macro.
 
 Results
 -------
@@ -22,42 +24,44 @@ extraction of the drawn core and bias generator, in run A below, except
 model_ugb, which sets the real-number model against that extraction. The rows
 marked "project" are the project's own.
 
+Light range, heavy low:
+
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst
+     - Extracted
      - Where
      - Status
    * - Open-loop DC gain
      - at least 90 dB
-     - 103.8 dB
+     - 107.3 dB
      - ff_hot, 100 pF
      - met
    * - Unity-gain bandwidth into 100 pF
      - at least 200 kHz
-     - 244.5 kHz
+     - 227.8 kHz
      - ss_hot, 100 pF
      - met
    * - Phase margin, 80 to 120 pF
      - at least 55 deg
-     - 69.2 deg
+     - 75.5 deg
      - ss_cold, 120 pF
      - met
    * - Gain margin, 80 to 120 pF
      - at least 10 dB
-     - 24.6 dB
-     - ff_cold, 120 pF
+     - 19.2 dB
+     - ff_cold, 80 pF
      - met
    * - Supply current with bias, tt
      - at most 50 uA
-     - 43.1 uA
+     - 48.1 uA
      - tt
      - met
    * - Settling of a 200 mV step into 100 pF to 0.1%
      - at most 20 us
-     - 3.11 us
+     - 3.51 us
      - ss_hot, 100 pF
      - met
    * - Wrong-way excursion on a step
@@ -67,77 +71,77 @@ marked "project" are the project's own.
      - met
    * - vf peak-to-peak before each edge, 80 to 120 pF
      - at most 1 mV
-     - 0.0011 mV
-     - ss_cold, 120 pF
+     - 0.0016 mV
+     - ss_hot, 80 pF
      - met
    * - Local loop phase margin, cut at the stage-2 gate, 80 to 120 pF
      - at least 30 deg
-     - 43.9 deg
+     - 34.7 deg
      - ff_hot, 80 pF
      - met
    * - Local loop gain margin, same cut
      - at least 10 dB
-     - 15.4 dB
+     - 15.2 dB
      - ff_hot, 80 pF
      - met
    * - Input offset, 3 sigma of 30 seeds
      - within 12 mV
-     - 6.52 mV
-     - ss_hot, inp at 0.9 V
+     - 6.26 mV
+     - ff_hot, inp at 0.8 V
      - met
-   * - Bias start-up after a 10 us ramp, 30 seeds
+   * - Bias start-up after a 10 us ramp into the core's bias diode, 30 seeds
      - at most 20 us
-     - 11.1 us
-     - ss_cold
+     - 11.6 us
+     - ss_hot
      - met
    * - Output error at 0.8, 0.9 and 1.0 V, tt
      - at most 12 mV
-     - 0.281 mV
+     - 0.338 mV
      - tt
      - met
    * - Output error at 0.8, 0.9 and 1.0 V
      - at most 12 mV
-     - 0.496 mV
+     - 0.594 mV
      - ff_hot
      - met
    * - Model against transistors, unity-gain bandwidth, tt
      - at most 15%
-     - 0.506%
+     - 0.512%
      - tt
      - met
    * - Input noise at 1 kHz (stretch)
      - at most 150 nV/rtHz
-     - 355.1 nV/rtHz
+     - 359.2 nV/rtHz
      - ss_hot
      - missed (stretch)
    * - Supply rejection at DC (stretch)
      - at least 60 dB
-     - 75.2 dB
+     - 74.5 dB
      - ff_hot
      - met (stretch)
    * - Phase margin, 220 and 330 pF
      - at least 55 deg
-     - 50.8 deg
-     - ff_cold, 330 pF
-     - missed
+     - 60.1 deg
+     - ss_cold, 330 pF
+     - met
    * - Gain margin, 220 and 330 pF
      - at least 10 dB
-     - 19.8 dB
+     - 18.3 dB
      - ss_cold, 330 pF
      - met
    * - Local loop phase margin, 220 and 330 pF
      - at least 30 deg
-     - 55.3 deg
+     - 52.3 deg
      - ff_hot, 220 pF
      - met
    * - Local loop gain margin, 220 and 330 pF
      - at least 10 dB
-     - 16.2 dB
+     - 16.0 dB
      - ff_hot, 220 pF
      - met
    * - Settling of a 200 mV step into 330 pF
      - at most 20 us
-     - 12.1 us
+     - 6.40 us
      - ss_cold, 330 pF
      - met
    * - Wrong-way excursion into 330 pF
@@ -145,64 +149,217 @@ marked "project" are the project's own.
      - 0 mV
      - every corner
      - met
-   * - Output peak-to-peak with inp held outside its range
-     - at most 10 mV
-     - 0.0018 mV
-     - ss_cold, 120 pF, inp at 0.7 V
-     - met, project
-   * - Recovery from a held input to within 0.9 mV
+
+Heavy range, heavy high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted
+     - Where
+     - Status
+   * - Open-loop DC gain, 1 nF
+     - at least 90 dB
+     - 107.2 dB
+     - ff_hot
+     - met
+   * - Phase margin, 330 pF to 1 nF
+     - at least 55 deg
+     - 63.6 deg
+     - ff_cold, 1 nF
+     - met
+   * - Gain margin, 330 pF to 1 nF
+     - at least 10 dB
+     - 19.3 dB
+     - ff_cold, 1 nF
+     - met
+   * - Local loop phase margin, 330 pF to 1 nF
+     - at least 30 deg
+     - 53.1 deg
+     - ff_cold, 330 pF
+     - met
+   * - Local loop gain margin, 330 pF to 1 nF
+     - at least 10 dB
+     - 21.3 dB
+     - ff_hot, 330 pF
+     - met
+   * - Settling of a 200 mV step into 1 nF
      - at most 20 us
-     - 6.30 us
-     - ss_cold, 120 pF, inp at 0.5 V
+     - 13.1 us
+     - ss_cold
+     - met
+   * - Wrong-way excursion into 1 nF
+     - at most 0.2 mV
+     - 0 mV
+     - every corner
+     - met
+   * - vf peak-to-peak before each edge, 330 pF and 1 nF
+     - at most 1 mV
+     - 0.111 mV
+     - ss_cold, 1 nF
+     - met
+   * - Supply current with bias, tt, 1 nF
+     - at most 50 uA
+     - 48.0 uA
+     - tt
+     - met
+   * - Output error at 0.8, 0.9 and 1.0 V, 1 nF
+     - at most 12 mV
+     - 1.13 mV
+     - ff_hot
+     - met
+   * - Input offset, 3 sigma of 30 seeds, 0.9 V, 1 nF
+     - within 12 mV
+     - 5.97 mV
+     - ff_cold
+     - met
+   * - Model against transistors, 1 nF
+     - at most 15%
+     -  
+     -  
+     - not built yet
+   * - Range change shows: UGB heavy over UGB light, 1 nF
+     - at most 0.75
+     - 0.661
+     - ff_cold
      - met, project
-   * - Total variation beyond the net change on a 1 ms supply ramp
+
+Outside the small-signal range, every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Extracted
+     - Where
+     - Status
+   * - Output peak-to-peak with inp held at 0, 0.5 or 0.7 V, 80 and 120 pF
+     - at most 10 mV
+     - 0.0009 mV
+     - ss_hot, 80 pF, 0.7 V
+     - met, project
+   * - Recovery from those holds to within 0.9 mV of inp
+     - at most 20 us
+     - 3.77 us
+     - ss_hot, 120 pF, 0.5 V
+     - met, project
+   * - Output peak-to-peak with inp held at 1.5, 1.6, 1.7 V or vdd, 80 and 120 pF
+     - at most 10 mV
+     - 0.0007 mV
+     - ss_hot, 80 pF, 1.5 V
+     - met, project
+   * - Recovery from those holds
+     - at most 20 us
+     - 3.52 us
+     - ss_cold, 120 pF, 1.7 V
+     - met, project
+   * - Output peak-to-peak with every hold, heavy, 330 pF and 1 nF
+     - at most 10 mV
+     - 0.554 mV
+     - ss_cold, 1 nF, 1.6 V
+     - met, project
+   * - Recovery from every hold, heavy, 330 pF and 1 nF
+     - at most 20 us
+     - 999 us
+     - ss_cold, 1 nF, 0 V
+     - missed, project
+   * - Total variation beyond the net change on a 1 ms supply ramp, 80 and 120 pF
      - at most 20 mV
-     - 9.63 mV
-     - ff_cold, 120 pF
+     - 3.86 mV
+     - ff_cold, 80 pF
      - met, project
-   * - Largest supply current on a 1 ms supply ramp
+   * - Largest supply current on that ramp
      - at most 100 uA
-     - 84.3 uA
+     - 83.3 uA
      - ff_hot, 120 pF
      - met, project
-   * - Every heavy_* row, 330 pF to 1 nF
-     - 
-     - 
-     - 
-     - not built yet
+   * - The same ramp, heavy, 330 pF and 1 nF
+     - at most 20 mV
+     - 0.127 mV
+     - ss_cold, 1 nF
+     - met, project
+   * - Largest supply current on that ramp, heavy
+     - at most 100 uA
+     - 89.3 uA
+     - ff_hot, 1 nF
+     - met, project
+   * - v1 and vf beyond the rails on a 1 or 10 us power-up, both ranges
+     - at most 300 mV
+     - 238.2 mV
+     - ff_cold, 330 pF, heavy, 1 us
+     - met, project
+   * - out above inp after a 1 or 10 us power-up, both ranges
+     - at most 50 mV
+     - 2.73 mV
+     - ff_hot, 1 nF, heavy, 10 us
+     - met, project
+   * - v1 and vf beyond the rails through a brown-out to 0.9 V, both ranges
+     - at most 300 mV
+     - 171.9 mV
+     - ss_cold, 330 pF, heavy
+     - met, project
+   * - out above inp after the brown-out, both ranges
+     - at most 50 mV
+     - 2.75 mV
+     - ff_hot, 1 nF, heavy
+     - met, project
+   * - out's largest move when heavy toggles, 330 pF
+     - at most 10 mV
+     - 6.82 mV
+     - ss_hot
+     - met, project
+   * - Settling after heavy toggles, to within 0.9 mV
+     - at most 20 us
+     - 7.89 us
+     - tt
+     - met, project
 
-The settling row is judged at 100 pF. At 120 pF, as an extra figure, a 200 mV
-step settles in 3.78 us at worst (ss_cold, run A, run D).
+The settling rows are judged at 100 pF, 330 pF and 1 nF. At 120 pF, as an extra
+figure, a 200 mV step settles in 3.56 us at worst (ss_hot, run A). The
+recovery from a hold in the heavy range is missed at ff_hot, where the heavy
+range's systematic offset on the extraction is 1.13 mV against the 0.9 mV band
+about inp, and into 1 nF, where the swing back from a hold is slew-limited (up
+to 24.8 us). It stands in signoff/pending, and its attempts are in
+doc/failures.rst.
 
-Supply current with the bias generator, from the function bench of run A at
-0.9 V of input. The specification holds it at tt only.
+Supply current with the bias generator, from the function benches of run A at
+0.9 V of input (light range into 100 pF, heavy range into 1 nF). The
+specification holds it at tt only.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Supply current
+     - Light range
+     - Heavy range
    * - tt
-     - 43.1 uA
+     - 48.1 uA
+     - 48.0 uA
    * - ss_cold
-     - 33.7 uA
+     - 37.2 uA
+     - 37.2 uA
    * - ss_hot
-     - 42.6 uA
+     - 46.8 uA
+     - 46.7 uA
    * - ff_cold
-     - 48.2 uA
+     - 54.8 uA
+     - 54.5 uA
    * - ff_hot
-     - 59.7 uA
+     - 67.1 uA
+     - 67.1 uA
 
 The runs:
 
-- Run A: ``signoff run signoff/adfbamp.toml`` at commit b4fcde6, whole. Its
+- Run A: ``signoff run signoff/adfbamp.toml`` at commit c42a580, whole. Its
   spec check ran every row above on the extractions of the drawn core and
   bias generator, with the top level from ``cells/adfbamp.spice``, and its
-  fault check caught all three planted faults of that configuration. The
+  fault check caught all five planted faults of that configuration. The
   start-up row runs the bias generator alone into the core's bias diode.
 - Run B: ``signoff run`` on signoff/adfbamp_core.toml, adfbamp_bias.toml and
-  adfbamp_top.toml on the same drawing (commit 4d8f872 for the core and the
-  macro, b4fcde6 for the bias generator): DRC (Magic and KLayout), LVS,
+  adfbamp_top.toml at the same commit: DRC (Magic and KLayout), LVS,
   extraction and the row of each drawn block alone, the macro's LEF and the
   three planted faults of those configurations.
 - Run C: ``make model-params``, the model bench at every corner.
@@ -210,19 +367,16 @@ The runs:
   points.
 - Run E: ``make records``, the long records through the model.
 
-Runs C to E were made on the drawing of commit 4680e7c, before every riser had
-two or four cuts and every tap ring its metal1 strap. Those repairs added 2.7 fF
-to v1 and under 1 fF to v2, vf and nr. Against the same configuration's run at
-4680e7c they moved the 1 ms ramp's variation from 8.53 to 9.63 mV, and every
-other figure of run A by under 0.1 kHz, 0.01 us or 0.04 of a percent.
+Runs C to E were made on the circuit and drawing of run A, after it.
 
 Application
 -----------
 
 The buffer is used in unity gain, with inn tied to out. The reference
-divider drives inp through up to 10 kOhm, and out drives 80 to 120 pF to
-ground. The bias generator inside the macro needs no external part. The
-macro's pins, layers and files are in the README (Integration).
+divider drives inp through up to 10 kOhm, and out drives 80 to 330 pF to
+ground with heavy low, or 330 pF to 1 nF with heavy high. The bias generator
+inside the macro needs no external part. The macro's pins, layers and files
+are in the README (Integration).
 
 .. list-table::
    :header-rows: 1
@@ -244,12 +398,17 @@ macro's pins, layers and files are in the README (Integration).
      - tied to out
    * - out
      - output
-     - 80 to 120 pF to ground
+     - 80 to 330 pF (heavy low) or 330 pF to 1 nF (heavy high) to ground
+   * - heavy
+     - input
+     - static CMOS level, vdd selects the heavy range; open, a pull-down of
+       about 60 nA holds it at vss once the bias runs
 
 The bias generator is a beta multiplier (K = 4, weak inversion, res_high_po)
-with an lvt pfet mirror and a start-up branch. It delivers 1.0 uA at tt
-(0.80 uA at ss_cold, 1.38 uA at ff_hot) into one NMOS diode in the core, which
-sets every tail and sink. The current splits as follows at tt.
+with an lvt pfet mirror and a bounded start-up branch. It delivers 1.0 uA at
+tt into one NMOS diode in the core, which sets every tail and sink. The
+current splits as follows at tt (48.1 uA in all, run A; the block figures
+are estimates from the device currents of the op bench, run D).
 
 .. list-table::
    :header-rows: 1
@@ -258,22 +417,30 @@ sets every tail and sink. The current splits as follows at tt.
      - Current at tt
      - Role of its current
    * - Bias generator
-     - 2.2 uA, the 1 uA delivered included
+     - about 2.4 uA, the 1 uA delivered included
      - sets every other current, so they follow n UT ln(K)/R
    * - Stage 1, NMOS pair into an lvt mirror
-     - 0.25 uA
-     - gm1 = 2.9 uS, which with the block's gain sets the crossing
-   * - Stage 2, lvt common source and anti-windup clamp
-     - 1.6 uA
-     - places the local loop's crossing below the vf pole
-   * - Stage 3, PMOS output device and sink
-     - 30 uA
-     - the sink slews the falling edge (0.31 V/us into 100 pF at tt)
+     - 0.23 uA light, 0.11 uA heavy
+     - gm1, which with the block's gain sets the crossing; the heavy range
+       opens the tail segment
+   * - Stage 2, lvt common source, clamps and hold
+     - about 2.8 uA
+     - places the local loop's crossing below the vf pole; the anti-windup
+       and rising clamps and the start-up hold act only outside normal
+       operation
+   * - Stage 3, M8 and the class-AB sink
+     - 31.3 uA in M8, about 2.8 uA in the control
+     - the sink lets go as M8 pushes and reaches 1.6 times its quiescent
+       current as M8 lets go
    * - Feedback block
-     - 8.3 uA
-     - its tail, replica and mirror into the load resistor, for a fast vf node
+     - about 8.5 uA
+     - its tail, two replica fingers, the replacement current and the mirror
+       into the load resistor, for a fast vf node
+   * - Range block
+     - about 0.2 uA
+     - pull-down, mid level and ramp of the range change
 
-Operating points (run D, ``op`` on the schematic, inp at 0.9 V):
+Operating points (run D, ``op`` on the schematic, inp at 0.9 V, light range):
 
 .. list-table::
    :header-rows: 1
@@ -286,40 +453,86 @@ Operating points (run D, ``op`` on the schematic, inp at 0.9 V):
      - MOSCAP capacitance
      - Replica ratio x
    * - tt
-     - 1452 mV
+     - 1451 mV
      - 111 mV
-     - 1341 mV
+     - 1340 mV
      - 554 mV
      - 847 fF
-     - 0.37
+     - 0.38
    * - ss_cold
-     - 1144 mV
-     - 93 mV
-     - 1051 mV
+     - 1143 mV
+     - 95 mV
+     - 1048 mV
      - 592 mV
      - 833 fF
-     - 0.38
-   * - ss_hot
-     - 1301 mV
-     - 128 mV
-     - 1173 mV
-     - 514 mV
-     - 833 fF
      - 0.37
-   * - ff_cold
-     - 1657 mV
-     - 106 mV
-     - 1550 mV
-     - 566 mV
-     - 857 fF
-     - 0.38
-   * - ff_hot
-     - 1812 mV
-     - 143 mV
-     - 1669 mV
-     - 489 mV
-     - 854 fF
+   * - ss_hot
+     - 1300 mV
+     - 130 mV
+     - 1170 mV
+     - 515 mV
+     - 833 fF
      - 0.36
+   * - ff_cold
+     - 1656 mV
+     - 105 mV
+     - 1551 mV
+     - 565 mV
+     - 857 fF
+     - 0.39
+   * - ff_hot
+     - 1811 mV
+     - 142 mV
+     - 1669 mV
+     - 488 mV
+     - 854 fF
+     - 0.37
+
+Class-AB output and the load range
+----------------------------------
+
+The output device M8 is 100 fingers of 1/1. Two more such fingers, gate on v2,
+take their current from a 1.34 uA vbn reference, and the remainder is mirrored
+1:30 into the controlled sink, which sits beside a fixed floor of 16 vbn units
+(8.3 uA at tt). The sink therefore falls as M8 pushes and rises as M8 lets go,
+with about 0.6 of M8's gm (r = 0.6), and its quiescent current is a ratio of
+vbn units, (floor + 30 Iref) / 1.6, so that M8 carries 31.3 uA at tt and 30.7
+to 31.5 times ibias at every corner. With M8 off the sink reaches 1.6 times
+its quiescent current, which is what sets the falling slew. The floor keeps
+the sink alive while the bias starts, when v2 would otherwise be low and the
+control's replica would take its whole reference.
+
+The class-AB stage by current subtraction was chosen over the other output
+stages that a study on copies of the schematic tried: a quasi-floating-gate
+sink kept the charge that a supply ramp left on its gate, a floating class-AB
+control needs 1.71 V of stacked gate drive at ss_cold, and a fixed level shift
+from v2 cannot serve every corner, because the shift it needs changes sign.
+r = 1 with a lower reference took the whole reference at 1.7 times the
+quiescent current and rang by 17 mV on the 1 ms supply ramp, and r = 0.4 left
+56.1 deg at 330 pF (ff_cold).
+
+One circuit cannot hold 200 kHz at 100 pF and 55 deg at 1 nF, because the
+crossing gm1/(2 pi a Cc) does not move with the load while the output pole
+falls with it. heavy therefore selects a second range:
+
+- Stage 1's tail is a fixed segment and a switched one. heavy high opens the
+  switch in series with the switched segment, so the tail falls to 0.46 times
+  (0.107 against 0.233 uA at tt) and gm1 with it.
+- The feedback block's replica is two whole 1/1 fingers of M8. heavy high
+  steers one of them from nr to vss, and steers a fixed vbn-derived current of
+  the finger's quiescent size (0.309 uA at tt) from vss into nr, so the DC
+  current into nr holds and the replica's weight halves. Both are moved by
+  lvt steering pairs on one ramp against one mid level, with their sources at
+  one potential, so their shares change at the same instant.
+- The ramp is 30 nA into an lvt nfet gate capacitor of 1 pF, held by two clamps
+  near the mid level, so the steered currents move over about 5 us and the
+  change never moves out by more than 6.8 mV (row range_glitch, run A).
+- The release devices of stage 1 stay unswitched, because their split with the
+  pair depends on inp against vbn alone.
+
+In the heavy range the unity-gain bandwidth at 1 nF is 0.60 to 0.66 of the
+light range's at the same load (row range_proof, run A), and every bench of the
+heavy range withholds its figures unless that ratio is at most 0.75.
 
 Frequency response
 ------------------
@@ -329,13 +542,13 @@ Frequency response
    Loop gain T = -v(out)/v(inn), broken at inn, of the extracted buffer at tt
    (100 pF) and at ss_cold (100 and 120 pF). Run D: ``signoff sim
    signoff/adfbamp.toml loop --corner tt,ss_cold --at cload=100p,120p``.
-   Unity gain at 294.7 kHz with 72.5 deg at tt, and at 250.1 kHz with 69.2 deg at ss_cold, 120 pF.
+   Unity gain at 302.9 kHz with 78.5 deg at tt, and at 276.7 kHz with 75.5 deg at ss_cold, 120 pF.
 
 Every loop of the buffer passes v1, so the local bench cuts v1 between the
 stage-1 side and the stage-2 gates and finds the loop that the main-loop figures
 cannot see: v1, v2, the replica, nr, the mirror, vf and back through the
 MOSCAP. Its loop gain also passes -180 deg below its crossing with
-25.9 to 33.8 dB of gain to spare (a conditionally stable dip, bench local,
+23.3 to 35.5 dB of gain to spare (a conditionally stable dip, bench local,
 ``gain_reduction_db``, run A).
 
 .. figure:: local.png
@@ -343,7 +556,7 @@ MOSCAP. Its loop gain also passes -180 deg below its crossing with
    Local loop, every loop cut at the stage-2 gate, on the extraction at tt
    (100 pF) and at ff_hot (80 pF), its worst case. Run D: ``signoff sim
    signoff/adfbamp.toml local --corner tt,ff_hot --at cload=80p,100p``.
-   Phase margin 51.2 deg at tt and 43.9 deg at ff_hot, gain margin 17.8 and 15.4 dB.
+   Phase margin 43.1 deg at tt (100 pF) and 34.7 deg at ff_hot (80 pF), gain margin 17.7 and 15.2 dB.
 
 Large signals
 -------------
@@ -353,29 +566,31 @@ Large signals
    The 200 mV step of the step bench (0.8 to 1.0 to 0.8 V through 10 kOhm, 1 us
    edges) into 80 and 120 pF at tt and ss_cold, extracted. Run D:
    ``signoff sim signoff/adfbamp.toml step --corner tt,ss_cold --at
-   cload=80p,120p``. Settling to 0.1% takes 2.73 to 2.90 us at tt and 3.00 to 3.78 us at ss_cold. The falling edge at ss_cold into 120 pF undershoots by 74.8 mV, because the sink (25.6 uA at ss_cold) then slews the load at 0.21 V/us, about the input's own rate.
+   cload=80p,120p``. Settling to 0.1% takes 2.78 to 2.84 us at tt and 2.97 to 2.99 us at ss_cold. The falling edge at ss_cold into 120 pF undershoots by 23.1 mV, against 74.8 mV for the class-A stage, because the class-AB sink rises as M8 lets go.
 
 .. figure:: powerup.png
 
    Power-up with the 10 us supply ramp of the function bench, inp at 0.9 V,
    into 100 pF, extracted, at tt and ff_cold. Run D: ``signoff sim
-   signoff/adfbamp.toml function --corner tt,ff_cold``. The output peaks at 0.93 V at tt and at 0.92 V at ff_cold, 8.6 and 7.8 us after the ramp starts.
+   signoff/adfbamp.toml function --corner tt,ff_cold``. The output comes up to 0.90 V without overshoot, 16.3 us after the ramp starts at tt and 38 us at ff_cold, where the stage-2 hold keeps M8 off until the bias has started.
 
 Where the small-signal analysis stops holding:
 
 - Both pairs run in weak inversion, so their current reaches three quarters of
-  the tail once inp - out passes ilim/gm1, which is 73 mV at ss_cold, 80 mV at
-  tt and 97 mV at ff_hot. On the 200 mV steps the largest inp - out is 20 to
-  32 mV at tt, because the block's feedforward through the MOSCAP carries the
-  edge, so both pairs stay close to small signal. The exception is the
-  falling edge at ss_cold into 120 pF, below.
-- The falling edge slews on the output sink whenever the load times the edge
-  rate exceeds it: 25.6 uA at ss_cold against 0.2 V/us into 120 pF (24 uA),
-  which undershoots by 74.8 mV there. The rising edge never slews on the
-  output device, but stage 1 (0.17 to 0.36 uA of tail) limits how fast v1 can
-  follow.
-- On a rising edge at ss_cold into 120 pF, vf falls to 36.5 mV because the
-  replica draws the reference diode's current while M8 charges the load.
+  the tail once inp - out passes ilim/gm1, about 75 to 100 mV over corners. On
+  the 200 mV steps into 80 to 120 pF the block's feedforward through the
+  MOSCAP carries the edge, so both pairs stay close to small signal.
+- The falling edge slews on the class-AB sink only where the load times the
+  edge rate exceeds 1.6 times the quiescent current: 38 uA at ss_cold against
+  0.2 V/us into 120 pF (24 uA), so the falling undershoot there is 23.1 mV. In
+  the heavy range into 1 nF a 200 mV falling edge needs 200 uA and slews, and
+  the step settles in 13.1 us at worst (ss_cold, run A).
+- The rising edge is held by the stage-2 rising clamp once M8 passes about
+  50 uA above its quiescent current, so that neither replica takes its whole
+  reference and vf keeps its range. Into 1 nF out then rises at about 25 mV/us
+  at ss_cold.
+- On the rising edge at ss_cold into 120 pF, vf falls to 61 mV (run D) because
+  the replica draws the reference diode's current while M8 charges the load.
 
 Outside the input range
 -----------------------
@@ -385,28 +600,41 @@ whose gates sit on vbn. Stage 1 therefore gives up before the feedback block
 does, the release device on v1 holds stage 2 on, and out goes to 0 V and stays
 there. The hand-over is near vbn plus 50 mV, 0.67 V at ss_cold and 0.6 V at
 ff_hot, so out follows inp down to about 0.7 V at every corner. Above the range
-the lvt devices of the block keep it working, and out follows inp up to 1.5 V
-at every corner, the highest level run (inputs between 1.5 V and vdd are not
-run). With inp held at 0, 0.3, 0.5, 0.7, 1.2 or 1.5 V for 30 us, at 80 and 120 pF, out moves by
-at most 0.0018 mV over the last 20 us of each hold, and it is back within
-0.9 mV of inp 6.3 us after inp returns to 0.9 V (rows hold_quiet and
-hold_recovery, run A).
+the lvt devices of the block keep it working, and out follows inp up to where
+M8 leaves saturation; with inp held at vdd out clips 23 to 41 mV below vdd
+(run A). The feedback block's replica
+is two whole fingers of M8 and the class-AB control's replica keeps part of its
+reference there, so vf keeps its range and the class-A buffer's limit cycle at
+1.6 V is gone.
+
+Held for 50 us at 0, 0.5, 0.7, 1.5, 1.6 or 1.7 V or at vdd, out moves by at
+most 0.0009 mV over the last 20 us of each hold in the light range (80 and
+120 pF) and 0.55 mV in the heavy range (330 pF and 1 nF), and in the light range
+it is back within 0.9 mV of inp 3.8 us after inp returns to 0.9 V (rows
+hold_quiet to hold_recovery_heavy, run A). In the heavy range the recovery is
+met at 330 pF except at ff_hot, where the heavy range's systematic offset is
+1.13 mV, and missed into 1 nF, where the swing back is slew-limited (up to
+24.8 us, and from 0 V at ss_cold still settling when the run ends).
 
 .. figure:: ramp.png
 
    Power-up by a supply ramp with inp at vdd/2 through 10 kOhm into 120 pF,
    extracted, at tt and ss_cold. Above, the supply ramps in 1 us; below, in
    1 ms, against the supply. Run D: ``signoff sim signoff/adfbamp.toml ramp
-   --corner tt,ss_cold --at tramp=1u,1m``. On the 1 us ramp the output peaks at 0.92 V at tt and at 1.10 V at ss_cold, 0.29 V above inp, and settles within 5 us. On the 1 ms ramp out sits at 0 V until the supply reaches 1.23 V at tt and 1.28 V at ss_cold and then follows vdd/2.
+   --corner tt,ss_cold --at tramp=1u,1m``. On both ramps out comes up to inp without overshoot (0.90 V at tt, 0.81 V at ss_cold, where vdd/2 is 0.81 V), and the 1 us ramp draws up to 451 uA for a few microseconds at ss_cold.
 
-The bias generator reaches its full current at 0.92 V of supply, before stage 3
-can drive at any corner, so through a slow power-up out sits at 0 V until inp
-passes the hand-over level and then joins it. On the 1 ms ramp the total
-variation of out beyond its net change, from 0.9 V of supply on, is at most
-8.5 mV, and the supply current stays under 85 uA (rows ramp_monotonic
-and ramp_current, run A). Most of the variation is a bump of a few mV at 0.92 to
-0.95 V, where the stage-2 sink turns on before the release device has pulled v1
-down.
+The bias generator starts by about 0.9 V of supply. Its start-up device is a
+1:4 mirror of a diode on the start-up node, so it can never pull more than four
+times the pull-up current, and the bias no longer overshoots as it starts. A
+hold in stage 2 keeps v2 at vdd, and so M8 off, while vbn is low and while the
+supply is too low for M8 to carry 100 uA, which also covers a brown-out. On the
+1 ms ramp the total variation of out beyond its net change, from 0.9 V of
+supply on, is at most 3.86 mV in the light range and 0.13 mV in the heavy range,
+and the supply current stays under 90 uA (rows ramp_monotonic to
+ramp_current_heavy, run A). Through 1 and 10 us power-ups and a brown-out to
+0.9 V for 300 us, v1 and vf stay within 238 mV of the rails and out rises at
+most 2.75 mV above inp once the supply rises back through 0.95 V, in both
+ranges (rows powerup_rails to brownout_overshoot_heavy, run A).
 
 Supply
 ------
@@ -416,7 +644,7 @@ Supply
    Supply rejection from 10 Hz to 10 MHz, and out - inp after a 50 mV supply
    step in 1 us, inp at 0.9 V through 10 kOhm into 100 pF, extracted, at tt,
    ss_cold and ff_hot. Run D: ``signoff sim signoff/adfbamp.toml supply
-   --corner tt,ss_cold,ff_hot``. 80.7 dB at 10 Hz, 54.7 dB at 1 kHz and 14.9 dB at 100 kHz at tt, with a least of 3.7 dB between 0.5 and 1 MHz at ss_cold. The 50 mV step pulls out down by 13.4 mV at tt and 16.1 mV at ss_cold for about 1 us.
+   --corner tt,ss_cold,ff_hot``. 81.1 dB at 10 Hz, 54.6 dB at 1 kHz and 14.9 dB at 100 kHz at tt, with a least of 3.3 dB near 1 MHz at ss_cold. The 50 mV step pulls out down by 13.0 mV at tt and 14.9 mV at ss_cold for about 1 us.
 
 v2 follows vdd through the gate capacitance of M8 and stage 2, so a fast supply
 edge reaches out before the loop can answer. Above about 100 kHz the rejection
@@ -433,14 +661,15 @@ The MOSCAP
    corner, with each corner's operating point. Runs D: ``signoff sim
    signoff/adfbamp.toml moscap --corner`` (all five) for the curves and
    ``signoff sim signoff/adfbamp.toml op --schematic`` for the points.
-   The points sit at 836 to 861 fF, within 3% of the top of the curves, and 0.46 V (ss_cold) to 1.18 V (ff_hot) above the device's threshold.
+   The points sit at 835 to 861 fF, within 3% of the top of the curves, and 0.46 V (ss_cold) to 1.18 V (ff_hot) above the device's threshold.
 
 The curves fall to half their height at 0.36 to 0.46 V of gate-channel
 voltage, and in accumulation the gate-channel capacitance is only 5 to 7 fF, so
 the compensation would be lost. The design therefore puts the gate on v1, the
 high node, and the channel on vf, the low node, and holds vf near 0.1 V with
 the block's load resistor. On the steps the gate-channel voltage never falls
-below 0.98 V (ss_cold, 120 pF, ``vgc_min_mv`` of the step bench, run A), so
+below 0.93 V (ss_cold, 1 nF in the heavy range and 330 pF in the light range,
+``vgc_min_mv`` of the step benches, run A), so
 the MOSCAP stays in inversion.
 
 What changed from the published design
@@ -448,23 +677,28 @@ What changed from the published design
 
 The published circuit (Multi-stage CMOS amplifier frequency compensation using
 a single MOSCAP, Section 3 and Table 2) runs at 545 uW in 0.18 um CMOS with a
-GBW of 18 MHz. We hold 200 kHz at 78 uW, and the changes follow from the lower
+GBW of 18 MHz. We hold 200 kHz at 87 uW, and the changes follow from the lower
 current, from the SKY130 devices, and from a 100 pF load that the reference
 must drive at every corner.
 
-- Lengths. The input pair is 10/2.5 and its lvt mirror 30/2.5, against 1.44 um
-  in the paper, because 25 um2 per input device and 75 um2 per mirror device
+- Lengths. The input pair is 10/2.5 and its lvt mirror 20/2.5, against 1.44 um
+  in the paper, because 25 um2 per input device and 50 um2 per mirror device
   hold the untrimmed offset. The bias sinks are 2 um long for output
   resistance and matching. The feedback block's mirror is 2/1 because its node
   nr sits inside both Miller loops (doc/failures.rst, the mirror pole), and
   1 um rather than 0.5 um keeps its lvt devices at 1:4. The MOSCAP is 11/10:
   the paper's 7.8/1.44 um device holds only about 0.1 pF of oxide, not the
   0.9 pF it states.
-- Current split. Stage 3 takes 30 uA, because its sink alone slews the falling
-  edge. Stage 1 takes 0.25 uA: the crossing is gm1/(2 pi a Cc), and with the
-  block's gain a in series with 0.85 pF a small gm1 is enough. The feedback
-  block takes 8.3 uA, so that its vf node stays well above the crossing and
-  its diode keeps current on a rising edge.
+- Current split. Stage 3 takes 31 uA in M8, with a class-AB sink that reaches
+  1.6 times that as M8 lets go, because the falling slew into the load is set
+  by the sink. Stage 1 takes 0.23 uA: the crossing is gm1/(2 pi a Cc), and with
+  the block's gain a in series with 0.85 pF a small gm1 is enough. The
+  feedback block takes about 8.5 uA, so that its vf node stays well above the
+  crossing and its diode keeps current on a rising edge.
+- Output stage and load range. The paper's output stage is class A with a
+  fixed load. Here it is class AB by current subtraction, and a static input
+  halves gm1 and the inner loop's weight for loads from 330 pF to 1 nF, which
+  one circuit cannot serve at a GBW that meets 200 kHz at 100 pF.
 - Split senses of the feedback block. The paper's block is a plain pair with v2
   and out on its gates. On SKY130 v2 sits a PMOS source-gate drop below vdd and
   out sits at the input level, and their difference moves by about 0.8 V over
@@ -474,12 +708,14 @@ must drive at every corner.
   device, whose current is subtracted from the pair's reference diode. In
   closed loop inp adds a feedforward through the MOSCAP, which the model
   carries as tau_ff.
-- An anti-windup clamp in stage 2 holds v1 while the output slews down, which
-  the paper's circuit does not need at 18 MHz and 2 V/us (doc/failures.rst,
-  the limit cycle at 120 pF).
-- The block's lvt devices, stage 1's release devices and the bias generator's
-  lvt mirror make the loop fail safe outside the input range and through a
-  slow power-up, which the paper does not treat.
+- An anti-windup clamp in stage 2 holds v1 while the output slews down, and a
+  rising clamp keeps M8 near 50 uA above the sink while it slews up, so that
+  neither replica takes its whole reference; the paper's circuit needs neither
+  at 18 MHz and 2 V/us (doc/failures.rst, the limit cycle at 120 pF).
+- The block's lvt devices, stage 1's release devices, the bias generator's
+  lvt mirror and bounded start-up, and the stage-2 hold make the loop fail safe
+  outside the input range and through any power-up or brown-out, which the
+  paper does not treat.
 - The crossing is gm1/(2 pi a Cc). The paper's equation 6, GBW = gm1/CC,
   leaves out the gain of the block in series with the capacitor.
 
@@ -502,8 +738,10 @@ between the rails, and out' is held between -isink/(cload + cout) and
 
 It reads its parameters at time zero from the file named by the plusarg
 ``+adfbamp_params=PATH`` and stops with $fatal on a missing, garbled or
-unphysical file. ``model/params/CORNER.txt`` holds one file a corner at 100 pF,
-written by ``make model-params`` (run C) from the extracted buffer.
+unphysical file. ``model/params/CORNER.txt`` holds one file a corner at 100 pF
+in the light range, written by ``make model-params`` (run C) from the extracted
+buffer. The model has no heavy input yet, and row heavy_model_ugb stands in
+signoff/pending.
 
 ``model/extract.py`` writes these files. It runs the whole buffer's operating
 point on the simulated netlist (the extraction), then each stage alone from
@@ -518,7 +756,7 @@ schematics, a schematic edit that never reached the layout moves the model and
 not the transistors, which is how the planted model fault is caught. The model
 does not carry the behaviour outside the input range.
 
-Model against the extracted transistors at 100 pF (run C):
+Model against the extracted transistors at 100 pF in the light range (run C):
 
 .. list-table::
    :header-rows: 1
@@ -532,45 +770,45 @@ Model against the extracted transistors at 100 pF (run C):
      - Settling, model
      - Settling, transistors
    * - tt
-     - 296.1 kHz
-     - 294.7 kHz
+     - 304.4 kHz
+     - 302.9 kHz
      - 0.5%
-     - 72.4 deg
-     - 72.5 deg
-     - 2.76 us
-     - 2.64 us
+     - 78.9 deg
+     - 78.5 deg
+     - 3.01 us
+     - 2.83 us
    * - ss_cold
-     - 246.2 kHz
-     - 251.8 kHz
-     - 2.2%
-     - 72.6 deg
-     - 71.5 deg
-     - 3.16 us
-     - 2.79 us
+     - 270.4 kHz
+     - 277.2 kHz
+     - 2.5%
+     - 78.6 deg
+     - 77.2 deg
+     - 3.28 us
+     - 3.00 us
    * - ss_hot
-     - 239.6 kHz
-     - 244.6 kHz
-     - 2.0%
-     - 74.3 deg
-     - 73.5 deg
-     - 3.37 us
-     - 3.12 us
+     - 223.0 kHz
+     - 227.8 kHz
+     - 2.1%
+     - 80.6 deg
+     - 79.6 deg
+     - 3.83 us
+     - 3.51 us
    * - ff_cold
-     - 375.8 kHz
-     - 364.1 kHz
-     - 3.2%
-     - 70.5 deg
-     - 71.7 deg
-     - 2.27 us
-     - 2.25 us
-   * - ff_hot
-     - 357.8 kHz
-     - 349.8 kHz
-     - 2.3%
-     - 72.6 deg
-     - 73.6 deg
-     - 2.43 us
+     - 408.2 kHz
+     - 394.0 kHz
+     - 3.6%
+     - 77.2 deg
+     - 77.7 deg
      - 2.42 us
+     - 2.35 us
+   * - ff_hot
+     - 330.5 kHz
+     - 320.8 kHz
+     - 3.0%
+     - 79.6 deg
+     - 79.9 deg
+     - 2.84 us
+     - 2.71 us
 
 Settling is held to no limit in the model, because the model's large-signal
 limits are coarse. The long records of run E are in ``doc/model_records.txt``.
@@ -583,10 +821,9 @@ Drawn blocks
 
 .. figure:: adfbamp.png
 
-   The macro, 123.5 by 111.63 um, rendered by ``make png`` from the GDS that
-   ``layout/adfbamp.tcl`` writes, with the core (120.92 by 67.01 um) above and
-   the bias generator (81.62 by 42.41 um) below. Run B passes DRC, LVS,
-   extraction and the LEF on it.
+   The macro, 123.5 by 120.23 um, rendered by ``make png`` from the GDS that
+   ``layout/adfbamp.tcl`` writes, with the core above and the bias generator
+   below. Run B passes DRC, LVS, extraction and the LEF on it.
 
 Every block is drawn from the kit's device generators, with no router. The
 blocks are joined by 21 metal4 risers between metal3 pads and tracks, with
@@ -628,12 +865,13 @@ ring, across the stubs that leave its nfet row.
 Not covered
 -----------
 
-- Input noise at 1 kHz misses its stretch figure: 294 to 355 nV/rtHz over corners (ss_hot the worst) against 150 nV/rtHz.
-  The three attempts and why none is adopted are in doc/failures.rst.
-- Row mid_phase_margin misses at 330 pF (50.8 deg at ff_cold), because the class-A output
-  pole falls with the load. The light range from 120 to 330 pF and the heavy
-  range up to 1 nF wait for the class-AB output, and every heavy row is listed
-  as not built in signoff/pending.
+- Input noise at 1 kHz misses its stretch figure: 293 to 359 nV/rtHz over
+  corners (ss_hot the worst) against 150 nV/rtHz. The three attempts on the
+  class-A buffer are in doc/failures.rst; the attempt on the class-AB buffer is
+  still to be made.
+- The recovery from a hold in the heavy range is missed into 1 nF and at
+  ff_hot (Outside the input range, above).
+- The model knows the light range only, so row heavy_model_ugb is not built.
 - There is no power-down and no figure above 85 C or below 0 C.
 - Mismatch is judged on 30 fixed seeds at each corner, not on a yield run.
 - The model has no supply or temperature input (each corner is its own file),

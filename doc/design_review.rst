@@ -272,42 +272,56 @@ Findings 19, 20, 22 and 23 belong to the heavy range, which is not built yet.
      - The class-A buffer cannot serve 1 nF at a GBW that meets 200 kHz at
        100 pF.
      - serious
-     - class AB by current subtraction and a heavy input (not built yet)
-     - locked mid_* and heavy_* rows
-     - mid rows run on today's circuit: mid_gain_margin 19.8 dB, mid_local_phase_margin 55.3 deg, mid_local_gain_margin 16.2 dB, mid_settling 12.1 us and mid_no_reversal 0 mV are met. mid_phase_margin meets 220 pF (58.9 deg) and misses 330 pF (50.8 deg, ff_cold), and stands in signoff/pending; every heavy_* row is listed
-       as not built in signoff/pending
+     - Class AB by current subtraction in stage 3 (two 1/1 fingers of M8 take
+       a 1.34 uA reference, the remainder mirrored 1:30 into the sink above a
+       vbn floor of 16 units, r = 0.6), and a static heavy input that halves
+       the stage-1 tail and the feedback block's replica weight.
+     - locked mid_* and heavy_* rows, run A of the README
+     - mid_phase_margin 60.1 deg (ss_cold, 330 pF) and every mid_* row met;
+       heavy_phase_margin 63.6 deg, heavy_gain_margin 19.3 dB, heavy_settling
+       13.1 us and every heavy_* row met, except heavy_model_ugb, which is not
+       built yet
    * - 20
      - Toggling heavy while running glitches out by 19 to 25 mV.
      - serious
-     - keep the DC current into nr across the change (not built yet)
-     - a project row on toggling heavy at 330 pF
-     - not built yet (signoff/pending, range_change)
+     - A fixed vbn-derived current replaces the removed finger's quiescent
+       share, so the DC current into nr is the same in both ranges (finding
+       34 for the instants of the change).
+     - project rows range_glitch and range_recovery at 330 pF, run A
+     - 6.82 mV at worst (ss_hot), back within 0.9 mV in 7.9 us at worst (tt)
    * - 21
      - Drawing the bias voids the start-up row and its fault, because benches
        read @m probes inside it.
      - serious
      - vr and vst are labelled in the bias generator's top cell and the
-       benches read v(xdut.xbias.vr) and v(xdut.xbias.vst). The start-up fault
-       edits the bias generator's layout script.
+       benches read them. The start-up fault edits the bias generator's layout
+       script.
      - rows startup and bias_startup on the extraction; the fault
        tests/faults/startup_never_released.patch
-     - startup 11.1 us at worst on the extracted bias generator, bias_startup 11.1 us. The start-up fault in the bias generator's layout script reads 999 us in all 150 runs.
+     - startup 11.6 us at worst (run A), bias_startup the same bench in run B.
+       The start-up fault reads 999 us in all 150 runs of run B.
    * - 22
      - Several heavy rows would pass on a circuit whose heavy input does
        nothing.
      - minor
-     - each *_heavy bench also runs heavy low (not built yet)
-     - the planted fault with heavy unconnected
-     - not built yet (signoff/pending, fault_heavy_open)
+     - Each *_heavy bench sweeps the loop gain again with heavy low and
+       withholds its figures unless the unity-gain bandwidth with heavy high
+       is at most 0.75 of it; row range_proof reads that ratio.
+     - the planted fault tests/faults/heavy_unconnected.patch, caught by row
+       range_proof
+     - range_proof 0.661 at worst (ff_cold, 1 nF, run A); with the fault every
+       ratio reads 1.000 and every heavy bench withholds its figures
    * - 23
      - In heavy the stage-1 pair works 23 to 32 mV lower, against the block's
        drop-out.
      - minor
-     - The release devices now set where stage 1 gives up, 0.6 to 0.67 V,
-       against the block's drop-out near 0.45 V at ss_cold, which leaves more
-       than the 32 mV. The rows in the heavy range are not built yet.
-     - the hold rows in both ranges once heavy exists
-     - not built yet (signoff/pending, heavy_no_oscillation)
+     - The release devices set where stage 1 gives up, 0.6 to 0.67 V, against
+       the block's drop-out near 0.45 V at ss_cold, which leaves more than the
+       32 mV.
+     - the held-input rows in both ranges, run A
+     - every hold at 0, 0.5 and 0.7 V is quiet in both ranges (0.55 mV at
+       most); the recovery in the heavy range is missed for the reasons of
+       finding 26's row
    * - 24
      - The documents hide supply current at the extreme corners, the load of
        the settling row and the meaning of the "schematic" label.
@@ -332,11 +346,9 @@ The drawn buffer was run on its extraction in cases that its own benches did
 not run, its layout and LEF were read and rendered, its CI was timed on a
 clean clone, and the plan for the class-AB output and the heavy range was broken
 with short simulations on copies (findings 34 to 37). The results below come
-from run A of the README at commit b4fcde6, from run B, and from the power-up
-and brown-out benches (``signoff sim signoff/adfbamp.toml powerup`` with
-``--at tramp=1u,10u`` and ``brownout``, extracted), unless a row names another
-run. The class-AB output, the heavy input and the repairs of findings 26 to
-28 are not built yet.
+from run A of the README (``signoff run signoff/adfbamp.toml`` at commit
+c42a580) and run B (the three configurations of kind analog at the same
+commit), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -349,48 +361,50 @@ run. The class-AB output, the heavy input and the repairs of findings 26 to
      - Covered by
      - Result
    * - 26
-     - Held at 1.6 V at ss_cold (vdd 1.62 V, 120 pF) the buffer limit-cycles
-       at 17.4 mV peak-to-peak, because M8 leaves saturation while its replica
-       does not and vf collapses.
+     - Held at 1.6 V at ss_cold (vdd 1.62 V, 120 pF) the class-A buffer
+       limit-cycled at 17.4 mV peak-to-peak, because M8 left saturation while
+       its replica did not and vf collapsed.
      - serious
-     - with the class-AB output (not built yet)
-     - rows hold_quiet and hold_recovery with inp also at 1.6 and 1.7 V and
-       at vdd
-     - not built yet (signoff/pending, hold_high)
+     - The feedback block's replica is two 1/1 fingers of M8, the class-AB
+       control's replica keeps part of its reference near the rail, and the
+       stage-2 rising clamp holds M8 near 50 uA above the sink.
+     - rows hold_high_quiet and hold_high_recovery (inp at 1.5, 1.6, 1.7 V and
+       vdd), and hold_quiet_heavy and hold_recovery_heavy
+     - light range quiet within 0.0007 mV and back in 3.52 us at worst; heavy
+       range quiet within 0.554 mV; the heavy recovery is missed (see the
+       README's results and signoff/pending)
    * - 27
-     - Every power-up lifts v1 above vdd, by 0.49 V at ss_cold and 0.70 V at
-       ff_hot on a 1 us ramp.
+     - Every power-up lifted v1 above vdd, by 0.49 V at ss_cold and 0.70 V
+       at ff_hot on a 1 us ramp.
      - serious
-     - The cause is the bias generator's start-up kick (doc/failures.rst,
-       "Start-up kick through the bias generator"). Every tap ring is now
-       strapped on metal1 (finding 29). The repair waits for the class-AB
-       output.
-     - bench powerup, a row once repaired
-     - reproduced on the extraction: v1 at vdd + 0.494 V (ss_cold) and
-       vdd + 0.703 V (ff_hot) on a 1 us ramp, 1.26 to 2.57 mA of supply
-       (signoff/pending, powerup_quiet)
+     - The cause was the bias generator's start-up kick (doc/failures.rst).
+       The start-up device is a 1:4 mirror of a diode on vst, so it can never
+       pull more than four times the pull-up current; stage 2 holds v2 at vdd
+       while the bias starts. Every tap ring is strapped (finding 29).
+     - rows powerup_rails and powerup_rails_heavy (1 and 10 us ramps)
+     - v1 and vf within 238.2 mV of the rails at worst (ff_cold, 330 pF, 1 us)
    * - 28
-     - A brown-out to 0.9 V with a 10 us return overshoots out far above inp.
+     - A brown-out to 0.9 V with a 10 us return overshot out 447 mV above inp
+       (ss_cold, 120 pF).
      - serious
-     - the same repair as finding 27 (not built yet)
-     - bench brownout, a row once repaired
-     - reproduced: out 447 mV above inp at ss_cold, 120 pF, while the supply
-       returns (signoff/pending, powerup_quiet)
+     - The stage-2 hold also rises while M8 at full gate drive could not carry
+       100 uA, so v2 stays at vdd through the dip and M8 comes back off.
+     - rows brownout_rails, brownout_overshoot and their heavy rows
+     - out at most 2.75 mV above inp after the return (ff_hot, 1 nF), v1 and
+       vf within 171.9 mV of the rails
    * - 29
      - Single via3 cuts on every metal4 riser, a bias mirror whose matching
        claim was untrue, tap rings tied at one to three contacts, a wrong core
        size.
      - serious
-     - Two cuts at each end of every riser and 2 x 2 on the ten supply and
-       out risers, with the vias under them; the bias mirror in single 4/8
+     - Two cuts at each end of every riser and 2 x 2 on the supply and out
+       risers, with the vias under them; the bias mirror in single 4/8
        fingers, xp1 xp3a xp3b xp2 over xp2 xp3b xp3a xp1; every tap ring
        strapped on metal1; the sizes from the drawing.
      - DRC, LVS and pex of every drawn configuration (run B); the README's
        "Drawn blocks"
-     - 126 via3 cuts on 21 risers, at most 2.35 um between ring contacts,
-       core 120.5 by 66.5 um on its ring; drc, lvs and pex pass on the core,
-       the bias generator and the macro, with core_phase_margin 69.2 deg,
-       bias_startup 11.1 us and top_function 0.496 mV
+     - drc, lvs and pex pass on the core, the bias generator and the macro
+       (run B)
    * - 30
      - CI took 48 min on 8 cores, most of it the start-up fault rerunning the
        whole buffer's 30-seed row.
@@ -399,23 +413,23 @@ run. The class-AB output, the heavy input and the repairs of findings 26 to
        bias diode with a 100 ns step limit, and the fault moved to
        signoff/adfbamp_bias.toml.
      - .ci/run on a clean clone under ``time``
-     - run A took 6.8 min and 31.9 CPU-minutes (it took 40 min before); the
-       start-up row reads 11.1 us as before
+     - run A took 12.7 min and 80.6 CPU-minutes with every row of both ranges;
+       the CI time is in the closing note of the change
    * - 31
      - The release device on v1 leaks 0.3 mV of offset at 0.8 V, -65.9 dB of
        THD for 0.9 +/- 0.1 V at 1 kHz.
      - minor
      - none in the circuit
-     - row offset at 0.8, 0.9 and 1.0 V
-     - offset 6.52 mV at worst (ss_hot, 0.9 V); the THD figure in both ranges
+     - row offset at 0.8, 0.9 and 1.0 V; heavy_offset at 0.9 V
+     - offset 6.26 mV at worst (ff_hot, 0.8 V), heavy 5.97 mV; the THD figure
        is not run yet
    * - 32
-     - The class-A sink undershoots 75 mV on the falling step into 120 pF at
+     - The class-A sink undershot 75 mV on the falling step into 120 pF at
        ss_cold.
      - minor
-     - class AB (not built yet)
-     - bench step
-     - not built yet
+     - class AB
+     - bench step, run A (``overshoot_mv_2``)
+     - 23.1 mV at ss_cold, 120 pF
    * - 33
      - A 0.36 V supply fall in 1 us drives out 767 mV high.
      - minor
@@ -426,27 +440,32 @@ run. The class-AB output, the heavy input and the repairs of findings 26 to
      - A slow gate ramp alone leaves about 11 mV of range-change glitch at
        ss_cold.
      - serious
-     - steering pairs from one ramp (not built yet)
-     - project rows on toggling heavy at 330 pF
-     - not built yet (signoff/pending, range_change)
+     - The removed finger and its replacement move by steering pairs on one
+       ramp against one mid level, with their sources at one potential, so
+       their sum into nr holds through the change. The ramp is 30 nA into an
+       lvt nfet gate, and the steered current moves in 5.4 us (10 to 90%, tt).
+     - rows range_glitch and range_recovery
+     - 6.82 mV at worst (ss_hot), 7.9 us at worst (tt)
    * - 35
      - A class-AB sink that follows v2 gets nothing while the bias starts.
      - serious
-     - a fixed vbn floor in the sink (not built yet)
+     - a vbn floor of 16 units in the sink (8.3 uA at tt), which the control
+       only adds to, and the stage-2 hold of v2
      - the power-up and 1 ms ramp rows in both ranges
-     - not built yet
+     - 1 ms ramp 3.86 mV (light) and 0.127 mV (heavy) of variation, 89.3 uA at
+       most
    * - 36
      - The CI budget does not close with the levers first named.
      - serious
-     - as finding 30, and every heavy-low proof the cheapest run that shows
-       the change
+     - as finding 30; each heavy-low proof is a second .ac sweep of the same
+       run; holds run at three and four levels a row; every fault aims at a
+       short row
      - .ci/run on a clean clone under ``time``
-     - the start-up row and fault are on the bias generator; the heavy rows
-       are not built yet
+     - given in the closing note of the change
    * - 37
      - Switching the release devices with the tail would move the hand-over
        toward the block's drop-out.
      - minor
      - the release devices stay unswitched
      - offset at 0.8 V and the held-input rows in both ranges
-     - not built yet
+     - offset met in both ranges; every hold below the range quiet in both

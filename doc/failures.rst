@@ -480,3 +480,29 @@ supply row (50 uA at tt, 47.9 uA now) does not allow. A sink gain raised in
 the heavy range alone, with the control's reference lowered to keep the
 quiescent current, and a rising clamp set higher in the heavy range alone are
 the next attempt.
+
+Drawing the stage-2 clamp and hold, and the start-up margin
+-----------------------------------------------------------
+
+- The first small n-tap ring of stage 2 shared the lvt ring's top side, and
+  the two overlapping kit tap rings broke the contact spacing rule (licon.2).
+  The small ring has its own bottom side 0.75 um higher, with the wells joined,
+  and two metal1 ties and a strap join the separated n-wells to vdd, which LVS
+  had found reaching vdd only through the well.
+- The turned XM48's strips end 5 nm short of where they were computed, so ties
+  that started at the strip end left a metal1 notch (met1.2). The ties start
+  at the middle of the strip.
+- The top contact of stage 2's vss column was not enclosed by metal1
+  (m1.4/m1.5), and two stepped li shapes left a narrow notch (li.1). The column
+  is longer and the li is one clean step.
+- With the sense device xs5 a plain copy of xn1 (about 0.5 uA), the lvt
+  pull-ups' 500 nA at ff_cold came within about 10% of it, and mismatch held
+  vst at 323 mV in one of the 150 extracted start-up runs (ff_cold, sample 16),
+  above the 0.25 V off threshold. xs5 is twice xn1's width, four 10/2 fingers,
+  and vst settles at 17.8 mV or less in all 150 runs.
+- The heavy range's systematic offset at ff_hot was +1.32 mV on the schematic
+  with the stage-1 mirror at 30 um, against -0.07 mV in the light range,
+  because the halved tail lowers the mirror diode's drop by 41 mV while v1 is
+  held by stage 2. At 20 um both ranges read -0.64 to +0.50 mV on the
+  schematic, but the extraction moves the heavy range at ff_hot to +1.13 mV,
+  outside the 0.9 mV band of the held-input recovery.

@@ -39,55 +39,99 @@ serves the chip's simulations in the light range. The datasheet is
 
 Worst case over the five corners (tt; ss and ff at 1.62 and 1.98 V, 0 and
 85 C) and the loads that each row names. Every figure comes from run A,
-`signoff run signoff/adfbamp.toml` at commit b4fcde6, which simulates the
+`signoff run signoff/adfbamp.toml` at commit c42a580, which simulates the
 C-only extractions of the drawn core and bias generator with the top level
 from `cells/adfbamp.spice`. Mismatch rows use 30 fixed seeds. The rows marked
 "project" are the project's own and are held in signoff/adfbamp.toml.
 
+Light range, heavy low:
+
 | Row | Limit | Extracted | Where | Status |
 |---|---|---|---|---|
-| Open-loop DC gain | at least 90 dB | 103.8 dB | ff_hot, 100 pF | met |
-| Unity-gain bandwidth into 100 pF | at least 200 kHz | 244.5 kHz | ss_hot, 100 pF | met |
-| Phase margin, 80 to 120 pF | at least 55 deg | 69.2 deg | ss_cold, 120 pF | met |
-| Gain margin, 80 to 120 pF | at least 10 dB | 24.6 dB | ff_cold, 120 pF | met |
-| Supply current with bias, tt | at most 50 uA | 43.1 uA | tt | met |
-| Settling of a 200 mV step into 100 pF to 0.1% | at most 20 us | 3.11 us | ss_hot, 100 pF | met |
+| Open-loop DC gain | at least 90 dB | 107.3 dB | ff_hot, 100 pF | met |
+| Unity-gain bandwidth into 100 pF | at least 200 kHz | 227.8 kHz | ss_hot, 100 pF | met |
+| Phase margin, 80 to 120 pF | at least 55 deg | 75.5 deg | ss_cold, 120 pF | met |
+| Gain margin, 80 to 120 pF | at least 10 dB | 19.2 dB | ff_cold, 80 pF | met |
+| Supply current with bias, tt | at most 50 uA | 48.1 uA | tt | met |
+| Settling of a 200 mV step into 100 pF to 0.1% | at most 20 us | 3.51 us | ss_hot, 100 pF | met |
 | Wrong-way excursion on a step | at most 0.2 mV | 0 mV | every corner | met |
-| vf peak-to-peak before each edge, 80 to 120 pF | at most 1 mV | 0.0011 mV | ss_cold, 120 pF | met |
-| Local loop phase margin, cut at the stage-2 gate, 80 to 120 pF | at least 30 deg | 43.9 deg | ff_hot, 80 pF | met |
-| Local loop gain margin, same cut | at least 10 dB | 15.4 dB | ff_hot, 80 pF | met |
-| Input offset, 3 sigma of 30 seeds | within 12 mV | 6.52 mV | ss_hot, inp at 0.9 V | met |
-| Bias start-up after a 10 us ramp into the core's bias diode, 30 seeds | at most 20 us | 11.1 us | ss_cold | met |
-| Output error at 0.8, 0.9 and 1.0 V, tt | at most 12 mV | 0.281 mV | tt | met |
-| Output error at 0.8, 0.9 and 1.0 V | at most 12 mV | 0.496 mV | ff_hot | met |
-| Model against transistors, unity-gain bandwidth, tt | at most 15% | 0.506% | tt | met |
-| Input noise at 1 kHz (stretch) | at most 150 nV/rtHz | 355.1 nV/rtHz | ss_hot | missed (stretch) |
-| Supply rejection at DC (stretch) | at least 60 dB | 75.2 dB | ff_hot | met (stretch) |
-| Phase margin, 220 and 330 pF | at least 55 deg | 50.8 deg | ff_cold, 330 pF | missed |
-| Gain margin, 220 and 330 pF | at least 10 dB | 19.8 dB | ss_cold, 330 pF | met |
-| Local loop phase margin, 220 and 330 pF | at least 30 deg | 55.3 deg | ff_hot, 220 pF | met |
-| Local loop gain margin, 220 and 330 pF | at least 10 dB | 16.2 dB | ff_hot, 220 pF | met |
-| Settling of a 200 mV step into 330 pF | at most 20 us | 12.1 us | ss_cold, 330 pF | met |
+| vf peak-to-peak before each edge, 80 to 120 pF | at most 1 mV | 0.0016 mV | ss_hot, 80 pF | met |
+| Local loop phase margin, cut at the stage-2 gate, 80 to 120 pF | at least 30 deg | 34.7 deg | ff_hot, 80 pF | met |
+| Local loop gain margin, same cut | at least 10 dB | 15.2 dB | ff_hot, 80 pF | met |
+| Input offset, 3 sigma of 30 seeds | within 12 mV | 6.26 mV | ff_hot, inp at 0.8 V | met |
+| Bias start-up after a 10 us ramp into the core's bias diode, 30 seeds | at most 20 us | 11.6 us | ss_hot | met |
+| Output error at 0.8, 0.9 and 1.0 V, tt | at most 12 mV | 0.338 mV | tt | met |
+| Output error at 0.8, 0.9 and 1.0 V | at most 12 mV | 0.594 mV | ff_hot | met |
+| Model against transistors, unity-gain bandwidth, tt | at most 15% | 0.512% | tt | met |
+| Input noise at 1 kHz (stretch) | at most 150 nV/rtHz | 359.2 nV/rtHz | ss_hot | missed (stretch) |
+| Supply rejection at DC (stretch) | at least 60 dB | 74.5 dB | ff_hot | met (stretch) |
+| Phase margin, 220 and 330 pF | at least 55 deg | 60.1 deg | ss_cold, 330 pF | met |
+| Gain margin, 220 and 330 pF | at least 10 dB | 18.3 dB | ss_cold, 330 pF | met |
+| Local loop phase margin, 220 and 330 pF | at least 30 deg | 52.3 deg | ff_hot, 220 pF | met |
+| Local loop gain margin, 220 and 330 pF | at least 10 dB | 16.0 dB | ff_hot, 220 pF | met |
+| Settling of a 200 mV step into 330 pF | at most 20 us | 6.40 us | ss_cold, 330 pF | met |
 | Wrong-way excursion into 330 pF | at most 0.2 mV | 0 mV | every corner | met |
-| Output peak-to-peak with inp held outside its range | at most 10 mV | 0.0018 mV | ss_cold, 120 pF, inp at 0.7 V | met, project |
-| Recovery from a held input to within 0.9 mV | at most 20 us | 6.30 us | ss_cold, 120 pF, inp at 0.5 V | met, project |
-| Total variation beyond the net change on a 1 ms supply ramp | at most 20 mV | 9.63 mV | ff_cold, 120 pF | met, project |
-| Largest supply current on a 1 ms supply ramp | at most 100 uA | 84.3 uA | ff_hot, 120 pF | met, project |
-| Every heavy_* row, 330 pF to 1 nF |  |  |  | not built yet |
 
-The same run prints more figures for the datasheet. The local loop also has a
-conditionally stable dip below its crossing, where the phase passes -180 deg
-with 25.9 to 33.8 dB of loop gain (bench local, `gain_reduction_db`). What is not met
-stands in `signoff/pending`, which CI prints: row mid_phase_margin at 330 pF,
-the missed stretch row, and every part of the heavy range, which is not built
-yet. Design failures met so far are in `doc/failures.rst`, and the design
-review with the run that covers each finding is in `doc/design_review.rst`.
+Heavy range, heavy high:
 
-Until the bias generator was drawn, signoff labelled every row "met on the
-schematic", even where the core in the deck was extracted, because the bias
-generator's schematic sat in every bench. Both blocks are drawn now, and run A
-labels no row so except model_ugb, whose bench builds the model from each
-stage's schematic on purpose.
+| Row | Limit | Extracted | Where | Status |
+|---|---|---|---|---|
+| Open-loop DC gain, 1 nF | at least 90 dB | 107.2 dB | ff_hot | met |
+| Phase margin, 330 pF to 1 nF | at least 55 deg | 63.6 deg | ff_cold, 1 nF | met |
+| Gain margin, 330 pF to 1 nF | at least 10 dB | 19.3 dB | ff_cold, 1 nF | met |
+| Local loop phase margin, 330 pF to 1 nF | at least 30 deg | 53.1 deg | ff_cold, 330 pF | met |
+| Local loop gain margin, 330 pF to 1 nF | at least 10 dB | 21.3 dB | ff_hot, 330 pF | met |
+| Settling of a 200 mV step into 1 nF | at most 20 us | 13.1 us | ss_cold | met |
+| Wrong-way excursion into 1 nF | at most 0.2 mV | 0 mV | every corner | met |
+| vf peak-to-peak before each edge, 330 pF and 1 nF | at most 1 mV | 0.111 mV | ss_cold, 1 nF | met |
+| Supply current with bias, tt, 1 nF | at most 50 uA | 48.0 uA | tt | met |
+| Output error at 0.8, 0.9 and 1.0 V, 1 nF | at most 12 mV | 1.13 mV | ff_hot | met |
+| Input offset, 3 sigma of 30 seeds, 0.9 V, 1 nF | within 12 mV | 5.97 mV | ff_cold | met |
+| Model against transistors, 1 nF | at most 15% | | | not built yet |
+| Range change shows: UGB heavy over UGB light, 1 nF | at most 0.75 | 0.661 | ff_cold | met, project |
+
+Outside the small-signal range, every corner:
+
+| Row | Limit | Extracted | Where | Status |
+|---|---|---|---|---|
+| Output peak-to-peak with inp held at 0, 0.5 or 0.7 V, 80 and 120 pF | at most 10 mV | 0.0009 mV | ss_hot, 80 pF, 0.7 V | met, project |
+| Recovery from those holds to within 0.9 mV of inp | at most 20 us | 3.77 us | ss_hot, 120 pF, 0.5 V | met, project |
+| Output peak-to-peak with inp held at 1.5, 1.6, 1.7 V or vdd, 80 and 120 pF | at most 10 mV | 0.0007 mV | ss_hot, 80 pF, 1.5 V | met, project |
+| Recovery from those holds | at most 20 us | 3.52 us | ss_cold, 120 pF, 1.7 V | met, project |
+| Output peak-to-peak with every hold, heavy, 330 pF and 1 nF | at most 10 mV | 0.554 mV | ss_cold, 1 nF, 1.6 V | met, project |
+| Recovery from every hold, heavy, 330 pF and 1 nF | at most 20 us | 999 us | ss_cold, 1 nF, 0 V | missed, project |
+| Total variation beyond the net change on a 1 ms supply ramp, 80 and 120 pF | at most 20 mV | 3.86 mV | ff_cold, 80 pF | met, project |
+| Largest supply current on that ramp | at most 100 uA | 83.3 uA | ff_hot, 120 pF | met, project |
+| The same ramp, heavy, 330 pF and 1 nF | at most 20 mV | 0.127 mV | ss_cold, 1 nF | met, project |
+| Largest supply current on that ramp, heavy | at most 100 uA | 89.3 uA | ff_hot, 1 nF | met, project |
+| v1 and vf beyond the rails on a 1 or 10 us power-up, both ranges | at most 300 mV | 238.2 mV | ff_cold, 330 pF, heavy, 1 us | met, project |
+| out above inp after a 1 or 10 us power-up, both ranges | at most 50 mV | 2.73 mV | ff_hot, 1 nF, heavy, 10 us | met, project |
+| v1 and vf beyond the rails through a brown-out to 0.9 V, both ranges | at most 300 mV | 171.9 mV | ss_cold, 330 pF, heavy | met, project |
+| out above inp after the brown-out, both ranges | at most 50 mV | 2.75 mV | ff_hot, 1 nF, heavy | met, project |
+| out's largest move when heavy toggles, 330 pF | at most 10 mV | 6.82 mV | ss_hot | met, project |
+| Settling after heavy toggles, to within 0.9 mV | at most 20 us | 7.89 us | tt | met, project |
+
+The one project row missed, the recovery from a hold in the heavy range, meets
+330 pF everywhere except at ff_hot and misses 1 nF. At ff_hot the heavy range's
+systematic offset on the extraction is 1.13 mV (against -0.38 mV in the light
+range), outside the 0.9 mV band about inp, so every recovery there reads 999.
+Into 1 nF the swing back from a hold at 0 or 0.5 V, or at 1.5 V and above, is
+slew-limited and takes up to 24.8 us, and from 0 V at ss_cold out rises so
+slowly (about 25 mV/us) that it is still settling outside the band when the run
+ends 28 us later. Its attempts are in
+doc/failures.rst ("Slew into 1 nF after a hold"). The falling step into
+120 pF at ss_cold undershoots by 23.1 mV, against the class-A stage's 74.8 mV.
+
+The local loop also has a conditionally stable dip below its crossing, where
+the phase passes -180 deg with 23.3 to 35.5 dB of loop gain (bench local,
+`gain_reduction_db`). What is not met stands in `signoff/pending`, which CI
+prints: the heavy range's model row, which is not built yet, the held-input
+recovery in the heavy range, and the missed stretch row. Design failures met so
+far are in `doc/failures.rst`, and the design review with the run that covers
+each finding is in `doc/design_review.rst`.
+
+Run A labels no row "met on the schematic" except model_ugb, whose bench
+builds the model from each stage's schematic on purpose.
 
 ## Integration
 
@@ -124,10 +168,10 @@ hold in stage 2 keeps v2 at vdd, so the output device off, while the bias is
 starting and while the supply is too low for the output device to carry
 100 uA. Until inp passes vbn plus about 50 mV (0.67 V at ss_cold, 0.6 V at
 ff_hot) the output sits at 0 V. Held inputs are run from 0 V to vdd: below the
-input range the output goes to 0 V, above it the output follows inp up to
-within 30 mV of vdd, and the buffer comes back once inp returns (figures in the
-results below). Input edges must be 1 us or slower, as in the specification. A
-50 mV supply step in 1 us moves out by up to 16 mV (datasheet, Supply).
+input range the output goes to 0 V, above it the output follows inp until it
+clips 23 to 41 mV below vdd, and the buffer comes back once inp returns
+(figures in the results above). Input edges must be 1 us or slower, as in the specification. A
+50 mV supply step in 1 us moves out by up to 14.9 mV (datasheet, Supply).
 
 heavy is a static CMOS input, driven to vdd or vss. High selects the heavy
 range (330 pF to 1 nF), low or open the light range (80 to 330 pF): a
@@ -155,8 +199,12 @@ operating point, adds the extraction's wire capacitance, solves the network for
 the loop gain and reduces it to the model's poles and zero. The model bench
 (`benches/model.py`, row model_ugb) then runs the transistors' loop and step and
 the model under Verilator at the same corner. At tt the model crosses unity at
-296.2 kHz against 294.7 kHz (run A, 0.51%). `make model-params`
-runs the bench at every corner and writes `model/params/` (0.5 to 3.2% apart).
+304.4 kHz against 302.9 kHz (run A, 0.51%). `make model-params`
+runs the bench at every corner and writes `model/params/` (0.5 to 3.6% apart).
+The model knows the light range only, and its parameters hold at 100 pF.
+Stage 3 is swept from its schematic with the class-AB control, and the slew
+limits are stage 3's output currents with v2 at vdd and at 0 V. The heavy
+range's model row stands in `signoff/pending`.
 The model's tests are in `tests/test_extract.py` and `tests/test_model.py`.
 
 The buffer has no logic (no enable, trim or clock), so there is no RTL beyond
@@ -258,17 +306,18 @@ the net summed, coupling included):
 | vp (bias) | 37.5 fF | |
 | vr (bias) | 21.9 fF | |
 
-`signoff run` on the three configurations of kind analog on this drawing
-passes drc (Magic and KLayout), lvs and pex on the core, the bias generator
-and the macro, and the macro's LEF. The core and the macro pass their rows
-(core_phase_margin 73.6 deg, top_function 0.319 mV) and the core its planted
-fault. The bias generator passes bias_startup (worst 11.6 us, ss_hot sample
-25) and both its planted faults. The lvt pull-ups source 160 to 500 nA over
-the corners. Once the loop runs, xs5 at twice xn1's width sinks about 1 uA,
-twice the pull-ups' current at ff_cold, so vst settles at 17.8 mV or less in
-all 150 extracted runs against the bench's 0.25 V off threshold. With xs5 as a plain copy of xn1 the pull-ups
-came within about 10% of it at ff_cold, and mismatch held vst at 323 mV in
-one run (ff_cold, sample 16).
+Run B, `signoff run` on the three configurations of kind analog at commit
+c42a580, passes drc (Magic and KLayout), lvs and pex on the core, the bias
+generator and the macro, and the macro's LEF. The rows of each block alone
+read core_phase_margin 75.5 deg (ss_cold, 120 pF), bias_startup 11.6 us
+(ss_hot) and top_function 0.594 mV (ff_hot), and the three planted faults of
+those configurations are caught. In the bias generator the lvt pull-ups
+source 160 to 500 nA over the corners. Once the loop runs, xs5 at twice xn1's
+width sinks about 1 uA, twice the pull-ups' current at ff_cold, so vst settles
+at 17.8 mV or less in all 150 extracted runs against the bench's 0.25 V off
+threshold. With xs5 as a plain copy of xn1 the pull-ups came within about 10%
+of it at ff_cold, and mismatch held vst at 323 mV in one run (ff_cold,
+sample 16).
 
 ## Commands
 
@@ -289,22 +338,26 @@ one run (ff_cold, sample 16).
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/adfbamp.toml | models | every locked row and the project's rows, on the extractions of the core and the bias generator, and three planted faults |
+| signoff/adfbamp.toml | models | every locked row and the project's rows in both load ranges, on the extractions of the core and the bias generator, and five planted faults |
 | signoff/adfbamp_core.toml | analog | the drawn core: DRC, LVS, extraction, core_phase_margin, one planted fault |
 | signoff/adfbamp_bias.toml | analog | the drawn bias generator: DRC, LVS, extraction, bias_startup, two planted faults |
 | signoff/adfbamp_top.toml | analog | the drawn macro: DRC, LVS, extraction, LEF, top_function |
 
 ## Blocks
 
+Currents at tt from run A (the whole buffer) and estimates from the device
+currents of the op bench (run D) for the blocks.
+
 | Block | Schematic | Layout | Current at tt |
 |---|---|---|---|
-| adfbamp | cells/adfbamp.spice | layout/adfbamp.tcl | 43.1 uA |
-| adfbamp_bias | cells/adfbamp_bias.spice | layout/adfbamp_bias.tcl | 2.2 uA including the 1 uA delivered |
+| adfbamp | cells/adfbamp.spice | layout/adfbamp.tcl | 48.1 uA (light), 48.0 uA (heavy) |
+| adfbamp_bias | cells/adfbamp_bias.spice | layout/adfbamp_bias.tcl | about 2.4 uA including the 1 uA delivered |
 | adfbamp_core | cells/adfbamp_core.spice | layout/adfbamp_core.tcl, with the bias diode in layout/adfbamp_diode.tcl | 1 uA bias diode |
-| adfbamp_stage1 | cells/adfbamp_stage1.spice | layout/adfbamp_stage1.tcl | 0.25 uA |
-| adfbamp_stage2 | cells/adfbamp_stage2.spice | layout/adfbamp_stage2.tcl | 1.6 uA with the clamp |
-| adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 30 uA |
-| adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | 8.3 uA |
+| adfbamp_stage1 | cells/adfbamp_stage1.spice | layout/adfbamp_stage1.tcl | 0.23 uA (light), 0.11 uA (heavy) |
+| adfbamp_stage2 | cells/adfbamp_stage2.spice | layout/adfbamp_stage2.tcl | about 2.8 uA with the clamps and the hold |
+| adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 31.3 uA in M8 and its sink, about 2.8 uA in the class-AB control |
+| adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | about 8.5 uA |
+| adfbamp_range | cells/adfbamp_range.spice | layout/adfbamp_range.tcl | about 0.2 uA |
 
 ## Planted faults
 
@@ -313,9 +366,11 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/fb_outer_pair_swapped.patch | the layout script exchanges the feedback block's out and inp pads, so the outer loop turns positive | row function_tt, signoff/adfbamp.toml |
-| tests/faults/startup_never_released.patch | the bias generator's start-up sense device is drawn with fingers of 0.42 um (0.84 um in all, against 20 um), so the start-up branch never turns off | row bias_startup (999 us in every run), signoff/adfbamp_bias.toml |
-| tests/faults/stage1_tail_schematic_only.patch | the stage-1 tail is set back to a whole unit in the schematic but not in the drawn core, so the model, which takes its stages from the schematic, moves and the transistors do not | row model_ugb, signoff/adfbamp.toml |
+| tests/faults/startup_never_released.patch | the bias generator's start-up sense device is drawn with fingers of 0.42 um (1.68 um in all, against 40 um), so the start-up branch never turns off | row bias_startup (999 us in every run), signoff/adfbamp_bias.toml |
+| tests/faults/stage1_tail_schematic_only.patch | both stage-1 tail segments are twice as wide in the schematic as in the drawn core, so the model, which takes its stages from the schematic, moves and the transistors do not | row model_ugb, signoff/adfbamp.toml |
 | tests/faults/release_gates_on_vss.patch | the gates of stage 1's release devices are tied to vss in the schematic and the layout, so stage 1 never gives up below the input range | row hold_quiet, signoff/adfbamp.toml |
+| tests/faults/classab_sink_from_replica.patch | the class-AB control's metal3 strap from the remainder diode runs on to the v2 trunk, in the layout and the schematic, so the sink copies the replica's side of the subtraction and holds out near vss | row function_tt, signoff/adfbamp.toml |
+| tests/faults/heavy_unconnected.patch | the riser from the range block's heavy pad to the core's heavy track is left out of the layout script, so the buffer stays in the light range whatever the pin does | row range_proof, signoff/adfbamp.toml (every heavy bench then withholds its figures) |
 | tests/faults/moscap_gate_open.patch | the riser from the MOSCAP's gate pad to v1 is left out of the layout script | lvs, signoff/adfbamp_core.toml |
 | tests/faults/bias_segment_bypassed.patch | a resistor bridge of the bias generator is drawn one pad too far, which bypasses a segment | lvs, signoff/adfbamp_bias.toml |
 
