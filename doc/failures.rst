@@ -461,7 +461,8 @@ Slew into 1 nF after a hold
 
 With inp held outside its range in the heavy range at 1 nF, out's swing back to
 0.9 V is slew-limited, and the row hold_recovery_heavy (20 us) is missed there.
-330 pF is met. The attempts, on the schematic:
+330 pF is met except at ff_hot (attempt 3). The first two attempts ran on the
+schematic, the third on the extraction:
 
 1. The hold first lasted 30 us. Into 1 nF out was still slewing to its held
    level through the last 20 us (327 to 441 mV peak-to-peak at 0 and 0.5 V),
@@ -473,13 +474,22 @@ With inp held outside its range in the heavy range at 1 nF, out's swing back to
    at 21.5 and 22.5 us, and at 3.3 times the 1 ms supply ramp into 1 nF drew
    102 to 142 uA against its 100 uA row. The clamp stays at 50 uA.
 
-The falling side is set by the class-AB sink, which reaches 1.6 times its
-quiescent current (r = 0.6), 38 to 52 uA over corners, against 0.72 to 1.08 V
-into 1 nF. A larger r raises the quiescent current with it, which the heavy
+3. On the extraction the row also misses at ff_hot at every level and load,
+   because the heavy range's systematic offset there is +1.13 mV against the
+   0.9 mV band about inp (-0.38 mV in the light range). The stage-1 mirror was
+   narrowed further, from 20 to 16 um, to centre the two ranges: the extracted
+   offsets at ff_hot moved only to +0.93 mV (heavy) and -0.64 mV (light),
+   because the difference between the ranges stays near 1.57 mV, and the band
+   leaves no room for it. The mirror stays at 20 um.
+
+The falling side into 1 nF is set by the class-AB sink, which reaches 1.6 times
+its quiescent current (r = 0.6), 38 to 52 uA over corners, against 0.72 to
+1.08 V into 1 nF. A larger r raises the quiescent current with it, which the heavy
 supply row (50 uA at tt, 47.9 uA now) does not allow. A sink gain raised in
 the heavy range alone, with the control's reference lowered to keep the
-quiescent current, and a rising clamp set higher in the heavy range alone are
-the next attempt.
+quiescent current, a rising clamp set higher in the heavy range alone, and a
+stage-2 current that follows the stage-1 tail in the heavy range, so that the
+mirror's drain voltages match in both ranges, are the way on. None is built.
 
 Drawing the stage-2 clamp and hold, and the start-up margin
 -----------------------------------------------------------
