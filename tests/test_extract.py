@@ -1,15 +1,13 @@
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-import extract  # noqa: E402
-from extract import ExtractError  # noqa: E402
-from spice_io import SpiceError  # noqa: E402
+from adfbamp_sim import extract
+from adfbamp_sim.extract import ExtractError
+from adfbamp_sim.spice_io import SpiceError
 
 CASES = ROOT / "tests" / "cases"
 def near(value, rel=1e-6):

@@ -10,10 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "local.py"
-sys.path.insert(0, str(ROOT / "benches"))
 
-import local  # noqa: E402
-from measure import MeasureError, read_table  # noqa: E402
+from adfbamp_sim import local
+from adfbamp_sim.measure import MeasureError, read_table
 
 
 def case(name):

@@ -1,7 +1,6 @@
 import cmath
 import math
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,11 +8,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import verilator  # noqa: E402
-from measure import MeasureError, settle_time  # noqa: E402
+from adfbamp_sim import verilator
+from adfbamp_sim.measure import MeasureError, settle_time
 
 SLEW_EDGES = (200e-6, 300e-6)  # fall, rise
 SLEW_STOP = 360e-6

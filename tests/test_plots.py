@@ -1,15 +1,12 @@
 import shutil
-import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "doc"))
 
-import plots  # noqa: E402
+from adfbamp_sim import plots
 
 
 def place(runs, bench, corner, cload, case, name=None, other=None):

@@ -1,0 +1,597 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from adfbamp_sim.spice_io import SpiceError as MeasureError, read_table
+
+BOLTZMANN = 1.380649e-23  # J/K
+CHARGE = 1.602176634e-19  # C
+US = 1e-6
+
+
+# DATA FILES
+
+def default_path(kind, path):
+    if path:
+        return path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no --file given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, f"{kind}.txt")
+
+
+# WINDOWS
+# Transient time steps are uneven. Means are therefore time-weighted (trapezoidal),
+# and every window carries values interpolated at both of its ends.
+
+def window(time, values, start, end, label):
+    slack = 1e-9 * (time[-1] - time[0])
+    if end <= start:
+        raise MeasureError(f"{label}: empty window {start:.6g} s to {end:.6g} s")
+    if start < time[0] - slack or end > time[-1] + slack:
+        raise MeasureError(f"{label}: window {start:.6g} s to {end:.6g} s lies outside the data "
+                           f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    held = (time >= start) & (time <= end)
+    if np.count_nonzero(held) < 2:
+        raise MeasureError(f"{label}: fewer than 2 samples between {start:.6g} s and {end:.6g} s")
+    inside = (time > start) & (time < end)
+    ends = np.interp([start, end], time, values)
+    return (np.concatenate(([start], time[inside], [end])),
+            np.concatenate(([ends[0]], values[inside], [ends[1]])))
+
+
+def mean(time, values, start, end, label):
+    t, v = window(time, values, start, end, label)
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1])) / 2 / (t[-1] - t[0]))
+
+
+def settle_time(time, values, start, end, final, half_width, label):
+    """Time at which values enter final +- half_width and stay there up to end."""
+    t, v = window(time, values, start, end, label)
+    outside = np.abs(v - final) > half_width
+    if outside[-1]:
+        raise MeasureError(f"{label}: never settles inside {final:.6g} +- {half_width:.3g}")
+    if not outside.any():
+        return start
+    k = np.nonzero(outside)[0][-1]
+    level = final + math.copysign(half_width, v[k] - final)
+    fraction = (level - v[k]) / (v[k + 1] - v[k])
+    return float(t[k] + fraction * (t[k + 1] - t[k]))
+
+
+# LOOP GAIN
+
+def level_crossings(values, level):
+    """Segments k where values cross level, with the fraction along each segment."""
+    above = values >= level
+    segments = np.nonzero(above[:-1] != above[1:])[0]
+    fractions = (level - values[segments]) / (values[segments + 1] - values[segments])
+    return segments, fractions
+
+
+def along(values, segments, fractions):
+    return values[segments] + fractions * (values[segments + 1] - values[segments])
+
+
+def measure_loop(args):
+    data = read_table(default_path("loop", args.file), "frequency", complex_=["t"])
+    figures = loop_figures(data["frequency"], data["t"])
+    if args.proof is None:
+        return figures
+    low = read_table(default_path("loop_low", args.low_file), "frequency", complex_=["t"])
+    ugb_low = dict(loop_figures(low["frequency"], low["t"]))["ugb_khz"]
+    ratio = range_ratio(dict(figures)["ugb_khz"], ugb_low, args.proof, "loop")
+    return figures + [("ugb_low_khz", ugb_low), ("ugb_ratio", ratio)]
+
+
+def loop_figures(frequency, gain):
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("loop: |T| is exactly zero at some frequency")
+    db = 20 * np.log10(magnitude)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    log_frequency = np.log10(frequency)
+
+    # A phase near 180 deg at the bottom of the sweep means the loop was broken with the wrong sign.
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop: phase at {frequency[0]:.3g} Hz is {phase[0]:.1f} deg, not near 0")
+
+    # Unity crossings
+    segments, fractions = level_crossings(db, 0.0)
+    if segments.size == 0:
+        raise MeasureError("loop: |T| never crosses 1 in the sweep")
+    downward = db[segments] >= 0
+    if not downward.any():
+        raise MeasureError("loop: |T| never falls through 1 in the sweep")
+    first = np.nonzero(downward)[0][0]
+    ugb = 10 ** along(log_frequency, segments, fractions)[first]
+    # A phase that has climbed past 0 (poles in the right half plane) wraps to a negative margin.
+    margins = (along(phase, segments, fractions) + 360) % 360 - 180
+
+    # Phase crossings of -180 + k 360, on both sides of 0
+    lowest = math.floor((phase.min() + 180) / 360)
+    highest = math.ceil((phase.max() + 180) / 360)
+    gain_margins = []
+    for level in -180 + 360 * np.arange(lowest, highest + 1):
+        at, part = level_crossings(phase, level)
+        gain_margins.extend(-along(db, at, part))
+    if gain_margins:
+        gain_margin = min(gain_margins)
+    else:
+        beyond = frequency > ugb
+        gain_margin = -float(db[beyond].max())
+        print(f"loop: phase stays above -180 deg up to {frequency[-1]:.3g} Hz; gain_margin_db is a "
+              f"lower bound from the largest |T| above {ugb / 1e3:.4g} kHz", file=sys.stderr)
+
+    return [("gain_db", db[0]),
+            ("ugb_khz", ugb / 1e3),
+            ("pm_deg", margins.min()),
+            ("gain_margin_db", gain_margin),
+            ("crossings", int(segments.size))]
+
+
+# RANGE PROOF
+# A heavy-range bench also runs its circuit with heavy low, and its figures stand
+# only if the loop's unity-gain bandwidth with heavy as given is at most a set
+# share of that one. Where the change does not show, the proof's own figures are
+# printed alone, so that a row on the ratio fails while every other row of the
+# bench has no value.
+
+class RangeNotShown(MeasureError):
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def range_ratio(given, low, max_ratio, label, names=("ugb_khz", "ugb_low_khz")):
+    if not 0 < max_ratio < 1:
+        raise MeasureError(f"{label}: --proof must lie between 0 and 1")
+    ratio = given / low
+    if ratio > max_ratio:
+        raise RangeNotShown(f"{label}: unity-gain bandwidth {given:.4g} kHz is {ratio:.3f} of the "
+                            f"{low:.4g} kHz with heavy low, above {max_ratio:g}, so the range "
+                            "change does not show and the other figures are withheld",
+                            [(names[0], given), (names[1], low), ("ugb_ratio", ratio)])
+    return ratio
+
+
+def range_proof(given_path, low_path, max_ratio, label):
+    ugb = []
+    for kind, path in (("loop", given_path), ("loop_low", low_path)):
+        data = read_table(default_path(kind, path), "frequency", complex_=["t"])
+        ugb.append(dict(loop_figures(data["frequency"], data["t"]))["ugb_khz"])
+    names = ("proof_ugb_khz", "proof_ugb_low_khz")
+    return [(names[0], ugb[0]), (names[1], ugb[1]),
+            ("ugb_ratio", range_ratio(ugb[0], ugb[1], max_ratio, label, names))]
+
+
+# STEP RESPONSE
+
+def step_edges(time, vin, out, edges, stop, step, band):
+    """Each edge's window, levels and settling time, after checking it against the step."""
+    if np.any(np.diff(edges) <= 0) or edges[-1] >= stop:
+        raise MeasureError("step: the edges must increase and end before the stop time")
+    found = []
+    for index, edge in enumerate(edges):
+        number = index + 1
+        label = f"step: edge {number}"
+        direction = 1 if index % 2 == 0 else -1
+        end = edges[index + 1] if number < len(edges) else stop
+        if end - edge <= US:
+            raise MeasureError(f"{label}: window shorter than 1 us")
+
+        # Check the edge against the declared direction and size before trusting the window.
+        vin_move = mean(time, vin, end - US, end, label) - float(np.interp(edge, time, vin))
+        if not 0.5 * step <= direction * vin_move <= 1.5 * step:
+            raise MeasureError(f"{label}: vin moves {vin_move * 1e3:+.1f} mV, expected "
+                               f"{direction * step * 1e3:+.1f} mV")
+        final = mean(time, out, end - US, end, label)
+        start = float(np.interp(edge, time, out))
+        if direction * (final - start) < 0.5 * step:
+            raise MeasureError(f"{label}: out moves {(final - start) * 1e3:+.1f} mV and does not "
+                               "follow vin")
+        settle = settle_time(time, out, edge, end, final, band * step, label)
+        found.append({"number": number, "direction": direction, "edge": edge, "end": end,
+                      "start": start, "final": final, "settle": settle - edge, "label": label})
+    return found
+
+
+def measure_step(args):
+    edges, stop = args.edges, args.stop
+    for name in ("step", "band", "quiet"):
+        if not getattr(args, name) > 0:
+            raise MeasureError(f"step: --{name} must be positive")
+    quiet = args.quiet * US
+    data = read_table(default_path("step", args.file), "time", real=["vin", "out", "vf", "vgc"])
+    time = data["time"]
+
+    settles, reversals, per_edge = [], [], []
+    for found in step_edges(time, data["vin"], data["out"], edges, stop, args.step, args.band):
+        edge, end, label, direction = found["edge"], found["end"], found["label"], found["direction"]
+        _, out = window(time, data["out"], edge, end, label)
+        _, vf = window(time, data["vf"], edge, end, label)
+        _, vgc = window(time, data["vgc"], edge, end, label)
+        settles.append(found["settle"])
+        reversals.append(max(0.0, float(np.max(direction * (found["start"] - out)))))
+        per_edge.append((found["number"],
+                         max(0.0, float(np.max(direction * (out - found["final"])))),
+                         float(vf.min()),
+                         float(vgc.min())))
+
+    rings = []
+    for end in list(edges) + [stop]:
+        _, vf = window(time, data["vf"], end - quiet, end, f"step: quiet window before {end:.6g} s")
+        rings.append(float(np.ptp(vf)))
+
+    figures = [("settle_us", max(settles) / US),
+               ("reversal_mv", max(reversals) * 1e3),
+               ("ring_mv", max(rings) * 1e3)]
+    if args.proof is not None:
+        figures += range_proof(args.loop_file, args.low_file, args.proof, "step")
+    for number, overshoot, vf_min, vgc_min in per_edge:
+        figures += [(f"overshoot_mv_{number}", overshoot * 1e3),
+                    (f"vf_min_mv_{number}", vf_min * 1e3),
+                    (f"vgc_min_mv_{number}", vgc_min * 1e3)]
+    return figures
+
+
+# BIAS START-UP
+
+def thermal_voltage():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("startup: SIGNOFF_TEMP is not set")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise MeasureError(f"startup: SIGNOFF_TEMP '{text}' is not a number")
+    if not math.isfinite(celsius) or celsius <= -273.15:
+        raise MeasureError(f"startup: SIGNOFF_TEMP '{text}' is not a temperature in Celsius")
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+def measure_startup(args):
+    if not args.tol > 0 or not args.design_ua > 0 or not args.ohms > 0:
+        raise MeasureError("startup: --tol, --design-ua and --ohms must be positive")
+    thermal = thermal_voltage()
+    data = read_table(default_path("startup", args.file), "time", real=["vres", "vgs_start"])
+    time = data["time"]
+    end = time[-1]
+    label = "startup: final window"
+
+    # The delivered current is linear in the resistor voltage, so vres is settled on
+    # and the current is derived from it with the nominal resistor.
+    final = mean(time, data["vres"], end - US, end, label)
+    current = final / args.ohms
+    ratio = final / thermal
+    vgs = mean(time, data["vgs_start"], end - US, end, label)
+
+    held = [current < 0.5 * args.design_ua * US,
+            not 1.5 <= ratio <= 2.5,
+            vgs >= args.off_below]
+    sentinel = held.index(True) + 1 if any(held) else 0
+    if sentinel:
+        settle = 999.0
+    else:
+        settle = settle_time(time, data["vres"], time[0], end, final, args.tol * final,
+                             "startup: vres") / US
+
+    return [("settle_us", settle),
+            ("final_ua", current / US),
+            ("vres_mv", final * 1e3),
+            ("r_ut", ratio),
+            ("vgs_start_mv", vgs * 1e3),
+            ("sentinel", sentinel)]
+
+
+# WHOLE-BUFFER FUNCTION
+
+def measure_function(args):
+    levels = args.levels
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("function: --levels must increase")
+    data = read_table(default_path("function", args.file), "time", real=["vin", "out", "idd"])
+    time = data["time"]
+
+    errors = []
+    for number, end in enumerate(levels, start=1):
+        label = f"function: level {number}"
+        errors.append(abs(mean(time, data["out"], end - 2 * US, end, label)
+                          - mean(time, data["vin"], end - 2 * US, end, label)))
+    supply = mean(time, data["idd"], args.quiet_end - 2 * US, args.quiet_end, "function: idd window")
+
+    # Reject a negative mean. It comes from writing the raw branch current of the supply source,
+    # whose sign ngspice takes into the positive node.
+    if supply <= 0:
+        raise MeasureError(f"function: mean idd is {supply / US:.4g} uA; the deck must write the "
+                           "current drawn from the supply as positive")
+
+    # Power-up runs until the first level's window opens.
+    t, out = window(time, data["out"], time[0], levels[0] - 2 * US, "function: power-up window")
+    peak = int(np.argmax(out))
+
+    figures = [("error_mv", max(errors) * 1e3)]
+    figures += [(f"error_mv_{number}", error * 1e3) for number, error in enumerate(errors, start=1)]
+    figures.append(("idd_ua", supply / US))
+    figures += [("powerup_peak_mv", out[peak] * 1e3), ("powerup_peak_us", t[peak] / US)]
+    if args.proof is not None:
+        figures += range_proof(args.loop_file, args.low_file, args.proof, "function")
+    return figures
+
+
+# INPUT OFFSET
+
+def measure_offset(args):
+    if len(args.window) != 2:
+        raise MeasureError("offset: --window takes a start and an end time")
+    start, end = args.window
+    data = read_table(default_path("offset", args.file), "time", real=["error", "v1", "vf"])
+    time = data["time"]
+    figures = [(f"{name}_mv", mean(time, data[column], start, end, "offset: quiet window") * 1e3)
+               for name, column in (("offset", "error"), ("v1", "v1"), ("vf", "vf"))]
+    if args.proof is not None:
+        figures += range_proof(args.loop_file, args.low_file, args.proof, "offset")
+    return figures
+
+
+# HELD INPUT
+
+def measure_hold(args):
+    if not args.hold < args.back:
+        raise MeasureError("hold: --hold must come before --back")
+    if not args.window > 0 or not args.band > 0:
+        raise MeasureError("hold: --window and --band must be positive")
+    data = read_table(default_path("hold", args.file), "time", real=["vin", "out", "idd"])
+    time, vin, out = data["time"], data["vin"], data["out"]
+    window_us = args.window * US
+
+    # The input must sit at its hold level through the window. An output that
+    # oscillates kicks inp through the source resistor by a few mV, which is allowed.
+    _, held_in = window(time, vin, args.hold - window_us, args.hold, "hold: hold window")
+    if np.ptp(held_in) > 10e-3:
+        raise MeasureError(f"hold: vin moves {np.ptp(held_in) * 1e3:.2f} mV inside the hold window")
+    _, held_out = window(time, out, args.hold - window_us, args.hold, "hold: hold window")
+
+    if time[-1] - args.back < args.settle * US:
+        raise MeasureError(f"hold: the data end {(time[-1] - args.back) / US:.3g} us after "
+                           f"--back, short of --settle {args.settle:g} us")
+    error = out - vin
+    if abs(error[-1]) > args.band * 1e-3:
+        recover = 999.0
+    else:
+        recover = (settle_time(time, error, args.back, time[-1], 0.0, args.band * 1e-3,
+                               "hold: recovery window") - args.back) / US
+
+    _, held_idd = window(time, data["idd"], args.hold - window_us, args.hold, "hold: hold window")
+    return [("pp_mv", float(np.ptp(held_out)) * 1e3),
+            ("out_mv", float(np.mean(held_out)) * 1e3),
+            ("recover_us", recover),
+            ("idd_max_ua", float(held_idd.max()) / US)]
+
+
+# SLOW POWER-UP
+
+def measure_ramp(args):
+    data = read_table(default_path("ramp", args.file), "time",
+                      real=["supply", "vin", "out", "idd"])
+    supply, out = data["supply"], data["out"]
+    reached = np.nonzero(supply >= args.from_vdd)[0]
+    if reached.size == 0:
+        raise MeasureError(f"ramp: the supply never reaches {args.from_vdd:g} V")
+    if data["time"][-1] - data["time"][reached[0]] <= 0 or reached.size < 2:
+        raise MeasureError("ramp: no data after the supply reaches the start level")
+
+    # Total variation beyond the net change: zero for a monotonic output, twice
+    # every excursion that is given back.
+    tail = out[reached[0]:]
+    variation = float(np.sum(np.abs(np.diff(tail))))
+    net = abs(float(tail[-1] - tail[0]))
+    return [("excess_mv", (variation - net) * 1e3),
+            ("net_mv", net * 1e3),
+            ("idd_max_ua", float(data["idd"].max()) / US),
+            ("peak_mv", float(out.max()) * 1e3),
+            ("final_error_mv", float(out[-1] - data["vin"][-1]) * 1e3)]
+
+
+# POWER-UP AND BROWN-OUT
+
+def measure_powerup(args):
+    if not args.settle > 0 or not args.from_vdd > 0:
+        raise MeasureError("powerup: --settle and --from-vdd must be positive")
+    data = read_table(default_path("powerup", args.file), "time",
+                      real=["supply", "vin", "out", "v1", "vf", "idd"])
+    time, supply = data["time"], data["supply"]
+    final = float(supply[-1])
+    if not final > args.from_vdd:
+        raise MeasureError(f"powerup: the supply ends at {final:.3g} V, below --from-vdd")
+
+    # The overshoot counts from the supply's last rise through --from-vdd, so the
+    # return from a brown-out is judged while it ramps. The data must run on for
+    # --settle after the supply reaches 99% of its final level.
+    below = np.nonzero(supply < args.from_vdd)[0]
+    if below.size == 0:
+        raise MeasureError(f"powerup: the supply never sits below {args.from_vdd:g} V")
+    rise = float(time[below[-1] + 1])
+    back = float(time[np.nonzero(supply < 0.99 * final)[0][-1] + 1])
+    if time[-1] - back < args.settle * US:
+        raise MeasureError(f"powerup: the data end {(time[-1] - back) / US:.3g} us after the "
+                           f"supply is back, short of --settle {args.settle:g} us")
+
+    # Excursion beyond either rail, positive when a node leaves them
+    beyond = {}
+    for node in ("v1", "vf"):
+        values = data[node]
+        beyond[node] = float(np.max(np.maximum(values - supply, -values)))
+    after = time >= rise
+    overshoot = float(np.max(data["out"][after] - data["vin"][after]))
+    return [("beyond_mv", max(beyond.values()) * 1e3),
+            ("v1_beyond_mv", beyond["v1"] * 1e3),
+            ("vf_beyond_mv", beyond["vf"] * 1e3),
+            ("overshoot_mv", overshoot * 1e3),
+            ("rise_us", rise / US),
+            ("idd_max_ua", float(data["idd"].max()) / US)]
+
+# RANGE CHANGE
+
+def measure_range(args):
+    toggles = args.toggles
+    if np.any(np.diff(toggles) <= 0) or toggles[-1] >= args.stop:
+        raise MeasureError("range: the toggles must increase and end before the stop time")
+    if not args.window > 0 or not args.band > 0:
+        raise MeasureError("range: --window and --band must be positive")
+    data = read_table(default_path("range", args.file), "time", real=["pin", "supply", "out"])
+    time, pin, supply, out = data["time"], data["pin"], data["supply"], data["out"]
+    settled = args.window * US
+
+    figures = []
+    moves, recoveries = [], []
+    for index, toggle in enumerate(toggles):
+        number = index + 1
+        label = f"range: toggle {number}"
+        end = toggles[index + 1] if number < len(toggles) else args.stop
+        if end - toggle <= 2 * settled:
+            raise MeasureError(f"{label}: window shorter than twice --window")
+
+        # The pin must change state at the toggle: low to high first, then back.
+        rising = index % 2 == 0
+        before = mean(time, pin, toggle - settled, toggle, label) / \
+            mean(time, supply, toggle - settled, toggle, label)
+        after = mean(time, pin, end - settled, end, label) / mean(time, supply, end - settled, end, label)
+        if (rising and not (before < 0.1 and after > 0.9)) or \
+                (not rising and not (before > 0.9 and after < 0.1)):
+            raise MeasureError(f"{label}: heavy goes from {before:.2f} to {after:.2f} of vdd, "
+                               f"expected a {'rise' if rising else 'fall'}")
+
+        old = mean(time, out, toggle - settled, toggle, label)
+        new = mean(time, out, end - settled, end, label)
+        _, moved = window(time, out, toggle, end, label)
+        move = float(np.max(np.abs(moved - old)))
+        # An output still moving in the final window has no settled level to come back to.
+        _, last = window(time, out, end - settled, end, label)
+        if np.ptp(last) > args.band * 1e-3:
+            recover = 999.0
+        else:
+            recover = (settle_time(time, out, toggle, end, new, args.band * 1e-3, label) - toggle) / US
+        moves.append(move)
+        recoveries.append(recover)
+        figures += [(f"glitch_mv_{number}", move * 1e3), (f"recover_us_{number}", recover),
+                    (f"shift_mv_{number}", (new - old) * 1e3)]
+
+    return [("glitch_mv", max(moves) * 1e3), ("recover_us", max(recoveries))] + figures
+
+
+# COMMAND LINE
+
+def times(text):
+    try:
+        values = [float(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of numbers")
+    if not all(math.isfinite(value) for value in values):
+        raise argparse.ArgumentTypeError(f"'{text}' holds a non-finite value")
+    return values
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number")
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not finite")
+    return value
+
+
+def parser():
+    main = argparse.ArgumentParser(description="Figures from the adfbamp testbench data.")
+    kinds = main.add_subparsers(dest="kind", required=True)
+
+    loop = kinds.add_parser("loop", help="loop gain from loop.txt")
+    loop.add_argument("--proof", type=number,
+                      help="refuse unless the UGB is at most this share of loop_low.txt's")
+    loop.add_argument("--low-file", help="loop gain with heavy low (default $SIGNOFF_DIR/loop_low.txt)")
+    loop.set_defaults(measure=measure_loop)
+
+    step = kinds.add_parser("step", help="200 mV steps from step.txt")
+    step.add_argument("--edges", type=times, required=True, help="edge start times, s")
+    step.add_argument("--stop", type=number, required=True, help="end of the run, s")
+    step.add_argument("--step", type=number, default=0.2, help="step size, V")
+    step.add_argument("--band", type=number, default=0.001, help="settling band, share of the step")
+    step.add_argument("--quiet", type=number, default=5.0, help="quiet window, us")
+    step.set_defaults(measure=measure_step)
+
+    startup = kinds.add_parser("startup", help="bias start-up from startup.txt")
+    startup.add_argument("--off-below", type=number, required=True,
+                         help="start-up device is off below this vgs, V")
+    startup.add_argument("--design-ua", type=number, default=1.0, help="design bias current, uA")
+    startup.add_argument("--ohms", type=number, default=50.2e3,
+                         help="resistor voltage over the delivered current, ohms (100.4 kOhm over the "
+                              "two output units)")
+    startup.add_argument("--tol", type=number, default=0.01, help="settling band, share of final")
+    startup.set_defaults(measure=measure_startup)
+
+    function = kinds.add_parser("function", help="whole buffer from function.txt")
+    function.add_argument("--levels", type=times, required=True, help="end times of input levels, s")
+    function.add_argument("--quiet-end", type=number, required=True, help="end of the idd window, s")
+    function.set_defaults(measure=measure_function)
+
+    offset = kinds.add_parser("offset", help="input offset from offset.txt")
+    offset.add_argument("--window", type=times, required=True, help="start and end of the quiet window, s")
+    offset.set_defaults(measure=measure_offset)
+
+    hold = kinds.add_parser("hold", help="input held outside its range, from hold.txt")
+    hold.add_argument("--hold", type=number, required=True, help="end of the hold, s")
+    hold.add_argument("--back", type=number, required=True, help="input back at its level, s")
+    hold.add_argument("--window", type=number, default=20.0, help="quiet window before --hold, us")
+    hold.add_argument("--band", type=number, default=0.9, help="recovery band about vin, mV")
+    hold.add_argument("--settle", type=number, default=20.0, help="least data after --back, us")
+    hold.set_defaults(measure=measure_hold)
+
+    ramp = kinds.add_parser("ramp", help="slow supply ramp from ramp.txt")
+    ramp.add_argument("--from-vdd", type=number, default=0.9, help="supply level that starts the count, V")
+    ramp.set_defaults(measure=measure_ramp)
+
+    powerup = kinds.add_parser("powerup", help="power-up or brown-out from powerup.txt")
+    powerup.add_argument("--settle", type=number, default=20.0,
+                         help="least data after the supply is back, us")
+    powerup.add_argument("--from-vdd", type=number, default=0.95,
+                         help="the overshoot counts from the supply's last rise through this, V")
+    powerup.set_defaults(measure=measure_powerup)
+
+    change = kinds.add_parser("range", help="heavy toggled while running, from range.txt")
+    change.add_argument("--toggles", type=times, required=True, help="heavy edge start times, s")
+    change.add_argument("--stop", type=number, required=True, help="end of the run, s")
+    change.add_argument("--window", type=number, default=5.0,
+                        help="settled windows before each toggle and at the end, us")
+    change.add_argument("--band", type=number, default=0.9, help="recovery band about the new level, mV")
+    change.set_defaults(measure=measure_range)
+
+    for sub in (loop, step, startup, function, offset, hold, ramp, powerup, change):
+        sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
+    for sub in (step, function, offset):
+        sub.add_argument("--proof", type=number,
+                         help="refuse unless the UGB in loop.txt is at most this share of loop_low.txt's")
+        sub.add_argument("--loop-file", help="loop gain (default $SIGNOFF_DIR/loop.txt)")
+        sub.add_argument("--low-file", help="loop gain with heavy low (default $SIGNOFF_DIR/loop_low.txt)")
+    return main
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        figures = args.measure(args)
+    except RangeNotShown as refusal:
+        print(f"measure.py: {refusal}", file=sys.stderr)
+        figures = refusal.figures
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {float(value):.6g}")
+    return 0
