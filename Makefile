@@ -123,14 +123,24 @@ plots: layout
 	$(PYTHON) doc/plots.py --runs $(PLOTS) --out doc
 
 # REAL-NUMBER MODEL
-# One parameter file a corner for the chip's simulations, each from a run of the
-# model bench, which also prints the model against the transistors there.
+# One parameter file a corner and range for the chip's simulations. Each run of the
+# model benches extracts both ranges and sets the model against the transistors at
+# its range's loads; the heavy bench's files are the ones kept.
+MODEL_RUNS := build/model
+
 model-params: layout
-	@mkdir -p model/params
+	@mkdir -p model/params $(MODEL_RUNS)
+	@$(call sim,$(CONFIG) model --corner $(ALL_CORNERS) -j 2 --out $(MODEL_RUNS)/light,$(MODEL_RUNS)/light.log)
+	@$(call sim,$(CONFIG) model_heavy --corner $(ALL_CORNERS) -j 2 --out $(MODEL_RUNS)/heavy,$(MODEL_RUNS)/heavy.log)
 	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
-	  cp build/model/$$corner/spec/model/$$corner/adfbamp_params.txt model/params/$$corner.txt; \
+	  run=$$(ls -d $(MODEL_RUNS)/heavy/spec/model_heavy/$$corner $(MODEL_RUNS)/heavy/spec/model_heavy/$${corner}_cload_* 2>/dev/null); \
+	  [ $$(echo "$$run" | wc -w) -eq 1 ] || { echo "error: no single run of model_heavy at $$corner"; exit 1; }; \
+	  for range in light heavy; do \
+	    cp $$run/adfbamp_params_$$range.txt model/params/$${corner}_$$range.txt || exit 1; \
+	  done; \
 	done
+	$(PYTHON) model/agreement.py --runs $(MODEL_RUNS) --out doc/model_agreement.rst \
+	  --source "signoff sim $(CONFIG) model and model_heavy at every corner (make model-params)"
 
 # Records too long for CI, through the model from the committed parameter files.
 # A record that fails is written into the table as such.

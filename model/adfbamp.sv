@@ -1,56 +1,69 @@
-// Real-number model of the adfbamp unity-gain buffer.
+// Real-number model of the adfbamp unity-gain buffer, as its stages' small-signal network in both load ranges.
 `timescale 1ns / 1ps
 
-module adfbamp (
-  input  real inp,
-  input  real inn,
-  output real out
+module adfbamp #(
+  parameter real CLOAD = 100e-12  // F, load on out; +adfbamp_cload overrides it
+) (
+  input  real  inp,
+  input  real  inn,
+  input  logic heavy,
+  output real  out
 );
 
-  // A 1 ns step is small against the highest pole, the pair's upper one at 4.6 to 6.1 MHz over corners (w STEP under 0.04).
+  // Backward Euler at 1 ns lags each pole by w STEP / 2, 0.05 deg at a 300 kHz crossing, and stays
+  // stable on the fast nodes (nr at about 30 MHz).
   localparam real STEP = 1e-9;  // s
-  localparam real PI = 3.141592653589793;
-  localparam real STEP_LIMIT = 0.5;  // largest w0 STEP accepted
+  localparam real LOAD_MIN = 80e-12;  // F
+  localparam real LOAD_MAX = 1e-9;  // F
+  localparam int N = 5;
+  localparam int V1 = 0, V2 = 1, OUT = 2, VF = 3, NR = 4;
 
-  // PARAMETERS
-  real a0, fp1, f0, q, fz, tau_ff, gm1, ilim, vsf, isink, irise, cload, cout, vdd;
-  real wp1, w0, wz;
-  real fall, rise;  // out' limits, V/s
+  // PARAMETERS, ONE SET A RANGE
+  real cload;
+  real vdd[2], vin[2], op[2][N];
+  real gm1[2], tau1p[2], tau1n[2], ilim[2], vsf[2];
+  real gm2[2], gm3[2], isink[2], irise[2];
+  real ga_p[2], ga_n[2];
+
+  // Network of each range, C/STEP + G with the load, and its inverse
+  real conductance[2][N][N], capacitance[2][N][N], inverse[2][N][N];
 
   // STATE
-  real miller;       // x1
-  real miller_rate;  // x1'
-  real zero;         // xz
-  real slope;        // out'
-  real drive_last, zero_last, inp_last;
+  real node[N];  // deviation of each node from its range's operating point, V
+  real mirror_p, mirror_n;  // stage-1 mirror's share of each input, V
+  int  range;
   bit  started;
 
   // PARAMETER FILE
 
   function automatic bit known(input string key);
     case (key)
-      "a0", "fp1", "f0", "q", "fz", "tau_ff", "gm1", "ilim", "vsf", "isink", "irise", "cload", "cout",
-      "vdd": return 1;
+      "heavy", "vdd", "vin", "op_v1", "op_v2", "op_out", "op_vf", "op_nr", "gm1", "tau1p", "tau1n",
+      "ilim", "vsf", "g_v1", "c_v1", "cc", "gm2", "tau2", "cgd2", "g_v2", "c_v2", "gm3", "tau3",
+      "cgd3", "g_out", "c_out", "isink", "irise", "ga_p", "ga_n", "gb", "g_nr", "c_nr", "gf",
+      "g_vf", "c_vf": return 1;
       default: return 0;
     endcase
   endfunction
 
-  function automatic real take(input string path, ref real values[string], input string key);
+  function automatic real take(input string path, ref real values[string], input string key,
+                               input bit positive);
     real value;
 
     if (!values.exists(key)) $fatal(1, "adfbamp: %s has no %s", path, key);
     value = values[key];
     if (!(value - value == 0.0)) $fatal(1, "adfbamp: %s: %s is not finite", path, key);
-    if (!(value > 0.0)) $fatal(1, "adfbamp: %s: %s = %g must be positive", path, key, value);
+    if (positive && !(value > 0.0)) $fatal(1, "adfbamp: %s: %s = %g must be positive", path, key, value);
+    if (!positive && value < 0.0 && key.substr(0, 2) != "tau")
+      $fatal(1, "adfbamp: %s: %s = %g must not be negative", path, key, value);
     return value;
   endfunction
 
-  task automatic load(input string path);
+  task automatic read_values(input string path, ref real values[string]);
     int file;
     int row = 0;
     string line, key, text;
     real value;
-    real values[string];
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "adfbamp: cannot open parameter file %s", path);
@@ -68,106 +81,205 @@ module adfbamp (
       values[key] = value;
     end
     $fclose(file);
+  endtask
 
-    a0 = take(path, values, "a0");
-    fp1 = take(path, values, "fp1");
-    f0 = take(path, values, "f0");
-    q = take(path, values, "q");
-    fz = take(path, values, "fz");
-    tau_ff = take(path, values, "tau_ff");
-    gm1 = take(path, values, "gm1");
-    ilim = take(path, values, "ilim");
-    vsf = take(path, values, "vsf");
-    isink = take(path, values, "isink");
-    irise = take(path, values, "irise");
-    cload = take(path, values, "cload");
-    cout = take(path, values, "cout");
-    vdd = take(path, values, "vdd");
-    if (!(a0 > 1.0)) $fatal(1, "adfbamp: %s: a0 = %g must exceed 1", path, a0);
-    if (!(q < 50.0)) $fatal(1, "adfbamp: %s: q = %g must be under 50", path, q);
+  task automatic stamp_capacitor(input int r, input int a, input int b, input real value);
+    capacitance[r][a][a] += value;
+    capacitance[r][b][b] += value;
+    capacitance[r][a][b] -= value;
+    capacitance[r][b][a] -= value;
+  endtask
 
-    wp1 = 2.0 * PI * fp1;
-    w0 = 2.0 * PI * f0;
-    wz = 2.0 * PI * fz;
-    fall = isink / (cload + cout);
-    rise = irise / (cload + cout);
+  task automatic load(input int r, input string path);
+    real values[string];
+    string names[N] = '{"v1", "v2", "out", "vf", "nr"};
+    real gm_tau2, gm_tau3;
 
-    // The trapezoidal rule stays stable past this limit, but no longer accurate.
-    if (!(w0 * STEP < STEP_LIMIT))
-      $fatal(1, "adfbamp: %s: f0 = %g Hz is too high for a %g s step", path, f0, STEP);
+    read_values(path, values);
+    if (!values.exists("heavy")) $fatal(1, "adfbamp: %s has no heavy", path);
+    if (values["heavy"] != real'(r))
+      $fatal(1, "adfbamp: %s holds the %s range's parameters, given for the %s range", path,
+             values["heavy"] == 1.0 ? "heavy" : "light", r == 1 ? "heavy" : "light");
+
+    vdd[r] = take(path, values, "vdd", 1);
+    vin[r] = take(path, values, "vin", 1);
+    for (int k = 0; k < N; k++) op[r][k] = take(path, values, {"op_", names[k]}, 0);
+    gm1[r] = take(path, values, "gm1", 1);
+    tau1p[r] = take(path, values, "tau1p", 0);
+    tau1n[r] = take(path, values, "tau1n", 0);
+    ilim[r] = take(path, values, "ilim", 1);
+    vsf[r] = take(path, values, "vsf", 1);
+    gm2[r] = take(path, values, "gm2", 1);
+    gm3[r] = take(path, values, "gm3", 1);
+    isink[r] = take(path, values, "isink", 1);
+    irise[r] = take(path, values, "irise", 1);
+    ga_p[r] = take(path, values, "ga_p", 1);
+    ga_n[r] = take(path, values, "ga_n", 1);
+    if (tau1p[r] <= 0.0 || tau1n[r] <= 0.0)
+      $fatal(1, "adfbamp: %s: the stage-1 mirror's lags must be positive", path);
+
+    // NETWORK
+    // Stage 1's pair and stage 3's current enter each step as currents, so that their limits hold,
+    // and so does the part of the block pair's current beyond its limit. Everything else is linear.
+    for (int a = 0; a < N; a++)
+      for (int b = 0; b < N; b++) begin
+        conductance[r][a][b] = 0.0;
+        capacitance[r][a][b] = 0.0;
+      end
+    for (int k = 0; k < N; k++) begin
+      conductance[r][k][k] = take(path, values, {"g_", names[k]}, 1);
+      capacitance[r][k][k] = take(path, values, {"c_", names[k]}, 0);
+    end
+    stamp_capacitor(r, V1, VF, take(path, values, "cc", 1));  // MOSCAP
+    stamp_capacitor(r, V1, V2, take(path, values, "cgd2", 0));
+    stamp_capacitor(r, V2, OUT, take(path, values, "cgd3", 0));
+    capacitance[r][OUT][OUT] += cload;
+
+    // Stage 2, with its small lag
+    gm_tau2 = gm2[r] * take(path, values, "tau2", 0);
+    conductance[r][V2][V1] += gm2[r];
+    capacitance[r][V2][V1] -= gm_tau2;
+
+    // Class-AB control's lag on stage 3's current
+    gm_tau3 = gm3[r] * take(path, values, "tau3", 0);
+    capacitance[r][OUT][V2] -= gm_tau3;
+
+    // Feedback block: its pair on out and M8's replica into nr, nr's mirror into vf
+    conductance[r][NR][OUT] -= ga_n[r];
+    conductance[r][NR][V2] += take(path, values, "gb", 1);
+    conductance[r][VF][NR] += take(path, values, "gf", 1);
+
+    invert(r);
+  endtask
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Gauss-Jordan with partial pivoting on C/STEP + G
+  task automatic invert(input int r);
+    real work[N][2 * N];
+    real pivot, factor, swap;
+    int best;
+
+    for (int a = 0; a < N; a++)
+      for (int b = 0; b < 2 * N; b++)
+        work[a][b] = b < N ? capacitance[r][a][b] / STEP + conductance[r][a][b] : (b - N == a ? 1.0 : 0.0);
+    for (int col = 0; col < N; col++) begin
+      best = col;
+      for (int a = col + 1; a < N; a++) if (magnitude(work[a][col]) > magnitude(work[best][col])) best = a;
+      if (!(magnitude(work[best][col]) > 0.0)) $fatal(1, "adfbamp: the %s range's network is singular",
+                                                  r == 1 ? "heavy" : "light");
+      for (int b = 0; b < 2 * N; b++) begin
+        swap = work[col][b];
+        work[col][b] = work[best][b];
+        work[best][b] = swap;
+      end
+      pivot = work[col][col];
+      for (int b = 0; b < 2 * N; b++) work[col][b] /= pivot;
+      for (int a = 0; a < N; a++)
+        if (a != col) begin
+          factor = work[a][col];
+          for (int b = 0; b < 2 * N; b++) work[a][b] -= factor * work[col][b];
+        end
+    end
+    for (int a = 0; a < N; a++)
+      for (int b = 0; b < N; b++) inverse[r][a][b] = work[a][N + b];
+  endtask
+
+  // RANGE CHANGE
+  // Node voltages are continuous across the change; their deviations move to the new operating point.
+  task automatic enter(input int r);
+    for (int k = 0; k < N; k++) node[k] += op[range][k] - op[r][k];
+    mirror_p += vin[range] - vin[r];
+    mirror_n += op[range][OUT] - op[r][OUT];
+    range = r;
   endtask
 
   // ONE STEP
-  // Every state is advanced by the trapezoidal rule, then held within its limits. The rule moves the
-  // loop phase at 1 MHz by under 0.001 deg, where a forward step would lag by about 0.5 deg.
   task automatic advance();
-    real error, pair, drive, swing, feedforward, gain, next_slope, next_out;
+    real source[N], free[N], column[N];
+    real error_p, error_n, pair, block, block_limit, excess, current, low, high;
+    int  r;
 
-    // STAGE 1 PAIR
-    error = inp - inn;
-    pair = ilim * $tanh(gm1 * error / ilim);  // i1
-    drive = a0 * pair / gm1;
-
-    // Inputs are taken as held before the first step.
+    r = heavy === 1'b1 ? 1 : 0;
     if (!started) begin
-      drive_last = drive;
-      inp_last = inp;
+      range = r;
+      mirror_p = inp - vin[r];
+      mirror_n = inn - op[r][OUT];
       started = 1;
     end
+    if (r != range) enter(r);
 
-    // BLOCK FEEDFORWARD
-    // d inp/dt from the last two samples is the mean over the step, so iff enters the pole's update whole.
-    swing = $tanh((0.5 * (inp + inp_last) - out) / vsf);
-    feedforward = gm1 * tau_ff * (inp - inp_last) / STEP * (1.0 - swing * swing);  // iff
+    // STAGE 1 PAIR
+    // Half of each input's current passes the mirror's pole at 1/(2 tau).
+    error_p = inp - vin[r];
+    error_n = inn - op[r][OUT];
+    mirror_p = (mirror_p + STEP / (2.0 * tau1p[r]) * error_p) / (1.0 + STEP / (2.0 * tau1p[r]));
+    mirror_n = (mirror_n + STEP / (2.0 * tau1n[r]) * error_n) / (1.0 + STEP / (2.0 * tau1n[r]));
+    pair = 0.5 * gm1[r] * (error_p + mirror_p - error_n - mirror_n);
+    pair = ilim[r] * $tanh(pair / ilim[r]);
 
-    // DOMINANT POLE
-    gain = wp1 * STEP;
-    miller = ((1.0 - 0.5 * gain) * miller + 0.5 * gain * (drive + drive_last)
-              + gain * a0 * feedforward / gm1) / (1.0 + 0.5 * gain);
-    if (miller > vdd) miller = vdd;
-    if (miller < 0.0) miller = 0.0;
-    miller_rate = wp1 * (drive + a0 * feedforward / gm1 - miller);
-    if ((miller >= vdd && miller_rate > 0.0) || (miller <= 0.0 && miller_rate < 0.0)) miller_rate = 0.0;
+    // FEEDBACK BLOCK PAIR
+    // Linear in the network; the share that its limit removes is taken from out of the step before.
+    block_limit = 0.5 * (ga_p[r] + ga_n[r]) * vsf[r];
+    block = ga_p[r] * error_p - ga_n[r] * node[OUT];
+    excess = block - block_limit * $tanh(block / block_limit);
 
-    // RIGHT-HALF-PLANE ZERO
-    zero = miller - miller_rate / wz;
-
-    // NON-DOMINANT PAIR
-    next_slope = slope + STEP * (w0 * w0 * (0.5 * (zero + zero_last) - out - 0.5 * STEP * slope)
-                                 - w0 / q * slope)
-                 / (1.0 + 0.5 * STEP * w0 / q + 0.25 * STEP * STEP * w0 * w0);
-
-    // SLEW AND RAILS
-    if (next_slope > rise) next_slope = rise;
-    if (next_slope < -fall) next_slope = -fall;
-    next_out = out + 0.5 * STEP * (slope + next_slope);
-    if (next_out >= vdd) begin
-      next_out = vdd;
-      if (next_slope > 0.0) next_slope = 0.0;
+    // LINEAR STEP WITHOUT STAGE 3
+    for (int a = 0; a < N; a++) begin
+      source[a] = 0.0;
+      for (int b = 0; b < N; b++) source[a] += capacitance[r][a][b] / STEP * node[b];
     end
-    if (next_out <= 0.0) begin
-      next_out = 0.0;
-      if (next_slope < 0.0) next_slope = 0.0;
+    source[V1] += pair;
+    source[NR] -= ga_p[r] * error_p - excess;
+    for (int a = 0; a < N; a++) begin
+      free[a] = 0.0;
+      for (int b = 0; b < N; b++) free[a] += inverse[r][a][b] * source[b];
+      column[a] = inverse[r][a][OUT];
     end
 
-    out = next_out;
-    slope = next_slope;
-    drive_last = drive;
-    zero_last = zero;
-    inp_last = inp;
+    // STAGE 3 CURRENT
+    // -gm3 v2 solved with the network, then held between the class-AB stage's slew limits.
+    current = -gm3[r] * free[V2] / (1.0 + gm3[r] * column[V2]);
+    low = -isink[r];
+    high = irise[r];
+    if (current > high) current = high;
+    if (current < low) current = low;
+    for (int a = 0; a < N; a++) node[a] = free[a] + column[a] * current;
+
+    // RAILS
+    for (int a = 0; a < N; a++) begin
+      if (op[r][a] + node[a] > vdd[r]) node[a] = vdd[r] - op[r][a];
+      if (op[r][a] + node[a] < 0.0) node[a] = -op[r][a];
+    end
+    out = op[r][OUT] + node[OUT];
   endtask
 
   // TIME
   initial begin
-    string path;
+    string light_path, heavy_path, text;
+    real value;
 
-    out = 0.0;
-    miller = 0.0;
-    slope = 0.0;
-    zero_last = 0.0;
+    cload = CLOAD;
+    if ($value$plusargs("adfbamp_cload=%s", text)) begin
+      if (!adfbamp_text::number(text, value) || !(value - value == 0.0))
+        $fatal(1, "adfbamp: +adfbamp_cload=%s is not a number", text);
+      cload = value;
+    end
+    if (!(cload >= LOAD_MIN * 0.999999 && cload <= LOAD_MAX * 1.000001))
+      $fatal(1, "adfbamp: load %g F lies outside 80 pF to 1 nF, which the two ranges cover", cload);
+    if (!$value$plusargs("adfbamp_light=%s", light_path)) $fatal(1, "adfbamp: no +adfbamp_light=PATH");
+    if (!$value$plusargs("adfbamp_heavy=%s", heavy_path)) $fatal(1, "adfbamp: no +adfbamp_heavy=PATH");
+    load(0, light_path);
+    load(1, heavy_path);
+    if (vdd[0] != vdd[1])
+      $fatal(1, "adfbamp: %s and %s are for different supplies (%g and %g V)", light_path, heavy_path,
+             vdd[0], vdd[1]);
+
+    for (int k = 0; k < N; k++) node[k] = 0.0;
     started = 0;
-    if (!$value$plusargs("adfbamp_params=%s", path)) $fatal(1, "adfbamp: no +adfbamp_params=PATH");
-    load(path);
+    out = op[0][OUT];
     forever begin
       #(STEP * 1s);
       advance();

@@ -9,8 +9,9 @@ module tb_adfbamp;
   real inp = 0.0;
   real inn = 0.0;
   real out;
+  logic heavy = 1'b0;
 
-  adfbamp dut (.inp(inp), .inn(inn), .out(out));
+  adfbamp dut (.inp(inp), .inn(inn), .heavy(heavy), .out(out));
 
   // PLUSARGS
 
@@ -103,12 +104,21 @@ module tb_adfbamp;
   initial begin
     string mode, path;
     int samples;
-    real vin, frequency, amplitude, settle, stop, at, injection;
+    real vin, frequency, amplitude, settle, stop, at, injection, rise, fall;
     longint periods, runin, every, first, last;
 
     if (dut.STEP != STEP)
       $fatal(1, "tb_adfbamp: the model steps by %g s, this testbench by %g s", dut.STEP, STEP);
     mode = text_argument("mode");
+
+    // heavy from the start, or raised and dropped at given times
+    if ($value$plusargs("heavy=%s", path)) begin
+      if (path != "0" && path != "1") $fatal(1, "tb_adfbamp: +heavy=%s, expected 0 or 1", path);
+      heavy = path == "1";
+    end
+    rise = real_argument("heavy_rise", 0, -1.0);
+    fall = real_argument("heavy_fall", 0, -1.0);
+    if (rise >= 0.0 && fall >= 0.0 && fall <= rise) $fatal(1, "tb_adfbamp: +heavy_fall must come after +heavy_rise");
     path = text_argument("samples");
 
     if (mode == "loop") begin
@@ -155,6 +165,8 @@ module tb_adfbamp;
 
       // DRIVE FOR THE NEXT STEP
       at = k * STEP;
+      if (rise >= 0.0 && at >= rise) heavy = 1'b1;
+      if (fall >= 0.0 && at >= fall) heavy = 1'b0;
       if (mode == "loop") begin
         injection = at >= settle ? amplitude * $sin(2.0 * PI * frequency * (at - settle)) : 0.0;
         inp = vin;

@@ -4,12 +4,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
 from adfbamp_sim import extract
 from adfbamp_sim.extract import ExtractError
 from adfbamp_sim.spice_io import SpiceError
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+
+
 def near(value, rel=1e-6):
     # pytest.approx alone also allows 1e-12 absolute, which hides any femtofarad error
     return pytest.approx(value, rel=rel, abs=0)
@@ -22,7 +24,7 @@ LINEAR_OP = {"inp": 0.9, "out": 0.9, "v1": 1.4, "v2": 0.76, "vf": 0.1, "nr": 0.8
 GM1, R1, C1 = 3e-6, 25e6, 100e-15
 GM2, R2, C2, CM2 = 30e-6, 1.4e6, 500e-15, 10e-15
 GM3, R3, C3, CM3 = 460e-6, 240e3, 200e-15, 50e-15
-GA, GB, RF, CF, CC = 60e-6, 30e-6, 28e3, 1e-12, 850e-15
+GA, GB, RN, GF, RF, CF, CC = 60e-6, 30e-6, 100e3, 10e-6, 28e3, 1e-12, 850e-15
 CLOAD = 100e-12
 
 
@@ -33,17 +35,18 @@ def linear_stages(tmp_path, text=None):
                                      LINEAR_OP, 1.8)
 
 
-def expected_loop(frequency):
+def expected_loop(frequency, cload=CLOAD):
     """T = -out/inn of the linear stages, from their nodal equations written out by hand."""
     gains = []
     for f in frequency:
         s = 2j * math.pi * f
-        # nodes v1, v2, out, vf; the inn column moves to the right-hand side
-        y = np.array([[1 / R1 + s * (C1 + CC + CM2), -s * CM2, 0, -s * CC],
-                      [GM2 - s * CM2, 1 / R2 + s * (C2 + CM2 + CM3), -s * CM3, 0],
-                      [0, GM3 - s * CM3, 1 / R3 + s * (C3 + CLOAD + CM3), 0],
-                      [-s * CC, -GB, GA, 1 / RF + s * (CF + CC)]])
-        v = np.linalg.solve(y, np.array([-GM1, 0, 0, 0]))
+        # nodes v1, v2, out, vf, nr; the inn column moves to the right-hand side
+        y = np.array([[1 / R1 + s * (C1 + CC + CM2), -s * CM2, 0, -s * CC, 0],
+                      [GM2 - s * CM2, 1 / R2 + s * (C2 + CM2 + CM3), -s * CM3, 0, 0],
+                      [0, GM3 - s * CM3, 1 / R3 + s * (C3 + cload + CM3), 0, 0],
+                      [-s * CC, 0, 0, 1 / RF + s * (CF + CC), GF],
+                      [0, GB, -GA, 0, 1 / RN]])
+        v = np.linalg.solve(y, np.array([-GM1, 0, 0, 0, 0]))
         gains.append(-v[2])
     return np.array(gains)
 
@@ -92,37 +95,68 @@ def test_missing_range_level_fails(tmp_path):
 
 def test_linear_parameters(tmp_path):
     measured = linear_stages(tmp_path)
-    wire = [("v1", "v2", 0.0)]
-    values, notes, (frequency, gain) = extract.parameters(measured, wire, CLOAD, 1.8)
-    assert values["a0"] == near(GM1 * R1 * GM2 * R2 * GM3 * R3, rel=1e-3)
-    assert values["gm1"] == near(GM1, rel=1e-6)
-    assert values["ilim"] == near(0.24e-6, rel=1e-6)
-    assert values["isink"] == near(460e-6 * 1.04, rel=1e-6)
-    assert values["irise"] == near(460e-6 * 0.76, rel=1e-6)
-    assert values["cout"] == near(C3 + CM3, rel=1e-3)
-    assert notes["a"] == near(GA * RF, rel=1e-6)
-    assert notes["b"] == near(GB * RF, rel=1e-6)
-    assert notes["cc"] == near(CC, rel=1e-3)
-    assert values["fz"] == near(GM2 / (2 * math.pi * CM2), rel=1e-3)
+    wire = [("v1", "v2", 2e-15), ("out", "vss", 30e-15), ("nr", "vf", 1e-15)]
+    values, notes = extract.parameters(measured, wire, LINEAR_OP, 1.8, 1)
+    expected = {"gm1": GM1, "g_v1": 1 / R1, "c_v1": C1, "cc": CC, "cgd2": CM2 + 2e-15,
+                "gm2": GM2, "g_v2": 1 / R2, "c_v2": C2, "cgd3": CM3, "gm3": GM3, "g_out": 1 / R3,
+                "c_out": C3 + 30e-15, "ga_p": GA, "ga_n": GA, "gb": GB, "g_nr": 1 / RN,
+                "c_nr": 1e-15, "gf": GF, "g_vf": 1 / RF, "c_vf": CF + 1e-15,
+                "ilim": 0.24e-6, "vsf": 0.24e-6 / GM1, "isink": 460e-6 * 1.04,
+                "irise": 460e-6 * 0.76, "heavy": 1, "vdd": 1.8, "vin": 0.9, "op_v1": 1.4,
+                "op_nr": 0.8}
+    for key, value in expected.items():
+        assert values[key] == near(value, rel=1e-3), key
+    for key in ("tau2", "tau3"):
+        assert abs(values[key]) < 1e-13, key
+    # The ideal pair has no mirror, so its lag is nil
+    assert abs(values["tau1p"]) < 1e-13 and abs(values["tau1n"]) < 1e-13
+    assert notes["a"] == near(GA * RN * GF * RF, rel=1e-6)
+    assert notes["b"] == near(GB * RN * GF * RF, rel=1e-6)
 
-    expected = expected_loop(frequency)
-    assert np.allclose(gain, expected, rtol=1e-4)
-    ugb = extract.log_crossing(frequency, np.abs(expected), 1.0, "expected")
-    assert notes["ugb"] == near(ugb, rel=1e-6)
 
-    # The fitted model crosses where the network does
-    fine = np.logspace(math.log10(ugb / 2), math.log10(ugb * 2), 2001)
-    model = extract.model_gain(fine, values["a0"], values["fp1"], values["f0"], values["q"],
-                               values["fz"])
-    assert extract.log_crossing(fine, np.abs(model), 1.0, "model") == near(ugb, rel=0.01)
+def test_named_network_is_the_measured_one(tmp_path):
+    measured = linear_stages(tmp_path)
+    frequency = measured["frequency"]
+    e = extract.elements(measured, [])
+    for cload in (80e-12, 1e-9):
+        expected = expected_loop(frequency, cload)
+        full = extract.responses(extract.network(frequency, measured["stages"], [], cload))[0]
+        named = extract.responses(extract.named_network(e, frequency, cload))[0]
+        assert np.allclose(full, expected, rtol=1e-4)
+        assert np.allclose(named, expected, rtol=1e-4)
+    rows = extract.agreement(measured, [], e)
+    assert [row[0] for row in rows] == list(extract.LOADS)
+    for cload, full, full_pm, named, named_pm in rows:
+        assert named == near(full, rel=1e-4)
+        assert named_pm == pytest.approx(full_pm, abs=0.01)
+        assert full == near(extract.log_crossing(frequency, np.abs(expected_loop(frequency, cload)),
+                                                 1.0, "expected"), rel=1e-6)
+
+
+def test_mirror_lag_reads_back():
+    # Half the pair's current through a mirror pole at 1/(2 tau)
+    frequency = np.logspace(-3, 9, 241)
+    tau = 60e-9
+    s = 2j * math.pi * frequency
+    stage = extract.pair(s, tau)
+    k = int(np.argmin(np.abs(np.log(frequency / 1e3))))
+    assert -stage[k].imag / (2 * math.pi * frequency[k]) == near(tau, rel=1e-3)
+    assert abs(extract.pair(np.array([1j * 1e12]), tau)[0]) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_dropped_term_is_refused(tmp_path):
+    measured = linear_stages(tmp_path)
+    e = extract.elements(measured, [])
+    with pytest.raises(ExtractError, match="named network crosses"):
+        extract.agreement(measured, [], dict(e, gm1=1.2 * e["gm1"]))
 
 
 def test_feedback_sign_swapped_is_refused(tmp_path):
-    text = (CASES / "model_linear.spice").read_text().replace("ga 0 vf inp out 60u",
-                                                              "ga 0 vf out inp 60u")
+    text = (CASES / "model_linear.spice").read_text().replace("ga nr 0 inp out 60u",
+                                                              "ga nr 0 out inp 60u")
     measured = linear_stages(tmp_path, text)
     with pytest.raises(ExtractError, match="feedback block from out to vf must be inverting"):
-        extract.parameters(measured, [], CLOAD, 1.8)
+        extract.parameters(measured, [], LINEAR_OP, 1.8, 0)
 
 
 def test_main_path_sign_swapped_is_refused(tmp_path):
@@ -130,7 +164,7 @@ def test_main_path_sign_swapped_is_refused(tmp_path):
                                                               "g2 0 v2 v1 0 30u")
     measured = linear_stages(tmp_path, text)
     with pytest.raises(ExtractError, match="stage 2 from v1 to v2 must be inverting"):
-        extract.parameters(measured, [], CLOAD, 1.8)
+        extract.parameters(measured, [], LINEAR_OP, 1.8, 0)
 
 
 def test_missing_stage_table_fails(tmp_path):
@@ -140,24 +174,21 @@ def test_missing_stage_table_fails(tmp_path):
         linear_stages(tmp_path, text)
 
 
-# REDUCTION
+# CROSSING
 
-def test_reduction_recovers_a_known_model():
+def test_crossing_of_a_swapped_loop_is_refused():
     frequency = np.logspace(-3, 9, 241)
-    known = dict(a0=2e5, fp1=1.5, f0=1.2e6, q=0.6, fz=30e6)
-    gain = extract.model_gain(frequency, **known)
-    reduced = extract.reduce(frequency, gain, known["fz"])
-    for key, value in known.items():
-        assert reduced[key] == near(value, rel=0.01), key
-    # fp1 is interpolated between sweep points, so the fit is close but not exact
-    assert reduced["fit_db"] < 0.05 and reduced["fit_deg"] < 0.1
-
-
-def test_reduction_refuses_a_swapped_loop():
-    frequency = np.logspace(-3, 9, 241)
-    gain = -extract.model_gain(frequency, a0=2e5, fp1=1.5, f0=1.2e6, q=0.6, fz=30e6)
+    gain = -1e5 / (1 + 1j * frequency / 2.0)
     with pytest.raises(ExtractError, match="phase"):
-        extract.reduce(frequency, gain, 30e6)
+        extract.crossing(frequency, gain, "t")
+
+
+def test_crossing_and_margin_of_one_pole():
+    frequency = np.logspace(-3, 9, 2401)
+    gain = 1e5 / (1 + 1j * frequency / 2.0)
+    unity, margin = extract.crossing(frequency, gain, "t")
+    assert unity == near(2e5, rel=1e-3)
+    assert margin == pytest.approx(90, abs=0.1)
 
 
 def test_first_downward_crossing_is_taken_in_either_order():
@@ -172,22 +203,22 @@ def test_first_downward_crossing_is_taken_in_either_order():
 
 # RANGES AND INPUTS
 
-def good_values():
-    return {"a0": 3e5, "fp1": 1.0, "f0": 2.8e6, "q": 0.35, "fz": 24e6, "tau_ff": 5e-7,
-            "gm1": 2.9e-6, "ilim": 2.3e-7, "vsf": 0.08, "isink": 3.1e-5, "irise": 2e-3,
-            "cload": 1e-10, "cout": 2.6e-13, "vdd": 1.8}
+@pytest.fixture(scope="module")
+def good_values(tmp_path_factory):
+    measured = linear_stages(tmp_path_factory.mktemp("extract"))
+    return extract.parameters(measured, [], LINEAR_OP, 1.8, 0)[0]
 
 
-def test_ranges():
-    extract.check_ranges(good_values())
-    for key, value in (("gm1", 2.9e-3 * 10), ("q", -0.35), ("vdd", float("nan")), ("a0", 0.5)):
-        values = good_values()
-        values[key] = value
+def test_ranges(good_values):
+    extract.check_ranges(good_values)
+    for key, value in (("gm1", 2.9e-3 * 10), ("cc", -1e-13), ("vdd", float("nan")),
+                       ("tau3", 5e-6), ("heavy", 0.5), ("op_v1", 3.0)):
+        values = dict(good_values, **{key: value})
         with pytest.raises(ExtractError, match=key):
             extract.check_ranges(values)
-    values = good_values()
-    del values["fz"]
-    with pytest.raises(ExtractError, match="fz"):
+    values = dict(good_values)
+    del values["gm3"]
+    with pytest.raises(ExtractError, match="gm3"):
         extract.check_ranges(values)
 
 
@@ -213,10 +244,13 @@ def test_operating_point_not_the_buffers_fails():
 def test_missing_corner_file_fails(tmp_path):
     with pytest.raises(ExtractError, match="corner header .* does not exist"):
         extract.extract(tmp_path, tmp_path / "nokit_tt.spice", CASES / "model_linear.spice",
-                        "tt", 1.8, 0.9, CLOAD)
+                        "tt", 1.8, 0.9, 0)
     with pytest.raises(ExtractError, match="no corner"):
         extract.extract(tmp_path, CASES / "model_linear_header.spice",
-                        CASES / "model_linear.spice", "", 1.8, 0.9, CLOAD)
+                        CASES / "model_linear.spice", "", 1.8, 0.9, 0)
+    with pytest.raises(ExtractError, match="heavy = 2"):
+        extract.extract(tmp_path, CASES / "model_linear_header.spice",
+                        CASES / "model_linear.spice", "tt", 1.8, 0.9, 2)
 
 
 def test_command_line_without_a_corner_fails(tmp_path, monkeypatch, capsys):

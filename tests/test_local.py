@@ -7,12 +7,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from adfbamp_sim import local
+from adfbamp_sim.measure import MeasureError, read_table
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "local.py"
 
-from adfbamp_sim import local
-from adfbamp_sim.measure import MeasureError, read_table
 
 
 def case(name):

@@ -6,12 +6,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-
 from adfbamp_sim import verilator
 from adfbamp_sim.measure import MeasureError, settle_time
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+CHAIN = {"light": CASES / "model_chain_light.txt", "heavy": CASES / "model_chain_heavy.txt"}
+CIRCUIT = {"light": CASES / "model_tt_light.txt", "heavy": CASES / "model_tt_heavy.txt"}
 SLEW_EDGES = (200e-6, 300e-6)  # fall, rise
 SLEW_STOP = 360e-6
 
@@ -23,9 +25,9 @@ def binary(tmp_path_factory):
     return verilator.build(tmp_path_factory.mktemp("model"))
 
 
-def parameters(name, **changes):
+def parameters(path, **changes):
     values = {}
-    for line in (CASES / name).read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         if line.strip() and not line.startswith("#"):
             key, value = line.split()
             values[key] = float(value)
@@ -33,18 +35,47 @@ def parameters(name, **changes):
     return values
 
 
-def formula(frequency, values):
-    """T(s) of the model's equations."""
+def model(files=CHAIN, cload=100e-12, light=None, heavy=None):
+    """The model's plusargs as verilator.py takes them, with either range's values changed."""
+    chosen = {"light": files["light"], "heavy": files["heavy"], "cload": cload}
+    for name, changes in (("light", light), ("heavy", heavy)):
+        if changes is not None:
+            chosen[name] = parameters(files[name], **changes)
+    return chosen
+
+
+def chain_formula(frequency, values, cload):
+    """T of the three-stage chain, written out by hand."""
     s = 2j * math.pi * frequency
-    w0 = 2 * math.pi * values["f0"]
-    return (values["a0"] * (1 - s / (2 * math.pi * values["fz"]))
-            / ((1 + s / (2 * math.pi * values["fp1"])) * (1 + s / (values["q"] * w0) + (s / w0) ** 2)))
+    first = values["gm1"] / (values["g_v1"] + s * (values["c_v1"] + values["cc"]))
+    second = values["gm2"] / (values["g_v2"] + s * values["c_v2"])
+    third = values["gm3"] / (values["g_out"] + s * (values["c_out"] + cload))
+    return first * second * third
 
 
-def unity_of_formula(values, low, high):
+def network_formula(frequency, v, cload):
+    """T = -out/inn of the model's equations, its nodal matrix written out by hand."""
+    s = 2j * math.pi * frequency
+    mirror_p = 0.5 * (1 + 1 / (1 + 2 * s * v["tau1p"]))
+    mirror_n = 0.5 * (1 + 1 / (1 + 2 * s * v["tau1n"]))
+    # nodes v1, v2, out, vf, nr
+    y = np.array([
+        [v["g_v1"] + s * (v["c_v1"] + v["cc"] + v["cgd2"]), -s * v["cgd2"], 0, -s * v["cc"], 0],
+        [v["gm2"] * (1 - s * v["tau2"]) - s * v["cgd2"],
+         v["g_v2"] + s * (v["c_v2"] + v["cgd2"] + v["cgd3"]), -s * v["cgd3"], 0, 0],
+        [0, v["gm3"] * (1 - s * v["tau3"]) - s * v["cgd3"],
+         v["g_out"] + s * (v["c_out"] + v["cgd3"] + cload), 0, 0],
+        [-s * v["cc"], 0, 0, v["g_vf"] + s * (v["c_vf"] + v["cc"]), v["gf"]],
+        [0, v["gb"], -v["ga_n"], 0, v["g_nr"] + s * v["c_nr"]]])
+    # inn drives v1 alone; inp is held
+    node = np.linalg.solve(y, np.array([-v["gm1"] * mirror_n, 0, 0, 0, 0]))
+    return -node[2]
+
+
+def unity_of(function, low, high):
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if abs(formula(middle, values)) > 1:
+        if abs(function(middle)) > 1:
             low = middle
         else:
             high = middle
@@ -73,6 +104,22 @@ def synthetic_loop(path, gain, frequency=250e3, per_period=200, periods=5):
 
 def run_binary(binary, *plusargs):
     return subprocess.run([str(binary), *plusargs], capture_output=True, text=True, timeout=60)
+
+
+def model_args(light=CHAIN["light"], heavy=CHAIN["heavy"], cload="100e-12"):
+    arguments = []
+    if light is not None:
+        arguments.append(f"+adfbamp_light={light}")
+    if heavy is not None:
+        arguments.append(f"+adfbamp_heavy={heavy}")
+    if cload is not None:
+        arguments.append(f"+adfbamp_cload={cload}")
+    return arguments
+
+
+def pwl_args(tmp_path, stop="1e-6"):
+    return ["+mode=pwl", f"+pwl={CASES / 'model_slew.pwl'}", f"+stop={stop}",
+            f"+samples={tmp_path / 'samples.txt'}"]
 
 
 # PHASOR FIT
@@ -141,54 +188,75 @@ def test_record_of_broken_periods_fails(tmp_path):
 # LOOP GAIN OF THE MODEL
 
 def test_one_pole_crossing_and_margin(binary):
-    values = parameters("model_one_pole.txt")
-    unity, margin = verilator.crossing(binary, values, 100e3, 1e6)
-    assert unity == pytest.approx(values["a0"] * values["fp1"], rel=0.01)
-    expected = unity_of_formula(values, 100e3, 1e6)
+    values = parameters(CHAIN["light"])
+    unity, margin = verilator.crossing(binary, model(), 100e3, 1e6)
+    assert unity == pytest.approx(250e3, rel=0.01)
+    expected = unity_of(lambda f: chain_formula(f, values, 100e-12), 100e3, 1e6)
     assert unity == pytest.approx(expected, rel=2e-3)
-    assert margin == pytest.approx(180 + math.degrees(cmath.phase(formula(expected, values))), abs=0.5)
+    assert margin == pytest.approx(
+        180 + math.degrees(cmath.phase(chain_formula(expected, values, 100e-12))), abs=0.3)
 
 
 @pytest.mark.parametrize("bracket", [(240e3, 10e6), (10e3, 260e3)], ids=["low_end", "high_end"])
 def test_crossing_near_either_end_of_the_bracket(binary, bracket):
-    values = parameters("model_one_pole.txt")
-    unity, _ = verilator.crossing(binary, values, *bracket)
-    assert unity == pytest.approx(unity_of_formula(values, 100e3, 1e6), rel=2e-3)
+    values = parameters(CHAIN["light"])
+    unity, _ = verilator.crossing(binary, model(), *bracket)
+    assert unity == pytest.approx(unity_of(lambda f: chain_formula(f, values, 100e-12), 100e3, 1e6),
+                                  rel=2e-3)
 
 
 @pytest.mark.parametrize("bracket", [(1e6, 100e3), (10e3, 100e3), (1e6, 10e6)],
                          ids=["reversed", "below", "above"])
 def test_bracket_without_the_crossing_fails(binary, bracket):
     with pytest.raises(verilator.ModelError):
-        verilator.crossing(binary, parameters("model_one_pole.txt"), *bracket)
+        verilator.crossing(binary, model(), *bracket)
 
 
+# The output pole falls with the load: 15.9 MHz at 80 pF, 1.27 MHz at 1 nF
+@pytest.mark.parametrize("cload", [80e-12, 1e-9])
 @pytest.mark.parametrize("frequency", [100e3, 400e3, 1e6])
-def test_pair_near_the_crossing_follows_the_formula(binary, frequency):
-    values = parameters("model_pair.txt")
-    assert values["f0"] == pytest.approx(2.5 * values["a0"] * values["fp1"])
-    measured = verilator.loop_gain(binary, values, frequency)
-    expected = formula(frequency, values)
+def test_chain_follows_its_load(binary, cload, frequency):
+    values = parameters(CHAIN["light"])
+    measured = verilator.loop_gain(binary, model(cload=cload), frequency)
+    expected = chain_formula(frequency, values, cload)
+    assert abs(measured) == pytest.approx(abs(expected), rel=0.005)
+    assert phase_error(measured, expected) == pytest.approx(0, abs=0.3)
+
+
+# The extracted network of the buffer at tt in both ranges, against its nodal equations
+@pytest.mark.parametrize("heavy, cload", [(0, 100e-12), (0, 330e-12), (1, 330e-12), (1, 1e-9)])
+@pytest.mark.parametrize("frequency", [30e3, 150e3, 300e3, 1e6])
+def test_network_follows_its_equations(binary, heavy, cload, frequency):
+    values = parameters(CIRCUIT["heavy" if heavy else "light"])
+    measured = verilator.loop_gain(binary, model(CIRCUIT, cload), frequency, heavy=heavy)
+    expected = network_formula(frequency, values, cload)
     assert abs(measured) == pytest.approx(abs(expected), rel=0.01)
     assert phase_error(measured, expected) == pytest.approx(0, abs=0.5)
 
 
-# The limit is 0.5 deg. An explicit step lags by about w STEP / 2 for each of the three integrators,
-# near 0.5 deg at 1 MHz, while the trapezoidal rule stays within 0.001 deg, so 0.05 deg tells them apart.
-def test_integration_phase_error_at_1mhz(binary):
-    values = parameters("model_pair.txt")
-    measured = verilator.loop_gain(binary, values, 1e6)
-    assert abs(phase_error(measured, formula(1e6, values))) < 0.05
+# Backward Euler lags each pole by w STEP / 2, 0.06 deg at 330 kHz, where a step of 10 ns would lag
+# by ten times that.
+def test_integration_phase_error_at_the_crossing(binary):
+    values = parameters(CHAIN["light"])
+    measured = verilator.loop_gain(binary, model(), 330e3)
+    assert abs(phase_error(measured, chain_formula(330e3, values, 100e-12))) < 0.15
+
+
+def test_heavy_selects_its_own_parameters(binary):
+    light, _ = verilator.crossing(binary, model(), 100e3, 1e6, heavy=0)
+    heavy, _ = verilator.crossing(binary, model(), 50e3, 500e3, heavy=1)
+    assert light == pytest.approx(250e3, rel=0.01)
+    assert heavy == pytest.approx(125e3, rel=0.01)
 
 
 def test_loop_gain_of_a_failed_run_fails(binary):
     with pytest.raises(verilator.ModelError, match="exit"):
-        verilator.loop_gain(binary, CASES / "model_bad_missing_key.txt", 250e3)
+        verilator.loop_gain(binary, model(light={"gm1": -1e-6}), 250e3)
 
 
 def test_loop_gain_with_too_few_samples_a_period_fails(binary):
     with pytest.raises(MeasureError, match="samples a period"):
-        verilator.loop_gain(binary, parameters("model_one_pole.txt"), 250e3, samples=8)
+        verilator.loop_gain(binary, model(), 250e3, samples=8)
 
 
 # TESTBENCH RECORDS
@@ -196,9 +264,9 @@ def test_loop_gain_with_too_few_samples_a_period_fails(binary):
 def test_loop_record_and_injection(binary, tmp_path):
     frequency, settle, amplitude = 250e3, 10e-6, 2e-3
     samples = tmp_path / "samples.txt"
-    result = run_binary(binary, f"+adfbamp_params={CASES / 'model_one_pole.txt'}", "+mode=loop",
-                        f"+freq={frequency}", f"+settle={settle}", f"+amp={amplitude}",
-                        "+periods=3", "+runin=2", f"+samples={samples}")
+    result = run_binary(binary, *model_args(), "+mode=loop", f"+freq={frequency}",
+                        f"+settle={settle}", f"+amp={amplitude}", "+periods=3", "+runin=2",
+                        f"+samples={samples}")
     assert result.returncode == 0, result.stdout + result.stderr
     data = np.loadtxt(samples, skiprows=1)
     time, inn, out = data[:, 0], data[:, 2], data[:, 3]
@@ -212,7 +280,7 @@ def test_loop_record_and_injection(binary, tmp_path):
 
 def test_pwl_input_follows_its_points(binary):
     points = [(2e-6, 0.8), (12e-6, 1.0)]
-    time, inp, _ = verilator.pwl_run(binary, parameters("model_one_pole.txt"), points, 20e-6, every=5)
+    time, inp, _ = verilator.pwl_run(binary, model(), points, 20e-6, every=5)
     assert np.allclose(np.diff(time), 5e-9, rtol=1e-6)
     assert inp[np.searchsorted(time, 1e-6)] == pytest.approx(0.8)
     assert inp[np.searchsorted(time, 7e-6)] == pytest.approx(0.9)
@@ -231,73 +299,159 @@ def slope(time, out, start, low, high):
     return np.polyfit(time[held], out[held], 1)[0]
 
 
-@pytest.mark.parametrize("name", ["model_slew.txt", "model_slew_swapped.txt"])
-def test_slew_rates(binary, name):
-    values = parameters(name)
+# Stage 3 made an integrator that crosses at 1.6 MHz into 1 nF behind a gain of 100 with its
+# pole at 16 MHz, so that v2 reaches a rail and stage 3's current limits both edges
+SLEW_CHAIN = {"g_v1": 1e-7, "c_v1": 1e-15, "gm2": 1e-3, "gm3": 1e-4, "g_out": 1e-9}
+
+
+@pytest.mark.parametrize("isink, irise", [(20e-6, 50e-6), (50e-6, 20e-6)],
+                         ids=["sink_weaker", "sink_stronger"])
+def test_slew_rates(binary, isink, irise):
+    cload = 1e-9
+    chosen = model(cload=cload, light=dict(SLEW_CHAIN, isink=isink, irise=irise))
     points = np.loadtxt(CASES / "model_slew.pwl")
-    time, inp, out = verilator.pwl_run(binary, values, points, SLEW_STOP, every=10)
+    time, inp, out = verilator.pwl_run(binary, chosen, points, SLEW_STOP, every=10)
     assert inp[np.searchsorted(time, SLEW_EDGES[0] + 1e-6)] == pytest.approx(0.6)
-    load = values["cload"] + values["cout"]
     falling = slope(time, out, SLEW_EDGES[0], 0.6, 0.9)
     rising = slope(time, out, SLEW_EDGES[1], 0.6, 0.9)
-    assert falling == pytest.approx(-values["isink"] / load, rel=0.02)
-    assert rising == pytest.approx(values["irise"] / load, rel=0.02)
+    assert falling == pytest.approx(-isink / cload, rel=0.02)
+    assert rising == pytest.approx(irise / cload, rel=0.02)
 
 
-# ilim is raised so that the pair's tanh stays linear at the 9 mV error of a0 = 100.
-@pytest.mark.parametrize("a0, fp1", [(1e5, 2.5), (100, 2.5e3)])
-def test_closed_loop_settles_to_its_gain(binary, a0, fp1):
-    values = parameters("model_one_pole.txt", a0=a0, fp1=fp1, ilim=25e-6)
-    time, inp, out = verilator.pwl_run(binary, values, [(0, 0.9)], 100e-6, every=10)
-    final = 0.9 * a0 / (1 + a0)
-    settle_time(time, out, 50e-6, time[-1], final, 0.02e-3, "closed loop")
+# The chain's DC loop gain is 100, so out moves by 100/101 of a step on inp.
+def test_closed_loop_settles_to_its_gain(binary):
+    time, inp, out = verilator.pwl_run(binary, model(), [(0, 0.9), (5e-6, 0.9), (6e-6, 1.0)],
+                                       60e-6, every=10)
+    final = 0.9 + 0.1 * 100 / 101
+    settle_time(time, out, 30e-6, time[-1], final, 0.02e-3, "closed loop")
     assert abs(out[-1] - final) < 0.02e-3
-    if a0 >= 1e5:
-        assert abs(out[-1] - 0.9) < 0.1e-3
-    else:
-        assert abs(out[-1] - 0.9) > 8e-3
+    assert abs(out[-1] - 1.0) > 0.9e-3
 
 
-def test_output_starts_from_zero(binary):
-    time, _, out = verilator.pwl_run(binary, parameters("model_one_pole.txt"), [(0, 0.9)], 2e-6,
-                                     every=1)
+def test_output_starts_at_its_operating_point(binary):
+    time, _, out = verilator.pwl_run(binary, model(), [(0, 0.9)], 2e-6, every=1)
     assert time[0] == pytest.approx(1e-9, rel=1e-6, abs=0)
-    assert 0 <= out[0] < 1e-3
-    assert np.all(np.diff(out) >= 0)
+    assert np.allclose(out, 0.9, rtol=0, atol=1e-9)
 
 
-# PARAMETER FILE
+def test_range_change_keeps_out_continuous(binary):
+    chosen = model(CIRCUIT, 330e-12)
+    time, _, out = verilator.pwl_run(binary, chosen, [(0, 0.9)], 60e-6, every=1, heavy_rise=20e-6,
+                                     heavy_fall=40e-6)
+    light = parameters(CIRCUIT["light"])["op_out"]
+    heavy = parameters(CIRCUIT["heavy"])["op_out"]
+    assert abs(np.max(np.abs(np.diff(out)))) < 1e-5
+    assert out[np.searchsorted(time, 19e-6)] == pytest.approx(light, abs=2e-6)
+    assert out[np.searchsorted(time, 39e-6)] == pytest.approx(heavy, abs=2e-6)
+    assert out[-1] == pytest.approx(light, abs=2e-6)
 
-@pytest.mark.parametrize("name", sorted(path.name for path in CASES.glob("model_bad_*.txt")))
-def test_bad_parameter_file_stops_the_model(binary, tmp_path, name):
-    result = run_binary(binary, f"+adfbamp_params={CASES / name}", "+mode=pwl",
-                        f"+pwl={CASES / 'model_slew.pwl'}", "+stop=1e-6",
-                        f"+samples={tmp_path / 'samples.txt'}")
+
+# PARAMETER FILES
+
+def rewritten(tmp_path, source, change):
+    """A copy of a parameter file with one line replaced, added or removed."""
+    lines = Path(source).read_text().splitlines()
+    key, text = change
+    kept = [line for line in lines if line.split()[:1] != [key]] if text is None else lines
+    if text is not None:
+        matches = [k for k, line in enumerate(lines) if line.split()[:1] == [key]]
+        if matches:
+            kept[matches[0]] = text
+        else:
+            kept.append(text)
+    path = tmp_path / f"bad_{Path(source).name}"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (("gm2", None), "has no gm2"),
+    (("gm2", "gm2 3e-05 1"), "expected 'key value'"),
+    (("gm2", "gm2 3e-05x"), "is not a number"),
+    (("gm2", "gm2 3e-05e3"), "is not a number"),
+    (("gm2", "gm2 inf"), "is not a number"),
+    (("gm2", "gm2 0"), "must be positive"),
+    (("gm2", "gm2 -3e-05"), "must be positive"),
+    (("c_v2", "c_v2 -1e-15"), "must not be negative"),
+    (("tau1p", "tau1p 0"), "mirror's lags must be positive"),
+    (("gm4", "gm4 1e-05"), "unknown key gm4"),
+    (("vin", "gm2 1e-04"), "gm2 given twice"),
+], ids=["missing", "three_words", "garbled", "second_exponent", "infinite", "zero", "negative",
+        "negative_capacitance", "no_mirror_lag", "unknown", "repeated"])
+def test_bad_parameter_file_stops_the_model(binary, tmp_path, change, message):
+    bad = rewritten(tmp_path, CHAIN["light"], change)
+    result = run_binary(binary, *model_args(light=bad), *pwl_args(tmp_path))
     assert result.returncode != 0
-    assert "adfbamp:" in result.stdout + result.stderr
+    assert message in result.stdout + result.stderr
 
 
-def test_missing_parameter_file_stops_the_model(binary, tmp_path):
-    result = run_binary(binary, f"+adfbamp_params={tmp_path / 'none.txt'}", "+mode=pwl",
-                        f"+pwl={CASES / 'model_slew.pwl'}", "+stop=1e-6",
-                        f"+samples={tmp_path / 'samples.txt'}")
+def test_empty_parameter_file_stops_the_model(binary, tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("# nothing\n")
+    result = run_binary(binary, *model_args(heavy=empty), *pwl_args(tmp_path))
+    assert result.returncode != 0
+    assert "has no heavy" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("light, heavy, message", [
+    (CHAIN["heavy"], CHAIN["heavy"], "holds the heavy range's parameters, given for the light range"),
+    (CHAIN["light"], CHAIN["light"], "holds the light range's parameters, given for the heavy range"),
+], ids=["heavy_file_as_light", "light_file_as_heavy"])
+def test_parameter_file_of_the_other_range_stops_the_model(binary, tmp_path, light, heavy, message):
+    result = run_binary(binary, *model_args(light=light, heavy=heavy), *pwl_args(tmp_path))
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("missing", ["light", "heavy"])
+def test_missing_range_file_stops_the_model(binary, tmp_path, missing):
+    files = {"light": CHAIN["light"], "heavy": CHAIN["heavy"], missing: tmp_path / "none.txt"}
+    result = run_binary(binary, *model_args(**files), *pwl_args(tmp_path))
     assert result.returncode != 0
     assert "cannot open parameter file" in result.stdout + result.stderr
-
-
-def test_missing_parameter_plusarg_stops_the_model(binary, tmp_path):
-    result = run_binary(binary, "+mode=pwl", f"+pwl={CASES / 'model_slew.pwl'}", "+stop=1e-6",
-                        f"+samples={tmp_path / 'samples.txt'}")
+    absent = {"light": CHAIN["light"], "heavy": CHAIN["heavy"], missing: None}
+    result = run_binary(binary, *model_args(**absent), *pwl_args(tmp_path))
     assert result.returncode != 0
-    assert "+adfbamp_params" in result.stdout + result.stderr
+    assert f"no +adfbamp_{missing}=PATH" in result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("change", [{"a0": 1.01}, {"q": 49.0}, {"fz": 10e3}],
-                         ids=["a0_above_1", "q_under_50", "zero_below_the_pair"])
-def test_parameters_inside_their_range_run(binary, change):
-    time, _, _ = verilator.pwl_run(binary, parameters("model_one_pole.txt", **change),
-                                   [(0, 0.9)], 1e-6)
+def test_missing_range_file_of_a_corner_fails(tmp_path):
+    (tmp_path / "tt_light.txt").write_text(CHAIN["light"].read_text())
+    with pytest.raises(verilator.ModelError, match="tt_heavy.txt"):
+        verilator.corner_files(tmp_path, "tt")
+    (tmp_path / "tt_heavy.txt").write_text(CHAIN["heavy"].read_text())
+    assert set(verilator.corner_files(tmp_path, "tt")) == {"light", "heavy"}
+
+
+def test_files_of_different_supplies_stop_the_model(binary, tmp_path):
+    other = rewritten(tmp_path, CHAIN["heavy"], ("vdd", "vdd 1.62"))
+    result = run_binary(binary, *model_args(heavy=other), *pwl_args(tmp_path))
+    assert result.returncode != 0
+    assert "different supplies" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("cload", ["79e-12", "50e-12", "1.01e-9", "1e-8", "-1e-10", "100p"])
+def test_load_outside_the_ranges_is_refused(binary, tmp_path, cload):
+    result = run_binary(binary, *model_args(cload=cload), *pwl_args(tmp_path))
+    assert result.returncode != 0
+    text = result.stdout + result.stderr
+    assert "outside 80 pF to 1 nF" in text or "is not a number" in text
+
+
+@pytest.mark.parametrize("cload", [80e-12, 1e-9])
+def test_loads_at_the_ends_run(binary, cload):
+    time, _, _ = verilator.pwl_run(binary, model(cload=cload), [(0, 0.9)], 1e-6)
     assert time[-1] == pytest.approx(1e-6)
+
+
+def test_default_load_is_the_parameter(binary, tmp_path):
+    result = run_binary(binary, *model_args(cload=None), *pwl_args(tmp_path))
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_model_without_its_files_fails_in_python(tmp_path):
+    with pytest.raises(verilator.ModelError, match="needs heavy"):
+        verilator.model_plusargs({"light": CHAIN["light"], "cload": 1e-10}, tmp_path)
 
 
 # TESTBENCH PLUSARGS
@@ -314,19 +468,21 @@ def test_parameters_inside_their_range_run(binary, change):
     ["+mode=pwl", "+pwl=PWL/model_bad_short_line.pwl", "+stop=30e-6"],
     ["+mode=pwl", "+pwl=PWL/none.pwl", "+stop=30e-6"],
     ["+mode=pwl", "+pwl=PWL/model_slew.pwl"],
+    ["+mode=pwl", "+pwl=PWL/model_slew.pwl", "+stop=1e-6", "+heavy=2"],
+    ["+mode=pwl", "+pwl=PWL/model_slew.pwl", "+stop=1e-6", "+heavy_rise=2e-6", "+heavy_fall=1e-6"],
 ], ids=["no_mode", "unknown_mode", "no_freq", "garbled_freq", "fractional_periods",
-        "negative_freq", "no_pwl", "decreasing_times", "short_line", "missing_pwl", "no_stop"])
+        "negative_freq", "no_pwl", "decreasing_times", "short_line", "missing_pwl", "no_stop",
+        "heavy_not_a_level", "heavy_falls_before_it_rises"])
 def test_bad_testbench_plusargs_stop_it(binary, tmp_path, plusargs):
     plusargs = [text.replace("PWL", str(CASES)) for text in plusargs]
-    result = run_binary(binary, f"+adfbamp_params={CASES / 'model_one_pole.txt'}",
-                        f"+samples={tmp_path / 'samples.txt'}", *plusargs)
+    result = run_binary(binary, *model_args(), f"+samples={tmp_path / 'samples.txt'}", *plusargs)
     assert result.returncode != 0
     assert "tb_adfbamp:" in result.stdout + result.stderr
 
 
 def test_missing_samples_plusarg_stops_the_testbench(binary):
-    result = run_binary(binary, f"+adfbamp_params={CASES / 'model_one_pole.txt'}", "+mode=pwl",
-                        f"+pwl={CASES / 'model_slew.pwl'}", "+stop=1e-6")
+    result = run_binary(binary, *model_args(), "+mode=pwl", f"+pwl={CASES / 'model_slew.pwl'}",
+                        "+stop=1e-6")
     assert result.returncode != 0
     assert "+samples" in result.stdout + result.stderr
 
@@ -335,8 +491,9 @@ def test_missing_samples_plusarg_stops_the_testbench(binary):
 
 def test_build_failure_raises_with_the_log(tmp_path, monkeypatch):
     broken = tmp_path / "adfbamp.sv"
-    broken.write_text("module adfbamp (input real inp, input real inn, output real out);\n"
-                      "  localparam real STEP = 1e-9;\n  assign out = ;\nendmodule\n")
+    broken.write_text("module adfbamp (input real inp, input real inn, input logic heavy,\n"
+                      "  output real out);\n  localparam real STEP = 1e-9;\n  assign out = ;\n"
+                      "endmodule\n")
     monkeypatch.setattr(verilator, "MODEL", broken)
     with pytest.raises(verilator.ModelError, match="%Error"):
         verilator.build(tmp_path / "build")

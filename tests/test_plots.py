@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
+from adfbamp_sim import plots
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-
-from adfbamp_sim import plots
 
 
 def place(runs, bench, corner, cload, case, name=None, other=None):

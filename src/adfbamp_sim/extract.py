@@ -36,28 +36,27 @@ OUTPUT_STAGE = "adfbamp_stage3"
 SWEEP = (1e-3, 1e9)
 POINTS = 20
 
-# The model's pair is fitted from a fifth to three times the crossing, and placed
-# at most 30 times above it (10 MHz, well inside the model's 1 ns step)
-FIT_BAND = (5, 3)
-FIT_PAIR = 30
-FIT_Q = (0.1, 5)
+# The named network must cross within this of the measured one at every load of
+# both ranges, or the reduction has dropped a term that matters
+LOADS = (80e-12, 100e-12, 120e-12, 220e-12, 330e-12, 680e-12, 1e-9)
+AGREEMENT = 0.03
 
-# Physical ranges, to refuse a garbled extraction
+# Physical ranges, to refuse a garbled extraction (S, F, s, A, V)
+CONDUCTANCE = (1e-12, 1e-2)
+CAPACITANCE = (0.0, 2e-11)
+LAG = (-1e-6, 1e-6)
+LEVEL = (0.0, 2.5)
 RANGES = {
-    "a0": (1e2, 1e9),
-    "fp1": (1e-3, 1e4),
-    "f0": (1e4, 1e8),
-    "q": (0.05, 50),
-    "fz": (1e4, 1e12),
-    "tau_ff": (1e-9, 1e-4),
-    "gm1": (1e-8, 1e-3),
-    "ilim": (1e-9, 1e-4),
-    "vsf": (0.02, 0.5),
-    "isink": (1e-7, 1e-2),
-    "irise": (1e-7, 1e-1),
-    "cload": (1e-13, 1e-8),
-    "cout": (0, 1e-10),
-    "vdd": (1.0, 2.5),
+    "heavy": (0, 1), "vdd": (1.0, 2.5), "vin": LEVEL,
+    "op_v1": LEVEL, "op_v2": LEVEL, "op_out": LEVEL, "op_vf": LEVEL, "op_nr": LEVEL,
+    "gm1": (1e-8, 1e-3), "tau1p": LAG, "tau1n": LAG, "ilim": (1e-9, 1e-4), "vsf": (0.02, 0.5),
+    "g_v1": CONDUCTANCE, "c_v1": CAPACITANCE, "cc": (1e-14, 1e-11),
+    "gm2": (1e-7, 1e-2), "tau2": LAG, "cgd2": CAPACITANCE, "g_v2": CONDUCTANCE,
+    "c_v2": CAPACITANCE,
+    "gm3": (1e-6, 1e-1), "tau3": LAG, "cgd3": CAPACITANCE, "g_out": CONDUCTANCE,
+    "c_out": CAPACITANCE, "isink": (1e-7, 1e-2), "irise": (1e-7, 1e-1),
+    "ga_p": (1e-8, 1e-2), "ga_n": (1e-8, 1e-2), "gb": (1e-9, 1e-2), "g_nr": CONDUCTANCE,
+    "c_nr": CAPACITANCE, "gf": (1e-8, 1e-2), "g_vf": CONDUCTANCE, "c_vf": CAPACITANCE,
 }
 KEYS = list(RANGES)
 
@@ -315,12 +314,7 @@ def responses(net):
     return -through_inn, through_inp
 
 
-# REDUCTION TO THE MODEL
-
-def model_gain(frequency, a0, fp1, f0, q, fz):
-    jf = 1j * np.asarray(frequency)
-    return a0 * (1 - jf / fz) / ((1 + jf / fp1) * (1 + jf / (q * f0) + (jf / f0) ** 2))
-
+# CROSSING
 
 def log_crossing(frequency, magnitude, level, label):
     """First frequency at which magnitude falls through level, interpolated in log-log."""
@@ -333,103 +327,18 @@ def log_crossing(frequency, magnitude, level, label):
     return float(10 ** (x[0] + (math.log10(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
 
 
-def fit_error(frequency, target, a0, fp1, f0, q, fz):
-    """Log error of the model against the network: nepers and radians."""
-    ratio = model_gain(frequency, a0, fp1, f0, q, fz) / target
-    return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
-
-
-def refine(residual, point, low, high, iterations=100):
-    """Levenberg-Marquardt on a residual vector, with a numerical Jacobian, kept in a box."""
-    damping = 1e-3
-    error = residual(point)
-    cost = float(error @ error)
-    for _ in range(iterations):
-        jacobian = np.empty((error.size, point.size))
-        for axis in range(point.size):
-            shifted = point.copy()
-            shifted[axis] += 1e-6
-            jacobian[:, axis] = (residual(shifted) - error) / 1e-6
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ error
-        while True:
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
-            trial = np.clip(point + step, low, high)
-            trial_error = residual(trial)
-            trial_cost = float(trial_error @ trial_error)
-            if trial_cost < cost:
-                point, error, cost = trial, trial_error, trial_cost
-                damping = max(damping / 3, 1e-9)
-                break
-            damping *= 4
-            if damping > 1e9:
-                return point
-        if np.max(np.abs(trial - point)) < 1e-9:
-            break
-    return point
-
-
-def reduce(frequency, gain, fz):
-    """DC gain and dominant pole of T, and its pair fitted around the crossing."""
+def crossing(frequency, gain, label):
+    """Unity-gain frequency of T and its phase margin, in Hz and degrees."""
     if abs(np.angle(gain[0], deg=True)) > 5:
-        raise ExtractError(f"T at {frequency[0]:.3g} Hz has a phase of "
-                           f"{np.angle(gain[0], deg=True):.1f} deg, so the sweep starts above DC")
-    a0 = float(gain[0].real)
-    if a0 <= 1:
-        raise ExtractError(f"the DC loop gain is {a0:.3g}: the main path's sign is swapped "
-                           "or the buffer has no gain")
-    magnitude = np.abs(gain)
-    fp1 = log_crossing(frequency, magnitude, a0 / math.sqrt(2), "dominant pole")
-    ugb = log_crossing(frequency, magnitude, 1.0, "unity-gain frequency")
-    if ugb < 100 * fp1:
-        raise ExtractError(f"the dominant pole ({fp1:.3g} Hz) is not below the crossing "
-                           f"({ugb:.3g} Hz) by two decades")
-
-    band = (frequency >= ugb / FIT_BAND[0]) & (frequency <= ugb * FIT_BAND[1])
-    if np.count_nonzero(band) < 8:
-        raise ExtractError("fewer than 8 sweep points around the crossing")
-    f, target = frequency[band], gain[band]
-
-    # Coarse grid, then a least-squares fit of the logarithms inside the same box. A
-    # pair that the band cannot resolve runs to the box's edge and stays a single pole.
-    low = np.log([ugb, FIT_Q[0]])
-    high = np.log([ugb * FIT_PAIR, FIT_Q[1]])
-    grids = np.meshgrid(np.exp(np.linspace(low[0], high[0], 121)),
-                        np.exp(np.linspace(low[1], high[1], 81)), indexing="ij")
-    f0s, qs = (grid.reshape(-1, 1) for grid in grids)
-    jf = 1j * f[None, :]
-    ratio = (a0 * (1 - jf / fz) / ((1 + jf / fp1) * (1 + jf / (qs * f0s) + (jf / f0s) ** 2))
-             / target[None, :])
-    cost = np.sum(np.log(np.abs(ratio)) ** 2 + np.angle(ratio) ** 2, axis=1)
-    best = int(np.argmin(cost))
-    point = np.log(np.array([f0s[best, 0], qs[best, 0]]))
-    point = refine(lambda p: fit_error(f, target, a0, fp1, *np.exp(p), fz), point, low, high)
-    f0, q = (float(v) for v in np.exp(point))
-
-    error = fit_error(f, target, a0, fp1, f0, q, fz)
-    half = error.size // 2
-    return {"a0": a0, "fp1": fp1, "f0": f0, "q": q, "fz": fz, "ugb": ugb,
-            "fit_db": float(np.max(np.abs(error[:half])) * 20 / math.log(10)),
-            "fit_deg": float(np.degrees(np.max(np.abs(error[half:])))),
-            "band": (float(f[0]), float(f[-1]))}
+        raise ExtractError(f"{label}: T at {frequency[0]:.3g} Hz has a phase of "
+                           f"{np.angle(gain[0], deg=True):.1f} deg, so the main path's sign is "
+                           "swapped or the sweep starts above DC")
+    unity = log_crossing(frequency, np.abs(gain), 1.0, label)
+    phase = np.interp(math.log(unity), np.log(frequency), np.unwrap(np.angle(gain)))
+    return unity, 180 + math.degrees(phase)
 
 
-def feedthrough_zero(frequency, stages, capacitors):
-    """Lowest right-half-plane zero, gm over the gate-drain capacitance of stage 2 or 3."""
-    k = int(np.argmin(np.abs(np.log(frequency / 1e3))))
-    omega = 2 * math.pi * frequency[k]
-    zeros = []
-    for cell, gate, drain in (("adfbamp_stage2", "v1", "v2"), ("adfbamp_stage3", "v2", "out")):
-        y = stages[cell]["y"][(drain, gate)]
-        across = -y[k].imag / omega + sum(value for first, second, value in capacitors
-                                          if {first, second} == {gate, drain})
-        if across <= 0:
-            raise ExtractError(f"{cell} shows no capacitance from {gate} to {drain}")
-        zeros.append(y[0].real / (2 * math.pi * across))
-    return min(zeros)
-
-
-# PARAMETERS
+# SIGNS
 
 def through_nr(y, row, column):
     """Admittance from column to row of the feedback block with its node nr left free."""
@@ -458,52 +367,143 @@ def check_signs(stages):
                                f"sense is {value:.3g} S: the path's sign is swapped")
 
 
-def parameters(measured, capacitors, cload, vdd):
+# NAMED ELEMENTS
+# Each stage's admittances reduce to conductances at DC and capacitances read near
+# 1 kHz, below every internal pole. A transadmittance that lags is gm (1 - s tau)
+# there, so its capacitive part beyond the coupling capacitor gives tau. Stage 1's
+# lag is its mirror's pole, which carries half of the pair's current, at 1/(2 tau).
+
+COUPLINGS = {"cc": ("v1", "vf"), "cgd2": ("v1", "v2"), "cgd3": ("v2", "out")}
+
+
+def elements(measured, capacitors):
+    """The model's network, named, from the stages' admittances and the wire capacitors."""
     frequency, stages = measured["frequency"], measured["stages"]
     check_signs(stages)
-    net = network(frequency, stages, capacitors, cload)
-    gain, through_inp = responses(net)
-    reduced = reduce(frequency, gain, feedthrough_zero(frequency, stages, capacitors))
-
-    # Feedforward: out/inp = T (1 + s tau_ff), read at the crossing
-    k = int(np.argmin(np.abs(np.log(frequency / reduced["ugb"]))))
-    ratio = through_inp[k] / gain[k] - 1
-    tau = float(ratio.imag / (2 * math.pi * frequency[k]))
-
-    gm1 = float(stages["adfbamp_stage1"]["y"][("v1", "inn")][0].real)
-    ilim = float(stages["adfbamp_stage1"]["dc"]["vss"])
-    # Capacitances at the sweep point nearest 1 kHz, below every internal pole
     c = int(np.argmin(np.abs(np.log(frequency / 1e3))))
     omega = 2 * math.pi * frequency[c]
-    matrix, _ = net
-    out = NODES.index("out")
-    values = {
-        "a0": reduced["a0"], "fp1": reduced["fp1"], "f0": reduced["f0"], "q": reduced["q"],
-        "fz": reduced["fz"], "tau_ff": tau, "gm1": gm1, "ilim": ilim,
-        # The block's pair is the input pair's device in weak inversion, so it
-        # switches at the same differential voltage.
-        "vsf": ilim / gm1,
-        "isink": float(measured["slew_sink"]), "irise": float(measured["slew_rise"]),
-        "cload": cload, "cout": float(matrix[c, out, out].imag / omega) - cload, "vdd": vdd,
-    }
-    yf = stages["adfbamp_fb"]["y"]
-    g_vf = through_nr(yf, "vf", "vf")[0].real
-    notes = {
-        "a": through_nr(yf, "vf", "out")[0].real / g_vf,
-        "b": -through_nr(yf, "vf", "v2")[0].real / g_vf,
-        "cc": -yf[("vf", "v1")][c].imag / omega,
-        "gm2": stages["adfbamp_stage2"]["y"][("v2", "v1")][0].real,
-        "gm3": stages["adfbamp_stage3"]["y"][("out", "v2")][0].real,
-        "ugb": reduced["ugb"], "fit_db": reduced["fit_db"], "fit_deg": reduced["fit_deg"],
-        "band": reduced["band"], "tau_residue": float(ratio.real),
-        "pm": 180 + float(np.degrees(np.angle(gain[k]))),
-    }
+
+    def g(cell, row, column):
+        return float(stages[cell]["y"][(row, column)][0].real)
+
+    def cap(cell, row, column):
+        return float(stages[cell]["y"][(row, column)][c].imag / omega)
+
+    # Wire capacitors: between two coupled nodes, or else to AC ground at each node
+    wire = {name: 0.0 for name in COUPLINGS}
+    grounded = {node: 0.0 for node in NODES}
+    for first, second, value in capacitors:
+        pair = {first, second}
+        coupled = [name for name, nodes in COUPLINGS.items() if pair == set(nodes)]
+        if coupled:
+            wire[coupled[0]] += value
+            continue
+        for node in pair & set(NODES):
+            grounded[node] += value
+
+    e = {}
+    e["gm1"] = g("adfbamp_stage1", "v1", "inn")
+    e["tau1p"] = cap("adfbamp_stage1", "v1", "inp") / e["gm1"]
+    e["tau1n"] = -cap("adfbamp_stage1", "v1", "inn") / e["gm1"]
+    e["cc"] = -cap("adfbamp_fb", "vf", "v1") + wire["cc"]
+    e["cgd2"] = -cap("adfbamp_stage2", "v1", "v2") + wire["cgd2"]
+    e["gm2"] = g("adfbamp_stage2", "v2", "v1")
+    e["tau2"] = (-cap("adfbamp_stage2", "v2", "v1") - e["cgd2"] + wire["cgd2"]) / e["gm2"]
+    e["cgd3"] = -cap("adfbamp_stage3", "v2", "out") + wire["cgd3"]
+    # M8's gm and the class-AB sink's together, with the lag of the sink's control
+    e["gm3"] = g("adfbamp_stage3", "out", "v2")
+    e["tau3"] = (-cap("adfbamp_stage3", "out", "v2") - e["cgd3"] + wire["cgd3"]) / e["gm3"]
+    e["ga_p"] = g("adfbamp_fb", "nr", "inp")
+    e["ga_n"] = -g("adfbamp_fb", "nr", "out")
+    e["gb"] = g("adfbamp_fb", "nr", "v2")
+    e["gf"] = g("adfbamp_fb", "vf", "nr")
+
+    # Each node's own conductance and capacitance to AC ground, its couplings aside
     for node in NODES:
-        n = NODES.index(node)
-        notes[f"g_{node}"] = matrix[0, n, n].real
-        notes[f"c_{node}"] = matrix[c, n, n].imag / omega - (cload if node == "out" else 0)
+        total_g = sum(g(cell, node, node) for cell, stage in stages.items()
+                      if (node, node) in stage["y"])
+        total_c = sum(cap(cell, node, node) for cell, stage in stages.items()
+                      if (node, node) in stage["y"])
+        total_c += grounded[node] + sum(wire[name] for name, nodes in COUPLINGS.items()
+                                        if node in nodes)
+        total_c -= sum(e[name] for name, nodes in COUPLINGS.items() if node in nodes)
+        e[f"g_{node}"] = total_g
+        e[f"c_{node}"] = total_c
+
+    e["ilim"] = float(stages["adfbamp_stage1"]["dc"]["vss"])
+    # The block's pair is the input pair's device in weak inversion, so it
+    # switches at the same differential voltage.
+    e["vsf"] = e["ilim"] / e["gm1"]
+    e["isink"] = float(measured["slew_sink"])
+    e["irise"] = float(measured["slew_rise"])
+    return e
+
+
+def pair(s, tau):
+    """Half of each input's current reaches v1 directly and half through the mirror's pole."""
+    return 0.5 * (1 + 1 / (1 + 2 * s * tau))
+
+
+def named_network(e, frequency, cload):
+    """Admittance matrices over NODES of the named network, and its input columns."""
+    index = {node: k for k, node in enumerate(NODES)}
+    s = 2j * math.pi * np.asarray(frequency)
+    matrix = np.zeros((s.size, len(NODES), len(NODES)), dtype=complex)
+    inputs = {name: np.zeros((s.size, len(NODES)), dtype=complex) for name in INPUTS}
+
+    def add(row, column, value):
+        if column in index:
+            matrix[:, index[row], index[column]] += value
+        else:
+            inputs[column][:, index[row]] += value
+
+    for node in NODES:
+        add(node, node, e[f"g_{node}"] + s * e[f"c_{node}"])
+    for name, (first, second) in COUPLINGS.items():
+        add(first, first, s * e[name])
+        add(second, second, s * e[name])
+        add(first, second, -s * e[name])
+        add(second, first, -s * e[name])
+    add("out", "out", s * cload)
+    add("v1", "inp", -e["gm1"] * pair(s, e["tau1p"]))
+    add("v1", "inn", e["gm1"] * pair(s, e["tau1n"]))
+    add("v2", "v1", e["gm2"] * (1 - s * e["tau2"]))
+    add("out", "v2", e["gm3"] * (1 - s * e["tau3"]))
+    add("nr", "inp", e["ga_p"])
+    add("nr", "out", -e["ga_n"])
+    add("nr", "v2", e["gb"])
+    add("vf", "nr", e["gf"])
+    return matrix, inputs
+
+
+def agreement(measured, capacitors, e, loads=LOADS):
+    """Crossing and margin of the measured and the named network at each load."""
+    frequency = measured["frequency"]
+    rows = []
+    for cload in loads:
+        full = crossing(frequency, responses(network(frequency, measured["stages"], capacitors,
+                                                     cload))[0], f"network at {cload:.3g} F")
+        named = crossing(frequency, responses(named_network(e, frequency, cload))[0],
+                         f"named network at {cload:.3g} F")
+        rows.append((cload, *full, *named))
+        if abs(named[0] / full[0] - 1) > AGREEMENT:
+            raise ExtractError(f"the named network crosses at {named[0] / 1e3:.4g} kHz against "
+                               f"the measured {full[0] / 1e3:.4g} kHz at {cload * 1e12:.0f} pF")
+    return rows
+
+
+# PARAMETERS
+
+def parameters(measured, capacitors, op, vdd, heavy):
+    e = elements(measured, capacitors)
+    rows = agreement(measured, capacitors, e)
+    values = dict(e, heavy=heavy, vdd=vdd, vin=op["inp"],
+                  **{f"op_{node}": op[node] for node in NODES})
     check_ranges(values)
-    return values, notes, (frequency, gain)
+    notes = {"agreement": rows,
+             "a": e["ga_n"] * e["gf"] / (e["g_nr"] * e["g_vf"]),
+             "b": e["gb"] * e["gf"] / (e["g_nr"] * e["g_vf"])}
+    return values, notes
 
 
 def check_ranges(values):
@@ -515,30 +515,32 @@ def check_ranges(values):
         if not math.isfinite(value) or not low <= value <= high:
             raise ExtractError(f"{key} = {value:.4g} lies outside its physical range "
                                f"{low:g} to {high:g}")
+    if values["heavy"] not in (0, 1):
+        raise ExtractError(f"heavy = {values['heavy']} must be 0 or 1")
+
+
+RANGE_NAMES = ("light", "heavy")
 
 
 def write_parameters(path, values, notes, corner, source):
-    band = notes["band"]
     lines = ["# adfbamp model parameters, written by model/extract.py; do not edit",
-             f"# corner {corner}, {source}",
-             f"# a {notes['a']:.4g}, b {notes['b']:.4g}, cc {notes['cc'] * 1e15:.4g} fF, "
-             f"gm2 {notes['gm2'] * 1e6:.4g} uS, gm3 {notes['gm3'] * 1e6:.4g} uS",
-             "# node g (S) and c (F): " + ", ".join(
-                 f"{node} {notes[f'g_{node}']:.3g} {notes[f'c_{node}']:.3g}" for node in NODES),
-             f"# network: unity gain at {notes['ugb'] / 1e3:.4g} kHz, phase margin "
-             f"{notes['pm']:.1f} deg",
-             f"# pair and zero fitted from {band[0] / 1e3:.4g} to {band[1] / 1e3:.4g} kHz, "
-             f"worst error {notes['fit_db']:.2f} dB and {notes['fit_deg']:.2f} deg",
-             f"# tau_ff read at the crossing, real residue {notes['tau_residue']:.3g}"]
+             f"# corner {corner}, {RANGE_NAMES[int(values['heavy'])]} range, {source}",
+             f"# block gains a {notes['a']:.4g} and b {notes['b']:.4g}",
+             "# load, measured network against named network: unity gain (kHz), phase margin (deg)"]
+    lines += [f"#   {cload * 1e12:.0f} pF: {full / 1e3:.4g} {full_pm:.1f} against "
+              f"{named / 1e3:.4g} {named_pm:.1f}"
+              for cload, full, full_pm, named, named_pm in notes["agreement"]]
     lines += [f"{key} {values[key]:.9g}" for key in KEYS]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 # COMMAND LINE
 
-def extract(folder, header, netlist, corner, vdd, vin, cload):
+def extract(folder, header, netlist, corner, vdd, vin, heavy):
     if not corner:
         raise ExtractError("no corner given")
+    if heavy not in (0, 1):
+        raise ExtractError(f"heavy = {heavy} must be 0 or 1")
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for label, path in (("corner header", header), ("netlist", netlist)):
         if not path.is_file():
@@ -554,25 +556,26 @@ def extract(folder, header, netlist, corner, vdd, vin, cload):
     source = (f"extracted core, {len(capacitors)} wire capacitors" if capacitors
               else "schematic core, no wire capacitors")
 
-    op = buffer_op(folder, header, netlist, cells, vdd, vin, cload)
+    # The operating point does not depend on the load, so any load of the range serves.
+    op = buffer_op(folder, header, netlist, cells, vdd, vin, 330e-12, heavy)
     measured = stage_admittances(folder, header, netlist, op, vdd)
-    values, notes, loop = parameters(measured, capacitors, cload, vdd)
-    return values, notes, source, loop
+    values, notes = parameters(measured, capacitors, op, vdd, heavy)
+    return values, notes, source
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the adfbamp model's parameters for a corner.")
     parser.add_argument("--out", required=True, help="parameter file to write")
-    parser.add_argument("--cload", type=float, default=100e-12, help="load, F")
+    parser.add_argument("--heavy", type=int, choices=(0, 1), default=0, help="load range")
     parser.add_argument("--vin", type=float, default=0.9, help="input level, V")
     args = parser.parse_args(argv)
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         corner = environment("SIGNOFF_CORNER")
         vdd = float(environment("SIGNOFF_VDD"))
-        values, notes, source, _ = extract(folder, environment("SIGNOFF_HEADER"),
+        values, notes, source = extract(folder, environment("SIGNOFF_HEADER"),
                                         environment("SIGNOFF_NETLIST"), corner, vdd,
-                                        args.vin, args.cload)
+                                        args.vin, args.heavy)
         write_parameters(args.out, values, notes, corner, source)
     except (SpiceError, ValueError) as error:
         print(f"extract.py: {error}", file=sys.stderr)

@@ -64,10 +64,13 @@ def build(folder):
 
 # RUNS
 
-def parameter_file(params, folder):
+RANGES = ("light", "heavy")
+
+
+def parameter_file(params, folder, name="params"):
     """A path is used as it is; a mapping is written out as a parameter file."""
     if isinstance(params, Mapping):
-        path = Path(folder).resolve() / "params.txt"
+        path = Path(folder).resolve() / f"{name}.txt"
         path.write_text("".join(f"{key} {float(value)!r}\n" for key, value in params.items()))
         return path
     path = Path(params)
@@ -76,11 +79,29 @@ def parameter_file(params, folder):
     return path.resolve()
 
 
-def simulate(binary, params, folder, options):
+def corner_files(folder, corner):
+    """The parameter files of one corner, one a range, as model/params holds them."""
+    files = {name: Path(folder) / f"{corner}_{name}.txt" for name in RANGES}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise ModelError(f"corner {corner} has no parameter file {', '.join(missing)}")
+    return files
+
+
+def model_plusargs(model, folder):
+    """Plusargs of a model given as {'light': file, 'heavy': file, 'cload': F}."""
+    missing = [key for key in (*RANGES, "cload") if key not in model]
+    if missing:
+        raise ModelError(f"the model needs {', '.join(missing)}")
+    return [*(f"+adfbamp_{name}={parameter_file(model[name], folder, name)}" for name in RANGES),
+            f"+adfbamp_cload={float(model['cload'])!r}"]
+
+
+def simulate(binary, model, folder, options):
     """Run the testbench with its plusargs and return the path of its samples."""
     samples = Path(folder).resolve() / "samples.txt"
     samples.unlink(missing_ok=True)
-    command = [str(Path(binary).resolve()), f"+adfbamp_params={parameter_file(params, folder)}",
+    command = [str(Path(binary).resolve()), *model_plusargs(model, folder),
                f"+samples={samples}", *(f"+{key}={value}" for key, value in options.items())]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_TIMEOUT)
@@ -133,8 +154,8 @@ def loop_from_samples(path, frequency, minimum=MIN_SAMPLES):
     return -out / inn
 
 
-def loop_gain(binary, params, frequency, amp=1e-3, vin=0.9, settle=60e-6, periods=None,
-              runin=None, samples=SAMPLES, folder=None):
+def loop_gain(binary, model, frequency, amp=1e-3, vin=0.9, settle=60e-6, periods=None,
+              runin=None, samples=SAMPLES, heavy=0, folder=None):
     """Loop gain T at frequency, with the loop broken at inn by voltage injection."""
     if not frequency > 0 or not math.isfinite(frequency):
         raise ModelError(f"loop: frequency {frequency} must be positive")
@@ -145,13 +166,13 @@ def loop_gain(binary, params, frequency, amp=1e-3, vin=0.9, settle=60e-6, period
     every = max(1, int(1 / (frequency * model_step() * samples)))
     options = {"mode": "loop", "freq": repr(float(frequency)), "amp": repr(float(amp)),
                "vin": repr(float(vin)), "settle": repr(float(settle)), "periods": int(periods),
-               "runin": int(runin), "every": every}
+               "runin": int(runin), "every": every, "heavy": int(bool(heavy))}
     with scratch(folder) as work:
-        path = simulate(binary, params, work, options)
+        path = simulate(binary, model, work, options)
         return loop_from_samples(path, frequency)
 
 
-def crossing(binary, params, low, high, tolerance=TOLERANCE, **options):
+def crossing(binary, model, low, high, tolerance=TOLERANCE, **options):
     """Unity-gain frequency of T between low and high, with the phase margin in degrees."""
     if not tolerance > 0:
         raise ModelError("crossing: tolerance must be positive")
@@ -160,7 +181,7 @@ def crossing(binary, params, low, high, tolerance=TOLERANCE, **options):
     seen = {}
 
     def gain(frequency):
-        seen[frequency] = loop_gain(binary, params, frequency, **options)
+        seen[frequency] = loop_gain(binary, model, frequency, **options)
         return seen[frequency]
 
     bottom, top = abs(gain(low)), abs(gain(high))
@@ -193,16 +214,24 @@ def phase(gain):
 
 # PIECEWISE-LINEAR RUN
 
-def pwl_run(binary, params, points, stop, every=10, folder=None):
-    """Time, inp and out of a unity-gain run with inp along points (time, value)."""
+def pwl_run(binary, model, points, stop, every=10, heavy=0, heavy_rise=None, heavy_fall=None,
+            folder=None):
+    """Time, inp and out of a unity-gain run with inp along points (time, value).
+
+    heavy is the range at the start; heavy_rise and heavy_fall, in s, change it during the run.
+    """
     points = np.asarray(points, dtype=float)
     if points.ndim != 2 or points.shape[1] != 2 or len(points) == 0:
         raise ModelError("pwl: points must be (time, value) pairs")
     with scratch(folder) as work:
         source = Path(work).resolve() / "input.pwl"
         source.write_text("".join(f"{time!r} {value!r}\n" for time, value in points.tolist()))
-        path = simulate(binary, params, work, {"mode": "pwl", "pwl": source,
-                                               "stop": repr(float(stop)), "every": int(every)})
+        options = {"mode": "pwl", "pwl": source, "stop": repr(float(stop)), "every": int(every),
+                   "heavy": int(bool(heavy))}
+        for name, at in (("heavy_rise", heavy_rise), ("heavy_fall", heavy_fall)):
+            if at is not None:
+                options[name] = repr(float(at))
+        path = simulate(binary, model, work, options)
         data = read_table(path, "t", real=["inp", "out"])
     return data["t"], data["inp"], data["out"]
 
@@ -218,37 +247,40 @@ def main(argv=None):
 
     kinds.add_parser("build", help="compile the model and its testbench")
 
-    loop = kinds.add_parser("loop", help="loop gain at one frequency")
-    loop.add_argument("params", help="parameter file")
-    loop.add_argument("--freq", type=float, required=True, help="frequency, Hz")
-
-    unity = kinds.add_parser("crossing", help="unity-gain frequency and phase margin")
-    unity.add_argument("params", help="parameter file")
-    unity.add_argument("--low", type=float, required=True, help="bottom of the bracket, Hz")
-    unity.add_argument("--high", type=float, required=True, help="top of the bracket, Hz")
-
-    pwl = kinds.add_parser("pwl", help="unity-gain run from a piecewise-linear input")
-    pwl.add_argument("params", help="parameter file")
-    pwl.add_argument("--pwl", required=True, help="file of 'time value' lines")
-    pwl.add_argument("--stop", type=float, required=True, help="end of the run, s")
-    pwl.add_argument("--every", type=int, default=10, help="steps between samples")
+    runs = {}
+    runs["loop"] = kinds.add_parser("loop", help="loop gain at one frequency")
+    runs["loop"].add_argument("--freq", type=float, required=True, help="frequency, Hz")
+    runs["crossing"] = kinds.add_parser("crossing", help="unity-gain frequency and phase margin")
+    runs["crossing"].add_argument("--low", type=float, required=True, help="bottom of the bracket, Hz")
+    runs["crossing"].add_argument("--high", type=float, required=True, help="top of the bracket, Hz")
+    runs["pwl"] = kinds.add_parser("pwl", help="unity-gain run from a piecewise-linear input")
+    runs["pwl"].add_argument("--pwl", required=True, help="file of 'time value' lines")
+    runs["pwl"].add_argument("--stop", type=float, required=True, help="end of the run, s")
+    runs["pwl"].add_argument("--every", type=int, default=10, help="steps between samples")
+    for parser in runs.values():
+        parser.add_argument("params", help="folder of parameter files, CORNER_light.txt and CORNER_heavy.txt")
+        parser.add_argument("--corner", required=True, help="corner of the parameter files")
+        parser.add_argument("--cload", type=float, required=True, help="load, F")
+        parser.add_argument("--heavy", type=int, choices=(0, 1), default=0, help="load range")
 
     args = main_parser.parse_args(argv)
     try:
         binary = args.binary or build(args.folder)
         if args.kind == "build":
             print(binary)
-        elif args.kind == "loop":
-            gain = loop_gain(binary, args.params, args.freq)
+            return 0
+        model = dict(corner_files(args.params, args.corner), cload=args.cload)
+        if args.kind == "loop":
+            gain = loop_gain(binary, model, args.freq, heavy=args.heavy)
             print(f"t_db = {20 * math.log10(abs(gain)):.6g}")
             print(f"t_deg = {np.angle(gain, deg=True):.6g}")
         elif args.kind == "crossing":
-            frequency, margin = crossing(binary, args.params, args.low, args.high)
+            frequency, margin = crossing(binary, model, args.low, args.high, heavy=args.heavy)
             print(f"ugb_khz = {frequency / 1e3:.6g}")
             print(f"pm_deg = {margin:.6g}")
         else:
             points = np.loadtxt(args.pwl, ndmin=2)
-            for row in zip(*pwl_run(binary, args.params, points, args.stop, args.every)):
+            for row in zip(*pwl_run(binary, model, points, args.stop, args.every, heavy=args.heavy)):
                 print(" ".join(f"{value:.9e}" for value in row))
     except (MeasureError, OSError, ValueError) as error:
         print(f"verilator.py: {error}", file=sys.stderr)

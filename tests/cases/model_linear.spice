@@ -27,12 +27,14 @@ c3 out 0 200f
 cgd v2 out 50f
 .ends adfbamp_stage3
 
-* vf = a (inp - out) + b v2 with a = 60u 28k and b = 30u 28k
+* The pair and the replica sink from nr, whose mirror sources into vf:
+* vf = a (inp - out) + b v2 with a = 60u 100k 10u 28k and b = 30u 100k 10u 28k
 .subckt adfbamp_fb vdd vss out inp v2 v1 vbn vf nr ramp vmid
-ga 0 vf inp out 60u
-gb 0 vf v2 0 30u
+ga nr 0 inp out 60u
+gb nr 0 v2 0 30u
+rn nr 0 100k
+gf vf 0 nr 0 10u
 rf vf 0 28k
 cf vf 0 1p
 cc v1 vf 850f
-rn nr 0 100k
 .ends adfbamp_fb
