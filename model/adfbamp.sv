@@ -22,11 +22,17 @@ module adfbamp #(
   real cload;
   real vdd[2], vin[2], op[2][N];
   real gm1[2], tau1p[2], tau1n[2], ilim[2], vsf[2];
-  real gm2[2], gm3[2], isink[2], irise[2];
+  real gm2[2], gm3[2], tau3[2], isink[2], irise[2];
+  real gb[2], irep_up[2], irep_down[2];
   real ga_p[2], ga_n[2];
 
   // Network of each range, C/STEP + G with the load, and its inverse
   real conductance[2][N][N], capacitance[2][N][N], inverse[2][N][N];
+
+  // v1's reach either side of its operating point: half as much again as takes stage 3 to its slew
+  // current through the network's own gain. Stage 2's clamps hold v1 so in the circuit, whose own
+  // large-signal gain is higher than the network's.
+  real rise_reach[2], fall_reach[2];
 
   // STATE
   real node[N];  // deviation of each node from its range's operating point, V
@@ -40,7 +46,8 @@ module adfbamp #(
     case (key)
       "heavy", "vdd", "vin", "op_v1", "op_v2", "op_out", "op_vf", "op_nr", "gm1", "tau1p", "tau1n",
       "ilim", "vsf", "g_v1", "c_v1", "cc", "gm2", "tau2", "cgd2", "g_v2", "c_v2", "gm3", "tau3",
-      "cgd3", "g_out", "c_out", "isink", "irise", "ga_p", "ga_n", "gb", "g_nr", "c_nr", "gf",
+      "cgd3", "g_out", "c_out", "isink", "irise", "irep_up", "irep_down", "ga_p", "ga_n", "gb", "g_nr",
+      "c_nr", "gf",
       "g_vf", "c_vf": return 1;
       default: return 0;
     endcase
@@ -93,7 +100,7 @@ module adfbamp #(
   task automatic load(input int r, input string path);
     real values[string];
     string names[N] = '{"v1", "v2", "out", "vf", "nr"};
-    real gm_tau2, gm_tau3;
+    real gm_tau2;
 
     read_values(path, values);
     if (!values.exists("heavy")) $fatal(1, "adfbamp: %s has no heavy", path);
@@ -113,6 +120,8 @@ module adfbamp #(
     gm3[r] = take(path, values, "gm3", 1);
     isink[r] = take(path, values, "isink", 1);
     irise[r] = take(path, values, "irise", 1);
+    irep_up[r] = take(path, values, "irep_up", 1);
+    irep_down[r] = take(path, values, "irep_down", 1);
     ga_p[r] = take(path, values, "ga_p", 1);
     ga_n[r] = take(path, values, "ga_n", 1);
     if (tau1p[r] <= 0.0 || tau1n[r] <= 0.0)
@@ -140,16 +149,18 @@ module adfbamp #(
     conductance[r][V2][V1] += gm2[r];
     capacitance[r][V2][V1] -= gm_tau2;
 
-    // Class-AB control's lag on stage 3's current
-    gm_tau3 = gm3[r] * take(path, values, "tau3", 0);
-    capacitance[r][OUT][V2] -= gm_tau3;
+    // Class-AB control's lag, inside stage 3's limited current
+    tau3[r] = take(path, values, "tau3", 0);
 
     // Feedback block: its pair on out and M8's replica into nr, nr's mirror into vf
+    gb[r] = take(path, values, "gb", 1);
     conductance[r][NR][OUT] -= ga_n[r];
-    conductance[r][NR][V2] += take(path, values, "gb", 1);
+    conductance[r][NR][V2] += gb[r];
     conductance[r][VF][NR] += take(path, values, "gf", 1);
 
     invert(r);
+    rise_reach[r] = 1.5 * irise[r] * conductance[r][V2][V2] / (gm2[r] * gm3[r]);
+    fall_reach[r] = 1.5 * isink[r] * conductance[r][V2][V2] / (gm2[r] * gm3[r]);
   endtask
 
   function automatic real magnitude(input real value);
@@ -199,7 +210,8 @@ module adfbamp #(
   // ONE STEP
   task automatic advance();
     real source[N], free[N], column[N];
-    real error_p, error_n, pair, block, block_limit, excess, current, low, high;
+    real error_p, error_n, pair, block, block_limit, excess, replica, held, current, low, high;
+    real lagged, carried;
     int  r;
 
     r = heavy === 1'b1 ? 1 : 0;
@@ -231,8 +243,16 @@ module adfbamp #(
       source[a] = 0.0;
       for (int b = 0; b < N; b++) source[a] += capacitance[r][a][b] / STEP * node[b];
     end
+    // M8's replica copies M8 down to off and up to the rising clamp, beyond which its
+    // current holds; that share too is taken from the step before.
+    replica = gb[r] * node[V2];
+    held = replica;
+    if (held > irep_up[r]) held = irep_up[r];
+    if (held < -irep_down[r]) held = -irep_down[r];
+
     source[V1] += pair;
     source[NR] -= ga_p[r] * error_p - excess;
+    source[NR] += replica - held;
     for (int a = 0; a < N; a++) begin
       free[a] = 0.0;
       for (int b = 0; b < N; b++) free[a] += inverse[r][a][b] * source[b];
@@ -240,19 +260,24 @@ module adfbamp #(
     end
 
     // STAGE 3 CURRENT
-    // -gm3 v2 solved with the network, then held between the class-AB stage's slew limits.
-    current = -gm3[r] * free[V2] / (1.0 + gm3[r] * column[V2]);
+    // -gm3 (v2 - tau3 v2') solved with the network, then held between the slew currents of the
+    // class-AB stage and its clamps.
+    lagged = 1.0 - tau3[r] / STEP;
+    carried = tau3[r] / STEP * node[V2];
+    current = -gm3[r] * (lagged * free[V2] + carried) / (1.0 + gm3[r] * lagged * column[V2]);
     low = -isink[r];
     high = irise[r];
     if (current > high) current = high;
     if (current < low) current = low;
     for (int a = 0; a < N; a++) node[a] = free[a] + column[a] * current;
 
-    // RAILS
+    // RAILS AND CLAMPS
     for (int a = 0; a < N; a++) begin
       if (op[r][a] + node[a] > vdd[r]) node[a] = vdd[r] - op[r][a];
       if (op[r][a] + node[a] < 0.0) node[a] = -op[r][a];
     end
+    if (node[V1] > rise_reach[r]) node[V1] = rise_reach[r];
+    if (node[V1] < -fall_reach[r]) node[V1] = -fall_reach[r];
     out = op[r][OUT] + node[OUT];
   endtask
 

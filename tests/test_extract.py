@@ -28,11 +28,21 @@ GA, GB, RN, GF, RF, CF, CC = 60e-6, 30e-6, 100e3, 10e-6, 28e3, 1e-12, 850e-15
 CLOAD = 100e-12
 
 
-def linear_stages(tmp_path, text=None):
+# The clamped stages' drive limits, as test_drive_limits_of_the_clamped_stages reads them
+DRIVE = {"irise": 50.024e-6, "isink": 478.4e-6, "v1_high": 1.402589, "v1_low": 1.316,
+         "irep_up": 105.84e-6, "irep_down": 3.2624e-6}
+
+
+def linear_stages(tmp_path, text=None, drive=True):
     netlist = tmp_path / "stages.spice"
     netlist.write_text(text if text is not None else (CASES / "model_linear.spice").read_text())
-    return extract.stage_admittances(tmp_path, CASES / "model_linear_header.spice", netlist,
-                                     LINEAR_OP, 1.8)
+    measured = extract.stage_admittances(tmp_path, CASES / "model_linear_header.spice", netlist,
+                                         LINEAR_OP, 1.8)
+    measured["drive"] = (extract.drive_limits(tmp_path, CASES / "model_linear_header.spice",
+                                              netlist, LINEAR_OP, 1.8, 0.24e-6,
+                                              measured["stages"]["adfbamp_fb"]["dc"]["nr"])
+                         if drive else dict(DRIVE))
+    return measured
 
 
 def expected_loop(frequency, cload=CLOAD):
@@ -72,8 +82,27 @@ def test_linear_stages_read_back(tmp_path):
     assert stages["adfbamp_stage1"]["y"][("v1", "inp")][0].real == near(-GM1, rel=1e-6)
     assert stages["adfbamp_stage2"]["y"][("v2", "v2")][0].real == near(1 / R2, rel=1e-6)
     assert stages["adfbamp_stage1"]["dc"]["vss"] == near(0.24e-6, rel=1e-6)
-    assert measured["slew_sink"] == near(460e-6 * 1.04, rel=1e-6)
-    assert measured["slew_rise"] == near(460e-6 * 0.76, rel=1e-6)
+
+
+def test_drive_limits_of_the_clamped_stages(tmp_path):
+    netlist = tmp_path / "stages.spice"
+    netlist.write_text((CASES / "model_linear.spice").read_text())
+    limits = extract.drive_limits(tmp_path, CASES / "model_linear_header.spice", netlist,
+                                  LINEAR_OP, 1.8, 0.24e-6, -(0.8 / RN + GB * 0.76))
+    assert limits["irise"] == near(50.024e-6, rel=1e-4)
+    # The replica follows v2 either way: 4.288 V with v1 on the anti-windup clamp, 0.6513 V on
+    # the rising clamp
+    assert limits["irep_up"] == near(GB * (4.288 - 0.76), rel=1e-4)
+    assert limits["irep_down"] == near(GB * (0.76 - (0.76 - 50.024e-6 / 460e-6)), rel=1e-4)
+    assert limits["isink"] == near(460e-6 * 1.04, rel=1e-4)
+    assert limits["v1_high"] == near(1.4 + 50.024e-6 / 460e-6 / 42, rel=1e-5)
+    assert limits["v1_low"] == near(1.316, rel=1e-5)
+
+
+def test_drive_limits_refuse_a_dead_tail(tmp_path):
+    with pytest.raises(ExtractError, match="tail current"):
+        extract.drive_limits(tmp_path, CASES / "model_linear_header.spice",
+                             CASES / "model_linear.spice", LINEAR_OP, 1.8, 0.0, 0.0)
 
 
 def test_range_controls_are_held(tmp_path):
@@ -102,7 +131,7 @@ def test_linear_parameters(tmp_path):
                 "c_out": C3 + 30e-15, "ga_p": GA, "ga_n": GA, "gb": GB, "g_nr": 1 / RN,
                 "c_nr": 1e-15, "gf": GF, "g_vf": 1 / RF, "c_vf": CF + 1e-15,
                 "ilim": 0.24e-6, "vsf": 0.24e-6 / GM1, "isink": 460e-6 * 1.04,
-                "irise": 460e-6 * 0.76, "heavy": 1, "vdd": 1.8, "vin": 0.9, "op_v1": 1.4,
+                "irise": 50.024e-6, "irep_up": 105.84e-6, "irep_down": 3.2624e-6, "heavy": 1, "vdd": 1.8, "vin": 0.9, "op_v1": 1.4,
                 "op_nr": 0.8}
     for key, value in expected.items():
         assert values[key] == near(value, rel=1e-3), key
@@ -154,15 +183,15 @@ def test_dropped_term_is_refused(tmp_path):
 def test_feedback_sign_swapped_is_refused(tmp_path):
     text = (CASES / "model_linear.spice").read_text().replace("ga nr 0 inp out 60u",
                                                               "ga nr 0 out inp 60u")
-    measured = linear_stages(tmp_path, text)
+    measured = linear_stages(tmp_path, text, drive=False)
     with pytest.raises(ExtractError, match="feedback block from out to vf must be inverting"):
         extract.parameters(measured, [], LINEAR_OP, 1.8, 0)
 
 
 def test_main_path_sign_swapped_is_refused(tmp_path):
-    text = (CASES / "model_linear.spice").read_text().replace("g2 v2 0 v1 0 30u",
-                                                              "g2 0 v2 v1 0 30u")
-    measured = linear_stages(tmp_path, text)
+    text = (CASES / "model_linear.spice").read_text().replace("g2 v2 level v1 ref 30u",
+                                                              "g2 level v2 v1 ref 30u")
+    measured = linear_stages(tmp_path, text, drive=False)
     with pytest.raises(ExtractError, match="stage 2 from v1 to v2 must be inverting"):
         extract.parameters(measured, [], LINEAR_OP, 1.8, 0)
 

@@ -30,7 +30,6 @@ STAGES = {
     "adfbamp_fb": ["vdd", "vss", "out", "inp", "v2", "v1", "vbn", "vf", "nr", "ramp", "vmid"],
 }
 SUPPLIES = {"vdd", "vss", "vbn", "hb", "ramp", "vmid"}
-OUTPUT_STAGE = "adfbamp_stage3"
 
 # AC sweep of each stage alone, from near DC to well above every pole of the loop
 SWEEP = (1e-3, 1e9)
@@ -55,6 +54,7 @@ RANGES = {
     "c_v2": CAPACITANCE,
     "gm3": (1e-6, 1e-1), "tau3": LAG, "cgd3": CAPACITANCE, "g_out": CONDUCTANCE,
     "c_out": CAPACITANCE, "isink": (1e-7, 1e-2), "irise": (1e-7, 1e-1),
+    "irep_up": (1e-9, 1e-2), "irep_down": (1e-9, 1e-2),
     "ga_p": (1e-8, 1e-2), "ga_n": (1e-8, 1e-2), "gb": (1e-9, 1e-2), "g_nr": CONDUCTANCE,
     "c_nr": CAPACITANCE, "gf": (1e-8, 1e-2), "g_vf": CONDUCTANCE, "c_vf": CAPACITANCE,
 }
@@ -204,16 +204,6 @@ def stage_deck(header, netlist, op, vdd, stages):
             control.append(f'echo "i_s{index}_{port} = $&i_s{index}_{port}"')
         lines.append("")
 
-    # Output stage at its two extremes, for the slew limits
-    if OUTPUT_STAGE in stages:
-        lines.append(f"x9 s9_vdd 0 s9_v2 s9_out s9_vbn {OUTPUT_STAGE}")
-        lines.append(f"vs9_vdd s9_vdd 0 dc {vdd:.9g}")
-        lines.append(f"vs9_v2 s9_v2 0 dc {vdd:.9g}")
-        lines.append(f"vs9_out s9_out 0 dc {op['out']:.9g}")
-        lines.append(f"vs9_vbn s9_vbn 0 dc {op['vbn']:.9g}")
-        control += ["let sink = -i(vs9_out)", 'echo "slew_sink = $&sink"',
-                    "alter vs9_v2 dc = 0", "op", "let rise = i(vs9_out)",
-                    'echo "slew_rise = $&rise"']
     control += ["set wr_singlescale", "set wr_vecnames"]
 
     # One AC sweep for every driven port; the currents give one column of Y
@@ -241,15 +231,13 @@ def stage_admittances(folder, header, netlist, op, vdd, stages=STAGES):
         for port in ports:
             (folder / table_name(index, port)).unlink(missing_ok=True)
     text = run_ngspice(folder, "model_stages", stage_deck(header, netlist, op, vdd, stages))
-    names = ["slew_sink", "slew_rise"] if OUTPUT_STAGE in stages else []
+    names = []
     for index, (cell, ports) in enumerate(stages.items(), start=1):
         names += [f"i_s{index}_{port}" for port in ports]
     values = read_values(text, names, "stage operating points")
 
     frequency = None
     result = {"stages": {}}
-    if OUTPUT_STAGE in stages:
-        result.update(slew_sink=values["slew_sink"], slew_rise=values["slew_rise"])
     for index, (cell, ports) in enumerate(stages.items(), start=1):
         driven = [port for port in ports if port not in SUPPLIES]
         matrix = {}
@@ -270,6 +258,77 @@ def stage_admittances(folder, header, netlist, op, vdd, stages=STAGES):
         result["stages"][cell] = {"y": matrix, "dc": currents}
     result["frequency"] = frequency
     return result
+
+
+# LARGE SIGNAL
+# Stages 2 and 3 together, with v1 driven by stage 1's whole tail current either way
+# and out held at its level: the output current is the class-AB stage's slew
+# current as its clamps let it go, and v1 settles where the clamps hold it.
+
+DRIVE_DECK = """adfbamp model extraction, stages 2 and 3 driven by stage 1's whole tail current
+.options num_threads=1
+.include {header}
+.include {netlist}
+x2 d_vdd 0 d_v1 d_v2 d_vbn adfbamp_stage2
+x3 d_vdd 0 d_v2 d_out d_vbn adfbamp_stage3
+vd_vdd d_vdd 0 dc {vdd:.9g}
+vd_vbn d_vbn 0 dc {vbn:.9g}
+vd_out d_out 0 dc {out:.9g}
+id_v1 0 d_v1 dc {ilim:.9g}
+.nodeset v(d_v1)={v1:.9g} v(d_v2)={v2:.9g}
+
+* The feedback block on the same v2, every other port held, for its replica's current
+x4 d_vdd 0 f_out f_inp d_v2 f_v1 d_vbn f_vf f_nr f_ramp f_vmid adfbamp_fb
+{block}
+
+.control
+op
+let drive_rise = i(vd_out)
+let drive_v1_high = v(d_v1)
+let drive_nr_rise = i(vf_nr)
+echo "drive_rise = $&drive_rise"
+echo "drive_v1_high = $&drive_v1_high"
+echo "drive_nr_rise = $&drive_nr_rise"
+alter id_v1 dc = {sink:.9g}
+op
+let drive_sink = -i(vd_out)
+let drive_v1_low = v(d_v1)
+let drive_nr_fall = i(vf_nr)
+echo "drive_sink = $&drive_sink"
+echo "drive_v1_low = $&drive_v1_low"
+echo "drive_nr_fall = $&drive_nr_fall"
+quit 0
+.endc
+.end
+"""
+
+
+BLOCK_HELD = ("out", "inp", "v1", "vf", "nr", "ramp", "vmid")
+
+
+def drive_limits(folder, header, netlist, op, vdd, ilim, block_nr):
+    """Output current, v1 and the block's current at nr with v1 pushed up and pulled down by
+    ilim; block_nr is the block's current at nr at the operating point."""
+    if not ilim > 0:
+        raise ExtractError(f"stage 1's tail current is {ilim:.3g} A")
+    levels = dict(op, inn=op["out"])
+    block = "\n".join(f"vf_{port} f_{port} 0 dc {levels[port]:.9g}" for port in BLOCK_HELD)
+    deck = DRIVE_DECK.format(header=header, netlist=netlist, vdd=vdd, vbn=op["vbn"],
+                             out=op["out"], v1=op["v1"], v2=op["v2"], ilim=ilim, sink=-ilim,
+                             block=block)
+    text = run_ngspice(folder, "model_drive", deck)
+    values = read_values(text, ["drive_rise", "drive_v1_high", "drive_nr_rise", "drive_sink",
+                                "drive_v1_low", "drive_nr_fall"], "stages 2 and 3 driven")
+    # The replica of M8 moves the current into the block at nr (minus the holding source's)
+    # with v2, up as M8 lets go
+    limits = {"irise": values["drive_rise"], "isink": values["drive_sink"],
+              "v1_high": values["drive_v1_high"], "v1_low": values["drive_v1_low"],
+              "irep_up": block_nr - values["drive_nr_fall"],
+              "irep_down": values["drive_nr_rise"] - block_nr}
+    if not limits["v1_low"] < op["v1"] < limits["v1_high"]:
+        raise ExtractError(f"v1 driven either way sits at {limits['v1_low']:.3f} and "
+                           f"{limits['v1_high']:.3f} V, not either side of {op['v1']:.3f} V")
+    return limits
 
 
 # NETWORK
@@ -434,8 +493,8 @@ def elements(measured, capacitors):
     # The block's pair is the input pair's device in weak inversion, so it
     # switches at the same differential voltage.
     e["vsf"] = e["ilim"] / e["gm1"]
-    e["isink"] = float(measured["slew_sink"])
-    e["irise"] = float(measured["slew_rise"])
+    for key in ("isink", "irise", "irep_up", "irep_down"):
+        e[key] = float(measured["drive"][key])
     return e
 
 
@@ -559,6 +618,9 @@ def extract(folder, header, netlist, corner, vdd, vin, heavy):
     # The operating point does not depend on the load, so any load of the range serves.
     op = buffer_op(folder, header, netlist, cells, vdd, vin, 330e-12, heavy)
     measured = stage_admittances(folder, header, netlist, op, vdd)
+    measured["drive"] = drive_limits(folder, header, netlist, op, vdd,
+                                     measured["stages"]["adfbamp_stage1"]["dc"]["vss"],
+                                     measured["stages"]["adfbamp_fb"]["dc"]["nr"])
     values, notes = parameters(measured, capacitors, op, vdd, heavy)
     return values, notes, source
 

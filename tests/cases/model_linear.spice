@@ -9,19 +9,26 @@ c1 v1 0 100f
 itail vdd vss 0.24u
 .ends adfbamp_stage1
 
+* v2 sits at 0.76 V with v1 at 1.4 V. Past 50 uA of stage-3 current the rising
+* clamp sinks ten times the excess from v1, and below 1.34 V the anti-windup clamp
+* sources 10 uA a volt into v1; both are off at the operating point.
 .subckt adfbamp_stage2 vdd vss v1 v2 vbn
-g2 v2 0 v1 0 30u
-r2 v2 0 1.4meg
+vref ref 0 1.4
+vlevel level 0 0.76
+g2 v2 level v1 ref 30u
+r2 v2 level 1.4meg
 c2 v2 0 500f
 cgd v1 v2 10f
+brise v1 0 i = 10*max(0, 460u*(0.76 - v(v2)) - 50u)
+bwind 0 v1 i = 10u*max(0, 1.34 - v(v1))
 .ends adfbamp_stage2
 
-* The slew currents follow from the transconductance about 0.76 V on v2: 478.4 uA
-* sunk with v2 at 1.8 V and 349.6 uA sourced with v2 at 0
+* Driven by stage 1's 0.24 uA, stage 3 delivers 50.024 uA against the rising clamp
+* (v1 at 1.40259 V), and sinks 478.4 uA with v1 on the anti-windup clamp at 1.316 V,
+* where v2 is past 1.8 V and the stage's current stops.
 .subckt adfbamp_stage3 vdd vss v2 out vbn
-vmid mid 0 0.76
 vhalf half 0 0.9
-g3 out 0 v2 mid 460u
+b3 out 0 i = 460u*(min(max(v(v2), 0), 1.8) - 0.76)
 r3 out half 240k
 c3 out 0 200f
 cgd v2 out 50f
