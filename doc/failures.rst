@@ -278,6 +278,34 @@ corners, against 58.0 to 63.2 deg for the circuit (loop bench,
 circuit meets. No attempt is adopted, and the stretch row
 stays missed with the circuit's own figure.
 
+A fourth attempt applied attempt 3 to the class-AB buffer in both load ranges,
+with the tail at one whole unit in the light range (0.56 uA at tt) and 0.45 of
+it in the heavy range, the release devices scaled with the pair, and a plain
+40/2.5 lvt mirror in place of the degenerated one. The degenerated mirror's
+extra drop left out 1.05 mV under inp at ss_hot in the light range, and still
+1.5 to 1.9 mV under it at ff_hot when widened to 20 to 30 um, outside the hold
+rows' 0.9 mV band. On the schematic at tt and
+ss_hot the noise reads 120.1 and 143.6 nV/rtHz, but the unity-gain bandwidth
+rises from 306 to 468 kHz at tt, because gm1 rises 2.47 times and Af Cc only
+1.62 times. The gain margin at 80 pF falls to 9.77 dB, the phase margin to
+48.3 deg at 330 pF and to 53.5 deg at 1 nF in the heavy range (all at tt), and
+the 72 um load takes the local loop to 27.6 deg at ss_hot into 80 pF. The
+1 ms supply ramp also fails ramp_monotonic at ss_hot (38.4 mV), because out
+falls back 19 mV after the hand-back. Two variants were tried:
+
+1. The load at 60 um: the local loop holds 32.9 deg, but the bandwidth rises
+   to 557 kHz at tt and the gain margin at 80 pF falls to 8.60 dB.
+2. The tail lowered to 0.49 uA at tt, the least that meets the noise row
+   (149.8 at ss_hot), with the load at 66 um: the local loop holds 30.1 deg,
+   but the bandwidth is still 442 kHz, the gain margin 9.86 dB, the phase
+   margin 47.7 deg at 330 pF and 52.6 deg at 1 nF, and ramp_monotonic 33.2 mV.
+
+The noise row needs about 2.2 times the committed gm1, and the MOSCAP's 1 pF
+and the local loop together allow Af Cc about 1.6 times, so the bandwidth
+stays about 1.4 times too high for the class-AB buffer at 80 pF, 330 pF and
+1 nF. Attempt 4 is not adopted. Its sizes and runs are in
+doc/noise_attempts.rst.
+
 Layout of the bias generator and the macro
 ------------------------------------------
 

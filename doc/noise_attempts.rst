@@ -7,7 +7,9 @@ figure ``vn_1k_nv``). The circuit of commit 0daadaa, before the low-input
 repair, read 313 nV/rtHz at tt and 351 at ss_hot. Almost all of it comes from
 the stage-1 pair, so we made three attempts on copies of those cells, each at
 the sizes given below, and ran on each the binding rows that it can move. In
-the tables, "committed" means the cells of that commit.
+the tables, "committed" means the cells of that commit. Attempt 4 repeats
+attempt 3 on the class-AB buffer in both load ranges and has its own section
+at the end, where "committed" means the cells of commit 07d80e7.
 
 Every figure in this note comes from the schematic netlists (``cells/*.spice``
 with no wire loads). None of the attempts has been drawn, so none has an
@@ -472,3 +474,548 @@ Cell edits of attempt 3, against the cells of commit 0daadaa:
    +* so GBW is about a third higher than at 0.25 uA
    +XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
     .ends adfbamp_stage1
+
+Attempt 4: attempt 3 on the class-AB buffer
+-------------------------------------------
+
+The class-AB output of commit 07d80e7 holds the light range at 220 and 330 pF
+with margin (63.0 deg at tt into 330 pF, run base), so attempt 3 was applied
+to its cells. Its light-range tail (XM5 and XM31, 1.70/4 together) carries
+0.23 uA at tt and 0.20 uA at ss_hot, a little under half a unit, and the heavy
+range keeps 0.45 of it in XM5. Every figure in this section is on the
+schematic at tt and ss_hot, and each figure is the worst over those two
+corners and over the loads that the row names.
+
+Runs
+~~~~
+
+Each run is named by its folder under ``build/noise``. Runs base, attempt4,
+attempt4_r60 and attempt4_t44_r66 hold
+
+::
+
+   signoff sim signoff/adfbamp.toml noise loop local step function loop_heavy local_heavy step_heavy function_heavy --corner tt,ss_hot --schematic --samples 0 --out RUN
+
+Runs attempt4_r60 and attempt4_t44_r66 leave out the step and function
+benches. RUN_rows holds hold, ramp, powerup, brownout and range at the same
+corners (attempt4_t44_r66_rows adds step and function in both ranges), and
+RUN_offset holds offset and offset_heavy with their 30 fixed seeds. Run
+base_noise holds the committed cells' noise bench. The noise split comes from
+the noise bench's circuit run through ngspice's noise analysis with device
+contributions (runs breakdown_base_tt, breakdown_base_ss_hot,
+breakdown_attempt4_tt and breakdown_attempt4_ss_hot). Tail currents and gm1
+come from an operating point of the same circuit in those folders and in
+breakdown_attempt4_t44_r66_tt and breakdown_attempt4_t44_r66_ss_hot.
+
+Sizes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Committed
+     - Attempt 4
+     - attempt4_r60
+     - attempt4_t44_r66
+   * - Pair XM1, XM2
+     - 10/2.5
+     - 80/5
+     - 80/5
+     - 80/5
+   * - Mirror XM3, XM4 (lvt)
+     - 20/2.5
+     - 40/2.5
+     - 40/2.5
+     - 40/2.5
+   * - Fixed tail segment XM5
+     - 0.77/4
+     - 1.84/4, 2 fingers
+     - 1.84/4, 2 fingers
+     - 1.62/4, 2 fingers
+   * - Switched tail segment XM31
+     - 0.93/4
+     - 2.24/4, 2 fingers
+     - 2.24/4, 2 fingers
+     - 1.96/4, 2 fingers
+   * - Tail switch XM32
+     - 1/0.5
+     - 2/0.5
+     - 2/0.5
+     - 2/0.5
+   * - Release device XM25
+     - 10/2.5
+     - 80/5
+     - 80/5
+     - 80/5
+   * - Release device XM26
+     - 20/1.25
+     - 80/1.25
+     - 80/1.25
+     - 80/1.25
+   * - Feedback load XR1 (res_high_po, 0.69 wide)
+     - 48 um
+     - 72 um
+     - 60 um
+     - 66 um
+   * - MOSCAP XMC
+     - 11/10
+     - 12.5/10
+     - 12.5/10
+     - 12.5/10
+   * - Light tail current, tt and ss_hot
+     - 0.23, 0.20 uA
+     - 0.56, 0.51 uA
+     - 0.56, 0.51 uA
+     - 0.49, 0.44 uA
+
+The device lines of attempt 4, with every other line as in commit 07d80e7:
+
+::
+
+   XM1 nd inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+   XM2 v1 inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+   XM3 nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+   XM4 v1 nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+   XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.84 l=4 nf=2 ad=0.27 as=0.53 pd=2.38 ps=4.76
+   XM31 seg vbn vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=4 nf=2 ad=0.32 as=0.65 pd=2.78 ps=5.56
+   XM32 tail hb seg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+   XM25 v1 vbn tail vss sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+   XM26 vdd vbn tail vss sky130_fd_pr__nfet_01v8 w=80 l=1.25 ad=23.2 as=23.2 pd=160.58 ps=160.58
+   XR1 vf vss vss sky130_fd_pr__res_high_po w=0.69 l=72
+   XMC vf v1 vf vss sky130_fd_pr__nfet_01v8 w=12.5 l=10 ad=3.63 as=3.63 pd=25.58 ps=25.58
+
+Both tail segments keep their committed finger widths in proportion, so the
+heavy tail stays at 0.45 of the light tail (0.226 against 0.506 uA at
+ss_hot, against 0.092 and 0.201 uA committed). Twice the committed widths
+give only 0.42 uA at ss_hot and 151.5 nV/rtHz there (run a4_noise), so both
+segments were widened to a whole unit. XM25 is a copy of a pair device and
+XM26 keeps four times its W/L, so the split of the tail between the pair and
+the release devices still depends on inp against vbn alone, as before.
+
+The mirror
+~~~~~~~~~~
+
+Attempt 3's mirror (15/2.5 on four 48 um res_high_po segments a side) was run
+first. At one whole unit of tail it reads 118.6 nV/rtHz at tt and 141.8 at
+ss_hot (run a4b_noise), but out sits 0.96 and 1.05 mV under inp in the light
+range. Twice the current and the 26 mV across the degeneration both add to
+the diode's drop, so the diode node sits well under v1, which stage 2's wide
+lvt device holds high. Widening the degenerated mirror barely helps (op
+bench, five corners, runs a4_op_m20, a4_op_m25 and a4_op_m30). At tt the
+diode node sits 104 mV under v1 at 20 um and 82 mV at 30 um, against 24 mV
+for the committed mirror, and at 30 um out still sits 0.70 mV under inp at tt
+and 1.54 mV under it at ff_hot in the light range. The hold rows judge
+recovery within 0.9 mV of inp, so an offset of that size fails them.
+
+A plain lvt mirror of 40/2.5 runs near the committed mirror's current density
+and keeps its centring (run a4_m40). Its diode node sits 34 mV under v1 at
+tt, and out is 0.39, 0.34 and 0.76 mV under inp at tt, ss_hot and ff_hot in
+the light range and 0.08, 0.21 and 0.30 mV over it in the heavy range. It reads 120.1 and 143.6 nV/rtHz, within 2 nV/rtHz of
+the degenerated mirror, because at a gm R of about 0.4 the resistors' own
+noise replaces most of what they remove (see attempt 3). Attempt 4 uses it.
+
+Where the noise comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Input-referred noise at 1 kHz in nV/rtHz, light range, both devices of a pair
+summed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Committed, tt
+     - Committed, ss_hot
+     - Attempt 4, tt
+     - Attempt 4, ss_hot
+   * - Pair, thermal
+     - 123.2
+     - 158.0
+     - 78.0
+     - 98.1
+   * - Pair, flicker
+     - 275.5
+     - 299.7
+     - 69.8
+     - 75.7
+   * - Mirror, thermal
+     - 67.4
+     - 92.0
+     - 42.5
+     - 56.9
+   * - Mirror, flicker
+     - 56.6
+     - 62.5
+     - 38.3
+     - 42.5
+   * - Source resistor
+     - 12.9
+     - 14.1
+     - 12.9
+     - 14.1
+   * - Everything else
+     - 6.6
+     - 8.3
+     - 4.5
+     - 5.4
+   * - Total
+     - 314.7
+     - 357.0
+     - 120.1
+     - 143.6
+
+Results
+~~~~~~~
+
+Worst figure over tt and ss_hot and over the row's loads and levels. Bold
+figures miss their row. Run attempt4_r60 holds the small-signal benches and
+the noise only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Committed
+     - Attempt 4
+     - attempt4_r60
+     - attempt4_t44_r66
+   * - noise (stretch)
+     - at most 150 nV/rtHz
+     - 356.9, ss_hot
+     - 143.6, ss_hot
+     - 143.6, ss_hot
+     - 149.8, ss_hot
+   * - ugb, 100 pF
+     - at least 200 kHz
+     - 224.1, ss_hot
+     - 356.2, ss_hot
+     - 422.2, ss_hot
+     - 336.0, ss_hot
+   * - dc_gain, 100 pF
+     - at least 90 dB
+     - 113.4, ss_hot
+     - 114.8, ss_hot
+     - 114.8, ss_hot
+     - 114.8, ss_hot
+   * - phase_margin, 80 to 120 pF
+     - at least 55 deg
+     - 77.4, tt, 120 pF
+     - 65.7, tt, 120 pF
+     - 60.0, tt, 120 pF
+     - 64.6, tt, 120 pF
+   * - gain_margin, 80 to 120 pF
+     - at least 10 dB
+     - 21.5, tt, 80 pF
+     - **9.77**, tt, 80 pF
+     - **8.60**, tt, 80 pF
+     - **9.86**, tt, 80 pF
+   * - local_phase_margin, 80 to 120 pF
+     - at least 30 deg
+     - 36.5, ss_hot, 80 pF
+     - **27.6**, ss_hot, 80 pF
+     - 32.9, ss_hot, 80 pF
+     - 30.1, ss_hot, 80 pF
+   * - local_gain_margin, 80 to 120 pF
+     - at least 10 dB
+     - 15.2, ss_hot, 80 pF
+     - 11.4, ss_hot, 80 pF
+     - 13.3, ss_hot, 80 pF
+     - 12.3, ss_hot, 80 pF
+   * - mid_phase_margin, 220 and 330 pF
+     - at least 55 deg
+     - 63.0, tt, 330 pF
+     - **48.3**, tt, 330 pF
+     - **41.5**, tt, 330 pF
+     - **47.7**, tt, 330 pF
+   * - mid_gain_margin, 220 and 330 pF
+     - at least 10 dB
+     - 21.1, tt, 330 pF
+     - 11.8, tt, 220 pF
+     - **9.84**, tt, 330 pF
+     - 11.4, tt, 330 pF
+   * - mid_local_phase_margin
+     - at least 30 deg
+     - 53.3, ss_hot, 220 pF
+     - 37.6, ss_hot, 220 pF
+     - 45.5, ss_hot, 220 pF
+     - 41.3, ss_hot, 220 pF
+   * - mid_local_gain_margin
+     - at least 10 dB
+     - 15.9, ss_hot, 220 pF
+     - 11.9, ss_hot, 220 pF
+     - 13.7, ss_hot, 220 pF
+     - 12.7, ss_hot, 220 pF
+   * - heavy_dc_gain, 1 nF
+     - at least 90 dB
+     - 112.8, ss_hot
+     - 114.4, ss_hot
+     - 114.4, ss_hot
+     - 114.3, ss_hot
+   * - heavy_phase_margin, 330 pF to 1 nF
+     - at least 55 deg
+     - 66.8, tt, 1 nF
+     - **53.5**, tt, 1 nF
+     - **47.3**, tt, 1 nF
+     - **52.6**, tt, 1 nF
+   * - heavy_gain_margin, 330 pF to 1 nF
+     - at least 10 dB
+     - 21.8, tt, 1 nF
+     - 13.1, tt, 1 nF
+     - 11.1, tt, 1 nF
+     - 12.6, tt, 1 nF
+   * - heavy_local_phase_margin
+     - at least 30 deg
+     - 51.7, ss_hot, 330 pF
+     - 46.9, ss_hot, 330 pF
+     - 50.6, ss_hot, 330 pF
+     - 48.8, ss_hot, 330 pF
+   * - heavy_local_gain_margin
+     - at least 10 dB
+     - 23.2, ss_hot, 330 pF
+     - 19.0, ss_hot, 330 pF
+     - 20.7, ss_hot, 330 pF
+     - 19.8, ss_hot, 330 pF
+   * - range_proof, 1 nF
+     - at most 0.75
+     - 0.634, tt
+     - 0.680, tt
+     - 0.710, tt
+     - 0.687, tt
+   * - supply_current, tt
+     - at most 50 uA
+     - 48.03
+     - 48.33
+     -
+     - 48.26
+   * - heavy_supply_current, tt, 1 nF
+     - at most 50 uA
+     - 47.88
+     - 48.00
+     -
+     - 47.98
+   * - settling, 100 pF
+     - at most 20 us
+     - 3.57, ss_hot
+     - 2.34, ss_hot
+     -
+     - 2.45, ss_hot
+   * - mid_settling, 330 pF
+     - at most 20 us
+     - 5.06, ss_hot
+     - 5.16, tt
+     -
+     - 5.38, tt
+   * - heavy_settling, 1 nF
+     - at most 20 us
+     - 10.18, tt
+     - 11.25, ss_hot
+     -
+     - 11.75, ss_hot
+   * - no_reversal, mid_no_reversal, heavy_no_reversal
+     - at most 0.2 mV
+     - 0
+     - 0
+     -
+     - 0
+   * - quiet, 80 to 120 pF
+     - at most 1 mV
+     - 0.0008, ss_hot
+     - 0.0005, ss_hot
+     -
+     - 0.0005, ss_hot
+   * - heavy_quiet, 330 pF and 1 nF
+     - at most 1 mV
+     - 0.0018, ss_hot
+     - 0.0015, ss_hot
+     -
+     - 0.0018, ss_hot
+   * - function and function_tt
+     - at most 12 mV
+     - 0.52, tt
+     - 0.61, ss_hot
+     -
+     - 0.51, ss_hot
+   * - heavy_function, 1 nF
+     - at most 12 mV
+     - 0.42, ss_hot
+     - 0.22, ss_hot
+     -
+     - 0.31, ss_hot
+   * - offset, 3 sigma of 30 seeds
+     - within 12 mV
+     - -5.82, ss_hot, 0.8 V
+     - -3.92, ss_hot, 0.8 V
+     -
+     - -3.83, ss_hot, 0.8 V
+   * - heavy_offset, 3 sigma of 30 seeds
+     - within 12 mV
+     - 6.01, ss_hot
+     - 3.66, ss_hot
+     -
+     - 3.75, ss_hot
+   * - hold_quiet, hold_high_quiet
+     - at most 10 mV
+     - 0.0004, ss_hot
+     - 0.00015, ss_hot
+     -
+     - 0.00017, ss_hot
+   * - hold_recovery, hold_high_recovery
+     - at most 20 us
+     - 3.94, ss_hot, 0.5 V
+     - 2.34, ss_hot, 1.7 V
+     -
+     - 2.42, ss_hot, 1.7 V
+   * - hold_quiet_heavy
+     - at most 10 mV
+     - 0.077, tt, 1.98 V
+     - 0.0094, ss_hot, 0.5 V
+     -
+     - 0.0093, ss_hot, 0.5 V
+   * - hold_recovery_heavy
+     - at most 20 us
+     - **22.56**, ss_hot, 1 nF, 0.5 V
+     - **20.82**, tt, 1 nF, 1.98 V
+     -
+     - **21.15**, tt, 1 nF, 1.98 V
+   * - ramp_monotonic, 80 and 120 pF
+     - at most 20 mV
+     - 0.018, tt, 80 pF
+     - **38.4**, ss_hot, 80 pF
+     -
+     - **33.2**, ss_hot, 80 pF
+   * - ramp_current
+     - at most 100 uA
+     - 65.2, tt
+     - 69.7, ss_hot
+     -
+     - 70.0, ss_hot
+   * - ramp_monotonic_heavy
+     - at most 20 mV
+     - 0.061, tt
+     - 0.262, tt
+     -
+     - 0.294, tt
+   * - ramp_current_heavy
+     - at most 100 uA
+     - 67.8, ss_hot
+     - 68.6, ss_hot
+     -
+     - 68.5, ss_hot
+   * - powerup_rails
+     - at most 300 mV
+     - 212.9, tt, 1 us
+     - 54.0, tt, 1 us
+     -
+     - 49.3, tt, 1 us
+   * - powerup_overshoot
+     - at most 50 mV
+     - -0.06, ss_hot
+     - 1.97, ss_hot
+     -
+     - -0.25, ss_hot
+   * - powerup_rails_heavy
+     - at most 300 mV
+     - 218.0, tt, 1 us
+     - 54.1, tt, 1 us
+     -
+     - 49.4, tt, 1 us
+   * - powerup_overshoot_heavy
+     - at most 50 mV
+     - 0.97, tt
+     - 3.52, tt
+     -
+     - 3.84, tt
+   * - brownout_rails
+     - at most 300 mV
+     - 127.2, tt
+     - 18.8, tt
+     -
+     - 18.0, tt
+   * - brownout_overshoot
+     - at most 50 mV
+     - -0.21, ss_hot
+     - 27.8, ss_hot, 80 pF
+     -
+     - 17.9, ss_hot, 80 pF
+   * - brownout_rails_heavy
+     - at most 300 mV
+     - 129.0, tt
+     - 18.8, tt
+     -
+     - 18.0, tt
+   * - brownout_overshoot_heavy
+     - at most 50 mV
+     - 0.98, tt
+     - 3.53, tt
+     -
+     - 3.84, tt
+   * - range_glitch, 330 pF
+     - at most 10 mV
+     - 6.00, ss_hot
+     - 7.35, ss_hot
+     -
+     - 7.29, ss_hot
+   * - range_recovery, 330 pF
+     - at most 20 us
+     - 4.02, ss_hot
+     - 3.00, ss_hot
+     -
+     - 3.16, ss_hot
+
+Analysis
+~~~~~~~~
+
+The noise row is met. The pair's gm rises 2.47 times at tt (2.92 to 7.23 uS),
+so its thermal noise falls from 123 to 78 nV/rtHz, and 400 um2 takes its
+flicker noise from 276 to 70. The larger pair and mirror also lower the offset
+(5.82 to 3.92 mV in the light range, 6.01 to 3.66 mV in the heavy range).
+
+The loop is not. Af Cc rises 1.62 times against gm1's 2.47, so the unity-gain
+bandwidth rises from 306 to 468 kHz at tt (224 to 356 kHz at ss_hot). The
+class-AB output holds 330 pF and 1 nF at the committed bandwidth with 8 to 12
+deg to spare, but at half as much again the phase margin at 330 pF falls to
+48.3 deg, that at 1 nF in the heavy range to 53.5 deg, and the main loop's gain
+margin at 80 pF to 9.77 dB, all at tt. The 72 um load also takes the local
+loop at 80 pF to 27.6 deg at ss_hot, against 36.5 deg committed. The class-AB
+gain costs local margin at light load, so the load length that attempt 2 held
+at 35.9 deg on the class-A buffer no longer fits.
+
+The two variants trade the same quantities. A 60 um load (attempt4_r60)
+brings the local loop back to 32.9 deg, but the bandwidth rises to 557 kHz at
+tt and every main-loop row gets worse. Lowering the tail to the least that
+meets the noise row and setting the load to 66 um (attempt4_t44_r66) meets the
+noise row with 0.2 nV/rtHz and the local loop with 0.15 deg to spare, and
+still leaves 442 kHz at tt, 9.86 dB of gain margin at 80 pF, 47.7 deg at
+330 pF and 52.6 deg at 1 nF.
+
+The bound is the same as in attempt 2. In weak inversion the pair's thermal
+noise power goes as 1/gm1 and GBW as gm1/(Af Cc). The noise row needs gm1
+about 2.2 times the committed value (6.3 uS at tt in attempt4_t44_r66), so
+holding the committed bandwidth would need Af Cc 2.2 times higher. The MOSCAP
+gives 1.14 before it reaches 1 pF, and the local loop at 80 pF allows the load
+about 66 um, 1.38 times the committed length. Their product is about 1.6, so
+the bandwidth stays about 1.4 times the committed one (442 kHz at tt in
+attempt4_t44_r66), which the class-AB buffer does not hold at 80 pF (gain
+margin), 330 pF or 1 nF.
+
+Two large-signal rows move as well. On the 1 ms supply ramp at ss_hot, out
+jumps at the hand-back near 1.17 V of supply to about 50 mV under inp and
+falls back 13 to 19 mV before it follows inp, so ramp_monotonic reads 38.4 mV
+(33.2 mV in attempt4_t44_r66). The committed cells hand back without a fall.
+The cause was not isolated. The larger bandwidth and the release devices,
+which now share the tail with an 80 um pair, may both take part. The brown-out
+overshoot rises from -0.2 to 27.8 mV, under its 50 mV limit.
+hold_recovery_heavy misses in every run, as the committed cells already do
+(signoff/pending).
+
+Status of attempt 4
+~~~~~~~~~~~~~~~~~~~
+
+Attempt 4 and both variants miss binding rows at tt (gain_margin,
+mid_phase_margin, heavy_phase_margin), and attempt 4 and attempt4_t44_r66
+also miss the project's row ramp_monotonic at ss_hot, so none is adopted and
+the cells keep the committed sizes. The other
+three corners were not run, nothing was drawn, and no figure here is
+extracted. The model, psrr and start-up benches were not run on the attempt.
