@@ -724,94 +724,139 @@ Real-number model
 
 ``model/adfbamp.sv`` is a real-number SystemVerilog model of the buffer for
 the chip's simulations, run under Verilator 5 with ``--timing`` and compiled
-with the package ``model/adfbamp_text.sv``. It is a three-port model with the
-cell's signal ports (``real inp, inn, out``), and the integrator ties inn to
-out. Its loop gain is::
+with the package ``model/adfbamp_text.sv``. Its ports are the cell's
+(``real inp, inn, out`` and ``logic heavy``), and the integrator ties inn to
+out. Its parameter ``CLOAD`` is the load, 80 pF to 1 nF, and the plusarg
+``+adfbamp_cload=VALUE`` overrides it.
 
-    T(s) = a0 (1 - s/wz) / ((1 + s/wp1) (1 + s/(q w0) + s^2/w0^2))
-
-and in small signal out = T [(inp - inn) + s tau_ff inp]. In the time domain the
-stage-1 current is limited by its tail (ilim tanh(gm1 e / ilim)), the block's
-feedforward fades as its pair switches, the output-referred Miller node is held
-between the rails, and out' is held between -isink/(cload + cout) and
-+irise/(cload + cout). The model steps at 1 ns by the trapezoidal rule.
-
-It reads its parameters at time zero from the file named by the plusarg
-``+adfbamp_params=PATH`` and stops with $fatal on a missing, garbled or
-unphysical file. ``model/params/CORNER.txt`` holds one file a corner at 100 pF
-in the light range, written by ``make model-params`` (run C) from the extracted
-buffer. The model has no heavy input yet, and row heavy_model_ugb stands in
-signoff/pending.
-
-``model/extract.py`` writes these files. It runs the whole buffer's operating
-point on the simulated netlist (the extraction), then each stage alone from
-its schematic with every port held at that operating point, and sweeps each
-port from 1 mHz to 1 GHz to get the stage's admittances (gm, output
-conductance, node and MOSCAP capacitance). It adds the extraction's wire
-capacitors on v1, v2, out, vf and nr, solves the network for T at every
-frequency, and takes a0 and the dominant pole from it. The zero is the lowest
-gm over gate-drain capacitance of stages 2 and 3, and the pair is fitted to T
-from a fifth to three times the crossing. Because the stages come from their
-schematics, a schematic edit that never reached the layout moves the model and
-not the transistors, which is how the planted model fault is caught. The model
-does not carry the behaviour outside the input range.
-
-Model against the extracted transistors at 100 pF in the light range (run C):
+The model is the stages' small-signal network over v1, v2, out, vf and nr:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - UGB, model
-     - UGB, transistors
-     - Error
-     - PM, model
-     - PM, transistors
-     - Settling, model
-     - Settling, transistors
-   * - tt
-     - 304.4 kHz
-     - 302.9 kHz
-     - 0.5%
-     - 78.9 deg
-     - 78.5 deg
-     - 3.01 us
-     - 2.83 us
-   * - ss_cold
-     - 270.4 kHz
-     - 277.2 kHz
-     - 2.5%
-     - 78.6 deg
-     - 77.2 deg
-     - 3.28 us
-     - 3.00 us
-   * - ss_hot
-     - 223.0 kHz
-     - 227.8 kHz
-     - 2.1%
-     - 80.6 deg
-     - 79.6 deg
-     - 3.83 us
-     - 3.51 us
-   * - ff_cold
-     - 408.2 kHz
-     - 394.0 kHz
-     - 3.6%
-     - 77.2 deg
-     - 77.7 deg
-     - 2.42 us
-     - 2.35 us
-   * - ff_hot
-     - 330.5 kHz
-     - 320.8 kHz
-     - 3.0%
-     - 79.6 deg
-     - 79.9 deg
-     - 2.84 us
-     - 2.71 us
+   * - Node
+     - Elements
+   * - v1
+     - stage 1's pair, gm1, half of it through the mirror's pole 1/(2 tau1),
+       limited to the tail current; g_v1 and c_v1; the MOSCAP cc to vf and
+       cgd2 to v2
+   * - v2
+     - stage 2, gm2 with the lag tau2; g_v2, c_v2 and cgd3 to out
+   * - out
+     - stage 3, gm3 (M8 and the class-AB sink together) with the control's
+       lag tau3, held between the slew currents irise and isink; g_out,
+       c_out and the load
+   * - nr
+     - the block's pair, ga_p from inp and ga_n from out, limited like stage
+       1's; M8's replica gb from v2, held within its range; g_nr and c_nr
+   * - vf
+     - the block's mirror gf from nr into g_vf and c_vf; the MOSCAP
 
-Settling is held to no limit in the model, because the model's large-signal
-limits are coarse. The long records of run E are in ``doc/model_records.txt``.
+Each step solves (C/STEP + G) x = C/STEP x_before + J by backward Euler at
+1 ns, which lags each pole by w STEP / 2 (0.05 deg at a 300 kHz crossing).
+The limited currents enter J, and stage 3's current is solved with the network
+before it is held, so its limit is exact. v1 is held within 1.5 times the swing
+that takes stage 3 to either slew current through the network's own gain, as
+stage 2's anti-windup and rising clamps hold it in the circuit. Every node is
+held between the rails.
+
+The model reads one parameter file a range, ``+adfbamp_light=PATH`` and
+``+adfbamp_heavy=PATH``, both required, and stops with $fatal on a missing,
+garbled, repeated, unknown or unphysical value, on a file of the other range, on
+two files of different supplies and on a load outside 80 pF to 1 nF.
+``model/params/CORNER_light.txt`` and ``CORNER_heavy.txt`` hold the files of
+each corner, written by ``make model-params`` (run C) from the extracted buffer.
+When heavy changes, every node keeps its voltage and moves to the other range's
+network at once, so the model's range change is the difference of the two
+operating points (records below), not the 5 us ramp of the range block.
+
+``model/extract.py`` writes these files. It runs the whole buffer's operating
+point on the simulated netlist (the extraction) in the range asked for, then
+each stage alone from its schematic with every port held at that operating
+point, and sweeps each port from 1 mHz to 1 GHz for the stage's admittances. It
+adds the extraction's wire capacitors on v1, v2, out, vf and nr and names the
+elements above from the admittances at DC and near 1 kHz. It then drives stages
+2 and 3 together, with the block beside them on the same v2, by stage 1's whole
+tail current into v1 and out of it. The output current is the rising and the
+falling slew current as the class-AB stage and stage 2's clamps let it go, and
+the block's current at nr is the replica's range. The measured and the named
+network must cross within 3% of each other at every load from 80 pF to 1 nF
+(within 0.1% at tt, written into each file's header), or the extraction fails.
+Because the stages come from their schematics, a schematic edit that never
+reached the layout moves the model and not the transistors, which is how the
+planted model fault is caught. The model does not carry the behaviour outside
+the input range.
+
+The model benches run the transistors' loop and step on the extraction and the
+model under Verilator at the same corner. model (row model_ugb) runs the light
+range at 80, 100, 120 and 330 pF, and model_heavy (row heavy_model_ugb) the
+heavy range at 330 pF and 1 nF. model_heavy gives no figure unless the model's
+heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
+At tt the model crosses at 304.2 kHz against the transistors'
+302.9 kHz at 100 pF in the light range (0.46%, row model_ugb) and at
+140.1 against 139.3 kHz at 1 nF in the heavy range (0.60%, row
+heavy_model_ugb), against the 15% of the specification. At the other corners the
+rows' loads read 0.5 to 3.8% (light) and 0.6 to 3.2% (heavy), and the
+model's heavy range crosses at 0.59 to 0.68 of its light range's frequency at 1 nF.
+
+Model against the extracted transistors at every corner and load (run C):
+
+.. include:: model_agreement.rst
+
+Settling of the 200 mV step at the row's load, model against transistors (run
+C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, load
+     - Corner
+     - Model
+     - Transistors
+   * - light, 100 pF
+     - tt
+     - 3.07 us
+     - 2.83 us
+   * - light, 100 pF
+     - ss_cold
+     - 3.45 us
+     - 3.00 us
+   * - light, 100 pF
+     - ss_hot
+     - 3.86 us
+     - 3.51 us
+   * - light, 100 pF
+     - ff_cold
+     - 2.45 us
+     - 2.35 us
+   * - light, 100 pF
+     - ff_hot
+     - 2.79 us
+     - 2.71 us
+   * - heavy, 1 nF
+     - tt
+     - 7.91 us
+     - 10.63 us
+   * - heavy, 1 nF
+     - ss_cold
+     - 9.31 us
+     - 13.14 us
+   * - heavy, 1 nF
+     - ss_hot
+     - 8.99 us
+     - 12.00 us
+   * - heavy, 1 nF
+     - ff_cold
+     - 7.87 us
+     - 8.95 us
+   * - heavy, 1 nF
+     - ff_hot
+     - 8.05 us
+     - 8.80 us
+
+Settling is held to no limit in the model. The long records of run E, steps and
+slew in both ranges at 80 pF, 330 pF and 1 nF, the range change and the
+reference under a slow sine, are in ``doc/model_records.txt``.
 
 The buffer has no logic (no enable, trim or clock), so there is no RTL beyond
 the model, no reset test and no OpenROAD flow.
@@ -866,14 +911,15 @@ Not covered
 -----------
 
 - Input noise at 1 kHz misses its stretch figure: 293 to 359 nV/rtHz over
-  corners (ss_hot the worst) against 150 nV/rtHz. The three attempts on the
-  class-A buffer are in doc/failures.rst; the attempt on the class-AB buffer is
-  still to be made.
+  corners (ss_hot the worst) against 150 nV/rtHz. Four attempts are in
+  doc/noise_attempts.rst. The fourth, on the class-AB buffer, meets the noise
+  (143.6 nV/rtHz at ss_hot on the schematic) but its gm1 rises 2.5 times
+  against Af Cc's 1.6, so it misses the gain margin at 80 pF and the phase
+  margin at 330 pF and 1 nF, and it is not adopted.
 - The recovery from a hold in the heavy range is missed into 1 nF and at
   ff_hot (Outside the input range, above).
-- The model knows the light range only, so row heavy_model_ugb is not built.
 - There is no power-down and no figure above 85 C or below 0 C.
 - Mismatch is judged on 30 fixed seeds at each corner, not on a yield run.
-- The model has no supply or temperature input (each corner is its own file),
-  no offset, noise, supply rejection or behaviour outside the input range,
-  and its parameters hold at 100 pF.
+- The model has no supply or temperature input (each corner is its own pair of
+  files), no offset, noise, supply rejection or behaviour outside the input
+  range, and its range change is a step between the two ranges' networks.

@@ -159,8 +159,9 @@ An integrator takes:
 - `cells/adfbamp.spice` and the block netlists it instantiates
   (`cells/adfbamp_*.spice`), for transistor-level simulation with the kit's
   models;
-- `model/adfbamp.sv` with `model/adfbamp_text.sv` and one parameter file a
-  corner from `model/params/`, for the chip's real-number simulations.
+- `model/adfbamp.sv` with `model/adfbamp_text.sv` and the two parameter files
+  of a corner (`model/params/CORNER_light.txt` and `CORNER_heavy.txt`), for the
+  chip's real-number simulations.
 
 The supply may come up at any rate from 1 us to 1 ms and may sit anywhere from
 0 to 1.98 V. The bias generator reaches its full current at about 0.9 V, and a
@@ -184,28 +185,45 @@ unity-gain bandwidth at a given load is about 0.5 to 0.65 of the light range's.
 
 ## Real-number model
 
-`model/adfbamp.sv` models the buffer with the cell's ports as reals (inn tied
-to out by the user), three ports in all. It implements the loop gain's
-dominant pole, its non-dominant pole pair and its right-half-plane zero, the
-block's feedforward from inp, the stage-1 tail limit and the slew limits of
-both edges (the sink falling, the output device rising), in 1 ns steps. It
-reads one parameter file a corner, given by the plusarg
-`+adfbamp_params=model/params/tt.txt`. It compiles with `model/adfbamp_text.sv`,
-the text parsing that it shares with its testbench `model/tb_adfbamp.sv`.
+`model/adfbamp.sv` models the buffer for the chip's real-number simulations,
+with the cell's ports (`real inp, inn, out` and `logic heavy`) and the load as
+its parameter `CLOAD`, which the plusarg `+adfbamp_cload=VALUE` overrides. It
+refuses a load outside 80 pF to 1 nF. It is the stages' small-signal network
+(v1, v2, out, vf and nr), each stage's gm, output conductance and capacitances
+as extracted, so the output pole, the zero and the non-dominant pair follow the
+load. Stage 1's current is held by its tail, the feedback block's pair and M8's
+replica by their own limits, and stage 3's current between the rising and
+falling slew currents of the class-AB stage with its clamps. It steps at 1 ns by
+backward Euler. It reads one parameter file a range,
+`+adfbamp_light=model/params/tt_light.txt` and
+`+adfbamp_heavy=model/params/tt_heavy.txt`, and stops with $fatal on a missing,
+garbled or unphysical file, or on a file of the other range. When heavy changes,
+every node keeps its voltage and moves to the new range's network. It compiles
+with `model/adfbamp_text.sv`, the text parsing that it shares with its testbench
+`model/tb_adfbamp.sv`.
 
 `model/extract.py` writes those files. It runs the buffer's operating point on
-the simulated netlist, sweeps each stage alone from its schematic at that
-operating point, adds the extraction's wire capacitance, solves the network for
-the loop gain and reduces it to the model's poles and zero. The model bench
-(`benches/model.py`, row model_ugb) then runs the transistors' loop and step and
-the model under Verilator at the same corner. At tt the model crosses unity at
-304.4 kHz against 302.9 kHz (run A, 0.51%). `make model-params`
-runs the bench at every corner and writes `model/params/` (0.5 to 3.6% apart).
-The model knows the light range only, and its parameters hold at 100 pF.
-Stage 3 is swept from its schematic with the class-AB control, and the slew
-limits are stage 3's output currents with v2 at vdd and at 0 V. The heavy
-range's model row stands in `signoff/pending`.
-The model's tests are in `tests/test_extract.py` and `tests/test_model.py`.
+the simulated netlist in the range asked for, sweeps each stage alone from its
+schematic at that operating point, and adds the extraction's wire capacitance.
+Each stage reduces to named elements: conductances at DC, capacitances near
+1 kHz, and the lags of stage 1's mirror, stage 2 and the class-AB control. It
+then drives stages 2 and 3 together with stage 1's whole tail current either way,
+for the slew currents and the replica's range. The named network must cross
+within 3% of the measured network at every load from 80 pF to 1 nF, or the
+extraction fails. The model benches (`benches/model.py`, rows model_ugb and
+heavy_model_ugb) run the transistors' loop and step and the model under
+Verilator at the same corner, at 80, 100, 120 and 330 pF in the light range and
+330 pF and 1 nF in the heavy range. model_heavy gives no figure unless the
+model's heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
+At tt the model crosses at 304.2 kHz against the transistors'
+302.9 kHz at 100 pF in the light range (0.46%) and at 140.1 against
+139.3 kHz at 1 nF in the heavy range (0.60%). Over every corner and load of
+both ranges it is within 4.0% in unity-gain bandwidth and 2.6 deg in phase
+margin (run C).
+`make model-params` runs both benches at every corner, writes
+`model/params/CORNER_RANGE.txt` and the agreement table
+`doc/model_agreement.rst` (run C). The model's tests are in
+`tests/test_extract.py` and `tests/test_model.py`.
 
 The buffer has no logic (no enable, trim or clock), so there is no RTL beyond
 the model, no reset test and no OpenROAD flow.
@@ -328,8 +346,8 @@ sample 16).
 | `make layout` | draws the core, the bias generator and the macro with Magic into `build/layout/` (GDS and LEF, never committed), logs in `build/layout/CELL.log` |
 | `make png` | draws the blocks and renders `doc/adfbamp_core.png` and `doc/adfbamp.png` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make op` | the operating-point bench at every corner on the schematic, with node voltages, saturation spare of every device and the DC budget lines (replica ratio, MOSCAP threshold and margin) |
-| `make model-params` | the model bench at every corner, copying each corner's parameter file to `model/params/` |
-| `make records` | the records too long for CI, through the model from `model/params/`: settling against step size and 1 ms of the reference, into `doc/model_records.txt` |
+| `make model-params` | the model benches of both ranges at every corner, copying each corner's two parameter files to `model/params/` and writing `doc/model_agreement.rst` |
+| `make records` | the records too long for CI, through the model from `model/params/`: settling and slew of steps in both ranges at 80 pF, 330 pF and 1 nF, the range change, and 1 ms of the reference, into `doc/model_records.txt` |
 | `make plots` | the runs behind the datasheet's plots, then `doc/plots.py`, which draws them into `doc/` |
 
 `.ci/run` calls `make test`.
@@ -381,8 +399,14 @@ Each is a patch that `signoff run` applies to a copy of the project.
   Magic's and KLayout's DRC, netgen's LVS and Magic's extraction.
 - KLayout's Python module (`$PYTHON_EXE`), for the pictures of the layout only.
 - Verilator 5.046 with `--binary --timing`, for the model.
-- Python 3.11 with numpy, pytest and matplotlib (installed by `make test` from
-  `requirements.txt`; matplotlib draws the datasheet's plots).
+- Python 3.11 with numpy, pytest and matplotlib (installed by `make deps`, which
+  `make test` runs, from `requirements.txt`; matplotlib draws the datasheet's
+  plots). The project's own Python is one package, `src/adfbamp_sim`: the netlist
+  reader and ngspice runner, the measurements, the local-loop bench, the model's
+  extraction, its Verilator runs, records and agreement table, and the plots.
+  `make deps` installs it in place with a path file in the interpreter's
+  site-packages, so `benches/*.py`, `model/*.py`, `doc/plots.py` (short commands)
+  and `tests/` import it with no path edits.
 - `signoff`, the project's sign-off. It runs the benches at every corner and
   with fixed-seed mismatch and holds each figure to the specification. Only a
   last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
