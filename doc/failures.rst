@@ -544,3 +544,39 @@ Drawing the stage-2 clamp and hold, and the start-up margin
   held by stage 2. At 20 um both ranges read -0.64 to +0.50 mV on the
   schematic, but the extraction moves the heavy range at ff_hot to +1.13 mV,
   outside the 0.9 mV band of the held-input recovery.
+
+The model in both load ranges
+-----------------------------
+
+- Read at 1 kHz, stage 1's transadmittance as gm1 (1 - s tau) put the named
+  network's crossing 2.5% above the measured network's at every load (tt,
+  light). Half of the pair's current passes the mirror's pole, so its magnitude
+  falls with frequency where gm1 (1 - s tau) rises. With half the current
+  through a pole at 1/(2 tau), the two networks agree within 0.1% and 0.1 deg
+  from 80 pF to 1 nF.
+- The block pair's current on out was first taken from the step before. It
+  lagged the outer loop by 1 ns, 0.54 deg at 1 MHz against the nodal equations.
+  The pair is linear in the network now, and only the share beyond its limit
+  comes from the step before.
+- With stage 3's rising limit taken from M8 at full drive (2.2 mA at tt), the
+  model's rising step into 1 nF in the heavy range overshot to 1.04 V, where
+  the transistors settle without overshoot. Stage 2's rising clamp holds M8
+  near 50 uA above the sink, so the limits are now the output currents of
+  stages 2 and 3 driven together by stage 1's whole tail current (43.7 uA
+  rising, 50.1 uA falling at tt, heavy).
+- The class-AB control's lag, a 9.1 pF transcapacitance at tt, was first a
+  linear term beside the limited current. During a slew v2 kept moving and
+  the term kept driving out, so the rising slew read 31 against 44 mV/us. The
+  lag is inside the limited current now.
+- The falling step into 1 nF undershot to 0.64 V in the model against 0.75 V
+  in the transistors. M8's replica followed v2 linearly far past the point
+  where it is off (4.5 uA against its 0.31 uA), and v1 wound down to the
+  anti-windup clamp's level, 92 mV under its operating point, from which the
+  network's linear stage 2 recovers more slowly than the circuit. The replica
+  is held within the range that the driven stages give it, and v1 within 1.5
+  times the swing that takes stage 3 to its slew current through the network's
+  own gain. The model's slower edge of the 200 mV step now settles in 7.9 us
+  against the transistors' 10.6 us (tt, heavy, 1 nF), and within 0.1 to 0.5 us
+  of the transistors at 100 pF in the light range and 0.7 to 3.8 us at 1 nF in
+  the heavy range over the corners (run C). The model recovers faster than the
+  circuit after a slew into 1 nF.
