@@ -483,6 +483,81 @@ def measure_range(args):
     return [("glitch_mv", max(moves) * 1e3), ("recover_us", max(recoveries))] + figures
 
 
+# HARMONIC DISTORTION
+# The fundamental and its harmonics are fitted by least squares on the
+# simulator's own uneven time points, each weighted by its share of the window,
+# so nothing is resampled. Over whole periods the fit is the Fourier series, and
+# harmonics above those fitted stay out of it. An output still drifting would
+# leak into every harmonic, so the drift is printed beside the figures.
+
+def harmonic_amplitudes(t, v, frequency, count, label):
+    weights = np.zeros_like(t)
+    weights[1:] += np.diff(t) / 2
+    weights[:-1] += np.diff(t) / 2
+    phase = 2 * np.pi * frequency * (t - t[0])
+    columns = [np.ones_like(t)]
+    for order in range(1, count + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    root = np.sqrt(weights)
+    solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns) * root[:, None], v * root,
+                                           rcond=None)
+    if rank < len(columns):
+        raise MeasureError(f"{label}: the fit of {count} harmonics is singular")
+    return np.hypot(solution[1::2], solution[2::2])
+
+
+def measure_thd(args):
+    frequency, count = args.frequency, args.harmonics
+    if not frequency > 0:
+        raise MeasureError("thd: --frequency must be positive")
+    if count < 3:
+        raise MeasureError("thd: --harmonics must be at least 3")
+    if len(args.window) != 2:
+        raise MeasureError("thd: --window takes a start and an end time")
+    start, end = args.window
+    periods = (end - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 * max(periods, 1):
+        raise MeasureError(f"thd: the window holds {periods:.6g} periods, not a whole number")
+    if round(periods) < 2:
+        raise MeasureError("thd: the window must hold at least two periods, so that a drift shows")
+    data = read_table(default_path("thd", args.file), "time", real=["inp", "out"])
+
+    # Every harmonic fitted needs several time points in each of its periods.
+    time, _ = window(data["time"], data["out"], start, end, "thd: window")
+    largest = float(np.max(np.diff(time)))
+    if largest > 1 / (20 * count * frequency):
+        raise MeasureError(f"thd: a time step of {largest / US:.3g} us is too coarse for "
+                           f"harmonic {count} of {frequency:g} Hz")
+
+    found = {}
+    for name in ("inp", "out"):
+        t, v = window(data["time"], data[name], start, end, f"thd: {name}")
+        found[name] = harmonic_amplitudes(t, v, frequency, count, f"thd: {name}")
+    inp, out = found["inp"], found["out"]
+    if not inp[0] > 0 or not 0.5 < out[0] / inp[0] < 2:
+        raise MeasureError(f"thd: out's fundamental is {out[0] * 1e3:.4g} mV against "
+                           f"{inp[0] * 1e3:.4g} mV at inp, so out does not follow inp")
+
+    def ratio_db(amplitudes):
+        return 10 * math.log10(np.sum(amplitudes[1:] ** 2) / amplitudes[0] ** 2)
+
+    period = 1 / frequency
+    drift = (mean(data["time"], data["out"], end - period, end, "thd: last period")
+             - mean(data["time"], data["out"], start, start + period, "thd: first period"))
+
+    dbc = 20 * np.log10(np.maximum(out[1:], 1e-300) / out[0])
+    worst = int(np.argmax(dbc))
+    return [("thd_db", ratio_db(out)),
+            ("h2_dbc", dbc[0]),
+            ("h3_dbc", dbc[1]),
+            ("spur_dbc", dbc[worst]),
+            ("spur_order", worst + 2),
+            ("amplitude_mv", out[0] * 1e3),
+            ("gain_db", 20 * math.log10(out[0] / inp[0])),
+            ("drift_mv", drift * 1e3),
+            ("inp_thd_db", ratio_db(inp))]
+
+
 # COMMAND LINE
 
 def times(text):
@@ -569,7 +644,14 @@ def parser():
     change.add_argument("--band", type=number, default=0.9, help="recovery band about the new level, mV")
     change.set_defaults(measure=measure_range)
 
-    for sub in (loop, step, startup, function, offset, hold, ramp, powerup, change):
+    thd = kinds.add_parser("thd", help="harmonic distortion of a sine from thd.txt")
+    thd.add_argument("--frequency", type=number, required=True, help="fundamental, Hz")
+    thd.add_argument("--window", type=times, required=True,
+                     help="start and end of a whole number of periods, s")
+    thd.add_argument("--harmonics", type=int, default=5, help="highest harmonic fitted")
+    thd.set_defaults(measure=measure_thd)
+
+    for sub in (loop, step, startup, function, offset, hold, ramp, powerup, change, thd):
         sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
     for sub in (step, function, offset):
         sub.add_argument("--proof", type=number,
