@@ -10,7 +10,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/layout/adfbamp_core.gds
 LAYOUT_CELLS := adfbamp_core adfbamp_bias adfbamp
 
-.PHONY: all typical test deps unit layout signoff clean op png plots model-params records
+.PHONY: all typical test deps unit layout signoff clean op png plots figures model-params records
 
 all: typical
 
@@ -114,13 +114,32 @@ plots: layout
 	@mkdir -p $(PLOTS)
 	@$(call sim,$(CONFIG) loop --corner tt$(comma)ss_cold --at cload=100p$(comma)120p -j 2 --out $(PLOTS)/loop,$(PLOTS)/loop.log)
 	@$(call sim,$(CONFIG) local --corner tt$(comma)ff_hot --at cload=80p$(comma)100p -j 2 --out $(PLOTS)/local,$(PLOTS)/local.log)
-	@$(call sim,$(CONFIG) step --corner tt$(comma)ss_cold --at cload=80p$(comma)120p -j 2 --out $(PLOTS)/step,$(PLOTS)/step.log)
+	@$(call sim,$(CONFIG) step --corner tt$(comma)ss_cold --at cload=80p$(comma)100p$(comma)120p -j 2 --out $(PLOTS)/step,$(PLOTS)/step.log)
 	@$(call sim,$(CONFIG) function --corner tt$(comma)ff_cold -j 2 --out $(PLOTS)/function,$(PLOTS)/function.log)
 	signoff sim $(CONFIG) op --corner $(ALL_CORNERS) --schematic -j 2 --out $(PLOTS)/op
 	signoff sim $(CONFIG) moscap --corner $(ALL_CORNERS) -j 2 --out $(PLOTS)/moscap
 	@$(call sim,$(CONFIG) ramp --corner tt$(comma)ss_cold --at tramp=1u$(comma)1m -j 2 --out $(PLOTS)/ramp,$(PLOTS)/ramp.log)
 	signoff sim $(CONFIG) supply --corner tt,ss_cold,ff_hot -j 2 --out $(PLOTS)/supply
+	@$(call sim,$(CONFIG) loop_heavy --corner tt$(comma)ff_cold --at cload=1n -j 2 --out $(PLOTS)/loop_heavy,$(PLOTS)/loop_heavy.log)
+	@$(call sim,$(CONFIG) step_heavy --corner tt$(comma)ss_cold --at cload=1n -j 2 --out $(PLOTS)/step_heavy,$(PLOTS)/step_heavy.log)
+	@$(call sim,$(CONFIG) range --corner tt$(comma)ss_hot --at cload=330p -j 2 --out $(PLOTS)/range,$(PLOTS)/range.log)
 	$(PYTHON) doc/plots.py --runs $(PLOTS) --out doc
+
+# DATASHEET TABLES
+# Distortion at tt in both ranges, and the offset at 0.8, 0.9 and 1.0 V with the
+# rows' 30 seeds at tt and at the corner where each range's offset row is worst
+# (ff_hot light, ff_cold heavy), which keeps the heavy range to 180 runs.
+FIGURES := build/figures
+
+figures: layout
+	@mkdir -p $(FIGURES)
+	signoff sim $(CONFIG) thd --corner tt -j 2 --out $(FIGURES)/thd_light
+	signoff sim $(CONFIG) thd --corner tt --at heavy=1 --at cload=1n -j 2 --out $(FIGURES)/thd_heavy
+	@$(call sim,$(CONFIG) offset --corner tt$(comma)ff_hot --at vin=0.8$(comma)0.9$(comma)1.0 -j 2 --out $(FIGURES)/offset,$(FIGURES)/offset.log)
+	@$(call sim,$(CONFIG) offset_heavy --corner tt$(comma)ff_cold --at vin=0.8$(comma)0.9$(comma)1.0 -j 2 --out $(FIGURES)/offset_heavy,$(FIGURES)/offset_heavy.log)
+	@for run in thd_light thd_heavy offset offset_heavy; do \
+	  echo; echo "## $$run"; cat $(FIGURES)/$$run/spec/values.csv; \
+	done
 
 # REAL-NUMBER MODEL
 # One parameter file a corner for the chip's simulations, each from a run of the

@@ -1,6 +1,7 @@
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,6 +31,16 @@ def full_tree(runs):
     for corner in plots.SUPPLY_RUNS:
         place(runs, "supply", corner, None, "plots_supply_ac.txt", "supply_ac.txt")
         place(runs, "supply", corner, None, "plots_supply_step.txt", "supply_step.txt")
+    for corner in plots.LOOP_HEAVY_RUNS:
+        place(runs, "loop_heavy", corner, plots.HEAVY_LOAD, "plots_loop.txt", "loop.txt",
+              other=plots.HEAVY_RUN)
+    for corner in plots.STEP_LIGHT_RUNS:
+        place(runs, "step", corner, plots.LIGHT_LOAD, "plots_step.txt")
+    for corner in plots.STEP_HEAVY_RUNS:
+        place(runs, "step_heavy", corner, plots.HEAVY_LOAD, "plots_step.txt", "step.txt",
+              other=plots.HEAVY_RUN)
+    for corner in plots.RANGE_RUNS:
+        place(runs, "range", corner, plots.RANGE_LOAD, "plots_range.txt")
     for corner in plots.CORNERS:
         place(runs, "moscap", corner, None, "plots_moscap.txt")
         place(runs, "moscap", corner, None, "plots_moscap_run.log", "run.log")
@@ -45,6 +56,15 @@ def test_run_folder_layout():
         Path("build/plots/function/spec/function/ff_cold")
     assert plots.run_folder("build/plots", "ramp", "tt", "120p", "tramp_1u") == \
         Path("build/plots/ramp/spec/ramp/tt_cload_120p_tramp_1u")
+    assert plots.run_folder("build/plots", "loop_heavy", "ff_cold", "1n", "heavy_1") == \
+        Path("build/plots/loop_heavy/spec/loop_heavy/ff_cold_cload_1n_heavy_1")
+
+
+def test_load_labels():
+    assert [plots.load_label(cload) for cload in ("80p", "330p", "1n")] == \
+        ["80 pF", "330 pF", "1 nF"]
+    assert plots.curve_label("tt", "1n", ranges=True) == "tt, 1 nF, heavy"
+    assert plots.curve_label("ss_cold", "100p", ranges=True) == "ss_cold, 100 pF, light"
 
 
 def test_supply_tables_read_back(tmp_path):
@@ -103,6 +123,37 @@ def test_window_not_covered_fails(tmp_path):
         plots.span(data, "time", 0, 150e-6, "function tt")
 
 
+# RANGE CHANGE
+
+def test_range_deviation_from_level_before_first_toggle(tmp_path):
+    place(tmp_path, "range", "tt", "330p", "plots_range.txt")
+    data = plots.table(tmp_path, "range", "tt", "330p", real=["pin", "supply", "out"])
+    shown = plots.range_deviation(plots.span(data, "time", *plots.RANGE_SPAN, "range tt"), "range tt")
+    assert shown["level"] == pytest.approx(0.9, abs=1e-12)
+    deviation = dict(zip(np.round(shown["time"] * 1e6, 6), shown["deviation"] * 1e3))
+    assert deviation[61.0] == pytest.approx(5.0, abs=1e-9)
+    assert deviation[121.0] == pytest.approx(-5.5, abs=1e-9)
+    assert deviation[50.0] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_range_run_too_short_fails(tmp_path):
+    place(tmp_path, "range", "tt", "330p", "plots_range.txt")
+    data = plots.table(tmp_path, "range", "tt", "330p", real=["pin", "supply", "out"])
+    short = {name: column[data["time"] < 150e-6] for name, column in data.items()}
+    with pytest.raises(plots.PlotError, match="not over"):
+        plots.span(short, "time", *plots.RANGE_SPAN, "range tt")
+
+
+def test_heavy_step_needs_the_longer_window(tmp_path):
+    place(tmp_path, "step_heavy", "tt", "1n", "plots_step.txt", "step.txt", other="heavy_1")
+    data = plots.table(tmp_path, "step_heavy", "tt", "1n", real=["vin", "out", "vf", "vgc"],
+                       other="heavy_1", name="step")
+    early = {name: column[data["time"] <= 86e-6] for name, column in data.items()}
+    with pytest.raises(plots.PlotError, match="not over"):
+        plots.span(early, "time", 80e-6 + plots.STEP_RANGES_SPAN[0], 80e-6 + plots.STEP_RANGES_SPAN[1],
+                   "step_heavy tt 1n")
+
+
 # PRINTED FIGURES AND OPERATING POINTS
 
 def test_printed_figures():
@@ -158,7 +209,7 @@ def test_every_plot_drawn(tmp_path):
     assert plots.main(["--runs", str(runs), "--out", str(out)]) == 0
 
     from PIL import Image
-    for name in ("loop", "local", "step", "powerup", "moscap", "ramp", "supply"):
+    for name in plots.FIGURES:
         path = out / f"{name}.png"
         with Image.open(path) as image:
             assert image.size == (640, 400)
@@ -173,4 +224,20 @@ def test_one_missing_table_draws_nothing(tmp_path, capsys):
     out.mkdir()
     assert plots.main(["--runs", str(runs), "--out", str(out)]) == 1
     assert "ff_hot/moscap.txt" in capsys.readouterr().err
+    assert not list(out.iterdir())
+
+
+@pytest.mark.parametrize("bench, corner, folder, name", [
+    ("loop_heavy", "ff_cold", "ff_cold_cload_1n_heavy_1", "loop.txt"),
+    ("step_heavy", "ss_cold", "ss_cold_cload_1n_heavy_1", "step.txt"),
+    ("step", "ss_cold", "ss_cold_cload_100p", "step.txt"),
+    ("range", "ss_hot", "ss_hot_cload_330p", "range.txt"),
+])
+def test_missing_range_run_draws_nothing(tmp_path, capsys, bench, corner, folder, name):
+    runs, out = tmp_path / "runs", tmp_path / "doc"
+    full_tree(runs)
+    (runs / bench / "spec" / bench / folder / name).unlink()
+    out.mkdir()
+    assert plots.main(["--runs", str(runs), "--out", str(out)]) == 1
+    assert f"{folder}/{name}" in capsys.readouterr().err
     assert not list(out.iterdir())

@@ -14,7 +14,7 @@ from adfbamp_sim.measure import MeasureError, read_table
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = dict(zip(CORNERS, ["C0", "C3", "C1", "C2", "C4"]))
-DASHES = {"80p": (0, (1, 1.5)), "100p": "-", "120p": (0, (5, 2))}
+DASHES = {"80p": (0, (1, 1.5)), "100p": "-", "120p": (0, (5, 2)), "330p": "-", "1n": (0, (6, 1.5, 1, 1.5))}
 
 LOOP_RUNS = [("tt", "100p"), ("ss_cold", "100p"), ("ss_cold", "120p")]
 LOCAL_RUNS = [("ff_hot", "80p"), ("tt", "100p")]
@@ -25,6 +25,17 @@ RAMP_FAST, RAMP_SLOW = "tramp_1u", "tramp_1m"
 RAMP_LOAD = "120p"
 SUPPLY_RUNS = ["tt", "ss_cold", "ff_hot"]
 
+# Both load ranges side by side: light at 100 pF, heavy at 1 nF, each at tt and
+# at the heavy range's worst corner for the figure
+LIGHT_LOAD, HEAVY_LOAD = "100p", "1n"
+HEAVY_RUN = "heavy_1"  # the heavy rows' own setting, in their run folder names
+LOOP_LIGHT_RUNS = ["tt", "ss_cold"]
+LOOP_HEAVY_RUNS = ["tt", "ff_cold"]
+STEP_LIGHT_RUNS = ["tt", "ss_cold"]
+STEP_HEAVY_RUNS = ["tt", "ss_cold"]
+RANGE_RUNS = ["tt", "ss_hot"]
+RANGE_LOAD = "330p"
+
 STEP_EDGES = (40e-6, 80e-6)  # s, as in benches/step.sp
 STEP_SPAN = (-1e-6, 6e-6)  # s, around each edge
 RAMP_END = 10e-6  # s, end of the supply ramp in benches/function.sp
@@ -32,6 +43,13 @@ POWERUP_END = 40e-6  # s, end of its first input level
 FAST_RAMP_SPAN = 40e-6  # s, shown of the 1 us supply ramp
 SUPPLY_STEP = 60e-6  # s, start of the 50 mV step in benches/supply.sp
 SUPPLY_SPAN = (-5e-6, 60e-6)  # s, around the step
+STEP_RANGES_SPAN = (-2e-6, 20e-6)  # s, around each edge, long enough for 1 nF
+RANGE_TOGGLES = (60e-6, 120e-6)  # s, heavy edges in benches/range.sp
+RANGE_SPAN = (50e-6, 180e-6)  # s, shown of the range run
+RANGE_SETTLED = 5e-6  # s, window before the first toggle that sets the reference level
+
+FIGURES = ["loop", "local", "step", "powerup", "moscap", "ramp", "supply", "loop_ranges",
+           "step_ranges", "range"]
 
 WIDTH, HEIGHT, DPI = 6.4, 4.0, 100
 SCRIPT = "doc/plots.py"
@@ -114,7 +132,7 @@ def gain_curves(gain):
 
 def read_all(runs):
     loaded = {"loop": {}, "local": {}, "step": {}, "powerup": {}, "moscap": {}, "ramp": {},
-              "supply": {}}
+              "supply": {}, "loop_ranges": {}, "step_ranges": {}, "range": {}}
     for corner, cload in LOOP_RUNS:
         loaded["loop"][corner, cload] = table(runs, "loop", corner, cload, "frequency",
                                               complex_=["t"])
@@ -146,6 +164,27 @@ def read_all(runs):
             "step": span(step, "time", SUPPLY_STEP + SUPPLY_SPAN[0], SUPPLY_STEP + SUPPLY_SPAN[1],
                          f"supply {corner}")}
 
+    for corner in LOOP_LIGHT_RUNS:
+        loaded["loop_ranges"][corner, LIGHT_LOAD] = table(runs, "loop", corner, LIGHT_LOAD,
+                                                          "frequency", complex_=["t"])
+    for corner in LOOP_HEAVY_RUNS:
+        loaded["loop_ranges"][corner, HEAVY_LOAD] = table(runs, "loop_heavy", corner, HEAVY_LOAD,
+                                                          "frequency", complex_=["t"],
+                                                          other=HEAVY_RUN, name="loop")
+    for bench, corners, cload, other in (("step", STEP_LIGHT_RUNS, LIGHT_LOAD, None),
+                                         ("step_heavy", STEP_HEAVY_RUNS, HEAVY_LOAD, HEAVY_RUN)):
+        for corner in corners:
+            data = table(runs, bench, corner, cload, real=["vin", "out", "vf", "vgc"], other=other,
+                         name="step")
+            for edge in STEP_EDGES:
+                span(data, "time", edge + STEP_RANGES_SPAN[0], edge + STEP_RANGES_SPAN[1],
+                     f"{bench} {corner} {cload}")
+            loaded["step_ranges"][corner, cload] = data
+    for corner in RANGE_RUNS:
+        data = table(runs, "range", corner, RANGE_LOAD, real=["pin", "supply", "out"])
+        loaded["range"][corner] = range_deviation(span(data, "time", *RANGE_SPAN, f"range {corner}"),
+                                                  f"range {corner}")
+
     for corner in CORNERS:
         curve = table(runs, "moscap", corner, scale="vgc", real=["cgc", "cgg"])
         op = printed(run_folder(runs, "op", corner) / "run.log",
@@ -166,6 +205,14 @@ def operating_point(curve, op, label):
     return vgc, float(np.interp(vgc, curve["vgc"], curve["cgc"]))
 
 
+def range_deviation(data, label):
+    """out against its level over the window before the first heavy edge, in V."""
+    start, end = RANGE_TOGGLES[0] - RANGE_SETTLED, RANGE_TOGGLES[0]
+    held = span(data, "time", start, end, label)
+    level = float(np.trapezoid(held["out"], held["time"]) / (held["time"][-1] - held["time"][0]))
+    return {**data, "deviation": data["out"] - level, "level": level}
+
+
 # DRAWING
 
 def figure(rows=1, columns=1, **options):
@@ -182,15 +229,25 @@ def save(fig, path, runs):
 
 
 def load_label(cload):
-    return f"{cload[:-1]} pF"
+    unit = {"p": "pF", "n": "nF"}[cload[-1]]
+    return f"{cload[:-1]} {unit}"
 
 
-def bode(path, runs, curves):
+def range_label(cload):
+    return "heavy" if cload == HEAVY_LOAD else "light"
+
+
+def curve_label(corner, cload, ranges=False):
+    label = f"{corner}, {load_label(cload)}"
+    return f"{label}, {range_label(cload)}" if ranges else label
+
+
+def bode(path, runs, curves, ranges=False):
     fig, (top, bottom) = figure(2, 1, sharex=True)
     for (corner, cload), data in curves.items():
         db, phase = gain_curves(data["t"])
         style = {"color": COLOURS[corner], "linestyle": DASHES[cload],
-                 "label": f"{corner}, {load_label(cload)}"}
+                 "label": curve_label(corner, cload, ranges)}
         top.semilogx(data["frequency"], db, **style)
         bottom.semilogx(data["frequency"], phase, **style)
     top.axhline(0, color="k", linewidth=0.6)
@@ -209,10 +266,10 @@ def bode(path, runs, curves):
     save(fig, path, runs)
 
 
-def step_plot(path, runs, curves):
+def step_plot(path, runs, curves, around=STEP_SPAN, ranges=False):
     fig, axes = figure(1, 2, sharey=False)
     for number, (axis, edge) in enumerate(zip(axes, STEP_EDGES)):
-        start, end = edge + STEP_SPAN[0], edge + STEP_SPAN[1]
+        start, end = edge + around[0], edge + around[1]
         first = True
         for (corner, cload), data in curves.items():
             held = span(data, "time", start, end, f"step {corner} {cload}")
@@ -221,7 +278,7 @@ def step_plot(path, runs, curves):
                 axis.plot(micro, held["vin"], color="k", linewidth=0.8, label="vin")
                 first = False
             axis.plot(micro, held["out"], color=COLOURS[corner], linestyle=DASHES[cload],
-                      label=f"out, {corner}, {load_label(cload)}")
+                      label=f"out, {curve_label(corner, cload, ranges)}")
         axis.set_xlabel(f"time from the {'rising' if number == 0 else 'falling'} edge at "
                         f"{edge * 1e6:g} us (us)")
     axes[0].set_ylabel("voltage (V)")
@@ -318,6 +375,25 @@ def supply_plot(path, runs, curves):
     save(fig, path, runs)
 
 
+def range_plot(path, runs, curves):
+    fig, (top, bottom) = figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [1, 3]})
+    for corner, data in curves.items():
+        micro = data["time"] * 1e6
+        top.plot(micro, data["pin"], color=COLOURS[corner], label=f"heavy, {corner}")
+        bottom.plot(micro, data["deviation"] * 1e3, color=COLOURS[corner],
+                    label=f"out, {corner}, from {data['level'] * 1e3:.2f} mV")
+    for axis in (top, bottom):
+        for toggle in RANGE_TOGGLES:
+            axis.axvline(toggle * 1e6, color="0.5", linewidth=0.8, linestyle="--")
+    top.set_ylabel("heavy (V)")
+    bottom.set_ylabel("out - settled level (mV)")
+    bottom.set_xlabel(f"time from the start of the supply ramp, {load_label(RANGE_LOAD)} (us)")
+    bottom.set_xlim(RANGE_SPAN[0] * 1e6, RANGE_SPAN[1] * 1e6)
+    top.legend(loc="upper right")
+    bottom.legend(loc="lower right")
+    save(fig, path, runs)
+
+
 def draw_all(loaded, folder, runs):
     folder = Path(folder)
     bode(folder / "loop.png", runs, loaded["loop"])
@@ -327,6 +403,10 @@ def draw_all(loaded, folder, runs):
     moscap_plot(folder / "moscap.png", runs, loaded["moscap"])
     ramp_plot(folder / "ramp.png", runs, loaded["ramp"])
     supply_plot(folder / "supply.png", runs, loaded["supply"])
+    bode(folder / "loop_ranges.png", runs, loaded["loop_ranges"], ranges=True)
+    step_plot(folder / "step_ranges.png", runs, loaded["step_ranges"], around=STEP_RANGES_SPAN,
+              ranges=True)
+    range_plot(folder / "range.png", runs, loaded["range"])
 
 
 # COMMAND LINE
@@ -348,6 +428,6 @@ def main(argv=None):
     for corner, entry in loaded["moscap"].items():
         print(f"moscap {corner}: vgc {entry['vgc'] * 1e3:.0f} mV, cgc {entry['cgc'] * 1e15:.1f} fF, "
               f"knee {entry['knee'] * 1e3:.0f} mV, vth {entry['vth'] * 1e3:.0f} mV")
-    for name in ("loop", "local", "step", "powerup", "moscap", "ramp", "supply"):
+    for name in FIGURES:
         print(f"wrote {Path(args.out) / (name + '.png')}")
     return 0
