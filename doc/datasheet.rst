@@ -351,6 +351,77 @@ specification holds it at tt only.
      - 67.1 uA
      - 67.1 uA
 
+Harmonic distortion at tt, inp a 1 kHz sine of 0.9 +- 0.1 V through 10 kOhm
+(bench thd, run G). Harmonics 2 to 7 are fitted over the second and third
+periods after power-up, and the THD sums them against the fundamental. The
+same fit reads -143 dB on inp itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Load
+     - THD
+     - H2
+     - H3
+     - Fundamental at out
+   * - Light
+     - 100 pF
+     - -65.9 dB
+     - -66.6 dBc
+     - -74.3 dBc
+     - 100.1 mV
+   * - Heavy
+     - 1 nF
+     - -67.2 dB
+     - -67.9 dBc
+     - -75.6 dBc
+     - 100.1 mV
+
+The second harmonic sets the THD in both ranges, and it follows the bend of the
+offset at the bottom of the input range, where stage 1's release devices begin
+to leak. At tt the mean offset moves by 0.20 mV (light) and 0.17 mV (heavy)
+from 0.9 to 0.8 V but by under 0.01 mV from 0.9 to 1.0 V (table below), and
+that bend alone gives H2 at about -66 and -68 dBc on this swing.
+
+Input offset at each input level, as the mean and 3 sigma about it of 30 fixed
+mismatch seeds (benches offset and offset_heavy, run G). The light range runs
+into 100 pF and the heavy range into 1 nF. Besides tt, each range runs at the
+corner where its offset row is worst in run A (ff_hot light, ff_cold heavy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Corner
+     - 0.8 V
+     - 0.9 V
+     - 1.0 V
+   * - Light, 100 pF
+     - tt
+     - -0.89 +- 4.86 mV
+     - -0.69 +- 4.80 mV
+     - -0.68 +- 4.78 mV
+   * - Light, 100 pF
+     - ff_hot
+     - -1.17 +- 5.10 mV
+     - -0.95 +- 5.04 mV
+     - -0.93 +- 5.01 mV
+   * - Heavy, 1 nF
+     - tt
+     - -0.33 +- 4.93 mV
+     - -0.15 +- 4.88 mV
+     - -0.15 +- 4.85 mV
+   * - Heavy, 1 nF
+     - ff_cold
+     - -0.55 +- 5.60 mV
+     - -0.43 +- 5.53 mV
+     - -0.43 +- 5.49 mV
+
+The worst of mean and 3 sigma is 6.26 mV in the light range (ff_hot, 0.8 V,
+the figure of row offset) and 6.16 mV in the heavy range (ff_cold, 0.8 V),
+against 5.97 mV at 0.9 V, where row heavy_offset holds it.
+
 The runs:
 
 - Run A: ``signoff run signoff/adfbamp.toml`` at commit c42a580, whole. Its
@@ -366,8 +437,14 @@ The runs:
 - Run D: ``make plots``, the runs behind the plots below and the operating
   points.
 - Run E: ``make records``, the long records through the model.
+- Run F: ``make plots`` again, for the plots of both load ranges
+  (loop_ranges.png, step_ranges.png and range.png), with its runs in
+  build/plots, one folder a bench. It redrew the plots of run D unchanged.
+- Run G: ``make figures``, the distortion at tt in both ranges and the offset
+  at 0.8, 0.9 and 1.0 V, with its runs in build/figures (thd_light,
+  thd_heavy, offset and offset_heavy).
 
-Runs C to E were made on the circuit and drawing of run A, after it.
+Runs C to G were made on the circuit and drawing of run A, after it.
 
 Application
 -----------
@@ -401,8 +478,9 @@ are in the README (Integration).
      - 80 to 330 pF (heavy low) or 330 pF to 1 nF (heavy high) to ground
    * - heavy
      - input
-     - static CMOS level, vdd selects the heavy range; open, a pull-down of
-       about 60 nA holds it at vss once the bias runs
+     - static CMOS level: vdd selects the heavy range, vss or open the light
+       range; an open pin is held at vss by a pull-down of about 60 nA once
+       the bias runs
 
 The bias generator is a beta multiplier (K = 4, weak inversion, res_high_po)
 with an lvt pfet mirror and a bounded start-up branch. It delivers 1.0 uA at
@@ -534,6 +612,19 @@ In the heavy range the unity-gain bandwidth at 1 nF is 0.60 to 0.66 of the
 light range's at the same load (row range_proof, run A), and every bench of the
 heavy range withholds its figures unless that ratio is at most 0.75.
 
+.. figure:: range.png
+
+   heavy toggled high at 60 us and low at 120 us (1 us edges through 1 kOhm),
+   inp at 0.9 V through 10 kOhm into 330 pF, extracted, at tt and at ss_hot,
+   where row range_glitch is worst in run A. out is drawn against its level
+   over the 5 us before the first edge. Run F: ``signoff sim
+   signoff/adfbamp.toml range --corner tt,ss_hot --at cload=330p -j 2 --out
+   build/plots/range``. out moves by at most 6.33 mV (tt) and 6.82 mV
+   (ss_hot), both on the falling edge, and is back within 0.9 mV of its new
+   level 7.89 us (tt) and 4.05 us (ss_hot) after the rising edge. In the
+   heavy range out settles 0.54 mV (tt) and 0.67 mV (ss_hot) above its level
+   in the light range.
+
 Frequency response
 ------------------
 
@@ -558,6 +649,18 @@ MOSCAP. Its loop gain also passes -180 deg below its crossing with
    signoff/adfbamp.toml local --corner tt,ff_hot --at cload=80p,100p``.
    Phase margin 43.1 deg at tt (100 pF) and 34.7 deg at ff_hot (80 pF), gain margin 17.7 and 15.2 dB.
 
+.. figure:: loop_ranges.png
+
+   Loop gain of both load ranges on the extraction: the light range at 100 pF
+   (tt and ss_cold) and the heavy range at 1 nF (tt and ff_cold, where its
+   phase margin is least). Run F: ``signoff sim signoff/adfbamp.toml loop
+   --corner tt,ss_cold --at cload=100p,120p -j 2 --out build/plots/loop`` and
+   ``signoff sim signoff/adfbamp.toml loop_heavy --corner tt,ff_cold --at
+   cload=1n -j 2 --out build/plots/loop_heavy``. Unity gain at 302.9 kHz
+   with 78.5 deg (tt) and 277.2 kHz with 77.2 deg (ss_cold) in the light
+   range, and at 139.3 kHz with 66.0 deg (tt) and 181.9 kHz with 63.6 deg
+   (ff_cold) in the heavy range.
+
 Large signals
 -------------
 
@@ -567,6 +670,19 @@ Large signals
    edges) into 80 and 120 pF at tt and ss_cold, extracted. Run D:
    ``signoff sim signoff/adfbamp.toml step --corner tt,ss_cold --at
    cload=80p,120p``. Settling to 0.1% takes 2.78 to 2.84 us at tt and 2.97 to 2.99 us at ss_cold. The falling edge at ss_cold into 120 pF undershoots by 23.1 mV, against 74.8 mV for the class-A stage, because the class-AB sink rises as M8 lets go.
+
+.. figure:: step_ranges.png
+
+   The 200 mV step of the step benches in both load ranges on the
+   extraction, into 100 pF in the light range and 1 nF in the heavy range,
+   at tt and ss_cold. Run F: ``signoff sim signoff/adfbamp.toml step
+   --corner tt,ss_cold --at cload=80p,100p,120p -j 2 --out build/plots/step``
+   and ``signoff sim signoff/adfbamp.toml step_heavy --corner tt,ss_cold --at
+   cload=1n -j 2 --out build/plots/step_heavy``. Settling to 0.1% takes
+   2.83 us (tt) and 3.00 us (ss_cold) at 100 pF, and 10.6 and 13.1 us at
+   1 nF, where the falling edge slews on the class-AB sink and undershoots by
+   63.7 mV (tt) and 67.1 mV (ss_cold). The rising edge into 1 nF overshoots
+   by at most 1.13 mV.
 
 .. figure:: powerup.png
 

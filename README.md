@@ -133,6 +133,27 @@ each finding is in `doc/design_review.rst`.
 Run A labels no row "met on the schematic" except model_ugb, whose bench
 builds the model from each stage's schematic on purpose.
 
+The distortion and the offset at each input level are judged by no row. They
+come from `make figures` (run G of doc/datasheet.rst, on run A's circuit and
+drawing). With inp a 1 kHz sine of 0.9 +- 0.1 V through 10 kOhm at tt, and
+harmonics 2 to 7 counted:
+
+| Range | Load | THD | H2 | H3 | Fundamental at out |
+|---|---|---|---|---|---|
+| Light | 100 pF | -65.9 dB | -66.6 dBc | -74.3 dBc | 100.1 mV |
+| Heavy | 1 nF | -67.2 dB | -67.9 dBc | -75.6 dBc | 100.1 mV |
+
+The second harmonic follows the bend of the offset below 0.9 V, where stage 1's
+release devices begin to leak. Offset as mean and 3 sigma of 30 fixed seeds, at
+tt and at the corner where each range's offset row is worst in run A:
+
+| Range | Corner | 0.8 V | 0.9 V | 1.0 V |
+|---|---|---|---|---|
+| Light, 100 pF | tt | -0.89 +- 4.86 mV | -0.69 +- 4.80 mV | -0.68 +- 4.78 mV |
+| Light, 100 pF | ff_hot | -1.17 +- 5.10 mV | -0.95 +- 5.04 mV | -0.93 +- 5.01 mV |
+| Heavy, 1 nF | tt | -0.33 +- 4.93 mV | -0.15 +- 4.88 mV | -0.15 +- 4.85 mV |
+| Heavy, 1 nF | ff_cold | -0.55 +- 5.60 mV | -0.43 +- 5.53 mV | -0.43 +- 5.49 mV |
+
 ## Integration
 
 The buffer is delivered as one macro, 123.5 um by 120.23 um, with every port on
@@ -331,6 +352,7 @@ sample 16).
 | `make model-params` | the model bench at every corner, copying each corner's parameter file to `model/params/` |
 | `make records` | the records too long for CI, through the model from `model/params/`: settling against step size and 1 ms of the reference, into `doc/model_records.txt` |
 | `make plots` | the runs behind the datasheet's plots, then `doc/plots.py`, which draws them into `doc/` |
+| `make figures` | the datasheet's tables outside the rows: the thd bench at tt in both ranges, and the offset benches at 0.8, 0.9 and 1.0 V with 30 seeds at tt and each range's worst corner, into `build/figures/`, printing each run's values |
 
 `.ci/run` calls `make test`.
 
