@@ -1,12 +1,15 @@
-adfbamp brown-out, the supply down to 0.9 V for 300 us and back in 10 us, inp at 0.9 V through 10 kOhm into cload
+adfbamp brown-out, the supply down to 0.9 V for 100 us and back in 10 us, inp at 0.9 V through 10 kOhm into cload
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .param heavy=0 cload=120p
 
 * SUPPLY
-* up in 10 us, down from 50 to 60 us, at 0.9 V until 360 us, back by 370 us
-vdd vdd 0 pwl(0 0 10u {vdd} 50u {vdd} 60u 0.9 360u 0.9 370u {vdd})
+* From the operating point, down from 5 to 15 us, at 0.9 V until 115 us, back by
+* 125 us. The figures are the brown-out's own, because the power-up is the
+* powerup bench's. A 300 us dwell at 0.9 V gave the same overshoot, within 5 uV
+* at ss_cold and ff_hot in both ranges.
+vdd vdd 0 pwl(0 {vdd} 5u {vdd} 15u 0.9 115u 0.9 125u {vdd})
 
 * SOURCE
 vsrc src 0 0.9
@@ -23,7 +26,7 @@ cl out 0 {cload}
 .save v(vdd) v(inp) v(out) v(xdut.xcore.v1) v(xdut.xcore.vf) i(vdd)
 
 .control
-tran 20n 430u 0 100n
+tran 20n 185u 0 100n
 let supply = v(vdd)
 let vin = v(inp)
 let v1 = v(xdut.xcore.v1)

@@ -4,13 +4,16 @@ adfbamp input held outside its range, reached from 0.9 V and back through 10 kOh
 .include $ROOT/cells/adfbamp_core.spice
 .param heavy=0 cload=100p vhold=0.5
 
-* SUPPLY RAMP
-vdd vdd 0 pwl(0 0 10u {vdd})
+* SUPPLY
+* The run starts at the operating point, so every hold begins from 0.9 V. From a
+* power-up, out into 1 nF was still rising when the hold began. The power-up is
+* the work of the start-up and power-up rows.
+vdd vdd 0 {vdd}
 
 * SOURCE
-* 0.9 V until 30 us, vhold from 31 to 81 us, 0.9 V again from 82 us, 1 us edges;
+* 0.9 V until 5 us, vhold from 6 to 56 us, 0.9 V again from 57 us, 1 us edges;
 * a vhold above the supply holds inp at vdd
-vsrc src 0 pwl(0 0.9 30u 0.9 31u {min(vhold, vdd)} 81u {min(vhold, vdd)} 82u 0.9)
+vsrc src 0 pwl(0 0.9 5u 0.9 6u {min(vhold, vdd)} 56u {min(vhold, vdd)} 57u 0.9)
 rsrc src inp 10k
 
 * LOAD RANGE
@@ -24,8 +27,10 @@ cl out 0 {cload}
 
 .save v(inp) v(out) i(vdd)
 
+* A 100 ns step limit moved the recovery times by at most 0.25 us (4%) against
+* 50 ns at ss_cold and ff_hot, with every hold still quiet within 3 uV.
 .control
-tran 20n 110u 0 50n
+tran 20n 85u 0 100n
 let vin = v(inp)
 let idd = -i(vdd)
 set wr_singlescale

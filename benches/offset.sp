@@ -1,11 +1,11 @@
-adfbamp input offset from power-up, inp at vin through 10 kOhm
+adfbamp input offset at the operating point, inp at vin through 10 kOhm
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .param heavy=0 vin=0.9
 
-* SUPPLY RAMP AND SOURCE
-vdd vdd 0 pwl(0 0 10u {vdd})
+* SUPPLY AND SOURCE
+vdd vdd 0 {vdd}
 vsrc src 0 {vin}
 rsrc src inp 10k
 
@@ -18,22 +18,25 @@ rheavy hdrive heavy 1k
 xdut vdd 0 inp out out heavy adfbamp
 cl out 0 100p
 
-.save v(inp) v(out) v(xdut.xcore.v1) v(xdut.xcore.vf)
-
 .control
-tran 50n 40u 0 100n
+op
 
-* QUIET END
+* BUFFER CHECK
+* The offset is a DC figure, read at the operating point. A self-biased loop can
+* settle at zero current, so the point is refused unless the bias generator runs
+* at n UT ln(K) and out holds inp within 100 mV. The power-up itself is the work
+* of the start-up and power-up rows.
 let error = v(out) - v(inp)
-meas tran offset avg error from=36u to=40u
-meas tran v1 avg v(xdut.xcore.v1) from=36u to=40u
-meas tran vf avg v(xdut.xcore.vf) from=36u to=40u
-
-let offset_mv = 1000*offset
-let v1_mv = 1000*v1
-let vf_mv = 1000*vf
-echo "offset_mv = $&offset_mv"
-echo "v1_mv = $&v1_mv"
-echo "vf_mv = $&vf_mv"
+let v1 = v(xdut.xcore.v1)
+let vf = v(xdut.xcore.vf)
+let vres = v(xdut.xbias.vr)
+let thermal = 1.380649e-23*(@rsrc[temp] + 273.15)/1.602176634e-19
+let r_ut = vres/thermal
+if abs(error) > 0.1 or r_ut < 1.5 or r_ut > 2.5
+  echo "error: operating point is not the buffer's: out - inp is $&error V, the bias at $&r_ut UT"
+  quit 1
+end
+echo "point error v1 vf" > offset.txt
+echo "0 $&error $&v1 $&vf" >> offset.txt
 .endc
 .end

@@ -1,15 +1,12 @@
-adfbamp input offset from power-up in the heavy range, inp at vin through 10 kOhm into cload
+adfbamp input offset at the operating point in the heavy range, inp at vin through 10 kOhm into cload
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .param heavy=1 vin=0.9 cload=1n
 
-* SUPPLY RAMP AND SOURCE
-* The dc values hold the operating point of the sweeps after the transient. The
-* offset is read from 66 to 70 us, because at ss_cold the rising clamp lets
-* out rise into 1 nF at about 25 mV/us and some seeds were still rising at 40 us.
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vsrc src 0 dc {vin}
+* SUPPLY AND SOURCE
+vdd vdd 0 {vdd}
+vsrc src 0 {vin}
 rsrc src inp 10k
 
 * LOAD RANGE
@@ -23,20 +20,29 @@ vinj inn out dc 0 ac 0
 xdut vdd 0 inp inn out heavy adfbamp
 cl out 0 {cload}
 
-.save v(inp) v(inn) v(out) v(xdut.xcore.v1) v(xdut.xcore.vf)
-
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 70u 0 100n
+op
+
+* BUFFER CHECK
+* As in benches/offset.sp: the operating point is refused unless the bias
+* generator runs at n UT ln(K) and out holds inp within 100 mV.
 let error = v(out) - v(inp)
 let v1 = v(xdut.xcore.v1)
 let vf = v(xdut.xcore.vf)
-wrdata offset.txt error v1 vf
+let vres = v(xdut.xbias.vr)
+let thermal = 1.380649e-23*(@rsrc[temp] + 273.15)/1.602176634e-19
+let r_ut = vres/thermal
+if abs(error) > 0.1 or r_ut < 1.5 or r_ut > 2.5
+  echo "error: operating point is not the buffer's: out - inp is $&error V, the bias at $&r_ut UT"
+  quit 1
+end
+echo "point error v1 vf" > offset.txt
+echo "0 $&error $&v1 $&vf" >> offset.txt
 
 * RANGE PROOF
-* Loop gain through vinj with heavy as given, then with heavy low, both from the
-* dc values of the sources. The closed-loop bandwidth would not do, because the
+* Loop gain through vinj with heavy as given, then with heavy low. The closed-loop bandwidth would not do, because the
 * feedforward from inp peaks it differently in each range.
 alter @vinj[acmag] = 1
 ac dec 20 10m 100Meg

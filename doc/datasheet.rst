@@ -104,9 +104,9 @@ Light range, heavy low:
      - 0.594 mV
      - ff_hot
      - met
-   * - Model against transistors, unity-gain bandwidth, tt
+   * - Model against transistors, unity-gain bandwidth, tt, 100 pF
      - at most 15%
-     - 0.512%
+     - 0.457%
      - tt
      - met
    * - Input noise at 1 kHz (stretch)
@@ -215,11 +215,11 @@ Heavy range, heavy high:
      - 5.97 mV
      - ff_cold
      - met
-   * - Model against transistors, 1 nF
+   * - Model against transistors, unity-gain bandwidth, tt, 1 nF
      - at most 15%
-     -  
-     -  
-     - not built yet
+     - 0.605%
+     - tt
+     - met
    * - Range change shows: UGB heavy over UGB light, 1 nF
      - at most 0.75
      - 0.661
@@ -379,8 +379,8 @@ same fit reads -143 dB on inp itself.
      - 100.1 mV
 
 The second harmonic sets the THD in both ranges, and it follows the bend of the
-offset at the bottom of the input range, where stage 1's release devices begin
-to leak. At tt the mean offset moves by 0.20 mV (light) and 0.17 mV (heavy)
+offset at the bottom of the input range, which the design review traces to the
+leak of stage 1's release devices at 0.8 V. At tt the mean offset moves by 0.20 mV (light) and 0.17 mV (heavy)
 from 0.9 to 0.8 V but by under 0.01 mV from 0.9 to 1.0 V (table below), and
 that bend alone gives H2 at about -66 and -68 dBc on this swing.
 

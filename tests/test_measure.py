@@ -839,6 +839,27 @@ def test_hold_input_kicked_by_the_output_passes(tmp_path):
     assert figures(hold(path))["pp_mv"] == pytest.approx(400, rel=1e-3)
 
 
+def test_hold_starting_at_the_operating_point(tmp_path):
+    values = figures(hold(hold_file(tmp_path), "--start", "30e-6"))
+    assert values["recover_us"] == pytest.approx(3 * math.log(4 / 0.9), abs=0.02)
+
+
+@pytest.mark.parametrize("offset", [25e-3, -25e-3])
+def test_hold_not_starting_at_the_operating_point_fails(tmp_path, offset):
+    path = hold_file(tmp_path)
+    data = np.loadtxt(path, skiprows=1)
+    data[data[:, 0] < 30e-6, 2] += offset
+    write_table(path, [("time", data[:, 0]), ("vin", data[:, 1]), ("out", data[:, 2]),
+                       ("idd", data[:, 3])])
+    result = hold(path, "--start", "30e-6")
+    assert failed(result)
+    assert "before the hold" in result.stderr
+
+
+def test_hold_start_after_the_window_fails(tmp_path):
+    assert failed(hold(hold_file(tmp_path), "--start", "45e-6"))
+
+
 def test_hold_short_data_fails(tmp_path):
     assert failed(hold(hold_file(tmp_path), "--settle", "30"))
 
@@ -1225,6 +1246,52 @@ def test_offset_missing_column_fails(tmp_path):
     path = offset_file(tmp_path)
     edit_lines(path, lambda lines: [lines[0].replace(" vf ", " other ")] + lines[1:])
     assert failed(offset(path))
+
+
+def op_file(tmp_path, rows=((2e-3, 1.45, 0.1),)):
+    lines = ["point error v1 vf"] + [f"{k} {e!r} {a!r} {b!r}" for k, (e, a, b) in enumerate(rows)]
+    path = tmp_path / "offset.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("error", [1.5e-3, -0.7e-3])
+def test_offset_at_the_operating_point(tmp_path, error):
+    values = figures(run("offset", "--file", str(op_file(tmp_path, ((error, 1.45, 0.1),))), "--op"))
+    assert values["offset_mv"] == pytest.approx(error * 1e3, rel=1e-9)
+    assert values["v1_mv"] == pytest.approx(1450.0, rel=1e-9)
+    assert values["vf_mv"] == pytest.approx(100.0, rel=1e-9)
+
+
+def test_offset_at_the_operating_point_with_its_proof(tmp_path):
+    given, low = proof_files(tmp_path, 1e4, 2e4)
+    values = figures(run("offset", "--file", str(op_file(tmp_path)), "--op", "--loop-file",
+                         str(given), "--low-file", str(low), "--proof", "0.75"))
+    assert values["offset_mv"] == pytest.approx(2.0, rel=1e-9)
+    given, low = proof_files(tmp_path, 1e4, 1e4)
+    values = withheld(run("offset", "--file", str(op_file(tmp_path)), "--op", "--loop-file",
+                          str(given), "--low-file", str(low), "--proof", "0.75"))
+    assert "offset_mv" not in values
+
+
+def test_offset_operating_point_of_two_rows_fails(tmp_path):
+    path = op_file(tmp_path, ((1e-3, 1.45, 0.1), (2e-3, 1.45, 0.1)))
+    assert failed(run("offset", "--file", str(path), "--op"))
+
+
+def test_offset_operating_point_garbled_or_short_fails(tmp_path):
+    path = op_file(tmp_path)
+    path.write_text(path.read_text().replace("0.1", "0.1x"))
+    assert failed(run("offset", "--file", str(path), "--op"))
+    path.write_text("point error v1\n0 1e-3 1.45\n")
+    assert failed(run("offset", "--file", str(path), "--op"))
+    path.write_text("point error v1 vf\n")
+    assert failed(run("offset", "--file", str(path), "--op"))
+
+
+def test_offset_needs_a_window_or_the_operating_point(tmp_path):
+    assert failed(run("offset", "--file", str(offset_file(tmp_path))))
+    assert failed(run("offset", "--file", str(op_file(tmp_path)), "--op", "--window", "0,1e-6"))
 
 
 def test_offset_window_beyond_data_fails(tmp_path):

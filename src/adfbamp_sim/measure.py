@@ -325,13 +325,26 @@ def measure_function(args):
 # INPUT OFFSET
 
 def measure_offset(args):
-    if len(args.window) != 2:
-        raise MeasureError("offset: --window takes a start and an end time")
-    start, end = args.window
-    data = read_table(default_path("offset", args.file), "time", real=["error", "v1", "vf"])
-    time = data["time"]
-    figures = [(f"{name}_mv", mean(time, data[column], start, end, "offset: quiet window") * 1e3)
-               for name, column in (("offset", "error"), ("v1", "v1"), ("vf", "vf"))]
+    columns = (("offset", "error"), ("v1", "v1"), ("vf", "vf"))
+    if args.op:
+        # One operating point: a single row under the scale column 'point'
+        if args.window is not None:
+            raise MeasureError("offset: --op takes no --window")
+        data = read_table(default_path("offset", args.file), "point",
+                          real=[column for _, column in columns], min_rows=1)
+        if data["point"].size != 1:
+            raise MeasureError(f"offset: the operating point table holds {data['point'].size} "
+                               "rows, not one")
+        figures = [(f"{name}_mv", float(data[column][0]) * 1e3) for name, column in columns]
+    else:
+        if args.window is None or len(args.window) != 2:
+            raise MeasureError("offset: --window takes a start and an end time")
+        start, end = args.window
+        data = read_table(default_path("offset", args.file), "time",
+                          real=[column for _, column in columns])
+        time = data["time"]
+        figures = [(f"{name}_mv", mean(time, data[column], start, end, "offset: quiet window") * 1e3)
+                   for name, column in columns]
     if args.proof is not None:
         figures += range_proof(args.loop_file, args.low_file, args.proof, "offset")
     return figures
@@ -347,6 +360,16 @@ def measure_hold(args):
     data = read_table(default_path("hold", args.file), "time", real=["vin", "out", "idd"])
     time, vin, out = data["time"], data["vin"], data["out"]
     window_us = args.window * US
+
+    # The run starts at the operating point, which a self-biased loop could miss, so
+    # the buffer must hold its input over the microsecond before inp leaves it.
+    if args.start is not None:
+        if not args.start < args.hold - window_us:
+            raise MeasureError("hold: --start must come before the hold window")
+        held = mean(time, out - vin, args.start - US, args.start, "hold: before the hold")
+        if abs(held) > 20e-3:
+            raise MeasureError(f"hold: out - inp is {held * 1e3:.1f} mV before the hold, so the "
+                               "run did not start at the buffer's operating point")
 
     # The input must sit at its hold level through the window. An output that
     # oscillates kicks inp through the source resistor by a few mV, which is allowed.
@@ -614,10 +637,14 @@ def parser():
     function.set_defaults(measure=measure_function)
 
     offset = kinds.add_parser("offset", help="input offset from offset.txt")
-    offset.add_argument("--window", type=times, required=True, help="start and end of the quiet window, s")
+    offset.add_argument("--window", type=times, help="start and end of the quiet window, s")
+    offset.add_argument("--op", action="store_true",
+                        help="offset.txt holds one operating point, not a transient")
     offset.set_defaults(measure=measure_offset)
 
     hold = kinds.add_parser("hold", help="input held outside its range, from hold.txt")
+    hold.add_argument("--start", type=number, help="inp leaves its level, s; the buffer must "
+                      "hold it over the microsecond before")
     hold.add_argument("--hold", type=number, required=True, help="end of the hold, s")
     hold.add_argument("--back", type=number, required=True, help="input back at its level, s")
     hold.add_argument("--window", type=number, default=20.0, help="quiet window before --hold, us")

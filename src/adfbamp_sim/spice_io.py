@@ -159,6 +159,6 @@ def read_table(path, scale, real=(), complex_=(), min_rows=2):
     if scale == "frequency":
         if data[scale][0] <= 0 or np.any(steps <= 0):
             raise SpiceError(f"{path}: frequency must be positive and strictly increasing")
-    elif np.any(steps < 0) or data[scale][-1] <= data[scale][0]:
+    elif len(rows) > 1 and (np.any(steps < 0) or data[scale][-1] <= data[scale][0]):
         raise SpiceError(f"{path}: {scale} must be increasing")
     return data

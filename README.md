@@ -62,7 +62,7 @@ Light range, heavy low:
 | Bias start-up after a 10 us ramp into the core's bias diode, 30 seeds | at most 20 us | 11.6 us | ss_hot | met |
 | Output error at 0.8, 0.9 and 1.0 V, tt | at most 12 mV | 0.338 mV | tt | met |
 | Output error at 0.8, 0.9 and 1.0 V | at most 12 mV | 0.594 mV | ff_hot | met |
-| Model against transistors, unity-gain bandwidth, tt | at most 15% | 0.512% | tt | met |
+| Model against transistors, unity-gain bandwidth, tt, 100 pF | at most 15% | 0.457% | tt | met |
 | Input noise at 1 kHz (stretch) | at most 150 nV/rtHz | 359.2 nV/rtHz | ss_hot | missed (stretch) |
 | Supply rejection at DC (stretch) | at least 60 dB | 74.5 dB | ff_hot | met (stretch) |
 | Phase margin, 220 and 330 pF | at least 55 deg | 60.1 deg | ss_cold, 330 pF | met |
@@ -87,7 +87,7 @@ Heavy range, heavy high:
 | Supply current with bias, tt, 1 nF | at most 50 uA | 48.0 uA | tt | met |
 | Output error at 0.8, 0.9 and 1.0 V, 1 nF | at most 12 mV | 1.13 mV | ff_hot | met |
 | Input offset, 3 sigma of 30 seeds, 0.9 V, 1 nF | within 12 mV | 5.97 mV | ff_cold | met |
-| Model against transistors, 1 nF | at most 15% | | | not built yet |
+| Model against transistors, unity-gain bandwidth, tt, 1 nF | at most 15% | 0.605% | tt | met |
 | Range change shows: UGB heavy over UGB light, 1 nF | at most 0.75 | 0.661 | ff_cold | met, project |
 
 Outside the small-signal range, every corner:
@@ -125,13 +125,13 @@ doc/failures.rst ("Slew into 1 nF after a hold"). The falling step into
 The local loop also has a conditionally stable dip below its crossing, where
 the phase passes -180 deg with 23.3 to 35.5 dB of loop gain (bench local,
 `gain_reduction_db`). What is not met stands in `signoff/pending`, which CI
-prints: the heavy range's model row, which is not built yet, the held-input
-recovery in the heavy range, and the missed stretch row. Design failures met so
-far are in `doc/failures.rst`, and the design review with the run that covers
-each finding is in `doc/design_review.rst`.
+prints: the held-input recovery in the heavy range and the missed stretch row.
+Design failures met so far are in `doc/failures.rst`, and the design review
+with the run that covers each finding is in `doc/design_review.rst`.
 
-Run A labels no row "met on the schematic" except model_ugb, whose bench
-builds the model from each stage's schematic on purpose.
+Run A labels no row "met on the schematic" except model_ugb and
+heavy_model_ugb, whose benches build the model from each stage's schematic on
+purpose.
 
 The distortion and the offset at each input level are judged by no row. They
 come from `make figures` (run G of doc/datasheet.rst, on run A's circuit and
@@ -143,8 +143,9 @@ harmonics 2 to 7 counted:
 | Light | 100 pF | -65.9 dB | -66.6 dBc | -74.3 dBc | 100.1 mV |
 | Heavy | 1 nF | -67.2 dB | -67.9 dBc | -75.6 dBc | 100.1 mV |
 
-The second harmonic follows the bend of the offset below 0.9 V, where stage 1's
-release devices begin to leak. Offset as mean and 3 sigma of 30 fixed seeds, at
+The second harmonic follows the bend of the offset below 0.9 V (0.2 mV from 0.9
+to 0.8 V at tt), which the design review traces to the leak of stage 1's
+release devices at 0.8 V. Offset as mean and 3 sigma of 30 fixed seeds, at
 tt and at the corner where each range's offset row is worst in run A:
 
 | Range | Corner | 0.8 V | 0.9 V | 1.0 V |
@@ -364,6 +365,7 @@ sample 16).
 |---|---|
 | `make` | draws the blocks, then runs the function, loop and step benches at tt through `signoff sim` and prints their tables, where a missed row reads "missed"; it exits 0 unless a bench cannot run or leaves a row without a figure |
 | `make test` | installs the Python packages, runs the tests of the measurement scripts, the extraction, the model and the plots, draws the blocks, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
+| `make deps` | installs the Python packages of `requirements.txt` and the project's package `src/adfbamp_sim` in place, and checks that ngspice, Magic, Verilator and signoff are on the path |
 | `make layout` | draws the core, the bias generator and the macro with Magic into `build/layout/` (GDS and LEF, never committed), logs in `build/layout/CELL.log` |
 | `make png` | draws the blocks and renders `doc/adfbamp_core.png` and `doc/adfbamp.png` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make op` | the operating-point bench at every corner on the schematic, with node voltages, saturation spare of every device and the DC budget lines (replica ratio, MOSCAP threshold and margin) |
