@@ -21,6 +21,7 @@ rheavy hdrive heavy 1k
 
 * BUFFER AND LOAD
 xdut vdd 0 inp out out heavy adfbamp
+.include $ROOT/benches/nodeset.spice
 cl out 0 {cload}
 
 .save v(vdd) v(inp) v(out) v(xdut.xcore.v1) v(xdut.xcore.vf) i(vdd)

@@ -23,6 +23,7 @@ rheavy hdrive heavy 1k
 
 * BUFFER AND LOAD
 xdut vdd 0 inp out out heavy adfbamp
+.include $ROOT/benches/nodeset.spice
 cl out 0 {cload}
 
 .save v(inp) v(out) i(vdd)

@@ -14,6 +14,7 @@ eheavy hdrive 0 vdd 0 {heavy}
 rheavy hdrive heavy 1k
 
 xdut vdd 0 inp inn out heavy adfbamp
+.include $ROOT/benches/nodeset.spice
 cl out 0 {cload}
 
 * LOOP BREAK

@@ -16,6 +16,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 dc 0.9 ac 1
 rsrc src inp 10k
 xdut vdd 0 inp out out heavy adfbamp
+.include $ROOT/benches/nodeset.spice
 cl out 0 100p
 
 .control

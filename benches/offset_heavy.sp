@@ -1,5 +1,9 @@
 adfbamp input offset at the operating point in the heavy range, inp at vin through 10 kOhm into cload
 .options num_threads=1
+* The offset is a few mV read off a node near 0.9 V: Newton is held to 1e-5 of
+* the node voltages, as at ngspice's 1e-3 it stopped up to 66 uV from the point
+* (tt, 0.8 V, seed 13).
+.options reltol=1e-5
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .param heavy=1 vin=0.9 cload=1n
@@ -18,6 +22,7 @@ rheavy hdrive heavy 1k
 * vinj closes the loop at 0 V and carries the test signal of the proof
 vinj inn out dc 0 ac 0
 xdut vdd 0 inp inn out heavy adfbamp
+.include $ROOT/benches/nodeset.spice
 cl out 0 {cload}
 
 .control

@@ -424,27 +424,35 @@ against 5.97 mV at 0.9 V, where row heavy_offset holds it.
 
 The runs:
 
-- Run A: ``signoff run signoff/adfbamp.toml`` at commit c42a580, whole. Its
+- Run A: ``signoff run signoff/adfbamp.toml`` at commit 1f19130, whole. Its
   spec check ran every row above on the extractions of the drawn core and
   bias generator, with the top level from ``cells/adfbamp.spice``, and its
   fault check caught all five planted faults of that configuration. The
-  start-up row runs the bias generator alone into the core's bias diode.
+  start-up row runs the bias generator alone into the core's bias diode, the
+  offset rows read the operating point, and the held-input and brown-out rows
+  start from it.
 - Run B: ``signoff run`` on signoff/adfbamp_core.toml, adfbamp_bias.toml and
-  adfbamp_top.toml at the same commit: DRC (Magic and KLayout), LVS,
+  adfbamp_top.toml at commit 1e01658: DRC (Magic and KLayout), LVS,
   extraction and the row of each drawn block alone, the macro's LEF and the
   three planted faults of those configurations.
-- Run C: ``make model-params``, the model bench at every corner.
-- Run D: ``make plots``, the runs behind the plots below and the operating
-  points.
-- Run E: ``make records``, the long records through the model.
-- Run F: ``make plots`` again, for the plots of both load ranges
-  (loop_ranges.png, step_ranges.png and range.png), with its runs in
+- Run C: ``make model-params`` at commit 3990b67, the model benches of both
+  ranges at every corner, with their runs in build/model (light and heavy).
+- Run D: ``make plots`` at commit 6d050dc, the runs behind the plots below and
+  the operating points.
+- Run E: ``make records`` at commit 3990b67, the long records through the
+  model.
+- Run F: ``make plots`` again at commit 6c447f5, for the plots of both load
+  ranges (loop_ranges.png, step_ranges.png and range.png), with its runs in
   build/plots, one folder a bench. It redrew the plots of run D unchanged.
-- Run G: ``make figures``, the distortion at tt in both ranges and the offset
-  at 0.8, 0.9 and 1.0 V, with its runs in build/figures (thd_light,
-  thd_heavy, offset and offset_heavy).
+- Run G: ``make figures`` at commit 6c447f5, the distortion at tt in both
+  ranges and the offset at 0.8, 0.9 and 1.0 V, with its runs in build/figures
+  (thd_light, thd_heavy, offset and offset_heavy). Its offsets came from the
+  end of a power-up transient. The operating point read the same within 2 uV
+  on the ten seeds compared (light at 0.8 V and heavy at 0.9 V, at tt, ss_cold
+  and ff_hot).
 
-Runs C to G were made on the circuit and drawing of run A, after it.
+Runs B to G were made on the circuit and drawing of run A; the cells and
+layout scripts are unchanged since commit c42a580.
 
 Application
 -----------

@@ -12,6 +12,8 @@ from adfbamp_sim.spice_io import (environment, instance_master, logical_lines, r
                       run_ngspice, subcircuits)
 
 PARENTS = [ROOT / "cells" / "adfbamp.spice", ROOT / "cells" / "adfbamp_core.spice"]
+# Starting guesses for the operating point, shared with the benches
+NODESET = ROOT / "benches" / "nodeset.spice"
 TOP = "adfbamp"
 CUT_NET = "v1"
 CUT_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
@@ -105,6 +107,7 @@ eheavy hdrive 0 vdd 0 {{heavy}}
 rheavy hdrive heavy 1k
 vinj inn out dc 0 ac 0
 xdut vdd 0 inp inn out heavy adfbamp
+.include {nodeset}
 cl out 0 {cload}
 
 .control
@@ -154,7 +157,7 @@ def simulate(folder, header, netlist, path, cload, points, heavy="0", proof=Fals
         if table.exists():
             table.unlink()
         extra = PROOF.format(source=names["source"]) if proof and kind == "voltage" else ""
-        deck = DECK.format(kind=kind, header=header, netlist=netlist, acv=acv, aci=aci,
+        deck = DECK.format(kind=kind, header=header, netlist=netlist, nodeset=NODESET, acv=acv, aci=aci,
                            cload=cload, points=points, heavy=heavy, table=table.name,
                            proof=extra, **names)
         text = run_ngspice(folder, f"local_{kind}", deck)
