@@ -46,6 +46,12 @@ def bench_deck(path, header, netlist, cells, heavy, cload):
     if len(settings) != 1:
         raise BenchError(f"{path.name} has no single '.param heavy=... cload=...' line")
     kept[settings[0]] = f".param heavy={heavy} cload={cload!r}"
+    # signoff fills in $ROOT in the decks it runs; here the project's other
+    # includes (the operating point's starting guesses) take the checkout's path.
+    kept = [re.sub(r"^(\.include\s+)\$ROOT/", rf"\g<1>{ROOT.as_posix()}/", line, flags=re.I) for line in kept]
+    unknown = [line for line in kept if "$ROOT" in line.upper()]
+    if unknown:
+        raise BenchError(f"{path.name} uses $ROOT outside an include: '{unknown[0]}'")
     includes = [f".include {header}", f".include {netlist}", extract.parent_includes(cells)]
     return "\n".join(kept[:1] + includes + kept[1:]) + "\n"
 

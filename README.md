@@ -438,6 +438,7 @@ Each is a patch that `signoff run` applies to a copy of the project.
 
 Develop one bench at one corner with
 `signoff sim signoff/adfbamp.toml BENCH --corner tt`.
+
 The benches that start from the operating point include
 `benches/nodeset.spice`, starting guesses for the buffer's main nodes, so that
 Newton converges in about 30 iterations instead of ngspice's gmin stepping; the
