@@ -86,7 +86,7 @@ Light range, heavy low:
      - met
    * - Input offset, 3 sigma of 30 seeds
      - within 12 mV
-     - 6.26 mV
+     - 6.27 mV
      - ff_hot, inp at 0.8 V
      - met
    * - Bias start-up after a 10 us ramp into the core's bias diode, 30 seeds
@@ -238,8 +238,8 @@ Outside the small-signal range, every corner:
      - Status
    * - Output peak-to-peak with inp held at 0, 0.5 or 0.7 V, 80 and 120 pF
      - at most 10 mV
-     - 0.0009 mV
-     - ss_hot, 80 pF, 0.7 V
+     - 0.000002 mV
+     - ff_hot, 120 pF, 0.7 V
      - met, project
    * - Recovery from those holds to within 0.9 mV of inp
      - at most 20 us
@@ -248,18 +248,18 @@ Outside the small-signal range, every corner:
      - met, project
    * - Output peak-to-peak with inp held at 1.5, 1.6, 1.7 V or vdd, 80 and 120 pF
      - at most 10 mV
-     - 0.0007 mV
-     - ss_hot, 80 pF, 1.5 V
+     - 0.000002 mV
+     - ff_hot, 80 pF, 1.6 V
      - met, project
    * - Recovery from those holds
      - at most 20 us
-     - 3.52 us
+     - 3.56 us
      - ss_cold, 120 pF, 1.7 V
      - met, project
    * - Output peak-to-peak with every hold, heavy, 330 pF and 1 nF
      - at most 10 mV
-     - 0.554 mV
-     - ss_cold, 1 nF, 1.6 V
+     - 0.264 mV
+     - ss_cold, 1 nF, 0.5 V
      - met, project
    * - Recovery from every hold, heavy, 330 pF and 1 nF
      - at most 20 us
@@ -298,8 +298,8 @@ Outside the small-signal range, every corner:
      - met, project
    * - v1 and vf beyond the rails through a brown-out to 0.9 V, both ranges
      - at most 300 mV
-     - 171.9 mV
-     - ss_cold, 330 pF, heavy
+     - 2.54 mV
+     - ff_cold, 1 nF, heavy
      - met, project
    * - out above inp after the brown-out, both ranges
      - at most 50 mV
@@ -418,21 +418,23 @@ corner where its offset row is worst in run A (ff_hot light, ff_cold heavy).
      - -0.43 +- 5.53 mV
      - -0.43 +- 5.49 mV
 
-The worst of mean and 3 sigma is 6.26 mV in the light range (ff_hot, 0.8 V,
+The worst of mean and 3 sigma is 6.27 mV in the light range (ff_hot, 0.8 V,
 the figure of row offset) and 6.16 mV in the heavy range (ff_cold, 0.8 V),
 against 5.97 mV at 0.9 V, where row heavy_offset holds it.
 
 The runs:
 
-- Run A: ``signoff run signoff/adfbamp.toml`` at commit 1f19130, whole. Its
+- Run A: ``signoff run signoff/adfbamp.toml`` at commit b89ab78, whole. Its
   spec check ran every row above on the extractions of the drawn core and
   bias generator, with the top level from ``cells/adfbamp.spice``, and its
   fault check caught all five planted faults of that configuration. The
   start-up row runs the bias generator alone into the core's bias diode, the
   offset rows read the operating point, and the held-input and brown-out rows
-  start from it.
+  start from it. At tt the offset benches with the starting guesses of
+  benches/nodeset.spice read within 1.6 uV of the same benches at commit
+  1f19130 without them, on all 120 runs of both ranges.
 - Run B: ``signoff run`` on signoff/adfbamp_core.toml, adfbamp_bias.toml and
-  adfbamp_top.toml at commit 1e01658: DRC (Magic and KLayout), LVS,
+  adfbamp_top.toml at the same commit: DRC (Magic and KLayout), LVS,
   extraction and the row of each drawn block alone, the macro's LEF and the
   three planted faults of those configurations.
 - Run C: ``make model-params`` at commit 3990b67, the model benches of both
@@ -451,7 +453,7 @@ The runs:
   on the ten seeds compared (light at 0.8 V and heavy at 0.9 V, at tt, ss_cold
   and ff_hot).
 
-Runs B to G were made on the circuit and drawing of run A; the cells and
+Runs C to G were made on the circuit and drawing of run A; the cells and
 layout scripts are unchanged since commit c42a580.
 
 Application
@@ -732,8 +734,8 @@ reference there, so vf keeps its range and the class-A buffer's limit cycle at
 1.6 V is gone.
 
 Held for 50 us at 0, 0.5, 0.7, 1.5, 1.6 or 1.7 V or at vdd, out moves by at
-most 0.0009 mV over the last 20 us of each hold in the light range (80 and
-120 pF) and 0.55 mV in the heavy range (330 pF and 1 nF), and in the light range
+most 0.000002 mV over the last 20 us of each hold in the light range (80 and
+120 pF) and 0.26 mV in the heavy range (330 pF and 1 nF), and in the light range
 it is back within 0.9 mV of inp 3.8 us after inp returns to 0.9 V (rows
 hold_quiet to hold_recovery_heavy, run A). In the heavy range the recovery is
 met at 330 pF except at ff_hot, where the heavy range's systematic offset is
@@ -756,7 +758,7 @@ supply is too low for M8 to carry 100 uA, which also covers a brown-out. On the
 supply on, is at most 3.86 mV in the light range and 0.13 mV in the heavy range,
 and the supply current stays under 90 uA (rows ramp_monotonic to
 ramp_current_heavy, run A). Through 1 and 10 us power-ups and a brown-out to
-0.9 V for 300 us, v1 and vf stay within 238 mV of the rails and out rises at
+0.9 V for 100 us, v1 and vf stay within 238 mV of the rails and out rises at
 most 2.75 mV above inp once the supply rises back through 0.95 V, in both
 ranges (rows powerup_rails to brownout_overshoot_heavy, run A).
 

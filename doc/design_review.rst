@@ -347,7 +347,7 @@ not run, its layout and LEF were read and rendered, its CI was timed on a
 clean clone, and the plan for the class-AB output and the heavy range was broken
 with short simulations on copies (findings 34 to 37). The results below come
 from run A of the README (``signoff run signoff/adfbamp.toml`` at commit
-c42a580) and run B (the three configurations of kind analog at the same
+b89ab78) and run B (the three configurations of kind analog at the same
 commit), unless a row names another run.
 
 .. list-table::
@@ -370,8 +370,8 @@ commit), unless a row names another run.
        stage-2 rising clamp holds M8 near 50 uA above the sink.
      - rows hold_high_quiet and hold_high_recovery (inp at 1.5, 1.6, 1.7 V and
        vdd), and hold_quiet_heavy and hold_recovery_heavy
-     - light range quiet within 0.0007 mV and back in 3.52 us at worst; heavy
-       range quiet within 0.554 mV; the heavy recovery is missed (see the
+     - light range quiet within 0.000002 mV and back in 3.56 us at worst; heavy
+       range quiet within 0.264 mV; the heavy recovery is missed (see the
        README's results and signoff/pending)
    * - 27
      - Every power-up lifted v1 above vdd, by 0.49 V at ss_cold and 0.70 V
@@ -391,7 +391,7 @@ commit), unless a row names another run.
        100 uA, so v2 stays at vdd through the dip and M8 comes back off.
      - rows brownout_rails, brownout_overshoot and their heavy rows
      - out at most 2.75 mV above inp after the return (ff_hot, 1 nF), v1 and
-       vf within 171.9 mV of the rails
+       vf within 2.54 mV of the rails
    * - 29
      - Single via3 cuts on every metal4 riser, a bias mirror whose matching
        claim was untrue, tap rings tied at one to three contacts, a wrong core
@@ -421,7 +421,7 @@ commit), unless a row names another run.
      - minor
      - none in the circuit
      - row offset at 0.8, 0.9 and 1.0 V; heavy_offset at 0.9 V
-     - offset 6.26 mV at worst (ff_hot, 0.8 V), heavy 5.97 mV; the THD figure
+     - offset 6.27 mV at worst (ff_hot, 0.8 V), heavy 5.97 mV; the THD figure
        is not run yet
    * - 32
      - The class-A sink undershot 75 mV on the falling step into 120 pF at

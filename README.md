@@ -39,7 +39,7 @@ serves the chip's simulations in the light range. The datasheet is
 
 Worst case over the five corners (tt; ss and ff at 1.62 and 1.98 V, 0 and
 85 C) and the loads that each row names. Every figure comes from run A,
-`signoff run signoff/adfbamp.toml` at commit c42a580, which simulates the
+`signoff run signoff/adfbamp.toml` at commit b89ab78, which simulates the
 C-only extractions of the drawn core and bias generator with the top level
 from `cells/adfbamp.spice`. Mismatch rows use 30 fixed seeds. The rows marked
 "project" are the project's own and are held in signoff/adfbamp.toml.
@@ -58,7 +58,7 @@ Light range, heavy low:
 | vf peak-to-peak before each edge, 80 to 120 pF | at most 1 mV | 0.0016 mV | ss_hot, 80 pF | met |
 | Local loop phase margin, cut at the stage-2 gate, 80 to 120 pF | at least 30 deg | 34.7 deg | ff_hot, 80 pF | met |
 | Local loop gain margin, same cut | at least 10 dB | 15.2 dB | ff_hot, 80 pF | met |
-| Input offset, 3 sigma of 30 seeds | within 12 mV | 6.26 mV | ff_hot, inp at 0.8 V | met |
+| Input offset, 3 sigma of 30 seeds | within 12 mV | 6.27 mV | ff_hot, inp at 0.8 V | met |
 | Bias start-up after a 10 us ramp into the core's bias diode, 30 seeds | at most 20 us | 11.6 us | ss_hot | met |
 | Output error at 0.8, 0.9 and 1.0 V, tt | at most 12 mV | 0.338 mV | tt | met |
 | Output error at 0.8, 0.9 and 1.0 V | at most 12 mV | 0.594 mV | ff_hot | met |
@@ -94,11 +94,11 @@ Outside the small-signal range, every corner:
 
 | Row | Limit | Extracted | Where | Status |
 |---|---|---|---|---|
-| Output peak-to-peak with inp held at 0, 0.5 or 0.7 V, 80 and 120 pF | at most 10 mV | 0.0009 mV | ss_hot, 80 pF, 0.7 V | met, project |
+| Output peak-to-peak with inp held at 0, 0.5 or 0.7 V, 80 and 120 pF | at most 10 mV | 0.000002 mV | ff_hot, 120 pF, 0.7 V | met, project |
 | Recovery from those holds to within 0.9 mV of inp | at most 20 us | 3.77 us | ss_hot, 120 pF, 0.5 V | met, project |
-| Output peak-to-peak with inp held at 1.5, 1.6, 1.7 V or vdd, 80 and 120 pF | at most 10 mV | 0.0007 mV | ss_hot, 80 pF, 1.5 V | met, project |
-| Recovery from those holds | at most 20 us | 3.52 us | ss_cold, 120 pF, 1.7 V | met, project |
-| Output peak-to-peak with every hold, heavy, 330 pF and 1 nF | at most 10 mV | 0.554 mV | ss_cold, 1 nF, 1.6 V | met, project |
+| Output peak-to-peak with inp held at 1.5, 1.6, 1.7 V or vdd, 80 and 120 pF | at most 10 mV | 0.000002 mV | ff_hot, 80 pF, 1.6 V | met, project |
+| Recovery from those holds | at most 20 us | 3.56 us | ss_cold, 120 pF, 1.7 V | met, project |
+| Output peak-to-peak with every hold, heavy, 330 pF and 1 nF | at most 10 mV | 0.264 mV | ss_cold, 1 nF, 0.5 V | met, project |
 | Recovery from every hold, heavy, 330 pF and 1 nF | at most 20 us | 999 us | ss_cold, 1 nF, 0 V | missed, project |
 | Total variation beyond the net change on a 1 ms supply ramp, 80 and 120 pF | at most 20 mV | 3.86 mV | ff_cold, 80 pF | met, project |
 | Largest supply current on that ramp | at most 100 uA | 83.3 uA | ff_hot, 120 pF | met, project |
@@ -106,7 +106,7 @@ Outside the small-signal range, every corner:
 | Largest supply current on that ramp, heavy | at most 100 uA | 89.3 uA | ff_hot, 1 nF | met, project |
 | v1 and vf beyond the rails on a 1 or 10 us power-up, both ranges | at most 300 mV | 238.2 mV | ff_cold, 330 pF, heavy, 1 us | met, project |
 | out above inp after a 1 or 10 us power-up, both ranges | at most 50 mV | 2.73 mV | ff_hot, 1 nF, heavy, 10 us | met, project |
-| v1 and vf beyond the rails through a brown-out to 0.9 V, both ranges | at most 300 mV | 171.9 mV | ss_cold, 330 pF, heavy | met, project |
+| v1 and vf beyond the rails through a brown-out to 0.9 V, both ranges | at most 300 mV | 2.54 mV | ff_cold, 1 nF, heavy | met, project |
 | out above inp after the brown-out, both ranges | at most 50 mV | 2.75 mV | ff_hot, 1 nF, heavy | met, project |
 | out's largest move when heavy toggles, 330 pF | at most 10 mV | 6.82 mV | ss_hot | met, project |
 | Settling after heavy toggles, to within 0.9 mV | at most 20 us | 7.89 us | tt | met, project |
@@ -347,7 +347,7 @@ the net summed, coupling included):
 | vr (bias) | 21.9 fF | |
 
 Run B, `signoff run` on the three configurations of kind analog at commit
-c42a580, passes drc (Magic and KLayout), lvs and pex on the core, the bias
+b89ab78, passes drc (Magic and KLayout), lvs and pex on the core, the bias
 generator and the macro, and the macro's LEF. The rows of each block alone
 read core_phase_margin 75.5 deg (ss_cold, 120 pF), bias_startup 11.6 us
 (ss_hot) and top_function 0.594 mV (ff_hot), and the three planted faults of
