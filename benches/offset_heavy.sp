@@ -47,8 +47,9 @@ echo "point error v1 vf" > offset.txt
 echo "0 $&error $&v1 $&vf" >> offset.txt
 
 * RANGE PROOF
-* Loop gain through vinj with heavy as given, then with heavy low. The closed-loop bandwidth would not do, because the
-* feedforward from inp peaks it differently in each range.
+* Loop gain through vinj with heavy as given, then with heavy low. The
+* closed-loop bandwidth would not do, because the feedforward from inp peaks it
+* differently in each range.
 alter @vinj[acmag] = 1
 ac dec 20 10m 100Meg
 let t = -v(out)/v(inn)

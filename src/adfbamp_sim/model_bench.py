@@ -141,6 +141,7 @@ def main(argv=None):
             transistor = transistor_loop(folder, header, netlist, cells, heavy, cload)
             model = model_loop(binary, files, heavy, cload, transistor[0], runs)
             if cload == row_load:
+                unity = model[0]
                 figures = [("ugb_error_pct", 100 * abs(model[0] - transistor[0]) / transistor[0]),
                            ("ugb_model_khz", model[0] / 1e3),
                            ("ugb_transistor_khz", transistor[0] / 1e3),
@@ -152,8 +153,6 @@ def main(argv=None):
                             (f"ugb_transistor_khz_{tag(cload)}", transistor[0] / 1e3),
                             (f"pm_model_deg_{tag(cload)}", model[1]),
                             (f"pm_transistor_deg_{tag(cload)}", transistor[1])]
-            if cload == row_load:
-                unity = model[0]
 
         # The range change must show in the model at the row's load
         if heavy:
