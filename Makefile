@@ -39,15 +39,11 @@ typical: layout
 # CHECKS
 test: deps unit layout signoff
 
-# The project's Python is one package, src/adfbamp_sim. A path file in the
-# interpreter's site-packages installs it in place, as an editable install does
-# (without the wheel package that pip would need for one), so that benches/,
-# model/, doc/ and tests/ import this checkout's own sources.
+# The project's Python is one package, src/adfbamp_sim. Every command script puts
+# its own checkout's src first on the path and pytest.ini does the same for the
+# tests, so nothing is installed for it and two checkouts never share one.
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@site=$$($(PYTHON) -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])') && \
-	  echo "$(CURDIR)/src" > "$$site/adfbamp_sim.pth" && \
-	  cd / && $(PYTHON) -c 'import adfbamp_sim; print("adfbamp_sim from", adfbamp_sim.ROOT)'
 	@for tool in ngspice magic verilator signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
