@@ -17,6 +17,19 @@ xdut vdd 0 inp out out heavy adfbamp
 .include $ROOT/benches/nodeset.spice
 cl out 0 100p
 
+* DETECTOR THRESHOLDS
+* Each detector's node reaches a source at its threshold through 1e15 Ohm, which
+* leaves the operating point alone, and the margins below close one at a time.
+* The nodes are the schematic's.
+rtnh xdut.xcore.x2.nh tnh 1e15
+vtnh tnh 0 0.3
+rtnd xdut.xcore.x2.nd tnd 1e15
+vtnd tnd 0 {vdd - 0.3}
+rtst xdut.xbias.vst tst 1e15
+vtst tst 0 0.25
+rthv heavy thv 1e15
+vthv thv 0 0.6
+
 .control
 op
 
@@ -61,7 +74,7 @@ echo "node_out_mv = $&node_out_mv"
 * Each entry is block, instance path, device, model and a flag that is 1 for a
 * device that must stay saturated. The low-input release devices (m25, m26), which are off
 * in normal operation, the clamp's sink and switches (m21, m22, m24)
-* and the start-up branch (s1 to s6) sit in triode or off by design, so they are
+* and the start-up branch (s1 to s6, s8, s9) sit in triode or off by design, so they are
 * printed but left out of the least spare. The kit reports pfet voltages as
 * magnitudes, and every current below is positive in normal conduction.
 set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
@@ -81,7 +94,8 @@ set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
 + bias xbias n2c nfet_01v8 1 bias xbias n2d nfet_01v8 1
 + bias xbias p2 pfet_01v8_lvt 1 bias xbias p3a pfet_01v8_lvt 1 bias xbias p3b pfet_01v8_lvt 1
 + bias xbias s1 pfet_01v8_lvt 0 bias xbias s2 pfet_01v8_lvt 0 bias xbias s3 pfet_01v8_lvt 0
-+ bias xbias s4 pfet_01v8_lvt 0 bias xbias s5 nfet_01v8 0 bias xbias s6 nfet_01v8 0 )
++ bias xbias s4 pfet_01v8_lvt 0 bias xbias s8 pfet_01v8_lvt 0 bias xbias s9 pfet_01v8_lvt 0
++ bias xbias s5 nfet_01v8 0 bias xbias s6 nfet_01v8 0 )
 let spare_min_mv = 1e6
 set spare_min_device = none
 let field = 0
@@ -183,5 +197,75 @@ echo "node_vmid_mv = $&node_vmid_mv"
 echo "node_rd_mv = $&node_rd_mv"
 echo "node_rs_mv = $&node_rs_mv"
 echo "least spare: $spare_min_device"
+
+* DETECTOR MARGINS
+* Each margin is the current that decides the state over the current it must
+* beat, with the detector's node held at its threshold: nh at 0.3 V, below
+* XM52's turn-on; nd 0.3 V below vdd, before XM62 turns on; vst at the start-up
+* bench's 0.25 V; heavy at 0.6 V, below its inverter's threshold at every corner.
+* A side point is refused unless its node is held and the bias still runs.
+alter rtnh 1
+op
+let side_ibias_ua = 1e6*@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]
+if abs(v(xdut.xcore.x2.nh) - 0.3) > 1e-3 or side_ibias_ua < 0.5 or side_ibias_ua > 2
+  echo "error: side point with nh held is not the buffer's"
+  quit 1
+end
+let hold_pullup_ua = 1e6*(@m.xdut.xcore.x2.xm47.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.x2.xm62.msky130_fd_pr__pfet_01v8_lvt[id])
+let hold_margin = 1e6*@m.xdut.xcore.x2.xm41.msky130_fd_pr__nfet_01v8[id]/hold_pullup_ua
+echo "hold_pullup_ua = $&hold_pullup_ua"
+echo "hold_margin = $&hold_margin"
+alter rtnh 1e15
+
+alter rtnd 1
+op
+let side_ibias_ua = 1e6*@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]
+if abs(v(xdut.xcore.x2.nd) - v(vdd) + 0.3) > 1e-3 or side_ibias_ua < 0.5 or side_ibias_ua > 2
+  echo "error: side point with nd held is not the buffer's"
+  quit 1
+end
+let dropout_margin = @m.xdut.xcore.x2.xm60.msky130_fd_pr__pfet_01v8[id]/@m.xdut.xcore.x2.xm61.msky130_fd_pr__nfet_01v8[id]
+echo "dropout_margin = $&dropout_margin"
+alter rtnd 1e15
+
+alter rtst 1
+op
+let side_ibias_ua = 1e6*@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]
+if abs(v(xdut.xbias.vst) - 0.25) > 1e-3 or side_ibias_ua < 0.5 or side_ibias_ua > 2
+  echo "error: side point with vst held is not the buffer's"
+  quit 1
+end
+let startup_pullup_ua = 1e6*@m.xdut.xbias.xs1.msky130_fd_pr__pfet_01v8_lvt[id]
+let startup_margin = 1e6*@m.xdut.xbias.xs5.msky130_fd_pr__nfet_01v8[id]/startup_pullup_ua
+echo "startup_pullup_ua = $&startup_pullup_ua"
+echo "startup_margin = $&startup_margin"
+alter rtst 1e15
+
+* The pin is held through 1 Ohm against the bench's 1 kOhm driver.
+alter rthv 1
+op
+let side_ibias_ua = 1e6*@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]
+if abs(v(heavy) - 0.6) > 2e-3 or side_ibias_ua < 0.5 or side_ibias_ua > 2
+  echo "error: side point with heavy held is not the buffer's"
+  quit 1
+end
+let heavy_pulldown_na = 1e9*@m.xdut.xcore.xr.xm41.msky130_fd_pr__nfet_01v8[id]
+echo "heavy_pulldown_na = $&heavy_pulldown_na"
+alter rthv 1e15
+
+* The drop-out's own hold at the bottom of the brown-out bench, 0.9 V: XM62, with
+* XM60 given up, must beat the two units of XM41 with nh at half the supply.
+alter vdd 0.9
+alter vtnh 0.45
+alter rtnh 1
+op
+let side_ibias_ua = 1e6*@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]
+if abs(v(xdut.xcore.x2.nh) - 0.45) > 1e-3 or side_ibias_ua < 0.3
+  echo "error: side point at 0.9 V is not the buffer's"
+  quit 1
+end
+let dropout_hold_margin = (@m.xdut.xcore.x2.xm62.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.x2.xm47.msky130_fd_pr__pfet_01v8[id])/@m.xdut.xcore.x2.xm41.msky130_fd_pr__nfet_01v8[id]
+echo "dropout_ibias_ua = $&side_ibias_ua"
+echo "dropout_hold_margin = $&dropout_hold_margin"
 .endc
 .end

@@ -23,11 +23,19 @@ xp3b ibias vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.
 * xs6 mirrors the pull-up current from the diode xs7, so the start-up can never
 * drag vp by more than four times that current. With xs6 driven straight from vst
 * it took 20 to 35 uA and the bias delivered 15 to 36 uA for about 100 ns.
-xs1 vm1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so the start-up runs by vdd 0.9 V, 160 to 500 nA over corners
+*
+* Bias running: xs5, three times xn1's width on vn, against the six pull-ups, which
+* must conduct without the bias. With vst held at 0.25 V, the start-up bench's off
+* level, xs5 sinks 3.6 times the pull-ups' 0.33 uA at ff_cold (3.4 in the worst of
+* 30 seeds), 7.2 at ff_hot (7.0), 7.7 at tt (7.4), 10.8 at ss_cold (10.3) and 14.6
+* at ss_hot (14.1).
+xs1 vm1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so the start-up runs by vdd 0.9 V, 100 to 330 nA over corners
 xs2 vm2 vss vm1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs3 vm3 vss vm2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs4 vst vss vm3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs5 vst vn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice xn1, about 1 uA against the pull-ups' 0.5 uA at ff
+xs4 vm4 vss vm3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs8 vm5 vss vm4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs9 vst vss vm5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs5 vst vn vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ six 10/2 fingers of xn1's kind
 xs7 vst vst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs6 vp vst vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.4 ps=3.4 $ start-up device, 1:4 from xs7
 .ends adfbamp_bias

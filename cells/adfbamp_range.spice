@@ -1,8 +1,14 @@
 .subckt adfbamp_range vdd vss vbn heavy hb ramp vmid
 
 * INPUT
-* An open pin is pulled to vss by about 60 nA once the bias runs, which selects
-* the light range.
+* An open pin is pulled to vss once the bias runs, which selects the light range.
+* XM41, an eighth of a unit by W/L, is the only current on the pin inside the block
+* (the kit's models give the inverter's gates no current, and XM41's drain junction
+* leaks about 1 pA to vss at ff_hot). With the pin held at 0.6 V, below the
+* inverter's threshold (0.66 V at ss_cold to 0.83 V at ff_hot), XM41 sinks 54 nA at
+* ss_cold (46 nA in the worst of 30 seeds) up to 113 nA at ff_hot, so an open pin
+* stays low against up to 18 nA of leakage from outside the block with 2.5 times to
+* spare. A driver that holds the pin at vdd supplies that current.
 XM41 heavy vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak pull-down
 XM42 hb heavy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM43 hb heavy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
