@@ -580,3 +580,29 @@ The model in both load ranges
   of the transistors at 100 pF in the light range and 0.7 to 3.8 us at 1 nF in
   the heavy range over the corners (run C). The model recovers faster than the
   circuit after a slew into 1 nF.
+
+Hold and start-up sense with fast FETs and high poly
+----------------------------------------------------
+
+With ff_cold on the high poly sheet, the function bench read an error of
+1000 mV and 26.0 uA of supply there, because the stage-2 hold never let go
+and out sat at 0 V. The hold's four 0.42/20 pull-ups carry 0.224 uA at ff,
+0 C and 1.98 V, in strong inversion with their gates on vss, while XM41, half
+a bias unit, sank about 0.21 uA with nh at 0.3 V, because the bias current
+falls with the poly sheet. The pull-ups must conduct without the bias, so no
+ratio of vbn units can stand in for them. XM41 is now two whole units (4/2 in
+two fingers) and sinks 3.6 times the pull-ups' current at ff_cold (3.3 in the
+worst of 30 seeds) and at least 5.7 times at every other corner and seed.
+XM62 is 1 um wide instead of 0.42 um, so that the drop-out detector still
+holds nh against the stronger XM41 at 0.9 V of supply (4.1 times in the worst
+seed, ss_cold). The function bench now reads 0.53 mV at ff_cold and 0.49 to
+0.85 mV at the other corners.
+
+The bias generator's own start-up sense had the same weakness. xs5 at twice
+xn1's width sank only 1.6 times the current of its four lvt pull-ups with vst
+at 0.25 V (ff_cold). The chain now has six pull-ups (0.33 uA at ff_cold, and
+0.19 uA at tt against 0.29 uA), and xs5 is three times xn1's width, which
+gives 3.6 times at ff_cold (3.4 in the worst of 30 seeds). Start-up from a
+10 us ramp takes up to 13.4 us (ss_hot, 30 seeds, schematic) against 11.4 us
+before. xs5 at four times xn1's width with the four pull-ups gave 3.1 times
+and 12.4 us, but kept the chain's 0.29 uA of static current.
