@@ -343,7 +343,7 @@ proc draw_adfbamp_bias {} {
     draw::rect m2 [expr {$x_vdd - 0.2}] $y_vdd_top [expr {$x_vdd + 0.2}] $height
     draw::via1 10.0 $height 2
     foreach {name x} $pads {
-        draw::via2 $x $height [expr {$name eq "ibias" ? 1 : 2}]
+        draw::via2 $x $height 2 2
         draw::rect m3 [expr {$x - 0.6}] [expr {$height - 0.6}] [expr {$x + 0.6}] [expr {$height + 0.6}]
         label $name c m3
         port make

@@ -154,8 +154,8 @@ draw::rect m3 -3.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 # the core's edge
 lassign [range_pad heavy] x y
 draw::riser $x $y $y_heavy
-draw::via2 $x $y_heavy 2
-draw::via2 -1.0 $y_heavy 2
+draw::via2 $x $y_heavy 2 2
+draw::via2 -1.0 $y_heavy 2 2
 track $y_heavy -3.9 -0.6
 draw::rect m2 -1.0 [expr {$y_heavy - 0.3}] $x [expr {$y_heavy + 0.3}]
 draw::riser {*}[range_pad hb] $y_hb

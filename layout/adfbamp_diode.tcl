@@ -55,7 +55,7 @@ proc draw_adfbamp_diode {} {
         ibias [expr {$x_drain - 600}] [expr {$height - 1200}] [expr {$x_drain + 600}] $height \
         vss [expr {$x_drain - 600}] 0 [expr {$x_drain + 600}] 1200]
     foreach {name px0 py0 px1 py1} $pads {
-        draw::port_pad $name $px0 $py0 $px1 $py1 [expr {$name eq "vss" ? 2 : 1}]
+        draw::port_pad $name $px0 $py0 $px1 $py1 [expr {$name eq "vss" ? {2 2} : {2 1}}]
     }
 
     select clear

@@ -62,8 +62,9 @@ proc draw::cell {name} {
 }
 
 # CONTACTS
-# A via given a count n is an n x n array of cuts, with its metals grown to
-# enclose the array.
+# A via1 given a count n is an n x n array of cuts, and a via2 an nx by ny
+# array, with their metals grown to enclose the array. Every via2 has two cuts
+# at least, side by side along x unless asked otherwise.
 proc draw::mcon {x y} {
     pad mcon $x $y 0.085
 }
@@ -80,16 +81,15 @@ proc draw::via1 {x y {n 1}} {
     pad via1 $x $y $half
 }
 
-proc draw::via2 {x y {n 1}} {
-    if {$n == 1} {
-        pad m2 $x $y 0.2
-        pad via2 $x $y 0.14
-        return
+proc draw::via2 {x y {nx 2} {ny 1}} {
+    if {$nx * $ny < 2} {
+        error "a via2 of $nx by $ny cuts at $x $y; every via2 has two cuts at least"
     }
-    set half [expr {(0.4 * $n - 0.12) / 2.0}]
-    pad m2 $x $y [expr {$half + 0.05}]
-    pad m3 $x $y [expr {$half + 0.03}]
-    pad via2 $x $y $half
+    set half_x [expr {(0.4 * $nx - 0.12) / 2.0}]
+    set half_y [expr {(0.4 * $ny - 0.12) / 2.0}]
+    pad m2 $x $y [expr {$half_x + 0.05}] [expr {$half_y + 0.05}]
+    pad m3 $x $y [expr {$half_x + 0.03}] [expr {$half_y + 0.03}]
+    pad via2 $x $y $half_x $half_y
 }
 
 # A contact of the kit's size for its kind, drawn by the kit, centred on (x, y)
@@ -106,9 +106,9 @@ proc draw::strip {x y0 y1} {
     kit mcon_draw [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
-# A port pad on metal3 with a via2 (n x n cuts) at its centre
-proc draw::port_pad {name x0 y0 x1 y1 {n 1}} {
-    via2 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] $n
+# A port pad on metal3 with a via2 of nx by ny cuts at its centre
+proc draw::port_pad {name x0 y0 x1 y1 {cuts {2 1}}} {
+    via2 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] {*}$cuts
     rect m3 $x0 $y0 $x1 $y1
     label $name c metal3
     port make

@@ -303,14 +303,14 @@ proc draw_adfbamp_fb {} {
     draw::rect metal1 [expr {$xleft + 0.35}] [expr {$yt + 1.16}] [expr {$tg(1) + 0.145}] [expr {$yt + 1.39}]
     draw::contact via1 [expr {$xleft + 0.5}] [expr {$yt + 1.275}]
     draw::rect metal2 [expr {$xleft + 0.37}] 1.1 [expr {$xleft + 0.63}] [expr {$yt + 1.405}]
-    draw::contact via2 [expr {$xleft + 0.5}] 1.4
+    draw::via2 [expr {$xleft + 0.5}] 1.4 1 2
 
     # INP
     foreach i {2 3} {draw::contact mcon $g($i) [expr {$yp - 2.775}]}
     draw::rect metal1 [expr {$g(2) - 0.145}] [expr {$yp - 2.89}] [expr {$g(3) + 0.145}] [expr {$yp - 2.66}]
     draw::contact via1 $g(2) [expr {$yp - 2.775}]
     draw::rect metal2 [expr {$xleft + 0.25}] [expr {$yp - 2.955}] [expr {$g(2) + 0.13}] [expr {$yp - 2.595}]
-    draw::contact via2 [expr {$xleft + 0.5}] [expr {$yp - 2.775}]
+    draw::via2 [expr {$xleft + 0.5}] [expr {$yp - 2.775}] 1 2
 
     # OUT
     foreach i {1 4} {
@@ -318,7 +318,7 @@ proc draw_adfbamp_fb {} {
         draw::contact via1 $g($i) [expr {$yp + 2.775}]
     }
     draw::rect metal2 [expr {$xleft + 0.25}] [expr {$yp + 2.595}] [expr {$g(4) + 0.13}] [expr {$yp + 2.955}]
-    draw::via2 [expr {$xleft + 0.5}] [expr {$yp + 2.775}] 2
+    draw::via2 [expr {$xleft + 0.5}] [expr {$yp + 2.775}] 2 2
 
     # V2
     # up over the gate of the left mirror dummy, which is tied to vdd
@@ -377,20 +377,20 @@ proc draw_adfbamp_fb {} {
         draw::rect metal3 [expr {$xexit - 0.2}] [expr {$y - 0.3}] $xright [expr {$y + 0.3}]
         set ypad($net) $y
     }
-    draw::contact via2 $xv2 [expr {$ywt + 0.4}]
+    draw::via2 $xv2 [expr {$ywt + 0.4}] 1 2
 
     # V1
     draw::rect metal1 [expr {$c1 - 0.165}] [expr {$ycap + 2.91}] [expr {$c1 + 0.165}] [expr {$ycap + 3.14}]
     draw::rect metal1 [expr {$c2 - 0.165}] [expr {$ycap + 2.91}] [expr {$xright - 0.5}] [expr {$ycap + 3.14}]
     draw::contact via1 [expr {$xright - 0.7}] [expr {$ycap + 3.025}]
     draw::rect metal2 [expr {$xright - 0.83}] [expr {$ycap + 2.845}] [expr {$xright - 0.25}] [expr {$ycap + 3.205}]
-    draw::contact via2 [expr {$xright - 0.4}] [expr {$ycap + 3.025}]
+    draw::via2 [expr {$xright - 0.5}] [expr {$ycap + 3.025}] 1 2
 
     # VDD AND VSS
     draw::via1 1.2 [expr {$ywt + 0.2}] 2
-    draw::via2 1.2 [expr {$ywt + 0.4}] 2
+    draw::via2 1.2 [expr {$ywt + 0.4}] 2 2
     draw::via1 0.2 -0.2 2
-    draw::via2 0.2 -0.2 2
+    draw::via2 0.2 -0.2 2 2
 
     # PORT PADS
     set pads [list \

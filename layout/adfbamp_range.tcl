@@ -297,12 +297,12 @@ proc draw_adfbamp_range {} {
     set x [dict get $columns vss]
     draw::rect m1 [expr {$x - 0.5}] 0.6 [expr {$x + 0.5}] $n_bottom
     draw::via1 $x 0.9 2
-    draw::via2 $x 0.9 2
+    draw::via2 $x 0.9 2 2
     draw::rect m1 [expr {$c_right - 0.115}] $n_top [expr {$c_right + 0.115}] $c_top
     set x [dict get $columns vdd]
     draw::rect m1 [expr {$x - 0.5}] $p_top [expr {$x + 0.5}] [expr {$top - 0.6}]
     draw::via1 $x [expr {$top - 0.9}] 2
-    draw::via2 $x [expr {$top - 0.9}] 2
+    draw::via2 $x [expr {$top - 0.9}] 2 2
 
     dict set ::adfbamp_range_pads size [list $right $top]
     select clear

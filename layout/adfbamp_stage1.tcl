@@ -250,7 +250,7 @@ proc draw_adfbamp_stage1 {} {
         vbn [expr {$x_vbn - 600}] 0 [expr {$x_vbn + 600}] 1200 \
         hb [expr {$x_hb - 600}] 0 [expr {$x_hb + 600}] 1200]
     foreach {name px0 py0 px1 py1} $pads {
-        draw::port_pad $name $px0 $py0 $px1 $py1 [expr {$name in {vdd vss} ? 2 : 1}]
+        draw::port_pad $name $px0 $py0 $px1 $py1 [expr {$name in {vdd vss} ? {2 2} : {2 1}}]
     }
 
     select clear

@@ -238,12 +238,12 @@ proc draw_adfbamp_stage2 {} {
 
     # vss from the stage's pad on metal3 to the ring's bottom side
     draw::rect m3 4.7 0.6 5.3 [expr {$hold_p_bottom + 0.3}]
-    draw::via2 5.0 $hold_p_bottom 2
+    draw::via2 5.0 $hold_p_bottom 2 2
     draw::via1 5.0 $hold_p_bottom 2
 
     # vbn from its pad on metal3 to its line
     draw::rect m3 [expr {$vbn_x - 0.3}] 0.6 [expr {$vbn_x + 0.3}] [expr {$y_vbn + 0.3}]
-    draw::via2 $vbn_x $y_vbn
+    draw::via2 $vbn_x $y_vbn 2 1
 
     # XM48 AND XM43
     # XM48 is turned so that its gate faces v2 below, which reaches it and the

@@ -165,7 +165,7 @@ proc draw_adfbamp_stage3 {} {
             [expr {$last_vbn + 0.3}] [expr {$gate_y + 0.13}]
         draw::rect m2 [expr {$ng_trunk - 0.2}] [expr {$bus_y - 0.18}] \
             [expr {$last_ng + 0.3}] [expr {$bus_y + 0.18}]
-        draw::via2 $ng_trunk $bus_y
+        draw::via2 [expr {$ng_trunk + 0.2}] $bus_y
         lappend vbn_stubs $gate_y
         lappend ng_stubs $bus_y
     }
@@ -201,7 +201,7 @@ proc draw_adfbamp_stage3 {} {
     draw::kit via1_draw [expr {$x_ng - 0.13}] [expr {$pc_mid - 0.3}] \
         [expr {$x_ng + 0.13}] [expr {$pc_mid + 0.3}]
     draw::rect m2 [expr {$ng_trunk - 0.2}] [expr {$pc_mid - 0.2}] [expr {$x_ng + 0.2}] [expr {$pc_mid + 0.2}]
-    draw::via2 $ng_trunk $pc_mid
+    draw::via2 [expr {$ng_trunk + 0.2}] $pc_mid
     draw::rect m3 [expr {$ng_trunk - 0.2}] [expr {[lindex $ng_stubs 0] - 0.2}] \
         [expr {$ng_trunk + 0.2}] [expr {$pc_mid + 0.2}]
 
