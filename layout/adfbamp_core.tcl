@@ -38,10 +38,6 @@ proc jog {from to x track} {
     draw::rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] $xb [expr {$yb + 0.3}]
     draw::riser $x [expr {abs($ya - $track) < abs($yb - $track) ? $ya : $yb}] $track
 }
-proc stack {x y} {
-    draw::contact mcon $x $y
-    draw::contact via1 $x $y
-}
 
 # PLACEMENT
 # The gain stages sit in one row in signal order, with the feedback block and
@@ -79,14 +75,16 @@ set y_hb -8.8
 set y_vdd_fb -10.4
 set y_vss_fb -34.9
 set y_heavy -36.3
+set x_out_fb 20.0              ;# out and inp risers of the feedback block
+set x_inp_fb 16.65
 
 track $y_vdd -2.5 114.1 1.6
 track $y_vss -3.9 112.0 1.2
 track $y_ibias 9.0 78.3
 track $y_v1 31.6 62.5
 track $y_v2 25.885 67.9
-track $y_out 18.2 112.0 1.0
-track $y_inp -1.8 17.8
+track $y_out [expr {$x_out_fb - 0.4}] 112.0 1.0
+track $y_inp -1.8 [expr {$x_inp_fb + 0.3}]
 track $y_hb 26.8 71.9
 track $y_vdd_fb 31.6 114.1 1.2
 track $y_vss_fb -3.9 [expr {[lindex [range_pad vss] 0] + 0.5}] 1.2
@@ -119,8 +117,8 @@ draw::riser {*}[s3_pad vbn] $y_ibias
 draw::riser {*}[draw::at $diode 2.945 3.94] $y_ibias
 draw::riser {*}[range_pad vbn] $y_ibias
 lassign [fb_pad vbn] x y
-draw::rect m3 15.2 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-draw::riser 15.5 $y $y_ibias
+draw::rect m3 14.2 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+draw::riser 14.5 $y $y_ibias
 
 # V1
 # Stage 1 to stage 2 in the gap between them, then down to the MOSCAP's gate
@@ -132,20 +130,24 @@ jog [draw::at $s2 32.5 9.075] [s3_pad v2] 67.6 $y_v2
 draw::riser {*}[fb_pad v2] $y_v2
 
 # OUTPUT
+# The feedback block's out pad rises right of the pad and inp's left of it,
+# so that out keeps 1.5 um from inp on every layer.
 draw::riser {*}[s3_pad out] $y_out 1.0 {2 2}
 lassign [fb_pad out] x y
-draw::rect m3 18.2 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-draw::riser 18.5 $y $y_out 0.6 {2 2}
+draw::rect m3 $x [expr {$y - 0.5}] [expr {$x_out_fb + 0.4}] [expr {$y + 0.5}]
+draw::riser $x_out_fb $y $y_out 0.6 {2 2}
 
 # INPUTS
+# inp and inn run alike on metal3 from the core's left edge to their stage-1
+# pads. inp's branch to the feedback block leaves it at the edge.
 lassign [fb_pad inp] x y
-draw::rect m3 17.2 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-draw::riser 17.5 $y $y_inp
-lassign [draw::at $s1 0.6 8.275] x y
-draw::rect m3 -1.8 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-draw::riser -1.5 $y $y_inp
-lassign [draw::at $s1 0.6 12.125] x y
-draw::rect m3 -3.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+draw::rect m3 [expr {$x_inp_fb - 0.3}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+draw::riser $x_inp_fb $y $y_inp
+foreach y_pad {8.275 12.125} {
+    lassign [draw::at $s1 0.6 $y_pad] x y
+    draw::rect m3 -3.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+}
+draw::riser -1.5 [lindex [draw::at $s1 0 8.275] 1] $y_inp
 
 # LOAD RANGE
 # heavy from the core's left edge, hb to the stage-1 switch, and the ramp and
@@ -171,18 +173,24 @@ draw::rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$ya 
 draw::rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] $xb [expr {$yb + 0.3}]
 
 # GUARD RING
+# Tied through 2 x 2 via1 and via2 to the left end of the lower vss track and
+# to the right end of the upper one
 draw::kit subconn_guard_draw -4.5 -37.5 116.0 37.5
 draw::strap_ring -4.5 -37.5 116.0 37.5
-stack -2.0 -37.5
-draw::rect m2 -2.3 -37.8 -1.7 [expr {$y_vss_fb + 0.3}]
-draw::contact via2 -2.0 $y_vss_fb
+draw::via1 -2.0 -37.5 2
+draw::rect m2 -2.39 -37.5 -1.61 $y_vss_fb
+draw::via2 -2.0 $y_vss_fb 2 2
+draw::rect m3 112.0 [expr {$y_vss - 0.6}] 115.7 [expr {$y_vss + 0.6}]
+draw::via2 115.3 $y_vss 2 2
+draw::via1 115.3 $y_vss 2
+draw::rect m1 115.3 [expr {$y_vss - 0.115}] 116.0 [expr {$y_vss + 0.115}]
 
 # LABELS
 # Ports, and the nets v1, v2, vf, nr, ramp and vmid for probing, are labelled
 # in this cell.
 port_pin vdd m3 0.0 $y_vdd
 port_pin vss m3 0.0 $y_vss
-port_pin inp m3 0.0 $y_inp
+port_pin inp m3 -2.7 [lindex [draw::at $s1 0 8.275] 1]
 port_pin inn m3 -2.7 [lindex [draw::at $s1 0 12.125] 1]
 port_pin out m3 110.0 $y_out
 port_pin ibias m3 10.0 $y_ibias
