@@ -30,7 +30,9 @@ proc draw_adfbamp_bias {} {
     # From the bottom: the resistor, the nfet row with its gate bar underneath,
     # a channel of metal2 lines, then the n-well with the two pfet mirror rows
     # and, to their right, the start-up pull-ups. Vertical links on the left
-    # join the channels, outside the n-well.
+    # join the channels, outside the n-well. Tap strips run between the nfet
+    # units and along the pfet rows, so that no gate is more than 5 um from a
+    # tap of its type.
     set width 81.2                 ;# p-tap ring, centre lines
     set height 41.6
     set x_ibias 1.4                ;# vertical links
@@ -48,10 +50,10 @@ proc draw_adfbamp_bias {} {
     set n_x0 11.765
     set xs5_x 53.1
     set xs5_w 10                   ;# start-up sense device, width of each finger
-    set xs6_x 64.5                 ;# start-up device, xs7 beside it
+    set xs6_x 63.7                 ;# start-up device, xs7 beside it
     set xs6_w 1.68
     set xs6_y [expr {21.14 - $xs6_w}]
-    set xs7_x 66.5
+    set xs7_x 65.7
     set xs7_y 20.72
     set p_x 5.2                    ;# pfet rows
     set p1_y 27.2
@@ -63,7 +65,7 @@ proc draw_adfbamp_bias {} {
 
     # Channel between the nfet row and the lower pfet row
     set y_vr 21.9
-    set y_vss 22.8
+    set y_vss 22.45                ;# its vias clear the n-tap ring's strap
     set y_vst 23.7
     set y_vp 24.6
     set y_ibias 25.5
@@ -143,8 +145,22 @@ proc draw_adfbamp_bias {} {
         apply $stub [expr {$xn($unit) + 2.435}] $n_top $y_vp
     }
 
+    # p-tap columns in the gaps between the units, at both ends of the row and
+    # on both sides of xs5, each with a stub to the vss line
+    set gap [expr {($n_pitch - 4.87) / 2}]
+    set columns [list [expr {$xn(dn1) - $gap}]]
+    foreach unit $units_n {
+        lappend columns [expr {$xn($unit) + 4.87 + $gap}]
+    }
+    lappend columns [expr {$xs5_x - $gap}] [expr {$xs5_x + 9.45 + $gap}]
+    foreach x $columns {
+        draw::tap_strip ptap y $x [expr {$n_y + 0.6}] $n_top
+        apply $stub $x $n_top $y_vss
+    }
+
     # xs6 and xs7 share their length, orientation and strip tops. xs6: source
-    # to vss, drain to vp, gate up to vst. xs7 is the diode on vst.
+    # to vss, drain to vp, gate up to vst. xs7 is the diode on vst, its gate
+    # joined to its drain below the n-tap ring, so that one stub crosses it.
     set strip_top [expr {$xs6_y + $xs6_w + 0.13}]
     set gate_y [expr {$xs6_y + $xs6_w + 0.405}]
     apply $stub [expr {$xs6_x + 0.145}] $strip_top $y_vss
@@ -154,7 +170,7 @@ proc draw_adfbamp_bias {} {
     apply $stub [expr {$xs7_x + 0.145}] $strip_top $y_vss
     apply $stub [expr {$xs7_x + 1.435}] $strip_top $y_vst
     apply $contact [expr {$xs7_x + 0.79}] $gate_y v
-    apply $stub [expr {$xs7_x + 0.79}] $gate_y $y_vst
+    draw::rect m1 [expr {$xs7_x + 0.675}] [expr {$gate_y - 0.115}] [expr {$xs7_x + 1.55}] [expr {$gate_y + 0.115}]
 
     # PFET ROWS
     # Every mirror device is two single 4/8 fingers, one in each row. The
@@ -214,6 +230,18 @@ proc draw_adfbamp_bias {} {
     apply $stub $xp(0) $p2_top $y_vn_top
     apply $stub $xp(2) $p2_top $y_ibias_top
 
+    # n-tap strips under the lower row and over the upper one, from the ring's
+    # left side to the right dummies, open where a stub of another net crosses
+    set row_end [expr {$xb + $dummy_width}]
+    foreach {y xs} [list [expr {$p1_bottom - 0.355}] [list $xp(0) $xp(2) $xp(4)] \
+            [expr {$p2_top + 0.355}] [list $xp(0) $xp(2)]] {
+        set crossings {}
+        foreach x $xs {
+            lappend crossings [list [expr {$x - 0.16}] [expr {$x + 0.16}]]
+        }
+        draw::tap_strip ntap x $y $well_left $row_end $crossings a
+    }
+
     # START-UP PULL-UPS
     # xs4 at the bottom next to vst, xs1 at the top next to vdd. The strips of
     # neighbouring devices are joined in metal1 at alternate ends.
@@ -231,6 +259,9 @@ proc draw_adfbamp_bias {} {
     draw::rect m1 [expr {$xs_right - 0.115}] [expr {$ys(2) + 0.31}] [expr {$xs_right + 0.115}] [expr {$ys(3) + 0.73}]
     apply $stub $xs_left [expr {$ys(0) + 0.31}] $y_vst
     apply $stub $xs_left [expr {$ys(3) + 0.73}] $y_vdd_top
+
+    # an n-tap strip over xs1, out to the ring's right side
+    draw::tap_strip ntap x [expr {$ys(3) + 1.6}] [expr {$s_x + 0.05}] $well_right {} b
 
     # gates to vss, down the right side
     for {set k 0} {$k < 4} {incr k} {
@@ -316,7 +347,7 @@ proc draw_adfbamp_bias {} {
     set crossings {}
     foreach stub_span $stubs {
         lassign $stub_span x y0 y1
-        if {$y0 < $well_bottom + 0.4 && $y1 > $well_bottom - 0.4} {
+        if {$y0 < $well_bottom + 0.255 && $y1 > $well_bottom - 0.255} {
             lappend crossings [list [expr {$x - 0.16}] [expr {$x + 0.16}]]
         }
     }

@@ -191,6 +191,26 @@ proc draw::strap_ring {xl yb xr yt {gaps {}}} {
     }
 }
 
+# A straight tap (ptap or ntap) on the centre line at, along axis from a to b,
+# drawn as the kit's substrate contact is, with li and licon and a metal1
+# strap. An end that meets the side of a ring is named in joined (a, b or
+# both), and its tap stops there instead of running on past the contact.
+proc draw::tap_strip {kind axis at a b {gaps {}} {joined {}}} {
+    variable unit
+    set half [expr {0.085 / $unit}]
+    lassign [expr {$kind eq "ptap" ? {psc psd} : {nsc nsd}}] contact diffusion
+    foreach {layer end} [list $contact 0 li 0.08 $diffusion 0.12] {
+        set end_a [expr {$joined in {a both} ? 0 : $end / $unit}]
+        set end_b [expr {$joined in {b both} ? 0 : $end / $unit}]
+        if {$axis eq "x"} {
+            rect $layer [expr {$a - $end_a}] [expr {$at - $half}] [expr {$b + $end_b}] [expr {$at + $half}]
+        } else {
+            rect $layer [expr {$at - $half}] [expr {$a - $end_a}] [expr {$at + $half}] [expr {$b + $end_b}]
+        }
+    }
+    strap $axis $at $a $b $gaps
+}
+
 # Ring of taps on the centre lines given, with li, mcon and a closed metal1 ring
 proc draw::ring {kind xl yb xr yt} {
     variable unit
