@@ -147,12 +147,14 @@ proc draw_adfbamp_bias {} {
 
     # p-tap columns in the gaps between the units, at both ends of the row and
     # on both sides of xs5, each with a stub to the vss line
-    set gap [expr {($n_pitch - 4.87) / 2}]
+    set unit_width [expr {2 * 2 + 3 * 0.29}]
+    set xs5_width [expr {4 * 2 + 5 * 0.29}]
+    set gap [expr {($n_pitch - $unit_width) / 2}]
     set columns [list [expr {$xn(dn1) - $gap}]]
     foreach unit $units_n {
-        lappend columns [expr {$xn($unit) + 4.87 + $gap}]
+        lappend columns [expr {$xn($unit) + $unit_width + $gap}]
     }
-    lappend columns [expr {$xs5_x - $gap}] [expr {$xs5_x + 9.45 + $gap}]
+    lappend columns [expr {$xs5_x - $gap}] [expr {$xs5_x + $xs5_width + $gap}]
     foreach x $columns {
         draw::tap_strip ptap y $x [expr {$n_y + 0.6}] $n_top
         apply $stub $x $n_top $y_vss

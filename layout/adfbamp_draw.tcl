@@ -150,6 +150,7 @@ proc draw::strap {axis at a b {gaps {}} {ends 0.06}} {
     set start $a
     foreach gap [lsort -real -index 0 $gaps] {
         lassign $gap g0 g1
+        if {$g1 + $clear <= $a || $g0 - $clear >= $b} continue
         set stop [expr {$g0 - $clear}]
         if {$stop > $start} {lappend pieces [list $start $stop]}
         set start [expr {max($start, $g1 + $clear)}]

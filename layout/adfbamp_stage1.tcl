@@ -137,9 +137,9 @@ proc draw_adfbamp_stage1 {} {
     set release_top [expr {$y_release + 1250}]
     draw::rect m1 [expr {$col(5) - 115}] [expr {$y_tail + 385}] [expr {$col(5) + 115}] $release_bottom
     draw::rect m1 [expr {$col(5) - 115}] $release_top [expr {$col(5) + 115}] [expr {$y_pair - 1250}]
-    set y_bar 4500                ;# between the bottom rows
+    set y_bar 4250                ;# between the bottom rows, under the tap strip
     set x_switch_drain [expr {$x_switch + 395}]
-    draw::rect m1 [expr {$strip(0) - 160}] [expr {$y_bar - 150}] [expr {$x_switch_drain + 115}] [expr {$y_bar + 150}]
+    draw::rect m1 [expr {$strip(0) - 160}] [expr {$y_bar - 110}] [expr {$x_switch_drain + 115}] [expr {$y_bar + 110}]
     draw::rect m1 [expr {$x_switch_drain - 115}] [expr {$y_switch + 400}] [expr {$x_switch_drain + 115}] $y_bar
     foreach k {3 7} {
         draw::rect m1 [expr {$col($k) - 115}] [expr {$y_bar - 150}] [expr {$col($k) + 115}] $release_bottom
@@ -231,6 +231,19 @@ proc draw_adfbamp_stage1 {} {
     draw::rect li [expr {$gate(3) - 1250}] [expr {$y_gate25 - 85}] [expr {$gate(6) + 1250}] [expr {$y_gate25 + 85}]
     set x_riser [expr {($strip(8) + $col(5)) / 2}]
     draw::rect li [expr {$x_riser - 85}] [expr {$y_gate5 - 85}] [expr {$x_riser + 85}] [expr {$y_gate25 + 85}]
+
+    # TAP STRIP
+    # A p-tap strip from side to side of the ring between the bottom row and
+    # XM25 brings XM25 within 5 um of a tap. It breaks where the li riser to
+    # the gate of XM25 passes, and its strap opens at the tail columns.
+    set y_strip 4620
+    set crossings {}
+    foreach k {3 5 7} {
+        lappend crossings [list [expr {$col($k) - 160}] [expr {$col($k) + 160}]]
+    }
+    set break [expr {85 + 170 + 80}]
+    draw::tap_strip ptap x $y_strip $ring_left [expr {$x_riser - $break}] $crossings a
+    draw::tap_strip ptap x $y_strip [expr {$x_riser + $break}] $ring_right $crossings b
 
     # SUPPLY STACKS
     set x_vss 3000
