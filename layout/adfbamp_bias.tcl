@@ -64,7 +64,7 @@ proc draw_adfbamp_bias {} {
     set s_pitch 2.3
 
     # Channel between the nfet row and the lower pfet row
-    set y_vr 21.9
+    set y_vr 21.6
     set y_vss 22.45                ;# its vias clear the n-tap ring's strap
     set y_vst 23.7
     set y_vp 24.6
