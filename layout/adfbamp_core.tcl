@@ -130,8 +130,9 @@ jog [draw::at $s2 32.5 9.075] [s3_pad v2] 67.6 $y_v2
 draw::riser {*}[fb_pad v2] $y_v2
 
 # OUTPUT
-# The feedback block's out pad rises right of the pad and inp's left of it,
-# so that out keeps 1.5 um from inp on every layer.
+# The feedback block's out riser stands right of its pad and the inp riser
+# left of both pads, so that out keeps 1.5 um or more from inp on metal2 to
+# metal4.
 draw::riser {*}[s3_pad out] $y_out 1.0 {2 2}
 lassign [fb_pad out] x y
 draw::rect m3 $x [expr {$y - 0.5}] [expr {$x_out_fb + 0.4}] [expr {$y + 0.5}]
