@@ -147,6 +147,17 @@ extra device between tail and vss that netgen did not drop. Their gate, source
 and drain are all on tail now, so the diffusion stays continuous to the row
 ends and LVS drops them as shorted.
 
+Stage-1 tap strip shorted to vbn
+--------------------------------
+
+The first p-tap strip across stage 1 was drawn in two pieces, one each side
+of the li riser that carries vbn to the gate of XM25. Its metal1 strap still
+drew contacts past the end of each piece, because ``draw::strap`` kept the
+spans between openings that lay outside its own span, and the li under those
+mcon joined both pieces to the riser. ``doc/layout_counts.py`` found every
+p-tap of the core on one net with vbn. The strap now skips openings outside
+its span, so each piece ends 0.17 um of li short of the riser.
+
 False right-half-plane zero from a lumped stage
 -----------------------------------------------
 

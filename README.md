@@ -165,8 +165,8 @@ in its LEF.
 |---|---|---|---|---|
 | vdd | supply | met3 | x 0 to 21.19, y 116.715 to 118.315, left edge | 1.62 to 1.98 V |
 | vss | supply | met3 | x 0 to 2.14, y 80.115 to 81.315, left edge | ground, also the substrate |
-| inp | input | met3 | x 0 to 4.34, y 73.415 to 74.015, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
-| inn | input | met3 | x 0 to 6.46, y 94.34 to 94.94, left edge | tie to out |
+| inp | input | met3 | x 0 to 4.34, y 90.49 to 91.09, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
+| inn | input | met3 | x 0 to 6.26, y 94.34 to 94.94, left edge | tie to out |
 | out | output | met3 | x 116.81 to 123.5, y 74.615 to 75.615, right edge | 80 to 330 pF to ground with heavy low, 330 pF to 1 nF with heavy high |
 | heavy | input | met3 | x 0 to 4.66, y 45.915 to 46.515, left edge | high selects the heavy load range; left open, it is pulled to vss by about 60 nA and selects the light range |
 
@@ -264,14 +264,23 @@ wiring itself, with no router.
 - The core (`layout/adfbamp_core.tcl`) has the gain stages in one row in
   signal order, and the feedback block and the load-range block below them,
   with a channel of metal3 tracks between. A p-tap ring surrounds the core.
-  The ring is 120.5 um by 75 um on its centre lines, and the core's bounding
-  box is 121.01 um by 75.51 um. v1, v2, vf, nr, ramp and vmid are labelled in
-  the core's top cell. heavy enters on metal3 at the core's left edge and runs
-  on metal2 along the core's bottom edge to the load-range block.
+  The ring is 120.5 um by 75 um on its centre lines and is tied to the left
+  end of the lower vss track and the right end of the upper one, each through
+  2 x 2 via1 and via2. The core's bounding box is 120.92 um by 75.53 um. v1,
+  v2, vf, nr, ramp and vmid are labelled in the core's top cell. heavy enters
+  on metal3 at the core's left edge and runs on metal2 along the core's
+  bottom edge to the load-range block. inp and inn enter on metal3 at the
+  heights of their stage-1 pads and run alike to them. inp's branch to the
+  feedback block drops on metal4 at the core's edge and runs on a track of
+  its own, and the block's out riser stands on the far side of the block's
+  pads from inp's, so that out keeps at least 2.65 um from inp on metal3 and
+  metal4.
 - Stage 1 has its input pair common-centroid with dummies, its mirror
   interleaved with dummies and the release devices under the pair on its own
   columns. The tail XM5, the switched segment XM31 and its switch XM32 sit in
-  one row with XM26, all with their gate contacts on the same line.
+  one row with XM26, all with their gate contacts on the same line. A p-tap
+  strip crosses the ring between that row and XM25, broken where the li
+  riser to the gate of XM25 passes.
 - Stage 2 has its lvt row (XM20, the 16 fingers of XM6 and a dummy at each
   end, with XM23 and XM24 at its left end) over the nfet ring of XM22, XM21
   and XM7. The rising clamp and the start-up hold sit above the lvt row in
@@ -310,41 +319,59 @@ wiring itself, with no router.
   nfet row on the same gate bar as four 10/2 fingers of xn1's kind, twice
   xn1's width. The four lvt pull-ups are stacked beside the mirror rows, and
   the 1:4 pair of the diode xs7 and xs6 sits side by side under them, right
-  of xs5, with the same length and orientation. The mirror is drawn in single 4/8 fingers, one of each
-  device in each row: xp1 xp3a xp3b xp2 in the lower row over xp2 xp3b xp3a
-  xp1 in the upper one, so that xp1, xp2 and the output pair share one
-  centroid. A dummy finger on its own diffusion ends each row. vr and vst are
-  labelled in its top cell.
+  of xs5, with the same length and orientation. The mirror is drawn in
+  single 4/8 fingers, one of each device in each row: xp1 xp3a xp3b xp2 in
+  the lower row over xp2 xp3b xp3a xp1 in the upper one, so that xp1, xp2 and
+  the output pair share one centroid. A dummy finger on its own diffusion
+  ends each row. p-tap columns stand between the nfet units, at the row's
+  ends and on both sides of xs5, and n-tap strips run under the lower mirror
+  row, over the upper one and over the pull-ups. vr and vst are labelled in
+  its top cell.
 - The macro (`layout/adfbamp.tcl`) places both by their origins, carries
   ibias 20 um up on metal4 to the core's bias diode, clear of every out wire,
   and brings the ports to its edges. The same script writes the LEF.
 
 The 27 metal4 risers (`draw::riser`) have two via3 cuts at each end, stacked
-along the riser, and the eleven on vdd, vss or out have 2 x 2. Where such a
-riser lands on a block's pad, the via2 under it, and the via1 where the pad
-has one, are 2 x 2 as well, or larger arrays on the stage-2 and stage-3 pads. Every tap
-ring, the generators' own rings around the resistors and the MOSCAP
-included, is strapped on metal1 (`draw::strap`) with mcon over its li and
-opens only where metal1 of another net crosses it, so that no two contacts
-along a ring are more than 2.4 um apart.
+along the riser, and the eleven on vdd, vss or out have 2 x 2. Every via2 has
+two cuts at least (`draw::via2` draws a pair along the wire), so every signal
+pad under a riser has a pair and the supply and out pads 2 x 2 or larger
+arrays. Every tap ring, the generators' own rings around the resistors and
+the MOSCAP included, is strapped on metal1 (`draw::strap`) with mcon over its
+li and opens only where metal1 of another net crosses it. The tap strips
+inside the rings (`draw::tap_strip`) are strapped the same way.
 
-Wiring capacitance of the extractions (`signoff extract`, every capacitor on
-the net summed, coupling included):
+`doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
+module and writes them to `doc/layout_counts.txt`
+(`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
+after `make layout`). For the drawing of commit 1ca3972:
+
+| Count | Figure |
+|---|---|
+| Risers | 27 on 26 metal4 shapes (the ibias riser from the bias generator continues the core's), 150 via3 cuts |
+| via2 groups | 69, none a single cut: 43 of 2 cuts, 21 of 4, 2 of 18, 3 of 28 |
+| Farthest point of a gate from a tap of its type | nfet 4.86 um (xs5, bias generator), pfet 4.56 um (stage-1 mirror), none of 356 gates over 5 um |
+| Largest gap between contacts along a tap ring | 2.26 um (stage 2's p-tap ring of the clamp and hold), 1.51 um on the bias generator's n-tap ring |
+| out beside inp | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
+| Empty area | 23.0% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 16.0% outside every tap ring |
+
+Wiring capacitance of the extractions of commit 1ca3972 (the netlists that
+`signoff run` extracts for the three configurations of kind analog, every
+capacitor on the net summed, coupling included):
 
 | Net | Extracted | Largest part |
 |---|---|---|
-| v1 | 54.7 fF | 16.8 fF to vdd, 14.3 fF to vss, 8.4 fF to v2 |
-| v2 | 108.6 fF | 70.1 fF to vdd (the gate bars of M8), 18.4 fF to out |
+| v1 | 53.7 fF | 16.6 fF to vdd, 14.4 fF to vss, 8.4 fF to v2 |
+| v2 | 108.7 fF | 70.1 fF to vdd (the gate bars of M8), 18.3 fF to out |
 | vf | 10.1 fF | 4.5 fF to vss, 3.4 fF to v1 |
 | nr | 5.4 fF | 2.8 fF to vdd |
-| out | 100.3 fF in the macro | 27.4 fF to vss, 27.2 fF to vdd, 18.4 fF to v2 |
+| out | 99.3 fF in the macro | 27.4 fF to vss, 27.3 fF to vdd, 18.3 fF to v2 |
 | rd | 1.0 fF | 0.3 fF to vdd |
 | rs | 1.5 fF | 0.7 fF to vdd |
-| ramp | 27.7 fF | 13.7 fF to vss, 5.7 fF to vdd, 3.1 fF to vmid |
-| vmid | 19.5 fF | 6.2 fF to vss, 4.3 fF to vdd, 3.1 fF to hb |
-| vn (bias) | 47.6 fF | |
-| vp (bias) | 37.5 fF | |
-| vr (bias) | 21.9 fF | |
+| ramp | 28.0 fF | 13.7 fF to vss, 5.8 fF to vdd, 3.1 fF to vmid |
+| vmid | 19.7 fF | 6.2 fF to vss, 4.4 fF to vdd, 3.2 fF to hb |
+| vn (bias) | 50.0 fF | 19.6 fF to vss, 11.1 fF to vdd, 7.8 fF to vp |
+| vp (bias) | 42.3 fF | 24.6 fF to vdd, 7.8 fF to vn |
+| vr (bias) | 29.7 fF | 19.1 fF to vss, 7.0 fF to vn |
 
 Run B, `signoff run` on the three configurations of kind analog at commit
 b89ab78, passes drc (Magic and KLayout), lvs and pex on the core, the bias
@@ -358,6 +385,18 @@ at 17.8 mV or less in all 150 extracted runs against the bench's 0.25 V off
 threshold. With xs5 as a plain copy of xn1 the pull-ups came within about 10%
 of it at ff_cold, and mismatch held vst at 323 mV in one run (ff_cold,
 sample 16).
+
+On the drawing of commit 1ca3972, `signoff run` of the same three
+configurations passes DRC (Magic and KLayout), LVS and extraction on the
+core, the bias generator and the macro, the macro's LEF and the planted
+faults of the core and the bias generator. The bias generator's
+configuration ends SIGNOFF PASS (bias_startup 12.1 us, ss_cold, sample 1).
+core_phase_margin (75.5 deg at ss_cold, 120 pF) and top_function (0.594 mV
+at ff_hot) are met at the other four corners, but at ff_cold, which now pairs
+the fast FETs with the high poly sheet, the stage-2 hold stays asserted and
+out sits at 0 V (finding 38 of the design review), so the core's and the
+macro's configurations end SIGNOFF FAIL. The drawing of commit 96bdc3b gives
+the same at ff_cold.
 
 ## Commands
 
@@ -421,7 +460,8 @@ Each is a patch that `signoff run` applies to a copy of the project.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
 - Magic 8.3 with the kit's device generators, for the layout; `signoff` runs
   Magic's and KLayout's DRC, netgen's LVS and Magic's extraction.
-- KLayout's Python module (`$PYTHON_EXE`), for the pictures of the layout only.
+- KLayout's Python module (`$PYTHON_EXE`), for the pictures of the layout and
+  its counts (`doc/layout_counts.py`) only.
 - Verilator 5.046 with `--binary --timing`, for the model.
 - Python 3.11 with numpy, pytest and matplotlib (installed by `make deps`, which
   `make test` runs, from `requirements.txt`; matplotlib draws the datasheet's
