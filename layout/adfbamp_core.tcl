@@ -62,6 +62,7 @@ proc pad_at {origin pads name} {
 proc fb_pad {name} {pad_at $::fb $::adfbamp_fb_pads $name}
 proc s3_pad {name} {pad_at $::s3 $::adfbamp_stage3_pads $name}
 proc range_pad {name} {pad_at $::range $::adfbamp_range_pads $name}
+proc diode_pad {name} {pad_at $::diode $::adfbamp_diode_pads $name}
 
 # TRACKS
 set y_vdd 35.0
@@ -106,15 +107,15 @@ foreach xy [list [fb_pad vss] [range_pad vss]] {
     lassign $xy x y
     draw::rect m3 [expr {$x - 0.5}] $y_vss_fb [expr {$x + 0.5}] $y
 }
-set x [lindex [draw::at $diode 2.945 0] 0]
-draw::rect m3 [expr {$x - 0.5}] $y_vss_fb [expr {$x + 0.5}] [expr {[lindex $diode 1] + 0.6}]
+lassign [diode_pad vss] x y
+draw::rect m3 [expr {$x - 0.5}] $y_vss_fb [expr {$x + 0.5}] $y
 draw::riser -3.5 $y_vss_fb $y_vss 0.6 {2 2}
 
 # BIAS
 draw::riser {*}[draw::at $s1 16.695 0.6] $y_ibias
 draw::riser {*}[draw::at $s2 13.23 0.6] $y_ibias
 draw::riser {*}[s3_pad vbn] $y_ibias
-draw::riser {*}[draw::at $diode 2.945 3.94] $y_ibias
+draw::riser {*}[diode_pad ibias] $y_ibias
 draw::riser {*}[range_pad vbn] $y_ibias
 lassign [fb_pad vbn] x y
 draw::rect m3 14.2 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
