@@ -95,7 +95,7 @@ proc draw::via2 {x y {nx 2} {ny 1}} {
 # A contact of the kit's size for its kind, drawn by the kit, centred on (x, y)
 proc draw::contact {kind x y} {
     variable unit
-    set half [expr {[dict get {mcon 0.085 via1 0.13 via2 0.14} $kind] / $unit}]
+    set half [expr {[dict get {mcon 0.085 via1 0.13} $kind] / $unit}]
     kit ${kind}_draw [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
