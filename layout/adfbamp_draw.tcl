@@ -62,8 +62,9 @@ proc draw::cell {name} {
 }
 
 # CONTACTS
-# A via given a count n is an n x n array of cuts, with its metals grown to
-# enclose the array.
+# A via1 given a count n is an n x n array of cuts, and a via2 an nx by ny
+# array, with their metals grown to enclose the array. Every via2 has two cuts
+# at least, side by side along x unless asked otherwise.
 proc draw::mcon {x y} {
     pad mcon $x $y 0.085
 }
@@ -80,22 +81,21 @@ proc draw::via1 {x y {n 1}} {
     pad via1 $x $y $half
 }
 
-proc draw::via2 {x y {n 1}} {
-    if {$n == 1} {
-        pad m2 $x $y 0.2
-        pad via2 $x $y 0.14
-        return
+proc draw::via2 {x y {nx 2} {ny 1}} {
+    if {$nx * $ny < 2} {
+        error "a via2 of $nx by $ny cuts at $x $y; every via2 has two cuts at least"
     }
-    set half [expr {(0.4 * $n - 0.12) / 2.0}]
-    pad m2 $x $y [expr {$half + 0.05}]
-    pad m3 $x $y [expr {$half + 0.03}]
-    pad via2 $x $y $half
+    set half_x [expr {(0.4 * $nx - 0.12) / 2.0}]
+    set half_y [expr {(0.4 * $ny - 0.12) / 2.0}]
+    pad m2 $x $y [expr {$half_x + 0.05}] [expr {$half_y + 0.05}]
+    pad m3 $x $y [expr {$half_x + 0.03}] [expr {$half_y + 0.03}]
+    pad via2 $x $y $half_x $half_y
 }
 
 # A contact of the kit's size for its kind, drawn by the kit, centred on (x, y)
 proc draw::contact {kind x y} {
     variable unit
-    set half [expr {[dict get {mcon 0.085 via1 0.13 via2 0.14} $kind] / $unit}]
+    set half [expr {[dict get {mcon 0.085 via1 0.13} $kind] / $unit}]
     kit ${kind}_draw [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -106,9 +106,9 @@ proc draw::strip {x y0 y1} {
     kit mcon_draw [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
-# A port pad on metal3 with a via2 (n x n cuts) at its centre
-proc draw::port_pad {name x0 y0 x1 y1 {n 1}} {
-    via2 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] $n
+# A port pad on metal3 with a via2 of nx by ny cuts at its centre
+proc draw::port_pad {name x0 y0 x1 y1 {cuts {2 1}}} {
+    via2 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] {*}$cuts
     rect m3 $x0 $y0 $x1 $y1
     label $name c metal3
     port make
@@ -150,6 +150,7 @@ proc draw::strap {axis at a b {gaps {}} {ends 0.06}} {
     set start $a
     foreach gap [lsort -real -index 0 $gaps] {
         lassign $gap g0 g1
+        if {$g1 + $clear <= $a || $g0 - $clear >= $b} continue
         set stop [expr {$g0 - $clear}]
         if {$stop > $start} {lappend pieces [list $start $stop]}
         set start [expr {max($start, $g1 + $clear)}]
@@ -189,6 +190,26 @@ proc draw::strap_ring {xl yb xr yt {gaps {}}} {
         set side_gaps [expr {[dict exists $gaps $side] ? [dict get $gaps $side] : {}}]
         strap $axis $at $a $b $side_gaps $ends
     }
+}
+
+# A straight tap (ptap or ntap) on the centre line at, along axis from a to b,
+# drawn as the kit's substrate contact is, with li and licon and a metal1
+# strap. An end that meets the side of a ring is named in joined (a, b or
+# both), and its tap stops there instead of running on past the contact.
+proc draw::tap_strip {kind axis at a b {gaps {}} {joined {}}} {
+    variable unit
+    set half [expr {0.085 / $unit}]
+    lassign [expr {$kind eq "ptap" ? {psc psd} : {nsc nsd}}] contact diffusion
+    foreach {layer end} [list $contact 0 li 0.08 $diffusion 0.12] {
+        set end_a [expr {$joined in {a both} ? 0 : $end / $unit}]
+        set end_b [expr {$joined in {b both} ? 0 : $end / $unit}]
+        if {$axis eq "x"} {
+            rect $layer [expr {$a - $end_a}] [expr {$at - $half}] [expr {$b + $end_b}] [expr {$at + $half}]
+        } else {
+            rect $layer [expr {$at - $half}] [expr {$a - $end_a}] [expr {$at + $half}] [expr {$b + $end_b}]
+        }
+    }
+    strap $axis $at $a $b $gaps
 }
 
 # Ring of taps on the centre lines given, with li, mcon and a closed metal1 ring
