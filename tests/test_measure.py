@@ -620,6 +620,77 @@ def test_function_window_beyond_data_fails(tmp_path):
     assert failed(function(function_file(tmp_path, (0, 0, 0)), quiet_end=95e-6))
 
 
+# SUPPLY CURRENT AT REST
+
+SUPPLY_WINDOW = "4e-6,5e-6"
+
+
+def supply_file(tmp_path, supply=45e-6, error=0.0, drift=0.0):
+    """Rest after an operating point: a start-up kick before the window, then supply,
+    with out at error from inp and idd moving by drift (share) across the window."""
+    time = np.arange(501) * 10e-9
+    vin = np.full_like(time, 0.9)
+    out = vin + error + 0.05 * bump(time, 1e-6, 0.5e-6)
+    idd = supply * (1 + drift * np.clip((time - 4e-6) / 1e-6, 0, 1))
+    idd = idd + 200e-6 * bump(time, 1e-6, 0.5e-6) + 50e-6 * bump(time, 3.8e-6, 0.15e-6)
+    return write_table(tmp_path / "supply_mc.txt",
+                       [("time", time), ("vin", vin), ("out", out), ("idd", idd)])
+
+
+def supply(path, window=SUPPLY_WINDOW, *options):
+    return run("supply", "--file", str(path), "--window", window, *options)
+
+
+@pytest.mark.parametrize("error", [3e-3, -3e-3])
+def test_supply_current_and_error(tmp_path, error):
+    values = figures(supply(supply_file(tmp_path, supply=45e-6, error=error)))
+    assert values["idd_ua"] == pytest.approx(45.0, abs=1e-4)
+    assert values["error_mv"] == pytest.approx(error * 1e3, abs=1e-4)
+    assert values["drift_ua"] == pytest.approx(0, abs=1e-6)
+
+
+def test_supply_mean_is_time_weighted(tmp_path):
+    # A 10 uA square pulse of 0.1 us in each half of the window, sampled 100 times
+    # more densely than the rest, adds 2 uA to the mean.
+    coarse = np.arange(501) * 10e-9
+    fine = np.concatenate([np.arange(4.2e-6, 4.3e-6, 0.1e-9), np.arange(4.7e-6, 4.8e-6, 0.1e-9)])
+    edges = np.array([4.2e-6, 4.3e-6, 4.7e-6, 4.8e-6]) - 1e-12
+    time = np.unique(np.concatenate([coarse, fine, edges]))
+    inside = ((time >= 4.2e-6) & (time < 4.3e-6 - 1e-12)) | ((time >= 4.7e-6) & (time < 4.8e-6 - 1e-12))
+    idd = 40e-6 + 10e-6 * inside
+    path = write_table(tmp_path / "supply_mc.txt", [("time", time), ("vin", np.full_like(time, 0.9)),
+                                                   ("out", np.full_like(time, 0.9)), ("idd", idd)])
+    assert figures(supply(path))["idd_ua"] == pytest.approx(42.0, abs=0.01)
+
+
+@pytest.mark.parametrize("drift, moves", [(0.001, False), (0.01, True), (-0.01, True)])
+def test_supply_drift(tmp_path, drift, moves):
+    result = supply(supply_file(tmp_path, supply=45e-6, drift=drift))
+    if moves:
+        assert failed(result)
+    else:
+        assert figures(result)["drift_ua"] == pytest.approx(45 * drift / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("error", [30e-3, -30e-3])
+def test_supply_output_not_following_fails(tmp_path, error):
+    assert failed(supply(supply_file(tmp_path, error=error)))
+
+
+def test_supply_follow_option(tmp_path):
+    path = supply_file(tmp_path, error=30e-3)
+    assert figures(supply(path, SUPPLY_WINDOW, "--follow", "40"))["error_mv"] == pytest.approx(30, abs=1e-4)
+
+
+def test_supply_negative_current_fails(tmp_path):
+    assert failed(supply(supply_file(tmp_path, supply=-45e-6)))
+
+
+@pytest.mark.parametrize("window", ["4e-6,6e-6", "5e-6,4e-6", "4e-6", "3e-6,4e-6,5e-6"])
+def test_supply_bad_window_fails(tmp_path, window):
+    assert failed(supply(supply_file(tmp_path), window))
+
+
 # FILE CHECKS
 
 VALID = {
@@ -627,6 +698,7 @@ VALID = {
     "step": lambda tmp_path: step_file(tmp_path, step_time(), first_order(step_time(), (2e-6, 2e-6))),
     "startup": lambda tmp_path: startup_file(tmp_path),
     "function": lambda tmp_path: function_file(tmp_path, (0, 0, 0)),
+    "supply": lambda tmp_path: supply_file(tmp_path),
     "hold": lambda tmp_path: hold_file(tmp_path),
     "ramp": lambda tmp_path: ramp_file(tmp_path),
     "powerup": lambda tmp_path: powerup_file(tmp_path),
@@ -639,6 +711,7 @@ OPTIONS = {
     "step": ["--edges", "10e-6,60e-6", "--stop", str(STOP)],
     "startup": ["--off-below", "0.3"],
     "function": ["--levels", ",".join(map(str, LEVEL_ENDS)), "--quiet-end", "88e-6"],
+    "supply": ["--window", SUPPLY_WINDOW],
     "hold": ["--hold", "61e-6", "--back", "62e-6"],
     "ramp": [],
     "powerup": [],
@@ -740,6 +813,7 @@ def test_not_a_number_fails(tmp_path, kind, value):
     ("loop", "t"), ("step", "vin"), ("step", "out"), ("step", "vf"), ("step", "vgc"),
     ("startup", "vres"), ("startup", "vgs_start"),
     ("function", "vin"), ("function", "out"), ("function", "idd"),
+    ("supply", "vin"), ("supply", "out"), ("supply", "idd"),
     ("hold", "vin"), ("hold", "out"), ("hold", "idd"),
     ("ramp", "supply"), ("ramp", "out"), ("ramp", "idd"),
     ("powerup", "supply"), ("powerup", "vin"), ("powerup", "out"), ("powerup", "v1"),
@@ -756,6 +830,7 @@ def test_missing_column_fails(tmp_path, kind, column):
 
 @pytest.mark.parametrize("kind, scale", [("loop", "time"), ("step", "frequency"),
                                          ("startup", "index"), ("function", "frequency"),
+                                         ("supply", "frequency"),
                                          ("hold", "frequency"), ("ramp", "frequency"),
                                          ("powerup", "frequency"), ("range", "frequency"),
                                          ("thd", "frequency")])

@@ -322,6 +322,39 @@ def measure_function(args):
     return figures
 
 
+# SUPPLY CURRENT AT REST
+
+def measure_supply(args):
+    if len(args.window) != 2:
+        raise MeasureError("supply: --window takes a start and an end")
+    start, end = args.window
+    if not args.follow > 0 or not args.drift > 0:
+        raise MeasureError("supply: --follow and --drift must be positive")
+    data = read_table(default_path("supply_mc", args.file), "time", real=["vin", "out", "idd"])
+    time = data["time"]
+
+    # A failed operating point becomes a transient one, which can leave the buffer
+    # starting up or stuck, so out must hold inp through the window.
+    error = mean(time, data["out"] - data["vin"], start, end, "supply: window")
+    if abs(error) > args.follow * 1e-3:
+        raise MeasureError(f"supply: out - inp is {error * 1e3:.2f} mV in the window, so the run "
+                           "is not at the buffer's operating point")
+
+    supply = mean(time, data["idd"], start, end, "supply: window")
+    if supply <= 0:
+        raise MeasureError(f"supply: mean idd is {supply / US:.4g} uA; the deck must write the "
+                           "current drawn from the supply as positive")
+
+    # The current must be settled, so the two halves of the window must agree.
+    middle = (start + end) / 2
+    drift = (mean(time, data["idd"], middle, end, "supply: window")
+             - mean(time, data["idd"], start, middle, "supply: window"))
+    if abs(drift) > args.drift * 1e-2 * supply:
+        raise MeasureError(f"supply: idd moves {drift / US:.4g} uA across the window, so it has "
+                           "not settled")
+    return [("idd_ua", supply / US), ("error_mv", error * 1e3), ("drift_ua", drift / US)]
+
+
 # INPUT OFFSET
 
 def measure_offset(args):
@@ -636,6 +669,13 @@ def parser():
     function.add_argument("--quiet-end", type=number, required=True, help="end of the idd window, s")
     function.set_defaults(measure=measure_function)
 
+    supply = kinds.add_parser("supply", help="supply current at rest from supply_mc.txt")
+    supply.add_argument("--window", type=times, required=True, help="start and end of the mean, s")
+    supply.add_argument("--follow", type=number, default=20.0, help="largest mean out - inp, mV")
+    supply.add_argument("--drift", type=number, default=0.2,
+                        help="largest change of idd between the window's halves, percent")
+    supply.set_defaults(measure=measure_supply)
+
     offset = kinds.add_parser("offset", help="input offset from offset.txt")
     offset.add_argument("--window", type=times, help="start and end of the quiet window, s")
     offset.add_argument("--op", action="store_true",
@@ -678,7 +718,7 @@ def parser():
     thd.add_argument("--harmonics", type=int, default=5, help="highest harmonic fitted")
     thd.set_defaults(measure=measure_thd)
 
-    for sub in (loop, step, startup, function, offset, hold, ramp, powerup, change, thd):
+    for sub in (loop, step, startup, function, supply, offset, hold, ramp, powerup, change, thd):
         sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
     for sub in (step, function, offset):
         sub.add_argument("--proof", type=number,
