@@ -10,12 +10,15 @@ xr1 vr r1 vss sky130_fd_pr__res_high_po w=0.69 l=52 $ four 52 um segments, 100 k
 xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=52
 xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=52
 xr4 r3 vss vss sky130_fd_pr__res_high_po w=0.69 l=52
-xp1 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, so the loop reaches full current by vdd 0.92 V, before stage 3 can drive
-xp2 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The lvt threshold mismatches about three times as much as the nfet's per area, so
+* the mirror is 12/12. At 8/8 it set 1.1 uA of the supply's sigma, and at 16/16 its
+* gate area on vp slowed the start-up at ss_hot from 11.4 to 16 us.
+xp1 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt, so the loop reaches full current by vdd 0.92 V, before stage 3 can drive
+xp2 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * OUTPUT
-xp3a ibias vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two mirror units, 1 uA from the 0.5 uA branches
-xp3b ibias vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp3a ibias vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two mirror units, 1 uA from the 0.5 uA branches
+xp3b ibias vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * START-UP
 * The pull-up gates sit on vss, not on vn, because their gate area on vn couples

@@ -1,8 +1,14 @@
 .subckt adfbamp_core vdd vss inp inn out ibias heavy
 
 * BIAS DIODE
-* two 0.5 uA units, every tail and sink mirrors vbn
-XM0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* two 0.5 uA units, every tail and sink mirrors vbn. A stack of two halves, each
+* four fingers of the 2/2 unit in parallel, gives four times the area of a unit
+* pair at the units' own length, which halves the 1.1 uA of supply sigma that the
+* diode's threshold set at 8 um2. A single 4/4 device would feed 0.71 times the
+* current into every 2/2 mirror. The fingers are 2.05 um wide because the lower
+* half runs at a small drain voltage, which at 2 um put 2.5% more into every mirror.
+XM0 ibias ibias d0 vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=1.19 as=1.78 pd=9.36 ps=14.04
+XM0B d0 ibias vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=1.19 as=1.78 pd=9.36 ps=14.04
 
 * GAIN STAGES
 x1 vdd vss inp inn v1 ibias hb adfbamp_stage1

@@ -34,7 +34,7 @@ XM37 vss ramp rs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * half a unit mirrored up, sized to XM14B's quiescent current
 XM38 pr vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM39 pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM40 rs pr vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=1 ad=0.94 as=0.94 pd=7.08 ps=7.08
+XM40 rs pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.65 l=1 ad=0.77 as=0.77 pd=5.88 ps=5.88
 
 * REFERENCE DIODE AND 1:4 MIRROR
 * lvt, which lifts nr by 0.4 V at ss_cold, so the pair stays saturated with inp up
