@@ -580,3 +580,42 @@ The model in both load ranges
   of the transistors at 100 pF in the light range and 0.7 to 3.8 us at 1 nF in
   the heavy range over the corners (run C). The model recovers faster than the
   circuit after a slew into 1 nF.
+
+Supply current under mismatch
+-----------------------------
+
+At tt the schematic drew 48.3 uA, and 30 seeds of bench supply_mc read
+47.87 uA mean and 1.83 uA sigma in the light range, 53.4 uA at three sigma
+against the 50 uA row (heavy range 47.67 uA and 1.89 uA). Each device's
+threshold was moved by 1 mV in turn at the operating point and the supply's
+change scaled by that device's mismatch. The bias diode XM0 (8 um2) set 1.1 uA
+of sigma, the bias generator's 8/8 lvt mirror 1.1 uA, the class-AB reference
+XM32 and its lvt remainder mirror XM33/XM34 0.9 uA, and the two 1/1 replica
+fingers of M8 0.7 uA. The replicas are whole fingers of M8 and cannot grow.
+
+- XM0 drawn at 4/4 with four times the area fed 0.71 times the current into
+  every 2/2 mirror at tt (0.67 at ss_cold, 0.78 at ff_hot), because the
+  threshold depends on length. XM0 and XM32 are stacks of two halves of
+  2 um long fingers instead. With 2 um wide fingers the stack's lower half, at
+  a small drain voltage, left every mirror 2.5% high at tt and 4.2% at ff_hot.
+  At 2.05 um the sink floor is back to 8.31 uA at tt, and within 2% of the
+  single diode's current at the other corners.
+- With every pair grown (the bias mirror at 16/16) and the 1.34 uA reference,
+  30 seeds still read 47.7 uA mean and 1.30 uA sigma, 51.6 uA at three sigma.
+  The reference is now 1.17 uA, which lowers M8's quiescent current from 31.3
+  to 27.8 uA and the supply to 44.7 uA at tt. 30 seeds read 44.57 uA mean and
+  1.28 uA sigma, 48.40 uA at three sigma (heavy range 44.44 uA, 1.32 uA,
+  48.40 uA), and 90 other seeds of the light range 48.47 uA.
+- At 16/16 the mirror's gate area on vp slowed the bias start-up at ss_hot from
+  11.4 to 16.0 us (30 seeds). It is 12/12, which reads 13.3 us.
+- The lower quiescent current costs the step and the ramp some of their margin.
+  The 200 mV step into 120 pF at ss_cold overshoots by 18.2 mV rising and
+  22.8 mV falling, against 12.1 and 20.4 mV, and the 1 ms supply ramp at
+  ss_cold into 80 pF dips by 2.5 mV at the hand-over (5.0 mV of excess
+  variation against 0.02 mV). The local loop at ff_hot into 80 pF gains
+  6.9 deg (42.8 deg), and the phase margin at 330 pF (ss_cold) loses 0.9 deg
+  (61.5 deg).
+
+The sigma left is set by the bias mirror (0.71 uA), the replica fingers
+(0.64 uA), XM0 (0.48 uA), the multiplier's nfets (0.42 uA), the feedback
+block's reference diode XM15 (0.34 uA) and the remainder mirror (0.33 uA).
