@@ -8,7 +8,8 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 * The load is the core's bias diode XM0, with a meter in its drain.
 xdut vdd 0 ibias adfbamp_bias
 vmeter ibias diode 0
-xm0 diode diode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm0 diode diode d0 0 sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=1.19 as=1.78 pd=9.36 ps=14.04
+xm0b d0 diode 0 0 sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=1.19 as=1.78 pd=9.36 ps=14.04
 
 .control
 save v(xdut.vr) v(xdut.vst) i(vmeter)
