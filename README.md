@@ -44,72 +44,8 @@ C-only extractions of the drawn core and bias generator with the top level
 from `cells/adfbamp.spice`. Mismatch rows use 30 fixed seeds. The rows marked
 "project" are the project's own and are held in signoff/adfbamp.toml.
 
-Light range, heavy low:
-
-| Row | Limit | Extracted | Where | Status |
-|---|---|---|---|---|
-| Open-loop DC gain | at least 90 dB | 107.3 dB | ff_hot, 100 pF | met |
-| Unity-gain bandwidth into 100 pF | at least 200 kHz | 227.8 kHz | ss_hot, 100 pF | met |
-| Phase margin, 80 to 120 pF | at least 55 deg | 75.5 deg | ss_cold, 120 pF | met |
-| Gain margin, 80 to 120 pF | at least 10 dB | 19.2 dB | ff_cold, 80 pF | met |
-| Supply current with bias, tt | at most 50 uA | 48.1 uA | tt | met |
-| Settling of a 200 mV step into 100 pF to 0.1% | at most 20 us | 3.51 us | ss_hot, 100 pF | met |
-| Wrong-way excursion on a step | at most 0.2 mV | 0 mV | every corner | met |
-| vf peak-to-peak before each edge, 80 to 120 pF | at most 1 mV | 0.0016 mV | ss_hot, 80 pF | met |
-| Local loop phase margin, cut at the stage-2 gate, 80 to 120 pF | at least 30 deg | 34.7 deg | ff_hot, 80 pF | met |
-| Local loop gain margin, same cut | at least 10 dB | 15.2 dB | ff_hot, 80 pF | met |
-| Input offset, 3 sigma of 30 seeds | within 12 mV | 6.27 mV | ff_hot, inp at 0.8 V | met |
-| Bias start-up after a 10 us ramp into the core's bias diode, 30 seeds | at most 20 us | 11.6 us | ss_hot | met |
-| Output error at 0.8, 0.9 and 1.0 V, tt | at most 12 mV | 0.338 mV | tt | met |
-| Output error at 0.8, 0.9 and 1.0 V | at most 12 mV | 0.594 mV | ff_hot | met |
-| Model against transistors, unity-gain bandwidth, tt, 100 pF | at most 15% | 0.457% | tt | met |
-| Input noise at 1 kHz (stretch) | at most 150 nV/rtHz | 359.2 nV/rtHz | ss_hot | missed (stretch) |
-| Supply rejection at DC (stretch) | at least 60 dB | 74.5 dB | ff_hot | met (stretch) |
-| Phase margin, 220 and 330 pF | at least 55 deg | 60.1 deg | ss_cold, 330 pF | met |
-| Gain margin, 220 and 330 pF | at least 10 dB | 18.3 dB | ss_cold, 330 pF | met |
-| Local loop phase margin, 220 and 330 pF | at least 30 deg | 52.3 deg | ff_hot, 220 pF | met |
-| Local loop gain margin, 220 and 330 pF | at least 10 dB | 16.0 dB | ff_hot, 220 pF | met |
-| Settling of a 200 mV step into 330 pF | at most 20 us | 6.40 us | ss_cold, 330 pF | met |
-| Wrong-way excursion into 330 pF | at most 0.2 mV | 0 mV | every corner | met |
-
-Heavy range, heavy high:
-
-| Row | Limit | Extracted | Where | Status |
-|---|---|---|---|---|
-| Open-loop DC gain, 1 nF | at least 90 dB | 107.2 dB | ff_hot | met |
-| Phase margin, 330 pF to 1 nF | at least 55 deg | 63.6 deg | ff_cold, 1 nF | met |
-| Gain margin, 330 pF to 1 nF | at least 10 dB | 19.3 dB | ff_cold, 1 nF | met |
-| Local loop phase margin, 330 pF to 1 nF | at least 30 deg | 53.1 deg | ff_cold, 330 pF | met |
-| Local loop gain margin, 330 pF to 1 nF | at least 10 dB | 21.3 dB | ff_hot, 330 pF | met |
-| Settling of a 200 mV step into 1 nF | at most 20 us | 13.1 us | ss_cold | met |
-| Wrong-way excursion into 1 nF | at most 0.2 mV | 0 mV | every corner | met |
-| vf peak-to-peak before each edge, 330 pF and 1 nF | at most 1 mV | 0.111 mV | ss_cold, 1 nF | met |
-| Supply current with bias, tt, 1 nF | at most 50 uA | 48.0 uA | tt | met |
-| Output error at 0.8, 0.9 and 1.0 V, 1 nF | at most 12 mV | 1.13 mV | ff_hot | met |
-| Input offset, 3 sigma of 30 seeds, 0.9 V, 1 nF | within 12 mV | 5.97 mV | ff_cold | met |
-| Model against transistors, unity-gain bandwidth, tt, 1 nF | at most 15% | 0.605% | tt | met |
-| Range change shows: UGB heavy over UGB light, 1 nF | at most 0.75 | 0.661 | ff_cold | met, project |
-
-Outside the small-signal range, every corner:
-
-| Row | Limit | Extracted | Where | Status |
-|---|---|---|---|---|
-| Output peak-to-peak with inp held at 0, 0.5 or 0.7 V, 80 and 120 pF | at most 10 mV | 0.000002 mV | ff_hot, 120 pF, 0.7 V | met, project |
-| Recovery from those holds to within 0.9 mV of inp | at most 20 us | 3.77 us | ss_hot, 120 pF, 0.5 V | met, project |
-| Output peak-to-peak with inp held at 1.5, 1.6, 1.7 V or vdd, 80 and 120 pF | at most 10 mV | 0.000002 mV | ff_hot, 80 pF, 1.6 V | met, project |
-| Recovery from those holds | at most 20 us | 3.56 us | ss_cold, 120 pF, 1.7 V | met, project |
-| Output peak-to-peak with every hold, heavy, 330 pF and 1 nF | at most 10 mV | 0.264 mV | ss_cold, 1 nF, 0.5 V | met, project |
-| Recovery from every hold, heavy, 330 pF and 1 nF | at most 20 us | 999 us | ss_cold, 1 nF, 0 V | missed, project |
-| Total variation beyond the net change on a 1 ms supply ramp, 80 and 120 pF | at most 20 mV | 3.86 mV | ff_cold, 80 pF | met, project |
-| Largest supply current on that ramp | at most 100 uA | 83.3 uA | ff_hot, 120 pF | met, project |
-| The same ramp, heavy, 330 pF and 1 nF | at most 20 mV | 0.127 mV | ss_cold, 1 nF | met, project |
-| Largest supply current on that ramp, heavy | at most 100 uA | 89.3 uA | ff_hot, 1 nF | met, project |
-| v1 and vf beyond the rails on a 1 or 10 us power-up, both ranges | at most 300 mV | 238.2 mV | ff_cold, 330 pF, heavy, 1 us | met, project |
-| out above inp after a 1 or 10 us power-up, both ranges | at most 50 mV | 2.73 mV | ff_hot, 1 nF, heavy, 10 us | met, project |
-| v1 and vf beyond the rails through a brown-out to 0.9 V, both ranges | at most 300 mV | 2.54 mV | ff_cold, 1 nF, heavy | met, project |
-| out above inp after the brown-out, both ranges | at most 50 mV | 2.75 mV | ff_hot, 1 nF, heavy | met, project |
-| out's largest move when heavy toggles, 330 pF | at most 10 mV | 6.82 mV | ss_hot | met, project |
-| Settling after heavy toggles, to within 0.9 mV | at most 20 us | 7.89 us | tt | met, project |
+<!-- results: written by doc/results.py, do not edit by hand -->
+<!-- end of results -->
 
 The one project row missed, the recovery from a hold in the heavy range, meets
 330 pF everywhere except at ff_hot and misses 1 nF. At ff_hot the heavy range's
@@ -404,7 +340,7 @@ the same at ff_cold.
 |---|---|
 | `make` | draws the blocks, then runs the function, loop and step benches at tt through `signoff sim` and prints their tables, where a missed row reads "missed"; it exits 0 unless a bench cannot run or leaves a row without a figure |
 | `make test` | installs the Python packages, runs the tests of the measurement scripts, the extraction, the model and the plots, draws the blocks, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
-| `make deps` | installs the Python packages of `requirements.txt` and the project's package `src/adfbamp_sim` in place, and checks that ngspice, Magic, Verilator and signoff are on the path |
+| `make deps` | installs the Python packages of `requirements.txt` and checks that ngspice, Magic, Verilator and signoff are on the path |
 | `make layout` | draws the core, the bias generator and the macro with Magic into `build/layout/` (GDS and LEF, never committed), logs in `build/layout/CELL.log` |
 | `make png` | draws the blocks and renders `doc/adfbamp_core.png` and `doc/adfbamp.png` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make op` | the operating-point bench at every corner on the schematic, with node voltages, saturation spare of every device and the DC budget lines (replica ratio, MOSCAP threshold and margin) |
@@ -419,7 +355,7 @@ the same at ff_cold.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/adfbamp.toml | models | every locked row and the project's rows in both load ranges, on the extractions of the core and the bias generator, and five planted faults |
+| signoff/adfbamp.toml | models | every locked row and the project's rows in both load ranges, on the extractions of the core and the bias generator, and six planted faults |
 | signoff/adfbamp_core.toml | analog | the drawn core: DRC, LVS, extraction, core_phase_margin, one planted fault |
 | signoff/adfbamp_bias.toml | analog | the drawn bias generator: DRC, LVS, extraction, bias_startup, two planted faults |
 | signoff/adfbamp_top.toml | analog | the drawn macro: DRC, LVS, extraction, LEF, top_function |
@@ -452,6 +388,7 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | tests/faults/release_gates_on_vss.patch | the gates of stage 1's release devices are tied to vss in the schematic and the layout, so stage 1 never gives up below the input range | row hold_quiet, signoff/adfbamp.toml |
 | tests/faults/classab_sink_from_replica.patch | the class-AB control's metal3 strap from the remainder diode runs on to the v2 trunk, in the layout and the schematic, so the sink copies the replica's side of the subtraction and holds out near vss | row function_tt, signoff/adfbamp.toml |
 | tests/faults/heavy_unconnected.patch | the riser from the range block's heavy pad to the core's heavy track is left out of the layout script, so the buffer stays in the light range whatever the pin does | row range_proof, signoff/adfbamp.toml (every heavy bench then withholds its figures) |
+| tests/faults/dropout_gate_on_nh.patch | the drop-out device XM62 has its gate on nh instead of nd, in the schematic and the layout script, so the stage-2 hold stays asserted and out sits at 0 V | row function_tt, signoff/adfbamp.toml |
 | tests/faults/moscap_gate_open.patch | the riser from the MOSCAP's gate pad to v1 is left out of the layout script | lvs, signoff/adfbamp_core.toml |
 | tests/faults/bias_segment_bypassed.patch | a resistor bridge of the bias generator is drawn one pad too far, which bypasses a segment | lvs, signoff/adfbamp_bias.toml |
 
@@ -468,9 +405,12 @@ Each is a patch that `signoff run` applies to a copy of the project.
   plots). The project's own Python is one package, `src/adfbamp_sim`: the netlist
   reader and ngspice runner, the measurements, the local-loop bench, the model's
   extraction, its Verilator runs, records and agreement table, and the plots.
-  `make deps` installs it in place with a path file in the interpreter's
-  site-packages, so `benches/*.py`, `model/*.py`, `doc/plots.py` (short commands)
-  and `tests/` import it with no path edits.
+  Every command script puts its own checkout's `src/` first on the path, and
+  `pytest.ini` does the same for `tests/`, so nothing is installed for it and
+  two checkouts (or a copy that `signoff run` makes for a planted fault) never
+  run each other's code. Under `signoff`, a bench whose package does not come
+  from the checkout that it was started in stops with an error
+  (`tests/test_checkout.py`).
 - `signoff`, the project's sign-off. It runs the benches at every corner and
   with fixed-seed mismatch and holds each figure to the specification. Only a
   last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
