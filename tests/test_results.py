@@ -17,7 +17,7 @@ def document(tmp_path, body="before\n" + results.START + "\nstale text\n" + resu
 
 def written(tmp_path, table=TABLE):
     path = document(tmp_path)
-    results.replace(path, results.tables(CONFIG, table, "run Z at commit 0000000"))
+    results.replace(path, results.markdown(results.tables(CONFIG, table), "run Z at commit 0000000"))
     return path.read_text()
 
 
@@ -74,4 +74,14 @@ def test_a_missing_table_fails(tmp_path):
 def test_a_document_without_markers_fails(tmp_path):
     path = document(tmp_path, "no markers here\n")
     with pytest.raises(results.ResultsError, match="markers"):
-        results.replace(path, results.tables(CONFIG, TABLE, "run Z"))
+        results.replace(path, results.markdown(results.tables(CONFIG, TABLE), "run Z"))
+
+
+def test_the_datasheet_gets_the_same_rows_as_list_tables(tmp_path):
+    start, end = results.MARKERS["rst"]
+    path = document(tmp_path, "Results\n-------\n\n" + start + "\nstale text\n" + end + "\n")
+    results.replace(path, results.restructured(results.tables(CONFIG, TABLE), "run Z"), "rst")
+    text = path.read_text()
+    assert "stale text" not in text and text.count(".. list-table::") == 3
+    assert "   * - Open-loop gain\n     - gain\n     - at least 90\n     - 107.3 dB\n" in text
+    assert "     - missed (stretch)\n" in text

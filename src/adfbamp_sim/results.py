@@ -6,8 +6,9 @@ from pathlib import Path
 
 from adfbamp_sim import ROOT
 
-START = "<!-- results: written by doc/results.py, do not edit by hand -->"
-END = "<!-- end of results -->"
+MARKERS = {"md": ("<!-- results: written by doc/results.py, do not edit by hand -->", "<!-- end of results -->"),
+           "rst": (".. results: written by doc/results.py, do not edit by hand", ".. end of results")}
+START, END = MARKERS["md"]
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 GROUPS = [("light", "Light range, heavy low:"), ("heavy", "Heavy range, heavy high:"),
           ("project", "Rows of the project, both ranges:")]
@@ -68,7 +69,7 @@ def group(row):
     return "heavy" if row["name"].startswith("heavy_") else "light"
 
 
-def tables(config, table_path, run):
+def tables(config, table_path):
     rows = spec_rows(config)
     table = read_table(table_path)
     known = {row["about"] for row in rows}
@@ -78,25 +79,41 @@ def tables(config, table_path, run):
     missing = [row["name"] for row in rows if row["about"] not in table]
     if missing:
         raise ResultsError(f"{table_path}: the run judged no figure for {missing}")
-    text = [START, "", f"Every figure below comes from {run}.", ""]
+    return {key: [(row, table[row["about"]]) for row in rows if group(row) == key] for key, _ in GROUPS}
+
+
+def markdown(groups, run):
+    start, end = MARKERS["md"]
+    text = [start, "", f"Every figure below comes from {run}.", ""]
     for key, title in GROUPS:
         text += [title, "", "| Row | Name | Limit | Worst | Where | Status |", "|---|---|---|---|---|---|"]
-        for row in rows:
-            if group(row) != key:
-                continue
-            entry = table[row["about"]]
-            worst = f"{entry['Worst']} {entry['Unit']}".strip()
-            status = entry["Status"] + (" (stretch)" if row["stretch"] else "")
-            text.append(f"| {row['about']} | {row['name']} | {entry['Limit']} | {worst} | "
-                        f"{entry['Where']} | {status} |")
+        text += ["| " + " | ".join(cells(row, entry)) + " |" for row, entry in groups[key]]
         text.append("")
-    text.append(END)
-    return "\n".join(text)
+    return "\n".join(text + [end])
 
 
-def replace(document, block):
+def restructured(groups, run):
+    start, end = MARKERS["rst"]
+    text = [start, "", f"Every figure below comes from {run}.", ""]
+    for key, title in GROUPS:
+        text += [title, "", ".. list-table::", "   :header-rows: 1", ""]
+        for index, line in enumerate([["Row", "Name", "Limit", "Worst", "Where", "Status"]] +
+                                     [cells(row, entry) for row, entry in groups[key]]):
+            text += [f"   * - {line[0]}"] + [f"     - {cell}" for cell in line[1:]]
+        text.append("")
+    return "\n".join(text + [end])
+
+
+def cells(row, entry):
+    worst = f"{entry['Worst']} {entry['Unit']}".strip()
+    status = entry["Status"] + (" (stretch)" if row["stretch"] else "")
+    return [row["about"], row["name"], entry["Limit"], worst, entry["Where"], status]
+
+
+def replace(document, block, style="md"):
+    start, end = MARKERS[style]
     text = Path(document).read_text()
-    pattern = re.compile(re.escape(START) + r".*?" + re.escape(END), re.S)
+    pattern = re.compile(re.escape(start) + r".*?" + re.escape(end), re.S)
     if len(pattern.findall(text)) != 1:
         raise ResultsError(f"{document} must hold the results markers exactly once")
     Path(document).write_text(pattern.sub(lambda _: block, text))
@@ -106,11 +123,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write the run's results tables into the README")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "adfbamp.toml"))
     parser.add_argument("--table", default=str(ROOT / "build" / "signoff" / "adfbamp" / "spec" / "table.md"))
-    parser.add_argument("--document", default=str(ROOT / "README.md"))
+    parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.rst"))
     parser.add_argument("--run", required=True, help="the words that name the run, e.g. 'run A, ... at commit X'")
     args = parser.parse_args(argv)
     try:
-        replace(args.document, tables(args.config, args.table, args.run))
+        groups = tables(args.config, args.table)
+        replace(args.readme, markdown(groups, args.run), "md")
+        replace(args.datasheet, restructured(groups, args.run), "rst")
     except (ResultsError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"results.py: {error}", file=sys.stderr)
         return 1
