@@ -101,11 +101,12 @@ proc draw_adfbamp_fb {} {
         {w 1 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0} $x38 $yt
     set x39 -9.3
     set x40 -7.0
-    set y40 [expr {$ys + 0.4}]
+    set w40 2.65
+    set y40 [expr {$ys + 2.025 - $w40 / 2}]   ;# gate contact level with the PR line
     draw::device_by_gate xm39 sky130_fd_pr__pfet_01v8 \
         {w 2 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0} $x39 $ys
     draw::device_by_gate xm40 sky130_fd_pr__pfet_01v8 \
-        {w 3.25 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0} $x40 $y40
+        [list w $w40 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0] $x40 $y40
 
     # MOSCAP
     set cp 10.29
@@ -345,7 +346,7 @@ proc draw_adfbamp_fb {} {
     # XM38's drain rises on metal3 to the diode XM39, whose gate bar also
     # takes the gate of XM40
     set x [expr {$x38 + $tp / 2}]
-    set ypr [expr {$y40 + 1.945}]
+    set ypr [expr {$y40 + $w40 / 2 + 0.32}]
     set xpr_via -10.5
     draw::contact via1 $x [expr {$yt - 0.1}]
     draw::via2 $x [expr {$yt - 0.1}]
