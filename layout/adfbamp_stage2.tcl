@@ -193,42 +193,51 @@ proc draw_adfbamp_stage2 {} {
     set y_nh 21.5
 
     # NFET ROW
-    # XM52 XM50 XM51 XM49 XM41 XM61 XM44, gates on top. Each entry gives the
-    # device, its width and length, the nets of its left strip, right strip and
-    # gate, and the gate contact's offset from the device's left edge.
+    # XM52, XM50 and XM51, the vbn units, XM44, gates on top. Each entry gives
+    # the device, its finger width and length, the nets of its strips from the
+    # left and the net of its gates. The mirror XM50/XM51 shares one diffusion,
+    # and so do XM49, the two fingers of XM41 and XM61, four 2/2 units on nm,
+    # vss, nh, vss, nd. The gates of a shared diffusion are joined by an li bar
+    # over the strips and leave through one stub.
     set nfets {
-        xm52 0.42 8 vss v1 nh 4.3
-        xm50 1 1 v1 vss nm 0.79
-        xm51 1 1 vss nm nm 0.79
-        xm49 2 2 nm vss vbn 1.29
-        xm41 1 2 vss nh vbn 1.29
-        xm61 2 2 vss nd vbn 1.29
-        xm44 0.42 1 vss gh nh 0.79
+        xm52 0.42 8 {vss v1} nh
+        xm50_xm51 1 1 {v1 vss nm} nm
+        xm49_xm41_xm61 2 2 {nm vss nh vss nd} vbn
+        xm44 0.42 1 {vss gh} nh
     }
     set lines [dict create vbn $y_vbn nm $y_nm nd $y_nd gh $y_gh nh $y_nh]
     set x [expr {$hold_p_left + 0.5}]
-    foreach {name width length left right gate_net gate_dx} $nfets {
+    foreach {name width length strips gate_net} $nfets {
+        set fingers [expr {[llength $strips] - 1}]
+        set pitch [expr {$length + 0.29}]
         draw::device_at $name sky130_fd_pr__nfet_01v8 $x $n_row \
-            [list w $width l $length nf 1 guard 0 topc 1 botc 0 viagate 0]
-        set strip_top [expr {$n_row + 0.13 + $width}]
+            [list w $width l $length nf $fingers guard 0 topc 1 botc 0 viagate 0]
         set strip_mid [expr {$n_row + 0.13 + $width / 2.0}]
         set gate_y [expr {$n_row + $width + 0.405}]
-        foreach net [list $left $right] sx [list [expr {$x + 0.145}] [expr {$x + $length + 0.435}]] {
+        set k 0
+        foreach net $strips {
+            set sx [expr {$x + 0.145 + $k * $pitch}]
             set nstrip($name,$net) $sx
             if {$net eq "vss"} {
                 apply $tie $sx $hold_p_bottom $strip_mid
             } elseif {$net ne "v1"} {
                 apply $stub $sx $strip_mid [dict get $lines $net]
             }
+            incr k
         }
-        apply $gate [expr {$x + $gate_dx}] $gate_y
-        apply $stub [expr {$x + $gate_dx}] $gate_y [dict get $lines $gate_net]
-        set x [expr {$x + $length + 0.58 + 0.45}]
+        if {$fingers > 1} {
+            draw::rect li [expr {$x + 0.29}] [expr {$gate_y - 0.085}] \
+                [expr {$x + 0.145 + $fingers * $pitch - 0.145}] [expr {$gate_y + 0.085}]
+        }
+        set gate_x [expr {$x + 0.145 + $pitch / 2}]
+        apply $gate $gate_x $gate_y
+        apply $stub $gate_x $gate_y [dict get $lines $gate_net]
+        set x [expr {$x + $fingers * $pitch + 0.29 + 0.45}]
     }
 
     # v1 from the lvt gate bar straight up to the drains of XM52 and XM50,
     # which are joined in metal1 across the gap between the two devices
-    set v1_x $nstrip(xm50,v1)
+    set v1_x $nstrip(xm50_xm51,v1)
     set v1_y [expr {$n_row + 0.34}]
     set bar_x [expr {$row_x0 + 3.5*$row_pitch}]
     draw::kit via1_draw [expr {$bar_x - 0.13}] [expr {$p_gate - 0.08}] [expr {$bar_x + 0.13}] [expr {$p_gate + 0.18}]
@@ -305,7 +314,7 @@ proc draw_adfbamp_stage2 {} {
     set small_x0 [expr {$pull_x + 22.18}]
     set small {
         xm60 sky130_fd_pr__pfet_01v8 0.5 nd vdd vss
-        xm62 sky130_fd_pr__pfet_01v8_lvt 0.42 nh vdd nd
+        xm62 sky130_fd_pr__pfet_01v8_lvt 1 nh vdd nd
         xm42 sky130_fd_pr__pfet_01v8 0.42 gh vdd nh
     }
     set x $small_x0
