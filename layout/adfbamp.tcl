@@ -31,7 +31,7 @@ draw::subcell adfbamp_bias xbias {*}$bias origin
 # ibias rises 20 um on metal4 to the foot of the diode's riser, left of the
 # feedback block and clear of every out wire. vss rises to the core's lower
 # vss track, and vdd to its vdd track over the load-range block.
-draw::riser {*}[draw::at $bias 1.4 41.6] -21.06
+draw::riser {*}[draw::at $bias 1.4 41.6] -21.01
 draw::riser {*}[draw::at $bias 10.0 41.6] -34.9 0.6 {2 2}
 draw::riser {*}[draw::at $bias 55.455 41.6] -10.4 0.6 {2 2}
 
