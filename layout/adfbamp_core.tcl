@@ -96,7 +96,7 @@ track $y_vss_fb -3.9 [expr {[lindex [range_pad vss] 0] + 0.5}] 1.2
 foreach {origin x y} [list $s1 15.55 22.85 $s2 21.39 13.895] {
     draw::riser {*}[draw::at $origin $x $y] $y_vdd 0.6 {2 2}
 }
-draw::riser {*}[s3_pad vdd] $y_vdd 0.6 {2 2}
+# Stage 3's vdd pad lies on the vdd track itself.
 foreach x [list [lindex [draw::at $s1 3.0 0] 0] [lindex [draw::at $s2 5.0 0] 0] [lindex [s3_pad vss] 0]] {
     draw::rect m3 [expr {$x - 0.5}] $y_vss [expr {$x + 0.5}] 0.6
 }

@@ -10,10 +10,10 @@ proc draw_adfbamp_stage3 {} {
     set ring_x0 [expr {$ring_left + 0.545}]
     set trunk_left {0.1 1.1}
     set ng_trunk 1.8
-    set out_trunk {40.5 42.0}
+    set out_trunk {41.7 43.2}
     set n_pitch 3.775
     set p_pitch 2.22
-    set c_pitch 3.675
+    set c_pitch 5.235
     set n_base 1.6
     set n_rows 4
     set p_rows 4
@@ -171,30 +171,33 @@ proc draw_adfbamp_stage3 {} {
     }
 
     # CONTROL ROW
-    # The mirror XM34 (two fingers) and its diode XM33 are one lvt row with
-    # a common gate bar: vdd, ng, vdd, na from the left. The reference XM32
-    # sits right of it in a ring of its own, with one dummy per end.
+    # The mirror XM34 (two fingers) and its diode XM33 are one lvt row of 4/4
+    # fingers with a common gate bar: vdd, ng, vdd, na from the left. The
+    # reference sits right of it in a ring of its own: XM32 and XM32B as eight
+    # 2.3/2 fingers on one diffusion, with one dummy finger at each end. Its
+    # strips read vss, vss, nb, vss, nb, na, nb, na, nb, vss, vss, so that
+    # XM32B has the first three active fingers and the last, and XM32 the four
+    # in between, as in the core's bias diode.
     set pc_x0 $ring_x0
-    set pc_pitch 2.29
+    set pc_pitch 4.29
+    set pc_w 4.0
     set pc_right [expr {$pc_x0 + 3*$pc_pitch + 0.545}]
     set pc_gate [expr {$c_base + 0.5}]
     set pc_y0 [expr {$pc_gate + 0.32}]
-    set pc_mid [expr {$pc_y0 + 1.0}]
+    set pc_mid [expr {$pc_y0 + $pc_w/2}]
     draw::device_by_strip xm33 sky130_fd_pr__pfet_01v8_lvt pdc $pc_x0 $pc_y0 \
-        {w 2 l 2 nf 3 guard 0 topc 0 botc 1}
+        [list w $pc_w l 4 nf 3 guard 0 topc 0 botc 1]
     draw::ring ntap $ring_left $c_base $pc_right $c_top
     draw::rect nwell [expr {$ring_left - 0.385}] [expr {$c_base - 0.385}] \
         [expr {$pc_right + 0.385}] $p_base
     foreach s {0 2} {
         set x [expr {$pc_x0 + $s*$pc_pitch}]
-        draw::rect m1 [expr {$x - 0.115}] [expr {$pc_y0 + 1.95}] [expr {$x + 0.115}] $c_top
+        draw::rect m1 [expr {$x - 0.115}] [expr {$pc_y0 + $pc_w - 0.05}] [expr {$x + 0.115}] $c_top
     }
     set x_na [expr {$pc_x0 + 3*$pc_pitch}]
-    draw::rect m1 [expr {$pc_x0 + 0.5*$pc_pitch - 0.98}] [expr {$pc_gate - 0.215}] \
+    draw::rect m1 [expr {$pc_x0 + 0.5*$pc_pitch - 1.98}] [expr {$pc_gate - 0.215}] \
         [expr {$x_na + 0.115}] [expr {$pc_gate + 0.115}]
     draw::rect m1 [expr {$x_na - 0.115}] $pc_gate [expr {$x_na + 0.115}] [expr {$pc_y0 + 0.3}]
-    draw::kit via1_draw [expr {$x_na - 0.13}] [expr {$pc_mid - 0.3}] \
-        [expr {$x_na + 0.13}] [expr {$pc_mid + 0.3}]
 
     # ng to its trunk, which feeds the bus of every sink row
     set x_ng [expr {$pc_x0 + $pc_pitch}]
@@ -205,42 +208,59 @@ proc draw_adfbamp_stage3 {} {
     draw::rect m3 [expr {$ng_trunk - 0.2}] [expr {[lindex $ng_stubs 0] - 0.2}] \
         [expr {$ng_trunk + 0.2}] [expr {$pc_mid + 0.2}]
 
-    set nc_left [expr {$pc_right + 1.44}]
+    set nc_pitch 2.29
+    set nc_w 2.3
+    set nc_nets {vss vss nb vss nb na nb na nb vss vss}
+    set nc_fingers [expr {[llength $nc_nets] - 1}]
+    set nc_left [expr {$pc_right + 1.0}]
     set nc_x0 [expr {$nc_left + 0.545}]
-    set nc_right [expr {$nc_x0 + 4*$pc_pitch + 0.545}]
+    set nc_right [expr {$nc_x0 + $nc_fingers*$nc_pitch + 0.545}]
     set nc_gate [expr {$c_base + 0.5}]
     set nc_y0 [expr {$nc_gate + 0.275}]
-    set nc_mid [expr {$nc_y0 + 1.25}]
+    set y_nb [expr {$nc_y0 + 0.55}]
+    set y_na [expr {$nc_y0 + 1.75}]
     draw::device_by_strip xm32 sky130_fd_pr__nfet_01v8 ndc $nc_x0 $nc_y0 \
-        {w 2.5 l 2 nf 4 guard 0 topc 0 botc 1}
+        [list w $nc_w l 2 nf $nc_fingers guard 0 topc 0 botc 1]
     draw::ring ptap $nc_left $c_base $nc_right $c_top
-    foreach s {0 1 3 4} {
-        set x [expr {$nc_x0 + $s*$pc_pitch}]
-        draw::rect m1 [expr {$x - 0.115}] [expr {$nc_y0 + 2.45}] [expr {$x + 0.115}] $c_top
+    set na_strips [list $x_na]
+    set nb_strips {}
+    for {set s 0} {$s <= $nc_fingers} {incr s} {
+        set x [expr {$nc_x0 + $s*$nc_pitch}]
+        switch [lindex $nc_nets $s] {
+            vss {
+                draw::rect m1 [expr {$x - 0.115}] [expr {$nc_y0 + $nc_w - 0.05}] [expr {$x + 0.115}] $c_top
+            }
+            na {lappend na_strips $x}
+            nb {lappend nb_strips $x}
+        }
     }
-    foreach f {0 3} {
-        set x [expr {$nc_x0 + ($f + 0.5)*$pc_pitch}]
+    foreach f [list 0 [expr {$nc_fingers - 1}]] {
+        set x [expr {$nc_x0 + ($f + 0.5)*$nc_pitch}]
         draw::rect m1 [expr {$x - 0.25}] $c_base [expr {$x + 0.25}] $nc_gate
     }
-    set g0 [expr {$nc_x0 + 1.5*$pc_pitch}]
+    set g0 [expr {$nc_x0 + 1.5*$nc_pitch}]
+    set g1 [expr {$nc_x0 + ($nc_fingers - 1.5)*$nc_pitch}]
     draw::rect m1 [expr {$g0 - 0.98}] [expr {$nc_gate - 0.215}] \
-        [expr {$g0 + $pc_pitch + 0.98}] [expr {$nc_gate + 0.115}]
+        [expr {$g1 + 0.98}] [expr {$nc_gate + 0.115}]
     draw::kit via1_draw [expr {$g0 - 0.3}] [expr {$nc_gate - 0.18}] \
         [expr {$g0 + 0.3}] [expr {$nc_gate + 0.08}]
     draw::rect m2 [lindex $trunk_left 0] [expr {$nc_gate - 0.23}] \
         [expr {$g0 + 0.3}] [expr {$nc_gate + 0.13}]
     lappend vbn_stubs $nc_gate
 
-    # NA
-    # diode to reference on metal2, then up on metal3 to the replica drain
-    set x_ref [expr {$nc_x0 + 2*$pc_pitch}]
-    draw::kit via1_draw [expr {$x_ref - 0.13}] [expr {$nc_mid - 0.3}] \
-        [expr {$x_ref + 0.13}] [expr {$nc_mid + 0.3}]
-    draw::rect m2 [expr {$x_na - 0.2}] [expr {$pc_mid - 0.2}] [expr {$x_ref + 0.2}] [expr {$pc_mid + 0.2}]
-    draw::rect m2 [expr {$x_ref - 0.2}] [expr {$pc_mid - 0.2}] [expr {$x_ref + 0.2}] [expr {$nc_mid + 0.35}]
-    draw::via2 $x_na $pc_mid
+    # NB AND NA
+    # Each on a metal2 bar across the reference's strips, na from the diode
+    # XM33 and then up on metal3 to the replica drain
+    foreach {y strips} [list $y_nb $nb_strips $y_na $na_strips] {
+        foreach x $strips {
+            draw::kit via1_draw [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+        }
+        draw::rect m2 [expr {[lindex $strips 0] - 0.2}] [expr {$y - 0.2}] \
+            [expr {[lindex $strips end] + 0.2}] [expr {$y + 0.2}]
+    }
+    draw::via2 $x_na $y_na
     lassign $na_top xr yr
-    draw::rect m3 [expr {$x_na - 0.2}] [expr {$pc_mid - 0.2}] [expr {$x_na + 0.2}] [expr {$yr + 0.2}]
+    draw::rect m3 [expr {$x_na - 0.2}] [expr {$y_na - 0.2}] [expr {$x_na + 0.2}] [expr {$yr + 0.2}]
     draw::rect m3 [expr {$xr - 0.2}] [expr {$yr - 0.2}] [expr {$x_na + 0.2}] [expr {$yr + 0.2}]
 
     # One well over the whole XM8 region
