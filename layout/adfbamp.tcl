@@ -23,7 +23,8 @@ snap internal
 # PLACEMENT
 # The bias generator sits under the core, each placed by its own origin, with
 # the ibias pad straight below the metal4 riser of the core's bias diode.
-set bias {9.545 -82.3}
+set bias {9.545 -86.5}
+set bias_top 45.8              ;# pad row of the bias generator
 draw::subcell adfbamp_core xcore 0 0 origin
 draw::subcell adfbamp_bias xbias {*}$bias origin
 
@@ -31,9 +32,9 @@ draw::subcell adfbamp_bias xbias {*}$bias origin
 # ibias rises 20 um on metal4 to the foot of the diode's riser, left of the
 # feedback block and clear of every out wire. vss rises to the core's lower
 # vss track, and vdd to its vdd track over the load-range block.
-draw::riser {*}[draw::at $bias 1.4 41.6] -21.01
-draw::riser {*}[draw::at $bias 10.0 41.6] -34.9 0.6 {2 2}
-draw::riser {*}[draw::at $bias 55.455 41.6] -10.4 0.6 {2 2}
+draw::riser {*}[draw::at $bias 1.4 $bias_top] -21.01
+draw::riser {*}[draw::at $bias 10.0 $bias_top] -34.9 0.6 {2 2}
+draw::riser {*}[draw::at $bias 55.455 $bias_top] -10.4 0.6 {2 2}
 
 # PORTS
 # The core's tracks are carried out to the macro's edges on metal3.

@@ -33,15 +33,15 @@ proc draw_adfbamp_bias {} {
     # join the channels, outside the n-well. Tap strips run between the nfet
     # units and along the pfet rows, so that no gate is more than 5 um from a
     # tap of its type.
-    set width 81.2                 ;# p-tap ring, centre lines
-    set height 41.6
+    set width 105.2                ;# p-tap ring, centre lines
+    set height 45.8
     set x_ibias 1.4                ;# vertical links
     set x_vn 2.4
     set x_vr 3.4
     set well_left 4.8              ;# n-tap ring, centre lines
-    set well_right 79.6
+    set well_right 103.6
     set well_bottom 23.0
-    set well_top 40.3
+    set well_top 44.5
 
     set res_x 4.6                  ;# resistor, turned to lie along x
     set res_y 1.2
@@ -50,16 +50,18 @@ proc draw_adfbamp_bias {} {
     set n_x0 11.765
     set xs5_x 53.1
     set xs5_w 10                   ;# start-up sense device, width of each finger
-    set xs6_x 63.7                 ;# start-up device, xs7 beside it
+    set xs6_x 70.32                ;# start-up device, xs7 beside it
     set xs6_w 1.68
     set xs6_y [expr {21.14 - $xs6_w}]
-    set xs7_x 65.7
+    set xs7_x 72.32
     set xs7_y 20.72
     set p_x 5.2                    ;# pfet rows
+    set p_w 6
+    set p_l 12
     set p1_y 27.2
-    set p2_y 32.3
-    set p_pitch 8.29
-    set s_x 57.45                  ;# start-up pull-ups
+    set p2_y [expr {$p1_y + $p_w + 1.3}]
+    set p_pitch [expr {$p_l + 0.29}]
+    set s_x 81.45                  ;# start-up pull-ups
     set s_y0 24.4
     set s_pitch 2.3
 
@@ -72,14 +74,15 @@ proc draw_adfbamp_bias {} {
     set y_vdd 26.4
     set y_vn 27.0                  ;# xp2 drain of the lower row
     # Channel above the upper pfet row
-    set y_ibias_top 37.6
-    set y_vn_top 38.5
-    set y_vdd_top 39.4
+    set y_ibias_top 41.8
+    set y_vn_top 42.7
+    set y_vdd_top 43.6
 
     # NFET ROW
     # dummy, xn2a, xn2b, xn1, xn2c, xn2d, dummy: every unit is an island of
     # two 10/2 fingers, so that xn1 sits on the centroid of the four K units.
-    # Gates are contacted underneath, and the strips leave upwards.
+    # Gates are contacted underneath, and the strips leave upwards. xs5
+    # continues the row as three more islands of the same kind.
     set nparams {w 10 l 2 nf 2 guard 0 topc 0 botc 1 viagate 0}
     set units_n {dn1 xn2a xn2b xn1 xn2c xn2d dn2}
     for {set k 0} {$k < 7} {incr k} {
@@ -87,8 +90,12 @@ proc draw_adfbamp_bias {} {
         draw::device_at [lindex $units_n $k] sky130_fd_pr__nfet_01v8 $xn([lindex $units_n $k]) $n_y $nparams
     }
     set xn(xs5) $xs5_x
-    draw::device_at xs5 sky130_fd_pr__nfet_01v8 $xs5_x $n_y \
-        [list w $xs5_w l 2 nf 4 guard 0 topc 0 botc 1 viagate 0]
+    set units_s {xs5a xs5b xs5c}
+    for {set k 0} {$k < 3} {incr k} {
+        set xn([lindex $units_s $k]) [expr {$xs5_x + $k * $n_pitch}]
+        draw::device_at [lindex $units_s $k] sky130_fd_pr__nfet_01v8 $xn([lindex $units_s $k]) $n_y \
+            [list w $xs5_w l 2 nf 2 guard 0 topc 0 botc 1 viagate 0]
+    }
     draw::device_at xs6 sky130_fd_pr__nfet_01v8 $xs6_x $xs6_y \
         [list w $xs6_w l 1 nf 1 guard 0 topc 1 botc 0 viagate 0]
     draw::device_at xs7 sky130_fd_pr__nfet_01v8 $xs7_x $xs7_y {w 0.42 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0}
@@ -101,16 +108,13 @@ proc draw_adfbamp_bias {} {
 
     # vn gate bar under xn2a to xn2d and xn1, and under xs5
     draw::rect li [expr {$xn(xn2a) + 0.29}] $n_pad0 [expr {$xn(xn2d) + 4.58}] $n_pad1
-    draw::rect li [expr {$xn(xs5) + 0.29}] $n_pad0 [expr {$xn(xs5) + 9.16}] $n_pad1
+    draw::rect li [expr {$xn(xs5a) + 0.29}] $n_pad0 [expr {$xn(xs5c) + 4.58}] $n_pad1
     set y_vn_bar [expr {($n_pad0 + $n_pad1) / 2}]
-    draw::rect m1 [expr {$x_vn - 0.2}] [expr {$y_vn_bar - 0.11}] [expr {$xn(xs5) + 8.08}] [expr {$y_vn_bar + 0.11}]
-    foreach unit {xn2a xn2b xn1 xn2c xn2d} {
+    draw::rect m1 [expr {$x_vn - 0.2}] [expr {$y_vn_bar - 0.11}] [expr {$xn(xs5c) + 3.5}] [expr {$y_vn_bar + 0.11}]
+    foreach unit [concat {xn2a xn2b xn1 xn2c xn2d} $units_s] {
         foreach x {1.29 3.58} {
             apply $contact [expr {$xn($unit) + $x}] $y_vn_bar
         }
-    }
-    foreach x {1.29 3.58 5.87 8.16} {
-        apply $contact [expr {$xn(xs5) + $x}] $y_vn_bar
     }
 
     # xn1 is the diode: its drain drops onto the gate bar.
@@ -132,11 +136,11 @@ proc draw_adfbamp_bias {} {
     apply $stub [expr {$xn(dn1) + 2.435}] $n_top $y_vss
     apply $stub [expr {$xn(dn2) + 2.435}] $n_top $y_vss
     set xs5_top [expr {$n_y + 0.44 + $xs5_w}]
-    foreach x {0.145 4.725 9.305} {
-        apply $stub [expr {$xs5_x + $x}] $xs5_top $y_vss
-    }
-    foreach x {2.435 7.015} {
-        apply $stub [expr {$xs5_x + $x}] $xs5_top $y_vst
+    foreach unit $units_s {
+        foreach x {0.145 4.725} {
+            apply $stub [expr {$xn($unit) + $x}] $xs5_top $y_vss
+        }
+        apply $stub [expr {$xn($unit) + 2.435}] $xs5_top $y_vst
     }
     foreach unit {xn2a xn2b xn2c xn2d} {
         foreach x {0.145 4.725} {
@@ -146,15 +150,13 @@ proc draw_adfbamp_bias {} {
     }
 
     # p-tap columns in the gaps between the units, at both ends of the row and
-    # on both sides of xs5, each with a stub to the vss line
+    # between the islands of xs5, each with a stub to the vss line
     set unit_width [expr {2 * 2 + 3 * 0.29}]
-    set xs5_width [expr {4 * 2 + 5 * 0.29}]
     set gap [expr {($n_pitch - $unit_width) / 2}]
-    set columns [list [expr {$xn(dn1) - $gap}]]
-    foreach unit $units_n {
+    set columns [list [expr {$xn(dn1) - $gap}] [expr {$xs5_x - $gap}]]
+    foreach unit [concat $units_n $units_s] {
         lappend columns [expr {$xn($unit) + $unit_width + $gap}]
     }
-    lappend columns [expr {$xs5_x - $gap}] [expr {$xs5_x + $xs5_width + $gap}]
     foreach x $columns {
         draw::tap_strip ptap y $x [expr {$n_y + 0.6}] $n_top
         apply $stub $x $n_top $y_vss
@@ -175,17 +177,17 @@ proc draw_adfbamp_bias {} {
     draw::rect m1 [expr {$xs7_x + 0.675}] [expr {$gate_y - 0.115}] [expr {$xs7_x + 1.55}] [expr {$gate_y + 0.115}]
 
     # PFET ROWS
-    # Every mirror device is two single 4/8 fingers, one in each row. The
+    # Every mirror device is two single 6/12 fingers, one in each row. The
     # lower row reads xp1 xp3a xp3b xp2 and the upper one xp2 xp3b xp3a xp1,
     # so that all four devices share one centroid and each one's two fingers
     # carry current in opposite directions. xp3a and xp3b share the middle
     # drain strip (ibias). The end strips are drains, so the dummy fingers at
     # the row ends sit on diffusions of their own with every terminal on vdd.
-    # The rows face each other with their gates, and their strips leave
-    # outwards.
-    set unit_params {w 4 l 8 guard 0 viagate 0}
-    set dummy_width 8.94           ;# one 4/8 finger, bounding box
-    set row_width 33.81            ;# four fingers
+    # The rows face each other with their gates, an n-tap strip runs between
+    # their gate bars, and their strips leave outwards.
+    set unit_params [list w $p_w l $p_l guard 0 viagate 0]
+    set dummy_width [expr {$p_l + 0.94}]       ;# one finger, bounding box
+    set row_width [expr {4 * $p_l + 1.81}]     ;# four fingers
     set xa [expr {$p_x + $dummy_width}]
     set xb [expr {$xa + $row_width}]
     foreach {row y contacts} [list p1 $p1_y {topc 1 botc 0} p2 $p2_y {topc 0 botc 1}] {
@@ -198,19 +200,29 @@ proc draw_adfbamp_bias {} {
     }
     set dummy_strips [list [expr {$p_x + 0.325}] [expr {$xa - 0.325}] [expr {$xb + 0.325}] [expr {$xb + $dummy_width - 0.325}]]
     set p1_bottom [expr {$p1_y + 0.31}]
-    set p1_strip_top [expr {$p1_y + 4.33}]
-    set p1_pad0 [expr {$p1_y + 4.545}]
-    set p1_pad1 [expr {$p1_y + 4.715}]
-    set p2_top [expr {$p2_y + 4.5}]
+    set p1_strip_top [expr {$p1_y + $p_w + 0.33}]
+    set p1_pad0 [expr {$p1_y + $p_w + 0.545}]
+    set p1_pad1 [expr {$p1_y + $p_w + 0.715}]
+    set p2_top [expr {$p2_y + $p_w + 0.5}]
     set p2_strip_bottom [expr {$p2_y + 0.48}]
     set p2_pad0 [expr {$p2_y + 0.095}]
     set p2_pad1 [expr {$p2_y + 0.265}]
+    set y_ntap_mid [expr {$p1_y + $p_w + 1.05}]
 
-    # vp gate plate over both rows' active gates, out to the end strips
-    draw::rect li [expr {$xp(0) - 0.085}] $p1_pad0 [expr {$xp(4) + 0.085}] $p2_pad1
+    # vp gate bars over each row's active gates, out to the end strips, joined
+    # in metal1 across the n-tap strip over the first finger
+    foreach {pad0 pad1} [list $p1_pad0 $p1_pad1 $p2_pad0 $p2_pad1] {
+        draw::rect li [expr {$xp(0) - 0.085}] $pad0 [expr {$xp(4) + 0.085}] $pad1
+    }
+    set x_vp_link [expr {$xp(0) + $p_pitch / 2}]
+    set y_bar1 [expr {($p1_pad0 + $p1_pad1) / 2}]
+    set y_bar2 [expr {($p2_pad0 + $p2_pad1) / 2}]
+    apply $contact $x_vp_link $y_bar1 v
+    apply $contact $x_vp_link $y_bar2 v
+    draw::rect m1 [expr {$x_vp_link - 0.115}] $y_bar1 [expr {$x_vp_link + 0.115}] $y_bar2
 
     # xp1 is the diode: its drain strips, the lower row's first and the upper
-    # row's last, reach onto the plate.
+    # row's last, reach onto the bars.
     draw::rect li [expr {$xp(0) - 0.085}] $p1_strip_top [expr {$xp(0) + 0.085}] $p1_pad0
     draw::rect li [expr {$xp(4) - 0.085}] $p2_pad1 [expr {$xp(4) + 0.085}] $p2_strip_bottom
 
@@ -232,10 +244,12 @@ proc draw_adfbamp_bias {} {
     apply $stub $xp(0) $p2_top $y_vn_top
     apply $stub $xp(2) $p2_top $y_ibias_top
 
-    # n-tap strips under the lower row and over the upper one, from the ring's
-    # left side to the right dummies, open where a stub of another net crosses
+    # n-tap strips under the lower row, between the rows and over the upper
+    # one, from the ring's left side to the right dummies, open where metal1
+    # of another net crosses
     set row_end [expr {$xb + $dummy_width}]
     foreach {y xs} [list [expr {$p1_bottom - 0.355}] [list $xp(0) $xp(2) $xp(4)] \
+            $y_ntap_mid [list $x_vp_link] \
             [expr {$p2_top + 0.355}] [list $xp(0) $xp(2)]] {
         set crossings {}
         foreach x $xs {
@@ -245,32 +259,39 @@ proc draw_adfbamp_bias {} {
     }
 
     # START-UP PULL-UPS
-    # xs4 at the bottom next to vst, xs1 at the top next to vdd. The strips of
-    # neighbouring devices are joined in metal1 at alternate ends.
-    set pullups {xs4 xs3 xs2 xs1}
-    for {set k 0} {$k < 4} {incr k} {
+    # xs9 at the bottom next to vst, xs1 at the top next to vdd. The strips of
+    # neighbouring devices are joined in metal1 at alternate ends, and an n-tap
+    # strip runs between xs8 and xs4.
+    set pullups {xs9 xs8 xs4 xs3 xs2 xs1}
+    set count [llength $pullups]
+    for {set k 0} {$k < $count} {incr k} {
         set ys($k) [expr {$s_y0 + $k * $s_pitch}]
         draw::device_at [lindex $pullups $k] sky130_fd_pr__pfet_01v8_lvt $s_x $ys($k) \
             {w 0.42 l 20 nf 1 guard 0 topc 1 botc 0 viagate 0}
     }
+    set top [expr {$count - 1}]
     set xs_left [expr {$s_x + 0.325}]
     set xs_right [expr {$s_x + 20.615}]
     set x_gates [expr {$s_x + 21.45}]
-    draw::rect m1 [expr {$xs_right - 0.115}] [expr {$ys(0) + 0.31}] [expr {$xs_right + 0.115}] [expr {$ys(1) + 0.73}]
-    draw::rect m1 [expr {$xs_left - 0.115}] [expr {$ys(1) + 0.31}] [expr {$xs_left + 0.115}] [expr {$ys(2) + 0.73}]
-    draw::rect m1 [expr {$xs_right - 0.115}] [expr {$ys(2) + 0.31}] [expr {$xs_right + 0.115}] [expr {$ys(3) + 0.73}]
+    for {set k 0} {$k < $top} {incr k} {
+        set x [expr {$k % 2 == 0 ? $xs_right : $xs_left}]
+        draw::rect m1 [expr {$x - 0.115}] [expr {$ys($k) + 0.31}] [expr {$x + 0.115}] [expr {$ys([expr {$k + 1}]) + 0.73}]
+    }
     apply $stub $xs_left [expr {$ys(0) + 0.31}] $y_vst
-    apply $stub $xs_left [expr {$ys(3) + 0.73}] $y_vdd_top
+    apply $stub $xs_left [expr {$ys($top) + 0.73}] $y_vdd_top
 
-    # an n-tap strip over xs1, out to the ring's right side
-    draw::tap_strip ntap x [expr {$ys(3) + 1.6}] [expr {$s_x + 0.05}] $well_right {} b
+    # n-tap strips between xs8 and xs4 and over xs1, out to the ring's right side
+    set y_ntap_pull [expr {$ys(1) + 1.6}]
+    draw::tap_strip ntap x $y_ntap_pull [expr {$s_x + 0.05}] $well_right \
+        [list [list [expr {$xs_left - 0.16}] [expr {$xs_left + 0.16}]] [list [expr {$x_gates - 0.16}] [expr {$x_gates + 0.16}]]] b
+    draw::tap_strip ntap x [expr {$ys($top) + 1.6}] [expr {$s_x + 0.05}] $well_right {} b
 
     # gates to vss, down the right side
-    for {set k 0} {$k < 4} {incr k} {
+    for {set k 0} {$k < $count} {incr k} {
         draw::rect li [expr {$s_x + 20.4}] [expr {$ys($k) + 0.965}] [expr {$x_gates + 0.085}] [expr {$ys($k) + 1.135}]
         apply $contact $x_gates [expr {$ys($k) + 1.05}]
     }
-    apply $stub $x_gates [expr {$ys(3) + 1.05}] $y_vss
+    apply $stub $x_gates [expr {$ys($top) + 1.05}] $y_vss
 
     # RESISTOR
     # Six segments of 52 um side by side; the outer two are dummies with both
@@ -314,7 +335,7 @@ proc draw_adfbamp_bias {} {
     # CHANNEL LINES AND LINKS
     apply $line $y_vr $x_vr [expr {$xn(xn2d) + 4.725}]
     apply $line $y_vss 0 $width
-    apply $line $y_vst [expr {$xn(xs5) + 2.435}] [expr {$xs7_x + 1.435}]
+    apply $line $y_vst [expr {$xn(xs5) + 2.435}] [expr {max($xs7_x + 1.435, $xs_left)}]
     apply $line $y_vp $xp(0) [expr {$xs6_x + 1.435}]
     apply $line $y_ibias $x_ibias $xp(2)
     apply $line $y_vdd $well_left $outer_right
