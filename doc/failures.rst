@@ -656,3 +656,19 @@ fingers of M8 0.7 uA. The replicas are whole fingers of M8 and cannot grow.
 The sigma left is set by the bias mirror (0.71 uA), the replica fingers
 (0.64 uA), XM0 (0.48 uA), the multiplier's nfets (0.42 uA), the feedback
 block's reference diode XM15 (0.34 uA) and the remainder mirror (0.33 uA).
+
+Drawing the grown matching devices
+----------------------------------
+
+- The taller control row of stage 3 first moved the stage's out pad by
+  0.7725 um, which put its centre 5 nm off the 10 nm grid. Magic then cut a
+  single row of via3 under the upper end of the out riser (2 x 1 where 2 x 2
+  was drawn, 140 cuts in all), and DRC and LVS still passed. The row's height
+  is now 5.235 um, which moves every pad by a multiple of 10 nm, and the riser
+  has its 2 x 2 again.
+- The first n-tap strip among the bias generator's six pull-ups ran between
+  xs4 and xs3, where the chain's join and the gate column cross it 0.84 um
+  apart, too close for a strap piece between them. The n-tap ring then had
+  1.90 um between contacts. The strip runs between xs8 and xs4, where the join
+  is at the other end, and the ring's largest gap is 1.51 um again (the xs6
+  and xs7 stubs).
