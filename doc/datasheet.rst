@@ -454,7 +454,7 @@ The runs:
   and ff_hot).
 
 Runs C to G were made on the circuit and drawing of run A; the cells and
-layout scripts are unchanged since commit c42a580.
+layout scripts did not change between commit c42a580 and those runs.
 
 Application
 -----------
@@ -992,13 +992,14 @@ Drawn blocks
 
 .. figure:: adfbamp.png
 
-   The macro, 123.5 by 120.23 um, rendered by ``make png`` from the GDS that
+   The macro, 123.5 by 124.43 um, rendered by ``make png`` from the GDS that
    ``layout/adfbamp.tcl`` writes, with the core above and the bias generator
    below. ``signoff run`` of the three configurations of kind analog
-   passes DRC, LVS, extraction and the LEF on the drawing of commit 1ca3972.
+   passes DRC, LVS, extraction and the LEF on the drawing of commit 933c0c4,
+   and each ends SIGNOFF PASS.
 
 Every block is drawn from the kit's device generators, with no router. The
-blocks are joined by 27 metal4 risers between metal3 pads and tracks, with
+blocks are joined by 26 metal4 risers between metal3 pads and tracks, with
 these via3 cuts at each end:
 
 .. list-table::
@@ -1008,35 +1009,44 @@ these via3 cuts at each end:
      - Nets
      - via3 cuts at each end
      - Stack under a pad end
-   * - 11 (7 vdd, 2 vss, 2 out)
+   * - 10 (6 vdd, 2 vss, 2 out)
      - vdd, vss, out
      - 4 (2 x 2)
      - via2 2 x 2, and via1 2 x 2 where the pad has one, or two rows of 14
-       via2 and 18 via1 cuts on the stage-2 and stage-3 vdd pads
+       via2 and 18 via1 cuts on the stage-2 vdd pad
    * - 16 (7 ibias and vbn, 2 inp, 2 v1, 2 v2, 2 hb, 1 heavy)
      - other nets
      - 2 (1 x 2, along the riser)
      - a via2 pair at least
 
 The ibias riser from the bias generator continues the core's riser from its
-bias diode, so that the two share one via site, and 150 via3 cuts are drawn
-in all. No via2 is a single cut.
+bias diode, so that the two share one via site, and 142 via3 cuts are drawn
+in all. No via2 is a single cut. Stage 3's vdd pad, with the same two rows of
+cuts, lies on the core's vdd track and needs no riser.
 
-The bias generator's pfet mirror (xp1, xp2, xp3a and xp3b, each 8/8) is drawn
-as single 4/8 fingers, one of each device in each row. The lower row reads
-xp1 xp3a xp3b xp2 and the upper row xp2 xp3b xp3a xp1, so that all four
+The bias generator's pfet mirror (xp1, xp2, xp3a and xp3b, each 12/12) is
+drawn as single 6/12 fingers, one of each device in each row. The lower row
+reads xp1 xp3a xp3b xp2 and the upper row xp2 xp3b xp3a xp1, so that all four
 devices share one centroid, and each device's two fingers carry current in
 opposite directions. A dummy finger with every terminal on vdd ends each row
-on its own diffusion, because the row's end strips are drains.
+on its own diffusion, because the row's end strips are drains. The start-up
+sense device xs5 is three islands of two 10/2 fingers, each of xn1's kind,
+beside the K = 4 units.
 
-Every gate lies within 5 um of a tap of its type (an nfet of a p-tap on vss,
-a pfet of an n-tap on vdd). In the bias generator, p-tap columns stand between
-the nfet units and on both sides of xs5, and n-tap strips run along both
-mirror rows and over the start-up pull-ups. In stage 1 a p-tap strip runs
-between the tail row and the release device XM25. Every tap ring is strapped
-on metal1 with mcon over its li, and opens only where metal1 of another net
-crosses it. The core's guard ring is tied to both vss tracks, one at each
-end, through 2 x 2 via1 and via2.
+The core's bias diode XM0 over XM0B and stage 3's reference XM32 over XM32B
+are each eight fingers on one diffusion, 2.05/2 and 2.3/2, with the lower half
+on the first three fingers and the last and the upper half on the four
+between. The reference has a dummy finger at each end. Stage 2's XM49, the
+two 2/2 fingers of XM41 and XM61 share one diffusion of vbn units.
+
+Every gate lies within 5 um of a tap of its type (an nfet of a p-tap on vss, a
+pfet of an n-tap on vdd). In the bias generator, p-tap columns stand between
+the nfet units and the islands of xs5, and n-tap strips run along both mirror
+rows, between their gate bars, between the start-up pull-ups xs8 and xs4 and
+over xs1. In stage 1 a p-tap strip runs between the tail row and the release
+device XM25. Every tap ring is strapped on metal1 with mcon over its li, and
+opens only where metal1 of another net crosses it. The core's guard ring is
+tied to both vss tracks, one at each end, through 2 x 2 via1 and via2.
 
 inp and inn reach stage 1 alike, on metal3 from the macro's edge to their
 pads. inp's branch to the feedback block leaves at the core's edge, and the
@@ -1045,7 +1055,7 @@ least 2.65 um from inp on metal2 to metal4.
 
 ``doc/layout_counts.py`` reads the counts below from the GDS with KLayout's
 Python module and writes ``doc/layout_counts.txt``. They are for the drawing
-of commit 1ca3972.
+of commit 933c0c4.
 
 .. list-table::
    :header-rows: 1
@@ -1053,20 +1063,21 @@ of commit 1ca3972.
    * - Count
      - Figure
    * - Bounding boxes
-     - macro 123.5 by 120.22 um (120.23 um in its LEF), core 120.92 by
-       75.53 um, bias generator 81.62 by 42.41 um
+     - macro 123.5 by 124.42 um (124.43 um in its LEF), core 120.92 by
+       75.53 um, bias generator 105.62 by 46.61 um
    * - Farthest point of a gate from a tap of its type
-     - nfet 4.86 um (xs5), pfet 4.56 um (stage-1 mirror), of 356 gates
+     - nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um
+       (stage-1 mirror), of 373 gates
    * - Largest gap between contacts along a tap ring
-     - 2.26 um (stage 2's ring of the clamp and hold), 1.51 um on the bias
+     - 1.75 um (stage 2's ring of the clamp and hold), 1.51 um on the bias
        generator's n-tap ring
    * - via2 groups
      - 69: 43 of 2 cuts, 21 of 4, 2 of 18, 3 of 28
    * - Least spacing of out to inp
      - 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2
    * - Empty area
-     - 23.0% of the macro in 5 um tiles with no diffusion, tap, poly, li or
-       metal1, 16.0% outside every tap ring
+     - 19.4% of the macro in 5 um tiles with no diffusion, tap, poly, li or
+       metal1, 9.4% outside every tap ring
 
 Not covered
 -----------

@@ -157,18 +157,18 @@ tt and at the corner where each range's offset row is worst in run A:
 
 ## Integration
 
-The buffer is delivered as one macro, 123.5 um by 120.23 um, with every port on
+The buffer is delivered as one macro, 123.5 um by 124.43 um, with every port on
 metal3 at its edge. Coordinates below are from the macro's lower-left corner, as
 in its LEF.
 
 | Port | Direction | Layer | Pin (um) | Description |
 |---|---|---|---|---|
-| vdd | supply | met3 | x 0 to 21.19, y 116.715 to 118.315, left edge | 1.62 to 1.98 V |
-| vss | supply | met3 | x 0 to 2.14, y 80.115 to 81.315, left edge | ground, also the substrate |
-| inp | input | met3 | x 0 to 4.34, y 90.49 to 91.09, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
-| inn | input | met3 | x 0 to 6.26, y 94.34 to 94.94, left edge | tie to out |
-| out | output | met3 | x 116.81 to 123.5, y 74.615 to 75.615, right edge | 80 to 330 pF to ground with heavy low, 330 pF to 1 nF with heavy high |
-| heavy | input | met3 | x 0 to 4.66, y 45.915 to 46.515, left edge | high selects the heavy load range; left open, it is pulled to vss by about 60 nA and selects the light range |
+| vdd | supply | met3 | x 0 to 21.19, y 120.915 to 122.515, left edge | 1.62 to 1.98 V |
+| vss | supply | met3 | x 0 to 2.14, y 84.315 to 85.515, left edge | ground, also the substrate |
+| inp | input | met3 | x 0 to 4.34, y 94.69 to 95.29, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
+| inn | input | met3 | x 0 to 6.26, y 98.54 to 99.14, left edge | tie to out |
+| out | output | met3 | x 118.01 to 123.5, y 78.815 to 79.815, right edge | 80 to 330 pF to ground with heavy low, 330 pF to 1 nF with heavy high |
+| heavy | input | met3 | x 0 to 4.66, y 50.115 to 50.715, left edge | high selects the heavy load range; left open, it is pulled to vss by about 60 nA and selects the light range |
 
 The macro uses li1 and metal1 to metal4. Its LEF has obstructions on nwell,
 li1 and metal1 to metal4, so metal5 is free over it. vdd and vss are single
@@ -274,7 +274,10 @@ wiring itself, with no router.
   feedback block drops on metal4 at the core's edge and runs on a track of
   its own, and the block's out riser stands on the far side of the block's
   pads from inp's, so that out keeps at least 2.65 um from inp on metal3 and
-  metal4.
+  metal4. The bias diode (`layout/adfbamp_diode.tcl`) sits left of the
+  feedback block in a p-tap ring of its own. Its stack XM0 over XM0B is eight
+  2.05/2 fingers on one diffusion, with XM0B on the first three and the last,
+  XM0 on the four between, and d0 joined on metal2.
 - Stage 1 has its input pair common-centroid with dummies, its mirror
   interleaved with dummies and the release devices under the pair on its own
   columns. The tail XM5, the switched segment XM31 and its switch XM32 sit in
@@ -284,10 +287,12 @@ wiring itself, with no router.
 - Stage 2 has its lvt row (XM20, the 16 fingers of XM6 and a dummy at each
   end, with XM23 and XM24 at its left end) over the nfet ring of XM22, XM21
   and XM7. The rising clamp and the start-up hold sit above the lvt row in
-  three rings of their own. Their nfets share one row in a p-tap ring, XM48
-  and XM43 sit in a small n-tap ring at the v2 end, and the four 0.42/20
-  pull-ups XM40, XM45, XM46 and XM47 are stacked in an n-tap ring at the top
-  with XM60, XM62 and XM42 beside them. XM48 is a single 1/1 finger of M8's
+  three rings of their own. Their nfets share one row in a p-tap ring, where
+  XM49, the two 2/2 fingers of XM41 and XM61 are four vbn units on one
+  diffusion and the mirror XM50/XM51 has a diffusion of its own. XM48 and
+  XM43 sit in a small n-tap ring at the v2 end, and the four 0.42/20 pull-ups
+  XM40, XM45, XM46 and XM47 are stacked in an n-tap ring at the top with XM60,
+  the lvt 1/1 XM62 and XM42 beside them. XM48 is a single 1/1 finger of M8's
   kind, with its channel along the same axis. The internal nets run on metal2
   lines between the p-tap ring and the top ring. v1 reaches the drains of
   XM50 and XM52 on 4.2 um of metal2 from the lvt row's gate bar, and v2
@@ -299,7 +304,12 @@ wiring itself, with no router.
   sink is four rows of twelve 2/2 fingers in pairs, ordered B A B B A B in
   every row, with A a pair of the floor XM9 and B a pair of XM36, and the
   diode XM35 takes one B pair of the third row. The mirror XM34 and its diode
-  XM33 share one lvt diffusion, beside the reference XM32.
+  XM33 share one lvt diffusion of three 4/4 fingers. Beside them, the
+  reference stack XM32 over XM32B is eight 2.3/2 fingers on one diffusion
+  with a dummy finger at each end, ordered as the bias diode's. It reaches
+  1.2 um past the other rings, and the out trunk stands 1.2 um further right
+  for it. The taller control row puts the stage's vdd pad on the core's vdd
+  track, which it joins without a riser.
 - The feedback block keeps its pair common-centroid with dummies and its
   mirror interleaved with dummies. The replica is two 1/1 fingers below the
   reference diode, XM14 with its drain on the diode's column and XM14B across
@@ -311,28 +321,30 @@ wiring itself, with no router.
   pfet row, each in its own tap ring, and the ramp capacitor XM53 in a third
   ring. The clamps, XM53 and XM44 are drawn as parallel fingers that add up
   to the schematic's widths.
-- The bias generator (`layout/adfbamp_bias.tcl`, 81.2 um by 41.6 um on its
-  p-tap ring, 81.62 um by 42.41 um bounding box) has its K = 4 units and xn1
+- The bias generator (`layout/adfbamp_bias.tcl`, 105.2 um by 45.8 um on its
+  p-tap ring, 105.62 um by 46.61 um bounding box) has its K = 4 units and xn1
   common-centroid with dummies, the four res_high_po segments side by side
   with a dummy at each end, the start-up branch beside the pfet mirror and its
   own p-tap ring. In the start-up branch the sense device xs5 continues the
-  nfet row on the same gate bar as four 10/2 fingers of xn1's kind, twice
-  xn1's width. The four lvt pull-ups are stacked beside the mirror rows, and
-  the 1:4 pair of the diode xs7 and xs6 sits side by side under them, right
-  of xs5, with the same length and orientation. The mirror is drawn in
-  single 4/8 fingers, one of each device in each row: xp1 xp3a xp3b xp2 in
-  the lower row over xp2 xp3b xp3a xp1 in the upper one, so that xp1, xp2 and
-  the output pair share one centroid. A dummy finger on its own diffusion
-  ends each row. p-tap columns stand between the nfet units, at the row's
-  ends and on both sides of xs5, and n-tap strips run under the lower mirror
-  row, over the upper one and over the pull-ups. vr and vst are labelled in
-  its top cell.
+  nfet row on the same gate bar as three islands of two 10/2 fingers, each an
+  island of xn1's kind, three times xn1's width. The six lvt pull-ups are
+  stacked right of the mirror rows, and the 1:4 pair of the diode xs7 and xs6
+  sits side by side right of xs5, with the same length and orientation. The
+  mirror is drawn in single 6/12 fingers, one of each device in each row: xp1
+  xp3a xp3b xp2 in the lower row over xp2 xp3b xp3a xp1 in the upper one, so
+  that xp1, xp2 and the output pair share one centroid. A dummy finger on its
+  own diffusion ends each row. Each row has its own vp gate bar, and the two
+  are joined on metal1 over the first finger. p-tap columns stand between the
+  nfet units and the islands of xs5 and at the row's ends, and n-tap strips
+  run under the lower mirror row, between the two gate bars, over the upper
+  row, between the pull-ups xs8 and xs4 and over xs1. vr and vst are
+  labelled in its top cell.
 - The macro (`layout/adfbamp.tcl`) places both by their origins, carries
   ibias 20 um up on metal4 to the core's bias diode, clear of every out wire,
   and brings the ports to its edges. The same script writes the LEF.
 
-The 27 metal4 risers (`draw::riser`) have two via3 cuts at each end, stacked
-along the riser, and the eleven on vdd, vss or out have 2 x 2. Every via2 has
+The 26 metal4 risers (`draw::riser`) have two via3 cuts at each end, stacked
+along the riser, and the ten on vdd, vss or out have 2 x 2. Every via2 has
 two cuts at least (`draw::via2` draws a pair along the wire), so every signal
 pad under a riser has a pair and the supply and out pads 2 x 2 or larger
 arrays. Every tap ring, the generators' own rings around the resistors and
@@ -343,34 +355,35 @@ inside the rings (`draw::tap_strip`) are strapped the same way.
 `doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
 module and writes them to `doc/layout_counts.txt`
 (`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
-after `make layout`). For the drawing of commit 1ca3972:
+after `make layout`). For the drawing of commit 933c0c4:
 
 | Count | Figure |
 |---|---|
-| Risers | 27 on 26 metal4 shapes (the ibias riser from the bias generator continues the core's), 150 via3 cuts |
+| Bounding boxes | macro 123.5 um by 124.42 um (124.43 um in its LEF), core 120.92 by 75.53 um, bias generator 105.62 by 46.61 um, stage 3 43.3 by 35.22 um, bias diode 19.88 by 4.59 um |
+| Risers | 26 on 25 metal4 shapes (the ibias riser from the bias generator continues the core's), 142 via3 cuts |
 | via2 groups | 69, none a single cut: 43 of 2 cuts, 21 of 4, 2 of 18, 3 of 28 |
-| Farthest point of a gate from a tap of its type | nfet 4.86 um (xs5, bias generator), pfet 4.56 um (stage-1 mirror), none of 356 gates over 5 um |
-| Largest gap between contacts along a tap ring | 2.26 um (stage 2's p-tap ring of the clamp and hold), 1.51 um on the bias generator's n-tap ring |
+| Farthest point of a gate from a tap of its type | nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um (stage-1 mirror), none of 373 gates over 5 um |
+| Largest gap between contacts along a tap ring | 1.75 um (stage 2's p-tap ring of the clamp and hold), 1.51 um on the bias generator's n-tap ring |
 | out beside inp | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
-| Empty area | 23.0% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 16.0% outside every tap ring |
+| Empty area | 19.4% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 9.4% outside every tap ring |
 
-Wiring capacitance of the extractions of commit 1ca3972 (the netlists that
+Wiring capacitance of the extractions of commit 933c0c4 (the netlists that
 `signoff run` extracts for the three configurations of kind analog, every
 capacitor on the net summed, coupling included):
 
 | Net | Extracted | Largest part |
 |---|---|---|
 | v1 | 53.7 fF | 16.6 fF to vdd, 14.4 fF to vss, 8.4 fF to v2 |
-| v2 | 108.7 fF | 70.1 fF to vdd (the gate bars of M8), 18.3 fF to out |
+| v2 | 109.1 fF | 70.4 fF to vdd (the gate bars of M8), 18.3 fF to out |
 | vf | 10.1 fF | 4.5 fF to vss, 3.4 fF to v1 |
 | nr | 5.4 fF | 2.8 fF to vdd |
-| out | 99.3 fF in the macro | 27.4 fF to vss, 27.3 fF to vdd, 18.3 fF to v2 |
+| out | 101.4 fF in the macro | 28.4 fF to vdd, 27.3 fF to vss, 18.3 fF to v2 |
 | rd | 1.0 fF | 0.3 fF to vdd |
-| rs | 1.5 fF | 0.7 fF to vdd |
+| rs | 1.4 fF | 0.7 fF to vdd |
 | ramp | 28.0 fF | 13.7 fF to vss, 5.8 fF to vdd, 3.1 fF to vmid |
 | vmid | 19.7 fF | 6.2 fF to vss, 4.4 fF to vdd, 3.2 fF to hb |
-| vn (bias) | 50.0 fF | 19.6 fF to vss, 11.1 fF to vdd, 7.8 fF to vp |
-| vp (bias) | 42.3 fF | 24.6 fF to vdd, 7.8 fF to vn |
+| vn (bias) | 60.8 fF | 23.2 fF to vss, 15.7 fF to vdd, 8.7 fF to vp |
+| vp (bias) | 67.1 fF | 47.1 fF to vdd, 8.7 fF to vn |
 | vr (bias) | 29.7 fF | 19.1 fF to vss, 7.0 fF to vn |
 
 Run B, `signoff run` on the three configurations of kind analog at commit
@@ -386,17 +399,14 @@ threshold. With xs5 as a plain copy of xn1 the pull-ups came within about 10%
 of it at ff_cold, and mismatch held vst at 323 mV in one run (ff_cold,
 sample 16).
 
-On the drawing of commit 1ca3972, `signoff run` of the same three
-configurations passes DRC (Magic and KLayout), LVS and extraction on the
-core, the bias generator and the macro, the macro's LEF and the planted
-faults of the core and the bias generator. The bias generator's
-configuration ends SIGNOFF PASS (bias_startup 12.1 us, ss_cold, sample 1).
-core_phase_margin (75.5 deg at ss_cold, 120 pF) and top_function (0.594 mV
-at ff_hot) are met at the other four corners, but at ff_cold, which now pairs
-the fast FETs with the high poly sheet, the stage-2 hold stays asserted and
-out sits at 0 V (finding 38 of the design review), so the core's and the
-macro's configurations end SIGNOFF FAIL. The drawing of commit 96bdc3b gives
-the same at ff_cold.
+On the drawing of commit 933c0c4, which carries the devices grown for the
+supply spread, `signoff run` of the same three configurations passes DRC
+(Magic and KLayout), LVS and extraction on the core, the bias generator and
+the macro, the macro's LEF and the planted faults of the core and the bias
+generator, and each configuration ends SIGNOFF PASS. Its rows read
+bias_startup 16.4 us (ss_hot, sample 12, against 15.7 us on the schematic),
+core_phase_margin 75.2 deg (ss_cold, 120 pF) and top_function 0.586 mV
+(ff_hot).
 
 ## Commands
 
