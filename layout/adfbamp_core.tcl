@@ -48,7 +48,7 @@ set s2 {33.0 0}
 set s3 {69.2 0}
 set fb {18.5 -33.3}
 set range {63.8 -33.225}
-set diode {8.0 -25.0}
+set diode {-3.45 -25.0}
 draw::subcell adfbamp_stage1 x1 {*}$s1
 draw::subcell adfbamp_stage2 x2 {*}$s2
 draw::subcell adfbamp_stage3 x3 {*}$s3
@@ -96,7 +96,7 @@ track $y_vss_fb -3.9 [expr {[lindex [range_pad vss] 0] + 0.5}] 1.2
 foreach {origin x y} [list $s1 15.55 22.85 $s2 21.39 13.895] {
     draw::riser {*}[draw::at $origin $x $y] $y_vdd 0.6 {2 2}
 }
-draw::riser {*}[s3_pad vdd] $y_vdd 0.6 {2 2}
+# Stage 3's vdd pad lies on the vdd track itself.
 foreach x [list [lindex [draw::at $s1 3.0 0] 0] [lindex [draw::at $s2 5.0 0] 0] [lindex [s3_pad vss] 0]] {
     draw::rect m3 [expr {$x - 0.5}] $y_vss [expr {$x + 0.5}] 0.6
 }
