@@ -132,7 +132,7 @@ figures: layout
 	signoff sim $(CONFIG) thd --corner tt -j 2 --out $(FIGURES)/thd_light
 	signoff sim $(CONFIG) thd --corner tt --at heavy=1 --at cload=1n -j 2 --out $(FIGURES)/thd_heavy
 	@$(call sim,$(CONFIG) offset --corner tt$(comma)ff_hot --at vin=0.8$(comma)0.9$(comma)1.0 -j 2 --out $(FIGURES)/offset,$(FIGURES)/offset.log)
-	@$(call sim,$(CONFIG) offset_heavy --corner tt$(comma)ff_cold --at vin=0.8$(comma)0.9$(comma)1.0 -j 2 --out $(FIGURES)/offset_heavy,$(FIGURES)/offset_heavy.log)
+	@$(call sim,$(CONFIG) offset_heavy --corner tt$(comma)ff_hot --at vin=0.8$(comma)0.9$(comma)1.0 -j 2 --out $(FIGURES)/offset_heavy,$(FIGURES)/offset_heavy.log)
 	@for run in thd_light thd_heavy offset offset_heavy; do \
 	  echo; echo "## $$run"; cat $(FIGURES)/$$run/spec/values.csv; \
 	done

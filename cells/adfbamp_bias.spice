@@ -29,7 +29,7 @@ xp3b ibias vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=2
 *
 * Bias running: xs5, three times xn1's width on vn, against the six pull-ups, which
 * must conduct without the bias. With vst held at 0.25 V, the start-up bench's off
-* level, xs5 sinks 3.6 times the pull-ups' 0.33 uA at ff_cold (3.4 in the worst of
+* level, xs5 sinks 3.6 times the pull-ups' 0.33 uA at ff_cold (3.5 in the worst of
 * 30 seeds), 7.2 at ff_hot (7.0), 7.7 at tt (7.4), 10.8 at ss_cold (10.3) and 14.6
 * at ss_hot (14.1).
 xs1 vm1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so the start-up runs by vdd 0.9 V, 100 to 330 nA over corners

@@ -5,8 +5,8 @@
 * XM41, an eighth of a unit by W/L, is the only current on the pin inside the block
 * (the kit's models give the inverter's gates no current, and XM41's drain junction
 * leaks about 1 pA to vss at ff_hot). With the pin held at 0.6 V, below the
-* inverter's threshold (0.66 V at ss_cold to 0.83 V at ff_hot), XM41 sinks 54 nA at
-* ss_cold (46 nA in the worst of 30 seeds) up to 113 nA at ff_hot, so an open pin
+* inverter's threshold (0.66 V at ss_cold to 0.83 V at ff_hot), XM41 sinks 53 nA at
+* ss_cold (45 nA in the worst of 30 seeds) up to 115 nA at ff_hot, so an open pin
 * stays low against up to 18 nA of leakage from outside the block with 2.5 times to
 * spare. A driver that holds the pin at vdd supplies that current.
 XM41 heavy vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak pull-down

@@ -44,9 +44,9 @@ XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 *
 * Bias running: the pull-ups must conduct without the bias, so they cannot be vbn
 * units, and XM41 is two whole units against them. With nh held at 0.3 V, below
-* XM52's turn-on, XM41 sinks 3.6 times the pull-ups' 0.224 uA at ff_cold (3.3 in
-* the worst of 30 seeds), 6.2 at ff_hot (5.7), 7.2 at tt (6.6), 10.0 at ss_cold
-* (9.1) and 12.8 at ss_hot (11.9). The hold therefore lets go once the bias
+* XM52's turn-on, XM41 sinks 3.6 times the pull-ups' 0.224 uA at ff_cold (3.4 in
+* the worst of 30 seeds), 6.3 at ff_hot (6.0), 7.2 at tt (6.9), 9.8 at ss_cold
+* (9.4) and 12.6 at ss_hot (12.1). The hold therefore lets go once the bias
 * reaches about 28% of its final current at ff_cold and 8 to 10% at ss.
 XM40 nh1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, 0.135 uA at tt
 XM45 nh2 vss nh1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -55,10 +55,10 @@ XM47 nh vss nh3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 
 XM41 nh vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units
 
 * Supply too low: with nd held 0.3 V below vdd, before XM62 turns on, XM60 carries
-* 10.0 times XM61's unit at ss_hot (9.1 in 30 seeds) and 12 to 21 times at the
+* 10.1 times XM61's unit at ss_hot (9.4 in 30 seeds) and 12 to 21 times at the
 * other corners, and nd falls, with nh rising at once, only at 0.96 to 1.08 V of
 * supply. At 0.9 V, the bottom of the brown-out bench, XM62 beats XM41 with nh at
-* half the supply 4.7 times at ss_cold (4.1 in 30 seeds) and 5.0 to 9.9 times at the
+* half the supply 4.8 times at ss_cold (4.3 in 30 seeds) and 5.1 to 9.9 times at the
 * other corners.
 XM60 nd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half a finger of M8 at full gate drive
 XM61 nd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, so nd falls below 100 uA in M8

@@ -85,3 +85,10 @@ def test_the_datasheet_gets_the_same_rows_as_list_tables(tmp_path):
     assert "stale text" not in text and text.count(".. list-table::") == 3
     assert "   * - Open-loop gain\n     - gain\n     - at least 90\n     - 107.3 dB\n" in text
     assert "     - missed (stretch)\n" in text
+
+
+def test_a_stretch_row_is_marked_once(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text(TABLE.read_text().replace("| 293.1 | 359.2 | missed |", "| 293.1 | 359.2 | missed (stretch) |"))
+    assert "missed (stretch) |" in written(tmp_path, table)
+    assert "(stretch) (stretch)" not in written(tmp_path, table)

@@ -106,7 +106,9 @@ def restructured(groups, run):
 
 def cells(row, entry):
     worst = f"{entry['Worst']} {entry['Unit']}".strip()
-    status = entry["Status"] + (" (stretch)" if row["stretch"] else "")
+    status = entry["Status"]
+    if row["stretch"] and "stretch" not in status:
+        status += " (stretch)"
     return [row["about"], row["name"], entry["Limit"], worst, entry["Where"], status]
 
 

@@ -37,32 +37,147 @@ serves the chip's simulations in the light range. The datasheet is
 
 ## Results
 
-Worst case over the five corners (tt; ss and ff at 1.62 and 1.98 V, 0 and
-85 C) and the loads that each row names. Every figure comes from run A,
-`signoff run signoff/adfbamp.toml` at commit b89ab78, which simulates the
-C-only extractions of the drawn core and bias generator with the top level
-from `cells/adfbamp.spice`. Mismatch rows use 30 fixed seeds. The rows marked
-"project" are the project's own and are held in signoff/adfbamp.toml.
+Worst case over the five corners and the loads that each row names, on the
+C-only extractions of the drawn core and bias generator with the top level from
+`cells/adfbamp.spice`. Mismatch rows use 30 fixed seeds. The rows under "Rows
+of the project" are the project's own and are held in signoff/adfbamp.toml.
+
+| Corner | FETs | Poly sheet and capacitors | vdd | Temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.8 V | 27 C |
+| ss_cold | ss | high | 1.62 V | 0 C |
+| ss_hot | ss | high | 1.62 V | 85 C |
+| ff_cold | ff | high | 1.98 V | 0 C |
+| ff_hot | ff | low | 1.98 V | 85 C |
+
+ff_cold pairs the fast FETs with the high poly sheet. On silicon the poly sheet
+does not follow the FETs, and this pairing makes a current that a FET draws
+from vdd largest against the bias current, which follows n UT ln(K)/R. It is
+the corner where a detector that must tell the running bias from its absence
+has the least margin, and where the stage-2 hold of the earlier circuit stayed
+asserted with out at 0 V (doc/failures.rst, "Hold and start-up sense with fast
+FETs and high poly"). ff_hot keeps the highest currents and leakage.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
+
+Every figure below comes from run A, `signoff run signoff/adfbamp.toml` at commit 5a00f2b.
+
+Light range, heavy low:
+
+| Row | Name | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| Open-loop DC gain | dc_gain | at least 90 | 107.44 dB | ff_hot cload=100p | met |
+| Unity-gain bandwidth into 100 pF | ugb | at least 200 | 228.83 kHz | ss_hot cload=100p | met |
+| Phase margin, 80 to 120 pF | phase_margin | at least 55 | 75.183 deg | ss_cold cload=120p | met |
+| Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF | gain_margin | at least 10 | 17.76 dB | ss_cold cload=80p | met |
+| Supply current including bias | supply_current | at most 50 | 44.281 uA | tt | met |
+| 200 mV step into 100 pF, settling to 0.1% | settling | at most 20 | 3.4885 us | ss_hot cload=100p | met |
+| Wrong-way output excursion on a 200 mV step (0.1% of the step) | no_reversal | at most 0.2 | 0 mV | tt cload=100p | met |
+| Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating) | quiet | at most 1 | 0.0018338 mV | ss_hot cload=80p | met |
+| Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF | local_phase_margin | at least 30 | 41.351 deg | ff_hot cload=80p | met |
+| Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF | local_gain_margin | at least 10 | 15.751 dB | ff_hot cload=80p | met |
+| Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V | offset | at least -12, at most 12 | -5.1557 mV | ff_hot vin=0.8, 3sigma of 30 samples | met |
+| Bias start-up from a 10 us supply ramp, under mismatch | startup | at most 20 | 16.407 us | ss_hot sample 12 | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical | function_tt | at most 12 | 0.33507 mV | tt | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V | function | at most 12 | 0.5856 mV | ff_hot | met |
+| Real-number model against transistors, unity-gain bandwidth | model_ugb | at most 15 | 0.39403 % | tt | met on the schematic |
+| Input noise at 1 kHz, from .noise | noise | at most 150 | 359.54 nV/rtHz | ss_hot | missed (stretch) |
+| Supply rejection at DC | psrr | at least 60 | 74.383 dB | ff_hot | met (stretch) |
+| Phase margin in the light range, 220 and 330 pF | mid_phase_margin | at least 55 | 59.224 deg | ss_cold cload=330p | met |
+| Gain margin in the light range, 220 and 330 pF | mid_gain_margin | at least 10 | 16.317 dB | ss_cold cload=330p | met |
+| Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF | mid_local_phase_margin | at least 30 | 56.46 deg | ff_hot cload=220p | met |
+| Local loop gain margin, same cut, light range, 220 and 330 pF | mid_local_gain_margin | at least 10 | 16.608 dB | ff_hot cload=220p | met |
+| 200 mV step into 330 pF, light range, settling to 0.1% | mid_settling | at most 20 | 6.5363 us | ss_cold cload=330p | met |
+| Wrong-way output excursion on a 200 mV step into 330 pF, light range | mid_no_reversal | at most 0.2 | 0 mV | tt cload=330p | met |
+
+Heavy range, heavy high:
+
+| Row | Name | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| Open-loop DC gain, heavy range, 1 nF | heavy_dc_gain | at least 90 | 107.58 dB | ff_hot cload=1n heavy=1 | met |
+| Phase margin, heavy range, 330 pF to 1 nF | heavy_phase_margin | at least 55 | 63.691 deg | ss_cold cload=1n heavy=1 | met |
+| Gain margin, heavy range, 330 pF to 1 nF | heavy_gain_margin | at least 10 | 18.069 dB | ss_cold cload=1n heavy=1 | met |
+| Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF | heavy_local_phase_margin | at least 30 | 52.98 deg | ss_cold cload=330p heavy=1 | met |
+| Local loop gain margin, same cut, heavy range, 330 pF to 1 nF | heavy_local_gain_margin | at least 10 | 21.493 dB | ff_hot cload=330p heavy=1 | met |
+| 200 mV step into 1 nF, heavy range, settling to 0.1% | heavy_settling | at most 20 | 13.517 us | ss_cold cload=1n heavy=1 | met |
+| Wrong-way output excursion on a 200 mV step into 1 nF, heavy range | heavy_no_reversal | at most 0.2 | 0 mV | tt cload=1n heavy=1 | met |
+| Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF | heavy_quiet | at most 1 | 0.36752 mV | ss_cold cload=1n heavy=1 | met |
+| Supply current including bias, heavy range, into 1 nF | heavy_supply_current | at most 50 | 44.136 uA | tt cload=1n heavy=1 | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF | heavy_function | at most 12 | 1.1342 mV | ff_hot cload=1n heavy=1 | met |
+| Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF | heavy_offset | at least -12, at most 12 | 5.9908 mV | ff_hot cload=1n heavy=1 vin=0.9, 3sigma of 30 samples | met |
+| Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF | heavy_model_ugb | at most 15 | 0.5649 % | tt cload=1n heavy=1 | met on the schematic |
+
+Rows of the project, both ranges:
+
+| Row | Name | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range | hold_quiet | at most 10 | 1.58e-06 mV | ff_hot cload=120p vhold=0.7 | met |
+| Time for out to come back within 0.9 mV of inp after inp returns to 0.9 V from a hold below its range | hold_recovery | at most 20 | 3.7655 us | ss_hot cload=120p vhold=0.5 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd | hold_high_quiet | at most 10 | 1.6e-06 mV | ff_hot cload=80p vhold=1.7 | met |
+| Time for out to come back within 0.9 mV of inp after inp returns to 0.9 V from a hold above its range | hold_high_recovery | at most 20 | 4.5092 us | ff_cold cload=120p vhold=1.98 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range | hold_quiet_heavy | at most 10 | 2.5729 mV | ss_cold cload=1n heavy=1 vhold=0.5 | met |
+| Time for out to come back within 0.9 mV of inp after a hold outside its range, heavy range | hold_recovery_heavy | at most 20 | 999 us | ff_cold cload=1n heavy=1 vhold=1.98 | missed |
+| 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic | at most 20 | 11.653 mV | ss_cold cload=80p | met |
+| 1 ms supply ramp: the largest supply current | ramp_current | at most 100 | 79.918 uA | ff_hot cload=120p | met |
+| 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic_heavy | at most 20 | 0.12815 mV | ss_cold cload=1n heavy=1 | met |
+| 1 ms supply ramp, heavy range: the largest supply current | ramp_current_heavy | at most 100 | 89.015 uA | ff_hot cload=1n heavy=1 | met |
+| v1 and vf beyond vdd or vss through a 1 or 10 us power-up | powerup_rails | at most 300 | 47.434 mV | ss_cold cload=80p tramp=1u | met |
+| out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up | powerup_overshoot | at most 50 | 1.4649 mV | ss_hot cload=80p tramp=1u | met |
+| v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range | powerup_rails_heavy | at most 300 | 44.129 mV | ss_cold cload=330p heavy=1 tramp=1u | met |
+| out above inp after a 1 or 10 us power-up, heavy range | powerup_overshoot_heavy | at most 50 | 3.1168 mV | ff_hot cload=1n heavy=1 tramp=1u | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point | brownout_rails | at most 300 | -35.684 mV | ff_cold cload=80p | met |
+| out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V | brownout_overshoot | at most 50 | -0.0093305 mV | ss_hot cload=120p | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range | brownout_rails_heavy | at most 300 | 26.938 mV | ff_cold cload=1n heavy=1 | met |
+| out above inp after a brown-out to 0.9 V, heavy range | brownout_overshoot_heavy | at most 50 | 3.2098 mV | ff_hot cload=1n heavy=1 | met |
+| Unity-gain bandwidth with heavy high over that with heavy low, 1 nF | range_proof | at most 0.75 | 0.64963 | ff_cold cload=1n heavy=1 | met |
+| Largest move of out from its settled level after heavy is toggled, either way, 330 pF | range_glitch | at most 10 | 7.227 mV | ss_hot cload=330p | met |
+| Time from each heavy edge for out to come back within 0.9 mV of its new settled level | range_recovery | at most 20 | 12.795 us | ff_cold cload=330p | met |
+| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF | supply_spread | at most 50 | 49.051 uA | tt cload=100p, 3sigma of 30 samples | met |
+| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF | supply_spread_heavy | at most 50 | 48.886 uA | tt cload=1n heavy=1, 3sigma of 30 samples | met |
+
 <!-- end of results -->
 
 The one project row missed, the recovery from a hold in the heavy range, meets
-330 pF everywhere except at ff_hot and misses 1 nF. At ff_hot the heavy range's
-systematic offset on the extraction is 1.13 mV (against -0.38 mV in the light
-range), outside the 0.9 mV band about inp, so every recovery there reads 999.
-Into 1 nF the swing back from a hold at 0 or 0.5 V, or at 1.5 V and above, is
-slew-limited and takes up to 24.8 us, and from 0 V at ss_cold out rises so
-slowly (about 25 mV/us) that it is still settling outside the band when the run
-ends 28 us later. Its attempts are in
-doc/failures.rst ("Slew into 1 nF after a hold"). The falling step into
-120 pF at ss_cold undershoots by 23.1 mV, against the class-A stage's 74.8 mV.
+330 pF at every corner but ff_hot (at most 12.1 us, ff_cold) and misses 1 nF.
+At ff_hot the heavy range's systematic offset on the extraction is 1.13 mV,
+outside the 0.9 mV band about inp, so every recovery there reads 999. Into 1 nF
+the swing back from a hold at 0 or 0.5 V, or at 1.5 V and above, is
+slew-limited and takes 20.1 to 26.0 us, and from vdd at ff_cold out is still
+settling outside the band when the run ends. Its attempts are in
+doc/failures.rst ("Slew into 1 nF after a hold").
+
+Supply current with the bias generator at each corner, from the function
+benches of run A (inp at 0.9 V, light range into 100 pF, heavy range into
+1 nF), and under mismatch at tt from the 30 seeds of bench supply_mc in the
+same run. The specification holds it at tt only.
+
+| Corner | Light range | Heavy range |
+|---|---|---|
+| tt | 44.28 uA | 44.14 uA |
+| ss_cold | 34.25 uA | 34.24 uA |
+| ss_hot | 43.22 uA | 43.14 uA |
+| ff_cold | 37.78 uA | 37.60 uA |
+| ff_hot | 61.88 uA | 61.86 uA |
+| tt, 30 seeds: mean, sigma, mean plus 3 sigma | 44.76, 1.43, 49.05 uA | 44.61, 1.43, 48.89 uA |
+
+No seed of either range passes 50 uA (48.34 uA at most). The spread that is
+left is set mostly by what every current shares: the bias generator's lvt
+mirror, the two 1/1 replica fingers of M8, which must stay whole fingers of it,
+and the core's bias diode (doc/failures.rst, "Supply current under mismatch").
+Mean plus 3 sigma leaves 0.95 uA to the row in the light range.
+
+The quiescent current of M8 is 27.8 uA at tt, lowered from 31.3 uA for the
+supply spread. The steps overshoot more than before it: a 200 mV step with
+1 us edges into 80 to 120 pF overshoots by 12.2 to 20.7 mV rising and 13.1 to
+25.3 mV falling (ss_cold, 120 pF, the worst), and the falling step into
+330 pF by 76 to 91 mV in the light range and 53 to 79 mV in the heavy range
+(step benches of run A). No row judges these yet.
 
 The local loop also has a conditionally stable dip below its crossing, where
-the phase passes -180 deg with 23.3 to 35.5 dB of loop gain (bench local,
-`gain_reduction_db`). What is not met stands in `signoff/pending`, which CI
-prints: the held-input recovery in the heavy range and the missed stretch row.
-Design failures met so far are in `doc/failures.rst`, and the design review
+the phase passes -180 deg with 21.7 to 33.6 dB of loop gain (bench local,
+`gain_reduction_db`, run A). What is not met stands in `signoff/pending`, which
+CI prints: the held-input recovery in the heavy range and the missed stretch
+row. Design failures met so far are in `doc/failures.rst`, and the design review
 with the run that covers each finding is in `doc/design_review.rst`.
 
 Run A labels no row "met on the schematic" except model_ugb and
@@ -90,6 +205,19 @@ tt and at the corner where each range's offset row is worst in run A:
 | Light, 100 pF | ff_hot | -1.17 +- 5.10 mV | -0.95 +- 5.04 mV | -0.93 +- 5.01 mV |
 | Heavy, 1 nF | tt | -0.33 +- 4.93 mV | -0.15 +- 4.88 mV | -0.15 +- 4.85 mV |
 | Heavy, 1 nF | ff_cold | -0.55 +- 5.60 mV | -0.43 +- 5.53 mV | -0.43 +- 5.49 mV |
+
+## First commands
+
+On a fresh machine with the tools below on the path, two commands cover the
+project:
+
+| Command | Prints | Time on 8 cores |
+|---|---|---|
+| `make` | `wrote build/layout/...` for the core, the bias generator, the macro and its LEF, then the row tables of the function, loop and step benches at tt on the extraction (supply current, output error, DC gain, unity-gain bandwidth, phase and gain margins, settling, wrong-way excursion and ring), each row met or missed | {MAKE_TIME} |
+| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml while `signoff/pending` holds a row, SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | {TEST_TIME} |
+
+`make` exits 0 whenever every bench ran, even with a missed row. `make test`
+is what `.ci/run` runs, and it fails on SIGNOFF FAIL or ERROR.
 
 ## Integration
 
