@@ -469,3 +469,91 @@ commit), unless a row names another run.
      - the release devices stay unswitched
      - offset at 0.8 V and the held-input rows in both ranges
      - offset met in both ranges; every hold below the range quiet in both
+
+Fifth round: process pairings, mismatch, the drawing and the checkouts
+----------------------------------------------------------------------
+
+The class-AB buffer of both ranges was run on its extraction in cases that its
+benches did not judge, at process pairings that the five corners left out,
+under mismatch of the supply current, and with its layout measured from the
+GDS. The locked corner ff_cold now pairs the fast FETs with the high poly
+sheet. The rows below cover the findings that the circuit, the drawing and the
+scripts answer now. Findings 40 to 48 and 50 to 53 and 55 belong to the
+class-AB, noise and power-down work that follows. Results come from run A of
+the README (``signoff run signoff/adfbamp.toml`` at commit 5a00f2b) and run B (the three configurations of kind analog at the
+same commit), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 38
+     - With fast FETs and high poly (0 C, 1.98 V) the stage-2 hold stays
+       asserted and out sits at 0 V (bench function, error 1000 mV, 26 uA of
+       supply), because four 0.42/20 pull-ups from vdd outdraw half a bias
+       unit whose current falls with the poly sheet.
+     - fatal
+     - XM41 is two whole bias units, so the hold lets go 3.6 times clear of
+       its pull-ups at ff_cold (3.3 in the worst of 30 seeds). The drop-out
+       device XM62 is wider so that it still asserts the hold at 0.9 V. The
+       bias generator's own start-up sense, 1.6 times before, has six
+       pull-ups and a sense device three times xn1 (3.6 times). The op bench
+       prints every margin.
+     - ff_cold on the high poly sheet in every row; bench op; the planted
+       fault dropout_gate_on_nh on row function_tt
+     - function 0.34 mV at ff_cold (run A); hold margin 3.59 at ff_cold and 3.43 in the worst of 30 seeds there, start-up sense 3.61 and 3.45 (op, schematic); the fault is caught (run A, faults 6 of 6)
+   * - 39
+     - The supply current at tt passes 50 uA under mismatch (30 seeds,
+       extracted, 48.45 uA mean, 2.17 uA sigma, 55.0 uA at three sigma).
+     - serious
+     - the matching devices behind the common part grown (finding 54) and
+       M8's quiescent current lowered from 31.3 to 27.8 uA through the
+       class-AB reference, with the replacement current XM40 following it
+     - project rows supply_spread and supply_spread_heavy (bench supply_mc,
+       30 seeds at tt, mean plus three sigma at most 50 uA); range_glitch
+     - supply_spread 49.05 uA and supply_spread_heavy 48.89 uA (run A), no seed over 48.34 uA; 44.28 uA nominal at tt; range_glitch 7.23 mV (ss_hot)
+   * - 49
+     - The drawing's claims and taps: a 4.32 um gap in the bias n-tap ring,
+       38 of 356 gates over 5 um from a tap, the core guard ring on one via1
+       and one via2, inp 0.3 um beside out for 15.3 um, 45 of 68 via2 groups
+       a single cut, stale counts in the datasheet.
+     - serious
+     - tap columns and strips in the bias generator and stage 1, the guard
+       ring tied at both ends on 2 x 2 cuts, inp brought in at its stage-1
+       pad like inn and out moved away, at least two cuts in every via2 group,
+       and every count in the documents generated from the GDS by
+       ``doc/layout_counts.py``
+     - DRC, LVS and extraction of every drawn configuration;
+       ``doc/layout_counts.txt``
+     - run B: DRC, LVS and extraction clean on the core, the bias generator and the macro; 0 of 373 gates over 5 um from a tap (4.20 um nfet, 4.56 um pfet), 69 via2 groups and none single, out 2.65 um from inp on metal4, bias n-tap ring gaps at most 1.51 um (layout counts of commit 933c0c4)
+   * - 54
+     - 71% of the supply's spread is common to every current (ibias 1.14 uA,
+       the core diode XM0's threshold 1.03 uA, the rest 1.03 uA of sigma), so
+       growing the class-AB devices alone cannot close it.
+     - serious
+     - XM0 and the class-AB reference XM32 as stacks of two halves of 2 um
+       long fingers (four times the area at the units' own length, since a
+       4/4 device would feed 0.71 times the current into every 2/2 mirror),
+       the bias generator's lvt mirror at 12/12, the remainder mirror at 4 um
+       length; the start-up chain's overhead down from 0.29 to 0.19 uA
+     - the same rows; by threshold sensitivities at the operating point, the
+       sigma left is set by the bias mirror (0.71 uA), the replica fingers
+       (0.64 uA) and XM0 (0.48 uA)
+     - supply sigma at tt 1.43 uA in the light range against 2.17 uA before (run A, 30 seeds)
+   * - 56
+     - Each checkout ran another checkout's Python, through a path file that
+       ``make deps`` wrote into the interpreter's site-packages.
+     - serious
+     - every command script puts its own checkout's ``src`` first,
+       ``pytest.ini`` does the same for the tests, ``make deps`` writes
+       nothing outside the checkout, and a bench under signoff stops if its
+       package is not the checkout's that it was started in
+     - ``tests/test_checkout.py``: a bench run in a copy whose offset
+       measurement adds 500 mV prints the copy's figure
+     - passed in CI (three tests of ``tests/test_checkout.py``)

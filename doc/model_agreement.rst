@@ -14,200 +14,200 @@
    * - light
      - tt
      - 80 pF
-     - 304.6 kHz
-     - 303.2 kHz
-     - +0.48%
-     - 80.4 deg
-     - 80.1 deg
-   * - light
-     - tt
-     - 120 pF
-     - 303.6 kHz
-     - 302.3 kHz
-     - +0.44%
-     - 77.2 deg
-     - 76.9 deg
-   * - light
-     - tt
-     - 330 pF
-     - 286.9 kHz
-     - 286.0 kHz
-     - +0.33%
-     - 62.8 deg
-     - 62.4 deg
-   * - light
-     - ss_cold
-     - 80 pF
-     - 268.5 kHz
-     - 277.6 kHz
-     - -3.25%
-     - 80.1 deg
-     - 79.0 deg
-   * - light
-     - ss_cold
-     - 120 pF
-     - 267.8 kHz
-     - 276.7 kHz
-     - -3.21%
-     - 77.0 deg
-     - 75.5 deg
-   * - light
-     - ss_cold
-     - 330 pF
-     - 253.9 kHz
-     - 259.8 kHz
-     - -2.27%
-     - 62.7 deg
-     - 60.1 deg
-   * - light
-     - ss_hot
-     - 80 pF
-     - 224.0 kHz
-     - 228.0 kHz
-     - -1.75%
-     - 81.7 deg
-     - 81.0 deg
-   * - light
-     - ss_hot
-     - 120 pF
-     - 223.6 kHz
-     - 227.5 kHz
-     - -1.74%
-     - 79.2 deg
-     - 78.3 deg
-   * - light
-     - ss_hot
-     - 330 pF
-     - 215.5 kHz
-     - 218.3 kHz
-     - -1.29%
-     - 67.3 deg
-     - 65.6 deg
-   * - light
-     - ff_cold
-     - 80 pF
-     - 408.0 kHz
-     - 394.5 kHz
-     - +3.43%
-     - 79.1 deg
-     - 79.5 deg
-   * - light
-     - ff_cold
-     - 120 pF
-     - 405.9 kHz
-     - 393.0 kHz
-     - +3.27%
-     - 75.2 deg
-     - 75.9 deg
-   * - light
-     - ff_cold
-     - 330 pF
-     - 374.9 kHz
-     - 367.3 kHz
-     - +2.05%
-     - 58.6 deg
-     - 60.1 deg
-   * - light
-     - ff_hot
-     - 80 pF
-     - 333.4 kHz
-     - 321.1 kHz
-     - +3.85%
-     - 81.0 deg
-     - 81.3 deg
-   * - light
-     - ff_hot
-     - 120 pF
-     - 332.3 kHz
-     - 320.3 kHz
-     - +3.76%
-     - 78.0 deg
-     - 78.5 deg
-   * - light
-     - ff_hot
-     - 330 pF
-     - 315.1 kHz
-     - 306.1 kHz
-     - +2.95%
-     - 64.0 deg
-     - 65.3 deg
-   * - heavy
-     - tt
-     - 330 pF
-     - 145.3 kHz
-     - 144.3 kHz
-     - +0.69%
-     - 78.7 deg
-     - 78.4 deg
-   * - heavy
-     - tt
-     - 1 nF
-     - 140.1 kHz
-     - 139.3 kHz
-     - +0.60%
-     - 66.4 deg
-     - 66.0 deg
-   * - heavy
-     - ss_cold
-     - 330 pF
-     - 126.7 kHz
-     - 130.6 kHz
-     - -3.01%
-     - 78.6 deg
-     - 77.3 deg
-   * - heavy
-     - ss_cold
-     - 1 nF
-     - 122.6 kHz
-     - 125.7 kHz
-     - -2.43%
-     - 66.6 deg
-     - 64.3 deg
-   * - heavy
-     - ss_hot
-     - 330 pF
-     - 105.4 kHz
-     - 107.1 kHz
-     - -1.57%
+     - 306.4 kHz
+     - 305.1 kHz
+     - +0.42%
      - 80.3 deg
-     - 79.5 deg
-   * - heavy
+     - 79.9 deg
+   * - light
+     - tt
+     - 120 pF
+     - 305.8 kHz
+     - 304.7 kHz
+     - +0.37%
+     - 77.0 deg
+     - 76.7 deg
+   * - light
+     - tt
+     - 330 pF
+     - 289.9 kHz
+     - 289.1 kHz
+     - +0.28%
+     - 62.1 deg
+     - 61.6 deg
+   * - light
+     - ss_cold
+     - 80 pF
+     - 269.7 kHz
+     - 279.1 kHz
+     - -3.36%
+     - 79.9 deg
+     - 78.7 deg
+   * - light
+     - ss_cold
+     - 120 pF
+     - 269.2 kHz
+     - 278.5 kHz
+     - -3.35%
+     - 76.7 deg
+     - 75.2 deg
+   * - light
+     - ss_cold
+     - 330 pF
+     - 255.8 kHz
+     - 262.2 kHz
+     - -2.42%
+     - 62.0 deg
+     - 59.2 deg
+   * - light
      - ss_hot
-     - 1 nF
-     - 103.0 kHz
-     - 104.3 kHz
-     - -1.26%
-     - 70.2 deg
-     - 68.7 deg
-   * - heavy
+     - 80 pF
+     - 224.7 kHz
+     - 228.9 kHz
+     - -1.82%
+     - 81.6 deg
+     - 80.8 deg
+   * - light
+     - ss_hot
+     - 120 pF
+     - 224.4 kHz
+     - 228.6 kHz
+     - -1.83%
+     - 79.0 deg
+     - 78.1 deg
+   * - light
+     - ss_hot
+     - 330 pF
+     - 216.8 kHz
+     - 219.9 kHz
+     - -1.40%
+     - 66.8 deg
+     - 65.0 deg
+   * - light
+     - ff_cold
+     - 80 pF
+     - 299.5 kHz
+     - 288.4 kHz
+     - +3.86%
+     - 79.6 deg
+     - 80.1 deg
+   * - light
+     - ff_cold
+     - 120 pF
+     - 298.5 kHz
+     - 287.8 kHz
+     - +3.72%
+     - 75.9 deg
+     - 76.7 deg
+   * - light
      - ff_cold
      - 330 pF
-     - 197.2 kHz
-     - 190.2 kHz
-     - +3.67%
-     - 76.9 deg
-     - 77.4 deg
-   * - heavy
-     - ff_cold
-     - 1 nF
-     - 186.8 kHz
-     - 181.9 kHz
-     - +2.73%
-     - 62.2 deg
-     - 63.6 deg
-   * - heavy
+     - 278.3 kHz
+     - 271.6 kHz
+     - +2.47%
+     - 59.5 deg
+     - 61.3 deg
+   * - light
+     - ff_hot
+     - 80 pF
+     - 336.0 kHz
+     - 323.6 kHz
+     - +3.83%
+     - 81.0 deg
+     - 81.2 deg
+   * - light
+     - ff_hot
+     - 120 pF
+     - 335.4 kHz
+     - 323.2 kHz
+     - +3.75%
+     - 77.9 deg
+     - 78.4 deg
+   * - light
      - ff_hot
      - 330 pF
-     - 161.2 kHz
-     - 155.0 kHz
-     - +3.95%
-     - 77.7 deg
-     - 78.2 deg
-   * - heavy
-     - ff_hot
-     - 1 nF
-     - 152.3 kHz
-     - 147.7 kHz
-     - +3.15%
+     - 319.2 kHz
+     - 310.0 kHz
+     - +2.96%
      - 63.5 deg
      - 64.8 deg
+   * - heavy
+     - tt
+     - 330 pF
+     - 146.0 kHz
+     - 145.0 kHz
+     - +0.67%
+     - 78.6 deg
+     - 78.2 deg
+   * - heavy
+     - tt
+     - 1 nF
+     - 141.0 kHz
+     - 140.2 kHz
+     - +0.57%
+     - 65.9 deg
+     - 65.6 deg
+   * - heavy
+     - ss_cold
+     - 330 pF
+     - 127.1 kHz
+     - 131.1 kHz
+     - -3.07%
+     - 78.4 deg
+     - 77.1 deg
+   * - heavy
+     - ss_cold
+     - 1 nF
+     - 123.1 kHz
+     - 126.3 kHz
+     - -2.50%
+     - 66.1 deg
+     - 63.7 deg
+   * - heavy
+     - ss_hot
+     - 330 pF
+     - 105.7 kHz
+     - 107.4 kHz
+     - -1.61%
+     - 80.2 deg
+     - 79.3 deg
+   * - heavy
+     - ss_hot
+     - 1 nF
+     - 103.3 kHz
+     - 104.7 kHz
+     - -1.32%
+     - 69.9 deg
+     - 68.4 deg
+   * - heavy
+     - ff_cold
+     - 330 pF
+     - 144.7 kHz
+     - 139.1 kHz
+     - +4.02%
+     - 77.6 deg
+     - 78.1 deg
+   * - heavy
+     - ff_cold
+     - 1 nF
+     - 137.9 kHz
+     - 133.8 kHz
+     - +3.09%
+     - 63.2 deg
+     - 64.8 deg
+   * - heavy
+     - ff_hot
+     - 330 pF
+     - 162.0 kHz
+     - 155.9 kHz
+     - +3.94%
+     - 77.5 deg
+     - 78.0 deg
+   * - heavy
+     - ff_hot
+     - 1 nF
+     - 153.0 kHz
+     - 148.4 kHz
+     - +3.12%
+     - 62.9 deg
+     - 64.2 deg
