@@ -672,3 +672,20 @@ Drawing the grown matching devices
   1.90 um between contacts. The strip runs between xs8 and xs4, where the join
   is at the other end, and the ring's largest gap is 1.51 um again (the xs6
   and xs7 stubs).
+
+The model outside the heavy range's span
+----------------------------------------
+
+After the parameter files were regenerated for the circuit with M8 at
+27.8 uA, `make records` wrote 20 failed records where it wrote none before.
+Each is the heavy range at 80 pF, outside that range's own span (330 pF to
+1 nF), at every corner and step size, and each reads that the model's step
+never settles inside its band. On the extraction the transistors in the same
+wrong range settle in 5.4 us (tt) and 6.9 us (ss_cold) after ringing (bench
+step_heavy at 80 pF), with a local loop of 7.7 deg at tt, 7.6 deg at ss_cold
+and 21.3 deg at ff_hot (bench local_heavy at 80 pF). With gm8 about 11% lower
+the model's local loop in that case sits on the other side of its stability
+edge. No fix was made, because the case lies outside the range that the chip
+selects for 80 pF and the model matches the transistors within 4.0% at every
+load of both ranges' own spans (doc/model_agreement.rst). The records stay in
+doc/model_records.txt as failed.

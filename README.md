@@ -301,11 +301,12 @@ heavy_model_ugb) run the transistors' loop and step and the model under
 Verilator at the same corner, at 80, 100, 120 and 330 pF in the light range and
 330 pF and 1 nF in the heavy range. model_heavy gives no figure unless the
 model's heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
-At tt the model crosses at 304.2 kHz against the transistors'
-302.9 kHz at 100 pF in the light range (0.46%) and at 140.1 against
-139.3 kHz at 1 nF in the heavy range (0.60%). Over every corner and load of
-both ranges it is within 4.0% in unity-gain bandwidth and 2.6 deg in phase
-margin (run C).
+At tt the model crosses at 306.2 kHz against the transistors'
+305.0 kHz at 100 pF in the light range (0.39%) and at 141.0 against
+140.2 kHz at 1 nF in the heavy range (0.56%). Over every corner and load of
+both ranges it is within 4.0% in unity-gain bandwidth and 2.8 deg in phase
+margin (run C of doc/datasheet.rst, `make model-params` on the circuit of
+commit 5a00f2b).
 `make model-params` runs both benches at every corner, writes
 `model/params/CORNER_RANGE.txt` and the agreement table
 `doc/model_agreement.rst` (run C). The model's tests are in
@@ -451,26 +452,16 @@ capacitor on the net summed, coupling included):
 | vr (bias) | 29.7 fF | 19.1 fF to vss, 7.0 fF to vn |
 
 Run B, `signoff run` on the three configurations of kind analog at commit
-b89ab78, passes drc (Magic and KLayout), lvs and pex on the core, the bias
-generator and the macro, and the macro's LEF. The rows of each block alone
-read core_phase_margin 75.5 deg (ss_cold, 120 pF), bias_startup 11.6 us
-(ss_hot) and top_function 0.594 mV (ff_hot), and the three planted faults of
-those configurations are caught. In the bias generator the lvt pull-ups
-source 160 to 500 nA over the corners. Once the loop runs, xs5 at twice xn1's
-width sinks about 1 uA, twice the pull-ups' current at ff_cold, so vst settles
-at 17.8 mV or less in all 150 extracted runs against the bench's 0.25 V off
-threshold. With xs5 as a plain copy of xn1 the pull-ups came within about 10%
-of it at ff_cold, and mismatch held vst at 323 mV in one run (ff_cold,
-sample 16).
-
-On the drawing of commit 933c0c4, which carries the devices grown for the
-supply spread, `signoff run` of the same three configurations passes DRC
-(Magic and KLayout), LVS and extraction on the core, the bias generator and
-the macro, the macro's LEF and the planted faults of the core and the bias
-generator, and each configuration ends SIGNOFF PASS. Its rows read
-bias_startup 16.4 us (ss_hot, sample 12, against 15.7 us on the schematic),
-core_phase_margin 75.2 deg (ss_cold, 120 pF) and top_function 0.586 mV
-(ff_hot).
+5a00f2b, passes DRC (Magic and KLayout), LVS and extraction on the core, the
+bias generator and the macro, and the macro's LEF, and each configuration ends
+SIGNOFF PASS. The rows of each block alone read core_phase_margin 75.2 deg
+(ss_cold, 120 pF), bias_startup 16.4 us (ss_hot, sample 12) and top_function
+0.586 mV (ff_hot), and the three planted faults of those configurations are
+caught. In the bias generator the six lvt pull-ups source 100 to 330 nA over
+the corners. Once the loop runs, xs5 at three times xn1's width sinks 3.6 times
+the pull-ups' current at ff_cold with vst at the bench's 0.25 V off threshold
+(3.5 in the worst of 30 seeds, op on the schematic), and vst settles at
+9.1 mV or less in all 150 extracted runs of bias_startup.
 
 ## Commands
 
@@ -505,12 +496,12 @@ currents of the op bench (run D) for the blocks.
 
 | Block | Schematic | Layout | Current at tt |
 |---|---|---|---|
-| adfbamp | cells/adfbamp.spice | layout/adfbamp.tcl | 48.1 uA (light), 48.0 uA (heavy) |
+| adfbamp | cells/adfbamp.spice | layout/adfbamp.tcl | 44.3 uA (light), 44.1 uA (heavy) |
 | adfbamp_bias | cells/adfbamp_bias.spice | layout/adfbamp_bias.tcl | about 2.4 uA including the 1 uA delivered |
 | adfbamp_core | cells/adfbamp_core.spice | layout/adfbamp_core.tcl, with the bias diode in layout/adfbamp_diode.tcl | 1 uA bias diode |
 | adfbamp_stage1 | cells/adfbamp_stage1.spice | layout/adfbamp_stage1.tcl | 0.23 uA (light), 0.11 uA (heavy) |
 | adfbamp_stage2 | cells/adfbamp_stage2.spice | layout/adfbamp_stage2.tcl | about 2.8 uA with the clamps and the hold |
-| adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 31.3 uA in M8 and its sink, about 2.8 uA in the class-AB control |
+| adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 27.8 uA in M8 and its sink, about 2.4 uA in the class-AB control |
 | adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | about 8.5 uA |
 | adfbamp_range | cells/adfbamp_range.spice | layout/adfbamp_range.tcl | about 0.2 uA |
 
