@@ -684,9 +684,9 @@ never settles inside its band. On the extraction the transistors in the same
 wrong range settle in 5.4 us (tt) and 6.9 us (ss_cold) after ringing (bench
 step_heavy at 80 pF), with a local loop of 7.7 deg at tt, 7.6 deg at ss_cold
 and 21.3 deg at ff_hot (bench local_heavy at 80 pF). The model's own
-local loop in that case was not measured, so its cause is not shown. M8's
-lower current, which moved the transistors' margin there from 8.4 to 7.7 deg
-at tt, is the one change to that loop. No fix was made, because the case lies outside the range that the chip
+local loop in that case was not measured, so its cause is not shown. The
+changes for the supply spread moved the transistors' margin there from 8.4 to
+7.7 deg at tt. No fix was made, because the case lies outside the range that the chip
 selects for 80 pF and the model matches the transistors within 4.0% at every
 load of both ranges' own spans (doc/model_agreement.rst). The records stay in
 doc/model_records.txt as failed.
