@@ -185,26 +185,26 @@ heavy_model_ugb, whose benches build the model from each stage's schematic on
 purpose.
 
 The distortion and the offset at each input level are judged by no row. They
-come from `make figures` (run G of doc/datasheet.rst, on run A's circuit and
-drawing). With inp a 1 kHz sine of 0.9 +- 0.1 V through 10 kOhm at tt, and
-harmonics 2 to 7 counted:
+come from `make figures` (run G of doc/datasheet.rst, on the circuit and drawing
+of commit 5a00f2b). With inp a 1 kHz sine of 0.9 +- 0.1 V through 10 kOhm at
+tt, and harmonics 2 to 7 counted:
 
 | Range | Load | THD | H2 | H3 | Fundamental at out |
 |---|---|---|---|---|---|
-| Light | 100 pF | -65.9 dB | -66.6 dBc | -74.3 dBc | 100.1 mV |
+| Light | 100 pF | -65.9 dB | -66.6 dBc | -74.4 dBc | 100.1 mV |
 | Heavy | 1 nF | -67.2 dB | -67.9 dBc | -75.6 dBc | 100.1 mV |
 
 The second harmonic follows the bend of the offset below 0.9 V (0.2 mV from 0.9
 to 0.8 V at tt), which the design review traces to the leak of stage 1's
 release devices at 0.8 V. Offset as mean and 3 sigma of 30 fixed seeds, at
-tt and at the corner where each range's offset row is worst in run A:
+tt and at ff_hot, where both ranges' offset rows are worst in run A:
 
 | Range | Corner | 0.8 V | 0.9 V | 1.0 V |
 |---|---|---|---|---|
-| Light, 100 pF | tt | -0.89 +- 4.86 mV | -0.69 +- 4.80 mV | -0.68 +- 4.78 mV |
-| Light, 100 pF | ff_hot | -1.17 +- 5.10 mV | -0.95 +- 5.04 mV | -0.93 +- 5.01 mV |
-| Heavy, 1 nF | tt | -0.33 +- 4.93 mV | -0.15 +- 4.88 mV | -0.15 +- 4.85 mV |
-| Heavy, 1 nF | ff_cold | -0.55 +- 5.60 mV | -0.43 +- 5.53 mV | -0.43 +- 5.49 mV |
+| Light, 100 pF | tt | -0.23 +- 4.45 mV | -0.03 +- 4.40 mV | -0.03 +- 4.37 mV |
+| Light, 100 pF | ff_hot | -0.48 +- 4.68 mV | -0.26 +- 4.63 mV | -0.25 +- 4.60 mV |
+| Heavy, 1 nF | tt | +0.34 +- 4.54 mV | +0.50 +- 4.49 mV | +0.51 +- 4.47 mV |
+| Heavy, 1 nF | ff_hot | +1.06 +- 4.82 mV | +1.22 +- 4.77 mV | +1.22 +- 4.74 mV |
 
 ## First commands
 
