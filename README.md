@@ -477,6 +477,7 @@ the pull-ups' current at ff_cold with vst at the bench's 0.25 V off threshold
 | `make records` | the records too long for CI, through the model from `model/params/`: settling and slew of steps in both ranges at 80 pF, 330 pF and 1 nF, the range change, and 1 ms of the reference, into `doc/model_records.txt` |
 | `make plots` | the runs behind the datasheet's plots, then `doc/plots.py`, which draws them into `doc/` |
 | `make figures` | the datasheet's tables outside the rows: the thd bench at tt in both ranges, and the offset benches at 0.8, 0.9 and 1.0 V with 30 seeds at tt and each range's worst corner, into `build/figures/`, printing each run's values |
+| `python3 doc/results.py --run "run A, ... at commit X"` | after `signoff run signoff/adfbamp.toml`, writes the results tables of this README and of the datasheet from the run's `build/signoff/adfbamp/spec/table.md`, and fails on a row without a figure or a row that the configuration does not hold |
 
 `.ci/run` calls `make test`.
 
