@@ -5,24 +5,68 @@ adfbamp is a three-stage unity-gain buffer for SKY130 that holds the
 mid-supply reference and electrode bias of a wearable biopotential chip. It
 drives 80 to 330 pF in its light range and 330 pF to 1 nF in its heavy range,
 selected by the static input heavy, from a 1.62 to 1.98 V supply between 0 and
-85 C, and draws 48.1 uA at tt with its bias generator (87 uW at 1.8 V) in
-either range. One nfet_01v8 MOSCAP of 0.85 pF, in series with a differential
-feedback block, compensates all three stages. The circuit is the reversed
-nested Miller variant of Multi-stage CMOS amplifier frequency compensation
-using a single MOSCAP (Section 2), carried from 0.18 um CMOS at 545 uW to
-SKY130 at a sixth of that power, with a class-AB output stage. Every block is
-built from the PDK's devices, there is no trim, and the whole buffer is drawn
-in Magic as one macro.
+85 C. With its bias generator it draws 44.28 uA at tt in the light range and
+44.14 uA in the heavy range (80 uW at 1.8 V). One nfet_01v8 MOSCAP of 0.85 pF,
+in series with a differential feedback block, compensates all three stages.
+The circuit is the reversed nested Miller variant of Multi-stage CMOS amplifier
+frequency compensation using a single MOSCAP (Section 2), carried from 0.18 um
+CMOS at 545 uW to SKY130 at under a sixth of that power, with a class-AB
+output stage. Every block is built from the PDK's devices, there is no trim,
+and the whole buffer is drawn in Magic as one macro.
 
 Results
 -------
 
-Each figure is the worst over the five corners (tt at 1.8 V and 27 C; ss and ff
-at 1.62 and 1.98 V, each at 0 and 85 C) and, where the row names them, over
-the loads and 30 fixed mismatch seeds. Every figure is from the C-only
-extraction of the drawn core and bias generator, in run A below, except
-model_ugb, which sets the real-number model against that extraction. The rows
-marked "project" are the project's own.
+Each figure is the worst over the five corners below and, where the row names
+them, over the loads and 30 fixed mismatch seeds. Every figure is from the
+C-only extraction of the drawn core and bias generator, in run A below, except
+model_ugb and heavy_model_ugb, whose benches build the real-number model from
+each stage's schematic and set it against that extraction. The rows under
+"Rows of the project" are the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FETs
+     - Poly sheet and capacitors
+     - vdd
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.8 V
+     - 27 C
+   * - ss_cold
+     - ss
+     - high
+     - 1.62 V
+     - 0 C
+   * - ss_hot
+     - ss
+     - high
+     - 1.62 V
+     - 85 C
+   * - ff_cold
+     - ff
+     - high
+     - 1.98 V
+     - 0 C
+   * - ff_hot
+     - ff
+     - low
+     - 1.98 V
+     - 85 C
+
+ff_cold pairs the fast FETs with the high poly sheet. On silicon the poly sheet
+does not follow the FETs, and this pairing makes a current that a FET draws
+from vdd largest against the bias current, which follows n UT ln(K)/R. The
+stage-2 hold and the bias generator's start-up sense, which must tell the
+running bias from its absence, have their least margin there (table in
+"Outside the input range"), and the earlier circuit's stage-2 hold stayed
+asserted at this corner, with out at 0 V (doc/failures.rst, "Hold and start-up
+sense with fast FETs and high poly"). ff_hot keeps the highest currents and
+leakage.
 
 .. results: written by doc/results.py, do not edit by hand
 
@@ -415,15 +459,28 @@ Rows of the project, both ranges:
 .. end of results
 
 The settling rows are judged at 100 pF, 330 pF and 1 nF. At 120 pF, as an extra
-figure, a 200 mV step settles in 3.56 us at worst (ss_hot, run A). The
-recovery from a hold in the heavy range is missed at ff_hot, where the heavy
-range's systematic offset on the extraction is 1.13 mV against the 0.9 mV band
-about inp, and into 1 nF, where the swing back from a hold is slew-limited (up
-to 24.8 us). It stands in signoff/pending, and its attempts are in
-doc/failures.rst.
+figure, a 200 mV step settles in 3.53 us at worst (ss_hot, step bench of run
+A). No row judges the overshoot of the steps. With 1 us edges into 80 to
+120 pF a 200 mV step overshoots by 12.2 to 20.7 mV rising and 13.1 to 25.3 mV
+falling, both worst at ss_cold into 120 pF, and the falling step into 330 pF
+overshoots by 76 to 91 mV in the light range and 53 to 79 mV in the heavy range
+(step benches of run A).
+
+The one row missed, hold_recovery_heavy, stands in signoff/pending. In the
+heavy range the recovery from a hold is within 20 us at 330 pF at every corner
+but ff_hot (at most 12.1 us, ff_cold). At ff_hot the heavy range's systematic
+offset on the extraction is 1.13 mV at 0.9 V (bench function_heavy), outside
+the 0.9 mV band about inp, so every recovery there reads 999 us. Into 1 nF the
+swing back from a hold at 0 or 0.5 V, or at 1.5 V and above, is slew-limited.
+At the other corners it takes 18.0 to 26.0 us, past 20 us in every case but
+the hold at 1.5 V at tt, and from vdd at ff_cold out is still outside the band
+when the run ends. From a hold at 0.7 V out recovers into 1 nF in 6.1 to
+7.7 us at those corners. The attempts are in doc/failures.rst ("Slew into 1 nF
+after a hold").
 
 Supply current with the bias generator, from the function benches of run A at
-0.9 V of input (light range into 100 pF, heavy range into 1 nF). The
+0.9 V of input (light range into 100 pF, heavy range into 1 nF), and under
+mismatch at tt from the 30 seeds of bench supply_mc in the same run. The
 specification holds it at tt only.
 
 .. list-table::
@@ -433,20 +490,31 @@ specification holds it at tt only.
      - Light range
      - Heavy range
    * - tt
-     - 48.1 uA
-     - 48.0 uA
+     - 44.28 uA
+     - 44.14 uA
    * - ss_cold
-     - 37.2 uA
-     - 37.2 uA
+     - 34.25 uA
+     - 34.24 uA
    * - ss_hot
-     - 46.8 uA
-     - 46.7 uA
+     - 43.22 uA
+     - 43.14 uA
    * - ff_cold
-     - 54.8 uA
-     - 54.5 uA
+     - 37.78 uA
+     - 37.60 uA
    * - ff_hot
-     - 67.1 uA
-     - 67.1 uA
+     - 61.88 uA
+     - 61.86 uA
+   * - tt, 30 seeds: mean, sigma, mean plus 3 sigma
+     - 44.76, 1.43, 49.05 uA
+     - 44.61, 1.43, 48.89 uA
+
+No seed passes 50 uA (48.34 uA at most in the light range and 47.92 uA in the
+heavy range). Mean plus 3 sigma is held by rows supply_spread and
+supply_spread_heavy and leaves 0.95 uA to the limit in the light range. The
+spread left is set mostly by devices that every current shares: the bias
+generator's lvt mirror, the two 1/1 replica fingers of M8, which must stay
+whole fingers of it, and the core's bias diode (doc/failures.rst, "Supply
+current under mismatch").
 
 Harmonic distortion at tt, inp a 1 kHz sine of 0.9 +- 0.1 V through 10 kOhm
 (bench thd, run G). Harmonics 2 to 7 are fitted over the second and third
@@ -466,7 +534,7 @@ same fit reads -143 dB on inp itself.
      - 100 pF
      - -65.9 dB
      - -66.6 dBc
-     - -74.3 dBc
+     - -74.4 dBc
      - 100.1 mV
    * - Heavy
      - 1 nF
@@ -475,16 +543,18 @@ same fit reads -143 dB on inp itself.
      - -75.6 dBc
      - 100.1 mV
 
-The second harmonic sets the THD in both ranges, and it follows the bend of the
+The second harmonic sets the THD in both ranges. It follows the bend of the
 offset at the bottom of the input range, which the design review traces to the
-leak of stage 1's release devices at 0.8 V. At tt the mean offset moves by 0.20 mV (light) and 0.17 mV (heavy)
-from 0.9 to 0.8 V but by under 0.01 mV from 0.9 to 1.0 V (table below), and
-that bend alone gives H2 at about -66 and -68 dBc on this swing.
+leak of stage 1's release devices at 0.8 V. At tt the mean offset moves by
+0.19 mV (light) and 0.16 mV (heavy) from 0.9 to 0.8 V but by under
+0.01 mV from 0.9 to 1.0 V (table below). A parabola through the three mean
+offsets at tt gives H2 of -66.6 dBc (light) and -67.9 dBc (heavy) on this
+swing, so that bend accounts for the second harmonic.
 
 Input offset at each input level, as the mean and 3 sigma about it of 30 fixed
-mismatch seeds (benches offset and offset_heavy, run G). The light range runs
-into 100 pF and the heavy range into 1 nF. Besides tt, each range runs at the
-corner where its offset row is worst in run A (ff_hot light, ff_cold heavy).
+mismatch seeds at the operating point (benches offset and offset_heavy, run G).
+The light range runs into 100 pF and the heavy range into 1 nF. Besides tt,
+both ranges run at ff_hot, where each range's offset row is worst in run A.
 
 .. list-table::
    :header-rows: 1
@@ -496,62 +566,62 @@ corner where its offset row is worst in run A (ff_hot light, ff_cold heavy).
      - 1.0 V
    * - Light, 100 pF
      - tt
-     - -0.89 +- 4.86 mV
-     - -0.69 +- 4.80 mV
-     - -0.68 +- 4.78 mV
+     - -0.23 +- 4.45 mV
+     - -0.03 +- 4.40 mV
+     - -0.03 +- 4.37 mV
    * - Light, 100 pF
      - ff_hot
-     - -1.17 +- 5.10 mV
-     - -0.95 +- 5.04 mV
-     - -0.93 +- 5.01 mV
+     - -0.48 +- 4.68 mV
+     - -0.26 +- 4.63 mV
+     - -0.25 +- 4.60 mV
    * - Heavy, 1 nF
      - tt
-     - -0.33 +- 4.93 mV
-     - -0.15 +- 4.88 mV
-     - -0.15 +- 4.85 mV
+     - 0.34 +- 4.54 mV
+     - 0.50 +- 4.49 mV
+     - 0.51 +- 4.47 mV
    * - Heavy, 1 nF
-     - ff_cold
-     - -0.55 +- 5.60 mV
-     - -0.43 +- 5.53 mV
-     - -0.43 +- 5.49 mV
+     - ff_hot
+     - 1.06 +- 4.82 mV
+     - 1.22 +- 4.77 mV
+     - 1.22 +- 4.74 mV
 
-The worst of mean and 3 sigma is 6.27 mV in the light range (ff_hot, 0.8 V,
-the figure of row offset) and 6.16 mV in the heavy range (ff_cold, 0.8 V),
-against 5.97 mV at 0.9 V, where row heavy_offset holds it.
+The worst of mean and 3 sigma is 5.16 mV in the light range (ff_hot, 0.8 V,
+the figure of row offset) and 5.99 mV in the heavy range (ff_hot, 0.9 V, the
+figure of row heavy_offset), where 0.8 V and 1.0 V read 5.88 and 5.96 mV.
 
 The runs:
 
-- Run A: ``signoff run signoff/adfbamp.toml`` at commit b89ab78, whole. Its
+- Run A: ``signoff run signoff/adfbamp.toml`` at commit 5a00f2b, whole. Its
   spec check ran every row above on the extractions of the drawn core and
-  bias generator, with the top level from ``cells/adfbamp.spice``, and its
-  fault check caught all five planted faults of that configuration. The
-  start-up row runs the bias generator alone into the core's bias diode, the
-  offset rows read the operating point, and the held-input and brown-out rows
-  start from it. At tt the offset benches with the starting guesses of
-  benches/nodeset.spice read within 1.6 uV of the same benches at commit
-  1f19130 without them, on all 120 runs of both ranges.
+  bias generator, with the top level from ``cells/adfbamp.spice``, and passed
+  55 of 56 rows (hold_recovery_heavy open, in signoff/pending). Its fault
+  check caught all six planted faults of that configuration, and the run
+  ended SIGNOFF OPEN after 16.8 min. The start-up row runs the bias generator
+  alone into the core's bias diode, the offset rows read the operating point,
+  and the held-input and brown-out rows start from it. The starting guesses of
+  benches/nodeset.spice were compared at commit 1f19130 only, where the
+  offset benches at tt read within 1.6 uV of the same benches without them on
+  all 120 runs of both ranges. That comparison was not repeated on this
+  circuit.
 - Run B: ``signoff run`` on signoff/adfbamp_core.toml, adfbamp_bias.toml and
-  adfbamp_top.toml at the same commit: DRC (Magic and KLayout), LVS,
+  adfbamp_top.toml at commit 5a00f2b: DRC (Magic and KLayout), LVS,
   extraction and the row of each drawn block alone, the macro's LEF and the
-  three planted faults of those configurations.
-- Run C: ``make model-params`` at commit 3990b67, the model benches of both
-  ranges at every corner, with their runs in build/model (light and heavy).
-- Run D: ``make plots`` at commit 6d050dc, the runs behind the plots below and
-  the operating points.
-- Run E: ``make records`` at commit 3990b67, the long records through the
-  model.
-- Run F: ``make plots`` again at commit 6c447f5, for the plots of both load
-  ranges (loop_ranges.png, step_ranges.png and range.png), with its runs in
-  build/plots, one folder a bench. It redrew the plots of run D unchanged.
-- Run G: ``make figures`` at commit 6c447f5, the distortion at tt in both
-  ranges and the offset at 0.8, 0.9 and 1.0 V, with its runs in build/figures
-  (thd_light, thd_heavy, offset and offset_heavy). Its offsets came from the
-  end of a power-up transient. The operating point read the same within 2 uV
-  on the ten seeds compared (light at 0.8 V and heavy at 0.9 V, at tt, ss_cold
-  and ff_hot).
-
-Runs C to G were made on the circuit and drawing of run A; the cells and
-layout scripts did not change between commit c42a580 and those runs.
+  three planted faults of those configurations. Each ended SIGNOFF PASS, with
+  core_phase_margin 75.18 deg (ss_cold, 120 pF), bias_startup 16.41 us
+  (ss_hot, sample 12) and top_function 0.586 mV (ff_hot).
+- Run C: ``make model-params`` on the circuit and drawing of commit 5a00f2b,
+  the model benches of both ranges at every corner, with their runs in
+  build/model (light and heavy).
+- Run D: ``make plots`` on the circuit and drawing of commit 5a00f2b, the runs
+  behind the plots of both load ranges below and the operating points, with
+  its runs in build/plots, one folder a bench.
+- Run E: ``make records`` on the circuit of commit 5a00f2b, the long records
+  through the model with the parameter files of run C. It ended with an
+  error, because 20 records failed (Real-number model, below).
+- Run G: ``make figures`` on the circuit and drawing of commit 5a00f2b, the
+  distortion at tt in both ranges and the offset at 0.8, 0.9 and 1.0 V at tt
+  and ff_hot, with its runs in build/figures (thd_light, thd_heavy, offset and
+  offset_heavy).
 
 Application
 -----------
@@ -586,14 +656,17 @@ are in the README (Integration).
    * - heavy
      - input
      - static CMOS level: vdd selects the heavy range, vss or open the light
-       range; an open pin is held at vss by a pull-down of about 60 nA once
-       the bias runs
+       range. Once the bias runs, an open pin is held at vss by a pull-down
+       of 53 nA (ss_cold) to 115 nA (ff_hot) with the pin at 0.6 V (op, run D)
 
 The bias generator is a beta multiplier (K = 4, weak inversion, res_high_po)
-with an lvt pfet mirror and a bounded start-up branch. It delivers 1.0 uA at
-tt into one NMOS diode in the core, which sets every tail and sink. The
-current splits as follows at tt (48.1 uA in all, run A; the block figures
-are estimates from the device currents of the op bench, run D).
+with an lvt pfet mirror and a bounded start-up branch. It delivers 1.01 uA at
+tt (0.80 to 1.37 uA over the corners) into one NMOS diode in the core, which
+sets every tail and sink. The table gives the currents at tt that the runs
+print: the supply from run A and the block currents from the op bench of run
+D, on the schematic in the light range. No bench prints the shares of the
+other blocks, and the estimates that were made from the device currents of the
+earlier circuit were not redone, so they are left out.
 
 .. list-table::
    :header-rows: 1
@@ -601,28 +674,33 @@ are estimates from the device currents of the op bench, run D).
    * - Block
      - Current at tt
      - Role of its current
-   * - Bias generator
-     - about 2.4 uA, the 1 uA delivered included
+   * - Whole buffer
+     - 44.28 uA light, 44.14 uA heavy (run A, function benches)
+     - the supply, bias generator included
+   * - Bias generator, into the core's bias diode
+     - 1.01 uA
      - sets every other current, so they follow n UT ln(K)/R
    * - Stage 1, NMOS pair into an lvt mirror
-     - 0.23 uA light, 0.11 uA heavy
+     - 0.233 uA in the tail, 0.107 uA of it in the fixed segment that the
+       heavy range keeps
      - gm1, which with the block's gain sets the crossing; the heavy range
        opens the tail segment
    * - Stage 2, lvt common source, clamps and hold
-     - about 2.8 uA
+     - not printed
      - places the local loop's crossing below the vf pole; the anti-windup
        and rising clamps and the start-up hold act only outside normal
        operation
    * - Stage 3, M8 and the class-AB sink
-     - 31.3 uA in M8, about 2.8 uA in the control
+     - not printed
      - the sink lets go as M8 pushes and reaches 1.6 times its quiescent
        current as M8 lets go
    * - Feedback block
-     - about 8.5 uA
+     - 1.10 uA in the reference diode, 0.276 uA in each replica finger,
+       0.275 uA of replacement current
      - its tail, two replica fingers, the replacement current and the mirror
        into the load resistor, for a fast vf node
    * - Range block
-     - about 0.2 uA
+     - not printed
      - pull-down, mid level and ramp of the range change
 
 Operating points (run D, ``op`` on the schematic, inp at 0.9 V, light range):
@@ -639,96 +717,118 @@ Operating points (run D, ``op`` on the schematic, inp at 0.9 V, light range):
      - Replica ratio x
    * - tt
      - 1451 mV
-     - 111 mV
-     - 1340 mV
-     - 554 mV
+     - 118 mV
+     - 1333 mV
+     - 556 mV
      - 847 fF
-     - 0.38
+     - 0.33
    * - ss_cold
-     - 1143 mV
-     - 95 mV
-     - 1048 mV
-     - 592 mV
+     - 1144 mV
+     - 98 mV
+     - 1045 mV
+     - 593 mV
      - 833 fF
-     - 0.37
+     - 0.34
    * - ss_hot
      - 1300 mV
-     - 130 mV
-     - 1170 mV
-     - 515 mV
-     - 833 fF
-     - 0.36
+     - 134 mV
+     - 1166 mV
+     - 516 mV
+     - 832 fF
+     - 0.32
    * - ff_cold
-     - 1656 mV
-     - 105 mV
-     - 1551 mV
-     - 565 mV
+     - 1670 mV
+     - 114 mV
+     - 1556 mV
+     - 568 mV
      - 857 fF
-     - 0.39
+     - 0.35
    * - ff_hot
-     - 1811 mV
-     - 142 mV
-     - 1669 mV
-     - 488 mV
-     - 854 fF
-     - 0.37
+     - 1810 mV
+     - 154 mV
+     - 1656 mV
+     - 491 mV
+     - 853 fF
+     - 0.32
 
 Class-AB output and the load range
 ----------------------------------
 
 The output device M8 is 100 fingers of 1/1. Two more such fingers, gate on v2,
-take their current from a 1.34 uA vbn reference, and the remainder is mirrored
-1:30 into the controlled sink, which sits beside a fixed floor of 16 vbn units
-(8.3 uA at tt). The sink therefore falls as M8 pushes and rises as M8 lets go,
-with about 0.6 of M8's gm (r = 0.6), and its quiescent current is a ratio of
-vbn units, (floor + 30 Iref) / 1.6, so that M8 carries 31.3 uA at tt and 30.7
-to 31.5 times ibias at every corner. With M8 off the sink reaches 1.6 times
-its quiescent current, which is what sets the falling slew. The floor keeps
-the sink alive while the bias starts, when v2 would otherwise be low and the
-control's replica would take its whole reference.
+take their current from a vbn reference drawn for 1.17 uA, a stack of eight
+2.3/2 fingers that carries 1.17 times the bias diode's current by its width.
+The remainder is mirrored 1:30 into the controlled sink, which sits beside a
+fixed floor of 16 vbn units. The sink therefore falls as M8 pushes and rises as
+M8 lets go, with about 0.6 of M8's gm (r = 0.6), and its quiescent current is a
+ratio of vbn units at every corner, (floor + 30 Iref) / 1.6. That ratio sets
+M8 at 27.8 uA at tt in the design (cells/adfbamp_stage3.spice, lowered from
+31.3 uA for the supply spread). No bench of the runs above prints M8's current,
+so neither that figure nor its ratio to ibias at the other corners was rerun
+on this circuit. With M8 off the sink reaches 1.6 times its quiescent current,
+which sets the falling slew. The model's extraction reads that current as
+44.5 uA at tt and 35.9 to 59.1 uA over the corners (isink in the parameter
+files of run C). The floor keeps the sink alive while the bias starts, when v2
+would otherwise be low and the control's replica would take its whole
+reference.
 
 The class-AB stage by current subtraction was chosen over the other output
-stages that a study on copies of the schematic tried: a quasi-floating-gate
+stages that a study on copies of the schematic tried. A quasi-floating-gate
 sink kept the charge that a supply ramp left on its gate, a floating class-AB
-control needs 1.71 V of stacked gate drive at ss_cold, and a fixed level shift
-from v2 cannot serve every corner, because the shift it needs changes sign.
-r = 1 with a lower reference took the whole reference at 1.7 times the
-quiescent current and rang by 17 mV on the 1 ms supply ramp, and r = 0.4 left
-56.1 deg at 330 pF (ff_cold).
+control needs more stacked gate drive than the supply leaves at ss_cold, and a
+fixed level shift from v2 cannot serve every corner, because the shift it needs
+changes sign. At r = 1 the replica took its whole reference as M8 pushed, and
+out rang at the hand-over of the 1 ms supply ramp, while r = 0.4 lost phase
+margin at 330 pF. Those trials were made on an earlier circuit
+(doc/failures.rst, "Class-AB output stage") and were not rerun.
 
 One circuit cannot hold 200 kHz at 100 pF and 55 deg at 1 nF, because the
 crossing gm1/(2 pi a Cc) does not move with the load while the output pole
 falls with it. heavy therefore selects a second range:
 
 - Stage 1's tail is a fixed segment and a switched one. heavy high opens the
-  switch in series with the switched segment, so the tail falls to 0.46 times
-  (0.107 against 0.233 uA at tt) and gm1 with it.
+  switch in series with the switched segment, so the tail falls to its fixed
+  segment, 0.107 of 0.233 uA at tt (0.46 times, op of run D), and gm1 with it.
+  The heavy range's parameter file of run C reads the same 0.107 uA as stage
+  1's current limit at tt.
 - The feedback block's replica is two whole 1/1 fingers of M8. heavy high
   steers one of them from nr to vss, and steers a fixed vbn-derived current of
-  the finger's quiescent size (0.309 uA at tt) from vss into nr, so the DC
-  current into nr holds and the replica's weight halves. Both are moved by
-  lvt steering pairs on one ramp against one mid level, with their sources at
-  one potential, so their shares change at the same instant.
-- The ramp is 30 nA into an lvt nfet gate capacitor of 1 pF, held by two clamps
-  near the mid level, so the steered currents move over about 5 us and the
-  change never moves out by more than 6.8 mV (row range_glitch, run A).
+  the finger's quiescent size (0.275 uA against the finger's 0.276 uA at tt,
+  run D) from vss into nr, so the DC current into nr holds and the replica's
+  weight halves. Both are moved by lvt steering pairs on one ramp against one
+  mid level, with their sources at one potential, so their shares change at
+  the same instant.
+- The ramp charges an lvt nfet gate capacitor from a small current and is held
+  by two clamps near the mid level, so the steered currents move over a few
+  microseconds. The change moves out by at most 7.23 mV (row range_glitch,
+  ss_hot), and out is back within 0.9 mV of its new level within 12.8 us of
+  either edge (row range_recovery, ff_cold, run A).
 - The release devices of stage 1 stay unswitched, because their split with the
   pair depends on inp against vbn alone.
 
-In the heavy range the unity-gain bandwidth at 1 nF is 0.60 to 0.66 of the
+In the heavy range the unity-gain bandwidth at 1 nF is 0.60 to 0.65 of the
 light range's at the same load (row range_proof, run A), and every bench of the
 heavy range withholds its figures unless that ratio is at most 0.75.
+
+No row judges a load in the wrong range. With heavy high into 80 pF, the
+transistors on the extraction still settle a 200 mV step in 5.4 us (tt) and
+6.9 us (ss_cold) (bench step_heavy at 80 pF), but the local loop keeps only
+7.66 deg at tt, 7.63 deg at ss_cold and 21.3 deg at ff_hot (bench local_heavy
+at 80 pF). Row heavy_local_phase_margin asks for 30 deg, and the heavy range
+holds 53.0 deg at worst at its own loads (run A). Both benches were run with
+``signoff sim`` on the circuit of commit 5a00f2b. The light range into 1 nF
+(heavy low) was not run on the transistors of this circuit, because no bench of
+runs A and D takes the light range past 330 pF.
 
 .. figure:: range.png
 
    heavy toggled high at 60 us and low at 120 us (1 us edges through 1 kOhm),
    inp at 0.9 V through 10 kOhm into 330 pF, extracted, at tt and at ss_hot,
    where row range_glitch is worst in run A. out is drawn against its level
-   over the 5 us before the first edge. Run F: ``signoff sim
+   over the 5 us before the first edge. Run D: ``signoff sim
    signoff/adfbamp.toml range --corner tt,ss_hot --at cload=330p -j 2 --out
-   build/plots/range``. out moves by at most 6.33 mV (tt) and 6.82 mV
+   build/plots/range``. out moves by at most 6.73 mV (tt) and 7.23 mV
    (ss_hot), both on the falling edge, and is back within 0.9 mV of its new
-   level 7.89 us (tt) and 4.05 us (ss_hot) after the rising edge. In the
+   level 2.84 us (tt) and 3.97 us (ss_hot) after the rising edge. In the
    heavy range out settles 0.54 mV (tt) and 0.67 mV (ss_hot) above its level
    in the light range.
 
@@ -739,34 +839,38 @@ Frequency response
 
    Loop gain T = -v(out)/v(inn), broken at inn, of the extracted buffer at tt
    (100 pF) and at ss_cold (100 and 120 pF). Run D: ``signoff sim
-   signoff/adfbamp.toml loop --corner tt,ss_cold --at cload=100p,120p``.
-   Unity gain at 302.9 kHz with 78.5 deg at tt, and at 276.7 kHz with 75.5 deg at ss_cold, 120 pF.
+   signoff/adfbamp.toml loop --corner tt,ss_cold --at cload=100p,120p -j 2
+   --out build/plots/loop``. Unity gain at 305.0 kHz with 78.3 deg at tt, and
+   at 278.5 kHz with 75.2 deg at ss_cold, 120 pF.
 
 Every loop of the buffer passes v1, so the local bench cuts v1 between the
 stage-1 side and the stage-2 gates and finds the loop that the main-loop figures
 cannot see: v1, v2, the replica, nr, the mirror, vf and back through the
-MOSCAP. Its loop gain also passes -180 deg below its crossing with
-23.3 to 35.5 dB of gain to spare (a conditionally stable dip, bench local,
-``gain_reduction_db``, run A).
+MOSCAP. In the light range its loop gain also passes -180 deg below its
+crossing, with 21.7 to 33.6 dB of gain to spare from 80 to 330 pF (a
+conditionally stable dip, bench local, ``gain_reduction_db``, run A). The
+heavy range's local loop shows no such dip at 330 pF to 1 nF (bench
+local_heavy, run A).
 
 .. figure:: local.png
 
    Local loop, every loop cut at the stage-2 gate, on the extraction at tt
    (100 pF) and at ff_hot (80 pF), its worst case. Run D: ``signoff sim
-   signoff/adfbamp.toml local --corner tt,ff_hot --at cload=80p,100p``.
-   Phase margin 43.1 deg at tt (100 pF) and 34.7 deg at ff_hot (80 pF), gain margin 17.7 and 15.2 dB.
+   signoff/adfbamp.toml local --corner tt,ff_hot --at cload=80p,100p -j 2
+   --out build/plots/local``. Phase margin 47.8 deg at tt (100 pF) and
+   41.4 deg at ff_hot (80 pF), gain margin 18.4 and 15.8 dB.
 
 .. figure:: loop_ranges.png
 
    Loop gain of both load ranges on the extraction: the light range at 100 pF
-   (tt and ss_cold) and the heavy range at 1 nF (tt and ff_cold, where its
-   phase margin is least). Run F: ``signoff sim signoff/adfbamp.toml loop
-   --corner tt,ss_cold --at cload=100p,120p -j 2 --out build/plots/loop`` and
-   ``signoff sim signoff/adfbamp.toml loop_heavy --corner tt,ff_cold --at
-   cload=1n -j 2 --out build/plots/loop_heavy``. Unity gain at 302.9 kHz
-   with 78.5 deg (tt) and 277.2 kHz with 77.2 deg (ss_cold) in the light
-   range, and at 139.3 kHz with 66.0 deg (tt) and 181.9 kHz with 63.6 deg
-   (ff_cold) in the heavy range.
+   (tt and ss_cold) and the heavy range at 1 nF (tt and ff_cold, where row
+   range_proof is worst in run A). Run D: ``signoff sim signoff/adfbamp.toml
+   loop --corner tt,ss_cold --at cload=100p,120p -j 2 --out build/plots/loop``
+   and ``signoff sim signoff/adfbamp.toml loop_heavy --corner tt,ff_cold --at
+   cload=1n -j 2 --out build/plots/loop_heavy``. Unity gain at 305.0 kHz with
+   78.3 deg (tt) and 278.9 kHz with 77.0 deg (ss_cold) in the light range, and
+   at 140.2 kHz with 65.6 deg (tt) and 133.8 kHz with 64.8 deg (ff_cold) in
+   the heavy range.
 
 Large signals
 -------------
@@ -776,44 +880,54 @@ Large signals
    The 200 mV step of the step bench (0.8 to 1.0 to 0.8 V through 10 kOhm, 1 us
    edges) into 80 and 120 pF at tt and ss_cold, extracted. Run D:
    ``signoff sim signoff/adfbamp.toml step --corner tt,ss_cold --at
-   cload=80p,120p``. Settling to 0.1% takes 2.78 to 2.84 us at tt and 2.97 to 2.99 us at ss_cold. The falling edge at ss_cold into 120 pF undershoots by 23.1 mV, against 74.8 mV for the class-A stage, because the class-AB sink rises as M8 lets go.
+   cload=80p,100p,120p -j 2 --out build/plots/step``. Settling to 0.1% takes
+   2.76 to 2.82 us at tt and 2.94 to 2.97 us at ss_cold. At ss_cold into
+   120 pF the rising edge overshoots by 20.7 mV and the falling edge
+   undershoots by 25.3 mV.
 
 .. figure:: step_ranges.png
 
    The 200 mV step of the step benches in both load ranges on the
    extraction, into 100 pF in the light range and 1 nF in the heavy range,
-   at tt and ss_cold. Run F: ``signoff sim signoff/adfbamp.toml step
+   at tt and ss_cold. Run D: ``signoff sim signoff/adfbamp.toml step
    --corner tt,ss_cold --at cload=80p,100p,120p -j 2 --out build/plots/step``
    and ``signoff sim signoff/adfbamp.toml step_heavy --corner tt,ss_cold --at
    cload=1n -j 2 --out build/plots/step_heavy``. Settling to 0.1% takes
-   2.83 us (tt) and 3.00 us (ss_cold) at 100 pF, and 10.6 and 13.1 us at
+   2.81 us (tt) and 2.97 us (ss_cold) at 100 pF, and 10.9 and 13.5 us at
    1 nF, where the falling edge slews on the class-AB sink and undershoots by
-   63.7 mV (tt) and 67.1 mV (ss_cold). The rising edge into 1 nF overshoots
-   by at most 1.13 mV.
+   61.5 mV (tt) and 64.7 mV (ss_cold). The rising edge into 1 nF overshoots
+   by at most 1.30 mV.
 
 .. figure:: powerup.png
 
    Power-up with the 10 us supply ramp of the function bench, inp at 0.9 V,
    into 100 pF, extracted, at tt and ff_cold. Run D: ``signoff sim
-   signoff/adfbamp.toml function --corner tt,ff_cold``. The output comes up to 0.90 V without overshoot, 16.3 us after the ramp starts at tt and 38 us at ff_cold, where the stage-2 hold keeps M8 off until the bias has started.
+   signoff/adfbamp.toml function --corner tt,ff_cold -j 2 --out
+   build/plots/function``. Before the first input level, out peaks at
+   900.0 mV at tt, 0.03 mV above inp, 14.0 us after the ramp starts. At
+   ff_cold its highest point is 899.7 mV, so it comes up without passing
+   inp.
 
 Where the small-signal analysis stops holding:
 
 - Both pairs run in weak inversion, so their current reaches three quarters of
-  the tail once inp - out passes ilim/gm1, about 75 to 100 mV over corners. On
-  the 200 mV steps into 80 to 120 pF the block's feedforward through the
-  MOSCAP carries the edge, so both pairs stay close to small signal.
+  the tail once inp - out passes ilim/gm1, 73 to 97 mV over the corners in the
+  light range (the model's parameter files of run C). On the 200 mV steps
+  into 80 to 120 pF the block's feedforward through the MOSCAP carries the
+  edge, so both pairs stay close to small signal.
 - The falling edge slews on the class-AB sink only where the load times the
-  edge rate exceeds 1.6 times the quiescent current: 38 uA at ss_cold against
-  0.2 V/us into 120 pF (24 uA), so the falling undershoot there is 23.1 mV. In
-  the heavy range into 1 nF a 200 mV falling edge needs 200 uA and slews, and
-  the step settles in 13.1 us at worst (ss_cold, run A).
+  edge rate exceeds the sink's current with M8 off, 36.6 uA at ss_cold (isink,
+  run C), against 24 uA for 0.2 V/us into 120 pF. The falling undershoot there
+  is 25.3 mV (run A). In the heavy range into 1 nF a 200 mV falling edge needs
+  200 uA and slews, and the step settles in 13.5 us at worst (ss_cold, row
+  heavy_settling, run A).
 - The rising edge is held by the stage-2 rising clamp once M8 passes about
   50 uA above its quiescent current, so that neither replica takes its whole
-  reference and vf keeps its range. Into 1 nF out then rises at about 25 mV/us
-  at ss_cold.
-- On the rising edge at ss_cold into 120 pF, vf falls to 61 mV (run D) because
-  the replica draws the reference diode's current while M8 charges the load.
+  reference and vf keeps its range. Into 1 nF out then rises at the rate that
+  the clamp leaves.
+- On the rising edge at ss_cold into 120 pF, vf falls to 58.5 mV (step bench,
+  run A) because the replica draws the reference diode's current while M8
+  charges the load.
 
 Outside the input range
 -----------------------
@@ -821,43 +935,114 @@ Outside the input range
 Below the input range the stage-1 pair hands its tail to two release devices
 whose gates sit on vbn. Stage 1 therefore gives up before the feedback block
 does, the release device on v1 holds stage 2 on, and out goes to 0 V and stays
-there. The hand-over is near vbn plus 50 mV, 0.67 V at ss_cold and 0.6 V at
-ff_hot, so out follows inp down to about 0.7 V at every corner. Above the range
-the lvt devices of the block keep it working, and out follows inp up to where
-M8 leaves saturation; with inp held at vdd out clips 23 to 41 mV below vdd
-(run A). The feedback block's replica
-is two whole fingers of M8 and the class-AB control's replica keeps part of its
-reference there, so vf keeps its range and the class-A buffer's limit cycle at
-1.6 V is gone.
+there. With inp held at 0.7 V out follows it (694.8 to 699.0 mV over the
+corners and loads), and with inp held at 0.5 V or 0 V out sits within 0.21 mV
+of 0 V (bench hold, run A), so the hand-over lies between those levels, near
+vbn (566 to 626 mV over the corners, op of run D). Above the range the lvt
+devices of the block keep it working, and out follows inp up to where M8
+leaves saturation. With inp held at vdd, out clips 17 to 25 mV below
+vdd in the light range and 20 to 29 mV below it in the heavy range (run A).
+The feedback block's replica is two whole fingers of M8 and the class-AB
+control's replica keeps part of its reference there, so vf keeps its range and
+the class-A buffer's limit cycle at 1.6 V is gone.
 
 Held for 50 us at 0, 0.5, 0.7, 1.5, 1.6 or 1.7 V or at vdd, out moves by at
-most 0.000002 mV over the last 20 us of each hold in the light range (80 and
-120 pF) and 0.26 mV in the heavy range (330 pF and 1 nF), and in the light range
-it is back within 0.9 mV of inp 3.8 us after inp returns to 0.9 V (rows
-hold_quiet to hold_recovery_heavy, run A). In the heavy range the recovery is
-met at 330 pF except at ff_hot, where the heavy range's systematic offset is
-1.13 mV, and missed into 1 nF, where the swing back is slew-limited (up to
-24.8 us, and from 0 V at ss_cold still settling when the run ends).
+most 1.6 nV over the last 20 us of each hold in the light range (80 and
+120 pF) and 2.57 mV in the heavy range (330 pF and 1 nF, worst at ss_cold
+into 1 nF from 0.5 V). In the light range it is back within 0.9 mV of inp
+4.5 us at most after inp returns to 0.9 V (rows hold_quiet to
+hold_recovery_heavy, run A). In the heavy range the recovery is met at 330 pF
+except at ff_hot, where the heavy range's systematic offset is 1.13 mV, and
+missed into 1 nF, where the swing back is slew-limited (figures after the
+results tables).
 
 .. figure:: ramp.png
 
    Power-up by a supply ramp with inp at vdd/2 through 10 kOhm into 120 pF,
    extracted, at tt and ss_cold. Above, the supply ramps in 1 us; below, in
    1 ms, against the supply. Run D: ``signoff sim signoff/adfbamp.toml ramp
-   --corner tt,ss_cold --at tramp=1u,1m``. On both ramps out comes up to inp without overshoot (0.90 V at tt, 0.81 V at ss_cold, where vdd/2 is 0.81 V), and the 1 us ramp draws up to 451 uA for a few microseconds at ss_cold.
+   --corner tt,ss_cold --at tramp=1u,1m -j 2 --out build/plots/ramp``. On
+   both ramps out comes up to inp without passing it. Its highest point is
+   899.9 mV at tt and 809.8 mV at ss_cold, where vdd/2 is 0.81 V. The 1 us
+   ramp draws up to 201.7 uA at tt and 301.0 uA at ss_cold.
 
-The bias generator starts by about 0.9 V of supply. Its start-up device is a
-1:4 mirror of a diode on the start-up node, so it can never pull more than four
-times the pull-up current, and the bias no longer overshoots as it starts. A
-hold in stage 2 keeps v2 at vdd, and so M8 off, while vbn is low and while the
-supply is too low for M8 to carry 100 uA, which also covers a brown-out. On the
-1 ms ramp the total variation of out beyond its net change, from 0.9 V of
-supply on, is at most 3.86 mV in the light range and 0.13 mV in the heavy range,
-and the supply current stays under 90 uA (rows ramp_monotonic to
-ramp_current_heavy, run A). Through 1 and 10 us power-ups and a brown-out to
-0.9 V for 100 us, v1 and vf stay within 238 mV of the rails and out rises at
-most 2.75 mV above inp once the supply rises back through 0.95 V, in both
-ranges (rows powerup_rails to brownout_overshoot_heavy, run A).
+The bias generator's start-up device is a 1:4 mirror of a diode on the start-up
+node, so it can never pull more than four times the pull-up current. From a
+10 us supply ramp the drawn bias generator settles within 16.41 us at worst
+under mismatch (ss_hot, sample 12, row startup of run A and bias_startup of run
+B). At 0.9 V of supply, the bottom of the brown-out bench, the bias still
+carries 0.69 uA (ss_cold) to 1.20 uA (ff_hot) into the core's diode (run D,
+op). A hold in stage 2 keeps v2 at vdd, and so M8 off, while vbn is low and
+while the supply is too low for M8 to carry 100 uA, which also covers a
+brown-out. On the 1 ms ramp the total variation of out beyond its net change,
+from 0.9 V of supply on, is at most 11.65 mV in the light range (ss_cold,
+80 pF) and 0.13 mV in the heavy range, and the supply current reaches at most
+79.9 uA (light) and 89.0 uA (heavy) (rows ramp_monotonic to ramp_current_heavy,
+run A). Through 1 and 10 us power-ups and a brown-out to 0.9 V for 100 us, v1
+and vf go at most 47.4 mV beyond the rails, and out rises at most 3.21 mV above
+inp once the supply rises back through 0.95 V, in both ranges (rows
+powerup_rails to brownout_overshoot_heavy, run A).
+
+The detectors that decide the hold, the start-up and the range pin are sized
+by the ratio of the current that decides their state to the current it must
+beat, with the detector's node held at its threshold. Bench op prints these
+margins. The nominal figures are from run D (op on the schematic), and the
+worst of 30 seeds at each corner from the same bench on the schematic with
+30 mismatch seeds (``signoff sim signoff/adfbamp.toml op --schematic
+--samples 30`` on the circuit of commit 5a00f2b, at ff_cold, ss_cold and
+ss_hot in one run and at tt and ff_hot in another).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin (bench op)
+     - Held node
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - hold_margin: stage 2's XM41 (two vbn units) over its four pull-ups
+     - nh at 0.3 V
+     - 7.17 (6.88)
+     - 9.81 (9.36)
+     - 12.59 (12.13)
+     - 3.59 (3.43)
+     - 6.30 (5.99)
+   * - dropout_margin: XM60 over one vbn unit XM61
+     - nd 0.3 V below vdd
+     - 13.75 (12.75)
+     - 12.45 (11.32)
+     - 10.10 (9.37)
+     - 21.32 (19.65)
+     - 12.25 (11.52)
+   * - dropout_hold_margin: XM62 and the pull-ups over XM41, vdd at 0.9 V
+     - nh at 0.45 V
+     - 6.29 (5.84)
+     - 4.82 (4.26)
+     - 5.10 (4.68)
+     - 9.91 (9.29)
+     - 6.29 (5.98)
+   * - startup_margin: the bias generator's xs5 over its six pull-ups
+     - vst at 0.25 V
+     - 7.69 (7.37)
+     - 10.76 (10.27)
+     - 14.63 (14.12)
+     - 3.61 (3.45)
+     - 7.23 (6.99)
+   * - heavy_pulldown_na: the range block's pull-down on heavy
+     - heavy at 0.6 V
+     - 77.4 nA (67.1)
+     - 52.9 nA (45.2)
+     - 62.3 nA (54.8)
+     - 80.0 nA (68.6)
+     - 115.2 nA (102.1)
+
+The figure in parentheses is the least of the 30 seeds. The stage-2 hold and
+the start-up sense have their least margin at ff_cold, where the pull-ups,
+which must conduct without the bias, are strongest against the bias current.
+The reasons for each size are in the comments of cells/adfbamp_stage2.spice,
+cells/adfbamp_bias.spice and cells/adfbamp_range.spice.
 
 Supply
 ------
@@ -867,12 +1052,16 @@ Supply
    Supply rejection from 10 Hz to 10 MHz, and out - inp after a 50 mV supply
    step in 1 us, inp at 0.9 V through 10 kOhm into 100 pF, extracted, at tt,
    ss_cold and ff_hot. Run D: ``signoff sim signoff/adfbamp.toml supply
-   --corner tt,ss_cold,ff_hot``. 81.1 dB at 10 Hz, 54.6 dB at 1 kHz and 14.9 dB at 100 kHz at tt, with a least of 3.3 dB near 1 MHz at ss_cold. The 50 mV step pulls out down by 13.0 mV at tt and 14.9 mV at ss_cold for about 1 us.
+   --corner tt,ss_cold,ff_hot -j 2 --out build/plots/supply``. At tt the
+   rejection is 81.0 dB at 10 Hz, 54.6 dB at 1 kHz and 15.0 dB at 100 kHz,
+   and its least over the sweep is 2.7 dB at tt, 1.9 dB at ss_cold and
+   3.5 dB at ff_hot. The 50 mV step pulls out down by 13.1 mV at tt,
+   15.1 mV at ss_cold and 11.6 mV at ff_hot.
 
 v2 follows vdd through the gate capacitance of M8 and stage 2, so a fast supply
-edge reaches out before the loop can answer. Above about 100 kHz the rejection
-falls under 20 dB, so a supply that can step fast should reach the buffer
-through a filter.
+edge reaches out before the loop can answer. At 100 kHz the rejection is
+already 13.6 to 16.1 dB at these corners, so a supply that can step fast should
+reach the buffer through a filter.
 
 The MOSCAP
 ----------
@@ -881,26 +1070,29 @@ The MOSCAP
 
    Gate-to-channel capacitance of the kit's nfet_01v8 at the MOSCAP's size
    (11/10) against its gate-channel voltage, channel at 90 mV, one curve a
-   corner, with each corner's operating point. Runs D: ``signoff sim
-   signoff/adfbamp.toml moscap --corner`` (all five) for the curves and
-   ``signoff sim signoff/adfbamp.toml op --schematic`` for the points.
-   The points sit at 835 to 861 fF, within 3% of the top of the curves, and 0.46 V (ss_cold) to 1.18 V (ff_hot) above the device's threshold.
+   corner, with each corner's operating point. Run D: ``signoff sim
+   signoff/adfbamp.toml moscap --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
+   --out build/plots/moscap`` for the curves and ``signoff sim
+   signoff/adfbamp.toml op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+   --schematic -j 2 --out build/plots/op`` for the points. The points sit at
+   835 to 861 fF on the curves, within 3% of their tops, and 0.45 V (ss_cold)
+   to 1.16 V (ff_hot) above the device's threshold.
 
 The curves fall to half their height at 0.36 to 0.46 V of gate-channel
-voltage, and in accumulation the gate-channel capacitance is only 5 to 7 fF, so
-the compensation would be lost. The design therefore puts the gate on v1, the
-high node, and the channel on vf, the low node, and holds vf near 0.1 V with
-the block's load resistor. On the steps the gate-channel voltage never falls
-below 0.93 V (ss_cold, 1 nF in the heavy range and 330 pF in the light range,
-``vgc_min_mv`` of the step benches, run A), so
-the MOSCAP stays in inversion.
+voltage, and in accumulation the gate-channel capacitance is only 5.3 to
+7.1 fF, so the compensation would be lost (moscap bench, run D). The design
+therefore puts the gate on v1, the high node, and the channel on vf, the low
+node, and holds vf near 0.1 V with the block's load resistor. On the steps the
+gate-channel voltage never falls below 926 mV (ss_cold, 1 nF, heavy range) and
+930 mV in the light range (ss_cold, 330 pF) (``vgc_min_mv`` of the step
+benches, run A), so the MOSCAP stays in inversion.
 
 What changed from the published design
 --------------------------------------
 
 The published circuit (Multi-stage CMOS amplifier frequency compensation using
 a single MOSCAP, Section 3 and Table 2) runs at 545 uW in 0.18 um CMOS with a
-GBW of 18 MHz. We hold 200 kHz at 87 uW, and the changes follow from the lower
+GBW of 18 MHz. We hold 200 kHz at 80 uW, and the changes follow from the lower
 current, from the SKY130 devices, and from a 100 pF load that the reference
 must drive at every corner.
 
@@ -912,25 +1104,28 @@ must drive at every corner.
   1 um rather than 0.5 um keeps its lvt devices at 1:4. The MOSCAP is 11/10:
   the paper's 7.8/1.44 um device holds only about 0.1 pF of oxide, not the
   0.9 pF it states.
-- Current split. Stage 3 takes 31 uA in M8, with a class-AB sink that reaches
-  1.6 times that as M8 lets go, because the falling slew into the load is set
-  by the sink. Stage 1 takes 0.23 uA: the crossing is gm1/(2 pi a Cc), and with
-  the block's gain a in series with 0.85 pF a small gm1 is enough. The
-  feedback block takes about 8.5 uA, so that its vf node stays well above the
-  crossing and its diode keeps current on a rising edge.
+- Current split. Stage 3 takes most of the supply in M8 (27.8 uA at tt by
+  design, see Class-AB output and the load range), with a class-AB sink that
+  reaches 1.6 times its quiescent current as M8 lets go, because the falling
+  slew into the load is set by the sink. Stage 1 takes 0.23 uA at tt: the
+  crossing is gm1/(2 pi a Cc), and with the block's gain a in series with
+  0.85 pF a small gm1 is enough. The feedback block's reference diode carries
+  1.10 uA at tt (op, run D), mirrored 1:4 into the load resistor, so that its
+  vf node stays well above the crossing and the diode keeps current on a
+  rising edge.
 - Output stage and load range. The paper's output stage is class A with a
   fixed load. Here it is class AB by current subtraction, and a static input
   halves gm1 and the inner loop's weight for loads from 330 pF to 1 nF, which
   one circuit cannot serve at a GBW that meets 200 kHz at 100 pF.
 - Split senses of the feedback block. The paper's block is a plain pair with v2
   and out on its gates. On SKY130 v2 sits a PMOS source-gate drop below vdd and
-  out sits at the input level, and their difference moves by about 0.8 V over
-  supply, corner and input level, while a weak-inversion pair switches fully at
-  0.1 V. The block therefore senses out against inp with its pair (both equal
-  at DC, so it stays balanced) and senses v2 with one finger of the output
-  device, whose current is subtracted from the pair's reference diode. In
-  closed loop inp adds a feedforward through the MOSCAP, which the model
-  carries as tau_ff.
+  out sits at the input level. With inp at 0.9 V, v2 - out runs from -322 mV
+  (ss_cold) to +174 mV (ff_hot) (op, run D) and moves further with the input
+  level, while a weak-inversion pair switches fully at 0.1 V. The block
+  therefore senses out against inp with its pair (both equal at DC, so it
+  stays balanced) and senses v2 with one finger of the output device, whose
+  current is subtracted from the pair's reference diode. In closed loop inp
+  adds a feedforward through the MOSCAP, which the model carries as tau_ff.
 - An anti-windup clamp in stage 2 holds v1 while the output slews down, and a
   rising clamp keeps M8 near 50 uA above the sink while it slews up, so that
   neither replica takes its whole reference; the paper's circuit needs neither
@@ -991,7 +1186,7 @@ two files of different supplies and on a load outside 80 pF to 1 nF.
 each corner, written by ``make model-params`` (run C) from the extracted buffer.
 When heavy changes, every node keeps its voltage and moves to the other range's
 network at once, so the model's range change is the difference of the two
-operating points (records below), not the 5 us ramp of the range block.
+operating points (records below), not the ramp of the range block.
 
 ``model/extract.py`` writes these files. It runs the whole buffer's operating
 point on the simulated netlist (the extraction) in the range asked for, then
@@ -1003,24 +1198,27 @@ elements above from the admittances at DC and near 1 kHz. It then drives stages
 tail current into v1 and out of it. The output current is the rising and the
 falling slew current as the class-AB stage and stage 2's clamps let it go, and
 the block's current at nr is the replica's range. The measured and the named
-network must cross within 3% of each other at every load from 80 pF to 1 nF
-(within 0.1% at tt, written into each file's header), or the extraction fails.
-Because the stages come from their schematics, a schematic edit that never
-reached the layout moves the model and not the transistors, which is how the
-planted model fault is caught. The model does not carry the behaviour outside
-the input range.
+network must cross within 3% of each other at every load from 80 pF to 1 nF,
+or the extraction fails. Each file's header lists both crossings, and in the
+files of run C they lie within 0.14% of each other at tt and 0.87% at worst
+(ff_hot, heavy range). Because the stages come from their schematics, a
+schematic edit that never reached the layout moves the model and not the
+transistors, which is how the planted model fault is caught. The model does not
+carry the behaviour outside the input range.
 
 The model benches run the transistors' loop and step on the extraction and the
 model under Verilator at the same corner. model (row model_ugb) runs the light
 range at 80, 100, 120 and 330 pF, and model_heavy (row heavy_model_ugb) the
 heavy range at 330 pF and 1 nF. model_heavy gives no figure unless the model's
 heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
-At tt the model crosses at 304.2 kHz against the transistors'
-302.9 kHz at 100 pF in the light range (0.46%, row model_ugb) and at
-140.1 against 139.3 kHz at 1 nF in the heavy range (0.60%, row
-heavy_model_ugb), against the 15% of the specification. At the other corners the
-rows' loads read 0.5 to 3.8% (light) and 0.6 to 3.2% (heavy), and the
-model's heavy range crosses at 0.59 to 0.68 of its light range's frequency at 1 nF.
+At tt the model crosses at 306.2 kHz against the transistors' 305.0 kHz at
+100 pF in the light range (0.39%, row model_ugb) and at 141.0 against
+140.2 kHz at 1 nF in the heavy range (0.56%, row heavy_model_ugb), against the
+15% of the specification (run A, and the same figures in run C). At the other
+corners the rows' loads read 1.8 to 3.8% (light) and 1.3 to 3.1% (heavy), and
+the model's heavy range crosses at 0.59 to 0.67 of its light range's frequency
+at 1 nF (run C). Over every corner and load of both ranges the largest
+difference is +4.02% (heavy range, ff_cold, 330 pF).
 
 Model against the extracted transistors at every corner and load (run C):
 
@@ -1038,48 +1236,58 @@ C):
      - Transistors
    * - light, 100 pF
      - tt
-     - 3.07 us
-     - 2.83 us
+     - 3.14 us
+     - 2.81 us
    * - light, 100 pF
      - ss_cold
-     - 3.45 us
-     - 3.00 us
+     - 3.53 us
+     - 2.97 us
    * - light, 100 pF
      - ss_hot
-     - 3.86 us
-     - 3.51 us
+     - 3.96 us
+     - 3.49 us
    * - light, 100 pF
      - ff_cold
-     - 2.45 us
-     - 2.35 us
+     - 3.31 us
+     - 2.94 us
    * - light, 100 pF
      - ff_hot
-     - 2.79 us
-     - 2.71 us
+     - 2.85 us
+     - 2.69 us
    * - heavy, 1 nF
      - tt
-     - 7.91 us
-     - 10.63 us
+     - 7.77 us
+     - 10.92 us
    * - heavy, 1 nF
      - ss_cold
-     - 9.31 us
-     - 13.14 us
+     - 9.18 us
+     - 13.52 us
    * - heavy, 1 nF
      - ss_hot
-     - 8.99 us
-     - 12.00 us
+     - 8.76 us
+     - 12.38 us
    * - heavy, 1 nF
      - ff_cold
-     - 7.87 us
-     - 8.95 us
+     - 9.76 us
+     - 12.03 us
    * - heavy, 1 nF
      - ff_hot
-     - 8.05 us
-     - 8.80 us
+     - 8.15 us
+     - 8.99 us
 
-Settling is held to no limit in the model. The long records of run E, steps and
-slew in both ranges at 80 pF, 330 pF and 1 nF, the range change and the
-reference under a slow sine, are in ``doc/model_records.txt``.
+Settling is held to no limit in the model. The model settles the light range
+0.16 to 0.55 us later than the transistors, and the heavy range into 1 nF 0.84
+to 4.34 us sooner, as it recovers faster than the circuit after a slew.
+The long records of run E, steps and slew in both ranges at 80 pF, 330 pF and
+1 nF, the range change and the reference under a slow sine, are in
+``doc/model_records.txt``. 20 of its records fail: every record of the heavy
+range at 80 pF, at every corner and step size, reads that the model's step
+never settles inside its band. That load lies outside the heavy range's own
+span, and the records mark it outside. On the extraction the transistors in
+the same case settle in 5.4 us (tt) and 6.9 us (ss_cold), with a local loop
+phase margin of 7.63 to 21.3 deg (Class-AB output and the load range, above). The model's own
+local loop in that case was not measured, so the cause of its failure is not
+shown, and no record of either range inside its own span fails.
 
 The buffer has no logic (no enable, trim or clock), so there is no RTL beyond
 the model, no reset test and no OpenROAD flow.
@@ -1091,9 +1299,9 @@ Drawn blocks
 
    The macro, 123.5 by 124.43 um, rendered by ``make png`` from the GDS that
    ``layout/adfbamp.tcl`` writes, with the core above and the bias generator
-   below. ``signoff run`` of the three configurations of kind analog
-   passes DRC, LVS, extraction and the LEF on the drawing of commit 933c0c4,
-   and each ends SIGNOFF PASS.
+   below. Run B, ``signoff run`` of the three configurations of kind analog
+   at commit 5a00f2b, whose layout scripts are those of commit 933c0c4, passes
+   DRC, LVS, extraction and the LEF, and each configuration ends SIGNOFF PASS.
 
 Every block is drawn from the kit's device generators, with no router. The
 blocks are joined by 26 metal4 risers between metal3 pads and tracks, with
@@ -1179,14 +1387,14 @@ of commit 933c0c4.
 Not covered
 -----------
 
-- Input noise at 1 kHz misses its stretch figure: 293 to 359 nV/rtHz over
-  corners (ss_hot the worst) against 150 nV/rtHz. Four attempts are in
-  doc/noise_attempts.rst. The fourth, on the class-AB buffer, meets the noise
-  (143.6 nV/rtHz at ss_hot on the schematic) but its gm1 rises 2.5 times
-  against Af Cc's 1.6, so it misses the gain margin at 80 pF and the phase
-  margin at 330 pF and 1 nF, and it is not adopted.
+- Input noise at 1 kHz misses its stretch figure: 299 to 360 nV/rtHz over
+  corners (ss_hot the worst, run A) against 150 nV/rtHz. Four attempts are in
+  doc/noise_attempts.rst, made on earlier circuits and not rerun. The fourth,
+  on the class-AB buffer, met the noise on the schematic but its gm1 rose
+  2.5 times against Af Cc's 1.6, so it missed the gain margin at 80 pF and the
+  phase margin at 330 pF and 1 nF, and it is not adopted.
 - The recovery from a hold in the heavy range is missed into 1 nF and at
-  ff_hot (Outside the input range, above).
+  ff_hot (figures after the results tables).
 - There is no power-down and no figure above 85 C or below 0 C.
 - Mismatch is judged on 30 fixed seeds at each corner, not on a yield run.
 - The model has no supply or temperature input (each corner is its own pair of
