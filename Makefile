@@ -124,7 +124,7 @@ plots: layout
 # DATASHEET TABLES
 # Distortion at tt in both ranges, and the offset at 0.8, 0.9 and 1.0 V with the
 # rows' 30 seeds at tt and at the corner where each range's offset row is worst
-# (ff_hot light, ff_cold heavy), which keeps the heavy range to 180 runs.
+# (ff_hot in both ranges), which keeps the heavy range to 180 runs.
 FIGURES := build/figures
 
 figures: layout

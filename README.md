@@ -420,7 +420,7 @@ inside the rings (`draw::tap_strip`) are strapped the same way.
 `doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
 module and writes them to `doc/layout_counts.txt`
 (`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
-after `make layout`). For the drawing of commit 933c0c4:
+after `make layout`). For the drawing of commit 933c0c4, whose layout scripts commit 5a00f2b keeps unchanged:
 
 | Count | Figure |
 |---|---|
