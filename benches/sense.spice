@@ -1,0 +1,25 @@
+* SENSE COPIES
+* A kit device of the same size as the buffer's, outside it, with every terminal
+* driven by a unity E source from the buffer's node. The inputs of the E sources
+* draw nothing, so the buffer is not loaded, and the copy's current stays out of
+* i(vdd). vd in the drain reads the current, positive as the pfet sources it. An
+* extracted core voids the run on any @m probe, so device currents come from here.
+* The copy has no mismatch of its own, so under mismatch samples it reads the nominal device at the buffer's voltages.
+
+* nr diode XM15 of the feedback block
+.subckt adfbamp_sense_nr vdd nr mismatch_factor=0
+esource s 0 vdd 0 1
+egate g 0 nr 0 1
+edrain dc 0 nr 0 1
+vd d dc 0
+xcopy d g s s sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends adfbamp_sense_nr
+
+* output device M8 of stage 3
+.subckt adfbamp_sense_m8 vdd v2 out mismatch_factor=0
+esource s 0 vdd 0 1
+egate g 0 v2 0 1
+edrain dc 0 out 0 1
+vd d dc 0
+xcopy d g s s sky130_fd_pr__pfet_01v8 w=100 l=1 nf=100 ad=14.5 as=14.645 pd=158 ps=159.58
+.ends adfbamp_sense_m8
