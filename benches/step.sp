@@ -2,6 +2,7 @@ adfbamp step response, 0.8 to 1.0 to 0.8 V through 10 kOhm into cload
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
+.include $ROOT/benches/sense.spice
 .param heavy=0 cload=100p
 
 * SUPPLY RAMP
@@ -21,17 +22,21 @@ rheavy hdrive heavy 1k
 xdut vdd 0 inp out out heavy adfbamp
 cl out 0 {cload}
 
-* Node voltages only, so that the deck runs on the extracted core. The MOSCAP's
-* threshold comes from the op bench.
-.save v(inp) v(out) v(xdut.xcore.vf) v(xdut.xcore.v1)
+* NR DIODE COPY
+xsnr vdd xdut.xcore.nr adfbamp_sense_nr
+
+* Node voltages and the copy's current only, so that the deck runs on the
+* extracted core. The MOSCAP's threshold comes from the op bench.
+.save v(inp) v(out) v(xdut.xcore.vf) v(xdut.xcore.v1) i(v.xsnr.vd)
 
 .control
 tran 20n 120u 0 50n
 let vin = v(inp)
 let vf = v(xdut.xcore.vf)
 let vgc = v(xdut.xcore.v1) - v(xdut.xcore.vf)
+let inr = i(v.xsnr.vd)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt vin out vf vgc
+wrdata step.txt vin out vf vgc inr
 .endc
 .end

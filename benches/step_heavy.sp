@@ -2,6 +2,7 @@ adfbamp step response in the heavy range, 0.8 to 1.0 to 0.8 V through 10 kOhm in
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
+.include $ROOT/benches/sense.spice
 .param heavy=1 cload=1n
 
 * SUPPLY RAMP
@@ -24,7 +25,10 @@ vinj inn out dc 0 ac 0
 xdut vdd 0 inp inn out heavy adfbamp
 cl out 0 {cload}
 
-.save v(inp) v(inn) v(out) v(xdut.xcore.vf) v(xdut.xcore.v1)
+* NR DIODE COPY
+xsnr vdd xdut.xcore.nr adfbamp_sense_nr
+
+.save v(inp) v(inn) v(out) v(xdut.xcore.vf) v(xdut.xcore.v1) i(v.xsnr.vd)
 
 .control
 set wr_singlescale
@@ -33,7 +37,8 @@ tran 20n 120u 0 50n
 let vin = v(inp)
 let vf = v(xdut.xcore.vf)
 let vgc = v(xdut.xcore.v1) - v(xdut.xcore.vf)
-wrdata step.txt vin out vf vgc
+let inr = i(v.xsnr.vd)
+wrdata step.txt vin out vf vgc inr
 
 * RANGE PROOF
 * Loop gain through vinj with heavy as given, then with heavy low, both from the

@@ -288,12 +288,13 @@ def first_order(time, taus, edges=EDGES):
     return out
 
 
-def step_file(tmp_path, time, out, vf=None, vgc=None, vin=None, order=None, edges=EDGES):
+def step_file(tmp_path, time, out, vf=None, vgc=None, vin=None, inr=None, order=None, edges=EDGES):
     columns = {"time": time,
                "vin": source(time, edges) if vin is None else vin,
                "out": out,
                "vf": np.full_like(time, 1.0) if vf is None else vf,
-               "vgc": np.full_like(time, 0.3) if vgc is None else vgc}
+               "vgc": np.full_like(time, 0.3) if vgc is None else vgc,
+               "inr": np.full_like(time, 1e-6) if inr is None else inr}
     names = order or list(columns)
     return write_table(tmp_path / "step.txt", [(name, columns[name]) for name in names])
 
@@ -319,6 +320,7 @@ def test_step_rc_from_ngspice(tmp_path):
     assert result["overshoot_mv_1"] == pytest.approx(0, abs=1e-3)
     assert result["vf_min_mv_2"] == pytest.approx(800, abs=0.01)
     assert result["vgc_min_mv_1"] == pytest.approx(300, abs=1e-3)
+    assert result["nr_min_na_2"] == pytest.approx(1000, rel=1e-3)
 
 
 @pytest.mark.parametrize("taus", [(2e-6, 3e-6), (3e-6, 2e-6)])
@@ -417,6 +419,18 @@ def test_step_minimum_per_edge(tmp_path):
     assert values["vgc_min_mv_2"] == pytest.approx(80, abs=1e-3)
 
 
+@pytest.mark.parametrize("dips", [(0.6e-6, 0.3e-6), (0.3e-6, 0.6e-6)])
+def test_step_least_nr_current_per_edge(tmp_path, dips):
+    # Each dip sits inside its own edge's window, and a deeper one before the first edge counts for none.
+    time = step_time()
+    inr = 1e-6 - dips[0] * bump(time, 30e-6, 2e-6) - dips[1] * bump(time, 80e-6, 2e-6)
+    inr -= 0.9e-6 * bump(time, 5e-6, 2e-6)
+    path = step_file(tmp_path, time, first_order(time, (2e-6, 2e-6)), inr=inr)
+    values = figures(step(path))
+    assert values["nr_min_na_1"] == pytest.approx(1000 - dips[0] * 1e9, abs=1e-3)
+    assert values["nr_min_na_2"] == pytest.approx(1000 - dips[1] * 1e9, abs=1e-3)
+
+
 @pytest.mark.parametrize("slow", [2, 3])
 def test_step_four_edges(tmp_path, slow):
     edges, stop = (10e-6, 60e-6, 110e-6, 160e-6), 210e-6
@@ -437,7 +451,7 @@ def test_step_columns_by_name(tmp_path):
     time = step_time()
     out = dipped(time, (0.5e-3, 0.3e-3))
     plain = figures(step(step_file(tmp_path, time, out)))
-    shuffled = step_file(tmp_path, time, out, order=["time", "vgc", "out", "vf", "vin"])
+    shuffled = step_file(tmp_path, time, out, order=["time", "vgc", "inr", "out", "vf", "vin"])
     assert figures(step(shuffled)) == plain
 
 
@@ -810,7 +824,7 @@ def test_not_a_number_fails(tmp_path, kind, value):
 
 
 @pytest.mark.parametrize("kind, column", [
-    ("loop", "t"), ("step", "vin"), ("step", "out"), ("step", "vf"), ("step", "vgc"),
+    ("loop", "t"), ("step", "vin"), ("step", "out"), ("step", "vf"), ("step", "vgc"), ("step", "inr"),
     ("startup", "vres"), ("startup", "vgs_start"),
     ("function", "vin"), ("function", "out"), ("function", "idd"),
     ("supply", "vin"), ("supply", "out"), ("supply", "idd"),

@@ -10,6 +10,7 @@ from adfbamp_sim.spice_io import SpiceError as MeasureError, read_table
 BOLTZMANN = 1.380649e-23  # J/K
 CHARGE = 1.602176634e-19  # C
 US = 1e-6
+NA = 1e-9
 
 
 # DATA FILES
@@ -205,7 +206,8 @@ def measure_step(args):
         if not getattr(args, name) > 0:
             raise MeasureError(f"step: --{name} must be positive")
     quiet = args.quiet * US
-    data = read_table(default_path("step", args.file), "time", real=["vin", "out", "vf", "vgc"])
+    data = read_table(default_path("step", args.file), "time",
+                      real=["vin", "out", "vf", "vgc", "inr"])
     time = data["time"]
 
     settles, reversals, per_edge = [], [], []
@@ -214,12 +216,14 @@ def measure_step(args):
         _, out = window(time, data["out"], edge, end, label)
         _, vf = window(time, data["vf"], edge, end, label)
         _, vgc = window(time, data["vgc"], edge, end, label)
+        _, inr = window(time, data["inr"], edge, end, label)
         settles.append(found["settle"])
         reversals.append(max(0.0, float(np.max(direction * (found["start"] - out)))))
         per_edge.append((found["number"],
                          max(0.0, float(np.max(direction * (out - found["final"])))),
                          float(vf.min()),
-                         float(vgc.min())))
+                         float(vgc.min()),
+                         float(inr.min())))
 
     rings = []
     for end in list(edges) + [stop]:
@@ -231,10 +235,11 @@ def measure_step(args):
                ("ring_mv", max(rings) * 1e3)]
     if args.proof is not None:
         figures += range_proof(args.loop_file, args.low_file, args.proof, "step")
-    for number, overshoot, vf_min, vgc_min in per_edge:
+    for number, overshoot, vf_min, vgc_min, nr_min in per_edge:
         figures += [(f"overshoot_mv_{number}", overshoot * 1e3),
                     (f"vf_min_mv_{number}", vf_min * 1e3),
-                    (f"vgc_min_mv_{number}", vgc_min * 1e3)]
+                    (f"vgc_min_mv_{number}", vgc_min * 1e3),
+                    (f"nr_min_na_{number}", nr_min / NA)]
     return figures
 
 

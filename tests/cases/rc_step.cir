@@ -4,6 +4,8 @@ r1 src out 2k
 c1 out 0 1n
 evf vf 0 out 0 1
 vgate vgc 0 dc 0.3
+rnr vgc nr 300k
+vnr nr 0 0
 
 .control
 set wr_singlescale
@@ -13,6 +15,7 @@ let vin = v(src)
 let out = v(out)
 let vf = v(vf)
 let vgc = v(vgc)
-wrdata rc_step.txt vin out vf vgc
+let inr = i(vnr)
+wrdata rc_step.txt vin out vf vgc inr
 .endc
 .end
