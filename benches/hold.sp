@@ -2,6 +2,7 @@ adfbamp input held outside its range, reached from 0.9 V and back through 10 kOh
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
+.include $ROOT/benches/sense.spice
 .param heavy=0 cload=100p vhold=0.5
 
 * SUPPLY
@@ -26,7 +27,10 @@ xdut vdd 0 inp out out heavy adfbamp
 .include $ROOT/benches/nodeset.spice
 cl out 0 {cload}
 
-.save v(inp) v(out) i(vdd)
+* NR DIODE COPY
+xsnr vdd xdut.xcore.nr adfbamp_sense_nr
+
+.save v(inp) v(out) i(vdd) v(xdut.xcore.vf) i(v.xsnr.vd)
 
 * A 100 ns step limit moved the recovery times by at most 0.25 us (4%) against
 * 50 ns at ss_cold and ff_hot, with every hold still quiet within 3 uV.
@@ -34,8 +38,10 @@ cl out 0 {cload}
 tran 20n 85u 0 100n
 let vin = v(inp)
 let idd = -i(vdd)
+let vf = v(xdut.xcore.vf)
+let inr = i(v.xsnr.vd)
 set wr_singlescale
 set wr_vecnames
-wrdata hold.txt vin out idd
+wrdata hold.txt vin out idd vf inr
 .endc
 .end

@@ -726,7 +726,7 @@ OPTIONS = {
     "startup": ["--off-below", "0.3"],
     "function": ["--levels", ",".join(map(str, LEVEL_ENDS)), "--quiet-end", "88e-6"],
     "supply": ["--window", SUPPLY_WINDOW],
-    "hold": ["--hold", "61e-6", "--back", "62e-6"],
+    "hold": ["--start", "30e-6", "--hold", "61e-6", "--back", "62e-6"],
     "ramp": [],
     "powerup": [],
 
@@ -828,7 +828,7 @@ def test_not_a_number_fails(tmp_path, kind, value):
     ("startup", "vres"), ("startup", "vgs_start"),
     ("function", "vin"), ("function", "out"), ("function", "idd"),
     ("supply", "vin"), ("supply", "out"), ("supply", "idd"),
-    ("hold", "vin"), ("hold", "out"), ("hold", "idd"),
+    ("hold", "vin"), ("hold", "out"), ("hold", "idd"), ("hold", "vf"), ("hold", "inr"),
     ("ramp", "supply"), ("ramp", "out"), ("ramp", "idd"),
     ("powerup", "supply"), ("powerup", "vin"), ("powerup", "out"), ("powerup", "v1"),
     ("powerup", "vf"), ("powerup", "idd"),
@@ -856,25 +856,34 @@ def test_wrong_scale_fails(tmp_path, kind, scale):
 
 # HELD INPUT
 
+HOLD_START = 30e-6
 HOLD_END = 61e-6
 BACK = 62e-6
 
 
-def hold_file(tmp_path, level=0.3, ripple=0.0, excursions=((4e-3, 3e-6),), supply=20e-6):
+def hold_file(tmp_path, level=0.3, ripple=0.0, excursions=((4e-3, 3e-6),), supply=20e-6, offset=0.0,
+              back_offset=None, vf=None, inr=None):
+    """out at vin + offset before the hold and vin + back_offset (default offset) after it."""
     time = np.arange(9001) * 10e-9
-    vin = np.interp(time, [0, 30e-6, 31e-6, HOLD_END, BACK, 90e-6], [0.9, 0.9, level, level, 0.9, 0.9])
+    vin = np.interp(time, [0, HOLD_START, 31e-6, HOLD_END, BACK, 90e-6],
+                    [0.9, 0.9, level, level, 0.9, 0.9])
     out = vin + ripple / 2 * np.sin(2 * np.pi * time / 4e-6) * (time > 31e-6) * (time < HOLD_END)
+    out = out + np.where(time < BACK, offset, offset if back_offset is None else back_offset)
 
     # Each excursion decays from its size at BACK with its own time constant.
     after = np.clip(time - BACK, 0, None)
     for size, tau in excursions:
         out = out + size * np.exp(-after / tau) * (time >= BACK)
     idd = supply + 300e-6 * bump(time, 5e-6, 2e-6)
-    return write_table(tmp_path / "hold.txt", [("time", time), ("vin", vin), ("out", out), ("idd", idd)])
+    return write_table(tmp_path / "hold.txt", [
+        ("time", time), ("vin", vin), ("out", out), ("idd", idd),
+        ("vf", np.full_like(time, 0.12) if vf is None else vf),
+        ("inr", np.full_like(time, 1e-6) if inr is None else inr)])
 
 
-def hold(path, *options):
-    return run("hold", "--file", str(path), "--hold", str(HOLD_END), "--back", str(BACK), *options)
+def hold(path, *options, start=HOLD_START):
+    return run("hold", "--file", str(path), "--start", str(start), "--hold", str(HOLD_END),
+               "--back", str(BACK), *options)
 
 
 @pytest.mark.parametrize("ripple", [2e-3, 20e-3])
@@ -889,6 +898,26 @@ def test_hold_peak_to_peak(tmp_path, ripple):
 def test_hold_recovery_time(tmp_path, size):
     values = figures(hold(hold_file(tmp_path, excursions=((size, 3e-6),))))
     assert values["recover_us"] == pytest.approx(3 * math.log(4 / 0.9), abs=0.02)
+    assert values["level_mv"] == pytest.approx(900, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset", [1.13e-3, -1.13e-3])
+def test_hold_recovery_about_its_own_level(tmp_path, offset):
+    # Back to the level it held before the hold, 1.13 mV off vin, which is outside the band about vin
+    values = figures(hold(hold_file(tmp_path, offset=offset)))
+    assert values["level_mv"] == pytest.approx(900 + offset * 1e3, abs=1e-4)
+    assert values["recover_us"] == pytest.approx(3 * math.log(4 / 0.9), abs=0.02)
+
+
+def test_hold_back_at_vin_but_off_its_own_level(tmp_path):
+    path = hold_file(tmp_path, offset=1.13e-3, back_offset=0.0)
+    assert figures(hold(path))["recover_us"] == 999
+
+
+def test_hold_recovery_band_about_the_level(tmp_path):
+    # Settling 0.5 mV off the level, inside the band, which out enters once the 4 mV has decayed to 0.4 mV
+    path = hold_file(tmp_path, offset=1.13e-3, back_offset=1.13e-3 + 0.5e-3)
+    assert figures(hold(path))["recover_us"] == pytest.approx(3 * math.log(4 / 0.4), abs=0.02)
 
 
 @pytest.mark.parametrize("excursions", [((4e-3, 2e-6), (2e-3, 6e-6)), ((2e-3, 6e-6), (4e-3, 2e-6))])
@@ -914,39 +943,60 @@ def test_hold_already_back(tmp_path):
     assert figures(hold(hold_file(tmp_path, excursions=())))["recover_us"] == 0
 
 
+@pytest.mark.parametrize("dips", [(0.5, 0.3), (0.3, 0.5)])
+def test_hold_least_vf_and_nr_current(tmp_path, dips):
+    # One dip in the hold and one in the recovery; a deeper one before --start counts for neither.
+    time = np.arange(9001) * 10e-9
+    shape = dips[0] * bump(time, 45e-6, 2e-6) + dips[1] * bump(time, 70e-6, 2e-6) + 0.9 * bump(time, 10e-6, 2e-6)
+    path = hold_file(tmp_path, vf=0.12 * (1 - shape), inr=1e-6 * (1 - shape))
+    values = figures(hold(path))
+    assert values["vf_min_mv"] == pytest.approx(120 * 0.5, abs=1e-3)
+    assert values["nr_min_na"] == pytest.approx(1000 * 0.5, abs=1e-3)
+
+
+def test_hold_without_start_fails(tmp_path):
+    result = run("hold", "--file", str(hold_file(tmp_path)), "--hold", str(HOLD_END), "--back", str(BACK))
+    assert failed(result)
+    assert "--start" in result.stderr
+
+
+def test_hold_input_not_back_at_its_level_fails(tmp_path):
+    path = hold_file(tmp_path)
+    data = np.loadtxt(path, skiprows=1)
+    data[data[:, 0] > 80e-6, 1] += 2e-3
+    write_table(path, [(name, data[:, column]) for column, name in
+                       enumerate(("time", "vin", "out", "idd", "vf", "inr"))])
+    assert failed(hold(path))
+
+
 def test_hold_moving_input_fails(tmp_path):
-    assert failed(run("hold", "--file", str(hold_file(tmp_path)), "--hold", "64e-6", "--back", "70e-6",
-                      "--settle", "10"))
+    assert failed(run("hold", "--file", str(hold_file(tmp_path)), "--start", str(HOLD_START),
+                      "--hold", "64e-6", "--back", "70e-6", "--settle", "10"))
 
 
 def test_hold_input_kicked_by_the_output_passes(tmp_path):
     path = hold_file(tmp_path, ripple=0.4)
-    edit_lines(path, lambda lines: lines)
     data = np.loadtxt(path, skiprows=1)
-    kicked = data[:, 1] + 0.01 * (data[:, 2] - data[:, 1])
-    write_table(path, [("time", data[:, 0]), ("vin", kicked), ("out", data[:, 2]), ("idd", data[:, 3])])
+    data[:, 1] += 0.01 * (data[:, 2] - data[:, 1])
+    write_table(path, [(name, data[:, column]) for column, name in
+                       enumerate(("time", "vin", "out", "idd", "vf", "inr"))])
     assert figures(hold(path))["pp_mv"] == pytest.approx(400, rel=1e-3)
-
-
-def test_hold_starting_at_the_operating_point(tmp_path):
-    values = figures(hold(hold_file(tmp_path), "--start", "30e-6"))
-    assert values["recover_us"] == pytest.approx(3 * math.log(4 / 0.9), abs=0.02)
 
 
 @pytest.mark.parametrize("offset", [25e-3, -25e-3])
 def test_hold_not_starting_at_the_operating_point_fails(tmp_path, offset):
     path = hold_file(tmp_path)
     data = np.loadtxt(path, skiprows=1)
-    data[data[:, 0] < 30e-6, 2] += offset
-    write_table(path, [("time", data[:, 0]), ("vin", data[:, 1]), ("out", data[:, 2]),
-                       ("idd", data[:, 3])])
-    result = hold(path, "--start", "30e-6")
+    data[data[:, 0] < HOLD_START, 2] += offset
+    write_table(path, [(name, data[:, column]) for column, name in
+                       enumerate(("time", "vin", "out", "idd", "vf", "inr"))])
+    result = hold(path)
     assert failed(result)
     assert "before the hold" in result.stderr
 
 
 def test_hold_start_after_the_window_fails(tmp_path):
-    assert failed(hold(hold_file(tmp_path), "--start", "45e-6"))
+    assert failed(hold(hold_file(tmp_path), start=45e-6))
 
 
 def test_hold_short_data_fails(tmp_path):
@@ -954,8 +1004,8 @@ def test_hold_short_data_fails(tmp_path):
 
 
 def test_hold_swapped_times_fail(tmp_path):
-    assert failed(run("hold", "--file", str(hold_file(tmp_path)), "--hold", str(BACK),
-                      "--back", str(HOLD_END)))
+    assert failed(run("hold", "--file", str(hold_file(tmp_path)), "--start", str(HOLD_START),
+                      "--hold", str(BACK), "--back", str(HOLD_END)))
 
 
 # SLOW POWER-UP

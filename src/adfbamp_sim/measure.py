@@ -391,23 +391,30 @@ def measure_offset(args):
 # HELD INPUT
 
 def measure_hold(args):
+    if args.start is None:
+        raise MeasureError("hold: --start is required, because the recovery band is taken about "
+                           "out's level before it")
     if not args.hold < args.back:
         raise MeasureError("hold: --hold must come before --back")
     if not args.window > 0 or not args.band > 0:
         raise MeasureError("hold: --window and --band must be positive")
-    data = read_table(default_path("hold", args.file), "time", real=["vin", "out", "idd"])
+    data = read_table(default_path("hold", args.file), "time",
+                      real=["vin", "out", "idd", "vf", "inr"])
     time, vin, out = data["time"], data["vin"], data["out"]
     window_us = args.window * US
+    band = args.band * 1e-3
 
     # The run starts at the operating point, which a self-biased loop could miss, so
     # the buffer must hold its input over the microsecond before inp leaves it.
-    if args.start is not None:
-        if not args.start < args.hold - window_us:
-            raise MeasureError("hold: --start must come before the hold window")
-        held = mean(time, out - vin, args.start - US, args.start, "hold: before the hold")
-        if abs(held) > 20e-3:
-            raise MeasureError(f"hold: out - inp is {held * 1e3:.1f} mV before the hold, so the "
-                               "run did not start at the buffer's operating point")
+    # out's mean there is the level that it must come back to.
+    if not args.start < args.hold - window_us:
+        raise MeasureError("hold: --start must come before the hold window")
+    held = mean(time, out - vin, args.start - US, args.start, "hold: before the hold")
+    if abs(held) > 20e-3:
+        raise MeasureError(f"hold: out - inp is {held * 1e3:.1f} mV before the hold, so the "
+                           "run did not start at the buffer's operating point")
+    level = mean(time, out, args.start - US, args.start, "hold: before the hold")
+    level_in = mean(time, vin, args.start - US, args.start, "hold: before the hold")
 
     # The input must sit at its hold level through the window. An output that
     # oscillates kicks inp through the source resistor by a few mV, which is allowed.
@@ -419,18 +426,26 @@ def measure_hold(args):
     if time[-1] - args.back < args.settle * US:
         raise MeasureError(f"hold: the data end {(time[-1] - args.back) / US:.3g} us after "
                            f"--back, short of --settle {args.settle:g} us")
-    error = out - vin
-    if abs(error[-1]) > args.band * 1e-3:
+    back_in = mean(time, vin, time[-1] - US, time[-1], "hold: end of the data")
+    if abs(back_in - level_in) > band:
+        raise MeasureError(f"hold: vin ends {(back_in - level_in) * 1e3:+.2f} mV from its level "
+                           "before the hold")
+    if abs(out[-1] - level) > band:
         recover = 999.0
     else:
-        recover = (settle_time(time, error, args.back, time[-1], 0.0, args.band * 1e-3,
+        recover = (settle_time(time, out, args.back, time[-1], level, band,
                                "hold: recovery window") - args.back) / US
 
     _, held_idd = window(time, data["idd"], args.hold - window_us, args.hold, "hold: hold window")
+    _, vf = window(time, data["vf"], args.start, time[-1], "hold: from the hold on")
+    _, inr = window(time, data["inr"], args.start, time[-1], "hold: from the hold on")
     return [("pp_mv", float(np.ptp(held_out)) * 1e3),
             ("out_mv", float(np.mean(held_out)) * 1e3),
             ("recover_us", recover),
-            ("idd_max_ua", float(held_idd.max()) / US)]
+            ("level_mv", level * 1e3),
+            ("idd_max_ua", float(held_idd.max()) / US),
+            ("vf_min_mv", float(vf.min()) * 1e3),
+            ("nr_min_na", float(inr.min()) / NA)]
 
 
 # SLOW POWER-UP
@@ -689,11 +704,13 @@ def parser():
 
     hold = kinds.add_parser("hold", help="input held outside its range, from hold.txt")
     hold.add_argument("--start", type=number, help="inp leaves its level, s; the buffer must "
-                      "hold it over the microsecond before")
+                      "hold it over the microsecond before, and out's mean there is the level "
+                      "it must come back to (needed)")
     hold.add_argument("--hold", type=number, required=True, help="end of the hold, s")
     hold.add_argument("--back", type=number, required=True, help="input back at its level, s")
     hold.add_argument("--window", type=number, default=20.0, help="quiet window before --hold, us")
-    hold.add_argument("--band", type=number, default=0.9, help="recovery band about vin, mV")
+    hold.add_argument("--band", type=number, default=0.9,
+                      help="recovery band about out's level before the hold, mV")
     hold.add_argument("--settle", type=number, default=20.0, help="least data after --back, us")
     hold.set_defaults(measure=measure_hold)
 
