@@ -2,6 +2,7 @@ adfbamp brown-out, the supply down to 0.9 V for 100 us and back in 10 us, inp at
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
+.include $ROOT/benches/sense.spice
 .param heavy=0 cload=120p
 
 * SUPPLY
@@ -24,7 +25,13 @@ xdut vdd 0 inp out out heavy adfbamp
 .include $ROOT/benches/nodeset.spice
 cl out 0 {cload}
 
-.save v(vdd) v(inp) v(out) v(xdut.xcore.v1) v(xdut.xcore.vf) i(vdd)
+* NR DIODE COPY
+xsnr vdd xdut.xcore.nr adfbamp_sense_nr
+
+* M8 COPY
+xsm8 vdd xdut.xcore.v2 out adfbamp_sense_m8
+
+.save v(vdd) v(inp) v(out) v(xdut.xcore.v1) v(xdut.xcore.vf) i(vdd) i(v.xsnr.vd) i(v.xsm8.vd)
 
 .control
 tran 20n 185u 0 100n
@@ -33,8 +40,10 @@ let vin = v(inp)
 let v1 = v(xdut.xcore.v1)
 let vf = v(xdut.xcore.vf)
 let idd = -i(vdd)
+let inr = i(v.xsnr.vd)
+let im8 = i(v.xsm8.vd)
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.txt supply vin out v1 vf idd
+wrdata powerup.txt supply vin out v1 vf idd inr im8
 .endc
 .end

@@ -2,6 +2,7 @@ adfbamp power-up by a supply ramp over tramp, inp at vdd/2 through 10 kOhm into 
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
+.include $ROOT/benches/sense.spice
 .param heavy=0 cload=120p tramp=1m
 .csparam tramp={tramp}
 
@@ -24,7 +25,10 @@ rheavy hdrive heavy 1k
 xdut vdd 0 inp out out heavy adfbamp
 cl out 0 {cload}
 
-.save v(vdd) v(inp) v(out) i(vdd)
+* M8 COPY
+xsm8 vdd xdut.xcore.v2 out adfbamp_sense_m8
+
+.save v(vdd) v(inp) v(out) i(vdd) i(v.xsm8.vd)
 
 .control
 let stop = tramp + 100u
@@ -36,8 +40,9 @@ tran $&largest $&stop 0 $&largest
 let supply = v(vdd)
 let vin = v(inp)
 let idd = -i(vdd)
+let im8 = i(v.xsm8.vd)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt supply vin out idd
+wrdata ramp.txt supply vin out idd im8
 .endc
 .end

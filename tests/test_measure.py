@@ -829,7 +829,7 @@ def test_not_a_number_fails(tmp_path, kind, value):
     ("function", "vin"), ("function", "out"), ("function", "idd"),
     ("supply", "vin"), ("supply", "out"), ("supply", "idd"),
     ("hold", "vin"), ("hold", "out"), ("hold", "idd"), ("hold", "vf"), ("hold", "inr"),
-    ("ramp", "supply"), ("ramp", "out"), ("ramp", "idd"),
+    ("ramp", "supply"), ("ramp", "out"), ("ramp", "idd"), ("ramp", "im8"),
     ("powerup", "supply"), ("powerup", "vin"), ("powerup", "out"), ("powerup", "v1"),
     ("powerup", "vf"), ("powerup", "idd"),
 
@@ -1010,7 +1010,7 @@ def test_hold_swapped_times_fail(tmp_path):
 
 # SLOW POWER-UP
 
-def ramp_file(tmp_path, bumps=(), supply_end=1.8, peak=60e-6):
+def ramp_file(tmp_path, bumps=(), supply_end=1.8, peak=60e-6, m8_peaks=((80e-6, 600e-6),)):
     time = np.arange(11001) * 100e-9
     supply = supply_end * np.clip(time / 1e-3, 0, 1)
 
@@ -1020,8 +1020,11 @@ def ramp_file(tmp_path, bumps=(), supply_end=1.8, peak=60e-6):
     for height, centre in bumps:
         out = out + height * bump(time, centre, 10e-6)
     idd = 10e-6 + (peak - 10e-6) * bump(time, 700e-6, 5e-6)
+    im8 = np.full_like(time, 30e-6)
+    for height, centre in m8_peaks:
+        im8 = im8 + (height - 30e-6) * bump(time, centre, 5e-6)
     return write_table(tmp_path / "ramp.txt", [("time", time), ("supply", supply), ("vin", supply / 2),
-                                               ("out", out), ("idd", idd)])
+                                               ("out", out), ("idd", idd), ("im8", im8)])
 
 
 def ramp(path, *options):
@@ -1057,6 +1060,11 @@ def test_ramp_peak(tmp_path):
     assert figures(ramp(ramp_file(tmp_path, [(30e-3, 800e-6)])))["peak_mv"] == pytest.approx(630, abs=1e-3)
 
 
+@pytest.mark.parametrize("m8_peaks", [((120e-6, 400e-6), (70e-6, 800e-6)), ((70e-6, 400e-6), (120e-6, 800e-6))])
+def test_ramp_m8_peak(tmp_path, m8_peaks):
+    assert figures(ramp(ramp_file(tmp_path, m8_peaks=m8_peaks)))["m8_peak_ua"] == pytest.approx(120, abs=1e-3)
+
+
 def test_ramp_supply_short_of_start_fails(tmp_path):
     assert failed(ramp(ramp_file(tmp_path, supply_end=0.8)))
 
@@ -1064,7 +1072,7 @@ def test_ramp_supply_short_of_start_fails(tmp_path):
 # POWER-UP AND BROWN-OUT
 
 def powerup_file(tmp_path, v1_bump=(0.0, 1.5e-6), vf_bump=(0.0, 1.5e-6), out_bumps=(),
-                 dip=False, supply_end=1.8):
+                 dip=False, supply_end=1.8, inr=None, im8=None):
     """Supply up in 1 us (or up, down to 0.9 V and back for a dip), v1 at the supply."""
     time = np.arange(8001) * 10e-9
     supply = supply_end * np.clip(time / 1e-6, 0, 1)
@@ -1078,9 +1086,11 @@ def powerup_file(tmp_path, v1_bump=(0.0, 1.5e-6), vf_bump=(0.0, 1.5e-6), out_bum
     v1 = supply + v1_bump[0] * bump(time, v1_bump[1], 50e-9)
     vf = 0.1 * supply / supply_end - vf_bump[0] * bump(time, vf_bump[1], 50e-9)
     idd = 40e-6 + 1e-3 * bump(time, 1.5e-6, 30e-9)
-    return write_table(tmp_path / "powerup.txt", [("time", time), ("supply", supply), ("vin", vin),
-                                                  ("out", out), ("v1", v1), ("vf", vf),
-                                                  ("idd", idd)])
+    columns = [("time", time), ("supply", supply), ("vin", vin), ("out", out), ("v1", v1), ("vf", vf),
+               ("idd", idd)]
+    columns += [("inr", np.full_like(time, 1e-6) if inr is None else inr),
+                ("im8", np.full_like(time, 30e-6) if im8 is None else im8)]
+    return write_table(tmp_path / "powerup.txt", columns)
 
 
 def powerup(path, *options):
@@ -1146,6 +1156,48 @@ def test_powerup_flat_supply_fails(tmp_path):
     edit_lines(path, lambda lines: [lines[0]] + [line for line in lines[1:]
                                                 if float(line.split()[0]) >= 1e-6])
     assert failed(powerup(path))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_brownout_least_nr_current_vf_and_m8_peak(tmp_path, order):
+    # Two unequal dips and peaks after the dip starts at 10 us, and deeper ones during the power-up
+    time = np.arange(8001) * 10e-9
+    centres = np.array([20e-6, 40e-6])[list(order)]
+    inr = 1e-6 - 0.9e-6 * bump(time, 1.5e-6, 0.3e-6)
+    inr -= 0.6e-6 * bump(time, centres[0], 1e-6) + 0.2e-6 * bump(time, centres[1], 1e-6)
+    im8 = 30e-6 + 200e-6 * bump(time, 1.5e-6, 0.3e-6)
+    im8 += 90e-6 * bump(time, centres[0], 1e-6) + 50e-6 * bump(time, centres[1], 1e-6)
+    path = powerup_file(tmp_path, dip=True, inr=inr, im8=im8)
+    values = figures(powerup(path, "--dip", "10e-6"))
+    assert values["nr_min_na"] == pytest.approx(400, abs=1e-3)
+    assert values["m8_peak_ua"] == pytest.approx(120, abs=1e-3)
+    assert values["overshoot_mv"] == pytest.approx(0, abs=1e-4)
+
+
+def test_brownout_least_vf(tmp_path):
+    # vf follows the supply, 0 V at the start, 50 mV in the dip and 20 mV at a dip of 80 mV after the return
+    path = powerup_file(tmp_path, vf_bump=(0.08, 40e-6), dip=True)
+    assert figures(powerup(path, "--dip", "10e-6"))["vf_min_mv"] == pytest.approx(20, abs=1e-3)
+
+
+def test_powerup_without_dip_needs_no_sense_columns(tmp_path):
+    path = powerup_file(tmp_path)
+    edit_lines(path, lambda lines: [" ".join(line.split()[:-2]) for line in lines])
+    values = figures(powerup(path))
+    assert "nr_min_na" not in values and "m8_peak_ua" not in values
+
+
+@pytest.mark.parametrize("column", ["inr", "im8"])
+def test_brownout_missing_sense_column_fails(tmp_path, column):
+    path = powerup_file(tmp_path, dip=True)
+    edit_lines(path, lambda lines: [lines[0].replace(f" {column} ", " other ")] + lines[1:])
+    assert failed(powerup(path, "--dip", "10e-6"))
+
+
+def test_brownout_dip_not_from_the_full_supply_fails(tmp_path):
+    assert failed(powerup(powerup_file(tmp_path, dip=True), "--dip", "0.5e-6"))
+    assert failed(powerup(powerup_file(tmp_path, dip=True), "--dip", "35e-6"))
+
 
 # RANGE CHANGE
 

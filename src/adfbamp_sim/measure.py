@@ -452,7 +452,7 @@ def measure_hold(args):
 
 def measure_ramp(args):
     data = read_table(default_path("ramp", args.file), "time",
-                      real=["supply", "vin", "out", "idd"])
+                      real=["supply", "vin", "out", "idd", "im8"])
     supply, out = data["supply"], data["out"]
     reached = np.nonzero(supply >= args.from_vdd)[0]
     if reached.size == 0:
@@ -469,7 +469,8 @@ def measure_ramp(args):
             ("net_mv", net * 1e3),
             ("idd_max_ua", float(data["idd"].max()) / US),
             ("peak_mv", float(out.max()) * 1e3),
-            ("final_error_mv", float(out[-1] - data["vin"][-1]) * 1e3)]
+            ("final_error_mv", float(out[-1] - data["vin"][-1]) * 1e3),
+            ("m8_peak_ua", float(data["im8"].max()) / US)]
 
 
 # POWER-UP AND BROWN-OUT
@@ -477,8 +478,10 @@ def measure_ramp(args):
 def measure_powerup(args):
     if not args.settle > 0 or not args.from_vdd > 0:
         raise MeasureError("powerup: --settle and --from-vdd must be positive")
-    data = read_table(default_path("powerup", args.file), "time",
-                      real=["supply", "vin", "out", "v1", "vf", "idd"])
+    columns = ["supply", "vin", "out", "v1", "vf", "idd"]
+    if args.dip is not None:
+        columns += ["inr", "im8"]
+    data = read_table(default_path("powerup", args.file), "time", real=columns)
     time, supply = data["time"], data["supply"]
     final = float(supply[-1])
     if not final > args.from_vdd:
@@ -503,12 +506,33 @@ def measure_powerup(args):
         beyond[node] = float(np.max(np.maximum(values - supply, -values)))
     after = time >= rise
     overshoot = float(np.max(data["out"][after] - data["vin"][after]))
-    return [("beyond_mv", max(beyond.values()) * 1e3),
-            ("v1_beyond_mv", beyond["v1"] * 1e3),
-            ("vf_beyond_mv", beyond["vf"] * 1e3),
-            ("overshoot_mv", overshoot * 1e3),
-            ("rise_us", rise / US),
-            ("idd_max_ua", float(data["idd"].max()) / US)]
+    figures = [("beyond_mv", max(beyond.values()) * 1e3),
+               ("v1_beyond_mv", beyond["v1"] * 1e3),
+               ("vf_beyond_mv", beyond["vf"] * 1e3),
+               ("overshoot_mv", overshoot * 1e3),
+               ("rise_us", rise / US),
+               ("idd_max_ua", float(data["idd"].max()) / US)]
+    if args.dip is None:
+        return figures
+
+    # A brown-out starts at the operating point, so the supply must sit at its
+    # final level over the microsecond before the dip and fall after it.
+    dip = args.dip
+    if not dip < rise:
+        raise MeasureError(f"powerup: --dip {dip / US:.3g} us does not come before the supply's "
+                           f"return at {rise / US:.3g} us")
+    before = mean(time, supply, dip - US, dip, "powerup: before the dip")
+    if abs(before - final) > 0.01 * final:
+        raise MeasureError(f"powerup: the supply is {before:.3g} V before --dip, not at its final "
+                           f"{final:.3g} V")
+    if not np.any(supply[time >= dip] < args.from_vdd):
+        raise MeasureError(f"powerup: the supply does not fall below {args.from_vdd:g} V after --dip")
+    _, vf = window(time, data["vf"], dip, time[-1], "powerup: from the dip on")
+    _, inr = window(time, data["inr"], dip, time[-1], "powerup: from the dip on")
+    _, im8 = window(time, data["im8"], dip, time[-1], "powerup: from the dip on")
+    return figures + [("vf_min_mv", float(vf.min()) * 1e3),
+                      ("nr_min_na", float(inr.min()) / NA),
+                      ("m8_peak_ua", float(im8.max()) / US)]
 
 # RANGE CHANGE
 
@@ -723,6 +747,9 @@ def parser():
                          help="least data after the supply is back, us")
     powerup.add_argument("--from-vdd", type=number, default=0.95,
                          help="the overshoot counts from the supply's last rise through this, V")
+    powerup.add_argument("--dip", type=number,
+                         help="a brown-out from the operating point starts here, s; reads inr and "
+                              "im8 and gives the least vf and nr current and M8's peak after it")
     powerup.set_defaults(measure=measure_powerup)
 
     change = kinds.add_parser("range", help="heavy toggled while running, from range.txt")
