@@ -718,6 +718,7 @@ VALID = {
     "powerup": lambda tmp_path: powerup_file(tmp_path),
 
     "range": lambda tmp_path: range_file(tmp_path),
+    "classab": lambda tmp_path: classab_file(tmp_path),
     "thd": lambda tmp_path: thd_file(tmp_path),
 }
 OPTIONS = {
@@ -731,6 +732,7 @@ OPTIONS = {
     "powerup": [],
 
     "range": ["--toggles", "60e-6,120e-6", "--stop", "180e-6"],
+    "classab": ["--edges", "2e-6,8e-6"],
     "thd": ["--frequency", "1e3", "--window", "1e-3,3e-3"],
 }
 KINDS = list(VALID)
@@ -834,6 +836,7 @@ def test_not_a_number_fails(tmp_path, kind, value):
     ("powerup", "vf"), ("powerup", "idd"),
 
     ("range", "pin"), ("range", "supply"), ("range", "out"),
+    ("classab", "vin"), ("classab", "out"), ("classab", "iload"), ("classab", "im8"),
     ("thd", "inp"), ("thd", "out"),
 ])
 def test_missing_column_fails(tmp_path, kind, column):
@@ -847,7 +850,7 @@ def test_missing_column_fails(tmp_path, kind, column):
                                          ("supply", "frequency"),
                                          ("hold", "frequency"), ("ramp", "frequency"),
                                          ("powerup", "frequency"), ("range", "frequency"),
-                                         ("thd", "frequency")])
+                                         ("classab", "frequency"), ("thd", "frequency")])
 def test_wrong_scale_fails(tmp_path, kind, scale):
     path = VALID[kind](tmp_path)
     edit_lines(path, lambda lines: [lines[0].replace(lines[0].split()[0], scale, 1)] + lines[1:])
@@ -1491,6 +1494,94 @@ def test_offset_window_beyond_data_fails(tmp_path):
 
 def test_offset_window_needs_two_times(tmp_path):
     assert failed(run("offset", "--file", str(offset_file(tmp_path)), "--window", "36e-6"))
+
+
+# CLASS-AB OUTPUT
+
+FALL, RISE = 2e-6, 8e-6
+
+
+def classab_file(tmp_path, quiescent=20e-6, sinks=((120e-6, 4e-6),), sources=((90e-6, 10e-6),),
+                 fall_rate=25e3, offset=0.0):
+    """M8 at quiescent, off through the falling window while the sink pulls the load down."""
+    time = np.arange(1401) * 10e-9
+    vin = np.interp(time, [0, FALL, FALL + 1e-6, RISE, RISE + 1e-6, 14e-6], [0.9, 0.9, 0.2, 0.2, 1.2, 1.2])
+    out = np.maximum(0.9 - fall_rate * np.clip(time - FALL, 0, RISE - FALL), 0.1)
+    out = out + 50e3 * np.clip(time - RISE, 0, None) + offset
+
+    # M8 off from the falling edge until the rising edge, the sink at rest elsewhere
+    falling = (time > FALL) & (time < RISE)
+    im8 = np.where(falling, 0.0, quiescent)
+    sink = np.full_like(time, quiescent)
+    for height, centre in sinks:
+        sink = sink + (height - quiescent) * bump(time, centre, 0.5e-6)
+    for height, centre in sources:
+        im8 = im8 + (height - quiescent) * bump(time, centre, 0.5e-6)
+    return write_table(tmp_path / "classab.txt", [("time", time), ("vin", vin), ("out", out),
+                                                  ("iload", im8 - sink), ("im8", im8)])
+
+
+def classab(path, *options, edges=(FALL, RISE)):
+    return run("classab", "--file", str(path), "--edges", ",".join(map(str, edges)), *options)
+
+
+def test_classab_ratios(tmp_path):
+    values = figures(classab(classab_file(tmp_path)))
+    assert values["iq_ua"] == pytest.approx(20, abs=1e-6)
+    assert values["sink_peak_ua"] == pytest.approx(120, abs=1e-3)
+    assert values["sink_ratio"] == pytest.approx(6.0, abs=1e-4)
+    assert values["source_peak_ua"] == pytest.approx(90, abs=1e-3)
+    assert values["source_ratio"] == pytest.approx(4.5, abs=1e-4)
+    assert values["sink_end_us"] == pytest.approx(RISE / 1e-6, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_classab_largest_peak_either_way(tmp_path, order):
+    sink_heights, source_heights = np.array([120e-6, 80e-6]), np.array([90e-6, 60e-6])
+    sinks = list(zip(sink_heights[list(order)], (4e-6, 6e-6)))
+    sources = list(zip(source_heights[list(order)], (10e-6, 12e-6)))
+    values = figures(classab(classab_file(tmp_path, sinks=sinks, sources=sources)))
+    assert values["sink_peak_ua"] == pytest.approx(120, abs=1e-3)
+    assert values["source_peak_ua"] == pytest.approx(90, abs=1e-3)
+
+
+def test_classab_sink_counts_while_out_is_above_the_floor(tmp_path):
+    # out falls 0.2 V/us from 0.9 V and passes 0.35 V at 4.75 us, before the larger peak at 6 us
+    path = classab_file(tmp_path, sinks=((70e-6, 4e-6), (150e-6, 6e-6)), fall_rate=0.2e6)
+    values = figures(classab(path))
+    assert values["sink_end_us"] == pytest.approx(4.75, abs=1e-6)
+    assert values["sink_peak_ua"] == pytest.approx(70, abs=1e-3)
+    assert figures(classab(path, "--above", "0.1"))["sink_peak_ua"] == pytest.approx(150, abs=1e-3)
+
+
+def test_classab_quiescent_current_is_the_mean_before_the_edge(tmp_path):
+    path = classab_file(tmp_path)
+    data = np.loadtxt(path, skiprows=1)
+    ripple = 4e-6 * np.sin(2 * np.pi * data[:, 0] / 0.25e-6)
+    data[:, 4] += ripple
+    data[:, 3] += ripple
+    write_table(path, [(name, data[:, column]) for column, name in
+                       enumerate(("time", "vin", "out", "iload", "im8"))])
+    assert figures(classab(path))["iq_ua"] == pytest.approx(20, abs=1e-3)
+
+
+def test_classab_output_not_falling_fails(tmp_path):
+    result = classab(classab_file(tmp_path, fall_rate=0.0))
+    assert failed(result)
+    assert "out falls" in result.stderr
+
+
+def test_classab_not_at_the_operating_point_fails(tmp_path):
+    assert failed(classab(classab_file(tmp_path, offset=30e-3)))
+
+
+def test_classab_swapped_edges_fail(tmp_path):
+    assert failed(classab(classab_file(tmp_path), edges=(RISE, FALL)))
+    assert failed(classab(classab_file(tmp_path), edges=(FALL, 20e-6)))
+
+
+def test_classab_negative_quiescent_current_fails(tmp_path):
+    assert failed(classab(classab_file(tmp_path, quiescent=-20e-6)))
 
 
 # HARMONIC DISTORTION

@@ -583,6 +583,71 @@ def measure_range(args):
     return [("glitch_mv", max(moves) * 1e3), ("recover_us", max(recoveries))] + figures
 
 
+# CLASS-AB OUTPUT
+# The sink current is what leaves out apart from the load's own current, so it is
+# M8's current less the current charging the load.
+
+def measure_classab(args):
+    if len(args.edges) != 2:
+        raise MeasureError("classab: --edges takes the falling and the rising edge")
+    fall, rise = args.edges
+    if not args.slew > 0:
+        raise MeasureError("classab: --slew must be positive")
+    slew = args.slew * 1e-3
+    data = read_table(default_path("classab", args.file), "time",
+                      real=["vin", "out", "iload", "im8"])
+    time, vin, out, im8 = data["time"], data["vin"], data["out"], data["im8"]
+    if not fall < rise < time[-1]:
+        raise MeasureError("classab: the edges must increase and end before the data do")
+
+    # Quiescent current, with out holding inp so that the run is at the operating point
+    held = mean(time, out - vin, fall - US, fall, "classab: before the falling edge")
+    if abs(held) > 20e-3:
+        raise MeasureError(f"classab: out - inp is {held * 1e3:.1f} mV before the falling edge, "
+                           "so the run did not start at the buffer's operating point")
+    quiescent = mean(time, im8, fall - US, fall, "classab: before the falling edge")
+    if not quiescent > 0:
+        raise MeasureError(f"classab: M8 carries {quiescent / US:.4g} uA at rest; the deck must "
+                           "write the current it sources as positive")
+
+    # Sink, from the falling edge until out first passes below --above or the rising edge
+    _, falling_in = window(time, vin, fall, rise, "classab: falling window")
+    if not falling_in[-1] < falling_in[0] - slew:
+        raise MeasureError("classab: vin does not fall in the falling window")
+    t, falling = window(time, out, fall, rise, "classab: falling window")
+    if not falling.min() < falling[0] - slew:
+        raise MeasureError(f"classab: out falls {(falling[0] - falling.min()) * 1e3:.1f} mV after "
+                           f"the falling edge, less than --slew {args.slew:g} mV")
+    below = np.nonzero(falling < args.above)[0]
+    if below.size and below[0] == 0:
+        raise MeasureError(f"classab: out is below {args.above:g} V at the falling edge")
+    if below.size:
+        k = below[0] - 1
+        end = float(t[k] + (args.above - falling[k]) / (falling[k + 1] - falling[k]) * (t[k + 1] - t[k]))
+    else:
+        end = rise
+    _, sink = window(time, im8 - data["iload"], fall, end, "classab: sink window")
+    sink_peak = float(sink.max())
+
+    # Source, from the rising edge to the end of the data
+    _, rising_in = window(time, vin, rise, time[-1], "classab: rising window")
+    if not rising_in[-1] > rising_in[0] + slew:
+        raise MeasureError("classab: vin does not rise in the rising window")
+    _, rising = window(time, out, rise, time[-1], "classab: rising window")
+    if not rising.max() > rising[0] + slew:
+        raise MeasureError(f"classab: out rises {(rising.max() - rising[0]) * 1e3:.1f} mV after "
+                           f"the rising edge, less than --slew {args.slew:g} mV")
+    _, source = window(time, im8, rise, time[-1], "classab: rising window")
+    source_peak = float(source.max())
+
+    return [("iq_ua", quiescent / US),
+            ("sink_peak_ua", sink_peak / US),
+            ("sink_ratio", sink_peak / quiescent),
+            ("source_peak_ua", source_peak / US),
+            ("source_ratio", source_peak / quiescent),
+            ("sink_end_us", end / US)]
+
+
 # HARMONIC DISTORTION
 # The fundamental and its harmonics are fitted by least squares on the
 # simulator's own uneven time points, each weighted by its share of the window,
@@ -760,6 +825,15 @@ def parser():
     change.add_argument("--band", type=number, default=0.9, help="recovery band about the new level, mV")
     change.set_defaults(measure=measure_range)
 
+    classab = kinds.add_parser("classab", help="class-AB peak currents from classab.txt")
+    classab.add_argument("--edges", type=times, required=True,
+                         help="start of the falling and of the rising input edge, s")
+    classab.add_argument("--above", type=number, default=0.35,
+                         help="the sink counts while out stays above this, V")
+    classab.add_argument("--slew", type=number, default=50.0,
+                         help="least move of out after each edge, mV")
+    classab.set_defaults(measure=measure_classab)
+
     thd = kinds.add_parser("thd", help="harmonic distortion of a sine from thd.txt")
     thd.add_argument("--frequency", type=number, required=True, help="fundamental, Hz")
     thd.add_argument("--window", type=times, required=True,
@@ -767,7 +841,8 @@ def parser():
     thd.add_argument("--harmonics", type=int, default=5, help="highest harmonic fitted")
     thd.set_defaults(measure=measure_thd)
 
-    for sub in (loop, step, startup, function, supply, offset, hold, ramp, powerup, change, thd):
+    for sub in (loop, step, startup, function, supply, offset, hold, ramp, powerup, change, classab,
+                thd):
         sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
     for sub in (step, function, offset):
         sub.add_argument("--proof", type=number,
