@@ -1580,6 +1580,44 @@ def test_classab_swapped_edges_fail(tmp_path):
     assert failed(classab(classab_file(tmp_path), edges=(FALL, 20e-6)))
 
 
+def held_slew_file(tmp_path):
+    """The classab case with M8 at 70 uA over a 10 uA sink once out rises, and a 45 uA sink with M8 off as it falls."""
+    path = classab_file(tmp_path)
+    data = np.loadtxt(path, skiprows=1)
+    time = data[:, 0]
+    rising = time > RISE + 1e-6
+    falling = (time > FALL + 1e-6) & (time < RISE + 5e-9)
+    data[rising, 4] = 70e-6
+    data[rising, 3] = 60e-6
+    data[falling, 4] = 0.0
+    data[falling, 3] = -45e-6
+    write_table(path, [(name, data[:, column]) for column, name in
+                       enumerate(("time", "vin", "out", "iload", "im8"))])
+    return path
+
+
+def test_classab_held_slew_currents(tmp_path):
+    values = figures(classab(held_slew_file(tmp_path)))
+    assert values["fall_slew_ua"] == pytest.approx(45, abs=1e-3)
+    assert values["rise_slew_ua"] == pytest.approx(60, abs=1e-3)
+    assert values["source_held_ua"] == pytest.approx(70, abs=1e-3)
+
+
+def test_classab_held_window_longer_than_the_slew_fails(tmp_path):
+    assert failed(classab(held_slew_file(tmp_path), "--held", "7"))
+
+
+def test_classab_output_that_reached_inp_fails(tmp_path):
+    path = held_slew_file(tmp_path)
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 2] = np.where(data[:, 0] > 12e-6, data[:, 1], data[:, 2])
+    write_table(path, [(name, data[:, column]) for column, name in
+                       enumerate(("time", "vin", "out", "iload", "im8"))])
+    result = classab(path)
+    assert failed(result)
+    assert "reached inp" in result.stderr
+
+
 def test_classab_negative_quiescent_current_fails(tmp_path):
     assert failed(classab(classab_file(tmp_path, quiescent=-20e-6)))
 

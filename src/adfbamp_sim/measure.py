@@ -640,12 +640,30 @@ def measure_classab(args):
     _, source = window(time, im8, rise, time[-1], "classab: rising window")
     source_peak = float(source.max())
 
+    # Held slew currents, over the last --held us of each window, where the
+    # output stage has left its edge transient and sits at its limit. out must
+    # still be slewing at the end of the rising window.
+    if not args.held > 0:
+        raise MeasureError("classab: --held must be positive")
+    held = args.held * US
+    if end - held <= fall or time[-1] - held <= rise:
+        raise MeasureError(f"classab: a window is shorter than --held {args.held:g} us")
+    if not out[-1] < vin[-1] - slew:
+        raise MeasureError("classab: out has reached inp by the end of the rising window, so the "
+                           "held window does not read a slew")
+    fall_slew = -mean(time, data["iload"], end - held, end, "classab: held sink window")
+    rise_slew = mean(time, data["iload"], time[-1] - held, time[-1], "classab: held source window")
+    source_held = mean(time, im8, time[-1] - held, time[-1], "classab: held source window")
+
     return [("iq_ua", quiescent / US),
             ("sink_peak_ua", sink_peak / US),
             ("sink_ratio", sink_peak / quiescent),
             ("source_peak_ua", source_peak / US),
             ("source_ratio", source_peak / quiescent),
-            ("sink_end_us", end / US)]
+            ("sink_end_us", end / US),
+            ("fall_slew_ua", fall_slew / US),
+            ("rise_slew_ua", rise_slew / US),
+            ("source_held_ua", source_held / US)]
 
 
 # HARMONIC DISTORTION
@@ -832,6 +850,8 @@ def parser():
                          help="the sink counts while out stays above this, V")
     classab.add_argument("--slew", type=number, default=50.0,
                          help="least move of out after each edge, mV")
+    classab.add_argument("--held", type=number, default=2.0,
+                         help="held window at the end of each slew, us")
     classab.set_defaults(measure=measure_classab)
 
     thd = kinds.add_parser("thd", help="harmonic distortion of a sine from thd.txt")
