@@ -125,6 +125,9 @@ plots: layout
 # Distortion at tt in both ranges, and the offset at 0.8, 0.9 and 1.0 V with the
 # rows' 30 seeds at tt and at the corner where each range's offset row is worst
 # (ff_hot in both ranges), which keeps the heavy range to 180 runs.
+# Then the class-AB stage's peak and held currents at every corner, the supply
+# stepped across its range, and the light range's loop at 1 nF, a load of the
+# heavy range.
 FIGURES := build/figures
 
 figures: layout
@@ -133,7 +136,10 @@ figures: layout
 	signoff sim $(CONFIG) thd --corner tt --at heavy=1 --at cload=1n -j 2 --out $(FIGURES)/thd_heavy
 	@$(call sim,$(CONFIG) offset --corner tt$(comma)ff_hot --at vin=0.8$(comma)0.9$(comma)1.0 -j 2 --out $(FIGURES)/offset,$(FIGURES)/offset.log)
 	@$(call sim,$(CONFIG) offset_heavy --corner tt$(comma)ff_hot --at vin=0.8$(comma)0.9$(comma)1.0 -j 2 --out $(FIGURES)/offset_heavy,$(FIGURES)/offset_heavy.log)
-	@for run in thd_light thd_heavy offset offset_heavy; do \
+	@$(call sim,$(CONFIG) classab --corner $(ALL_CORNERS) -j 2 --out $(FIGURES)/classab,$(FIGURES)/classab.log)
+	signoff sim $(CONFIG) supply_step --corner tt,ss_cold,ff_hot -j 2 --out $(FIGURES)/supply_step
+	@$(call sim,$(CONFIG) loop --corner $(ALL_CORNERS) --at cload=1n -j 2 --out $(FIGURES)/loop_light_1n,$(FIGURES)/loop_light_1n.log)
+	@for run in thd_light thd_heavy offset offset_heavy classab supply_step loop_light_1n; do \
 	  echo; echo "## $$run"; cat $(FIGURES)/$$run/spec/values.csv; \
 	done
 

@@ -70,7 +70,7 @@ leakage.
 
 .. results: written by doc/results.py, do not edit by hand
 
-Every figure below comes from run A, `signoff run signoff/adfbamp.toml` at commit 5a00f2b.
+Every figure below comes from run A, `signoff run signoff/adfbamp.toml` at commit c626bef.
 
 Light range, heavy low:
 
@@ -278,7 +278,7 @@ Heavy range, heavy high:
    * - Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF
      - heavy_quiet
      - at most 1
-     - 0.36752 mV
+     - 0.36753 mV
      - ss_cold cload=1n heavy=1
      - met
    * - Supply current including bias, heavy range, into 1 nF
@@ -320,25 +320,25 @@ Rows of the project, both ranges:
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range
      - hold_quiet
      - at most 10
-     - 1.58e-06 mV
+     - 1.585e-06 mV
      - ff_hot cload=120p vhold=0.7
      - met
-   * - Time for out to come back within 0.9 mV of inp after inp returns to 0.9 V from a hold below its range
+   * - Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range
      - hold_recovery
      - at most 20
-     - 3.7655 us
+     - 3.7488 us
      - ss_hot cload=120p vhold=0.5
      - met
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd
      - hold_high_quiet
      - at most 10
      - 1.6e-06 mV
-     - ff_hot cload=80p vhold=1.7
+     - ff_hot cload=80p vhold=1.5
      - met
-   * - Time for out to come back within 0.9 mV of inp after inp returns to 0.9 V from a hold above its range
+   * - Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range
      - hold_high_recovery
      - at most 20
-     - 4.5092 us
+     - 4.3867 us
      - ff_cold cload=120p vhold=1.98
      - met
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range
@@ -347,7 +347,7 @@ Rows of the project, both ranges:
      - 2.5729 mV
      - ss_cold cload=1n heavy=1 vhold=0.5
      - met
-   * - Time for out to come back within 0.9 mV of inp after a hold outside its range, heavy range
+   * - Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range
      - hold_recovery_heavy
      - at most 20
      - 999 us
@@ -356,25 +356,25 @@ Rows of the project, both ranges:
    * - 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V
      - ramp_monotonic
      - at most 20
-     - 11.653 mV
+     - 11.65 mV
      - ss_cold cload=80p
      - met
    * - 1 ms supply ramp: the largest supply current
      - ramp_current
      - at most 100
-     - 79.918 uA
+     - 79.9 uA
      - ff_hot cload=120p
      - met
    * - 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V
      - ramp_monotonic_heavy
      - at most 20
-     - 0.12815 mV
+     - 0.12829 mV
      - ss_cold cload=1n heavy=1
      - met
    * - 1 ms supply ramp, heavy range: the largest supply current
      - ramp_current_heavy
      - at most 100
-     - 89.015 uA
+     - 89.006 uA
      - ff_hot cload=1n heavy=1
      - met
    * - v1 and vf beyond vdd or vss through a 1 or 10 us power-up
@@ -404,25 +404,25 @@ Rows of the project, both ranges:
    * - v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point
      - brownout_rails
      - at most 300
-     - -35.684 mV
+     - -35.68 mV
      - ff_cold cload=80p
      - met
    * - out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V
      - brownout_overshoot
      - at most 50
-     - -0.0093305 mV
+     - -0.0093301 mV
      - ss_hot cload=120p
      - met
    * - v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range
      - brownout_rails_heavy
      - at most 300
-     - 26.938 mV
+     - 26.948 mV
      - ff_cold cload=1n heavy=1
      - met
    * - out above inp after a brown-out to 0.9 V, heavy range
      - brownout_overshoot_heavy
      - at most 50
-     - 3.2098 mV
+     - 3.2101 mV
      - ff_hot cload=1n heavy=1
      - met
    * - Unity-gain bandwidth with heavy high over that with heavy low, 1 nF
@@ -455,28 +455,70 @@ Rows of the project, both ranges:
      - 48.886 uA
      - tt cload=1n heavy=1, 3sigma of 30 samples
      - met
+   * - Overshoot of a 200 mV rising step with a 1 us edge, light range
+     - overshoot_rise
+     - at most 20
+     - 20.692 mV
+     - ss_cold cload=120p
+     - missed
+   * - Overshoot of a 200 mV falling step with a 1 us edge, light range
+     - overshoot_fall
+     - at most 20
+     - 90.791 mV
+     - ss_cold cload=330p
+     - missed
+   * - Overshoot of a 200 mV rising step with a 1 us edge, heavy range
+     - overshoot_rise_heavy
+     - at most 20
+     - 1.8608 mV
+     - ff_hot cload=1n heavy=1
+     - met
+   * - Overshoot of a 200 mV falling step with a 1 us edge, heavy range
+     - overshoot_fall_heavy
+     - at most 20
+     - 78.833 mV
+     - ss_cold cload=330p heavy=1
+     - missed
+   * - Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V
+     - classab_sink
+     - at least 5
+     - 1.5603
+     - ss_cold
+     - missed
 
 .. end of results
 
 The settling rows are judged at 100 pF, 330 pF and 1 nF. At 120 pF, as an extra
 figure, a 200 mV step settles in 3.53 us at worst (ss_hot, step bench of run
-A). No row judges the overshoot of the steps. With 1 us edges into 80 to
-120 pF a 200 mV step overshoots by 12.2 to 20.7 mV rising and 13.1 to 25.3 mV
-falling, both worst at ss_cold into 120 pF, and the falling step into 330 pF
-overshoots by 76 to 91 mV in the light range and 53 to 79 mV in the heavy range
-(step benches of run A).
+A).
 
-The one row missed, hold_recovery_heavy, stands in signoff/pending. In the
-heavy range the recovery from a hold is within 20 us at 330 pF at every corner
-but ff_hot (at most 12.1 us, ff_cold). At ff_hot the heavy range's systematic
-offset on the extraction is 1.13 mV at 0.9 V (bench function_heavy), outside
-the 0.9 mV band about inp, so every recovery there reads 999 us. Into 1 nF the
-swing back from a hold at 0 or 0.5 V, or at 1.5 V and above, is slew-limited.
-At the other corners it takes 18.0 to 26.0 us, past 20 us in every case but
-the hold at 1.5 V at tt, and from vdd at ff_cold out is still outside the band
-when the run ends. From a hold at 0.7 V out recovers into 1 nF in 6.1 to
-7.7 us at those corners. The attempts are in doc/failures.rst ("Slew into 1 nF
-after a hold").
+Five project rows are missed and stand in signoff/pending. Four come from the
+class-AB sink, which reaches only 1.56 to 1.71 times its quiescent current
+(classab_sink):
+
+- With 1 us edges the falling step into 330 pF overshoots by 76 to 91 mV in
+  the light range (overshoot_fall), and by 53 to 79 mV at 330 pF and 54 to
+  66 mV at 1 nF in the heavy range (overshoot_fall_heavy), because M8 turns
+  off with v2 at vdd while the sink is at its limit. Into 80 to 120 pF a
+  200 mV step overshoots by 12.2 to 20.7 mV rising and 13.1 to 25.3 mV
+  falling, both worst at ss_cold into 120 pF, so overshoot_rise misses at that
+  one point. The heavy range's rising edge stays within 1.9 mV
+  (overshoot_rise_heavy).
+- The recovery from a hold is taken within 0.9 mV of out's own level over the
+  microsecond before the hold, as range_recovery takes its level, so the
+  heavy range's systematic offset no longer counts against it. In the heavy
+  range it is met at 330 pF at every corner (at most 12.3 us, ff_cold, from
+  vdd). Into 1 nF the swing back from a hold at 0 or 0.5 V, or at 1.5 V and
+  above, is slew-limited and takes 20.2 to 25.6 us in 19 of the 35 cases
+  (hold_recovery_heavy), and from vdd at ff_cold out is still outside the band
+  when the run ends. At ff_hot, which read 999 us with the band about inp, it
+  takes 4.9 to 20.5 us. From a hold at 0.7 V out recovers into 1 nF in 4.9 to
+  7.3 us.
+
+Three nonlinear sink laws were tried on the schematic, and none held the local
+loop, the 330 pF edges and the 1 ms supply ramp together (doc/failures.rst, "A
+class-AB sink of five times its quiescent current"). The earlier attempts of
+the hold recovery are in "Slew into 1 nF after a hold".
 
 Supply current with the bias generator, from the function benches of run A at
 0.9 V of input (light range into 100 pF, heavy range into 1 nF), and under
@@ -591,12 +633,14 @@ figure of row heavy_offset), where 0.8 V and 1.0 V read 5.88 and 5.96 mV.
 
 The runs:
 
-- Run A: ``signoff run signoff/adfbamp.toml`` at commit 5a00f2b, whole. Its
-  spec check ran every row above on the extractions of the drawn core and
-  bias generator, with the top level from ``cells/adfbamp.spice``, and passed
-  55 of 56 rows (hold_recovery_heavy open, in signoff/pending). Its fault
-  check caught all six planted faults of that configuration, and the run
-  ended SIGNOFF OPEN after 16.8 min. The start-up row runs the bias generator
+- Run A: ``signoff run signoff/adfbamp.toml`` at commit c626bef, whole, on
+  the circuit and drawing of commit 5a00f2b. Its spec check ran every row
+  above on the extractions of the drawn core and bias generator, with the top
+  level from ``cells/adfbamp.spice``, and passed 56 of 61 rows
+  (hold_recovery_heavy, overshoot_rise, overshoot_fall, overshoot_fall_heavy
+  and classab_sink open, in signoff/pending). Its fault check caught all six
+  planted faults of that configuration, and the run ended SIGNOFF OPEN after
+  16.1 min wall and 95 CPU-min. The start-up row runs the bias generator
   alone into the core's bias diode, the offset rows read the operating point,
   and the held-input and brown-out rows start from it. The starting guesses of
   benches/nodeset.spice were compared at commit 1f19130 only, where the
@@ -618,6 +662,12 @@ The runs:
 - Run E: ``make records`` on the circuit of commit 5a00f2b, the long records
   through the model with the parameter files of run C. It ended with an
   error, because 20 records failed (Real-number model, below).
+- Run F: ``signoff sim`` at commit 66151ac on the circuit and drawing of
+  commit 5a00f2b, the three runs that ``make figures`` makes after run G's:
+  bench classab at every corner (``--out build/figures/classab``),
+  supply_step at tt, ss_cold and ff_hot (``build/figures/supply_step``) and
+  loop at 1 nF with heavy low at every corner
+  (``build/figures/loop_light_1n``).
 - Run G: ``make figures`` on the circuit and drawing of commit 5a00f2b, the
   distortion at tt in both ranges and the offset at 0.8, 0.9 and 1.0 V at tt
   and ff_hot, with its runs in build/figures (thd_light, thd_heavy, offset and
@@ -762,14 +812,85 @@ fixed floor of 16 vbn units. The sink therefore falls as M8 pushes and rises as
 M8 lets go, with about 0.6 of M8's gm (r = 0.6), and its quiescent current is a
 ratio of vbn units at every corner, (floor + 30 Iref) / 1.6. That ratio sets
 M8 at 27.8 uA at tt in the design (cells/adfbamp_stage3.spice, lowered from
-31.3 uA for the supply spread). No bench of the runs above prints M8's current,
-so neither that figure nor its ratio to ibias at the other corners was rerun
-on this circuit. With M8 off the sink reaches 1.6 times its quiescent current,
-which sets the falling slew. The model's extraction reads that current as
+31.3 uA for the supply spread). Bench classab reads M8's current through a
+copy of M8 outside the buffer, whose gate and drain follow v2 and out: 27.8 uA
+at rest at tt on the extraction (run F). With M8 off the sink reaches 1.56 to
+1.71 times its quiescent current, which sets the falling slew. The model's extraction reads that current as
 44.5 uA at tt and 35.9 to 59.1 uA over the corners (isink in the parameter
 files of run C). The floor keeps the sink alive while the bias starts, when v2
 would otherwise be low and the control's replica would take its whole
 reference.
+
+The output stage's currents from bench classab on the extraction (run F), in
+the light range: inp falls from 0.9 to 0.2 V and then rises to 1.2 V into
+2 nF, so the stage slews both ways. The peak sink is the largest sink current
+while out is above 0.35 V, the held currents are means over the last 2 us of
+each slew, and the edge's peak source is the spike before the rising clamp
+acts. FOM_S is the unity-gain bandwidth at 100 pF (row ugb, run A) times
+100 pF, and FOM_L the mean of the held slew currents into the load (SR CL),
+each over the supply power of the function bench (run A). The figures in
+parentheses are the ratios to M8's current at rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M8 at rest
+     - Peak sink
+     - Held source
+     - Edge peak source
+     - Held slew up / down
+     - Power
+     - FOM_S (MHz pF/mW)
+     - FOM_L (V/us pF/mW)
+   * - tt
+     - 27.8 uA
+     - 45.2 uA (1.63)
+     - 70.1 uA (2.52)
+     - 116.1 uA (4.18)
+     - 61.7 / 44.0 uA
+     - 79.7 uW
+     - 383
+     - 663
+   * - ss_cold
+     - 22.7 uA
+     - 35.4 uA (1.56)
+     - 57.3 uA (2.52)
+     - 102.1 uA (4.50)
+     - 48.7 / 34.5 uA
+     - 55.5 uW
+     - 503
+     - 750
+   * - ss_hot
+     - 28.2 uA
+     - 44.1 uA (1.57)
+     - 69.1 uA (2.45)
+     - 111.4 uA (3.95)
+     - 58.9 / 43.2 uA
+     - 70.0 uW
+     - 327
+     - 729
+   * - ff_cold
+     - 22.5 uA
+     - 38.4 uA (1.71)
+     - 56.9 uA (2.52)
+     - 107.5 uA (4.77)
+     - 52.0 / 37.3 uA
+     - 74.8 uW
+     - 385
+     - 597
+   * - ff_hot
+     - 37.1 uA
+     - 62.0 uA (1.67)
+     - 93.0 uA (2.50)
+     - 146.9 uA (3.96)
+     - 83.5 / 60.5 uA
+     - 122.5 uW
+     - 264
+     - 588
+
+The sink misses row classab_sink (at least 5 times), which stands in
+signoff/pending with the attempts at a nonlinear law.
 
 The class-AB stage by current subtraction was chosen over the other output
 stages that a study on copies of the schematic tried. A quasi-floating-gate
@@ -816,8 +937,9 @@ transistors on the extraction still settle a 200 mV step in 5.4 us (tt) and
 at 80 pF). Row heavy_local_phase_margin asks for 30 deg, and the heavy range
 holds 53.0 deg at worst at its own loads (run A). Both benches were run with
 ``signoff sim`` on the circuit of commit 5a00f2b. The light range into 1 nF
-(heavy low) was not run on the transistors of this circuit, because no bench of
-runs A and D takes the light range past 330 pF.
+(heavy low), bench loop at 1 nF (run F), keeps 36.7 deg of phase margin at
+ss_cold (38.6 to 42.7 deg at the other corners) and 14.8 to 16.9 dB of gain
+margin, against the 55 deg of the heavy range's rows.
 
 .. figure:: range.png
 
@@ -949,12 +1071,11 @@ the class-A buffer's limit cycle at 1.6 V is gone.
 Held for 50 us at 0, 0.5, 0.7, 1.5, 1.6 or 1.7 V or at vdd, out moves by at
 most 1.6 nV over the last 20 us of each hold in the light range (80 and
 120 pF) and 2.57 mV in the heavy range (330 pF and 1 nF, worst at ss_cold
-into 1 nF from 0.5 V). In the light range it is back within 0.9 mV of inp
-4.5 us at most after inp returns to 0.9 V (rows hold_quiet to
-hold_recovery_heavy, run A). In the heavy range the recovery is met at 330 pF
-except at ff_hot, where the heavy range's systematic offset is 1.13 mV, and
-missed into 1 nF, where the swing back is slew-limited (figures after the
-results tables).
+into 1 nF from 0.5 V). In the light range it is back within 0.9 mV of its
+level before the hold 4.4 us at most after inp returns to 0.9 V (rows
+hold_quiet to hold_recovery_heavy, run A). In the heavy range the recovery is
+met at 330 pF and missed into 1 nF, where the swing back is slew-limited
+(figures after the results tables).
 
 .. figure:: ramp.png
 
@@ -1057,6 +1178,31 @@ Supply
    and its least over the sweep is 2.7 dB at tt, 1.9 dB at ss_cold and
    3.5 dB at ff_hot. The 50 mV step pulls out down by 13.1 mV at tt,
    15.1 mV at ss_cold and 11.6 mV at ff_hot.
+
+A supply that steps across its whole range moves out much further. Bench
+supply_step (run F) takes the supply from its corner's level to the other end
+of the 1.62 to 1.98 V range in 1 us and back 30 us later, inp at 0.9 V through
+10 kOhm into 120 pF, extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - out - inp on the first edge
+     - out - inp on the edge back
+   * - ss_cold
+     - 1.62 to 1.98 V and back
+     - -212 mV
+     - +310 mV, then -144 mV
+   * - tt
+     - 1.8 to 1.62 V and back
+     - +56.5 mV
+     - -50.8 mV
+   * - ff_hot
+     - 1.98 to 1.62 V and back
+     - +225 mV, then -72 mV
+     - -105 mV
 
 v2 follows vdd through the gate capacitance of M8 and stage 2, so a fast supply
 edge reaches out before the loop can answer. At 100 kHz the rejection is

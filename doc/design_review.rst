@@ -557,3 +557,86 @@ same commit), unless a row names another run.
      - ``tests/test_checkout.py``: a bench run in a copy whose offset
        measurement adds 500 mV prints the copy's figure
      - passed in CI (three tests of ``tests/test_checkout.py``)
+
+The class-AB findings of the same round are answered in part. Their benches and
+rows are built, the circuit that meets them is not, and the rows it misses stand
+in signoff/pending with the attempts of doc/failures.rst ("A class-AB sink of
+five times its quiescent current"). Results come from run A of the README
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 40
+     - The class-AB output gives only 1.6 times its quiescent current, because
+       the sink is the floor plus 30 times the reference less M8's replica.
+     - serious
+     - open: three nonlinear laws were tried on the schematic (translinear
+       loop, stacked translinear, knee boost with a v2 clamp), and none held
+       the local loop, the 330 pF edges and the 1 ms ramp together
+     - bench classab on the whole buffer, on the extraction, and project row
+       classab_sink (at least 5)
+     - sink 1.56 (ss_cold) to 1.71 (ff_cold) times the quiescent current, in signoff/pending
+   * - 41
+     - Falling steps overshoot by up to 47%, and no row judges the overshoot.
+     - serious
+     - rows on the step benches' own figures; the circuit repair is the one of
+       finding 40
+     - project rows overshoot_rise, overshoot_fall, overshoot_rise_heavy and
+       overshoot_fall_heavy (each edge at most 20 mV at every load of the step
+       benches)
+     - overshoot_rise_heavy met; overshoot_rise missed at one point (20.69 mV, ss_cold, 120 pF); overshoot_fall and overshoot_fall_heavy missed (up to 90.8 and 78.8 mV), in signoff/pending
+   * - 42
+     - A hold's return into 1 nF misses 20 us, and the band was taken about inp,
+       so the heavy range's systematic offset at ff_hot read 999.
+     - serious
+     - the band about out's own level over the microsecond before the hold,
+       as range_recovery takes its level; the 20 us kept; the slew repair is
+       the one of finding 40
+     - rows hold_recovery, hold_high_recovery and hold_recovery_heavy;
+       tests of ``measure.py hold`` in ``tests/test_measure.py``
+     - ff_hot now 4.9 to 20.5 us into 1 nF; 330 pF met at every corner; 1 nF missed in 19 of 35 cases (20.2 to 25.6 us, 999 at ff_cold from vdd), in signoff/pending
+   * - 43
+     - The rising clamp conducts in an in-range step (ss_cold, 120 pF).
+     - minor
+     - open, with the clamp's threshold, which belongs to the class-AB repair
+     - none yet
+     - not measured in this round
+   * - 44
+     - The heavy range at a light load barely holds its local loop, and the
+       light range at 1 nF was not run.
+     - minor (outside the ranges)
+     - none in the circuit; the datasheet gives both
+     - benches local_heavy at 80 pF and loop at 1 nF with heavy low
+     - heavy high at 80 pF: 7.63 to 21.3 deg (bench local_heavy on the circuit of commit 5a00f2b, datasheet); heavy low at 1 nF: 36.7 to 42.7 deg of phase margin (run F of doc/datasheet.rst)
+   * - 45
+     - A fast supply step still moves out by 0.3 V.
+     - minor
+     - none in the circuit; the datasheet gives the figures
+     - bench supply_step (the supply to the other end of its range in 1 us
+       and back)
+     - ss_cold, 120 pF: -212 mV on the rise to 1.98 V and +310 mV on the fall back (run F of doc/datasheet.rst)
+   * - 51
+     - A source past about 2.6 times the quiescent current starves the
+       feedback block's reference diode.
+     - serious
+     - the source ceiling stays at 50 uA; the benches print the least nr
+       diode current and the least vf on every edge, from a sense copy of the
+       diode outside the buffer
+     - benches step, step_heavy, hold and brownout
+     - least nr diode current on a light-range edge 152 nA (ss_cold, 330 pF, falling, run A); on the heavy range's falling edge into 1 nF at every corner but ff_hot, and into 330 pF at ss_cold and ff_cold, it reads -1.9 to 12.8 nA, as out slews tens of mV above inp and the block's pair steers its tail away from nr; a heavy ceiling of about 87 uA put the heavy 330 pF rising edge at 23.5 mV (schematic, doc/failures.rst)
+   * - 53
+     - A raised source ceiling breaks the ramp and brown-out rows.
+     - serious
+     - open: the ceiling is not raised, so no power-up state is built yet; the
+       ramp and brown-out benches print M8's peak current
+     - rows ramp_current, ramp_current_heavy and the brown-out rows; benches
+       ramp and brownout
+     - rows met as before (run A)

@@ -60,7 +60,7 @@ FETs and high poly"). ff_hot keeps the highest currents and leakage.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Every figure below comes from run A, `signoff run signoff/adfbamp.toml` at commit 5a00f2b.
+Every figure below comes from run A, `signoff run signoff/adfbamp.toml` at commit c626bef.
 
 Light range, heavy low:
 
@@ -101,7 +101,7 @@ Heavy range, heavy high:
 | Local loop gain margin, same cut, heavy range, 330 pF to 1 nF | heavy_local_gain_margin | at least 10 | 21.493 dB | ff_hot cload=330p heavy=1 | met |
 | 200 mV step into 1 nF, heavy range, settling to 0.1% | heavy_settling | at most 20 | 13.517 us | ss_cold cload=1n heavy=1 | met |
 | Wrong-way output excursion on a 200 mV step into 1 nF, heavy range | heavy_no_reversal | at most 0.2 | 0 mV | tt cload=1n heavy=1 | met |
-| Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF | heavy_quiet | at most 1 | 0.36752 mV | ss_cold cload=1n heavy=1 | met |
+| Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF | heavy_quiet | at most 1 | 0.36753 mV | ss_cold cload=1n heavy=1 | met |
 | Supply current including bias, heavy range, into 1 nF | heavy_supply_current | at most 50 | 44.136 uA | tt cload=1n heavy=1 | met |
 | Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF | heavy_function | at most 12 | 1.1342 mV | ff_hot cload=1n heavy=1 | met |
 | Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF | heavy_offset | at least -12, at most 12 | 5.9908 mV | ff_hot cload=1n heavy=1 vin=0.9, 3sigma of 30 samples | met |
@@ -111,40 +111,78 @@ Rows of the project, both ranges:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range | hold_quiet | at most 10 | 1.58e-06 mV | ff_hot cload=120p vhold=0.7 | met |
-| Time for out to come back within 0.9 mV of inp after inp returns to 0.9 V from a hold below its range | hold_recovery | at most 20 | 3.7655 us | ss_hot cload=120p vhold=0.5 | met |
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd | hold_high_quiet | at most 10 | 1.6e-06 mV | ff_hot cload=80p vhold=1.7 | met |
-| Time for out to come back within 0.9 mV of inp after inp returns to 0.9 V from a hold above its range | hold_high_recovery | at most 20 | 4.5092 us | ff_cold cload=120p vhold=1.98 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range | hold_quiet | at most 10 | 1.585e-06 mV | ff_hot cload=120p vhold=0.7 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range | hold_recovery | at most 20 | 3.7488 us | ss_hot cload=120p vhold=0.5 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd | hold_high_quiet | at most 10 | 1.6e-06 mV | ff_hot cload=80p vhold=1.5 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range | hold_high_recovery | at most 20 | 4.3867 us | ff_cold cload=120p vhold=1.98 | met |
 | Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range | hold_quiet_heavy | at most 10 | 2.5729 mV | ss_cold cload=1n heavy=1 vhold=0.5 | met |
-| Time for out to come back within 0.9 mV of inp after a hold outside its range, heavy range | hold_recovery_heavy | at most 20 | 999 us | ff_cold cload=1n heavy=1 vhold=1.98 | missed |
-| 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic | at most 20 | 11.653 mV | ss_cold cload=80p | met |
-| 1 ms supply ramp: the largest supply current | ramp_current | at most 100 | 79.918 uA | ff_hot cload=120p | met |
-| 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic_heavy | at most 20 | 0.12815 mV | ss_cold cload=1n heavy=1 | met |
-| 1 ms supply ramp, heavy range: the largest supply current | ramp_current_heavy | at most 100 | 89.015 uA | ff_hot cload=1n heavy=1 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range | hold_recovery_heavy | at most 20 | 999 us | ff_cold cload=1n heavy=1 vhold=1.98 | missed |
+| 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic | at most 20 | 11.65 mV | ss_cold cload=80p | met |
+| 1 ms supply ramp: the largest supply current | ramp_current | at most 100 | 79.9 uA | ff_hot cload=120p | met |
+| 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic_heavy | at most 20 | 0.12829 mV | ss_cold cload=1n heavy=1 | met |
+| 1 ms supply ramp, heavy range: the largest supply current | ramp_current_heavy | at most 100 | 89.006 uA | ff_hot cload=1n heavy=1 | met |
 | v1 and vf beyond vdd or vss through a 1 or 10 us power-up | powerup_rails | at most 300 | 47.434 mV | ss_cold cload=80p tramp=1u | met |
 | out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up | powerup_overshoot | at most 50 | 1.4649 mV | ss_hot cload=80p tramp=1u | met |
 | v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range | powerup_rails_heavy | at most 300 | 44.129 mV | ss_cold cload=330p heavy=1 tramp=1u | met |
 | out above inp after a 1 or 10 us power-up, heavy range | powerup_overshoot_heavy | at most 50 | 3.1168 mV | ff_hot cload=1n heavy=1 tramp=1u | met |
-| v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point | brownout_rails | at most 300 | -35.684 mV | ff_cold cload=80p | met |
-| out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V | brownout_overshoot | at most 50 | -0.0093305 mV | ss_hot cload=120p | met |
-| v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range | brownout_rails_heavy | at most 300 | 26.938 mV | ff_cold cload=1n heavy=1 | met |
-| out above inp after a brown-out to 0.9 V, heavy range | brownout_overshoot_heavy | at most 50 | 3.2098 mV | ff_hot cload=1n heavy=1 | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point | brownout_rails | at most 300 | -35.68 mV | ff_cold cload=80p | met |
+| out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V | brownout_overshoot | at most 50 | -0.0093301 mV | ss_hot cload=120p | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range | brownout_rails_heavy | at most 300 | 26.948 mV | ff_cold cload=1n heavy=1 | met |
+| out above inp after a brown-out to 0.9 V, heavy range | brownout_overshoot_heavy | at most 50 | 3.2101 mV | ff_hot cload=1n heavy=1 | met |
 | Unity-gain bandwidth with heavy high over that with heavy low, 1 nF | range_proof | at most 0.75 | 0.64963 | ff_cold cload=1n heavy=1 | met |
 | Largest move of out from its settled level after heavy is toggled, either way, 330 pF | range_glitch | at most 10 | 7.227 mV | ss_hot cload=330p | met |
 | Time from each heavy edge for out to come back within 0.9 mV of its new settled level | range_recovery | at most 20 | 12.795 us | ff_cold cload=330p | met |
 | Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF | supply_spread | at most 50 | 49.051 uA | tt cload=100p, 3sigma of 30 samples | met |
 | Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF | supply_spread_heavy | at most 50 | 48.886 uA | tt cload=1n heavy=1, 3sigma of 30 samples | met |
+| Overshoot of a 200 mV rising step with a 1 us edge, light range | overshoot_rise | at most 20 | 20.692 mV | ss_cold cload=120p | missed |
+| Overshoot of a 200 mV falling step with a 1 us edge, light range | overshoot_fall | at most 20 | 90.791 mV | ss_cold cload=330p | missed |
+| Overshoot of a 200 mV rising step with a 1 us edge, heavy range | overshoot_rise_heavy | at most 20 | 1.8608 mV | ff_hot cload=1n heavy=1 | met |
+| Overshoot of a 200 mV falling step with a 1 us edge, heavy range | overshoot_fall_heavy | at most 20 | 78.833 mV | ss_cold cload=330p heavy=1 | missed |
+| Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V | classab_sink | at least 5 | 1.5603 | ss_cold | missed |
 
 <!-- end of results -->
 
-The one project row missed, the recovery from a hold in the heavy range, meets
-330 pF at every corner but ff_hot (at most 12.1 us, ff_cold) and misses 1 nF.
-At ff_hot the heavy range's systematic offset on the extraction is 1.13 mV,
-outside the 0.9 mV band about inp, so every recovery there reads 999. Into 1 nF
-the swing back from a hold at 0 or 0.5 V, or at 1.5 V and above, is
-slew-limited and takes 20.1 to 26.0 us, and from vdd at ff_cold out is still
-settling outside the band when the run ends. Its attempts are in
-doc/failures.rst ("Slew into 1 nF after a hold").
+Five project rows are missed and stand in `signoff/pending`. Four of them come
+from one cause, the class-AB sink, which reaches only 1.56 to 1.71 times its
+quiescent current (row classab_sink):
+
+- The falling edge of a 200 mV step overshoots by 76 to 91 mV into 330 pF in
+  the light range (overshoot_fall) and by 53 to 79 mV at 330 pF and 54 to
+  66 mV at 1 nF in the heavy range (overshoot_fall_heavy), because M8 turns
+  off with v2 at vdd while the sink is at its limit. Into 100 and 120 pF the
+  falling edge overshoots 20.7 to 25.3 mV at four corners and the rising edge
+  20.7 mV at ss_cold into 120 pF (overshoot_rise), which is the closed loop's
+  own response. The heavy range's rising edge stays within 1.9 mV.
+- The recovery from a hold in the heavy range (hold_recovery_heavy), now
+  taken within 0.9 mV of out's own level over the microsecond before the hold,
+  meets 330 pF at every corner (at most 12.3 us, ff_cold) and misses 1 nF in
+  19 of 35 cases, 20.2 to 25.6 us, because the swing back is slew-limited.
+  From vdd at ff_cold out is still outside the band when the run ends. At
+  ff_hot, where the band about inp read 999 before, it takes 4.9 to 20.5 us.
+
+Three nonlinear sink laws were tried on the schematic, and none held the local
+loop, the 330 pF edges and the 1 ms supply ramp together. The attempts are in
+doc/failures.rst ("A class-AB sink of five times its quiescent current"), and
+the earlier ones of the hold recovery in "Slew into 1 nF after a hold".
+
+The output stage's currents from bench classab (run F of doc/datasheet.rst):
+inp falls from 0.9 to 0.2 V and then rises to 1.2 V into 2 nF in the light
+range, so the stage slews both ways. The peak sink is the largest sink current
+while out is above 0.35 V, the held currents are means over the last 2 us of
+each slew, and the edge's peak source is the spike before the rising clamp
+acts. FOM_S is the unity-gain bandwidth at 100 pF (run A) times 100 pF, and
+FOM_L the mean held slew current into the load (SR CL), each over the supply
+power of the function bench (run A).
+
+| Corner | M8 at rest | Peak sink | Held source | Edge peak source | Held slew up / down | Power | FOM_S (MHz pF/mW) | FOM_L (V/us pF/mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27.8 uA | 45.2 uA (1.63) | 70.1 uA (2.52) | 116.1 uA (4.18) | 61.7 / 44.0 uA | 79.7 uW | 383 | 663 |
+| ss_cold | 22.7 uA | 35.4 uA (1.56) | 57.3 uA (2.52) | 102.1 uA (4.50) | 48.7 / 34.5 uA | 55.5 uW | 503 | 750 |
+| ss_hot | 28.2 uA | 44.1 uA (1.57) | 69.1 uA (2.45) | 111.4 uA (3.95) | 58.9 / 43.2 uA | 70.0 uW | 327 | 729 |
+| ff_cold | 22.5 uA | 38.4 uA (1.71) | 56.9 uA (2.52) | 107.5 uA (4.77) | 52.0 / 37.3 uA | 74.8 uW | 385 | 597 |
+| ff_hot | 37.1 uA | 62.0 uA (1.67) | 93.0 uA (2.50) | 146.9 uA (3.96) | 83.5 / 60.5 uA | 122.5 uW | 264 | 588 |
+
+The figures in parentheses are the ratios to M8's current at rest.
 
 Supply current with the bias generator at each corner, from the function
 benches of run A (inp at 0.9 V, light range into 100 pF, heavy range into
@@ -167,17 +205,12 @@ and the core's bias diode (doc/failures.rst, "Supply current under mismatch").
 Mean plus 3 sigma leaves 0.95 uA to the row in the light range.
 
 The quiescent current of M8 is 27.8 uA at tt, lowered from 31.3 uA for the
-supply spread. The steps overshoot more than before it: a 200 mV step with
-1 us edges into 80 to 120 pF overshoots by 12.2 to 20.7 mV rising and 13.1 to
-25.3 mV falling (ss_cold, 120 pF, the worst), and the falling step into
-330 pF by 76 to 91 mV in the light range and 53 to 79 mV in the heavy range
-(step benches of run A). No row judges these yet.
+supply spread.
 
 The local loop also has a conditionally stable dip below its crossing, where
 the phase passes -180 deg with 21.7 to 33.6 dB of loop gain (bench local,
 `gain_reduction_db`, run A). What is not met stands in `signoff/pending`, which
-CI prints: the held-input recovery in the heavy range and the missed stretch
-row. Design failures met so far are in `doc/failures.rst`, and the design review
+CI prints: the five rows above and the missed stretch row. Design failures met so far are in `doc/failures.rst`, and the design review
 with the run that covers each finding is in `doc/design_review.rst`.
 
 Run A labels no row "met on the schematic" except model_ugb and
