@@ -515,10 +515,14 @@ class-AB sink, which reaches only 1.56 to 1.71 times its quiescent current
   takes 4.9 to 20.5 us. From a hold at 0.7 V out recovers into 1 nF in 4.9 to
   7.3 us.
 
-Three nonlinear sink laws were tried on the schematic, and none held the local
-loop, the 330 pF edges and the 1 ms supply ramp together (doc/failures.rst, "A
-class-AB sink of five times its quiescent current"). The earlier attempts of
-the hold recovery are in "Slew into 1 nF after a hold".
+Four attempts at a nonlinear sink law ran on the schematic. The last, a knee
+boost held off in the power-up state with a clamp that keeps M8 on, gives 8.1
+to 10.3 times and holds the ramp, power-up and brown-out rows (run at ss_cold
+and ff_hot) and the loop and supply rows, but the heavy
+range's 1 nF fall still overshoots 26 to 33 mV and it is not drawn, so the
+cells keep today's stage 3 (doc/failures.rst, "A class-AB sink of five times
+its quiescent current"). The earlier attempts of the hold recovery are in
+"Slew into 1 nF after a hold".
 
 Supply current with the bias generator, from the function benches of run A at
 0.9 V of input (light range into 100 pF, heavy range into 1 nF), and under

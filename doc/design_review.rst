@@ -578,9 +578,11 @@ unless a row names another run.
      - The class-AB output gives only 1.6 times its quiescent current, because
        the sink is the floor plus 30 times the reference less M8's replica.
      - serious
-     - open: three nonlinear laws were tried on the schematic (translinear
-       loop, stacked translinear, knee boost with a v2 clamp), and none held
-       the local loop, the 330 pF edges and the 1 ms ramp together
+     - open: four nonlinear laws were tried on the schematic (translinear
+       loop, stacked translinear, knee boost with a v2 clamp, and the same
+       held off in the power-up state); the last holds the ramp rows (run at
+       ss_cold and ff_hot) and the loop and supply rows with 8.1 to 10.3 times, but not the heavy 1 nF fall
+       (26 to 33 mV), and is not drawn
      - bench classab on the whole buffer, on the extraction, and project row
        classab_sink (at least 5)
      - sink 1.56 (ss_cold) to 1.71 (ff_cold) times the quiescent current, in signoff/pending

@@ -751,6 +751,64 @@ ss_cold, and 64 to 77 mV of falling overshoot at 330 pF.
    gain of 82.6 dB from the clamp's standing current on v2, or a local loop
    of -59.9 deg with steps that never settled.
 
+4. The knee boost of attempt 3 made a part of the power-up state, with a port
+   gh from stage 2 to stage 3. The knee's half unit and the catcher return
+   through a switch that the hold opens, so no deficit exists while the hold
+   is asserted. A "catcher ready" comparison (a copy of the catcher stack's
+   vbn-derived current against two of its reference lengths in series, 1.96 to
+   2.11 times clear over the corners and 5 seeds) keeps the v2 clamp open until
+   the stack fits the supply, because between the hold's release (1.09 V at
+   ss_cold) and that point stage 1 sits below its input range and the clamp
+   alone limit-cycled at about 2.5 MHz. The drop-out detector got hysteresis
+   (a tenth of XM60 added while the hold is released), because the clamp's
+   first pull at release kicked vbn by 2 mV at ff_hot and the hold chattered
+   for about 1 us. On the schematic every ramp, power-up and brown-out row
+   holds at ss_cold and ff_hot (ramp_monotonic 6.05 mV, ramp_current 77.4 uA,
+   ramp_current_heavy 89.2 uA), the sink ratio is 8.1 to 10.3, the local loop
+   40.5 deg (ff_hot) and 38.0 deg (ss_cold), the supply 44.12 uA at tt and
+   49.29 uA at mean plus 3 sigma of 30 seeds, and the knee's standing current
+   at rest is 1.4 to 6.0 nA against a full deficit of 170 to 390 nA. Every
+   light-range edge is within 20 mV but ff_cold's 120 pF fall (22.2 mV), the
+   heavy 330 pF fall reaches 21.7 mV at ss_hot, and the heavy 1 nF fall still
+   overshoots 26.1 to 33.3 mV. A larger boost with a weaker clamp brought
+   1 nF to 7.8 to 15.4 mV but the 330 pF falls of both ranges to 45 to 97 mV,
+   which points at the boost's turn-off lag through na, ng and XM36. The
+   return from a hold into 1 nF read 17.0 to 24.0 us (six of eight cases at
+   tt and ss_cold over 20 us). It was not drawn, and the offset, range, noise,
+   op and model benches were not run on it, so it stays out of the cells.
+   Its added devices, as simulated:
+
+   .. code-block:: text
+
+      * stage 3, knee boost into the remainder diode
+      XM60 nk v2 vdd vdd pfet_01v8 w=1 l=1 m=2
+      XM61 nk vbn ns vss nfet_01v8 w=1 l=2
+      XM62 nk nk vdd vdd pfet_01v8 w=1 l=0.5
+      XM65 nq nk vdd vdd pfet_01v8 w=4 l=0.5
+      XM66 nq nq vss vss nfet_01v8 w=1 l=0.5
+      XM67 v2 nq vss vss nfet_01v8 w=0.42 l=0.5
+      XM68 na nq vss vss nfet_01v8 w=10 l=0.5
+      XM63 ns gh vss vss nfet_01v8 w=1 l=0.5
+      * catcher
+      XMB1 p1 p1 vdd vdd pfet_01v8 w=1 l=0.5
+      XMB2 p2 p2 p1 vdd pfet_01v8_lvt w=1 l=0.5
+      XMB3 p2 vbn vss vss nfet_01v8 w=0.42 l=16
+      XMC ns p2 nk vdd pfet_01v8_lvt w=1 l=0.5
+      * catcher ready
+      XMS1 ne p1 vdd vdd pfet_01v8 w=1 l=0.5
+      XMS2 ne vbn nf vss nfet_01v8 w=0.42 l=16
+      XMS3 nf vbn vss vss nfet_01v8 w=0.42 l=16
+      XM73 nr ne nj vss nfet_01v8 w=1 l=0.5
+      * v2 clamp with a dead zone
+      XM69 nj nk vdd vdd pfet_01v8 w=8 l=0.5
+      XM70 nr vbn vss vss nfet_01v8 w=0.42 l=8
+      XM71 nr nr vss vss nfet_01v8 w=1 l=0.5
+      XM72 v2 nr vss vss nfet_01v8 w=160 l=0.5
+      * resized: XM32 and XM32B w=8.6, XM34 w=4 l=4, XM35 w=2 l=1, XM36 w=60 l=1 nf=30
+      * stage 2, drop-out hysteresis while the hold is released
+      XM63 nx vss vdd vdd pfet_01v8 w=0.42 l=8
+      XM64 nd nh nx vdd pfet_01v8 w=0.42 l=1
+
 A higher source ceiling in the heavy range was tried on today's stage 3 for
 the return from a hold at 0 V into 1 nF. With the rising clamp's reference at
 1.75 units (about 87 uA at tt) the return takes 12.1 us at tt, 14.8 us at
@@ -764,5 +822,6 @@ reweighted with it, because the local loop sees the whole output stage's
 transconductance at its crossing. The large-signal peak must be reached
 through nodes that keep their current, and M8 must not be driven off. Every
 new control must be held off while the stage-2 hold is asserted, which is the
-power-up state, and the heavy range's source ceiling can rise only once the
-330 pF rising edge stays within 20 mV.
+power-up state (attempt 4). The heavy 1 nF fall needs a boost path that lets
+go faster than the remainder mirror, and the heavy range's source ceiling can
+rise only once the 330 pF rising edge stays within 20 mV.
