@@ -1521,6 +1521,12 @@ def classab_file(tmp_path, quiescent=20e-6, sinks=((120e-6, 4e-6),), sources=((9
                                                   ("iload", im8 - sink), ("im8", im8)])
 
 
+def rewrite_classab(path, data):
+    """Write back a classab table read with np.loadtxt and edited."""
+    write_table(path, [(name, data[:, column]) for column, name in
+                       enumerate(("time", "vin", "out", "iload", "im8"))])
+
+
 def classab(path, *options, edges=(FALL, RISE)):
     return run("classab", "--file", str(path), "--edges", ",".join(map(str, edges)), *options)
 
@@ -1560,8 +1566,7 @@ def test_classab_quiescent_current_is_the_mean_before_the_edge(tmp_path):
     ripple = 4e-6 * np.sin(2 * np.pi * data[:, 0] / 0.25e-6)
     data[:, 4] += ripple
     data[:, 3] += ripple
-    write_table(path, [(name, data[:, column]) for column, name in
-                       enumerate(("time", "vin", "out", "iload", "im8"))])
+    rewrite_classab(path, data)
     assert figures(classab(path))["iq_ua"] == pytest.approx(20, abs=1e-3)
 
 
@@ -1591,8 +1596,7 @@ def held_slew_file(tmp_path):
     data[rising, 3] = 60e-6
     data[falling, 4] = 0.0
     data[falling, 3] = -45e-6
-    write_table(path, [(name, data[:, column]) for column, name in
-                       enumerate(("time", "vin", "out", "iload", "im8"))])
+    rewrite_classab(path, data)
     return path
 
 
@@ -1611,8 +1615,7 @@ def test_classab_output_that_reached_inp_fails(tmp_path):
     path = held_slew_file(tmp_path)
     data = np.loadtxt(path, skiprows=1)
     data[:, 2] = np.where(data[:, 0] > 12e-6, data[:, 1], data[:, 2])
-    write_table(path, [(name, data[:, column]) for column, name in
-                       enumerate(("time", "vin", "out", "iload", "im8"))])
+    rewrite_classab(path, data)
     result = classab(path)
     assert failed(result)
     assert "reached inp" in result.stderr
