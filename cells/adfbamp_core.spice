@@ -11,9 +11,9 @@ XM0 ibias ibias d0 vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=1.19 as=1.78 pd
 XM0B d0 ibias vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=1.19 as=1.78 pd=9.36 ps=14.04
 
 * GAIN STAGES
-x1 vdd vss inp inn v1 ibias hb adfbamp_stage1
-x2 vdd vss v1 v2 ibias adfbamp_stage2
-x3 vdd vss v2 out ibias adfbamp_stage3
+x1 vdd vss inp inn v1 ibias hb nl adfbamp_stage1
+x2 vdd vss v1 v2 ibias gh heavy nu adfbamp_stage2
+x3 vdd vss v2 out ibias gh v1 nl nu adfbamp_stage3
 
 * COMPENSATION
 xf vdd vss out inp v2 v1 ibias vf nr ramp vmid adfbamp_fb

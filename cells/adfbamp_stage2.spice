@@ -1,4 +1,4 @@
-.subckt adfbamp_stage2 vdd vss v1 v2 vbn
+.subckt adfbamp_stage2 vdd vss v1 v2 vbn gh heavy nu
 
 * COMMON SOURCE
 * lvt and wide, so its source-gate drop keeps v1 high at ss_cold
@@ -35,6 +35,25 @@ XM49 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XM51 nm nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* In the heavy range a further 1.5 units join XM49 once the clamp has held M8 at
+* the ceiling for several microseconds, so a hold's return into 1 nF slews at
+* about 87 uA (16.1 us at most, against 23 us at 50 uA). The timer lets a 200 mV
+* edge finish at 50 uA, because a raise at once took its rising overshoot into
+* 330 pF to 23 mV, and a 13 nA leak left nt settling for 37 us after a slew. The raise stays off through power-up and brown-out, until the supply
+* detector reads the supply in range.
+XM53 nm heavy nm1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XM58 nm1 nu nm3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XM59 nm3 nt nm2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XM55 nm2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2
+* timer: the clamp's excess charges 0.3 pF against a 52 nA leak, about half
+* the excess while the heavy range's stage 1 slews, so the raise waits several
+* microseconds and lets go within about 10 us
+XMT3 ntp nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+XMT8 ntp ntp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+XMT9 nt ntp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+XMT6 nt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
+XMT7 vss nt vss vss sky130_fd_pr__nfet_01v8 w=6 l=6
+
 * START-UP AND DROP-OUT HOLD
 * While nh is high, XM43 holds v2 at vdd and XM52 pulls v1 down onto the anti-windup
 * clamp, so M8 stays off and stage 1 takes v1 from there once nh falls. nh is high
@@ -63,6 +82,13 @@ XM41 nh vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58
 XM60 nd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half a finger of M8 at full gate drive
 XM61 nd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, so nd falls below 100 uA in M8
 XM62 nh nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so it still switches at 0.9 V of supply
+
+* Supply in range: a 0.42/20 pfet at full gate drive against 0.4 of a unit, so nu
+* rises between 1.38 V (ff_hot) and 1.49 V (ss_cold) and is high with 1.5 times
+* clear at 1.62 V (ss_cold). It ends the power-up state of stage 3 and of the
+* heavy range's ceiling.
+XM56 nu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+XM57 nu vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2
 
 * Hold outputs
 XM42 gh nh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,4 +1,4 @@
-.subckt adfbamp_stage3 vdd vss v2 out vbn
+.subckt adfbamp_stage3 vdd vss v2 out vbn gh v1 nl nu
 
 * OUTPUT DEVICE
 * 100 fingers of 1/1, so that every replica here and in the feedback block is a whole
@@ -11,11 +11,11 @@ XM8 out v2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=100 ad=14.5 as=14.645 pd
 XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=4.93 pd=41.28 ps=43.86
 
 * CLASS-AB CONTROL
-* Two fingers of M8 (1:50) take their current from a 1.17 uA reference and the
-* remainder is mirrored 1:30 into the sink, so the sink falls as M8 pushes and rises
-* as it lets go, with 0.6 times the gm of M8. The quiescent current is
-* (floor + 30 Iref)/1.6, a ratio of vbn devices at every corner, 27.8 uA at tt. A
-* 1.34 uA reference gave 31.3 uA and put the supply past 50 uA at three sigma of
+* Two fingers of M8 (1:50) take their current from a reference of about 1.2 uA
+* and the remainder is mirrored 1:30 into the sink, so the sink falls as M8 pushes
+* and rises as it lets go, with 0.6 times the gm of M8. The quiescent current is
+* (floor + 30 Iref)/1.6, a ratio of vbn devices at every corner. A 1.34 uA
+* reference gave 31.3 uA and put the supply past 50 uA at three sigma of
 * mismatch. At r = 1 the replica took the whole reference once M8 passed 1.7 times
 * its quiescent current, and out rang by 17 mV after the hand-over of a 1 ms supply
 * ramp.
@@ -23,11 +23,11 @@ XM30 na v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XM31 na v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REFERENCE
-* A stack of two halves, each four 2.3/2 fingers, built like the bias diode, so that
-* it has nearly four times its first area at the units' own length. 2.3 um fingers
-* carry 1.17 times the diode's current.
-XM32 na vbn nb vss sky130_fd_pr__nfet_01v8 w=9.2 l=2 nf=4 ad=1.33 as=2.0 pd=10.36 ps=15.54
-XM32B nb vbn vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=2 nf=4 ad=1.33 as=2.0 pd=10.36 ps=15.54
+* A stack of two halves, each four 2.15/2 fingers, built like the bias diode, so
+* that it has nearly four times its first area at the units' own length. The
+* fingers are 0.1 um wider than the diode's, which sets 27.5 uA in M8 at tt.
+XM32 na vbn nb vss sky130_fd_pr__nfet_01v8 w=8.6 l=2 nf=4 ad=1.25 as=1.87 pd=9.96 ps=14.94
+XM32B nb vbn vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=2 nf=4 ad=1.25 as=1.87 pd=9.96 ps=14.94
 
 * REMAINDER MIRROR
 * lvt, so the diode still carries the reference at 0.92 V of supply when the bias
@@ -39,4 +39,55 @@ XM33 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 XM34 ng na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM35 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units against thirty put the sink path's pole near 6 MHz
 XM36 out ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=30 ad=8.7 as=8.99 pd=77.4 ps=79.98
+
+* KNEE BOOST
+* Two more whole fingers of M8 (1:50) against half a unit put the knee at about
+* 12.5 uA in M8. Below it the deficit flows in the diode XM62 and comes back 40
+* times into the remainder diode, so the 1:30 mirror carries it too and the sink
+* reaches 8.1 to 9.6 times the quiescent current, up to about 300 uA. Above the
+* knee the subtraction alone sets the sink, so the small-signal path is today's.
+XM60 nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+XM60B nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+XM61 nk vbn ns vss sky130_fd_pr__nfet_01v8 w=1 l=2
+XM62 nk nk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XM65 nq nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
+XM66 nq nq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XM67 v2 nq vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 $ pulls v2 down by 1.7 times the deficit
+XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5
+
+* POWER-UP STATE
+* The knee's half unit returns through the hold and the supply detector, so the
+* boost and the falling clamp stay off until the hold is released and the supply
+* is in range. Without it the boost fought M8 as the hold let go at 0.98 V
+* (ss_hot), and out gave back 11 mV of the 1 ms ramp.
+XM63 ns gh nz vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XM69 nz nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+
+* RELEASE
+* Six times stage 1's release current (XM26) into nk, which cancels the deficit
+* while the inputs sit below the range. Without it the falling clamp overrode the
+* release: out rose 23 mV and fell back as the catcher became ready in a 1 ms
+* ramp (ff_cold), and a hold at 0 V rang by 15 mV (ss_cold, 330 pF).
+XMR nk nl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1
+
+* CATCHER
+* Keeps nk a few nA short of XM62's conduction while M8 carries more than the
+* knee, so the boost starts within a few tens of ns of M8 falling below it.
+XMB1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XMB2 p2 p2 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5
+XMB3 p2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16
+XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5
+
+* FALLING CLAMP INTO V1
+* Four times the deficit is fed into v1, so the loop holds M8 near the knee while
+* out slews down and v1 never winds down onto the anti-windup clamp. A v2 clamp
+* instead left v1 100 mV below its level and the 1 nF fall overshot 26 to 33 mV.
+* The 13 nA dead zone keeps the knee's standing current out of v1, which without
+* it took the DC gain to 71.6 dB.
+XMF nv nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
+XMD nv vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16
+XMG nv nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XMH nw nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XMI nw nw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XMJ v1 nw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 .ends adfbamp_stage3
