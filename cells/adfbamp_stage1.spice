@@ -29,5 +29,5 @@ XM32 tail hb seg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * power-up. Both are off by 170 mV of gate at the bottom of the input range.
 XM25 v1 vbn tail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as one pair device, 0.3 mV of offset at 0.8 V
 XM26 nl vbn tail vss sky130_fd_pr__nfet_01v8 w=20 l=1.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four times the W/L of XM25
-XM27 nl nl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 $ diode for stage 3's copy of the release current
+XM27 nl nl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for stage 3's copy of the release current
 .ends adfbamp_stage1

@@ -41,18 +41,18 @@ XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * edge finish at 50 uA, because a raise at once took its rising overshoot into
 * 330 pF to 23 mV, and a 13 nA leak left nt settling for 37 us after a slew. The raise stays off through power-up and brown-out, until the supply
 * detector reads the supply in range.
-XM53 nm heavy nm1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XM58 nm1 nu nm3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XM59 nm3 nt nm2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XM55 nm2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2
+XM53 nm heavy nm1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM58 nm1 nu nm3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM59 nm3 nt nm2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM55 nm2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * timer: the clamp's excess charges 0.3 pF against a 52 nA leak, about half
 * the excess while the heavy range's stage 1 slews, so the raise waits several
 * microseconds and lets go within about 10 us
-XMT3 ntp nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-XMT8 ntp ntp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-XMT9 nt ntp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-XMT6 nt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
-XMT7 vss nt vss vss sky130_fd_pr__nfet_01v8 w=6 l=6
+XMT3 ntp nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT8 ntp ntp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT9 nt ntp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT6 nt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT7 vss nt vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * START-UP AND DROP-OUT HOLD
 * While nh is high, XM43 holds v2 at vdd and XM52 pulls v1 down onto the anti-windup
@@ -87,8 +87,8 @@ XM62 nh nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * rises between 1.38 V (ff_hot) and 1.49 V (ss_cold) and is high with 1.5 times
 * clear at 1.62 V (ss_cold). It ends the power-up state of stage 3 and of the
 * heavy range's ceiling.
-XM56 nu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
-XM57 nu vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2
+XM56 nu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM57 nu vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * Hold outputs
 XM42 gh nh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -46,37 +46,37 @@ XM36 out ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=30 ad=8.7 as=8.99 pd=77.
 * times into the remainder diode, so the 1:30 mirror carries it too and the sink
 * reaches 8.1 to 9.6 times the quiescent current, up to about 300 uA. Above the
 * knee the subtraction alone sets the sink, so the small-signal path is today's.
-XM60 nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-XM60B nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-XM61 nk vbn ns vss sky130_fd_pr__nfet_01v8 w=1 l=2
-XM62 nk nk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
-XM65 nq nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
-XM66 nq nq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XM67 v2 nq vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 $ pulls v2 down by 1.7 times the deficit
-XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5
+XM60 nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM60B nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM61 nk vbn ns vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM62 nk nk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM65 nq nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM66 nq nq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM67 v2 nq vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pulls v2 down by 1.7 times the deficit
+XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * POWER-UP STATE
 * The knee's half unit returns through the hold and the supply detector, so the
 * boost and the falling clamp stay off until the hold is released and the supply
 * is in range. Without it the boost fought M8 as the hold let go at 0.98 V
 * (ss_hot), and out gave back 11 mV of the 1 ms ramp.
-XM63 ns gh nz vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XM69 nz nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XM63 ns gh nz vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM69 nz nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RELEASE
 * Six times stage 1's release current (XM26) into nk, which cancels the deficit
 * while the inputs sit below the range. Without it the falling clamp overrode the
 * release: out rose 23 mV and fell back as the catcher became ready in a 1 ms
 * ramp (ff_cold), and a hold at 0 V rang by 15 mV (ss_cold, 330 pF).
-XMR nk nl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1
+XMR nk nl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CATCHER
 * Keeps nk a few nA short of XM62's conduction while M8 carries more than the
 * knee, so the boost starts within a few tens of ns of M8 falling below it.
-XMB1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
-XMB2 p2 p2 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5
-XMB3 p2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16
-XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5
+XMB1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2 p2 p2 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB3 p2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FALLING CLAMP INTO V1
 * Four times the deficit is fed into v1, so the loop holds M8 near the knee while
@@ -84,10 +84,10 @@ XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5
 * instead left v1 100 mV below its level and the 1 nF fall overshot 26 to 33 mV.
 * The 13 nA dead zone keeps the knee's standing current out of v1, which without
 * it took the DC gain to 71.6 dB.
-XMF nv nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
-XMD nv vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16
-XMG nv nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XMH nw nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XMI nw nw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
-XMJ v1 nw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XMF nv nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD nv vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG nv nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH nw nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI nw nw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJ v1 nw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends adfbamp_stage3
