@@ -29,6 +29,10 @@ rtst xdut.xbias.vst tst 1e15
 vtst tst 0 0.25
 rthv heavy thv 1e15
 vthv thv 0 0.6
+rtnu xdut.xcore.nu tnu 1e15
+rtnt xdut.xcore.x2.nt tnt 1e15
+vtnt tnt 0 0.5
+vtnu tnu 0 0.8
 
 .control
 op
@@ -75,7 +79,9 @@ echo "node_out_mv = $&node_out_mv"
 * device that must stay saturated. The low-input release devices (m25, m26), which are off
 * in normal operation, the clamp's sink and switches (m21, m22, m24)
 * and the start-up branch (s1 to s6, s8, s9) sit in triode or off by design, so they are
-* printed but left out of the least spare. The kit reports pfet voltages as
+* printed but left out of the least spare, as are the knee's reference, catcher and
+* dead zone (m61, mc, md, mf), which sit in triode at rest, the heavy range's
+* ceiling unit (m55) behind its open switches and the supply detector (m56, m57). The kit reports pfet voltages as
 * magnitudes, and every current below is positive in normal conduction.
 set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
 + stage1 xcore.x1 m4 pfet_01v8_lvt 1 stage1 xcore.x1 m5 nfet_01v8 1
@@ -86,6 +92,9 @@ set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
 + stage3 xcore.x3 m8 pfet_01v8 1 stage3 xcore.x3 m9 nfet_01v8 1
 + stage3 xcore.x3 m30 pfet_01v8 1 stage3 xcore.x3 m31 pfet_01v8 1 stage3 xcore.x3 m32 nfet_01v8 1
 + stage3 xcore.x3 m34 pfet_01v8_lvt 1 stage3 xcore.x3 m36 nfet_01v8 1
++ stage3 xcore.x3 m60 pfet_01v8 1 stage3 xcore.x3 m60b pfet_01v8 1 stage3 xcore.x3 m61 nfet_01v8 0
++ stage3 xcore.x3 mc pfet_01v8_lvt 0 stage3 xcore.x3 mf pfet_01v8 0 stage3 xcore.x3 md nfet_01v8 0
++ stage2 xcore.x2 m55 nfet_01v8 0 stage2 xcore.x2 m56 pfet_01v8 0 stage2 xcore.x2 m57 nfet_01v8 0
 + fb xcore.xf m11 nfet_01v8_lvt 1 fb xcore.xf m12 nfet_01v8_lvt 1 fb xcore.xf m13 nfet_01v8 1
 + fb xcore.xf m14 pfet_01v8 1 fb xcore.xf m14b pfet_01v8 1
 + fb xcore.xf m16 pfet_01v8_lvt 1 fb xcore.xf m17 pfet_01v8_lvt 1
@@ -253,6 +262,50 @@ let heavy_pulldown_na = 1e9*@m.xdut.xcore.xr.xm41.msky130_fd_pr__nfet_01v8[id]
 echo "heavy_pulldown_na = $&heavy_pulldown_na"
 alter rthv 1e15
 
+* Knee and falling clamp at rest: the knee's standing current in XM62, and the
+* dead zone against the copy that XMF would feed into v1. XMD sits in triode, so
+* its reach is read off XMB3, the same 0.42/16 on vbn, saturated.
+let knee_standing_na = 1e9*@m.xdut.xcore.x3.xm62.msky130_fd_pr__pfet_01v8[id]
+let feed_copy_na = 1e9*@m.xdut.xcore.x3.xmf.msky130_fd_pr__pfet_01v8[id]
+let feed_deadzone_margin = @m.xdut.xcore.x3.xmb3.msky130_fd_pr__nfet_01v8[id]/@m.xdut.xcore.x3.xmf.msky130_fd_pr__pfet_01v8[id]
+let release_at_rest_na = 1e9*@m.xdut.xcore.x3.xmr.msky130_fd_pr__pfet_01v8[id]
+echo "knee_standing_na = $&knee_standing_na"
+echo "feed_copy_na = $&feed_copy_na"
+echo "feed_deadzone_margin = $&feed_deadzone_margin"
+echo "release_at_rest_na = $&release_at_rest_na"
+
+* Heavy ceiling timer: while the heavy range's stage 1 slews, the clamp's excess
+* is about its tail, the fixed segment, which must beat the timer's leak, read
+* with nt held at 0.5 V, where the leak is saturated.
+alter rtnt 1
+op
+let side_ibias_ua = 1e6*@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]
+if abs(v(xdut.xcore.x2.nt) - 0.5) > 1e-3 or side_ibias_ua < 0.5 or side_ibias_ua > 2
+  echo "error: side point with nt held is not the buffer's"
+  quit 1
+end
+let timer_leak_na = 1e9*@m.xdut.xcore.x2.xmt6.msky130_fd_pr__nfet_01v8[id]
+let timer_margin = @m.xdut.xcore.x1.xm5.msky130_fd_pr__nfet_01v8[id]/@m.xdut.xcore.x2.xmt6.msky130_fd_pr__nfet_01v8[id]
+echo "timer_leak_na = $&timer_leak_na"
+echo "timer_margin = $&timer_margin"
+alter rtnt 1e15
+
+* Supply in range: with nu held at half the supply, XM56 at full gate drive over
+* the 0.4 unit of XM57 at the bottom of the supply range, and XM57 over XM56 at
+* 1.2 V, where the knee must still be held off.
+let nu_level = v(vdd)/2
+alter vtnu $&nu_level
+alter rtnu 1
+op
+let side_ibias_ua = 1e6*@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]
+if abs(v(xdut.xcore.nu) - v(vdd)/2) > 1e-3 or side_ibias_ua < 0.5 or side_ibias_ua > 2
+  echo "error: side point with nu held is not the buffer's"
+  quit 1
+end
+let supply_ok_margin = @m.xdut.xcore.x2.xm56.msky130_fd_pr__pfet_01v8[id]/@m.xdut.xcore.x2.xm57.msky130_fd_pr__nfet_01v8[id]
+echo "supply_ok_margin = $&supply_ok_margin"
+alter rtnu 1e15
+
 * The drop-out's own hold at the bottom of the brown-out bench, 0.9 V: XM62, with
 * XM60 given up, must beat the two units of XM41 with nh at half the supply.
 alter vdd 0.9
@@ -267,5 +320,19 @@ end
 let dropout_hold_margin = (@m.xdut.xcore.x2.xm62.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.x2.xm47.msky130_fd_pr__pfet_01v8[id])/@m.xdut.xcore.x2.xm41.msky130_fd_pr__nfet_01v8[id]
 echo "dropout_ibias_ua = $&side_ibias_ua"
 echo "dropout_hold_margin = $&dropout_hold_margin"
+alter vdd 1.2
+alter vtnu 0.6
+alter vtnh 0.3
+alter rtnh 1e15
+alter rtnu 1
+op
+let side_ibias_ua = 1e6*@m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[id]
+if abs(v(xdut.xcore.nu) - 0.6) > 1e-3 or side_ibias_ua < 0.3
+  echo "error: side point at 1.2 V is not the buffer's"
+  quit 1
+end
+let supply_low_margin = @m.xdut.xcore.x2.xm57.msky130_fd_pr__nfet_01v8[id]/@m.xdut.xcore.x2.xm56.msky130_fd_pr__pfet_01v8[id]
+echo "supply_low_ibias_ua = $&side_ibias_ua"
+echo "supply_low_margin = $&supply_low_margin"
 .endc
 .end

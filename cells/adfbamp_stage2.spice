@@ -45,9 +45,10 @@ XM53 nm heavy nm1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XM58 nm1 nu nm3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM59 nm3 nt nm2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM55 nm2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* timer: the clamp's excess charges 0.3 pF against a 52 nA leak, about half
-* the excess while the heavy range's stage 1 slews, so the raise waits several
-* microseconds and lets go within about 10 us
+* Timer: the clamp's excess charges 0.3 pF against a 52 nA leak. While the heavy
+* range's stage 1 slews the excess is about its tail, 1.42 (ff_cold) to 1.74
+* (ss_cold) times the leak (1.17 in the worst of 30 seeds, ff_cold), so the raise
+* waits several microseconds and lets go within about 10 us.
 XMT3 ntp nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT8 ntp ntp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT9 nt ntp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -84,8 +85,10 @@ XM61 nd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XM62 nh nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so it still switches at 0.9 V of supply
 
 * Supply in range: a 0.42/20 pfet at full gate drive against 0.4 of a unit, so nu
-* rises between 1.38 V (ff_hot) and 1.49 V (ss_cold) and is high with 1.5 times
-* clear at 1.62 V (ss_cold). It ends the power-up state of stage 3 and of the
+* rises between about 1.38 V (ff_hot) and 1.49 V (ss_cold). With nu at half the
+* supply XM56 beats XM57 1.66 (ss_hot) to 4.76 (ff_cold) times at 1.62 V (1.46 in
+* the worst of 30 seeds, ss_hot), and XM57 beats XM56 2.29 to 2.86 times at 1.2 V
+* (1.91 in 30 seeds, ss_cold). It ends the power-up state of stage 3 and of the
 * heavy range's ceiling.
 XM56 nu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM57 nu vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18

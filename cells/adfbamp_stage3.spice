@@ -83,7 +83,8 @@ XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * out slews down and v1 never winds down onto the anti-windup clamp. A v2 clamp
 * instead left v1 100 mV below its level and the 1 nF fall overshot 26 to 33 mV.
 * The 13 nA dead zone keeps the knee's standing current out of v1, which without
-* it took the DC gain to 71.6 dB.
+* it took the DC gain to 71.6 dB. At rest it is 3.25 (ff_cold) to 7.66 (ss_hot)
+* times XMF's copy of that current (2.05 in the worst of 30 seeds, ff_cold).
 XMF nv nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD nv vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG nv nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
