@@ -35,9 +35,9 @@ XM49 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XM51 nm nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* In the heavy range a further 1.5 units join XM49 once the clamp has held M8 at
-* the ceiling for several microseconds, so a hold's return into 1 nF slews at
-* about 87 uA (16.1 us at most, against 23 us at 50 uA). The timer lets a 200 mV
+* In the heavy range a further 0.75 of a unit joins XM49 once the clamp has held
+* M8 at the ceiling for several microseconds, so a hold's return into 1 nF slews
+* at about 87 uA (16.1 us at most, against 23 us at 50 uA). The timer lets a 200 mV
 * edge finish at 50 uA, because a raise at once took its rising overshoot into
 * 330 pF to 23 mV, and a 13 nA leak left nt settling for 37 us after a slew. The raise stays off through power-up and brown-out, until the supply
 * detector reads the supply in range.

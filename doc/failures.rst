@@ -694,15 +694,16 @@ doc/model_records.txt as failed.
 A class-AB sink of five times its quiescent current
 ---------------------------------------------------
 
-The sink of today's stage 3 peaks at 1.56 to 1.71 times the quiescent output
-current (bench classab on the extraction), so the project rows classab_sink,
-overshoot_fall, overshoot_fall_heavy and hold_recovery_heavy are missed and
-stand in signoff/pending. Every attempt below ran on the schematic, none was
-drawn, and cells/adfbamp_stage3.spice is unchanged. The ratio of the attempts
-comes from stage 3 alone with v2 swept and out held at 0.9 V, the overshoots
-from bench step (1 us edges), the local loop from bench local at 80 pF. On the
-same schematic today's circuit reads 42.8 deg at ff_hot and 42.95 deg at
-ss_cold, and 64 to 77 mV of falling overshoot at 330 pF.
+The linear subtraction of the first class-AB stage peaked at 1.56 to 1.71 times
+the quiescent output current (bench classab on the extraction), so the project
+rows classab_sink, overshoot_fall, overshoot_fall_heavy and hold_recovery_heavy
+were missed. Attempts 1 to 4 below ran on the schematic and were not drawn;
+attempt 5 is the stage now in cells/adfbamp_stage3.spice. The ratio of attempts
+1 to 3 comes from stage 3 alone with v2 swept and out held at 0.9 V, later ones
+from bench classab, the overshoots from bench step (1 us edges), the local loop
+from bench local at 80 pF. On the same schematic the linear stage read 42.8 deg
+at ff_hot and 42.95 deg at ss_cold, and 64 to 77 mV of falling overshoot at
+330 pF.
 
 1. A translinear law, the controlled sink K Ib^2 / (I_M8/50 + Imin), built as
    a source-coupled loop of four weakly inverted nfets with Imin near 35 nA.
@@ -816,12 +817,49 @@ ss_cold and 9.5 us at ff_hot, against 19.9 us at tt with 50 uA, but the heavy
 range's 330 pF rising edge then overshoots 23.5 mV at tt against under
 0.01 mV today.
 
-The way on follows from these runs. The sink's small-signal path must roll
-off near 3 MHz as the remainder mirror does, or the feedback block must be
-reweighted with it, because the local loop sees the whole output stage's
-transconductance at its crossing. The large-signal peak must be reached
-through nodes that keep their current, and M8 must not be driven off. Every
-new control must be held off while the stage-2 hold is asserted, which is the
-power-up state (attempt 4). The heavy 1 nF fall needs a boost path that lets
-go faster than the remainder mirror, and the heavy range's source ceiling can
-rise only once the 330 pF rising edge stays within 20 mV.
+These runs set the way on. The sink's small-signal path must roll off near
+3 MHz as the remainder mirror does, because the local loop sees the whole
+output stage's transconductance at its crossing. The large-signal peak must be
+reached through nodes that keep their current, M8 must not be driven off, and
+every new control must be held off in the power-up state.
+
+5. The knee boost of attempt 4 with the v2 clamp replaced by a falling clamp
+   into v1, which is the circuit now. Its figures are from run S, every bench
+   but the model's on the schematic at the five corners at commit b070296, and
+   the failures on the way from single benches on the schematic:
+
+   - The v2 clamp held M8 at 6 to 12 uA while the loop wound v1 down onto the
+     anti-windup clamp, 100 mV below its level, so each fall ended with v1
+     still there and the heavy 1 nF fall overshot 26 to 33 mV. Four times the
+     knee's deficit fed into v1 instead holds M8 near the knee while out slews
+     down. The heavy falls then read at most 0.88 mV, the light ones 17.6 mV
+     (ff_cold, 120 pF), the sink ratio 7.97 to 9.69. Without the feed and
+     without the v2 clamp the 1 nF fall overshot 70.9 mV.
+   - Fed without a dead zone, the knee's standing current (1.4 to 5.7 nA) made
+     a local loop round stage 2 and took dc_gain to 71.6 dB (ff_hot). A 13 nA
+     dead zone on vbn restored 105.8 dB.
+   - Below the input range the feed overrode stage 1's release, which holds v1
+     down so that out fails low. In a 1 ms supply ramp out rose 23 mV and fell
+     back as the catcher became ready (ramp_monotonic 46.9 mV, ff_cold), and a
+     hold at 0 V moved 15 mV peak-to-peak (ss_cold, 330 pF). XM26, the release device on
+     the vdd side, now drains into a diode, and six times its current cancels
+     the deficit, so the boost and the feed stop whenever the release acts.
+   - After the hold let go at 0.98 V (ss_hot, 1 ms ramp) M8 could not reach the
+     knee, the boost fought it and out gave back 11 mV (ramp_monotonic_heavy
+     23.8 mV). The power-up state now lasts until stage 2's supply detector
+     reads the supply in range, about 1.38 to 1.49 V, and replaces the catcher
+     ready comparison of attempt 4. The drop-out hysteresis of attempt 4 was
+     left out, because without the v2 clamp nothing kicks vbn at the release,
+     and every ramp, power-up and brown-out row holds without it.
+
+   The heavy range's source ceiling was raised with the same power-up state.
+   1.75 units at once (about 87 uA) brought the return from a hold into 1 nF to
+   15.6 us at most, but the heavy 330 pF rising edge to 23.0 mV (tt); 1.25
+   units gave 19.2 mV and 20.3 us, 1.5 units 20.1 mV and 17.9 us. The raise
+   now waits for a timer that the clamp's excess charges, so a 200 mV edge
+   ends at 50 uA. With a 13 nA leak the timer node took 37 us to let go after
+   a slew, and a hold of inp at vdd drifted 6.7 mV (hold_quiet_heavy, ff_cold)
+   as it settled; with its own state latched, the 1 nF step took 21.4 us to
+   settle. The leak is now 52 nA, about two thirds of the heavy range's tail:
+   the return takes 16.1 us at most, the heavy rising edges overshoot 1.28 mV
+   at most, and a hold outside the range moves 0.98 mV at most.
