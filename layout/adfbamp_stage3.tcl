@@ -1,5 +1,127 @@
 source [file join [file dirname [file normalize [info script]]] adfbamp_draw.tcl]
 
+# KNEE ROW HELPERS
+# A knee row is a list of devices, each {name device w l strips gates}, placed
+# left to right with 1.2 um between the end strips of neighbours. A gate list of
+# one net covers every finger.
+namespace eval stage3 {}
+
+proc stage3::place {devices x0} {
+    set row [dict create]
+    set x $x0
+    foreach device $devices {
+        lassign $device name kind w l strips gates
+        set nf [expr {[llength $strips] - 1}]
+        if {[llength $gates] == 1} {set gates [lrepeat $nf $gates]}
+        if {[llength $gates] != $nf} {error "$name has $nf fingers and [llength $gates] gates"}
+        set pitch [expr {$l + 0.29}]
+        set xs {}
+        for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$x + $k*$pitch}]}
+        dict set row $name [dict create kind $kind w $w l $l strips $strips gates $gates xs $xs]
+        set x [expr {[lindex $xs end] + 1.2}]
+    }
+    return $row
+}
+
+proc stage3::strip {row name k} {
+    lindex [dict get $row $name xs] $k
+}
+
+proc stage3::finger {row name k} {
+    set xs [dict get $row $name xs]
+    expr {([lindex $xs $k] + [lindex $xs [expr {$k + 1}]]) / 2.0}
+}
+
+# Devices, ring and the wiring that stays in the row: strips on the ring net up
+# to the top side, dummy gates down to the bottom side, a gate bar over each run
+# of fingers on one net, and end strips on their own gate net tied down to it.
+# A strip between two gate pads cannot be tied in metal1, so a diode drain must
+# be an end strip.
+proc stage3::draw_row {row y0 tap ring_net ring_left ring_bottom ring_right ring_top} {
+    set gpc [expr {$tap eq "ntap" ? 0.32 : 0.275}]
+    set y_gate [expr {$y0 - $gpc}]
+    dict for {name device} $row {
+        dict with device {}
+        set nf [llength $gates]
+        set contact [expr {[string match pfet* $kind] ? "pdc" : "ndc"}]
+        draw::device_by_strip $name sky130_fd_pr__$kind $contact [lindex $xs 0] $y0 \
+            [list w $w l $l nf $nf guard 0 topc 0 botc 1]
+        set half [expr {$l/2 - 0.02}]
+        foreach net $strips x $xs {
+            if {$net eq $ring_net} {
+                draw::rect m1 [expr {$x - 0.115}] [expr {$y0 + $w - 0.05}] [expr {$x + 0.115}] $ring_top
+            }
+        }
+        set run {}
+        for {set f 0} {$f <= $nf} {incr f} {
+            set net [expr {$f < $nf ? [lindex $gates $f] : ""}]
+            if {[llength $run] && $net ne [lindex $run 0]} {
+                lassign $run gate first last
+                set x0 [expr {[finger $row $name $first] - $half}]
+                set x1 [expr {[finger $row $name $last] + $half}]
+                if {$first == 0 && [lindex $strips 0] eq $gate} {
+                    set x [lindex $xs 0]
+                    draw::rect m1 [expr {$x - 0.115}] [expr {$y_gate - 0.115}] [expr {$x + 0.115}] [expr {$y0 + 0.1}]
+                    set x0 [expr {$x - 0.115}]
+                }
+                if {$last == $nf - 1 && [lindex $strips end] eq $gate} {
+                    set x [lindex $xs end]
+                    draw::rect m1 [expr {$x - 0.115}] [expr {$y_gate - 0.115}] [expr {$x + 0.115}] [expr {$y0 + 0.1}]
+                    set x1 [expr {$x + 0.115}]
+                }
+                draw::rect m1 $x0 [expr {$y_gate - 0.115}] $x1 [expr {$y_gate + 0.115}]
+                set run {}
+            }
+            if {$net eq ""} break
+            if {$net eq $ring_net} {
+                set x [finger $row $name $f]
+                set drop [expr {min($half, 0.25)}]
+                draw::rect m1 [expr {$x - $drop}] $ring_bottom [expr {$x + $drop}] $y_gate
+                continue
+            }
+            if {[llength $run]} {lset run 2 $f} else {set run [list $net $f $f]}
+        }
+        for {set k 1} {$k < $nf} {incr k} {
+            set net [lindex $strips $k]
+            if {$net ne $ring_net && $net in [lrange $gates [expr {$k - 1}] $k]} {
+                error "$name strip $k is a diode drain between two gate pads"
+            }
+        }
+    }
+    draw::ring $tap $ring_left $ring_bottom $ring_right $ring_top
+    return $y_gate
+}
+
+# A via1 on a strip of 1 um or more at y, with its metal2, and a via2 if asked
+proc stage3::stack {x y {up 1}} {
+    draw::kit via1_draw [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+    draw::rect m2 [expr {$x - 0.2}] [expr {$y - 0.4}] [expr {$x + 0.2}] [expr {$y + 0.4}]
+    if {$up} {draw::via2 $x $y}
+}
+
+# A via1 on a gate bar at x, with its metal2, and a via2 if asked
+proc stage3::gate_via {x y_gate {up 1}} {
+    draw::rect m1 [expr {$x - 0.3}] [expr {$y_gate - 0.215}] [expr {$x + 0.3}] [expr {$y_gate + 0.115}]
+    draw::kit via1_draw [expr {$x - 0.3}] [expr {$y_gate - 0.18}] [expr {$x + 0.3}] [expr {$y_gate + 0.08}]
+    draw::rect m2 [expr {$x - 0.35}] [expr {$y_gate - 0.23}] [expr {$x + 0.35}] [expr {$y_gate + 0.13}]
+    if {$up} {draw::via2 $x [expr {$y_gate - 0.05}]}
+}
+
+# A metal1 stub from y_from to a metal2 line at y, with its via1
+proc stage3::stub {x y_from y} {
+    draw::rect m1 [expr {$x - 0.115}] [expr {min($y_from, $y)}] [expr {$x + 0.115}] [expr {max($y_from, $y)}]
+    draw::via1 $x $y
+}
+
+proc stage3::line {y xs} {
+    draw::rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
+}
+
+proc stage3::column {x y0 y1} {
+    draw::rect m3 [expr {$x - 0.2}] [expr {min($y0, $y1) - 0.17}] [expr {$x + 0.2}] [expr {max($y0, $y1) + 0.17}]
+}
+
 proc draw_adfbamp_stage3 {} {
     draw::cell adfbamp_stage3
     draw::frame
@@ -20,7 +142,27 @@ proc draw_adfbamp_stage3 {} {
     set n_top [expr {$n_base + $n_rows*$n_pitch}]
     set c_base [expr {$n_top + 1.4}]
     set c_top [expr {$c_base + $c_pitch}]
-    set p_base [expr {$c_top + 1.4}]
+
+    # Knee rows between the control row and XM8: two p-tap rings that share a
+    # side, then an n-tap ring under the lowest XM8 row. The first row has a
+    # metal2 line under its gate bars (vbn and nu) and one over its strips (na),
+    # the third two over its strips (nk, and nv beside nw).
+    set n2_bottom [expr {$c_top + 1.4}]
+    set n2_below [expr {$n2_bottom + 0.6}]
+    set n2_gate [expr {$n2_below + 0.6}]
+    set n2_y0 [expr {$n2_gate + 0.275}]
+    set n2_line [expr {$n2_y0 + 1.68 + 0.55}]
+    set n2_top [expr {$n2_line + 0.6}]
+    set n1_gate [expr {$n2_top + 0.5}]
+    set n1_y0 [expr {$n1_gate + 0.275}]
+    set n1_line [expr {$n1_y0 + 0.42 + 0.55}]
+    set n1_top [expr {$n1_line + 0.6}]
+    set pk_bottom [expr {$n1_top + 1.4}]
+    set pk_gate [expr {$pk_bottom + 0.5}]
+    set pk_y0 [expr {$pk_gate + 0.32}]
+    set pk_nk [expr {$pk_y0 + 1.0 + 0.55}]
+    set pk_nv [expr {$pk_nk + 0.6}]
+    set p_base [expr {$pk_nv + 0.6}]
     set p_top [expr {$p_base + $p_rows*$p_pitch}]
 
     # Rows from the bottom (name, type, dummies per end, fingers, ring bottom).
@@ -30,18 +172,18 @@ proc draw_adfbamp_stage3 {} {
     # the sink row itself. XM8 is four rows of 1/1 fingers with even counts,
     # which puts sources at both active ends. The two replica fingers XM30 and
     # XM31 share the na drain at the left end of the lowest row, next to its
-    # dummy. The top row holds 24 fingers and takes two dummies per end, so that
-    # every XM8 row is 28 fingers long.
+    # dummy, and the knee's two fingers XM60 and XM60B share the nk drain beside
+    # them. Every XM8 row is 26 active fingers and a dummy at each end.
     set rows {}
     for {set k 0} {$k < $n_rows} {incr k} {
         set pairs {ng vbn ng ng vbn ng}
         if {$k == 2} {set pairs {ng vbn diode ng vbn ng}}
         lappend rows [list xm9_$k n 2 $pairs [expr {$n_base + $k*$n_pitch}]]
     }
-    lappend rows [list xm8_0 p 1 [concat replica [lrepeat 12 out]] $p_base]
+    lappend rows [list xm8_0 p 1 [concat replica knee [lrepeat 11 out]] $p_base]
     lappend rows [list xm8_1 p 1 [lrepeat 13 out] [expr {$p_base + $p_pitch}]]
     lappend rows [list xm8_2 p 1 [lrepeat 13 out] [expr {$p_base + 2*$p_pitch}]]
-    lappend rows [list xm8_3 p 2 [lrepeat 12 out] [expr {$p_base + 3*$p_pitch}]]
+    lappend rows [list xm8_3 p 1 [lrepeat 13 out] [expr {$p_base + 3*$p_pitch}]]
 
     # DEVICES AND ROW WIRING
     set v2_stubs {}
@@ -97,11 +239,11 @@ proc draw_adfbamp_stage3 {} {
                 diode {
                     draw::rect m1 [expr {$x - 0.115}] $gate_y [expr {$x + 0.115}] [expr {$y0 + 0.3}]
                 }
-                replica {
+                replica - knee {
                     draw::kit via1_draw [expr {$x - 0.13}] [expr {$mid_y - 0.3}] \
                         [expr {$x + 0.13}] [expr {$mid_y + 0.3}]
                     draw::via2 $x $mid_y
-                    set na_top [list $x $mid_y]
+                    set top($net) [list $x $mid_y]
                 }
                 default {
                     if {$first_drain eq ""} {set first_drain $x}
@@ -135,6 +277,7 @@ proc draw_adfbamp_stage3 {} {
                 [expr {$g0 + 0.3}] [expr {$gate_y + 0.08}]
             draw::rect m2 [lindex $trunk_left 0] [expr {$gate_y - 0.23}] \
                 [expr {$g0 + 0.3}] [expr {$gate_y + 0.13}]
+            if {![llength $v2_stubs]} {set v2_foot $gate_y}
             lappend v2_stubs $gate_y
             continue
         }
@@ -174,7 +317,7 @@ proc draw_adfbamp_stage3 {} {
     # The mirror XM34 (two fingers) and its diode XM33 are one lvt row of 4/4
     # fingers with a common gate bar: vdd, ng, vdd, na from the left. The
     # reference sits right of it in a ring of its own: XM32 and XM32B as eight
-    # 2.3/2 fingers on one diffusion, with one dummy finger at each end. Its
+    # 2.15/2 fingers on one diffusion, with one dummy finger at each end. Its
     # strips read vss, vss, nb, vss, nb, na, nb, na, nb, vss, vss, so that
     # XM32B has the first three active fingers and the last, and XM32 the four
     # in between, as in the core's bias diode.
@@ -189,7 +332,7 @@ proc draw_adfbamp_stage3 {} {
         [list w $pc_w l 4 nf 3 guard 0 topc 0 botc 1]
     draw::ring ntap $ring_left $c_base $pc_right $c_top
     draw::rect nwell [expr {$ring_left - 0.385}] [expr {$c_base - 0.385}] \
-        [expr {$pc_right + 0.385}] $p_base
+        [expr {$pc_right + 0.385}] [expr {$c_top + 0.385}]
     foreach s {0 2} {
         set x [expr {$pc_x0 + $s*$pc_pitch}]
         draw::rect m1 [expr {$x - 0.115}] [expr {$pc_y0 + $pc_w - 0.05}] [expr {$x + 0.115}] $c_top
@@ -209,7 +352,7 @@ proc draw_adfbamp_stage3 {} {
         [expr {$ng_trunk + 0.2}] [expr {$pc_mid + 0.2}]
 
     set nc_pitch 2.29
-    set nc_w 2.3
+    set nc_w 2.15
     set nc_nets {vss vss nb vss nb na nb na nb vss vss}
     set nc_fingers [expr {[llength $nc_nets] - 1}]
     set nc_left [expr {$pc_right + 1.0}]
@@ -249,8 +392,10 @@ proc draw_adfbamp_stage3 {} {
     lappend vbn_stubs $nc_gate
 
     # NB AND NA
-    # Each on a metal2 bar across the reference's strips, na from the diode
-    # XM33 and then up on metal3 to the replica drain
+    # Each on a metal2 bar across the reference's strips. The na bar runs on
+    # left of the diode XM33 to a via2, where na rises on metal3 to the line of
+    # the first knee row.
+    set x_na2 13.9
     foreach {y strips} [list $y_nb $nb_strips $y_na $na_strips] {
         foreach x $strips {
             draw::kit via1_draw [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
@@ -258,13 +403,194 @@ proc draw_adfbamp_stage3 {} {
         draw::rect m2 [expr {[lindex $strips 0] - 0.2}] [expr {$y - 0.2}] \
             [expr {[lindex $strips end] + 0.2}] [expr {$y + 0.2}]
     }
-    draw::via2 $x_na $y_na
-    lassign $na_top xr yr
-    draw::rect m3 [expr {$x_na - 0.2}] [expr {$y_na - 0.2}] [expr {$x_na + 0.2}] [expr {$yr + 0.2}]
-    draw::rect m3 [expr {$xr - 0.2}] [expr {$yr - 0.2}] [expr {$x_na + 0.2}] [expr {$yr + 0.2}]
+    draw::rect m2 $x_na2 [expr {$y_na - 0.2}] $x_na [expr {$y_na + 0.2}]
+    draw::via2 $x_na2 $y_na
 
-    # One well over the whole XM8 region
-    draw::rect nwell [expr {$ring_left - 0.385}] [expr {$p_base - 0.385}] \
+
+    # KNEE ROWS
+    # The first row holds XM67, the mirror XM66/XM68 as eleven 1/0.5 fingers on
+    # one diffusion with the diode at its left end and a dummy at its right, the
+    # pair XMG/XMH, the half unit XM61 and the power-up switches XM63/XM69 on
+    # one diffusion. The second holds the two 0.42/16 current sinks, sharing
+    # their vss strip. The third holds the knee mirror XMF/XM65/XM62 as nine
+    # 1/0.5 fingers, XMF and XM65 centred on each other and the diode at the nk
+    # end, then XMR as six 1/1 fingers, the lvt pair XMC and XMB2, XMB1, and the
+    # pair XMI/XMJ. A dummy that is not shorted would be a device of its own,
+    # so each row has dummies only where both strips are on its ring's net.
+    set n2 [stage3::place {
+        {xm67 nfet_01v8 1.68 0.5 {v2 vss} nq}
+        {xm66_xm68 nfet_01v8 1 0.5 {nq vss na vss na vss na vss na vss na vss vss}
+            {nq nq nq nq nq nq nq nq nq nq nq vss}}
+        {xmg_xmh nfet_01v8 1 0.5 {nv vss nw} nv}
+        {xm61 nfet_01v8 1 2 {nk ns} vbn}
+        {xm63_xm69 nfet_01v8 1 0.5 {ns nz vss} {gh nu}}
+    } $ring_x0]
+    set n1 [stage3::place {
+        {xmd_xmb3 nfet_01v8 0.42 16 {nv vss p2} vbn}
+    } $ring_x0]
+    set pk [stage3::place {
+        {xm62_xm65_xmf pfet_01v8 1 0.5 {vdd vdd nv vdd nq vdd nq vdd nv vdd nk}
+            {vdd nk nk nk nk nk nk nk nk nk}}
+        {xmr pfet_01v8 1 1 {vdd nk vdd nk vdd nk vdd} nl}
+        {xmc pfet_01v8_lvt 1 0.5 {nk ns} p2}
+        {xmb2 pfet_01v8_lvt 1 0.5 {p2 p1} p2}
+        {xmb1 pfet_01v8 1 0.5 {p1 vdd} p1}
+        {xmi_xmj pfet_01v8 1 0.5 {nw vdd v1} nw}
+    } $ring_x0]
+    stage3::draw_row $n2 $n2_y0 ptap vss $ring_left $n2_bottom $ring_right $n2_top
+    stage3::draw_row $n1 $n1_y0 ptap vss $ring_left $n2_top $ring_right $n1_top
+    stage3::draw_row $pk $pk_y0 ntap vdd $ring_left $pk_bottom $ring_right $p_base
+    set n2_mid [expr {$n2_y0 + 0.5}]
+    set pk_mid [expr {$pk_y0 + 0.5}]
+
+    # Metal3 columns between the rows, by net
+    lassign $top(replica) x_rep yr
+    lassign $top(knee) x_nk yk
+    set x_v2 $ng_trunk
+    set x_nq [stage3::finger $n2 xm66_xm68 2]
+    set x_nv [stage3::strip $n2 xmg_xmh 0]
+    set x_nw [stage3::strip $n2 xmg_xmh 2]
+    set x_nk2 [stage3::strip $n2 xm61 0]
+    set x_ns [stage3::strip $pk xmc 1]
+    set x_p2 [stage3::finger $pk xmb2 0]
+    set x_nl [stage3::finger $pk xmr 0]
+    set x_v1 [stage3::strip $pk xmi_xmj 2]
+    set x_gh 25.0
+    set x_nu 26.6
+    set x_tie 10.5
+
+    # bars across the breaks: nq from XM67 to the mirror, ns from XM61 to XM63,
+    # p2 from XMC to XMB2, and p1 from XMB2 to XMB1
+    set x [stage3::finger $n2 xm67 0]
+    draw::rect m1 [expr {$x - 0.23}] [expr {$n2_gate - 0.115}] \
+        [expr {[stage3::strip $n2 xm66_xm68 0] + 0.115}] [expr {$n2_gate + 0.115}]
+    draw::rect m1 [stage3::strip $n2 xm61 1] [expr {$n2_y0 + 0.05}] \
+        [stage3::strip $n2 xm63_xm69 0] [expr {$n2_y0 + 0.95}]
+    set x [stage3::finger $pk xmc 0]
+    draw::rect m1 [expr {$x - 0.23}] [expr {$pk_gate - 0.115}] \
+        [expr {[stage3::strip $pk xmb2 0] + 0.115}] [expr {$pk_gate + 0.115}]
+    draw::rect m1 [stage3::strip $pk xmb2 1] [expr {$pk_y0 + 0.05}] \
+        [stage3::strip $pk xmb1 0] [expr {$pk_y0 + 0.95}]
+
+    # na: the replica drain down to the first row's line, which joins the
+    # XM68 drains, and on down to the reference's na bar
+    set xs [list $x_rep $x_na2]
+    foreach k {2 4 6 8 10} {
+        set x [stage3::strip $n2 xm66_xm68 $k]
+        stage3::stub $x [expr {$n2_y0 + 0.95}] $n2_line
+        lappend xs $x
+    }
+    stage3::line $n2_line $xs
+    draw::via2 $x_rep $n2_line
+    draw::via2 $x_na2 $n2_line
+    stage3::column $x_rep $n2_line $yr
+    stage3::column $x_na2 $y_na $n2_line
+
+    # nk: the XM60 drain, the third row's line (XM62, XMR, XMC) and XM61
+    set xs [list $x_nk $x_nk2]
+    foreach {name k} {xm62_xm65_xmf 10 xmr 1 xmr 3 xmr 5 xmc 0} {
+        set x [stage3::strip $pk $name $k]
+        stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nk
+        lappend xs $x
+    }
+    stage3::line $pk_nk $xs
+    draw::via2 $x_nk $pk_nk
+    draw::via2 $x_nk2 $pk_nk
+    stage3::column $x_nk $pk_nk $yk
+    stage3::stack $x_nk2 $n2_mid
+    stage3::column $x_nk2 $n2_mid $pk_nk
+
+    # nq: the XM65 drains on a bar over the mirror, down to the gate bar of
+    # the XM66/XM68 mirror and XM67
+    foreach k {4 6} {stage3::stack [stage3::strip $pk xm62_xm65_xmf $k] $pk_mid 0}
+    draw::rect m2 [expr {[stage3::strip $pk xm62_xm65_xmf 4] - 0.2}] [expr {$pk_mid - 0.4}] \
+        [expr {[stage3::strip $pk xm62_xm65_xmf 6] + 0.2}] [expr {$pk_mid + 0.4}]
+    draw::via2 $x_nq $pk_mid
+    stage3::gate_via $x_nq $n2_gate
+    stage3::column $x_nq [expr {$n2_gate - 0.05}] $pk_mid
+
+    # nv and nw: the XMF drains and the XMI diode down to the XMG/XMH pair,
+    # nv through the line of the 0.42/16 row to the XMD drain
+    set xs [list $x_nv]
+    foreach k {2 8} {
+        set x [stage3::strip $pk xm62_xm65_xmf $k]
+        stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nv
+        lappend xs $x
+    }
+    stage3::line $pk_nv $xs
+    set x [stage3::strip $pk xmi_xmj 0]
+    stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nv
+    stage3::line $pk_nv [list $x_nw $x]
+    set x0 [stage3::strip $n1 xmd_xmb3 0]
+    set x1 [stage3::strip $n1 xmd_xmb3 2]
+    stage3::stub $x0 [expr {$n1_y0 + 0.37}] $n1_line
+    stage3::stub $x1 [expr {$n1_y0 + 0.37}] $n1_line
+    stage3::line $n1_line [list $x0 $x_nv]
+    stage3::line $n1_line [list $x_p2 $x1]
+    foreach x [list $x_nv $x_nw] {
+        draw::via2 $x $pk_nv
+        stage3::stack $x $n2_mid
+        stage3::column $x $n2_mid $pk_nv
+    }
+    draw::via2 $x_nv $n1_line
+
+    # ns, p2, v1 and nl
+    stage3::stack $x_ns $pk_mid
+    stage3::stack $x_ns $n2_mid
+    stage3::column $x_ns $n2_mid $pk_mid
+    stage3::gate_via $x_p2 $pk_gate
+    draw::via2 $x_p2 $n1_line
+    stage3::column $x_p2 $n1_line [expr {$pk_gate - 0.05}]
+    stage3::stack $x_v1 $pk_mid
+    stage3::column $x_v1 0.6 $pk_mid
+    stage3::gate_via $x_nl $pk_gate
+    stage3::column $x_nl 0.6 [expr {$pk_gate - 0.05}]
+
+    # v2 from the XM67 drain up to the gate stub of the lowest XM8 row
+    set x [stage3::strip $n2 xm67 0]
+    stage3::stack $x $n2_mid 0
+    draw::rect m2 [expr {$x_v2 - 0.2}] [expr {$n2_mid - 0.2}] $x [expr {$n2_mid + 0.2}]
+    draw::via2 $x_v2 $n2_mid
+    draw::via2 $x_v2 [expr {$v2_foot - 0.05}]
+    stage3::column $x_v2 $n2_mid [expr {$v2_foot - 0.05}]
+
+    # vbn from the trunk to XM61 on the first row's lower line, and to the
+    # 0.42/16 pair at its gate bar
+    set x [stage3::finger $n2 xm61 0]
+    stage3::stub $x [expr {$n2_gate - 0.1}] $n2_below
+    draw::rect m2 [lindex $trunk_left 0] [expr {$n2_below - 0.2}] [expr {$x + 0.2}] [expr {$n2_below + 0.2}]
+    set x [expr {[stage3::finger $n1 xmd_xmb3 0] - 7.4}]
+    stage3::gate_via $x $n1_gate 0
+    draw::rect m2 [lindex $trunk_left 0] [expr {$n1_gate - 0.23}] [expr {$x + 0.35}] [expr {$n1_gate + 0.13}]
+    lappend vbn_stubs $n2_below $n1_gate
+
+    # gh on the gate level and nu on the lower line, down to their pads
+    set x [stage3::finger $n2 xm63_xm69 0]
+    stage3::gate_via $x $n2_gate 0
+    draw::rect m2 $x [expr {$n2_gate - 0.23}] $x_gh [expr {$n2_gate + 0.13}]
+    draw::via2 $x_gh [expr {$n2_gate - 0.05}]
+    stage3::column $x_gh 0.6 [expr {$n2_gate - 0.05}]
+    set x [stage3::finger $n2 xm63_xm69 1]
+    stage3::stub $x [expr {$n2_gate - 0.1}] $n2_below
+    stage3::line $n2_below [list $x $x_nu]
+    draw::via2 $x_nu $n2_below
+    stage3::column $x_nu 0.6 $n2_below
+
+    # SUPPLIES OF THE KNEE ROWS
+    # The p-tap rings reach vss through the reference's ring below. The control
+    # row's n-tap ring reaches vdd on metal3 from the third row's ring, across
+    # the two p-tap rings.
+    foreach x [list $nc_left $ring_right] {
+        draw::rect m1 [expr {$x - 0.115}] $c_top [expr {$x + 0.115}] $n2_bottom
+    }
+    foreach y [list $c_top $pk_bottom] {
+        draw::via1 $x_tie $y
+        draw::via2 $x_tie $y
+    }
+    stage3::column $x_tie $c_top $pk_bottom
+
+    # One well over the knee's pfets and the whole XM8 region
+    draw::rect nwell [expr {$ring_left - 0.385}] [expr {$pk_bottom - 0.385}] \
         [expr {$ring_right + 0.385}] [expr {$p_top + 0.385}]
 
     # TRUNKS
@@ -290,10 +616,6 @@ proc draw_adfbamp_stage3 {} {
     draw::rect m2 [expr {$xc - 3.2}] [expr {$p_top - 0.18}] [expr {$xc + 3.2}] [expr {$p_top + 1.55}]
     lappend pads vdd [list [expr {$xc - 3}] [expr {$p_top + 0.4}] [expr {$xc + 3}] [expr {$p_top + 1.6}]]
 
-    # The control row's ntap ring reaches vdd through the XM8 row above it.
-    draw::rect m1 [expr {$ring_left - 0.115}] $c_top [expr {$ring_left + 0.115}] $p_base
-    draw::rect m1 [expr {$pc_right - 0.115}] $c_top [expr {$pc_right + 0.115}] $p_base
-
     # vss under the bottom ring
     draw::kit via1_draw [expr {$xc - 3}] [expr {$n_base - 0.13}] [expr {$xc + 3}] [expr {$n_base + 0.13}]
     draw::rect m2 [expr {$xc - 3.2}] 0.1 [expr {$xc + 3.2}] [expr {$n_base + 0.18}]
@@ -309,6 +631,9 @@ proc draw_adfbamp_stage3 {} {
     lappend pads out [list [expr {$ox0 - 0.1}] [expr {$y - 1.5}] [expr {$ox1 + 0.1}] [expr {$y + 1.5}]]
     set y [expr {[lindex $vbn_stubs 0] - 0.05}]
     lappend pads vbn [list 0 [expr {$y - 0.6}] 1.2 [expr {$y + 0.6}]]
+    foreach {name x} [list nl $x_nl gh $x_gh nu $x_nu v1 $x_v1] {
+        lappend pads $name [list [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.2]
+    }
 
     # Pad centres (um from the cell origin) for the core's risers
     set ::adfbamp_stage3_pads [dict create]
