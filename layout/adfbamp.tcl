@@ -41,7 +41,7 @@ draw::riser {*}[draw::at $bias 55.455 $bias_top] -10.4 0.6 {2 2}
 set left -6.0
 set right 117.5
 set ports [list \
-    vdd m3 $left 34.2 -2.5 35.8 \
+    vdd m3 $left 45.435 -2.5 47.035 \
     vss m3 $left -2.4 -3.9 -1.2 \
     inp m3 $left 7.975 -3.0 8.575 \
     inn m3 $left 11.825 -3.0 12.425 \

@@ -65,7 +65,7 @@ proc range_pad {name} {pad_at $::range $::adfbamp_range_pads $name}
 proc diode_pad {name} {pad_at $::diode $::adfbamp_diode_pads $name}
 
 # TRACKS
-set y_vdd 35.0
+set y_vdd [lindex [s3_pad vdd] 1]   ;# on stage 3's vdd pad, the row's highest
 set y_vss -1.8
 set y_ibias -3.6
 set y_v1 -4.8
@@ -82,7 +82,7 @@ set x_inp_fb 16.65
 track $y_vdd -2.5 114.1 1.6
 track $y_vss -3.9 112.0 1.2
 track $y_ibias 9.0 78.3
-track $y_v1 31.6 62.5
+track $y_v1 31.6 [expr {[lindex [s3_pad v1] 0] + 0.3}]
 track $y_v2 25.885 67.9
 track $y_out [expr {$x_out_fb - 0.4}] 112.0 1.0
 track $y_inp -1.8 [expr {$x_inp_fb + 0.3}]
@@ -123,8 +123,10 @@ draw::riser 14.5 $y $y_ibias
 
 # V1
 # Stage 1 to stage 2 in the gap between them, then down to the MOSCAP's gate
+# and along to stage 3's falling clamp
 jog [draw::at $s1 30.2 13.1] [draw::at $s2 0.6 11.945] 31.9 $y_v1
 draw::riser {*}[fb_pad v1] $y_v1
+draw::riser {*}[s3_pad v1] $y_v1
 
 # V2
 jog [draw::at $s2 32.5 9.075] [s3_pad v2] 67.6 $y_v2
@@ -177,8 +179,9 @@ draw::rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] $xb [expr {$yb + 0.3}]
 # GUARD RING
 # Tied through 2 x 2 via1 and via2 to the left end of the lower vss track and
 # to the right end of the upper one
-draw::kit subconn_guard_draw -4.5 -37.5 116.0 37.5
-draw::strap_ring -4.5 -37.5 116.0 37.5
+set y_guard [expr {$y_vdd + 2.5}]
+draw::kit subconn_guard_draw -4.5 -37.5 116.0 $y_guard
+draw::strap_ring -4.5 -37.5 116.0 $y_guard
 draw::via1 -2.0 -37.5 2
 draw::rect m2 -2.39 -37.5 -1.61 $y_vss_fb
 draw::via2 -2.0 $y_vss_fb 2 2

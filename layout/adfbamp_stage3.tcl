@@ -447,7 +447,7 @@ proc draw_adfbamp_stage3 {} {
     lassign $top(replica) x_rep yr
     lassign $top(knee) x_nk yk
     set x_v2 $ng_trunk
-    set x_nq [stage3::finger $n2 xm66_xm68 2]
+    set x_nq [expr {([stage3::strip $n2 xm67 1] + [stage3::strip $n2 xm66_xm68 0]) / 2}]
     set x_nv [stage3::strip $n2 xmg_xmh 0]
     set x_nw [stage3::strip $n2 xmg_xmh 2]
     set x_nk2 [stage3::strip $n2 xm61 0]
@@ -500,10 +500,10 @@ proc draw_adfbamp_stage3 {} {
     stage3::stack $x_nk2 $n2_mid
     stage3::column $x_nk2 $n2_mid $pk_nk
 
-    # nq: the XM65 drains on a bar over the mirror, down to the gate bar of
-    # the XM66/XM68 mirror and XM67
+    # nq: the XM65 drains on a bar over the mirror, down to the gate bar
+    # between XM67 and the XM66 diode
     foreach k {4 6} {stage3::stack [stage3::strip $pk xm62_xm65_xmf $k] $pk_mid 0}
-    draw::rect m2 [expr {[stage3::strip $pk xm62_xm65_xmf 4] - 0.2}] [expr {$pk_mid - 0.4}] \
+    draw::rect m2 [expr {$x_nq - 0.2}] [expr {$pk_mid - 0.4}] \
         [expr {[stage3::strip $pk xm62_xm65_xmf 6] + 0.2}] [expr {$pk_mid + 0.4}]
     draw::via2 $x_nq $pk_mid
     stage3::gate_via $x_nq $n2_gate
