@@ -156,12 +156,43 @@ proc draw_adfbamp_stage1 {} {
     }
 
     # BYPASS DRAINS
-    # XM26 drains to vdd, which comes down the left edge outside the ring
-    set y_bypass_vdd [expr {$y_bypass + 950}]
-    draw::rect m2 190 [expr {$y_bypass_vdd - 250}] [expr {$strip(7) + 200}] [expr {$y_bypass_vdd + 250}]
+    # XM26 drains to nl on a metal2 bar, which the XM27 drain and the nl pad
+    # reach from above and below
+    set y_bypass_nl [expr {$y_bypass + 950}]
+    draw::rect m2 [expr {$strip(1) - 200}] [expr {$y_bypass_nl - 250}] [expr {$strip(7) + 200}] [expr {$y_bypass_nl + 250}]
     foreach k {1 3 5 7} {
-        draw::via1 $strip($k) $y_bypass_vdd
+        draw::via1 $strip($k) $y_bypass_nl
     }
+
+    # RELEASE DIODE
+    # XM27 has its own n-well and n-tap ring in the free corner left of XM25,
+    # between the tap strip and the pair.
+    set diode_left 2000
+    set diode_bottom 5500
+    set x_diode [expr {$diode_left + 300}]
+    set y_diode [expr {$diode_bottom + 400}]
+    set diode_right [expr {$x_diode + 1940 + 300}]
+    set diode_top [expr {$y_diode + 2200}]
+    draw::device_at XM27 sky130_fd_pr__pfet_01v8 $x_diode $y_diode \
+        {w 1 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0}
+    draw::ring ntap $diode_left $diode_bottom $diode_right $diode_top
+    draw::rect nwell [expr {$diode_left - 385}] [expr {$diode_bottom - 385}] \
+        [expr {$diode_right + 385}] [expr {$diode_top + 385}]
+    set diode_source [expr {$x_diode + 325}]
+    set diode_drain [expr {$x_diode + 1615}]
+    set diode_gate [expr {$x_diode + 970}]
+    set y_diode_gate [expr {$y_diode + 1630}]
+    draw::rect m1 [expr {$diode_source - 115}] $diode_bottom [expr {$diode_source + 115}] [expr {$y_diode + 500}]
+    draw::mcon $diode_gate $y_diode_gate
+    draw::rect m1 [expr {$diode_gate - 115}] [expr {$y_diode_gate - 145}] [expr {$diode_drain + 115}] [expr {$y_diode_gate + 145}]
+    draw::rect m1 [expr {$diode_drain - 115}] [expr {$y_diode + 1000}] [expr {$diode_drain + 115}] [expr {$y_diode_gate + 145}]
+    set y_diode_nl [expr {$y_diode + 600}]
+    draw::via1 $diode_drain $y_diode_nl
+    draw::rect m2 [expr {$diode_drain - 200}] [expr {$y_bypass_nl - 250}] [expr {$diode_drain + 200}] [expr {$y_diode_nl + 200}]
+
+    # nl down to its pad
+    set x_nl 8000
+    draw::rect m2 [expr {$x_nl - 200}] 600 [expr {$x_nl + 200}] $y_bypass_nl
 
     # XM5 and XM31 sources to the ring
     foreach x [list [expr {$x_tail + 2145}] [expr {$x_seg - 2145}]] {
@@ -185,11 +216,14 @@ proc draw_adfbamp_stage1 {} {
         draw::via1 $x $y_vdd
     }
 
-    # left edge column to the XM26 drains
+    # left edge column down to the XM27 ring
+    set y_diode_vdd [expr {$diode_bottom + 1300}]
     draw::rect m2 190 [expr {$y_vdd - 300}] $ring_left [expr {$y_vdd + 300}]
-    draw::rect m1 190 $y_bypass_vdd 510 $y_vdd
+    draw::rect m1 190 $y_diode_vdd 510 $y_vdd
     draw::via1 350 $y_vdd
-    draw::via1 350 $y_bypass_vdd
+    draw::via1 350 $y_diode_vdd
+    draw::via1 $diode_left $y_diode_vdd
+    draw::rect m2 150 [expr {$y_diode_vdd - 200}] [expr {$diode_left + 200}] [expr {$y_diode_vdd + 200}]
     draw::rect m2 [expr {$col(2) - 200}] [expr {$y_nd - 300}] [expr {$col(8) + 200}] [expr {$y_nd + 300}]
     foreach k {2 8} {
         draw::via1 $col($k) $y_nd
@@ -261,7 +295,8 @@ proc draw_adfbamp_stage1 {} {
         inn 0 [expr {$y_inn - 600}] 1200 [expr {$y_inn + 600}] \
         v1 [expr {$width - 1200}] [expr {$y_v1 - 600}] $width [expr {$y_v1 + 600}] \
         vbn [expr {$x_vbn - 600}] 0 [expr {$x_vbn + 600}] 1200 \
-        hb [expr {$x_hb - 600}] 0 [expr {$x_hb + 600}] 1200]
+        hb [expr {$x_hb - 600}] 0 [expr {$x_hb + 600}] 1200 \
+        nl [expr {$x_nl - 600}] 0 [expr {$x_nl + 600}] 1200]
     foreach {name px0 py0 px1 py1} $pads {
         draw::port_pad $name $px0 $py0 $px1 $py1 [expr {$name in {vdd vss} ? {2 2} : {2 1}}]
     }
