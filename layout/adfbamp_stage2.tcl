@@ -139,12 +139,13 @@ proc draw_adfbamp_stage2 {} {
     draw::rect m2 [expr {$vbn_x - 0.5}] 0.1 [expr {$vbn_x + 0.5}] [expr {$n_gate + 0.13}]
 
     # CLAMP AND HOLD
-    # Three rings above the lvt row. The nfets of both sections sit in one row
-    # in a p-tap ring, XM48 and XM43 in a small n-well on the lvt ring's top side
-    # at the v2 end, and the four long pull-ups with XM60, XM62 and XM42 in an
-    # n-tap ring at the top. Their nets run on metal2 lines in the channel
-    # between the p-tap ring and the top ring, and each strip or gate reaches
-    # its line on a metal1 stub through an opening in the ring's strap.
+    # Three rings above the lvt row. The nfets of both sections, except XM44,
+    # sit in one row in a p-tap ring, XM48 and XM43 in a small n-well on the lvt
+    # ring's top side at the v2 end, and the long pull-ups with XM60, XM62 and
+    # XM42 in an n-tap ring at the top. Their nets run on metal2 lines in the
+    # channel between the p-tap ring and the top ring, and each strip or gate
+    # reaches its line on a metal1 stub through an opening in the ring's strap.
+    # XM44 sits in the raise row above the top ring.
     set stubs {}
     set stub {{x from line} {
         upvar 1 stubs stubs
@@ -177,7 +178,6 @@ proc draw_adfbamp_stage2 {} {
 
     set hold_p_left $ring_left
     set hold_p_bottom 14.9
-    set hold_p_right 27.0
     set hold_p_top 18.5
     set hold_n_left 28.6
     set hold_n_right 33.0
@@ -185,6 +185,8 @@ proc draw_adfbamp_stage2 {} {
     set hold_n_top [expr {$hold_n_bottom + 3.1}]
     set top_bottom 22.1
     set top_top 30.9
+    set band_bottom [expr {$top_top + 0.65}]
+    set y_landing [expr {$top_top - 0.55}]    ;# bridge foot inside the top ring
     set n_row 15.4
     set y_vbn 19.1
     set y_nm 19.7
@@ -193,18 +195,21 @@ proc draw_adfbamp_stage2 {} {
     set y_nh 21.5
 
     # NFET ROW
-    # XM52, XM50 and XM51, the vbn units, XM44, gates on top. Each entry gives
+    # XM52, XM50 and XM51, XM55 and the vbn units, gates on top. Each entry gives
     # the device, its finger width and length, the nets of its strips from the
     # left and the net of its gates. The mirror XM50/XM51 shares one diffusion,
     # and so do XM49, the two fingers of XM41 and XM61, four 2/2 units on nm,
     # vss, nh, vss, nd. The gates of a shared diffusion are joined by an li bar
-    # over the strips and leave through one stub.
+    # over the strips and leave through one stub. XM55 stands next to XM49 with
+    # the same length and the same drain-to-source direction, so that the raised
+    # ceiling keeps its ratio to the clamp's own unit.
     set nfets {
         xm52 0.42 8 {vss v1} nh
         xm50_xm51 1 1 {v1 vss nm} nm
+        xm55 1.5 2 {nm2 vss} vbn
         xm49_xm41_xm61 2 2 {nm vss nh vss nd} vbn
-        xm44 0.42 1 {vss gh} nh
     }
+    set gap 0.4
     set lines [dict create vbn $y_vbn nm $y_nm nd $y_nd gh $y_gh nh $y_nh]
     set x [expr {$hold_p_left + 0.5}]
     foreach {name width length strips gate_net} $nfets {
@@ -220,7 +225,7 @@ proc draw_adfbamp_stage2 {} {
             set nstrip($name,$net) $sx
             if {$net eq "vss"} {
                 apply $tie $sx $hold_p_bottom $strip_mid
-            } elseif {$net ne "v1"} {
+            } elseif {[dict exists $lines $net]} {
                 apply $stub $sx $strip_mid [dict get $lines $net]
             }
             incr k
@@ -232,8 +237,9 @@ proc draw_adfbamp_stage2 {} {
         set gate_x [expr {$x + 0.145 + $pitch / 2}]
         apply $gate $gate_x $gate_y
         apply $stub $gate_x $gate_y [dict get $lines $gate_net]
-        set x [expr {$x + $fingers * $pitch + 0.29 + 0.45}]
+        set x [expr {$x + $fingers * $pitch + 0.29 + $gap}]
     }
+    set hold_p_right [expr {$x - $gap + 0.47}]
 
     # v1 from the lvt gate bar straight up to the drains of XM52 and XM50,
     # which are joined in metal1 across the gap between the two devices
@@ -284,14 +290,17 @@ proc draw_adfbamp_stage2 {} {
     apply $stub $xm43_gate_x $xm43_gate_y $y_gh
 
     # TOP RING
-    # The pull-ups run from XM40 at the top (vdd) down to XM47 (nh), joined
-    # at alternate ends as in the bias generator. Their gates and the XM60
-    # gate are on vss through one metal1 column from the p-tap ring.
+    # The pull-ups run from XM40 (vdd) down to XM47 (nh), joined at alternate
+    # ends as in the bias generator. The supply detector's XM56 is a fifth row
+    # of the same shape above them, with its source on XM40's vdd tie and its
+    # drain (nu) on the right. Every gate of the stack and the XM60 gate are on
+    # vss through one metal1 column from the p-tap ring below, which crosses
+    # into the raise row's ring on metal2.
     set pull_x [expr {$ring_left + 0.22}]
     set pull_y0 [expr {$top_bottom + 0.09}]
-    set pullups {xm47 xm46 xm45 xm40}
-    for {set k 0} {$k < 4} {incr k} {
-        set yp($k) [expr {$pull_y0 + $k * 2.3}]
+    set pullups {xm47 xm46 xm45 xm40 xm56}
+    for {set k 0} {$k < 5} {incr k} {
+        set yp($k) [expr {$pull_y0 + $k * 1.72}]
         draw::device_at [lindex $pullups $k] sky130_fd_pr__pfet_01v8 $pull_x $yp($k) \
             {w 0.42 l 20 nf 1 guard 0 topc 1 botc 0 viagate 0}
     }
@@ -303,11 +312,17 @@ proc draw_adfbamp_stage2 {} {
     apply $stub $pull_left [expr {$yp(0) + 0.52}] $y_nh
     apply $tie $pull_left [expr {$yp(3) + 0.52}] $top_top
     set vss_x 17.5
-    apply $tie $vss_x $hold_p_top [expr {$yp(3) + 1.2}]
-    lappend stubs [list $vss_x [expr {$hold_p_top + 0.5}] [expr {$yp(3) + 1.05}]]
-    for {set k 0} {$k < 4} {incr k} {
+    apply $tie $vss_x $hold_p_top $y_landing
+    lappend stubs [list $vss_x [expr {$hold_p_top + 0.5}] $y_landing]
+    foreach y [list $y_landing $band_bottom] {
+        draw::via1 $vss_x $y
+    }
+    draw::rect m2 [expr {$vss_x - 0.16}] [expr {$y_landing - 0.2}] [expr {$vss_x + 0.16}] [expr {$band_bottom + 0.2}]
+    for {set k 0} {$k < 5} {incr k} {
         draw::mcon $vss_x [expr {$yp($k) + 1.05}]
     }
+    set y_nu [expr {$yp(4) + 0.52}]
+    draw::via1 $pull_right $y_nu
 
     # XM60, XM62 (lvt) and XM42 beside XM47, gates on top. The XM60 gate
     # shares the XM47 gate's li.
@@ -342,6 +357,168 @@ proc draw_adfbamp_stage2 {} {
     draw::rect li [expr {$pull_x + 20.3}] [expr {$yp(0) + 0.965}] [expr {$pull_x + 21.5}] [expr {$gate_y + 0.085}]
     draw::rect li [expr {$pull_x + 21.5}] [expr {$gate_y - 0.085}] [expr {$gate_left + 0.1}] [expr {$gate_y + 0.085}]
 
+    # RAISE ROW
+    # The series switches XM59, XM58 and XM53 share one diffusion, and XM57,
+    # XMT6, XMT3 and XM44 sit beside them in a p-tap ring above the top ring,
+    # gates contacted at the bottom. Each gate and each strip not on vss crosses
+    # both rings' sides on a metal2 bridge, so that neither strap is opened,
+    # and goes on as a metal1 stub to a metal2 track of its net over the top
+    # ring, where the risers from the channel and the pads land on metal3. The
+    # shared diffusion's end strips are too close to its gates for bridges of
+    # their own: nm joins the XMT3 gate's bridge inside the row, and nm2 comes
+    # up from XM55 on metal3.
+    set tracks [dict create ntp 24.8 heavy 25.6 nh 25.6 nm 26.4 gh 26.4 nt 27.2 \
+        vbn 28.8 nu $y_nu]
+    set track_members [dict create nu $pull_right]
+    set band_left 12.5
+    set band_row [expr {$band_bottom + 0.335}]
+    set band_top [expr {$band_row + 0.44 + 1.0 + 0.4}]
+    set strip_bottom [expr {$band_row + 0.44}]
+    set gate_y [expr {$band_row + 0.165}]
+    set band {
+        xm57 0.8 2 {vss nu} vbn 13.0
+        xmt6 0.42 4 {vss nt} vbn 16.03
+        xm59_xm58_xm53 1 0.5 {nm2 nm3 nm1 nm} {nt nu heavy} 23.45
+        xmt3 1 1 {vss ntp} nm 26.56
+        xm44 0.42 1 {gh vss} nh 28.59
+    }
+    set bridge {{x from y} {
+        upvar 1 stubs stubs
+        upvar 1 y_landing y_landing
+        draw::via1 $x $from
+        draw::rect m2 [expr {$x - 0.16}] [expr {$y_landing - 0.2}] [expr {$x + 0.16}] [expr {$from + 0.2}]
+        draw::via1 $x $y_landing
+        draw::rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y_landing
+        draw::via1 $x $y
+        lappend stubs [list $x $y $y_landing]
+    }}
+    foreach {name width length strips gate_nets x} $band {
+        set fingers [expr {[llength $strips] - 1}]
+        set pitch [expr {$length + 0.29}]
+        draw::device_at $name sky130_fd_pr__nfet_01v8 $x $band_row \
+            [list w $width l $length nf $fingers guard 0 topc 0 botc 1 viagate 0]
+        set k 0
+        foreach net $strips {
+            set sx [expr {$x + 0.145 + $k * $pitch}]
+            set band_strip($name,$net) $sx
+            if {$net eq "vss"} {
+                apply $tie $sx $band_bottom $strip_bottom
+            } elseif {$fingers == 1} {
+                apply $bridge $sx [expr {$strip_bottom + 0.3}] [dict get $tracks $net]
+                dict lappend track_members $net $sx
+            }
+            incr k
+        }
+        set k 0
+        foreach net $gate_nets {
+            set gx [expr {$x + 0.145 + ($k + 0.5) * $pitch}]
+            set band_gate($name,$net) $gx
+            apply $gate $gx $gate_y
+            apply $bridge $gx $gate_y [dict get $tracks $net]
+            dict lappend track_members $net $gx
+            incr k
+        }
+    }
+    set band_right [expr {$x + 1.58 + 0.5}]
+
+    # nm from the end strip to the XMT3 gate's bridge, over the XMT3 vss strip
+    set x_from $band_strip(xm59_xm58_xm53,nm)
+    set x_to $band_gate(xmt3,nm)
+    set y_join [expr {$strip_bottom + 0.3}]
+    draw::via1 $x_from $y_join
+    draw::rect m2 [expr {$x_from - 0.16}] [expr {$y_join - 0.2}] [expr {$x_to + 0.16}] [expr {$y_join + 0.2}]
+    draw::rect m2 [expr {$x_to - 0.16}] $gate_y [expr {$x_to + 0.16}] [expr {$y_join + 0.2}]
+
+    # TIMER MIRROR
+    # XMT8 and XMT9 are the two fingers of one pfet on a shared vdd strip, in
+    # the free right end of the top ring, with the diode's strip tied to the
+    # joined gates in li.
+    set mirror_x 29.5
+    set mirror_y 27.6
+    draw::device_at xmt8_xmt9 sky130_fd_pr__pfet_01v8 $mirror_x $mirror_y \
+        {w 1 l 1 nf 2 guard 0 topc 1 botc 0 viagate 0}
+    set mirror_bottom [expr {$mirror_y + 0.31}]
+    set mirror_gate [expr {$mirror_y + 1.63}]
+    set x_ntp [expr {$mirror_x + 0.325}]
+    set x_nt [expr {$mirror_x + 2.905}]
+    apply $stub $x_ntp $mirror_bottom [dict get $tracks ntp]
+    dict lappend track_members ntp $x_ntp
+    apply $stub $x_nt $mirror_bottom [dict get $tracks nt]
+    dict lappend track_members nt $x_nt
+    apply $tie [expr {$mirror_x + 1.615}] [expr {$mirror_y + 1.31}] $top_top
+    draw::rect li [expr {$x_ntp - 0.085}] [expr {$mirror_gate - 0.085}] [expr {$mirror_x + 2.76}] [expr {$mirror_gate + 0.085}]
+    draw::rect li [expr {$x_ntp - 0.085}] [expr {$mirror_y + 1.33}] [expr {$x_ntp + 0.085}] $mirror_gate
+
+    # MOS CAPACITOR
+    # XMT7 as two 3/6 fingers in its own p-tap ring in the free corner under
+    # the lvt row, beside the sink ring. Its strips are all vss.
+    set cap_left 18.0
+    set cap_bottom 1.1
+    set cap_top 5.5
+    set cap_x [expr {$cap_left + 0.5}]
+    set cap_row [expr {$cap_bottom + 0.37}]
+    set cap_right [expr {$cap_x + 12.87 + 0.5}]
+    draw::device_at xmt7 sky130_fd_pr__nfet_01v8 $cap_x $cap_row \
+        {w 3 l 6 nf 2 guard 0 topc 1 botc 0 viagate 0}
+    for {set k 0} {$k < 3} {incr k} {
+        apply $tie [expr {$cap_x + 0.145 + $k * 6.29}] $cap_bottom [expr {$cap_row + 0.5}]
+    }
+    set cap_gate [expr {$cap_row + 3.405}]
+    draw::rect li [expr {$cap_x + 0.29}] [expr {$cap_gate - 0.085}] [expr {$cap_x + 12.58}] [expr {$cap_gate + 0.085}]
+    draw::rect m1 $n_right 2.885 $cap_left 3.115    ;# to the sink ring
+
+    # RISERS
+    # metal3 from the channel lines, the hold row, the pads and the capacitor
+    # gate up to the tracks
+    set x_nm 23.8
+    set x_nt_riser 25.4
+    set x_heavy 26.4
+    set x_nu 28.0
+    set x_gh 29.6
+    set x_nh 30.8
+    set riser {{net x y0 y1} {
+        upvar 1 track_members track_members
+        draw::rect m3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+        draw::via2 $x $y1 2 1
+        dict lappend track_members $net $x
+    }}
+    draw::via2 $x_nm $y_nm 2 1
+    apply $riser nm $x_nm $y_nm [dict get $tracks nm]
+    draw::via2 $x_nh $y_nh 2 1
+    apply $riser nh $x_nh $y_nh [dict get $tracks nh]
+    draw::via2 $x_gh $y_gh 2 1
+    apply $riser gh $x_gh 0.6 [dict get $tracks gh]
+    apply $riser heavy $x_heavy 0.6 [dict get $tracks heavy]
+    apply $riser nu $x_nu 0.6 [dict get $tracks nu]
+    draw::rect m3 [expr {$vbn_x - 0.3}] $y_vbn [expr {$vbn_x + 0.3}] [dict get $tracks vbn]
+    apply $riser vbn $vbn_x $y_vbn [dict get $tracks vbn]
+
+    # nm2 from the XM55 drain up to the raise row, and across it on metal3 to
+    # the shared diffusion's end strip
+    set x_nm2 $nstrip(xm55,nm2)
+    draw::via1 $x_nm2 [expr {$n_row + 0.5}]
+    draw::rect m2 [expr {$x_nm2 - 0.2}] [expr {$n_row + 0.3}] [expr {$x_nm2 + 0.2}] [expr {$n_row + 1.5}]
+    draw::via2 $x_nm2 [expr {$n_row + 1.1}] 1 2
+    set x_to $band_strip(xm59_xm58_xm53,nm2)
+    set y_nm2 [expr {$strip_bottom + 0.7}]
+    draw::rect m3 [expr {$x_nm2 - 0.2}] [expr {$n_row + 1.1}] [expr {$x_nm2 + 0.2}] [expr {$y_nm2 + 0.2}]
+    draw::rect m3 [expr {$x_nm2 - 0.2}] [expr {$y_nm2 - 0.2}] $x_to [expr {$y_nm2 + 0.2}]
+    draw::via2 $x_to $y_nm2 2 1
+    draw::via1 $x_to [expr {$strip_bottom + 0.25}]
+    draw::rect m2 [expr {$x_to - 0.16}] [expr {$strip_bottom + 0.05}] [expr {$x_to + 0.16}] $y_nm2
+
+    # nt from the capacitor's joined gates, contacted over the second finger
+    apply $gate $x_nt_riser $cap_gate
+    draw::via1 $x_nt_riser $cap_gate
+    draw::rect m2 [expr {$x_nt_riser - 0.2}] [expr {$cap_gate - 0.2}] [expr {$x_nt_riser + 0.2}] [expr {$cap_top + 1.0}]
+    draw::via2 $x_nt_riser [expr {$cap_top + 0.6}] 1 2
+    apply $riser nt $x_nt_riser [expr {$cap_top + 0.6}] [dict get $tracks nt]
+
+    # TRACKS
+    dict for {net xs} $track_members {
+        apply $line [dict get $tracks $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+
     # CHANNEL LINES
     set members [dict create]
     foreach span $stubs {
@@ -352,6 +529,9 @@ proc draw_adfbamp_stage2 {} {
             }
         }
     }
+    dict lappend members nm $x_nm
+    dict lappend members gh $x_gh
+    dict lappend members nh $x_nh
     dict for {net xs} $members {
         if {$net eq "vbn"} {lappend xs $vbn_x}
         apply $line [dict get $lines $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
@@ -376,6 +556,10 @@ proc draw_adfbamp_stage2 {} {
         apply $tie $x $p_top $hold_n_bottom
     }
     apply $tie $hold_n_right $hold_n_top $top_bottom
+    draw::kit subconn_guard_draw $band_left $band_bottom $band_right $band_top
+    draw::strap_ring $band_left $band_bottom $band_right $band_top
+    draw::kit subconn_guard_draw $cap_left $cap_bottom $cap_right $cap_top
+    draw::strap_ring $cap_left $cap_bottom $cap_right $cap_top
 
     # PADS
     set pads {}
@@ -395,6 +579,9 @@ proc draw_adfbamp_stage2 {} {
     lappend pads v1 [list 0 [expr {$y - 0.6}] 1.2 [expr {$y + 0.6}]]
     lappend pads v2 [list [expr {$pad_right - 1.4}] [expr {$p_mid - 0.6}] $pad_right [expr {$p_mid + 0.6}]]
     lappend pads vbn [list [expr {$vbn_x - 0.6}] 0 [expr {$vbn_x + 0.6}] 1.2]
+    foreach {name x} [list heavy $x_heavy nu $x_nu gh $x_gh] {
+        lappend pads $name [list [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.2]
+    }
 
     foreach {name pad} $pads {
         lassign $pad x1 y1 x2 y2
