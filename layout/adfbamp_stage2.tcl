@@ -11,6 +11,9 @@ proc draw_adfbamp_stage2 {} {
     # drain to XM21 and XM22 in the nfet ring below.
     # The left dummy has its own diffusion because the XM20 drain is the end
     # strip of the row, and a dummy sharing it would not be shorted.
+    # The timer's MOS capacitor has its own p-tap ring right of the sink ring,
+    # over the heavy, nu and gh pads, and the heavy-range raise has a p-tap row
+    # of its own above the top ring.
     set ring_left 2.2
     set n_bottom 1.6
     set n_gate [expr {$n_bottom + 0.5}]
