@@ -176,6 +176,44 @@ draw::rect m3 $xa [expr {$ya - 0.3}] [expr {$x + 0.3}] [expr {$ya + 0.3}]
 draw::rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$ya + 0.3}]
 draw::rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] $xb [expr {$yb + 0.3}]
 
+# STAGE 3'S CONTROL INPUTS
+# nl from stage 1 and heavy to stage 2 run on metal1 just under the row, gh and
+# nu from stage 2 on metal2 under the vss track, which shields them from the
+# signal tracks. Each leaves its pad on a metal2 stub, and nu's run lies under
+# gh's, so that no stub crosses a run of its own layer. heavy is taken from the
+# load-range block's pad, not from the pin's track.
+set y_nl -0.5
+set y_heavy_run -1.05
+set y_gh -1.6
+set y_nu -2.1
+proc stub {x y} {
+    draw::rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] 0.6
+}
+proc m1_run {from to y} {
+    foreach x [list $from $to] {
+        stub $x $y
+        draw::via1 $x $y
+    }
+    draw::rect m1 $from [expr {$y - 0.15}] $to [expr {$y + 0.15}]
+}
+proc m2_run {from to y} {
+    foreach x [list $from $to] {stub $x $y}
+    draw::rect m2 $from [expr {$y - 0.15}] $to [expr {$y + 0.15}]
+}
+m1_run [lindex [draw::at $s1 8.0 0] 0] [lindex [s3_pad nl] 0] $y_nl
+m2_run [lindex [draw::at $s2 29.6 0] 0] [lindex [s3_pad gh] 0] $y_gh
+m2_run [lindex [draw::at $s2 28.0 0] 0] [lindex [s3_pad nu] 0] $y_nu
+lassign [range_pad heavy] x y
+set y_land $y_ibias
+draw::riser $x $y $y_land
+draw::via2 $x $y_land
+draw::rect m2 [expr {$x - 0.2}] $y_land [expr {$x + 0.2}] [expr {$y_heavy_run + 0.2}]
+draw::via1 $x $y_heavy_run
+set x_s2 [lindex [draw::at $s2 26.4 0] 0]
+stub $x_s2 $y_heavy_run
+draw::via1 $x_s2 $y_heavy_run
+draw::rect m1 $x_s2 [expr {$y_heavy_run - 0.15}] $x [expr {$y_heavy_run + 0.15}]
+
 # GUARD RING
 # Tied through 2 x 2 via1 and via2 to the left end of the lower vss track and
 # to the right end of the upper one
