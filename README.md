@@ -258,13 +258,13 @@ is what `.ci/run` runs, and it fails on SIGNOFF FAIL or ERROR.
 
 ## Integration
 
-The buffer is delivered as one macro, 123.5 um by 124.43 um, with every port on
+The buffer is delivered as one macro, 123.5 um by 135.665 um, with every port on
 metal3 at its edge. Coordinates below are from the macro's lower-left corner, as
 in its LEF.
 
 | Port | Direction | Layer | Pin (um) | Description |
 |---|---|---|---|---|
-| vdd | supply | met3 | x 0 to 21.19, y 120.915 to 122.515, left edge | 1.62 to 1.98 V |
+| vdd | supply | met3 | x 0 to 21.19, y 132.15 to 133.75, left edge | 1.62 to 1.98 V |
 | vss | supply | met3 | x 0 to 2.14, y 84.315 to 85.515, left edge | ground, also the substrate |
 | inp | input | met3 | x 0 to 4.34, y 94.69 to 95.29, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
 | inn | input | met3 | x 0 to 6.26, y 98.54 to 99.14, left edge | tie to out |
@@ -366,12 +366,15 @@ wiring itself, with no router.
 - The core (`layout/adfbamp_core.tcl`) has the gain stages in one row in
   signal order, and the feedback block and the load-range block below them,
   with a channel of metal3 tracks between. A p-tap ring surrounds the core.
-  The ring is 120.5 um by 75 um on its centre lines and is tied to the left
-  end of the lower vss track and the right end of the upper one, each through
-  2 x 2 via1 and via2. The core's bounding box is 120.92 um by 75.53 um. v1,
-  v2, vf, nr, ramp and vmid are labelled in the core's top cell. heavy enters
-  on metal3 at the core's left edge and runs on metal2 along the core's
-  bottom edge to the load-range block. inp and inn enter on metal3 at the
+  The ring is 120.67 um by 86.41 um on its centre lines and is tied to the
+  left end of the lower vss track and the right end of the upper one, each
+  through 2 x 2 via1 and via2. The core's bounding box is 120.92 um by
+  86.77 um. v1, v2, vf, nr, ramp and vmid are labelled in the core's top
+  cell. heavy enters on metal3 at the core's left edge and runs on metal2
+  along the core's bottom edge to the load-range block, and stage 2 takes it
+  from the load-range block's pad on metal1 under the gain row, beside nl from
+  stage 1 to stage 3. gh and nu run from stage 2 to stage 3 on metal2 under
+  the vss track, and v1 runs on to a riser at stage 3's falling clamp. inp and inn enter on metal3 at the
   heights of their stage-1 pads and run alike to them. inp's branch to the
   feedback block drops on metal4 at the core's edge and runs on a track of
   its own, and the block's out riser stands on the far side of the block's
@@ -383,9 +386,10 @@ wiring itself, with no router.
 - Stage 1 has its input pair common-centroid with dummies, its mirror
   interleaved with dummies and the release devices under the pair on its own
   columns. The tail XM5, the switched segment XM31 and its switch XM32 sit in
-  one row with XM26, all with their gate contacts on the same line. A p-tap
-  strip crosses the ring between that row and XM25, broken where the li
-  riser to the gate of XM25 passes.
+  one row with XM26, all with their gate contacts on the same line. XM26's
+  drains run on a metal2 bar to the nl pad, and the diode XM27 sits left of
+  XM25 in an n-tap ring of its own. A p-tap strip crosses the ring between
+  that row and XM25, broken where the li riser to the gate of XM25 passes.
 - Stage 2 has its lvt row (XM20, the 16 fingers of XM6 and a dummy at each
   end, with XM23 and XM24 at its left end) over the nfet ring of XM22, XM21
   and XM7. The rising clamp and the start-up hold sit above the lvt row in
@@ -399,7 +403,14 @@ wiring itself, with no router.
   lines between the p-tap ring and the top ring. v1 reaches the drains of
   XM50 and XM52 on 4.2 um of metal2 from the lvt row's gate bar, and v2
   reaches XM43 and the gate of XM48 on about 8 um of metal2 from the row's
-  drain bar.
+  drain bar. The heavy range's extra ceiling unit XM55, a 1.5/2 finger with
+  XM49's length and direction, replaces XM44 in the hold row next to XM49,
+  and XM44 moved up into a p-tap ring above the top ring, which holds the
+  series switches XM53, XM58 and XM59 on one diffusion with XM57, XMT3 and
+  XMT6. The supply detector's pull-up XM56 is a fifth 0.42/20 row in the top
+  ring, XMT8 and XMT9 are two fingers sharing a vdd strip at its right end,
+  and the timer's MOS capacitor XMT7 is two 3/6 fingers in a p-tap ring in
+  the block's lower right corner. The block is 2.65 um taller than before.
 - Stage 3 draws M8 as four rows of 1/1 fingers, 100 in all, with dummies at
   the row ends. The class-AB replicas XM30 and XM31 are two further 1/1
   fingers of the lowest row, at its left end, on a drain of their own. The
@@ -407,11 +418,20 @@ wiring itself, with no router.
   every row, with A a pair of the floor XM9 and B a pair of XM36, and the
   diode XM35 takes one B pair of the third row. The mirror XM34 and its diode
   XM33 share one lvt diffusion of three 4/4 fingers. Beside them, the
-  reference stack XM32 over XM32B is eight 2.3/2 fingers on one diffusion
+  reference stack XM32 over XM32B is eight 2.15/2 fingers on one diffusion
   with a dummy finger at each end, ordered as the bias diode's. It reaches
   1.2 um past the other rings, and the out trunk stands 1.2 um further right
-  for it. The taller control row puts the stage's vdd pad on the core's vdd
-  track, which it joins without a riser.
+  for it. The knee's two fingers XM60 and XM60B are 1/1 fingers of M8's
+  lowest row, beside the replicas, on a drain of their own (nk), and every M8
+  row holds 26 active fingers with a dummy at each end. The knee boost,
+  power-up switches, catcher, release mirror and falling clamp sit in three
+  rows between the control row and M8: a p-tap row with XM67, the XM66/XM68
+  mirror as eleven 1/0.5 fingers, the XMG/XMH pair, XM61 and XM63/XM69; a
+  p-tap row with XMD and XMB3; and an n-tap row beside M8 with the
+  XMF/XM65/XM62 mirror as nine 1/0.5 fingers (XMF and XM65 centred on each
+  other), XMR as six 1/1 fingers, the lvt pair XMC and XMB2, XMB1 and the
+  XMI/XMJ pair. The stage is 11.6 um taller than before, and its vdd pad
+  sits on the core's vdd track, which it joins without a riser.
 - The feedback block keeps its pair common-centroid with dummies and its
   mirror interleaved with dummies. The replica is two 1/1 fingers below the
   reference diode, XM14 with its drain on the diode's column and XM14B across
@@ -445,7 +465,7 @@ wiring itself, with no router.
   ibias 20 um up on metal4 to the core's bias diode, clear of every out wire,
   and brings the ports to its edges. The same script writes the LEF.
 
-The 26 metal4 risers (`draw::riser`) have two via3 cuts at each end, stacked
+The 28 metal4 risers (`draw::riser`) have two via3 cuts at each end, stacked
 along the riser, and the ten on vdd, vss or out have 2 x 2. Every via2 has
 two cuts at least (`draw::via2` draws a pair along the wire), so every signal
 pad under a riser has a pair and the supply and out pads 2 x 2 or larger
@@ -457,17 +477,17 @@ inside the rings (`draw::tap_strip`) are strapped the same way.
 `doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
 module and writes them to `doc/layout_counts.txt`
 (`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
-after `make layout`). For the drawing of commit 933c0c4, whose layout scripts commit 5a00f2b keeps unchanged:
+after `make layout`). For the drawing of commit 1a73575:
 
 | Count | Figure |
 |---|---|
-| Bounding boxes | macro 123.5 um by 124.42 um (124.43 um in its LEF), core 120.92 by 75.53 um, bias generator 105.62 by 46.61 um, stage 3 43.3 by 35.22 um, bias diode 19.88 by 4.59 um |
-| Risers | 26 on 25 metal4 shapes (the ibias riser from the bias generator continues the core's), 142 via3 cuts |
-| via2 groups | 69, none a single cut: 43 of 2 cuts, 21 of 4, 2 of 18, 3 of 28 |
-| Farthest point of a gate from a tap of its type | nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um (stage-1 mirror), none of 373 gates over 5 um |
-| Largest gap between contacts along a tap ring | 1.75 um (stage 2's p-tap ring of the clamp and hold), 1.51 um on the bias generator's n-tap ring |
+| Bounding boxes | macro 123.5 um by 135.66 um (135.665 um in its LEF), core 120.92 by 86.77 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 46.84 um, bias diode 19.88 by 4.59 um |
+| Risers | 28 on 26 metal4 shapes (the ibias riser from the bias generator continues the core's), 148 via3 cuts |
+| via2 groups | 116, none a single cut: 83 of 2 cuts, 28 of 4, 2 of 18, 3 of 28 |
+| Farthest point of a gate from a tap of its type | nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um (stage-1 mirror), none of 427 gates over 5 um |
+| Largest gap between contacts along a tap ring | 1.55 um (stage 2's top n-tap ring), 1.51 um on the bias generator's n-tap ring |
 | out beside inp | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
-| Empty area | 19.4% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 9.4% outside every tap ring |
+| Empty area | 22.3% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 8.9% outside every tap ring |
 
 Wiring capacitance of the extractions of commit 933c0c4 (the netlists that
 `signoff run` extracts for the three configurations of kind analog, every
