@@ -1447,14 +1447,14 @@ Drawn blocks
 
 .. figure:: adfbamp.png
 
-   The macro, 123.5 by 124.43 um, rendered by ``make png`` from the GDS that
+   The macro, 123.5 by 135.665 um, rendered by ``make png`` from the GDS that
    ``layout/adfbamp.tcl`` writes, with the core above and the bias generator
-   below. Run B, ``signoff run`` of the three configurations of kind analog
-   at commit 5a00f2b, whose layout scripts are those of commit 933c0c4, passes
-   DRC, LVS, extraction and the LEF, and each configuration ends SIGNOFF PASS.
+   below. Run B, ``signoff run`` of the three configurations of kind analog,
+   passes DRC, LVS, extraction and the LEF, and each configuration ends
+   SIGNOFF PASS.
 
 Every block is drawn from the kit's device generators, with no router. The
-blocks are joined by 26 metal4 risers between metal3 pads and tracks, with
+blocks are joined by 28 metal4 risers between metal3 pads and tracks, with
 these via3 cuts at each end:
 
 .. list-table::
@@ -1469,13 +1469,13 @@ these via3 cuts at each end:
      - 4 (2 x 2)
      - via2 2 x 2, and via1 2 x 2 where the pad has one, or two rows of 14
        via2 and 18 via1 cuts on the stage-2 vdd pad
-   * - 16 (7 ibias and vbn, 2 inp, 2 v1, 2 v2, 2 hb, 1 heavy)
+   * - 18 (7 ibias and vbn, 2 inp, 3 v1, 2 v2, 2 hb, 2 heavy)
      - other nets
      - 2 (1 x 2, along the riser)
      - a via2 pair at least
 
 The ibias riser from the bias generator continues the core's riser from its
-bias diode, so that the two share one via site, and 142 via3 cuts are drawn
+bias diode, so that the two share one via site, and 148 via3 cuts are drawn
 in all. No via2 is a single cut. Stage 3's vdd pad, with the same two rows of
 cuts, lies on the core's vdd track and needs no riser.
 
@@ -1489,7 +1489,7 @@ sense device xs5 is three islands of two 10/2 fingers, each of xn1's kind,
 beside the K = 4 units.
 
 The core's bias diode XM0 over XM0B and stage 3's reference XM32 over XM32B
-are each eight fingers on one diffusion, 2.05/2 and 2.3/2, with the lower half
+are each eight fingers on one diffusion, 2.05/2 and 2.15/2, with the lower half
 on the first three fingers and the last and the upper half on the four
 between. The reference has a dummy finger at each end. Stage 2's XM49, the
 two 2/2 fingers of XM41 and XM61 share one diffusion of vbn units.
@@ -1510,7 +1510,7 @@ least 2.65 um from inp on metal2 to metal4.
 
 ``doc/layout_counts.py`` reads the counts below from the GDS with KLayout's
 Python module and writes ``doc/layout_counts.txt``. They are for the drawing
-of commit 933c0c4.
+of commit 1a73575.
 
 .. list-table::
    :header-rows: 1
@@ -1518,21 +1518,21 @@ of commit 933c0c4.
    * - Count
      - Figure
    * - Bounding boxes
-     - macro 123.5 by 124.42 um (124.43 um in its LEF), core 120.92 by
-       75.53 um, bias generator 105.62 by 46.61 um
+     - macro 123.5 by 135.66 um (135.665 um in its LEF), core 120.92 by
+       86.77 um, bias generator 105.62 by 46.61 um
    * - Farthest point of a gate from a tap of its type
      - nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um
-       (stage-1 mirror), of 373 gates
+       (stage-1 mirror), of 427 gates
    * - Largest gap between contacts along a tap ring
-     - 1.75 um (stage 2's ring of the clamp and hold), 1.51 um on the bias
-       generator's n-tap ring
+     - 1.55 um (stage 2's top n-tap ring), 1.51 um on the bias generator's
+       n-tap ring
    * - via2 groups
-     - 69: 43 of 2 cuts, 21 of 4, 2 of 18, 3 of 28
+     - 116: 83 of 2 cuts, 28 of 4, 2 of 18, 3 of 28
    * - Least spacing of out to inp
      - 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2
    * - Empty area
-     - 19.4% of the macro in 5 um tiles with no diffusion, tap, poly, li or
-       metal1, 9.4% outside every tap ring
+     - 22.3% of the macro in 5 um tiles with no diffusion, tap, poly, li or
+       metal1, 8.9% outside every tap ring
 
 Not covered
 -----------
