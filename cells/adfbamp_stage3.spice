@@ -23,11 +23,12 @@ XM30 na v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XM31 na v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REFERENCE
-* A stack of two halves, each four 2.15/2 fingers, built like the bias diode, so
-* that it has nearly four times its first area at the units' own length. The
-* fingers are 0.1 um wider than the diode's, which sets 27.5 uA in M8 at tt.
-XM32 na vbn nb vss sky130_fd_pr__nfet_01v8 w=8.6 l=2 nf=4 ad=1.25 as=1.87 pd=9.96 ps=14.94
-XM32B nb vbn vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=2 nf=4 ad=1.25 as=1.87 pd=9.96 ps=14.94
+* A stack of two halves, each four 2.3/2 fingers, built like the bias diode, so
+* that it has nearly four times its first area at the units' own length. 2.15 um
+* fingers saved 1.9 uA of supply but took the 1 ms ramp's hand-back at ff_cold
+* into 80 pF from 5.2 to 10.7 mV on the schematic and 22.4 mV extracted.
+XM32 na vbn nb vss sky130_fd_pr__nfet_01v8 w=9.2 l=2 nf=4 ad=1.33 as=2.0 pd=10.36 ps=15.54
+XM32B nb vbn vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=2 nf=4 ad=1.33 as=2.0 pd=10.36 ps=15.54
 
 * REMAINDER MIRROR
 * lvt, so the diode still carries the reference at 0.92 V of supply when the bias
@@ -54,6 +55,12 @@ XM65 nq nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 XM66 nq nq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM67 v2 nq vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pulls v2 down by 1.7 times the deficit
 XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* A 13 nA dead zone takes XM65's copy of the knee's standing current, so none
+* reaches the sink at rest. Without it the few nA, exponential in XM62's
+* threshold against the catcher's, carried 1.1 uA of M8's current on the
+* schematic and 2.6 uA extracted, and widened the supply's sigma under mismatch
+* from 1.43 to 2.06 uA.
+XMQ nq vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * POWER-UP STATE
 * The knee's half unit returns through the hold and the supply detector, so the
