@@ -58,8 +58,8 @@ XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 * A 13 nA dead zone takes XM65's copy of the knee's standing current, so none
 * reaches the sink at rest. Without it the few nA, exponential in XM62's
 * threshold against the catcher's, carried 1.1 uA of M8's current on the
-* schematic and 2.6 uA extracted, and widened the supply's sigma under mismatch
-* from 1.43 to 2.06 uA.
+* schematic, M8 read 1.5 uA more extracted than on the schematic, and the
+* supply's sigma under mismatch grew from 1.43 to 2.06 uA extracted.
 XMQ nq vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * POWER-UP STATE
