@@ -80,7 +80,7 @@ echo "node_out_mv = $&node_out_mv"
 * in normal operation, the clamp's sink and switches (m21, m22, m24)
 * and the start-up branch (s1 to s6, s8, s9) sit in triode or off by design, so they are
 * printed but left out of the least spare, as are the knee's reference, catcher and
-* dead zone (m61, mc, md, mf), which sit in triode at rest, the heavy range's
+* dead zones (m61, mc, md, mf, mq), which sit in triode at rest, the heavy range's
 * ceiling unit (m55) behind its open switches and the supply detector (m56, m57). The kit reports pfet voltages as
 * magnitudes, and every current below is positive in normal conduction.
 set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
@@ -94,6 +94,7 @@ set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
 + stage3 xcore.x3 m34 pfet_01v8_lvt 1 stage3 xcore.x3 m36 nfet_01v8 1
 + stage3 xcore.x3 m60 pfet_01v8 1 stage3 xcore.x3 m60b pfet_01v8 1 stage3 xcore.x3 m61 nfet_01v8 0
 + stage3 xcore.x3 mc pfet_01v8_lvt 0 stage3 xcore.x3 mf pfet_01v8 0 stage3 xcore.x3 md nfet_01v8 0
++ stage3 xcore.x3 mq nfet_01v8 0
 + stage2 xcore.x2 m55 nfet_01v8 0 stage2 xcore.x2 m56 pfet_01v8 0 stage2 xcore.x2 m57 nfet_01v8 0
 + fb xcore.xf m11 nfet_01v8_lvt 1 fb xcore.xf m12 nfet_01v8_lvt 1 fb xcore.xf m13 nfet_01v8 1
 + fb xcore.xf m14 pfet_01v8 1 fb xcore.xf m14b pfet_01v8 1
@@ -262,9 +263,10 @@ let heavy_pulldown_na = 1e9*@m.xdut.xcore.xr.xm41.msky130_fd_pr__nfet_01v8[id]
 echo "heavy_pulldown_na = $&heavy_pulldown_na"
 alter rthv 1e15
 
-* Knee and falling clamp at rest: the knee's standing current in XM62, and the
-* dead zone against the copy that XMF would feed into v1. XMD sits in triode, so
-* its reach is read off XMB3, the same 0.42/16 on vbn, saturated.
+* Knee, boost and falling clamp at rest: the knee's standing current in XM62,
+* and each dead zone against the copy that would pass it, XM65's into the sink
+* and XMF's into v1. XMQ and XMD sit in triode, so their reach is read off XMB3,
+* the same 0.42/16 on vbn, saturated.
 let knee_standing_na = 1e9*@m.xdut.xcore.x3.xm62.msky130_fd_pr__pfet_01v8[id]
 let feed_copy_na = 1e9*@m.xdut.xcore.x3.xmf.msky130_fd_pr__pfet_01v8[id]
 let feed_deadzone_margin = @m.xdut.xcore.x3.xmb3.msky130_fd_pr__nfet_01v8[id]/@m.xdut.xcore.x3.xmf.msky130_fd_pr__pfet_01v8[id]
@@ -272,6 +274,10 @@ let release_at_rest_na = 1e9*@m.xdut.xcore.x3.xmr.msky130_fd_pr__pfet_01v8[id]
 echo "knee_standing_na = $&knee_standing_na"
 echo "feed_copy_na = $&feed_copy_na"
 echo "feed_deadzone_margin = $&feed_deadzone_margin"
+let boost_copy_na = 1e9*@m.xdut.xcore.x3.xm65.msky130_fd_pr__pfet_01v8[id]
+let boost_deadzone_margin = @m.xdut.xcore.x3.xmb3.msky130_fd_pr__nfet_01v8[id]/@m.xdut.xcore.x3.xm65.msky130_fd_pr__pfet_01v8[id]
+echo "boost_copy_na = $&boost_copy_na"
+echo "boost_deadzone_margin = $&boost_deadzone_margin"
 echo "release_at_rest_na = $&release_at_rest_na"
 
 * Heavy ceiling timer: while the heavy range's stage 1 slews, the clamp's excess

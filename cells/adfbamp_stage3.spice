@@ -59,7 +59,8 @@ XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 * reaches the sink at rest. Without it the few nA, exponential in XM62's
 * threshold against the catcher's, carried 1.1 uA of M8's current on the
 * schematic, M8 read 1.5 uA more extracted than on the schematic, and the
-* supply's sigma under mismatch grew from 1.43 to 2.06 uA extracted.
+* supply's sigma under mismatch grew from 1.43 to 2.06 uA extracted. Its reach
+* is 3.12 (ff_cold) to 8.30 (ss_hot) times XM65's copy at rest.
 XMQ nq vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * POWER-UP STATE
