@@ -18,7 +18,7 @@ def near(value, rel=1e-6):
 
 
 LINEAR_OP = {"inp": 0.9, "out": 0.9, "v1": 1.4, "v2": 0.76, "vf": 0.1, "nr": 0.8, "vbn": 0.6,
-             "hb": 1.8, "ramp": 1.2, "vmid": 1.0}
+             "hb": 1.8, "ramp": 1.2, "vmid": 1.0, "heavy": 0.0}
 
 # Values of tests/cases/model_linear.spice
 GM1, R1, C1 = 3e-6, 25e6, 100e-15
@@ -107,7 +107,11 @@ def test_drive_limits_refuse_a_dead_tail(tmp_path):
 
 def test_range_controls_are_held(tmp_path):
     stages = linear_stages(tmp_path)["stages"]
-    for cell, port in (("adfbamp_stage1", "hb"), ("adfbamp_fb", "ramp"), ("adfbamp_fb", "vmid")):
+    for cell, port in (("adfbamp_stage1", "hb"), ("adfbamp_fb", "ramp"), ("adfbamp_fb", "vmid"),
+                       ("adfbamp_stage1", "nl"), ("adfbamp_stage2", "gh"),
+                       ("adfbamp_stage2", "heavy"), ("adfbamp_stage2", "nu"),
+                       ("adfbamp_stage3", "gh"), ("adfbamp_stage3", "nl"),
+                       ("adfbamp_stage3", "nu")):
         assert not any(port in pair for pair in stages[cell]["y"])
         assert port in stages[cell]["dc"]
 

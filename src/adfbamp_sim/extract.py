@@ -22,14 +22,16 @@ INPUTS = ["inp", "inn"]
 # "supply" are held at DC and are AC ground; the others are held at the buffer's
 # operating point and excited one at a time.
 # The range controls (hb, ramp, vmid) are static and held like the bias. The range
-# block carries no loop node, so it enters only through their levels.
+# block carries no loop node, so it enters only through their levels. So do the
+# hold and supply detector (gh, nu) and the release diode (nl), which are held at
+# their levels in normal operation.
 STAGES = {
-    "adfbamp_stage1": ["vdd", "vss", "inp", "inn", "v1", "vbn", "hb"],
-    "adfbamp_stage2": ["vdd", "vss", "v1", "v2", "vbn"],
-    "adfbamp_stage3": ["vdd", "vss", "v2", "out", "vbn"],
+    "adfbamp_stage1": ["vdd", "vss", "inp", "inn", "v1", "vbn", "hb", "nl"],
+    "adfbamp_stage2": ["vdd", "vss", "v1", "v2", "vbn", "gh", "heavy", "nu"],
+    "adfbamp_stage3": ["vdd", "vss", "v2", "out", "vbn", "gh", "v1", "nl", "nu"],
     "adfbamp_fb": ["vdd", "vss", "out", "inp", "v2", "v1", "vbn", "vf", "nr", "ramp", "vmid"],
 }
-SUPPLIES = {"vdd", "vss", "vbn", "hb", "ramp", "vmid"}
+SUPPLIES = {"vdd", "vss", "vbn", "hb", "ramp", "vmid", "gh", "heavy", "nu", "nl"}
 
 # AC sweep of each stage alone, from near DC to well above every pole of the loop
 SWEEP = (1e-3, 1e9)
@@ -133,8 +135,8 @@ quit 0
 .end
 """
 
-OP_PROBES = {"inp": "v(inp)", "out": "v(out)", "v1": "v(xdut.xcore.v1)", "v2": "v(xdut.xcore.v2)",
-             "vf": "v(xdut.xcore.vf)", "nr": "v(xdut.xcore.nr)", "vbn": "v(xdut.ibias)",
+OP_PROBES = {"inp": "v(inp)", "out": "v(out)", "heavy": "v(heavy)", "v1": "v(xdut.xcore.v1)",
+             "v2": "v(xdut.xcore.v2)", "vf": "v(xdut.xcore.vf)", "nr": "v(xdut.xcore.nr)", "vbn": "v(xdut.ibias)",
              "hb": "v(xdut.xcore.hb)", "ramp": "v(xdut.xcore.ramp)", "vmid": "v(xdut.xcore.vmid)",
              "idd": "-i(vdd)"}
 
@@ -182,11 +184,16 @@ def check_op(op, vdd):
 
 # STAGE ADMITTANCES
 
+def normal_levels(vdd):
+    """The supplies, the hold released, the supply in range and stage 1's release off."""
+    return {"vdd": vdd, "vss": 0.0, "gh": vdd, "nu": vdd, "nl": vdd}
+
+
 def stage_deck(header, netlist, op, vdd, stages):
     """Each stage alone with every port held at the buffer's operating point."""
     lines = ["adfbamp model extraction, each stage alone at the buffer's operating point",
              ".options num_threads=1", f".include {header}", f".include {netlist}", ""]
-    levels = dict(op, vdd=vdd, vss=0.0)
+    levels = dict(normal_levels(vdd), **op)
     # In unity gain inn is out
     if "out" in op:
         levels.setdefault("inn", op["out"])
@@ -269,9 +276,10 @@ DRIVE_DECK = """adfbamp model extraction, stages 2 and 3 driven by stage 1's who
 .options num_threads=1
 .include {header}
 .include {netlist}
-x2 d_vdd 0 d_v1 d_v2 d_vbn adfbamp_stage2
-x3 d_vdd 0 d_v2 d_out d_vbn adfbamp_stage3
+x2 d_vdd 0 d_v1 d_v2 d_vbn d_vdd d_heavy d_vdd adfbamp_stage2
+x3 d_vdd 0 d_v2 d_out d_vbn d_vdd d_v1 d_vdd d_vdd adfbamp_stage3
 vd_vdd d_vdd 0 dc {vdd:.9g}
+vd_heavy d_heavy 0 dc {heavy:.9g}
 vd_vbn d_vbn 0 dc {vbn:.9g}
 vd_out d_out 0 dc {out:.9g}
 id_v1 0 d_v1 dc {ilim:.9g}
@@ -314,7 +322,7 @@ def drive_limits(folder, header, netlist, op, vdd, ilim, block_nr):
     levels = dict(op, inn=op["out"])
     block = "\n".join(f"vf_{port} f_{port} 0 dc {levels[port]:.9g}" for port in BLOCK_HELD)
     deck = DRIVE_DECK.format(header=header, netlist=netlist, vdd=vdd, vbn=op["vbn"],
-                             out=op["out"], v1=op["v1"], v2=op["v2"], ilim=ilim, sink=-ilim,
+                             heavy=op["heavy"], out=op["out"], v1=op["v1"], v2=op["v2"], ilim=ilim, sink=-ilim,
                              block=block)
     text = run_ngspice(folder, "model_drive", deck)
     values = read_values(text, ["drive_rise", "drive_v1_high", "drive_nr_rise", "drive_sink",

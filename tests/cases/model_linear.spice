@@ -2,7 +2,7 @@
 * A0 = gm1 r1 gm2 r2 gm3 r3 = 3u 25meg 30u 1.4meg 460u 240k, and the lowest
 * right-half-plane zero is gm2 over 10 fF
 
-.subckt adfbamp_stage1 vdd vss inp inn v1 vbn hb
+.subckt adfbamp_stage1 vdd vss inp inn v1 vbn hb nl
 g1 0 v1 inp inn 3u
 r1 v1 0 25meg
 c1 v1 0 100f
@@ -12,7 +12,7 @@ itail vdd vss 0.24u
 * v2 sits at 0.76 V with v1 at 1.4 V. Past 50 uA of stage-3 current the rising
 * clamp sinks ten times the excess from v1, and below 1.34 V the anti-windup clamp
 * sources 10 uA a volt into v1; both are off at the operating point.
-.subckt adfbamp_stage2 vdd vss v1 v2 vbn
+.subckt adfbamp_stage2 vdd vss v1 v2 vbn gh heavy nu
 vref ref 0 1.4
 vlevel level 0 0.76
 g2 v2 level v1 ref 30u
@@ -26,7 +26,7 @@ bwind 0 v1 i = 10u*max(0, 1.34 - v(v1))
 * Driven by stage 1's 0.24 uA, stage 3 delivers 50.024 uA against the rising clamp
 * (v1 at 1.40259 V), and sinks 478.4 uA with v1 on the anti-windup clamp at 1.316 V,
 * where v2 is past 1.8 V and the stage's current stops.
-.subckt adfbamp_stage3 vdd vss v2 out vbn
+.subckt adfbamp_stage3 vdd vss v2 out vbn gh v1 nl nu
 vhalf half 0 0.9
 b3 out 0 i = 460u*(min(max(v(v2), 0), 1.8) - 0.76)
 r3 out half 240k
