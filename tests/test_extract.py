@@ -33,6 +33,49 @@ DRIVE = {"irise": 50.024e-6, "isink": 478.4e-6, "v1_high": 1.402589, "v1_low": 1
          "irep_up": 105.84e-6, "irep_down": 3.2624e-6}
 
 
+# CLASS-AB LAW OF tests/cases/model_classab.spice
+# M8 is 1.4 mA/V2 (vsg - 0.9 V)^2, 27.44 uA and 392 uS at v2 = 0.76 V. Every other current
+# is a straight line in M8's current i8; the constants are those of the netlist.
+IQ, GM8, ILIM = 27.44e-6, 392e-6, 0.24e-6
+LAW = {"iq": IQ, "gm8": GM8, "ifloor": 8e-6, "ipeak": 200e-6, "iknee": 12e-6, "ifeed": 0.36e-6,
+       "ifeed_on": 11.5e-6, "ipull": 0.8e-6, "iceil": 50e-6, "iceil_raised": 86e-6,
+       "gceil": 0.011, "timer_hold": 76e-9}
+TIMER_LEVELS = (0.5, 0.7)  # V, a tenth and nine tenths of the raise
+
+
+def law_table(rho=0.6, peak=LAW["ipeak"], start=0.51, offset=0.0):
+    """The sweep of tests/cases/model_classab.spice, written out from its laws."""
+    v2 = start + 1e-3 * np.arange(int(round((1.8 - start) / 1e-3)) + 1)
+    m8 = 1.4e-3 * np.maximum(1.8 - v2 - 0.9, 0) ** 2
+    sink = (np.maximum(IQ + rho * (IQ - m8), LAW["ifloor"])
+            + (peak - (1 + rho) * IQ) * np.maximum(1 - m8 / LAW["iknee"], 0))
+    base = LAW["gceil"] * np.maximum(m8 - LAW["iceil"], 0)
+    full = LAW["gceil"] * np.maximum(m8 - LAW["iceil_raised"], 0)
+    hold = LAW["timer_hold"]
+    # The timer is empty while the clamp draws less than its leak, at its top once the raised
+    # clamp draws more, and between them holds the draw at the leak with the raise part way.
+    share = np.clip((m8 - hold / LAW["gceil"] - LAW["iceil"])
+                    / (LAW["iceil_raised"] - LAW["iceil"]), 0, 1)
+    timer = np.where(base <= hold, 0.0, np.where(full >= hold, 1.6 + (full - hold) / 1e-3,
+                                                   0.5 + (share - 0.1) / 4))
+    raised = np.where(base <= hold, base, np.where(full >= hold, full, hold))
+    return {"v-sweep": v2, "ab_m8": m8, "ab_out": m8 - sink,
+            "ab_feed": LAW["ifeed"] * np.maximum(1 - m8 / LAW["ifeed_on"], 0) + offset,
+            "ab_pull": LAW["ipull"] * np.maximum(1 - m8 / LAW["iknee"], 0) + offset,
+            "ab_base": base + offset, "ab_raised": raised + offset, "ab_timer": timer}
+
+
+def timer_table(top=1.6, slopes=(0.25e6, 0.5e6), corner=0.4):
+    """A timer at top until it lets go at 1 us, then falling at slopes[0] V/s above corner V and
+    at slopes[1] below."""
+    time = np.arange(0, 20e-6, 10e-9)
+    fall = time - extract.TIMER_START
+    upper = top - slopes[0] * fall
+    lower = corner - slopes[1] * (fall - (top - corner) / slopes[0])
+    level = np.where(fall <= 0, top, np.where(upper > corner, upper, np.maximum(lower, 0)))
+    return {"time": time, "tm_timer": level}
+
+
 def linear_stages(tmp_path, text=None, drive=True):
     netlist = tmp_path / "stages.spice"
     netlist.write_text(text if text is not None else (CASES / "model_linear.spice").read_text())
@@ -42,6 +85,10 @@ def linear_stages(tmp_path, text=None, drive=True):
                                               netlist, LINEAR_OP, 1.8, 0.24e-6,
                                               measured["stages"]["adfbamp_fb"]["dc"]["nr"])
                          if drive else dict(DRIVE))
+    # The linear stage 3 has M8's gm at 392 uS of its 460 uS, and a peak sink above the
+    # 478.4 uA that the drive gives it
+    measured["classab"] = law_table(rho=GM3 / GM8 - 1, peak=600e-6)
+    measured["timer"] = timer_table()
     return measured
 
 
@@ -134,11 +181,16 @@ def test_linear_parameters(tmp_path):
                 "gm2": GM2, "g_v2": 1 / R2, "c_v2": C2, "cgd3": CM3, "gm3": GM3, "g_out": 1 / R3,
                 "c_out": C3 + 30e-15, "ga_p": GA, "ga_n": GA, "gb": GB, "g_nr": 1 / RN,
                 "c_nr": 1e-15, "gf": GF, "g_vf": 1 / RF, "c_vf": CF + 1e-15,
-                "ilim": 0.24e-6, "vsf": 0.24e-6 / GM1, "isink": 460e-6 * 1.04,
-                "irise": 50.024e-6, "irep_up": 105.84e-6, "irep_down": 3.2624e-6, "heavy": 1, "vdd": 1.8, "vin": 0.9, "op_v1": 1.4,
-                "op_nr": 0.8}
+                "ilim": 0.24e-6, "vsf": 0.24e-6 / GM1, "irep_up": 105.84e-6,
+                "irep_down": 3.2624e-6, "heavy": 1, "vdd": 1.8, "vin": 0.9, "op_v1": 1.4,
+                "op_nr": 0.8, **dict(LAW, ipeak=600e-6)}
     for key, value in expected.items():
         assert values[key] == near(value, rel=1e-3), key
+    # Above the knee the timer falls at 0.25 V/us, below 0.4 V at 0.5 V/us, and it is empty
+    # at 2% of the level where its fall is read, 98% of its top
+    bottom = 0.4 / 0.5e6 - 0.02 * 0.98 * 1.6 / 0.5e6
+    for key, level in zip(("timer_on", "timer_full", "timer_top"), (*TIMER_LEVELS, 0.98 * 1.6)):
+        assert values[key] == near((level - 0.4) / 0.25e6 + bottom, rel=1e-3), key
     for key in ("tau2", "tau3"):
         assert abs(values[key]) < 1e-13, key
     # The ideal pair has no mirror, so its lag is nil
@@ -150,7 +202,7 @@ def test_linear_parameters(tmp_path):
 def test_named_network_is_the_measured_one(tmp_path):
     measured = linear_stages(tmp_path)
     frequency = measured["frequency"]
-    e = extract.elements(measured, [])
+    e = dict(extract.elements(measured, []), gm8=GM8)
     for cload in (80e-12, 1e-9):
         expected = expected_loop(frequency, cload)
         full = extract.responses(extract.network(frequency, measured["stages"], [], cload))[0]
@@ -179,7 +231,7 @@ def test_mirror_lag_reads_back():
 
 def test_dropped_term_is_refused(tmp_path):
     measured = linear_stages(tmp_path)
-    e = extract.elements(measured, [])
+    e = dict(extract.elements(measured, []), gm8=GM8)
     with pytest.raises(ExtractError, match="named network crosses"):
         extract.agreement(measured, [], dict(e, gm1=1.2 * e["gm1"]))
 
@@ -205,6 +257,114 @@ def test_missing_stage_table_fails(tmp_path):
                                                               ".subckt adfbamp_other")
     with pytest.raises(SpiceError, match="ngspice failed"):
         linear_stages(tmp_path, text)
+
+
+# CLASS-AB LAW
+
+def test_sink_pole_keeps_stage_3_lag():
+    # gm3 (1 - s tau3) at low frequency, M8's gm alone far above the sink's pole
+    e = {"gm3": 640e-6, "tau3": 30e-9, "gm8": 400e-6}
+    assert extract.sink_lag(e) == near(640e-6 * 30e-9 / 240e-6)
+    stage3 = {"g_v1": 1e-9, "c_v1": 0, "g_v2": 1e-9, "c_v2": 0, "g_out": 1e-9, "c_out": 0,
+              "g_vf": 1e-9, "c_vf": 0, "g_nr": 1e-9, "c_nr": 0, "cc": 0, "cgd2": 0, "cgd3": 0,
+              "gm1": 0, "tau1p": 0, "tau1n": 0, "gm2": 0, "tau2": 0, "ga_p": 0, "ga_n": 0,
+              "gb": 0, "gf": 0, **e}
+    matrix, _ = extract.named_network(stage3, np.array([1e3, 1e10]), 0)
+    y = matrix[:, extract.NODES.index("out"), extract.NODES.index("v2")]
+    assert y[0].real == near(640e-6, rel=1e-6)
+    assert -y[0].imag / (2 * math.pi * 1e3) == near(640e-6 * 30e-9, rel=1e-4)
+    assert y[1].real == near(400e-6, rel=1e-4)
+
+
+def test_class_ab_laws_of_known_curves():
+    laws = extract.class_ab_laws(law_table(offset=3e-9), 0.76, 1.6 * GM8, ILIM)
+    levels = laws.pop("timer_levels")
+    assert set(laws) == set(LAW)
+    for key, value in LAW.items():
+        assert laws[key] == near(value, rel=1e-6), key
+    assert levels[:2] == (near(TIMER_LEVELS[0]), near(TIMER_LEVELS[1]))
+    assert levels[2] == near(1.6 + (LAW["gceil"] * (1.4e-3 * 0.39 ** 2 - 86e-6) - 76e-9) / 1e-3)
+
+
+def test_class_ab_sweep_of_the_known_stages(tmp_path):
+    netlist = (CASES / "model_classab.spice").resolve()
+    header = (CASES / "model_classab_header.spice").resolve()
+    cells = extract.subcircuits(netlist.read_text())
+    table = extract.classab_sweep(tmp_path, header, netlist, cells, LINEAR_OP, 1.8)
+    assert "psense_m8" not in (tmp_path / "model_classab.sp").read_text()
+    laws = extract.class_ab_laws(table, 0.76, 1.6 * GM8, ILIM)
+    levels = laws.pop("timer_levels")
+    for key, value in LAW.items():
+        assert laws[key] == near(value, rel=1e-5), key
+    assert levels[:2] == (near(0.5, rel=1e-5), near(0.7, rel=1e-5))
+
+    # The 0.3 pF timer empties at 76 nA, 0.2533 V/us, after the rising drive lets go
+    run = extract.timer_run(tmp_path, header, netlist, LINEAR_OP, 1.8, ILIM, 1e-12)
+    start = 0.98 * (1.6 + (ILIM - 76e-9) / 1e-3)
+    times = extract.timer_times(run, levels)
+    for time, level in zip(times, (0.5, 0.7, start)):
+        assert time == near(0.3e-12 * (level - 0.02 * start) / 76e-9, rel=2e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: {k: v[:340] for k, v in table.items()}, "does not turn off"),
+    (lambda table: dict(table, ab_out=table["ab_out"] - 5e-6), "sink carries"),
+    (lambda table: dict(table, ab_feed=-table["ab_feed"]), "feed is -"),
+    (lambda table: dict(table, ab_pull=0 * table["ab_pull"]), "pull on v2 is 0"),
+    (lambda table: {k: v[180:] for k, v in table.items()}, "rising clamp does not reach"),
+    (lambda table: dict(table, ab_raised=table["ab_base"]), "no higher than its base"),
+    (lambda table: dict(table, ab_timer=table["ab_timer"][::-1].copy()), "no partial state|steadily"),
+], ids=["m8_never_off", "sink_not_iq", "feed_swapped", "no_pull", "clamp_short",
+        "no_raise", "timer_reversed"])
+def test_class_ab_laws_refuse_bad_curves(change, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.class_ab_laws(change(law_table()), 0.76, 1.6 * GM8, ILIM)
+
+
+def test_class_ab_laws_refuse_m8_above_stage_3():
+    with pytest.raises(ExtractError, match="M8's gm"):
+        extract.class_ab_laws(law_table(), 0.76, 0.9 * GM8, ILIM)
+    with pytest.raises(ExtractError, match="misses its operating point"):
+        extract.class_ab_laws(law_table(), 0.4, 1.6 * GM8, ILIM)
+
+
+def test_timer_times_of_a_known_fall():
+    # 0.25 V/us down to 0.4 V and 0.5 V/us below it, as a MOS capacitor that thins out would
+    top = 0.98 * 1.6
+    bottom = 0.4 / 0.5e6 - 0.02 * top / 0.5e6
+    times = extract.timer_times(timer_table(), (0.3, 0.5, 1.6))
+    assert times[0] == near((0.3 - 0.02 * top) / 0.5e6, rel=1e-6)
+    assert times[1] == near(0.1 / 0.25e6 + bottom, rel=1e-6)
+    assert times[2] == near((top - 0.4) / 0.25e6 + bottom, rel=1e-6)
+
+
+def test_timer_times_refuse_a_timer_that_is_not_charged_or_never_falls():
+    with pytest.raises(ExtractError, match="short of its top"):
+        extract.timer_times(timer_table(top=1.2), (0.5, 0.7, 1.6))
+    with pytest.raises(ExtractError, match="does not fall"):
+        extract.timer_times(timer_table(slopes=(0.01e6, 0.01e6)), (0.5, 0.7, 1.6))
+
+
+def test_output_device_is_m8():
+    cells = extract.subcircuits((CASES / "model_classab.spice").read_text())
+    assert extract.output_device(cells) == ("m", "vdd", "vdd", "plevel1 w=100u l=1u")
+    body = cells["adfbamp_stage3"]["body"]
+    for lines, message in (([line for line in body if not line.startswith("m8")], "0 devices"),
+                           (body + ["m9 out v2 vdd vdd plevel1 w=1u l=1u"], "2 devices"),
+                           ([line.replace("m8 out v2 vdd vdd", "m8 out v2 nk vdd") for line in body],
+                            "must be supplies")):
+        changed = dict(cells, adfbamp_stage3=dict(cells["adfbamp_stage3"], body=lines))
+        with pytest.raises(ExtractError, match=message):
+            extract.output_device(changed)
+
+
+def test_class_ab_sweep_without_the_timer_fails(tmp_path):
+    text = (CASES / "model_classab.spice").read_text().replace("nt", "nq")
+    netlist = tmp_path / "classab.spice"
+    netlist.write_text(text)
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        extract.classab_sweep(tmp_path, (CASES / "model_classab_header.spice").resolve(), netlist,
+                              extract.subcircuits(text), LINEAR_OP, 1.8)
 
 
 # CROSSING

@@ -55,7 +55,12 @@ RANGES = {
     "gm2": (1e-7, 1e-2), "tau2": LAG, "cgd2": CAPACITANCE, "g_v2": CONDUCTANCE,
     "c_v2": CAPACITANCE,
     "gm3": (1e-6, 1e-1), "tau3": LAG, "cgd3": CAPACITANCE, "g_out": CONDUCTANCE,
-    "c_out": CAPACITANCE, "isink": (1e-7, 1e-2), "irise": (1e-7, 1e-1),
+    "c_out": CAPACITANCE,
+    "iq": (1e-7, 1e-3), "gm8": (1e-6, 1e-1), "ifloor": (1e-8, 1e-3), "ipeak": (1e-7, 1e-2),
+    "iknee": (1e-8, 1e-3), "ifeed": (1e-10, 1e-4), "ifeed_on": (1e-8, 1e-3),
+    "ipull": (1e-10, 1e-4), "iceil": (1e-7, 1e-2), "iceil_raised": (1e-7, 1e-2),
+    "gceil": (1e-4, 1.0), "timer_hold": (1e-10, 1e-5), "timer_on": (1e-9, 1e-3),
+    "timer_full": (1e-9, 1e-3), "timer_top": (1e-9, 1e-3),
     "irep_up": (1e-9, 1e-2), "irep_down": (1e-9, 1e-2),
     "ga_p": (1e-8, 1e-2), "ga_n": (1e-8, 1e-2), "gb": (1e-9, 1e-2), "g_nr": CONDUCTANCE,
     "c_nr": CAPACITANCE, "gf": (1e-8, 1e-2), "g_vf": CONDUCTANCE, "c_vf": CAPACITANCE,
@@ -270,14 +275,17 @@ def stage_admittances(folder, header, netlist, op, vdd, stages=STAGES):
 # LARGE SIGNAL
 # Stages 2 and 3 together, with v1 driven by stage 1's whole tail current either way
 # and out held at its level: the output current is the class-AB stage's slew
-# current as its clamps let it go, and v1 settles where the clamps hold it.
+# current as its clamps let it go, and v1 settles where the clamps hold it. The
+# supply detector is held low, the power-up state, in which the knee boost, the
+# falling clamp and the ceiling's raise are off, so that M8 turns fully off, the
+# ceiling keeps its base and the replica's whole range shows.
 
 DRIVE_DECK = """adfbamp model extraction, stages 2 and 3 driven by stage 1's whole tail current
 .options num_threads=1
 .include {header}
 .include {netlist}
-x2 d_vdd 0 d_v1 d_v2 d_vbn d_vdd d_heavy d_vdd adfbamp_stage2
-x3 d_vdd 0 d_v2 d_out d_vbn d_vdd d_v1 d_vdd d_vdd adfbamp_stage3
+x2 d_vdd 0 d_v1 d_v2 d_vbn d_vdd d_heavy 0 adfbamp_stage2
+x3 d_vdd 0 d_v2 d_out d_vbn d_vdd d_v1 d_vdd 0 adfbamp_stage3
 vd_vdd d_vdd 0 dc {vdd:.9g}
 vd_heavy d_heavy 0 dc {heavy:.9g}
 vd_vbn d_vbn 0 dc {vbn:.9g}
@@ -337,6 +345,283 @@ def drive_limits(folder, header, netlist, op, vdd, ilim, block_nr):
         raise ExtractError(f"v1 driven either way sits at {limits['v1_low']:.3f} and "
                            f"{limits['v1_high']:.3f} V, not either side of {op['v1']:.3f} V")
     return limits
+
+
+# CLASS-AB LAW
+# Stages 2 and 3 with v2 swept and every other port held at the operating point.
+# M8's current comes from a copy of M8 at its own terminals, the sink is M8's
+# current less stage 3's output, and the falling clamp's feed into v1 and the
+# knee's pull on v2 are stage 3's port currents. Stage 2 runs twice, with the
+# supply detector low (the power-up state, in which the ceiling keeps its base) and
+# with it and heavy high, so that the raised ceiling and its timer show in both
+# ranges. The model raises the ceiling in the heavy range only, as the circuit does.
+
+TIMER_NODE = "nt"  # stage 2's timer capacitor
+SWEEP_BELOW = 0.25  # V, from v2's operating point down
+SWEEP_STEP = 1e-3  # V
+M8_OFF = 0.01  # of iq
+
+CLASSAB_DECK = """adfbamp model extraction, stages 2 and 3 against v2 at the buffer's operating point
+.options num_threads=1
+.include {header}
+.include {netlist}
+vc_vdd c_vdd 0 dc {vdd:.9g}
+vc_vbn c_vbn 0 dc {vbn:.9g}
+vc_heavy c_heavy 0 dc {heavy:.9g}
+vc_v2 c_v2 0 dc {v2:.9g}
+
+* Stage 3 in normal operation, with out and v1 held, and a copy of M8 for its current
+vm3 c_v2 m3_v2 0
+{stage3}
+vs3_out m3_out 0 dc {out:.9g}
+vs3_v1 m3_v1 0 dc {v1:.9g}
+{copy}
+vsense s_m8 0 dc {out:.9g}
+
+* Stage 2 in the power-up state, and with the supply in range in the heavy range
+{stage2_base}
+vs2a_v1 m2a_v1 0 dc {v1:.9g}
+{stage2_raised}
+vs2b_v1 m2b_v1 0 dc {v1:.9g}
+
+.control
+dc vc_v2 {start:.9g} {stop:.9g} {step:.9g}
+let ab_m8 = i(vsense)
+let ab_out = i(vs3_out)
+let ab_feed = i(vs3_v1)
+let ab_pull = i(vm3)
+let ab_base = -i(vs2a_v1)
+let ab_raised = -i(vs2b_v1)
+let ab_timer = v(x2b.{timer})
+set wr_singlescale
+set wr_vecnames
+wrdata model_classab.txt ab_m8 ab_out ab_feed ab_pull ab_base ab_raised ab_timer
+quit 0
+.endc
+.end
+"""
+
+CLASSAB_COLUMNS = ["ab_m8", "ab_out", "ab_feed", "ab_pull", "ab_base", "ab_raised", "ab_timer"]
+
+
+def instance(name, cell, nodes):
+    return f"{name} {' '.join(nodes[port] for port in STAGES[cell])} {cell}"
+
+
+def output_device(cells):
+    """Stage 3's device from v2 to out (M8) as its source and bulk nets and its model and sizes."""
+    cell = cells.get("adfbamp_stage3")
+    if cell is None:
+        raise ExtractError("the netlist has no .subckt adfbamp_stage3")
+    found = []
+    for line in cell["body"]:
+        words = line.split()
+        if words[0][0].lower() not in "mx" or len(words) < 6:
+            continue
+        nets = [word.lower() for word in words[1:5]]
+        if nets[:2] == ["out", "v2"]:
+            found.append((words[0][0].lower(), nets[2], nets[3], " ".join(words[5:])))
+    if len(found) != 1:
+        raise ExtractError(f"adfbamp_stage3 has {len(found)} devices with drain out and gate v2, "
+                           "expected M8 alone")
+    letter, source, bulk, rest = found[0]
+    for net in (source, bulk):
+        if net not in ("vdd", "vss"):
+            raise ExtractError(f"M8's source and bulk must be supplies, found {net}")
+    return letter, source, bulk, rest
+
+
+def classab_sweep(folder, header, netlist, cells, op, vdd):
+    """Currents of stages 2 and 3 against v2, as a table with v2 under 'v-sweep'."""
+    letter, source, bulk, rest = output_device(cells)
+    supply = {"vdd": "c_vdd", "vss": "0"}
+    held = {"vdd": "c_vdd", "vss": "0", "vbn": "c_vbn", "gh": "c_vdd", "nl": "c_vdd"}
+    stage3 = instance("x3", "adfbamp_stage3",
+                      dict(held, v2="m3_v2", out="m3_out", v1="m3_v1", nu="c_vdd"))
+    base = instance("x2a", "adfbamp_stage2",
+                    dict(held, v1="m2a_v1", v2="c_v2", heavy="c_heavy", nu="0"))
+    raised = instance("x2b", "adfbamp_stage2",
+                      dict(held, v1="m2b_v1", v2="c_v2", heavy="c_vdd", nu="c_vdd"))
+    copy = f"{letter}sense_m8 s_m8 c_v2 {supply[source]} {supply[bulk]} {rest}"
+    deck = CLASSAB_DECK.format(header=header, netlist=netlist, vdd=vdd, vbn=op["vbn"],
+                               heavy=op["heavy"], v2=op["v2"], out=op["out"], v1=op["v1"],
+                               stage3=stage3, copy=copy, stage2_base=base, stage2_raised=raised,
+                               start=op["v2"] - SWEEP_BELOW, stop=vdd, step=SWEEP_STEP,
+                               timer=TIMER_NODE)
+    (folder / "model_classab.txt").unlink(missing_ok=True)
+    run_ngspice(folder, "model_classab", deck)
+    try:
+        return read_table(folder / "model_classab.txt", "v-sweep", real=CLASSAB_COLUMNS,
+                          min_rows=int(SWEEP_BELOW / SWEEP_STEP))
+    except SpiceError as error:
+        raise ExtractError(str(error))
+
+
+def rising_through(current, quantity, level, label):
+    """M8's current at which quantity, rising along the arrays, first reaches level."""
+    above = np.nonzero(quantity >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise ExtractError(f"{label} does not reach {level:.4g} A inside the sweep")
+    k = above[0]
+    share = (level - quantity[k - 1]) / (quantity[k] - quantity[k - 1])
+    return float(current[k - 1] + share * (current[k] - current[k - 1]))
+
+
+def class_ab_laws(table, op_v2, gm3, ilim):
+    """The class-AB law's constants from the sweep of stages 2 and 3 against v2."""
+    v2 = table["v-sweep"]
+    at = int(np.argmin(np.abs(v2 - op_v2)))
+    if abs(v2[at] - op_v2) > 0.51 * SWEEP_STEP or not 0 < at < v2.size - 1:
+        raise ExtractError(f"the sweep of v2 misses its operating point {op_v2:.4f} V")
+    m8 = table["ab_m8"]
+    iq = float(m8[at])
+    gm8 = float(-(m8[at + 1] - m8[at - 1]) / (v2[at + 1] - v2[at - 1]))
+    if not 0 < gm8 < gm3:
+        raise ExtractError(f"M8's gm of {gm8:.4g} S must lie between 0 and stage 3's {gm3:.4g} S")
+    rho = gm3 / gm8 - 1
+    sink = m8 - table["ab_out"]
+    if not abs(sink[at] - iq) < 0.05 * iq:
+        raise ExtractError(f"the sink carries {sink[at] * 1e6:.4g} uA at the operating point, "
+                           f"against M8's {iq * 1e6:.4g} uA")
+    laws = {"iq": iq, "gm8": gm8, "ifloor": float(sink[0])}
+
+    # M8 counts as off from the first point above the operating point where it carries
+    # under a hundredth of iq. The boost, the falling clamp's feed and the knee's pull are each read as the
+    # straight line through their value there and the point where they are half of it,
+    # which gives each its value with M8 at zero and the M8 current at which it starts.
+    off = np.nonzero((v2 > op_v2) & (m8 < M8_OFF * iq))[0]
+    if off.size == 0:
+        raise ExtractError("M8 does not turn off inside the sweep of v2")
+    off = int(off[0])
+    falling = slice(at, off + 1)
+    curves = {"boost": sink - (iq + rho * (iq - m8)),
+              "feed": table["ab_feed"] - table["ab_feed"][at],
+              "pull": table["ab_pull"] - table["ab_pull"][at]}
+    labels = {"boost": "the knee boost", "feed": "the falling clamp's feed",
+              "pull": "the knee's pull on v2"}
+    lines = {}
+    for name, curve in curves.items():
+        last = float(curve[off])
+        if not last > 0:
+            raise ExtractError(f"{labels[name]} is {last:.4g} A with M8 off")
+        half = rising_through(m8[falling], curve[falling], last / 2, labels[name])
+        slope = last / 2 / (half - m8[off])
+        lines[name] = (last + slope * m8[off], float(2 * half - m8[off]))
+    laws["ipeak"] = (1 + rho) * iq + lines["boost"][0]
+    laws["iknee"] = lines["boost"][1]
+    laws["ifeed"], laws["ifeed_on"] = lines["feed"]
+    laws["ipull"] = lines["pull"][0]
+
+    # The rising clamp's draw from v1 is read as the straight line through the points at
+    # which it takes stage 1's tail current and three times that.
+    rising = slice(at, None, -1)
+    for key, column in (("iceil", "ab_base"), ("iceil_raised", "ab_raised")):
+        draw = table[column] - table[column][at]
+        first = rising_through(m8[rising], draw[rising], ilim, "the rising clamp")
+        third = rising_through(m8[rising], draw[rising], 3 * ilim, "the rising clamp")
+        gain = 2 * ilim / (third - first)
+        laws[key] = first - ilim / gain
+        if key == "iceil":
+            laws["gceil"] = gain
+
+    # The timer's levels at a tenth and nine tenths of the raise come from the points where
+    # the timer holds the raise part way, where the clamp's draw is the one that balances the
+    # timer's leak, and its top from the clamp fully on.
+    if not laws["iceil_raised"] > 1.01 * laws["iceil"]:
+        raise ExtractError(f"the raised ceiling of {laws['iceil_raised'] * 1e6:.4g} uA is no higher "
+                           f"than its base of {laws['iceil'] * 1e6:.4g} uA")
+    timer = table["ab_timer"]
+    top = float(timer[0])
+    raised = table["ab_raised"] - table["ab_raised"][at]
+    onsets = m8 - raised / laws["gceil"]
+    share = (onsets - laws["iceil"]) / (laws["iceil_raised"] - laws["iceil"])
+    partial = np.nonzero((raised > 0.1 * ilim) & (timer > 0.02 * top) & (timer < 0.98 * top))[0]
+    if partial.size < 3:
+        raise ExtractError("the raise of the ceiling shows no partial state inside the sweep")
+    order = np.argsort(timer[partial])
+    levels, shares = timer[partial][order], share[partial][order]
+    if np.any(np.diff(shares) < -0.02) or not shares[0] < 0.1 < 0.9 < shares[-1]:
+        raise ExtractError(f"the raise goes from {shares[0]:.2f} to {shares[-1]:.2f} of its "
+                           "whole, not steadily across a tenth and nine tenths, as the timer rises")
+    laws["timer_levels"] = (float(np.interp(0.1, shares, levels)),
+                            float(np.interp(0.9, shares, levels)), top)
+    laws["timer_hold"] = float(np.median(raised[partial]))
+    return laws
+
+
+# The timer after the rising clamp lets go: stages 2 and 3 driven up by stage 1's tail
+# current, so that the timer is charged, and then down, which turns the clamp off. v1
+# carries its capacitance in the buffer, without which the two stages ring.
+TIMER_START = 1e-6  # s
+TIMER_STOP = 20e-6  # s
+TIMER_START_SHARE = 0.98  # of the top, where the fall is read from
+TIMER_BOTTOM = 0.02  # of the top, where the timer is empty
+
+TIMER_DECK = """adfbamp model extraction, stage 2's timer once the rising clamp lets go
+.options num_threads=1
+.include {header}
+.include {netlist}
+vt_vdd t_vdd 0 dc {vdd:.9g}
+vt_vbn t_vbn 0 dc {vbn:.9g}
+{stage2}
+{stage3}
+vt_out t_out 0 dc {out:.9g}
+cv1 t_v1 0 {cv1:.9g}
+it_v1 0 t_v1 dc {ilim:.9g} pwl(0 {ilim:.9g} {start:.9g} {ilim:.9g} {edge:.9g} {sink:.9g})
+.nodeset v(t_v1)={v1:.9g} v(t_v2)={v2:.9g}
+
+.control
+tran 10n {stop:.9g}
+let tm_timer = v(x2.{timer})
+set wr_singlescale
+set wr_vecnames
+wrdata model_timer.txt tm_timer
+quit 0
+.endc
+.end
+"""
+
+
+def timer_run(folder, header, netlist, op, vdd, ilim, cv1):
+    """Stage 2's timer against time as a table with time under 'time'."""
+    held = {"vdd": "t_vdd", "vss": "0", "vbn": "t_vbn", "gh": "t_vdd", "nl": "t_vdd",
+            "nu": "t_vdd", "v1": "t_v1", "v2": "t_v2"}
+    deck = TIMER_DECK.format(header=header, netlist=netlist, vdd=vdd, vbn=op["vbn"], out=op["out"],
+                             v1=op["v1"], v2=op["v2"], cv1=cv1, ilim=ilim, sink=-ilim,
+                             start=TIMER_START, edge=TIMER_START + 10e-9, stop=TIMER_STOP,
+                             stage2=instance("x2", "adfbamp_stage2", dict(held, heavy="t_vdd")),
+                             stage3=instance("x3", "adfbamp_stage3", dict(held, out="t_out")),
+                             timer=TIMER_NODE)
+    (folder / "model_timer.txt").unlink(missing_ok=True)
+    run_ngspice(folder, "model_timer", deck)
+    try:
+        return read_table(folder / "model_timer.txt", "time", real=["tm_timer"], min_rows=100)
+    except SpiceError as error:
+        raise ExtractError(str(error))
+
+
+def timer_times(table, levels):
+    """The time the leak alone takes to empty the timer from each level, s.
+
+    The leak is a saturated current source, so this time counts the charge above the bottom
+    whatever the capacitor's voltage law. The top is read where the timer starts to fall."""
+    time, level = table["time"], table["tm_timer"]
+    before = level[time <= TIMER_START]
+    if before.size == 0 or not before[-1] > 0.9 * levels[-1]:
+        raise ExtractError(f"the timer sits at {before[-1] if before.size else float('nan'):.3f} V "
+                           f"with the rising clamp on, short of its top {levels[-1]:.3f} V")
+    start = TIMER_START_SHARE * before[-1]
+    after = time > TIMER_START
+
+    def reached(value):
+        below = np.nonzero(after & (level <= value))[0]
+        if below.size == 0:
+            raise ExtractError(f"the timer does not fall to {value:.3f} V after the clamp lets go")
+        k = below[0]
+        return time[k - 1] + (value - level[k - 1]) * (time[k] - time[k - 1]) / (level[k] - level[k - 1])
+
+    bottom = reached(TIMER_BOTTOM * start)
+    return [bottom - reached(min(value, start)) for value in levels]
 
 
 # NETWORK
@@ -501,7 +786,7 @@ def elements(measured, capacitors):
     # The block's pair is the input pair's device in weak inversion, so it
     # switches at the same differential voltage.
     e["vsf"] = e["ilim"] / e["gm1"]
-    for key in ("isink", "irise", "irep_up", "irep_down"):
+    for key in ("irep_up", "irep_down"):
         e[key] = float(measured["drive"][key])
     return e
 
@@ -509,6 +794,11 @@ def elements(measured, capacitors):
 def pair(s, tau):
     """Half of each input's current reaches v1 directly and half through the mirror's pole."""
     return 0.5 * (1 + 1 / (1 + 2 * s * tau))
+
+
+def sink_lag(e):
+    """The class-AB sink's pole, s, from stage 3's lag: gm3 tau3 = (gm3 - gm8) tau_sink."""
+    return e["gm3"] * e["tau3"] / (e["gm3"] - e["gm8"])
 
 
 def named_network(e, frequency, cload):
@@ -535,7 +825,7 @@ def named_network(e, frequency, cload):
     add("v1", "inp", -e["gm1"] * pair(s, e["tau1p"]))
     add("v1", "inn", e["gm1"] * pair(s, e["tau1n"]))
     add("v2", "v1", e["gm2"] * (1 - s * e["tau2"]))
-    add("out", "v2", e["gm3"] * (1 - s * e["tau3"]))
+    add("out", "v2", e["gm8"] + (e["gm3"] - e["gm8"]) / (1 + s * sink_lag(e)))
     add("nr", "inp", e["ga_p"])
     add("nr", "out", -e["ga_n"])
     add("nr", "v2", e["gb"])
@@ -561,8 +851,24 @@ def agreement(measured, capacitors, e, loads=LOADS):
 
 # PARAMETERS
 
+def class_ab(measured, e, op):
+    """The class-AB law's constants, with the timer's levels as the times that its leak takes to
+    empty it from them."""
+    laws = class_ab_laws(measured["classab"], op["v2"], e["gm3"], e["ilim"])
+    times = timer_times(measured["timer"], laws.pop("timer_levels"))
+    laws.update(zip(("timer_on", "timer_full", "timer_top"), times))
+    if not laws["ipeak"] > measured["drive"]["isink"]:
+        raise ExtractError(f"the peak sink of {laws['ipeak'] * 1e6:.4g} uA is no larger than the "
+                           f"power-up state's {measured['drive']['isink'] * 1e6:.4g} uA")
+    if not 0 <= sink_lag(dict(e, **laws)) < LAG[1]:
+        raise ExtractError(f"the class-AB sink's lag of {sink_lag(dict(e, **laws)):.4g} s lies "
+                           "outside 0 to 1 us")
+    return laws
+
+
 def parameters(measured, capacitors, op, vdd, heavy):
     e = elements(measured, capacitors)
+    e.update(class_ab(measured, e, op))
     rows = agreement(measured, capacitors, e)
     values = dict(e, heavy=heavy, vdd=vdd, vin=op["inp"],
                   **{f"op_{node}": op[node] for node in NODES})
@@ -592,6 +898,7 @@ RANGE_NAMES = ("light", "heavy")
 def write_parameters(path, values, notes, corner, source):
     lines = ["# adfbamp model parameters, written by model/extract.py; do not edit",
              f"# corner {corner}, {RANGE_NAMES[int(values['heavy'])]} range, {source}",
+             "# the raised ceiling and its timer act in the heavy range only",
              f"# block gains a {notes['a']:.4g} and b {notes['b']:.4g}",
              "# load, measured network against named network: unity gain (kHz), phase margin (deg)"]
     lines += [f"#   {cload * 1e12:.0f} pF: {full / 1e3:.4g} {full_pm:.1f} against "
@@ -629,6 +936,10 @@ def extract(folder, header, netlist, corner, vdd, vin, heavy):
     measured["drive"] = drive_limits(folder, header, netlist, op, vdd,
                                      measured["stages"]["adfbamp_stage1"]["dc"]["vss"],
                                      measured["stages"]["adfbamp_fb"]["dc"]["nr"])
+    measured["classab"] = classab_sweep(folder, header, netlist, cells, op, vdd)
+    e = elements(measured, capacitors)
+    measured["timer"] = timer_run(folder, header, netlist, op, vdd, e["ilim"],
+                                  e["c_v1"] + e["cc"])
     values, notes = parameters(measured, capacitors, op, vdd, heavy)
     return values, notes, source
 
