@@ -1,4 +1,4 @@
-// Real-number model of the adfbamp unity-gain buffer, as its stages' small-signal network in both load ranges.
+// Real-number model of the adfbamp unity-gain buffer, as its stages' network in both load ranges with the class-AB output's law.
 `timescale 1ns / 1ps
 
 module adfbamp #(
@@ -22,21 +22,25 @@ module adfbamp #(
   real cload;
   real vdd[2], vin[2], op[2][N];
   real gm1[2], tau1p[2], tau1n[2], ilim[2], vsf[2];
-  real gm2[2], gm3[2], tau3[2], isink[2], irise[2];
+  real gm2[2];
   real gb[2], irep_up[2], irep_down[2];
   real ga_p[2], ga_n[2];
+
+  // Class-AB output: M8, the sink behind its control's lag, and the clamps into v1 and v2
+  real iq[2], gm8[2], rho[2], tau_sink[2];
+  real ifloor[2], ipeak[2], iknee[2];
+  real ifeed[2], ifeed_on[2], ipull[2];
+  real iceil[2], iceil_raised[2], gceil[2];
+  real timer_hold[2], timer_on[2], timer_full[2], timer_top[2];
 
   // Network of each range, C/STEP + G with the load, and its inverse
   real conductance[2][N][N], capacitance[2][N][N], inverse[2][N][N];
 
-  // v1's reach either side of its operating point: half as much again as takes stage 3 to its slew
-  // current through the network's own gain. Stage 2's clamps hold v1 so in the circuit, whose own
-  // large-signal gain is higher than the network's.
-  real rise_reach[2], fall_reach[2];
-
   // STATE
   real node[N];  // deviation of each node from its range's operating point, V
   real mirror_p, mirror_n;  // stage-1 mirror's share of each input, V
+  real sink;  // class-AB sink current, A
+  real timer;  // stage 2's ceiling timer, as the time its leak takes to empty it, s
   int  range;
   bit  started;
 
@@ -46,8 +50,9 @@ module adfbamp #(
     case (key)
       "heavy", "vdd", "vin", "op_v1", "op_v2", "op_out", "op_vf", "op_nr", "gm1", "tau1p", "tau1n",
       "ilim", "vsf", "g_v1", "c_v1", "cc", "gm2", "tau2", "cgd2", "g_v2", "c_v2", "gm3", "tau3",
-      "cgd3", "g_out", "c_out", "isink", "irise", "irep_up", "irep_down", "ga_p", "ga_n", "gb", "g_nr",
-      "c_nr", "gf",
+      "cgd3", "g_out", "c_out", "iq", "gm8", "ifloor", "ipeak", "iknee", "ifeed", "ifeed_on", "ipull",
+      "iceil", "iceil_raised", "gceil", "timer_hold", "timer_on", "timer_full", "timer_top",
+      "irep_up", "irep_down", "ga_p", "ga_n", "gb", "g_nr", "c_nr", "gf",
       "g_vf", "c_vf": return 1;
       default: return 0;
     endcase
@@ -117,19 +122,18 @@ module adfbamp #(
     ilim[r] = take(path, values, "ilim", 1);
     vsf[r] = take(path, values, "vsf", 1);
     gm2[r] = take(path, values, "gm2", 1);
-    gm3[r] = take(path, values, "gm3", 1);
-    isink[r] = take(path, values, "isink", 1);
-    irise[r] = take(path, values, "irise", 1);
     irep_up[r] = take(path, values, "irep_up", 1);
     irep_down[r] = take(path, values, "irep_down", 1);
     ga_p[r] = take(path, values, "ga_p", 1);
     ga_n[r] = take(path, values, "ga_n", 1);
     if (tau1p[r] <= 0.0 || tau1n[r] <= 0.0)
       $fatal(1, "adfbamp: %s: the stage-1 mirror's lags must be positive", path);
+    load_class_ab(r, path, values);
 
     // NETWORK
-    // Stage 1's pair and stage 3's current enter each step as currents, so that their limits hold,
-    // and so does the part of the block pair's current beyond its limit. Everything else is linear.
+    // Stage 1's pair, stage 3 and the clamps enter each step as currents, so that their limits and
+    // the class-AB law hold, and so does the part of the block pair's current beyond its limit.
+    // Everything else is linear.
     for (int a = 0; a < N; a++)
       for (int b = 0; b < N; b++) begin
         conductance[r][a][b] = 0.0;
@@ -149,9 +153,6 @@ module adfbamp #(
     conductance[r][V2][V1] += gm2[r];
     capacitance[r][V2][V1] -= gm_tau2;
 
-    // Class-AB control's lag, inside stage 3's limited current
-    tau3[r] = take(path, values, "tau3", 0);
-
     // Feedback block: its pair on out and M8's replica into nr, nr's mirror into vf
     gb[r] = take(path, values, "gb", 1);
     conductance[r][NR][OUT] -= ga_n[r];
@@ -159,8 +160,102 @@ module adfbamp #(
     conductance[r][VF][NR] += take(path, values, "gf", 1);
 
     invert(r);
-    rise_reach[r] = 1.5 * irise[r] * conductance[r][V2][V2] / (gm2[r] * gm3[r]);
-    fall_reach[r] = 1.5 * isink[r] * conductance[r][V2][V2] / (gm2[r] * gm3[r]);
+  endtask
+
+  // Stage 3's gm is M8's and the sink's, and its lag at low frequency is the sink's pole:
+  // gm3 (1 - s tau3) = gm8 + (gm3 - gm8) / (1 + s tau_sink) to first order in s.
+  task automatic load_class_ab(input int r, input string path, ref real values[string]);
+    real gm3, tau3;
+
+    gm3 = take(path, values, "gm3", 1);
+    tau3 = take(path, values, "tau3", 0);
+    gm8[r] = take(path, values, "gm8", 1);
+    if (!(gm8[r] < gm3)) $fatal(1, "adfbamp: %s: gm8 = %g must be below gm3 = %g", path, gm8[r], gm3);
+    rho[r] = gm3 / gm8[r] - 1.0;
+    tau_sink[r] = gm3 * tau3 / (gm3 - gm8[r]);
+    if (tau_sink[r] < 0.0) $fatal(1, "adfbamp: %s: the class-AB control's lag must not be negative", path);
+
+    iq[r] = take(path, values, "iq", 1);
+    ifloor[r] = take(path, values, "ifloor", 1);
+    ipeak[r] = take(path, values, "ipeak", 1);
+    iknee[r] = take(path, values, "iknee", 1);
+    ifeed[r] = take(path, values, "ifeed", 1);
+    ifeed_on[r] = take(path, values, "ifeed_on", 1);
+    ipull[r] = take(path, values, "ipull", 1);
+    iceil[r] = take(path, values, "iceil", 1);
+    iceil_raised[r] = take(path, values, "iceil_raised", 1);
+    gceil[r] = take(path, values, "gceil", 1);
+    timer_hold[r] = take(path, values, "timer_hold", 1);
+    timer_on[r] = take(path, values, "timer_on", 1);
+    timer_full[r] = take(path, values, "timer_full", 1);
+    timer_top[r] = take(path, values, "timer_top", 1);
+    if (!(ifloor[r] < iq[r])) $fatal(1, "adfbamp: %s: the sink's floor must lie below iq", path);
+    if (!(ipeak[r] > (1.0 + rho[r]) * iq[r]))
+      $fatal(1, "adfbamp: %s: the peak sink must exceed the subtraction's %g A with M8 off", path,
+             (1.0 + rho[r]) * iq[r]);
+    if (!(iknee[r] < iq[r] && ifeed_on[r] < iq[r]))
+      $fatal(1, "adfbamp: %s: the knee and the falling clamp must start below iq", path);
+    if (!(iq[r] < iceil[r] && iceil[r] <= iceil_raised[r]))
+      $fatal(1, "adfbamp: %s: the ceilings must lie above iq, the raised one at or above the other", path);
+    if (!(timer_on[r] < timer_full[r] && timer_full[r] < timer_top[r]))
+      $fatal(1, "adfbamp: %s: the timer's levels must rise from timer_on to timer_full to timer_top", path);
+  endtask
+
+  // CLASS-AB LAW
+  // M8 against v2's deviation u, the sink it sets, and the currents of the clamps. Above the knee
+  // the sink is the subtraction, no lower than the floor; below it the boost rises linearly to the
+  // peak with M8 off. The falling clamp feeds v1 and the knee pulls v2 down in proportion to
+  // M8's shortfall below their onsets. Past the ceiling the rising clamp draws from v1.
+  function automatic real m8(input int r, input real u);
+    real current = iq[r] - gm8[r] * u;
+    return current > 0.0 ? current : 0.0;
+  endfunction
+
+  function automatic real below(input real current, input real onset);
+    return current < onset ? 1.0 - current / onset : 0.0;
+  endfunction
+
+  function automatic real sink_law(input int r, input real current);
+    real subtraction = iq[r] + rho[r] * (iq[r] - current);
+    if (subtraction < ifloor[r]) subtraction = ifloor[r];
+    return subtraction + (ipeak[r] - (1.0 + rho[r]) * iq[r]) * below(current, iknee[r]);
+  endfunction
+
+  function automatic real ceiling(input int r);
+    real share;
+    if (r != 1) return iceil[r];
+    // The raise goes from a tenth to nine tenths between timer_on and timer_full.
+    share = 0.1 + 0.8 * (timer - timer_on[r]) / (timer_full[r] - timer_on[r]);
+    if (share < 0.0) share = 0.0;
+    if (share > 1.0) share = 1.0;
+    return iceil[r] + share * (iceil_raised[r] - iceil[r]);
+  endfunction
+
+  // Stage 3's current into out, the clamps' net current into v1 and the knee's into v2 at u, with
+  // the sink one step on; and F, whose zero is the step's v2, with its slope.
+  task automatic class_ab(input int r, input real u, input real onset, input real free_v2,
+                          output real into_out, output real into_v1, output real into_v2,
+                          output real target, output real residual, output real slope);
+    real current, keep, d8, dtarget, dout, dv1, dv2, boost;
+
+    keep = tau_sink[r] / (tau_sink[r] + STEP);
+    current = m8(r, u);
+    target = sink_law(r, current);
+    into_out = current - (keep * sink + (1.0 - keep) * target);
+    into_v1 = ifeed[r] * below(current, ifeed_on[r]);
+    if (current > onset) into_v1 -= gceil[r] * (current - onset);
+    into_v2 = -ipull[r] * below(current, iknee[r]);
+
+    d8 = current > 0.0 ? -gm8[r] : 0.0;
+    boost = current < iknee[r] ? (ipeak[r] - (1.0 + rho[r]) * iq[r]) / iknee[r] : 0.0;
+    dtarget = (iq[r] + rho[r] * (iq[r] - current) > ifloor[r] ? -rho[r] : 0.0) - boost;
+    dout = d8 * (1.0 - (1.0 - keep) * dtarget);
+    dv1 = (current < ifeed_on[r] ? -ifeed[r] / ifeed_on[r] * d8 : 0.0)
+          - (current > onset ? gceil[r] * d8 : 0.0);
+    dv2 = current < iknee[r] ? ipull[r] / iknee[r] * d8 : 0.0;
+    residual = u - free_v2 - inverse[r][V2][OUT] * into_out - inverse[r][V2][V1] * into_v1
+               - inverse[r][V2][V2] * into_v2;
+    slope = 1.0 - inverse[r][V2][OUT] * dout - inverse[r][V2][V1] * dv1 - inverse[r][V2][V2] * dv2;
   endtask
 
   function automatic real magnitude(input real value);
@@ -209,9 +304,10 @@ module adfbamp #(
 
   // ONE STEP
   task automatic advance();
-    real source[N], free[N], column[N];
-    real error_p, error_n, pair, block, block_limit, excess, replica, held, current, low, high;
-    real lagged, carried;
+    real source[N], free[N];
+    real error_p, error_n, pair, block, block_limit, excess, replica, held;
+    real onset, low, high, u, next, into_out, into_v1, into_v2, target, residual, slope;
+    real f_low, f_high, unused;
     int  r;
 
     r = heavy === 1'b1 ? 1 : 0;
@@ -219,6 +315,7 @@ module adfbamp #(
       range = r;
       mirror_p = inp - vin[r];
       mirror_n = inn - op[r][OUT];
+      sink = iq[r];
       started = 1;
     end
     if (r != range) enter(r);
@@ -256,28 +353,50 @@ module adfbamp #(
     for (int a = 0; a < N; a++) begin
       free[a] = 0.0;
       for (int b = 0; b < N; b++) free[a] += inverse[r][a][b] * source[b];
-      column[a] = inverse[r][a][OUT];
     end
 
-    // STAGE 3 CURRENT
-    // -gm3 (v2 - tau3 v2') solved with the network, then held between the slew currents of the
-    // class-AB stage and its clamps.
-    lagged = 1.0 - tau3[r] / STEP;
-    carried = tau3[r] / STEP * node[V2];
-    current = -gm3[r] * (lagged * free[V2] + carried) / (1.0 + gm3[r] * lagged * column[V2]);
-    low = -isink[r];
-    high = irise[r];
-    if (current > high) current = high;
-    if (current < low) current = low;
-    for (int a = 0; a < N; a++) node[a] = free[a] + column[a] * current;
+    // STAGE 3 AND THE CLAMPS
+    // v2 is solved with the class-AB law by Newton's method, kept inside a bracket that halves
+    // whenever a step would leave it. F rises with u, so a bracket whose ends share a sign puts
+    // v2 on that rail.
+    onset = ceiling(r);
+    low = -op[r][V2];
+    high = vdd[r] - op[r][V2];
+    class_ab(r, low, onset, free[V2], into_out, into_v1, into_v2, target, f_low, unused);
+    class_ab(r, high, onset, free[V2], into_out, into_v1, into_v2, target, f_high, unused);
+    if (f_low >= 0.0) u = low;
+    else if (f_high <= 0.0) u = high;
+    else begin
+      u = node[V2];
+      if (!(u > low && u < high)) u = 0.5 * (low + high);
+      for (int k = 0; k < 100; k++) begin
+        class_ab(r, u, onset, free[V2], into_out, into_v1, into_v2, target, residual, slope);
+        if (residual == 0.0) break;
+        if (residual < 0.0) low = u;
+        else high = u;
+        next = slope > 0.0 ? u - residual / slope : 0.5 * (low + high);
+        if (!(next > low && next < high)) next = 0.5 * (low + high);
+        if (magnitude(next - u) < 1e-13) break;
+        u = next;
+      end
+    end
+    class_ab(r, u, onset, free[V2], into_out, into_v1, into_v2, target, residual, slope);
+    for (int a = 0; a < N; a++)
+      node[a] = free[a] + inverse[r][a][OUT] * into_out + inverse[r][a][V1] * into_v1
+                + inverse[r][a][V2] * into_v2;
+    node[V2] = u;
+    sink = (tau_sink[r] * sink + STEP * target) / (tau_sink[r] + STEP);
 
-    // RAILS AND CLAMPS
+    // The timer charges with the rising clamp's draw against its leak, which equals timer_hold.
+    timer += STEP * ((m8(r, u) > onset ? gceil[r] * (m8(r, u) - onset) : 0.0) / timer_hold[r] - 1.0);
+    if (timer < 0.0) timer = 0.0;
+    if (timer > timer_top[r]) timer = timer_top[r];
+
+    // RAILS
     for (int a = 0; a < N; a++) begin
       if (op[r][a] + node[a] > vdd[r]) node[a] = vdd[r] - op[r][a];
       if (op[r][a] + node[a] < 0.0) node[a] = -op[r][a];
     end
-    if (node[V1] > rise_reach[r]) node[V1] = rise_reach[r];
-    if (node[V1] < -fall_reach[r]) node[V1] = -fall_reach[r];
     out = op[r][OUT] + node[OUT];
   endtask
 
@@ -303,6 +422,7 @@ module adfbamp #(
              vdd[0], vdd[1]);
 
     for (int k = 0; k < N; k++) node[k] = 0.0;
+    timer = 0.0;
     started = 0;
     out = op[0][OUT];
     forever begin

@@ -58,12 +58,14 @@ def network_formula(frequency, v, cload):
     s = 2j * math.pi * frequency
     mirror_p = 0.5 * (1 + 1 / (1 + 2 * s * v["tau1p"]))
     mirror_n = 0.5 * (1 + 1 / (1 + 2 * s * v["tau1n"]))
+    # Stage 3: M8's gm at once and the sink's behind its pole, which keeps stage 3's lag tau3
+    sink_pole = v["gm3"] * v["tau3"] / (v["gm3"] - v["gm8"])
     # nodes v1, v2, out, vf, nr
     y = np.array([
         [v["g_v1"] + s * (v["c_v1"] + v["cc"] + v["cgd2"]), -s * v["cgd2"], 0, -s * v["cc"], 0],
         [v["gm2"] * (1 - s * v["tau2"]) - s * v["cgd2"],
          v["g_v2"] + s * (v["c_v2"] + v["cgd2"] + v["cgd3"]), -s * v["cgd3"], 0, 0],
-        [0, v["gm3"] * (1 - s * v["tau3"]) - s * v["cgd3"],
+        [0, v["gm8"] + (v["gm3"] - v["gm8"]) / (1 + s * sink_pole) - s * v["cgd3"],
          v["g_out"] + s * (v["c_out"] + v["cgd3"] + cload), 0, 0],
         [-s * v["cc"], 0, 0, v["g_vf"] + s * (v["c_vf"] + v["cc"]), v["gf"]],
         [0, v["gb"], -v["ga_n"], 0, v["g_nr"] + s * v["c_nr"]]])
@@ -299,23 +301,73 @@ def slope(time, out, start, low, high):
     return np.polyfit(time[held], out[held], 1)[0]
 
 
-# Stage 3 made an integrator that crosses at 1.6 MHz into 1 nF behind a gain of 100 with its
-# pole at 16 MHz, so that v2 reaches a rail and stage 3's current limits both edges
-SLEW_CHAIN = {"g_v1": 1e-7, "c_v1": 1e-15, "gm2": 1e-3, "gm3": 1e-4, "g_out": 1e-9}
+# Stage 3 made an integrator into 1 nF behind stages 1 and 2 of high gain, so that v2 swings far
+# and stage 3's class-AB law sets both edges. Its law is the circuit's in round numbers, with M8's
+# gm 0.625 of stage 3's. Stage 1's tail and every current into v1 are a tenth of the circuit's,
+# so that the pair stays at its tail through the edge and v1's own conductance draws little.
+SLEW_CHAIN = {"g_v1": 1e-9, "c_v1": 1e-15, "gm2": 1e-3, "gm3": 4e-4, "g_out": 1e-9, "ilim": 24e-9,
+              "iq": 27.5e-6, "gm8": 250e-6, "ifloor": 8e-6, "ipeak": 200e-6, "iknee": 12e-6,
+              "ifeed": 36e-9, "ifeed_on": 11.5e-6, "ipull": 0.8e-6, "iceil": 50e-6,
+              "iceil_raised": 86e-6, "gceil": 1.1e-3, "timer_hold": 7.6e-9, "timer_on": 1e-6,
+              "timer_full": 1.7e-6, "timer_top": 5.5e-6}
 
 
-@pytest.mark.parametrize("isink, irise", [(20e-6, 50e-6), (50e-6, 20e-6)],
-                         ids=["sink_weaker", "sink_stronger"])
-def test_slew_rates(binary, isink, irise):
-    cload = 1e-9
-    chosen = model(cload=cload, light=dict(SLEW_CHAIN, isink=isink, irise=irise))
+def slew_run(binary, heavy=0, **changes):
+    law = dict(SLEW_CHAIN, **changes)
+    chosen = model(cload=1e-9, light=law, heavy=law)
     points = np.loadtxt(CASES / "model_slew.pwl")
-    time, inp, out = verilator.pwl_run(binary, chosen, points, SLEW_STOP, every=10)
+    return verilator.pwl_run(binary, chosen, points, SLEW_STOP, every=10, heavy=heavy)
+
+
+def sink_law(current, law=SLEW_CHAIN):
+    rho = law["gm3"] / law["gm8"] - 1
+    boost = (law["ipeak"] - (1 + rho) * law["iq"]) * max(0.0, 1 - current / law["iknee"])
+    return max(law["ifloor"], law["iq"] + rho * (law["iq"] - current)) + boost
+
+
+def test_rising_slew_holds_m8_at_the_ceiling(binary):
+    # The rising clamp draws stage 1's whole tail current from v1, with M8 ilim / gceil past the
+    # ceiling, and the sink is at its floor.
+    time, inp, out = slew_run(binary)
+    assert inp[np.searchsorted(time, SLEW_EDGES[1] + 1e-6)] == pytest.approx(0.9)
+    current = SLEW_CHAIN["iceil"] + SLEW_CHAIN["ilim"] / SLEW_CHAIN["gceil"]
+    assert slope(time, out, SLEW_EDGES[1], 0.6, 0.9) == pytest.approx(
+        (current - SLEW_CHAIN["ifloor"]) / 1e-9, rel=0.02)
+
+
+def test_falling_clamp_holds_m8_below_the_knee(binary):
+    # The falling clamp feeds stage 1's tail current back into v1, which holds M8 where the feed
+    # equals it, ifeed_on (1 - ilim / ifeed), and the sink follows its law there.
+    time, inp, out = slew_run(binary)
     assert inp[np.searchsorted(time, SLEW_EDGES[0] + 1e-6)] == pytest.approx(0.6)
-    falling = slope(time, out, SLEW_EDGES[0], 0.6, 0.9)
-    rising = slope(time, out, SLEW_EDGES[1], 0.6, 0.9)
-    assert falling == pytest.approx(-isink / cload, rel=0.02)
-    assert rising == pytest.approx(irise / cload, rel=0.02)
+    current = SLEW_CHAIN["ifeed_on"] * (1 - SLEW_CHAIN["ilim"] / SLEW_CHAIN["ifeed"])
+    assert slope(time, out, SLEW_EDGES[0], 0.6, 0.9) == pytest.approx(
+        -(sink_law(current) - current) / 1e-9, rel=0.02)
+
+
+def test_sink_reaches_its_peak_with_a_weak_clamp(binary):
+    # A feed short of stage 1's tail cannot hold v1, so M8 turns off and the sink peaks.
+    time, _, out = slew_run(binary, ifeed=10e-9)
+    assert slope(time, out, SLEW_EDGES[0], 0.6, 0.9) == pytest.approx(
+        -SLEW_CHAIN["ipeak"] / 1e-9, rel=0.02)
+
+
+def test_heavy_range_raises_the_ceiling_after_its_delay(binary):
+    light_time, _, light = slew_run(binary, heavy=0)
+    time, _, out = slew_run(binary, heavy=1)
+    assert np.array_equal(time, light_time)
+    raised = SLEW_CHAIN["iceil_raised"] + SLEW_CHAIN["ilim"] / SLEW_CHAIN["gceil"]
+    assert slope(time, out, SLEW_EDGES[1] + 2e-6, 0.6, 0.9) == pytest.approx(
+        (raised - SLEW_CHAIN["ifloor"]) / 1e-9, rel=0.02)
+    # The timer counts up at ilim / timer_hold - 1 from the clamp's start, and the raise begins
+    # an eighth of its span before timer_on.
+    start = np.flatnonzero((time > SLEW_EDGES[1]) & (out > 0.6 + 1e-3))[0]
+    rate = SLEW_CHAIN["ilim"] / SLEW_CHAIN["timer_hold"] - 1
+    delay = (SLEW_CHAIN["timer_on"] - (SLEW_CHAIN["timer_full"] - SLEW_CHAIN["timer_on"]) / 8) / rate
+    before = (time > time[start]) & (time < time[start] + 0.8 * delay)
+    after = (time > time[start] + 1.5 * delay) & (time < time[start] + 3 * delay)
+    assert np.max(np.abs(out[before] - light[before])) < 0.2e-3
+    assert np.min(out[after] - light[after]) > 1e-3
 
 
 # The chain's DC loop gain is 100, so out moves by 100/101 of a step on inp.
@@ -376,8 +428,16 @@ def rewritten(tmp_path, source, change):
     (("tau1p", "tau1p 0"), "mirror's lags must be positive"),
     (("gm4", "gm4 1e-05"), "unknown key gm4"),
     (("vin", "gm2 1e-04"), "gm2 given twice"),
+    (("gm8", "gm8 1e-02"), "must be below gm3"),
+    (("tau3", "tau3 -1e-9"), "lag must not be negative"),
+    (("ipeak", "ipeak 1.5e-02"), "peak sink must exceed"),
+    (("iknee", "iknee 2e-02"), "must start below iq"),
+    (("iceil", "iceil 5e-03"), "ceilings must lie above iq"),
+    (("timer_full", "timer_full 1e-07"), "timer's levels must rise"),
 ], ids=["missing", "three_words", "garbled", "second_exponent", "infinite", "zero", "negative",
-        "negative_capacitance", "no_mirror_lag", "unknown", "repeated"])
+        "negative_capacitance", "no_mirror_lag", "unknown", "repeated", "m8_above_stage_3",
+        "negative_sink_lag", "peak_below_subtraction", "knee_above_iq", "ceiling_below_iq",
+        "timer_levels_reversed"])
 def test_bad_parameter_file_stops_the_model(binary, tmp_path, change, message):
     bad = rewritten(tmp_path, CHAIN["light"], change)
     result = run_binary(binary, *model_args(light=bad), *pwl_args(tmp_path))
