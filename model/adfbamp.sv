@@ -1,4 +1,4 @@
-// Real-number model of the adfbamp unity-gain buffer, as its stages' network in both load ranges with the class-AB output's law.
+// Real-number model of the adfbamp unity-gain buffer in both load ranges.
 `timescale 1ns / 1ps
 
 module adfbamp #(
@@ -27,7 +27,7 @@ module adfbamp #(
   real ga_p[2], ga_n[2];
 
   // Class-AB output: M8, the sink behind its control's lag, and the clamps into v1 and v2
-  real iq[2], gm8[2], rho[2], tau_sink[2];
+  real iq[2], gm8[2], m8_slope[2], m8_specific[2], m8_pinch[2], rho[2], tau_sink[2];
   real ifloor[2], ipeak[2], iknee[2];
   real ifeed[2], ifeed_on[2], ipull[2];
   real iceil[2], iceil_raised[2], gceil[2];
@@ -39,7 +39,7 @@ module adfbamp #(
   // STATE
   real node[N];  // deviation of each node from its range's operating point, V
   real mirror_p, mirror_n;  // stage-1 mirror's share of each input, V
-  real sink;  // class-AB sink current, A
+  real sink, sink_target;  // class-AB sink current and its law's value in the step before, A
   real timer;  // stage 2's ceiling timer, as the time its leak takes to empty it, s
   int  range;
   bit  started;
@@ -50,8 +50,9 @@ module adfbamp #(
     case (key)
       "heavy", "vdd", "vin", "op_v1", "op_v2", "op_out", "op_vf", "op_nr", "gm1", "tau1p", "tau1n",
       "ilim", "vsf", "g_v1", "c_v1", "cc", "gm2", "tau2", "cgd2", "g_v2", "c_v2", "gm3", "tau3",
-      "cgd3", "g_out", "c_out", "iq", "gm8", "ifloor", "ipeak", "iknee", "ifeed", "ifeed_on", "ipull",
-      "iceil", "iceil_raised", "gceil", "timer_hold", "timer_on", "timer_full", "timer_top",
+      "cgd3", "g_out", "c_out", "iq", "gm8", "m8_slope", "ifloor", "ipeak", "iknee", "ifeed",
+      "ifeed_on", "ipull", "iceil", "iceil_raised", "gceil", "timer_hold", "timer_on", "timer_full",
+      "timer_top",
       "irep_up", "irep_down", "ga_p", "ga_n", "gb", "g_nr", "c_nr", "gf",
       "g_vf", "c_vf": return 1;
       default: return 0;
@@ -170,12 +171,16 @@ module adfbamp #(
     gm3 = take(path, values, "gm3", 1);
     tau3 = take(path, values, "tau3", 0);
     gm8[r] = take(path, values, "gm8", 1);
-    if (!(gm8[r] < gm3)) $fatal(1, "adfbamp: %s: gm8 = %g must be below gm3 = %g", path, gm8[r], gm3);
+    if (!(gm8[r] < gm3))
+      $fatal(1, "adfbamp: %s: gm8 = %g must be below gm3 = %g", path, gm8[r], gm3);
     rho[r] = gm3 / gm8[r] - 1.0;
     tau_sink[r] = gm3 * tau3 / (gm3 - gm8[r]);
-    if (tau_sink[r] < 0.0) $fatal(1, "adfbamp: %s: the class-AB control's lag must not be negative", path);
+    if (tau_sink[r] < 0.0)
+      $fatal(1, "adfbamp: %s: the class-AB control's lag must not be negative", path);
 
     iq[r] = take(path, values, "iq", 1);
+    m8_slope[r] = take(path, values, "m8_slope", 1);
+    m8_law(r, path);
     ifloor[r] = take(path, values, "ifloor", 1);
     ipeak[r] = take(path, values, "ipeak", 1);
     iknee[r] = take(path, values, "iknee", 1);
@@ -196,9 +201,48 @@ module adfbamp #(
     if (!(iknee[r] < iq[r] && ifeed_on[r] < iq[r]))
       $fatal(1, "adfbamp: %s: the knee and the falling clamp must start below iq", path);
     if (!(iq[r] < iceil[r] && iceil[r] <= iceil_raised[r]))
-      $fatal(1, "adfbamp: %s: the ceilings must lie above iq, the raised one at or above the other", path);
+      $fatal(1, "adfbamp: %s: the ceilings must lie above iq, the raised one at or above the other",
+             path);
     if (!(timer_on[r] < timer_full[r] && timer_full[r] < timer_top[r]))
-      $fatal(1, "adfbamp: %s: the timer's levels must rise from timer_on to timer_full to timer_top", path);
+      $fatal(1, "adfbamp: %s: the timer's levels must rise from timer_on to timer_full to timer_top",
+             path);
+  endtask
+
+  // M8 follows the EKV interpolation from weak to strong inversion,
+  // i8 = specific F((pinch - u) / slope) with F(x) = ln(1 + exp(x / 2))^2, through iq and gm8
+  // at the operating point. There F'/F = gm8 slope / iq, and since F'/F falls from 1 in weak
+  // inversion towards 0 in strong, x at the operating point is found by bisection.
+  function automatic real softplus(input real y);
+    return y > 0.0 ? y + $ln(1.0 + $exp(-y)) : $ln(1.0 + $exp(y));
+  endfunction
+
+  function automatic real ekv(input real x);
+    real root = softplus(0.5 * x);
+    return root * root;
+  endfunction
+
+  function automatic real ekv_derivative(input real x);
+    return softplus(0.5 * x) / (1.0 + $exp(-0.5 * x));
+  endfunction
+
+  task automatic m8_law(input int r, input string path);
+    real target, low, high, middle;
+
+    target = gm8[r] * m8_slope[r] / iq[r];
+    if (!(target > 0.0 && target < 1.0))
+      $fatal(1, "adfbamp: %s: gm8 = %g at iq = %g exceeds weak inversion's for m8_slope = %g", path,
+             gm8[r], iq[r], m8_slope[r]);
+    // In strong inversion F'/F approaches 2 / x.
+    low = -60.0;
+    high = 4.0 / target > 60.0 ? 4.0 / target : 60.0;
+    for (int k = 0; k < 200; k++) begin
+      middle = 0.5 * (low + high);
+      if (ekv_derivative(middle) / ekv(middle) > target) low = middle;
+      else high = middle;
+    end
+    middle = 0.5 * (low + high);
+    m8_specific[r] = iq[r] / ekv(middle);
+    m8_pinch[r] = middle * m8_slope[r];
   endtask
 
   // CLASS-AB LAW
@@ -207,8 +251,11 @@ module adfbamp #(
   // peak with M8 off. The falling clamp feeds v1 and the knee pulls v2 down in proportion to
   // M8's shortfall below their onsets. Past the ceiling the rising clamp draws from v1.
   function automatic real m8(input int r, input real u);
-    real current = iq[r] - gm8[r] * u;
-    return current > 0.0 ? current : 0.0;
+    return m8_specific[r] * ekv((m8_pinch[r] - u) / m8_slope[r]);
+  endfunction
+
+  function automatic real m8_gm(input int r, input real u);
+    return m8_specific[r] / m8_slope[r] * ekv_derivative((m8_pinch[r] - u) / m8_slope[r]);
   endfunction
 
   function automatic real below(input real current, input real onset);
@@ -231,6 +278,19 @@ module adfbamp #(
     return iceil[r] + share * (iceil_raised[r] - iceil[r]);
   endfunction
 
+  // The sink's pole is that of the remainder mirror's diodes, which run in weak inversion, so its
+  // lag scales inversely with their current, the sink beyond its floor. It is taken from the step
+  // before, from the larger of the sink and its law, so that the sink starts as fast as its law
+  // asks.
+  function automatic real sink_keep(input int r);
+    real lag, carried;
+
+    carried = (sink > sink_target ? sink : sink_target) - ifloor[r];
+    if (!(carried > 0.0)) return 1.0;
+    lag = tau_sink[r] * (iq[r] - ifloor[r]) / carried;
+    return lag / (lag + STEP);
+  endfunction
+
   // Stage 3's current into out, the clamps' net current into v1 and the knee's into v2 at u, with
   // the sink one step on; and F, whose zero is the step's v2, with its slope.
   task automatic class_ab(input int r, input real u, input real onset, input real free_v2,
@@ -238,7 +298,7 @@ module adfbamp #(
                           output real target, output real residual, output real slope);
     real current, keep, d8, dtarget, dout, dv1, dv2, boost;
 
-    keep = tau_sink[r] / (tau_sink[r] + STEP);
+    keep = sink_keep(r);
     current = m8(r, u);
     target = sink_law(r, current);
     into_out = current - (keep * sink + (1.0 - keep) * target);
@@ -246,7 +306,7 @@ module adfbamp #(
     if (current > onset) into_v1 -= gceil[r] * (current - onset);
     into_v2 = -ipull[r] * below(current, iknee[r]);
 
-    d8 = current > 0.0 ? -gm8[r] : 0.0;
+    d8 = -m8_gm(r, u);
     boost = current < iknee[r] ? (ipeak[r] - (1.0 + rho[r]) * iq[r]) / iknee[r] : 0.0;
     dtarget = (iq[r] + rho[r] * (iq[r] - current) > ifloor[r] ? -rho[r] : 0.0) - boost;
     dout = d8 * (1.0 - (1.0 - keep) * dtarget);
@@ -307,7 +367,7 @@ module adfbamp #(
     real source[N], free[N];
     real error_p, error_n, pair, block, block_limit, excess, replica, held;
     real onset, low, high, u, next, into_out, into_v1, into_v2, target, residual, slope;
-    real f_low, f_high, unused;
+    real f_low, f_high, unused, draw;
     int  r;
 
     r = heavy === 1'b1 ? 1 : 0;
@@ -316,6 +376,7 @@ module adfbamp #(
       mirror_p = inp - vin[r];
       mirror_n = inn - op[r][OUT];
       sink = iq[r];
+      sink_target = iq[r];
       started = 1;
     end
     if (r != range) enter(r);
@@ -385,10 +446,12 @@ module adfbamp #(
       node[a] = free[a] + inverse[r][a][OUT] * into_out + inverse[r][a][V1] * into_v1
                 + inverse[r][a][V2] * into_v2;
     node[V2] = u;
-    sink = (tau_sink[r] * sink + STEP * target) / (tau_sink[r] + STEP);
+    sink = sink_keep(r) * sink + (1.0 - sink_keep(r)) * target;
+    sink_target = target;
 
     // The timer charges with the rising clamp's draw against its leak, which equals timer_hold.
-    timer += STEP * ((m8(r, u) > onset ? gceil[r] * (m8(r, u) - onset) : 0.0) / timer_hold[r] - 1.0);
+    draw = m8(r, u) > onset ? gceil[r] * (m8(r, u) - onset) : 0.0;
+    timer += STEP * (draw / timer_hold[r] - 1.0);
     if (timer < 0.0) timer = 0.0;
     if (timer > timer_top[r]) timer = timer_top[r];
 

@@ -34,19 +34,29 @@ DRIVE = {"irise": 50.024e-6, "isink": 478.4e-6, "v1_high": 1.402589, "v1_low": 1
 
 
 # CLASS-AB LAW OF tests/cases/model_classab.spice
-# M8 is 1.4 mA/V2 (vsg - 0.9 V)^2, 27.44 uA and 392 uS at v2 = 0.76 V. Every other current
-# is a straight line in M8's current i8; the constants are those of the netlist.
-IQ, GM8, ILIM = 27.44e-6, 392e-6, 0.24e-6
-LAW = {"iq": IQ, "gm8": GM8, "ifloor": 8e-6, "ipeak": 200e-6, "iknee": 12e-6, "ifeed": 0.36e-6,
-       "ifeed_on": 11.5e-6, "ipull": 0.8e-6, "iceil": 50e-6, "iceil_raised": 86e-6,
-       "gceil": 0.011, "timer_hold": 76e-9}
+# M8 is the EKV law 16 uA ln(1 + exp((vsg - 0.94 V) / 0.1 V))^2, of slope 50 mV: 27.59 uA and
+# 307.2 uS at v2 = 0.76 V. Every other current is a straight line in M8's current i8; the
+# constants are those of the netlist.
+SPECIFIC, THRESHOLD, SLOPE = 16e-6, 0.94, 0.05
+
+
+def ekv_m8(v2):
+    return SPECIFIC * np.log1p(np.exp((1.8 - v2 - THRESHOLD) / (2 * SLOPE))) ** 2
+
+
+IQ = float(ekv_m8(0.76))
+GM8 = SPECIFIC / SLOPE * math.log1p(math.e) * math.e / (1 + math.e)
+ILIM = 0.24e-6
+LAW = {"iq": IQ, "gm8": GM8, "m8_slope": SLOPE, "ifloor": 8e-6, "ipeak": 200e-6, "iknee": 12e-6,
+       "ifeed": 0.36e-6, "ifeed_on": 11.5e-6, "ipull": 0.8e-6, "iceil": 50e-6,
+       "iceil_raised": 86e-6, "gceil": 0.011, "timer_hold": 76e-9}
 TIMER_LEVELS = (0.5, 0.7)  # V, a tenth and nine tenths of the raise
 
 
 def law_table(rho=0.6, peak=LAW["ipeak"], start=0.51, offset=0.0):
     """The sweep of tests/cases/model_classab.spice, written out from its laws."""
     v2 = start + 1e-3 * np.arange(int(round((1.8 - start) / 1e-3)) + 1)
-    m8 = 1.4e-3 * np.maximum(1.8 - v2 - 0.9, 0) ** 2
+    m8 = ekv_m8(v2)
     sink = (np.maximum(IQ + rho * (IQ - m8), LAW["ifloor"])
             + (peak - (1 + rho) * IQ) * np.maximum(1 - m8 / LAW["iknee"], 0))
     base = LAW["gceil"] * np.maximum(m8 - LAW["iceil"], 0)
@@ -85,7 +95,7 @@ def linear_stages(tmp_path, text=None, drive=True):
                                               netlist, LINEAR_OP, 1.8, 0.24e-6,
                                               measured["stages"]["adfbamp_fb"]["dc"]["nr"])
                          if drive else dict(DRIVE))
-    # The linear stage 3 has M8's gm at 392 uS of its 460 uS, and a peak sink above the
+    # The linear stage 3 has M8's gm at 307 uS of its 460 uS, and a peak sink above the
     # 478.4 uA that the drive gives it
     measured["classab"] = law_table(rho=GM3 / GM8 - 1, peak=600e-6)
     measured["timer"] = timer_table()
@@ -276,14 +286,33 @@ def test_sink_pole_keeps_stage_3_lag():
     assert y[1].real == near(400e-6, rel=1e-4)
 
 
+def test_ekv_law_through_its_operating_point_and_tenth():
+    x0, specific = extract.ekv_operating(IQ, GM8, SLOPE)
+    assert x0 == near(2.0, rel=1e-9) and specific == near(SPECIFIC, rel=1e-9)
+    # M8 falls to a tenth of iq where (1.8 - v2 - 0.94) / 0.1 = 2 ln(exp(sqrt(F(2) / 10)) - 1)
+    tenth = 1.04 - THRESHOLD - 2 * SLOPE * math.log(math.expm1(math.sqrt(IQ / 10 / SPECIFIC)))
+    assert extract.m8_slope(tenth, IQ, GM8) == near(SLOPE, rel=1e-6)
+    # In weak inversion the law is exponential in u / slope
+    assert math.exp(extract.log_ekv(-80.0)) == near(math.exp(-80.0), rel=1e-9)
+
+
+def test_ekv_law_refuses_a_gm_beyond_weak_inversion():
+    with pytest.raises(ExtractError, match="exceeds weak inversion"):
+        extract.ekv_operating(IQ, GM8, 1.01 * IQ / GM8)
+    # A fall to a tenth within 10 mV is steeper than weak inversion allows at this gm
+    with pytest.raises(ExtractError, match="no EKV law"):
+        extract.m8_slope(0.01, IQ, GM8)
+
+
 def test_class_ab_laws_of_known_curves():
+    # gm8 is read as a central difference over 2 mV of the sweep, within 1e-4 of its own
     laws = extract.class_ab_laws(law_table(offset=3e-9), 0.76, 1.6 * GM8, ILIM)
     levels = laws.pop("timer_levels")
     assert set(laws) == set(LAW)
     for key, value in LAW.items():
-        assert laws[key] == near(value, rel=1e-6), key
-    assert levels[:2] == (near(TIMER_LEVELS[0]), near(TIMER_LEVELS[1]))
-    assert levels[2] == near(1.6 + (LAW["gceil"] * (1.4e-3 * 0.39 ** 2 - 86e-6) - 76e-9) / 1e-3)
+        assert laws[key] == near(value, rel=1e-3), key
+    assert levels[:2] == (near(TIMER_LEVELS[0], rel=1e-3), near(TIMER_LEVELS[1], rel=1e-3))
+    assert levels[2] == near(1.6 + (LAW["gceil"] * (ekv_m8(0.51) - 86e-6) - 76e-9) / 1e-3)
 
 
 def test_class_ab_sweep_of_the_known_stages(tmp_path):
@@ -291,11 +320,11 @@ def test_class_ab_sweep_of_the_known_stages(tmp_path):
     header = (CASES / "model_classab_header.spice").resolve()
     cells = extract.subcircuits(netlist.read_text())
     table = extract.classab_sweep(tmp_path, header, netlist, cells, LINEAR_OP, 1.8)
-    assert "psense_m8" not in (tmp_path / "model_classab.sp").read_text()
+    assert "xsense_m8 s_m8 c_v2 c_vdd c_vdd pekv" in (tmp_path / "model_classab.sp").read_text()
     laws = extract.class_ab_laws(table, 0.76, 1.6 * GM8, ILIM)
     levels = laws.pop("timer_levels")
     for key, value in LAW.items():
-        assert laws[key] == near(value, rel=1e-5), key
+        assert laws[key] == near(value, rel=1e-3), key
     assert levels[:2] == (near(0.5, rel=1e-5), near(0.7, rel=1e-5))
 
     # The 0.3 pF timer empties at 76 nA, 0.2533 V/us, after the rising drive lets go
@@ -307,15 +336,16 @@ def test_class_ab_sweep_of_the_known_stages(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda table: {k: v[:340] for k, v in table.items()}, "does not turn off"),
+    (lambda table: {k: v[:440] for k, v in table.items()}, "does not turn off"),
     (lambda table: dict(table, ab_out=table["ab_out"] - 5e-6), "sink carries"),
     (lambda table: dict(table, ab_feed=-table["ab_feed"]), "feed is -"),
     (lambda table: dict(table, ab_pull=0 * table["ab_pull"]), "pull on v2 is 0"),
     (lambda table: {k: v[180:] for k, v in table.items()}, "rising clamp does not reach"),
     (lambda table: dict(table, ab_raised=table["ab_base"]), "no higher than its base"),
     (lambda table: dict(table, ab_timer=table["ab_timer"][::-1].copy()), "no partial state|steadily"),
+    (lambda table: dict(table, ab_m8=np.maximum(table["ab_m8"], 0.2 * IQ)), "M8's fall does not reach"),
 ], ids=["m8_never_off", "sink_not_iq", "feed_swapped", "no_pull", "clamp_short",
-        "no_raise", "timer_reversed"])
+        "no_raise", "timer_reversed", "m8_held_up"])
 def test_class_ab_laws_refuse_bad_curves(change, message):
     with pytest.raises(ExtractError, match=message):
         extract.class_ab_laws(change(law_table()), 0.76, 1.6 * GM8, ILIM)
@@ -347,11 +377,11 @@ def test_timer_times_refuse_a_timer_that_is_not_charged_or_never_falls():
 
 def test_output_device_is_m8():
     cells = extract.subcircuits((CASES / "model_classab.spice").read_text())
-    assert extract.output_device(cells) == ("m", "vdd", "vdd", "plevel1 w=100u l=1u")
+    assert extract.output_device(cells) == ("x", "vdd", "vdd", "pekv")
     body = cells["adfbamp_stage3"]["body"]
-    for lines, message in (([line for line in body if not line.startswith("m8")], "0 devices"),
+    for lines, message in (([line for line in body if not line.startswith("xm8")], "0 devices"),
                            (body + ["m9 out v2 vdd vdd plevel1 w=1u l=1u"], "2 devices"),
-                           ([line.replace("m8 out v2 vdd vdd", "m8 out v2 nk vdd") for line in body],
+                           ([line.replace("xm8 out v2 vdd vdd", "xm8 out v2 nk vdd") for line in body],
                             "must be supplies")):
         changed = dict(cells, adfbamp_stage3=dict(cells["adfbamp_stage3"], body=lines))
         with pytest.raises(ExtractError, match=message):

@@ -306,10 +306,10 @@ def slope(time, out, start, low, high):
 # gm 0.625 of stage 3's. Stage 1's tail and every current into v1 are a tenth of the circuit's,
 # so that the pair stays at its tail through the edge and v1's own conductance draws little.
 SLEW_CHAIN = {"g_v1": 1e-9, "c_v1": 1e-15, "gm2": 1e-3, "gm3": 4e-4, "g_out": 1e-9, "ilim": 24e-9,
-              "iq": 27.5e-6, "gm8": 250e-6, "ifloor": 8e-6, "ipeak": 200e-6, "iknee": 12e-6,
-              "ifeed": 36e-9, "ifeed_on": 11.5e-6, "ipull": 0.8e-6, "iceil": 50e-6,
-              "iceil_raised": 86e-6, "gceil": 1.1e-3, "timer_hold": 7.6e-9, "timer_on": 1e-6,
-              "timer_full": 1.7e-6, "timer_top": 5.5e-6}
+              "iq": 27.5e-6, "gm8": 250e-6, "m8_slope": 0.05, "ifloor": 8e-6, "ipeak": 200e-6,
+              "iknee": 12e-6, "ifeed": 36e-9, "ifeed_on": 11.5e-6, "ipull": 0.8e-6,
+              "iceil": 50e-6, "iceil_raised": 86e-6, "gceil": 1.1e-3, "timer_hold": 7.6e-9,
+              "timer_on": 1e-6, "timer_full": 1.7e-6, "timer_top": 5.5e-6}
 
 
 def slew_run(binary, heavy=0, **changes):
@@ -429,13 +429,15 @@ def rewritten(tmp_path, source, change):
     (("gm4", "gm4 1e-05"), "unknown key gm4"),
     (("vin", "gm2 1e-04"), "gm2 given twice"),
     (("gm8", "gm8 1e-02"), "must be below gm3"),
+    (("m8_slope", "m8_slope 300"), "exceeds weak inversion"),
     (("tau3", "tau3 -1e-9"), "lag must not be negative"),
-    (("ipeak", "ipeak 1.5e-02"), "peak sink must exceed"),
-    (("iknee", "iknee 2e-02"), "must start below iq"),
-    (("iceil", "iceil 5e-03"), "ceilings must lie above iq"),
+    (("ipeak", "ipeak 1.5"), "peak sink must exceed"),
+    (("iknee", "iknee 2"), "must start below iq"),
+    (("iceil", "iceil 0.5"), "ceilings must lie above iq"),
     (("timer_full", "timer_full 1e-07"), "timer's levels must rise"),
 ], ids=["missing", "three_words", "garbled", "second_exponent", "infinite", "zero", "negative",
         "negative_capacitance", "no_mirror_lag", "unknown", "repeated", "m8_above_stage_3",
+        "m8_beyond_weak_inversion",
         "negative_sink_lag", "peak_below_subtraction", "knee_above_iq", "ceiling_below_iq",
         "timer_levels_reversed"])
 def test_bad_parameter_file_stops_the_model(binary, tmp_path, change, message):

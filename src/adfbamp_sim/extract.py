@@ -56,7 +56,8 @@ RANGES = {
     "c_v2": CAPACITANCE,
     "gm3": (1e-6, 1e-1), "tau3": LAG, "cgd3": CAPACITANCE, "g_out": CONDUCTANCE,
     "c_out": CAPACITANCE,
-    "iq": (1e-7, 1e-3), "gm8": (1e-6, 1e-1), "ifloor": (1e-8, 1e-3), "ipeak": (1e-7, 1e-2),
+    "iq": (1e-7, 1e-3), "gm8": (1e-6, 1e-1), "m8_slope": (5e-3, 0.5), "ifloor": (1e-8, 1e-3),
+    "ipeak": (1e-7, 1e-2),
     "iknee": (1e-8, 1e-3), "ifeed": (1e-10, 1e-4), "ifeed_on": (1e-8, 1e-3),
     "ipull": (1e-10, 1e-4), "iceil": (1e-7, 1e-2), "iceil_raised": (1e-7, 1e-2),
     "gceil": (1e-4, 1.0), "timer_hold": (1e-10, 1e-5), "timer_on": (1e-9, 1e-3),
@@ -141,9 +142,9 @@ quit 0
 """
 
 OP_PROBES = {"inp": "v(inp)", "out": "v(out)", "heavy": "v(heavy)", "v1": "v(xdut.xcore.v1)",
-             "v2": "v(xdut.xcore.v2)", "vf": "v(xdut.xcore.vf)", "nr": "v(xdut.xcore.nr)", "vbn": "v(xdut.ibias)",
-             "hb": "v(xdut.xcore.hb)", "ramp": "v(xdut.xcore.ramp)", "vmid": "v(xdut.xcore.vmid)",
-             "idd": "-i(vdd)"}
+             "v2": "v(xdut.xcore.v2)", "vf": "v(xdut.xcore.vf)", "nr": "v(xdut.xcore.nr)",
+             "vbn": "v(xdut.ibias)", "hb": "v(xdut.xcore.hb)", "ramp": "v(xdut.xcore.ramp)",
+             "vmid": "v(xdut.xcore.vmid)", "idd": "-i(vdd)"}
 
 
 def echo_lines(pairs):
@@ -330,8 +331,8 @@ def drive_limits(folder, header, netlist, op, vdd, ilim, block_nr):
     levels = dict(op, inn=op["out"])
     block = "\n".join(f"vf_{port} f_{port} 0 dc {levels[port]:.9g}" for port in BLOCK_HELD)
     deck = DRIVE_DECK.format(header=header, netlist=netlist, vdd=vdd, vbn=op["vbn"],
-                             heavy=op["heavy"], out=op["out"], v1=op["v1"], v2=op["v2"], ilim=ilim, sink=-ilim,
-                             block=block)
+                             heavy=op["heavy"], out=op["out"], v1=op["v1"], v2=op["v2"], ilim=ilim,
+                             sink=-ilim, block=block)
     text = run_ngspice(folder, "model_drive", deck)
     values = read_values(text, ["drive_rise", "drive_v1_high", "drive_nr_rise", "drive_sink",
                                 "drive_v1_low", "drive_nr_fall"], "stages 2 and 3 driven")
@@ -360,6 +361,7 @@ TIMER_NODE = "nt"  # stage 2's timer capacitor
 SWEEP_BELOW = 0.25  # V, from v2's operating point down
 SWEEP_STEP = 1e-3  # V
 M8_OFF = 0.01  # of iq
+M8_TENTH = 0.1  # of iq
 
 CLASSAB_DECK = """adfbamp model extraction, stages 2 and 3 against v2 at the buffer's operating point
 .options num_threads=1
@@ -457,14 +459,76 @@ def classab_sweep(folder, header, netlist, cells, op, vdd):
         raise ExtractError(str(error))
 
 
-def rising_through(current, quantity, level, label):
-    """M8's current at which quantity, rising along the arrays, first reaches level."""
+def rising_through(along, quantity, level, label):
+    """The value of along at which quantity, rising through the arrays, first reaches level."""
     above = np.nonzero(quantity >= level)[0]
     if above.size == 0 or above[0] == 0:
         raise ExtractError(f"{label} does not reach {level:.4g} A inside the sweep")
     k = above[0]
     share = (level - quantity[k - 1]) / (quantity[k] - quantity[k - 1])
-    return float(current[k - 1] + share * (current[k] - current[k - 1]))
+    return float(along[k - 1] + share * (along[k] - along[k - 1]))
+
+
+# M8 follows the EKV interpolation from weak to strong inversion,
+# i8 = specific F((pinch - u) / slope) with F(x) = ln(1 + exp(x / 2))^2, through its current and
+# gm at the operating point and through the point where it has fallen to a tenth of iq.
+
+def softplus(y):
+    """ln(1 + exp(y)) without overflow."""
+    return y + math.log1p(math.exp(-y)) if y > 0 else math.log1p(math.exp(y))
+
+
+def ekv(x):
+    return softplus(x / 2) ** 2
+
+
+def log_ekv(x):
+    """ln F(x), also deep in weak inversion, where F is exp(x)."""
+    half = x / 2
+    return 2 * (half if half < -30 else math.log(softplus(half)))
+
+
+def ekv_share(x):
+    """F'(x) / F(x), which falls from 1 in weak inversion towards 2 / x in strong."""
+    half = x / 2
+    rising = 1 / (1 + math.exp(-half)) if half > -30 else math.exp(half)
+    return rising / softplus(half)
+
+
+def ekv_operating(iq, gm8, slope):
+    """x at the operating point and the specific current, for a slope of the law in V."""
+    target = gm8 * slope / iq
+    if not 0 < target < 1:
+        raise ExtractError(f"M8's gm of {gm8:.4g} S at {iq * 1e6:.4g} uA exceeds weak inversion's "
+                           f"for a slope of {slope * 1e3:.4g} mV")
+    low, high = -60.0, max(60.0, 4 / target)
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if ekv_share(middle) > target:
+            low = middle
+        else:
+            high = middle
+    x0 = 0.5 * (low + high)
+    return x0, iq / ekv(x0)
+
+
+def m8_slope(u_tenth, iq, gm8):
+    """The law's slope, V, that puts M8 at a tenth of iq at u_tenth above the operating point."""
+    def error(slope):
+        x0, specific = ekv_operating(iq, gm8, slope)
+        return math.log(specific / (M8_TENTH * iq)) + log_ekv(x0 - u_tenth / slope)
+
+    low, high = 1e-3 * iq / gm8, 0.999 * iq / gm8
+    if not error(low) < 0 < error(high):
+        raise ExtractError(f"no EKV law puts M8 at a tenth of iq {u_tenth * 1e3:.4g} mV above its "
+                           "operating point")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if error(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def class_ab_laws(table, op_v2, gm3, ilim):
@@ -484,10 +548,13 @@ def class_ab_laws(table, op_v2, gm3, ilim):
         raise ExtractError(f"the sink carries {sink[at] * 1e6:.4g} uA at the operating point, "
                            f"against M8's {iq * 1e6:.4g} uA")
     laws = {"iq": iq, "gm8": gm8, "ifloor": float(sink[0])}
+    upper = slice(at, None)
+    laws["m8_slope"] = m8_slope(rising_through(v2[upper], -m8[upper], -M8_TENTH * iq, "M8's fall")
+                                - op_v2, iq, gm8)
 
     # M8 counts as off from the first point above the operating point where it carries
-    # under a hundredth of iq. The boost, the falling clamp's feed and the knee's pull are each read as the
-    # straight line through their value there and the point where they are half of it,
+    # under a hundredth of iq. The boost, the falling clamp's feed and the knee's pull are
+    # each read as the straight line through their value there and the point where they are half of it,
     # which gives each its value with M8 at zero and the M8 current at which it starts.
     off = np.nonzero((v2 > op_v2) & (m8 < M8_OFF * iq))[0]
     if off.size == 0:
@@ -618,7 +685,8 @@ def timer_times(table, levels):
         if below.size == 0:
             raise ExtractError(f"the timer does not fall to {value:.3f} V after the clamp lets go")
         k = below[0]
-        return time[k - 1] + (value - level[k - 1]) * (time[k] - time[k - 1]) / (level[k] - level[k - 1])
+        return time[k - 1] + ((value - level[k - 1]) * (time[k] - time[k - 1])
+                              / (level[k] - level[k - 1]))
 
     bottom = reached(TIMER_BOTTOM * start)
     return [bottom - reached(min(value, start)) for value in levels]
