@@ -317,7 +317,7 @@ proc draw_adfbamp_stage3 {} {
     # The mirror XM34 (two fingers) and its diode XM33 are one lvt row of 4/4
     # fingers with a common gate bar: vdd, ng, vdd, na from the left. The
     # reference sits right of it in a ring of its own: XM32 and XM32B as eight
-    # 2.15/2 fingers on one diffusion, with one dummy finger at each end. Its
+    # 2.3/2 fingers on one diffusion, with one dummy finger at each end. Its
     # strips read vss, vss, nb, vss, nb, na, nb, na, nb, vss, vss, so that
     # XM32B has the first three active fingers and the last, and XM32 the four
     # in between, as in the core's bias diode.
@@ -352,7 +352,7 @@ proc draw_adfbamp_stage3 {} {
         [expr {$ng_trunk + 0.2}] [expr {$pc_mid + 0.2}]
 
     set nc_pitch 2.29
-    set nc_w 2.15
+    set nc_w 2.3
     set nc_nets {vss vss nb vss nb na nb na nb vss vss}
     set nc_fingers [expr {[llength $nc_nets] - 1}]
     set nc_left [expr {$pc_right + 1.0}]
