@@ -410,13 +410,14 @@ proc draw_adfbamp_stage3 {} {
     # KNEE ROWS
     # The first row holds XM67, the mirror XM66/XM68 as eleven 1/0.5 fingers on
     # one diffusion with the diode at its left end and a dummy at its right, the
-    # pair XMG/XMH, the half unit XM61 and the power-up switches XM63/XM69 on
-    # one diffusion. The second holds the two 0.42/16 current sinks, sharing
-    # their vss strip. The third holds the knee mirror XMF/XM65/XM62 as nine
-    # 1/0.5 fingers, XMF and XM65 centred on each other and the diode at the nk
-    # end, then XMR as six 1/1 fingers, the lvt pair XMC and XMB2, XMB1, and the
-    # pair XMI/XMJ. A dummy that is not shorted would be a device of its own,
-    # so each row has dummies only where both strips are on its ring's net.
+    # pair XMG/XMH, the half unit XM61, the power-up switches XM63/XM69 on one
+    # diffusion and the 0.42/16 dead zone XMQ. The second holds the other two
+    # 0.42/16 current sinks, sharing their vss strip. The third holds the knee
+    # mirror XMF/XM65/XM62 as nine 1/0.5 fingers, XMF and XM65 centred on each
+    # other and the diode at the nk end, then XMR as six 1/1 fingers, the lvt
+    # pair XMC and XMB2, XMB1, and the pair XMI/XMJ. A dummy that is not
+    # shorted would be a device of its own, so each row has dummies only where
+    # both strips are on its ring's net.
     set n2 [stage3::place {
         {xm67 nfet_01v8 1.68 0.5 {v2 vss} nq}
         {xm66_xm68 nfet_01v8 1 0.5 {nq vss na vss na vss na vss na vss na vss vss}
@@ -424,6 +425,7 @@ proc draw_adfbamp_stage3 {} {
         {xmg_xmh nfet_01v8 1 0.5 {nv vss nw} nv}
         {xm61 nfet_01v8 1 2 {nk ns} vbn}
         {xm63_xm69 nfet_01v8 1 0.5 {ns nz vss} {gh nu}}
+        {xmq nfet_01v8 0.42 16 {nq vss} vbn}
     } $ring_x0]
     set n1 [stage3::place {
         {xmd_xmb3 nfet_01v8 0.42 16 {nv vss p2} vbn}
@@ -437,8 +439,12 @@ proc draw_adfbamp_stage3 {} {
         {xmb1 pfet_01v8 1 0.5 {p1 vdd} p1}
         {xmi_xmj pfet_01v8 1 0.5 {nw vdd v1} nw}
     } $ring_x0]
-    stage3::draw_row $n2 $n2_y0 ptap vss $ring_left $n2_bottom $ring_right $n2_top
-    stage3::draw_row $n1 $n1_y0 ptap vss $ring_left $n2_top $ring_right $n1_top
+    # XMQ takes the first row's ring 1.37 um past the right side of the others,
+    # and the second row's ring goes with it, because a side that ends on the
+    # middle of another puts its tap contacts too close to the other's.
+    set n2_right [expr {[stage3::strip $n2 xmq 1] + 0.545}]
+    stage3::draw_row $n2 $n2_y0 ptap vss $ring_left $n2_bottom $n2_right $n2_top
+    stage3::draw_row $n1 $n1_y0 ptap vss $ring_left $n2_top $n2_right $n1_top
     stage3::draw_row $pk $pk_y0 ntap vdd $ring_left $pk_bottom $ring_right $p_base
     set n2_mid [expr {$n2_y0 + 0.5}]
     set pk_mid [expr {$pk_y0 + 0.5}]
@@ -509,6 +515,14 @@ proc draw_adfbamp_stage3 {} {
     stage3::gate_via $x_nq $n2_gate
     stage3::column $x_nq [expr {$n2_gate - 0.05}] $pk_mid
 
+    # the XMQ drain up into the second row, and along it to the nq column
+    set x [stage3::strip $n2 xmq 0]
+    set n1_run [expr {$n1_y0 + 0.25}]
+    stage3::stub $x [expr {$n2_y0 + 0.37}] $n2_line
+    draw::rect m2 [expr {$x - 0.2}] [expr {$n2_line - 0.2}] [expr {$x + 0.2}] [expr {$n1_run + 0.2}]
+    stage3::line $n1_run [list $x_nq $x]
+    draw::via2 $x_nq $n1_run
+
     # nv and nw: the XMF drains and the XMI diode down to the XMG/XMH pair,
     # nv through the line of the 0.42/16 row to the XMD drain
     set xs [list $x_nv]
@@ -555,7 +569,7 @@ proc draw_adfbamp_stage3 {} {
     stage3::column $x_v2 $n2_mid [expr {$v2_foot - 0.05}]
 
     # vbn from the trunk to XM61 on the first row's lower line, and to the
-    # 0.42/16 pair at its gate bar
+    # 0.42/16 pair at its gate bar, which XMQ's gate bar joins on metal2
     set x [stage3::finger $n2 xm61 0]
     stage3::stub $x [expr {$n2_gate - 0.1}] $n2_below
     draw::rect m2 [lindex $trunk_left 0] [expr {$n2_below - 0.2}] [expr {$x + 0.2}] [expr {$n2_below + 0.2}]
@@ -563,6 +577,10 @@ proc draw_adfbamp_stage3 {} {
     stage3::gate_via $x $n1_gate 0
     draw::rect m2 [lindex $trunk_left 0] [expr {$n1_gate - 0.23}] [expr {$x + 0.35}] [expr {$n1_gate + 0.13}]
     lappend vbn_stubs $n2_below $n1_gate
+    set x [stage3::finger $n2 xmq 0]
+    stage3::gate_via $x $n2_gate 0
+    stage3::gate_via $x $n1_gate 0
+    draw::rect m2 [expr {$x - 0.2}] $n2_gate [expr {$x + 0.2}] $n1_gate
 
     # gh on the gate level and nu on the lower line, down to their pads
     set x [stage3::finger $n2 xm63_xm69 0]
