@@ -1311,9 +1311,10 @@ The model is the stages' small-signal network over v1, v2, out, vf and nr:
    * - v2
      - stage 2, gm2 with the lag tau2; g_v2, c_v2 and cgd3 to out
    * - out
-     - stage 3, gm3 (M8 and the class-AB sink together) with the control's
-       lag tau3, held between the slew currents irise and isink; g_out,
-       c_out and the load
+     - stage 3, the class-AB law solved for v2 each step: M8 by an EKV law
+       through its quiescent current iq and gm, the sink as the subtraction
+       above the knee iknee, rising to its peak ipeak below it, behind the
+       control's pole; g_out, c_out and the load
    * - nr
      - the block's pair, ga_p from inp and ga_n from out, limited like stage
        1's; M8's replica gb from v2, held within its range; g_nr and c_nr
@@ -1323,10 +1324,12 @@ The model is the stages' small-signal network over v1, v2, out, vf and nr:
 Each step solves (C/STEP + G) x = C/STEP x_before + J by backward Euler at
 1 ns, which lags each pole by w STEP / 2 (0.05 deg at a 300 kHz crossing).
 The limited currents enter J, and stage 3's current is solved with the network
-before it is held, so its limit is exact. v1 is held within 1.5 times the swing
-that takes stage 3 to either slew current through the network's own gain, as
-stage 2's anti-windup and rising clamps hold it in the circuit. Every node is
-held between the rails.
+by a bracketed Newton step on v2. Below the knee the falling clamp feeds
+ifeed (1 - i8/ifeed_on) into v1 and the knee draws ipull (1 - i8/iknee) from
+v2, and past the ceiling iceil the rising clamp draws gceil (i8 - iceil) from
+v1. In the heavy range a timer charges while the clamp draws more than
+timer_hold and empties when it lets go, and the ceiling rises to iceil_raised
+between timer_on and timer_full. Every node is held between the rails.
 
 The model reads one parameter file a range, ``+adfbamp_light=PATH`` and
 ``+adfbamp_heavy=PATH``, both required, and stops with $fatal on a missing,
@@ -1343,11 +1346,13 @@ point on the simulated netlist (the extraction) in the range asked for, then
 each stage alone from its schematic with every port held at that operating
 point, and sweeps each port from 1 mHz to 1 GHz for the stage's admittances. It
 adds the extraction's wire capacitors on v1, v2, out, vf and nr and names the
-elements above from the admittances at DC and near 1 kHz. It then drives stages
-2 and 3 together, with the block beside them on the same v2, by stage 1's whole
-tail current into v1 and out of it. The output current is the rising and the
-falling slew current as the class-AB stage and stage 2's clamps let it go, and
-the block's current at nr is the replica's range. The measured and the named
+elements above from the admittances at DC and near 1 kHz. It then sweeps v2
+through stages 2 and 3 together, once with the supply detector low, where the
+ceiling is the power-up state's, and once with the heavy range's raise enabled,
+for M8's law, the sink's floor, knee and peak, the falling clamp's feed, the
+knee's pull and both ceilings. A transient reads the timer's fall after the
+clamp lets go, and stages 2 and 3 with the block, driven in the power-up state
+by stage 1's whole tail current, give the replica's range at nr. The measured and the named
 network must cross within 3% of each other at every load from 80 pF to 1 nF,
 or the extraction fails. Each file's header lists both crossings, and in the
 files of run C they lie within 0.14% of each other at tt and 0.87% at worst
@@ -1489,7 +1494,7 @@ sense device xs5 is three islands of two 10/2 fingers, each of xn1's kind,
 beside the K = 4 units.
 
 The core's bias diode XM0 over XM0B and stage 3's reference XM32 over XM32B
-are each eight fingers on one diffusion, 2.05/2 and 2.15/2, with the lower half
+are each eight fingers on one diffusion, 2.05/2 and 2.3/2, with the lower half
 on the first three fingers and the last and the upper half on the four
 between. The reference has a dummy finger at each end. Stage 2's XM49, the
 two 2/2 fingers of XM41 and XM61 share one diffusion of vbn units.

@@ -314,10 +314,13 @@ its parameter `CLOAD`, which the plusarg `+adfbamp_cload=VALUE` overrides. It
 refuses a load outside 80 pF to 1 nF. It is the stages' small-signal network
 (v1, v2, out, vf and nr), each stage's gm, output conductance and capacitances
 as extracted, so the output pole, the zero and the non-dominant pair follow the
-load. Stage 1's current is held by its tail, the feedback block's pair and M8's
-replica by their own limits, and stage 3's current between the rising and
-falling slew currents of the class-AB stage with its clamps. It steps at 1 ns by
-backward Euler. It reads one parameter file a range,
+load. Stage 1's current is held by its tail and the feedback block's pair and
+M8's replica by their own limits. Stage 3 follows the class-AB law, solved for
+v2 at each step: M8's current follows an EKV law through its quiescent current
+and gm, the sink is the subtraction above the knee and rises to its peak below
+it, behind the control's pole, the falling clamp feeds v1 and the knee pulls v2
+below the knee, and the rising clamp draws v1 past its ceiling, which the heavy
+range raises once its timer has run. It steps at 1 ns by backward Euler. It reads one parameter file a range,
 `+adfbamp_light=model/params/tt_light.txt` and
 `+adfbamp_heavy=model/params/tt_heavy.txt`, and stops with $fatal on a missing,
 garbled or unphysical file, or on a file of the other range. When heavy changes,
@@ -330,8 +333,11 @@ the simulated netlist in the range asked for, sweeps each stage alone from its
 schematic at that operating point, and adds the extraction's wire capacitance.
 Each stage reduces to named elements: conductances at DC, capacitances near
 1 kHz, and the lags of stage 1's mirror, stage 2 and the class-AB control. It
-then drives stages 2 and 3 together with stage 1's whole tail current either way,
-for the slew currents and the replica's range. The named network must cross
+then sweeps v2 through stages 2 and 3 together, with the supply detector low
+(the power-up ceiling) and with the heavy range's raise enabled, for M8's law,
+the sink's floor, knee and peak, the falling clamp's feed, the knee's pull and
+the two ceilings, reads the timer from a transient, and drives the stages in
+the power-up state for the replica's range. The named network must cross
 within 3% of the measured network at every load from 80 pF to 1 nF, or the
 extraction fails. The model benches (`benches/model.py`, rows model_ugb and
 heavy_model_ugb) run the transistors' loop and step and the model under
@@ -418,7 +424,7 @@ wiring itself, with no router.
   every row, with A a pair of the floor XM9 and B a pair of XM36, and the
   diode XM35 takes one B pair of the third row. The mirror XM34 and its diode
   XM33 share one lvt diffusion of three 4/4 fingers. Beside them, the
-  reference stack XM32 over XM32B is eight 2.15/2 fingers on one diffusion
+  reference stack XM32 over XM32B is eight 2.3/2 fingers on one diffusion
   with a dummy finger at each end, ordered as the bias diode's. It reaches
   1.2 um past the other rings, and the out trunk stands 1.2 um further right
   for it. The knee's two fingers XM60 and XM60B are 1/1 fingers of M8's
@@ -426,8 +432,9 @@ wiring itself, with no router.
   row holds 26 active fingers with a dummy at each end. The knee boost,
   power-up switches, catcher, release mirror and falling clamp sit in three
   rows between the control row and M8: a p-tap row with XM67, the XM66/XM68
-  mirror as eleven 1/0.5 fingers, the XMG/XMH pair, XM61 and XM63/XM69; a
-  p-tap row with XMD and XMB3; and an n-tap row beside M8 with the
+  mirror as eleven 1/0.5 fingers, the XMG/XMH pair, XM61, XM63/XM69 and the
+  dead zone XMQ; a p-tap row with XMD and XMB3; and an n-tap row beside M8
+  with the
   XMF/XM65/XM62 mirror as nine 1/0.5 fingers (XMF and XM65 centred on each
   other), XMR as six 1/1 fingers, the lvt pair XMC and XMB2, XMB1 and the
   XMI/XMJ pair. The stage is 11.6 um taller than before, and its vdd pad
@@ -573,7 +580,8 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | tests/faults/startup_never_released.patch | the bias generator's start-up sense device is drawn with fingers of 0.42 um (1.68 um in all, against 40 um), so the start-up branch never turns off | row bias_startup (999 us in every run), signoff/adfbamp_bias.toml |
 | tests/faults/stage1_tail_schematic_only.patch | both stage-1 tail segments are twice as wide in the schematic as in the drawn core, so the model, which takes its stages from the schematic, moves and the transistors do not | row model_ugb, signoff/adfbamp.toml |
 | tests/faults/release_gates_on_vss.patch | the gates of stage 1's release devices are tied to vss in the schematic and the layout, so stage 1 never gives up below the input range | row hold_quiet, signoff/adfbamp.toml |
-| tests/faults/classab_sink_from_replica.patch | the class-AB control's metal3 strap from the remainder diode runs on to the v2 trunk, in the layout and the schematic, so the sink copies the replica's side of the subtraction and holds out near vss | row function_tt, signoff/adfbamp.toml |
+| tests/faults/classab_sink_from_replica.patch | the class-AB control's na line across stage 3's first knee row runs on to the v2 riser, in the layout and the schematic, so the sink copies the replica's side of the subtraction and holds out near vss | row function_tt, signoff/adfbamp.toml |
+| tests/faults/knee_boost_gate_on_vss.patch | the gate of the knee boost's mirror XM68 is on vss, in the layout and the schematic, so the boost never reaches the sink, which peaks near 1.6 times the quiescent current | row classab_sink, signoff/adfbamp.toml |
 | tests/faults/heavy_unconnected.patch | the riser from the range block's heavy pad to the core's heavy track is left out of the layout script, so the buffer stays in the light range whatever the pin does | row range_proof, signoff/adfbamp.toml (every heavy bench then withholds its figures) |
 | tests/faults/dropout_gate_on_nh.patch | the drop-out device XM62 has its gate on nh instead of nd, in the schematic and the layout script, so the stage-2 hold stays asserted and out sits at 0 V | row function_tt, signoff/adfbamp.toml |
 | tests/faults/moscap_gate_open.patch | the riser from the MOSCAP's gate pad to v1 is left out of the layout script | lvs, signoff/adfbamp_core.toml |
