@@ -809,21 +809,36 @@ Class-AB output and the load range
 ----------------------------------
 
 The output device M8 is 100 fingers of 1/1. Two more such fingers, gate on v2,
-take their current from a vbn reference drawn for 1.17 uA, a stack of eight
-2.3/2 fingers that carries 1.17 times the bias diode's current by its width.
-The remainder is mirrored 1:30 into the controlled sink, which sits beside a
-fixed floor of 16 vbn units. The sink therefore falls as M8 pushes and rises as
-M8 lets go, with about 0.6 of M8's gm (r = 0.6), and its quiescent current is a
-ratio of vbn units at every corner, (floor + 30 Iref) / 1.6. That ratio sets
-M8 at 27.8 uA at tt in the design (cells/adfbamp_stage3.spice, lowered from
-31.3 uA for the supply spread). Bench classab reads M8's current through a
-copy of M8 outside the buffer, whose gate and drain follow v2 and out: 27.8 uA
-at rest at tt on the extraction (run F). With M8 off the sink reaches 1.56 to
-1.71 times its quiescent current, which sets the falling slew. The model's extraction reads that current as
-44.5 uA at tt and 35.9 to 59.1 uA over the corners (isink in the parameter
-files of run C). The floor keeps the sink alive while the bias starts, when v2
-would otherwise be low and the control's replica would take its whole
-reference.
+take their current from a vbn reference, a stack of eight 2.3/2 fingers that
+carries about 1.17 times the bias diode's current by its width. The remainder
+is mirrored 1:30 into the controlled sink, which sits beside a fixed floor of
+16 vbn units. Above a knee the sink therefore falls as M8 pushes and rises as M8
+lets go, with about 0.6 of M8's gm (r = 0.6), and its quiescent current is a
+ratio of vbn units at every corner, (floor + 30 Iref) / 1.6. The floor keeps the
+sink alive while the bias starts, when v2 would otherwise be low and the
+control's replica would take its whole reference.
+
+The knee is two further fingers of M8 against half a unit, about 12.5 uA in M8.
+Below it their deficit flows in a pfet diode and returns 40 times into the
+remainder diode, so the 1:30 mirror carries it too and the sink reaches about
+300 uA with M8 off. A catcher keeps the knee's node a few nA short of
+conduction above the knee, so that the small-signal path is the subtraction
+alone. Four times the deficit is fed into v1 through a falling clamp, so while
+out slews down the loop holds M8 near the knee and v1 near its operating point
+instead of winding down onto the anti-windup clamp. Two 13 nA dead zones keep
+the knee's standing current out of the sink and out of v1 at rest. The boost
+and the clamp are off in the power-up state, while the stage-2 hold is asserted
+or stage 2's supply detector reads the supply below about 1.4 to 1.5 V, and a
+copy of stage 1's release current cancels them below the input range.
+
+In the heavy range the rising clamp's ceiling rises from one unit, about 50 uA
+in M8, to 1.75 units once the clamp has held M8 at the ceiling for several
+microseconds (a timer that the clamp's excess charges against a 52 nA leak).
+A 200 mV edge therefore ends at 50 uA, and a return from a hold into 1 nF
+slews at about 87 uA. The raise stays off in the power-up state. Every
+detector's comparison and its margins at the five corners and under mismatch
+are written beside its devices in cells/adfbamp_stage2.spice and
+cells/adfbamp_stage3.spice, from the op bench.
 
 The output stage's currents from bench classab on the extraction (run F), in
 the light range: inp falls from 0.9 to 0.2 V and then rises to 1.2 V into
