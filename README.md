@@ -566,7 +566,7 @@ currents of the op bench (run D) for the blocks.
 | adfbamp_bias | cells/adfbamp_bias.spice | layout/adfbamp_bias.tcl | about 2.4 uA including the 1 uA delivered |
 | adfbamp_core | cells/adfbamp_core.spice | layout/adfbamp_core.tcl, with the bias diode in layout/adfbamp_diode.tcl | 1 uA bias diode |
 | adfbamp_stage1 | cells/adfbamp_stage1.spice | layout/adfbamp_stage1.tcl | 0.23 uA (light), 0.11 uA (heavy) |
-| adfbamp_stage2 | cells/adfbamp_stage2.spice | layout/adfbamp_stage2.tcl | about 2.8 uA with the clamps and the hold |
+| adfbamp_stage2 | cells/adfbamp_stage2.spice | layout/adfbamp_stage2.tcl | about 3.0 uA with the clamps, the hold and the supply detector |
 | adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 27.8 uA in M8 and its sink, about 2.4 uA in the class-AB control |
 | adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | about 8.5 uA |
 | adfbamp_range | cells/adfbamp_range.spice | layout/adfbamp_range.tcl | about 0.2 uA |
