@@ -16,6 +16,9 @@ rheavy hdrive heavy 1k
 xdut vdd 0 inp out out heavy adfbamp
 .include $ROOT/benches/nodeset.spice
 cl out 0 100p
+.include $ROOT/benches/sense.spice
+xsdq xdut.ibias adfbamp_sense_deadzone w=0.42
+xsdd xdut.ibias adfbamp_sense_deadzone w=0.84
 
 * DETECTOR THRESHOLDS
 * Each detector's node reaches a source at its threshold through 1e15 Ohm, which
@@ -265,18 +268,22 @@ alter rthv 1e15
 
 * Knee, boost and falling clamp at rest: the knee's standing current in XM62,
 * and each dead zone against the copy that would pass it, XM65's into the sink
-* and XMF's into v1. XMQ and XMD sit in triode, so their reach is read off XMB3,
-* the same 0.42/16 on vbn, saturated.
+* and XMF's into v1. XMQ and XMD sit in triode, so their reach is read off a
+* sense copy of them outside the buffer, saturated.
 let knee_standing_na = 1e9*@m.xdut.xcore.x3.xm62.msky130_fd_pr__pfet_01v8[id]
 let feed_copy_na = 1e9*@m.xdut.xcore.x3.xmf.msky130_fd_pr__pfet_01v8[id]
-let feed_deadzone_margin = @m.xdut.xcore.x3.xmb3.msky130_fd_pr__nfet_01v8[id]/@m.xdut.xcore.x3.xmf.msky130_fd_pr__pfet_01v8[id]
+let feed_deadzone_na = 1e9*i(v.xsdd.vd)
+let feed_deadzone_margin = i(v.xsdd.vd)/@m.xdut.xcore.x3.xmf.msky130_fd_pr__pfet_01v8[id]
 let release_at_rest_na = 1e9*@m.xdut.xcore.x3.xmr.msky130_fd_pr__pfet_01v8[id]
 echo "knee_standing_na = $&knee_standing_na"
 echo "feed_copy_na = $&feed_copy_na"
+echo "feed_deadzone_na = $&feed_deadzone_na"
 echo "feed_deadzone_margin = $&feed_deadzone_margin"
 let boost_copy_na = 1e9*@m.xdut.xcore.x3.xm65.msky130_fd_pr__pfet_01v8[id]
-let boost_deadzone_margin = @m.xdut.xcore.x3.xmb3.msky130_fd_pr__nfet_01v8[id]/@m.xdut.xcore.x3.xm65.msky130_fd_pr__pfet_01v8[id]
+let boost_deadzone_na = 1e9*i(v.xsdq.vd)
+let boost_deadzone_margin = i(v.xsdq.vd)/@m.xdut.xcore.x3.xm65.msky130_fd_pr__pfet_01v8[id]
 echo "boost_copy_na = $&boost_copy_na"
+echo "boost_deadzone_na = $&boost_deadzone_na"
 echo "boost_deadzone_margin = $&boost_deadzone_margin"
 echo "release_at_rest_na = $&release_at_rest_na"
 

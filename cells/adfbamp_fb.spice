@@ -4,8 +4,8 @@
 * out against inp, both equal at DC, so the pair stays balanced at every corner.
 * lvt, so its tail keeps 0.35 V at 0.9 V and the block outlasts stage 1 below
 * the input range.
-XM11 vdd out ftail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM12 nr inp ftail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM11 vdd out ftail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM12 nr inp ftail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * TAIL
 * seven 0.5 uA units, so I_ref is 1.75 uA and the diode keeps current while M8
@@ -53,5 +53,5 @@ XR1 vf vss vss sky130_fd_pr__res_high_po w=0.69 l=48
 
 * MOSCAP
 * gate on the high node v1, channel on the low node vf, so it stays inverted
-XMC vf v1 vf vss sky130_fd_pr__nfet_01v8 w=11 l=10 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMC vf v1 vf vss sky130_fd_pr__nfet_01v8 w=11 l=10 nf=2 ad=3.19 as=3.19 pd=22.58 ps=22.58
 .ends adfbamp_fb

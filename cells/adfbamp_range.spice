@@ -30,10 +30,10 @@ XM49 up bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XM50 ramp hb up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM51 ramp hb down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM52 down vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM53 vss ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ramp capacitor, inverted above vmid - 0.2 V
+XM53 vss ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ramp capacitor, inverted above vmid - 0.2 V
 
 * CLAMPS
 * wide, so the ramp settles about 0.2 V from vmid
-XM54 vss vmid ramp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM55 vdd vmid ramp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM54 vss vmid ramp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM55 vdd vmid ramp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends adfbamp_range

@@ -53,7 +53,7 @@ XMT3 ntp nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 XMT8 ntp ntp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT9 nt ntp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT6 nt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT7 vss nt vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMT7 vss nt vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * START-UP AND DROP-OUT HOLD
 * While nh is high, XM43 holds v2 at vdd and XM52 pulls v1 down onto the anti-windup

@@ -51,17 +51,20 @@ XM60 nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XM60B nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM61 nk vbn ns vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM62 nk nk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM65 nq nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM65 nq nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM66 nq nq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM67 v2 nq vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pulls v2 down by 1.7 times the deficit
-XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* A 13 nA dead zone takes XM65's copy of the knee's standing current, so none
-* reaches the sink at rest. Without it the few nA, exponential in XM62's
+XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* A dead zone of 24 to 55 nA takes XM65's copy of the knee's standing current,
+* so none reaches the sink at rest. Without it the few nA, exponential in XM62's
 * threshold against the catcher's, carried 1.1 uA of M8's current on the
-* schematic, M8 read 1.5 uA more extracted than on the schematic, and the
-* supply's sigma under mismatch grew from 1.43 to 2.06 uA extracted. Its reach
-* is 3.12 (ff_cold) to 8.30 (ss_hot) times XM65's copy at rest.
-XMQ nq vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* schematic and put the supply's sigma under mismatch from 1.43 to 2.06 uA
+* extracted. Its reach is 3.76 (ff_cold) to 8.58 (ss_hot) times XM65's copy at
+* rest, 1.96 in the worst of 30 seeds at ff_cold (op bench, schematic). A
+* 0.42/16 reached only 1.0 times the copy at ff_cold on the drawing, and two
+* 0.42/4 fingers (96 to 192 nA) took so much of the working boost that the
+* 330 pF fall overshot 77 mV at ss_cold.
+XMQ nq vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * POWER-UP STATE
 * The knee's half unit returns through the hold and the supply detector, so the
@@ -76,25 +79,32 @@ XM69 nz nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * while the inputs sit below the range. Without it the falling clamp overrode the
 * release: out rose 23 mV and fell back as the catcher became ready in a 1 ms
 * ramp (ff_cold), and a hold at 0 V rang by 15 mV (ss_cold, 330 pF).
-XMR nk nl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMR nk nl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CATCHER
 * Keeps nk a few nA short of XM62's conduction while M8 carries more than the
 * knee, so the boost starts within a few tens of ns of M8 falling below it.
-XMB1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMB1 as four fingers and XMC as two hold XM62 at 0.67 (ss_hot) to 2.9 nA
+* (ff_hot) at rest; with one finger each it took 1.3 to 5.7 nA.
+XMB1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=0.87 as=0.58 pd=6.87 ps=4.58
 XMB2 p2 p2 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3 p2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * FALLING CLAMP INTO V1
 * Four times the deficit is fed into v1, so the loop holds M8 near the knee while
 * out slews down and v1 never winds down onto the anti-windup clamp. A v2 clamp
 * instead left v1 100 mV below its level and the 1 nF fall overshot 26 to 33 mV.
-* The 13 nA dead zone keeps the knee's standing current out of v1, which without
-* it took the DC gain to 71.6 dB. At rest it is 3.25 (ff_cold) to 7.66 (ss_hot)
-* times XMF's copy of that current (2.05 in the worst of 30 seeds, ff_cold).
-XMF nv nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD nv vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The dead zone XMD keeps the knee's standing current out of v1. Without it the
+* DC gain fell to 71.6 dB, and at 1.0 times XMF's copy (a 0.42/16 on the
+* drawing) to 63.1 dB at ff_cold. Its reach, 53 to 92 nA, is 6.28 (ff_cold) to
+* 17.7 (ss_hot) times XMF's copy at rest, 3.08 in the worst of 30 seeds at
+* ff_cold (op bench, schematic). While the clamp holds v1 in a fall, the boost
+* is stage 1's tail plus XMD's reach less XMQ's, so XMD is twice XMQ: at the
+* size of XMQ the 1 nF return from a hold at vdd took 21.3 us at ff_cold (18.5
+* now), and at three times it the 100 pF fall overshot 22.2 mV at ss_cold.
+XMF nv nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD nv vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG nv nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMH nw nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI nw nw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -411,11 +411,12 @@ proc draw_adfbamp_stage3 {} {
     # The first row holds XM67, the mirror XM66/XM68 as eleven 1/0.5 fingers on
     # one diffusion with the diode at its left end and a dummy at its right, the
     # pair XMG/XMH, the half unit XM61, the power-up switches XM63/XM69 on one
-    # diffusion and the 0.42/16 dead zone XMQ. The second holds the other two
-    # 0.42/16 current sinks, sharing their vss strip. The third holds the knee
-    # mirror XMF/XM65/XM62 as nine 1/0.5 fingers, XMF and XM65 centred on each
-    # other and the diode at the nk end, then XMR as six 1/1 fingers, the lvt
-    # pair XMC and XMB2, XMB1, and the pair XMI/XMJ. A dummy that is not
+    # diffusion and the 0.42/8 dead zone XMQ. The second holds the other
+    # dead zone XMD (0.42/8) and the catcher's sink XMB3 (0.42/16). The third
+    # holds the knee mirror XMF/XM65/XM62 as nine 1/0.5 fingers, XMF and XM65
+    # centred on each other and the diode at the nk end, then XMR as six 1/1
+    # fingers, XMC as two lvt 1/0.5 fingers, XMB2, XMB1 as two pairs of 1/0.5
+    # fingers, and the pair XMI/XMJ. A dummy that is not
     # shorted would be a device of its own, so each row has dummies only where
     # both strips are on its ring's net.
     set n2 [stage3::place {
@@ -425,24 +426,26 @@ proc draw_adfbamp_stage3 {} {
         {xmg_xmh nfet_01v8 1 0.5 {nv vss nw} nv}
         {xm61 nfet_01v8 1 2 {nk ns} vbn}
         {xm63_xm69 nfet_01v8 1 0.5 {ns nz vss} {gh nu}}
-        {xmq nfet_01v8 0.42 16 {nq vss} vbn}
+        {xmq nfet_01v8 0.42 8 {nq vss} vbn}
     } $ring_x0]
     set n1 [stage3::place {
-        {xmd_xmb3 nfet_01v8 0.42 16 {nv vss p2} vbn}
+        {xmd nfet_01v8 0.84 8 {nv vss} vbn}
+        {xmb3 nfet_01v8 0.42 16 {vss p2} vbn}
     } $ring_x0]
     set pk [stage3::place {
         {xm62_xm65_xmf pfet_01v8 1 0.5 {vdd vdd nv vdd nq vdd nq vdd nv vdd nk}
             {vdd nk nk nk nk nk nk nk nk nk}}
         {xmr pfet_01v8 1 1 {vdd nk vdd nk vdd nk vdd} nl}
-        {xmc pfet_01v8_lvt 1 0.5 {nk ns} p2}
+        {xmc pfet_01v8_lvt 1 0.5 {nk ns nk} p2}
         {xmb2 pfet_01v8_lvt 1 0.5 {p2 p1} p2}
-        {xmb1 pfet_01v8 1 0.5 {p1 vdd} p1}
+        {xmb1 pfet_01v8 1 0.5 {p1 vdd p1} p1}
+        {xmb1b pfet_01v8 1 0.5 {p1 vdd p1} p1}
         {xmi_xmj pfet_01v8 1 0.5 {nw vdd v1} nw}
     } $ring_x0]
-    # XMQ takes the first row's ring 1.37 um past the right side of the others,
-    # and the second row's ring goes with it, because a side that ends on the
-    # middle of another puts its tap contacts too close to the other's.
-    set n2_right [expr {[stage3::strip $n2 xmq 1] + 0.545}]
+    # The first two rows' rings end at the right side of the others, because a
+    # side that ends on the middle of another puts its tap contacts too close
+    # to the other's.
+    set n2_right [expr {max([stage3::strip $n2 xmq 1] + 0.545, $ring_right)}]
     stage3::draw_row $n2 $n2_y0 ptap vss $ring_left $n2_bottom $n2_right $n2_top
     stage3::draw_row $n1 $n1_y0 ptap vss $ring_left $n2_top $n2_right $n1_top
     stage3::draw_row $pk $pk_y0 ntap vdd $ring_left $pk_bottom $ring_right $p_base
@@ -461,12 +464,16 @@ proc draw_adfbamp_stage3 {} {
     set x_p2 [stage3::finger $pk xmb2 0]
     set x_nl [stage3::finger $pk xmr 0]
     set x_v1 [stage3::strip $pk xmi_xmj 2]
+    # v1's pad stays left of the XMJ drain, because the load-range block's
+    # heavy riser stands under the drain in the core
+    set x_v1_pad 28.335
     set x_gh 25.0
     set x_nu 26.6
     set x_tie 10.5
 
     # bars across the breaks: nq from XM67 to the mirror, ns from XM61 to XM63,
-    # p2 from XMC to XMB2, and p1 from XMB2 to XMB1
+    # p2 from XMC to XMB2, p1 from XMB2 to XMB1 and on to its second pair, and
+    # vbn from the gate bar of XMD to that of XMB3
     set x [stage3::finger $n2 xm67 0]
     draw::rect m1 [expr {$x - 0.23}] [expr {$n2_gate - 0.115}] \
         [expr {[stage3::strip $n2 xm66_xm68 0] + 0.115}] [expr {$n2_gate + 0.115}]
@@ -477,6 +484,10 @@ proc draw_adfbamp_stage3 {} {
         [expr {[stage3::strip $pk xmb2 0] + 0.115}] [expr {$pk_gate + 0.115}]
     draw::rect m1 [stage3::strip $pk xmb2 1] [expr {$pk_y0 + 0.05}] \
         [stage3::strip $pk xmb1 0] [expr {$pk_y0 + 0.95}]
+    draw::rect m1 [stage3::strip $pk xmb1 2] [expr {$pk_y0 + 0.05}] \
+        [stage3::strip $pk xmb1b 0] [expr {$pk_y0 + 0.95}]
+    draw::rect m1 [expr {[stage3::finger $n1 xmd 0] + 3.8}] [expr {$n1_gate - 0.115}] \
+        [expr {[stage3::finger $n1 xmb3 0] - 7.8}] [expr {$n1_gate + 0.115}]
 
     # na: the replica drain down to the first row's line, which joins the
     # XM68 drains, and on down to the reference's na bar
@@ -494,7 +505,7 @@ proc draw_adfbamp_stage3 {} {
 
     # nk: the XM60 drain, the third row's line (XM62, XMR, XMC) and XM61
     set xs [list $x_nk $x_nk2]
-    foreach {name k} {xm62_xm65_xmf 10 xmr 1 xmr 3 xmr 5 xmc 0} {
+    foreach {name k} {xm62_xm65_xmf 10 xmr 1 xmr 3 xmr 5 xmc 0 xmc 2} {
         set x [stage3::strip $pk $name $k]
         stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nk
         lappend xs $x
@@ -524,7 +535,7 @@ proc draw_adfbamp_stage3 {} {
     draw::via2 $x_nq $n1_run
 
     # nv and nw: the XMF drains and the XMI diode down to the XMG/XMH pair,
-    # nv through the line of the 0.42/16 row to the XMD drain
+    # nv through the line of the second row to the XMD drain
     set xs [list $x_nv]
     foreach k {2 8} {
         set x [stage3::strip $pk xm62_xm65_xmf $k]
@@ -535,8 +546,8 @@ proc draw_adfbamp_stage3 {} {
     set x [stage3::strip $pk xmi_xmj 0]
     stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nv
     stage3::line $pk_nv [list $x_nw $x]
-    set x0 [stage3::strip $n1 xmd_xmb3 0]
-    set x1 [stage3::strip $n1 xmd_xmb3 2]
+    set x0 [stage3::strip $n1 xmd 0]
+    set x1 [stage3::strip $n1 xmb3 1]
     stage3::stub $x0 [expr {$n1_y0 + 0.37}] $n1_line
     stage3::stub $x1 [expr {$n1_y0 + 0.37}] $n1_line
     stage3::line $n1_line [list $x0 $x_nv]
@@ -556,7 +567,8 @@ proc draw_adfbamp_stage3 {} {
     draw::via2 $x_p2 $n1_line
     stage3::column $x_p2 $n1_line [expr {$pk_gate - 0.05}]
     stage3::stack $x_v1 $pk_mid
-    stage3::column $x_v1 0.6 $pk_mid
+    draw::rect m3 [expr {$x_v1_pad - 0.2}] [expr {$pk_mid - 0.2}] [expr {$x_v1 + 0.2}] [expr {$pk_mid + 0.2}]
+    stage3::column $x_v1_pad 0.6 $pk_mid
     stage3::gate_via $x_nl $pk_gate
     stage3::column $x_nl 0.6 [expr {$pk_gate - 0.05}]
 
@@ -569,15 +581,16 @@ proc draw_adfbamp_stage3 {} {
     stage3::column $x_v2 $n2_mid [expr {$v2_foot - 0.05}]
 
     # vbn from the trunk to XM61 on the first row's lower line, and to the
-    # 0.42/16 pair at its gate bar, which XMQ's gate bar joins on metal2
+    # second row at XMD's gate bar, which XMQ's gate bar joins on metal2 where
+    # it lies over XMB3's
     set x [stage3::finger $n2 xm61 0]
     stage3::stub $x [expr {$n2_gate - 0.1}] $n2_below
     draw::rect m2 [lindex $trunk_left 0] [expr {$n2_below - 0.2}] [expr {$x + 0.2}] [expr {$n2_below + 0.2}]
-    set x [expr {[stage3::finger $n1 xmd_xmb3 0] - 7.4}]
+    set x [expr {[stage3::finger $n1 xmd 0] - 3.4}]
     stage3::gate_via $x $n1_gate 0
     draw::rect m2 [lindex $trunk_left 0] [expr {$n1_gate - 0.23}] [expr {$x + 0.35}] [expr {$n1_gate + 0.13}]
     lappend vbn_stubs $n2_below $n1_gate
-    set x [stage3::finger $n2 xmq 0]
+    set x [expr {[stage3::finger $n2 xmq 0] - 0.9}]
     stage3::gate_via $x $n2_gate 0
     stage3::gate_via $x $n1_gate 0
     draw::rect m2 [expr {$x - 0.2}] $n2_gate [expr {$x + 0.2}] $n1_gate
@@ -649,7 +662,7 @@ proc draw_adfbamp_stage3 {} {
     lappend pads out [list [expr {$ox0 - 0.1}] [expr {$y - 1.5}] [expr {$ox1 + 0.1}] [expr {$y + 1.5}]]
     set y [expr {[lindex $vbn_stubs 0] - 0.05}]
     lappend pads vbn [list 0 [expr {$y - 0.6}] 1.2 [expr {$y + 0.6}]]
-    foreach {name x} [list nl $x_nl gh $x_gh nu $x_nu v1 $x_v1] {
+    foreach {name x} [list nl $x_nl gh $x_gh nu $x_nu v1 $x_v1_pad] {
         lappend pads $name [list [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.2]
     }
 
