@@ -126,8 +126,8 @@ plots: layout
 # rows' 30 seeds at tt and at the corner where each range's offset row is worst
 # (ff_hot in both ranges), which keeps the heavy range to 180 runs.
 # Then the class-AB stage's peak and held currents at every corner, the supply
-# stepped across its range, and the light range's loop at 1 nF, a load of the
-# heavy range.
+# stepped across its range, the light range's loop at 1 nF, a load of the heavy
+# range, and the heavy range's local loop at 80 pF, a load of the light range.
 FIGURES := build/figures
 
 figures: layout
@@ -139,7 +139,8 @@ figures: layout
 	@$(call sim,$(CONFIG) classab --corner $(ALL_CORNERS) -j 2 --out $(FIGURES)/classab,$(FIGURES)/classab.log)
 	signoff sim $(CONFIG) supply_step --corner tt,ss_cold,ff_hot -j 2 --out $(FIGURES)/supply_step
 	@$(call sim,$(CONFIG) loop --corner $(ALL_CORNERS) --at cload=1n -j 2 --out $(FIGURES)/loop_light_1n,$(FIGURES)/loop_light_1n.log)
-	@for run in thd_light thd_heavy offset offset_heavy classab supply_step loop_light_1n; do \
+	@$(call sim,$(CONFIG) local_heavy --corner $(ALL_CORNERS) --at cload=80p -j 2 --out $(FIGURES)/local_heavy_80p,$(FIGURES)/local_heavy_80p.log)
+	@for run in thd_light thd_heavy offset offset_heavy classab supply_step loop_light_1n local_heavy_80p; do \
 	  echo; echo "## $$run"; cat $(FIGURES)/$$run/spec/values.csv; \
 	done
 

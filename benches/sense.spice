@@ -23,3 +23,18 @@ edrain dc 0 out 0 1
 vd d dc 0
 xcopy d g s s sky130_fd_pr__pfet_01v8 w=100 l=1 nf=100 ad=14.5 as=14.645 pd=158 ps=159.58
 .ends adfbamp_sense_m8
+
+* rising clamp of stage 2: one finger of M8 (XM48) less one vbn unit (XM49), both
+* drains at 0.45 V, where nm sits while the clamp conducts. vd reads the finger
+* and vu the unit, and their difference is the excess that the clamp takes out of
+* v1, negative while it is off.
+.subckt adfbamp_sense_clamp vdd v2 vbn mismatch_factor=0
+esource s 0 vdd 0 1
+egate g 0 v2 0 1
+ebias b 0 vbn 0 1
+vn n 0 0.45
+vd d n 0
+vu n u 0
+xfinger d g s s sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit u b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends adfbamp_sense_clamp

@@ -25,9 +25,12 @@ cl out 0 {cload}
 * NR DIODE COPY
 xsnr vdd xdut.xcore.nr adfbamp_sense_nr
 
+* RISING CLAMP COPY
+xscl vdd xdut.xcore.v2 xdut.ibias adfbamp_sense_clamp
+
 * Node voltages and the copy's current only, so that the deck runs on the
 * extracted core. The MOSCAP's threshold comes from the op bench.
-.save v(inp) v(out) v(xdut.xcore.vf) v(xdut.xcore.v1) i(v.xsnr.vd)
+.save v(inp) v(out) v(xdut.xcore.vf) v(xdut.xcore.v1) i(v.xsnr.vd) i(v.xscl.vd) i(v.xscl.vu)
 
 .control
 tran 20n 120u 0 50n
@@ -35,8 +38,9 @@ let vin = v(inp)
 let vf = v(xdut.xcore.vf)
 let vgc = v(xdut.xcore.v1) - v(xdut.xcore.vf)
 let inr = i(v.xsnr.vd)
+let icl = i(v.xscl.vd) - i(v.xscl.vu)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt vin out vf vgc inr
+wrdata step.txt vin out vf vgc inr icl
 .endc
 .end

@@ -28,7 +28,10 @@ cl out 0 {cload}
 * NR DIODE COPY
 xsnr vdd xdut.xcore.nr adfbamp_sense_nr
 
-.save v(inp) v(inn) v(out) v(xdut.xcore.vf) v(xdut.xcore.v1) i(v.xsnr.vd)
+* RISING CLAMP COPY
+xscl vdd xdut.xcore.v2 xdut.ibias adfbamp_sense_clamp
+
+.save v(inp) v(inn) v(out) v(xdut.xcore.vf) v(xdut.xcore.v1) i(v.xsnr.vd) i(v.xscl.vd) i(v.xscl.vu)
 
 .control
 set wr_singlescale
@@ -38,7 +41,8 @@ let vin = v(inp)
 let vf = v(xdut.xcore.vf)
 let vgc = v(xdut.xcore.v1) - v(xdut.xcore.vf)
 let inr = i(v.xsnr.vd)
-wrdata step.txt vin out vf vgc inr
+let icl = i(v.xscl.vd) - i(v.xscl.vu)
+wrdata step.txt vin out vf vgc inr icl
 
 * RANGE PROOF
 * Loop gain through vinj with heavy as given, then with heavy low, both from the

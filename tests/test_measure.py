@@ -288,13 +288,15 @@ def first_order(time, taus, edges=EDGES):
     return out
 
 
-def step_file(tmp_path, time, out, vf=None, vgc=None, vin=None, inr=None, order=None, edges=EDGES):
+def step_file(tmp_path, time, out, vf=None, vgc=None, vin=None, inr=None, icl=None, order=None,
+              edges=EDGES):
     columns = {"time": time,
                "vin": source(time, edges) if vin is None else vin,
                "out": out,
                "vf": np.full_like(time, 1.0) if vf is None else vf,
                "vgc": np.full_like(time, 0.3) if vgc is None else vgc,
-               "inr": np.full_like(time, 1e-6) if inr is None else inr}
+               "inr": np.full_like(time, 1e-6) if inr is None else inr,
+               "icl": np.full_like(time, -0.3e-6) if icl is None else icl}
     names = order or list(columns)
     return write_table(tmp_path / "step.txt", [(name, columns[name]) for name in names])
 
@@ -321,6 +323,8 @@ def test_step_rc_from_ngspice(tmp_path):
     assert result["vf_min_mv_2"] == pytest.approx(800, abs=0.01)
     assert result["vgc_min_mv_1"] == pytest.approx(300, abs=1e-3)
     assert result["nr_min_na_2"] == pytest.approx(1000, rel=1e-3)
+    assert result["clamp_peak_na_1"] == pytest.approx(40, abs=0.01)
+    assert result["clamp_peak_na_2"] == pytest.approx(-300, abs=0.01)
 
 
 @pytest.mark.parametrize("taus", [(2e-6, 3e-6), (3e-6, 2e-6)])
@@ -431,6 +435,23 @@ def test_step_least_nr_current_per_edge(tmp_path, dips):
     assert values["nr_min_na_2"] == pytest.approx(1000 - dips[1] * 1e9, abs=1e-3)
 
 
+@pytest.mark.parametrize("peaks", [(40e-9, 15e-9), (15e-9, 40e-9)])
+def test_step_clamp_peak_per_edge(tmp_path, peaks):
+    # The copy reads -300 nA while the clamp is off. A larger excess before the first
+    # edge counts for none, and an edge that never turns the clamp on reads negative.
+    time = step_time()
+    icl = np.full_like(time, -0.3e-6)
+    for centre, peak in zip((30e-6, 80e-6), peaks):
+        icl += (peak + 0.3e-6) * bump(time, centre, 1e-6)
+    icl += 0.5e-6 * bump(time, 5e-6, 1e-6)
+    path = step_file(tmp_path, time, first_order(time, (2e-6, 2e-6)), icl=icl)
+    values = figures(step(path))
+    assert values["clamp_peak_na_1"] == pytest.approx(peaks[0] * 1e9, abs=0.5)
+    assert values["clamp_peak_na_2"] == pytest.approx(peaks[1] * 1e9, abs=0.5)
+    quiet = figures(step(step_file(tmp_path, time, first_order(time, (2e-6, 2e-6)))))
+    assert quiet["clamp_peak_na_1"] == pytest.approx(-300, abs=1e-6)
+
+
 @pytest.mark.parametrize("slow", [2, 3])
 def test_step_four_edges(tmp_path, slow):
     edges, stop = (10e-6, 60e-6, 110e-6, 160e-6), 210e-6
@@ -451,7 +472,7 @@ def test_step_columns_by_name(tmp_path):
     time = step_time()
     out = dipped(time, (0.5e-3, 0.3e-3))
     plain = figures(step(step_file(tmp_path, time, out)))
-    shuffled = step_file(tmp_path, time, out, order=["time", "vgc", "inr", "out", "vf", "vin"])
+    shuffled = step_file(tmp_path, time, out, order=["time", "vgc", "icl", "inr", "out", "vf", "vin"])
     assert figures(step(shuffled)) == plain
 
 
@@ -826,7 +847,7 @@ def test_not_a_number_fails(tmp_path, kind, value):
 
 
 @pytest.mark.parametrize("kind, column", [
-    ("loop", "t"), ("step", "vin"), ("step", "out"), ("step", "vf"), ("step", "vgc"), ("step", "inr"),
+    ("loop", "t"), ("step", "vin"), ("step", "out"), ("step", "vf"), ("step", "vgc"), ("step", "inr"), ("step", "icl"),
     ("startup", "vres"), ("startup", "vgs_start"),
     ("function", "vin"), ("function", "out"), ("function", "idd"),
     ("supply", "vin"), ("supply", "out"), ("supply", "idd"),

@@ -207,7 +207,7 @@ def measure_step(args):
             raise MeasureError(f"step: --{name} must be positive")
     quiet = args.quiet * US
     data = read_table(default_path("step", args.file), "time",
-                      real=["vin", "out", "vf", "vgc", "inr"])
+                      real=["vin", "out", "vf", "vgc", "inr", "icl"])
     time = data["time"]
 
     settles, reversals, per_edge = [], [], []
@@ -217,13 +217,15 @@ def measure_step(args):
         _, vf = window(time, data["vf"], edge, end, label)
         _, vgc = window(time, data["vgc"], edge, end, label)
         _, inr = window(time, data["inr"], edge, end, label)
+        _, icl = window(time, data["icl"], edge, end, label)
         settles.append(found["settle"])
         reversals.append(max(0.0, float(np.max(direction * (found["start"] - out)))))
         per_edge.append((found["number"],
                          max(0.0, float(np.max(direction * (out - found["final"])))),
                          float(vf.min()),
                          float(vgc.min()),
-                         float(inr.min())))
+                         float(inr.min()),
+                         float(icl.max())))
 
     rings = []
     for end in list(edges) + [stop]:
@@ -235,11 +237,12 @@ def measure_step(args):
                ("ring_mv", max(rings) * 1e3)]
     if args.proof is not None:
         figures += range_proof(args.loop_file, args.low_file, args.proof, "step")
-    for number, overshoot, vf_min, vgc_min, nr_min in per_edge:
+    for number, overshoot, vf_min, vgc_min, nr_min, clamp_peak in per_edge:
         figures += [(f"overshoot_mv_{number}", overshoot * 1e3),
                     (f"vf_min_mv_{number}", vf_min * 1e3),
                     (f"vgc_min_mv_{number}", vgc_min * 1e3),
-                    (f"nr_min_na_{number}", nr_min / NA)]
+                    (f"nr_min_na_{number}", nr_min / NA),
+                    (f"clamp_peak_na_{number}", clamp_peak / NA)]
     return figures
 
 

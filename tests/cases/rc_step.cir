@@ -6,6 +6,7 @@ evf vf 0 out 0 1
 vgate vgc 0 dc 0.3
 rnr vgc nr 300k
 vnr nr 0 0
+vclamp clamp 0 pwl(0 -0.3 10u -0.3 10.5u 0.04 11.5u 0.04 12u -0.3)
 
 .control
 set wr_singlescale
@@ -16,6 +17,7 @@ let out = v(out)
 let vf = v(vf)
 let vgc = v(vgc)
 let inr = i(vnr)
-wrdata rc_step.txt vin out vf vgc inr
+let icl = v(clamp)/1e6
+wrdata rc_step.txt vin out vf vgc inr icl
 .endc
 .end
