@@ -697,12 +697,13 @@ A class-AB sink of five times its quiescent current
 The sink of today's stage 3 peaks at 1.56 to 1.71 times the quiescent output
 current (bench classab on the extraction), so the project rows classab_sink,
 overshoot_fall, overshoot_fall_heavy and hold_recovery_heavy are missed and
-stand in signoff/pending. Every attempt below ran on the schematic, none was
-drawn, and cells/adfbamp_stage3.spice is unchanged. The ratio of the attempts
-comes from stage 3 alone with v2 swept and out held at 0.9 V, the overshoots
-from bench step (1 us edges), the local loop from bench local at 80 pF. On the
-same schematic today's circuit reads 42.8 deg at ff_hot and 42.95 deg at
-ss_cold, and 64 to 77 mV of falling overshoot at 330 pF.
+stand in signoff/pending. Attempts 1 to 4 ran on the schematic, attempt 5 was
+drawn and run on the extraction as well, and cells/adfbamp_stage3.spice is
+unchanged. The ratio of attempts 1 to 3 comes from stage 3 alone with v2 swept
+and out held at 0.9 V, later ones from bench classab, the overshoots from bench
+step (1 us edges), the local loop from bench local at 80 pF. On the same
+schematic today's circuit reads 42.8 deg at ff_hot and 42.95 deg at ss_cold,
+and 64 to 77 mV of falling overshoot at 330 pF.
 
 1. A translinear law, the controlled sink K Ib^2 / (I_M8/50 + Imin), built as
    a source-coupled loop of four weakly inverted nfets with Imin near 35 nA.
@@ -816,12 +817,74 @@ ss_cold and 9.5 us at ff_hot, against 19.9 us at tt with 50 uA, but the heavy
 range's 330 pF rising edge then overshoots 23.5 mV at tt against under
 0.01 mV today.
 
-The way on follows from these runs. The sink's small-signal path must roll
-off near 3 MHz as the remainder mirror does, or the feedback block must be
-reweighted with it, because the local loop sees the whole output stage's
-transconductance at its crossing. The large-signal peak must be reached
-through nodes that keep their current, and M8 must not be driven off. Every
-new control must be held off while the stage-2 hold is asserted, which is the
-power-up state (attempt 4). The heavy 1 nF fall needs a boost path that lets
-go faster than the remainder mirror, and the heavy range's source ceiling can
-rise only once the 330 pF rising edge stays within 20 mV.
+These runs set the way on. The sink's small-signal path must roll off near
+3 MHz as the remainder mirror does, because the local loop sees the whole
+output stage's transconductance at its crossing. The large-signal peak must be
+reached through nodes that keep their current, M8 must not be driven off, and
+every new control must be held off in the power-up state.
+
+5. The knee boost of attempt 4 with the v2 clamp replaced by a falling clamp
+   into v1, drawn. Its sources are on branch classab (the circuit at commit
+   b070296, the drawing at commit 1a73575) and are not in the cells. Run S is
+   every bench but the model's on the schematic at the five corners at commit
+   b070296; run X is ``signoff run signoff/adfbamp.toml`` on the extraction of
+   commit 1a73575 (with the drop-out fault carried onto it), 37.7 min wall and
+   178 CPU-min with two other jobs on the machine.
+
+   - The v2 clamp held M8 at 6 to 12 uA while the loop wound v1 down onto the
+     anti-windup clamp, 100 mV below its level, so each fall ended with v1
+     still there and the heavy 1 nF fall overshot 26 to 33 mV. Four times the
+     knee's deficit fed into v1 instead holds M8 near the knee while out slews
+     down. Without the feed and without the v2 clamp the 1 nF fall overshot
+     70.9 mV.
+   - Fed without a dead zone, the knee's standing current (1.4 to 5.7 nA) made
+     a local loop round stage 2 and took dc_gain to 71.6 dB (ff_hot). A 13 nA
+     dead zone on vbn restored 105.8 dB.
+   - Below the input range the feed overrode stage 1's release. In a 1 ms
+     supply ramp out rose 23 mV and fell back as the catcher became ready
+     (ramp_monotonic 46.9 mV, ff_cold), and a hold at 0 V moved 15 mV
+     peak-to-peak (ss_cold, 330 pF). XM26 then drained into a diode, and six
+     times its current cancelled the deficit.
+   - After the hold let go at 0.98 V (ss_hot, 1 ms ramp) M8 could not reach the
+     knee, the boost fought it and out gave back 11 mV. The power-up state
+     then lasted until a supply detector in stage 2 (a 0.42/20 pfet at full
+     gate drive against 0.4 of a unit) read about 1.38 to 1.49 V.
+   - The heavy range's source ceiling was raised with the same power-up state.
+     1.75 units at once (about 87 uA) gave 15.6 us of return from a hold into
+     1 nF but 23.0 mV on the heavy 330 pF rising edge (tt); 1.25 units gave
+     19.2 mV and 20.3 us, 1.5 units 20.1 mV and 17.9 us. A timer that the
+     clamp's excess charges against a leak let a 200 mV edge end at 50 uA.
+     With a 13 nA leak the timer took 37 us to let go and a hold of inp at vdd
+     drifted 6.7 mV (ff_cold), and latched, the 1 nF step took 21.4 us to
+     settle; a 52 nA leak met every row.
+
+   Run S met every row but the noise stretch row, with a sink ratio of 7.97 to
+   9.69, falls of at most 17.6 mV (light) and 0.88 mV (heavy), the return
+   into 1 nF in 16.1 us and supply_spread at 48.80 uA. Run X met the class-AB
+   rows on the extraction: classab_sink 9.29 to 12.74, overshoot_fall at most
+   16.5 mV, overshoot_fall_heavy 0.66 mV, hold_recovery_heavy 18.6 us. It
+   missed three rows that the cells meet:
+
+   - supply_spread and supply_spread_heavy, 53.28 and 53.27 uA at mean plus
+     3 sigma (supply_current 46.38 uA). M8's quiescent current is (floor +
+     30 Iref + 1200 I_knee) / 1.6, and the knee's standing current I_knee, a
+     few nA, is exponential in the threshold difference between XM62 and the
+     catcher. It carried about 1.1 uA of M8's current on the schematic and
+     about 2.6 uA on the extraction (29.0 against 27.5 uA at tt), and under
+     mismatch it widened the sigma from 1.43 to 2.06 uA.
+   - ramp_monotonic, 22.4 mV at ff_cold into 80 pF (10.7 mV on the schematic),
+     a 10 mV give-back as the loop catches the hand-back at 1.21 V. The
+     reference fingers set it: at 2.3 um instead of 2.15 um it read 5.2 mV on
+     the schematic, but that adds about 1.9 uA of supply.
+   - overshoot_rise, 21.8 mV at ss_cold into 120 pF, against 20.7 mV before.
+
+   Trials after run X, on the schematic: a 52 nA dead zone on nq, which takes
+   the knee's standing current out of the sink, brought supply_spread to
+   47.46 uA but let a hold at 0.5 V ring by 40.3 mV (ff_cold, 1 nF); a 13 nA
+   one gave the same 47.46 uA and met the holds, but the 100 pF fall reached
+   20.2 mV (ss_cold); a catcher diode four times wider gave 48.11 uA. The
+   simulations on the extraction ran about 20% longer (a heavy hold, 16.7
+   against 13.9 CPU-s), which takes CI to about its 150 CPU-min budget. The
+   attempt is therefore not adopted. Its next step is the dead zone on nq
+   with the reference fingers at 2.3 um and the floor cut to hold the supply,
+   and a cut in CI's cost to make room for it.
