@@ -884,7 +884,24 @@ every new control must be held off in the power-up state.
    one gave the same 47.46 uA and met the holds, but the 100 pF fall reached
    20.2 mV (ss_cold); a catcher diode four times wider gave 48.11 uA. The
    simulations on the extraction ran about 20% longer (a heavy hold, 16.7
-   against 13.9 CPU-s), which takes CI to about its 150 CPU-min budget. The
-   attempt is therefore not adopted. Its next step is the dead zone on nq
-   with the reference fingers at 2.3 um and the floor cut to hold the supply,
-   and a cut in CI's cost to make room for it.
+   against 13.9 CPU-s), which takes CI to about its 150 CPU-min budget.
+
+   The 13 nA dead zone on nq (XMQ) and the 2.3 um reference fingers were then
+   drawn (branch classab, commit ee8f261). On the schematic (run S2, commit
+   72f3e42, every bench but the model's) every row but the noise stretch row
+   was met: supply_spread 49.13 uA, ramp_monotonic 8.1 mV, overshoot_rise
+   18.6 mV, overshoot_fall 17.9 mV, classab_sink 7.50 to 9.57. On the
+   extraction (run X2, its spec check, stopped before the faults) the supply
+   spread was met at 49.85 and 49.77 uA, ramp_monotonic at 18.6 mV
+   (ss_cold), the sink ratio at 10.3 to 14.1, overshoot_fall at 17.5 mV and
+   overshoot_fall_heavy at 0.69 mV, but dc_gain fell to 63.1 dB at ff_cold
+   and 91.8 dB at ff_hot (heavy_dc_gain 56.8 and 86.0 dB), the supply
+   rejection to 50.3 dB at ff_cold, hold_recovery_heavy read 22.5 us from a
+   hold at vdd at ff_cold, and overshoot_rise 21.3 mV at ss_cold into 120 pF.
+   The dc_gain loss is the one that the falling clamp gave without a dead
+   zone, so at the fast corners the extracted knee's standing current passes
+   XMD's 13 nA, as it took M8 1.5 uA higher before. The attempt is therefore
+   not adopted. The next step is a dead zone on the feed that holds at the
+   fast corners on the extraction, the knee's standing current read from a
+   sense copy in the op bench on the extraction, and a cut in CI's cost to
+   make room for the longer simulations.
