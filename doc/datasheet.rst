@@ -515,13 +515,13 @@ class-AB sink, which reaches only 1.56 to 1.71 times its quiescent current
   takes 4.9 to 20.5 us. From a hold at 0.7 V out recovers into 1 nF in 4.9 to
   7.3 us.
 
-Four attempts at a nonlinear sink law ran on the schematic. The last, a knee
-boost held off in the power-up state with a clamp that keeps M8 on, gives 8.1
-to 10.3 times and holds the ramp, power-up and brown-out rows (run at ss_cold
-and ff_hot) and the loop and supply rows, but the heavy
-range's 1 nF fall still overshoots 26 to 33 mV and it is not drawn, so the
-cells keep today's stage 3 (doc/failures.rst, "A class-AB sink of five times
-its quiescent current"). The earlier attempts of the hold recovery are in
+Five attempts at a nonlinear sink law were made. The fifth, a knee boost with
+a falling clamp into v1, a power-up state and a heavy ceiling raised after a
+timer, was drawn: on the extraction its sink reaches 10.3 to 14.1 times, the
+falls stay within 17.5 mV (light) and 0.69 mV (heavy) and the supply spread
+holds, but dc_gain falls to 63.1 dB at ff_cold (56.8 dB heavy) and
+overshoot_rise reaches 21.3 mV, so the cells keep today's stage 3
+(doc/failures.rst, "A class-AB sink of five times its quiescent current"). The earlier attempts of the hold recovery are in
 "Slew into 1 nF after a hold".
 
 Supply current with the bias generator, from the function benches of run A at

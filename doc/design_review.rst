@@ -578,11 +578,12 @@ unless a row names another run.
      - The class-AB output gives only 1.6 times its quiescent current, because
        the sink is the floor plus 30 times the reference less M8's replica.
      - serious
-     - open: four nonlinear laws were tried on the schematic (translinear
-       loop, stacked translinear, knee boost with a v2 clamp, and the same
-       held off in the power-up state); the last holds the ramp rows (run at
-       ss_cold and ff_hot) and the loop and supply rows with 8.1 to 10.3 times, but not the heavy 1 nF fall
-       (26 to 33 mV), and is not drawn
+     - open: five nonlinear laws were tried (translinear loop, stacked
+       translinear, knee boost with a v2 clamp, the same held off in the
+       power-up state, and a knee boost with a falling clamp into v1); the
+       fifth was drawn and reads 10.3 to 14.1 times on the extraction, but
+       dc_gain falls to 63.1 dB at ff_cold, so it is not adopted
+       (doc/failures.rst)
      - bench classab on the whole buffer, on the extraction, and project row
        classab_sink (at least 5)
      - sink 1.56 (ss_cold) to 1.71 (ff_cold) times the quiescent current, in signoff/pending
@@ -608,9 +609,17 @@ unless a row names another run.
    * - 43
      - The rising clamp conducts in an in-range step (ss_cold, 120 pF).
      - minor
-     - open, with the clamp's threshold, which belongs to the class-AB repair
-     - none yet
-     - not measured in this round
+     - open, with the clamp's threshold, which belongs to the class-AB repair;
+       the step benches now print the clamp's peak excess on every edge
+     - benches step and step_heavy (clamp_peak_na_N, from a sense copy of
+       the clamp's finger and unit outside the buffer); tests of
+       ``measure.py step`` in ``tests/test_measure.py``
+     - on the extraction of the cells (``signoff sim signoff/adfbamp.toml
+       step step_heavy``, every corner) the clamp conducts on the rising edge
+       into 100 and 120 pF at ss_cold (14.9 and 38.5 nA) and ff_cold (6.4 and
+       30.6 nA), on every edge into 330 pF and 1 nF, and on the falling edges
+       into 330 pF as M8 recovers from the undershoot; it stays off at tt,
+       ss_hot and ff_hot up to 120 pF
    * - 44
      - The heavy range at a light load barely holds its local loop, and the
        light range at 1 nF was not run.

@@ -898,9 +898,9 @@ every new control must be held off in the power-up state.
    and 91.8 dB at ff_hot (heavy_dc_gain 56.8 and 86.0 dB), the supply
    rejection to 50.3 dB at ff_cold, hold_recovery_heavy read 22.5 us from a
    hold at vdd at ff_cold, and overshoot_rise 21.3 mV at ss_cold into 120 pF.
-   The dc_gain loss is the one that the falling clamp gave without a dead
-   zone, so at the fast corners the extracted knee's standing current passes
-   XMD's 13 nA, as it took M8 1.5 uA higher before. The attempt is therefore
+   The dc_gain loss matches the one that the falling clamp gave without a
+   dead zone, which points to the extracted knee's standing current passing
+   XMD's 13 nA at the fast corners, as it had taken M8 1.5 uA higher before. The attempt is therefore
    not adopted. The next step is a dead zone on the feed that holds at the
    fast corners on the extraction, the knee's standing current read from a
    sense copy in the op bench on the extraction, and a cut in CI's cost to

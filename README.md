@@ -160,12 +160,13 @@ quiescent current (row classab_sink):
   From vdd at ff_cold out is still outside the band when the run ends. At
   ff_hot, where the band about inp read 999 before, it takes 4.9 to 20.5 us.
 
-Four attempts at a nonlinear sink law ran on the schematic. The last, a knee
-boost held off in the power-up state with a clamp that keeps M8 on, gives 8.1
-to 10.3 times and holds the ramp, power-up and brown-out rows (run at ss_cold
-and ff_hot) and the loop and supply rows, but the heavy
-range's 1 nF fall still overshoots 26 to 33 mV and it is not drawn, so the
-cells keep today's stage 3. The attempts are in doc/failures.rst ("A class-AB
+Five attempts at a nonlinear sink law were made. The fifth, a knee boost with
+a falling clamp into v1, a power-up state and a heavy ceiling raised after a
+timer, was drawn: on the extraction its sink reaches 10.3 to 14.1 times, the
+falls stay within 17.5 mV (light) and 0.69 mV (heavy) and the supply spread
+holds, but dc_gain falls to 63.1 dB at ff_cold (56.8 dB heavy) and
+overshoot_rise reaches 21.3 mV, so the cells keep today's stage 3 and the
+attempt's sources stay on branch classab. The attempts are in doc/failures.rst ("A class-AB
 sink of five times its quiescent current"), and the earlier ones of the hold
 recovery in "Slew into 1 nF after a hold".
 
@@ -251,7 +252,7 @@ project:
 | Command | Prints | Time on 8 cores |
 |---|---|---|
 | `make` | `wrote build/layout/...` for the core, the bias generator, the macro and its LEF, then the row tables of the function, loop and step benches at tt on the extraction (supply current, output error, DC gain, unity-gain bandwidth, phase and gain margins, settling, wrong-way excursion and ring), each row met or missed | about 1 min wall, 1.9 CPU-min (`time make` at commit c7d368a) |
-| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml while `signoff/pending` holds a row, SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | about 23 min wall: pytest 3.5 min (580 tests), `signoff run signoff/adfbamp.toml` 16.1 min and 95 CPU-min (run A), the three drawn blocks 2.4 min (run B) |
+| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml while `signoff/pending` holds a row, SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | about 23 min wall: pytest 3.5 min (582 tests), `signoff run signoff/adfbamp.toml` 16.1 min and 95 CPU-min (run A), the three drawn blocks 2.4 min (run B) |
 
 `make` exits 0 whenever every bench ran, even with a missed row. `make test`
 is what `.ci/run` runs, and it fails on SIGNOFF FAIL or ERROR.
