@@ -875,7 +875,8 @@ every new control must be held off in the power-up state.
    - ramp_monotonic, 22.4 mV at ff_cold into 80 pF (10.7 mV on the schematic),
      a 10 mV give-back as the loop catches the hand-back at 1.21 V. The
      reference fingers set it: at 2.3 um instead of 2.15 um it read 5.2 mV on
-     the schematic, but that adds about 1.9 uA of supply.
+     the schematic, but M8's quiescent current rises with the reference by
+     about 7%.
    - overshoot_rise, 21.8 mV at ss_cold into 120 pF, against 20.7 mV before.
 
    Trials after run X, on the schematic: a 52 nA dead zone on nq, which takes
