@@ -517,7 +517,8 @@ class-AB sink, which reaches only 1.56 to 1.71 times its quiescent current
 
 Five attempts at a nonlinear sink law were made. The fifth, a knee boost with
 a falling clamp into v1, a power-up state and a heavy ceiling raised after a
-timer, was drawn: on the extraction its sink reaches 10.3 to 14.1 times, the
+timer, was drawn: on the extraction (run X2 of doc/failures.rst, branch
+classab at commit ee8f261) its sink reaches 10.3 to 14.1 times, the
 falls stay within 17.5 mV (light) and 0.69 mV (heavy) and the supply spread
 holds, but dc_gain falls to 63.1 dB at ff_cold (56.8 dB heavy) and
 overshoot_rise reaches 21.3 mV, so the cells keep today's stage 3

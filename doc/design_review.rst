@@ -615,11 +615,12 @@ unless a row names another run.
        the clamp's finger and unit outside the buffer); tests of
        ``measure.py step`` in ``tests/test_measure.py``
      - on the extraction of the cells (``signoff sim signoff/adfbamp.toml
-       step step_heavy``, every corner) the clamp conducts on the rising edge
-       into 100 and 120 pF at ss_cold (14.9 and 38.5 nA) and ff_cold (6.4 and
-       30.6 nA), on every edge into 330 pF and 1 nF, and on the falling edges
-       into 330 pF as M8 recovers from the undershoot; it stays off at tt,
-       ss_hot and ff_hot up to 120 pF
+       step step_heavy``, every corner, at commit b403aad) the clamp conducts
+       on the rising edge into 100 and 120 pF at ss_cold (14.9 and 38.5 nA)
+       and ff_cold (6.4 and 30.6 nA), on every rising edge into 330 pF and
+       1 nF, and on the falling edges into 330 pF as M8 recovers from the
+       undershoot; it stays off on the rising edge at tt, ss_hot and ff_hot up
+       to 120 pF
    * - 44
      - The heavy range at a light load barely holds its local loop, and the
        light range at 1 nF was not run.

@@ -162,7 +162,8 @@ quiescent current (row classab_sink):
 
 Five attempts at a nonlinear sink law were made. The fifth, a knee boost with
 a falling clamp into v1, a power-up state and a heavy ceiling raised after a
-timer, was drawn: on the extraction its sink reaches 10.3 to 14.1 times, the
+timer, was drawn: on the extraction (run X2 of doc/failures.rst, branch
+classab at commit ee8f261) its sink reaches 10.3 to 14.1 times, the
 falls stay within 17.5 mV (light) and 0.69 mV (heavy) and the supply spread
 holds, but dc_gain falls to 63.1 dB at ff_cold (56.8 dB heavy) and
 overshoot_rise reaches 21.3 mV, so the cells keep today's stage 3 and the
@@ -252,7 +253,7 @@ project:
 | Command | Prints | Time on 8 cores |
 |---|---|---|
 | `make` | `wrote build/layout/...` for the core, the bias generator, the macro and its LEF, then the row tables of the function, loop and step benches at tt on the extraction (supply current, output error, DC gain, unity-gain bandwidth, phase and gain margins, settling, wrong-way excursion and ring), each row met or missed | about 1 min wall, 1.9 CPU-min (`time make` at commit c7d368a) |
-| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml while `signoff/pending` holds a row, SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | about 23 min wall: pytest 3.5 min (583 tests), `signoff run signoff/adfbamp.toml` 16.1 min and 95 CPU-min (run A), the three drawn blocks 2.4 min (run B) |
+| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml while `signoff/pending` holds a row, SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | about 23 min wall: pytest 4.5 min (583 tests, in the clean-clone CI run of commit 6f96fb4), `signoff run signoff/adfbamp.toml` 16.1 min and 95 CPU-min (run A), the three drawn blocks 2.4 min (run B) |
 
 `make` exits 0 whenever every bench ran, even with a missed row. `make test`
 is what `.ci/run` runs, and it fails on SIGNOFF FAIL or ERROR.
