@@ -694,16 +694,17 @@ doc/model_records.txt as failed.
 A class-AB sink of five times its quiescent current
 ---------------------------------------------------
 
-The linear subtraction of the first class-AB stage peaked at 1.56 to 1.71 times
-the quiescent output current (bench classab on the extraction), so the project
-rows classab_sink, overshoot_fall, overshoot_fall_heavy and hold_recovery_heavy
-were missed. Attempts 1 to 4 below ran on the schematic and were not drawn;
-attempt 5 is the stage now in cells/adfbamp_stage3.spice. The ratio of attempts
-1 to 3 comes from stage 3 alone with v2 swept and out held at 0.9 V, later ones
-from bench classab, the overshoots from bench step (1 us edges), the local loop
-from bench local at 80 pF. On the same schematic the linear stage read 42.8 deg
-at ff_hot and 42.95 deg at ss_cold, and 64 to 77 mV of falling overshoot at
-330 pF.
+The linear subtraction of the first class-AB stage peaked at 1.56 to 1.71
+times the quiescent output current (bench classab on the extraction), so the
+project rows classab_sink, overshoot_fall, overshoot_fall_heavy and
+hold_recovery_heavy were missed. Attempts 1 to 4 ran on the schematic, attempt
+5 was drawn and run on the extraction as well, and attempt 6, the stage now in
+cells/adfbamp_stage3.spice, is attempt 5 with its dead zones and catcher
+resized. The ratio of attempts 1 to 3 comes from stage 3 alone with v2 swept
+and out held at 0.9 V, later ones from bench classab, the overshoots from bench
+step (1 us edges), the local loop from bench local at 80 pF. On the same
+schematic the linear stage read 42.8 deg at ff_hot and 42.95 deg at ss_cold,
+and 64 to 77 mV of falling overshoot at 330 pF.
 
 1. A translinear law, the controlled sink K Ib^2 / (I_M8/50 + Imin), built as
    a source-coupled loop of four weakly inverted nfets with Imin near 35 nA.
@@ -824,42 +825,85 @@ reached through nodes that keep their current, M8 must not be driven off, and
 every new control must be held off in the power-up state.
 
 5. The knee boost of attempt 4 with the v2 clamp replaced by a falling clamp
-   into v1, which is the circuit now. Its figures are from run S, every bench
-   but the model's on the schematic at the five corners at commit b070296, and
-   the failures on the way from single benches on the schematic:
+   into v1, drawn. Its sources are on branch classab (the circuit at commit
+   b070296, the drawing at commit 1a73575). Run S is
+   every bench but the model's on the schematic at the five corners at commit
+   b070296; run X is ``signoff run signoff/adfbamp.toml`` on the extraction of
+   commit 1a73575 (with the drop-out fault carried onto it), 37.7 min wall and
+   178 CPU-min with two other jobs on the machine.
 
    - The v2 clamp held M8 at 6 to 12 uA while the loop wound v1 down onto the
      anti-windup clamp, 100 mV below its level, so each fall ended with v1
      still there and the heavy 1 nF fall overshot 26 to 33 mV. Four times the
      knee's deficit fed into v1 instead holds M8 near the knee while out slews
-     down. The heavy falls then read at most 0.88 mV, the light ones 17.6 mV
-     (ff_cold, 120 pF), the sink ratio 7.97 to 9.69. Without the feed and
-     without the v2 clamp the 1 nF fall overshot 70.9 mV.
+     down. Without the feed and without the v2 clamp the 1 nF fall overshot
+     70.9 mV.
    - Fed without a dead zone, the knee's standing current (1.4 to 5.7 nA) made
      a local loop round stage 2 and took dc_gain to 71.6 dB (ff_hot). A 13 nA
      dead zone on vbn restored 105.8 dB.
-   - Below the input range the feed overrode stage 1's release, which holds v1
-     down so that out fails low. In a 1 ms supply ramp out rose 23 mV and fell
-     back as the catcher became ready (ramp_monotonic 46.9 mV, ff_cold), and a
-     hold at 0 V moved 15 mV peak-to-peak (ss_cold, 330 pF). XM26, the release device on
-     the vdd side, now drains into a diode, and six times its current cancels
-     the deficit, so the boost and the feed stop whenever the release acts.
+   - Below the input range the feed overrode stage 1's release. In a 1 ms
+     supply ramp out rose 23 mV and fell back as the catcher became ready
+     (ramp_monotonic 46.9 mV, ff_cold), and a hold at 0 V moved 15 mV
+     peak-to-peak (ss_cold, 330 pF). XM26 then drained into a diode, and six
+     times its current cancelled the deficit.
    - After the hold let go at 0.98 V (ss_hot, 1 ms ramp) M8 could not reach the
-     knee, the boost fought it and out gave back 11 mV (ramp_monotonic_heavy
-     23.8 mV). The power-up state now lasts until stage 2's supply detector
-     reads the supply in range, about 1.38 to 1.49 V, and replaces the catcher
-     ready comparison of attempt 4. The drop-out hysteresis of attempt 4 was
-     left out, because without the v2 clamp nothing kicks vbn at the release,
-     and every ramp, power-up and brown-out row holds without it.
+     knee, the boost fought it and out gave back 11 mV. The power-up state
+     then lasted until a supply detector in stage 2 (a 0.42/20 pfet at full
+     gate drive against 0.4 of a unit) read about 1.38 to 1.49 V.
+   - The heavy range's source ceiling was raised with the same power-up state.
+     1.75 units at once (about 87 uA) gave 15.6 us of return from a hold into
+     1 nF but 23.0 mV on the heavy 330 pF rising edge (tt); 1.25 units gave
+     19.2 mV and 20.3 us, 1.5 units 20.1 mV and 17.9 us. A timer that the
+     clamp's excess charges against a leak let a 200 mV edge end at 50 uA.
+     With a 13 nA leak the timer took 37 us to let go and a hold of inp at vdd
+     drifted 6.7 mV (ff_cold), and latched, the 1 nF step took 21.4 us to
+     settle; a 52 nA leak met every row.
 
-   The heavy range's source ceiling was raised with the same power-up state.
-   1.75 units at once (about 87 uA) brought the return from a hold into 1 nF to
-   15.6 us at most, but the heavy 330 pF rising edge to 23.0 mV (tt); 1.25
-   units gave 19.2 mV and 20.3 us, 1.5 units 20.1 mV and 17.9 us. The raise
-   now waits for a timer that the clamp's excess charges, so a 200 mV edge
-   ends at 50 uA. With a 13 nA leak the timer node took 37 us to let go after
-   a slew, and a hold of inp at vdd drifted 6.7 mV (hold_quiet_heavy, ff_cold)
-   as it settled; with its own state latched, the 1 nF step took 21.4 us to
-   settle. The leak is now 52 nA, about two thirds of the heavy range's tail:
-   the return takes 16.1 us at most, the heavy rising edges overshoot 1.28 mV
-   at most, and a hold outside the range moves 0.98 mV at most.
+   Run S met every row but the noise stretch row, with a sink ratio of 7.97 to
+   9.69, falls of at most 17.6 mV (light) and 0.88 mV (heavy), the return
+   into 1 nF in 16.1 us and supply_spread at 48.80 uA. Run X met the class-AB
+   rows on the extraction: classab_sink 9.29 to 12.74, overshoot_fall at most
+   16.5 mV, overshoot_fall_heavy 0.66 mV, hold_recovery_heavy 18.6 us. It
+   missed three rows that the cells meet:
+
+   - supply_spread and supply_spread_heavy, 53.28 and 53.27 uA at mean plus
+     3 sigma (supply_current 46.38 uA). M8's quiescent current is (floor +
+     30 Iref + 1200 I_knee) / 1.6, and the knee's standing current I_knee, a
+     few nA, is exponential in the threshold difference between XM62 and the
+     catcher. It carried about 1.1 uA of M8's current on the schematic and
+     about 2.6 uA on the extraction (29.0 against 27.5 uA at tt), and under
+     mismatch it widened the sigma from 1.43 to 2.06 uA.
+   - ramp_monotonic, 22.4 mV at ff_cold into 80 pF (10.7 mV on the schematic),
+     a 10 mV give-back as the loop catches the hand-back at 1.21 V. The
+     reference fingers set it: at 2.3 um instead of 2.15 um it read 5.2 mV on
+     the schematic, but M8's quiescent current rises with the reference by
+     about 7%.
+   - overshoot_rise, 21.8 mV at ss_cold into 120 pF, against 20.7 mV before.
+
+   Trials after run X, on the schematic: a 52 nA dead zone on nq, which takes
+   the knee's standing current out of the sink, brought supply_spread to
+   47.46 uA but let a hold at 0.5 V ring by 40.3 mV (ff_cold, 1 nF); a 13 nA
+   one gave the same 47.46 uA and met the holds, but the 100 pF fall reached
+   20.2 mV (ss_cold); a catcher diode four times wider gave 48.11 uA. The
+   simulations on the extraction ran about 20% longer (a heavy hold, 16.7
+   against 13.9 CPU-s), which takes CI to about its 150 CPU-min budget.
+
+   The 13 nA dead zone on nq (XMQ) and the 2.3 um reference fingers were then
+   drawn (branch classab, commit ee8f261). On the schematic (run S2, commit
+   72f3e42, every bench but the model's) every row but the noise stretch row
+   was met: supply_spread 49.13 uA, ramp_monotonic 8.1 mV, overshoot_rise
+   18.6 mV, overshoot_fall 17.9 mV, classab_sink 7.50 to 9.57. On the
+   extraction (run X2, its spec check, stopped before the faults) the supply
+   spread was met at 49.85 and 49.77 uA, ramp_monotonic at 18.6 mV
+   (ss_cold), the sink ratio at 10.3 to 14.1, overshoot_fall at 17.5 mV and
+   overshoot_fall_heavy at 0.69 mV, but dc_gain fell to 63.1 dB at ff_cold
+   and 91.8 dB at ff_hot (heavy_dc_gain 56.8 and 86.0 dB), the supply
+   rejection to 50.3 dB at ff_cold, hold_recovery_heavy read 22.5 us from a
+   hold at vdd at ff_cold, and overshoot_rise 21.3 mV at ss_cold into 120 pF.
+   The dc_gain loss matches the one that the falling clamp gave without a
+   dead zone, which points to the extracted knee's standing current passing
+   XMD's 13 nA at the fast corners, as it had taken M8 1.5 uA higher before. The attempt is therefore
+   not adopted. The next step is a dead zone on the feed that holds at the
+   fast corners on the extraction, the knee's standing current read from a
+   sense copy in the op bench on the extraction, and a cut in CI's cost to
+   make room for the longer simulations.
