@@ -42,14 +42,19 @@ XM35 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 
 XM36 out ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=30 ad=8.7 as=8.99 pd=77.4 ps=79.98
 
 * KNEE BOOST
-* Two more whole fingers of M8 (1:50) against half a unit put the knee at about
-* 12.5 uA in M8. Below it the deficit flows in the diode XM62 and comes back 40
-* times into the remainder diode, so the 1:30 mirror carries it too and the sink
-* reaches 8.1 to 9.6 times the quiescent current, up to about 300 uA. Above the
-* knee the subtraction alone sets the sink, so the small-signal path is today's.
+* Two more whole fingers of M8 (1:50) against 0.35 of a unit (XM61, 0.7/2) put
+* the knee near 8.8 uA in M8. Below it the deficit flows in the diode XM62 and
+* comes back 40 times into the remainder diode, so the 1:30 mirror carries it
+* too and the sink reaches 8.3 to 13.1 times the quiescent current, up to about
+* 450 uA (bench classab, extracted). Above the knee the subtraction alone sets
+* the sink, so the small-signal path is the linear stage's. With half a unit
+* (12.5 uA) the knee came into the 80 to 120 pF falls at some corners and not
+* at others, and its hand-back took their overshoot to 27.3 mV (ss_cold,
+* 100 pF, extracted); at 0.35 those falls stay near the loop's own 17 to 24 mV
+* and the lower knee leaves more of the sink to the load in a long fall.
 XM60 nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM60B nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM61 nk vbn ns vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM61 nk vbn ns vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XM62 nk nk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM65 nq nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM66 nq nq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,8 +64,8 @@ XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=20.
 * so none reaches the sink at rest. Without it the few nA, exponential in XM62's
 * threshold against the catcher's, carried 1.1 uA of M8's current on the
 * schematic and put the supply's sigma under mismatch from 1.43 to 2.06 uA
-* extracted. Its reach is 3.76 (ff_cold) to 8.58 (ss_hot) times XM65's copy at
-* rest, 1.96 in the worst of 30 seeds at ff_cold (op bench, schematic). A
+* extracted. Its reach is 4.59 (ff_cold) to 11.1 (ss_hot) times XM65's copy at
+* rest, 2.42 in the worst of 30 seeds at ff_cold (op bench, schematic). A
 * 0.42/16 reached only 1.0 times the copy at ff_cold on the drawing, and two
 * 0.42/4 fingers (96 to 192 nA) took so much of the working boost that the
 * 330 pF fall overshot 77 mV at ss_cold.
@@ -84,8 +89,9 @@ XMR nk nl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=12.58 
 * CATCHER
 * Keeps nk a few nA short of XM62's conduction while M8 carries more than the
 * knee, so the boost starts within a few tens of ns of M8 falling below it.
-* XMB1 as four fingers and XMC as two hold XM62 at 0.67 (ss_hot) to 2.9 nA
-* (ff_hot) at rest; with one finger each it took 1.3 to 5.7 nA.
+* XMB1 as four fingers and XMC as two hold XM62 at 0.52 (ss_hot) to 2.2 nA
+* (ff_hot) at rest (op bench, schematic); with one finger each it took 1.3 to
+* 5.7 nA.
 XMB1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=0.87 as=0.58 pd=6.87 ps=4.58
 XMB2 p2 p2 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3 p2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -97,12 +103,12 @@ XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2
 * instead left v1 100 mV below its level and the 1 nF fall overshot 26 to 33 mV.
 * The dead zone XMD keeps the knee's standing current out of v1. Without it the
 * DC gain fell to 71.6 dB, and at 1.0 times XMF's copy (a 0.42/16 on the
-* drawing) to 63.1 dB at ff_cold. Its reach, 53 to 92 nA, is 6.28 (ff_cold) to
-* 17.7 (ss_hot) times XMF's copy at rest, 3.08 in the worst of 30 seeds at
+* drawing) to 63.1 dB at ff_cold. Its reach, 53 to 92 nA, is 7.66 (ff_cold) to
+* 22.8 (ss_hot) times XMF's copy at rest, 3.79 in the worst of 30 seeds at
 * ff_cold (op bench, schematic). While the clamp holds v1 in a fall, the boost
 * is stage 1's tail plus XMD's reach less XMQ's, so XMD is twice XMQ: at the
-* size of XMQ the 1 nF return from a hold at vdd took 21.3 us at ff_cold (18.5
-* now), and at three times it the 100 pF fall overshot 22.2 mV at ss_cold.
+* size of XMQ a return into 1 nF from a hold at vdd took 23.3 us at tt
+* (extracted, with the knee at 12.5 uA).
 XMF nv nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD nv vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG nv nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -424,7 +424,7 @@ proc draw_adfbamp_stage3 {} {
         {xm66_xm68 nfet_01v8 1 0.5 {nq vss na vss na vss na vss na vss na vss vss}
             {nq nq nq nq nq nq nq nq nq nq nq vss}}
         {xmg_xmh nfet_01v8 1 0.5 {nv vss nw} nv}
-        {xm61 nfet_01v8 1 2 {nk ns} vbn}
+        {xm61 nfet_01v8 0.7 2 {nk ns} vbn}
         {xm63_xm69 nfet_01v8 1 0.5 {ns nz vss} {gh nu}}
         {xmq nfet_01v8 0.42 8 {nq vss} vbn}
     } $ring_x0]
@@ -514,8 +514,10 @@ proc draw_adfbamp_stage3 {} {
     draw::via2 $x_nk $pk_nk
     draw::via2 $x_nk2 $pk_nk
     stage3::column $x_nk $pk_nk $yk
-    stage3::stack $x_nk2 $n2_mid
-    stage3::column $x_nk2 $n2_mid $pk_nk
+    # on the middle of XM61's 0.7 um strip
+    set y_nk2 [expr {$n2_y0 + 0.35}]
+    stage3::stack $x_nk2 $y_nk2
+    stage3::column $x_nk2 $y_nk2 $pk_nk
 
     # nq: the XM65 drains on a bar over the mirror, down to the gate bar
     # between XM67 and the XM66 diode
