@@ -1,5 +1,7 @@
 adfbamp input noise of the closed-loop buffer at 1 kHz, inp at 0.9 V through 10 kOhm into 100 pF
-.options num_threads=1
+.options num_threads=1 sparse
+* ngspice runs no noise analysis under KLU, which signoff/adfbamp.toml selects for
+* every deck, so this one takes the sparse solver back.
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .param heavy=0

@@ -902,8 +902,64 @@ every new control must be held off in the power-up state.
    hold at vdd at ff_cold, and overshoot_rise 21.3 mV at ss_cold into 120 pF.
    The dc_gain loss matches the one that the falling clamp gave without a
    dead zone, which points to the extracted knee's standing current passing
-   XMD's 13 nA at the fast corners, as it had taken M8 1.5 uA higher before. The attempt is therefore
-   not adopted. The next step is a dead zone on the feed that holds at the
-   fast corners on the extraction, the knee's standing current read from a
-   sense copy in the op bench on the extraction, and a cut in CI's cost to
-   make room for the longer simulations.
+   XMD's 13 nA at the fast corners, as it had taken M8 1.5 uA higher before.
+   That attempt was therefore not adopted as it stood.
+
+6. Attempt 5 with its cause found and its dead zones, catcher and knee
+   resized, which is the circuit now (commit d3b940d).
+
+   - The cause. An op run on the extraction of run X2 (device currents read
+     by their extracted names at ff_cold) put XMF's copy of the knee's
+     standing current at 22.2 nA against 22.1 nA of XMD's reach, a margin of
+     1.0, where the schematic's op bench had read 3.25. The schematic gave
+     XMF and XM65 as single 4/0.5 devices, the drawing as four 1/0.5 fingers,
+     and a 4/0.5 pfet carries only 0.38 times the current of four 1/0.5
+     fingers at the same gate (0.69 against 1.81 uA), because the kit's
+     models are binned by finger width. Every multi-finger device of the
+     schematics (the bias generator, stage 1, stage 2's MOSCAP, the feedback
+     block, the load-range block and stage 3) now carries the drawing's
+     finger count, and the schematic's op bench then reads the extracted
+     margins within 3% (13.73 against 13.73 nA at tt, 1.02 against 1.0 at
+     ff_cold).
+   - The catcher. XMB1 drawn as four fingers and XMC as two halved XM62's
+     standing current (2.40 nA at ff_cold, schematic), less than the eight
+     times that a weak-inversion estimate gave, because a wider XMC lowers its
+     own gate drive and so gives back part of XMB1's gain; XMC at one 1/1
+     finger instead, with both dead zones at 0.42/16, took it to 0.04 nA but
+     slowed the return into 1 nF from a hold at vdd to 24.0 us (on the
+     extraction, with the devices edited in the extracted netlist, as in the
+     trials below).
+   - The dead zones. Two 0.42/4 fingers on each (96 to 192 nA) took so much
+     of the working boost that the 330 pF fall overshot 76.7 mV at ss_cold
+     (schematic). 0.42/8 on both gave 3.76 to 8.58 times at rest, but XMD
+     larger than XMQ gives the boost more current while the clamp holds v1,
+     because the boost is then stage 1's tail plus XMD's reach less XMQ's:
+     with XMD at 0.42/8 the return into 1 nF from a hold at vdd read 23.3 us
+     at tt on the extraction, at 0.84/8 18.3 us at ff_cold.
+   - The knee. On the extraction, with the knee at half a unit (12.5 uA in
+     M8), the light falls at 80 to 120 pF read 2.7 to 27.3 mV (ss_cold,
+     100 pF, the worst) as the knee came into some of those edges and not
+     others. At 0.65 of a unit (16 uA) the ss_cold falls at 80 and 100 pF
+     dropped to 3.9 and 2.3 mV, but the return into 1 nF took 21.7 us; with
+     XMD at 1.26/8 as well the return took 17.0 us, but the ff_cold falls
+     rose to 24.8 to 28.0 mV. At 0.25 to 0.35 of a unit the knee stays out
+     of those edges, which read 13.5 to 23.7 mV, and the lower knee leaves
+     more of the sink to the load in a long fall (17.6 us at most into 1 nF).
+     XM61 is now 0.7/2, 0.35 of a unit. Five or ten more XM68 fingers, for a
+     larger boost (with the knee at 0.65 of a unit), left the heavy range's
+     operating point 52.7 mV off inp at ff_cold.
+   - The overshoot left at 80 to 120 pF is the closed loop's own. With the
+     knee out of those edges the falls read 13.5 to 23.7 mV and the rises
+     12.5 to 21.2 mV (ss_cold, 120 pF). An AC run of the closed buffer,
+     out over inp at ss_cold into 120 pF on the schematic, peaks by 1.71 dB at
+     871 kHz, with its -3 dB point at 2.77 MHz, well past the loop's 280 kHz
+     crossing. With the feedback block's inp input held at 0.9 V in a copy
+     of the core, the same run peaks by 0.002 dB and falls 3 dB at 363 kHz:
+     the peaking, and the 10% of overshoot with it, comes from inp's path
+     through the feedback block, not from the loop's phase margin (76 deg).
+     A first-order low-pass in that path (an ideal 1 or 3 MOhm with 0.2 pF
+     to vss, same AC run) moved the peak to 2.43 dB at 457 kHz and 1.82 dB
+     at 251 kHz, because the block then compares out with a late copy of
+     inp, so a cure must keep the block's two inputs alike.
+
+   RUNX4
