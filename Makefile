@@ -10,7 +10,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/layout/adfbamp_core.gds
 LAYOUT_CELLS := adfbamp_core adfbamp_bias adfbamp
 
-.PHONY: all typical test deps unit layout signoff clean op png plots figures model-params records
+.PHONY: all typical test deps unit layout extracted signoff clean op png plots figures model-params records
 
 all: typical
 
@@ -29,7 +29,7 @@ grep '^row [a-z0-9_]*, missed' $(2) || true
 endef
 
 # WHOLE BUFFER AT TYPICAL
-typical: layout
+typical: extracted
 	@mkdir -p build/logs
 	@for bench in $(MAIN_BENCHES); do \
 	  $(call sim,$(CONFIG) $$bench --corner tt,build/logs/typical.$$bench.log) >/dev/null; \
@@ -37,7 +37,7 @@ typical: layout
 	done
 
 # CHECKS
-test: deps unit layout signoff
+test: deps unit extracted signoff
 
 # The project's Python is one package, src/adfbamp_sim. Every command script puts
 # its own checkout's src first on the path and pytest.ini does the same for the
@@ -83,6 +83,27 @@ layout:
 	@test -s build/layout/adfbamp.lef || { echo "error: Magic wrote no build/layout/adfbamp.lef"; exit 1; }
 	@echo "wrote build/layout/adfbamp.lef"
 
+# The netlists that signoff/adfbamp.toml simulates: Magic's flat extraction of
+# the core and the bias generator, with each group of parallel alike fingers
+# written as one instance with m and mult (layout/merge.py). The figures are those
+# of the unmerged netlist (a step at ss_cold into 120 pF agrees to six digits)
+# at about a third of the CPU. Magic's netlists come through
+# signoff/adfbamp_core.toml, which names the same layouts and no netlist of the
+# project's, so signoff extract writes Magic's own there.
+MAGIC_NETLISTS := build/magic
+EXTRACTED := build/extracted
+
+extracted: layout
+	@mkdir -p $(EXTRACTED)
+	@rm -f $(MAGIC_NETLISTS)/*.spice $(EXTRACTED)/*.merged.spice
+	@signoff extract signoff/adfbamp_core.toml adfbamp_core adfbamp_bias --to $(MAGIC_NETLISTS) \
+	  > $(EXTRACTED)/extract.log 2>&1 || { tail -n 20 $(EXTRACTED)/extract.log; exit 1; }
+	@for cell in adfbamp_core adfbamp_bias; do \
+	  grep -q "extracted by Magic" $(MAGIC_NETLISTS)/$$cell.spice \
+	    || { echo "error: $(MAGIC_NETLISTS)/$$cell.spice is not Magic's extraction"; exit 1; }; \
+	  $(PYTHON) layout/merge.py $(MAGIC_NETLISTS)/$$cell.spice $(EXTRACTED)/$$cell.merged.spice || exit 1; \
+	done
+
 # The pictures of the drawn core and macro in the README
 png: layout
 	$(KLAYOUT_PYTHON) doc/layout_png.py $(CORE_GDS) doc/adfbamp_core.png --width 900
@@ -106,7 +127,7 @@ empty :=
 space := $(empty) $(empty)
 ALL_CORNERS := $(subst $(space),$(comma),$(CORNERS))
 
-plots: layout
+plots: extracted
 	@mkdir -p $(PLOTS)
 	@$(call sim,$(CONFIG) loop --corner tt$(comma)ss_cold --at cload=100p$(comma)120p -j 2 --out $(PLOTS)/loop,$(PLOTS)/loop.log)
 	@$(call sim,$(CONFIG) local --corner tt$(comma)ff_hot --at cload=80p$(comma)100p -j 2 --out $(PLOTS)/local,$(PLOTS)/local.log)
@@ -130,7 +151,7 @@ plots: layout
 # range, and the heavy range's local loop at 80 pF, a load of the light range.
 FIGURES := build/figures
 
-figures: layout
+figures: extracted
 	@mkdir -p $(FIGURES)
 	signoff sim $(CONFIG) thd --corner tt -j 2 --out $(FIGURES)/thd_light
 	signoff sim $(CONFIG) thd --corner tt --at heavy=1 --at cload=1n -j 2 --out $(FIGURES)/thd_heavy
@@ -150,7 +171,7 @@ figures: layout
 # its range's loads; the heavy bench's files are the ones kept.
 MODEL_RUNS := build/model
 
-model-params: layout
+model-params: extracted
 	@mkdir -p model/params $(MODEL_RUNS)
 	@$(call sim,$(CONFIG) model --corner $(ALL_CORNERS) -j 2 --out $(MODEL_RUNS)/light,$(MODEL_RUNS)/light.log)
 	@$(call sim,$(CONFIG) model_heavy --corner $(ALL_CORNERS) -j 2 --out $(MODEL_RUNS)/heavy,$(MODEL_RUNS)/heavy.log)
