@@ -11,8 +11,8 @@ def write_run(runs, name, corner, values, folder=None):
     (path / "command.log").write_text("\n".join(lines) + "\n")
 
 
-def figures(name, model, transistor):
-    values = {}
+def figures(name, model, transistor, settle=(3.3, 3.0)):
+    values = {"settle_model_us": settle[0], "settle_transistor_us": settle[1]}
     for load in agreement.LOADS[name]:
         values.update({f"ugb_model_khz_{load}": model, f"ugb_transistor_khz_{load}": transistor,
                        f"pm_model_deg_{load}": 60.5, f"pm_transistor_deg_{load}": 60.0})
@@ -78,3 +78,26 @@ def test_two_runs_of_a_corner_fail(tmp_path):
 def test_command_line_reports_a_missing_folder(tmp_path, capsys):
     assert agreement.main(["--runs", str(tmp_path), "--out", str(tmp_path / "t.rst")]) == 1
     assert "run folders of model" in capsys.readouterr().err
+
+
+def test_settling_table_keeps_its_sign(tmp_path):
+    for corner in agreement.CORNERS:
+        write_run(tmp_path, "light", corner, figures("light", 101.0, 100.0, (3.3, 3.0)))
+        write_run(tmp_path, "heavy", corner, figures("heavy", 49.0, 50.0, (9.0, 10.0)))
+    settle = agreement.settling(tmp_path)
+    assert len(settle) == 10
+    assert all(row[4] == pytest.approx(10.0) for row in settle if row[0] == "light")
+    assert all(row[4] == pytest.approx(-10.0) for row in settle if row[0] == "heavy")
+    out = tmp_path / "table.rst"
+    agreement.write(out, agreement.rows(tmp_path), "test runs", settle)
+    text = out.read_text()
+    assert "+10.0%" in text and "-10.0%" in text and "3.30 us" in text
+
+
+def test_missing_settling_fails(tmp_path):
+    every_run(tmp_path)
+    log = tmp_path / "heavy" / "spec" / "model_heavy" / "ss_cold" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines()
+                             if "settle_transistor_us" not in line) + "\n")
+    with pytest.raises(agreement.AgreementError, match="settle_transistor_us"):
+        agreement.settling(tmp_path)

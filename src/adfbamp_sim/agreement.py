@@ -54,7 +54,25 @@ def rows(runs):
     return table
 
 
-def write(path, table, source):
+def settling(runs):
+    """Each range and corner's settling of the 200 mV step at its row's load, model
+    against transistors: (range, corner, model us, transistor us, difference %)."""
+    table = []
+    for name in LOADS:
+        for corner in CORNERS:
+            values = printed(run_log(runs, name, corner))
+            keys = ["settle_model_us", "settle_transistor_us"]
+            missing = [key for key in keys if key not in values]
+            if missing:
+                raise AgreementError(f"{name} at {corner}: no {', '.join(missing)}")
+            model, transistor = (values[key] for key in keys)
+            if transistor <= 0:
+                raise AgreementError(f"{name} at {corner}: the transistors settle in {transistor} us")
+            table.append((name, corner, model, transistor, 100 * (model - transistor) / transistor))
+    return table
+
+
+def write(path, table, source, settle=None):
     lines = [f".. Written by model/agreement.py from {source}; do not edit.", "",
              ".. list-table::", "   :header-rows: 1", ""]
     header = ["Range", "Corner", "Load", "Model UGB", "Transistors UGB", "Difference",
@@ -65,6 +83,14 @@ def write(path, table, source):
                  f"{model:.1f} kHz", f"{transistor:.1f} kHz", f"{error:+.2f}%",
                  f"{model_pm:.1f} deg", f"{transistor_pm:.1f} deg"]
         lines.append("   * - " + "\n     - ".join(cells))
+    if settle is not None:
+        lines += ["", "Settling of the 200 mV step to 0.1% at the row's load (100 pF light, 1 nF heavy):",
+                  "", ".. list-table::", "   :header-rows: 1", ""]
+        lines.append("   * - " + "\n     - ".join(["Range", "Corner", "Model", "Transistors",
+                                                    "Difference"]))
+        for name, corner, model, transistor, error in settle:
+            cells = [name, corner, f"{model:.2f} us", f"{transistor:.2f} us", f"{error:+.1f}%"]
+            lines.append("   * - " + "\n     - ".join(cells))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -79,11 +105,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         table = rows(args.runs)
+        settle = settling(args.runs)
     except AgreementError as error:
         print(f"agreement.py: {error}", file=sys.stderr)
         return 1
-    write(args.out, table, args.source)
+    write(args.out, table, args.source, settle)
     worst = max(table, key=lambda row: abs(row[5]))
     print(f"agreement.py: {len(table)} rows; the largest difference is {worst[5]:+.2f}% "
           f"({worst[0]}, {worst[1]}, {worst[2]})")
+    for name, corner, model, transistor, error in settle:
+        if corner == "tt":
+            print(f"agreement.py: {name} range settles in {model:.2f} us in the model and "
+                  f"{transistor:.2f} us in the transistors at tt ({error:+.1f}%)")
     return 0
