@@ -6,9 +6,13 @@
 XM8 out v2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=100 ad=14.5 as=14.645 pd=158 ps=159.58
 
 * SINK FLOOR
-* sixteen 0.5 uA units, about a quarter of the quiescent current, which the control
-* only adds to, so the sink never starves while v2 sits low as the bias starts
-XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=4.93 pd=41.28 ps=43.86
+* twelve 0.5 uA units, about a quarter of the quiescent current, which the control
+* only adds to, so the sink never starves while v2 sits low as the bias starts.
+* Sixteen put the supply at 49.8 uA at mean plus 3 sigma of 100 seeds (tt), 0.2 uA
+* short of its row; twelve take M8's quiescent current 1.2 uA lower and give
+* 48.5 uA. The four fingers left are XM9D, off, which keep the sink rows' pattern.
+XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=12 ad=3.48 as=3.77 pd=31.08 ps=33.66
+XM9D out vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.16 pd=10.2 ps=10.2
 
 * CLASS-AB CONTROL
 * Two fingers of M8 (1:50) take their current from a reference of about 1.2 uA
@@ -42,19 +46,20 @@ XM35 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 
 XM36 out ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=30 ad=8.7 as=8.99 pd=77.4 ps=79.98
 
 * KNEE BOOST
-* Two more whole fingers of M8 (1:50) against 0.35 of a unit (XM61, 0.7/2) put
-* the knee near 8.8 uA in M8. Below it the deficit flows in the diode XM62 and
+* Two more whole fingers of M8 (1:50) against 0.3 of a unit (XM61, 0.6/2) put
+* the knee near 7.5 uA in M8. Below it the deficit flows in the diode XM62 and
 * comes back 40 times into the remainder diode, so the 1:30 mirror carries it
 * too and the sink reaches 8.3 to 13.1 times the quiescent current, up to about
 * 450 uA (bench classab, extracted). Above the knee the subtraction alone sets
 * the sink, so the small-signal path is the linear stage's. With half a unit
 * (12.5 uA) the knee came into the 80 to 120 pF falls at some corners and not
 * at others, and its hand-back took their overshoot to 27.3 mV (ss_cold,
-* 100 pF, extracted); at 0.35 those falls stay near the loop's own 17 to 24 mV
-* and the lower knee leaves more of the sink to the load in a long fall.
+* 100 pF, extracted); at 0.3 to 0.35 those falls stay near the loop's own 14
+* to 24 mV, and the lower knee leaves more of the sink to the load in a long
+* fall.
 XM60 nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM60B nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM61 nk vbn ns vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XM61 nk vbn ns vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM62 nk nk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM65 nq nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM66 nq nq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,8 +69,8 @@ XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=20.
 * so none reaches the sink at rest. Without it the few nA, exponential in XM62's
 * threshold against the catcher's, carried 1.1 uA of M8's current on the
 * schematic and put the supply's sigma under mismatch from 1.43 to 2.06 uA
-* extracted. Its reach is 4.59 (ff_cold) to 11.1 (ss_hot) times XM65's copy at
-* rest, 2.42 in the worst of 30 seeds at ff_cold (op bench, schematic). A
+* extracted. Its reach is 4.56 (ff_cold) to 11.1 (ss_hot) times XM65's copy at
+* rest, 2.00 in the worst of 30 seeds at ff_cold (op bench, schematic). A
 * 0.42/16 reached only 1.0 times the copy at ff_cold on the drawing, and two
 * 0.42/4 fingers (96 to 192 nA) took so much of the working boost that the
 * 330 pF fall overshot 77 mV at ss_cold.
@@ -103,8 +108,8 @@ XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2
 * instead left v1 100 mV below its level and the 1 nF fall overshot 26 to 33 mV.
 * The dead zone XMD keeps the knee's standing current out of v1. Without it the
 * DC gain fell to 71.6 dB, and at 1.0 times XMF's copy (a 0.42/16 on the
-* drawing) to 63.1 dB at ff_cold. Its reach, 53 to 92 nA, is 7.66 (ff_cold) to
-* 22.8 (ss_hot) times XMF's copy at rest, 3.79 in the worst of 30 seeds at
+* drawing) to 63.1 dB at ff_cold. Its reach, 53 to 92 nA, is 7.61 (ff_cold) to
+* 23.0 (ss_hot) times XMF's copy at rest, 3.79 in the worst of 30 seeds at
 * ff_cold (op bench, schematic). While the clamp holds v1 in a fall, the boost
 * is stage 1's tail plus XMD's reach less XMQ's, so XMD is twice XMQ: at the
 * size of XMQ a return into 1 nF from a hold at vdd took 23.3 us at tt

@@ -168,8 +168,10 @@ proc draw_adfbamp_stage3 {} {
     # Rows from the bottom (name, type, dummies per end, fingers, ring bottom).
     # The sink rows hold twelve 2/2 fingers each, in pairs that share a drain:
     # B A B B A B, with A a pair of the floor XM9 and B a pair of XM36. The
-    # diode XM35 takes the third pair of the third row, so it is a unit of
-    # the sink row itself. XM8 is four rows of 1/1 fingers with even counts,
+    # first A of the lowest row and the last A of the highest are XM9D, off
+    # with their gates on vss, so the floor is twelve units and the rows keep
+    # their pattern. The diode XM35 takes the third pair of the third row, so
+    # it is a unit of the sink row itself. XM8 is four rows of 1/1 fingers with even counts,
     # which puts sources at both active ends. The two replica fingers XM30 and
     # XM31 share the na drain at the left end of the lowest row, next to its
     # dummy, and the knee's two fingers XM60 and XM60B share the nk drain beside
@@ -177,7 +179,9 @@ proc draw_adfbamp_stage3 {} {
     set rows {}
     for {set k 0} {$k < $n_rows} {incr k} {
         set pairs {ng vbn ng ng vbn ng}
+        if {$k == 0} {set pairs {ng off ng ng vbn ng}}
         if {$k == 2} {set pairs {ng vbn diode ng vbn ng}}
+        if {$k == 3} {set pairs {ng vbn ng ng off ng}}
         lappend rows [list xm9_$k n 2 $pairs [expr {$n_base + $k*$n_pitch}]]
     }
     lappend rows [list xm8_0 p 1 [concat replica knee [lrepeat 11 out]] $p_base]
@@ -296,6 +300,8 @@ proc draw_adfbamp_stage3 {} {
                 draw::kit via1_draw [expr {$xd - 0.3}] [expr {$gate_y - 0.18}] \
                     [expr {$xd + 0.3}] [expr {$gate_y + 0.08}]
                 set last_vbn $xd
+            } elseif {$net eq "off"} {
+                draw::rect m1 [expr {$xd - 0.25}] $ring_bottom [expr {$xd + 0.25}] $gate_y
             } else {
                 draw::rect m1 [expr {$xd - 0.35}] [expr {$bus_y - 0.2}] [expr {$xd + 0.35}] $gate_y
                 draw::kit via1_draw [expr {$xd - 0.3}] [expr {$bus_y - 0.13}] \
@@ -424,7 +430,7 @@ proc draw_adfbamp_stage3 {} {
         {xm66_xm68 nfet_01v8 1 0.5 {nq vss na vss na vss na vss na vss na vss vss}
             {nq nq nq nq nq nq nq nq nq nq nq vss}}
         {xmg_xmh nfet_01v8 1 0.5 {nv vss nw} nv}
-        {xm61 nfet_01v8 0.7 2 {nk ns} vbn}
+        {xm61 nfet_01v8 0.6 2 {nk ns} vbn}
         {xm63_xm69 nfet_01v8 1 0.5 {ns nz vss} {gh nu}}
         {xmq nfet_01v8 0.42 8 {nq vss} vbn}
     } $ring_x0]
@@ -514,8 +520,8 @@ proc draw_adfbamp_stage3 {} {
     draw::via2 $x_nk $pk_nk
     draw::via2 $x_nk2 $pk_nk
     stage3::column $x_nk $pk_nk $yk
-    # on the middle of XM61's 0.7 um strip
-    set y_nk2 [expr {$n2_y0 + 0.35}]
+    # on the middle of XM61's 0.6 um strip
+    set y_nk2 [expr {$n2_y0 + 0.3}]
     stage3::stack $x_nk2 $y_nk2
     stage3::column $x_nk2 $y_nk2 $pk_nk
 
