@@ -579,13 +579,13 @@ Each is a patch that `signoff run` applies to a copy of the project.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/fb_outer_pair_swapped.patch | the layout script exchanges the feedback block's out and inp pads, so the outer loop turns positive | row function_tt, signoff/adfbamp.toml |
+| tests/faults/fb_outer_pair_swapped.patch | the feedback block's out and inp ports are exchanged, in the core's schematic and its layout script, so the outer loop turns positive | row function_tt, signoff/adfbamp.toml |
 | tests/faults/startup_never_released.patch | the bias generator's start-up sense device is drawn with fingers of 0.42 um (1.68 um in all, against 40 um), so the start-up branch never turns off | row bias_startup (999 us in every run), signoff/adfbamp_bias.toml |
-| tests/faults/stage1_tail_schematic_only.patch | both stage-1 tail segments are twice as wide in the schematic as in the drawn core, so the model, which takes its stages from the schematic, moves and the transistors do not | row model_ugb, signoff/adfbamp.toml |
+| tests/faults/stage1_tail_schematic_only.patch | both stage-1 tail segments are twice as wide in the schematic as in the drawn core | `make extracted`, which writes the netlist that the rows simulate only for a drawing that matches its schematic, and stops with "the layout does not match the schematic" (a command fault of signoff/adfbamp.toml) |
 | tests/faults/release_gates_on_vss.patch | the gates of stage 1's release devices are tied to vss in the schematic and the layout, so stage 1 never gives up below the input range | row hold_quiet, signoff/adfbamp.toml |
 | tests/faults/classab_sink_from_replica.patch | the class-AB control's na line across stage 3's first knee row runs on to the v2 riser, in the layout and the schematic, so the sink copies the replica's side of the subtraction and holds out near vss | row function_tt, signoff/adfbamp.toml |
 | tests/faults/knee_boost_gate_on_vss.patch | the gate of the knee boost's mirror XM68 is on vss, in the layout and the schematic, so the boost never reaches the sink, which peaks near 1.6 times the quiescent current | row classab_sink, signoff/adfbamp.toml |
-| tests/faults/heavy_unconnected.patch | the riser from the range block's heavy pad to the core's heavy track is left out of the layout script, so the buffer stays in the light range whatever the pin does | row range_proof, signoff/adfbamp.toml (every heavy bench then withholds its figures) |
+| tests/faults/heavy_unconnected.patch | the range block's and stage 2's heavy inputs are cut from the core's heavy port, in the core's schematic and its layout script (the riser from the range block's pad to the heavy track left out), so the buffer stays in the light range whatever the pin does | row range_proof, signoff/adfbamp.toml (every heavy bench then withholds its figures) |
 | tests/faults/dropout_gate_on_nh.patch | the drop-out device XM62 has its gate on nh instead of nd, in the schematic and the layout script, so the stage-2 hold stays asserted and out sits at 0 V | row function_tt, signoff/adfbamp.toml |
 | tests/faults/moscap_gate_open.patch | the riser from the MOSCAP's gate pad to v1 is left out of the layout script | lvs, signoff/adfbamp_core.toml |
 | tests/faults/bias_segment_bypassed.patch | a resistor bridge of the bias generator is drawn one pad too far, which bypasses a segment | lvs, signoff/adfbamp_bias.toml |
