@@ -5,8 +5,8 @@ adfbamp is a three-stage unity-gain buffer for SKY130 that holds the
 mid-supply reference and electrode bias of a wearable biopotential chip. It
 drives 80 to 330 pF in its light range and 330 pF to 1 nF in its heavy range,
 selected by the static input heavy, from a 1.62 to 1.98 V supply between 0 and
-85 C. With its bias generator it draws 44.28 uA at tt in the light range and
-44.14 uA in the heavy range (80 uW at 1.8 V). One nfet_01v8 MOSCAP of 0.85 pF,
+85 C. With its bias generator it draws 43.92 uA at tt in the light range and
+43.71 uA in the heavy range (79 uW at 1.8 V). One nfet_01v8 MOSCAP of 0.85 pF,
 in series with a differential feedback block, compensates all three stages.
 The circuit is the reversed nested Miller variant of Multi-stage CMOS amplifier
 frequency compensation using a single MOSCAP (Section 2), carried from 0.18 um
@@ -70,7 +70,7 @@ leakage.
 
 .. results: written by doc/results.py, do not edit by hand
 
-Every figure below comes from run A, `signoff run signoff/adfbamp.toml` at commit c626bef.
+Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit e33ada1.
 
 Light range, heavy low:
 
@@ -86,37 +86,37 @@ Light range, heavy low:
    * - Open-loop DC gain
      - dc_gain
      - at least 90
-     - 107.44 dB
+     - 107.58 dB
      - ff_hot cload=100p
      - met
    * - Unity-gain bandwidth into 100 pF
      - ugb
      - at least 200
-     - 228.83 kHz
+     - 229.49 kHz
      - ss_hot cload=100p
      - met
    * - Phase margin, 80 to 120 pF
      - phase_margin
      - at least 55
-     - 75.183 deg
+     - 75.009 deg
      - ss_cold cload=120p
      - met
    * - Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF
      - gain_margin
      - at least 10
-     - 17.76 dB
+     - 17.304 dB
      - ss_cold cload=80p
      - met
    * - Supply current including bias
      - supply_current
      - at most 50
-     - 44.281 uA
+     - 43.921 uA
      - tt
      - met
    * - 200 mV step into 100 pF, settling to 0.1%
      - settling
      - at most 20
-     - 3.4885 us
+     - 3.4729 us
      - ss_hot cload=100p
      - met
    * - Wrong-way output excursion on a 200 mV step (0.1% of the step)
@@ -128,91 +128,91 @@ Light range, heavy low:
    * - Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating)
      - quiet
      - at most 1
-     - 0.0018338 mV
+     - 0.0045387 mV
      - ss_hot cload=80p
      - met
    * - Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF
      - local_phase_margin
      - at least 30
-     - 41.351 deg
-     - ff_hot cload=80p
+     - 39.646 deg
+     - ss_cold cload=80p
      - met
    * - Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF
      - local_gain_margin
      - at least 10
-     - 15.751 dB
+     - 16.447 dB
      - ff_hot cload=80p
      - met
    * - Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V
      - offset
      - at least -12, at most 12
-     - -5.1557 mV
+     - -6.4028 mV
      - ff_hot vin=0.8, 3sigma of 30 samples
      - met
    * - Bias start-up from a 10 us supply ramp, under mismatch
      - startup
      - at most 20
-     - 16.407 us
-     - ss_hot sample 12
+     - 16.212 us
+     - ss_hot sample 7
      - met
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical
      - function_tt
      - at most 12
-     - 0.33507 mV
+     - 0.33188 mV
      - tt
      - met
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V
      - function
      - at most 12
-     - 0.5856 mV
+     - 0.58005 mV
      - ff_hot
      - met
    * - Real-number model against transistors, unity-gain bandwidth
      - model_ugb
      - at most 15
-     - 0.39403 %
+     - 0.63756 %
      - tt
      - met on the schematic
    * - Input noise at 1 kHz, from .noise
      - noise
      - at most 150
-     - 359.54 nV/rtHz
+     - 359.53 nV/rtHz
      - ss_hot
      - missed (stretch)
    * - Supply rejection at DC
      - psrr
      - at least 60
-     - 74.383 dB
+     - 74.386 dB
      - ff_hot
      - met (stretch)
    * - Phase margin in the light range, 220 and 330 pF
      - mid_phase_margin
      - at least 55
-     - 59.224 deg
+     - 58.878 deg
      - ss_cold cload=330p
      - met
    * - Gain margin in the light range, 220 and 330 pF
      - mid_gain_margin
      - at least 10
-     - 16.317 dB
+     - 15.932 dB
      - ss_cold cload=330p
      - met
    * - Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF
      - mid_local_phase_margin
      - at least 30
-     - 56.46 deg
+     - 56.973 deg
      - ff_hot cload=220p
      - met
    * - Local loop gain margin, same cut, light range, 220 and 330 pF
      - mid_local_gain_margin
      - at least 10
-     - 16.608 dB
+     - 17.338 dB
      - ff_hot cload=220p
      - met
    * - 200 mV step into 330 pF, light range, settling to 0.1%
      - mid_settling
      - at most 20
-     - 6.5363 us
+     - 4.0683 us
      - ss_cold cload=330p
      - met
    * - Wrong-way output excursion on a 200 mV step into 330 pF, light range
@@ -236,37 +236,37 @@ Heavy range, heavy high:
    * - Open-loop DC gain, heavy range, 1 nF
      - heavy_dc_gain
      - at least 90
-     - 107.58 dB
+     - 107.69 dB
      - ff_hot cload=1n heavy=1
      - met
    * - Phase margin, heavy range, 330 pF to 1 nF
      - heavy_phase_margin
      - at least 55
-     - 63.691 deg
+     - 63.396 deg
      - ss_cold cload=1n heavy=1
      - met
    * - Gain margin, heavy range, 330 pF to 1 nF
      - heavy_gain_margin
      - at least 10
-     - 18.069 dB
+     - 17.676 dB
      - ss_cold cload=1n heavy=1
      - met
    * - Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF
      - heavy_local_phase_margin
      - at least 30
-     - 52.98 deg
+     - 51.698 deg
      - ss_cold cload=330p heavy=1
      - met
    * - Local loop gain margin, same cut, heavy range, 330 pF to 1 nF
      - heavy_local_gain_margin
      - at least 10
-     - 21.493 dB
+     - 22.18 dB
      - ff_hot cload=330p heavy=1
      - met
    * - 200 mV step into 1 nF, heavy range, settling to 0.1%
      - heavy_settling
      - at most 20
-     - 13.517 us
+     - 9.0937 us
      - ss_cold cload=1n heavy=1
      - met
    * - Wrong-way output excursion on a 200 mV step into 1 nF, heavy range
@@ -278,31 +278,31 @@ Heavy range, heavy high:
    * - Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF
      - heavy_quiet
      - at most 1
-     - 0.36753 mV
-     - ss_cold cload=1n heavy=1
+     - 0.0096104 mV
+     - ss_hot cload=330p heavy=1
      - met
    * - Supply current including bias, heavy range, into 1 nF
      - heavy_supply_current
      - at most 50
-     - 44.136 uA
+     - 43.706 uA
      - tt cload=1n heavy=1
      - met
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF
      - heavy_function
      - at most 12
-     - 1.1342 mV
+     - 1.1474 mV
      - ff_hot cload=1n heavy=1
      - met
    * - Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF
      - heavy_offset
      - at least -12, at most 12
-     - 5.9908 mV
+     - 6.5784 mV
      - ff_hot cload=1n heavy=1 vin=0.9, 3sigma of 30 samples
      - met
    * - Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF
      - heavy_model_ugb
      - at most 15
-     - 0.5649 %
+     - 0.30551 %
      - tt cload=1n heavy=1
      - met on the schematic
 
@@ -320,171 +320,171 @@ Rows of the project, both ranges:
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range
      - hold_quiet
      - at most 10
-     - 1.585e-06 mV
-     - ff_hot cload=120p vhold=0.7
+     - 0.0025191 mV
+     - ss_cold cload=120p vhold=0.7
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range
      - hold_recovery
      - at most 20
-     - 3.7488 us
+     - 3.7029 us
      - ss_hot cload=120p vhold=0.5
      - met
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd
      - hold_high_quiet
      - at most 10
-     - 1.6e-06 mV
-     - ff_hot cload=80p vhold=1.5
+     - 0.00022695 mV
+     - ff_hot cload=120p vhold=1.7
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range
      - hold_high_recovery
      - at most 20
-     - 4.3867 us
-     - ff_cold cload=120p vhold=1.98
+     - 2.4018 us
+     - ss_hot cload=120p vhold=1.7
      - met
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range
      - hold_quiet_heavy
      - at most 10
-     - 2.5729 mV
-     - ss_cold cload=1n heavy=1 vhold=0.5
+     - 4.3615 mV
+     - ss_cold cload=330p heavy=1 vhold=1.7
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range
      - hold_recovery_heavy
      - at most 20
-     - 999 us
-     - ff_cold cload=1n heavy=1 vhold=1.98
-     - missed
+     - 17.286 us
+     - ss_cold cload=1n heavy=1 vhold=0.5
+     - met
    * - 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V
      - ramp_monotonic
      - at most 20
-     - 11.65 mV
+     - 18.589 mV
      - ss_cold cload=80p
      - met
    * - 1 ms supply ramp: the largest supply current
      - ramp_current
      - at most 100
-     - 79.9 uA
+     - 79.34 uA
      - ff_hot cload=120p
      - met
    * - 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V
      - ramp_monotonic_heavy
      - at most 20
-     - 0.12829 mV
-     - ss_cold cload=1n heavy=1
+     - 0.32717 mV
+     - ss_cold cload=330p heavy=1
      - met
    * - 1 ms supply ramp, heavy range: the largest supply current
      - ramp_current_heavy
      - at most 100
-     - 89.006 uA
+     - 89.775 uA
      - ff_hot cload=1n heavy=1
      - met
    * - v1 and vf beyond vdd or vss through a 1 or 10 us power-up
      - powerup_rails
      - at most 300
-     - 47.434 mV
-     - ss_cold cload=80p tramp=1u
+     - 45.299 mV
+     - ss_cold cload=120p tramp=1u
      - met
    * - out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up
      - powerup_overshoot
      - at most 50
-     - 1.4649 mV
-     - ss_hot cload=80p tramp=1u
+     - 1.8305 mV
+     - ff_hot cload=80p tramp=10u
      - met
    * - v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range
      - powerup_rails_heavy
      - at most 300
-     - 44.129 mV
+     - 40.788 mV
      - ss_cold cload=330p heavy=1 tramp=1u
      - met
    * - out above inp after a 1 or 10 us power-up, heavy range
      - powerup_overshoot_heavy
      - at most 50
-     - 3.1168 mV
-     - ff_hot cload=1n heavy=1 tramp=1u
+     - 9.5076 mV
+     - ff_hot cload=1n heavy=1 tramp=10u
      - met
    * - v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point
      - brownout_rails
      - at most 300
-     - -35.68 mV
+     - -36.349 mV
      - ff_cold cload=80p
      - met
    * - out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V
      - brownout_overshoot
      - at most 50
-     - -0.0093301 mV
+     - -0.005079 mV
      - ss_hot cload=120p
      - met
    * - v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range
      - brownout_rails_heavy
      - at most 300
-     - 26.948 mV
-     - ff_cold cload=1n heavy=1
+     - 22.514 mV
+     - ff_cold cload=330p heavy=1
      - met
    * - out above inp after a brown-out to 0.9 V, heavy range
      - brownout_overshoot_heavy
      - at most 50
-     - 3.2101 mV
-     - ff_hot cload=1n heavy=1
+     - 6.3711 mV
+     - ss_cold cload=1n heavy=1
      - met
    * - Unity-gain bandwidth with heavy high over that with heavy low, 1 nF
      - range_proof
      - at most 0.75
-     - 0.64963
+     - 0.65047
      - ff_cold cload=1n heavy=1
      - met
    * - Largest move of out from its settled level after heavy is toggled, either way, 330 pF
      - range_glitch
      - at most 10
-     - 7.227 mV
+     - 7.4915 mV
      - ss_hot cload=330p
      - met
    * - Time from each heavy edge for out to come back within 0.9 mV of its new settled level
      - range_recovery
      - at most 20
-     - 12.795 us
+     - 13.03 us
      - ff_cold cload=330p
      - met
    * - Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF
      - supply_spread
      - at most 50
-     - 49.051 uA
+     - 49.613 uA
      - tt cload=100p, 3sigma of 30 samples
      - met
    * - Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF
      - supply_spread_heavy
      - at most 50
-     - 48.886 uA
+     - 49.461 uA
      - tt cload=1n heavy=1, 3sigma of 30 samples
      - met
    * - Overshoot of a 200 mV rising step with a 1 us edge, light range
      - overshoot_rise
      - at most 20
-     - 20.692 mV
+     - 21.606 mV
      - ss_cold cload=120p
      - missed
    * - Overshoot of a 200 mV falling step with a 1 us edge, light range
      - overshoot_fall
      - at most 20
-     - 90.791 mV
-     - ss_cold cload=330p
+     - 23.971 mV
+     - ss_cold cload=100p
      - missed
    * - Overshoot of a 200 mV rising step with a 1 us edge, heavy range
      - overshoot_rise_heavy
      - at most 20
-     - 1.8608 mV
+     - 2.0519 mV
      - ff_hot cload=1n heavy=1
      - met
    * - Overshoot of a 200 mV falling step with a 1 us edge, heavy range
      - overshoot_fall_heavy
      - at most 20
-     - 78.833 mV
-     - ss_cold cload=330p heavy=1
-     - missed
+     - 4.1774 mV
+     - ss_cold cload=1n heavy=1
+     - met
    * - Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V
      - classab_sink
      - at least 5
-     - 1.5603
+     - 6.7137
      - ss_cold
-     - missed
+     - met
 
 .. end of results
 
@@ -492,38 +492,28 @@ The settling rows are judged at 100 pF, 330 pF and 1 nF. At 120 pF, as an extra
 figure, a 200 mV step settles in 3.53 us at worst (ss_hot, step bench of run
 A).
 
-Five project rows are missed and stand in signoff/pending. Four come from the
-class-AB sink, which reaches only 1.56 to 1.71 times its quiescent current
-(classab_sink):
+Two project rows are missed and stand in signoff/pending, beside the noise
+stretch row: the overshoot of the 200 mV step with a 1 us edge into 80 to
+120 pF in the light range, 21.6 mV rising (overshoot_rise) and 24.0 mV falling
+(overshoot_fall) at ss_cold, against 20 mV. Every edge into 330 pF and every
+edge of the heavy range is met (at most 9.9 and 4.2 mV). The overshoot left is
+the closed loop's own response: out over inp peaks by 1.71 dB at 871 kHz at
+ss_cold into 120 pF, through inp's path into the feedback block, while the
+loop keeps 75 deg of phase margin there, and with that input of the block
+held at 0.9 V the peak is gone (doc/failures.rst, attempt 6 of "A class-AB
+sink of five times its quiescent current").
 
-- With 1 us edges the falling step into 330 pF overshoots by 76 to 91 mV in
-  the light range (overshoot_fall), and by 53 to 79 mV at 330 pF and 54 to
-  66 mV at 1 nF in the heavy range (overshoot_fall_heavy), because M8 turns
-  off with v2 at vdd while the sink is at its limit. Into 80 to 120 pF a
-  200 mV step overshoots by 12.2 to 20.7 mV rising and 13.1 to 25.3 mV
-  falling, both worst at ss_cold into 120 pF, so overshoot_rise misses at that
-  one point. The heavy range's rising edge stays within 1.9 mV
-  (overshoot_rise_heavy).
-- The recovery from a hold is taken within 0.9 mV of out's own level over the
-  microsecond before the hold, as range_recovery takes its level, so the
-  heavy range's systematic offset no longer counts against it. In the heavy
-  range it is met at 330 pF at every corner (at most 12.3 us, ff_cold, from
-  vdd). Into 1 nF the swing back from a hold at 0 or 0.5 V, or at 1.5 V and
-  above, is slew-limited and takes 20.2 to 25.6 us in 19 of the 35 cases
-  (hold_recovery_heavy), and from vdd at ff_cold out is still outside the band
-  when the run ends. At ff_hot, which read 999 us with the band about inp, it
-  takes 4.9 to 20.5 us. From a hold at 0.7 V out recovers into 1 nF in 4.9 to
-  7.3 us.
-
-Five attempts at a nonlinear sink law were made. The fifth, a knee boost with
-a falling clamp into v1, a power-up state and a heavy ceiling raised after a
-timer, was drawn: on the extraction (run X2 of doc/failures.rst, branch
-classab at commit ee8f261) its sink reaches 10.3 to 14.1 times, the
-falls stay within 17.5 mV (light) and 0.69 mV (heavy) and the supply spread
-holds, but dc_gain falls to 63.1 dB at ff_cold (56.8 dB heavy) and
-overshoot_rise reaches 21.3 mV, so the cells keep today's stage 3
-(doc/failures.rst, "A class-AB sink of five times its quiescent current"). The earlier attempts of the hold recovery are in
-"Slew into 1 nF after a hold".
+The class-AB sink reaches 6.7 to 12.4 times its quiescent current (classab_sink),
+where the linear subtraction alone stopped at 1.56 to 1.71: below a knee near
+7.5 uA in M8 the deficit is mirrored 40 times into the remainder diode, and a
+falling clamp feeds four times it into v1, so the loop holds M8 near the knee
+while out slews down (Output stage, below). The recovery from a hold is taken
+within 0.9 mV of out's own level over the microsecond before the hold, as
+range_recovery takes its level, and into 1 nF it now takes 17.3 us at most
+(hold_recovery_heavy). The falls into 330 pF and 1 nF stay within 9.9 mV.
+Six attempts are recorded in doc/failures.rst ("A class-AB sink of five times
+its quiescent current"), the earlier ones of the hold recovery in "Slew into
+1 nF after a hold".
 
 Supply current with the bias generator, from the function benches of run A at
 0.9 V of input (light range into 100 pF, heavy range into 1 nF), and under
@@ -537,27 +527,30 @@ specification holds it at tt only.
      - Light range
      - Heavy range
    * - tt
-     - 44.28 uA
-     - 44.14 uA
+     - 43.92 uA
+     - 43.71 uA
    * - ss_cold
-     - 34.25 uA
-     - 34.24 uA
+     - 33.94 uA
+     - 33.89 uA
    * - ss_hot
-     - 43.22 uA
-     - 43.14 uA
+     - 42.83 uA
+     - 42.68 uA
    * - ff_cold
-     - 37.78 uA
-     - 37.60 uA
+     - 37.53 uA
+     - 37.29 uA
    * - ff_hot
-     - 61.88 uA
-     - 61.86 uA
+     - 61.41 uA
+     - 61.33 uA
    * - tt, 30 seeds: mean, sigma, mean plus 3 sigma
-     - 44.76, 1.43, 49.05 uA
-     - 44.61, 1.43, 48.89 uA
+     - 44.77, 1.62, 49.61 uA
+     - 44.54, 1.64, 49.46 uA
 
-No seed passes 50 uA (48.34 uA at most in the light range and 47.92 uA in the
+No seed passes 50 uA (48.29 uA at most in the light range and 48.18 uA in the
 heavy range). Mean plus 3 sigma is held by rows supply_spread and
-supply_spread_heavy and leaves 0.95 uA to the limit in the light range. The
+supply_spread_heavy and leaves 0.39 uA to the limit in the light range. 100
+seeds of the same bench read 48.65 and 48.44 uA with a sigma of 1.46 uA
+(``signoff sim signoff/adfbamp.toml supply_mc --samples 100`` at commit
+e33ada1), so the row's 30 seeds estimate sigma near the top of its spread. The
 spread left is set mostly by devices that every current shares: the bias
 generator's lvt mirror, the two 1/1 replica fingers of M8, which must stay
 whole fingers of it, and the core's bias diode (doc/failures.rst, "Supply
@@ -593,10 +586,11 @@ same fit reads -143 dB on inp itself.
 The second harmonic sets the THD in both ranges. It follows the bend of the
 offset at the bottom of the input range, which the design review traces to the
 leak of stage 1's release devices at 0.8 V. At tt the mean offset moves by
-0.19 mV (light) and 0.16 mV (heavy) from 0.9 to 0.8 V but by under
-0.01 mV from 0.9 to 1.0 V (table below). A parabola through the three mean
-offsets at tt gives H2 of -66.6 dBc (light) and -67.9 dBc (heavy) on this
-swing, so that bend accounts for the second harmonic.
+0.20 mV (light) and 0.17 mV (heavy) from 0.9 to 0.8 V but by 0.01 mV or
+less from 0.9 to 1.0 V (table below). A parabola through the three mean
+offsets at tt gives H2 of -66.5 dBc (light) and -67.4 dBc (heavy) on this
+swing, against -66.6 and -67.9 dBc fitted, so that bend accounts for most of
+the second harmonic.
 
 Input offset at each input level, as the mean and 3 sigma about it of 30 fixed
 mismatch seeds at the operating point (benches offset and offset_heavy, run G).
@@ -613,39 +607,39 @@ both ranges run at ff_hot, where each range's offset row is worst in run A.
      - 1.0 V
    * - Light, 100 pF
      - tt
-     - -0.23 +- 4.45 mV
-     - -0.03 +- 4.40 mV
-     - -0.03 +- 4.37 mV
+     - -0.55 +- 5.42 mV
+     - -0.35 +- 5.37 mV
+     - -0.34 +- 5.34 mV
    * - Light, 100 pF
      - ff_hot
-     - -0.48 +- 4.68 mV
-     - -0.26 +- 4.63 mV
-     - -0.25 +- 4.60 mV
+     - -0.80 +- 5.60 mV
+     - -0.59 +- 5.55 mV
+     - -0.57 +- 5.52 mV
    * - Heavy, 1 nF
      - tt
-     - 0.34 +- 4.54 mV
-     - 0.50 +- 4.49 mV
-     - 0.51 +- 4.47 mV
+     - 0.03 +- 5.51 mV
+     - 0.20 +- 5.47 mV
+     - 0.20 +- 5.44 mV
    * - Heavy, 1 nF
      - ff_hot
-     - 1.06 +- 4.82 mV
-     - 1.22 +- 4.77 mV
-     - 1.22 +- 4.74 mV
+     - 0.76 +- 5.70 mV
+     - 0.92 +- 5.65 mV
+     - 0.92 +- 5.62 mV
 
-The worst of mean and 3 sigma is 5.16 mV in the light range (ff_hot, 0.8 V,
-the figure of row offset) and 5.99 mV in the heavy range (ff_hot, 0.9 V, the
-figure of row heavy_offset), where 0.8 V and 1.0 V read 5.88 and 5.96 mV.
+The worst of mean and 3 sigma is 6.40 mV in the light range (ff_hot, 0.8 V,
+the figure of row offset in run A) and 6.58 mV in the heavy range (ff_hot,
+0.9 V, the figure of row heavy_offset).
 
 The runs:
 
-- Run A: ``signoff run signoff/adfbamp.toml`` at commit c626bef, whole, on
-  the circuit and drawing of commit 5a00f2b. Its spec check ran every row
-  above on the extractions of the drawn core and bias generator, with the top
-  level from ``cells/adfbamp.spice``, and passed 56 of 61 rows
-  (hold_recovery_heavy, overshoot_rise, overshoot_fall, overshoot_fall_heavy
-  and classab_sink open, in signoff/pending). Its fault check caught all six
-  planted faults of that configuration, and the run ended SIGNOFF OPEN after
-  16.1 min wall and 95 CPU-min. The start-up row runs the bias generator
+- Run A: ``signoff run signoff/adfbamp.toml`` at commit e33ada1, whole. Its
+  spec check ran every row above on the extractions of the drawn core and bias
+  generator, each written with its parallel alike fingers merged (``make
+  extracted``), with the top level from ``cells/adfbamp.spice``, and passed 59
+  of 61 rows (overshoot_rise and overshoot_fall open, in signoff/pending). Its
+  fault check caught all seven planted faults of that configuration, and the
+  run ended SIGNOFF OPEN after 12.4 min wall and 69 CPU-min, with make
+  model-params running beside it. The start-up row runs the bias generator
   alone into the core's bias diode, the offset rows read the operating point,
   and the held-input and brown-out rows start from it. The starting guesses of
   benches/nodeset.spice were compared at commit 1f19130 only, where the
@@ -653,30 +647,28 @@ The runs:
   all 120 runs of both ranges. That comparison was not repeated on this
   circuit.
 - Run B: ``signoff run`` on signoff/adfbamp_core.toml, adfbamp_bias.toml and
-  adfbamp_top.toml at commit 5a00f2b: DRC (Magic and KLayout), LVS,
+  adfbamp_top.toml at commit e33ada1: DRC (Magic and KLayout), LVS,
   extraction and the row of each drawn block alone, the macro's LEF and the
   three planted faults of those configurations. Each ended SIGNOFF PASS, with
-  core_phase_margin 75.18 deg (ss_cold, 120 pF), bias_startup 16.41 us
-  (ss_hot, sample 12) and top_function 0.586 mV (ff_hot).
-- Run C: ``make model-params`` on the circuit and drawing of commit 5a00f2b,
+  core_phase_margin 75.01 deg (ss_cold, 120 pF), bias_startup 16.41 us
+  (ss_hot, sample 12) and top_function 0.580 mV (ff_hot).
+- Run C: ``make model-params`` on the circuit and drawing of commit e33ada1,
   the model benches of both ranges at every corner, with their runs in
   build/model (light and heavy).
-- Run D: ``make plots`` on the circuit and drawing of commit 5a00f2b, the runs
-  behind the plots of both load ranges below and the operating points, with
-  its runs in build/plots, one folder a bench.
-- Run E: ``make records`` on the circuit of commit 5a00f2b, the long records
-  through the model with the parameter files of run C. It ended with an
-  error, because 20 records failed (Real-number model, below).
-- Run F: ``signoff sim`` at commit 66151ac on the circuit and drawing of
-  commit 5a00f2b, the three runs that ``make figures`` makes after run G's:
-  bench classab at every corner (``--out build/figures/classab``),
-  supply_step at tt, ss_cold and ff_hot (``build/figures/supply_step``) and
-  loop at 1 nF with heavy low at every corner
-  (``build/figures/loop_light_1n``).
-- Run G: ``make figures`` on the circuit and drawing of commit 5a00f2b, the
-  distortion at tt in both ranges and the offset at 0.8, 0.9 and 1.0 V at tt
-  and ff_hot, with its runs in build/figures (thd_light, thd_heavy, offset and
-  offset_heavy).
+- Run D: ``make plots`` at commit e14d820, whose circuit and drawing are those
+  of commit e33ada1, the runs behind the plots of both load ranges below and
+  the operating points, with its runs in build/plots, one folder a bench.
+- Run E: ``make records`` on the circuit of commit e33ada1, the long records
+  through the model with the parameter files of run C (Real-number model,
+  below).
+- Run F: ``make figures`` at commit e14d820, on the circuit and drawing of
+  commit e33ada1: bench classab at every corner (``build/figures/classab``),
+  supply_step at tt, ss_cold and ff_hot (``build/figures/supply_step``), loop
+  at 1 nF with heavy low at every corner (``build/figures/loop_light_1n``) and
+  local_heavy at 80 pF at every corner (``build/figures/local_heavy_80p``).
+- Run G: the same ``make figures`` run: the distortion at tt in both ranges
+  and the offset at 0.8, 0.9 and 1.0 V at tt and ff_hot, with its runs in
+  build/figures (thd_light, thd_heavy, offset and offset_heavy).
 
 Application
 -----------
@@ -730,7 +722,7 @@ earlier circuit were not redone, so they are left out.
      - Current at tt
      - Role of its current
    * - Whole buffer
-     - 44.28 uA light, 44.14 uA heavy (run A, function benches)
+     - 43.92 uA light, 43.71 uA heavy (run A, function benches)
      - the supply, bias generator included
    * - Bias generator, into the core's bias diode
      - 1.01 uA
@@ -746,11 +738,11 @@ earlier circuit were not redone, so they are left out.
        and rising clamps and the start-up hold act only outside normal
        operation
    * - Stage 3, M8 and the class-AB sink
-     - not printed
-     - the sink lets go as M8 pushes and reaches 1.6 times its quiescent
-       current as M8 lets go
+     - 26.5 uA in M8, 0.53 uA in the knee's two M8 fingers
+     - the sink lets go as M8 pushes and reaches 6.7 to 12.4 times its
+       quiescent current below the knee
    * - Feedback block
-     - 1.10 uA in the reference diode, 0.276 uA in each replica finger,
+     - 1.11 uA in the reference diode, 0.263 uA in each replica finger,
        0.275 uA of replacement current
      - its tail, two replica fingers, the replacement current and the mirror
        into the load resistor, for a fast vf node
@@ -772,39 +764,39 @@ Operating points (run D, ``op`` on the schematic, inp at 0.9 V, light range):
      - Replica ratio x
    * - tt
      - 1451 mV
-     - 118 mV
-     - 1333 mV
-     - 556 mV
+     - 120 mV
+     - 1331 mV
+     - 557 mV
      - 847 fF
-     - 0.33
+     - 0.32
    * - ss_cold
      - 1144 mV
-     - 98 mV
-     - 1045 mV
-     - 593 mV
-     - 833 fF
-     - 0.34
-   * - ss_hot
-     - 1300 mV
-     - 134 mV
-     - 1166 mV
-     - 516 mV
+     - 100 mV
+     - 1044 mV
+     - 595 mV
      - 832 fF
      - 0.32
+   * - ss_hot
+     - 1300 mV
+     - 136 mV
+     - 1164 mV
+     - 515 mV
+     - 832 fF
+     - 0.31
    * - ff_cold
      - 1670 mV
-     - 114 mV
-     - 1556 mV
-     - 568 mV
+     - 116 mV
+     - 1554 mV
+     - 569 mV
      - 857 fF
-     - 0.35
+     - 0.33
    * - ff_hot
      - 1810 mV
-     - 154 mV
-     - 1656 mV
+     - 156 mV
+     - 1654 mV
      - 491 mV
      - 853 fF
-     - 0.32
+     - 0.31
 
 Class-AB output and the load range
 ----------------------------------
@@ -813,21 +805,27 @@ The output device M8 is 100 fingers of 1/1. Two more such fingers, gate on v2,
 take their current from a vbn reference, a stack of eight 2.3/2 fingers that
 carries about 1.17 times the bias diode's current by its width. The remainder
 is mirrored 1:30 into the controlled sink, which sits beside a fixed floor of
-16 vbn units. Above a knee the sink therefore falls as M8 pushes and rises as M8
+12 vbn units (16 put the supply at 49.8 uA at mean plus 3 sigma of 100 seeds,
+doc/failures.rst). Above a knee the sink therefore falls as M8 pushes and rises as M8
 lets go, with about 0.6 of M8's gm (r = 0.6), and its quiescent current is a
 ratio of vbn units at every corner, (floor + 30 Iref) / 1.6. The floor keeps the
 sink alive while the bias starts, when v2 would otherwise be low and the
 control's replica would take its whole reference.
 
-The knee is two further fingers of M8 against half a unit, about 12.5 uA in M8.
-Below it their deficit flows in a pfet diode and returns 40 times into the
-remainder diode, so the 1:30 mirror carries it too and the sink reaches about
-300 uA with M8 off. A catcher keeps the knee's node a few nA short of
+The knee is two further fingers of M8 against 0.3 of a unit, about 7.5 uA in
+M8. Below it their deficit flows in a pfet diode and returns 40 times into the
+remainder diode, so the 1:30 mirror carries it too and the sink reaches 145 uA
+(ss_cold) to 411 uA (ff_hot) in bench classab (run F). A catcher keeps the knee's node a few nA short of
 conduction above the knee, so that the small-signal path is the subtraction
 alone. Four times the deficit is fed into v1 through a falling clamp, so while
 out slews down the loop holds M8 near the knee and v1 near its operating point
-instead of winding down onto the anti-windup clamp. Two 13 nA dead zones keep
-the knee's standing current out of the sink and out of v1 at rest. The boost
+instead of winding down onto the anti-windup clamp. Two dead zones on vbn,
+XMQ (0.42/8, 24 to 55 nA) before the boost and XMD (0.84/8, 53 to 92 nA)
+before the feed, keep the knee's standing current (0.52 to 2.2 nA) out of the
+sink and out of v1 at rest, with 4.56 and 7.61 times to spare at ff_cold and
+2.00 and 3.79 times in the worst of 30 seeds (op bench, schematic). While the
+clamp holds v1 in a fall the boost is stage 1's tail plus XMD's reach less
+XMQ's, so XMD is the larger. The boost
 and the clamp are off in the power-up state, while the stage-2 hold is asserted
 or stage 2's supply detector reads the supply below about 1.4 to 1.5 V, and a
 copy of stage 1's release current cancels them below the input range.
@@ -864,53 +862,50 @@ parentheses are the ratios to M8's current at rest.
      - FOM_S (MHz pF/mW)
      - FOM_L (V/us pF/mW)
    * - tt
-     - 27.8 uA
-     - 45.2 uA (1.63)
-     - 70.1 uA (2.52)
-     - 116.1 uA (4.18)
-     - 61.7 / 44.0 uA
-     - 79.7 uW
-     - 383
-     - 663
+     - 26.5 uA
+     - 245.8 uA (9.27)
+     - 70.2 uA (2.65)
+     - 117.3 uA (4.42)
+     - 64.0 / 41.5 uA
+     - 79.1 uW
+     - 387
+     - 667
    * - ss_cold
-     - 22.7 uA
-     - 35.4 uA (1.56)
-     - 57.3 uA (2.52)
-     - 102.1 uA (4.50)
-     - 48.7 / 34.5 uA
-     - 55.5 uW
-     - 503
-     - 750
+     - 21.7 uA
+     - 145.4 uA (6.71)
+     - 57.5 uA (2.65)
+     - 100.0 uA (4.62)
+     - 50.6 / 33.6 uA
+     - 55.0 uW
+     - 509
+     - 765
    * - ss_hot
-     - 28.2 uA
-     - 44.1 uA (1.57)
-     - 69.1 uA (2.45)
-     - 111.4 uA (3.95)
-     - 58.9 / 43.2 uA
-     - 70.0 uW
-     - 327
-     - 729
+     - 26.9 uA
+     - 197.4 uA (7.35)
+     - 69.3 uA (2.58)
+     - 114.5 uA (4.26)
+     - 61.2 / 41.2 uA
+     - 69.4 uW
+     - 331
+     - 739
    * - ff_cold
-     - 22.5 uA
-     - 38.4 uA (1.71)
-     - 56.9 uA (2.52)
-     - 107.5 uA (4.77)
-     - 52.0 / 37.3 uA
-     - 74.8 uW
-     - 385
-     - 597
+     - 21.5 uA
+     - 265.6 uA (12.35)
+     - 57.0 uA (2.65)
+     - 111.2 uA (5.17)
+     - 53.9 / 39.2 uA
+     - 74.3 uW
+     - 389
+     - 626
    * - ff_hot
-     - 37.1 uA
-     - 62.0 uA (1.67)
-     - 93.0 uA (2.50)
-     - 146.9 uA (3.96)
-     - 83.5 / 60.5 uA
-     - 122.5 uW
-     - 264
-     - 588
-
-The sink misses row classab_sink (at least 5 times), which stands in
-signoff/pending with the attempts at a nonlinear law.
+     - 35.4 uA
+     - 410.7 uA (11.61)
+     - 93.3 uA (2.64)
+     - 158.6 uA (4.48)
+     - 86.7 / 57.0 uA
+     - 121.6 uW
+     - 267
+     - 591
 
 The class-AB stage by current subtraction was chosen over the other output
 stages that a study on copies of the schematic tried. A quasi-floating-gate
@@ -933,7 +928,7 @@ falls with it. heavy therefore selects a second range:
   1's current limit at tt.
 - The feedback block's replica is two whole 1/1 fingers of M8. heavy high
   steers one of them from nr to vss, and steers a fixed vbn-derived current of
-  the finger's quiescent size (0.275 uA against the finger's 0.276 uA at tt,
+  the finger's quiescent size (0.275 uA against the finger's 0.263 uA at tt,
   run D) from vss into nr, so the DC current into nr holds and the replica's
   weight halves. Both are moved by lvt steering pairs on one ramp against one
   mid level, with their sources at one potential, so their shares change at
@@ -950,16 +945,17 @@ In the heavy range the unity-gain bandwidth at 1 nF is 0.60 to 0.65 of the
 light range's at the same load (row range_proof, run A), and every bench of the
 heavy range withholds its figures unless that ratio is at most 0.75.
 
-No row judges a load in the wrong range. With heavy high into 80 pF, the
-transistors on the extraction still settle a 200 mV step in 5.4 us (tt) and
-6.9 us (ss_cold) (bench step_heavy at 80 pF), but the local loop keeps only
-7.66 deg at tt, 7.63 deg at ss_cold and 21.3 deg at ff_hot (bench local_heavy
-at 80 pF). Row heavy_local_phase_margin asks for 30 deg, and the heavy range
-holds 53.0 deg at worst at its own loads (run A). Both benches were run with
-``signoff sim`` on the circuit of commit 5a00f2b. The light range into 1 nF
-(heavy low), bench loop at 1 nF (run F), keeps 36.7 deg of phase margin at
-ss_cold (38.6 to 42.7 deg at the other corners) and 14.8 to 16.9 dB of gain
-margin, against the 55 deg of the heavy range's rows.
+No row judges a load in the wrong range. With heavy high into 80 pF the local
+loop keeps only 6.6 to 8.5 deg at tt, ss_cold, ss_hot and ff_cold and 20.8 deg
+at ff_hot (bench local_heavy at 80 pF, run F). On the circuit of commit
+5a00f2b, whose local loop read 7.6 to 21.3 deg there, the transistors on the
+extraction still settled a 200 mV step in 5.4 us (tt) and 6.9 us (ss_cold)
+(bench step_heavy at 80 pF); that step was not rerun on this circuit. Row
+heavy_local_phase_margin asks for 30 deg, and the heavy range holds 51.7 deg
+at worst at its own loads (run A). The light range into 1 nF (heavy low),
+bench loop at 1 nF (run F), keeps 36.3 deg of phase margin at ss_cold (38.2
+to 42.4 deg at the other corners) and 14.5 to 16.6 dB of gain margin, against
+the 55 deg of the heavy range's rows.
 
 .. figure:: range.png
 
@@ -968,10 +964,10 @@ margin, against the 55 deg of the heavy range's rows.
    where row range_glitch is worst in run A. out is drawn against its level
    over the 5 us before the first edge. Run D: ``signoff sim
    signoff/adfbamp.toml range --corner tt,ss_hot --at cload=330p -j 2 --out
-   build/plots/range``. out moves by at most 6.73 mV (tt) and 7.23 mV
+   build/plots/range``. out moves by at most 6.93 mV (tt) and 7.49 mV
    (ss_hot), both on the falling edge, and is back within 0.9 mV of its new
-   level 2.84 us (tt) and 3.97 us (ss_hot) after the rising edge. In the
-   heavy range out settles 0.54 mV (tt) and 0.67 mV (ss_hot) above its level
+   level 2.84 us (tt) and 3.94 us (ss_hot) after the rising edge. In the
+   heavy range out settles 0.54 mV (tt) and 0.68 mV (ss_hot) above its level
    in the light range.
 
 Frequency response
@@ -982,14 +978,14 @@ Frequency response
    Loop gain T = -v(out)/v(inn), broken at inn, of the extracted buffer at tt
    (100 pF) and at ss_cold (100 and 120 pF). Run D: ``signoff sim
    signoff/adfbamp.toml loop --corner tt,ss_cold --at cload=100p,120p -j 2
-   --out build/plots/loop``. Unity gain at 305.0 kHz with 78.3 deg at tt, and
-   at 278.5 kHz with 75.2 deg at ss_cold, 120 pF.
+   --out build/plots/loop``. Unity gain at 306.0 kHz with 78.1 deg at tt, and
+   at 279.6 kHz with 75.0 deg at ss_cold, 120 pF.
 
 Every loop of the buffer passes v1, so the local bench cuts v1 between the
 stage-1 side and the stage-2 gates and finds the loop that the main-loop figures
 cannot see: v1, v2, the replica, nr, the mirror, vf and back through the
 MOSCAP. In the light range its loop gain also passes -180 deg below its
-crossing, with 21.7 to 33.6 dB of gain to spare from 80 to 330 pF (a
+crossing, with 21.7 to 33.2 dB of gain to spare from 80 to 330 pF (a
 conditionally stable dip, bench local, ``gain_reduction_db``, run A). The
 heavy range's local loop shows no such dip at 330 pF to 1 nF (bench
 local_heavy, run A).
@@ -997,10 +993,11 @@ local_heavy, run A).
 .. figure:: local.png
 
    Local loop, every loop cut at the stage-2 gate, on the extraction at tt
-   (100 pF) and at ff_hot (80 pF), its worst case. Run D: ``signoff sim
+   (100 pF) and at ff_hot (80 pF). Run D: ``signoff sim
    signoff/adfbamp.toml local --corner tt,ff_hot --at cload=80p,100p -j 2
-   --out build/plots/local``. Phase margin 47.8 deg at tt (100 pF) and
-   41.4 deg at ff_hot (80 pF), gain margin 18.4 and 15.8 dB.
+   --out build/plots/local``. Phase margin 46.9 deg at tt (100 pF) and
+   40.6 deg at ff_hot (80 pF), gain margin 19.2 and 16.4 dB. The row's worst
+   is 39.6 deg at ss_cold, 80 pF (run A).
 
 .. figure:: loop_ranges.png
 
@@ -1009,9 +1006,9 @@ local_heavy, run A).
    range_proof is worst in run A). Run D: ``signoff sim signoff/adfbamp.toml
    loop --corner tt,ss_cold --at cload=100p,120p -j 2 --out build/plots/loop``
    and ``signoff sim signoff/adfbamp.toml loop_heavy --corner tt,ff_cold --at
-   cload=1n -j 2 --out build/plots/loop_heavy``. Unity gain at 305.0 kHz with
-   78.3 deg (tt) and 278.9 kHz with 77.0 deg (ss_cold) in the light range, and
-   at 140.2 kHz with 65.6 deg (tt) and 133.8 kHz with 64.8 deg (ff_cold) in
+   cload=1n -j 2 --out build/plots/loop_heavy``. Unity gain at 306.0 kHz with
+   78.1 deg (tt) and 279.9 kHz with 76.8 deg (ss_cold) in the light range, and
+   at 140.5 kHz with 65.3 deg (tt) and 134.2 kHz with 64.6 deg (ff_cold) in
    the heavy range.
 
 Large signals
@@ -1023,9 +1020,9 @@ Large signals
    edges) into 80 and 120 pF at tt and ss_cold, extracted. Run D:
    ``signoff sim signoff/adfbamp.toml step --corner tt,ss_cold --at
    cload=80p,100p,120p -j 2 --out build/plots/step``. Settling to 0.1% takes
-   2.76 to 2.82 us at tt and 2.94 to 2.97 us at ss_cold. At ss_cold into
-   120 pF the rising edge overshoots by 20.7 mV and the falling edge
-   undershoots by 25.3 mV.
+   2.75 to 2.79 us at tt and 2.91 to 2.93 us at ss_cold. At ss_cold the rising
+   edge overshoots by 21.6 mV into 120 pF and the falling edge undershoots by
+   24.0 mV into 100 pF.
 
 .. figure:: step_ranges.png
 
@@ -1035,10 +1032,10 @@ Large signals
    --corner tt,ss_cold --at cload=80p,100p,120p -j 2 --out build/plots/step``
    and ``signoff sim signoff/adfbamp.toml step_heavy --corner tt,ss_cold --at
    cload=1n -j 2 --out build/plots/step_heavy``. Settling to 0.1% takes
-   2.81 us (tt) and 2.97 us (ss_cold) at 100 pF, and 10.9 and 13.5 us at
-   1 nF, where the falling edge slews on the class-AB sink and undershoots by
-   61.5 mV (tt) and 64.7 mV (ss_cold). The rising edge into 1 nF overshoots
-   by at most 1.30 mV.
+   2.79 us (tt) and 2.93 us (ss_cold) at 100 pF, and 6.77 and 9.09 us at
+   1 nF, where the falling edge slews on the knee-boosted sink and
+   undershoots by 1.98 mV (tt) and 4.18 mV (ss_cold). The rising edge into
+   1 nF overshoots by at most 1.21 mV.
 
 .. figure:: powerup.png
 
@@ -1046,8 +1043,8 @@ Large signals
    into 100 pF, extracted, at tt and ff_cold. Run D: ``signoff sim
    signoff/adfbamp.toml function --corner tt,ff_cold -j 2 --out
    build/plots/function``. Before the first input level, out peaks at
-   900.0 mV at tt, 0.03 mV above inp, 14.0 us after the ramp starts. At
-   ff_cold its highest point is 899.7 mV, so it comes up without passing
+   900.3 mV at tt, 0.33 mV above 0.9 V, 13.3 us after the ramp starts. At
+   ff_cold its highest point is 899.8 mV, so it comes up without passing
    inp.
 
 Where the small-signal analysis stops holding:
@@ -1057,17 +1054,17 @@ Where the small-signal analysis stops holding:
   light range (the model's parameter files of run C). On the 200 mV steps
   into 80 to 120 pF the block's feedforward through the MOSCAP carries the
   edge, so both pairs stay close to small signal.
-- The falling edge slews on the class-AB sink only where the load times the
-  edge rate exceeds the sink's current with M8 off, 36.6 uA at ss_cold (isink,
-  run C), against 24 uA for 0.2 V/us into 120 pF. The falling undershoot there
-  is 25.3 mV (run A). In the heavy range into 1 nF a 200 mV falling edge needs
-  200 uA and slews, and the step settles in 13.5 us at worst (ss_cold, row
+- The falling edge into 80 to 120 pF needs 16 to 24 uA at 0.2 V/us, which
+  the subtraction gives above the knee, so those edges stay near the closed
+  loop's own response (24.0 mV of undershoot at worst, ss_cold, 100 pF, run
+  A). Into 330 pF and 1 nF M8 falls below its knee and the boosted sink takes
+  the edge: the 1 nF step settles in 9.0 us at worst (ss_cold, row
   heavy_settling, run A).
 - The rising edge is held by the stage-2 rising clamp once M8 passes about
   50 uA above its quiescent current, so that neither replica takes its whole
   reference and vf keeps its range. Into 1 nF out then rises at the rate that
   the clamp leaves.
-- On the rising edge at ss_cold into 120 pF, vf falls to 58.5 mV (step bench,
+- On the rising edge at ss_cold into 120 pF, vf falls to 59.2 mV (step bench,
   run A) because the replica draws the reference diode's current while M8
   charges the load.
 
@@ -1077,25 +1074,26 @@ Outside the input range
 Below the input range the stage-1 pair hands its tail to two release devices
 whose gates sit on vbn. Stage 1 therefore gives up before the feedback block
 does, the release device on v1 holds stage 2 on, and out goes to 0 V and stays
-there. With inp held at 0.7 V out follows it (694.8 to 699.0 mV over the
-corners and loads), and with inp held at 0.5 V or 0 V out sits within 0.21 mV
-of 0 V (bench hold, run A), so the hand-over lies between those levels, near
+there. With inp held at 0.7 V out follows it (694.8 to 697.9 mV over the
+corners and loads), and with inp held at 0.5 V or 0 V out sits within 1 uV of
+0 V (bench hold, run A), so the hand-over lies between those levels, near
 vbn (566 to 626 mV over the corners, op of run D). Above the range the lvt
 devices of the block keep it working, and out follows inp up to where M8
-leaves saturation. With inp held at vdd, out clips 17 to 25 mV below
-vdd in the light range and 20 to 29 mV below it in the heavy range (run A).
+leaves saturation. With inp held at vdd, out clips 14.6 to 21.4 mV below
+vdd in the light range and 18.8 to 24.5 mV below it in the heavy range (run
+A).
 The feedback block's replica is two whole fingers of M8 and the class-AB
 control's replica keeps part of its reference there, so vf keeps its range and
 the class-A buffer's limit cycle at 1.6 V is gone.
 
 Held for 50 us at 0, 0.5, 0.7, 1.5, 1.6 or 1.7 V or at vdd, out moves by at
-most 1.6 nV over the last 20 us of each hold in the light range (80 and
-120 pF) and 2.57 mV in the heavy range (330 pF and 1 nF, worst at ss_cold
-into 1 nF from 0.5 V). In the light range it is back within 0.9 mV of its
-level before the hold 4.4 us at most after inp returns to 0.9 V (rows
-hold_quiet to hold_recovery_heavy, run A). In the heavy range the recovery is
-met at 330 pF and missed into 1 nF, where the swing back is slew-limited
-(figures after the results tables).
+most 2.5 uV over the last 20 us of each hold in the light range (80 and
+120 pF) and 4.36 mV in the heavy range (330 pF and 1 nF, worst at ss_cold
+into 330 pF from vdd). In the light range it is back within 0.9 mV of its
+level before the hold 3.7 us at most after inp returns to 0.9 V, and in the
+heavy range 9.4 us at most into 330 pF and 17.3 us into 1 nF, where the
+swing back slews on the boosted sink or at the raised ceiling (rows
+hold_quiet to hold_recovery_heavy, run A).
 
 .. figure:: ramp.png
 
@@ -1213,16 +1211,16 @@ of the 1.62 to 1.98 V range in 1 us and back 30 us later, inp at 0.9 V through
      - out - inp on the edge back
    * - ss_cold
      - 1.62 to 1.98 V and back
-     - -212 mV
-     - +310 mV, then -144 mV
+     - -221 mV
+     - +331 mV, then -38 mV
    * - tt
      - 1.8 to 1.62 V and back
-     - +56.5 mV
-     - -50.8 mV
+     - +57.4 mV
+     - -51.4 mV
    * - ff_hot
      - 1.98 to 1.62 V and back
-     - +225 mV, then -72 mV
-     - -105 mV
+     - +239 mV
+     - -106 mV
 
 v2 follows vdd through the gate capacitance of M8 and stage 2, so a fast supply
 edge reaches out before the loop can answer. At 100 kHz the rejection is
@@ -1270,13 +1268,13 @@ must drive at every corner.
   1 um rather than 0.5 um keeps its lvt devices at 1:4. The MOSCAP is 11/10:
   the paper's 7.8/1.44 um device holds only about 0.1 pF of oxide, not the
   0.9 pF it states.
-- Current split. Stage 3 takes most of the supply in M8 (27.8 uA at tt by
+- Current split. Stage 3 takes most of the supply in M8 (26.5 uA at tt by
   design, see Class-AB output and the load range), with a class-AB sink that
-  reaches 1.6 times its quiescent current as M8 lets go, because the falling
-  slew into the load is set by the sink. Stage 1 takes 0.23 uA at tt: the
+  reaches 6.7 to 12.4 times its quiescent current as M8 lets go below its knee,
+  because the falling slew into the load is set by the sink. Stage 1 takes 0.23 uA at tt: the
   crossing is gm1/(2 pi a Cc), and with the block's gain a in series with
   0.85 pF a small gm1 is enough. The feedback block's reference diode carries
-  1.10 uA at tt (op, run D), mirrored 1:4 into the load resistor, so that its
+  1.11 uA at tt (op, run D), mirrored 1:4 into the load resistor, so that its
   vf node stays well above the crossing and the diode keeps current on a
   rising edge.
 - Output stage and load range. The paper's output stage is class A with a
@@ -1382,73 +1380,23 @@ model under Verilator at the same corner. model (row model_ugb) runs the light
 range at 80, 100, 120 and 330 pF, and model_heavy (row heavy_model_ugb) the
 heavy range at 330 pF and 1 nF. model_heavy gives no figure unless the model's
 heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
-At tt the model crosses at 306.2 kHz against the transistors' 305.0 kHz at
-100 pF in the light range (0.39%, row model_ugb) and at 141.0 against
-140.2 kHz at 1 nF in the heavy range (0.56%, row heavy_model_ugb), against the
-15% of the specification (run A, and the same figures in run C). At the other
-corners the rows' loads read 1.8 to 3.8% (light) and 1.3 to 3.1% (heavy), and
-the model's heavy range crosses at 0.59 to 0.67 of its light range's frequency
-at 1 nF (run C). Over every corner and load of both ranges the largest
-difference is +4.02% (heavy range, ff_cold, 330 pF).
+At tt the model crosses at 304.0 kHz against the transistors' 306.0 kHz at
+100 pF in the light range (0.64%, row model_ugb) and at 140.1 against
+140.5 kHz at 1 nF in the heavy range (0.31%, row heavy_model_ugb), against the
+15% of the specification (run A). Over every corner and load of both ranges
+the largest difference is -4.40% (light range, ss_cold, 80 pF) and the phase
+margins agree within 2.9 deg (run C).
 
-Model against the extracted transistors at every corner and load (run C):
+Model against the extracted transistors at every corner and load, and the
+settling of the 200 mV step at each range's row load (run C):
 
 .. include:: model_agreement.rst
 
-Settling of the 200 mV step at the row's load, model against transistors (run
-C):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Range, load
-     - Corner
-     - Model
-     - Transistors
-   * - light, 100 pF
-     - tt
-     - 3.14 us
-     - 2.81 us
-   * - light, 100 pF
-     - ss_cold
-     - 3.53 us
-     - 2.97 us
-   * - light, 100 pF
-     - ss_hot
-     - 3.96 us
-     - 3.49 us
-   * - light, 100 pF
-     - ff_cold
-     - 3.31 us
-     - 2.94 us
-   * - light, 100 pF
-     - ff_hot
-     - 2.85 us
-     - 2.69 us
-   * - heavy, 1 nF
-     - tt
-     - 7.77 us
-     - 10.92 us
-   * - heavy, 1 nF
-     - ss_cold
-     - 9.18 us
-     - 13.52 us
-   * - heavy, 1 nF
-     - ss_hot
-     - 8.76 us
-     - 12.38 us
-   * - heavy, 1 nF
-     - ff_cold
-     - 9.76 us
-     - 12.03 us
-   * - heavy, 1 nF
-     - ff_hot
-     - 8.15 us
-     - 8.99 us
-
-Settling is held to no limit in the model. The model settles the light range
-0.16 to 0.55 us later than the transistors, and the heavy range into 1 nF 0.84
-to 4.34 us sooner, as it recovers faster than the circuit after a slew.
+Settling is held to no limit in the model. At tt the model settles within
+4.8% (light, 100 pF) and 2.6% (heavy, 1 nF) of the transistors; over the other
+corners it reads +0.9 to +10.3% in the light range and -12.4 to +26.2% in the
+heavy range, where the largest difference is at ff_hot, whose transistors
+settle the 1 nF step fastest.
 The long records of run E, steps and slew in both ranges at 80 pF, 330 pF and
 1 nF, the range change and the reference under a slow sine, are in
 ``doc/model_records.txt``. 20 of its records fail: every record of the heavy
@@ -1456,7 +1404,7 @@ range at 80 pF, at every corner and step size, reads that the model's step
 never settles inside its band. That load lies outside the heavy range's own
 span, and the records mark it outside. On the extraction the transistors in
 the same case settle in 5.4 us (tt) and 6.9 us (ss_cold), with a local loop
-phase margin of 7.63 to 21.3 deg (Class-AB output and the load range, above). The model's own
+phase margin of 7.6 to 21.3 deg on the circuit of commit 5a00f2b (6.6 to 20.8 deg on this one, Class-AB output and the load range, above). The model's own
 local loop in that case was not measured, so the cause of its failure is not
 shown, and no record of either range inside its own span fails.
 
@@ -1531,7 +1479,7 @@ least 2.65 um from inp on metal2 to metal4.
 
 ``doc/layout_counts.py`` reads the counts below from the GDS with KLayout's
 Python module and writes ``doc/layout_counts.txt``. They are for the drawing
-of commit 1a73575.
+of commit e33ada1.
 
 .. list-table::
    :header-rows: 1
@@ -1543,12 +1491,12 @@ of commit 1a73575.
        86.77 um, bias generator 105.62 by 46.61 um
    * - Farthest point of a gate from a tap of its type
      - nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um
-       (stage-1 mirror), of 427 gates
+       (stage-1 mirror), of 432 gates
    * - Largest gap between contacts along a tap ring
      - 1.55 um (stage 2's top n-tap ring), 1.51 um on the bias generator's
        n-tap ring
    * - via2 groups
-     - 116: 83 of 2 cuts, 28 of 4, 2 of 18, 3 of 28
+     - 117: 84 of 2 cuts, 28 of 4, 2 of 18, 3 of 28
    * - Least spacing of out to inp
      - 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2
    * - Empty area
@@ -1564,8 +1512,9 @@ Not covered
   on the class-AB buffer, met the noise on the schematic but its gm1 rose
   2.5 times against Af Cc's 1.6, so it missed the gain margin at 80 pF and the
   phase margin at 330 pF and 1 nF, and it is not adopted.
-- The recovery from a hold in the heavy range is missed into 1 nF and at
-  ff_hot (figures after the results tables).
+- The overshoot of a 200 mV step with 1 us edges into 80 to 120 pF in the
+  light range is missed at ss_cold (21.6 mV rising, 24.0 mV falling, against
+  20 mV), the closed loop's own response (figures after the results tables).
 - There is no power-down and no figure above 85 C or below 0 C.
 - Mismatch is judged on 30 fixed seeds at each corner, not on a yield run.
 - The model has no supply or temperature input (each corner is its own pair of

@@ -558,11 +558,10 @@ same commit), unless a row names another run.
        measurement adds 500 mV prints the copy's figure
      - passed in CI (three tests of ``tests/test_checkout.py``)
 
-The class-AB findings of the same round are answered in part. Their benches and
-rows are built, the circuit that meets them is not, and the rows it misses stand
-in signoff/pending with the attempts of doc/failures.rst ("A class-AB sink of
-five times its quiescent current"). Results come from run A of the README
-unless a row names another run.
+The class-AB findings of the same round are answered by the knee boost of
+attempt 6 in doc/failures.rst ("A class-AB sink of five times its quiescent
+current"). Results come from run A of the README and the datasheet (commit
+e33ada1) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -578,77 +577,89 @@ unless a row names another run.
      - The class-AB output gives only 1.6 times its quiescent current, because
        the sink is the floor plus 30 times the reference less M8's replica.
      - serious
-     - open: five nonlinear laws were tried (translinear loop, stacked
-       translinear, knee boost with a v2 clamp, the same held off in the
-       power-up state, and a knee boost with a falling clamp into v1); the
-       fifth was drawn and reads 10.3 to 14.1 times on the extraction, but
-       dc_gain falls to 63.1 dB at ff_cold, so it is not adopted
-       (doc/failures.rst)
+     - a knee boost: two M8 fingers against 0.3 of a unit, the deficit
+       mirrored 40 times into the remainder diode, a falling clamp into v1,
+       dead zones on the boost and the feed, all held off in the power-up
+       state (six attempts in doc/failures.rst)
      - bench classab on the whole buffer, on the extraction, and project row
-       classab_sink (at least 5)
-     - sink 1.56 (ss_cold) to 1.71 (ff_cold) times the quiescent current, in signoff/pending
+       classab_sink (at least 5); planted fault
+       tests/faults/knee_boost_gate_on_vss.patch
+     - sink 6.71 (ss_cold) to 12.35 (ff_cold) times the quiescent current;
+       the fault reads about 1.6 and fails the row
    * - 41
      - Falling steps overshoot by up to 47%, and no row judges the overshoot.
      - serious
-     - rows on the step benches' own figures; the circuit repair is the one of
-       finding 40
+     - rows on the step benches' own figures; the sink of finding 40
      - project rows overshoot_rise, overshoot_fall, overshoot_rise_heavy and
        overshoot_fall_heavy (each edge at most 20 mV at every load of the step
        benches)
-     - overshoot_rise_heavy met; overshoot_rise missed at one point (20.69 mV, ss_cold, 120 pF); overshoot_fall and overshoot_fall_heavy missed (up to 90.8 and 78.8 mV), in signoff/pending
+     - overshoot_rise_heavy 2.05 mV and overshoot_fall_heavy 4.18 mV met, and
+       330 pF within 9.9 mV; overshoot_rise 21.6 mV and overshoot_fall
+       24.0 mV missed at 80 to 120 pF, the closed loop's own response (a
+       1.71 dB peak of out over inp at 871 kHz through inp's path into the
+       feedback block), in signoff/pending
    * - 42
      - A hold's return into 1 nF misses 20 us, and the band was taken about inp,
        so the heavy range's systematic offset at ff_hot read 999.
      - serious
-     - the band about out's own level over the microsecond before the hold,
-       as range_recovery takes its level; the 20 us kept; the slew repair is
-       the one of finding 40
+     - the band about out's own level over the microsecond before the hold;
+       the 20 us kept; the boosted sink and the heavy range's raised ceiling
      - rows hold_recovery, hold_high_recovery and hold_recovery_heavy;
        tests of ``measure.py hold`` in ``tests/test_measure.py``
-     - ff_hot now 4.9 to 20.5 us into 1 nF; 330 pF met at every corner; 1 nF missed in 19 of 35 cases (20.2 to 25.6 us, 999 at ff_cold from vdd), in signoff/pending
+     - hold_recovery_heavy 17.3 us at most (ss_cold, 1 nF, from 0.5 V), 9.4 us
+       at most into 330 pF; hold_recovery 3.7 us, hold_high_recovery met
    * - 43
      - The rising clamp conducts in an in-range step (ss_cold, 120 pF).
      - minor
-     - open, with the clamp's threshold, which belongs to the class-AB repair;
-       the step benches now print the clamp's peak excess on every edge
+     - open: the step benches print the clamp's peak excess on every edge; the
+       ceiling was not moved, because the 80 to 120 pF rises are the closed
+       loop's own response (finding 41)
      - benches step and step_heavy (clamp_peak_na_N, from a sense copy of
        the clamp's finger and unit outside the buffer); tests of
        ``measure.py step`` in ``tests/test_measure.py``
-     - on the extraction of the cells (``signoff sim signoff/adfbamp.toml
-       step step_heavy``, every corner, at commit b403aad) the clamp conducts
-       on the rising edge into 100 and 120 pF at ss_cold (14.9 and 38.5 nA)
-       and ff_cold (6.4 and 30.6 nA), on every rising edge into 330 pF and
-       1 nF, and on the falling edges into 330 pF as M8 recovers from the
-       undershoot; it stays off on the rising edge at tt, ss_hot and ff_hot up
-       to 120 pF
+     - the clamp conducts on the rising edge at ss_cold into 100 and 120 pF
+       (7.3 and 31.0 nA) and at ff_cold into 120 pF (22.2 nA), and on every
+       rising edge into 330 pF and 1 nF; it stays off on the rising edge at
+       tt, ss_hot and ff_hot up to 120 pF (run A)
    * - 44
      - The heavy range at a light load barely holds its local loop, and the
        light range at 1 nF was not run.
      - minor (outside the ranges)
      - none in the circuit; the datasheet gives both
      - benches local_heavy at 80 pF and loop at 1 nF with heavy low
-     - heavy high at 80 pF: 7.63 to 21.3 deg (bench local_heavy on the circuit of commit 5a00f2b, datasheet); heavy low at 1 nF: 36.7 to 42.7 deg of phase margin (run F of doc/datasheet.rst)
+     - heavy high at 80 pF: 6.6 to 20.8 deg; heavy low at 1 nF: 36.3 to
+       42.4 deg of phase margin (run F of doc/datasheet.rst)
    * - 45
      - A fast supply step still moves out by 0.3 V.
      - minor
      - none in the circuit; the datasheet gives the figures
      - bench supply_step (the supply to the other end of its range in 1 us
        and back)
-     - ss_cold, 120 pF: -212 mV on the rise to 1.98 V and +310 mV on the fall back (run F of doc/datasheet.rst)
+     - ss_cold, 120 pF: -221 mV on the rise to 1.98 V and +331 mV on the fall
+       back (run F of doc/datasheet.rst)
    * - 51
      - A source past about 2.6 times the quiescent current starves the
        feedback block's reference diode.
      - serious
-     - the source ceiling stays at 50 uA; the benches print the least nr
-       diode current and the least vf on every edge, from a sense copy of the
-       diode outside the buffer
+     - the source ceiling stays at 50 uA on a step; the heavy range's raise to
+       about 87 uA waits for a timer, so only a long slew gets it; the benches
+       print the least nr diode current and the least vf on every edge, from a
+       sense copy of the diode outside the buffer
      - benches step, step_heavy, hold and brownout
-     - least nr diode current on a light-range edge 152 nA (ss_cold, 330 pF, falling, run A); on the heavy range's falling edge into 1 nF at every corner but ff_hot, and into 330 pF at ss_cold and ff_cold, it reads -1.9 to 12.8 nA, as out slews tens of mV above inp and the block's pair steers its tail away from nr; a heavy ceiling of about 87 uA put the heavy 330 pF rising edge at 23.5 mV (schematic, doc/failures.rst)
+     - least nr diode current on a light-range edge 448 nA (ss_cold, 330 pF,
+       falling, run A); on the heavy range's falling edge into 1 nF it reads
+       -1.6 to 7.1 nA at every corner but ff_hot (288 nA), as out slews down
+       and the block's pair steers its tail away from nr, with the fall's
+       overshoot 4.2 mV at most
    * - 53
      - A raised source ceiling breaks the ramp and brown-out rows.
      - serious
-     - open: the ceiling is not raised, so no power-up state is built yet; the
-       ramp and brown-out benches print M8's peak current
+     - power-up and brown-out are a state of their own: the boost, the clamp
+       and the heavy range's raise return through the stage-2 hold and the
+       supply detector, so the ceiling stays at 50 uA until the supply is in
+       range; the ramp and brown-out benches print M8's peak current
      - rows ramp_current, ramp_current_heavy and the brown-out rows; benches
-       ramp and brownout
-     - rows met as before (run A)
+       ramp and brownout (m8_peak_ua)
+     - ramp_current 79.3 uA and ramp_current_heavy 89.8 uA at most, M8 at
+       63.1 uA at most in the 1 ms ramp and 106.7 uA in a brown-out's return
+       (ff_hot, 1 nF); ramp_monotonic 18.6 mV (run A)

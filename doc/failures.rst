@@ -962,4 +962,40 @@ every new control must be held off in the power-up state.
      at 251 kHz, because the block then compares out with a late copy of
      inp, so a cure must keep the block's two inputs alike.
 
-   RUNX4
+   - The supply under mismatch. With the extraction simulated with its
+     parallel fingers merged (below), bench supply_mc read 50.11 uA at mean
+     plus 3 sigma of the row's 30 seeds (tt, light range), and 100 seeds read
+     49.79 uA with a sigma of 1.46 uA, so the supply had 0.2 uA of room under
+     its row and the row's result turned on which seeds fell where. The sink
+     floor XM9 went from sixteen units to twelve, the four fingers left drawn
+     as XM9D with their gates on vss, which takes M8's quiescent current from
+     27.8 to 26.5 uA at tt. The knee went from 0.35 to 0.3 of a unit with it,
+     because with the lower current at 0.35 the 100 pF falls read up to
+     32.1 mV (14 units) and 36.1 mV (12 units). 100 seeds now read 48.65 uA,
+     and the row's 30 seeds 49.61 uA. Halving the remainder mirror's output
+     (XM34 one finger, XM35 one unit) saved 0.64 uA as well but was not drawn;
+     cutting the reference fingers to 2.25 um took ramp_monotonic to 20.6 mV.
+   - The netlist. Magic writes each finger of a drawn device as an instance of
+     its own (392 FETs in the core), and ngspice spent most of a short run
+     expanding them (1.23 of 1.94 s on an offset operating point). Run X4 of
+     the same circuit took 150 CPU-min for ``signoff run
+     signoff/adfbamp.toml``, past CI's budget on its own. The rows now
+     simulate the extraction with each group of alike parallel fingers written
+     as one instance with m and mult (layout/merge.py, make extracted; 140
+     instances): a step at ss_cold into 120 pF reads the same figures to six
+     digits in 5.7 instead of 19.4 CPU-s, and 16 parallel 1/1 pfets read a
+     current sigma of 2.59% merged and 2.49% unmerged over 120 seeds each,
+     the same within the estimate's spread. The project's netlist must match
+     the schematic, so a planted fault in one view alone now stops at make
+     extracted: the feedback-pair and heavy-input faults are planted in both
+     views, and the schematic-only tail fault is caught there.
+
+   Run A of the datasheet (``signoff run signoff/adfbamp.toml`` at commit
+   e33ada1, 12.4 min wall, 69 CPU-min) meets every row but overshoot_rise
+   (21.61 mV) and overshoot_fall (23.97 mV), which stay in signoff/pending
+   with the closed loop's peaking above as their cause, and the noise stretch
+   row: classab_sink 6.71 to 12.35, hold_recovery_heavy 17.29 us,
+   overshoot_fall_heavy 4.18 mV, overshoot_rise_heavy 2.05 mV, dc_gain
+   107.6 dB and heavy_dc_gain 107.7 dB at worst, the local loop 39.6 deg,
+   ramp_monotonic 18.59 mV, supply_spread 49.61 and 49.46 uA. Its fault check
+   caught all seven faults.

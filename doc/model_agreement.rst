@@ -14,200 +14,261 @@
    * - light
      - tt
      - 80 pF
-     - 306.4 kHz
-     - 305.1 kHz
-     - +0.42%
-     - 80.3 deg
-     - 79.9 deg
-   * - light
-     - tt
-     - 120 pF
-     - 305.8 kHz
-     - 304.7 kHz
-     - +0.37%
-     - 77.0 deg
-     - 76.7 deg
-   * - light
-     - tt
-     - 330 pF
-     - 289.9 kHz
-     - 289.1 kHz
-     - +0.28%
-     - 62.1 deg
-     - 61.6 deg
-   * - light
-     - ss_cold
-     - 80 pF
-     - 269.7 kHz
-     - 279.1 kHz
-     - -3.36%
-     - 79.9 deg
-     - 78.7 deg
-   * - light
-     - ss_cold
-     - 120 pF
-     - 269.2 kHz
-     - 278.5 kHz
-     - -3.35%
-     - 76.7 deg
-     - 75.2 deg
-   * - light
-     - ss_cold
-     - 330 pF
-     - 255.8 kHz
-     - 262.2 kHz
-     - -2.42%
-     - 62.0 deg
-     - 59.2 deg
-   * - light
-     - ss_hot
-     - 80 pF
-     - 224.7 kHz
-     - 228.9 kHz
-     - -1.82%
-     - 81.6 deg
-     - 80.8 deg
-   * - light
-     - ss_hot
-     - 120 pF
-     - 224.4 kHz
-     - 228.6 kHz
-     - -1.83%
-     - 79.0 deg
-     - 78.1 deg
-   * - light
-     - ss_hot
-     - 330 pF
-     - 216.8 kHz
-     - 219.9 kHz
-     - -1.40%
-     - 66.8 deg
-     - 65.0 deg
-   * - light
-     - ff_cold
-     - 80 pF
-     - 299.5 kHz
-     - 288.4 kHz
-     - +3.86%
-     - 79.6 deg
+     - 304.2 kHz
+     - 306.1 kHz
+     - -0.61%
      - 80.1 deg
+     - 79.8 deg
    * - light
-     - ff_cold
+     - tt
      - 120 pF
-     - 298.5 kHz
-     - 287.8 kHz
-     - +3.72%
-     - 75.9 deg
-     - 76.7 deg
+     - 303.6 kHz
+     - 305.7 kHz
+     - -0.66%
+     - 76.8 deg
+     - 76.5 deg
    * - light
-     - ff_cold
+     - tt
      - 330 pF
-     - 278.3 kHz
-     - 271.6 kHz
-     - +2.47%
-     - 59.5 deg
+     - 288.0 kHz
+     - 290.0 kHz
+     - -0.71%
+     - 61.9 deg
      - 61.3 deg
    * - light
+     - ss_cold
+     - 80 pF
+     - 267.7 kHz
+     - 280.0 kHz
+     - -4.40%
+     - 79.8 deg
+     - 78.6 deg
+   * - light
+     - ss_cold
+     - 120 pF
+     - 267.3 kHz
+     - 279.6 kHz
+     - -4.40%
+     - 76.6 deg
+     - 75.0 deg
+   * - light
+     - ss_cold
+     - 330 pF
+     - 254.1 kHz
+     - 263.1 kHz
+     - -3.40%
+     - 61.8 deg
+     - 58.9 deg
+   * - light
+     - ss_hot
+     - 80 pF
+     - 223.6 kHz
+     - 229.5 kHz
+     - -2.58%
+     - 81.4 deg
+     - 80.7 deg
+   * - light
+     - ss_hot
+     - 120 pF
+     - 223.4 kHz
+     - 229.3 kHz
+     - -2.58%
+     - 78.9 deg
+     - 77.9 deg
+   * - light
+     - ss_hot
+     - 330 pF
+     - 215.8 kHz
+     - 220.5 kHz
+     - -2.13%
+     - 66.5 deg
+     - 64.8 deg
+   * - light
+     - ff_cold
+     - 80 pF
+     - 297.0 kHz
+     - 289.3 kHz
+     - +2.64%
+     - 79.5 deg
+     - 80.0 deg
+   * - light
+     - ff_cold
+     - 120 pF
+     - 296.0 kHz
+     - 288.8 kHz
+     - +2.49%
+     - 75.8 deg
+     - 76.6 deg
+   * - light
+     - ff_cold
+     - 330 pF
+     - 276.2 kHz
+     - 272.6 kHz
+     - +1.30%
+     - 59.3 deg
+     - 61.0 deg
+   * - light
      - ff_hot
      - 80 pF
-     - 336.0 kHz
-     - 323.6 kHz
-     - +3.83%
-     - 81.0 deg
-     - 81.2 deg
+     - 333.0 kHz
+     - 324.5 kHz
+     - +2.64%
+     - 80.8 deg
+     - 81.1 deg
    * - light
      - ff_hot
      - 120 pF
-     - 335.4 kHz
-     - 323.2 kHz
-     - +3.75%
-     - 77.9 deg
-     - 78.4 deg
+     - 332.4 kHz
+     - 324.2 kHz
+     - +2.56%
+     - 77.7 deg
+     - 78.2 deg
    * - light
      - ff_hot
      - 330 pF
-     - 319.2 kHz
-     - 310.0 kHz
-     - +2.96%
-     - 63.5 deg
-     - 64.8 deg
+     - 316.5 kHz
+     - 311.0 kHz
+     - +1.79%
+     - 63.3 deg
+     - 64.5 deg
    * - heavy
      - tt
      - 330 pF
-     - 146.0 kHz
      - 145.0 kHz
-     - +0.67%
-     - 78.6 deg
-     - 78.2 deg
-   * - heavy
-     - tt
-     - 1 nF
-     - 141.0 kHz
-     - 140.2 kHz
-     - +0.57%
-     - 65.9 deg
-     - 65.6 deg
-   * - heavy
-     - ss_cold
-     - 330 pF
-     - 127.1 kHz
-     - 131.1 kHz
-     - -3.07%
-     - 78.4 deg
-     - 77.1 deg
-   * - heavy
-     - ss_cold
-     - 1 nF
-     - 123.1 kHz
-     - 126.3 kHz
-     - -2.50%
-     - 66.1 deg
-     - 63.7 deg
-   * - heavy
-     - ss_hot
-     - 330 pF
-     - 105.7 kHz
-     - 107.4 kHz
-     - -1.61%
-     - 80.2 deg
-     - 79.3 deg
-   * - heavy
-     - ss_hot
-     - 1 nF
-     - 103.3 kHz
-     - 104.7 kHz
-     - -1.32%
-     - 69.9 deg
-     - 68.4 deg
-   * - heavy
-     - ff_cold
-     - 330 pF
-     - 144.7 kHz
-     - 139.1 kHz
-     - +4.02%
-     - 77.6 deg
+     - 145.3 kHz
+     - -0.25%
+     - 78.5 deg
      - 78.1 deg
    * - heavy
-     - ff_cold
+     - tt
      - 1 nF
-     - 137.9 kHz
-     - 133.8 kHz
-     - +3.09%
-     - 63.2 deg
-     - 64.8 deg
+     - 140.1 kHz
+     - 140.5 kHz
+     - -0.31%
+     - 65.8 deg
+     - 65.3 deg
    * - heavy
-     - ff_hot
+     - ss_cold
      - 330 pF
-     - 162.0 kHz
-     - 155.9 kHz
-     - +3.94%
+     - 126.2 kHz
+     - 131.4 kHz
+     - -4.00%
+     - 78.3 deg
+     - 77.0 deg
+   * - heavy
+     - ss_cold
+     - 1 nF
+     - 122.3 kHz
+     - 126.6 kHz
+     - -3.37%
+     - 65.9 deg
+     - 63.4 deg
+   * - heavy
+     - ss_hot
+     - 330 pF
+     - 105.2 kHz
+     - 107.6 kHz
+     - -2.28%
+     - 80.1 deg
+     - 79.2 deg
+   * - heavy
+     - ss_hot
+     - 1 nF
+     - 102.8 kHz
+     - 104.9 kHz
+     - -1.96%
+     - 69.7 deg
+     - 68.2 deg
+   * - heavy
+     - ff_cold
+     - 330 pF
+     - 143.6 kHz
+     - 139.5 kHz
+     - +2.93%
      - 77.5 deg
      - 78.0 deg
    * - heavy
+     - ff_cold
+     - 1 nF
+     - 136.9 kHz
+     - 134.2 kHz
+     - +2.06%
+     - 63.1 deg
+     - 64.6 deg
+   * - heavy
+     - ff_hot
+     - 330 pF
+     - 160.7 kHz
+     - 156.2 kHz
+     - +2.90%
+     - 77.4 deg
+     - 77.8 deg
+   * - heavy
      - ff_hot
      - 1 nF
-     - 153.0 kHz
-     - 148.4 kHz
-     - +3.12%
-     - 62.9 deg
-     - 64.2 deg
+     - 151.8 kHz
+     - 148.6 kHz
+     - +2.14%
+     - 62.7 deg
+     - 63.9 deg
+
+Settling of the 200 mV step to 0.1% at the row's load (100 pF light, 1 nF heavy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Corner
+     - Model
+     - Transistors
+     - Difference
+   * - light
+     - tt
+     - 2.93 us
+     - 2.79 us
+     - +4.8%
+   * - light
+     - ss_cold
+     - 3.23 us
+     - 2.93 us
+     - +10.3%
+   * - light
+     - ss_hot
+     - 3.69 us
+     - 3.47 us
+     - +6.3%
+   * - light
+     - ff_cold
+     - 3.06 us
+     - 2.94 us
+     - +4.2%
+   * - light
+     - ff_hot
+     - 2.70 us
+     - 2.68 us
+     - +0.9%
+   * - heavy
+     - tt
+     - 6.95 us
+     - 6.77 us
+     - +2.6%
+   * - heavy
+     - ss_cold
+     - 7.96 us
+     - 9.09 us
+     - -12.4%
+   * - heavy
+     - ss_hot
+     - 7.63 us
+     - 7.79 us
+     - -2.1%
+   * - heavy
+     - ff_cold
+     - 8.76 us
+     - 7.58 us
+     - +15.6%
+   * - heavy
+     - ff_hot
+     - 7.68 us
+     - 6.08 us
+     - +26.2%

@@ -40,7 +40,8 @@ serves the chip's simulations in the light range. The datasheet is
 
 Worst case over the five corners and the loads that each row names, on the
 C-only extractions of the drawn core and bias generator with the top level from
-`cells/adfbamp.spice`. Mismatch rows use 30 fixed seeds. The rows under "Rows
+`cells/adfbamp.spice`, each written with its parallel alike fingers as one
+instance (`make extracted`). Mismatch rows use 30 fixed seeds. The rows under "Rows
 of the project" are the project's own and are held in signoff/adfbamp.toml.
 
 | Corner | FETs | Poly sheet and capacitors | vdd | Temperature |
@@ -61,116 +62,116 @@ FETs and high poly"). ff_hot keeps the highest currents and leakage.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Every figure below comes from run A, `signoff run signoff/adfbamp.toml` at commit c626bef.
+Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit e33ada1.
 
 Light range, heavy low:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain | dc_gain | at least 90 | 107.44 dB | ff_hot cload=100p | met |
-| Unity-gain bandwidth into 100 pF | ugb | at least 200 | 228.83 kHz | ss_hot cload=100p | met |
-| Phase margin, 80 to 120 pF | phase_margin | at least 55 | 75.183 deg | ss_cold cload=120p | met |
-| Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF | gain_margin | at least 10 | 17.76 dB | ss_cold cload=80p | met |
-| Supply current including bias | supply_current | at most 50 | 44.281 uA | tt | met |
-| 200 mV step into 100 pF, settling to 0.1% | settling | at most 20 | 3.4885 us | ss_hot cload=100p | met |
+| Open-loop DC gain | dc_gain | at least 90 | 107.58 dB | ff_hot cload=100p | met |
+| Unity-gain bandwidth into 100 pF | ugb | at least 200 | 229.49 kHz | ss_hot cload=100p | met |
+| Phase margin, 80 to 120 pF | phase_margin | at least 55 | 75.009 deg | ss_cold cload=120p | met |
+| Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF | gain_margin | at least 10 | 17.304 dB | ss_cold cload=80p | met |
+| Supply current including bias | supply_current | at most 50 | 43.921 uA | tt | met |
+| 200 mV step into 100 pF, settling to 0.1% | settling | at most 20 | 3.4729 us | ss_hot cload=100p | met |
 | Wrong-way output excursion on a 200 mV step (0.1% of the step) | no_reversal | at most 0.2 | 0 mV | tt cload=100p | met |
-| Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating) | quiet | at most 1 | 0.0018338 mV | ss_hot cload=80p | met |
-| Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF | local_phase_margin | at least 30 | 41.351 deg | ff_hot cload=80p | met |
-| Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF | local_gain_margin | at least 10 | 15.751 dB | ff_hot cload=80p | met |
-| Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V | offset | at least -12, at most 12 | -5.1557 mV | ff_hot vin=0.8, 3sigma of 30 samples | met |
-| Bias start-up from a 10 us supply ramp, under mismatch | startup | at most 20 | 16.407 us | ss_hot sample 12 | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical | function_tt | at most 12 | 0.33507 mV | tt | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V | function | at most 12 | 0.5856 mV | ff_hot | met |
-| Real-number model against transistors, unity-gain bandwidth | model_ugb | at most 15 | 0.39403 % | tt | met on the schematic |
-| Input noise at 1 kHz, from .noise | noise | at most 150 | 359.54 nV/rtHz | ss_hot | missed (stretch) |
-| Supply rejection at DC | psrr | at least 60 | 74.383 dB | ff_hot | met (stretch) |
-| Phase margin in the light range, 220 and 330 pF | mid_phase_margin | at least 55 | 59.224 deg | ss_cold cload=330p | met |
-| Gain margin in the light range, 220 and 330 pF | mid_gain_margin | at least 10 | 16.317 dB | ss_cold cload=330p | met |
-| Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF | mid_local_phase_margin | at least 30 | 56.46 deg | ff_hot cload=220p | met |
-| Local loop gain margin, same cut, light range, 220 and 330 pF | mid_local_gain_margin | at least 10 | 16.608 dB | ff_hot cload=220p | met |
-| 200 mV step into 330 pF, light range, settling to 0.1% | mid_settling | at most 20 | 6.5363 us | ss_cold cload=330p | met |
+| Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating) | quiet | at most 1 | 0.0045387 mV | ss_hot cload=80p | met |
+| Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF | local_phase_margin | at least 30 | 39.646 deg | ss_cold cload=80p | met |
+| Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF | local_gain_margin | at least 10 | 16.447 dB | ff_hot cload=80p | met |
+| Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V | offset | at least -12, at most 12 | -6.4028 mV | ff_hot vin=0.8, 3sigma of 30 samples | met |
+| Bias start-up from a 10 us supply ramp, under mismatch | startup | at most 20 | 16.212 us | ss_hot sample 7 | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical | function_tt | at most 12 | 0.33188 mV | tt | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V | function | at most 12 | 0.58005 mV | ff_hot | met |
+| Real-number model against transistors, unity-gain bandwidth | model_ugb | at most 15 | 0.63756 % | tt | met on the schematic |
+| Input noise at 1 kHz, from .noise | noise | at most 150 | 359.53 nV/rtHz | ss_hot | missed (stretch) |
+| Supply rejection at DC | psrr | at least 60 | 74.386 dB | ff_hot | met (stretch) |
+| Phase margin in the light range, 220 and 330 pF | mid_phase_margin | at least 55 | 58.878 deg | ss_cold cload=330p | met |
+| Gain margin in the light range, 220 and 330 pF | mid_gain_margin | at least 10 | 15.932 dB | ss_cold cload=330p | met |
+| Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF | mid_local_phase_margin | at least 30 | 56.973 deg | ff_hot cload=220p | met |
+| Local loop gain margin, same cut, light range, 220 and 330 pF | mid_local_gain_margin | at least 10 | 17.338 dB | ff_hot cload=220p | met |
+| 200 mV step into 330 pF, light range, settling to 0.1% | mid_settling | at most 20 | 4.0683 us | ss_cold cload=330p | met |
 | Wrong-way output excursion on a 200 mV step into 330 pF, light range | mid_no_reversal | at most 0.2 | 0 mV | tt cload=330p | met |
 
 Heavy range, heavy high:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain, heavy range, 1 nF | heavy_dc_gain | at least 90 | 107.58 dB | ff_hot cload=1n heavy=1 | met |
-| Phase margin, heavy range, 330 pF to 1 nF | heavy_phase_margin | at least 55 | 63.691 deg | ss_cold cload=1n heavy=1 | met |
-| Gain margin, heavy range, 330 pF to 1 nF | heavy_gain_margin | at least 10 | 18.069 dB | ss_cold cload=1n heavy=1 | met |
-| Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF | heavy_local_phase_margin | at least 30 | 52.98 deg | ss_cold cload=330p heavy=1 | met |
-| Local loop gain margin, same cut, heavy range, 330 pF to 1 nF | heavy_local_gain_margin | at least 10 | 21.493 dB | ff_hot cload=330p heavy=1 | met |
-| 200 mV step into 1 nF, heavy range, settling to 0.1% | heavy_settling | at most 20 | 13.517 us | ss_cold cload=1n heavy=1 | met |
+| Open-loop DC gain, heavy range, 1 nF | heavy_dc_gain | at least 90 | 107.69 dB | ff_hot cload=1n heavy=1 | met |
+| Phase margin, heavy range, 330 pF to 1 nF | heavy_phase_margin | at least 55 | 63.396 deg | ss_cold cload=1n heavy=1 | met |
+| Gain margin, heavy range, 330 pF to 1 nF | heavy_gain_margin | at least 10 | 17.676 dB | ss_cold cload=1n heavy=1 | met |
+| Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF | heavy_local_phase_margin | at least 30 | 51.698 deg | ss_cold cload=330p heavy=1 | met |
+| Local loop gain margin, same cut, heavy range, 330 pF to 1 nF | heavy_local_gain_margin | at least 10 | 22.18 dB | ff_hot cload=330p heavy=1 | met |
+| 200 mV step into 1 nF, heavy range, settling to 0.1% | heavy_settling | at most 20 | 9.0937 us | ss_cold cload=1n heavy=1 | met |
 | Wrong-way output excursion on a 200 mV step into 1 nF, heavy range | heavy_no_reversal | at most 0.2 | 0 mV | tt cload=1n heavy=1 | met |
-| Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF | heavy_quiet | at most 1 | 0.36753 mV | ss_cold cload=1n heavy=1 | met |
-| Supply current including bias, heavy range, into 1 nF | heavy_supply_current | at most 50 | 44.136 uA | tt cload=1n heavy=1 | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF | heavy_function | at most 12 | 1.1342 mV | ff_hot cload=1n heavy=1 | met |
-| Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF | heavy_offset | at least -12, at most 12 | 5.9908 mV | ff_hot cload=1n heavy=1 vin=0.9, 3sigma of 30 samples | met |
-| Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF | heavy_model_ugb | at most 15 | 0.5649 % | tt cload=1n heavy=1 | met on the schematic |
+| Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF | heavy_quiet | at most 1 | 0.0096104 mV | ss_hot cload=330p heavy=1 | met |
+| Supply current including bias, heavy range, into 1 nF | heavy_supply_current | at most 50 | 43.706 uA | tt cload=1n heavy=1 | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF | heavy_function | at most 12 | 1.1474 mV | ff_hot cload=1n heavy=1 | met |
+| Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF | heavy_offset | at least -12, at most 12 | 6.5784 mV | ff_hot cload=1n heavy=1 vin=0.9, 3sigma of 30 samples | met |
+| Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF | heavy_model_ugb | at most 15 | 0.30551 % | tt cload=1n heavy=1 | met on the schematic |
 
 Rows of the project, both ranges:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range | hold_quiet | at most 10 | 1.585e-06 mV | ff_hot cload=120p vhold=0.7 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range | hold_recovery | at most 20 | 3.7488 us | ss_hot cload=120p vhold=0.5 | met |
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd | hold_high_quiet | at most 10 | 1.6e-06 mV | ff_hot cload=80p vhold=1.5 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range | hold_high_recovery | at most 20 | 4.3867 us | ff_cold cload=120p vhold=1.98 | met |
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range | hold_quiet_heavy | at most 10 | 2.5729 mV | ss_cold cload=1n heavy=1 vhold=0.5 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range | hold_recovery_heavy | at most 20 | 999 us | ff_cold cload=1n heavy=1 vhold=1.98 | missed |
-| 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic | at most 20 | 11.65 mV | ss_cold cload=80p | met |
-| 1 ms supply ramp: the largest supply current | ramp_current | at most 100 | 79.9 uA | ff_hot cload=120p | met |
-| 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic_heavy | at most 20 | 0.12829 mV | ss_cold cload=1n heavy=1 | met |
-| 1 ms supply ramp, heavy range: the largest supply current | ramp_current_heavy | at most 100 | 89.006 uA | ff_hot cload=1n heavy=1 | met |
-| v1 and vf beyond vdd or vss through a 1 or 10 us power-up | powerup_rails | at most 300 | 47.434 mV | ss_cold cload=80p tramp=1u | met |
-| out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up | powerup_overshoot | at most 50 | 1.4649 mV | ss_hot cload=80p tramp=1u | met |
-| v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range | powerup_rails_heavy | at most 300 | 44.129 mV | ss_cold cload=330p heavy=1 tramp=1u | met |
-| out above inp after a 1 or 10 us power-up, heavy range | powerup_overshoot_heavy | at most 50 | 3.1168 mV | ff_hot cload=1n heavy=1 tramp=1u | met |
-| v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point | brownout_rails | at most 300 | -35.68 mV | ff_cold cload=80p | met |
-| out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V | brownout_overshoot | at most 50 | -0.0093301 mV | ss_hot cload=120p | met |
-| v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range | brownout_rails_heavy | at most 300 | 26.948 mV | ff_cold cload=1n heavy=1 | met |
-| out above inp after a brown-out to 0.9 V, heavy range | brownout_overshoot_heavy | at most 50 | 3.2101 mV | ff_hot cload=1n heavy=1 | met |
-| Unity-gain bandwidth with heavy high over that with heavy low, 1 nF | range_proof | at most 0.75 | 0.64963 | ff_cold cload=1n heavy=1 | met |
-| Largest move of out from its settled level after heavy is toggled, either way, 330 pF | range_glitch | at most 10 | 7.227 mV | ss_hot cload=330p | met |
-| Time from each heavy edge for out to come back within 0.9 mV of its new settled level | range_recovery | at most 20 | 12.795 us | ff_cold cload=330p | met |
-| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF | supply_spread | at most 50 | 49.051 uA | tt cload=100p, 3sigma of 30 samples | met |
-| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF | supply_spread_heavy | at most 50 | 48.886 uA | tt cload=1n heavy=1, 3sigma of 30 samples | met |
-| Overshoot of a 200 mV rising step with a 1 us edge, light range | overshoot_rise | at most 20 | 20.692 mV | ss_cold cload=120p | missed |
-| Overshoot of a 200 mV falling step with a 1 us edge, light range | overshoot_fall | at most 20 | 90.791 mV | ss_cold cload=330p | missed |
-| Overshoot of a 200 mV rising step with a 1 us edge, heavy range | overshoot_rise_heavy | at most 20 | 1.8608 mV | ff_hot cload=1n heavy=1 | met |
-| Overshoot of a 200 mV falling step with a 1 us edge, heavy range | overshoot_fall_heavy | at most 20 | 78.833 mV | ss_cold cload=330p heavy=1 | missed |
-| Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V | classab_sink | at least 5 | 1.5603 | ss_cold | missed |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range | hold_quiet | at most 10 | 0.0025191 mV | ss_cold cload=120p vhold=0.7 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range | hold_recovery | at most 20 | 3.7029 us | ss_hot cload=120p vhold=0.5 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd | hold_high_quiet | at most 10 | 0.00022695 mV | ff_hot cload=120p vhold=1.7 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range | hold_high_recovery | at most 20 | 2.4018 us | ss_hot cload=120p vhold=1.7 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range | hold_quiet_heavy | at most 10 | 4.3615 mV | ss_cold cload=330p heavy=1 vhold=1.7 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range | hold_recovery_heavy | at most 20 | 17.286 us | ss_cold cload=1n heavy=1 vhold=0.5 | met |
+| 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic | at most 20 | 18.589 mV | ss_cold cload=80p | met |
+| 1 ms supply ramp: the largest supply current | ramp_current | at most 100 | 79.34 uA | ff_hot cload=120p | met |
+| 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic_heavy | at most 20 | 0.32717 mV | ss_cold cload=330p heavy=1 | met |
+| 1 ms supply ramp, heavy range: the largest supply current | ramp_current_heavy | at most 100 | 89.775 uA | ff_hot cload=1n heavy=1 | met |
+| v1 and vf beyond vdd or vss through a 1 or 10 us power-up | powerup_rails | at most 300 | 45.299 mV | ss_cold cload=120p tramp=1u | met |
+| out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up | powerup_overshoot | at most 50 | 1.8305 mV | ff_hot cload=80p tramp=10u | met |
+| v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range | powerup_rails_heavy | at most 300 | 40.788 mV | ss_cold cload=330p heavy=1 tramp=1u | met |
+| out above inp after a 1 or 10 us power-up, heavy range | powerup_overshoot_heavy | at most 50 | 9.5076 mV | ff_hot cload=1n heavy=1 tramp=10u | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point | brownout_rails | at most 300 | -36.349 mV | ff_cold cload=80p | met |
+| out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V | brownout_overshoot | at most 50 | -0.005079 mV | ss_hot cload=120p | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range | brownout_rails_heavy | at most 300 | 22.514 mV | ff_cold cload=330p heavy=1 | met |
+| out above inp after a brown-out to 0.9 V, heavy range | brownout_overshoot_heavy | at most 50 | 6.3711 mV | ss_cold cload=1n heavy=1 | met |
+| Unity-gain bandwidth with heavy high over that with heavy low, 1 nF | range_proof | at most 0.75 | 0.65047 | ff_cold cload=1n heavy=1 | met |
+| Largest move of out from its settled level after heavy is toggled, either way, 330 pF | range_glitch | at most 10 | 7.4915 mV | ss_hot cload=330p | met |
+| Time from each heavy edge for out to come back within 0.9 mV of its new settled level | range_recovery | at most 20 | 13.03 us | ff_cold cload=330p | met |
+| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF | supply_spread | at most 50 | 49.613 uA | tt cload=100p, 3sigma of 30 samples | met |
+| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF | supply_spread_heavy | at most 50 | 49.461 uA | tt cload=1n heavy=1, 3sigma of 30 samples | met |
+| Overshoot of a 200 mV rising step with a 1 us edge, light range | overshoot_rise | at most 20 | 21.606 mV | ss_cold cload=120p | missed |
+| Overshoot of a 200 mV falling step with a 1 us edge, light range | overshoot_fall | at most 20 | 23.971 mV | ss_cold cload=100p | missed |
+| Overshoot of a 200 mV rising step with a 1 us edge, heavy range | overshoot_rise_heavy | at most 20 | 2.0519 mV | ff_hot cload=1n heavy=1 | met |
+| Overshoot of a 200 mV falling step with a 1 us edge, heavy range | overshoot_fall_heavy | at most 20 | 4.1774 mV | ss_cold cload=1n heavy=1 | met |
+| Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V | classab_sink | at least 5 | 6.7137 | ss_cold | met |
 
 <!-- end of results -->
 
-Five project rows are missed and stand in `signoff/pending`. Four of them come
-from one cause, the class-AB sink, which reaches only 1.56 to 1.71 times its
-quiescent current (row classab_sink):
+Two project rows are missed and stand in `signoff/pending`, beside the noise
+stretch row: the overshoot of the 200 mV step with a 1 us edge into 80 to
+120 pF in the light range, 21.6 mV rising (overshoot_rise) and 24.0 mV falling
+(overshoot_fall) at ss_cold, against 20 mV. Every edge into 330 pF and every
+edge of the heavy range is met (at most 9.9 and 4.2 mV). The overshoot left is
+the closed loop's own response: out over inp peaks by 1.71 dB at 871 kHz at
+ss_cold into 120 pF, through inp's path into the feedback block, while the
+loop keeps 75 deg of phase margin there, and with that input of the block held
+at 0.9 V the peak is gone (doc/failures.rst, attempt 6 of "A class-AB sink of
+five times its quiescent current", where a low-pass in that path raised the
+peak).
 
-- The falling edge of a 200 mV step overshoots by 76 to 91 mV into 330 pF in
-  the light range (overshoot_fall) and by 53 to 79 mV at 330 pF and 54 to
-  66 mV at 1 nF in the heavy range (overshoot_fall_heavy), because M8 turns
-  off with v2 at vdd while the sink is at its limit. Into 100 and 120 pF the
-  falling edge overshoots 20.7 to 25.3 mV at four corners and the rising edge
-  20.7 mV at ss_cold into 120 pF (overshoot_rise), which is the closed loop's
-  own response. The heavy range's rising edge stays within 1.9 mV.
-- The recovery from a hold in the heavy range (hold_recovery_heavy), now
-  taken within 0.9 mV of out's own level over the microsecond before the hold,
-  meets 330 pF at every corner (at most 12.3 us, ff_cold) and misses 1 nF in
-  19 of 35 cases, 20.2 to 25.6 us, because the swing back is slew-limited.
-  From vdd at ff_cold out is still outside the band when the run ends. At
-  ff_hot, where the band about inp read 999 before, it takes 4.9 to 20.5 us.
-
-Five attempts at a nonlinear sink law were made. The fifth, a knee boost with
-a falling clamp into v1, a power-up state and a heavy ceiling raised after a
-timer, was drawn: on the extraction (run X2 of doc/failures.rst, branch
-classab at commit ee8f261) its sink reaches 10.3 to 14.1 times, the
-falls stay within 17.5 mV (light) and 0.69 mV (heavy) and the supply spread
-holds, but dc_gain falls to 63.1 dB at ff_cold (56.8 dB heavy) and
-overshoot_rise reaches 21.3 mV, so the cells keep today's stage 3 and the
-attempt's sources stay on branch classab. The attempts are in doc/failures.rst ("A class-AB
-sink of five times its quiescent current"), and the earlier ones of the hold
-recovery in "Slew into 1 nF after a hold".
+Stage 3's sink is no longer the linear subtraction alone, which stopped at
+1.56 to 1.71 times the quiescent current. Two more whole fingers of M8 against
+0.3 of a unit put a knee near 7.5 uA in M8; below it the deficit is mirrored
+40 times into the remainder diode, so the sink reaches 6.7 to 12.4 times the
+quiescent current (classab_sink, run F of doc/datasheet.rst), and four times the deficit is fed into v1,
+so the loop holds M8 near the knee while out slews down (the falling clamp).
+Two dead zones keep the knee's standing current, 0.5 to 2.2 nA, out of the
+sink and out of v1, with at least 2.0 and 3.8 times to spare in 30 seeds at
+ff_cold (op bench). The boost and the clamp return through the stage-2 hold
+and the supply detector, so they stay off through a power-up and a brown-out
+until the supply is in range, and the heavy range's source ceiling rises after
+a timer only in a long slew. A hold's return into 1 nF now takes 17.3 us at
+most (hold_recovery_heavy), and the falls into 330 pF and 1 nF stay within
+9.9 mV. Six attempts are recorded in doc/failures.rst ("A class-AB sink of five
+times its quiescent current"), the earlier ones of the hold recovery in "Slew
+into 1 nF after a hold".
 
 The output stage's currents from bench classab (run F of doc/datasheet.rst):
 inp falls from 0.9 to 0.2 V and then rises to 1.2 V into 2 nF in the light
@@ -183,11 +184,11 @@ power of the function bench (run A).
 
 | Corner | M8 at rest | Peak sink | Held source | Edge peak source | Held slew up / down | Power | FOM_S (MHz pF/mW) | FOM_L (V/us pF/mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27.8 uA | 45.2 uA (1.63) | 70.1 uA (2.52) | 116.1 uA (4.18) | 61.7 / 44.0 uA | 79.7 uW | 383 | 663 |
-| ss_cold | 22.7 uA | 35.4 uA (1.56) | 57.3 uA (2.52) | 102.1 uA (4.50) | 48.7 / 34.5 uA | 55.5 uW | 503 | 750 |
-| ss_hot | 28.2 uA | 44.1 uA (1.57) | 69.1 uA (2.45) | 111.4 uA (3.95) | 58.9 / 43.2 uA | 70.0 uW | 327 | 729 |
-| ff_cold | 22.5 uA | 38.4 uA (1.71) | 56.9 uA (2.52) | 107.5 uA (4.77) | 52.0 / 37.3 uA | 74.8 uW | 385 | 597 |
-| ff_hot | 37.1 uA | 62.0 uA (1.67) | 93.0 uA (2.50) | 146.9 uA (3.96) | 83.5 / 60.5 uA | 122.5 uW | 264 | 588 |
+| tt | 26.5 uA | 245.8 uA (9.27) | 70.2 uA (2.65) | 117.3 uA (4.42) | 64.0 / 41.5 uA | 79.1 uW | 387 | 667 |
+| ss_cold | 21.7 uA | 145.4 uA (6.71) | 57.5 uA (2.65) | 100.0 uA (4.62) | 50.6 / 33.6 uA | 55.0 uW | 509 | 765 |
+| ss_hot | 26.9 uA | 197.4 uA (7.35) | 69.3 uA (2.58) | 114.5 uA (4.26) | 61.2 / 41.2 uA | 69.4 uW | 331 | 739 |
+| ff_cold | 21.5 uA | 265.6 uA (12.35) | 57.0 uA (2.65) | 111.2 uA (5.17) | 53.9 / 39.2 uA | 74.3 uW | 389 | 626 |
+| ff_hot | 35.4 uA | 410.7 uA (11.61) | 93.3 uA (2.64) | 158.6 uA (4.48) | 86.7 / 57.0 uA | 121.6 uW | 267 | 591 |
 
 The figures in parentheses are the ratios to M8's current at rest.
 
@@ -198,26 +199,31 @@ same run. The specification holds it at tt only.
 
 | Corner | Light range | Heavy range |
 |---|---|---|
-| tt | 44.28 uA | 44.14 uA |
-| ss_cold | 34.25 uA | 34.24 uA |
-| ss_hot | 43.22 uA | 43.14 uA |
-| ff_cold | 37.78 uA | 37.60 uA |
-| ff_hot | 61.88 uA | 61.86 uA |
-| tt, 30 seeds: mean, sigma, mean plus 3 sigma | 44.76, 1.43, 49.05 uA | 44.61, 1.43, 48.89 uA |
+| tt | 43.92 uA | 43.71 uA |
+| ss_cold | 33.94 uA | 33.89 uA |
+| ss_hot | 42.83 uA | 42.68 uA |
+| ff_cold | 37.53 uA | 37.29 uA |
+| ff_hot | 61.41 uA | 61.33 uA |
+| tt, 30 seeds: mean, sigma, mean plus 3 sigma | 44.77, 1.62, 49.61 uA | 44.54, 1.64, 49.46 uA |
 
-No seed of either range passes 50 uA (48.34 uA at most). The spread that is
+No seed of either range passes 50 uA (48.29 uA at most). The spread that is
 left is set mostly by what every current shares: the bias generator's lvt
 mirror, the two 1/1 replica fingers of M8, which must stay whole fingers of it,
 and the core's bias diode (doc/failures.rst, "Supply current under mismatch").
-Mean plus 3 sigma leaves 0.95 uA to the row in the light range.
+Mean plus 3 sigma leaves 0.39 uA to the row in the light range with the 30
+seeds of the row; 100 seeds of the same bench read 48.65 uA (light) and
+48.44 uA (heavy), sigma 1.46 uA (`signoff sim signoff/adfbamp.toml supply_mc
+--samples 100` at commit e33ada1), so the 30 seeds' estimate of sigma sits
+near the top of its spread.
 
-The quiescent current of M8 is 27.8 uA at tt, lowered from 31.3 uA for the
-supply spread.
+The quiescent current of M8 is 26.5 uA at tt (op of run D in doc/datasheet.rst),
+lowered from 31.3 uA and then from 27.8 uA, with the sink floor taken from
+sixteen units to twelve, for the supply spread.
 
 The local loop also has a conditionally stable dip below its crossing, where
-the phase passes -180 deg with 21.7 to 33.6 dB of loop gain (bench local,
+the phase passes -180 deg with 21.7 to 33.2 dB of loop gain (bench local,
 `gain_reduction_db`, run A). What is not met stands in `signoff/pending`, which
-CI prints: the five rows above and the missed stretch row. Design failures met so far are in `doc/failures.rst`, and the design review
+CI prints: the two rows above and the missed stretch row. Design failures met so far are in `doc/failures.rst`, and the design review
 with the run that covers each finding is in `doc/design_review.rst`.
 
 Run A labels no row "met on the schematic" except model_ugb and
@@ -226,7 +232,7 @@ purpose.
 
 The distortion and the offset at each input level are judged by no row. They
 come from `make figures` (run G of doc/datasheet.rst, on the circuit and drawing
-of commit 5a00f2b). With inp a 1 kHz sine of 0.9 +- 0.1 V through 10 kOhm at
+of commit e33ada1). With inp a 1 kHz sine of 0.9 +- 0.1 V through 10 kOhm at
 tt, and harmonics 2 to 7 counted:
 
 | Range | Load | THD | H2 | H3 | Fundamental at out |
@@ -241,10 +247,10 @@ tt and at ff_hot, where both ranges' offset rows are worst in run A:
 
 | Range | Corner | 0.8 V | 0.9 V | 1.0 V |
 |---|---|---|---|---|
-| Light, 100 pF | tt | -0.23 +- 4.45 mV | -0.03 +- 4.40 mV | -0.03 +- 4.37 mV |
-| Light, 100 pF | ff_hot | -0.48 +- 4.68 mV | -0.26 +- 4.63 mV | -0.25 +- 4.60 mV |
-| Heavy, 1 nF | tt | +0.34 +- 4.54 mV | +0.50 +- 4.49 mV | +0.51 +- 4.47 mV |
-| Heavy, 1 nF | ff_hot | +1.06 +- 4.82 mV | +1.22 +- 4.77 mV | +1.22 +- 4.74 mV |
+| Light, 100 pF | tt | -0.55 +- 5.42 mV | -0.35 +- 5.37 mV | -0.34 +- 5.34 mV |
+| Light, 100 pF | ff_hot | -0.80 +- 5.60 mV | -0.59 +- 5.55 mV | -0.57 +- 5.52 mV |
+| Heavy, 1 nF | tt | +0.03 +- 5.51 mV | +0.20 +- 5.47 mV | +0.20 +- 5.44 mV |
+| Heavy, 1 nF | ff_hot | +0.76 +- 5.70 mV | +0.92 +- 5.65 mV | +0.92 +- 5.62 mV |
 
 ## First commands
 
@@ -347,12 +353,15 @@ heavy_model_ugb) run the transistors' loop and step and the model under
 Verilator at the same corner, at 80, 100, 120 and 330 pF in the light range and
 330 pF and 1 nF in the heavy range. model_heavy gives no figure unless the
 model's heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
-At tt the model crosses at 306.2 kHz against the transistors'
-305.0 kHz at 100 pF in the light range (0.39%) and at 141.0 against
-140.2 kHz at 1 nF in the heavy range (0.56%). Over every corner and load of
-both ranges it is within 4.0% in unity-gain bandwidth and 2.8 deg in phase
-margin (run C of doc/datasheet.rst, `make model-params` on the circuit of
-commit 5a00f2b).
+At tt the model crosses at 304.0 kHz against the transistors'
+306.0 kHz at 100 pF in the light range (0.64%) and at 140.1 against
+140.5 kHz at 1 nF in the heavy range (0.31%) (run A). Over every corner and
+load of both ranges it is within 4.4% in unity-gain bandwidth and 2.9 deg in
+phase margin, and at tt it settles the 200 mV step in 2.93 against 2.79 us
+at 100 pF (+4.8%) and in 6.95 against 6.77 us at 1 nF (+2.6%); the
+agreement table gives the settling at every corner, up to +26% at ff_hot in
+the heavy range (run C of doc/datasheet.rst, `make model-params` on the
+circuit of commit e33ada1).
 `make model-params` runs both benches at every corner, writes
 `model/params/CORNER_RANGE.txt` and the agreement table
 `doc/model_agreement.rst` (run C). The model's tests are in
@@ -425,7 +434,9 @@ wiring itself, with no router.
   fingers of the lowest row, at its left end, on a drain of their own. The
   sink is four rows of twelve 2/2 fingers in pairs, ordered B A B B A B in
   every row, with A a pair of the floor XM9 and B a pair of XM36, and the
-  diode XM35 takes one B pair of the third row. The mirror XM34 and its diode
+  diode XM35 takes one B pair of the third row. The first A pair of the lowest
+  row and the last of the highest are XM9D, with their gates on vss, so the
+  floor is twelve units and every row keeps its pattern. The mirror XM34 and its diode
   XM33 share one lvt diffusion of three 4/4 fingers. Beside them, the
   reference stack XM32 over XM32B is eight 2.3/2 fingers on one diffusion
   with a dummy finger at each end, ordered as the bias diode's. It reaches
@@ -435,12 +446,13 @@ wiring itself, with no router.
   row holds 26 active fingers with a dummy at each end. The knee boost,
   power-up switches, catcher, release mirror and falling clamp sit in three
   rows between the control row and M8: a p-tap row with XM67, the XM66/XM68
-  mirror as eleven 1/0.5 fingers, the XMG/XMH pair, XM61, XM63/XM69 and the
-  dead zone XMQ; a p-tap row with XMD and XMB3; and an n-tap row beside M8
-  with the
-  XMF/XM65/XM62 mirror as nine 1/0.5 fingers (XMF and XM65 centred on each
-  other), XMR as six 1/1 fingers, the lvt pair XMC and XMB2, XMB1 and the
-  XMI/XMJ pair. The stage is 11.6 um taller than before, and its vdd pad
+  mirror as eleven 1/0.5 fingers, the XMG/XMH pair, XM61 (0.6/2), XM63/XM69
+  and the dead zone XMQ (0.42/8); a p-tap row with the dead zone XMD (0.84/8)
+  and XMB3 (0.42/16); and an n-tap row beside M8 with the XMF/XM65/XM62
+  mirror as nine 1/0.5 fingers (XMF and XM65 centred on each other), XMR as
+  six 1/1 fingers, XMC as two lvt 1/0.5 fingers, XMB2, XMB1 as two pairs of
+  1/0.5 fingers and the XMI/XMJ pair, whose v1 pad stays left of the XMJ
+  drain, clear of the load-range block's heavy riser in the core. The stage is 11.6 um taller than before, and its vdd pad
   sits on the core's vdd track, which it joins without a riser.
 - The feedback block keeps its pair common-centroid with dummies and its
   mirror interleaved with dummies. The replica is two 1/1 fingers below the
@@ -487,14 +499,14 @@ inside the rings (`draw::tap_strip`) are strapped the same way.
 `doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
 module and writes them to `doc/layout_counts.txt`
 (`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
-after `make layout`). For the drawing of commit 1a73575:
+after `make layout`). For the drawing of commit e33ada1:
 
 | Count | Figure |
 |---|---|
 | Bounding boxes | macro 123.5 um by 135.66 um (135.665 um in its LEF), core 120.92 by 86.77 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 46.84 um, bias diode 19.88 by 4.59 um |
 | Risers | 28 on 26 metal4 shapes (the ibias riser from the bias generator continues the core's), 148 via3 cuts |
-| via2 groups | 116, none a single cut: 83 of 2 cuts, 28 of 4, 2 of 18, 3 of 28 |
-| Farthest point of a gate from a tap of its type | nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um (stage-1 mirror), none of 427 gates over 5 um |
+| via2 groups | 117, none a single cut: 84 of 2 cuts, 28 of 4, 2 of 18, 3 of 28 |
+| Farthest point of a gate from a tap of its type | nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um (stage-1 mirror), none of 432 gates over 5 um |
 | Largest gap between contacts along a tap ring | 1.55 um (stage 2's top n-tap ring), 1.51 um on the bias generator's n-tap ring |
 | out beside inp | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
 | Empty area | 22.3% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 8.9% outside every tap ring |
@@ -519,11 +531,11 @@ capacitor on the net summed, coupling included):
 | vr (bias) | 29.7 fF | 19.1 fF to vss, 7.0 fF to vn |
 
 Run B, `signoff run` on the three configurations of kind analog at commit
-5a00f2b, passes DRC (Magic and KLayout), LVS and extraction on the core, the
+e33ada1, passes DRC (Magic and KLayout), LVS and extraction on the core, the
 bias generator and the macro, and the macro's LEF, and each configuration ends
-SIGNOFF PASS. The rows of each block alone read core_phase_margin 75.2 deg
+SIGNOFF PASS. The rows of each block alone read core_phase_margin 75.0 deg
 (ss_cold, 120 pF), bias_startup 16.4 us (ss_hot, sample 12) and top_function
-0.586 mV (ff_hot), and the three planted faults of those configurations are
+0.580 mV (ff_hot), and the three planted faults of those configurations are
 caught. In the bias generator the six lvt pull-ups source 100 to 330 nA over
 the corners. Once the loop runs, xs5 at three times xn1's width sinks 3.6 times
 the pull-ups' current at ff_cold with vst at the bench's 0.25 V off threshold
@@ -538,6 +550,7 @@ the pull-ups' current at ff_cold with vst at the bench's 0.25 V off threshold
 | `make test` | installs the Python packages, runs the tests of the measurement scripts, the extraction, the model and the plots, draws the blocks, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
 | `make deps` | installs the Python packages of `requirements.txt` and checks that ngspice, Magic, Verilator and signoff are on the path |
 | `make layout` | draws the core, the bias generator and the macro with Magic into `build/layout/` (GDS and LEF, never committed), logs in `build/layout/CELL.log` |
+| `make extracted` | draws the blocks, has signoff extract Magic's flat netlists of the core and the bias generator (through `signoff/adfbamp_core.toml`, into `build/magic/`) and writes them with each group of parallel alike fingers as one instance with m and mult (`layout/merge.py`) into `build/extracted/`, the netlists that every row of `signoff/adfbamp.toml` simulates; it stops when a drawing does not match its schematic |
 | `make png` | draws the blocks and renders `doc/adfbamp_core.png` and `doc/adfbamp.png` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make op` | the operating-point bench at every corner on the schematic, with node voltages, saturation spare of every device and the DC budget lines (replica ratio, MOSCAP threshold and margin) |
 | `make model-params` | the model benches of both ranges at every corner, copying each corner's two parameter files to `model/params/` and writing `doc/model_agreement.rst` |
@@ -569,7 +582,7 @@ currents of the op bench (run D) for the blocks.
 | adfbamp_core | cells/adfbamp_core.spice | layout/adfbamp_core.tcl, with the bias diode in layout/adfbamp_diode.tcl | 1 uA bias diode |
 | adfbamp_stage1 | cells/adfbamp_stage1.spice | layout/adfbamp_stage1.tcl | 0.23 uA (light), 0.11 uA (heavy) |
 | adfbamp_stage2 | cells/adfbamp_stage2.spice | layout/adfbamp_stage2.tcl | about 3.0 uA with the clamps, the hold and the supply detector |
-| adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 27.8 uA in M8 and its sink, about 2.4 uA in the class-AB control |
+| adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 26.5 uA in M8 and its sink, about 2.5 uA in the class-AB control and 0.53 uA in the knee's two M8 fingers |
 | adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | about 8.5 uA |
 | adfbamp_range | cells/adfbamp_range.spice | layout/adfbamp_range.tcl | about 0.2 uA |
 
