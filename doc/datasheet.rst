@@ -1399,14 +1399,12 @@ heavy range, where the largest difference is at ff_hot, whose transistors
 settle the 1 nF step fastest.
 The long records of run E, steps and slew in both ranges at 80 pF, 330 pF and
 1 nF, the range change and the reference under a slow sine, are in
-``doc/model_records.txt``. 20 of its records fail: every record of the heavy
-range at 80 pF, at every corner and step size, reads that the model's step
-never settles inside its band. That load lies outside the heavy range's own
-span, and the records mark it outside. On the extraction the transistors in
-the same case settle in 5.4 us (tt) and 6.9 us (ss_cold), with a local loop
-phase margin of 7.6 to 21.3 deg on the circuit of commit 5a00f2b (6.6 to 20.8 deg on this one, Class-AB output and the load range, above). The model's own
-local loop in that case was not measured, so the cause of its failure is not
-shown, and no record of either range inside its own span fails.
+``doc/model_records.txt``. None of its records fails. The heavy range at
+80 pF, outside that range's own span and marked so, now settles in the model
+in 2.5 to 4.3 us at tt, where on the circuit of commit 5a00f2b every such
+record read that the step never settled (run E of that commit); the
+transistors' local loop there keeps 6.6 to 20.8 deg (Class-AB output and the
+load range, above), and the transistors' step at 80 pF was not rerun.
 
 The buffer has no logic (no enable, trim or clock), so there is no RTL beyond
 the model, no reset test and no OpenROAD flow.

@@ -688,8 +688,11 @@ local loop in that case was not measured, so its cause is not shown. The
 changes for the supply spread moved the transistors' margin there from 8.4 to
 7.7 deg at tt. No fix was made, because the case lies outside the range that the chip
 selects for 80 pF and the model matches the transistors within 4.0% at every
-load of both ranges' own spans (doc/model_agreement.rst). The records stay in
-doc/model_records.txt as failed.
+load of both ranges' own spans (doc/model_agreement.rst). The records stayed in
+doc/model_records.txt as failed. With the class-AB stage of attempt 6 (make
+records at commit e33ada1) no record fails: the model settles the heavy
+range's 80 pF steps in 2.5 to 4.3 us at tt; why the earlier model did not was
+not found.
 
 A class-AB sink of five times its quiescent current
 ---------------------------------------------------
