@@ -260,7 +260,7 @@ project:
 | Command | Prints | Time on 8 cores |
 |---|---|---|
 | `make` | `wrote build/layout/...` for the core, the bias generator, the macro and its LEF, then the row tables of the function, loop and step benches at tt on the extraction (supply current, output error, DC gain, unity-gain bandwidth, phase and gain margins, settling, wrong-way excursion and ring), each row met or missed | about 1 min wall, 1.9 CPU-min (`time make` at commit c7d368a) |
-| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml while `signoff/pending` holds a row, SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | about 23 min wall: pytest 4.5 min (583 tests, in the clean-clone CI run of commit 6f96fb4), `signoff run signoff/adfbamp.toml` 16.1 min and 95 CPU-min (run A), the three drawn blocks 2.4 min (run B) |
+| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml while `signoff/pending` holds a row, SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | about 18 min wall and 80 CPU-min (`.ci/run` on a clean clone of commit 09be477): pytest 4.6 min (623 tests, 2 of them listed misses), `signoff run signoff/adfbamp.toml` 12.4 min and 69 CPU-min (run A, beside another job), the three drawn blocks 2.6 min (run B) |
 
 `make` exits 0 whenever every bench ran, even with a missed row. `make test`
 is what `.ci/run` runs, and it fails on SIGNOFF FAIL or ERROR.
