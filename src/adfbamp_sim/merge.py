@@ -60,8 +60,7 @@ def _key(d, g, s, b, model, params):
 def merge(text):
     """The netlist text with parallel alike fingers merged; (text, before, after)."""
     out = []
-    groups = {}
-    order = []
+    groups = {}  # key: [first line, count], in the order first met
     before = after = 0
     in_subckt = False
     for number, line in enumerate(text.splitlines(), 1):
@@ -78,11 +77,10 @@ def merge(text):
         if low.startswith(".ends"):
             if not in_subckt:
                 raise NetlistError(f"line {number}: .ends with no .subckt")
-            for key in order:
-                first, count = groups[key]
+            for first, count in groups.values():
                 out.append(first + (f" m={count} mult={count}" if count > 1 else ""))
-            after += len(order)
-            groups, order = {}, []
+            after += len(groups)
+            groups = {}
             in_subckt = False
             out.append(line)
             continue
@@ -101,7 +99,6 @@ def merge(text):
             groups[key][1] += 1
         else:
             groups[key] = [stripped, 1]
-            order.append(key)
     if in_subckt:
         raise NetlistError("the last .subckt has no .ends")
     if before == 0:
