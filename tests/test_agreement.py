@@ -19,6 +19,11 @@ def figures(name, model, transistor, settle=(3.3, 3.0)):
     return values
 
 
+def drop_figure(log, name):
+    log.write_text("\n".join(line for line in log.read_text().splitlines()
+                             if name not in line) + "\n")
+
+
 def every_run(runs, light=(101.0, 100.0), heavy=(49.0, 50.0)):
     for corner in agreement.CORNERS:
         write_run(runs, "light", corner, figures("light", *light))
@@ -53,9 +58,8 @@ def test_missing_run_fails(tmp_path):
 
 def test_missing_figure_fails(tmp_path):
     every_run(tmp_path)
-    log = tmp_path / "light" / "spec" / "model" / "ss_hot" / "command.log"
-    log.write_text("\n".join(line for line in log.read_text().splitlines()
-                             if "pm_model_deg_120p" not in line) + "\n")
+    drop_figure(tmp_path / "light" / "spec" / "model" / "ss_hot" / "command.log",
+                "pm_model_deg_120p")
     with pytest.raises(agreement.AgreementError, match="pm_model_deg_120p"):
         agreement.rows(tmp_path)
 
@@ -96,8 +100,7 @@ def test_settling_table_keeps_its_sign(tmp_path):
 
 def test_missing_settling_fails(tmp_path):
     every_run(tmp_path)
-    log = tmp_path / "heavy" / "spec" / "model_heavy" / "ss_cold" / "command.log"
-    log.write_text("\n".join(line for line in log.read_text().splitlines()
-                             if "settle_transistor_us" not in line) + "\n")
+    drop_figure(tmp_path / "heavy" / "spec" / "model_heavy" / "ss_cold" / "command.log",
+                "settle_transistor_us")
     with pytest.raises(agreement.AgreementError, match="settle_transistor_us"):
         agreement.settling(tmp_path)
