@@ -3,6 +3,7 @@ adfbamp operating point at vin through 10 kOhm, node voltages, device regions an
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .param heavy=0 vin=0.9
+.csparam heavy_range={heavy}
 
 vdd vdd 0 {vdd}
 vsrc src 0 {vin}
@@ -209,6 +210,17 @@ echo "node_ramp_mv = $&node_ramp_mv"
 echo "node_vmid_mv = $&node_vmid_mv"
 echo "node_rd_mv = $&node_rd_mv"
 echo "node_rs_mv = $&node_rs_mv"
+
+* Each steering pair's share on the side that heavy selects: the steered finger
+* to nr (light) or to vss (heavy), the replacement to vss (light) or to nr (heavy).
+let ramp_side_mv = (node_ramp_mv - node_vmid_mv)*(2*heavy_range - 1)
+let finger_to_vss_ua = 1e6*@m.xdut.xcore.xf.xm35.msky130_fd_pr__pfet_01v8_lvt[id]
+let replacement_to_vss_ua = 1e6*@m.xdut.xcore.xf.xm37.msky130_fd_pr__pfet_01v8_lvt[id]
+let split_finger_pct = 100*(heavy_range*finger_to_vss_ua + (1 - heavy_range)*finger_to_nr_ua)/(finger_to_vss_ua + finger_to_nr_ua)
+let split_replacement_pct = 100*(heavy_range*replacement_to_nr_ua + (1 - heavy_range)*replacement_to_vss_ua)/(replacement_to_vss_ua + replacement_to_nr_ua)
+echo "ramp_side_mv = $&ramp_side_mv"
+echo "split_finger_pct = $&split_finger_pct"
+echo "split_replacement_pct = $&split_replacement_pct"
 echo "least spare: $spare_min_device"
 
 * DETECTOR MARGINS

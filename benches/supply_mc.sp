@@ -3,7 +3,7 @@ adfbamp supply current at rest from the operating point, inp at 0.9 V through 10
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .param heavy=0 cload=100p
-.csparam heavy={heavy}
+.csparam heavy_range={heavy}
 
 * SUPPLY AND SOURCE
 vdd vdd 0 {vdd}
@@ -29,18 +29,20 @@ tran 20n 5u 0 50n
 * A failed operating point falls back to a transient one and can leave the
 * self-biased loops anywhere, so the run is refused unless the bias generator
 * ends at n UT ln(K) and the range block's ramp sits on the side of vmid that
-* heavy selects. The ramp settles 0.04 V (ff_hot, heavy) to 0.4 V (light) from
-* vmid, so 20 mV tells the side. The measurement script refuses an out that does
-* not follow inp. Both figures start at failing values, because a let whose
-* vector is missing keeps the old value.
+* heavy selects, 20 mV past it. The ramp's own distance past vmid is printed for
+* the range rows. The measurement script refuses an out that does not follow
+* inp. Both figures start at failing values, because a let whose vector is
+* missing keeps the old value.
 let bias_ut = 0
 let range_v = -1
 let last = length(time) - 1
 let thermal = 1.380649e-23*(@rsrc[temp] + 273.15)/1.602176634e-19
 let bias_ut = v(xdut.xbias.vr)[last]/thermal
-let range_v = (v(xdut.xcore.ramp)[last] - v(xdut.xcore.vmid)[last])*(2*heavy - 1)
+let range_v = (v(xdut.xcore.ramp)[last] - v(xdut.xcore.vmid)[last])*(2*heavy_range - 1)
 echo "bias_ut = $&bias_ut"
+let range_side_mv = 1000*range_v
 echo "range_v = $&range_v"
+echo "range_side_mv = $&range_side_mv"
 if bias_ut < 1.5 or bias_ut > 2.5
   echo "error: the bias ends at $&bias_ut UT, so the run is not at the buffer's operating point"
   quit 1

@@ -34,6 +34,6 @@ XM53 vss ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 nf=2 ad=3.48 as=3.48
 
 * CLAMPS
 * wide, so the ramp settles about 0.2 V from vmid
-XM54 vss vmid ramp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM54 vss vmid ramp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM55 vdd vmid ramp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends adfbamp_range

@@ -80,8 +80,9 @@ XM41 nh vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58
 * supply. At 0.9 V, the bottom of the brown-out bench, XM62 beats XM41 with nh at
 * half the supply 4.8 times at ss_cold (4.3 in 30 seeds) and 5.1 to 9.9 times at the
 * other corners.
-XM60 nd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half a finger of M8 at full gate drive
-XM61 nd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, so nd falls below 100 uA in M8
+XM60 nd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half a finger of M8 at full gate drive
+XM61 nd vbn nd1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series, half a unit
+XM61B nd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM62 nh nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so it still switches at 0.9 V of supply
 
 * Supply in range: a 0.42/20 pfet at full gate drive against 0.4 of a unit, so nu

@@ -11,8 +11,8 @@ XM8 out v2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=100 ad=14.5 as=14.645 pd
 * Sixteen put the supply at 49.8 uA at mean plus 3 sigma of 100 seeds (tt), 0.2 uA
 * short of its row; twelve take M8's quiescent current 1.2 uA lower and give
 * 48.5 uA. The four fingers left are XM9D, off, which keep the sink rows' pattern.
-XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=12 ad=3.48 as=3.77 pd=31.08 ps=33.66
-XM9D out vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.16 pd=10.2 ps=10.2
+XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=2.61 as=2.9 pd=23.31 ps=25.9
+XM9D out vss vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=2.03 as=2.03 pd=17.85 ps=17.85
 
 * CLASS-AB CONTROL
 * Two fingers of M8 (1:50) take their current from a reference of about 1.2 uA
@@ -41,8 +41,9 @@ XM32B nb vbn vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=2 nf=4 ad=1.33 as=2.0 pd=10
 * keeps the replica within 4.3% of M8 at every corner. 4 um long, four times the
 * first area, because the lvt pair's mismatch carried 0.7 uA of supply sigma.
 XM33 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM34 ng na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM35 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units against thirty put the sink path's pole near 6 MHz
+XM34 ng na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM35 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM35D ng vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ the diode pair's other finger, off
 XM36 out ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=30 ad=8.7 as=8.99 pd=77.4 ps=79.98
 
 * KNEE BOOST
