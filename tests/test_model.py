@@ -1,5 +1,7 @@
 import cmath
+import fcntl
 import math
+import os
 import subprocess
 from pathlib import Path
 
@@ -20,9 +22,25 @@ SLEW_STOP = 360e-6
 
 # COMMON
 
+# Under pytest-xdist every worker would compile the model for itself, at some 45
+# CPU-s each. The workers of one run share the folder above their own temporary
+# ones, so the first to take the lock builds there and the others use its binary.
+# The mark is written only after a build that succeeded, so a failed build is
+# tried again by the next worker rather than handed on.
 @pytest.fixture(scope="session")
 def binary(tmp_path_factory):
-    return verilator.build(tmp_path_factory.mktemp("model"))
+    if "PYTEST_XDIST_WORKER" not in os.environ:
+        return verilator.build(tmp_path_factory.mktemp("model"))
+    shared = tmp_path_factory.getbasetemp().parent / "model"
+    shared.mkdir(exist_ok=True)
+    with open(shared / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        mark = shared / "built"
+        if mark.is_file():
+            return Path(mark.read_text().strip())
+        built = verilator.build(shared)
+        mark.write_text(f"{built}\n")
+        return built
 
 
 def parameters(path, **changes):
