@@ -48,8 +48,9 @@ deps:
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
 
+# Every core, through pytest-xdist. pytest's exit 5 (no test ran) fails the target.
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 # signoff exits 0 on PASS and OPEN; the verdict line is checked as well.
 signoff:
