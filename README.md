@@ -265,6 +265,12 @@ project:
 `make` exits 0 whenever every bench ran, even with a missed row. `make test`
 is what `.ci/run` runs, and it fails on SIGNOFF FAIL or ERROR.
 
+The tests run on every core through pytest-xdist (`make unit`, the first step of
+`make test`). Each test works in its own temporary folder, so they can run in
+any order and on any worker. On 8 cores, beside other simulations, the suite
+took 1.9 min wall against 4.6 min on one core, 621 passed and 2 listed misses
+both times (`time make unit` at commit 206abe8, one core at commit 0e392e6).
+
 ## Integration
 
 The buffer is delivered as one macro, 123.5 um by 135.665 um, with every port on
@@ -547,8 +553,9 @@ the pull-ups' current at ff_cold with vst at the bench's 0.25 V off threshold
 | Command | What it does |
 |---|---|
 | `make` | draws the blocks, then runs the function, loop and step benches at tt through `signoff sim` and prints their tables, where a missed row reads "missed"; it exits 0 unless a bench cannot run or leaves a row without a figure |
-| `make test` | installs the Python packages, runs the tests of the measurement scripts, the extraction, the model and the plots, draws the blocks, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
+| `make test` | installs the Python packages, runs the tests of the measurement scripts, the extraction, the model and the plots on every core, draws the blocks, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
 | `make deps` | installs the Python packages of `requirements.txt` and checks that ngspice, Magic, Verilator and signoff are on the path |
+| `make unit` | runs pytest on every core (pytest-xdist, `-n auto`), and fails when a test fails or none ran |
 | `make layout` | draws the core, the bias generator and the macro with Magic into `build/layout/` (GDS and LEF, never committed), logs in `build/layout/CELL.log` |
 | `make extracted` | draws the blocks, has signoff extract Magic's flat netlists of the core and the bias generator (through `signoff/adfbamp_core.toml`, into `build/magic/`) and writes them with each group of parallel alike fingers as one instance with m and mult (`layout/merge.py`) into `build/extracted/`, the netlists that every row of `signoff/adfbamp.toml` simulates; it stops when a drawing does not match its schematic |
 | `make png` | draws the blocks and renders `doc/adfbamp_core.png` and `doc/adfbamp.png` with KLayout's Python module (`$PYTHON_EXE`) |
@@ -611,8 +618,9 @@ Each is a patch that `signoff run` applies to a copy of the project.
 - KLayout's Python module (`$PYTHON_EXE`), for the pictures of the layout and
   its counts (`doc/layout_counts.py`) only.
 - Verilator 5.046 with `--binary --timing`, for the model.
-- Python 3.11 with numpy, pytest and matplotlib (installed by `make deps`, which
-  `make test` runs, from `requirements.txt`; matplotlib draws the datasheet's
+- Python 3.11 with numpy, pytest, pytest-xdist and matplotlib (installed by
+  `make deps`, which `make test` runs, from `requirements.txt`; pytest-xdist
+  spreads the tests over every core and matplotlib draws the datasheet's
   plots). The project's own Python is one package, `src/adfbamp_sim`: the netlist
   reader and ngspice runner, the measurements, the local-loop bench, the model's
   extraction, its Verilator runs, records and agreement table, and the plots.
