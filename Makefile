@@ -10,7 +10,8 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/layout/adfbamp_core.gds
 LAYOUT_CELLS := adfbamp_core adfbamp_bias adfbamp
 
-.PHONY: all typical test deps unit layout extracted signoff clean op png plots figures model-params records
+.PHONY: all typical test deps unit layout extracted signoff clean op png plots figures model-params records \
+  supply-seeds
 
 all: typical
 
@@ -190,3 +191,16 @@ model-params: extracted
 # A record that fails is written into the table as such.
 records:
 	$(PYTHON) model/records.py --params model/params --out doc/model_records.txt
+
+# SUPPLY UNDER MISMATCH, 100 SEEDS
+# Both supply rows at tt on 100 seeds of the extraction, outside CI, into
+# doc/supply_seeds.txt. Each row sets its own range's load and heavy.
+SEEDS := build/supply_seeds
+SEED_SAMPLES := 100
+SEED_RUN := $(CONFIG) supply_mc --corner tt --samples $(SEED_SAMPLES) -j 4 --out $(SEEDS)/run
+
+supply-seeds: extracted
+	@mkdir -p $(SEEDS)
+	@$(call sim,$(SEED_RUN),$(SEEDS)/run.log)
+	$(PYTHON) doc/supply_seeds.py --runs $(SEEDS)/run --samples $(SEED_SAMPLES) --out doc/supply_seeds.txt \
+	  --source "make supply-seeds (signoff sim $(SEED_RUN), then doc/supply_seeds.py)"

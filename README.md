@@ -564,6 +564,7 @@ the pull-ups' current at ff_cold with vst at the bench's 0.25 V off threshold
 | `make records` | the records too long for CI, through the model from `model/params/`: settling and slew of steps in both ranges at 80 pF, 330 pF and 1 nF, the range change, and 1 ms of the reference, into `doc/model_records.txt` |
 | `make plots` | the runs behind the datasheet's plots, then `doc/plots.py`, which draws them into `doc/` |
 | `make figures` | the datasheet's tables outside the rows: the thd bench at tt in both ranges, and the offset benches at 0.8, 0.9 and 1.0 V with 30 seeds at tt and each range's worst corner, into `build/figures/`, printing each run's values |
+| `make supply-seeds` | both supply rows, supply_spread and supply_spread_heavy, at tt on 100 seeds of the extraction (`signoff sim` with `--samples 100 -j 4`, into `build/supply_seeds/`), writing each range's mean, sample sigma, mean plus 3 sigma and largest seed against the 48.7 uA design budget into `doc/supply_seeds.txt`; not run in CI |
 | `python3 doc/results.py --run "run A, ... at commit X"` | after `signoff run signoff/adfbamp.toml`, writes the results tables of this README and of the datasheet from the run's `build/signoff/adfbamp/spec/table.md`, and fails on a row without a figure or a row that the configuration does not hold |
 
 `.ci/run` calls `make test`.
@@ -623,13 +624,13 @@ Each is a patch that `signoff run` applies to a copy of the project.
   spreads the tests over every core and matplotlib draws the datasheet's
   plots). The project's own Python is one package, `src/adfbamp_sim`: the netlist
   reader and ngspice runner, the measurements, the local-loop bench, the model's
-  extraction, its Verilator runs, records and agreement table, and the plots.
-  Every command script puts its own checkout's `src/` first on the path, and
-  `pytest.ini` does the same for `tests/`, so nothing is installed for it and
-  two checkouts (or a copy that `signoff run` makes for a planted fault) never
-  run each other's code. Under `signoff`, a bench whose package does not come
-  from the checkout that it was started in stops with an error
-  (`tests/test_checkout.py`).
+  extraction, its Verilator runs, records and agreement table, the plots, and
+  the supply current's spread over seeds. Every command script puts its own
+  checkout's `src/` first on the path, and `pytest.ini` does the same for
+  `tests/`, so nothing is installed for it and two checkouts (or a copy that
+  `signoff run` makes for a planted fault) never run each other's code. Under
+  `signoff`, a bench whose package does not come from the checkout that it was
+  started in stops with an error (`tests/test_checkout.py`).
 - `signoff`, the project's sign-off. It runs the benches at every corner and
   with fixed-seed mismatch and holds each figure to the specification. Only a
   last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
