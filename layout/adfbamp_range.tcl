@@ -176,8 +176,9 @@ proc draw_adfbamp_range {} {
     draw::frame
 
     # ROWS
-    # The clamps, the ramp capacitor and XM44 are drawn as parallel fingers
-    # that add up to the schematic's widths.
+    # XM55, the ramp capacitor and XM44 are drawn as parallel fingers that add
+    # up to the schematic's widths, and the heavy-side clamp XM54 as its one
+    # 0.42/1 finger.
     set row_n [range::layout_row {
         {xm55 nfet_01v8_lvt 2.5 0.5 4 {vdd ramp vdd ramp vdd} vmid}
         {xm51 nfet_01v8 0.42 0.5 1 {ramp down} hb}
@@ -188,7 +189,7 @@ proc draw_adfbamp_range {} {
         {xm42 nfet_01v8 0.42 0.5 1 {vss hb} heavy}
     } 2.2]
     set row_p [range::layout_row {
-        {xm54 pfet_01v8_lvt 2.5 0.5 4 {ramp vss ramp vss ramp} vmid}
+        {xm54 pfet_01v8_lvt 0.42 1 1 {ramp vss} vmid}
         {xm50 pfet_01v8 0.42 0.5 1 {ramp up} hb}
         {xm49 pfet_01v8 1 2 1 {up vdd} bp}
         {xm48 pfet_01v8 1 2 1 {vdd bp} bp}
@@ -215,9 +216,9 @@ proc draw_adfbamp_range {} {
     }
     set columns [dict create \
         vmid [range::offset $strip_x xm55_gate 0 -1.0] \
-        ramp [range::offset $strip_x xm54 1 0] \
+        ramp [range::offset $strip_x xm55 1 0] \
         hb [range::offset $strip_x xm51_gate 0 0.8] \
-        bp [range::offset $strip_x xm48 1 0.6] \
+        bp [range::offset $strip_x xm48 1 0] \
         vbn [range::offset $strip_x xm52_gate 0 1.2] \
         heavy [range::offset $strip_x xm41 1 0.6] \
         vdd [range::offset $strip_x xm55 4 0.6] \
