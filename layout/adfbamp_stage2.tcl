@@ -179,7 +179,9 @@ proc draw_adfbamp_stage2 {} {
         return $spans
     }}
 
-    set hold_p_left $ring_left
+    # The hold row's ring reaches into the block's left margin, because its
+    # five vbn units leave no room beside the XM48/XM43 ring otherwise.
+    set hold_p_left 0.4
     set hold_p_bottom 14.9
     set hold_p_top 18.5
     set hold_n_left 28.6
@@ -201,18 +203,19 @@ proc draw_adfbamp_stage2 {} {
     # XM52, XM50 and XM51, XM55 and the vbn units, gates on top. Each entry gives
     # the device, its finger width and length, the nets of its strips from the
     # left and the net of its gates. The mirror XM50/XM51 shares one diffusion,
-    # and so do XM49, the two fingers of XM41 and XM61, four 2/2 units on nm,
-    # vss, nh, vss, nd. The gates of a shared diffusion are joined by an li bar
-    # over the strips and leave through one stub. XM55 stands next to XM49 with
+    # and so do XM49, the two fingers of XM41 and the stack XM61 over XM61B,
+    # five 2/2 units on nm, vss, nh, vss, nd1, nd. The gates of a shared
+    # diffusion are joined by an li bar over the strips and leave through one
+    # stub. XM55 stands next to XM49 with
     # the same length and the same drain-to-source direction, so that the raised
     # ceiling keeps its ratio to the clamp's own unit.
     set nfets {
         xm52 0.42 8 {vss v1} nh
         xm50_xm51 1 1 {v1 vss nm} nm
         xm55 1.5 2 {nm2 vss} vbn
-        xm49_xm41_xm61 2 2 {nm vss nh vss nd} vbn
+        xm49_xm41_xm61 2 2 {nm vss nh vss nd1 nd} vbn
     }
-    set gap 0.4
+    set gap 0.27
     set lines [dict create vbn $y_vbn nm $y_nm nd $y_nd gh $y_gh nh $y_nh]
     set x [expr {$hold_p_left + 0.5}]
     foreach {name width length strips gate_net} $nfets {
@@ -248,7 +251,7 @@ proc draw_adfbamp_stage2 {} {
     # which are joined in metal1 across the gap between the two devices
     set v1_x $nstrip(xm50_xm51,v1)
     set v1_y [expr {$n_row + 0.34}]
-    set bar_x [expr {$row_x0 + 3.5*$row_pitch}]
+    set bar_x $v1_x
     draw::kit via1_draw [expr {$bar_x - 0.13}] [expr {$p_gate - 0.08}] [expr {$bar_x + 0.13}] [expr {$p_gate + 0.18}]
     draw::rect m2 [expr {$v1_x - 0.2}] [expr {$p_gate - 0.13}] [expr {$bar_x + 0.2}] [expr {$v1_y + 0.2}]
     draw::via1 $v1_x $v1_y
@@ -331,16 +334,17 @@ proc draw_adfbamp_stage2 {} {
     # shares the XM47 gate's li.
     set small_x0 [expr {$pull_x + 22.18}]
     set small {
-        xm60 sky130_fd_pr__pfet_01v8 0.5 nd vdd vss
-        xm62 sky130_fd_pr__pfet_01v8_lvt 1 nh vdd nd
-        xm42 sky130_fd_pr__pfet_01v8 0.42 gh vdd nh
+        xm60 sky130_fd_pr__pfet_01v8 0.5 2 nd vdd vss
+        xm62 sky130_fd_pr__pfet_01v8_lvt 1 1 nh vdd nd
+        xm42 sky130_fd_pr__pfet_01v8 0.42 1 gh vdd nh
     }
     set x $small_x0
-    foreach {name device width left right gate_net} $small {
+    foreach {name device width length left right gate_net} $small {
         draw::device_at $name $device $x $pull_y0 \
-            [list w $width l 1 nf 1 guard 0 topc 1 botc 0 viagate 0]
+            [list w $width l $length nf 1 guard 0 topc 1 botc 0 viagate 0]
         set strip_mid [expr {$pull_y0 + 0.31 + $width / 2.0}]
-        foreach net [list $left $right] sx [list [expr {$x + 0.325}] [expr {$x + 1.615}]] {
+        set strips [list [expr {$x + 0.325}] [expr {$x + 0.615 + $length}]]
+        foreach net [list $left $right] sx $strips {
             if {$net eq "vdd"} {
                 apply $tie $sx $top_bottom $strip_mid
             } else {
@@ -351,10 +355,10 @@ proc draw_adfbamp_stage2 {} {
         if {$gate_net eq "vss"} {
             set xm60_gate_li [list [expr {$x + 0.47}] $gate_y]
         } else {
-            apply $gate [expr {$x + 0.97}] $gate_y
-            apply $stub [expr {$x + 0.97}] $gate_y [dict get $lines $gate_net]
+            apply $gate [expr {$x + 0.47 + $length / 2.0}] $gate_y
+            apply $stub [expr {$x + 0.47 + $length / 2.0}] $gate_y [dict get $lines $gate_net]
         }
-        set x [expr {$x + 1.94 + 0.36}]
+        set x [expr {$x + 0.94 + $length + 0.36}]
     }
     lassign $xm60_gate_li gate_left gate_y
     draw::rect li [expr {$pull_x + 20.3}] [expr {$yp(0) + 0.965}] [expr {$pull_x + 21.5}] [expr {$gate_y + 0.085}]
@@ -496,11 +500,14 @@ proc draw_adfbamp_stage2 {} {
     draw::rect m3 [expr {$vbn_x - 0.3}] $y_vbn [expr {$vbn_x + 0.3}] [dict get $tracks vbn]
     apply $riser vbn $vbn_x $y_vbn [dict get $tracks vbn]
 
-    # nm2 from the XM55 drain up to the raise row, and across it on metal3 to
-    # the shared diffusion's end strip
-    set x_nm2 $nstrip(xm55,nm2)
-    draw::via1 $x_nm2 [expr {$n_row + 0.5}]
-    draw::rect m2 [expr {$x_nm2 - 0.2}] [expr {$n_row + 0.3}] [expr {$x_nm2 + 0.2}] [expr {$n_row + 1.5}]
+    # nm2 from the XM55 drain on metal2 to a column right of the vbn riser, up
+    # it to the raise row, and across on metal3 to the shared diffusion's end
+    # strip
+    set x_drain $nstrip(xm55,nm2)
+    set x_nm2 [expr {$vbn_x + 0.9}]
+    draw::via1 $x_drain [expr {$n_row + 0.5}]
+    draw::rect m2 [expr {$x_drain - 0.2}] [expr {$n_row + 0.3}] [expr {$x_drain + 0.2}] [expr {$n_row + 1.3}]
+    draw::rect m2 [expr {$x_drain - 0.2}] [expr {$n_row + 0.9}] [expr {$x_nm2 + 0.2}] [expr {$n_row + 1.3}]
     draw::via2 $x_nm2 [expr {$n_row + 1.1}] 1 2
     set x_to $band_strip(xm59_xm58_xm53,nm2)
     set y_nm2 [expr {$strip_bottom + 0.7}]
