@@ -167,21 +167,28 @@ proc draw_adfbamp_stage3 {} {
 
     # Rows from the bottom (name, type, dummies per end, fingers, ring bottom).
     # The sink rows hold twelve 2/2 fingers each, in pairs that share a drain:
-    # B A B B A B, with A a pair of the floor XM9 and B a pair of XM36. The
-    # first A of the lowest row and the last A of the highest are XM9D, off
-    # with their gates on vss, so the floor is twelve units and the rows keep
-    # their pattern. The diode XM35 takes the third pair of the third row, so
-    # it is a unit of the sink row itself. XM8 is four rows of 1/1 fingers with even counts,
-    # which puts sources at both active ends. The two replica fingers XM30 and
-    # XM31 share the na drain at the left end of the lowest row, next to its
-    # dummy, and the knee's two fingers XM60 and XM60B share the nk drain beside
-    # them. Every XM8 row is 26 active fingers and a dummy at each end.
+    # B A B B A B, with A a pair of the floor XM9 and B a pair of XM36. A pair
+    # is one gate net, or two for a pair split between its fingers. Nine of the
+    # sixteen A fingers are XM9 and the other seven XM9D, off with their gates
+    # on vss, so that every row keeps its pattern: the first A of the lowest
+    # and the third row, the last A of the highest and the second finger of
+    # the last A of the second row are off. The four A pairs on are placed
+    # point-symmetrically about the rows' centre, and the odd unit is the inner
+    # finger of its pair. The third pair of the third row is the diode XM35
+    # and XM35D, off, so that the diode is a unit of the sink row itself.
+    # XM8 is four rows of 1/1 fingers with even counts, which puts sources at
+    # both active ends. The two replica fingers XM30 and XM31 share the na
+    # drain at the left end of the lowest row, next to its dummy, and the
+    # knee's two fingers XM60 and XM60B share the nk drain beside them. Every
+    # XM8 row is 26 active fingers and a dummy at each end.
     set rows {}
     for {set k 0} {$k < $n_rows} {incr k} {
-        set pairs {ng vbn ng ng vbn ng}
-        if {$k == 0} {set pairs {ng off ng ng vbn ng}}
-        if {$k == 2} {set pairs {ng vbn diode ng vbn ng}}
-        if {$k == 3} {set pairs {ng vbn ng ng off ng}}
+        set pairs [lindex {
+            {ng off ng ng vbn ng}
+            {ng vbn ng ng {vbn off} ng}
+            {ng off {diode off} ng vbn ng}
+            {ng vbn ng ng off ng}
+        } $k]
         lappend rows [list xm9_$k n 2 $pairs [expr {$n_base + $k*$n_pitch}]]
     }
     lappend rows [list xm8_0 p 1 [concat replica knee [lrepeat 11 out]] $p_base]
@@ -239,9 +246,11 @@ proc draw_adfbamp_stage3 {} {
                 continue
             }
             set net [lindex $pairs [expr {($s - $dummies) / 2}]]
+            if {"diode" in $net} {set net diode}
             switch $net {
                 diode {
-                    draw::rect m1 [expr {$x - 0.115}] $gate_y [expr {$x + 0.115}] [expr {$y0 + 0.3}]
+                    # held off the next gate's contact metal on the right
+                    draw::rect m1 [expr {$x - 0.115}] $gate_y [expr {$x + 0.025}] [expr {$y0 + 0.3}]
                 }
                 replica - knee {
                     draw::kit via1_draw [expr {$x - 0.13}] [expr {$mid_y - 0.3}] \
@@ -286,27 +295,41 @@ proc draw_adfbamp_stage3 {} {
             continue
         }
 
-        # Each pair has its own gate bar. vbn pairs are picked up on a metal2
-        # bus at the bar, ng pairs through a stub down to a bus under it.
+        # Each pair has its own gate bar, or one a finger where the pair is
+        # split. vbn gates are picked up on a metal2 bus at the bar, ng gates
+        # through a stub down to a bus under it, and off gates drop to the
+        # ring. The diode finger's bar runs on to its drain's tie.
         set last_vbn 0
         set last_ng 0
         set p 0
-        foreach net $pairs {
+        foreach nets $pairs {
             set f [expr {$dummies + 2*$p}]
             set xd [expr {$ring_x0 + ($f + 1)*$pitch}]
-            draw::rect m1 [expr {$xd - $pitch/2 - $pad_half}] [expr {$gate_y - 0.215}] \
-                [expr {$xd + $pitch/2 + $pad_half}] [expr {$gate_y + 0.115}]
-            if {$net eq "vbn"} {
-                draw::kit via1_draw [expr {$xd - 0.3}] [expr {$gate_y - 0.18}] \
-                    [expr {$xd + 0.3}] [expr {$gate_y + 0.08}]
-                set last_vbn $xd
-            } elseif {$net eq "off"} {
-                draw::rect m1 [expr {$xd - 0.25}] $ring_bottom [expr {$xd + 0.25}] $gate_y
+            set x0 [expr {$xd - $pitch/2 - $pad_half}]
+            set x1 [expr {$xd + $pitch/2 + $pad_half}]
+            if {[llength $nets] == 1} {
+                set fingers [list $nets $xd $x0 $x1]
+            } elseif {[lindex $nets 0] eq "diode"} {
+                set fingers [list ng [expr {$xd - $pitch/2}] $x0 [expr {$xd + 0.025}] \
+                    [lindex $nets 1] [expr {$xd + $pitch/2}] [expr {$xd + 0.165}] $x1]
             } else {
-                draw::rect m1 [expr {$xd - 0.35}] [expr {$bus_y - 0.2}] [expr {$xd + 0.35}] $gate_y
-                draw::kit via1_draw [expr {$xd - 0.3}] [expr {$bus_y - 0.13}] \
-                    [expr {$xd + 0.3}] [expr {$bus_y + 0.13}]
-                set last_ng $xd
+                set fingers [list [lindex $nets 0] [expr {$xd - $pitch/2}] $x0 [expr {$xd - 0.07}] \
+                    [lindex $nets 1] [expr {$xd + $pitch/2}] [expr {$xd + 0.07}] $x1]
+            }
+            foreach {net x bar0 bar1} $fingers {
+                draw::rect m1 $bar0 [expr {$gate_y - 0.215}] $bar1 [expr {$gate_y + 0.115}]
+                if {$net eq "vbn"} {
+                    draw::kit via1_draw [expr {$x - 0.3}] [expr {$gate_y - 0.18}] \
+                        [expr {$x + 0.3}] [expr {$gate_y + 0.08}]
+                    set last_vbn [expr {max($last_vbn, $x)}]
+                } elseif {$net eq "off"} {
+                    draw::rect m1 [expr {$x - 0.25}] $ring_bottom [expr {$x + 0.25}] $gate_y
+                } else {
+                    draw::rect m1 [expr {$x - 0.35}] [expr {$bus_y - 0.2}] [expr {$x + 0.35}] $gate_y
+                    draw::kit via1_draw [expr {$x - 0.3}] [expr {$bus_y - 0.13}] \
+                        [expr {$x + 0.3}] [expr {$bus_y + 0.13}]
+                    set last_ng [expr {max($last_ng, $x)}]
+                }
             }
             incr p
         }
@@ -320,8 +343,8 @@ proc draw_adfbamp_stage3 {} {
     }
 
     # CONTROL ROW
-    # The mirror XM34 (two fingers) and its diode XM33 are one lvt row of 4/4
-    # fingers with a common gate bar: vdd, ng, vdd, na from the left. The
+    # The mirror XM34 and its diode XM33 are two lvt 4/4 fingers on one
+    # diffusion with a common gate bar: ng, vdd, na from the left. The
     # reference sits right of it in a ring of its own: XM32 and XM32B as eight
     # 2.3/2 fingers on one diffusion, with one dummy finger at each end. Its
     # strips read vss, vss, nb, vss, nb, na, nb, na, nb, vss, vss, so that
@@ -330,26 +353,24 @@ proc draw_adfbamp_stage3 {} {
     set pc_x0 $ring_x0
     set pc_pitch 4.29
     set pc_w 4.0
-    set pc_right [expr {$pc_x0 + 3*$pc_pitch + 0.545}]
+    set pc_right [expr {$pc_x0 + 2*$pc_pitch + 0.545}]
     set pc_gate [expr {$c_base + 0.5}]
     set pc_y0 [expr {$pc_gate + 0.32}]
     set pc_mid [expr {$pc_y0 + $pc_w/2}]
     draw::device_by_strip xm33 sky130_fd_pr__pfet_01v8_lvt pdc $pc_x0 $pc_y0 \
-        [list w $pc_w l 4 nf 3 guard 0 topc 0 botc 1]
+        [list w $pc_w l 4 nf 2 guard 0 topc 0 botc 1]
     draw::ring ntap $ring_left $c_base $pc_right $c_top
     draw::rect nwell [expr {$ring_left - 0.385}] [expr {$c_base - 0.385}] \
         [expr {$pc_right + 0.385}] [expr {$c_top + 0.385}]
-    foreach s {0 2} {
-        set x [expr {$pc_x0 + $s*$pc_pitch}]
-        draw::rect m1 [expr {$x - 0.115}] [expr {$pc_y0 + $pc_w - 0.05}] [expr {$x + 0.115}] $c_top
-    }
-    set x_na [expr {$pc_x0 + 3*$pc_pitch}]
+    set x [expr {$pc_x0 + $pc_pitch}]
+    draw::rect m1 [expr {$x - 0.115}] [expr {$pc_y0 + $pc_w - 0.05}] [expr {$x + 0.115}] $c_top
+    set x_na [expr {$pc_x0 + 2*$pc_pitch}]
     draw::rect m1 [expr {$pc_x0 + 0.5*$pc_pitch - 1.98}] [expr {$pc_gate - 0.215}] \
         [expr {$x_na + 0.115}] [expr {$pc_gate + 0.115}]
     draw::rect m1 [expr {$x_na - 0.115}] $pc_gate [expr {$x_na + 0.115}] [expr {$pc_y0 + 0.3}]
 
     # ng to its trunk, which feeds the bus of every sink row
-    set x_ng [expr {$pc_x0 + $pc_pitch}]
+    set x_ng $pc_x0
     draw::kit via1_draw [expr {$x_ng - 0.13}] [expr {$pc_mid - 0.3}] \
         [expr {$x_ng + 0.13}] [expr {$pc_mid + 0.3}]
     draw::rect m2 [expr {$ng_trunk - 0.2}] [expr {$pc_mid - 0.2}] [expr {$x_ng + 0.2}] [expr {$pc_mid + 0.2}]
@@ -361,7 +382,9 @@ proc draw_adfbamp_stage3 {} {
     set nc_w 2.3
     set nc_nets {vss vss nb vss nb na nb na nb vss vss}
     set nc_fingers [expr {[llength $nc_nets] - 1}]
-    set nc_left [expr {$pc_right + 1.0}]
+    # The reference keeps the place that the knee rows' ties and the out
+    # trunk are laid out for, 5.29 um right of the control row's ring.
+    set nc_left [expr {$pc_right + 5.29}]
     set nc_x0 [expr {$nc_left + 0.545}]
     set nc_right [expr {$nc_x0 + $nc_fingers*$nc_pitch + 0.545}]
     set nc_gate [expr {$c_base + 0.5}]
@@ -398,9 +421,9 @@ proc draw_adfbamp_stage3 {} {
     lappend vbn_stubs $nc_gate
 
     # NB AND NA
-    # Each on a metal2 bar across the reference's strips. The na bar runs on
-    # left of the diode XM33 to a via2, where na rises on metal3 to the line of
-    # the first knee row.
+    # Each on a metal2 bar across the reference's strips. The na bar starts at
+    # the diode XM33 and has a via2 in the gap between the rings, where na
+    # rises on metal3 to the line of the first knee row.
     set x_na2 13.9
     foreach {y strips} [list $y_nb $nb_strips $y_na $na_strips] {
         foreach x $strips {
@@ -409,7 +432,6 @@ proc draw_adfbamp_stage3 {} {
         draw::rect m2 [expr {[lindex $strips 0] - 0.2}] [expr {$y - 0.2}] \
             [expr {[lindex $strips end] + 0.2}] [expr {$y + 0.2}]
     }
-    draw::rect m2 $x_na2 [expr {$y_na - 0.2}] $x_na [expr {$y_na + 0.2}]
     draw::via2 $x_na2 $y_na
 
 
