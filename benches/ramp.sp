@@ -31,8 +31,12 @@ xsm8 vdd xdut.xcore.v2 out adfbamp_sense_m8
 .save v(vdd) v(inp) v(out) i(vdd) i(v.xsm8.vd)
 
 .control
+* The hold lets go part-way up the ramp and out slews to inp within about 4 us,
+* so the hand-back at the end of that slew needs steps of 50 ns. At 200 ns the
+* trapezoidal steps rang through it, and the excess at ss_cold into 80 pF read
+* 18.6 mV against 11.7 at 50 ns and 11.3 at 25 ns.
 let stop = tramp + 100u
-let largest = 200n
+let largest = 50n
 if tramp/100 < largest
   let largest = tramp/100
 end
