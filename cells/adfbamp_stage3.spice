@@ -11,8 +11,8 @@ XM8 out v2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=100 ad=14.5 as=14.645 pd
 * Sixteen put the supply at 49.8 uA at mean plus 3 sigma of 100 seeds (tt), 0.2 uA
 * short of its row; twelve take M8's quiescent current 1.2 uA lower and give
 * 48.5 uA. The four fingers left are XM9D, off, which keep the sink rows' pattern.
-XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=2.61 as=2.9 pd=23.31 ps=25.9
-XM9D out vss vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=2.03 as=2.03 pd=17.85 ps=17.85
+XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.19 pd=25.9 ps=28.48
+XM9D out vss vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=1.74 as=1.74 pd=15.3 ps=15.3
 
 * CLASS-AB CONTROL
 * Two fingers of M8 (1:50) take their current from a reference of about 1.2 uA

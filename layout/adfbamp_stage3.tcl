@@ -168,14 +168,14 @@ proc draw_adfbamp_stage3 {} {
     # Rows from the bottom (name, type, dummies per end, fingers, ring bottom).
     # The sink rows hold twelve 2/2 fingers each, in pairs that share a drain:
     # B A B B A B, with A a pair of the floor XM9 and B a pair of XM36. A pair
-    # is one gate net, or two for a pair split between its fingers. Nine of the
-    # sixteen A fingers are XM9 and the other seven XM9D, off with their gates
+    # is one gate net, or two for a pair split between its fingers. Ten of the
+    # sixteen A fingers are XM9 and the other six XM9D, off with their gates
     # on vss, so that every row keeps its pattern: the first A of the lowest
-    # and the third row, the last A of the highest and the second finger of
-    # the last A of the second row are off. The four A pairs on are placed
-    # point-symmetrically about the rows' centre, and the odd unit is the inner
-    # finger of its pair. The third pair of the third row is the diode XM35
-    # and XM35D, off, so that the diode is a unit of the sink row itself.
+    # and the third row and the last A of the highest are off. Four of the five
+    # A pairs on are placed point-symmetrically about the rows' centre, and the
+    # fifth is the last A of the second row. The third pair of the third row is
+    # the diode XM35 and XM35D, off, so that the diode is a unit of the sink
+    # row itself.
     # XM8 is four rows of 1/1 fingers with even counts, which puts sources at
     # both active ends. The two replica fingers XM30 and XM31 share the na
     # drain at the left end of the lowest row, next to its dummy, and the
@@ -185,7 +185,7 @@ proc draw_adfbamp_stage3 {} {
     for {set k 0} {$k < $n_rows} {incr k} {
         set pairs [lindex {
             {ng off ng ng vbn ng}
-            {ng vbn ng ng {vbn off} ng}
+            {ng vbn ng ng vbn ng}
             {ng off {diode off} ng vbn ng}
             {ng vbn ng ng off ng}
         } $k]
