@@ -19,22 +19,25 @@ XM14 nr v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XM14B rd v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light range only
 
 * RANGE STEERING
-* The heavy range turns XM14B away from nr and a fixed current of the same size in,
-* so the DC current into nr holds. Both move by steering pairs on ramp against vmid,
-* with the ramp's devices on opposite sides, so their shares change at the same
-* instant and the sum into nr holds through the ramp. lvt, so the shared sources
-* stay above nr. 1 um long, because at 0.5 um the devices that drain to vss took a
-* larger share through their drain voltage and the sum dipped by half at the crossing.
+* The heavy range turns XM14B away from nr by a steering pair on ramp against
+* vmid. lvt, so the shared source stays above nr. 1 um long, because at 0.5 um
+* the device that drains to vss took a larger share through its drain voltage.
 XM34 nr ramp rd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM35 vss vmid rd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM36 nr vmid rs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM37 vss ramp rs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REPLACEMENT CURRENT
-* half a unit mirrored up, sized to XM14B's quiescent current
-XM38 pr vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM39 pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM40 rs pr vdd vdd sky130_fd_pr__pfet_01v8 w=2.65 l=1 ad=0.77 as=0.77 pd=5.88 ps=5.88
+* A fixed current of XM14B's size goes into nr in the heavy range, so the DC
+* current into nr holds. Its quarter unit is steered by an lvt pair on the same
+* ramp against vmid, so it comes in as XM14B leaves, and in the light range it
+* goes to vdd without the mirror. Steering the mirror's output to vss instead
+* cost 0.52 uA in the light range, and switching it by the pin took
+* range_recovery past 20 us, because XM14B returns only at the ramp's crossing.
+* The mirror is lvt, so that pr stays above the pair's source at ff_hot.
+XM38 pt vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter unit
+XM36 pr ramp pt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM37 vdd vmid pt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM39 pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM40 nr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=2 ad=0.64 as=0.64 pd=5.0 ps=5.0 $ 1.0 to 1.23 times XM14B's current
 
 * REFERENCE DIODE AND 1:4 MIRROR
 * lvt, which lifts nr by 0.4 V at ss_cold, so the pair stays saturated with inp up
