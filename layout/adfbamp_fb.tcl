@@ -27,7 +27,7 @@ proc draw_adfbamp_fb {} {
     set yvf [expr {$yr + 1.35}]    ;# vf bus
     set xpl -14.2                  ;# p-tap ring
     set xpr 11.2
-    set xwl -11.2                  ;# n-well ring
+    set xwl -12.2                  ;# n-well ring
     set xwr 5.1
     set xcap 16.61                 ;# MOSCAP
     set ycap [expr {$yr - 1.04}]
@@ -85,28 +85,41 @@ proc draw_adfbamp_fb {} {
         {w 1 l 1 nf 2 guard 0 topc 0 botc 1 viagate 0 viadrn 0} $u1 $ym
 
     # STEERING
-    # XM37, XM36, XM34, XM35 on one lvt diffusion: vss, rs, nr, rd, vss, with
-    # nr on the diode's column. vmid gates are picked up below, ramp gates above.
+    # XM34 and XM35 on one lvt diffusion: nr, rd, vss, with nr on the diode's
+    # column. Both are end fingers, so they see the same surroundings. The ramp
+    # gate is picked up above, the vmid gate below.
     set sp 1.29
-    for {set j -2} {$j <= 2} {incr j} {set st($j) [expr {$j * $sp}]}
-    for {set i 0} {$i < 4} {incr i} {set sg($i) [expr {($i - 1.5) * $sp}]}
+    for {set j 0} {$j <= 2} {incr j} {set st($j) [expr {$j * $sp}]}
+    for {set i 0} {$i < 2} {incr i} {set sg($i) [expr {($i + 0.5) * $sp}]}
     draw::device_by_gate steering sky130_fd_pr__pfet_01v8_lvt \
-        {w 2 l 1 nf 4 guard 0 topc 1 botc 1 viagate 0 viadrn 0 viasrc 0} 0 $ys
+        {w 2 l 1 nf 2 guard 0 topc 1 botc 1 viagate 0 viadrn 0 viasrc 0} $st(1) $ys
 
     # REPLACEMENT CURRENT
-    # XM38 at the left end of the tail row, XM39 and XM40 in the well beside
-    # the steering row
-    set x38 [expr {$t(0) - $break - $tp / 2}]
+    # XM36 and XM37 on one lvt diffusion left of the sense pair: pr, pt, vdd,
+    # both gates picked up above. XM38 lies under them with its pt strip on
+    # the right. XM39 stands in the well over the pr strip, and XM40 beside the
+    # steering row, so that its nr strip is 0.86 um from the nr column.
+    set n(0) -11.53
+    for {set j 1} {$j <= 2} {incr j} {set n($j) [expr {$n(0) + $j * $sp}]}
+    for {set i 0} {$i < 2} {incr i} {set ng($i) [expr {$n(0) + ($i + 0.5) * $sp}]}
+    set yn [expr {$ypt - 2.37}]
+    set ync [expr {$yn + 1.275}]              ;# gate contacts of the pair
+    draw::device_by_gate replacementpair sky130_fd_pr__nfet_01v8_lvt \
+        {w 2 l 1 nf 2 guard 0 topc 1 botc 0 viagate 0} $n(1) $yn
+    set x38 -11.355
+    set y38 [expr {$ymid + 1.7}]
+    set x38d [expr {$x38 + 2.145}]            ;# pt strip
     draw::device_by_gate xm38 sky130_fd_pr__nfet_01v8 \
-        {w 1 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0} $x38 $yt
-    set x39 -9.3
-    set x40 -7.0
-    set w40 2.65
-    set y40 [expr {$ys + 2.025 - $w40 / 2}]   ;# gate contact level with the PR line
-    draw::device_by_gate xm39 sky130_fd_pr__pfet_01v8 \
-        {w 2 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0} $x39 $ys
-    draw::device_by_gate xm40 sky130_fd_pr__pfet_01v8 \
-        [list w $w40 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0] $x40 $y40
+        {w 1 l 4 nf 1 guard 0 topc 0 botc 1 viagate 0} $x38 $y38
+    set ypr [expr {$ys + 1.42}]               ;# gate contacts of the mirror
+    set x39 [expr {$n(0) + 1.145}]
+    set y39 [expr {$ypr - 0.82}]
+    set x40 [expr {-0.86 - 1.145}]
+    set y40 $ys
+    draw::device_by_gate xm39 sky130_fd_pr__pfet_01v8_lvt \
+        {w 1 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0} $x39 $y39
+    draw::device_by_gate xm40 sky130_fd_pr__pfet_01v8_lvt \
+        {w 2.2 l 2 nf 1 guard 0 topc 1 botc 0 viagate 0} $x40 $y40
 
     # MOSCAP
     set cp 10.29
@@ -141,16 +154,16 @@ proc draw_adfbamp_fb {} {
 
     # Straps on metal1. The bottom sides of the p-tap ring and the resistor's
     # ring lie under the vss rail. The strip between tail and pair opens
-    # where the ftail columns cross it.
+    # where vbn and the ftail columns cross it.
     set columns {}
-    foreach x [list $d(0) $d(1) $d(5) $d(6)] {
+    foreach x [list $n(0) $n(2) $d(0) $d(1) $d(5) $d(6)] {
         lappend columns [list [expr {$x - 0.115}] [expr {$x + 0.115}]]
     }
     lappend columns {-0.1 0.1}
     draw::strap x $ypt [expr {$xpl - 0.115}] [expr {$xpr + 0.115}] $columns
     draw::strap y $xpl -0.115 [expr {$ypt + 0.115}] [list [list [expr {$yt + 1.16}] [expr {$yt + 1.39}]]] 0.415
     draw::strap y $xpr -0.115 [expr {$ypt + 0.115}] {} 0.415
-    set columns {}
+    set columns [list [list [expr {$x38 - 0.2}] [expr {$x38 + 0.2}]]]
     foreach x [list $t(2) $d(2) $t(4) $t(8)] {
         lappend columns [list [expr {$x - 0.18}] [expr {$x + 0.18}]]
     }
@@ -173,18 +186,20 @@ proc draw_adfbamp_fb {} {
     draw::kit mcon_draw [expr {$xpl + 0.3}] -0.085 [expr {$xpr - 0.3}] 0.085
     draw::kit mcon_draw [expr {$xres - 6.3}] -0.085 [expr {$xres + 6.3}] 0.085
 
-    # vdd rails over the n-well ring, open where nr and the vss columns of the
-    # steering row cross its bottom side
+    # vdd rails over the n-well ring, open where pr, nr and the steering row's
+    # vss column cross its bottom side
     draw::rect metal1 [expr {$xwl - 0.115}] [expr {$ywt - 0.115}] [expr {$xwr + 0.115}] [expr {$ywt + 0.3}]
     draw::rect metal1 [expr {$xwl - 0.115}] [expr {$ywb - 0.115}] [expr {$xwl + 0.115}] [expr {$ywt + 0.3}]
     draw::rect metal1 [expr {$xwr - 0.115}] [expr {$ywb - 0.115}] [expr {$xwr + 0.115}] [expr {$ywt + 0.3}]
-    foreach {x0 x1} [list [expr {$xwl - 0.115}] -2.835 -2.325 -0.4 0.4 2.325 2.835 8.6] {
+    foreach {x0 x1} [list [expr {$xwl - 0.115}] [expr {$n(0) - 0.255}] [expr {$n(0) + 0.255}] -0.4 \
+            0.4 [expr {$st(2) - 0.255}] [expr {$st(2) + 0.255}] 8.6] {
         draw::rect metal1 $x0 [expr {$ywb - 0.115}] $x1 [expr {$ywb + 0.115}]
     }
     draw::kit mcon_draw [expr {$xwl + 0.3}] [expr {$ywt - 0.085}] [expr {$xwr - 0.3}] [expr {$ywt + 0.085}]
     draw::kit mcon_draw [expr {$xwl - 0.085}] [expr {$ywb + 0.3}] [expr {$xwl + 0.085}] [expr {$ywt - 0.3}]
     draw::kit mcon_draw [expr {$xwr - 0.085}] [expr {$ywb + 0.3}] [expr {$xwr + 0.085}] [expr {$ywt - 0.3}]
-    foreach {x0 x1} [list [expr {$xwl + 0.3}] -2.9 -2.26 -0.6 0.6 2.26 2.9 [expr {$xwr - 0.3}]] {
+    foreach {x0 x1} [list [expr {$n(0) + 0.32}] -0.6 0.6 [expr {$st(2) - 0.32}] \
+            [expr {$st(2) + 0.32}] [expr {$xwr - 0.3}]] {
         draw::kit mcon_draw $x0 [expr {$ywb - 0.085}] $x1 [expr {$ywb + 0.085}]
     }
 
@@ -213,10 +228,7 @@ proc draw_adfbamp_fb {} {
     draw::strip 0 [expr {$ym - 0.38}] [expr {$ym + 0.38}]
     draw::strip $u0 [expr {$ym - 0.3}] [expr {$ym + 0.3}]
     draw::strip $st(0) [expr {$ys - 0.88}] [expr {$ys + 0.88}]
-    foreach x [list $st(-2) $st(2)] {
-        draw::strip $x [expr {$ys - 0.88}] [expr {$ys - 0.6}]
-    }
-    draw::strip $st(-1) [expr {$ys - 0.15}] [expr {$ys + 0.15}]
+    draw::strip $st(2) [expr {$ys - 0.88}] [expr {$ys - 0.6}]
     draw::strip $st(1) [expr {$ys + 0.6}] [expr {$ys + 0.88}]
     foreach x [list $m(3) $r(2)] {
         draw::strip $x [expr {$yr - 0.88}] [expr {$yr - 0.6}]
@@ -243,9 +255,10 @@ proc draw_adfbamp_fb {} {
     foreach x [list $q1 $u2] {
         draw::rect metal1 [expr {$x - 0.115}] [expr {$ym + 0.1}] [expr {$x + 0.115}] [expr {$yr - 0.6}]
     }
-    foreach {strip y} [list [expr {$x39 + 0.645}] $ys [expr {$x40 - 0.645}] $y40] {
-        draw::rect metal1 [expr {$strip - 0.115}] $ywb [expr {$strip + 0.115}] [expr {$y - 0.5}]
+    foreach {strip y} [list [expr {$x39 + 1.145}] [expr {$y39 - 0.3}] [expr {$x40 - 1.145}] [expr {$y40 - 0.9}]] {
+        draw::rect metal1 [expr {$strip - 0.115}] $ywb [expr {$strip + 0.115}] $y
     }
+    draw::rect metal1 [expr {$n(2) - 0.115}] [expr {$yn + 0.8}] [expr {$n(2) + 0.115}] $ywb
     foreach x [list $m(0) $m(1) $m(3) $r(0) $r(2) $r(3)] {
         draw::rect metal1 [expr {$x - 0.115}] [expr {$yr + 0.6}] [expr {$x + 0.115}] $ywt
     }
@@ -254,11 +267,8 @@ proc draw_adfbamp_fb {} {
     foreach x [list $t(0) $t(1) $t(3) $t(5) $t(7) $s0 $s1] {
         draw::rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] [expr {$yt - 0.6}]
     }
-    foreach x [list $st(-2) $st(2)] {
-        draw::rect metal1 [expr {$x - 0.115}] $ypt [expr {$x + 0.115}] [expr {$ys - 0.6}]
-    }
-    set x [expr {$x38 - $tp / 2}]
-    draw::rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] [expr {$yt - 0.4}]
+    draw::rect metal1 [expr {$st(2) - 0.115}] $ypt [expr {$st(2) + 0.115}] [expr {$ys - 0.6}]
+    draw::rect metal1 $xpl [expr {$y38 - 0.15}] [expr {$x38 - 2.145}] [expr {$y38 + 0.15}]
     draw::kit mcon_draw [expr {$footx - 0.7}] [expr {$footy - 0.085}] [expr {$footx + 0.7}] [expr {$footy + 0.085}]
     draw::rect metal1 [expr {$footx - 0.76}] -0.3 [expr {$footx + 0.76}] [expr {$footy + 0.2}]
 
@@ -336,46 +346,43 @@ proc draw_adfbamp_fb {} {
     draw::rect metal1 [expr {$x - 0.115}] [expr {$ys + 0.6}] [expr {$x + 0.115}] [expr {$ym + 0.3}]
     draw::rect metal1 [expr {$u0 - 0.115}] [expr {$ym - 0.05}] [expr {$x + 0.115}] [expr {$ym + 0.3}]
 
-    # RS
-    set x [expr {$x40 + 0.645}]
-    draw::contact via1 $x $ys
-    draw::contact via1 $st(-1) $ys
-    draw::rect metal2 [expr {$x - 0.13}] [expr {$ys - 0.15}] [expr {$st(-1) + 0.13}] [expr {$ys + 0.15}]
+    # NR FROM XM40
+    draw::rect metal1 [expr {$x40 + 1.145 - 0.115}] [expr {$ys - 0.15}] 0.1 [expr {$ys + 0.15}]
 
     # PR
-    # XM38's drain rises on metal3 to the diode XM39, whose gate bar also
-    # takes the gate of XM40
-    set x [expr {$x38 + $tp / 2}]
-    set ypr [expr {$y40 + $w40 / 2 + 0.32}]
-    set xpr_via -10.5
-    draw::contact via1 $x [expr {$yt - 0.1}]
-    draw::via2 $x [expr {$yt - 0.1}]
-    draw::rect metal3 [expr {$x - 0.2}] [expr {$yt - 0.3}] [expr {$x + 0.2}] [expr {$ypr + 0.2}]
-    draw::rect metal3 [expr {$x - 0.2}] [expr {$ypr - 0.2}] [expr {$xpr_via + 0.2}] [expr {$ypr + 0.2}]
-    draw::via2 $xpr_via $ypr
-    draw::contact via1 $xpr_via $ypr
-    draw::rect metal1 [expr {$xpr_via - 0.2}] [expr {$ypr - 0.15}] [expr {$x40 + 0.2}] [expr {$ypr + 0.15}]
-    set x [expr {$x39 - 0.645}]
-    draw::rect metal1 [expr {$x - 0.115}] [expr {$ys + 0.5}] [expr {$x + 0.115}] [expr {$ypr + 0.15}]
-    draw::contact mcon $x39 [expr {$ys + 1.32}]
-    draw::rect metal1 [expr {$x39 - 0.2}] [expr {$ys + 1.175}] [expr {$x39 + 0.2}] $ypr
-    draw::contact mcon $x40 $ypr
+    # XM36's drain rises straight through both rings to the diode XM39, whose
+    # gate bar also takes the gate of XM40
+    draw::rect metal1 [expr {$n(0) - 0.115}] [expr {$yn + 0.8}] [expr {$n(0) + 0.115}] [expr {$ypr + 0.15}]
+    draw::rect metal1 [expr {$n(0) - 0.115}] [expr {$ypr - 0.15}] [expr {$x40 + 0.2}] [expr {$ypr + 0.15}]
+    foreach x [list $x39 $x40] {draw::contact mcon $x $ypr}
+
+    # PT
+    draw::rect metal1 [expr {$x38d - 0.115}] [expr {$y38 + 0.3}] [expr {$x38d + 0.115}] [expr {$y38 + 0.85}]
+    draw::rect metal1 [expr {$n(1) - 0.115}] [expr {$y38 + 0.55}] [expr {$x38d + 0.115}] [expr {$y38 + 0.85}]
+    draw::rect metal1 [expr {$n(1) - 0.115}] [expr {$y38 + 0.55}] [expr {$n(1) + 0.115}] [expr {$yn - 0.8}]
 
     # VBN TO XM38
-    draw::contact mcon $x38 [expr {$yt + 0.775}]
-    draw::rect metal1 [expr {$x38 - 0.2}] [expr {$yt + 0.63}] [expr {$x38 + 0.2}] [expr {$yt + 1.39}]
+    # up from the vbn line through the tap strip to the bottom gate contact
+    set y [expr {$y38 - 0.775}]
+    draw::contact mcon $x38 $y
+    draw::rect metal1 [expr {$x38 - 0.2}] [expr {$yt + 1.16}] [expr {$x38 + 0.2}] [expr {$y + 0.145}]
 
     # VMID AND RAMP
-    # on metal2 out of the well, then on metal3 to the right edge
+    # On metal2 out of the well, then on metal3 to the right edge. The metal3
+    # tracks also run left over the well and drop to the replacement pair.
+    # ramp drops left of vmid, so that neither drop crosses the other track.
     set xexit 5.4
-    foreach {net y fingers} [list vmid [expr {$ys - 1.32}] {1 3} ramp [expr {$ys + 1.32}] {0 2}] {
-        foreach i $fingers {
-            draw::contact mcon $sg($i) $y
-            draw::contact via1 $sg($i) $y
-        }
-        draw::rect metal2 [expr {$sg([lindex $fingers 0]) - 0.13}] [expr {$y - 0.15}] [expr {$xexit + 0.2}] [expr {$y + 0.15}]
+    foreach {net y finger} [list vmid [expr {$ys - 1.32}] 1 ramp [expr {$ys + 1.32}] 0] {
+        draw::contact mcon $sg($finger) $y
+        draw::contact via1 $sg($finger) $y
+        draw::rect metal2 [expr {$sg($finger) - 0.13}] [expr {$y - 0.15}] [expr {$xexit + 0.2}] [expr {$y + 0.15}]
         draw::via2 $xexit $y
-        draw::rect metal3 [expr {$xexit - 0.2}] [expr {$y - 0.3}] $xright [expr {$y + 0.3}]
+        set x $ng($finger)
+        draw::contact mcon $x $ync
+        draw::contact via1 $x $ync
+        draw::via2 $x $ync
+        draw::rect metal3 [expr {$x - 0.3}] [expr {$ync - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        draw::rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] $xright [expr {$y + 0.3}]
         set ypad($net) $y
     }
     draw::via2 $xv2 [expr {$ywt + 0.4}] 1 2
@@ -424,7 +431,8 @@ proc draw_adfbamp_fb {} {
             vf metal2 [list 5.0 [expr {$yvf - 0.1}] 5.4 [expr {$yvf + 0.1}]] \
             ftail metal2 [list 0 [expr {$yftail - 0.1}] 0.4 [expr {$yftail + 0.1}]] \
             rd metal1 [list [expr {$st(1) - 0.1}] [expr {$ys + 1.6}] [expr {$st(1) + 0.1}] [expr {$ys + 1.9}]] \
-            rs metal2 [list -4.0 [expr {$ys - 0.1}] -3.6 [expr {$ys + 0.1}]]] {
+            pr metal1 [list -6.0 [expr {$ypr - 0.1}] -5.6 [expr {$ypr + 0.1}]] \
+            pt metal1 [list [expr {$x38d - 0.6}] [expr {$y38 + 0.6}] [expr {$x38d - 0.2}] [expr {$y38 + 0.8}]]] {
         draw::area {*}$place
         label $name c $layer
         lassign $place x0 y0 x1 y1

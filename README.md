@@ -463,10 +463,13 @@ wiring itself, with no router.
 - The feedback block keeps its pair common-centroid with dummies and its
   mirror interleaved with dummies. The replica is two 1/1 fingers below the
   reference diode, XM14 with its drain on the diode's column and XM14B across
-  a break. Under them, the steering devices XM37, XM36, XM34 and XM35 share
-  one lvt diffusion with nr on the same column, so nr runs straight from the
-  pair to the mirror. XM39 and XM40 sit in the same well, and XM38 at the end
-  of the tail row. The MOSCAP sits beside the mirror.
+  a break. Under them, the steering pair XM34 and XM35 shares one lvt
+  diffusion of two end fingers with nr on the same column, so nr runs
+  straight from the pair to the mirror. The lvt mirror XM39 and XM40 sits in
+  the same well, with XM40 beside the steering row. The replacement pair XM36
+  and XM37 shares its pt diffusion in the p-tap ring left of the sense pair,
+  over the quarter unit XM38, and ramp and vmid drop to it on metal3 from
+  their tracks over the well. The MOSCAP sits beside the mirror.
 - The load-range block (`layout/adfbamp_range.tcl`) has an nfet row and a
   pfet row, each in its own tap ring, and the ramp capacitor XM53 in a third
   ring. The clamps, XM53 and XM44 are drawn as parallel fingers that add up
