@@ -85,7 +85,9 @@ echo "node_out_mv = $&node_out_mv"
 * and the start-up branch (s1 to s6, s8, s9) sit in triode or off by design, so they are
 * printed but left out of the least spare, as are the knee's reference, catcher and
 * dead zones (m61, mc, md, mf, mq), which sit in triode at rest, the heavy range's
-* ceiling unit (m55) behind its open switches and the supply detector (m56, m57). The kit reports pfet voltages as
+* ceiling unit (m55) behind its open switches and the supply detector (m56, m57).
+* The steered finger m14b still counts in the heavy range, where it drains to vss
+* and sits in triode at ff_hot (-16 mV), which gates nothing. The kit reports pfet voltages as
 * magnitudes, and every current below is positive in normal conduction.
 set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
 + stage1 xcore.x1 m4 pfet_01v8_lvt 1 stage1 xcore.x1 m5 nfet_01v8 1
@@ -180,13 +182,14 @@ echo "iref_minus_ir_ua = $&iref_minus_ir_ua"
 echo "spare_min_mv = $&spare_min_mv"
 
 * LOAD RANGE
-* Currents into nr: the fixed finger, the steered finger and the replacement.
-* The replica's share counts the fixed finger and the steered finger's part in nr.
+* Currents into nr: the fixed finger, the steered finger and the replacement,
+* whose mirror takes the tail that its steering pair gives it. The replica's
+* share counts the fixed finger and the steered finger's part in nr.
 let finger_ua = 1e6*@m.xdut.xcore.xf.xm14.msky130_fd_pr__pfet_01v8[id]
 let steered_finger_ua = 1e6*@m.xdut.xcore.xf.xm14b.msky130_fd_pr__pfet_01v8[id]
 let finger_to_nr_ua = 1e6*@m.xdut.xcore.xf.xm34.msky130_fd_pr__pfet_01v8_lvt[id]
-let replacement_ua = 1e6*@m.xdut.xcore.xf.xm40.msky130_fd_pr__pfet_01v8[id]
-let replacement_to_nr_ua = 1e6*@m.xdut.xcore.xf.xm36.msky130_fd_pr__pfet_01v8_lvt[id]
+let replacement_tail_ua = 1e6*@m.xdut.xcore.xf.xm38.msky130_fd_pr__nfet_01v8[id]
+let replacement_to_nr_ua = 1e6*@m.xdut.xcore.xf.xm40.msky130_fd_pr__pfet_01v8_lvt[id]
 let steered_to_nr_ua = finger_to_nr_ua + replacement_to_nr_ua
 let tail_fixed_ua = 1e6*@m.xdut.xcore.x1.xm5.msky130_fd_pr__nfet_01v8[id]
 let tail_segment_ua = 1e6*@m.xdut.xcore.x1.xm31.msky130_fd_pr__nfet_01v8[id]
@@ -195,11 +198,12 @@ let node_heavy_mv = 1000*v(heavy)
 let node_ramp_mv = 1000*v(xdut.xcore.ramp)
 let node_vmid_mv = 1000*v(xdut.xcore.vmid)
 let node_rd_mv = 1000*v(xdut.xcore.xf.rd)
-let node_rs_mv = 1000*v(xdut.xcore.xf.rs)
+let node_pr_mv = 1000*v(xdut.xcore.xf.pr)
+let node_pt_mv = 1000*v(xdut.xcore.xf.pt)
 echo "finger_ua = $&finger_ua"
 echo "steered_finger_ua = $&steered_finger_ua"
 echo "finger_to_nr_ua = $&finger_to_nr_ua"
-echo "replacement_ua = $&replacement_ua"
+echo "replacement_tail_ua = $&replacement_tail_ua"
 echo "replacement_to_nr_ua = $&replacement_to_nr_ua"
 echo "steered_to_nr_ua = $&steered_to_nr_ua"
 echo "tail_fixed_ua = $&tail_fixed_ua"
@@ -209,15 +213,18 @@ echo "node_heavy_mv = $&node_heavy_mv"
 echo "node_ramp_mv = $&node_ramp_mv"
 echo "node_vmid_mv = $&node_vmid_mv"
 echo "node_rd_mv = $&node_rd_mv"
-echo "node_rs_mv = $&node_rs_mv"
+echo "node_pr_mv = $&node_pr_mv"
+echo "node_pt_mv = $&node_pt_mv"
 
 * Each steering pair's share on the side that heavy selects: the steered finger
-* to nr (light) or to vss (heavy), the replacement to vss (light) or to nr (heavy).
+* to nr (light) or to vss (heavy), the replacement's tail to vdd (light) or to
+* its mirror (heavy).
 let ramp_side_mv = (node_ramp_mv - node_vmid_mv)*(2*heavy_range - 1)
 let finger_to_vss_ua = 1e6*@m.xdut.xcore.xf.xm35.msky130_fd_pr__pfet_01v8_lvt[id]
-let replacement_to_vss_ua = 1e6*@m.xdut.xcore.xf.xm37.msky130_fd_pr__pfet_01v8_lvt[id]
+let tail_to_mirror_ua = 1e6*@m.xdut.xcore.xf.xm36.msky130_fd_pr__nfet_01v8_lvt[id]
+let tail_to_vdd_ua = 1e6*@m.xdut.xcore.xf.xm37.msky130_fd_pr__nfet_01v8_lvt[id]
 let split_finger_pct = 100*(heavy_range*finger_to_vss_ua + (1 - heavy_range)*finger_to_nr_ua)/(finger_to_vss_ua + finger_to_nr_ua)
-let split_replacement_pct = 100*(heavy_range*replacement_to_nr_ua + (1 - heavy_range)*replacement_to_vss_ua)/(replacement_to_vss_ua + replacement_to_nr_ua)
+let split_replacement_pct = 100*(heavy_range*tail_to_mirror_ua + (1 - heavy_range)*tail_to_vdd_ua)/(tail_to_mirror_ua + tail_to_vdd_ua)
 echo "ramp_side_mv = $&ramp_side_mv"
 echo "split_finger_pct = $&split_finger_pct"
 echo "split_replacement_pct = $&split_replacement_pct"
