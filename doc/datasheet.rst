@@ -70,7 +70,7 @@ leakage.
 
 .. results: written by doc/results.py, do not edit by hand
 
-Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit e33ada1.
+Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit 47abfe2.
 
 Light range, heavy low:
 
@@ -86,37 +86,37 @@ Light range, heavy low:
    * - Open-loop DC gain
      - dc_gain
      - at least 90
-     - 107.58 dB
+     - 107.69 dB
      - ff_hot cload=100p
      - met
    * - Unity-gain bandwidth into 100 pF
      - ugb
      - at least 200
-     - 229.49 kHz
+     - 229.91 kHz
      - ss_hot cload=100p
      - met
    * - Phase margin, 80 to 120 pF
      - phase_margin
      - at least 55
-     - 75.009 deg
+     - 74.858 deg
      - ss_cold cload=120p
      - met
    * - Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF
      - gain_margin
      - at least 10
-     - 17.304 dB
-     - ss_cold cload=80p
+     - 16.929 dB
+     - ss_cold cload=120p
      - met
    * - Supply current including bias
      - supply_current
      - at most 50
-     - 43.921 uA
+     - 41.976 uA
      - tt
      - met
    * - 200 mV step into 100 pF, settling to 0.1%
      - settling
      - at most 20
-     - 3.4729 us
+     - 3.4667 us
      - ss_hot cload=100p
      - met
    * - Wrong-way output excursion on a 200 mV step (0.1% of the step)
@@ -128,26 +128,26 @@ Light range, heavy low:
    * - Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating)
      - quiet
      - at most 1
-     - 0.0045387 mV
+     - 0.0082573 mV
      - ss_hot cload=80p
      - met
    * - Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF
      - local_phase_margin
      - at least 30
-     - 39.646 deg
-     - ss_cold cload=80p
+     - 41.442 deg
+     - ff_hot cload=80p
      - met
    * - Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF
      - local_gain_margin
      - at least 10
-     - 16.447 dB
+     - 16.566 dB
      - ff_hot cload=80p
      - met
    * - Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V
      - offset
      - at least -12, at most 12
-     - -6.4028 mV
-     - ff_hot vin=0.8, 3sigma of 30 samples
+     - 6.4023 mV
+     - ss_hot vin=0.9, 3sigma of 30 samples
      - met
    * - Bias start-up from a 10 us supply ramp, under mismatch
      - startup
@@ -158,19 +158,19 @@ Light range, heavy low:
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical
      - function_tt
      - at most 12
-     - 0.33188 mV
+     - 0.33131 mV
      - tt
      - met
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V
      - function
      - at most 12
-     - 0.58005 mV
+     - 0.57838 mV
      - ff_hot
      - met
    * - Real-number model against transistors, unity-gain bandwidth
      - model_ugb
      - at most 15
-     - 0.63756 %
+     - 0.6573 %
      - tt
      - met on the schematic
    * - Input noise at 1 kHz, from .noise
@@ -182,37 +182,37 @@ Light range, heavy low:
    * - Supply rejection at DC
      - psrr
      - at least 60
-     - 74.386 dB
+     - 74.401 dB
      - ff_hot
      - met (stretch)
    * - Phase margin in the light range, 220 and 330 pF
      - mid_phase_margin
      - at least 55
-     - 58.878 deg
+     - 58.444 deg
      - ss_cold cload=330p
      - met
    * - Gain margin in the light range, 220 and 330 pF
      - mid_gain_margin
      - at least 10
-     - 15.932 dB
+     - 15.135 dB
      - ss_cold cload=330p
      - met
    * - Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF
      - mid_local_phase_margin
      - at least 30
-     - 56.973 deg
+     - 57.172 deg
      - ff_hot cload=220p
      - met
    * - Local loop gain margin, same cut, light range, 220 and 330 pF
      - mid_local_gain_margin
      - at least 10
-     - 17.338 dB
+     - 17.472 dB
      - ff_hot cload=220p
      - met
    * - 200 mV step into 330 pF, light range, settling to 0.1%
      - mid_settling
      - at most 20
-     - 4.0683 us
+     - 4.0377 us
      - ss_cold cload=330p
      - met
    * - Wrong-way output excursion on a 200 mV step into 330 pF, light range
@@ -236,37 +236,37 @@ Heavy range, heavy high:
    * - Open-loop DC gain, heavy range, 1 nF
      - heavy_dc_gain
      - at least 90
-     - 107.69 dB
+     - 107.8 dB
      - ff_hot cload=1n heavy=1
      - met
    * - Phase margin, heavy range, 330 pF to 1 nF
      - heavy_phase_margin
      - at least 55
-     - 63.396 deg
+     - 63.207 deg
      - ss_cold cload=1n heavy=1
      - met
    * - Gain margin, heavy range, 330 pF to 1 nF
      - heavy_gain_margin
      - at least 10
-     - 17.676 dB
+     - 17.095 dB
      - ss_cold cload=1n heavy=1
      - met
    * - Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF
      - heavy_local_phase_margin
      - at least 30
-     - 51.698 deg
+     - 52.576 deg
      - ss_cold cload=330p heavy=1
      - met
    * - Local loop gain margin, same cut, heavy range, 330 pF to 1 nF
      - heavy_local_gain_margin
      - at least 10
-     - 22.18 dB
+     - 26.157 dB
      - ff_hot cload=330p heavy=1
      - met
    * - 200 mV step into 1 nF, heavy range, settling to 0.1%
      - heavy_settling
      - at most 20
-     - 9.0937 us
+     - 9.1056 us
      - ss_cold cload=1n heavy=1
      - met
    * - Wrong-way output excursion on a 200 mV step into 1 nF, heavy range
@@ -278,31 +278,31 @@ Heavy range, heavy high:
    * - Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF
      - heavy_quiet
      - at most 1
-     - 0.0096104 mV
-     - ss_hot cload=330p heavy=1
+     - 0.011675 mV
+     - ss_cold cload=1n heavy=1
      - met
    * - Supply current including bias, heavy range, into 1 nF
      - heavy_supply_current
      - at most 50
-     - 43.706 uA
+     - 41.97 uA
      - tt cload=1n heavy=1
      - met
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF
      - heavy_function
      - at most 12
-     - 1.1474 mV
+     - 1.149 mV
      - ff_hot cload=1n heavy=1
      - met
    * - Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF
      - heavy_offset
      - at least -12, at most 12
-     - 6.5784 mV
+     - 7.423 mV
      - ff_hot cload=1n heavy=1 vin=0.9, 3sigma of 30 samples
      - met
    * - Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF
      - heavy_model_ugb
      - at most 15
-     - 0.30551 %
+     - 0.33755 %
      - tt cload=1n heavy=1
      - met on the schematic
 
@@ -320,169 +320,181 @@ Rows of the project, both ranges:
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range
      - hold_quiet
      - at most 10
-     - 0.0025191 mV
+     - 0.0025009 mV
      - ss_cold cload=120p vhold=0.7
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range
      - hold_recovery
      - at most 20
-     - 3.7029 us
+     - 3.7275 us
      - ss_hot cload=120p vhold=0.5
      - met
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd
      - hold_high_quiet
      - at most 10
-     - 0.00022695 mV
+     - 0.0002297 mV
      - ff_hot cload=120p vhold=1.7
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range
      - hold_high_recovery
      - at most 20
-     - 2.4018 us
+     - 2.4062 us
      - ss_hot cload=120p vhold=1.7
      - met
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range
      - hold_quiet_heavy
      - at most 10
-     - 4.3615 mV
+     - 3.8719 mV
      - ss_cold cload=330p heavy=1 vhold=1.7
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range
      - hold_recovery_heavy
      - at most 20
-     - 17.286 us
-     - ss_cold cload=1n heavy=1 vhold=0.5
+     - 17.16 us
+     - ff_cold cload=1n heavy=1 vhold=1.98
      - met
    * - 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V
      - ramp_monotonic
      - at most 20
-     - 18.589 mV
+     - 17.411 mV
      - ss_cold cload=80p
      - met
    * - 1 ms supply ramp: the largest supply current
      - ramp_current
      - at most 100
-     - 79.34 uA
+     - 78.342 uA
      - ff_hot cload=120p
      - met
    * - 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V
      - ramp_monotonic_heavy
      - at most 20
-     - 0.32717 mV
+     - 0.47105 mV
      - ss_cold cload=330p heavy=1
      - met
    * - 1 ms supply ramp, heavy range: the largest supply current
      - ramp_current_heavy
      - at most 100
-     - 89.775 uA
+     - 89.907 uA
      - ff_hot cload=1n heavy=1
      - met
    * - v1 and vf beyond vdd or vss through a 1 or 10 us power-up
      - powerup_rails
      - at most 300
-     - 45.299 mV
+     - 44.758 mV
      - ss_cold cload=120p tramp=1u
      - met
    * - out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up
      - powerup_overshoot
      - at most 50
-     - 1.8305 mV
-     - ff_hot cload=80p tramp=10u
+     - 1.9594 mV
+     - ss_hot cload=80p tramp=1u
      - met
    * - v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range
      - powerup_rails_heavy
      - at most 300
-     - 40.788 mV
+     - 41.692 mV
      - ss_cold cload=330p heavy=1 tramp=1u
      - met
    * - out above inp after a 1 or 10 us power-up, heavy range
      - powerup_overshoot_heavy
      - at most 50
-     - 9.5076 mV
-     - ff_hot cload=1n heavy=1 tramp=10u
+     - 7.3296 mV
+     - ss_cold cload=1n heavy=1 tramp=10u
      - met
    * - v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point
      - brownout_rails
      - at most 300
-     - -36.349 mV
-     - ff_cold cload=80p
+     - -37.746 mV
+     - ff_cold cload=120p
      - met
    * - out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V
      - brownout_overshoot
      - at most 50
-     - -0.005079 mV
+     - -0.0040738 mV
      - ss_hot cload=120p
      - met
    * - v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range
      - brownout_rails_heavy
      - at most 300
-     - 22.514 mV
+     - 25.988 mV
      - ff_cold cload=330p heavy=1
      - met
    * - out above inp after a brown-out to 0.9 V, heavy range
      - brownout_overshoot_heavy
      - at most 50
-     - 6.3711 mV
+     - 7.0098 mV
      - ss_cold cload=1n heavy=1
      - met
    * - Unity-gain bandwidth with heavy high over that with heavy low, 1 nF
      - range_proof
      - at most 0.75
-     - 0.65047
+     - 0.65201
      - ff_cold cload=1n heavy=1
      - met
    * - Largest move of out from its settled level after heavy is toggled, either way, 330 pF
      - range_glitch
      - at most 10
-     - 7.4915 mV
-     - ss_hot cload=330p
+     - 7.9097 mV
+     - ff_hot cload=330p
      - met
    * - Time from each heavy edge for out to come back within 0.9 mV of its new settled level
      - range_recovery
      - at most 20
-     - 13.03 us
+     - 12.174 us
      - ff_cold cload=330p
      - met
    * - Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF
      - supply_spread
      - at most 50
-     - 49.613 uA
+     - 46.63 uA
      - tt cload=100p, 3sigma of 30 samples
      - met
    * - Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF
      - supply_spread_heavy
      - at most 50
-     - 49.461 uA
+     - 46.851 uA
      - tt cload=1n heavy=1, 3sigma of 30 samples
+     - met
+   * - Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, light range, into 100 pF
+     - range_side
+     - at least 160
+     - 354.07 mV
+     - ss_hot cload=100p sample 26
+     - met
+   * - Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, heavy range, into 1 nF
+     - range_side_heavy
+     - at least 160
+     - 207.67 mV
+     - ff_hot cload=1n heavy=1 sample 11
      - met
    * - Overshoot of a 200 mV rising step with a 1 us edge, light range
      - overshoot_rise
      - at most 20
-     - 21.606 mV
+     - 22.458 mV
      - ss_cold cload=120p
      - missed
    * - Overshoot of a 200 mV falling step with a 1 us edge, light range
      - overshoot_fall
      - at most 20
-     - 23.971 mV
-     - ss_cold cload=100p
+     - 26.329 mV
+     - ff_cold cload=100p
      - missed
    * - Overshoot of a 200 mV rising step with a 1 us edge, heavy range
      - overshoot_rise_heavy
      - at most 20
-     - 2.0519 mV
-     - ff_hot cload=1n heavy=1
+     - 1.0929 mV
+     - ss_cold cload=1n heavy=1
      - met
    * - Overshoot of a 200 mV falling step with a 1 us edge, heavy range
      - overshoot_fall_heavy
      - at most 20
-     - 4.1774 mV
+     - 4.0924 mV
      - ss_cold cload=1n heavy=1
      - met
    * - Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V
      - classab_sink
      - at least 5
-     - 6.7137
+     - 6.9169
      - ss_cold
      - met
 
