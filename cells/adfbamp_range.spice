@@ -33,7 +33,13 @@ XM52 down vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 
 XM53 vss ramp vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=10 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ ramp capacitor, inverted above vmid - 0.2 V
 
 * CLAMPS
-* wide, so the ramp settles about 0.2 V from vmid
+* XM55 is wide, so the light range's ramp settles 0.35 to 0.45 V below vmid.
+* XM54 is one short finger, so the heavy range's ramp settles 0.24 (ff_hot) to
+* 0.65 V (ss_cold) above vmid (op bench), 0.21 V in the worst of 30 seeds
+* (row range_side_heavy, extracted), and each steering pair of the feedback
+* block gives at least 98.7% of its current to the side that heavy selects. As
+* four 2.5/0.5 fingers it passed the ramp's 30 nA 7 mV above vmid at ff_hot,
+* where the steered finger split 130/206 nA.
 XM54 vss vmid ramp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM55 vdd vmid ramp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends adfbamp_range

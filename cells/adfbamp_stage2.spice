@@ -75,13 +75,15 @@ XM47 nh vss nh3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 
 XM41 nh vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units
 
 * Supply too low: with nd held 0.3 V below vdd, before XM62 turns on, XM60 carries
-* 10.1 times XM61's unit at ss_hot (9.4 in 30 seeds) and 12 to 21 times at the
-* other corners, and nd falls, with nh rising at once, only at 0.96 to 1.08 V of
-* supply. At 0.9 V, the bottom of the brown-out bench, XM62 beats XM41 with nh at
-* half the supply 4.8 times at ss_cold (4.3 in 30 seeds) and 5.1 to 9.9 times at the
-* other corners.
-XM60 nd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half a finger of M8 at full gate drive
-XM61 nd vbn nd1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series, half a unit
+* 10.5 times the half unit of XM61 and XM61B at ss_hot (10.0 in 30 seeds) and 13
+* to 25 times at the other corners, and nd falls through half the supply, with nh
+* rising at once, only at 1.00 (ff_hot) to 1.09 V (ss_cold). At 0.9 V, the bottom
+* of the brown-out bench, XM62 beats XM41 with nh at half the supply 4.8 times at
+* ss_cold (4.2 in 30 seeds) and 5.2 to 9.9 times at the other corners. Both sides
+* are half of the first pair's (a 0.5/1 against one unit), which saves 0.25 uA
+* and moves the fall within 23 mV.
+XM60 nd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half a finger of M8 at full gate drive, twice as long
+XM61 nd vbn nd1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series, half a unit, so nd falls below 100 uA in M8
 XM61B nd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM62 nh nd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so it still switches at 0.9 V of supply
 

@@ -6,11 +6,14 @@
 XM8 out v2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=100 ad=14.5 as=14.645 pd=158 ps=159.58
 
 * SINK FLOOR
-* twelve 0.5 uA units, about a quarter of the quiescent current, which the control
+* ten 0.5 uA units, about a fifth of the quiescent current, which the control
 * only adds to, so the sink never starves while v2 sits low as the bias starts.
 * Sixteen put the supply at 49.8 uA at mean plus 3 sigma of 100 seeds (tt), 0.2 uA
-* short of its row; twelve take M8's quiescent current 1.2 uA lower and give
-* 48.5 uA. The four fingers left are XM9D, off, which keep the sink rows' pattern.
+* short of its row. Twelve took M8's quiescent current 1.2 uA lower, and ten take
+* it 0.6 uA lower again, so that the supply leaves room for a larger stage-1
+* tail. Nine cost the 200 mV fall at ss_cold into 120 pF 8 mV more overshoot
+* through the knee (extracted). The six fingers left are XM9D, off, which keep
+* the sink rows' pattern.
 XM9 out vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.19 pd=25.9 ps=28.48
 XM9D out vss vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=1.74 as=1.74 pd=15.3 ps=15.3
 
@@ -40,6 +43,10 @@ XM32B nb vbn vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=2 nf=4 ad=1.33 as=2.0 pd=10
 * drain sits 0.48 to 0.71 V below vdd against 0.72 to 1.08 V across M8, which
 * keeps the replica within 4.3% of M8 at every corner. 4 um long, four times the
 * first area, because the lvt pair's mismatch carried 0.7 uA of supply sigma.
+* One finger of XM34 into one unit of XM35 keeps the remainder's gain of 30
+* into the sink at half the branch current, 0.66 uA less than two fingers into
+* two units. The slower ng node costs the 1 ms ramp's hand-back 4 mV (ss_cold,
+* 80 pF, 15.8 against 11.7 mV of excess, extracted).
 XM33 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM34 ng na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM35 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
