@@ -77,8 +77,8 @@ XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=20.
 * so none reaches the sink at rest. Without it the few nA, exponential in XM62's
 * threshold against the catcher's, carried 1.1 uA of M8's current on the
 * schematic and put the supply's sigma under mismatch from 1.43 to 2.06 uA
-* extracted. Its reach is 4.56 (ff_cold) to 11.1 (ss_hot) times XM65's copy at
-* rest, 2.00 in the worst of 30 seeds at ff_cold (op bench, schematic). A
+* extracted. Its reach is 4.34 (ff_cold) to 10.8 (ss_hot) times XM65's copy at
+* rest, 2.07 in the worst of 30 seeds at ff_cold (op bench, schematic). A
 * 0.42/16 reached only 1.0 times the copy at ff_cold on the drawing, and two
 * 0.42/4 fingers (96 to 192 nA) took so much of the working boost that the
 * 330 pF fall overshot 77 mV at ss_cold.
@@ -102,7 +102,7 @@ XMR nk nl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=12.58 
 * CATCHER
 * Keeps nk a few nA short of XM62's conduction while M8 carries more than the
 * knee, so the boost starts within a few tens of ns of M8 falling below it.
-* XMB1 as four fingers and XMC as two hold XM62 at 0.52 (ss_hot) to 2.2 nA
+* XMB1 as four fingers and XMC as two hold XM62 at 0.53 (ss_hot) to 2.3 nA
 * (ff_hot) at rest (op bench, schematic); with one finger each it took 1.3 to
 * 5.7 nA.
 XMB1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=0.87 as=0.58 pd=6.87 ps=4.58
@@ -116,8 +116,8 @@ XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2
 * instead left v1 100 mV below its level and the 1 nF fall overshot 26 to 33 mV.
 * The dead zone XMD keeps the knee's standing current out of v1. Without it the
 * DC gain fell to 71.6 dB, and at 1.0 times XMF's copy (a 0.42/16 on the
-* drawing) to 63.1 dB at ff_cold. Its reach, 53 to 92 nA, is 7.61 (ff_cold) to
-* 23.0 (ss_hot) times XMF's copy at rest, 3.79 in the worst of 30 seeds at
+* drawing) to 63.1 dB at ff_cold. Its reach, 53 to 92 nA, is 7.24 (ff_cold) to
+* 22.3 (ss_hot) times XMF's copy at rest, 3.67 in the worst of 30 seeds at
 * ff_cold (op bench, schematic). While the clamp holds v1 in a fall, the boost
 * is stage 1's tail plus XMD's reach less XMQ's, so XMD is twice XMQ: at the
 * size of XMQ a return into 1 nF from a hold at vdd took 23.3 us at tt
