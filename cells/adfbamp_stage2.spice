@@ -65,8 +65,8 @@ XMT7 vss nt vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=2 ad=1.74 as=1.74 pd=12.5
 * Bias running: the pull-ups must conduct without the bias, so they cannot be vbn
 * units, and XM41 is two whole units against them. With nh held at 0.3 V, below
 * XM52's turn-on, XM41 sinks 3.6 times the pull-ups' 0.224 uA at ff_cold (3.4 in
-* the worst of 30 seeds), 6.3 at ff_hot (6.0), 7.2 at tt (6.9), 9.8 at ss_cold
-* (9.4) and 12.6 at ss_hot (12.1). The hold therefore lets go once the bias
+* the worst of 30 seeds), 6.3 at ff_hot (6.0), 7.2 at tt (6.8), 9.8 at ss_cold
+* (9.3) and 12.6 at ss_hot (12.0). The hold therefore lets go once the bias
 * reaches about 28% of its final current at ff_cold and 8 to 10% at ss.
 XM40 nh1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series, 0.135 uA at tt
 XM45 nh2 vss nh1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

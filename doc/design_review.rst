@@ -663,3 +663,158 @@ e33ada1) unless a row names another run.
      - ramp_current 79.3 uA and ramp_current_heavy 89.8 uA at most, M8 at
        63.1 uA at most in the 1 ms ramp and 106.7 uA in a brown-out's return
        (ff_hot, 1 nF); ramp_monotonic 18.6 mV (run A)
+
+Seventh round: the output between its loads, the heavy range and the budget
+---------------------------------------------------------------------------
+
+The drawn class-AB buffer was run at loads and DC currents between the rows'
+points, with trial switches for the power-down mode in a copy of the
+schematic, and the current budget of the noise and power-down work was
+recounted. Rows 62 to 65 belong to the power-down mode, 66 to 68 and 75 to 77
+to the class-AB output's hand-back and the closed loop's peaking, and 71 to
+73 to the divided stage 1. Those are still open and name the work that will
+cover them. Results come from run A of the README and the datasheet (commit
+47abfe2) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 62
+     - A wake from a held out pulls it far below inp, because the sinks come
+       back while M8 is still off.
+     - fatal
+     - a wake state in which the sinks follow M8 in
+     - open: the held-wake and 1 us pulse rows of the power-down mode
+     - not built
+   * - 63
+     - The class-AB power-up state is not re-entered on a wake.
+     - serious
+     - the state ends on a delay started by gh
+     - open: the wake benches of the power-down mode, with M8's peak
+     - not built
+   * - 64
+     - The planted hold fault of the power-down plan cannot fail the off
+       current.
+     - serious
+     - the fault is aimed at the en-falling row at tt into 100 pF
+     - open: the power-down mode's [[fault]] entry
+     - not built
+   * - 65
+     - The power-down rows would cost about 5.6 min of CI wall on a 23.4 min
+       run, with pytest on one core for 5 min.
+     - minor
+     - pytest on every core; the power-down runs counted and timed on a clean
+       clone before the set is fixed
+     - ``make unit`` (pytest-xdist, ``-n auto``); the power-down rows remain
+       open
+     - pytest 4:36 on one core, 1:42 on eight (640 passed, 2 xfailed)
+   * - 66
+     - The knee boost acts in light-range falls between the rows' loads, and
+       its hand-back overshoots.
+     - serious
+     - a hand-back whose gain rises gradually below the knee; rows at 150 and
+       220 pF
+     - open: the class-AB output at every load of its range
+     - not built; the knee is where it was
+   * - 67
+     - A few uA pushed into out put the fall at the knee.
+     - serious
+     - the soft hand-back of 66, with DC-load rows
+     - open: the class-AB output at every load of its range
+     - not built
+   * - 68
+     - Small steps overshoot 14 to 20%.
+     - minor
+     - the datasheet gives the closed loop's peaking and a 50 mV step
+     - open: the class-AB output at every load of its range
+     - not built
+   * - 69
+     - The divided stage 1 does not fit under the supply rows.
+     - serious
+     - at least 1.6 uA freed at tt: the remainder mirror halved, the drop-out
+       pair at half a unit, the sink floor at ten units and the replacement
+       current off in the light range (doc/failures.rst, "Supply current for
+       the divided stage 1")
+     - rows supply_current, heavy_supply_current, supply_spread and
+       supply_spread_heavy
+     - 41.98 uA at tt (1.94 uA freed) and 41.97 uA in the heavy range; 46.63
+       and 46.85 uA at mean plus 3 sigma of 30 seeds
+   * - 70
+     - The supply rows' margin is below the 30-seed estimate's own scatter.
+     - serious
+     - design to 48.7 uA at mean plus 3 sigma of 100 seeds
+     - ``make supply-seeds`` (doc/supply_seeds.txt)
+     - 46.40 uA (light) and 46.57 uA (heavy) over 100 seeds at tt
+   * - 71
+     - The noise budget of the divided stage 1 is optimistic at ss_hot, and
+       its degenerated v1-side device leaves saturation at ff_hot.
+     - serious
+     - a plain v1-side device and a 1.3 uA tail, paid for by row 69's current
+     - open: the noise row of the divided stage 1
+     - not built
+   * - 72
+     - The systematic offset misses 0.5 mV in the heavy range, and the
+       division adds to it.
+     - minor
+     - a cascode on the turnaround output
+     - open: the divided stage 1's op bench offsets
+     - not built
+   * - 73
+     - Stage 3's release copy follows stage 1's tail.
+     - minor
+     - XMR rescaled or fed from the moved release device
+     - open: the hold and ramp rows of the divided stage 1
+     - not built
+   * - 74
+     - The heavy range is only part-steered at ff_hot: the ramp settles 7 mV
+       above vmid and XM14B splits 130/206 nA.
+     - serious
+     - the heavy clamp XM54 as one 0.42/1 finger; the op bench prints each
+       steering pair's split; supply_mc prints the ramp's distance past vmid
+       and runs at every corner in both ranges
+     - rows range_side and range_side_heavy (every one of 30 seeds at every
+       corner, at least 160 mV), range_glitch, range_recovery and
+       range_proof; bench op
+     - 354.1 mV (light) and 207.7 mV (heavy, ff_hot) in the worst seed;
+       steered finger 97.7% and replacement 99.3% to their sides in the worst
+       of 30 seeds (op, schematic); range_glitch 7.91 mV, range_recovery
+       12.17 us, range_proof 0.652
+   * - 75
+     - The rising edge at 150 to 220 pF misses through the closed loop's own
+       peaking.
+     - serious
+     - a low-pass ahead of both pairs, the seventh attempt at the pending
+       overshoot rows
+     - open: overshoot_rise at every load of the step benches
+     - not built; overshoot_rise 22.46 mV at ss_cold into 120 pF, pending
+   * - 76
+     - With current pushed into out the fall chatters, and an overshoot row
+       passes it.
+     - serious
+     - the step benches print the largest move against the edge; pushed rows
+       at 80 pF
+     - open: the DC-load rows
+     - not built
+   * - 77
+     - No knee position clears every case, and a one-finger knee replica
+       makes it worse.
+     - serious
+     - the knee and its two-finger replica stay, with a continuous onset
+       below the knee
+     - open: the class-AB output at every load of its range
+     - the knee replica keeps its two fingers
+   * - 78
+     - The listed candidates cannot free 1.6 uA without breaking rows.
+     - serious
+     - the replacement current switched at the ramp's crossing, the mirror,
+       the drop-out pair and a lower floor
+     - the range rows at every corner; both supply rows on 100 seeds
+     - the replacement moves with XM14B at the crossing by its own lvt pair;
+       range_recovery 12.17 us at most; 1.94 uA freed

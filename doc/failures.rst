@@ -1002,3 +1002,105 @@ every new control must be held off in the power-up state.
    107.6 dB and heavy_dc_gain 107.7 dB at worst, the local loop 39.6 deg,
    ramp_monotonic 18.59 mV, supply_spread 49.61 and 49.46 uA. Its fault check
    caught all seven faults.
+
+The heavy range part-steered at ff_hot
+--------------------------------------
+
+In the heavy range the ramp of the range block settled only 7 mV above vmid
+at ff_hot (256 mV at tt and 428 mV at ss_cold, op bench on the schematic at
+commit 0e392e6). Its clamp XM54, four 2.5/0.5 lvt fingers, passed the ramp's
+30 nA with almost no gate drive at 85 C. The steering pair then split the
+steered finger XM14B 130 nA into nr and 206 nA to vss, so the heavy range's
+replica weight was 0.69 of the light range's instead of half, and bench
+supply_mc refused its heavy-range seeds at ff_hot.
+
+- XM54 is one 0.42/1 lvt finger. The heavy ramp settles 241 mV past vmid at
+  ff_hot and 409 to 654 mV at the other corners (op bench, schematic), and
+  the worst of 30 seeds reads 207.7 mV at ff_hot on the extraction (row
+  range_side_heavy, run A). The steered finger then gives 98.7% of its
+  current to its side at ff_hot, 97.7% in the worst of 30 seeds (op bench,
+  schematic). Fingers of 0.42/2 and 0.42/4 put the ramp 307 and 346 mV past
+  vmid at ff_hot, and 701 and 741 mV at ss_cold, where the way back to vmid
+  sets the heavy-to-light crossing, so the 1 um finger was kept.
+- The ramp's higher level exposed the replacement current's own steering
+  pair. Its shared source sat 80 mV below vdd at ff_hot, and the device that
+  drains to vss passed 3.3% of the current through its drain voltage, 5.1% in
+  the worst of 30 seeds, against the 95% that each pair must give its side.
+  The new replacement current of the next entry has no such pair.
+- Both decks that print the ramp's side, op and supply_mc, read heavy in their
+  control blocks as the pin's node voltage rather than the parameter, so the
+  figure in the heavy range was scaled by 2 vdd - 1 (2.96 at ff_hot). The
+  side check still held, because that factor is positive. The parameter now
+  reaches the control blocks as heavy_range.
+
+Supply current for the divided stage 1
+--------------------------------------
+
+The divided stage 1 and the power-down pull need about 1.5 uA more than the
+supply rows left at 30 seeds, so at least 1.6 uA had to be freed at tt, which
+takes the extraction's 43.92 uA to 42.3 uA at most. Each change was tried
+alone in a copy of the extracted core (the merged netlist edited to match the
+changed schematic) against the unchanged circuit, at ss_cold and ff_cold into
+80 and 120 pF, where the ramp and step rows are closest to their limits.
+
+- The remainder mirror halved (XM34 one 4/4 finger into one unit XM35, the
+  gain of 30 into the sink kept): 0.66 uA. The slower ng node took the 1 ms
+  ramp's excess at ss_cold into 80 pF from 11.7 to 15.8 mV (50 ns steps), the
+  falling step's overshoot at ff_cold into 120 pF from 21.7 to 23.4 mV and
+  the rising step's at ss_cold into 120 pF from 21.6 to 22.3 mV.
+- The drop-out pair at half a unit (XM60 2 um long, XM61 a stack of two
+  units): 0.25 uA. nd falls through half the supply at 1.00 to 1.09 V against
+  0.97 to 1.09 V (schematic). dropout_margin rises by 4 to 16% and
+  dropout_hold_margin moves by 3% at most (op bench, cells/adfbamp_stage2.spice).
+- The sink floor from twelve to nine units: 0.94 uA, with M8's quiescent
+  current 3.6% lower. The falling step at ss_cold into 120 pF, which meets
+  the knee, overshot 28.7 mV against 20.7 mV, while ff_cold into 120 pF went
+  from 21.7 to 14.4 mV. Ten units take 0.62 uA and were kept.
+- The feedback block's replacement current off in the light range. It was a
+  half unit mirrored up and steered to vss by a pfet pair on the ramp, 0.52 uA
+  wasted in the light range. A quarter unit is now steered by an lvt nfet pair
+  on the same ramp against vmid, so it goes to vdd in the light range and into
+  an lvt mirror straight to nr in the heavy range, at the ramp's crossing, as
+  XM14B leaves. It saves 0.40 uA at tt (schematic). With the regular-Vt mirror
+  of the first cut the pair gave only 75% to its side at ff_hot, because pr
+  sat below the pair's source, and an lvt mirror 1 um long gave 1.58 times
+  XM14B's current at ff_hot. The 2 um mirror gives 1.00 (ss_hot) to 1.23
+  (ff_hot) times, and each pair gives at least 99.3% to its side in 30 seeds.
+
+Run A at commit 47abfe2 reads 41.98 uA at tt (1.94 uA freed) and 41.97 uA in
+the heavy range. Mean plus 3 sigma reads 46.63 and 46.85 uA over the rows'
+30 seeds and 46.40 and 46.57 uA over 100 seeds (make supply-seeds,
+doc/supply_seeds.txt), against the design budget of 48.7 uA. range_glitch
+reads 7.91 mV (ff_hot) and range_recovery 12.17 us (ff_cold). The pending
+light-range overshoot rows lost some margin: overshoot_rise went from 21.61 to
+22.46 mV (ss_cold, 120 pF) and overshoot_fall from 23.97 to 26.33 mV (ff_cold,
+100 pF). heavy_offset reads 7.42 mV at ff_hot against 6.58 mV, with the same
+systematic offset (1.09 mV, op bench) and a sigma of 1.98 against 1.88 mV:
+the added devices deal the seeds anew, and the replacement's small devices add
+their own mismatch to nr in the heavy range.
+
+The supply ramp's excess at 200 ns steps
+----------------------------------------
+
+Each change of the entry above, tried alone, moved ramp_monotonic at ss_cold
+into 80 pF up by 1.5 to 6.3 mV from 18.59 mV, past its 20 mV row. The excess comes from one event: the stage-2
+hold lets go at about 1.27 V of supply, out slews to inp in about 4 us, and as
+M8 comes back from 36 to 15 uA out dips. The deck's largest step was 200 ns,
+so the hand-back was resolved by two or three time points, and the
+trapezoidal steps rang through it. The same run at smaller steps (circuit of
+commit 0e392e6, extracted):
+
+=======================  ======  ======  ======  ======  ======
+Largest step             200 ns  150 ns  100 ns  50 ns   25 ns
+Excess, unchanged        18.59   15.13   13.94   11.66   11.31
+Excess, mirror halved    24.86   --      18.05   15.84   15.60
+=======================  ======  ======  ======  ======  ======
+
+in mV. The dip itself read 8.67 mV at 200 ns and 4.92 mV at 50 ns. At 200 ns,
+trtol = 1 gave 13.46 mV, reltol = 1e-4 12.42 mV and Gear integration
+11.39 mV. The deck now takes at most 50 ns with trapezoidal integration,
+within 0.4 mV of 25 ns, because Gear's damping could hide a real ring. Its
+four ramp runs at tt take 160 CPU-s on the extraction against 59 CPU-s at
+200 ns, about 8 CPU-min more over the five corners of a sign-off run. Run A
+reads 17.41 mV at ss_cold into 80 pF on the freed circuit, so the changes
+together cost the row 5.8 mV of its real margin.

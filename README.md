@@ -148,9 +148,11 @@ Rows of the project, both ranges:
 
 Two project rows are missed and stand in `signoff/pending`, beside the noise
 stretch row: the overshoot of the 200 mV step with a 1 us edge into 80 to
-120 pF in the light range, 21.6 mV rising (overshoot_rise) and 24.0 mV falling
-(overshoot_fall) at ss_cold, against 20 mV. Every edge into 330 pF and every
-edge of the heavy range is met (at most 9.9 and 4.2 mV). The overshoot left is
+120 pF in the light range, 22.5 mV rising (overshoot_rise, ss_cold, 120 pF)
+and 26.3 mV falling (overshoot_fall, ff_cold, 100 pF), against 20 mV. Every
+edge into 330 pF and every edge of the heavy range is met (at most 10.5 and
+4.1 mV). The freed supply current cost these rows 0.9 and 2.4 mV (21.6 and
+24.0 mV at commit e33ada1). The overshoot left is
 the closed loop's own response: out over inp peaks by 1.71 dB at 871 kHz at
 ss_cold into 120 pF, through inp's path into the feedback block, while the
 loop keeps 75 deg of phase margin there, and with that input of the block held
@@ -161,21 +163,20 @@ peak).
 Stage 3's sink is no longer the linear subtraction alone, which stopped at
 1.56 to 1.71 times the quiescent current. Two more whole fingers of M8 against
 0.3 of a unit put a knee near 7.5 uA in M8; below it the deficit is mirrored
-40 times into the remainder diode, so the sink reaches 6.7 to 12.4 times the
-quiescent current (classab_sink, run F of doc/datasheet.rst), and four times the deficit is fed into v1,
+40 times into the remainder diode, so the sink reaches 6.9 to 12.2 times the
+quiescent current (classab_sink, run A), and four times the deficit is fed into v1,
 so the loop holds M8 near the knee while out slews down (the falling clamp).
-Two dead zones keep the knee's standing current, 0.5 to 2.2 nA, out of the
-sink and out of v1, with at least 2.0 and 3.8 times to spare in 30 seeds at
-ff_cold (op bench). The boost and the clamp return through the stage-2 hold
+Two dead zones keep the knee's standing current, 0.5 to 2.3 nA, out of the
+sink and out of v1, with at least 2.07 and 3.67 times to spare in 30 seeds at
+ff_cold (op bench on the schematic, commit 47abfe2). The boost and the clamp return through the stage-2 hold
 and the supply detector, so they stay off through a power-up and a brown-out
 until the supply is in range, and the heavy range's source ceiling rises after
-a timer only in a long slew. A hold's return into 1 nF now takes 17.3 us at
-most (hold_recovery_heavy), and the falls into 330 pF and 1 nF stay within
-9.9 mV. Six attempts are recorded in doc/failures.rst ("A class-AB sink of five
+a timer only in a long slew. A hold's return into 1 nF now takes 17.2 us at
+most (hold_recovery_heavy, run A). Six attempts are recorded in doc/failures.rst ("A class-AB sink of five
 times its quiescent current"), the earlier ones of the hold recovery in "Slew
 into 1 nF after a hold".
 
-The output stage's currents from bench classab (run F of doc/datasheet.rst):
+The output stage's currents from bench classab (run A):
 inp falls from 0.9 to 0.2 V and then rises to 1.2 V into 2 nF in the light
 range, so the stage slews both ways. The peak sink is the largest sink current
 while out is above 0.35 V, the held currents are means over the last 2 us of
@@ -186,11 +187,11 @@ power of the function bench (run A).
 
 | Corner | M8 at rest | Peak sink | Held source | Edge peak source | Held slew up / down | Power | FOM_S (MHz pF/mW) | FOM_L (V/us pF/mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 26.5 uA | 245.8 uA (9.27) | 70.2 uA (2.65) | 117.3 uA (4.42) | 64.0 / 41.5 uA | 79.1 uW | 387 | 667 |
-| ss_cold | 21.7 uA | 145.4 uA (6.71) | 57.5 uA (2.65) | 100.0 uA (4.62) | 50.6 / 33.6 uA | 55.0 uW | 509 | 765 |
-| ss_hot | 26.9 uA | 197.4 uA (7.35) | 69.3 uA (2.58) | 114.5 uA (4.26) | 61.2 / 41.2 uA | 69.4 uW | 331 | 739 |
-| ff_cold | 21.5 uA | 265.6 uA (12.35) | 57.0 uA (2.65) | 111.2 uA (5.17) | 53.9 / 39.2 uA | 74.3 uW | 389 | 626 |
-| ff_hot | 35.4 uA | 410.7 uA (11.61) | 93.3 uA (2.64) | 158.6 uA (4.48) | 86.7 / 57.0 uA | 121.6 uW | 267 | 591 |
+| tt | 25.9 uA | 228.8 uA (8.85) | 70.2 uA (2.72) | 117.7 uA (4.55) | 64.9 / 40.5 uA | 75.6 uW | 406 | 697 |
+| ss_cold | 21.1 uA | 146.1 uA (6.92) | 57.5 uA (2.72) | 101.3 uA (4.79) | 51.3 / 33.2 uA | 52.6 uW | 534 | 803 |
+| ss_hot | 26.2 uA | 187.0 uA (7.14) | 69.3 uA (2.64) | 116.0 uA (4.43) | 62.1 / 40.4 uA | 66.3 uW | 347 | 773 |
+| ff_cold | 21.0 uA | 255.7 uA (12.19) | 57.0 uA (2.72) | 112.2 uA (5.35) | 54.7 / 39.1 uA | 71.0 uW | 408 | 660 |
+| ff_hot | 34.5 uA | 387.3 uA (11.22) | 93.2 uA (2.70) | 161.1 uA (4.67) | 88.1 / 55.7 uA | 116.1 uW | 280 | 619 |
 
 The figures in parentheses are the ratios to M8's current at rest.
 
@@ -201,29 +202,35 @@ same run. The specification holds it at tt only.
 
 | Corner | Light range | Heavy range |
 |---|---|---|
-| tt | 43.92 uA | 43.71 uA |
-| ss_cold | 33.94 uA | 33.89 uA |
-| ss_hot | 42.83 uA | 42.68 uA |
-| ff_cold | 37.53 uA | 37.29 uA |
-| ff_hot | 61.41 uA | 61.33 uA |
-| tt, 30 seeds: mean, sigma, mean plus 3 sigma | 44.77, 1.62, 49.61 uA | 44.54, 1.64, 49.46 uA |
+| tt | 41.98 uA | 41.97 uA |
+| ss_cold | 32.46 uA | 32.46 uA |
+| ss_hot | 40.93 uA | 41.00 uA |
+| ff_cold | 35.87 uA | 35.82 uA |
+| ff_hot | 58.63 uA | 58.48 uA |
+| tt, 30 seeds: mean, sigma, mean plus 3 sigma | 42.59, 1.35, 46.63 uA | 42.58, 1.42, 46.85 uA |
+| tt, 100 seeds: mean, sigma, mean plus 3 sigma | 42.26, 1.38, 46.40 uA | 42.27, 1.43, 46.57 uA |
 
-No seed of either range passes 50 uA (48.29 uA at most). The spread that is
-left is set mostly by what every current shares: the bias generator's lvt
-mirror, the two 1/1 replica fingers of M8, which must stay whole fingers of it,
-and the core's bias diode (doc/failures.rst, "Supply current under mismatch").
-Mean plus 3 sigma leaves 0.39 uA to the row in the light range with the 30
-seeds of the row; 100 seeds of the same bench read 48.65 uA (light) and
-48.44 uA (heavy), sigma 1.46 uA (`signoff sim signoff/adfbamp.toml supply_mc
---samples 100` at commit e33ada1), so the 30 seeds' estimate of sigma sits
-near the top of its spread.
+No seed of either range passes 46.6 uA. The 100 seeds come from `make
+supply-seeds` (doc/supply_seeds.txt, on the circuit of commit 47abfe2), and
+the design keeps mean plus 3 sigma of 100 seeds within 48.7 uA in both
+ranges, 1.3 uA under the row, because the 30 seeds' estimate scatters by
+about 0.65 uA. The spread that is left is set mostly by what every current
+shares: the bias generator's lvt mirror, the two 1/1 replica fingers of M8,
+which must stay whole fingers of it, and the core's bias diode
+(doc/failures.rst, "Supply current under mismatch").
 
-The quiescent current of M8 is 26.5 uA at tt (op of run D in doc/datasheet.rst),
-lowered from 31.3 uA and then from 27.8 uA, with the sink floor taken from
-sixteen units to twelve, for the supply spread.
+The supply was 43.92 uA at tt before four changes freed 1.94 uA for a larger
+stage-1 tail (doc/failures.rst, "Supply current for the divided stage 1"):
+the class-AB remainder mirror at half its branch current (0.66 uA), the
+drop-out detector at half a unit (0.25 uA), the sink floor at ten units
+instead of twelve (0.62 uA), and the feedback block's replacement current
+steered off in the light range at the ramp's crossing (0.40 uA). The
+quiescent current of M8 is 25.9 uA at tt (bench classab of run A), lowered
+from 31.3 uA, then 27.8 uA and 26.5 uA, with the sink floor taken from
+sixteen units to twelve and then ten.
 
 The local loop also has a conditionally stable dip below its crossing, where
-the phase passes -180 deg with 21.7 to 33.2 dB of loop gain (bench local,
+the phase passes -180 deg with 20.6 to 32.6 dB of loop gain (bench local,
 `gain_reduction_db`, run A). What is not met stands in `signoff/pending`, which
 CI prints: the two rows above and the missed stretch row. Design failures met so far are in `doc/failures.rst`, and the design review
 with the run that covers each finding is in `doc/design_review.rst`.
@@ -420,11 +427,12 @@ wiring itself, with no router.
   end, with XM23 and XM24 at its left end) over the nfet ring of XM22, XM21
   and XM7. The rising clamp and the start-up hold sit above the lvt row in
   three rings of their own. Their nfets share one row in a p-tap ring, where
-  XM49, the two 2/2 fingers of XM41 and XM61 are four vbn units on one
-  diffusion and the mirror XM50/XM51 has a diffusion of its own. XM48 and
+  XM49, the two 2/2 fingers of XM41 and the stack XM61 over XM61B are five vbn
+  units on one diffusion and the mirror XM50/XM51 has a diffusion of its own.
+  That ring reaches into the block's left margin. XM48 and
   XM43 sit in a small n-tap ring at the v2 end, and the four 0.42/20 pull-ups
-  XM40, XM45, XM46 and XM47 are stacked in an n-tap ring at the top with XM60,
-  the lvt 1/1 XM62 and XM42 beside them. XM48 is a single 1/1 finger of M8's
+  XM40, XM45, XM46 and XM47 are stacked in an n-tap ring at the top with XM60
+  (0.5/2), the lvt 1/1 XM62 and XM42 beside them. XM48 is a single 1/1 finger of M8's
   kind, with its channel along the same axis. The internal nets run on metal2
   lines between the p-tap ring and the top ring. v1 reaches the drains of
   XM50 and XM52 on 4.2 um of metal2 from the lvt row's gate bar, and v2
@@ -441,11 +449,12 @@ wiring itself, with no router.
   the row ends. The class-AB replicas XM30 and XM31 are two further 1/1
   fingers of the lowest row, at its left end, on a drain of their own. The
   sink is four rows of twelve 2/2 fingers in pairs, ordered B A B B A B in
-  every row, with A a pair of the floor XM9 and B a pair of XM36, and the
-  diode XM35 takes one B pair of the third row. The first A pair of the lowest
-  row and the last of the highest are XM9D, with their gates on vss, so the
-  floor is twelve units and every row keeps its pattern. The mirror XM34 and its diode
-  XM33 share one lvt diffusion of three 4/4 fingers. Beside them, the
+  every row, with A a pair of the floor XM9 and B a pair of XM36. The diode
+  XM35 is one finger of a B pair of the third row, and the pair's other
+  finger is XM35D, off. The first A pair of the lowest and of the third row
+  and the last of the highest are XM9D, with their gates on vss, so the floor
+  is ten units and every row keeps its pattern. The mirror XM34 and its diode
+  XM33 share one lvt diffusion of two 4/4 fingers. Beside them, the
   reference stack XM32 over XM32B is eight 2.3/2 fingers on one diffusion
   with a dummy finger at each end, ordered as the bias diode's. It reaches
   1.2 um past the other rings, and the out trunk stands 1.2 um further right
@@ -474,8 +483,9 @@ wiring itself, with no router.
   their tracks over the well. The MOSCAP sits beside the mirror.
 - The load-range block (`layout/adfbamp_range.tcl`) has an nfet row and a
   pfet row, each in its own tap ring, and the ramp capacitor XM53 in a third
-  ring. The clamps, XM53 and XM44 are drawn as parallel fingers that add up
-  to the schematic's widths.
+  ring. The light clamp XM55, XM53 and XM44 are drawn as parallel fingers
+  that add up to the schematic's widths, and the heavy clamp XM54 is its one
+  0.42/1 finger.
 - The bias generator (`layout/adfbamp_bias.tcl`, 105.2 um by 45.8 um on its
   p-tap ring, 105.62 um by 46.61 um bounding box) has its K = 4 units and xn1
   common-centroid with dummies, the four res_high_po segments side by side
@@ -510,17 +520,17 @@ inside the rings (`draw::tap_strip`) are strapped the same way.
 `doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
 module and writes them to `doc/layout_counts.txt`
 (`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
-after `make layout`). For the drawing of commit e33ada1:
+after `make layout`). For the drawing of commit 47abfe2:
 
 | Count | Figure |
 |---|---|
-| Bounding boxes | macro 123.5 um by 135.66 um (135.665 um in its LEF), core 120.92 by 86.77 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 46.84 um, bias diode 19.88 by 4.59 um |
+| Bounding boxes | macro 123.5 um by 135.66 um (135.665 um in its LEF), core 120.92 by 86.77 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 46.84 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
 | Risers | 28 on 26 metal4 shapes (the ibias riser from the bias generator continues the core's), 148 via3 cuts |
 | via2 groups | 117, none a single cut: 84 of 2 cuts, 28 of 4, 2 of 18, 3 of 28 |
-| Farthest point of a gate from a tap of its type | nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um (stage-1 mirror), none of 432 gates over 5 um |
-| Largest gap between contacts along a tap ring | 1.55 um (stage 2's top n-tap ring), 1.51 um on the bias generator's n-tap ring |
+| Farthest point of a gate from a tap of its type | nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um (stage-1 mirror), none of 429 gates over 5 um |
+| Largest gap between contacts along a tap ring | 1.53 um (stage 2's top n-tap ring), 1.51 um on the bias generator's n-tap ring |
 | out beside inp | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
-| Empty area | 22.3% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 8.9% outside every tap ring |
+| Empty area | 22.7% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 8.9% outside every tap ring |
 
 Wiring capacitance of the extractions of commit 933c0c4 (the netlists that
 `signoff run` extracts for the three configurations of kind analog, every
@@ -540,6 +550,9 @@ capacitor on the net summed, coupling included):
 | vn (bias) | 60.8 fF | 23.2 fF to vss, 15.7 fF to vdd, 8.7 fF to vp |
 | vp (bias) | 67.1 fF | 47.1 fF to vdd, 8.7 fF to vn |
 | vr (bias) | 29.7 fF | 19.1 fF to vss, 7.0 fF to vn |
+
+The node rs left the feedback block with its new replacement current (commit
+4594465), whose nodes pr and pt are not in this table.
 
 Run B, `signoff run` on the three configurations of kind analog at commit
 e33ada1, passes DRC (Magic and KLayout), LVS and extraction on the core, the
@@ -585,18 +598,20 @@ the pull-ups' current at ff_cold with vst at the bench's 0.25 V off threshold
 
 ## Blocks
 
-Currents at tt from run A (the whole buffer) and estimates from the device
-currents of the op bench (run D) for the blocks.
+Currents at tt from run A (the whole buffer) and, for the blocks, estimates
+from the device currents of the op bench (run D, commit e33ada1) less the
+currents freed since (doc/failures.rst, "Supply current for the divided
+stage 1").
 
 | Block | Schematic | Layout | Current at tt |
 |---|---|---|---|
-| adfbamp | cells/adfbamp.spice | layout/adfbamp.tcl | 44.3 uA (light), 44.1 uA (heavy) |
+| adfbamp | cells/adfbamp.spice | layout/adfbamp.tcl | 41.98 uA (light), 41.97 uA (heavy) |
 | adfbamp_bias | cells/adfbamp_bias.spice | layout/adfbamp_bias.tcl | about 2.4 uA including the 1 uA delivered |
 | adfbamp_core | cells/adfbamp_core.spice | layout/adfbamp_core.tcl, with the bias diode in layout/adfbamp_diode.tcl | 1 uA bias diode |
 | adfbamp_stage1 | cells/adfbamp_stage1.spice | layout/adfbamp_stage1.tcl | 0.23 uA (light), 0.11 uA (heavy) |
-| adfbamp_stage2 | cells/adfbamp_stage2.spice | layout/adfbamp_stage2.tcl | about 3.0 uA with the clamps, the hold and the supply detector |
-| adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 26.5 uA in M8 and its sink, about 2.5 uA in the class-AB control and 0.53 uA in the knee's two M8 fingers |
-| adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | about 8.5 uA |
+| adfbamp_stage2 | cells/adfbamp_stage2.spice | layout/adfbamp_stage2.tcl | about 2.75 uA with the clamps, the hold and the supply detector |
+| adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 25.9 uA in M8 and its sink, about 1.9 uA in the class-AB control and 0.53 uA in the knee's two M8 fingers |
+| adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | about 8.1 uA (light), 8.3 uA (heavy) |
 | adfbamp_range | cells/adfbamp_range.spice | layout/adfbamp_range.tcl | about 0.2 uA |
 
 ## Planted faults
