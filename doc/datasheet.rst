@@ -669,12 +669,11 @@ The runs:
   the same benches without them on all 120 runs of both ranges. That
   comparison was not repeated on this circuit.
 - Run B: ``signoff run`` on signoff/adfbamp_core.toml, adfbamp_bias.toml and
-  adfbamp_top.toml at commit RUNB_COMMIT, whose circuit and drawing are those
-  of commit 47abfe2: DRC (Magic and KLayout), LVS, extraction and the row of
+  adfbamp_top.toml on the circuit and drawing of commit 47abfe2: DRC (Magic and KLayout), LVS, extraction and the row of
   each drawn block alone, the macro's LEF and the three planted faults of
   those configurations. Each ended SIGNOFF PASS, with core_phase_margin
-  RUNB_CORE (ss_cold, 120 pF), bias_startup RUNB_BIAS (ss_hot, sample 12) and
-  top_function RUNB_TOP (ff_hot).
+  74.86 deg (ss_cold, 120 pF), bias_startup 16.41 us (ss_hot, sample 12) and
+  top_function 0.578 mV (ff_hot).
 - Run C: ``make model-params`` on the circuit and drawing of commit 47abfe2,
   the model benches of both ranges at every corner, with their runs in
   build/model (light and heavy).
@@ -978,6 +977,8 @@ falls with it. heavy therefore selects a second range:
   The change moves out by at most 7.91 mV (row range_glitch, ff_hot), and out
   is back within 0.9 mV of its new level within 12.2 us of either edge (row
   range_recovery, ff_cold, run A).
+- The release devices of stage 1 stay unswitched, because their split with the
+  pair depends on inp against vbn alone.
 
 Every steering pair must give at least 95% of its current to the side that
 heavy selects, which takes about 4 n UT of ramp past the mid level at 85 C.
@@ -1060,8 +1061,6 @@ parentheses):
 Before the heavy clamp was one short finger, the heavy ramp settled 7 mV
 above the mid level at ff_hot and the steered finger split 130/206 nA
 (doc/failures.rst, "The heavy range part-steered at ff_hot").
-- The release devices of stage 1 stay unswitched, because their split with the
-  pair depends on inp against vbn alone.
 
 In the heavy range the unity-gain bandwidth at 1 nF is 0.60 to 0.65 of the
 light range's at the same load (row range_proof, run A), and every bench of the
