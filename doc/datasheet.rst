@@ -1498,12 +1498,12 @@ model under Verilator at the same corner. model (row model_ugb) runs the light
 range at 80, 100, 120 and 330 pF, and model_heavy (row heavy_model_ugb) the
 heavy range at 330 pF and 1 nF. model_heavy gives no figure unless the model's
 heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
-At tt the model crosses at 304.0 kHz against the transistors' 306.0 kHz at
-100 pF in the light range (0.64%, row model_ugb) and at 140.1 against
-140.5 kHz at 1 nF in the heavy range (0.31%, row heavy_model_ugb), against the
+At tt the model crosses at 304.7 kHz against the transistors' 306.7 kHz at
+100 pF in the light range (0.66%, row model_ugb) and at 140.6 against
+141.1 kHz at 1 nF in the heavy range (0.34%, row heavy_model_ugb), against the
 15% of the specification (run A). Over every corner and load of both ranges
-the largest difference is -4.40% (light range, ss_cold, 80 pF) and the phase
-margins agree within 2.9 deg (run C).
+the largest difference is -4.45% (light range, ss_cold, 120 pF) and the phase
+margins agree within 3.2 deg (run C).
 
 Model against the extracted transistors at every corner and load, and the
 settling of the 200 mV step at each range's row load (run C):
@@ -1511,10 +1511,9 @@ settling of the 200 mV step at each range's row load (run C):
 .. include:: model_agreement.rst
 
 Settling is held to no limit in the model. At tt the model settles within
-4.8% (light, 100 pF) and 2.6% (heavy, 1 nF) of the transistors; over the other
-corners it reads +0.9 to +10.3% in the light range and -12.4 to +26.2% in the
-heavy range, where the largest difference is at ff_hot, whose transistors
-settle the 1 nF step fastest.
+5.3% (light, 100 pF) and 2.5% (heavy, 1 nF) of the transistors; over the other
+corners it reads +1.2 to +10.3% in the light range and -13.7 to +17.7% in the
+heavy range, where the largest differences are at ss_cold and ff_cold.
 The long records of run E, steps and slew in both ranges at 80 pF, 330 pF and
 1 nF, the range change and the reference under a slow sine, are in
 ``doc/model_records.txt``. None of its records fails. The heavy range at

@@ -14,203 +14,203 @@
    * - light
      - tt
      - 80 pF
-     - 304.2 kHz
-     - 306.1 kHz
-     - -0.61%
-     - 80.1 deg
-     - 79.8 deg
+     - 304.8 kHz
+     - 306.7 kHz
+     - -0.62%
+     - 80.0 deg
+     - 79.7 deg
    * - light
      - tt
      - 120 pF
-     - 303.6 kHz
-     - 305.7 kHz
-     - -0.66%
-     - 76.8 deg
-     - 76.5 deg
+     - 304.4 kHz
+     - 306.5 kHz
+     - -0.69%
+     - 76.7 deg
+     - 76.4 deg
    * - light
      - tt
      - 330 pF
-     - 288.0 kHz
-     - 290.0 kHz
-     - -0.71%
-     - 61.9 deg
-     - 61.3 deg
+     - 289.1 kHz
+     - 291.3 kHz
+     - -0.76%
+     - 61.6 deg
+     - 61.0 deg
    * - light
      - ss_cold
      - 80 pF
-     - 267.7 kHz
-     - 280.0 kHz
-     - -4.40%
-     - 79.8 deg
-     - 78.6 deg
+     - 268.3 kHz
+     - 280.7 kHz
+     - -4.44%
+     - 79.7 deg
+     - 78.5 deg
    * - light
      - ss_cold
      - 120 pF
-     - 267.3 kHz
-     - 279.6 kHz
-     - -4.40%
-     - 76.6 deg
-     - 75.0 deg
+     - 268.0 kHz
+     - 280.5 kHz
+     - -4.45%
+     - 76.5 deg
+     - 74.9 deg
    * - light
      - ss_cold
      - 330 pF
-     - 254.1 kHz
-     - 263.1 kHz
-     - -3.40%
-     - 61.8 deg
-     - 58.9 deg
+     - 255.4 kHz
+     - 264.5 kHz
+     - -3.42%
+     - 61.6 deg
+     - 58.4 deg
    * - light
      - ss_hot
      - 80 pF
-     - 223.6 kHz
-     - 229.5 kHz
-     - -2.58%
+     - 223.9 kHz
+     - 229.9 kHz
+     - -2.60%
      - 81.4 deg
      - 80.7 deg
    * - light
      - ss_hot
      - 120 pF
-     - 223.4 kHz
-     - 229.3 kHz
-     - -2.58%
-     - 78.9 deg
-     - 77.9 deg
+     - 223.8 kHz
+     - 229.8 kHz
+     - -2.61%
+     - 78.8 deg
+     - 77.8 deg
    * - light
      - ss_hot
      - 330 pF
-     - 215.8 kHz
-     - 220.5 kHz
-     - -2.13%
-     - 66.5 deg
-     - 64.8 deg
+     - 216.6 kHz
+     - 221.4 kHz
+     - -2.15%
+     - 66.4 deg
+     - 64.5 deg
    * - light
      - ff_cold
      - 80 pF
-     - 297.0 kHz
-     - 289.3 kHz
+     - 297.6 kHz
+     - 289.9 kHz
      - +2.64%
-     - 79.5 deg
-     - 80.0 deg
+     - 79.4 deg
+     - 79.9 deg
    * - light
      - ff_cold
      - 120 pF
-     - 296.0 kHz
-     - 288.8 kHz
-     - +2.49%
-     - 75.8 deg
-     - 76.6 deg
+     - 296.8 kHz
+     - 289.6 kHz
+     - +2.48%
+     - 75.6 deg
+     - 76.4 deg
    * - light
      - ff_cold
      - 330 pF
-     - 276.2 kHz
-     - 272.6 kHz
-     - +1.30%
-     - 59.3 deg
-     - 61.0 deg
+     - 277.1 kHz
+     - 273.9 kHz
+     - +1.17%
+     - 58.9 deg
+     - 60.6 deg
    * - light
      - ff_hot
      - 80 pF
-     - 333.0 kHz
-     - 324.5 kHz
+     - 333.5 kHz
+     - 324.9 kHz
      - +2.64%
-     - 80.8 deg
+     - 80.7 deg
      - 81.1 deg
    * - light
      - ff_hot
      - 120 pF
-     - 332.4 kHz
-     - 324.2 kHz
-     - +2.56%
-     - 77.7 deg
-     - 78.2 deg
+     - 333.0 kHz
+     - 324.8 kHz
+     - +2.54%
+     - 77.6 deg
+     - 78.1 deg
    * - light
      - ff_hot
      - 330 pF
-     - 316.5 kHz
-     - 311.0 kHz
-     - +1.79%
-     - 63.3 deg
-     - 64.5 deg
+     - 317.3 kHz
+     - 312.0 kHz
+     - +1.70%
+     - 63.0 deg
+     - 64.2 deg
    * - heavy
      - tt
      - 330 pF
-     - 145.0 kHz
-     - 145.3 kHz
-     - -0.25%
+     - 145.4 kHz
+     - 145.7 kHz
+     - -0.26%
      - 78.5 deg
      - 78.1 deg
    * - heavy
      - tt
      - 1 nF
-     - 140.1 kHz
-     - 140.5 kHz
-     - -0.31%
-     - 65.8 deg
+     - 140.6 kHz
+     - 141.1 kHz
+     - -0.34%
+     - 65.7 deg
      - 65.3 deg
    * - heavy
      - ss_cold
      - 330 pF
-     - 126.2 kHz
-     - 131.4 kHz
-     - -4.00%
+     - 126.4 kHz
+     - 131.7 kHz
+     - -4.01%
      - 78.3 deg
-     - 77.0 deg
+     - 76.9 deg
    * - heavy
      - ss_cold
      - 1 nF
-     - 122.3 kHz
-     - 126.6 kHz
+     - 122.6 kHz
+     - 126.9 kHz
      - -3.37%
-     - 65.9 deg
-     - 63.4 deg
+     - 65.8 deg
+     - 63.2 deg
    * - heavy
      - ss_hot
      - 330 pF
-     - 105.2 kHz
-     - 107.6 kHz
-     - -2.28%
-     - 80.1 deg
-     - 79.2 deg
+     - 105.4 kHz
+     - 107.9 kHz
+     - -2.29%
+     - 80.2 deg
+     - 79.3 deg
    * - heavy
      - ss_hot
      - 1 nF
-     - 102.8 kHz
-     - 104.9 kHz
-     - -1.96%
-     - 69.7 deg
-     - 68.2 deg
+     - 103.3 kHz
+     - 105.4 kHz
+     - -1.99%
+     - 69.9 deg
+     - 68.4 deg
    * - heavy
      - ff_cold
      - 330 pF
-     - 143.6 kHz
-     - 139.5 kHz
+     - 144.0 kHz
+     - 139.9 kHz
      - +2.93%
      - 77.5 deg
      - 78.0 deg
    * - heavy
      - ff_cold
      - 1 nF
-     - 136.9 kHz
-     - 134.2 kHz
-     - +2.06%
+     - 137.5 kHz
+     - 134.8 kHz
+     - +2.00%
      - 63.1 deg
      - 64.6 deg
    * - heavy
      - ff_hot
      - 330 pF
-     - 160.7 kHz
+     - 160.8 kHz
      - 156.2 kHz
-     - +2.90%
-     - 77.4 deg
-     - 77.8 deg
+     - +2.96%
+     - 79.1 deg
+     - 79.5 deg
    * - heavy
      - ff_hot
      - 1 nF
-     - 151.8 kHz
-     - 148.6 kHz
-     - +2.14%
-     - 62.7 deg
-     - 63.9 deg
+     - 155.5 kHz
+     - 151.9 kHz
+     - +2.38%
+     - 66.7 deg
+     - 67.8 deg
 
 Settling of the 200 mV step to 0.1% at the row's load (100 pF light, 1 nF heavy):
 
@@ -226,49 +226,49 @@ Settling of the 200 mV step to 0.1% at the row's load (100 pF light, 1 nF heavy)
      - tt
      - 2.93 us
      - 2.79 us
-     - +4.8%
+     - +5.3%
    * - light
      - ss_cold
-     - 3.23 us
-     - 2.93 us
+     - 3.22 us
+     - 2.92 us
      - +10.3%
    * - light
      - ss_hot
-     - 3.69 us
+     - 3.70 us
      - 3.47 us
-     - +6.3%
+     - +6.6%
    * - light
      - ff_cold
-     - 3.06 us
-     - 2.94 us
-     - +4.2%
+     - 3.07 us
+     - 2.93 us
+     - +4.7%
    * - light
      - ff_hot
-     - 2.70 us
-     - 2.68 us
-     - +0.9%
+     - 2.71 us
+     - 2.67 us
+     - +1.2%
    * - heavy
      - tt
-     - 6.95 us
-     - 6.77 us
-     - +2.6%
+     - 6.84 us
+     - 6.68 us
+     - +2.5%
    * - heavy
      - ss_cold
-     - 7.96 us
-     - 9.09 us
-     - -12.4%
+     - 7.86 us
+     - 9.11 us
+     - -13.7%
    * - heavy
      - ss_hot
-     - 7.63 us
-     - 7.79 us
-     - -2.1%
+     - 7.58 us
+     - 7.52 us
+     - +0.8%
    * - heavy
      - ff_cold
-     - 8.76 us
-     - 7.58 us
-     - +15.6%
+     - 8.77 us
+     - 7.45 us
+     - +17.7%
    * - heavy
      - ff_hot
-     - 7.68 us
-     - 6.08 us
-     - +26.2%
+     - 5.85 us
+     - 5.60 us
+     - +4.6%

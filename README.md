@@ -368,15 +368,15 @@ heavy_model_ugb) run the transistors' loop and step and the model under
 Verilator at the same corner, at 80, 100, 120 and 330 pF in the light range and
 330 pF and 1 nF in the heavy range. model_heavy gives no figure unless the
 model's heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
-At tt the model crosses at 304.0 kHz against the transistors'
-306.0 kHz at 100 pF in the light range (0.64%) and at 140.1 against
-140.5 kHz at 1 nF in the heavy range (0.31%) (run A). Over every corner and
-load of both ranges it is within 4.4% in unity-gain bandwidth and 2.9 deg in
+At tt the model crosses at 304.7 kHz against the transistors'
+306.7 kHz at 100 pF in the light range (0.66%) and at 140.6 against
+141.1 kHz at 1 nF in the heavy range (0.34%) (run A). Over every corner and
+load of both ranges it is within 4.5% in unity-gain bandwidth and 3.2 deg in
 phase margin, and at tt it settles the 200 mV step in 2.93 against 2.79 us
-at 100 pF (+4.8%) and in 6.95 against 6.77 us at 1 nF (+2.6%); the
-agreement table gives the settling at every corner, up to +26% at ff_hot in
-the heavy range (run C of doc/datasheet.rst, `make model-params` on the
-circuit of commit e33ada1).
+at 100 pF (+5.3%) and in 6.84 against 6.68 us at 1 nF (+2.5%); the
+agreement table gives the settling at every corner, from -13.7% (ss_cold)
+to +17.7% (ff_cold) in the heavy range (run C of doc/datasheet.rst, `make
+model-params` on the circuit of commit 47abfe2).
 `make model-params` runs both benches at every corner, writes
 `model/params/CORNER_RANGE.txt` and the agreement table
 `doc/model_agreement.rst` (run C). The model's tests are in
