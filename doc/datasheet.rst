@@ -1594,7 +1594,7 @@ least 2.65 um from inp on metal2 to metal4.
 
 ``doc/layout_counts.py`` reads the counts below from the GDS with KLayout's
 Python module and writes ``doc/layout_counts.txt``. They are for the drawing
-of commit e33ada1.
+of commit 47abfe2.
 
 .. list-table::
    :header-rows: 1
@@ -1603,19 +1603,20 @@ of commit e33ada1.
      - Figure
    * - Bounding boxes
      - macro 123.5 by 135.66 um (135.665 um in its LEF), core 120.92 by
-       86.77 um, bias generator 105.62 by 46.61 um
+       86.77 um, bias generator 105.62 by 46.61 um, load-range block 44.21 by
+       18.05 um
    * - Farthest point of a gate from a tap of its type
      - nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um
-       (stage-1 mirror), of 432 gates
+       (stage-1 mirror), of 429 gates
    * - Largest gap between contacts along a tap ring
-     - 1.55 um (stage 2's top n-tap ring), 1.51 um on the bias generator's
+     - 1.53 um (stage 2's top n-tap ring), 1.51 um on the bias generator's
        n-tap ring
    * - via2 groups
      - 117: 84 of 2 cuts, 28 of 4, 2 of 18, 3 of 28
    * - Least spacing of out to inp
      - 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2
    * - Empty area
-     - 22.3% of the macro in 5 um tiles with no diffusion, tap, poly, li or
+     - 22.7% of the macro in 5 um tiles with no diffusion, tap, poly, li or
        metal1, 8.9% outside every tap ring
 
 Not covered
@@ -1628,8 +1629,9 @@ Not covered
   2.5 times against Af Cc's 1.6, so it missed the gain margin at 80 pF and the
   phase margin at 330 pF and 1 nF, and it is not adopted.
 - The overshoot of a 200 mV step with 1 us edges into 80 to 120 pF in the
-  light range is missed at ss_cold (21.6 mV rising, 24.0 mV falling, against
-  20 mV), the closed loop's own response (figures after the results tables).
+  light range is missed (22.5 mV rising at ss_cold, 26.3 mV falling at
+  ff_cold, against 20 mV), the closed loop's own response (figures after the
+  results tables).
 - There is no power-down and no figure above 85 C or below 0 C.
 - Mismatch is judged on 30 fixed seeds at each corner, not on a yield run.
 - The model has no supply or temperature input (each corner is its own pair of
