@@ -30,9 +30,10 @@ XM35 vss vmid rd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * current into nr holds. Its quarter unit is steered by an lvt pair on the same
 * ramp against vmid, so it comes in as XM14B leaves, and in the light range it
 * goes to vdd without the mirror. Steering the mirror's output to vss instead
-* cost 0.52 uA in the light range, and switching it by the pin took
-* range_recovery past 20 us, because XM14B returns only at the ramp's crossing.
-* The mirror is lvt, so that pr stays above the pair's source at ff_hot.
+* cost 0.52 uA in the light range. Switching the source by the pin would leave
+* nr short from the pin's edge to the ramp's crossing, where XM14B returns
+* (design review, finding 78). The mirror is lvt, so that pr stays above the
+* pair's source at ff_hot.
 XM38 pt vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter unit
 XM36 pr ramp pt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM37 vdd vmid pt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
