@@ -34,21 +34,19 @@ tran 20n 5u 0 50n
 * inp. Both figures start at failing values, because a let whose vector is
 * missing keeps the old value.
 let bias_ut = 0
-let range_v = -1
+let range_side_mv = -1000
 let last = length(time) - 1
 let thermal = 1.380649e-23*(@rsrc[temp] + 273.15)/1.602176634e-19
 let bias_ut = v(xdut.xbias.vr)[last]/thermal
-let range_v = (v(xdut.xcore.ramp)[last] - v(xdut.xcore.vmid)[last])*(2*heavy_range - 1)
+let range_side_mv = 1000*(v(xdut.xcore.ramp)[last] - v(xdut.xcore.vmid)[last])*(2*heavy_range - 1)
 echo "bias_ut = $&bias_ut"
-let range_side_mv = 1000*range_v
-echo "range_v = $&range_v"
 echo "range_side_mv = $&range_side_mv"
 if bias_ut < 1.5 or bias_ut > 2.5
   echo "error: the bias ends at $&bias_ut UT, so the run is not at the buffer's operating point"
   quit 1
 end
-if range_v < 0.02
-  echo "error: ramp ends $&range_v V from vmid on the side that heavy selects"
+if range_side_mv < 20
+  echo "error: ramp ends $&range_side_mv mV from vmid on the side that heavy selects"
   quit 1
 end
 
