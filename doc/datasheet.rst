@@ -510,12 +510,17 @@ stretch row: the overshoot of the 200 mV step with a 1 us edge into 80 to
 and 26.3 mV falling (overshoot_fall, ff_cold, 100 pF), against 20 mV. Every
 edge into 330 pF and every edge of the heavy range is met (at most 10.5 and
 4.1 mV). The freed supply current cost these rows 0.9 and 2.4 mV (21.6 and
-24.0 mV at commit e33ada1). The overshoot left is
-the closed loop's own response: out over inp peaks by 1.71 dB at 871 kHz at
+24.0 mV at commit e33ada1). At the rows' loads the overshoot
+is the closed loop's own response: out over inp peaks by 1.71 dB at 871 kHz at
 ss_cold into 120 pF, through inp's path into the feedback block, while the
 loop keeps 75 deg of phase margin there, and with that input of the block
 held at 0.9 V the peak is gone (doc/failures.rst, attempt 6 of "A class-AB
-sink of five times its quiescent current").
+sink of five times its quiescent current"). Between the rows' loads and with DC current through out the edges are worse,
+at points that no row runs yet: on the circuit of commit 0e392e6 the design
+review read up to 22.4 mV rising (ff_hot, 220 pF) and 33.1 mV falling
+(ss_cold, 150 pF), and 63.3 mV falling at ss_cold into 100 pF with 20 uA
+pushed into out, where the knee boost's hand-back adds to the loop's peaking
+(doc/design_review.rst, findings 66, 67, 75 and 76).
 
 The class-AB sink reaches 6.9 to 12.2 times its quiescent current (classab_sink),
 where the linear subtraction alone stopped at 1.56 to 1.71: below a knee near
