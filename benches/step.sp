@@ -3,7 +3,7 @@ adfbamp step response, 0.8 to 1.0 to 0.8 V through 10 kOhm into cload
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .include $ROOT/benches/sense.spice
-.param heavy=0 cload=100p
+.param heavy=0 cload=100p ipush=0
 
 * SUPPLY RAMP
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -21,6 +21,11 @@ rheavy hdrive heavy 1k
 * BUFFER AND LOAD
 xdut vdd 0 inp out out heavy adfbamp
 cl out 0 {cload}
+
+* DC LOAD
+* ipush pushed into out (drawn from it when negative), rising with the supply so
+* that out starts from rest before the first edge
+iload 0 out pwl(0 0 10u {ipush})
 
 * NR DIODE COPY
 xsnr vdd xdut.xcore.nr adfbamp_sense_nr

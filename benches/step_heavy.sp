@@ -3,7 +3,7 @@ adfbamp step response in the heavy range, 0.8 to 1.0 to 0.8 V through 10 kOhm in
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .include $ROOT/benches/sense.spice
-.param heavy=1 cload=1n
+.param heavy=1 cload=1n ipush=0
 
 * SUPPLY RAMP
 * The dc values hold the operating point of the sweeps after the transient.
@@ -24,6 +24,11 @@ rheavy hdrive heavy 1k
 vinj inn out dc 0 ac 0
 xdut vdd 0 inp inn out heavy adfbamp
 cl out 0 {cload}
+
+* DC LOAD
+* ipush pushed into out (drawn from it when negative), rising with the supply so
+* that out starts from rest before the first edge
+iload 0 out pwl(0 0 10u {ipush})
 
 * NR DIODE COPY
 xsnr vdd xdut.xcore.nr adfbamp_sense_nr

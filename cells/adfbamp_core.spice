@@ -10,13 +10,17 @@
 XM0 ibias ibias d0 vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=1.19 as=1.78 pd=9.36 ps=14.04
 XM0B d0 ibias vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=4 ad=1.19 as=1.78 pd=9.36 ps=14.04
 
+* INPUT LOW-PASS
+* both pairs take ni
+xl vss inp ni adfbamp_lpf
+
 * GAIN STAGES
-x1 vdd vss inp inn v1 ibias hb nl adfbamp_stage1
+x1 vdd vss ni inn v1 ibias hb nl adfbamp_stage1
 x2 vdd vss v1 v2 ibias gh heavy nu adfbamp_stage2
 x3 vdd vss v2 out ibias gh v1 nl nu adfbamp_stage3
 
 * COMPENSATION
-xf vdd vss out inp v2 v1 ibias vf nr ramp vmid adfbamp_fb
+xf vdd vss out ni v2 v1 ibias vf nr ramp vmid adfbamp_fb
 
 * LOAD RANGE
 xr vdd vss ibias heavy hb ramp vmid adfbamp_range

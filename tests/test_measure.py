@@ -387,6 +387,77 @@ def test_step_wrong_way_bump_is_no_overshoot(tmp_path):
     assert values["overshoot_mv_2"] == pytest.approx(0, abs=1e-4)
 
 
+def piecewise(time, corners):
+    """Piecewise-linear out through (time, level) corners, flat outside them."""
+    at, level = zip(*corners)
+    return np.interp(time, at, level)
+
+
+def edge_with_moves(edge, direction, moves):
+    """One edge's corners: out climbs part way, moves back by each of moves in turn, then
+    reaches the final level 3 us after the edge."""
+    start = LOW if direction > 0 else LOW + STEP
+    corners, level, at = [(edge, start)], start, edge
+    for move in moves:
+        level += direction * 0.06
+        at += 0.4e-6
+        corners.append((at, level))
+        level -= direction * move
+        at += 0.2e-6
+        corners.append((at, level))
+    corners.append((edge + 3e-6, start + direction * STEP))
+    return corners
+
+
+@pytest.mark.parametrize("moves", [(2e-3, 3e-3), (3e-3, 2e-3)])
+def test_step_move_against_each_edge(tmp_path, moves):
+    # Each edge moves back once; the rising edge's move is down, the falling edge's up.
+    time = step_time()
+    out = piecewise(time, edge_with_moves(EDGES[0], 1, [moves[0]])
+                    + edge_with_moves(EDGES[1], -1, [moves[1]]))
+    values = figures(step(step_file(tmp_path, time, out)))
+    assert values["against_mv_1"] == pytest.approx(moves[0] * 1e3, abs=1e-6)
+    assert values["against_mv_2"] == pytest.approx(moves[1] * 1e3, abs=1e-6)
+    assert values["overshoot_mv_1"] == pytest.approx(0, abs=1e-6)
+    assert values["reversal_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("moves", [(1e-3, 2.5e-3), (2.5e-3, 1e-3)])
+def test_step_move_against_worst_in_edge(tmp_path, moves):
+    time = step_time()
+    out = piecewise(time, edge_with_moves(EDGES[0], 1, moves)
+                    + edge_with_moves(EDGES[1], -1, moves[::-1]))
+    values = figures(step(step_file(tmp_path, time, out)))
+    assert values["against_mv_1"] == pytest.approx(2.5, abs=1e-6)
+    assert values["against_mv_2"] == pytest.approx(2.5, abs=1e-6)
+
+
+def test_step_move_against_after_final_level_is_not_counted(tmp_path):
+    # Each edge overshoots by 5 mV and comes back: that return runs against the
+    # edge but after out first reached its level, so it is overshoot, not a move back.
+    time = step_time()
+    out = piecewise(time, [(EDGES[0], LOW), (EDGES[0] + 2e-6, LOW + STEP + 5e-3),
+                           (EDGES[0] + 6e-6, LOW + STEP), (EDGES[1], LOW + STEP),
+                           (EDGES[1] + 2e-6, LOW - 5e-3), (EDGES[1] + 6e-6, LOW)])
+    values = figures(step(step_file(tmp_path, time, out)))
+    assert values["overshoot_mv_1"] == pytest.approx(5, abs=1e-6)
+    assert values["overshoot_mv_2"] == pytest.approx(5, abs=1e-6)
+    assert values["against_mv_1"] == pytest.approx(0, abs=1e-6)
+    assert values["against_mv_2"] == pytest.approx(0, abs=1e-6)
+
+
+def test_step_late_sag_is_overshoot_not_move_against(tmp_path):
+    # The rising edge climbs to 0.3 mV short of its step and sags by 0.7 mV: the
+    # final level is the sagged one, which out passed on its way up.
+    time = step_time()
+    out = piecewise(time, [(EDGES[0], LOW), (EDGES[0] + 2e-6, LOW + STEP - 0.3e-3),
+                           (EDGES[0] + 20e-6, LOW + STEP - 1e-3), (EDGES[1], LOW + STEP - 1e-3),
+                           (EDGES[1] + 3e-6, LOW)])
+    values = figures(step(step_file(tmp_path, time, out)))
+    assert values["against_mv_1"] == pytest.approx(0, abs=1e-6)
+    assert values["overshoot_mv_1"] == pytest.approx(0.7, abs=1e-6)
+
+
 @pytest.mark.parametrize("amplitudes", [(0.3e-3, 0.2e-3, 0.1e-3), (0.1e-3, 0.3e-3, 0.2e-3),
                                         (0.2e-3, 0.1e-3, 0.3e-3)])
 def test_step_worst_ring(tmp_path, amplitudes):

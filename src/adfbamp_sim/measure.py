@@ -200,6 +200,20 @@ def step_edges(time, vin, out, edges, stop, step, band):
     return found
 
 
+def against_edge(out, direction, final):
+    """Largest move of out against the edge's direction before it first reaches its final level.
+
+    out starts at the edge. A rising edge (direction 1) counts each fall from the highest level
+    reached so far, a falling edge each rise from the lowest, up to and including the first sample
+    at or past the final level, or over the whole window if out never gets there.
+    """
+    signed = direction * out
+    reached = np.nonzero(signed >= direction * final)[0]
+    stop = reached[0] + 1 if reached.size else len(signed)
+    signed = signed[:stop]
+    return max(0.0, float(np.max(np.maximum.accumulate(signed) - signed)))
+
+
 def measure_step(args):
     edges, stop = args.edges, args.stop
     for name in ("step", "band", "quiet"):
@@ -222,6 +236,7 @@ def measure_step(args):
         reversals.append(max(0.0, float(np.max(direction * (found["start"] - out)))))
         per_edge.append((found["number"],
                          max(0.0, float(np.max(direction * (out - found["final"])))),
+                         against_edge(out, direction, found["final"]),
                          float(vf.min()),
                          float(vgc.min()),
                          float(inr.min()),
@@ -237,8 +252,9 @@ def measure_step(args):
                ("ring_mv", max(rings) * 1e3)]
     if args.proof is not None:
         figures += range_proof(args.loop_file, args.low_file, args.proof, "step")
-    for number, overshoot, vf_min, vgc_min, nr_min, clamp_peak in per_edge:
+    for number, overshoot, against, vf_min, vgc_min, nr_min, clamp_peak in per_edge:
         figures += [(f"overshoot_mv_{number}", overshoot * 1e3),
+                    (f"against_mv_{number}", against * 1e3),
                     (f"vf_min_mv_{number}", vf_min * 1e3),
                     (f"vgc_min_mv_{number}", vgc_min * 1e3),
                     (f"nr_min_na_{number}", nr_min / NA),
