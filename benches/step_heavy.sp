@@ -1,17 +1,17 @@
-adfbamp step response in the heavy range, 0.8 to 1.0 to 0.8 V through 10 kOhm into cload
+adfbamp step response in the heavy range, vstep about 0.9 V (0.8 to 1.0 V) through 10 kOhm into cload
 .options num_threads=1
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .include $ROOT/benches/sense.spice
-.param heavy=1 cload=1n ipush=0
+.param heavy=1 cload=1n ipush=0 vstep=0.2
 
 * SUPPLY RAMP
 * The dc values hold the operating point of the sweeps after the transient.
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * SOURCE
-* 1 us edges at 40 us and 80 us
-vsrc src 0 dc 0.9 pwl(0 0.8 40u 0.8 41u 1.0 80u 1.0 81u 0.8)
+* vstep about 0.9 V, 1 us edges at 40 us and 80 us
+vsrc src 0 dc 0.9 pwl(0 {0.9 - vstep/2} 40u {0.9 - vstep/2} 41u {0.9 + vstep/2} 80u {0.9 + vstep/2} 81u {0.9 - vstep/2})
 rsrc src inp 10k
 
 * LOAD RANGE

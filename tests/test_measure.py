@@ -387,7 +387,7 @@ def test_step_wrong_way_bump_is_no_overshoot(tmp_path):
     assert values["overshoot_mv_2"] == pytest.approx(0, abs=1e-4)
 
 
-def piecewise(time, corners):
+def through_corners(time, corners):
     """Piecewise-linear out through (time, level) corners, flat outside them."""
     at, level = zip(*corners)
     return np.interp(time, at, level)
@@ -413,7 +413,7 @@ def edge_with_moves(edge, direction, moves):
 def test_step_move_against_each_edge(tmp_path, moves):
     # Each edge moves back once; the rising edge's move is down, the falling edge's up.
     time = step_time()
-    out = piecewise(time, edge_with_moves(EDGES[0], 1, [moves[0]])
+    out = through_corners(time, edge_with_moves(EDGES[0], 1, [moves[0]])
                     + edge_with_moves(EDGES[1], -1, [moves[1]]))
     values = figures(step(step_file(tmp_path, time, out)))
     assert values["against_mv_1"] == pytest.approx(moves[0] * 1e3, abs=1e-6)
@@ -425,7 +425,7 @@ def test_step_move_against_each_edge(tmp_path, moves):
 @pytest.mark.parametrize("moves", [(1e-3, 2.5e-3), (2.5e-3, 1e-3)])
 def test_step_move_against_worst_in_edge(tmp_path, moves):
     time = step_time()
-    out = piecewise(time, edge_with_moves(EDGES[0], 1, moves)
+    out = through_corners(time, edge_with_moves(EDGES[0], 1, moves)
                     + edge_with_moves(EDGES[1], -1, moves[::-1]))
     values = figures(step(step_file(tmp_path, time, out)))
     assert values["against_mv_1"] == pytest.approx(2.5, abs=1e-6)
@@ -436,7 +436,7 @@ def test_step_move_against_after_final_level_is_not_counted(tmp_path):
     # Each edge overshoots by 5 mV and comes back: that return runs against the
     # edge but after out first reached its level, so it is overshoot, not a move back.
     time = step_time()
-    out = piecewise(time, [(EDGES[0], LOW), (EDGES[0] + 2e-6, LOW + STEP + 5e-3),
+    out = through_corners(time, [(EDGES[0], LOW), (EDGES[0] + 2e-6, LOW + STEP + 5e-3),
                            (EDGES[0] + 6e-6, LOW + STEP), (EDGES[1], LOW + STEP),
                            (EDGES[1] + 2e-6, LOW - 5e-3), (EDGES[1] + 6e-6, LOW)])
     values = figures(step(step_file(tmp_path, time, out)))
@@ -450,7 +450,7 @@ def test_step_late_sag_is_overshoot_not_move_against(tmp_path):
     # The rising edge climbs to 0.3 mV short of its step and sags by 0.7 mV: the
     # final level is the sagged one, which out passed on its way up.
     time = step_time()
-    out = piecewise(time, [(EDGES[0], LOW), (EDGES[0] + 2e-6, LOW + STEP - 0.3e-3),
+    out = through_corners(time, [(EDGES[0], LOW), (EDGES[0] + 2e-6, LOW + STEP - 0.3e-3),
                            (EDGES[0] + 20e-6, LOW + STEP - 1e-3), (EDGES[1], LOW + STEP - 1e-3),
                            (EDGES[1] + 3e-6, LOW)])
     values = figures(step(step_file(tmp_path, time, out)))
@@ -797,6 +797,177 @@ def test_supply_bad_window_fails(tmp_path, window):
     assert failed(supply(supply_file(tmp_path), window))
 
 
+# CLOSED-LOOP RESPONSE
+
+def closed_sweep():
+    return np.logspace(2, 8, 241)
+
+
+def peaked_follower(frequency, f0, q):
+    s = 2j * np.pi * frequency / (2 * np.pi * f0)
+    return 1 / (1 + s / q + s * s)
+
+
+def closed_file(tmp_path, h, hs=None):
+    frequency = closed_sweep()
+    return write_table(tmp_path / "closed.txt",
+                       [("frequency", frequency), ("h", h), ("hs", h if hs is None else hs)])
+
+
+def closed(path):
+    return run("closed", "--file", str(path))
+
+
+@pytest.mark.parametrize("q, where", [(1.0, "h"), (1.0, "hs"), (2.0, "h")])
+def test_closed_peak_of_peaked_follower(tmp_path, q, where):
+    # |H| peaks by q / sqrt(1 - 1/(4 q^2)) at f0 sqrt(1 - 1/(2 q^2)).
+    frequency, f0 = closed_sweep(), 500e3
+    peaked = peaked_follower(frequency, f0, q)
+    flat = 1 / (1 + 1j * frequency / 1e6)
+    path = closed_file(tmp_path, peaked if where == "h" else flat, peaked if where == "hs" else flat)
+    values = figures(closed(path))
+    prefix = "" if where == "h" else "source_"
+    other = "source_" if where == "h" else ""
+    expected = 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q)))
+    assert values[prefix + "peak_db"] == pytest.approx(expected, abs=0.02)
+    assert values[prefix + "peak_khz"] == pytest.approx(f0 * math.sqrt(1 - 1 / (2 * q * q)) / 1e3, rel=0.04)
+    assert values[other + "peak_db"] == pytest.approx(0, abs=1e-9)
+    assert values[other + "bw_khz"] == pytest.approx(1000, rel=0.002)
+
+
+def test_closed_bandwidth_of_first_order(tmp_path):
+    frequency = closed_sweep()
+    values = figures(closed(closed_file(tmp_path, 1 / (1 + 1j * frequency / 300e3),
+                                        1 / (1 + 1j * frequency / 150e3))))
+    assert values["bw_khz"] == pytest.approx(300, rel=0.002)
+    assert values["source_bw_khz"] == pytest.approx(150, rel=0.002)
+    assert values["peak_db"] == pytest.approx(0, abs=1e-9)
+
+
+def test_closed_never_falling_fails(tmp_path):
+    frequency = closed_sweep()
+    assert failed(closed(closed_file(tmp_path, 1 / (1 + 1j * frequency / 1e9))))
+
+
+def test_closed_gain_not_a_followers_fails(tmp_path):
+    frequency = closed_sweep()
+    assert failed(closed(closed_file(tmp_path, 2 / (1 + 1j * frequency / 1e6))))
+
+
+def test_closed_missing_source_gain_fails(tmp_path):
+    frequency = closed_sweep()
+    path = write_table(tmp_path / "closed.txt",
+                       [("frequency", frequency), ("h", 1 / (1 + 1j * frequency / 1e6))])
+    assert failed(closed(path))
+
+
+# DC LOAD
+
+def dcload_files(tmp_path, push_slope, draw_slope, push_knee=60e-6, draw_knee=40e-6):
+    """Errors linear in the current up to a knee, then 1 mV/uA beyond it, plus a
+    standing offset that the figures must not count."""
+    paths = []
+    for name, slope, knee, sign in (("push", push_slope, push_knee, 1), ("draw", draw_slope, draw_knee, -1)):
+        current = np.arange(0, 101e-6, 0.5e-6)
+        error = -0.3e-3 + sign * (slope * current + 1e3 * np.clip(current - knee, 0, None))
+        paths.append(write_table(tmp_path / f"dcload_{name}.txt", [("i-sweep", current), ("error", error)]))
+    return paths
+
+
+def dcload(paths, *options):
+    return run("dcload", "--push-file", str(paths[0]), "--draw-file", str(paths[1]), *options)
+
+
+@pytest.mark.parametrize("slopes", [(1.0, 2.0), (2.0, 1.0)])
+def test_dcload_known_regulation(tmp_path, slopes):
+    # slope in V/A: 1 V/A is 20 uV at 20 uA
+    values = figures(dcload(dcload_files(tmp_path, *slopes)))
+    assert values["push_uv"] == pytest.approx(20 * slopes[0], abs=1e-3)
+    assert values["draw_uv"] == pytest.approx(-20 * slopes[1], abs=1e-3)
+    # 1 mV reached where slope * I + 1e3 (I - knee) = 1e-3
+    assert values["push_max_ua"] == pytest.approx((1e-3 + 60e-3) / (slopes[0] + 1e3) * 1e6, rel=1e-4)
+    assert values["draw_max_ua"] == pytest.approx((1e-3 + 40e-3) / (slopes[1] + 1e3) * 1e6, rel=1e-4)
+
+
+def test_dcload_options(tmp_path):
+    values = figures(dcload(dcload_files(tmp_path, 1.0, 1.0), "--at", "10", "--limit", "2"))
+    assert values["push_uv"] == pytest.approx(10, abs=1e-3)
+    assert values["push_max_ua"] == pytest.approx((2e-3 + 60e-3) / (1 + 1e3) * 1e6, rel=1e-4)
+
+
+def test_dcload_never_reaching_limit_fails(tmp_path):
+    assert failed(dcload(dcload_files(tmp_path, 1.0, 1.0, push_knee=1.0)))
+
+
+def test_dcload_limit_below_at_fails(tmp_path):
+    assert failed(dcload(dcload_files(tmp_path, 1.0, 1.0, draw_knee=5e-6)))
+
+
+def test_dcload_falling_sweep_fails(tmp_path):
+    paths = dcload_files(tmp_path, 1.0, 1.0)
+    edit_lines(paths[1], lambda lines: [lines[0]] + lines[:0:-1])
+    assert failed(dcload(paths))
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_dcload_missing_or_garbled_file_fails(tmp_path, which):
+    paths = dcload_files(tmp_path, 1.0, 1.0)
+    paths[which].unlink()
+    assert failed(dcload(paths))
+    paths = dcload_files(tmp_path, 1.0, 1.0)
+    edit_lines(paths[which], lambda lines: lines[:40] + ["0.5 garbled"] + lines[41:])
+    assert failed(dcload(paths))
+    paths = dcload_files(tmp_path, 1.0, 1.0)
+    edit_lines(paths[which], lambda lines: [lines[0].replace("error", "other")] + lines[1:])
+    assert failed(dcload(paths))
+
+
+# CHARGE KICK
+
+KICKS = (20e-6, 60e-6)
+
+
+def kick_out(time, peaks, taus, level=0.9):
+    out = np.full_like(time, level)
+    for kick, peak, tau in zip(KICKS, peaks, taus):
+        after = time > kick
+        out[after] += peak * np.exp(-(time[after] - kick) / tau)
+    return out
+
+
+def kick_file(tmp_path, peaks=(10e-3, -10e-3), taus=(0.2e-6, 0.2e-6)):
+    time = np.arange(0, 100e-6 + 1e-9, 5e-9)
+    return write_table(tmp_path / "kick.txt", [("time", time), ("out", kick_out(time, peaks, taus))])
+
+
+def kick(path, *options):
+    return run("kick", "--file", str(path), "--kicks", ",".join(map(str, KICKS)), *options)
+
+
+@pytest.mark.parametrize("taus", [(0.2e-6, 0.3e-6), (0.3e-6, 0.2e-6)])
+def test_kick_known_settling(tmp_path, taus):
+    values = figures(kick(kick_file(tmp_path, taus=taus)))
+    for number, tau in enumerate(taus, start=1):
+        assert values[f"settle_us_{number}"] == pytest.approx(tau * math.log(100) / 1e-6, rel=0.002)
+    assert values["settle_us"] == pytest.approx(0.3 * math.log(100), rel=0.002)
+    # the first sample after each kick is 5 ns into its decay
+    assert values["peak_mv_1"] == pytest.approx(10 * math.exp(-5e-9 / taus[0]), rel=1e-4)
+    assert values["peak_mv_2"] == pytest.approx(-10 * math.exp(-5e-9 / taus[1]), rel=1e-4)
+
+
+def test_kick_band_option(tmp_path):
+    values = figures(kick(kick_file(tmp_path), "--band", "1"))
+    assert values["settle_us"] == pytest.approx(0.2 * math.log(10), rel=0.002)
+
+
+def test_kick_not_moving_fails(tmp_path):
+    assert failed(kick(kick_file(tmp_path, peaks=(10e-3, 0.05e-3))))
+
+
+def test_kick_never_settling_fails(tmp_path):
+    assert failed(kick(kick_file(tmp_path, taus=(0.2e-6, 50e-6))))
+
+
 # FILE CHECKS
 
 VALID = {
@@ -812,6 +983,8 @@ VALID = {
     "range": lambda tmp_path: range_file(tmp_path),
     "classab": lambda tmp_path: classab_file(tmp_path),
     "thd": lambda tmp_path: thd_file(tmp_path),
+    "closed": lambda tmp_path: closed_file(tmp_path, peaked_follower(closed_sweep(), 500e3, 1.0)),
+    "kick": lambda tmp_path: kick_file(tmp_path),
 }
 OPTIONS = {
     "loop": [],
@@ -826,6 +999,8 @@ OPTIONS = {
     "range": ["--toggles", "60e-6,120e-6", "--stop", "180e-6"],
     "classab": ["--edges", "2e-6,8e-6"],
     "thd": ["--frequency", "1e3", "--window", "1e-3,3e-3"],
+    "closed": [],
+    "kick": ["--kicks", ",".join(map(str, KICKS))],
 }
 KINDS = list(VALID)
 
@@ -930,6 +1105,7 @@ def test_not_a_number_fails(tmp_path, kind, value):
     ("range", "pin"), ("range", "supply"), ("range", "out"),
     ("classab", "vin"), ("classab", "out"), ("classab", "iload"), ("classab", "im8"),
     ("thd", "inp"), ("thd", "out"),
+    ("closed", "h"), ("closed", "hs"), ("kick", "out"),
 ])
 def test_missing_column_fails(tmp_path, kind, column):
     path = VALID[kind](tmp_path)

@@ -685,6 +685,109 @@ def measure_classab(args):
             ("source_held_ua", source_held / US)]
 
 
+# CLOSED-LOOP RESPONSE
+# Peaking is the largest gain above the gain at the bottom of the sweep, zero for
+# a response that only falls, and the bandwidth is where the gain first falls to
+# half the bottom's power.
+
+def closed_figures(frequency, gain, label):
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise MeasureError(f"{label}: the gain is exactly zero at some frequency")
+    db = 20 * np.log10(magnitude)
+    low = db[0]
+    if abs(low) > 1:
+        raise MeasureError(f"{label}: gain at {frequency[0]:.3g} Hz is {low:+.2f} dB, not a follower's")
+    peak = int(np.argmax(db))
+    half = low + 10 * math.log10(0.5)
+    segments, fractions = level_crossings(db, half)
+    falling = segments[db[segments] > db[segments + 1]]
+    if falling.size == 0:
+        raise MeasureError(f"{label}: the gain never falls 3 dB in the sweep")
+    k = falling[0]
+    fraction = (half - db[k]) / (db[k + 1] - db[k])
+    log_f = np.log10(frequency)
+    bandwidth = 10 ** (log_f[k] + fraction * (log_f[k + 1] - log_f[k]))
+    return [("peak_db", max(0.0, float(db[peak] - low))),
+            ("peak_khz", float(frequency[peak]) / 1e3),
+            ("bw_khz", float(bandwidth) / 1e3)]
+
+
+def measure_closed(args):
+    data = read_table(default_path("closed", args.file), "frequency", complex_=["h", "hs"])
+    frequency = data["frequency"]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("closed: the frequencies must increase")
+    pin = closed_figures(frequency, data["h"], "closed: out over inp")
+    source = closed_figures(frequency, data["hs"], "closed: out over the source")
+    return pin + [("source_" + name, value) for name, value in source]
+
+
+# DC LOAD
+# Two DC sweeps from zero, one of current pushed into out and one of current
+# drawn from it, each by a source whose sweep rises. The error is out - inp against its value at zero current, and
+# each sweep gives the error at --at uA and the largest current before the error
+# first passes --limit mV.
+
+def measure_dcload(args):
+    if not (args.at > 0 and args.limit > 0):
+        raise MeasureError("dcload: --at and --limit must be positive")
+    limit = args.limit * 1e-3
+    figures = []
+    for name in ("push", "draw"):
+        label = f"dcload: {name} sweep"
+        path = args.push_file if name == "push" else args.draw_file
+        data = read_table(default_path(f"dcload_{name}", path), "i-sweep", real=["error"])
+        current, error = data["i-sweep"], data["error"]
+        if current[0] != 0:
+            raise MeasureError(f"{label}: the sweep must start at zero current")
+        if np.any(np.diff(current) <= 0):
+            raise MeasureError(f"{label}: the current must rise at every point")
+        if current[-1] < args.at * US:
+            raise MeasureError(f"{label}: the current reaches only {current[-1] / US:.3g} uA")
+        moved = error - error[0]
+        beyond = np.nonzero(np.abs(moved) > limit)[0]
+        if beyond.size == 0:
+            raise MeasureError(f"{label}: the error stays within {args.limit:g} mV up to "
+                               f"{current[-1] / US:.3g} uA, so the sweep must go further")
+        k = beyond[0]
+        if current[k - 1] < args.at * US:
+            raise MeasureError(f"{label}: the error passes {args.limit:g} mV below {args.at:g} uA")
+        level = math.copysign(limit, moved[k])
+        largest = current[k - 1] + (level - moved[k - 1]) / (moved[k] - moved[k - 1]) * (current[k] - current[k - 1])
+        at = float(np.interp(args.at * US, current[:k], moved[:k]))
+        figures += [(f"{name}_uv", at * 1e6), (f"{name}_max_ua", float(largest) / US)]
+    return figures
+
+
+# CHARGE KICK
+# Each kick is a short current pulse into out. Its figures are out's largest move
+# from its level before the kick and the time from the kick until out stays
+# within --band mV of that level.
+
+def measure_kick(args):
+    if not args.band > 0:
+        raise MeasureError("kick: --band must be positive")
+    data = read_table(default_path("kick", args.file), "time", real=["out"])
+    time, out = data["time"], data["out"]
+    kicks = list(args.kicks)
+    if np.any(np.diff(kicks) <= 0) or kicks[-1] >= time[-1] - US:
+        raise MeasureError("kick: the kicks must increase and end before the data")
+    band = args.band * 1e-3
+    figures, settles = [], []
+    for number, (kick, end) in enumerate(zip(kicks, kicks[1:] + [time[-1]]), start=1):
+        label = f"kick {number}"
+        level = mean(time, out, kick - US, kick, f"{label}: before the kick")
+        t, moved = window(time, out - level, kick, end, label)
+        peak = float(moved[np.argmax(np.abs(moved))])
+        if abs(peak) <= band:
+            raise MeasureError(f"{label}: out moves only {peak * 1e3:+.3g} mV, inside the band")
+        settle = settle_time(time, out, kick, end, level, band, label) - kick
+        settles.append(settle)
+        figures += [(f"peak_mv_{number}", peak * 1e3), (f"settle_us_{number}", settle / US)]
+    return [("settle_us", max(settles) / US)] + figures
+
+
 # HARMONIC DISTORTION
 # The fundamental and its harmonics are fitted by least squares on the
 # simulator's own uneven time points, each weighted by its share of the window,
@@ -880,8 +983,24 @@ def parser():
     thd.add_argument("--harmonics", type=int, default=5, help="highest harmonic fitted")
     thd.set_defaults(measure=measure_thd)
 
+    closed = kinds.add_parser("closed", help="closed-loop gain from closed.txt")
+    closed.set_defaults(measure=measure_closed)
+
+    dcload = kinds.add_parser("dcload", help="error against a DC load current from dcload_push.txt "
+                                                         "and dcload_draw.txt")
+    dcload.add_argument("--at", type=number, default=20.0, help="current for the regulation figure, uA")
+    dcload.add_argument("--limit", type=number, default=1.0, help="error for the largest current, mV")
+    dcload.add_argument("--push-file", help="pushed sweep (default $SIGNOFF_DIR/dcload_push.txt)")
+    dcload.add_argument("--draw-file", help="drawn sweep (default $SIGNOFF_DIR/dcload_draw.txt)")
+    dcload.set_defaults(measure=measure_dcload)
+
+    kick = kinds.add_parser("kick", help="charge kicks into out from kick.txt")
+    kick.add_argument("--kicks", type=times, required=True, help="kick start times, s")
+    kick.add_argument("--band", type=number, default=0.1, help="settling band about the level, mV")
+    kick.set_defaults(measure=measure_kick)
+
     for sub in (loop, step, startup, function, supply, offset, hold, ramp, powerup, change, classab,
-                thd):
+                thd, closed, kick):
         sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
     for sub in (step, function, offset):
         sub.add_argument("--proof", type=number,
