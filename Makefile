@@ -11,7 +11,7 @@ CORE_GDS := build/layout/adfbamp_core.gds
 LAYOUT_CELLS := adfbamp_core adfbamp_bias adfbamp
 
 .PHONY: all typical test deps unit layout extracted signoff clean op png plots figures model-params records \
-  supply-seeds
+  supply-seeds edges
 
 all: typical
 
@@ -143,6 +143,28 @@ plots: extracted
 	@$(call sim,$(CONFIG) step_heavy --corner tt$(comma)ss_cold --at cload=1n -j 2 --out $(PLOTS)/step_heavy,$(PLOTS)/step_heavy.log)
 	@$(call sim,$(CONFIG) range --corner tt$(comma)ss_hot --at cload=330p -j 2 --out $(PLOTS)/range,$(PLOTS)/range.log)
 	$(PYTHON) doc/plots.py --runs $(PLOTS) --out doc
+
+# EDGES ACROSS THE LOAD RANGE
+# The 200 mV step at every corner into the light range's loads and the heavy
+# range's, for the overshoot plot, and the closed-loop gain, a 50 mV step, DC
+# load sweeps and 1 pC kicks for the datasheet's tables (doc/edges.txt).
+EDGES := build/edges
+LIGHT_STEP_LOADS := 80p$(comma)100p$(comma)120p$(comma)150p$(comma)220p$(comma)330p
+HEAVY_STEP_LOADS := 330p$(comma)470p$(comma)680p$(comma)1n
+
+edges: extracted
+	@mkdir -p $(EDGES)
+	@$(call sim,$(CONFIG) step --corner $(ALL_CORNERS) --at cload=$(LIGHT_STEP_LOADS) -j 4 --out $(EDGES)/step,$(EDGES)/step.log)
+	@$(call sim,$(CONFIG) step_heavy --corner $(ALL_CORNERS) --at cload=$(HEAVY_STEP_LOADS) --at heavy=1 -j 4 --out $(EDGES)/step_heavy,$(EDGES)/step_heavy.log)
+	signoff sim $(CONFIG) closed --corner $(ALL_CORNERS) --at cload=100p,220p -j 4 --out $(EDGES)/closed
+	signoff sim $(CONFIG) closed --corner $(ALL_CORNERS) --at cload=1n --at heavy=1 -j 4 --out $(EDGES)/closed_heavy
+	signoff sim $(CONFIG) step_small --corner $(ALL_CORNERS) --at cload=100p,220p --at vstep=0.05 -j 4 --out $(EDGES)/step_small
+	signoff sim $(CONFIG) step_small --corner $(ALL_CORNERS) --at cload=1n --at heavy=1 --at vstep=0.05 -j 4 --out $(EDGES)/step_small_heavy
+	signoff sim $(CONFIG) dcload --corner $(ALL_CORNERS) --at cload=100p -j 4 --out $(EDGES)/dcload
+	signoff sim $(CONFIG) dcload --corner $(ALL_CORNERS) --at cload=1n --at heavy=1 -j 4 --out $(EDGES)/dcload_heavy
+	signoff sim $(CONFIG) kick --corner $(ALL_CORNERS) --at cload=100p -j 4 --out $(EDGES)/kick
+	signoff sim $(CONFIG) kick --corner $(ALL_CORNERS) --at cload=1n --at heavy=1 -j 4 --out $(EDGES)/kick_heavy
+	$(PYTHON) doc/edges.py --runs $(EDGES) --out doc
 
 # DATASHEET TABLES
 # Distortion at tt in both ranges, and the offset at 0.8, 0.9 and 1.0 V with the
