@@ -155,7 +155,7 @@ HEAVY_STEP_LOADS := 330p$(comma)470p$(comma)680p$(comma)1n
 edges: extracted
 	@mkdir -p $(EDGES)
 	@$(call sim,$(CONFIG) step --corner $(ALL_CORNERS) --at cload=$(LIGHT_STEP_LOADS) -j 4 --out $(EDGES)/step,$(EDGES)/step.log)
-	@$(call sim,$(CONFIG) step_heavy --corner $(ALL_CORNERS) --at cload=$(HEAVY_STEP_LOADS) --at heavy=1 -j 4 --out $(EDGES)/step_heavy,$(EDGES)/step_heavy.log)
+	@$(call sim,$(CONFIG) step_heavy --corner $(ALL_CORNERS) --at cload=$(HEAVY_STEP_LOADS) -j 4 --out $(EDGES)/step_heavy,$(EDGES)/step_heavy.log)
 	signoff sim $(CONFIG) closed --corner $(ALL_CORNERS) --at cload=100p,220p -j 4 --out $(EDGES)/closed
 	signoff sim $(CONFIG) closed --corner $(ALL_CORNERS) --at cload=1n --at heavy=1 -j 4 --out $(EDGES)/closed_heavy
 	signoff sim $(CONFIG) step_small --corner $(ALL_CORNERS) --at cload=100p,220p --at vstep=0.05 -j 4 --out $(EDGES)/step_small

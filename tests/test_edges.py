@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from adfbamp_sim import edges
-from adfbamp_sim.plots import CORNERS, HEAVY_RUN, run_folder
+from adfbamp_sim.plots import CORNERS
 
 NAMES = ["overshoot_mv_1", "overshoot_mv_2", "settle_us", "peak_db", "peak_khz", "bw_khz",
          "source_bw_khz", "push_uv", "draw_uv", "push_max_ua", "draw_max_ua", "peak_mv_1",
@@ -15,8 +15,13 @@ def value(corner, cload, name):
     return CORNERS.index(corner) + edges.farads(cload) * 1e9 + NAMES.index(name) / 100
 
 
-def write(runs, folder, bench, corner, cload, other):
-    path = run_folder(Path(runs) / folder, bench, corner, cload, other)
+def folder_of(runs, folder, bench, corner, cload, other):
+    name = f"{corner}_cload_{cload}" + (f"_{other}" if other else "")
+    return Path(runs) / folder / "spec" / bench / name
+
+
+def write(runs, folder, bench, corner, cload, other=None):
+    path = folder_of(runs, folder, bench, corner, cload, other)
     path.mkdir(parents=True, exist_ok=True)
     (path / "post.log").write_text("".join(f"{name} = {value(corner, cload, name):.6g}\n"
                                            for name in NAMES))
@@ -27,10 +32,11 @@ def full_tree(runs):
         for cload in edges.LIGHT_LOADS:
             write(runs, "step", "step", corner, cload, None)
         for cload in edges.HEAVY_LOADS:
-            write(runs, "step_heavy", "step_heavy", corner, cload, HEAVY_RUN)
-        for folder, bench, cload, other in (edges.CLOSED_RUNS + edges.SMALL_RUNS + edges.DCLOAD_RUNS
-                                            + edges.KICK_RUNS):
-            write(runs, folder, bench, corner, cload, other)
+            write(runs, "step_heavy", "step_heavy", corner, cload, "heavy_1.0")
+        for folder, bench, cload in edges.CLOSED_RUNS + edges.DCLOAD_RUNS + edges.KICK_RUNS:
+            write(runs, folder, bench, corner, cload, "heavy_1.0" if cload == "1n" else None)
+        for folder, bench, cload in edges.SMALL_RUNS:
+            write(runs, folder, bench, corner, cload, "heavy_1.0_vstep_0.05" if cload == "1n" else "vstep_0.05")
 
 
 def test_tables_and_plot(tmp_path):
@@ -57,12 +63,25 @@ def test_overshoot_by_range_and_load(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     full_tree(tmp_path)
-    (run_folder(tmp_path / "kick_heavy", "kick", "ss_hot", "1n", HEAVY_RUN) / "post.log").unlink()
+    (folder_of(tmp_path, "kick_heavy", "kick", "ss_hot", "1n", "heavy_1.0") / "post.log").unlink()
     assert edges.main(["--runs", str(tmp_path), "--out", str(tmp_path)]) == 1
 
 
 def test_garbled_figure_fails(tmp_path):
     full_tree(tmp_path)
-    path = run_folder(tmp_path / "step", "step", "tt", "220p", None) / "post.log"
+    path = folder_of(tmp_path, "step", "step", "tt", "220p", None) / "post.log"
     path.write_text(path.read_text().replace("overshoot_mv_2 = ", "overshoot_mv_2 = x"))
     assert edges.main(["--runs", str(tmp_path), "--out", str(tmp_path)]) == 1
+
+
+def test_two_runs_of_one_load_fail(tmp_path):
+    full_tree(tmp_path)
+    write(tmp_path, "dcload", "dcload", "tt", "100p", "ipush_5u")
+    assert edges.main(["--runs", str(tmp_path), "--out", str(tmp_path)]) == 1
+
+
+def test_load_prefix_is_not_another_load(tmp_path):
+    # 1n must not pick up a run of 10n
+    full_tree(tmp_path)
+    write(tmp_path, "kick_heavy", "kick", "tt", "10n")
+    assert edges.main(["--runs", str(tmp_path), "--out", str(tmp_path)]) == 0

@@ -2,22 +2,21 @@ import argparse
 import sys
 from pathlib import Path
 
-from adfbamp_sim.plots import (COLOURS, CORNERS, HEAVY_RUN, PlotError, figure, printed, run_folder,
-                               save)
+from adfbamp_sim.plots import COLOURS, CORNERS, PlotError, figure, printed, save
 
 # Loads of the overshoot plot, light and heavy range, with the bench of each
 LIGHT_LOADS = ["80p", "100p", "120p", "150p", "220p", "330p"]
 HEAVY_LOADS = ["330p", "470p", "680p", "1n"]
 LIMIT_MV = 20.0  # overshoot rows' limit
 
-# Figures of the datasheet's tables: (run folder, bench, load, other setting)
-CLOSED_RUNS = [("closed", "closed", "100p", None), ("closed", "closed", "220p", None),
-               ("closed_heavy", "closed", "1n", HEAVY_RUN)]
-SMALL_RUNS = [("step_small", "step_small", "100p", "vstep_0.05"),
-              ("step_small", "step_small", "220p", "vstep_0.05"),
-              ("step_small_heavy", "step_small", "1n", f"{HEAVY_RUN}_vstep_0.05")]
-DCLOAD_RUNS = [("dcload", "dcload", "100p", None), ("dcload_heavy", "dcload", "1n", HEAVY_RUN)]
-KICK_RUNS = [("kick", "kick", "100p", None), ("kick_heavy", "kick", "1n", HEAVY_RUN)]
+# Figures of the datasheet's tables: (run folder, bench, load). Each run folder
+# holds one range, so a corner and a load name one run in it.
+CLOSED_RUNS = [("closed", "closed", "100p"), ("closed", "closed", "220p"),
+               ("closed_heavy", "closed", "1n")]
+SMALL_RUNS = [("step_small", "step_small", "100p"), ("step_small", "step_small", "220p"),
+              ("step_small_heavy", "step_small", "1n")]
+DCLOAD_RUNS = [("dcload", "dcload", "100p"), ("dcload_heavy", "dcload", "1n")]
+KICK_RUNS = [("kick", "kick", "100p"), ("kick_heavy", "kick", "1n")]
 
 SCRIPT = "doc/edges.py"
 
@@ -26,9 +25,18 @@ def farads(cload):
     return float(cload[:-1]) * {"p": 1e-12, "n": 1e-9}[cload[-1]]
 
 
-def figures_of(runs, folder, bench, corner, cload, other, names):
-    path = run_folder(Path(runs) / folder, bench, corner, cload, other) / "post.log"
-    return printed(path, names)
+def run_of(runs, folder, bench, corner, cload):
+    """The one run of corner and cload in a folder of signoff sim, whatever else it sets."""
+    base = Path(runs) / folder / "spec" / bench
+    name = f"{corner}_cload_{cload}"
+    found = [path for path in base.glob(name + "*") if path.name == name or path.name.startswith(name + "_")]
+    if len(found) != 1:
+        raise PlotError(f"{base}: {len(found)} runs of {name}, expected one; run 'make edges'")
+    return found[0]
+
+
+def figures_of(runs, folder, bench, corner, cload, names):
+    return printed(run_of(runs, folder, bench, corner, cload) / "post.log", names)
 
 
 # READING
@@ -36,12 +44,11 @@ def figures_of(runs, folder, bench, corner, cload, other, names):
 def read_overshoot(runs):
     """Overshoot of each edge against the load, by range and corner."""
     found = {}
-    for name, folder, bench, loads, other in (("light", "step", "step", LIGHT_LOADS, None),
-                                              ("heavy", "step_heavy", "step_heavy", HEAVY_LOADS,
-                                               HEAVY_RUN)):
+    for name, folder, bench, loads in (("light", "step", "step", LIGHT_LOADS),
+                                       ("heavy", "step_heavy", "step_heavy", HEAVY_LOADS)):
         for corner in CORNERS:
             for cload in loads:
-                values = figures_of(runs, folder, bench, corner, cload, other,
+                values = figures_of(runs, folder, bench, corner, cload,
                                     ["overshoot_mv_1", "overshoot_mv_2"])
                 found[(name, corner, cload)] = values
     return found
@@ -55,10 +62,9 @@ def read_tables(runs):
             ("dcload", DCLOAD_RUNS, ["push_uv", "draw_uv", "push_max_ua", "draw_max_ua"]),
             ("kick", KICK_RUNS, ["peak_mv_1", "settle_us_1", "peak_mv_2", "settle_us_2"])):
         tables[key] = {}
-        for folder, bench, cload, other in runs_of:
+        for folder, bench, cload in runs_of:
             for corner in CORNERS:
-                tables[key][(cload, corner)] = figures_of(runs, folder, bench, corner, cload,
-                                                          other, names)
+                tables[key][(cload, corner)] = figures_of(runs, folder, bench, corner, cload, names)
     return tables
 
 
