@@ -375,18 +375,32 @@ def wiring(lay, nets):
     return rows
 
 
-def net_region(lay, layer, name):
-    circuit = lay.l2n.netlist().circuit_by_name(lay.top.name)
-    for net in circuit.each_net():
+# A net is found by its whole name first, then by one of its labels, because a
+# block's port label can name a net of the cell above it (ni carries the inp
+# labels of stage 1 and the feedback block).
+def find_net(lay, name):
+    nets = list(lay.l2n.netlist().circuit_by_name(lay.top.name).each_net())
+    for net in nets:
+        if (net.name or "") == name:
+            return net
+    for net in nets:
         if name in (net.name or "").split(","):
-            return lay.l2n.shapes_of_net(net, lay.conductors[layer], True).merged()
-    return db.Region()
+            return net
+    return None
+
+
+def net_region(lay, layer, name):
+    net = find_net(lay, name)
+    if net is None:
+        return db.Region()
+    return lay.l2n.shapes_of_net(net, lay.conductors[layer], True).merged()
 
 
 def foreign(lay, layer, name):
+    own = find_net(lay, name)
     circuit = lay.l2n.netlist().circuit_by_name(lay.top.name)
     for net in circuit.each_net():
-        if name in (net.name or "").split(","):
+        if own is not None and net.cluster_id == own.cluster_id:
             continue
         region = lay.l2n.shapes_of_net(net, lay.conductors[layer], True)
         if not region.is_empty():
@@ -471,7 +485,7 @@ def report(path, cell_name, source):
               f"metal of each input, its foreign neighbour with the longest run within {NEIGHBOUR:g} um,"
               " and its least spacing to out on the same layer",
               f"{'net':<5} {'layer':<5} {'area um2':>9} {'length um':>10} {'out um':>7}  neighbour"]
-    for row in wiring(lay, ("inp", "inn")):
+    for row in wiring(lay, ("inp", "ni", "inn")):
         neighbour = "-" if row["neighbour"] is None else \
             f"{row['neighbour'][0]}, {row['neighbour'][1]:.2f} um at {row['neighbour'][2]:.2f} um"
         out = f">{OUT_SEARCH:g}" if row["out"] is None else f"{row['out']:.2f}"

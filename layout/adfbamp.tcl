@@ -43,7 +43,7 @@ set right 117.5
 set ports [list \
     vdd m3 $left 45.435 -2.5 47.035 \
     vss m3 $left -2.4 -3.9 -1.2 \
-    inp m3 $left 7.975 -3.0 8.575 \
+    inp m3 $left 69.3 -3.0 69.9 \
     inn m3 $left 11.825 -3.0 12.425 \
     out m3 112.0 -7.9 $right -6.9 \
     heavy m3 $left -36.6 -3.9 -36.0]

@@ -1,6 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here adfbamp_draw.tcl]
-foreach block {adfbamp_stage1 adfbamp_stage2 adfbamp_stage3 adfbamp_fb adfbamp_range adfbamp_diode} {
+foreach block {adfbamp_lpf adfbamp_stage1 adfbamp_stage2 adfbamp_stage3 adfbamp_fb adfbamp_range adfbamp_diode} {
     source [file join $here $block.tcl]
 }
 set output [expr {[info exists env(ADFBAMP_GDS)] ? $env(ADFBAMP_GDS) : "build/layout/adfbamp_core.gds"}]
@@ -8,7 +8,7 @@ set output [expr {[info exists env(ADFBAMP_GDS)] ? $env(ADFBAMP_GDS) : "build/la
 # BLOCKS
 drc off
 snap internal
-foreach block {adfbamp_stage1 adfbamp_stage2 adfbamp_stage3 adfbamp_fb adfbamp_range adfbamp_diode} {
+foreach block {adfbamp_lpf adfbamp_stage1 adfbamp_stage2 adfbamp_stage3 adfbamp_fb adfbamp_range adfbamp_diode} {
     draw_$block
 }
 
@@ -42,19 +42,22 @@ proc jog {from to x track} {
 # PLACEMENT
 # The gain stages sit in one row in signal order, with the feedback block and
 # the load-range block below a channel of metal3 tracks. Stage pads on the
-# row's bottom edge rise to the tracks on metal4.
+# row's bottom edge rise to the tracks on metal4. The input low-pass lies over
+# the whole row, above the vdd track.
 set s1 {0 0}
 set s2 {33.0 0}
 set s3 {69.2 0}
 set fb {18.5 -33.3}
 set range {63.8 -33.225}
 set diode {-3.45 -25.0}
+set lpf {0.5 48.0}
 draw::subcell adfbamp_stage1 x1 {*}$s1
 draw::subcell adfbamp_stage2 x2 {*}$s2
 draw::subcell adfbamp_stage3 x3 {*}$s3
 draw::subcell adfbamp_fb xf {*}$fb
 draw::subcell adfbamp_range xr {*}$range
 draw::subcell adfbamp_diode xm0 {*}$diode origin
+draw::subcell adfbamp_lpf xl {*}$lpf origin
 
 proc pad_at {origin pads name} {
     draw::at $origin {*}[dict get $pads $name]
@@ -63,6 +66,7 @@ proc fb_pad {name} {pad_at $::fb $::adfbamp_fb_pads $name}
 proc s3_pad {name} {pad_at $::s3 $::adfbamp_stage3_pads $name}
 proc range_pad {name} {pad_at $::range $::adfbamp_range_pads $name}
 proc diode_pad {name} {pad_at $::diode $::adfbamp_diode_pads $name}
+proc lpf_pad {name} {pad_at $::lpf $::adfbamp_lpf_pads $name}
 
 # TRACKS
 set y_vdd [lindex [s3_pad vdd] 1]   ;# on stage 3's vdd pad, the row's highest
@@ -71,13 +75,13 @@ set y_ibias -3.6
 set y_v1 -4.8
 set y_v2 -6.0
 set y_out -7.4
-set y_inp -8.8
+set y_ni -8.8
 set y_hb -8.8
 set y_vdd_fb -10.4
 set y_vss_fb -34.9
 set y_heavy -36.3
-set x_out_fb 20.0              ;# out and inp risers of the feedback block
-set x_inp_fb 16.65
+set x_out_fb 20.0              ;# out and ni risers of the feedback block
+set x_ni_fb 16.65
 
 track $y_vdd -2.5 114.1 1.6
 track $y_vss -3.9 112.0 1.2
@@ -85,7 +89,7 @@ track $y_ibias 9.0 78.3
 track $y_v1 31.6 [expr {[lindex [s3_pad v1] 0] + 0.3}]
 track $y_v2 25.885 67.9
 track $y_out [expr {$x_out_fb - 0.4}] 112.0 1.0
-track $y_inp -1.8 [expr {$x_inp_fb + 0.3}]
+track $y_ni -1.8 [expr {$x_ni_fb + 0.3}]
 track $y_hb 26.8 71.9
 track $y_vdd_fb 31.6 114.1 1.2
 track $y_vss_fb -3.9 [expr {[lindex [range_pad vss] 0] + 0.5}] 1.2
@@ -133,8 +137,8 @@ jog [draw::at $s2 32.5 9.075] [s3_pad v2] 67.6 $y_v2
 draw::riser {*}[fb_pad v2] $y_v2
 
 # OUTPUT
-# The feedback block's out riser stands right of its pad and the inp riser
-# left of both pads, so that out keeps 1.5 um or more from inp on metal2 to
+# The feedback block's out riser stands right of its pad and the ni riser
+# left of both pads, so that out keeps 1.5 um or more from ni on metal2 to
 # metal4.
 draw::riser {*}[s3_pad out] $y_out 1.0 {2 2}
 lassign [fb_pad out] x y
@@ -142,16 +146,20 @@ draw::rect m3 $x [expr {$y - 0.5}] [expr {$x_out_fb + 0.4}] [expr {$y + 0.5}]
 draw::riser $x_out_fb $y $y_out 0.6 {2 2}
 
 # INPUTS
-# inp and inn run alike on metal3 from the core's left edge to their stage-1
-# pads. inp's branch to the feedback block leaves it at the edge.
+# inp enters the low-pass at the core's left edge above the vdd track. ni comes
+# down the left edge on metal4 to the stage-1 pad, and ni and inn run alike on
+# metal3 from the edge into the pair. ni's branch to the feedback block leaves
+# at the edge.
 lassign [fb_pad inp] x y
-draw::rect m3 [expr {$x_inp_fb - 0.3}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-draw::riser $x_inp_fb $y $y_inp
+draw::rect m3 [expr {$x_ni_fb - 0.3}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+draw::riser $x_ni_fb $y $y_ni
 foreach y_pad {8.275 12.125} {
     lassign [draw::at $s1 0.6 $y_pad] x y
     draw::rect m3 -3.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 }
-draw::riser -1.5 [lindex [draw::at $s1 0 8.275] 1] $y_inp
+set y_ni_pad [lindex [draw::at $s1 0 8.275] 1]
+draw::riser -1.5 $y_ni_pad $y_ni
+draw::riser {*}[lpf_pad ni] $y_ni_pad
 
 # LOAD RANGE
 # heavy from the core's left edge, hb to the stage-1 switch, and the ramp and
@@ -216,8 +224,18 @@ draw::rect m1 $x_s2 [expr {$y_heavy_run - 0.15}] $x [expr {$y_heavy_run + 0.15}]
 
 # GUARD RING
 # Tied through 2 x 2 via1 and via2 to the left end of the lower vss track and
-# to the right end of the upper one
-set y_guard [expr {$y_vdd + 2.5}]
+# to the right end of the upper one. The low-pass's rings reach the guard
+# ring's right side on metal2, because a metal1 join made one polygon of both
+# rings' straps that doc/layout_counts.py read as shorting ni and inp to vss.
+set y_guard [expr {[lindex [lpf_pad size] 1] + 1.5}]
+foreach xy [dict get $adfbamp_lpf_pads vss] {
+    lassign [draw::at $lpf {*}$xy] x y
+    foreach dy {-0.3 0.3} {
+        draw::via1 $x [expr {$y + $dy}]
+        draw::via1 116.0 [expr {$y + $dy}]
+    }
+    draw::rect m2 [expr {$x - 0.2}] [expr {$y - 0.6}] 116.2 [expr {$y + 0.6}]
+}
 draw::kit subconn_guard_draw -4.5 -37.5 116.0 $y_guard
 draw::strap_ring -4.5 -37.5 116.0 $y_guard
 draw::via1 -2.0 -37.5 2
@@ -229,17 +247,18 @@ draw::via1 115.3 $y_vss 2
 draw::rect m1 115.3 [expr {$y_vss - 0.115}] 116.0 [expr {$y_vss + 0.115}]
 
 # LABELS
-# Ports, and the nets v1, v2, vf, nr, ramp and vmid for probing, are labelled
-# in this cell.
+# Ports, and the nets v1, v2, ni, vf, nr, ramp and vmid for probing, are
+# labelled in this cell.
 port_pin vdd m3 0.0 $y_vdd
 port_pin vss m3 0.0 $y_vss
-port_pin inp m3 -2.7 [lindex [draw::at $s1 0 8.275] 1]
+port_pin inp m3 -2.7 [lindex [lpf_pad inp] 1]
 port_pin inn m3 -2.7 [lindex [draw::at $s1 0 12.125] 1]
 port_pin out m3 110.0 $y_out
 port_pin ibias m3 10.0 $y_ibias
 port_pin heavy m3 -3.6 $y_heavy
 pin v1 m3 40.0 $y_v1
 pin v2 m3 40.0 $y_v2
+pin ni m4 -1.5 30.0
 pin ramp m3 [expr {[lindex [fb_pad ramp] 0] + 0.6}] [lindex [fb_pad ramp] 1]
 pin vmid m3 [expr {[lindex [fb_pad vmid] 0] + 0.6}] [lindex [fb_pad vmid] 1]
 
