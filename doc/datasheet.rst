@@ -1536,11 +1536,12 @@ Drawn blocks
 
 .. figure:: adfbamp.png
 
-   The macro, 123.5 by 135.665 um, rendered by ``make png`` from the GDS that
+   The macro, 123.5 by 158.94 um, rendered by ``make png`` from the GDS that
    ``layout/adfbamp.tcl`` writes, with the core above and the bias generator
    below. Run B, ``signoff run`` of the three configurations of kind analog,
    passes DRC, LVS, extraction and the LEF, and each configuration ends
-   SIGNOFF PASS.
+   SIGNOFF PASS. The same runs on this drawing, with the input low-pass
+   (commit 934818b), end SIGNOFF PASS too.
 
 Every block is drawn from the kit's device generators, with no router. The
 blocks are joined by 28 metal4 risers between metal3 pads and tracks, with
@@ -1592,14 +1593,17 @@ device XM25. Every tap ring is strapped on metal1 with mcon over its li, and
 opens only where metal1 of another net crosses it. The core's guard ring is
 tied to both vss tracks, one at each end, through 2 x 2 via1 and via2.
 
-inp and inn reach stage 1 alike, on metal3 from the macro's edge to their
-pads. inp's branch to the feedback block leaves at the core's edge, and the
-block's out riser stands on the far side of its pad, so that out stays at
-least 2.65 um from inp on metal2 to metal4.
+inp enters the input low-pass at the macro's top left corner. The low-pass
+lies over the gain row, above the vdd track, with its MOSCAP as two rows of
+eleven 8/10 fingers whose tap rings share their middle side. ni comes down
+the core's left edge on metal4, and ni and inn reach stage 1 alike, on metal3
+from the core's edge to their pads. ni's branch to the feedback block leaves
+at the core's edge, and the block's out riser stands on the far side of its
+pad, so that out stays at least 2.65 um from ni on metal2 to metal4.
 
 ``doc/layout_counts.py`` reads the counts below from the GDS with KLayout's
 Python module and writes ``doc/layout_counts.txt``. They are for the drawing
-of commit 47abfe2.
+of commit 934818b.
 
 .. list-table::
    :header-rows: 1
@@ -1607,22 +1611,22 @@ of commit 47abfe2.
    * - Count
      - Figure
    * - Bounding boxes
-     - macro 123.5 by 135.66 um (135.665 um in its LEF), core 120.92 by
-       86.77 um, bias generator 105.62 by 46.61 um, load-range block 44.21 by
-       18.05 um
+     - macro 123.5 by 158.93 um (158.94 um in its LEF), core 120.92 by
+       110.04 um, input low-pass 118.04 by 22.93 um, bias generator 105.62 by
+       46.61 um, load-range block 44.21 by 18.05 um
    * - Farthest point of a gate from a tap of its type
-     - nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um
-       (stage-1 mirror), of 429 gates
+     - nfet 4.54 um (the low-pass's MOSCAP), pfet 4.56 um (stage-1 mirror),
+       of 451 gates
    * - Largest gap between contacts along a tap ring
      - 1.53 um (stage 2's top n-tap ring), 1.51 um on the bias generator's
        n-tap ring
    * - via2 groups
-     - 117: 84 of 2 cuts, 28 of 4, 2 of 18, 3 of 28
-   * - Least spacing of out to inp
+     - 119: 86 of 2 cuts, 28 of 4, 2 of 18, 3 of 28
+   * - Least spacing of out to ni
      - 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2
    * - Empty area
-     - 22.7% of the macro in 5 um tiles with no diffusion, tap, poly, li or
-       metal1, 8.9% outside every tap ring
+     - 18.1% of the macro in 5 um tiles with no diffusion, tap, poly, li or
+       metal1, 7.9% outside every tap ring
 
 Not covered
 -----------

@@ -28,8 +28,9 @@ proc draw_adfbamp_lpf {} {
     # MOSCAP
     # Two rows of eleven fingers, gate contacts on top. The rows share one side
     # of their rings, so that every finger has a tap along both of its long
-    # edges. The upper row is generated first, because the generator lands the
-    # lower one where it belongs and refuses a copy on top of another.
+    # edges. The upper row is generated first: both are generated at the
+    # origin, where the lower one belongs, and Magic refuses to place a cell on
+    # an exact copy of itself.
     set params [list w $finger_w l $finger_l nf $fingers guard 1 topc 1 botc 0]
     set x_gate [expr {$ring_left + $ring_w / 2.0}]
     foreach y [lreverse $row_y] name {rowtop rowbottom} {
@@ -71,12 +72,12 @@ proc draw_adfbamp_lpf {} {
     # NI
     # Each row's gate contacts are joined by a metal1 bar over the strips, which
     # leaves on metal2 across the ring to the ni column.
-    set x_tap [expr {$ring_left + 0.715 + $finger_l / 2.0}]
+    set x_via [expr {$ring_left + 0.715 + $finger_l / 2.0}]
     foreach y $row_y {
         set y_bar [expr {$y + 0.475 + $finger_w + 0.275}]
         draw::rect m1 [expr {$ring_left + 0.735}] [expr {$y_bar - 0.115}] [expr {$ring_right - 0.735}] [expr {$y_bar + 0.115}]
-        draw::via1 $x_tap $y_bar
-        draw::rect m2 [expr {$x_ni - 0.2}] [expr {$y_bar - 0.2}] [expr {$x_tap + 0.13}] [expr {$y_bar + 0.2}]
+        draw::via1 $x_via $y_bar
+        draw::rect m2 [expr {$x_ni - 0.2}] [expr {$y_bar - 0.2}] [expr {$x_via + 0.13}] [expr {$y_bar + 0.2}]
         lappend y_bars $y_bar
     }
     draw::via1 $x_head $y_ni
@@ -107,7 +108,7 @@ proc draw_adfbamp_lpf {} {
     foreach y $row_y {
         dict lappend ::adfbamp_lpf_pads vss [list $ring_right [expr {$y + $ring_h / 2.0}]]
     }
-    draw::area [expr {$ring_right - 0.1}] 4.43 [expr {$ring_right + 0.1}] 4.83
+    draw::area [expr {$ring_right - 0.1}] [expr {$ring_h / 2.0 - 0.2}] [expr {$ring_right + 0.1}] [expr {$ring_h / 2.0 + 0.2}]
     label vss c metal1
     port make
     port use ground

@@ -292,7 +292,7 @@ steps add about 8 CPU-min.
 
 ## Integration
 
-The buffer is delivered as one macro, 123.5 um by 135.665 um, with every port on
+The buffer is delivered as one macro, 123.5 um by 158.94 um, with every port on
 metal3 at its edge. Coordinates below are from the macro's lower-left corner, as
 in its LEF.
 
@@ -300,7 +300,7 @@ in its LEF.
 |---|---|---|---|---|
 | vdd | supply | met3 | x 0 to 21.19, y 132.15 to 133.75, left edge | 1.62 to 1.98 V |
 | vss | supply | met3 | x 0 to 2.14, y 84.315 to 85.515, left edge | ground, also the substrate |
-| inp | input | met3 | x 0 to 4.34, y 94.69 to 95.29, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
+| inp | input | met3 | x 0 to 7.81, y 156.015 to 156.615, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
 | inn | input | met3 | x 0 to 6.26, y 98.54 to 99.14, left edge | tie to out |
 | out | output | met3 | x 118.01 to 123.5, y 78.815 to 79.815, right edge | 80 to 330 pF to ground with heavy low, 330 pF to 1 nF with heavy high |
 | heavy | input | met3 | x 0 to 4.66, y 50.115 to 50.715, left edge | high selects the heavy load range; left open, it is pulled to vss by about 60 nA and selects the light range |
@@ -408,24 +408,35 @@ wiring itself, with no router.
 
 - The core (`layout/adfbamp_core.tcl`) has the gain stages in one row in
   signal order, and the feedback block and the load-range block below them,
-  with a channel of metal3 tracks between. A p-tap ring surrounds the core.
-  The ring is 120.67 um by 86.41 um on its centre lines and is tied to the
-  left end of the lower vss track and the right end of the upper one, each
-  through 2 x 2 via1 and via2. The core's bounding box is 120.92 um by
-  86.77 um. v1, v2, vf, nr, ramp and vmid are labelled in the core's top
-  cell. heavy enters on metal3 at the core's left edge and runs on metal2
+  with a channel of metal3 tracks between, and the input low-pass over the
+  whole row, above the vdd track. A p-tap ring surrounds the core. Its tap
+  spans 120.67 um by 109.68 um and is tied to the left end of the lower vss
+  track and the right end of the upper one, each through 2 x 2 via1 and via2.
+  The low-pass's rings reach the ring's right side on metal2. The core's
+  bounding box is 120.92 um by 110.04 um. v1, v2, ni, vf, nr, ramp and vmid
+  are labelled in the core's top cell. heavy enters on metal3 at the core's left edge and runs on metal2
   along the core's bottom edge to the load-range block, and stage 2 takes it
   from the load-range block's pad on metal1 under the gain row, beside nl from
   stage 1 to stage 3. gh and nu run from stage 2 to stage 3 on metal2 under
-  the vss track, and v1 runs on to a riser at stage 3's falling clamp. inp and inn enter on metal3 at the
-  heights of their stage-1 pads and run alike to them. inp's branch to the
-  feedback block drops on metal4 at the core's edge and runs on a track of
-  its own, and the block's out riser stands on the far side of the block's
-  pads from inp's, so that out keeps at least 2.65 um from inp on metal3 and
-  metal4. The bias diode (`layout/adfbamp_diode.tcl`) sits left of the
+  the vss track, and v1 runs on to a riser at stage 3's falling clamp. inp
+  enters on metal3 at the core's top left corner, straight into the
+  low-pass's resistor. ni comes down the core's left edge on metal4 to the
+  height of stage 1's pad, where ni and inn run alike on metal3 from the edge
+  to their pads. ni's branch to the feedback block drops on metal4 at the
+  core's edge and runs on a track of its own, and the block's out riser
+  stands on the far side of the block's pads from ni's, so that out keeps at
+  least 2.65 um from ni on metal3 and metal4. The bias diode (`layout/adfbamp_diode.tcl`) sits left of the
   feedback block in a p-tap ring of its own. Its stack XM0 over XM0B is eight
   2.05/2 fingers on one diffusion, with XM0B on the first three and the last,
   XM0 on the four between, and d0 joined on metal2.
+- The input low-pass (`layout/adfbamp_lpf.tcl`) is 118.04 um by 22.93 um.
+  Its MOSCAP is two rows of eleven 8/10 fingers, gate contacts on top, whose
+  p-tap rings share their middle side, so that every finger has a tap along
+  both long edges (4.54 um at the farthest). Each row's gate contacts are
+  joined by a metal1 bar that leaves on metal2 across the ring to the ni
+  column at the left. The two 31.5 um resistor segments lie above, in a
+  ring of their own, in series through a metal1 bridge at their right ends,
+  with inp's and ni's heads both at the left.
 - Stage 1 has its input pair common-centroid with dummies, its mirror
   interleaved with dummies and the release devices under the pair on its own
   columns. The tail XM5, the switched segment XM31 and its switch XM32 sit in
@@ -530,17 +541,17 @@ inside the rings (`draw::tap_strip`) are strapped the same way.
 `doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
 module and writes them to `doc/layout_counts.txt`
 (`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
-after `make layout`). For the drawing of commit 47abfe2:
+after `make layout`). For the drawing of commit 934818b:
 
 | Count | Figure |
 |---|---|
-| Bounding boxes | macro 123.5 um by 135.66 um (135.665 um in its LEF), core 120.92 by 86.77 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 46.84 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
-| Risers | 28 on 26 metal4 shapes (the ibias riser from the bias generator continues the core's), 148 via3 cuts |
-| via2 groups | 117, none a single cut: 84 of 2 cuts, 28 of 4, 2 of 18, 3 of 28 |
-| Farthest point of a gate from a tap of its type | nfet 4.20 um (the load-range block's ramp capacitor), pfet 4.56 um (stage-1 mirror), none of 429 gates over 5 um |
+| Bounding boxes | macro 123.5 um by 158.93 um (158.94 um in its LEF), core 120.92 by 110.04 um, input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 46.84 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
+| Risers | 29 on 26 metal4 shapes (the ibias riser from the bias generator continues the core's), 150 via3 cuts |
+| via2 groups | 119, none a single cut: 86 of 2 cuts, 28 of 4, 2 of 18, 3 of 28 |
+| Farthest point of a gate from a tap of its type | nfet 4.54 um (the low-pass's MOSCAP), pfet 4.56 um (stage-1 mirror), none of 451 gates over 5 um |
 | Largest gap between contacts along a tap ring | 1.53 um (stage 2's top n-tap ring), 1.51 um on the bias generator's n-tap ring |
-| out beside inp | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
-| Empty area | 22.7% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 8.9% outside every tap ring |
+| out beside ni | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
+| Empty area | 18.1% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 7.9% outside every tap ring |
 
 Wiring capacitance of the extractions of commit 933c0c4 (the netlists that
 `signoff run` extracts for the three configurations of kind analog, every
@@ -575,6 +586,15 @@ the corners. Once the loop runs, xs5 at three times xn1's width sinks 3.6 times
 the pull-ups' current at ff_cold with vst at the bench's 0.25 V off threshold
 (3.5 in the worst of 30 seeds, op on the schematic), and vst settles at
 9.1 mV or less in all 150 extracted runs of bias_startup.
+
+On the drawing of commit 934818b, with the input low-pass drawn, the same three
+runs again end SIGNOFF PASS, with core_phase_margin 74.62 deg, bias_startup
+16.41 us and top_function 0.578 mV, and the planted faults of the core and
+the bias generator are caught. The buffer on these extractions settles the
+200 mV step at tt into 100 pF in 4.09 us, with 0.71 uV of overshoot on the
+rising edge and less than 1 nV on the falling one
+(`signoff sim signoff/adfbamp.toml step --corner tt --at cload=100p`). The
+buffer's rows as a whole were not rerun on this drawing.
 
 ## Commands
 
@@ -623,6 +643,7 @@ stage 1").
 | adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 25.9 uA in M8 and its sink, about 1.9 uA in the class-AB control and 0.53 uA in the knee's two M8 fingers |
 | adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | about 8.1 uA (light), 8.3 uA (heavy) |
 | adfbamp_range | cells/adfbamp_range.spice | layout/adfbamp_range.tcl | about 0.2 uA |
+| adfbamp_lpf | cells/adfbamp_lpf.spice | layout/adfbamp_lpf.tcl | none |
 
 ## Planted faults
 
