@@ -612,6 +612,7 @@ buffer's rows as a whole were not rerun on this drawing.
 | `make records` | the records too long for CI, through the model from `model/params/`: settling and slew of steps in both ranges at 80 pF, 330 pF and 1 nF, the range change, and 1 ms of the reference, into `doc/model_records.txt` |
 | `make plots` | the runs behind the datasheet's plots, then `doc/plots.py`, which draws them into `doc/` |
 | `make figures` | the datasheet's tables outside the rows: the thd bench at tt in both ranges, and the offset benches at 0.8, 0.9 and 1.0 V with 30 seeds at tt and each range's worst corner, into `build/figures/`, printing each run's values |
+| `make edges` | the 200 mV step at every corner into 80 to 330 pF (light) and 330 pF to 1 nF (heavy), and the closed-loop gain, a 50 mV step, DC load sweeps and 1 pC kicks at every corner in both ranges, into `build/edges/`, then `doc/edges.py`, which draws `doc/overshoot.png` and writes `doc/edges.txt`; not run in CI |
 | `make supply-seeds` | both supply rows, supply_spread and supply_spread_heavy, at tt on 100 seeds of the extraction (`signoff sim` with `--samples 100 -j 4`, into `build/supply_seeds/`), writing each range's mean, sample sigma, mean plus 3 sigma and largest seed against the 48.7 uA design budget into `doc/supply_seeds.txt`; not run in CI |
 | `python3 doc/results.py --run "run A, ... at commit X"` | after `signoff run signoff/adfbamp.toml`, writes the results tables of this README and of the datasheet from the run's `build/signoff/adfbamp/spec/table.md`, and fails on a row without a figure or a row that the configuration does not hold |
 
