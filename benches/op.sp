@@ -19,7 +19,8 @@ xdut vdd 0 inp out out heavy adfbamp
 cl out 0 100p
 .include $ROOT/benches/sense.spice
 xsdq xdut.ibias adfbamp_sense_deadzone w=0.42
-xsdd xdut.ibias adfbamp_sense_deadzone w=0.84
+xsdd xdut.ibias adfbamp_sense_deadzone w=1.05
+xsdk xdut.ibias adfbamp_sense_deadzone w=2.4 l=2 nf=4
 
 * DETECTOR THRESHOLDS
 * Each detector's node reaches a source at its threshold through 1e15 Ohm, which
@@ -286,9 +287,9 @@ echo "heavy_pulldown_na = $&heavy_pulldown_na"
 alter rthv 1e15
 
 * Knee, boost and falling clamp at rest: the knee's standing current in XM62,
-* and each dead zone against the copy that would pass it, XM65's into the sink
-* and XMF's into v1. XMQ and XMD sit in triode, so their reach is read off a
-* sense copy of them outside the buffer, saturated.
+* and each dead zone against the copy that would pass it, XM65's into the v2
+* pull-down and XMF's into v1. XMQ and XMD sit in triode, so their reach is read
+* off a sense copy of them outside the buffer, saturated.
 let knee_standing_na = 1e9*@m.xdut.xcore.x3.xm62.msky130_fd_pr__pfet_01v8[id]
 let feed_copy_na = 1e9*@m.xdut.xcore.x3.xmf.msky130_fd_pr__pfet_01v8[id]
 let feed_deadzone_na = 1e9*i(v.xsdd.vd)
@@ -305,6 +306,18 @@ echo "boost_copy_na = $&boost_copy_na"
 echo "boost_deadzone_na = $&boost_deadzone_na"
 echo "boost_deadzone_margin = $&boost_deadzone_margin"
 echo "release_at_rest_na = $&release_at_rest_na"
+
+* Square-law and deep boosts at rest: XM75's standing current into na, which the
+* mirror carries 30 times into the sink, and the deep dead zone XM77, read off
+* its sense copy, against the copy XM76 that would pass it.
+let square_rest_na = 1e9*@m.xdut.xcore.x3.xm75.msky130_fd_pr__nfet_01v8[id]
+let deep_copy_na = 1e9*@m.xdut.xcore.x3.xm76.msky130_fd_pr__pfet_01v8[id]
+let deep_deadzone_na = 1e9*i(v.xsdk.vd)
+let deep_deadzone_margin = i(v.xsdk.vd)/@m.xdut.xcore.x3.xm76.msky130_fd_pr__pfet_01v8[id]
+echo "square_rest_na = $&square_rest_na"
+echo "deep_copy_na = $&deep_copy_na"
+echo "deep_deadzone_na = $&deep_deadzone_na"
+echo "deep_deadzone_margin = $&deep_deadzone_margin"
 
 * Heavy ceiling timer: while the heavy range's stage 1 slews, the clamp's excess
 * is about its tail, the fixed segment, which must beat the timer's leak, read

@@ -39,12 +39,13 @@ xfinger d g s s sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunit u b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends adfbamp_sense_clamp
 
-* dead zones of stage 3: a 0.42/8 finger on vbn (XMQ), or 0.84/8 (XMD), drain at
-* 0.3 V, about where the diode XM66 or XMG takes over, so vd reads the reach of
-* the dead zone while the device in the buffer sits in triode
-.subckt adfbamp_sense_deadzone vbn w=0.42 mismatch_factor=0
+* dead zones of stage 3: a 0.42/8 finger on vbn (XMQ), 1.05/8 (XMD) or four 0.6/2
+* fingers (XM77), drain at 0.3 V, about where the diode XM66, XMG or XM78 takes
+* over, so vd reads the reach of the dead zone while the device in the buffer
+* sits in triode
+.subckt adfbamp_sense_deadzone vbn w=0.42 l=8 nf=1 mismatch_factor=0
 egate g 0 vbn 0 1
 vn n 0 0.3
 vd n d 0
-xcopy d g 0 0 sky130_fd_pr__nfet_01v8 w={w} l=8 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xcopy d g 0 0 sky130_fd_pr__nfet_01v8 w={w} l={l} nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 .ends adfbamp_sense_deadzone

@@ -53,36 +53,76 @@ XM35 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 XM35D ng vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ the diode pair's other finger, off
 XM36 out ng vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=30 ad=8.7 as=8.99 pd=77.4 ps=79.98
 
-* KNEE BOOST
+* KNEE
 * Two more whole fingers of M8 (1:50) against 0.3 of a unit (XM61, 0.6/2) put
 * the knee near 7.5 uA in M8. Below it the deficit flows in the diode XM62 and
-* comes back 40 times into the remainder diode, so the 1:30 mirror carries it
-* too and the sink reaches 8.3 to 13.1 times the quiescent current, up to about
-* 450 uA (bench classab, extracted). Above the knee the subtraction alone sets
-* the sink, so the small-signal path is the linear stage's. With half a unit
-* (12.5 uA) the knee came into the 80 to 120 pF falls at some corners and not
-* at others, and its hand-back took their overshoot to 27.3 mV (ss_cold,
-* 100 pF, extracted); at 0.3 to 0.35 those falls stay near the loop's own 14
-* to 24 mV, and the lower knee leaves more of the sink to the load in a long
-* fall.
+* three copies of it act: a linear pull-down of v2, a square-law boost into the
+* remainder diode and a deep boost once M8 is off. Above the knee the
+* subtraction alone sets the sink, so the small-signal path is the linear
+* stage's. With half a unit (12.5 uA) the knee came into the 80 to 120 pF falls
+* at some corners and not at others, and its hand-back took their overshoot to
+* 27.3 mV (ss_cold, 100 pF, extracted). Pushed current lowers M8's rest by
+* I/1.6, and no knee position clears every load and DC current, so the knee
+* stays and the boost's gain rises from zero below it.
 XM60 nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM60B nk v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM61 nk vbn ns vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM62 nk nk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* V2 PULL-DOWN
+* XM67 pulls v2 down by about 0.84 times XM65's copy past the dead zone, so the
+* loop holds M8 below the knee while out slews. Without it the pushed fall
+* overshot 101 mV (ss_cold, 80 pF, 20 uA pushed, schematic, the linear boost in
+* place). At 1.68 the 330 pF fall at ss_cold overshot 6.4 mV against 3.8.
 XM65 nq nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM66 nq nq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM67 v2 nq vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pulls v2 down by 1.7 times the deficit
-XM68 na nq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM67 v2 nq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * A dead zone of 24 to 55 nA takes XM65's copy of the knee's standing current,
-* so none reaches the sink at rest. Without it the few nA, exponential in XM62's
-* threshold against the catcher's, carried 1.1 uA of M8's current on the
-* schematic and put the supply's sigma under mismatch from 1.43 to 2.06 uA
-* extracted. Its reach is 4.34 (ff_cold) to 10.8 (ss_hot) times XM65's copy at
-* rest, 2.07 in the worst of 30 seeds at ff_cold (op bench, schematic). A
-* 0.42/16 reached only 1.0 times the copy at ff_cold on the drawing, and two
-* 0.42/4 fingers (96 to 192 nA) took so much of the working boost that the
-* 330 pF fall overshot 77 mV at ss_cold.
+* so none reaches v2 at rest. Its reach is 4.34 (ff_cold) to 10.8 (ss_hot) times
+* XM65's copy at rest, 1.76 in the worst of 30 seeds at ff_cold (op bench,
+* schematic). A 0.42/16 reached only 1.0 times the copy at ff_cold on the
+* drawing.
 XMQ nq vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SQUARE-LAW BOOST
+* Twice the deficit runs down a stack of two diodes, and the follower XM73 at the
+* fixed XM74 closes a weak-inversion translinear loop, so XM75 sinks about
+* 1.5 (2 I_d)^2/I_74 from na, which the 1:30 mirror carries into the sink. Its
+* gain grows with the deficit as the bandwidth of nk does, and the stack carries
+* the knee's standing current, so nothing waits on a node charging from vss.
+* The former 40x linear copy behind the dead zone XMQ made the pushed fall
+* chatter at 2 MHz (ss_cold, 80 pF, 20 uA pushed: out moved back 59.4 mV inside
+* the edge), and with that copy removed the edge read 0 mV. With 16 fingers of
+* XM75 the same edge moved back 20.8 mV, and with 8 the 100 pF edge 3.5 mV. With
+* 4 the return into 1 nF from a hold at vdd took 22.7 us at ff_cold (bench
+* hold, heavy range). The lvt devices XM71 and XM73 face each other in the loop,
+* so their thresholds cancel. At rest XM75 carries 0.16 (ss_hot) to 1.31 nA
+* (ff_hot), at most 5.1 nA in 30 seeds (ff_cold, op bench, schematic).
+XM70 nt nk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM71 nt nt nm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM72 nm nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM73 vdd nt nx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM74 nx vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 66 nA at tt, drawn from vdd through XM73 at rest
+XM75 na nx vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* DEEP BOOST
+* Once M8 is off the deficit is XM61's whole current, and five copies of it
+* against four fingers of XM61's own size leave one copy, 24 times into na. The
+* threshold is a ratio of the knee's reference at every corner, at 0.8 of it,
+* and only a fall that takes M8 off reaches it, where the local loops through M8
+* have no gain left. It keeps the peak sink at 6.0 (ss_cold) to 12.3 (ff_cold)
+* times the quiescent current (bench classab, schematic), where the square law
+* alone (four fingers of XM75) gave 2.6 to 3.6. A one-unit 2/2 dead zone put the
+* threshold at about 0.83 of XM61 at ss_cold and 0.68 at tt, and the 330 pF fall
+* with 20 uA pushed moved back 2.07 mV at ss_cold. Six copies against the unit,
+* a lower threshold, moved it back 6.27 mV. At rest the dead zone's reach is
+* 42.0 (ff_cold) to 156 (ss_hot) times XM76's copy, 17.4 in the worst of 30
+* seeds at ff_cold and at least 28.5 at the other corners (op bench,
+* schematic).
+XM76 nd nk vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM77 nd vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 nf=4 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XM78 nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM79 na nd vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * POWER-UP STATE
 * The knee's half unit returns through the hold and the supply detector, so the
@@ -111,19 +151,25 @@ XMB3 p2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1
 XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * FALLING CLAMP INTO V1
-* Four times the deficit is fed into v1, so the loop holds M8 near the knee while
-* out slews down and v1 never winds down onto the anti-windup clamp. A v2 clamp
-* instead left v1 100 mV below its level and the 1 nF fall overshot 26 to 33 mV.
+* Twice the deficit is fed into v1, so v1 never winds down onto the anti-windup
+* clamp while out slews down. With four times, the clamp held M8 at 3.9 uA in the
+* long fall of bench classab (tt, schematic, 70 nA of deficit), so the deep
+* boost never came on, and M8 now goes off there. A v2 clamp instead left v1
+* 100 mV below its level and the 1 nF fall overshot 26 to 33 mV.
 * The dead zone XMD keeps the knee's standing current out of v1. Without it the
 * DC gain fell to 71.6 dB, and at 1.0 times XMF's copy (a 0.42/16 on the
-* drawing) to 63.1 dB at ff_cold. Its reach, 53 to 92 nA, is 7.24 (ff_cold) to
-* 22.3 (ss_hot) times XMF's copy at rest, 3.67 in the worst of 30 seeds at
+* drawing) to 63.1 dB at ff_cold. Its reach, 67 to 114 nA, is 17.7 (ff_cold) to
+* 57.3 (ss_hot) times XMF's copy at rest, 7.68 in the worst of 30 seeds at
 * ff_cold (op bench, schematic). While the clamp holds v1 in a fall, the boost
-* is stage 1's tail plus XMD's reach less XMQ's, so XMD is twice XMQ: at the
+* grows with stage 1's tail plus XMD's reach, so XMD is larger than XMQ: at the
 * size of XMQ a return into 1 nF from a hold at vdd took 23.3 us at tt
-* (extracted, with the knee at 12.5 uA).
-XMF nv nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD nv vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* (extracted, with the knee at 12.5 uA). The clamp sets the deficit of a long
+* fall near (tail + reach)/2, so the reach also sets the boost there: at 0.84/8
+* that return took 19.9 us at ff_cold (bench hold, heavy range, 1 nF), and at
+* 1.26/8 (with four fingers of XM75) the 330 pF fall with 20 uA pushed moved
+* back 1.7 mV at ss_cold.
+XMF nv nk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD nv vbn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=8 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 XMG nv nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMH nw nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI nw nw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

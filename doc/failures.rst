@@ -1104,3 +1104,79 @@ four ramp runs at tt take 160 CPU-s on the extraction against 59 CPU-s at
 200 ns, about 8 CPU-min more over the five corners of a sign-off run. Run A
 reads 17.41 mV at ss_cold into 80 pF on the freed circuit, so the changes
 together cost the row 5.8 mV of its real margin.
+
+The knee's hand-back with current pushed into out
+-------------------------------------------------
+
+With the input low-pass in place, the 200 mV fall with 20 uA pushed into out
+still moved back inside its edge: 59.4 mV at ss_cold into 80 pF, 48.3 mV into
+100 pF, 36.3 mV at ff_cold and 18.3 mV at tt (against_mv_2, bench step). M8
+rests at 8.6 uA beside the knee, and in the fall out rang at about 2 MHz with
+M8 bursting from 0 to 57 uA and XM36 to 100 uA. The boost copied four times
+the deficit into nq behind the dead zone XMQ, and 10 fingers of XM68 took
+10 times that from na. Below the dead zone's reach nq sits near vss, so each
+time the deficit passed it nq charged from vss on a few tens of nA, and then
+the sink's gain against M8 jumped to about 27.
+
+Each path was cut in turn in a copy of the schematic (ss_cold, 80 pF, 20 uA
+pushed). Without XM68 the edge read 0 mV of overshoot and 0 mV against it.
+Without XM67 (the v2 pull-down) it overshot 101 mV, and without XMJ (the clamp
+into v1) 33.3 mV. The sink path chatters, and the other two hold the fall.
+
+Trials on that edge, with the peak sink from bench classab:
+
+- XM68 cut to 5 fingers left 18.4 mV against, and to 3 fingers 0.53 mV, but
+  that keeps only three tenths of the boost for the peak sink.
+- A square-law copy built as a stack on nq (a lvt diode between XM65 and XM66,
+  a follower and an output into na) moved back 63.2 mV, because nq still
+  charged from vss behind XMQ. With XM67 and the sink on the follower's node
+  it was 31 to 44 mV.
+- A square law on its own copy of the deficit, with no dead zone, read 0 mV
+  against at 80 and 100 pF with 20 uA pushed (tt, ss_cold, ff_cold). Its
+  stack carries the knee's standing current, so no node starts from vss.
+  Alone it gave a peak sink of only 2.57 to 2.85 times the quiescent current,
+  and four times its output moved the edge back 20.8 mV.
+- The falling clamp at four times the deficit held M8 at 3.9 uA in the long
+  fall of bench classab (tt, 70 nA of deficit), so no boost shaped on the
+  deficit's top end ever came on there. At twice the deficit M8 goes off.
+- A deep boost once M8 is off, five copies of the deficit against a 2/2 unit
+  and 24 fingers into na, gave a peak sink of 6.4 to 14.7 times, but the
+  330 pF fall with 20 uA pushed moved back 2.07 mV at ss_cold, where the unit
+  put the threshold at about 0.83 of XM61's current against 0.68 at tt. Six
+  copies moved it back 6.27 mV.
+
+With the square law at four fingers of output, the deep boost on four fingers
+of XM61's own 0.6/2 and XMF halved, every step case met its limits, but the
+return into 1 nF from a hold at vdd (bench hold, heavy range) took 22.7 us at
+ff_cold against 18.1 us before. The clamp held the deficit of that fall near
+83 nA, where the square law gave only 0.49 uA into na, and the deep boost never
+came on:
+
+- XMF at one finger took the return to 4.3 us, but the 1 nF fall with 20 uA
+  pushed overshot 22.6 mV at ss_cold and the 330 pF fall moved back 25.4 mV.
+- XMD at 1.68/8 took it to 10.7 us, but the 330 pF fall at ss_cold moved back
+  10.7 mV, and 17.4 mV with 20 uA pushed. At 1.26/8 it read 17.8 us and
+  1.7 mV.
+- XM75 at 8 fingers read 17.8 us, but the 100 pF fall with 20 uA pushed moved
+  back 3.5 mV at ss_cold. At 6 fingers it read 19.9 us.
+
+The stage now has the square law (XM70 to XM75, six fingers of output) and the
+deep boost (XM76 to XM79), whose dead zone is made of four fingers of XM61's
+own 0.6/2, so that the threshold is 0.8 of the knee's reference at every
+corner. XM68 is gone, XM67 is halved (at 1.68 the 330 pF fall at ss_cold
+overshot 6.4 against 3.8 mV), XMF is halved and XMD is 1.05/8, which reads
+18.3 us for that return at ff_cold.
+
+On the schematic with the low-pass, every edge of bench step (80 to 330 pF,
+5 to 20 uA pushed at 80 pF, 20 uA either way at 100 and 330 pF) and of bench
+step_heavy (330 pF and 1 nF, 20 uA either way) at the five corners now
+overshoots at most 6.98 mV (ss_hot, 330 pF, 20 uA drawn) and moves back at
+most 0.0014 mV, and settles within 10.8 us. The peak sink is 6.0 (ss_cold) to
+12.3 (ff_cold) times the quiescent current. The new devices add 0.08 uA to the
+nominal supply at tt. The supply rows' mean plus 3 sigma rose from 45.54 to
+46.47 uA, but the former circuit with the new devices present and cut off
+reads 46.37 uA, with every seed within 0.013 uA (sigma) of the new circuit, so
+the rise is the seeds dealt anew (finding 70), not the circuit. The same holds
+for XMQ's worst seed at ff_cold, which fell from 2.17 to 1.76 times its copy:
+the former circuit with the cut-off devices reads 1.75, and the nominal margin
+is 4.35 in both.
