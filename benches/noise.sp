@@ -54,5 +54,21 @@ echo "vn_100_nv = $&vn_100_nv"
 echo "vn_1k_nv = $&vn_1k_nv"
 echo "vn_10k_nv = $&vn_10k_nv"
 echo "vn_1k_amp_nv = $&vn_1k_amp_nv"
+
+* INPUT LOW-PASS
+* At 1 kHz ni follows inp, so its noise is the thermal noise of the source and
+* of the low-pass's poly resistor in series. The resistance that the noise
+* gives after the source's share is removed must be the low-pass's own, about
+* 30 kOhm; it reads near zero if the kit's resistor were noiseless.
+noise v(xdut.xcore.ni) vsrc dec 1 1k 10k
+setplot noise3
+if abs(frequency[0]/1k - 1) > 1e-6
+  echo "error: no noise point of ni at 1 kHz"
+  quit 1
+end
+let vn_ni_1k_nv = 1e9*onoise_spectrum[0]
+let lpf_noise_kohm = (onoise_spectrum[0]^2 - noise1.source_v2)/(4*1.380649e-23*noise1.kelvin)/1e3
+echo "vn_ni_1k_nv = $&vn_ni_1k_nv"
+echo "lpf_noise_kohm = $&lpf_noise_kohm"
 .endc
 .end
