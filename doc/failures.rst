@@ -1105,6 +1105,54 @@ four ramp runs at tt take 160 CPU-s on the extraction against 59 CPU-s at
 reads 17.41 mV at ss_cold into 80 pF on the freed circuit, so the changes
 together cost the row 5.8 mV of its real margin.
 
+Edges between the rows' loads and the closed loop's peaking
+-----------------------------------------------------------
+
+The overshoot rows ran the light range at 80, 100, 120 and 330 pF only. On the
+extraction of commit fbf706e the 200 mV step missed between those loads and
+with DC current through out (bench step, 1 us edges):
+
+========================  =====  ========  ========  ===========
+Case                      Edge   Over, mV  Back, mV  Corner
+========================  =====  ========  ========  ===========
+150 pF                    rise   22.15     0         tt
+150 pF                    fall   28.60     0         tt
+150 pF                    fall   34.64     3.40      ss_cold
+220 pF                    fall   24.44     0         ss_cold
+220 pF                    rise   23.42     0         ff_hot
+100 pF, 20 uA pushed      rise   23.04     0         ss_cold
+80 pF, 20 uA pushed       fall   100.60    85.80     ss_cold
+100 pF, 20 uA pushed      fall   70.58     66.92     ss_cold
+80 pF, 20 uA pushed       fall   82.11     50.54     tt
+========================  =====  ========  ========  ===========
+
+"Back" is the largest move of out against the edge's direction before out
+first reaches its final level, which the step benches now print
+(against_mv). An overshoot figure alone passes an edge that chatters.
+
+The rising misses come from the closed loop's own peaking through inp's path
+into the feedback block (attempt 6 of "A class-AB sink of five times its
+quiescent current"), where a low-pass in the block's input alone raised the
+peak. The seventh attempt puts a low-pass ahead of both pairs instead: the
+cell adfbamp_lpf, 30 kOhm of res_high_po and a 13.2 pF nfet MOSCAP, feeds one
+node ni that the stage-1 pair and the block pair both take, so the block's
+two inputs stay alike and the loop gain is unchanged. On the schematic every
+edge without DC current at 80, 150 and 220 pF at ss_cold, tt and ff_hot then
+overshot less than 1 uV. Drawn and extracted, with the stage 3 of commit
+fbf706e, every edge from 80 to 330 pF at the five corners overshot at most
+3.20 mV rising (ss_hot, 330 pF) and 1.57 mV falling (ss_cold, 330 pF), and
+moved back at most 0.52 mV (ff_cold, 330 pF), so overshoot_rise and
+overshoot_fall were met at every load for the first time. With 20 uA pushed
+the falls still moved back, 80.97 mV at ss_cold into 100 pF, 59.74 mV at
+ff_cold and 44.76 mV at tt, and 4.69 mV at ss_cold into 330 pF (5 and 10 uA
+pushed at 80 pF moved back 0 mV). That is the knee's hand-back of the next
+entry, which the low-pass does not reach.
+
+The low-pass adds its thermal noise in series with the input. The noise bench
+reads the resistance back from the noise at ni as 30.7 kOhm at tt and
+35.5 kOhm at ss_hot (schematic), about 26 nV/rtHz with the source's, beside
+317 and 361 nV/rtHz of input noise.
+
 The knee's hand-back with current pushed into out
 -------------------------------------------------
 
