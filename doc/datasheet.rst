@@ -1432,7 +1432,11 @@ the chip's simulations, run under Verilator 5 with ``--timing`` and compiled
 with the package ``model/adfbamp_text.sv``. Its ports are the cell's
 (``real inp, inn, out`` and ``logic heavy``), and the integrator ties inn to
 out. Its parameter ``CLOAD`` is the load, 80 pF to 1 nF, and the plusarg
-``+adfbamp_cload=VALUE`` overrides it.
+``+adfbamp_cload=VALUE`` overrides it. inp stands for a source behind
+``RSOURCE``, 10 kOhm like the benches' source, which ``+adfbamp_rsource=VALUE``
+overrides. Both pairs take ni, which follows inp through one lag of
+(RSOURCE + r_lpf) c_lpf, so the low-pass delays the step and leaves the loop
+gain as it is.
 
 The model is the stages' small-signal network over v1, v2, out, vf and nr:
 
@@ -1450,8 +1454,9 @@ The model is the stages' small-signal network over v1, v2, out, vf and nr:
    * - out
      - stage 3, the class-AB law solved for v2 each step: M8 by an EKV law
        through its quiescent current iq and gm, the sink as the subtraction
-       above the knee iknee, rising to its peak ipeak below it, behind the
-       control's pole; g_out, c_out and the load
+       above the knee iknee, rising below it to its peak ipeak with M8 off as
+       x^knee_power, x = 1 - i8/iknee, behind the control's pole; g_out,
+       c_out and the load
    * - nr
      - the block's pair, ga_p from inp and ga_n from out, limited like stage
        1's; M8's replica gb from v2, held within its range; g_nr and c_nr
@@ -1461,9 +1466,9 @@ The model is the stages' small-signal network over v1, v2, out, vf and nr:
 Each step solves (C/STEP + G) x = C/STEP x_before + J by backward Euler at
 1 ns, which lags each pole by w STEP / 2 (0.05 deg at a 300 kHz crossing).
 The limited currents enter J, and stage 3's current is solved with the network
-by a bracketed Newton step on v2. Below the knee the falling clamp feeds
-ifeed (1 - i8/ifeed_on) into v1 and the knee draws ipull (1 - i8/iknee) from
-v2, and past the ceiling iceil the rising clamp draws gceil (i8 - iceil) from
+by a bracketed Newton step on v2. Below their onsets the falling clamp feeds
+ifeed (1 - i8/ifeed_on)^feed_power into v1 and the knee draws
+ipull (1 - i8/iknee)^knee_power from v2, and past the ceiling iceil the rising clamp draws gceil (i8 - iceil) from
 v1. In the heavy range a timer charges while the clamp draws more than
 timer_hold and empties when it lets go, and the ceiling rises to iceil_raised
 between timer_on and timer_full. Every node is held between the rails.
@@ -1487,7 +1492,14 @@ elements above from the admittances at DC and near 1 kHz. It then sweeps v2
 through stages 2 and 3 together, once with the supply detector low, where the
 ceiling is the power-up state's, and once with the heavy range's raise enabled,
 for M8's law, the sink's floor, knee and peak, the falling clamp's feed, the
-knee's pull and both ceilings. A transient reads the timer's fall after the
+knee's pull and both ceilings. The boost and the feed are each read from their
+value with M8 off and the M8 currents at which they are a half and a quarter of
+it, which fix the onset and the power exactly for a power law. The extraction
+fails if the law then departs from its curve by more than 10% of its value
+with M8 off. The stepped knee of commit 00b992e reads a power of 1.03 and
+departs by 6.0% at tt, in its own rounded corner. The input low-pass alone,
+held at the input level, gives r_lpf from ni to inp at DC and c_lpf, the MOS
+capacitor with the wire capacitance on ni, at the pole of the two. A transient reads the timer's fall after the
 clamp lets go, and stages 2 and 3 with the block, driven in the power-up state
 by stage 1's whole tail current, give the replica's range at nr. The measured and the named
 network must cross within 3% of each other at every load from 80 pF to 1 nF,

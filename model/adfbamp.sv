@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module adfbamp #(
-  parameter real CLOAD = 100e-12  // F, load on out; +adfbamp_cload overrides it
+  parameter real CLOAD = 100e-12,  // F, load on out; +adfbamp_cload overrides it
+  parameter real RSOURCE = 10e3  // Ohm, source behind inp; +adfbamp_rsource overrides it
 ) (
   input  real  inp,
   input  real  inn,
@@ -19,8 +20,9 @@ module adfbamp #(
   localparam int V1 = 0, V2 = 1, OUT = 2, VF = 3, NR = 4;
 
   // PARAMETERS, ONE SET A RANGE
-  real cload;
+  real cload, rsource;
   real vdd[2], vin[2], op[2][N];
+  real r_lpf[2], c_lpf[2];  // input low-pass ahead of both pairs
   real gm1[2], tau1p[2], tau1n[2], ilim[2], vsf[2];
   real gm2[2];
   real gb[2], irep_up[2], irep_down[2];
@@ -28,8 +30,8 @@ module adfbamp #(
 
   // Class-AB output: M8, the sink behind its control's lag, and the clamps into v1 and v2
   real iq[2], gm8[2], m8_slope[2], m8_specific[2], m8_pinch[2], rho[2], tau_sink[2];
-  real ifloor[2], ipeak[2], iknee[2];
-  real ifeed[2], ifeed_on[2], ipull[2];
+  real ifloor[2], ipeak[2], iknee[2], knee_power[2];
+  real ifeed[2], ifeed_on[2], feed_power[2], ipull[2];
   real iceil[2], iceil_raised[2], gceil[2];
   real timer_hold[2], timer_on[2], timer_full[2], timer_top[2];
 
@@ -38,6 +40,7 @@ module adfbamp #(
 
   // STATE
   real node[N];  // deviation of each node from its range's operating point, V
+  real ni;  // input behind the low-pass, V
   real mirror_p, mirror_n;  // stage-1 mirror's share of each input, V
   real sink, sink_target;  // class-AB sink current and its law's value in the step before, A
   real timer;  // stage 2's ceiling timer, as the time its leak takes to empty it, s
@@ -54,7 +57,7 @@ module adfbamp #(
       "ifeed_on", "ipull", "iceil", "iceil_raised", "gceil", "timer_hold", "timer_on", "timer_full",
       "timer_top",
       "irep_up", "irep_down", "ga_p", "ga_n", "gb", "g_nr", "c_nr", "gf",
-      "g_vf", "c_vf": return 1;
+      "g_vf", "c_vf", "r_lpf", "c_lpf", "knee_power", "feed_power": return 1;
       default: return 0;
     endcase
   endfunction
@@ -127,6 +130,8 @@ module adfbamp #(
     irep_down[r] = take(path, values, "irep_down", 1);
     ga_p[r] = take(path, values, "ga_p", 1);
     ga_n[r] = take(path, values, "ga_n", 1);
+    r_lpf[r] = take(path, values, "r_lpf", 1);
+    c_lpf[r] = take(path, values, "c_lpf", 1);
     if (tau1p[r] <= 0.0 || tau1n[r] <= 0.0)
       $fatal(1, "adfbamp: %s: the stage-1 mirror's lags must be positive", path);
     load_class_ab(r, path, values);
@@ -184,8 +189,10 @@ module adfbamp #(
     ifloor[r] = take(path, values, "ifloor", 1);
     ipeak[r] = take(path, values, "ipeak", 1);
     iknee[r] = take(path, values, "iknee", 1);
+    knee_power[r] = take(path, values, "knee_power", 1);
     ifeed[r] = take(path, values, "ifeed", 1);
     ifeed_on[r] = take(path, values, "ifeed_on", 1);
+    feed_power[r] = take(path, values, "feed_power", 1);
     ipull[r] = take(path, values, "ipull", 1);
     iceil[r] = take(path, values, "iceil", 1);
     iceil_raised[r] = take(path, values, "iceil_raised", 1);
@@ -247,9 +254,10 @@ module adfbamp #(
 
   // CLASS-AB LAW
   // M8 against v2's deviation u, the sink it sets, and the currents of the clamps. Above the knee
-  // the sink is the subtraction, no lower than the floor; below it the boost rises linearly to the
-  // peak with M8 off. The falling clamp feeds v1 and the knee pulls v2 down in proportion to
-  // M8's shortfall below their onsets. Past the ceiling the rising clamp draws from v1.
+  // the sink is the subtraction, no lower than the floor; below it the boost rises to the peak
+  // with M8 off as x^knee_power, x = 1 - i8 / iknee. The falling clamp's feed into v1 rises the
+  // same way below its own onset with its own power, and the knee's pull on v2 with the boost's.
+  // Past the ceiling the rising clamp draws from v1.
   function automatic real m8(input int r, input real u);
     return m8_specific[r] * ekv((m8_pinch[r] - u) / m8_slope[r]);
   endfunction
@@ -258,14 +266,19 @@ module adfbamp #(
     return m8_specific[r] / m8_slope[r] * ekv_derivative((m8_pinch[r] - u) / m8_slope[r]);
   endfunction
 
-  function automatic real below(input real current, input real onset);
-    return current < onset ? 1.0 - current / onset : 0.0;
+  function automatic real below(input real current, input real onset, input real power);
+    return current < onset ? (1.0 - current / onset) ** power : 0.0;
+  endfunction
+
+  // d below / d current
+  function automatic real below_slope(input real current, input real onset, input real power);
+    return current < onset ? -power / onset * (1.0 - current / onset) ** (power - 1.0) : 0.0;
   endfunction
 
   function automatic real sink_law(input int r, input real current);
     real subtraction = iq[r] + rho[r] * (iq[r] - current);
     if (subtraction < ifloor[r]) subtraction = ifloor[r];
-    return subtraction + (ipeak[r] - (1.0 + rho[r]) * iq[r]) * below(current, iknee[r]);
+    return subtraction + (ipeak[r] - (1.0 + rho[r]) * iq[r]) * below(current, iknee[r], knee_power[r]);
   endfunction
 
   function automatic real ceiling(input int r);
@@ -302,17 +315,17 @@ module adfbamp #(
     current = m8(r, u);
     target = sink_law(r, current);
     into_out = current - (keep * sink + (1.0 - keep) * target);
-    into_v1 = ifeed[r] * below(current, ifeed_on[r]);
+    into_v1 = ifeed[r] * below(current, ifeed_on[r], feed_power[r]);
     if (current > onset) into_v1 -= gceil[r] * (current - onset);
-    into_v2 = -ipull[r] * below(current, iknee[r]);
+    into_v2 = -ipull[r] * below(current, iknee[r], knee_power[r]);
 
     d8 = -m8_gm(r, u);
-    boost = current < iknee[r] ? (ipeak[r] - (1.0 + rho[r]) * iq[r]) / iknee[r] : 0.0;
-    dtarget = (iq[r] + rho[r] * (iq[r] - current) > ifloor[r] ? -rho[r] : 0.0) - boost;
+    boost = (ipeak[r] - (1.0 + rho[r]) * iq[r]) * below_slope(current, iknee[r], knee_power[r]);
+    dtarget = (iq[r] + rho[r] * (iq[r] - current) > ifloor[r] ? -rho[r] : 0.0) + boost;
     dout = d8 * (1.0 - (1.0 - keep) * dtarget);
-    dv1 = (current < ifeed_on[r] ? -ifeed[r] / ifeed_on[r] * d8 : 0.0)
+    dv1 = ifeed[r] * below_slope(current, ifeed_on[r], feed_power[r]) * d8
           - (current > onset ? gceil[r] * d8 : 0.0);
-    dv2 = current < iknee[r] ? ipull[r] / iknee[r] * d8 : 0.0;
+    dv2 = -ipull[r] * below_slope(current, iknee[r], knee_power[r]) * d8;
     residual = u - free_v2 - inverse[r][V2][OUT] * into_out - inverse[r][V2][V1] * into_v1
                - inverse[r][V2][V2] * into_v2;
     slope = 1.0 - inverse[r][V2][OUT] * dout - inverse[r][V2][V1] * dv1 - inverse[r][V2][V2] * dv2;
@@ -367,12 +380,13 @@ module adfbamp #(
     real source[N], free[N];
     real error_p, error_n, pair, block, block_limit, excess, replica, held;
     real onset, low, high, u, next, into_out, into_v1, into_v2, target, residual, slope;
-    real f_low, f_high, unused, draw;
+    real f_low, f_high, unused, draw, lag;
     int  r;
 
     r = heavy === 1'b1 ? 1 : 0;
     if (!started) begin
       range = r;
+      ni = inp;
       mirror_p = inp - vin[r];
       mirror_n = inn - op[r][OUT];
       sink = iq[r];
@@ -381,9 +395,14 @@ module adfbamp #(
     end
     if (r != range) enter(r);
 
+    // INPUT LOW-PASS
+    // The source's resistance adds to the low-pass's own, since inp stands for the source.
+    lag = (rsource + r_lpf[r]) * c_lpf[r];
+    ni = (ni + STEP / lag * inp) / (1.0 + STEP / lag);
+
     // STAGE 1 PAIR
     // Half of each input's current passes the mirror's pole at 1/(2 tau).
-    error_p = inp - vin[r];
+    error_p = ni - vin[r];
     error_n = inn - op[r][OUT];
     mirror_p = (mirror_p + STEP / (2.0 * tau1p[r]) * error_p) / (1.0 + STEP / (2.0 * tau1p[r]));
     mirror_n = (mirror_n + STEP / (2.0 * tau1n[r]) * error_n) / (1.0 + STEP / (2.0 * tau1n[r]));
@@ -474,6 +493,13 @@ module adfbamp #(
         $fatal(1, "adfbamp: +adfbamp_cload=%s is not a number", text);
       cload = value;
     end
+    rsource = RSOURCE;
+    if ($value$plusargs("adfbamp_rsource=%s", text)) begin
+      if (!adfbamp_text::number(text, value) || !(value - value == 0.0))
+        $fatal(1, "adfbamp: +adfbamp_rsource=%s is not a number", text);
+      rsource = value;
+    end
+    if (!(rsource >= 0.0)) $fatal(1, "adfbamp: source resistance %g Ohm must not be negative", rsource);
     if (!(cload >= LOAD_MIN * 0.999999 && cload <= LOAD_MAX * 1.000001))
       $fatal(1, "adfbamp: load %g F lies outside 80 pF to 1 nF, which the two ranges cover", cload);
     if (!$value$plusargs("adfbamp_light=%s", light_path)) $fatal(1, "adfbamp: no +adfbamp_light=PATH");

@@ -48,17 +48,20 @@ IQ = float(ekv_m8(0.76))
 GM8 = SPECIFIC / SLOPE * math.log1p(math.e) * math.e / (1 + math.e)
 ILIM = 0.24e-6
 LAW = {"iq": IQ, "gm8": GM8, "m8_slope": SLOPE, "ifloor": 8e-6, "ipeak": 200e-6, "iknee": 12e-6,
-       "ifeed": 0.36e-6, "ifeed_on": 11.5e-6, "ipull": 0.8e-6, "iceil": 50e-6,
-       "iceil_raised": 86e-6, "gceil": 0.011, "timer_hold": 76e-9}
+       "knee_power": 1.0, "ifeed": 0.36e-6, "ifeed_on": 11.5e-6, "feed_power": 1.0,
+       "ipull": 0.8e-6, "iceil": 50e-6, "iceil_raised": 86e-6, "gceil": 0.011,
+       "timer_hold": 76e-9}
 TIMER_LEVELS = (0.5, 0.7)  # V, a tenth and nine tenths of the raise
 
 
-def law_table(rho=0.6, peak=LAW["ipeak"], start=0.51, offset=0.0):
-    """The sweep of tests/cases/model_classab.spice, written out from its laws."""
+def law_table(rho=0.6, peak=LAW["ipeak"], start=0.51, offset=0.0, knee_power=1.0,
+              feed_power=1.0):
+    """The sweep of tests/cases/model_classab.spice, written out from its laws, with the onsets
+    below the knee as powers of M8's shortfall."""
     v2 = start + 1e-3 * np.arange(int(round((1.8 - start) / 1e-3)) + 1)
     m8 = ekv_m8(v2)
-    sink = (np.maximum(IQ + rho * (IQ - m8), LAW["ifloor"])
-            + (peak - (1 + rho) * IQ) * np.maximum(1 - m8 / LAW["iknee"], 0))
+    knee = np.maximum(1 - m8 / LAW["iknee"], 0) ** knee_power
+    sink = (np.maximum(IQ + rho * (IQ - m8), LAW["ifloor"]) + (peak - (1 + rho) * IQ) * knee)
     base = LAW["gceil"] * np.maximum(m8 - LAW["iceil"], 0)
     full = LAW["gceil"] * np.maximum(m8 - LAW["iceil_raised"], 0)
     hold = LAW["timer_hold"]
@@ -70,8 +73,8 @@ def law_table(rho=0.6, peak=LAW["ipeak"], start=0.51, offset=0.0):
                                                    0.5 + (share - 0.1) / 4))
     raised = np.where(base <= hold, base, np.where(full >= hold, full, hold))
     return {"v-sweep": v2, "ab_m8": m8, "ab_out": m8 - sink,
-            "ab_feed": LAW["ifeed"] * np.maximum(1 - m8 / LAW["ifeed_on"], 0) + offset,
-            "ab_pull": LAW["ipull"] * np.maximum(1 - m8 / LAW["iknee"], 0) + offset,
+            "ab_feed": LAW["ifeed"] * np.maximum(1 - m8 / LAW["ifeed_on"], 0) ** feed_power + offset,
+            "ab_pull": LAW["ipull"] * knee + offset,
             "ab_base": base + offset, "ab_raised": raised + offset, "ab_timer": timer}
 
 
@@ -99,7 +102,17 @@ def linear_stages(tmp_path, text=None, drive=True):
     # 478.4 uA that the drive gives it
     measured["classab"] = law_table(rho=GM3 / GM8 - 1, peak=600e-6)
     measured["timer"] = timer_table()
+    measured["lpf"] = lpf_table()
     return measured
+
+
+def lpf_table(resistance=30e3, capacitance=13e-12, leak=0.0):
+    """Admittances into a low-pass of resistance into capacitance, with ni driven, and a leak
+    (S) from ni to vss."""
+    frequency = np.logspace(-3, 9, 241)
+    s = 2j * math.pi * frequency
+    return {"frequency": frequency, "y_ni": 1 / resistance + leak + s * capacitance,
+            "y_inp": np.full(frequency.size, -1 / resistance, dtype=complex)}
 
 
 def expected_loop(frequency, cload=CLOAD):
@@ -185,7 +198,7 @@ def test_missing_range_level_fails(tmp_path):
 
 def test_linear_parameters(tmp_path):
     measured = linear_stages(tmp_path)
-    wire = [("v1", "v2", 2e-15), ("out", "vss", 30e-15), ("nr", "vf", 1e-15)]
+    wire = [("v1", "v2", 2e-15), ("out", "vss", 30e-15), ("nr", "vf", 1e-15), ("ni", "vss", 0.5e-12)]
     values, notes = extract.parameters(measured, wire, LINEAR_OP, 1.8, 1)
     expected = {"gm1": GM1, "g_v1": 1 / R1, "c_v1": C1, "cc": CC, "cgd2": CM2 + 2e-15,
                 "gm2": GM2, "g_v2": 1 / R2, "c_v2": C2, "cgd3": CM3, "gm3": GM3, "g_out": 1 / R3,
@@ -193,7 +206,7 @@ def test_linear_parameters(tmp_path):
                 "c_nr": 1e-15, "gf": GF, "g_vf": 1 / RF, "c_vf": CF + 1e-15,
                 "ilim": 0.24e-6, "vsf": 0.24e-6 / GM1, "irep_up": 105.84e-6,
                 "irep_down": 3.2624e-6, "heavy": 1, "vdd": 1.8, "vin": 0.9, "op_v1": 1.4,
-                "op_nr": 0.8, **dict(LAW, ipeak=600e-6)}
+                "op_nr": 0.8, "r_lpf": 30e3, "c_lpf": 13.5e-12, **dict(LAW, ipeak=600e-6)}
     for key, value in expected.items():
         assert values[key] == near(value, rel=1e-3), key
     # Above the knee the timer falls at 0.25 V/us, below 0.4 V at 0.5 V/us, and it is empty
@@ -308,6 +321,7 @@ def test_class_ab_laws_of_known_curves():
     # gm8 is read as a central difference over 2 mV of the sweep, within 1e-4 of its own
     laws = extract.class_ab_laws(law_table(offset=3e-9), 0.76, 1.6 * GM8, ILIM)
     levels = laws.pop("timer_levels")
+    assert max(laws.pop("departures")) < 1e-3
     assert set(laws) == set(LAW)
     for key, value in LAW.items():
         assert laws[key] == near(value, rel=1e-3), key
@@ -323,6 +337,7 @@ def test_class_ab_sweep_of_the_known_stages(tmp_path):
     assert "xsense_m8 s_m8 c_v2 c_vdd c_vdd pekv" in (tmp_path / "model_classab.sp").read_text()
     laws = extract.class_ab_laws(table, 0.76, 1.6 * GM8, ILIM)
     levels = laws.pop("timer_levels")
+    laws.pop("departures")
     for key, value in LAW.items():
         assert laws[key] == near(value, rel=1e-3), key
     assert levels[:2] == (near(0.5, rel=1e-5), near(0.7, rel=1e-5))
@@ -333,6 +348,40 @@ def test_class_ab_sweep_of_the_known_stages(tmp_path):
     times = extract.timer_times(run, levels)
     for time, level in zip(times, (0.5, 0.7, start)):
         assert time == near(0.3e-12 * (level - 0.02 * start) / 76e-9, rel=2e-3)
+
+
+# A boost that rises gradually below the knee as the square of M8's shortfall, and a feed as its
+# power 1.5, are read back as such, with their values at M8 off and their onsets.
+@pytest.mark.parametrize("knee_power, feed_power", [(2.0, 1.5), (0.7, 3.0)])
+def test_onsets_of_known_powers(knee_power, feed_power):
+    table = law_table(knee_power=knee_power, feed_power=feed_power)
+    laws = extract.class_ab_laws(table, 0.76, 1.6 * GM8, ILIM)
+    assert laws["knee_power"] == near(knee_power, rel=3e-3)
+    assert laws["feed_power"] == near(feed_power, rel=3e-3)
+    for key in ("ipeak", "iknee", "ifeed", "ifeed_on", "ipull"):
+        assert laws[key] == near(LAW[key], rel=3e-3), key
+    assert max(laws["departures"]) < 3e-3
+
+
+def test_onset_law_of_a_straight_line():
+    current = np.linspace(20e-6, 0.2e-6, 400)
+    amplitude, onset, power, departure = extract.onset_law(
+        current, 5e-6 * np.maximum(1 - current / 8e-6, 0), "line")
+    assert (amplitude, onset, power) == (near(5e-6), near(8e-6), near(1.0))
+    assert departure < 1e-9
+
+
+@pytest.mark.parametrize("curve, message", [
+    (lambda i: 5e-6 * (i < 8e-6), "power .* outside"),
+    (lambda i: 5e-6 * (0.3 * (i < 9e-6) + 0.7 * np.maximum(1 - i / 6e-6, 0)), "r = .* outside"),
+    (lambda i: 5e-6 * (np.maximum(1 - i / 8e-6, 0) + 0.3 * np.exp(-((i - 1.5e-6) / 0.5e-6) ** 2)),
+     "departs from it by 30"),
+    (lambda i: 0 * i, "is 0 A with M8 off"),
+], ids=["step", "two_steps", "bump", "none"])
+def test_onset_law_refuses_a_curve_it_cannot_fit(curve, message):
+    current = np.linspace(20e-6, 0.2e-6, 400)
+    with pytest.raises(ExtractError, match=message):
+        extract.onset_law(current, curve(current), "the knee boost")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -395,6 +444,49 @@ def test_class_ab_sweep_without_the_timer_fails(tmp_path):
     with pytest.raises(SpiceError, match="ngspice failed"):
         extract.classab_sweep(tmp_path, (CASES / "model_classab_header.spice").resolve(), netlist,
                               extract.subcircuits(text), LINEAR_OP, 1.8)
+
+
+# INPUT LOW-PASS
+
+def test_low_pass_of_the_known_cell(tmp_path):
+    netlist = (CASES / "model_lpf.spice").resolve()
+    cells = extract.subcircuits(netlist.read_text())
+    table = extract.lpf_run(tmp_path, (CASES / "model_linear_header.spice").resolve(), netlist,
+                            cells, 0.9)
+    assert "vl_inp l_inp 0 dc 0.9 ac 0" in (tmp_path / "model_lpf.sp").read_text()
+    values = extract.lpf_elements(table, 1e-12)
+    assert values["r_lpf"] == near(30e3, rel=1e-6)
+    assert values["c_lpf"] == near(13e-12 / 1.25 + 1e-12, rel=2e-3)
+
+
+def test_low_pass_of_a_plain_rc():
+    values = extract.lpf_elements(lpf_table(40e3, 12e-12))
+    assert values == {"r_lpf": near(40e3), "c_lpf": near(12e-12)}
+
+
+def test_low_pass_refuses_a_leak_or_no_path():
+    with pytest.raises(ExtractError, match="another path"):
+        extract.lpf_elements(lpf_table(leak=1e-6))
+    table = lpf_table()
+    with pytest.raises(ExtractError, match="passes 0 S"):
+        extract.lpf_elements(dict(table, y_inp=0 * table["y_inp"]))
+    with pytest.raises(ExtractError, match="at 1 kHz"):
+        extract.lpf_elements(lpf_table(capacitance=0.0))
+
+
+def test_low_pass_cell_missing_or_of_other_ports_fails(tmp_path):
+    header = (CASES / "model_linear_header.spice").resolve()
+    with pytest.raises(ExtractError, match="no .subckt adfbamp_lpf"):
+        extract.lpf_run(tmp_path, header, CASES / "model_linear.spice", {}, 0.9)
+    text = (CASES / "model_lpf.spice").read_text().replace("vss inp ni", "inp ni vss")
+    with pytest.raises(ExtractError, match="ports inp ni vss"):
+        extract.lpf_run(tmp_path, header, CASES / "model_lpf.spice", extract.subcircuits(text), 0.9)
+
+
+def test_wire_capacitance_at_a_node():
+    wire = [("ni", "vss", 1e-15), ("v1", "ni", 2e-15), ("v1", "v2", 4e-15)]
+    assert extract.node_wire(wire, "ni") == near(3e-15)
+    assert extract.node_wire([], "ni") == 0
 
 
 # CROSSING

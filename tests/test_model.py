@@ -339,7 +339,8 @@ def slew_run(binary, heavy=0, **changes):
 
 def sink_law(current, law=SLEW_CHAIN):
     rho = law["gm3"] / law["gm8"] - 1
-    boost = (law["ipeak"] - (1 + rho) * law["iq"]) * max(0.0, 1 - current / law["iknee"])
+    boost = ((law["ipeak"] - (1 + rho) * law["iq"])
+             * max(0.0, 1 - current / law["iknee"]) ** law.get("knee_power", 1.0))
     return max(law["ifloor"], law["iq"] + rho * (law["iq"] - current)) + boost
 
 
@@ -353,14 +354,19 @@ def test_rising_slew_holds_m8_at_the_ceiling(binary):
         (current - SLEW_CHAIN["ifloor"]) / 1e-9, rel=0.02)
 
 
-def test_falling_clamp_holds_m8_below_the_knee(binary):
+# With M8 at 3.8 uA the boost is 106 uA as a straight line and 72 uA as its square; a feed
+# rising as its square holds M8 at 2.1 uA.
+@pytest.mark.parametrize("knee_power, feed_power", [(1.0, 1.0), (2.0, 1.0), (1.0, 2.0)],
+                         ids=["straight", "knee_square", "feed_square"])
+def test_falling_clamp_holds_m8_below_the_knee(binary, knee_power, feed_power):
     # The falling clamp feeds stage 1's tail current back into v1, which holds M8 where the feed
-    # equals it, ifeed_on (1 - ilim / ifeed), and the sink follows its law there.
-    time, inp, out = slew_run(binary)
+    # equals it, ifeed_on (1 - (ilim / ifeed)^(1 / feed_power)), and the sink follows its law there.
+    law = dict(SLEW_CHAIN, knee_power=knee_power, feed_power=feed_power)
+    time, inp, out = slew_run(binary, knee_power=knee_power, feed_power=feed_power)
     assert inp[np.searchsorted(time, SLEW_EDGES[0] + 1e-6)] == pytest.approx(0.6)
-    current = SLEW_CHAIN["ifeed_on"] * (1 - SLEW_CHAIN["ilim"] / SLEW_CHAIN["ifeed"])
+    current = law["ifeed_on"] * (1 - (law["ilim"] / law["ifeed"]) ** (1 / feed_power))
     assert slope(time, out, SLEW_EDGES[0], 0.6, 0.9) == pytest.approx(
-        -(sink_law(current) - current) / 1e-9, rel=0.02)
+        -(sink_law(current, law) - current) / 1e-9, rel=0.02)
 
 
 def test_sink_reaches_its_peak_with_a_weak_clamp(binary):
@@ -396,6 +402,41 @@ def test_closed_loop_settles_to_its_gain(binary):
     settle_time(time, out, 30e-6, time[-1], final, 0.02e-3, "closed loop")
     assert abs(out[-1] - final) < 0.02e-3
     assert abs(out[-1] - 1.0) > 0.9e-3
+
+
+# INPUT LOW-PASS
+# 30 kOhm and 250 pF behind the 10 kOhm source lag inp by 10 us, ahead of the chain's closed
+# loop, which lags by 1 / (2 pi 252.5 kHz).
+def two_lags(time, slow, fast):
+    return 1 - (slow * math.exp(-time / slow) - fast * math.exp(-time / fast)) / (slow - fast)
+
+
+@pytest.mark.parametrize("rsource, lag", [(None, 10e-6), (0.0, 7.5e-6), (50e3, 20e-6)],
+                         ids=["default_source", "no_source", "large_source"])
+def test_input_low_pass_delays_the_step(binary, rsource, lag):
+    chosen = model(light={"r_lpf": 30e3, "c_lpf": 250e-12})
+    if rsource is not None:
+        chosen["rsource"] = rsource
+    time, _, out = verilator.pwl_run(binary, chosen, [(0, 0.9), (5e-6, 0.9), (5.001e-6, 1.0)],
+                                     5e-6 + 3 * lag, every=10)
+    final = 0.9 + 0.1 * 100 / 101
+    for after in (0.5 * lag, lag, 2 * lag):
+        share = (out[np.searchsorted(time, 5e-6 + after)] - 0.9) / (final - 0.9)
+        assert share == pytest.approx(two_lags(after, lag, 1 / (2 * math.pi * 252.5e3)), abs=0.01)
+
+
+def test_input_low_pass_leaves_the_loop_gain(binary):
+    slow = model(light={"r_lpf": 30e3, "c_lpf": 250e-12})
+    assert verilator.loop_gain(binary, slow, 250e3) == pytest.approx(
+        verilator.loop_gain(binary, model(), 250e3), rel=1e-6)
+
+
+@pytest.mark.parametrize("rsource, message", [("10k", "is not a number"),
+                                              ("-1e3", "must not be negative")])
+def test_bad_source_resistance_stops_the_model(binary, tmp_path, rsource, message):
+    result = run_binary(binary, *model_args(), f"+adfbamp_rsource={rsource}", *pwl_args(tmp_path))
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
 
 
 def test_output_starts_at_its_operating_point(binary):
@@ -453,11 +494,16 @@ def rewritten(tmp_path, source, change):
     (("iknee", "iknee 2"), "must start below iq"),
     (("iceil", "iceil 0.5"), "ceilings must lie above iq"),
     (("timer_full", "timer_full 1e-07"), "timer's levels must rise"),
+    (("r_lpf", None), "has no r_lpf"),
+    (("c_lpf", "c_lpf 0"), "c_lpf = 0 must be positive"),
+    (("knee_power", "knee_power -1"), "knee_power = -1 must be positive"),
+    (("feed_power", None), "has no feed_power"),
 ], ids=["missing", "three_words", "garbled", "second_exponent", "infinite", "zero", "negative",
         "negative_capacitance", "no_mirror_lag", "unknown", "repeated", "m8_above_stage_3",
         "m8_beyond_weak_inversion",
         "negative_sink_lag", "peak_below_subtraction", "knee_above_iq", "ceiling_below_iq",
-        "timer_levels_reversed"])
+        "timer_levels_reversed", "no_lpf_resistance", "no_lpf_capacitance", "negative_knee_power",
+        "no_feed_power"])
 def test_bad_parameter_file_stops_the_model(binary, tmp_path, change, message):
     bad = rewritten(tmp_path, CHAIN["light"], change)
     result = run_binary(binary, *model_args(light=bad), *pwl_args(tmp_path))

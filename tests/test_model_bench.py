@@ -1,7 +1,7 @@
 import pytest
 
 from adfbamp_sim import ROOT, model_bench
-from adfbamp_sim.model_bench import BenchError, bench_deck
+from adfbamp_sim.model_bench import BenchError, bench_deck, source_resistance
 
 
 def deck(tmp_path, text):
@@ -49,3 +49,20 @@ def test_root_outside_an_include_fails(tmp_path):
 def test_deck_without_its_range_line_fails(tmp_path):
     with pytest.raises(BenchError, match="heavy="):
         bench_deck(deck(tmp_path, DECK.replace(".param heavy=0 cload=120p\n", "")), "h", "n", {}, 0, 1e-10)
+
+
+def test_other_parameters_of_the_range_line_are_kept(tmp_path):
+    text = bench_deck(deck(tmp_path, DECK.replace("cload=120p", "cload=120p ipush=-20u")), "h", "n",
+                      {}, 0, 1e-10)
+    assert ".param heavy=0 cload=1e-10 ipush=-20u" in text.splitlines()
+
+
+def test_source_resistance_of_the_step_deck():
+    assert source_resistance(model_bench.STEP_DECK) == 10e3
+
+
+@pytest.mark.parametrize("lines", ["", "rsrc src inp 10k\nrtwo src inp 20k\n", "rsrc src inp 0\n"],
+                         ids=["none", "two", "zero"])
+def test_source_resistance_missing_twice_or_zero_fails(tmp_path, lines):
+    with pytest.raises(BenchError, match="resistors from src to inp|must be positive"):
+        source_resistance(deck(tmp_path, DECK + lines))

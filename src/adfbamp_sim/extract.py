@@ -33,6 +33,11 @@ STAGES = {
 }
 SUPPLIES = {"vdd", "vss", "vbn", "hb", "ramp", "vmid", "gh", "heavy", "nu", "nl"}
 
+# The input low-pass ahead of both pairs, and its node
+LPF = "adfbamp_lpf"
+LPF_PORTS = ["vss", "inp", "ni"]
+LPF_NODE = "ni"
+
 # AC sweep of each stage alone, from near DC to well above every pole of the loop
 SWEEP = (1e-3, 1e9)
 POINTS = 20
@@ -47,6 +52,7 @@ CONDUCTANCE = (1e-12, 1e-2)
 CAPACITANCE = (0.0, 2e-11)
 LAG = (-1e-6, 1e-6)
 LEVEL = (0.0, 2.5)
+POWER = (0.3, 8.0)
 RANGES = {
     "heavy": (0, 1), "vdd": (1.0, 2.5), "vin": LEVEL,
     "op_v1": LEVEL, "op_v2": LEVEL, "op_out": LEVEL, "op_vf": LEVEL, "op_nr": LEVEL,
@@ -65,6 +71,7 @@ RANGES = {
     "irep_up": (1e-9, 1e-2), "irep_down": (1e-9, 1e-2),
     "ga_p": (1e-8, 1e-2), "ga_n": (1e-8, 1e-2), "gb": (1e-9, 1e-2), "g_nr": CONDUCTANCE,
     "c_nr": CAPACITANCE, "gf": (1e-8, 1e-2), "g_vf": CONDUCTANCE, "c_vf": CAPACITANCE,
+    "r_lpf": (1e3, 1e6), "c_lpf": (1e-13, 1e-10), "knee_power": POWER, "feed_power": POWER,
 }
 KEYS = list(RANGES)
 
@@ -469,6 +476,52 @@ def rising_through(along, quantity, level, label):
     return float(along[k - 1] + share * (along[k] - along[k - 1]))
 
 
+# ONSET BELOW THE KNEE
+# A current that M8's fall turns on follows amplitude x^power with x = 1 - i8 / onset, clipped
+# to [0, 1]. It is read from its value with M8 off, at i0, and the M8 currents i1 and i2 at
+# which it is a half and a quarter of that. Between them x falls by r = 2^(-1 / power) twice,
+# so r = (i2 - i1) / (i1 - i0), and a power of 1 is the straight line of r = 1/2.
+# The stepped knee's own corner, rounded over about 1.5 uA of M8, departs by 6% at tt.
+ONSET_FIT = 0.1  # of the amplitude, the law's largest departure from its curve
+
+
+def onset_share(current, onset, power):
+    return max(0.0, min(1.0, 1 - current / onset)) ** power
+
+
+def onset_law(current, curve, label):
+    """Amplitude with M8 at zero, onset and power of a curve against M8's falling current, and
+    the law's largest departure from the curve as a share of the amplitude."""
+    current, curve = np.asarray(current, dtype=float), np.asarray(curve, dtype=float)
+    last = float(curve[-1])
+    if not last > 0:
+        raise ExtractError(f"{label} is {last:.4g} A with M8 off")
+    zero = float(current[-1])
+    half = rising_through(current, curve, last / 2, label)
+    quarter = rising_through(current, curve, last / 4, label)
+    if not zero < half < quarter:
+        raise ExtractError(f"{label} does not rise steadily as M8 falls: it reaches a quarter "
+                           f"of its {last * 1e6:.4g} uA at {quarter * 1e6:.4g} uA of M8 and half "
+                           f"at {half * 1e6:.4g} uA")
+    ratio = (quarter - half) / (half - zero)
+    if not 0 < ratio < 1:
+        raise ExtractError(f"{label} cannot be fitted by a power of M8's shortfall: its half "
+                           f"and quarter points give r = {ratio:.3f}, outside 0 to 1")
+    power = -math.log(2) / math.log(ratio)
+    if not POWER[0] <= power <= POWER[1]:
+        raise ExtractError(f"{label} rises as the power {power:.3g} of M8's shortfall, outside "
+                           f"{POWER[0]:g} to {POWER[1]:g}")
+    onset = zero + (half - zero) / (1 - ratio)
+    amplitude = last / onset_share(zero, onset, power)
+    law = amplitude * np.clip(1 - current / onset, 0, 1) ** power
+    departure = float(np.max(np.abs(law - curve))) / amplitude
+    if departure > ONSET_FIT:
+        raise ExtractError(f"{label} cannot be fitted by a power of M8's shortfall: the power "
+                           f"{power:.3g} with its onset at {onset * 1e6:.4g} uA departs from it "
+                           f"by {100 * departure:.1f}% of its {amplitude * 1e6:.4g} uA")
+    return amplitude, onset, power, departure
+
+
 # M8 follows the EKV interpolation from weak to strong inversion,
 # i8 = specific F((pinch - u) / slope) with F(x) = ln(1 + exp(x / 2))^2, through its current and
 # gm at the operating point and through the point where it has fallen to a tenth of iq.
@@ -553,31 +606,27 @@ def class_ab_laws(table, op_v2, gm3, ilim):
                                 - op_v2, iq, gm8)
 
     # M8 counts as off from the first point above the operating point where it carries
-    # under a hundredth of iq. The boost, the falling clamp's feed and the knee's pull are
-    # each read as the straight line through their value there and the point where they are half of it,
-    # which gives each its value with M8 at zero and the M8 current at which it starts.
+    # under a hundredth of iq. The boost and the falling clamp's feed each rise as a power of M8's
+    # shortfall below their onset, which gives each its value with M8 at zero, its onset and its
+    # power. The knee's pull on v2 takes the boost's onset and power.
     off = np.nonzero((v2 > op_v2) & (m8 < M8_OFF * iq))[0]
     if off.size == 0:
         raise ExtractError("M8 does not turn off inside the sweep of v2")
     off = int(off[0])
     falling = slice(at, off + 1)
-    curves = {"boost": sink - (iq + rho * (iq - m8)),
-              "feed": table["ab_feed"] - table["ab_feed"][at],
-              "pull": table["ab_pull"] - table["ab_pull"][at]}
-    labels = {"boost": "the knee boost", "feed": "the falling clamp's feed",
-              "pull": "the knee's pull on v2"}
-    lines = {}
-    for name, curve in curves.items():
-        last = float(curve[off])
-        if not last > 0:
-            raise ExtractError(f"{labels[name]} is {last:.4g} A with M8 off")
-        half = rising_through(m8[falling], curve[falling], last / 2, labels[name])
-        slope = last / 2 / (half - m8[off])
-        lines[name] = (last + slope * m8[off], float(2 * half - m8[off]))
-    laws["ipeak"] = (1 + rho) * iq + lines["boost"][0]
-    laws["iknee"] = lines["boost"][1]
-    laws["ifeed"], laws["ifeed_on"] = lines["feed"]
-    laws["ipull"] = lines["pull"][0]
+    boost = sink - (iq + rho * (iq - m8))
+    feed = table["ab_feed"] - table["ab_feed"][at]
+    pull = table["ab_pull"] - table["ab_pull"][at]
+    peak, laws["iknee"], laws["knee_power"], knee_departure = onset_law(
+        m8[falling], boost[falling], "the knee boost")
+    laws["ipeak"] = (1 + rho) * iq + peak
+    laws["ifeed"], laws["ifeed_on"], laws["feed_power"], feed_departure = onset_law(
+        m8[falling], feed[falling], "the falling clamp's feed")
+    laws["departures"] = (knee_departure, feed_departure)
+    last = float(pull[off])
+    if not last > 0:
+        raise ExtractError(f"the knee's pull on v2 is {last:.4g} A with M8 off")
+    laws["ipull"] = last / onset_share(float(m8[off]), laws["iknee"], laws["knee_power"])
 
     # The rising clamp's draw from v1 is read as the straight line through the points at
     # which it takes stage 1's tail current and three times that.
@@ -690,6 +739,79 @@ def timer_times(table, levels):
 
     bottom = reached(TIMER_BOTTOM * start)
     return [bottom - reached(min(value, start)) for value in levels]
+
+
+# INPUT LOW-PASS
+# The low-pass alone with both ends held at the input level, which it carries without DC
+# current, and ni driven. Its resistance is the transadmittance from ni to inp at the lowest
+# frequency, and its capacitance is that of ni at the pole that the two make, since the MOS
+# capacitor's channel charges through its own resistance.
+
+LPF_DECK = """adfbamp model extraction, the input low-pass alone at the buffer's input level
+.options num_threads=1
+.include {header}
+.include {netlist}
+{instance}
+vl_vss l_vss 0 dc 0
+vl_inp l_inp 0 dc {vin:.9g} ac 0
+vl_ni l_ni 0 dc {vin:.9g} ac 1
+
+.control
+ac dec {points} {start:g} {stop:g}
+let y_ni = -i(vl_ni)
+let y_inp = -i(vl_inp)
+set wr_singlescale
+set wr_vecnames
+wrdata model_lpf.txt y_ni y_inp
+quit 0
+.endc
+.end
+"""
+
+
+def lpf_run(folder, header, netlist, cells, vin):
+    """Admittances into the low-pass's ni and inp against frequency, with ni driven."""
+    cell = cells.get(LPF)
+    if cell is None:
+        raise ExtractError(f"the netlist has no .subckt {LPF}")
+    if [port.lower() for port in cell["ports"]] != LPF_PORTS:
+        raise ExtractError(f"{LPF} has the ports {' '.join(cell['ports'])}, expected "
+                           f"{' '.join(LPF_PORTS)}")
+    deck = LPF_DECK.format(header=header, netlist=netlist, vin=vin, points=POINTS,
+                           start=SWEEP[0], stop=SWEEP[1],
+                           instance=f"xl {' '.join(f'l_{port}' for port in LPF_PORTS)} {LPF}")
+    (folder / "model_lpf.txt").unlink(missing_ok=True)
+    run_ngspice(folder, "model_lpf", deck)
+    try:
+        return read_table(folder / "model_lpf.txt", "frequency", complex_=["y_ni", "y_inp"],
+                          min_rows=POINTS)
+    except SpiceError as error:
+        raise ExtractError(str(error))
+
+
+def lpf_elements(table, wire=0.0):
+    """The low-pass's resistance and its capacitance on ni, with the wire capacitance there."""
+    frequency, y_ni, y_inp = table["frequency"], table["y_ni"], table["y_inp"]
+    conductance = float(-y_inp[0].real)
+    if not conductance > 0:
+        raise ExtractError(f"the input low-pass passes {conductance:.4g} S from ni to inp at "
+                           f"{frequency[0]:.3g} Hz")
+    if abs(y_ni[0].real / conductance - 1) > 0.01:
+        raise ExtractError(f"ni takes {y_ni[0].real:.4g} S at {frequency[0]:.3g} Hz, not the "
+                           f"{conductance:.4g} S that it passes to inp: it has another path")
+    capacitance = y_ni.imag / (2 * math.pi * frequency)
+    low = float(np.interp(math.log(1e3), np.log(frequency), capacitance))
+    if not low > 0:
+        raise ExtractError(f"ni carries {low:.4g} F at 1 kHz")
+    pole = conductance / (2 * math.pi * low)
+    at = float(np.interp(math.log(pole), np.log(frequency), capacitance))
+    return {"r_lpf": 1 / conductance, "c_lpf": at + wire}
+
+
+def node_wire(capacitors, node):
+    """Wire capacitance from a node to every other net."""
+    return sum(value for first, second, value in capacitors if node in (first, second)
+               and first != second)
 
 
 # NETWORK
@@ -936,14 +1058,18 @@ def class_ab(measured, e, op):
 
 def parameters(measured, capacitors, op, vdd, heavy):
     e = elements(measured, capacitors)
-    e.update(class_ab(measured, e, op))
+    laws = class_ab(measured, e, op)
+    departures = laws.pop("departures")
+    e.update(laws)
+    e.update(lpf_elements(measured["lpf"], node_wire(capacitors, LPF_NODE)))
     rows = agreement(measured, capacitors, e)
     values = dict(e, heavy=heavy, vdd=vdd, vin=op["inp"],
                   **{f"op_{node}": op[node] for node in NODES})
     check_ranges(values)
     notes = {"agreement": rows,
              "a": e["ga_n"] * e["gf"] / (e["g_nr"] * e["g_vf"]),
-             "b": e["gb"] * e["gf"] / (e["g_nr"] * e["g_vf"])}
+             "b": e["gb"] * e["gf"] / (e["g_nr"] * e["g_vf"]),
+             "departures": departures}
     return values, notes
 
 
@@ -968,6 +1094,9 @@ def write_parameters(path, values, notes, corner, source):
              f"# corner {corner}, {RANGE_NAMES[int(values['heavy'])]} range, {source}",
              "# the raised ceiling and its timer act in the heavy range only",
              f"# block gains a {notes['a']:.4g} and b {notes['b']:.4g}",
+             f"# onset laws against their curves, largest departure: knee boost "
+             f"{100 * notes['departures'][0]:.1f}%, falling clamp's feed "
+             f"{100 * notes['departures'][1]:.1f}% of its value with M8 off",
              "# load, measured network against named network: unity gain (kHz), phase margin (deg)"]
     lines += [f"#   {cload * 1e12:.0f} pF: {full / 1e3:.4g} {full_pm:.1f} against "
               f"{named / 1e3:.4g} {named_pm:.1f}"
@@ -991,7 +1120,7 @@ def extract(folder, header, netlist, corner, vdd, vin, heavy):
         cells = subcircuits(netlist.read_text())
     except OSError as error:
         raise ExtractError(f"cannot read {netlist}: {error.strerror}")
-    for cell in STAGES:
+    for cell in (*STAGES, LPF):
         if cell not in cells:
             raise ExtractError(f"the netlist has no .subckt {cell}")
     capacitors = wire_capacitors(cells[CORE]) if CORE in cells else []
@@ -1005,6 +1134,7 @@ def extract(folder, header, netlist, corner, vdd, vin, heavy):
                                      measured["stages"]["adfbamp_stage1"]["dc"]["vss"],
                                      measured["stages"]["adfbamp_fb"]["dc"]["nr"])
     measured["classab"] = classab_sweep(folder, header, netlist, cells, op, vdd)
+    measured["lpf"] = lpf_run(folder, header, netlist, cells, op["inp"])
     e = elements(measured, capacitors)
     measured["timer"] = timer_run(folder, header, netlist, op, vdd, e["ilim"],
                                   e["c_v1"] + e["cc"])

@@ -42,10 +42,12 @@ def bench_deck(path, header, netlist, cells, heavy, cload):
     kept = [line for line in lines if not line.lower().startswith(".include $root/cells/")]
     if len(kept) == len(lines):
         raise BenchError(f"{path.name} includes no project cell")
-    settings = [k for k, line in enumerate(kept) if re.match(r"\.param\s+heavy=", line)]
+    settings = [k for k, line in enumerate(kept) if re.match(r"\.param\s+heavy=\S+\s+cload=\S+", line)]
     if len(settings) != 1:
         raise BenchError(f"{path.name} has no single '.param heavy=... cload=...' line")
-    kept[settings[0]] = f".param heavy={heavy} cload={cload!r}"
+    # The deck's other parameters on the line (a DC load) keep their values.
+    kept[settings[0]] = re.sub(r"^\.param\s+heavy=\S+\s+cload=\S+",
+                               f".param heavy={heavy} cload={cload!r}", kept[settings[0]])
     # signoff fills in $ROOT in the decks it runs; here the project's other
     # includes (the operating point's starting guesses) take the checkout's path.
     kept = [re.sub(r"^(\.include\s+)\$ROOT/", rf"\g<1>{ROOT.as_posix()}/", line, flags=re.I) for line in kept]
@@ -54,6 +56,18 @@ def bench_deck(path, header, netlist, cells, heavy, cload):
         raise BenchError(f"{path.name} uses $ROOT outside an include: '{unknown[0]}'")
     includes = [f".include {header}", f".include {netlist}", extract.parent_includes(cells)]
     return "\n".join(kept[:1] + includes + kept[1:]) + "\n"
+
+
+def source_resistance(path):
+    """The resistance of the deck's source into inp, Ohm."""
+    found = [line.split() for line in Path(path).read_text().splitlines()
+             if re.match(r"r\w*\s+src\s+inp\s+\S+\s*$", line, flags=re.I)]
+    if len(found) != 1:
+        raise BenchError(f"{Path(path).name} has {len(found)} resistors from src to inp, expected one")
+    value = spice_number(found[0][3])
+    if not value > 0:
+        raise BenchError(f"{Path(path).name}: the source resistance {found[0][3]} must be positive")
+    return value
 
 
 def run_deck(folder, name, deck, table):
@@ -131,6 +145,8 @@ def main(argv=None):
                                                     0.9, level)
             files[name] = folder / f"adfbamp_params_{name}.txt"
             extract.write_parameters(files[name], values, notes, corner, source)
+        # The model stands for the transistors behind the step deck's own source.
+        files["rsource"] = source_resistance(STEP_DECK)
         cells = extract.subcircuits(netlist.read_text())
         binary = verilator.build(folder / "verilator")
         runs = folder / "runs"

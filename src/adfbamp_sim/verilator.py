@@ -89,12 +89,16 @@ def corner_files(folder, corner):
 
 
 def model_plusargs(model, folder):
-    """Plusargs of a model given as {'light': file, 'heavy': file, 'cload': F}."""
+    """Plusargs of a model given as {'light': file, 'heavy': file, 'cload': F}, with the source
+    resistance behind inp under 'rsource' (Ohm) when it is not the model's default."""
     missing = [key for key in (*RANGES, "cload") if key not in model]
     if missing:
         raise ModelError(f"the model needs {', '.join(missing)}")
-    return [*(f"+adfbamp_{name}={parameter_file(model[name], folder, name)}" for name in RANGES),
-            f"+adfbamp_cload={float(model['cload'])!r}"]
+    plusargs = [*(f"+adfbamp_{name}={parameter_file(model[name], folder, name)}" for name in RANGES),
+                f"+adfbamp_cload={float(model['cload'])!r}"]
+    if "rsource" in model:
+        plusargs.append(f"+adfbamp_rsource={float(model['rsource'])!r}")
+    return plusargs
 
 
 def simulate(binary, model, folder, options):

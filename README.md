@@ -345,14 +345,18 @@ unity-gain bandwidth at a given load is about 0.5 to 0.65 of the light range's.
 `model/adfbamp.sv` models the buffer for the chip's real-number simulations,
 with the cell's ports (`real inp, inn, out` and `logic heavy`) and the load as
 its parameter `CLOAD`, which the plusarg `+adfbamp_cload=VALUE` overrides. It
-refuses a load outside 80 pF to 1 nF. It is the stages' small-signal network
+refuses a load outside 80 pF to 1 nF. inp stands for a source behind the
+resistance `RSOURCE` (10 kOhm, the benches' own, overridden by
+`+adfbamp_rsource=VALUE`), which reaches both pairs through the input low-pass
+r_lpf and c_lpf as one lag. It is the stages' small-signal network
 (v1, v2, out, vf and nr), each stage's gm, output conductance and capacitances
 as extracted, so the output pole, the zero and the non-dominant pair follow the
 load. Stage 1's current is held by its tail and the feedback block's pair and
 M8's replica by their own limits. Stage 3 follows the class-AB law, solved for
 v2 at each step: M8's current follows an EKV law through its quiescent current
 and gm, the sink is the subtraction above the knee and rises to its peak below
-it, behind the control's pole, the falling clamp feeds v1 and the knee pulls v2
+it as the power knee_power of M8's shortfall, behind the control's pole, the
+falling clamp feeds v1 (with its own onset and power) and the knee pulls v2
 below the knee, and the rising clamp draws v1 past its ceiling, which the heavy
 range raises once its timer has run. It steps at 1 ns by backward Euler. It reads one parameter file a range,
 `+adfbamp_light=model/params/tt_light.txt` and
@@ -369,9 +373,11 @@ Each stage reduces to named elements: conductances at DC, capacitances near
 1 kHz, and the lags of stage 1's mirror, stage 2 and the class-AB control. It
 then sweeps v2 through stages 2 and 3 together, with the supply detector low
 (the power-up ceiling) and with the heavy range's raise enabled, for M8's law,
-the sink's floor, knee and peak, the falling clamp's feed, the knee's pull and
-the two ceilings, reads the timer from a transient, and drives the stages in
-the power-up state for the replica's range. The named network must cross
+the sink's floor, knee, onset power and peak, the falling clamp's feed, the
+knee's pull and the two ceilings, reads the timer from a transient, and drives
+the stages in the power-up state for the replica's range. The input low-pass
+alone gives r_lpf at DC and c_lpf, the MOS capacitor at the input level, at
+its pole. The named network must cross
 within 3% of the measured network at every load from 80 pF to 1 nF, or the
 extraction fails. The model benches (`benches/model.py`, rows model_ugb and
 heavy_model_ugb) run the transistors' loop and step and the model under
