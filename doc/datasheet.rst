@@ -1455,7 +1455,8 @@ The model is the stages' small-signal network over v1, v2, out, vf and nr:
      - stage 3, the class-AB law solved for v2 each step: M8 by an EKV law
        through its quiescent current iq and gm, the sink as the subtraction
        above the knee iknee, rising below it to its peak ipeak with M8 off as
-       x^knee_power, x = 1 - i8/iknee, behind the control's pole; g_out,
+       a soft onset x^knee_power, x = 1 - i8/iknee, and a deep boost ideep
+       rising the same way from ideep_on, behind the control's pole; g_out,
        c_out and the load
    * - nr
      - the block's pair, ga_p from inp and ga_n from out, limited like stage
@@ -1468,8 +1469,8 @@ Each step solves (C/STEP + G) x = C/STEP x_before + J by backward Euler at
 The limited currents enter J, and stage 3's current is solved with the network
 by a bracketed Newton step on v2. Below their onsets the falling clamp feeds
 ifeed (1 - i8/ifeed_on)^feed_power into v1 and the knee draws
-ipull (1 - i8/iknee)^knee_power from v2, and past the ceiling iceil the rising clamp draws gceil (i8 - iceil) from
-v1. In the heavy range a timer charges while the clamp draws more than
+ipull (1 - i8/ipull_on)^pull_power from v2, and past the ceiling iceil the
+rising clamp draws gceil (i8 - iceil) from v1. In the heavy range a timer charges while the clamp draws more than
 timer_hold and empties when it lets go, and the ceiling rises to iceil_raised
 between timer_on and timer_full. Every node is held between the rails.
 
@@ -1492,12 +1493,16 @@ elements above from the admittances at DC and near 1 kHz. It then sweeps v2
 through stages 2 and 3 together, once with the supply detector low, where the
 ceiling is the power-up state's, and once with the heavy range's raise enabled,
 for M8's law, the sink's floor, knee and peak, the falling clamp's feed, the
-knee's pull and both ceilings. The boost and the feed are each read from their
-value with M8 off and the M8 currents at which they are a half and a quarter of
-it, which fix the onset and the power exactly for a power law. The extraction
-fails if the law then departs from its curve by more than 10% of its value
-with M8 off. The stepped knee of commit 00b992e reads a power of 1.03 and
-departs by 6.0% at tt, in its own rounded corner. The input low-pass alone,
+knee's pull and both ceilings. The feed, the pull and the boost are each read
+from their value with M8 off and the M8 currents at which they are a half and
+a quarter of it, which fix the onset and the power exactly for a power law. The
+boost is also read as a soft onset above a deep boost, the soft part above the
+deep boost's start and the deep boost from the rest, with the start searched
+between 4% and 60% of the boost with M8 off. The pair is kept only where it cuts
+the single law's largest departure by three times and that departure exceeds
+2%. The extraction fails if the law kept departs from its curve by more than
+10% of its value with M8 off. The stepped knee of commit 00b992e reads a single
+power of 1.03 and departs by 6.0% at tt, in its own rounded corner. The input low-pass alone,
 held at the input level, gives r_lpf from ni to inp at DC and c_lpf, the MOS
 capacitor with the wire capacitance on ni, at the pole of the two. A transient reads the timer's fall after the
 clamp lets go, and stages 2 and 3 with the block, driven in the power-up state

@@ -31,7 +31,9 @@ module adfbamp #(
   // Class-AB output: M8, the sink behind its control's lag, and the clamps into v1 and v2
   real iq[2], gm8[2], m8_slope[2], m8_specific[2], m8_pinch[2], rho[2], tau_sink[2];
   real ifloor[2], ipeak[2], iknee[2], knee_power[2];
-  real ifeed[2], ifeed_on[2], feed_power[2], ipull[2];
+  real ideep[2], ideep_on[2], deep_power[2];  // deep boost, 0 A where there is none
+  real ifeed[2], ifeed_on[2], feed_power[2];
+  real ipull[2], ipull_on[2], pull_power[2];
   real iceil[2], iceil_raised[2], gceil[2];
   real timer_hold[2], timer_on[2], timer_full[2], timer_top[2];
 
@@ -57,7 +59,8 @@ module adfbamp #(
       "ifeed_on", "ipull", "iceil", "iceil_raised", "gceil", "timer_hold", "timer_on", "timer_full",
       "timer_top",
       "irep_up", "irep_down", "ga_p", "ga_n", "gb", "g_nr", "c_nr", "gf",
-      "g_vf", "c_vf", "r_lpf", "c_lpf", "knee_power", "feed_power": return 1;
+      "g_vf", "c_vf", "r_lpf", "c_lpf", "knee_power", "feed_power", "ideep", "ideep_on",
+      "deep_power", "ipull_on", "pull_power": return 1;
       default: return 0;
     endcase
   endfunction
@@ -190,10 +193,15 @@ module adfbamp #(
     ipeak[r] = take(path, values, "ipeak", 1);
     iknee[r] = take(path, values, "iknee", 1);
     knee_power[r] = take(path, values, "knee_power", 1);
+    ideep[r] = take(path, values, "ideep", 0);
+    ideep_on[r] = take(path, values, "ideep_on", 1);
+    deep_power[r] = take(path, values, "deep_power", 1);
     ifeed[r] = take(path, values, "ifeed", 1);
     ifeed_on[r] = take(path, values, "ifeed_on", 1);
     feed_power[r] = take(path, values, "feed_power", 1);
     ipull[r] = take(path, values, "ipull", 1);
+    ipull_on[r] = take(path, values, "ipull_on", 1);
+    pull_power[r] = take(path, values, "pull_power", 1);
     iceil[r] = take(path, values, "iceil", 1);
     iceil_raised[r] = take(path, values, "iceil_raised", 1);
     gceil[r] = take(path, values, "gceil", 1);
@@ -202,11 +210,13 @@ module adfbamp #(
     timer_full[r] = take(path, values, "timer_full", 1);
     timer_top[r] = take(path, values, "timer_top", 1);
     if (!(ifloor[r] < iq[r])) $fatal(1, "adfbamp: %s: the sink's floor must lie below iq", path);
-    if (!(ipeak[r] > (1.0 + rho[r]) * iq[r]))
-      $fatal(1, "adfbamp: %s: the peak sink must exceed the subtraction's %g A with M8 off", path,
-             (1.0 + rho[r]) * iq[r]);
-    if (!(iknee[r] < iq[r] && ifeed_on[r] < iq[r]))
-      $fatal(1, "adfbamp: %s: the knee and the falling clamp must start below iq", path);
+    if (!(ipeak[r] > (1.0 + rho[r]) * iq[r] + ideep[r]))
+      $fatal(1, "adfbamp: %s: the peak sink must exceed the subtraction's %g A with M8 off and the deep boost's %g A",
+             path, (1.0 + rho[r]) * iq[r], ideep[r]);
+    if (!(iknee[r] < iq[r] && ifeed_on[r] < iq[r] && ipull_on[r] < iq[r]))
+      $fatal(1, "adfbamp: %s: the knee, the falling clamp and the pull must start below iq", path);
+    if (!(ideep_on[r] <= iknee[r]))
+      $fatal(1, "adfbamp: %s: the deep boost must start at or below the knee", path);
     if (!(iq[r] < iceil[r] && iceil[r] <= iceil_raised[r]))
       $fatal(1, "adfbamp: %s: the ceilings must lie above iq, the raised one at or above the other",
              path);
@@ -254,10 +264,10 @@ module adfbamp #(
 
   // CLASS-AB LAW
   // M8 against v2's deviation u, the sink it sets, and the currents of the clamps. Above the knee
-  // the sink is the subtraction, no lower than the floor; below it the boost rises to the peak
-  // with M8 off as x^knee_power, x = 1 - i8 / iknee. The falling clamp's feed into v1 rises the
-  // same way below its own onset with its own power, and the knee's pull on v2 with the boost's.
-  // Past the ceiling the rising clamp draws from v1.
+  // the sink is the subtraction, no lower than the floor. Below it a soft onset rises as
+  // x^knee_power, x = 1 - i8 / iknee, and a deep boost the same way below ideep_on, to the
+  // peak with M8 off. The falling clamp's feed into v1 and the knee's pull on v2 each rise the
+  // same way below their own onsets. Past the ceiling the rising clamp draws from v1.
   function automatic real m8(input int r, input real u);
     return m8_specific[r] * ekv((m8_pinch[r] - u) / m8_slope[r]);
   endfunction
@@ -275,10 +285,15 @@ module adfbamp #(
     return current < onset ? -power / onset * (1.0 - current / onset) ** (power - 1.0) : 0.0;
   endfunction
 
+  function automatic real soft_boost(input int r);
+    return ipeak[r] - (1.0 + rho[r]) * iq[r] - ideep[r];
+  endfunction
+
   function automatic real sink_law(input int r, input real current);
     real subtraction = iq[r] + rho[r] * (iq[r] - current);
     if (subtraction < ifloor[r]) subtraction = ifloor[r];
-    return subtraction + (ipeak[r] - (1.0 + rho[r]) * iq[r]) * below(current, iknee[r], knee_power[r]);
+    return subtraction + soft_boost(r) * below(current, iknee[r], knee_power[r])
+           + ideep[r] * below(current, ideep_on[r], deep_power[r]);
   endfunction
 
   function automatic real ceiling(input int r);
@@ -317,15 +332,16 @@ module adfbamp #(
     into_out = current - (keep * sink + (1.0 - keep) * target);
     into_v1 = ifeed[r] * below(current, ifeed_on[r], feed_power[r]);
     if (current > onset) into_v1 -= gceil[r] * (current - onset);
-    into_v2 = -ipull[r] * below(current, iknee[r], knee_power[r]);
+    into_v2 = -ipull[r] * below(current, ipull_on[r], pull_power[r]);
 
     d8 = -m8_gm(r, u);
-    boost = (ipeak[r] - (1.0 + rho[r]) * iq[r]) * below_slope(current, iknee[r], knee_power[r]);
+    boost = soft_boost(r) * below_slope(current, iknee[r], knee_power[r])
+            + ideep[r] * below_slope(current, ideep_on[r], deep_power[r]);
     dtarget = (iq[r] + rho[r] * (iq[r] - current) > ifloor[r] ? -rho[r] : 0.0) + boost;
     dout = d8 * (1.0 - (1.0 - keep) * dtarget);
     dv1 = ifeed[r] * below_slope(current, ifeed_on[r], feed_power[r]) * d8
           - (current > onset ? gceil[r] * d8 : 0.0);
-    dv2 = -ipull[r] * below_slope(current, iknee[r], knee_power[r]) * d8;
+    dv2 = -ipull[r] * below_slope(current, ipull_on[r], pull_power[r]) * d8;
     residual = u - free_v2 - inverse[r][V2][OUT] * into_out - inverse[r][V2][V1] * into_v1
                - inverse[r][V2][V2] * into_v2;
     slope = 1.0 - inverse[r][V2][OUT] * dout - inverse[r][V2][V1] * dv1 - inverse[r][V2][V2] * dv2;

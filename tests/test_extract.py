@@ -48,20 +48,23 @@ IQ = float(ekv_m8(0.76))
 GM8 = SPECIFIC / SLOPE * math.log1p(math.e) * math.e / (1 + math.e)
 ILIM = 0.24e-6
 LAW = {"iq": IQ, "gm8": GM8, "m8_slope": SLOPE, "ifloor": 8e-6, "ipeak": 200e-6, "iknee": 12e-6,
-       "knee_power": 1.0, "ifeed": 0.36e-6, "ifeed_on": 11.5e-6, "feed_power": 1.0,
-       "ipull": 0.8e-6, "iceil": 50e-6, "iceil_raised": 86e-6, "gceil": 0.011,
+       "knee_power": 1.0, "ideep": 0.0, "ideep_on": 12e-6, "deep_power": 1.0, "ifeed": 0.36e-6,
+       "ifeed_on": 11.5e-6, "feed_power": 1.0, "ipull": 0.8e-6, "ipull_on": 12e-6,
+       "pull_power": 1.0, "iceil": 50e-6, "iceil_raised": 86e-6, "gceil": 0.011,
        "timer_hold": 76e-9}
 TIMER_LEVELS = (0.5, 0.7)  # V, a tenth and nine tenths of the raise
 
 
 def law_table(rho=0.6, peak=LAW["ipeak"], start=0.51, offset=0.0, knee_power=1.0,
-              feed_power=1.0):
+              feed_power=1.0, deep=(0.0, 1e-6, 1.0)):
     """The sweep of tests/cases/model_classab.spice, written out from its laws, with the onsets
-    below the knee as powers of M8's shortfall."""
+    below the knee as powers of M8's shortfall and a deep boost of (amplitude, onset, power)."""
     v2 = start + 1e-3 * np.arange(int(round((1.8 - start) / 1e-3)) + 1)
     m8 = ekv_m8(v2)
     knee = np.maximum(1 - m8 / LAW["iknee"], 0) ** knee_power
-    sink = (np.maximum(IQ + rho * (IQ - m8), LAW["ifloor"]) + (peak - (1 + rho) * IQ) * knee)
+    sink = (np.maximum(IQ + rho * (IQ - m8), LAW["ifloor"])
+            + (peak - (1 + rho) * IQ - deep[0]) * knee
+            + deep[0] * np.maximum(1 - m8 / deep[1], 0) ** deep[2])
     base = LAW["gceil"] * np.maximum(m8 - LAW["iceil"], 0)
     full = LAW["gceil"] * np.maximum(m8 - LAW["iceil_raised"], 0)
     hold = LAW["timer_hold"]
@@ -358,9 +361,37 @@ def test_onsets_of_known_powers(knee_power, feed_power):
     laws = extract.class_ab_laws(table, 0.76, 1.6 * GM8, ILIM)
     assert laws["knee_power"] == near(knee_power, rel=3e-3)
     assert laws["feed_power"] == near(feed_power, rel=3e-3)
-    for key in ("ipeak", "iknee", "ifeed", "ifeed_on", "ipull"):
+    assert laws["pull_power"] == near(knee_power, rel=3e-3)
+    for key in ("ipeak", "iknee", "ifeed", "ifeed_on", "ipull", "ipull_on"):
         assert laws[key] == near(LAW[key], rel=3e-3), key
+    assert laws["ideep"] == 0
     assert max(laws["departures"]) < 3e-3
+
+
+# A soft onset as the power 2.5 from the knee and a deep boost of 130 uA rising straight from
+# 2 uA, which one power follows only within 9.8%
+def test_soft_onset_and_deep_boost_of_known_laws():
+    table = law_table(knee_power=2.5, deep=(130e-6, 2e-6, 1.0))
+    m8 = table["ab_m8"]
+    falling = (table["v-sweep"] >= 0.76) & (m8 > 0.01 * IQ)
+    boost = m8 - table["ab_out"] - (IQ + 0.6 * (IQ - m8))
+    assert extract.onset_law(m8[falling], boost[falling], "the knee boost")[3] > 0.05
+    laws = extract.class_ab_laws(table, 0.76, 1.6 * GM8, ILIM)
+    expected = {"ipeak": 200e-6, "iknee": 12e-6, "knee_power": 2.5, "ideep": 130e-6,
+                "ideep_on": 2e-6, "deep_power": 1.0}
+    for key, value in expected.items():
+        assert laws[key] == near(value, rel=3e-3), key
+    assert laws["departures"][0] < 3e-3
+
+
+def test_boost_law_refuses_what_neither_fits():
+    current = np.linspace(20e-6, 0.2e-6, 400)
+    with pytest.raises(ExtractError, match="as a soft onset and a deep boost"):
+        extract.boost_law(current, 5e-6 * (current < 8e-6), "the knee boost")
+    bump = 5e-6 * (np.maximum(1 - current / 8e-6, 0)
+                   + 0.3 * np.exp(-((current - 1.5e-6) / 0.5e-6) ** 2))
+    with pytest.raises(ExtractError, match="as a soft onset and a deep boost"):
+        extract.boost_law(current, bump, "the knee boost")
 
 
 def test_onset_law_of_a_straight_line():

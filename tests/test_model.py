@@ -325,7 +325,8 @@ def slope(time, out, start, low, high):
 # so that the pair stays at its tail through the edge and v1's own conductance draws little.
 SLEW_CHAIN = {"g_v1": 1e-9, "c_v1": 1e-15, "gm2": 1e-3, "gm3": 4e-4, "g_out": 1e-9, "ilim": 24e-9,
               "iq": 27.5e-6, "gm8": 250e-6, "m8_slope": 0.05, "ifloor": 8e-6, "ipeak": 200e-6,
-              "iknee": 12e-6, "ifeed": 36e-9, "ifeed_on": 11.5e-6, "ipull": 0.8e-6,
+              "iknee": 12e-6, "ideep_on": 12e-6, "ifeed": 36e-9, "ifeed_on": 11.5e-6,
+              "ipull": 0.8e-6, "ipull_on": 12e-6,
               "iceil": 50e-6, "iceil_raised": 86e-6, "gceil": 1.1e-3, "timer_hold": 7.6e-9,
               "timer_on": 1e-6, "timer_full": 1.7e-6, "timer_top": 5.5e-6}
 
@@ -339,9 +340,11 @@ def slew_run(binary, heavy=0, **changes):
 
 def sink_law(current, law=SLEW_CHAIN):
     rho = law["gm3"] / law["gm8"] - 1
-    boost = ((law["ipeak"] - (1 + rho) * law["iq"])
-             * max(0.0, 1 - current / law["iknee"]) ** law.get("knee_power", 1.0))
-    return max(law["ifloor"], law["iq"] + rho * (law["iq"] - current)) + boost
+    deep = law.get("ideep", 0.0)
+    soft = ((law["ipeak"] - (1 + rho) * law["iq"] - deep)
+            * max(0.0, 1 - current / law["iknee"]) ** law.get("knee_power", 1.0))
+    deep *= max(0.0, 1 - current / law["ideep_on"]) ** law.get("deep_power", 1.0)
+    return max(law["ifloor"], law["iq"] + rho * (law["iq"] - current)) + soft + deep
 
 
 def test_rising_slew_holds_m8_at_the_ceiling(binary):
@@ -354,24 +357,29 @@ def test_rising_slew_holds_m8_at_the_ceiling(binary):
         (current - SLEW_CHAIN["ifloor"]) / 1e-9, rel=0.02)
 
 
-# With M8 at 3.8 uA the boost is 106 uA as a straight line and 72 uA as its square; a feed
-# rising as its square holds M8 at 2.1 uA.
-@pytest.mark.parametrize("knee_power, feed_power", [(1.0, 1.0), (2.0, 1.0), (1.0, 2.0)],
-                         ids=["straight", "knee_square", "feed_square"])
-def test_falling_clamp_holds_m8_below_the_knee(binary, knee_power, feed_power):
+# With M8 at 3.8 uA the boost is 106 uA as a straight line, 72 uA as its square and 62 uA as
+# that square below a deep boost of 100 uA from 6 uA; a feed rising as its square holds M8 at
+# 2.1 uA.
+@pytest.mark.parametrize("changes", [{}, {"knee_power": 2.0}, {"feed_power": 2.0},
+                                     {"knee_power": 2.0, "ideep": 100e-6, "ideep_on": 6e-6}],
+                         ids=["straight", "knee_square", "feed_square", "deep_boost"])
+def test_falling_clamp_holds_m8_below_the_knee(binary, changes):
     # The falling clamp feeds stage 1's tail current back into v1, which holds M8 where the feed
     # equals it, ifeed_on (1 - (ilim / ifeed)^(1 / feed_power)), and the sink follows its law there.
-    law = dict(SLEW_CHAIN, knee_power=knee_power, feed_power=feed_power)
-    time, inp, out = slew_run(binary, knee_power=knee_power, feed_power=feed_power)
+    law = dict(SLEW_CHAIN, **changes)
+    feed_power = law.get("feed_power", 1.0)
+    time, inp, out = slew_run(binary, **changes)
     assert inp[np.searchsorted(time, SLEW_EDGES[0] + 1e-6)] == pytest.approx(0.6)
     current = law["ifeed_on"] * (1 - (law["ilim"] / law["ifeed"]) ** (1 / feed_power))
     assert slope(time, out, SLEW_EDGES[0], 0.6, 0.9) == pytest.approx(
         -(sink_law(current, law) - current) / 1e-9, rel=0.02)
 
 
-def test_sink_reaches_its_peak_with_a_weak_clamp(binary):
+@pytest.mark.parametrize("changes", [{}, {"ideep": 100e-6, "ideep_on": 6e-6}],
+                         ids=["soft", "deep_boost"])
+def test_sink_reaches_its_peak_with_a_weak_clamp(binary, changes):
     # A feed short of stage 1's tail cannot hold v1, so M8 turns off and the sink peaks.
-    time, _, out = slew_run(binary, ifeed=10e-9)
+    time, _, out = slew_run(binary, ifeed=10e-9, **changes)
     assert slope(time, out, SLEW_EDGES[0], 0.6, 0.9) == pytest.approx(
         -SLEW_CHAIN["ipeak"] / 1e-9, rel=0.02)
 
@@ -498,12 +506,18 @@ def rewritten(tmp_path, source, change):
     (("c_lpf", "c_lpf 0"), "c_lpf = 0 must be positive"),
     (("knee_power", "knee_power -1"), "knee_power = -1 must be positive"),
     (("feed_power", None), "has no feed_power"),
+    (("ideep", "ideep 1.5"), "peak sink must exceed"),
+    (("ideep", "ideep -1e-6"), "ideep = -1e-06 must not be negative"),
+    (("ideep_on", "ideep_on 2e-3"), "deep boost must start at or below the knee"),
+    (("ipull_on", None), "has no ipull_on"),
+    (("pull_power", "pull_power 0"), "pull_power = 0 must be positive"),
 ], ids=["missing", "three_words", "garbled", "second_exponent", "infinite", "zero", "negative",
         "negative_capacitance", "no_mirror_lag", "unknown", "repeated", "m8_above_stage_3",
         "m8_beyond_weak_inversion",
         "negative_sink_lag", "peak_below_subtraction", "knee_above_iq", "ceiling_below_iq",
         "timer_levels_reversed", "no_lpf_resistance", "no_lpf_capacitance", "negative_knee_power",
-        "no_feed_power"])
+        "no_feed_power", "deep_boost_beyond_the_peak", "negative_deep_boost", "deep_boost_above_the_knee",
+        "no_pull_onset", "no_pull_power"])
 def test_bad_parameter_file_stops_the_model(binary, tmp_path, change, message):
     bad = rewritten(tmp_path, CHAIN["light"], change)
     result = run_binary(binary, *model_args(light=bad), *pwl_args(tmp_path))

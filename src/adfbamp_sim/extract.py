@@ -72,6 +72,8 @@ RANGES = {
     "ga_p": (1e-8, 1e-2), "ga_n": (1e-8, 1e-2), "gb": (1e-9, 1e-2), "g_nr": CONDUCTANCE,
     "c_nr": CAPACITANCE, "gf": (1e-8, 1e-2), "g_vf": CONDUCTANCE, "c_vf": CAPACITANCE,
     "r_lpf": (1e3, 1e6), "c_lpf": (1e-13, 1e-10), "knee_power": POWER, "feed_power": POWER,
+    "ideep": (0.0, 1e-2), "ideep_on": (1e-8, 1e-3), "deep_power": POWER,
+    "ipull_on": (1e-8, 1e-3), "pull_power": POWER,
 }
 KEYS = list(RANGES)
 
@@ -483,15 +485,24 @@ def rising_through(along, quantity, level, label):
 # so r = (i2 - i1) / (i1 - i0), and a power of 1 is the straight line of r = 1/2.
 # The stepped knee's own corner, rounded over about 1.5 uA of M8, departs by 6% at tt.
 ONSET_FIT = 0.1  # of the amplitude, the law's largest departure from its curve
+SPLITS = np.linspace(0.04, 0.6, 29)  # of the boost with M8 off, where a deep boost may start
+# A deep boost is kept only where it cuts the departure of one law by this factor, and never
+# beside one law within PAIR_FLOOR. On the stepped knee it cuts it by 1.5 (tt) and 1.8
+# (ss_cold), fitting the rounded corner alone.
+PAIR_GAIN = 3
+PAIR_FLOOR = 0.02
 
 
 def onset_share(current, onset, power):
     return max(0.0, min(1.0, 1 - current / onset)) ** power
 
 
-def onset_law(current, curve, label):
-    """Amplitude with M8 at zero, onset and power of a curve against M8's falling current, and
-    the law's largest departure from the curve as a share of the amplitude."""
+def onset_curve(current, amplitude, onset, power):
+    return amplitude * np.clip(1 - np.asarray(current) / onset, 0, 1) ** power
+
+
+def onset_fit(current, curve, label):
+    """Amplitude with M8 at zero, onset and power of a curve against M8's falling current."""
     current, curve = np.asarray(current, dtype=float), np.asarray(curve, dtype=float)
     last = float(curve[-1])
     if not last > 0:
@@ -512,14 +523,61 @@ def onset_law(current, curve, label):
         raise ExtractError(f"{label} rises as the power {power:.3g} of M8's shortfall, outside "
                            f"{POWER[0]:g} to {POWER[1]:g}")
     onset = zero + (half - zero) / (1 - ratio)
-    amplitude = last / onset_share(zero, onset, power)
-    law = amplitude * np.clip(1 - current / onset, 0, 1) ** power
-    departure = float(np.max(np.abs(law - curve))) / amplitude
+    return last / onset_share(zero, onset, power), onset, power
+
+
+def onset_law(current, curve, label):
+    """onset_fit's amplitude, onset and power, and the law's largest departure from the curve
+    as a share of the amplitude."""
+    amplitude, onset, power = onset_fit(current, curve, label)
+    departure = float(np.max(np.abs(onset_curve(current, amplitude, onset, power) - curve)))
+    departure /= amplitude
     if departure > ONSET_FIT:
         raise ExtractError(f"{label} cannot be fitted by a power of M8's shortfall: the power "
                            f"{power:.3g} with its onset at {onset * 1e6:.4g} uA departs from it "
                            f"by {100 * departure:.1f}% of its {amplitude * 1e6:.4g} uA")
     return amplitude, onset, power, departure
+
+
+def boost_law(current, curve, label):
+    """The knee boost as one onset law, or as a soft onset from the knee and a deep boost that
+    starts further down, each with its own amplitude, onset and power, and the largest departure.
+
+    The deep boost's start is searched among the M8 currents at which the boost reaches SPLITS
+    of its value with M8 off. The soft onset is read above the start and the deep boost from
+    what remains, and the pair that departs least is set against the one law."""
+    current, curve = np.asarray(current, dtype=float), np.asarray(curve, dtype=float)
+    single, reason = None, ""
+    try:
+        single = onset_law(current, curve, label)
+    except ExtractError as error:
+        reason = str(error)
+    last = float(curve[-1])
+    best = None
+    for share in SPLITS:
+        start = rising_through(current, curve, share * last, label)
+        upper = current >= start
+        if np.count_nonzero(upper) < 4:
+            continue
+        try:
+            soft = onset_fit(current[upper], curve[upper], label)
+            deep = onset_fit(current, curve - onset_curve(current, *soft), label)
+        except ExtractError:
+            continue
+        if not deep[1] < soft[1]:
+            continue
+        law = onset_curve(current, *soft) + onset_curve(current, *deep)
+        departure = float(np.max(np.abs(law - curve))) / (soft[0] + deep[0])
+        if best is None or departure < best[2]:
+            best = (soft, deep, departure)
+    if single is not None and (best is None or best[2] > single[3] / PAIR_GAIN
+                               or single[3] <= PAIR_FLOOR):
+        amplitude, onset, power, departure = single
+        return (amplitude, onset, power), (0.0, onset, 1.0), departure
+    if best is None or best[2] > ONSET_FIT:
+        found = "no pair fits" if best is None else f"the best pair departs by {100 * best[2]:.1f}%"
+        raise ExtractError(f"{reason}, and as a soft onset and a deep boost {found}")
+    return best
 
 
 # M8 follows the EKV interpolation from weak to strong inversion,
@@ -606,9 +664,9 @@ def class_ab_laws(table, op_v2, gm3, ilim):
                                 - op_v2, iq, gm8)
 
     # M8 counts as off from the first point above the operating point where it carries
-    # under a hundredth of iq. The boost and the falling clamp's feed each rise as a power of M8's
-    # shortfall below their onset, which gives each its value with M8 at zero, its onset and its
-    # power. The knee's pull on v2 takes the boost's onset and power.
+    # under a hundredth of iq. The falling clamp's feed and the knee's pull each rise as a power
+    # of M8's shortfall below their onset, which gives each its value with M8 at zero, its onset
+    # and its power, and the boost does so too, or as the sum of a soft onset and a deep boost.
     off = np.nonzero((v2 > op_v2) & (m8 < M8_OFF * iq))[0]
     if off.size == 0:
         raise ExtractError("M8 does not turn off inside the sweep of v2")
@@ -617,16 +675,15 @@ def class_ab_laws(table, op_v2, gm3, ilim):
     boost = sink - (iq + rho * (iq - m8))
     feed = table["ab_feed"] - table["ab_feed"][at]
     pull = table["ab_pull"] - table["ab_pull"][at]
-    peak, laws["iknee"], laws["knee_power"], knee_departure = onset_law(
-        m8[falling], boost[falling], "the knee boost")
-    laws["ipeak"] = (1 + rho) * iq + peak
+    soft, deep, knee_departure = boost_law(m8[falling], boost[falling], "the knee boost")
+    laws["iknee"], laws["knee_power"] = soft[1:]
+    laws["ideep"], laws["ideep_on"], laws["deep_power"] = deep
+    laws["ipeak"] = (1 + rho) * iq + soft[0] + deep[0]
     laws["ifeed"], laws["ifeed_on"], laws["feed_power"], feed_departure = onset_law(
         m8[falling], feed[falling], "the falling clamp's feed")
-    laws["departures"] = (knee_departure, feed_departure)
-    last = float(pull[off])
-    if not last > 0:
-        raise ExtractError(f"the knee's pull on v2 is {last:.4g} A with M8 off")
-    laws["ipull"] = last / onset_share(float(m8[off]), laws["iknee"], laws["knee_power"])
+    laws["ipull"], laws["ipull_on"], laws["pull_power"], pull_departure = onset_law(
+        m8[falling], pull[falling], "the knee's pull on v2")
+    laws["departures"] = (knee_departure, feed_departure, pull_departure)
 
     # The rising clamp's draw from v1 is read as the straight line through the points at
     # which it takes stage 1's tail current and three times that.
@@ -1094,9 +1151,12 @@ def write_parameters(path, values, notes, corner, source):
              f"# corner {corner}, {RANGE_NAMES[int(values['heavy'])]} range, {source}",
              "# the raised ceiling and its timer act in the heavy range only",
              f"# block gains a {notes['a']:.4g} and b {notes['b']:.4g}",
-             f"# onset laws against their curves, largest departure: knee boost "
-             f"{100 * notes['departures'][0]:.1f}%, falling clamp's feed "
-             f"{100 * notes['departures'][1]:.1f}% of its value with M8 off",
+             "# onset laws against their curves, largest departure as a share of the value "
+             f"with M8 off: knee boost {100 * notes['departures'][0]:.1f}%, falling clamp's feed "
+             f"{100 * notes['departures'][1]:.1f}%, knee's pull "
+             f"{100 * notes['departures'][2]:.1f}%",
+             *(["# no deep boost: ideep is 0, and ideep_on and deep_power are the soft onset's "
+                "knee and 1"] if values["ideep"] == 0 else []),
              "# load, measured network against named network: unity gain (kHz), phase margin (deg)"]
     lines += [f"#   {cload * 1e12:.0f} pF: {full / 1e3:.4g} {full_pm:.1f} against "
               f"{named / 1e3:.4g} {named_pm:.1f}"

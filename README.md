@@ -355,9 +355,9 @@ load. Stage 1's current is held by its tail and the feedback block's pair and
 M8's replica by their own limits. Stage 3 follows the class-AB law, solved for
 v2 at each step: M8's current follows an EKV law through its quiescent current
 and gm, the sink is the subtraction above the knee and rises to its peak below
-it as the power knee_power of M8's shortfall, behind the control's pole, the
-falling clamp feeds v1 (with its own onset and power) and the knee pulls v2
-below the knee, and the rising clamp draws v1 past its ceiling, which the heavy
+it as a power of M8's shortfall, with a deep boost from a lower onset where the
+circuit has one, behind the control's pole, the falling clamp feeds v1 and the
+knee pulls v2 below their own onsets, each as its own power, and the rising clamp draws v1 past its ceiling, which the heavy
 range raises once its timer has run. It steps at 1 ns by backward Euler. It reads one parameter file a range,
 `+adfbamp_light=model/params/tt_light.txt` and
 `+adfbamp_heavy=model/params/tt_heavy.txt`, and stops with $fatal on a missing,
@@ -373,7 +373,7 @@ Each stage reduces to named elements: conductances at DC, capacitances near
 1 kHz, and the lags of stage 1's mirror, stage 2 and the class-AB control. It
 then sweeps v2 through stages 2 and 3 together, with the supply detector low
 (the power-up ceiling) and with the heavy range's raise enabled, for M8's law,
-the sink's floor, knee, onset power and peak, the falling clamp's feed, the
+the sink's floor, knee, peak and onset shape, the falling clamp's feed, the
 knee's pull and the two ceilings, reads the timer from a transient, and drives
 the stages in the power-up state for the replica's range. The input low-pass
 alone gives r_lpf at DC and c_lpf, the MOS capacitor at the input level, at
