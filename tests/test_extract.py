@@ -392,6 +392,8 @@ def test_boost_law_refuses_what_neither_fits():
                    + 0.3 * np.exp(-((current - 1.5e-6) / 0.5e-6) ** 2))
     with pytest.raises(ExtractError, match="as a soft onset and a deep boost"):
         extract.boost_law(current, bump, "the knee boost")
+    with pytest.raises(ExtractError, match="is 0 A with M8 off"):
+        extract.boost_law(current, 0 * current, "the knee boost")
 
 
 def test_onset_law_of_a_straight_line():

@@ -553,13 +553,15 @@ def boost_law(current, curve, label):
     except ExtractError as error:
         reason = str(error)
     last = float(curve[-1])
+    if not last > 0:
+        raise ExtractError(reason)
     best = None
     for share in SPLITS:
-        start = rising_through(current, curve, share * last, label)
-        upper = current >= start
-        if np.count_nonzero(upper) < 4:
-            continue
         try:
+            start = rising_through(current, curve, share * last, label)
+            upper = current >= start
+            if np.count_nonzero(upper) < 4:
+                continue
             soft = onset_fit(current[upper], curve[upper], label)
             deep = onset_fit(current, curve - onset_curve(current, *soft), label)
         except ExtractError:
