@@ -8,9 +8,11 @@ range. It is the reversed nested Miller variant of Multi-stage CMOS amplifier
 frequency compensation using a single MOSCAP (Section 2), in which one 0.85 pF
 nfet_01v8 MOSCAP in series with a differential feedback block closes both
 Miller loops. The output stage is class AB by current subtraction, so the sink
-lets go as the output device pushes, and below a knee a boost takes the sink to
-several times its quiescent current while a falling clamp holds the loop near
-its operating point. Every block is transistors from the PDK, and there is no trim. The
+lets go as the output device pushes, and below a knee a boost whose gain rises
+from zero takes the sink to several times its quiescent current while a falling
+clamp holds the loop near its operating point. Both input pairs take inp
+through one RC low-pass, which keeps the closed loop's peaking out of the
+output's edges at every load. Every block is transistors from the PDK, and there is no trim. The
 whole buffer is drawn in Magic as one macro with its core and bias generator as
 subcells, every row is judged on the extraction of the drawn blocks, and the
 buffer neither oscillates nor latches with its input held anywhere from 0 V to
@@ -21,17 +23,18 @@ serves the chip's simulations in the light range. The datasheet is
 
 ```
                  +----------------------- feedback block (fb) -----------------------+
-                 |  lvt pair: out against inp, lvt 1:4 mirror   two 1/1 fingers of M8 |
+                 |  lvt pair: out against ni, lvt 1:4 mirror    two 1/1 fingers of M8 |
                  |  (heavy steers one of them off nr, a fixed current in its place)  |
                  +-----------------+--------------------------------------^----^-----+
                                    | vf                                   |    |
                                 MOSCAP (gate on v1, channel on vf)        v2   out
                                    |                                      |    |
- inp ---+---> [stage1: NMOS pair] -+- v1 -+-> [stage2: PMOS CS] -- v2 ----+--> [stage3: M8, class-AB sink] --+-- out --> CL
- inn -------> [ lvt PMOS mirror  ]        |   [anti-windup and rising clamps on v1]   [knee boost, falling  |
-        |     [release devices on vbn]    |   [start-up and drop-out hold on v2]       clamp into v1]       |
+ ni ----+---> [stage1: NMOS pair] -+- v1 -+-> [stage2: PMOS CS] -- v2 ----+--> [stage3: M8, class-AB sink] --+-- out --> CL
+ inn -------> [ lvt PMOS mirror  ]        |   [anti-windup and rising clamps on v1]   [soft and deep boost, |
+        |     [release devices on vbn]    |   [start-up and drop-out hold on v2]       falling clamp]       |
         |     [tail segment off in heavy] |   [supply detector, heavy ceiling timer]                        |
         +--> fb pair (reference input)              inn is tied to out in the application -----------------+
+ inp --> [lpf: 30 kOhm res_high_po, 13 pF nfet MOSCAP] --> ni (both pairs)
  heavy --> [range: pull-down, inverter, mid level, ramp] --> hb (stage 1 tail), ramp and vmid (fb steering)
  [bias: beta multiplier, lvt mirror, res_high_po, bounded start-up] -- ibias (1 uA) --> core diode --> every tail and sink
 ```
