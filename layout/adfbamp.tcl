@@ -41,9 +41,9 @@ draw::riser {*}[draw::at $bias 55.455 $bias_top] -10.4 0.6 {2 2}
 set left -6.0
 set right 117.5
 set ports [list \
-    vdd m3 $left 45.435 -2.5 47.035 \
+    vdd m3 $left 48.61 -2.5 50.21 \
     vss m3 $left -2.4 -3.9 -1.2 \
-    inp m3 $left 69.3 -3.0 69.9 \
+    inp m3 $left 72.5 -3.0 73.1 \
     inn m3 $left 11.825 -3.0 12.425 \
     out m3 112.0 -7.9 $right -6.9 \
     heavy m3 $left -36.6 -3.9 -36.0]

@@ -143,26 +143,32 @@ proc draw_adfbamp_stage3 {} {
     set c_base [expr {$n_top + 1.4}]
     set c_top [expr {$c_base + $c_pitch}]
 
-    # Knee rows between the control row and XM8: two p-tap rings that share a
-    # side, then an n-tap ring under the lowest XM8 row. The first row has a
-    # metal2 line under its gate bars (vbn and nu) and one over its strips (na),
-    # the third two over its strips (nk, and nv beside nw).
+    # Knee rows between the control row and XM8: three p-tap rings that share
+    # their sides, then an n-tap ring under the lowest XM8 row. The first row
+    # has a metal2 line under its gate bars (vbn and nu), the second one over
+    # its strips (nv, nx and p2) and the third one over its strips (na). The
+    # n-tap row has three over its strips (nk, nv beside nw, and nt).
     set n2_bottom [expr {$c_top + 1.4}]
     set n2_below [expr {$n2_bottom + 0.6}]
     set n2_gate [expr {$n2_below + 0.6}]
     set n2_y0 [expr {$n2_gate + 0.275}]
-    set n2_line [expr {$n2_y0 + 1.68 + 0.55}]
+    set n2_line [expr {$n2_y0 + 1.0 + 0.55}]
     set n2_top [expr {$n2_line + 0.6}]
     set n1_gate [expr {$n2_top + 0.5}]
     set n1_y0 [expr {$n1_gate + 0.275}]
-    set n1_line [expr {$n1_y0 + 0.42 + 0.55}]
+    set n1_line [expr {$n1_y0 + 1.3}]
     set n1_top [expr {$n1_line + 0.6}]
-    set pk_bottom [expr {$n1_top + 1.4}]
+    set n0_gate [expr {$n1_top + 0.5}]
+    set n0_y0 [expr {$n0_gate + 0.275}]
+    set n0_line [expr {$n0_y0 + 1.0 + 0.55}]
+    set n0_top [expr {$n0_line + 0.6}]
+    set pk_bottom [expr {$n0_top + 1.4}]
     set pk_gate [expr {$pk_bottom + 0.5}]
     set pk_y0 [expr {$pk_gate + 0.32}]
     set pk_nk [expr {$pk_y0 + 1.0 + 0.55}]
     set pk_nv [expr {$pk_nk + 0.6}]
-    set p_base [expr {$pk_nv + 0.6}]
+    set pk_nt [expr {$pk_nv + 0.6}]
+    set p_base [expr {$pk_nt + 0.6}]
     set p_top [expr {$p_base + $p_rows*$p_pitch}]
 
     # Rows from the bottom (name, type, dummies per end, fingers, ring bottom).
@@ -436,33 +442,46 @@ proc draw_adfbamp_stage3 {} {
 
 
     # KNEE ROWS
-    # The first row holds XM67, the mirror XM66/XM68 as eleven 1/0.5 fingers on
-    # one diffusion with the diode at its left end and a dummy at its right, the
-    # pair XMG/XMH, the half unit XM61, the power-up switches XM63/XM69 on one
-    # diffusion and the 0.42/8 dead zone XMQ. The second holds the other
-    # dead zone XMD (0.42/8) and the catcher's sink XMB3 (0.42/16). The third
-    # holds the knee mirror XMF/XM65/XM62 as nine 1/0.5 fingers, XMF and XM65
-    # centred on each other and the diode at the nk end, then XMR as six 1/1
-    # fingers, XMC as two lvt 1/0.5 fingers, XMB2, XMB1 as two pairs of 1/0.5
-    # fingers, and the pair XMI/XMJ. A dummy that is not
-    # shorted would be a device of its own, so each row has dummies only where
-    # both strips are on its ring's net.
+    # The first row holds XM67, the diode XM66, the pair XMG/XMH, the deep
+    # boost's dead zone XM77 as four 0.6/2 fingers beside the half unit XM61
+    # of the same finger, the power-up switches XM63/XM69 on one diffusion and
+    # the 0.42/8 dead zone XMQ. The second holds the other dead zone XMD
+    # (1.05/8), the catcher's sink XMB3 (0.42/16) and the follower's sink XM74
+    # (0.42/4). The third holds the deep boost's mirror XM78/XM79 as 25 1/0.5
+    # fingers on one diffusion with the diode at its left end and a dummy at
+    # its right, the square-law sink XM75 as six fingers, then the lvt pair
+    # XM73 and XM71 side by side and the diode XM72. The n-tap row holds the
+    # copies of the knee diode as fourteen 1/0.5 fingers on one diffusion: XM62
+    # at the nk end, XM65/XMF/XM65 as pairs with XMF centred, XM70 as a pair
+    # and XM76 as five fingers at the nd end. Then XMR as six 1/1 fingers, XMC
+    # as two lvt 1/0.5 fingers, XMB2, XMB1 as two pairs of 1/0.5 fingers, and
+    # the pair XMI/XMJ. A dummy that is not shorted would be a device of its
+    # own, so each row has dummies only where both strips are on its ring's
+    # net.
     set n2 [stage3::place {
-        {xm67 nfet_01v8 1.68 0.5 {v2 vss} nq}
-        {xm66_xm68 nfet_01v8 1 0.5 {nq vss na vss na vss na vss na vss na vss vss}
-            {nq nq nq nq nq nq nq nq nq nq nq vss}}
+        {xm67 nfet_01v8 0.84 0.5 {v2 vss} nq}
+        {xm66 nfet_01v8 1 0.5 {nq vss} nq}
         {xmg_xmh nfet_01v8 1 0.5 {nv vss nw} nv}
+        {xm77 nfet_01v8 0.6 2 {vss nd vss nd vss} vbn}
         {xm61 nfet_01v8 0.6 2 {nk ns} vbn}
         {xm63_xm69 nfet_01v8 1 0.5 {ns nz vss} {gh nu}}
         {xmq nfet_01v8 0.42 8 {nq vss} vbn}
     } $ring_x0]
     set n1 [stage3::place {
-        {xmd nfet_01v8 0.84 8 {nv vss} vbn}
+        {xmd nfet_01v8 1.05 8 {nv vss} vbn}
         {xmb3 nfet_01v8 0.42 16 {vss p2} vbn}
+        {xm74 nfet_01v8 0.42 4 {nx vss} vbn}
     } $ring_x0]
+    set n0 [stage3::place [list \
+        [list xm78_xm79 nfet_01v8 1 0.5 [concat nd vss [lrepeat 12 na vss] vss] \
+            [concat [lrepeat 25 nd] vss]] \
+        {xm75 nfet_01v8 1 0.5 {vss na vss na vss na vss} nx} \
+        {xm73 nfet_01v8_lvt 1 0.5 {nx vdd} nt} \
+        {xm71 nfet_01v8_lvt 1 0.5 {nt nm nt} nt} \
+        {xm72 nfet_01v8 1 0.5 {nm vss nm} nm} \
+    ] $ring_x0]
     set pk [stage3::place {
-        {xm62_xm65_xmf pfet_01v8 1 0.5 {vdd vdd nv vdd nq vdd nq vdd nv vdd nk}
-            {vdd nk nk nk nk nk nk nk nk nk}}
+        {knee_mirror pfet_01v8 1 0.5 {nk vdd nq vdd nv vdd nq vdd nt vdd nd vdd nd vdd nd} nk}
         {xmr pfet_01v8 1 1 {vdd nk vdd nk vdd nk vdd} nl}
         {xmc pfet_01v8_lvt 1 0.5 {nk ns nk} p2}
         {xmb2 pfet_01v8_lvt 1 0.5 {p2 p1} p2}
@@ -470,28 +489,39 @@ proc draw_adfbamp_stage3 {} {
         {xmb1b pfet_01v8 1 0.5 {p1 vdd p1} p1}
         {xmi_xmj pfet_01v8 1 0.5 {nw vdd v1} nw}
     } $ring_x0]
-    # The first two rows' rings end at the right side of the others, because a
-    # side that ends on the middle of another puts its tap contacts too close
-    # to the other's.
-    set n2_right [expr {max([stage3::strip $n2 xmq 1] + 0.545, $ring_right)}]
+    # The p-tap rings end at the right side of the others, because a side
+    # that ends on the middle of another puts its tap contacts too close to
+    # the other's.
+    set n2_right $ring_right
+    foreach {row name k} [list $n2 xmq 1 $n1 xm74 1 $n0 xm72 2] {
+        set n2_right [expr {max([stage3::strip $row $name $k] + 0.545, $n2_right)}]
+    }
     stage3::draw_row $n2 $n2_y0 ptap vss $ring_left $n2_bottom $n2_right $n2_top
     stage3::draw_row $n1 $n1_y0 ptap vss $ring_left $n2_top $n2_right $n1_top
+    stage3::draw_row $n0 $n0_y0 ptap vss $ring_left $n1_top $n2_right $n0_top
     stage3::draw_row $pk $pk_y0 ntap vdd $ring_left $pk_bottom $ring_right $p_base
     set n2_mid [expr {$n2_y0 + 0.5}]
+    set n0_mid [expr {$n0_y0 + 0.5}]
     set pk_mid [expr {$pk_y0 + 0.5}]
 
     # Metal3 columns between the rows, by net
     lassign $top(replica) x_rep yr
     lassign $top(knee) x_nk yk
     set x_v2 $ng_trunk
-    set x_nq [expr {([stage3::strip $n2 xm67 1] + [stage3::strip $n2 xm66_xm68 0]) / 2}]
+    set x_nq [expr {([stage3::strip $n2 xm67 1] + [stage3::strip $n2 xm66 0]) / 2}]
     set x_nv [stage3::strip $n2 xmg_xmh 0]
-    set x_nw [stage3::strip $n2 xmg_xmh 2]
+    # nw rises clear of the knee drain's column
+    set x_nw [expr {[stage3::strip $n2 xmg_xmh 2] + 0.9}]
+    set x_nd [stage3::strip $n2 xm77 1]
     set x_nk2 [stage3::strip $n2 xm61 0]
+    set x_ns2 [expr {([stage3::strip $n2 xm61 1] + [stage3::strip $n2 xm63_xm69 0]) / 2}]
     set x_ns [stage3::strip $pk xmc 1]
     set x_p2 [stage3::finger $pk xmb2 0]
     set x_nl [stage3::finger $pk xmr 0]
     set x_v1 [stage3::strip $pk xmi_xmj 2]
+    set x_nx [stage3::strip $n0 xm73 0]
+    set x_vdd [stage3::strip $n0 xm73 1]
+    set x_nt [expr {[stage3::strip $n0 xm72 2] + 0.8}]
     # v1's pad stays left of the XMJ drain, because the load-range block's
     # heavy riser stands under the drain in the core
     set x_v1_pad 28.335
@@ -499,14 +529,18 @@ proc draw_adfbamp_stage3 {} {
     set x_nu 26.6
     set x_tie 10.5
 
-    # bars across the breaks: nq from XM67 to the mirror, ns from XM61 to XM63,
-    # p2 from XMC to XMB2, p1 from XMB2 to XMB1 and on to its second pair, and
-    # vbn from the gate bar of XMD to that of XMB3
+    # bars across the breaks: nq from XM67 to XM66, ns from XM61 to XM63, nt
+    # from XM73 to XM71, p2 from XMC to XMB2, p1 from XMB2 to XMB1 and on to
+    # its second pair, and vbn from the gate bar of XMD to that of XMB3 and
+    # on to XM74
     set x [stage3::finger $n2 xm67 0]
     draw::rect m1 [expr {$x - 0.23}] [expr {$n2_gate - 0.115}] \
-        [expr {[stage3::strip $n2 xm66_xm68 0] + 0.115}] [expr {$n2_gate + 0.115}]
+        [expr {[stage3::strip $n2 xm66 0] + 0.115}] [expr {$n2_gate + 0.115}]
     draw::rect m1 [stage3::strip $n2 xm61 1] [expr {$n2_y0 + 0.05}] \
         [stage3::strip $n2 xm63_xm69 0] [expr {$n2_y0 + 0.95}]
+    set x [stage3::finger $n0 xm73 0]
+    draw::rect m1 $x [expr {$n0_gate - 0.115}] \
+        [expr {[stage3::strip $n0 xm71 0] + 0.115}] [expr {$n0_gate + 0.115}]
     set x [stage3::finger $pk xmc 0]
     draw::rect m1 [expr {$x - 0.23}] [expr {$pk_gate - 0.115}] \
         [expr {[stage3::strip $pk xmb2 0] + 0.115}] [expr {$pk_gate + 0.115}]
@@ -516,24 +550,28 @@ proc draw_adfbamp_stage3 {} {
         [stage3::strip $pk xmb1b 0] [expr {$pk_y0 + 0.95}]
     draw::rect m1 [expr {[stage3::finger $n1 xmd 0] + 3.8}] [expr {$n1_gate - 0.115}] \
         [expr {[stage3::finger $n1 xmb3 0] - 7.8}] [expr {$n1_gate + 0.115}]
+    draw::rect m1 [expr {[stage3::finger $n1 xmb3 0] + 7.8}] [expr {$n1_gate - 0.115}] \
+        [stage3::finger $n1 xm74 0] [expr {$n1_gate + 0.115}]
 
-    # na: the replica drain down to the first row's line, which joins the
-    # XM68 drains, and on down to the reference's na bar
+    # na: the replica drain down to the third row's line, which joins the
+    # XM79 and XM75 drains, and on down to the reference's na bar
     set xs [list $x_rep $x_na2]
-    foreach k {2 4 6 8 10} {
-        set x [stage3::strip $n2 xm66_xm68 $k]
-        stage3::stub $x [expr {$n2_y0 + 0.95}] $n2_line
+    set drains {xm75 1 xm75 3 xm75 5}
+    for {set k 2} {$k <= 24} {incr k 2} {lappend drains xm78_xm79 $k}
+    foreach {name k} $drains {
+        set x [stage3::strip $n0 $name $k]
+        stage3::stub $x [expr {$n0_y0 + 0.95}] $n0_line
         lappend xs $x
     }
-    stage3::line $n2_line $xs
-    draw::via2 $x_rep $n2_line
-    draw::via2 $x_na2 $n2_line
-    stage3::column $x_rep $n2_line $yr
-    stage3::column $x_na2 $y_na $n2_line
+    stage3::line $n0_line $xs
+    draw::via2 $x_rep $n0_line
+    draw::via2 $x_na2 $n0_line
+    stage3::column $x_rep $n0_line $yr
+    stage3::column $x_na2 $y_na $n0_line
 
-    # nk: the XM60 drain, the third row's line (XM62, XMR, XMC) and XM61
+    # nk: the XM60 drain, the n-tap row's line (XM62, XMR, XMC) and XM61
     set xs [list $x_nk $x_nk2]
-    foreach {name k} {xm62_xm65_xmf 10 xmr 1 xmr 3 xmr 5 xmc 0 xmc 2} {
+    foreach {name k} {knee_mirror 0 xmr 1 xmr 3 xmr 5 xmc 0 xmc 2} {
         set x [stage3::strip $pk $name $k]
         stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nk
         lappend xs $x
@@ -549,9 +587,9 @@ proc draw_adfbamp_stage3 {} {
 
     # nq: the XM65 drains on a bar over the mirror, down to the gate bar
     # between XM67 and the XM66 diode
-    foreach k {4 6} {stage3::stack [stage3::strip $pk xm62_xm65_xmf $k] $pk_mid 0}
+    foreach k {2 6} {stage3::stack [stage3::strip $pk knee_mirror $k] $pk_mid 0}
     draw::rect m2 [expr {$x_nq - 0.2}] [expr {$pk_mid - 0.4}] \
-        [expr {[stage3::strip $pk xm62_xm65_xmf 6] + 0.2}] [expr {$pk_mid + 0.4}]
+        [expr {[stage3::strip $pk knee_mirror 6] + 0.2}] [expr {$pk_mid + 0.4}]
     draw::via2 $x_nq $pk_mid
     stage3::gate_via $x_nq $n2_gate
     stage3::column $x_nq [expr {$n2_gate - 0.05}] $pk_mid
@@ -564,15 +602,12 @@ proc draw_adfbamp_stage3 {} {
     stage3::line $n1_run [list $x_nq $x]
     draw::via2 $x_nq $n1_run
 
-    # nv and nw: the XMF drains and the XMI diode down to the XMG/XMH pair,
-    # nv through the line of the second row to the XMD drain
-    set xs [list $x_nv]
-    foreach k {2 8} {
-        set x [stage3::strip $pk xm62_xm65_xmf $k]
-        stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nv
-        lappend xs $x
-    }
-    stage3::line $pk_nv $xs
+    # nv and nw: the XMF drain and the XMI diode down to the XMG/XMH pair,
+    # nv through the line of the second row to the XMD drain. nw leaves the
+    # XMH drain on a short metal2 jog.
+    set x [stage3::strip $pk knee_mirror 4]
+    stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nv
+    stage3::line $pk_nv [list $x_nv $x]
     set x [stage3::strip $pk xmi_xmj 0]
     stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nv
     stage3::line $pk_nv [list $x_nw $x]
@@ -584,14 +619,77 @@ proc draw_adfbamp_stage3 {} {
     stage3::line $n1_line [list $x_p2 $x1]
     foreach x [list $x_nv $x_nw] {
         draw::via2 $x $pk_nv
-        stage3::stack $x $n2_mid
+        draw::via2 $x $n2_mid
         stage3::column $x $n2_mid $pk_nv
     }
     draw::via2 $x_nv $n1_line
+    stage3::stack $x_nv $n2_mid 0
+    set x [stage3::strip $n2 xmg_xmh 2]
+    stage3::stack $x $n2_mid 0
+    draw::rect m2 $x [expr {$n2_mid - 0.2}] $x_nw [expr {$n2_mid + 0.2}]
 
-    # ns, p2, v1 and nl
+    # nd: the XM76 drains on a bar over the mirror, down to the gate of the
+    # XM78 diode on a metal2 line under the third row's gate bar, and on down
+    # to the XM77 drains. The line meets the gate bar only at the diode's own
+    # finger, clear of the XM79 gates.
+    foreach k {10 12 14} {stage3::stack [stage3::strip $pk knee_mirror $k] $pk_mid 0}
+    stage3::line $pk_mid [list [stage3::strip $pk knee_mirror 10] [stage3::strip $pk knee_mirror 14]]
+    draw::via2 $x_nd $pk_mid
+    set x [stage3::finger $n0 xm78_xm79 0]
+    stage3::gate_via $x $n0_gate 0
+    draw::rect m2 $x [expr {$n0_gate - 0.23}] $x_nd [expr {$n0_gate + 0.13}]
+    draw::via2 $x_nd [expr {$n0_gate - 0.05}]
+    set y_nd [expr {$n2_y0 + 0.3}]
+    foreach k {1 3} {stage3::stack [stage3::strip $n2 xm77 $k] $y_nd 0}
+    stage3::line $y_nd [list $x_nd [stage3::strip $n2 xm77 3]]
+    draw::via2 $x_nd $y_nd
+    stage3::column $x_nd $y_nd $pk_mid
+
+    # nt: the XM70 drain on the n-tap row's top line to a column right of the
+    # rows, and down to the XM71 diode on the third row's middle
+    set x [stage3::strip $pk knee_mirror 8]
+    stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nt
+    stage3::line $pk_nt [list $x $x_nt]
+    draw::via2 $x_nt $pk_nt
+    set x [stage3::strip $n0 xm71 2]
+    stage3::stack $x $n0_mid 0
+    draw::rect m2 $x [expr {$n0_mid - 0.2}] $x_nt [expr {$n0_mid + 0.2}]
+    draw::via2 $x_nt $n0_mid
+    stage3::column $x_nt $n0_mid $pk_nt
+
+    # nm: the middle strip of XM71 down to the gate bar of XM72
+    set x [stage3::strip $n0 xm71 1]
+    set x1 [stage3::finger $n0 xm72 0]
+    stage3::stack $x $n0_mid 0
+    stage3::gate_via $x1 $n0_gate 0
+    draw::rect m2 [expr {$x - 0.2}] [expr {$n0_gate - 0.23}] [expr {$x + 0.2}] $n0_mid
+    draw::rect m2 $x [expr {$n0_gate - 0.23}] $x1 [expr {$n0_gate + 0.13}]
+
+    # nx: the XM74 drain up to the XM73 source, and down from there to the
+    # gate bar of XM75. The XM73 drain reaches the n-tap ring above on its
+    # own column. Both via2 stand upright, because the two strips are one
+    # finger apart.
+    set x [stage3::strip $n1 xm74 0]
+    stage3::stub $x [expr {$n1_y0 + 0.37}] $n1_line
+    stage3::line $n1_line [list $x $x_nx]
+    draw::via2 $x_nx $n1_line
+    stage3::stack $x_nx $n0_mid 0
+    draw::via2 $x_nx $n0_mid 1 2
+    stage3::column $x_nx $n1_line $n0_mid
+    set x [stage3::finger $n0 xm75 5]
+    stage3::gate_via $x $n0_gate 0
+    draw::rect m2 [expr {$x_nx - 0.2}] [expr {$n0_gate - 0.23}] [expr {$x_nx + 0.2}] $n0_mid
+    draw::rect m2 $x [expr {$n0_gate - 0.23}] $x_nx [expr {$n0_gate + 0.13}]
+    stage3::stack $x_vdd $n0_mid 0
+    draw::via2 $x_vdd $n0_mid 1 2
+    draw::via1 $x_vdd $pk_bottom
+    draw::via2 $x_vdd $pk_bottom
+    stage3::column $x_vdd $n0_mid $pk_bottom
+
+    # ns, p2, v1 and nl. ns leaves the XM61/XM63 bar on a short metal3 jog.
     stage3::stack $x_ns $pk_mid
-    stage3::stack $x_ns $n2_mid
+    stage3::stack $x_ns2 $n2_mid
+    draw::rect m3 $x_ns2 [expr {$n2_mid - 0.2}] $x_ns [expr {$n2_mid + 0.2}]
     stage3::column $x_ns $n2_mid $pk_mid
     stage3::gate_via $x_p2 $pk_gate
     draw::via2 $x_p2 $n1_line
@@ -610,11 +708,13 @@ proc draw_adfbamp_stage3 {} {
     draw::via2 $x_v2 [expr {$v2_foot - 0.05}]
     stage3::column $x_v2 $n2_mid [expr {$v2_foot - 0.05}]
 
-    # vbn from the trunk to XM61 on the first row's lower line, and to the
-    # second row at XMD's gate bar, which XMQ's gate bar joins on metal2 where
-    # it lies over XMB3's
+    # vbn from the trunk to XM77 and XM61 on the first row's lower line, and
+    # to the second row at XMD's gate bar, which XMQ's gate bar joins on
+    # metal2 where it lies over the bar from XMB3 to XM74
+    foreach {name f} {xm77 0 xm61 0} {
+        stage3::stub [stage3::finger $n2 $name $f] [expr {$n2_gate - 0.1}] $n2_below
+    }
     set x [stage3::finger $n2 xm61 0]
-    stage3::stub $x [expr {$n2_gate - 0.1}] $n2_below
     draw::rect m2 [lindex $trunk_left 0] [expr {$n2_below - 0.2}] [expr {$x + 0.2}] [expr {$n2_below + 0.2}]
     set x [expr {[stage3::finger $n1 xmd 0] - 3.4}]
     stage3::gate_via $x $n1_gate 0
@@ -639,8 +739,8 @@ proc draw_adfbamp_stage3 {} {
 
     # SUPPLIES OF THE KNEE ROWS
     # The p-tap rings reach vss through the reference's ring below. The control
-    # row's n-tap ring reaches vdd on metal3 from the third row's ring, across
-    # the two p-tap rings.
+    # row's n-tap ring reaches vdd on metal3 from the n-tap row's ring, across
+    # the three p-tap rings.
     foreach x [list $nc_left $ring_right] {
         draw::rect m1 [expr {$x - 0.115}] $c_top [expr {$x + 0.115}] $n2_bottom
     }
