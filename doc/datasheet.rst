@@ -1536,12 +1536,13 @@ Drawn blocks
 
 .. figure:: adfbamp.png
 
-   The macro, 123.5 by 158.94 um, rendered by ``make png`` from the GDS that
+   The macro, 123.5 by 162.14 um, rendered by ``make png`` from the GDS that
    ``layout/adfbamp.tcl`` writes, with the core above and the bias generator
    below. Run B, ``signoff run`` of the three configurations of kind analog,
    passes DRC, LVS, extraction and the LEF, and each configuration ends
-   SIGNOFF PASS. The same runs on this drawing, with the input low-pass
-   (commit 934818b), end SIGNOFF PASS too.
+   SIGNOFF PASS. The same runs on the drawing with the input low-pass
+   (commit 934818b), and on this drawing, with stage 3's square-law and deep
+   boosts (commit 01497f2), end SIGNOFF PASS too.
 
 Every block is drawn from the kit's device generators, with no router. The
 blocks are joined by 28 metal4 risers between metal3 pads and tracks, with
@@ -1603,7 +1604,7 @@ pad, so that out stays at least 2.65 um from ni on metal2 to metal4.
 
 ``doc/layout_counts.py`` reads the counts below from the GDS with KLayout's
 Python module and writes ``doc/layout_counts.txt``. They are for the drawing
-of commit 934818b.
+of commit 01497f2.
 
 .. list-table::
    :header-rows: 1
@@ -1611,22 +1612,22 @@ of commit 934818b.
    * - Count
      - Figure
    * - Bounding boxes
-     - macro 123.5 by 158.93 um (158.94 um in its LEF), core 120.92 by
-       110.04 um, input low-pass 118.04 by 22.93 um, bias generator 105.62 by
+     - macro 123.5 by 162.13 um (162.14 um in its LEF), core 120.92 by
+       113.24 um, input low-pass 118.04 by 22.93 um, bias generator 105.62 by
        46.61 um, load-range block 44.21 by 18.05 um
    * - Farthest point of a gate from a tap of its type
      - nfet 4.54 um (the low-pass's MOSCAP), pfet 4.56 um (stage-1 mirror),
-       of 451 gates
+       of 486 gates
    * - Largest gap between contacts along a tap ring
      - 1.53 um (stage 2's top n-tap ring), 1.51 um on the bias generator's
        n-tap ring
    * - via2 groups
-     - 119: 86 of 2 cuts, 28 of 4, 2 of 18, 3 of 28
+     - 128: 95 of 2 cuts, 28 of 4, 2 of 18, 3 of 28
    * - Least spacing of out to ni
      - 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2
    * - Empty area
-     - 18.1% of the macro in 5 um tiles with no diffusion, tap, poly, li or
-       metal1, 7.9% outside every tap ring
+     - 19.3% of the macro in 5 um tiles with no diffusion, tap, poly, li or
+       metal1, 7.8% outside every tap ring
 
 Not covered
 -----------

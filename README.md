@@ -292,15 +292,15 @@ steps add about 8 CPU-min.
 
 ## Integration
 
-The buffer is delivered as one macro, 123.5 um by 158.94 um, with every port on
+The buffer is delivered as one macro, 123.5 um by 162.14 um, with every port on
 metal3 at its edge. Coordinates below are from the macro's lower-left corner, as
 in its LEF.
 
 | Port | Direction | Layer | Pin (um) | Description |
 |---|---|---|---|---|
-| vdd | supply | met3 | x 0 to 21.19, y 132.15 to 133.75, left edge | 1.62 to 1.98 V |
+| vdd | supply | met3 | x 0 to 21.19, y 135.325 to 136.925, left edge | 1.62 to 1.98 V |
 | vss | supply | met3 | x 0 to 2.14, y 84.315 to 85.515, left edge | ground, also the substrate |
-| inp | input | met3 | x 0 to 7.81, y 156.015 to 156.615, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
+| inp | input | met3 | x 0 to 7.81, y 159.215 to 159.815, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
 | inn | input | met3 | x 0 to 6.26, y 98.54 to 99.14, left edge | tie to out |
 | out | output | met3 | x 118.01 to 123.5, y 78.815 to 79.815, right edge | 80 to 330 pF to ground with heavy low, 330 pF to 1 nF with heavy high |
 | heavy | input | met3 | x 0 to 4.66, y 50.115 to 50.715, left edge | high selects the heavy load range; left open, it is pulled to vss by about 60 nA and selects the light range |
@@ -410,10 +410,10 @@ wiring itself, with no router.
   signal order, and the feedback block and the load-range block below them,
   with a channel of metal3 tracks between, and the input low-pass over the
   whole row, above the vdd track. A p-tap ring surrounds the core. Its tap
-  spans 120.67 um by 109.68 um and is tied to the left end of the lower vss
+  spans 120.67 um by 112.89 um and is tied to the left end of the lower vss
   track and the right end of the upper one, each through 2 x 2 via1 and via2.
   The low-pass's rings reach the ring's right side on metal2. The core's
-  bounding box is 120.92 um by 110.04 um. v1, v2, ni, vf, nr, ramp and vmid
+  bounding box is 120.92 um by 113.24 um. v1, v2, ni, vf, nr, ramp and vmid
   are labelled in the core's top cell. heavy enters on metal3 at the core's left edge and runs on metal2
   along the core's bottom edge to the load-range block, and stage 2 takes it
   from the load-range block's pad on metal1 under the gain row, beside nl from
@@ -481,17 +481,28 @@ wiring itself, with no router.
   1.2 um past the other rings, and the out trunk stands 1.2 um further right
   for it. The knee's two fingers XM60 and XM60B are 1/1 fingers of M8's
   lowest row, beside the replicas, on a drain of their own (nk), and every M8
-  row holds 26 active fingers with a dummy at each end. The knee boost,
-  power-up switches, catcher, release mirror and falling clamp sit in three
-  rows between the control row and M8: a p-tap row with XM67, the XM66/XM68
-  mirror as eleven 1/0.5 fingers, the XMG/XMH pair, XM61 (0.6/2), XM63/XM69
-  and the dead zone XMQ (0.42/8); a p-tap row with the dead zone XMD (0.84/8)
-  and XMB3 (0.42/16); and an n-tap row beside M8 with the XMF/XM65/XM62
-  mirror as nine 1/0.5 fingers (XMF and XM65 centred on each other), XMR as
-  six 1/1 fingers, XMC as two lvt 1/0.5 fingers, XMB2, XMB1 as two pairs of
-  1/0.5 fingers and the XMI/XMJ pair, whose v1 pad stays left of the XMJ
-  drain, clear of the load-range block's heavy riser in the core. The stage is 11.6 um taller than before, and its vdd pad
-  sits on the core's vdd track, which it joins without a riser.
+  row holds 26 active fingers with a dummy at each end. The knee's pull-down
+  and boosts, the power-up switches, the catcher, the release mirror and the
+  falling clamp sit in four rows between the control row and M8. The first
+  is a p-tap row with XM67, the diode XM66, the XMG/XMH pair, the deep
+  boost's dead zone XM77 as four 0.6/2 fingers beside XM61 (0.6/2), XM63/XM69
+  and the dead zone XMQ (0.42/8). The second is a p-tap row with the dead
+  zone XMD (1.05/8), XMB3 (0.42/16) and the follower's sink XM74 (0.42/4).
+  The third is a p-tap row with the deep boost's mirror, the diode XM78 and
+  the 24 fingers of XM79 on one 1/0.5 diffusion with a dummy at its right
+  end, then XM75 as six 1/0.5 fingers, the lvt pair XM73 and XM71 side by
+  side and the diode XM72. The n-tap row beside M8 holds the copies of the
+  knee diode as fourteen 1/0.5 fingers on one diffusion: XM62 at the nk end,
+  XM65 as two pairs on either side of XMF's pair, XM70 as a pair and XM76 as
+  five fingers at the nd end. Then come XMR as six 1/1 fingers, XMC as two
+  lvt 1/0.5 fingers, XMB2, XMB1 as two pairs of 1/0.5 fingers and the
+  XMI/XMJ pair, whose v1 pad stays left of the XMJ drain, clear of the
+  load-range block's heavy riser in the core. nt reaches XM71 on a metal3
+  column right of the rows, and nd reaches the XM78 diode on a metal2 line
+  that meets the mirror's gate bar only at the diode's own finger. Stage 3 is
+  43.3 um by 50.01 um, 3.17 um taller than with the linear boost XM68, so
+  the input low-pass sits 3.2 um higher in the core. Its vdd pad sits on the
+  core's vdd track, which it joins without a riser.
 - The feedback block keeps its pair common-centroid with dummies and its
   mirror interleaved with dummies. The replica is two 1/1 fingers below the
   reference diode, XM14 with its drain on the diode's column and XM14B across
@@ -541,17 +552,17 @@ inside the rings (`draw::tap_strip`) are strapped the same way.
 `doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
 module and writes them to `doc/layout_counts.txt`
 (`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
-after `make layout`). For the drawing of commit 934818b:
+after `make layout`). For the drawing of commit 01497f2:
 
 | Count | Figure |
 |---|---|
-| Bounding boxes | macro 123.5 um by 158.93 um (158.94 um in its LEF), core 120.92 by 110.04 um, input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 46.84 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
+| Bounding boxes | macro 123.5 um by 162.13 um (162.14 um in its LEF), core 120.92 by 113.24 um, input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 50.01 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
 | Risers | 29 on 26 metal4 shapes (the ibias riser from the bias generator continues the core's), 150 via3 cuts |
-| via2 groups | 119, none a single cut: 86 of 2 cuts, 28 of 4, 2 of 18, 3 of 28 |
-| Farthest point of a gate from a tap of its type | nfet 4.54 um (the low-pass's MOSCAP), pfet 4.56 um (stage-1 mirror), none of 451 gates over 5 um |
+| via2 groups | 128, none a single cut: 95 of 2 cuts, 28 of 4, 2 of 18, 3 of 28 |
+| Farthest point of a gate from a tap of its type | nfet 4.54 um (the low-pass's MOSCAP), pfet 4.56 um (stage-1 mirror), none of 486 gates over 5 um |
 | Largest gap between contacts along a tap ring | 1.53 um (stage 2's top n-tap ring), 1.51 um on the bias generator's n-tap ring |
 | out beside ni | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
-| Empty area | 18.1% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 7.9% outside every tap ring |
+| Empty area | 19.3% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 7.8% outside every tap ring |
 
 Wiring capacitance of the extractions of commit 933c0c4 (the netlists that
 `signoff run` extracts for the three configurations of kind analog, every
@@ -595,6 +606,19 @@ the bias generator are caught. The buffer on these extractions settles the
 rising edge and less than 1 nV on the falling one
 (`signoff sim signoff/adfbamp.toml step --corner tt --at cload=100p`). The
 buffer's rows as a whole were not rerun on this drawing.
+
+On the drawing of commit 01497f2, with stage 3's square-law and deep boosts
+drawn, the same three runs end SIGNOFF PASS, with core_phase_margin 74.61 deg,
+bias_startup 16.41 us and top_function 0.578 mV, and the planted faults of the
+core and the bias generator are caught. On its extraction classab_sink reads
+6.16 (ss_cold) to 12.97 (ff_cold) times the quiescent current. The 200 mV fall
+with 20 uA pushed into out moves back 2.78 mV into 80 pF and 9.07 mV into
+100 pF at ss_cold (against_fall_pushed, at most 1 mV), against 0 mV on the
+schematic, and 0 mV at ff_cold on both. The edge follows nk's extracted wiring,
+15.2 fF: with every capacitor on nk scaled by 0.5, 0.25 and 0.1 in a copy of
+the netlist the 100 pF edge read 4.82, 2.18 and 0.76 mV, and with only nk's
+coupling to nw, nq and nv removed 4.37 mV. Taking nw off the nk line onto a
+line of its own under the n-tap ring read 10.1 mV, so it was not kept.
 
 ## Commands
 
@@ -656,8 +680,8 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | tests/faults/startup_never_released.patch | the bias generator's start-up sense device is drawn with fingers of 0.42 um (1.68 um in all, against 40 um), so the start-up branch never turns off | row bias_startup (999 us in every run), signoff/adfbamp_bias.toml |
 | tests/faults/stage1_tail_schematic_only.patch | both stage-1 tail segments are twice as wide in the schematic as in the drawn core | `make extracted`, which writes the netlist that the rows simulate only for a drawing that matches its schematic, and stops with "the layout does not match the schematic" (a command fault of signoff/adfbamp.toml) |
 | tests/faults/release_gates_on_vss.patch | the gates of stage 1's release devices are tied to vss in the schematic and the layout, so stage 1 never gives up below the input range | row hold_quiet, signoff/adfbamp.toml |
-| tests/faults/classab_sink_from_replica.patch | the class-AB control's na line across stage 3's first knee row runs on to the v2 riser, in the layout and the schematic, so the sink copies the replica's side of the subtraction and holds out near vss | row function_tt, signoff/adfbamp.toml |
-| tests/faults/knee_boost_gate_on_vss.patch | the gate of the knee boost's mirror XM68 is on vss, in the layout and the schematic, so the boost never reaches the sink, which peaks near 1.6 times the quiescent current | row classab_sink, signoff/adfbamp.toml |
+| tests/faults/classab_sink_from_replica.patch | the class-AB control's na line across stage 3's third knee row runs on to the v2 riser, in the layout and the schematic, so the sink copies the replica's side of the subtraction and holds out near vss | row function_tt, signoff/adfbamp.toml |
+| tests/faults/knee_boost_gate_on_vss.patch | the gate of the deep boost's mirror XM79 is on vss, in the layout and the schematic, so only the square-law boost reaches the sink, which peaks at 3.06 (ss_cold) to 4.99 (ff_hot) times the quiescent current | row classab_sink, signoff/adfbamp.toml |
 | tests/faults/heavy_unconnected.patch | the range block's and stage 2's heavy inputs are cut from the core's heavy port, in the core's schematic and its layout script (the riser from the range block's pad to the heavy track left out), so the buffer stays in the light range whatever the pin does | row range_proof, signoff/adfbamp.toml (every heavy bench then withholds its figures) |
 | tests/faults/dropout_gate_on_nh.patch | the drop-out device XM62 has its gate on nh instead of nd, in the schematic and the layout script, so the stage-2 hold stays asserted and out sits at 0 V | row function_tt, signoff/adfbamp.toml |
 | tests/faults/moscap_gate_open.patch | the riser from the MOSCAP's gate pad to v1 is left out of the layout script | lvs, signoff/adfbamp_core.toml |
