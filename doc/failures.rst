@@ -1228,3 +1228,31 @@ the rise is the seeds dealt anew (finding 70), not the circuit. The same holds
 for XMQ's worst seed at ff_cold, which fell from 2.17 to 1.76 times its copy:
 the former circuit with the cut-off devices reads 1.75, and the nominal margin
 is 4.35 in both.
+
+Drawn and extracted, that stage missed where the schematic had met. At
+ss_cold the falls moved back 5.81 mV into 330 pF with no DC current, and with
+20 uA pushed 2.78, 9.07, 13.24, 10.03, 4.06 and 13.16 mV into 80, 100, 120,
+150, 220 and 330 pF (10.35 and 13.01 mV at 330 pF with 5 and 10 uA). Every
+other corner stayed under 0.3 mV. The drawing puts 15.2 fF of wiring on nk,
+which has to join XM60 in the M8 row, XM61 in the first knee row and the
+diode's copies in the n-tap row. Scaled in a copy of the extraction, nk's
+capacitors moved the ss_cold 100 pF fall from 9.07 mV (as drawn) to 4.82,
+2.18 and 0.76 mV at a half, a quarter and a tenth, so no drawing could clear
+it. The ringing is in the v2 pull-down's loop: nq rises from 30 mV to 0.6 V
+behind its dead zone at each cycle of about 1.5 MHz. In the extraction, with
+the schematic changed alike:
+
+- XM67 at 0.42 moved those falls back 25.8 to 35.0 mV, and with XM67 off the
+  pushed 100 pF fall overshot 10.1 mV.
+- XM67 at 1.26 met every case at ss_cold except 330 pF with 20 uA pushed
+  (3.00 mV back).
+- XM67 at 1.68, its size before the square law came in, met every edge of
+  the step rows at every corner. Between the rows' points it read 1.01 mV back
+  at ss_cold into 220 pF with 10 uA pushed, the only such point over 1 mV of
+  the 95 runs (80 to 330 pF with 0, 5, 10 and 20 uA pushed and 20 uA drawn).
+- XM67 at 2.1 moved that point to 0.93 mV of overshoot but put 0.68 mV back
+  at 220 pF with 5 uA pushed and 0.17 mV at 150 pF with 20 uA.
+- XM67 at 2.52 met the ss_cold cases tried, with 9.85 mV of overshoot at
+  330 pF.
+
+The stage is drawn with XM67 at 1.68.
