@@ -1249,7 +1249,8 @@ the schematic changed alike:
 - XM67 at 1.68, its size before the square law came in, met every edge of
   the step rows at every corner. Between the rows' points it read 1.01 mV back
   at ss_cold into 220 pF with 10 uA pushed, the only such point over 1 mV of
-  the 95 runs (80 to 330 pF with 0, 5, 10 and 20 uA pushed and 20 uA drawn).
+  the 150 runs (80 to 330 pF with 0, 5, 10 and 20 uA pushed and 20 uA drawn,
+  at the five corners).
 - XM67 at 2.1 moved that point to 0.93 mV of overshoot but put 0.68 mV back
   at 220 pF with 5 uA pushed and 0.17 mV at 150 pF with 20 uA.
 - XM67 at 2.52 met the ss_cold cases tried, with 9.85 mV of overshoot at
