@@ -504,35 +504,34 @@ The settling rows are judged at 100 pF, 330 pF and 1 nF. At 120 pF, as an extra
 figure, a 200 mV step settles in 3.53 us at worst (ss_hot, step bench of run
 A).
 
-Two project rows are missed and stand in signoff/pending, beside the noise
-stretch row: the overshoot of the 200 mV step with a 1 us edge into 80 to
-120 pF in the light range, 22.5 mV rising (overshoot_rise, ss_cold, 120 pF)
-and 26.3 mV falling (overshoot_fall, ff_cold, 100 pF), against 20 mV. Every
-edge into 330 pF and every edge of the heavy range is met (at most 10.5 and
-4.1 mV). The freed supply current cost these rows 0.9 and 2.4 mV (21.6 and
-24.0 mV at commit e33ada1). At the rows' loads the overshoot
-is the closed loop's own response: out over inp peaks by 1.71 dB at 871 kHz at
-ss_cold into 120 pF, through inp's path into the feedback block, while the
-loop keeps 75 deg of phase margin there, and with that input of the block
-held at 0.9 V the peak is gone (doc/failures.rst, attempt 6 of "A class-AB
-sink of five times its quiescent current"). Between the rows' loads and with DC current through out the edges are worse,
-at points that no row runs yet: on the circuit of commit 0e392e6 the design
-review read up to 22.4 mV rising (ff_hot, 220 pF) and 33.1 mV falling
-(ss_cold, 150 pF), and 63.3 mV falling at ss_cold into 100 pF with 20 uA
-pushed into out, where the knee boost's hand-back adds to the loop's peaking
-(doc/design_review.rst, findings 66, 67, 75 and 76).
+Every row is met except the noise stretch row, which stands in
+signoff/pending. The step rows judge the 200 mV step at 80, 100, 120, 150, 220
+and 330 pF in the light range and at 330 pF and 1 nF in the heavy range, with
+20 uA pushed into out or drawn from it at 100 and 330 pF and at 1 nF, and with
+5, 10 and 20 uA pushed at 80 pF. Each edge's overshoot is held to 20 mV and
+its largest move against its own direction, before out first reaches its
+level, to 1 mV, so that an edge that chatters cannot pass on its overshoot
+alone. The light range's edges used to overshoot by up to 22.5 mV at the rows'
+loads and 34.6 mV between them (extracted, commit fbf706e), from the closed
+loop's own peaking through inp's path into the feedback block. The input
+low-pass ahead of both pairs (Input low-pass, below) removes that path's peak
+and leaves the loop gain as it was. Between the rows' points one case of the
+150 runs of doc/failures.rst ("The knee's hand-back with current pushed into
+out") reads over 1 mV: 1.01 mV back at ss_cold into 220 pF with 10 uA pushed.
 
-The class-AB sink reaches 6.9 to 12.2 times its quiescent current (classab_sink),
-where the linear subtraction alone stopped at 1.56 to 1.71: below a knee near
-7.5 uA in M8 the deficit is mirrored 40 times into the remainder diode, and a
-falling clamp feeds four times it into v1, so the loop holds M8 near the knee
-while out slews down (Output stage, below). The recovery from a hold is taken
+The class-AB sink reaches @SINK@ times its quiescent current (classab_sink),
+where the linear subtraction alone stopped at 1.56 to 1.71. Below a knee near
+7.5 uA in M8 the boost's gain rises from zero as M8 falls, a square law of the
+deficit and, once M8 is off, a deep boost, while a falling clamp feeds twice
+the deficit into v1 and a pull-down on v2 holds M8 below the knee as out slews
+(Class-AB output and the load range, below). The recovery from a hold is taken
 within 0.9 mV of out's own level over the microsecond before the hold, as
-range_recovery takes its level, and into 1 nF it now takes 17.2 us at most
-(hold_recovery_heavy).
-Six attempts are recorded in doc/failures.rst ("A class-AB sink of five times
-its quiescent current"), the earlier ones of the hold recovery in "Slew into
-1 nF after a hold".
+range_recovery takes its level, and into 1 nF it takes @HOLD@ us at most
+(hold_recovery_heavy). The attempts are recorded in doc/failures.rst ("A
+class-AB sink of five times its quiescent current", "Edges between the rows'
+loads and the closed loop's peaking", "The knee's hand-back with current pushed
+into out"), the earlier ones of the hold recovery in "Slew into 1 nF after a
+hold".
 
 Supply current with the bias generator, from the function benches of run A at
 0.9 V of input (light range into 100 pF, heavy range into 1 nF), and under
@@ -853,22 +852,36 @@ sink alive while the bias starts, when v2 would otherwise be low and the
 control's replica would take its whole reference.
 
 The knee is two further fingers of M8 against 0.3 of a unit, about 7.5 uA in
-M8. Below it their deficit flows in a pfet diode and returns 40 times into the
-remainder diode, so the 1:30 mirror carries it too and the sink reaches 146 uA
-(ss_cold) to 387 uA (ff_hot) in bench classab (run A). A catcher keeps the knee's node a few nA short of
-conduction above the knee, so that the small-signal path is the subtraction
-alone. Four times the deficit is fed into v1 through a falling clamp, so while
-out slews down the loop holds M8 near the knee and v1 near its operating point
-instead of winding down onto the anti-windup clamp. Two dead zones on vbn,
-XMQ (0.42/8, 24 to 55 nA) before the boost and XMD (0.84/8, 53 to 92 nA)
-before the feed, keep the knee's standing current (0.53 to 2.3 nA) out of the
-sink and out of v1 at rest, with 4.34 and 7.24 times to spare at ff_cold and
-2.07 and 3.67 times in the worst of 30 seeds (run H). While the
-clamp holds v1 in a fall the boost is stage 1's tail plus XMD's reach less
-XMQ's, so XMD is the larger. The boost
-and the clamp are off in the power-up state, while the stage-2 hold is asserted
-or stage 2's supply detector reads the supply below about 1.4 to 1.5 V, and a
-copy of stage 1's release current cancels them below the input range.
+M8. Below it their deficit flows in a pfet diode, and three copies of it act.
+
+- The square-law boost. Twice the deficit runs down a stack of two diodes, one
+  of them lvt, and an lvt follower biased by a 0.42/4 vbn device closes a
+  weak-inversion translinear loop, so that six fingers sink about
+  1.5 (2 I_d)^2 / I_74 from the remainder diode. Its gain against M8 grows with
+  the deficit, as the bandwidth of the knee's node does, and its stack carries
+  the knee's standing current, so no node waits to charge from vss. At rest
+  it carries 0.16 to 1.31 nA.
+- The deep boost. Five copies of the deficit against four fingers of the knee
+  reference's own 0.6/2 leave one copy once the deficit passes 0.8 of that
+  reference, which only a fall that turns M8 off reaches, and 24 fingers
+  return it into the remainder diode. The 1:30 mirror carries both boosts,
+  and the sink reaches @SINKUA@ in bench classab (run A).
+- The v2 pull-down, 1.7 times XM65's copy past the dead zone XMQ, and the
+  falling clamp, twice the deficit into v1, hold M8 below the knee while out
+  slews down, and keep v1 near its operating point instead of winding down
+  onto the anti-windup clamp.
+
+A catcher keeps the knee's node a few nA short of conduction above the knee,
+so that the small-signal path is the subtraction alone. Three dead zones on
+vbn keep the knee's standing current (0.53 to 2.3 nA) out at rest: XMQ
+(0.42/8) before the v2 pull-down, XMD (1.05/8) before the falling clamp and
+the deep boost's own, with 4.35, 17.7 and 42.0 times to spare at ff_cold and
+1.76, 7.68 and 17.4 times in the worst of 30 seeds (op bench on the schematic
+of the knee's design; the pull-down's size does not enter these margins). The
+boost and the clamp are off in the power-up state, while the stage-2 hold is
+asserted or stage 2's supply detector reads the supply below about 1.4 to
+1.5 V, and a copy of stage 1's release current cancels them below the input
+range.
 
 In the heavy range the rising clamp's ceiling rises from one unit, about 50 uA
 in M8, to 1.75 units once the clamp has held M8 at the ceiling for several

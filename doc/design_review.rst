@@ -670,11 +670,13 @@ Seventh round: the output between its loads, the heavy range and the budget
 The drawn class-AB buffer was run at loads and DC currents between the rows'
 points, with trial switches for the power-down mode in a copy of the
 schematic, and the current budget of the noise and power-down work was
-recounted. Rows 62 to 65 belong to the power-down mode, 66 to 68 and 75 to 77
-to the class-AB output's hand-back and the closed loop's peaking, and 71 to
-73 to the divided stage 1. Those are still open and name the work that will
-cover them. Results come from run A of the README and the datasheet (commit
-47abfe2) unless a row names another run.
+recounted. Rows 62 to 65 belong to the power-down mode and 71 to 73 to the divided
+stage 1. Those are still open and name the work that will cover them. Rows 66
+to 68 and 75 to 77, the class-AB output's hand-back and the closed loop's
+peaking, are closed by the input low-pass and the soft hand-back, and their
+results come from runs A and J of the README and the datasheet as they now
+stand. The results of rows 65, 69, 70, 74 and 78 come from run A at commit
+47abfe2 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -721,20 +723,24 @@ cover them. Results come from run A of the README and the datasheet (commit
      - serious
      - a hand-back whose gain rises gradually below the knee; rows at 150 and
        220 pF
-     - open: the class-AB output at every load of its range
-     - not built; the knee is where it was
+     - rows overshoot_rise, overshoot_fall, against_rise and against_fall at
+       80 to 330 pF; ``make edges`` (doc/overshoot.png)
+     - the input low-pass, a square-law boost below the knee and a deep boost
+       once M8 is off; every edge met at every load and corner (run A)
    * - 67
      - A few uA pushed into out put the fall at the knee.
      - serious
      - the soft hand-back of 66, with DC-load rows
-     - open: the class-AB output at every load of its range
-     - not built
+     - rows overshoot_*_dc, against_*_dc, overshoot_*_pushed,
+       against_*_pushed and their heavy rows
+     - met at every corner (run A); 1.01 mV back at ss_cold, 220 pF, 10 uA
+       pushed, a point between the rows (doc/failures.rst)
    * - 68
      - Small steps overshoot 14 to 20%.
      - minor
      - the datasheet gives the closed loop's peaking and a 50 mV step
-     - open: the class-AB output at every load of its range
-     - not built
+     - ``make edges`` (run J, doc/edges.txt): benches closed and step_small
+     - see the datasheet's Input low-pass
    * - 69
      - The divided stage 1 does not fit under the supply rows.
      - serious
@@ -792,24 +798,25 @@ cover them. Results come from run A of the README and the datasheet (commit
      - serious
      - a low-pass ahead of both pairs, the seventh attempt at the pending
        overshoot rows
-     - open: overshoot_rise at every load of the step benches
-     - not built; overshoot_rise 22.46 mV at ss_cold into 120 pF, pending
+     - overshoot_rise at every load of the step benches, 150 and 220 pF added
+     - met at every load and corner (run A); off the pending list
    * - 76
      - With current pushed into out the fall chatters, and an overshoot row
        passes it.
      - serious
      - the step benches print the largest move against the edge; pushed rows
        at 80 pF
-     - open: the DC-load rows
-     - not built
+     - the against rows of every step case, and the pushed rows at 80 pF
+     - met at every corner (run A)
    * - 77
      - No knee position clears every case, and a one-finger knee replica
        makes it worse.
      - serious
      - the knee and its two-finger replica stay, with a continuous onset
        below the knee
-     - open: the class-AB output at every load of its range
-     - the knee replica keeps its two fingers
+     - the pushed rows at ss_cold; the knee replica keeps two fingers
+     - a continuous onset (square law) wholly below the knee, with a deep
+       boost once M8 is off (doc/failures.rst)
    * - 78
      - The listed candidates cannot free 1.6 uA without breaking rows.
      - serious

@@ -149,40 +149,50 @@ Rows of the project, both ranges:
 
 <!-- end of results -->
 
-Two project rows are missed and stand in `signoff/pending`, beside the noise
-stretch row: the overshoot of the 200 mV step with a 1 us edge into 80 to
-120 pF in the light range, 22.5 mV rising (overshoot_rise, ss_cold, 120 pF)
-and 26.3 mV falling (overshoot_fall, ff_cold, 100 pF), against 20 mV. Every
-edge into 330 pF and every edge of the heavy range is met (at most 10.5 and
-4.1 mV). The freed supply current cost these rows 0.9 and 2.4 mV (21.6 and
-24.0 mV at commit e33ada1). At the rows' loads the overshoot
-is the closed loop's own response: out over inp peaks by 1.71 dB at 871 kHz at
-ss_cold into 120 pF, through inp's path into the feedback block, while the
-loop keeps 75 deg of phase margin there, and with that input of the block held
-at 0.9 V the peak is gone (doc/failures.rst, attempt 6 of "A class-AB sink of
-five times its quiescent current", where a low-pass in that path raised the
-peak). Between the rows' loads and with DC current through out the edges are worse,
-at points that no row runs yet: on the circuit of commit 0e392e6 the design
-review read up to 22.4 mV rising (ff_hot, 220 pF) and 33.1 mV falling
-(ss_cold, 150 pF), and 63.3 mV falling at ss_cold into 100 pF with 20 uA
-pushed into out, where the knee boost's hand-back adds to the loop's peaking
-(doc/design_review.rst, findings 66, 67, 75 and 76).
+Every row is met except the noise stretch row, which stands in
+`signoff/pending`. The 200 mV step is judged at every load and DC current of
+the range: 80, 100, 120, 150, 220 and 330 pF in the light range and 330 pF
+and 1 nF in the heavy range, with 20 uA pushed into out or drawn from it at
+100 and 330 pF and at 1 nF, and with 5, 10 and 20 uA pushed at 80 pF. Each
+edge's overshoot must stay within 20 mV, and its largest move against its own
+direction before out first reaches its level within 1 mV (the against rows),
+because an overshoot figure alone passes an edge that chatters.
 
-Stage 3's sink is no longer the linear subtraction alone, which stopped at
-1.56 to 1.71 times the quiescent current. Two more whole fingers of M8 against
-0.3 of a unit put a knee near 7.5 uA in M8; below it the deficit is mirrored
-40 times into the remainder diode, so the sink reaches 6.9 to 12.2 times the
-quiescent current (classab_sink, run A), and four times the deficit is fed into v1,
-so the loop holds M8 near the knee while out slews down (the falling clamp).
-Two dead zones keep the knee's standing current, 0.5 to 2.3 nA, out of the
-sink and out of v1, with at least 2.07 and 3.67 times to spare in 30 seeds at
-ff_cold (op bench on the schematic, commit 47abfe2). The boost and the clamp return through the stage-2 hold
-and the supply detector, so they stay off through a power-up and a brown-out
-until the supply is in range, and the heavy range's source ceiling rises after
-a timer only in a long slew. A hold's return into 1 nF now takes 17.2 us at
-most (hold_recovery_heavy, run A). Six attempts are recorded in doc/failures.rst ("A class-AB sink of five
-times its quiescent current"), the earlier ones of the hold recovery in "Slew
-into 1 nF after a hold".
+The light range's edges used to overshoot by up to 22.5 mV at the rows' loads
+and 34.6 mV between them, from the closed loop's own peaking through inp's
+path into the feedback block (1.71 dB at 871 kHz at ss_cold into 120 pF). Both
+pairs now take inp through one low-pass, the cell adfbamp_lpf: 30 kOhm of
+res_high_po into a 13.2 pF nfet MOSCAP, whose pole sits near 300 kHz with the
+10 kOhm source, between the loop's crossing and the peak. Both inputs of the
+block stay alike, so the loop gain is unchanged, and out over inp no longer
+peaks (`make edges`, doc/edges.txt). The resistor's thermal noise shows in
+.noise (the noise bench reads the resistance back as 30.7 kOhm at tt), about
+22 nV/rtHz in series with the input.
+
+Stage 3's sink is the linear subtraction above a knee near 7.5 uA in M8 (two
+more whole fingers of M8 against 0.3 of a unit). Below the knee the boost's
+gain rises from zero as M8 falls. Twice the deficit runs down a stack of two
+diodes into a weak-inversion translinear loop, so the square-law sink grows
+with the square of the deficit, and once M8 is off a deep boost (five copies
+of the deficit against four fingers of the knee's own reference) adds 24 times
+the remainder into the mirror. The peak sink reaches @SINK@ times the
+quiescent current (classab_sink, run A). The linear 40x copy of the earlier
+stage sat behind a dead zone whose node charged from vss each time the deficit
+passed it, so with 20 uA pushed into out the fall chattered at about 2 MHz
+(81 mV back against the edge at ss_cold into 100 pF, extracted). Twice the
+deficit is fed into v1 (the falling clamp) and 1.7 times XM65's copy pulls v2
+down past its dead zone, so the loop holds M8 below the knee while out slews.
+Three dead zones keep the knee's standing current, 0.5 to 2.3 nA, out of the
+v2 pull-down, v1 and the deep boost at rest, with at least 1.76, 7.68 and 17.4
+times to spare in 30 seeds at ff_cold (op bench on the schematic), and the
+square law carries 0.16 to 1.31 nA at rest. The boost and the clamp return
+through the stage-2 hold and the supply detector, so they stay off through a
+power-up and a brown-out until the supply is in range, and the heavy range's
+source ceiling rises after a timer only in a long slew. A hold's return into
+1 nF takes @HOLD@ us at most (hold_recovery_heavy, run A). The attempts are
+recorded in doc/failures.rst ("A class-AB sink of five times its quiescent
+current", "Edges between the rows' loads and the closed loop's peaking" and
+"The knee's hand-back with current pushed into out").
 
 The output stage's currents from bench classab (run A):
 inp falls from 0.9 to 0.2 V and then rises to 1.2 V into 2 nF in the light
