@@ -146,7 +146,8 @@ plots: extracted
 
 # EDGES ACROSS THE LOAD RANGE
 # The 200 mV step at every corner into the light range's loads and the heavy
-# range's, for the overshoot plot, and the closed-loop gain, a 50 mV step, DC
+# range's with no DC current (signoff sim would add the rows' DC currents to a
+# load given alone), for the overshoot plot, and the closed-loop gain, a 50 mV step, DC
 # load sweeps and 1 pC kicks for the datasheet's tables (doc/edges.txt).
 EDGES := build/edges
 LIGHT_STEP_LOADS := 80p$(comma)100p$(comma)120p$(comma)150p$(comma)220p$(comma)330p
@@ -154,8 +155,8 @@ HEAVY_STEP_LOADS := 330p$(comma)470p$(comma)680p$(comma)1n
 
 edges: extracted
 	@mkdir -p $(EDGES)
-	@$(call sim,$(CONFIG) step --corner $(ALL_CORNERS) --at cload=$(LIGHT_STEP_LOADS) -j 4 --out $(EDGES)/step,$(EDGES)/step.log)
-	@$(call sim,$(CONFIG) step_heavy --corner $(ALL_CORNERS) --at cload=$(HEAVY_STEP_LOADS) -j 4 --out $(EDGES)/step_heavy,$(EDGES)/step_heavy.log)
+	@$(call sim,$(CONFIG) step --corner $(ALL_CORNERS) --at cload=$(LIGHT_STEP_LOADS) --at ipush=0 -j 4 --out $(EDGES)/step,$(EDGES)/step.log)
+	@$(call sim,$(CONFIG) step_heavy --corner $(ALL_CORNERS) --at cload=$(HEAVY_STEP_LOADS) --at ipush=0 -j 4 --out $(EDGES)/step_heavy,$(EDGES)/step_heavy.log)
 	signoff sim $(CONFIG) closed --corner $(ALL_CORNERS) --at cload=100p,220p -j 4 --out $(EDGES)/closed
 	signoff sim $(CONFIG) closed --corner $(ALL_CORNERS) --at cload=1n --at heavy=1 -j 4 --out $(EDGES)/closed_heavy
 	signoff sim $(CONFIG) step_small --corner $(ALL_CORNERS) --at cload=100p,220p --at vstep=0.05 -j 4 --out $(EDGES)/step_small

@@ -76,8 +76,17 @@ def test_garbled_figure_fails(tmp_path):
 
 def test_two_runs_of_one_load_fail(tmp_path):
     full_tree(tmp_path)
-    write(tmp_path, "dcload", "dcload", "tt", "100p", "ipush_5u")
+    write(tmp_path, "kick_heavy", "kick", "tt", "1n", "ipush_5u")
     assert edges.main(["--runs", str(tmp_path), "--out", str(tmp_path)]) == 1
+
+
+def test_run_that_sets_nothing_else_is_taken(tmp_path):
+    # signoff sim adds the DC currents of the rows to a load given alone
+    full_tree(tmp_path)
+    write(tmp_path, "step", "step", "tt", "150p", "ipush_20u")
+    found = edges.read_overshoot(tmp_path)
+    assert found[("light", "tt", "150p")]["overshoot_mv_1"] == pytest.approx(
+        value("tt", "150p", "overshoot_mv_1"), rel=1e-5)
 
 
 def test_load_prefix_is_not_another_load(tmp_path):

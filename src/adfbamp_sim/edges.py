@@ -26,10 +26,14 @@ def farads(cload):
 
 
 def run_of(runs, folder, bench, corner, cload):
-    """The one run of corner and cload in a folder of signoff sim, whatever else it sets."""
+    """The run of corner and cload in a folder of signoff sim: the one that sets nothing else,
+    or else the only one that does."""
     base = Path(runs) / folder / "spec" / bench
     name = f"{corner}_cload_{cload}"
-    found = [path for path in base.glob(name + "*") if path.name == name or path.name.startswith(name + "_")]
+    exact = base / name
+    if exact.is_dir():
+        return exact
+    found = [path for path in base.glob(name + "_*")]
     if len(found) != 1:
         raise PlotError(f"{base}: {len(found)} runs of {name}, expected one; run 'make edges'")
     return found[0]
