@@ -65,87 +65,103 @@ FETs and high poly"). ff_hot keeps the highest currents and leakage.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit 47abfe2.
+Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit 7b7bf34.
 
 Light range, heavy low:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain | dc_gain | at least 90 | 107.69 dB | ff_hot cload=100p | met |
-| Unity-gain bandwidth into 100 pF | ugb | at least 200 | 229.91 kHz | ss_hot cload=100p | met |
-| Phase margin, 80 to 120 pF | phase_margin | at least 55 | 74.858 deg | ss_cold cload=120p | met |
-| Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF | gain_margin | at least 10 | 16.929 dB | ss_cold cload=120p | met |
-| Supply current including bias | supply_current | at most 50 | 41.976 uA | tt | met |
-| 200 mV step into 100 pF, settling to 0.1% | settling | at most 20 | 3.4667 us | ss_hot cload=100p | met |
-| Wrong-way output excursion on a 200 mV step (0.1% of the step) | no_reversal | at most 0.2 | 0 mV | tt cload=100p | met |
-| Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating) | quiet | at most 1 | 0.0082573 mV | ss_hot cload=80p | met |
-| Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF | local_phase_margin | at least 30 | 41.442 deg | ff_hot cload=80p | met |
-| Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF | local_gain_margin | at least 10 | 16.566 dB | ff_hot cload=80p | met |
-| Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V | offset | at least -12, at most 12 | 6.4023 mV | ss_hot vin=0.9, 3sigma of 30 samples | met |
+| Open-loop DC gain | dc_gain | at least 90 | 107.76 dB | ff_hot cload=100p | met |
+| Unity-gain bandwidth into 100 pF | ugb | at least 200 | 230.46 kHz | ss_hot cload=100p | met |
+| Phase margin, 80 to 120 pF | phase_margin | at least 55 | 74.612 deg | ss_cold cload=120p | met |
+| Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF | gain_margin | at least 10 | 16.882 dB | ss_cold cload=120p | met |
+| Supply current including bias | supply_current | at most 50 | 42.057 uA | tt | met |
+| 200 mV step into 100 pF, settling to 0.1% | settling | at most 20 | 4.5246 us | ff_cold cload=100p | met |
+| Wrong-way output excursion on a 200 mV step (0.1% of the step) | no_reversal | at most 0.2 | 6.8e-07 mV | ss_hot cload=100p | met |
+| Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating) | quiet | at most 1 | 0.0097097 mV | ss_hot cload=80p | met |
+| Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF | local_phase_margin | at least 30 | 42.17 deg | ff_hot cload=80p | met |
+| Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF | local_gain_margin | at least 10 | 16.457 dB | ff_hot cload=80p | met |
+| Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V | offset | at least -12, at most 12 | -6.4105 mV | ff_hot vin=0.8, 3sigma of 30 samples | met |
 | Bias start-up from a 10 us supply ramp, under mismatch | startup | at most 20 | 16.212 us | ss_hot sample 7 | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical | function_tt | at most 12 | 0.33131 mV | tt | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V | function | at most 12 | 0.57838 mV | ff_hot | met |
-| Real-number model against transistors, unity-gain bandwidth | model_ugb | at most 15 | 0.6573 % | tt | met on the schematic |
-| Input noise at 1 kHz, from .noise | noise | at most 150 | 359.53 nV/rtHz | ss_hot | missed (stretch) |
-| Supply rejection at DC | psrr | at least 60 | 74.401 dB | ff_hot | met (stretch) |
-| Phase margin in the light range, 220 and 330 pF | mid_phase_margin | at least 55 | 58.444 deg | ss_cold cload=330p | met |
-| Gain margin in the light range, 220 and 330 pF | mid_gain_margin | at least 10 | 15.135 dB | ss_cold cload=330p | met |
-| Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF | mid_local_phase_margin | at least 30 | 57.172 deg | ff_hot cload=220p | met |
-| Local loop gain margin, same cut, light range, 220 and 330 pF | mid_local_gain_margin | at least 10 | 17.472 dB | ff_hot cload=220p | met |
-| 200 mV step into 330 pF, light range, settling to 0.1% | mid_settling | at most 20 | 4.0377 us | ss_cold cload=330p | met |
-| Wrong-way output excursion on a 200 mV step into 330 pF, light range | mid_no_reversal | at most 0.2 | 0 mV | tt cload=330p | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical | function_tt | at most 12 | 0.33116 mV | tt | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V | function | at most 12 | 0.57847 mV | ff_hot | met |
+| Real-number model against transistors, unity-gain bandwidth | model_ugb | at most 15 | 0.8363 % | tt | met on the schematic |
+| Input noise at 1 kHz, from .noise | noise | at most 150 | 360.51 nV/rtHz | ss_hot | missed (stretch) |
+| Supply rejection at DC | psrr | at least 60 | 74.41 dB | ff_hot | met (stretch) |
+| Phase margin in the light range, 220 and 330 pF | mid_phase_margin | at least 55 | 58.132 deg | ss_cold cload=330p | met |
+| Gain margin in the light range, 220 and 330 pF | mid_gain_margin | at least 10 | 14.945 dB | ss_cold cload=330p | met |
+| Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF | mid_local_phase_margin | at least 30 | 57.372 deg | ff_hot cload=220p | met |
+| Local loop gain margin, same cut, light range, 220 and 330 pF | mid_local_gain_margin | at least 10 | 17.444 dB | ff_hot cload=220p | met |
+| 200 mV step into 330 pF, light range, settling to 0.1% | mid_settling | at most 20 | 4.927 us | ss_hot cload=330p | met |
+| Wrong-way output excursion on a 200 mV step into 330 pF, light range | mid_no_reversal | at most 0.2 | 6.5e-07 mV | ss_hot cload=330p | met |
 
 Heavy range, heavy high:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain, heavy range, 1 nF | heavy_dc_gain | at least 90 | 107.8 dB | ff_hot cload=1n heavy=1 | met |
-| Phase margin, heavy range, 330 pF to 1 nF | heavy_phase_margin | at least 55 | 63.207 deg | ss_cold cload=1n heavy=1 | met |
-| Gain margin, heavy range, 330 pF to 1 nF | heavy_gain_margin | at least 10 | 17.095 dB | ss_cold cload=1n heavy=1 | met |
-| Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF | heavy_local_phase_margin | at least 30 | 52.576 deg | ss_cold cload=330p heavy=1 | met |
-| Local loop gain margin, same cut, heavy range, 330 pF to 1 nF | heavy_local_gain_margin | at least 10 | 26.157 dB | ff_hot cload=330p heavy=1 | met |
-| 200 mV step into 1 nF, heavy range, settling to 0.1% | heavy_settling | at most 20 | 9.1056 us | ss_cold cload=1n heavy=1 | met |
-| Wrong-way output excursion on a 200 mV step into 1 nF, heavy range | heavy_no_reversal | at most 0.2 | 0 mV | tt cload=1n heavy=1 | met |
-| Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF | heavy_quiet | at most 1 | 0.011675 mV | ss_cold cload=1n heavy=1 | met |
-| Supply current including bias, heavy range, into 1 nF | heavy_supply_current | at most 50 | 41.97 uA | tt cload=1n heavy=1 | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF | heavy_function | at most 12 | 1.149 mV | ff_hot cload=1n heavy=1 | met |
-| Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF | heavy_offset | at least -12, at most 12 | 7.423 mV | ff_hot cload=1n heavy=1 vin=0.9, 3sigma of 30 samples | met |
-| Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF | heavy_model_ugb | at most 15 | 0.33755 % | tt cload=1n heavy=1 | met on the schematic |
+| Open-loop DC gain, heavy range, 1 nF | heavy_dc_gain | at least 90 | 107.93 dB | ff_hot cload=1n heavy=1 | met |
+| Phase margin, heavy range, 330 pF to 1 nF | heavy_phase_margin | at least 55 | 63.059 deg | ss_cold cload=1n heavy=1 | met |
+| Gain margin, heavy range, 330 pF to 1 nF | heavy_gain_margin | at least 10 | 16.879 dB | ss_cold cload=1n heavy=1 | met |
+| Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF | heavy_local_phase_margin | at least 30 | 52.886 deg | ss_cold cload=330p heavy=1 | met |
+| Local loop gain margin, same cut, heavy range, 330 pF to 1 nF | heavy_local_gain_margin | at least 10 | 26.138 dB | ff_hot cload=330p heavy=1 | met |
+| 200 mV step into 1 nF, heavy range, settling to 0.1% | heavy_settling | at most 20 | 9.4357 us | ss_cold cload=1n heavy=1 | met |
+| Wrong-way output excursion on a 200 mV step into 1 nF, heavy range | heavy_no_reversal | at most 0.2 | 1.058e-05 mV | ss_hot cload=1n heavy=1 | met |
+| Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF | heavy_quiet | at most 1 | 0.01306 mV | ss_hot cload=330p heavy=1 | met |
+| Supply current including bias, heavy range, into 1 nF | heavy_supply_current | at most 50 | 42.052 uA | tt cload=1n heavy=1 | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF | heavy_function | at most 12 | 1.1515 mV | ff_hot cload=1n heavy=1 | met |
+| Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF | heavy_offset | at least -12, at most 12 | 6.3999 mV | ff_hot cload=1n heavy=1 vin=0.9, 3sigma of 30 samples | met |
+| Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF | heavy_model_ugb | at most 15 | 0.48884 % | tt cload=1n heavy=1 | met on the schematic |
 
 Rows of the project, both ranges:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range | hold_quiet | at most 10 | 0.0025009 mV | ss_cold cload=120p vhold=0.7 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range | hold_recovery | at most 20 | 3.7275 us | ss_hot cload=120p vhold=0.5 | met |
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd | hold_high_quiet | at most 10 | 0.0002297 mV | ff_hot cload=120p vhold=1.7 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range | hold_high_recovery | at most 20 | 2.4062 us | ss_hot cload=120p vhold=1.7 | met |
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range | hold_quiet_heavy | at most 10 | 3.8719 mV | ss_cold cload=330p heavy=1 vhold=1.7 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range | hold_recovery_heavy | at most 20 | 17.16 us | ff_cold cload=1n heavy=1 vhold=1.98 | met |
-| 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic | at most 20 | 17.411 mV | ss_cold cload=80p | met |
-| 1 ms supply ramp: the largest supply current | ramp_current | at most 100 | 78.342 uA | ff_hot cload=120p | met |
-| 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic_heavy | at most 20 | 0.47105 mV | ss_cold cload=330p heavy=1 | met |
-| 1 ms supply ramp, heavy range: the largest supply current | ramp_current_heavy | at most 100 | 89.907 uA | ff_hot cload=1n heavy=1 | met |
-| v1 and vf beyond vdd or vss through a 1 or 10 us power-up | powerup_rails | at most 300 | 44.758 mV | ss_cold cload=120p tramp=1u | met |
-| out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up | powerup_overshoot | at most 50 | 1.9594 mV | ss_hot cload=80p tramp=1u | met |
-| v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range | powerup_rails_heavy | at most 300 | 41.692 mV | ss_cold cload=330p heavy=1 tramp=1u | met |
-| out above inp after a 1 or 10 us power-up, heavy range | powerup_overshoot_heavy | at most 50 | 7.3296 mV | ss_cold cload=1n heavy=1 tramp=10u | met |
-| v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point | brownout_rails | at most 300 | -37.746 mV | ff_cold cload=120p | met |
-| out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V | brownout_overshoot | at most 50 | -0.0040738 mV | ss_hot cload=120p | met |
-| v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range | brownout_rails_heavy | at most 300 | 25.988 mV | ff_cold cload=330p heavy=1 | met |
-| out above inp after a brown-out to 0.9 V, heavy range | brownout_overshoot_heavy | at most 50 | 7.0098 mV | ss_cold cload=1n heavy=1 | met |
-| Unity-gain bandwidth with heavy high over that with heavy low, 1 nF | range_proof | at most 0.75 | 0.65201 | ff_cold cload=1n heavy=1 | met |
-| Largest move of out from its settled level after heavy is toggled, either way, 330 pF | range_glitch | at most 10 | 7.9097 mV | ff_hot cload=330p | met |
-| Time from each heavy edge for out to come back within 0.9 mV of its new settled level | range_recovery | at most 20 | 12.174 us | ff_cold cload=330p | met |
-| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF | supply_spread | at most 50 | 46.63 uA | tt cload=100p, 3sigma of 30 samples | met |
-| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF | supply_spread_heavy | at most 50 | 46.851 uA | tt cload=1n heavy=1, 3sigma of 30 samples | met |
-| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, light range, into 100 pF | range_side | at least 160 | 354.07 mV | ss_hot cload=100p sample 26 | met |
-| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, heavy range, into 1 nF | range_side_heavy | at least 160 | 207.67 mV | ff_hot cload=1n heavy=1 sample 11 | met |
-| Overshoot of a 200 mV rising step with a 1 us edge, light range | overshoot_rise | at most 20 | 22.458 mV | ss_cold cload=120p | missed |
-| Overshoot of a 200 mV falling step with a 1 us edge, light range | overshoot_fall | at most 20 | 26.329 mV | ff_cold cload=100p | missed |
-| Overshoot of a 200 mV rising step with a 1 us edge, heavy range | overshoot_rise_heavy | at most 20 | 1.0929 mV | ss_cold cload=1n heavy=1 | met |
-| Overshoot of a 200 mV falling step with a 1 us edge, heavy range | overshoot_fall_heavy | at most 20 | 4.0924 mV | ss_cold cload=1n heavy=1 | met |
-| Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V | classab_sink | at least 5 | 6.9169 | ss_cold | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range | hold_quiet | at most 10 | 5.316e-05 mV | ff_hot cload=120p vhold=0.7 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range | hold_recovery | at most 20 | 4.2353 us | ss_hot cload=120p vhold=0.5 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd | hold_high_quiet | at most 10 | 6.365e-05 mV | ff_hot cload=120p vhold=1.98 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range | hold_high_recovery | at most 20 | 3.7761 us | ff_cold cload=80p vhold=1.98 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range | hold_quiet_heavy | at most 10 | 3.6362 mV | ss_cold cload=330p heavy=1 vhold=1.7 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range | hold_recovery_heavy | at most 20 | 18.572 us | ff_cold cload=1n heavy=1 vhold=1.98 | met |
+| 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic | at most 20 | 18.549 mV | ss_cold cload=80p | met |
+| 1 ms supply ramp: the largest supply current | ramp_current | at most 100 | 78.377 uA | ff_hot cload=120p | met |
+| 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic_heavy | at most 20 | 0.5221 mV | ss_cold cload=330p heavy=1 | met |
+| 1 ms supply ramp, heavy range: the largest supply current | ramp_current_heavy | at most 100 | 89.948 uA | ff_hot cload=1n heavy=1 | met |
+| v1 and vf beyond vdd or vss through a 1 or 10 us power-up | powerup_rails | at most 300 | 42.322 mV | ss_cold cload=120p tramp=1u | met |
+| out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up | powerup_overshoot | at most 50 | 1.6225 mV | ss_hot cload=80p tramp=1u | met |
+| v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range | powerup_rails_heavy | at most 300 | 40.066 mV | ss_cold cload=330p heavy=1 tramp=1u | met |
+| out above inp after a 1 or 10 us power-up, heavy range | powerup_overshoot_heavy | at most 50 | 7.5481 mV | ss_cold cload=1n heavy=1 tramp=10u | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point | brownout_rails | at most 300 | -37.791 mV | ff_cold cload=120p | met |
+| out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V | brownout_overshoot | at most 50 | -0.0045747 mV | ss_hot cload=120p | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range | brownout_rails_heavy | at most 300 | 27.263 mV | ff_cold cload=330p heavy=1 | met |
+| out above inp after a brown-out to 0.9 V, heavy range | brownout_overshoot_heavy | at most 50 | 7.224 mV | ss_cold cload=1n heavy=1 | met |
+| Unity-gain bandwidth with heavy high over that with heavy low, 1 nF | range_proof | at most 0.75 | 0.6523 | ff_cold cload=1n heavy=1 | met |
+| Largest move of out from its settled level after heavy is toggled, either way, 330 pF | range_glitch | at most 10 | 8.0914 mV | ff_hot cload=330p | met |
+| Time from each heavy edge for out to come back within 0.9 mV of its new settled level | range_recovery | at most 20 | 12.169 us | ff_cold cload=330p | met |
+| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF | supply_spread | at most 50 | 45.961 uA | tt cload=100p, 3sigma of 30 samples | met |
+| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF | supply_spread_heavy | at most 50 | 46.157 uA | tt cload=1n heavy=1, 3sigma of 30 samples | met |
+| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, light range, into 100 pF | range_side | at least 160 | 352.63 mV | ss_hot cload=100p sample 8 | met |
+| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, heavy range, into 1 nF | range_side_heavy | at least 160 | 202.97 mV | ff_hot cload=1n heavy=1 sample 9 | met |
+| Overshoot of a 200 mV rising step with a 1 us edge, light range | overshoot_rise | at most 20 | 3.1672 mV | ss_hot cload=330p | met |
+| Overshoot of a 200 mV falling step with a 1 us edge, light range | overshoot_fall | at most 20 | 5.0465 mV | ss_hot cload=330p | met |
+| Overshoot of a 200 mV rising step with a 1 us edge, heavy range | overshoot_rise_heavy | at most 20 | 1.2376 mV | ff_hot cload=330p heavy=1 | met |
+| Overshoot of a 200 mV falling step with a 1 us edge, heavy range | overshoot_fall_heavy | at most 20 | 7.91 mV | ss_cold cload=1n heavy=1 | met |
+| Largest move against the edge before out first reaches its level, 200 mV rising step, light range | against_rise | at most 1 | 1.08e-06 mV | ss_hot cload=120p | met |
+| Largest move against the edge before out first reaches its level, 200 mV falling step, light range | against_fall | at most 1 | 0.0010749 mV | ss_hot cload=100p | met |
+| Largest move against the edge before out first reaches its level, 200 mV rising step, heavy range | against_rise_heavy | at most 1 | 1.058e-05 mV | ss_hot cload=1n heavy=1 | met |
+| Largest move against the edge before out first reaches its level, 200 mV falling step, heavy range | against_fall_heavy | at most 1 | 0 mV | tt cload=330p heavy=1 | met |
+| Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, light range | overshoot_rise_dc | at most 20 | 6.6211 mV | ss_hot cload=330p ipush=20u | met |
+| Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, light range | overshoot_fall_dc | at most 20 | 9.9874 mV | ss_hot cload=330p ipush=-20u | met |
+| Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, light range | against_rise_dc | at most 1 | 1.16e-06 mV | ss_hot cload=330p ipush=-20u | met |
+| Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, light range | against_fall_dc | at most 1 | 0.0024048 mV | ss_hot cload=100p ipush=-20u | met |
+| Overshoot of a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF | overshoot_rise_pushed | at most 20 | 0.0048669 mV | ss_hot cload=80p ipush=20u | met |
+| Overshoot of a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF | overshoot_fall_pushed | at most 20 | 4.517e-05 mV | ff_cold cload=80p ipush=20u | met |
+| Largest move against a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF | against_rise_pushed | at most 1 | 0 mV | tt cload=80p ipush=5u | met |
+| Largest move against a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF | against_fall_pushed | at most 1 | 0 mV | tt cload=80p ipush=5u | met |
+| Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range | overshoot_rise_dc_heavy | at most 20 | 3.616 mV | ss_cold cload=1n heavy=1 ipush=20u | met |
+| Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range | overshoot_fall_dc_heavy | at most 20 | 11.562 mV | ss_cold cload=1n heavy=1 ipush=-20u | met |
+| Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range | against_rise_dc_heavy | at most 1 | 1.091e-05 mV | ss_hot cload=1n heavy=1 ipush=-20u | met |
+| Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range | against_fall_dc_heavy | at most 1 | 0 mV | tt cload=1n heavy=1 ipush=20u | met |
+| Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V | classab_sink | at least 5 | 6.1591 | ss_cold | met |
 
 <!-- end of results -->
 
@@ -175,7 +191,7 @@ gain rises from zero as M8 falls. Twice the deficit runs down a stack of two
 diodes into a weak-inversion translinear loop, so the square-law sink grows
 with the square of the deficit, and once M8 is off a deep boost (five copies
 of the deficit against four fingers of the knee's own reference) adds 24 times
-the remainder into the mirror. The peak sink reaches @SINK@ times the
+the remainder into the mirror. The peak sink reaches 6.16 (ss_cold) to 12.90 (ff_cold) times the
 quiescent current (classab_sink, run A). The linear 40x copy of the earlier
 stage sat behind a dead zone whose node charged from vss each time the deficit
 passed it, so with 20 uA pushed into out the fall chattered at about 2 MHz
@@ -189,7 +205,7 @@ square law carries 0.16 to 1.31 nA at rest. The boost and the clamp return
 through the stage-2 hold and the supply detector, so they stay off through a
 power-up and a brown-out until the supply is in range, and the heavy range's
 source ceiling rises after a timer only in a long slew. A hold's return into
-1 nF takes @HOLD@ us at most (hold_recovery_heavy, run A). The attempts are
+1 nF takes 18.6 us at most (hold_recovery_heavy, run A). The attempts are
 recorded in doc/failures.rst ("A class-AB sink of five times its quiescent
 current", "Edges between the rows' loads and the closed loop's peaking" and
 "The knee's hand-back with current pushed into out").
@@ -205,11 +221,11 @@ power of the function bench (run A).
 
 | Corner | M8 at rest | Peak sink | Held source | Edge peak source | Held slew up / down | Power | FOM_S (MHz pF/mW) | FOM_L (V/us pF/mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 25.9 uA | 228.8 uA (8.85) | 70.2 uA (2.72) | 117.7 uA (4.55) | 64.9 / 40.5 uA | 75.6 uW | 406 | 697 |
-| ss_cold | 21.1 uA | 146.1 uA (6.92) | 57.5 uA (2.72) | 101.3 uA (4.79) | 51.3 / 33.2 uA | 52.6 uW | 534 | 803 |
-| ss_hot | 26.2 uA | 187.0 uA (7.14) | 69.3 uA (2.64) | 116.0 uA (4.43) | 62.1 / 40.4 uA | 66.3 uW | 347 | 773 |
-| ff_cold | 21.0 uA | 255.7 uA (12.19) | 57.0 uA (2.72) | 112.2 uA (5.35) | 54.7 / 39.1 uA | 71.0 uW | 408 | 660 |
-| ff_hot | 34.5 uA | 387.3 uA (11.22) | 93.2 uA (2.70) | 161.1 uA (4.67) | 88.1 / 55.7 uA | 116.1 uW | 280 | 619 |
+| tt | 25.9 uA | 237.2 uA (9.17) | 70.3 uA (2.72) | 107.7 uA (4.16) | 65.0 / 40.4 uA | 75.7 uW | 406 | 696 |
+| ss_cold | 21.1 uA | 130.1 uA (6.16) | 57.5 uA (2.72) | 93.3 uA (4.42) | 51.3 / 31.7 uA | 52.7 uW | 534 | 788 |
+| ss_hot | 26.2 uA | 186.2 uA (7.10) | 69.4 uA (2.65) | 108.1 uA (4.12) | 62.2 / 39.7 uA | 66.4 uW | 347 | 768 |
+| ff_cold | 21.0 uA | 270.9 uA (12.90) | 57.1 uA (2.72) | 98.3 uA (4.68) | 54.8 / 34.1 uA | 71.2 uW | 408 | 624 |
+| ff_hot | 34.5 uA | 442.5 uA (12.81) | 93.3 uA (2.70) | 139.2 uA (4.03) | 88.1 / 55.7 uA | 116.4 uW | 280 | 618 |
 
 The figures in parentheses are the ratios to M8's current at rest.
 
