@@ -5,8 +5,8 @@ adfbamp is a three-stage unity-gain buffer for SKY130 that holds the
 mid-supply reference and electrode bias of a wearable biopotential chip. It
 drives 80 to 330 pF in its light range and 330 pF to 1 nF in its heavy range,
 selected by the static input heavy, from a 1.62 to 1.98 V supply between 0 and
-85 C. With its bias generator it draws 41.98 uA at tt in the light range and
-41.97 uA in the heavy range (76 uW at 1.8 V). One nfet_01v8 MOSCAP of 0.85 pF,
+85 C. With its bias generator it draws 42.06 uA at tt in the light range and
+42.05 uA in the heavy range (76 uW at 1.8 V). One nfet_01v8 MOSCAP of 0.85 pF,
 in series with a differential feedback block, compensates all three stages.
 The circuit is the reversed nested Miller variant of Multi-stage CMOS amplifier
 frequency compensation using a single MOSCAP (Section 2), carried from 0.18 um
@@ -641,29 +641,29 @@ specification holds it at tt only.
      - Light range
      - Heavy range
    * - tt
-     - 41.98 uA
-     - 41.97 uA
+     - 42.06 uA
+     - 42.05 uA
    * - ss_cold
-     - 32.46 uA
-     - 32.46 uA
+     - 32.51 uA
+     - 32.51 uA
    * - ss_hot
-     - 40.93 uA
-     - 41.00 uA
+     - 40.99 uA
+     - 41.06 uA
    * - ff_cold
-     - 35.87 uA
-     - 35.82 uA
+     - 35.98 uA
+     - 35.93 uA
    * - ff_hot
-     - 58.63 uA
-     - 58.48 uA
+     - 58.77 uA
+     - 58.62 uA
    * - tt, 30 seeds: mean, sigma, mean plus 3 sigma
-     - 42.59, 1.35, 46.63 uA
-     - 42.58, 1.42, 46.85 uA
+     - 42.43, 1.18, 45.96 uA
+     - 42.46, 1.23, 46.16 uA
    * - tt, 100 seeds: mean, sigma, mean plus 3 sigma (run I)
-     - 42.26, 1.38, 46.40 uA
-     - 42.27, 1.43, 46.57 uA
+     - 42.45, 1.38, 46.60 uA
+     - 42.48, 1.43, 46.76 uA
 
-No seed passes 46.6 uA (46.24 uA at most in the light range and 46.58 uA in
-the heavy range, seed 2 of both runs). Mean plus 3 sigma is held by rows
+No seed passes 46.0 uA (45.67 uA at most in the light range and 45.92 uA in
+the heavy range, seed 29 of both runs). Mean plus 3 sigma is held by rows
 supply_spread and supply_spread_heavy against 50 uA, and the design keeps it
 within 48.7 uA over 100 seeds in both ranges (run I), because the standard
 error of the 30 seeds' estimate is about 0.65 uA. The spread left is set
@@ -755,13 +755,14 @@ the figure of row offset in run A) and 6.58 mV in the heavy range (ff_hot,
 
 The runs:
 
-- Run A: ``signoff run signoff/adfbamp.toml`` at commit 47abfe2, whole. Its
+- Run A: ``signoff run signoff/adfbamp.toml`` at commit 7b7bf34, whole. Its
   spec check ran every row above on the extractions of the drawn core and bias
   generator, each written with its parallel alike fingers merged (``make
-  extracted``), with the top level from ``cells/adfbamp.spice``, and passed 61
-  of 63 rows (overshoot_rise and overshoot_fall open, in signoff/pending). Its
-  fault check caught all seven planted faults of that configuration, and the
-  run ended SIGNOFF OPEN after 11.2 min wall and 76.9 CPU-min. The start-up
+  extracted``), with the top level from ``cells/adfbamp.spice``, and passed
+  all 79 items (the noise row is a stretch row, missed and on
+  signoff/pending). Its fault check caught all seven planted faults of that
+  configuration, and the run ended SIGNOFF PASS after 15.4 min wall and
+  71.1 CPU-min, beside runs C and J on the same cores. The start-up
   row runs the bias generator alone into the core's bias diode, the offset
   rows read the operating point, and the held-input and brown-out rows start
   from it. The starting guesses of benches/nodeset.spice were compared at
@@ -769,18 +770,18 @@ The runs:
   the same benches without them on all 120 runs of both ranges. That
   comparison was not repeated on this circuit.
 - Run B: ``signoff run`` on signoff/adfbamp_core.toml, adfbamp_bias.toml and
-  adfbamp_top.toml on the circuit and drawing of commit 47abfe2: DRC (Magic and KLayout), LVS, extraction and the row of
+  adfbamp_top.toml on the circuit and drawing of commit 7b7bf34: DRC (Magic and KLayout), LVS, extraction and the row of
   each drawn block alone, the macro's LEF and the three planted faults of
   those configurations. Each ended SIGNOFF PASS, with core_phase_margin
-  74.86 deg (ss_cold, 120 pF), bias_startup 16.41 us (ss_hot, sample 12) and
+  74.61 deg (ss_cold, 120 pF), bias_startup 16.41 us (ss_hot, sample 12) and
   top_function 0.578 mV (ff_hot).
-- Run C: ``make model-params`` on the circuit and drawing of commit 47abfe2,
+- Run C: ``make model-params`` on the circuit and drawing of commit 7b7bf34,
   the model benches of both ranges at every corner, with their runs in
   build/model (light and heavy).
 - Run D: ``make plots`` at commit e14d820, whose circuit and drawing are those
   of commit e33ada1, the runs behind the plots of both load ranges below and
   the operating points, with its runs in build/plots, one folder a bench.
-- Run E: ``make records`` on the circuit of commit 47abfe2, the long records
+- Run E: ``make records`` on the circuit of commit 7b7bf34, the long records
   through the model with the parameter files of run C (Real-number model,
   below).
 - Run F: ``make figures`` at commit e14d820, on the circuit and drawing of
@@ -795,12 +796,20 @@ The runs:
   corner in both ranges, nominal (``--at heavy=0,1``) and with 30 mismatch
   seeds (``--samples 30``), on the circuit of commit 47abfe2: the operating
   points, the steering splits and the detector margins.
-- Run I: ``make supply-seeds`` at commit 47abfe2, both supply rows on 100
+- Run I: ``make supply-seeds`` at commit 7b7bf34, both supply rows on 100
   seeds at tt on the extraction (doc/supply_seeds.txt).
+- Run J: the commands of ``make edges`` at commit 7b7bf34 on the extraction,
+  with their runs in build/edges: the 200 mV step at every corner into 80 to
+  330 pF and 330 pF to 1 nF, and benches closed, step_small, dcload and kick
+  at every corner in both ranges (doc/edges.txt, doc/overshoot.png). The
+  light range's steps ran before ``--at ipush=0`` was added to the target, so
+  signoff sim also ran the rows' DC currents (5, 10 and 20 uA pushed, 20 uA
+  drawn) at every one of those loads, 150 runs in all.
 
-Runs D, F and G were not repeated on the circuit of commit 47abfe2, so their
-plots and tables describe the circuit of commit e33ada1, whose supply was
-1.94 uA higher.
+Runs D, F and G were not repeated on the circuits of commits 47abfe2 and
+7b7bf34, so their plots and tables describe the circuit of commit e33ada1,
+whose supply was 1.94 uA higher and which had neither the input low-pass nor
+the soft hand-back.
 
 Application
 -----------
@@ -854,7 +863,7 @@ earlier circuit were not redone, so they are left out.
      - Current at tt
      - Role of its current
    * - Whole buffer
-     - 41.98 uA light, 41.97 uA heavy (run A, function benches)
+     - 42.06 uA light, 42.05 uA heavy (run A, function benches)
      - the supply, bias generator included
    * - Bias generator, into the core's bias diode
      - 1.01 uA
@@ -1618,8 +1627,7 @@ clamp lets go, and stages 2 and 3 with the block, driven in the power-up state
 by stage 1's whole tail current, give the replica's range at nr. The measured and the named
 network must cross within 3% of each other at every load from 80 pF to 1 nF,
 or the extraction fails. Each file's header lists both crossings, and in the
-files of run C they lie within 0.14% of each other at tt and 0.87% at worst
-(ff_hot, heavy range). Because the stages come from their schematics, a
+files of run C they lie within 0.30% of each other at tt and 1.01% at worst. Because the stages come from their schematics, a
 schematic edit that never reached the layout moves the model and not the
 transistors, which is how the planted model fault is caught. The model does not
 carry the behaviour outside the input range.
@@ -1629,12 +1637,12 @@ model under Verilator at the same corner. model (row model_ugb) runs the light
 range at 80, 100, 120 and 330 pF, and model_heavy (row heavy_model_ugb) the
 heavy range at 330 pF and 1 nF. model_heavy gives no figure unless the model's
 heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
-At tt the model crosses at 304.7 kHz against the transistors' 306.7 kHz at
-100 pF in the light range (0.66%, row model_ugb) and at 140.6 against
-141.1 kHz at 1 nF in the heavy range (0.34%, row heavy_model_ugb), against the
+At tt the model crosses at 304.8 kHz against the transistors' 307.4 kHz at
+100 pF in the light range (0.84%, row model_ugb) and at 140.7 against
+141.4 kHz at 1 nF in the heavy range (0.49%, row heavy_model_ugb), against the
 15% of the specification (run A). Over every corner and load of both ranges
-the largest difference is -4.45% (light range, ss_cold, 120 pF) and the phase
-margins agree within 3.2 deg (run C).
+the largest difference is -4.63% (light range, ss_cold, 80 pF) and the phase
+margins agree within 3.5 deg (run C).
 
 Model against the extracted transistors at every corner and load, and the
 settling of the 200 mV step at each range's row load (run C):
@@ -1642,9 +1650,10 @@ settling of the 200 mV step at each range's row load (run C):
 .. include:: model_agreement.rst
 
 Settling is held to no limit in the model. At tt the model settles within
-5.3% (light, 100 pF) and 2.5% (heavy, 1 nF) of the transistors; over the other
-corners it reads +1.2 to +10.3% in the light range and -13.7 to +17.7% in the
-heavy range, where the largest differences are at ss_cold and ff_cold.
+-1.4% (light, 100 pF) and -4.9% (heavy, 1 nF) of the transistors, with the
+input low-pass's lag in both; over the other corners it reads -2.1 to -1.0%
+in the light range and -10.3 to +5.1% in the heavy range, where the largest
+differences are at ss_cold and ff_cold.
 The long records of run E, steps and slew in both ranges at 80 pF, 330 pF and
 1 nF, the range change and the reference under a slow sine, are in
 ``doc/model_records.txt``. None of its records fails. The heavy range at
@@ -1666,9 +1675,8 @@ Drawn blocks
    ``layout/adfbamp.tcl`` writes, with the core above and the bias generator
    below. Run B, ``signoff run`` of the three configurations of kind analog,
    passes DRC, LVS, extraction and the LEF, and each configuration ends
-   SIGNOFF PASS. The same runs on the drawing with the input low-pass
-   (commit 934818b), and on this drawing, with stage 3's square-law and deep
-   boosts (commit 01497f2), end SIGNOFF PASS too.
+   SIGNOFF PASS on the drawing of commit 7b7bf34, with the input low-pass
+   and stage 3's square-law and deep boosts.
 
 Every block is drawn from the kit's device generators, with no router. The
 blocks are joined by 28 metal4 risers between metal3 pads and tracks, with

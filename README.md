@@ -236,16 +236,16 @@ same run. The specification holds it at tt only.
 
 | Corner | Light range | Heavy range |
 |---|---|---|
-| tt | 41.98 uA | 41.97 uA |
-| ss_cold | 32.46 uA | 32.46 uA |
-| ss_hot | 40.93 uA | 41.00 uA |
-| ff_cold | 35.87 uA | 35.82 uA |
-| ff_hot | 58.63 uA | 58.48 uA |
-| tt, 30 seeds: mean, sigma, mean plus 3 sigma | 42.59, 1.35, 46.63 uA | 42.58, 1.42, 46.85 uA |
-| tt, 100 seeds: mean, sigma, mean plus 3 sigma | 42.26, 1.38, 46.40 uA | 42.27, 1.43, 46.57 uA |
+| tt | 42.06 uA | 42.05 uA |
+| ss_cold | 32.51 uA | 32.51 uA |
+| ss_hot | 40.99 uA | 41.06 uA |
+| ff_cold | 35.98 uA | 35.93 uA |
+| ff_hot | 58.77 uA | 58.62 uA |
+| tt, 30 seeds: mean, sigma, mean plus 3 sigma | 42.43, 1.18, 45.96 uA | 42.46, 1.23, 46.16 uA |
+| tt, 100 seeds: mean, sigma, mean plus 3 sigma | 42.45, 1.38, 46.60 uA | 42.48, 1.43, 46.76 uA |
 
-No seed of either range passes 46.6 uA. The 100 seeds come from `make
-supply-seeds` (doc/supply_seeds.txt, on the circuit of commit 47abfe2), and
+No seed of either range passes 46.0 uA. The 100 seeds come from `make
+supply-seeds` (doc/supply_seeds.txt, on the circuit of commit 7b7bf34), and
 the design keeps mean plus 3 sigma of 100 seeds within 48.7 uA in both
 ranges, 1.3 uA under the row, because the 30 seeds' estimate scatters by
 about 0.65 uA. The spread that is left is set mostly by what every current
@@ -413,15 +413,15 @@ heavy_model_ugb) run the transistors' loop and step and the model under
 Verilator at the same corner, at 80, 100, 120 and 330 pF in the light range and
 330 pF and 1 nF in the heavy range. model_heavy gives no figure unless the
 model's heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
-At tt the model crosses at 304.7 kHz against the transistors'
-306.7 kHz at 100 pF in the light range (0.66%) and at 140.6 against
-141.1 kHz at 1 nF in the heavy range (0.34%) (run A). Over every corner and
-load of both ranges it is within 4.5% in unity-gain bandwidth and 3.2 deg in
-phase margin, and at tt it settles the 200 mV step in 2.93 against 2.79 us
-at 100 pF (+5.3%) and in 6.84 against 6.68 us at 1 nF (+2.5%); the
-agreement table gives the settling at every corner, from -13.7% (ss_cold)
-to +17.7% (ff_cold) in the heavy range (run C of doc/datasheet.rst, `make
-model-params` on the circuit of commit 47abfe2).
+At tt the model crosses at 304.8 kHz against the transistors'
+307.4 kHz at 100 pF in the light range (0.84%) and at 140.7 against
+141.4 kHz at 1 nF in the heavy range (0.49%) (run A). Over every corner and
+load of both ranges it is within 4.7% in unity-gain bandwidth and 3.5 deg in
+phase margin, and at tt it settles the 200 mV step in 4.03 against 4.09 us
+at 100 pF (-1.4%) and in 8.11 against 8.53 us at 1 nF (-4.9%), the input
+low-pass included; the agreement table gives the settling at every corner,
+from -10.3% (ss_cold) to +5.1% (ff_cold) in the heavy range (run C of
+doc/datasheet.rst, `make model-params` on the circuit of commit 7b7bf34).
 `make model-params` runs both benches at every corner, writes
 `model/params/CORNER_RANGE.txt` and the agreement table
 `doc/model_agreement.rst` (run C). The model's tests are in
@@ -622,10 +622,10 @@ The node rs left the feedback block with its new replacement current (commit
 4594465), whose nodes pr and pt are not in this table.
 
 Run B, `signoff run` on the three configurations of kind analog on the
-circuit and drawing of commit 47abfe2, passes DRC (Magic and KLayout), LVS and
+circuit and drawing of commit 7b7bf34, passes DRC (Magic and KLayout), LVS and
 extraction on the core, the bias generator and the macro, and the macro's LEF,
 and each configuration ends SIGNOFF PASS. The rows of each block alone read
-core_phase_margin 74.9 deg (ss_cold, 120 pF), bias_startup 16.4 us (ss_hot,
+core_phase_margin 74.6 deg (ss_cold, 120 pF), bias_startup 16.4 us (ss_hot,
 sample 12) and top_function 0.578 mV (ff_hot), and the three planted faults of
 those configurations are caught. In the bias generator the six lvt pull-ups source 100 to 330 nA over
 the corners. Once the loop runs, xs5 at three times xn1's width sinks 3.6 times
@@ -633,27 +633,14 @@ the pull-ups' current at ff_cold with vst at the bench's 0.25 V off threshold
 (3.5 in the worst of 30 seeds, op on the schematic), and vst settles at
 9.1 mV or less in all 150 extracted runs of bias_startup.
 
-On the drawing of commit 934818b, with the input low-pass drawn, the same three
-runs again end SIGNOFF PASS, with core_phase_margin 74.62 deg, bias_startup
-16.41 us and top_function 0.578 mV, and the planted faults of the core and
-the bias generator are caught. The buffer on these extractions settles the
-200 mV step at tt into 100 pF in 4.09 us, with 0.71 uV of overshoot on the
-rising edge and less than 1 nV on the falling one
-(`signoff sim signoff/adfbamp.toml step --corner tt --at cload=100p`). The
-buffer's rows as a whole were not rerun on this drawing.
-
-On the drawing of commit 01497f2, with stage 3's square-law and deep boosts
-drawn, the same three runs end SIGNOFF PASS, with core_phase_margin 74.61 deg,
-bias_startup 16.41 us and top_function 0.578 mV, and the planted faults of the
-core and the bias generator are caught. On its extraction classab_sink reads
-6.16 (ss_cold) to 12.97 (ff_cold) times the quiescent current. The 200 mV fall
-with 20 uA pushed into out moves back 2.78 mV into 80 pF and 9.07 mV into
-100 pF at ss_cold (against_fall_pushed, at most 1 mV), against 0 mV on the
-schematic, and 0 mV at ff_cold on both. The edge follows nk's extracted wiring,
-15.2 fF: with every capacitor on nk scaled by 0.5, 0.25 and 0.1 in a copy of
-the netlist the 100 pF edge read 4.82, 2.18 and 0.76 mV, and with only nk's
-coupling to nw, nq and nv removed 4.37 mV. Taking nw off the nk line onto a
-line of its own under the n-tap ring read 10.1 mV, so it was not kept.
+The knee's node nk carries 15.2 fF of wiring on this drawing, because it joins
+XM60 in the M8 row, XM61 in the first knee row and the diode's copies in the
+n-tap row. It slows the knee, and with the v2 pull-down XM67 at 0.84/0.5, the
+size that met every edge on the schematic, the extracted 100 pF fall at
+ss_cold with 20 uA pushed moved back 9.07 mV. Scaled in a copy of the netlist,
+nk's capacitors at a half, a quarter and a tenth gave 4.82, 2.18 and 0.76 mV,
+so XM67 is drawn at 1.68/0.5, which meets every edge of the step rows
+(doc/failures.rst, "The knee's hand-back with current pushed into out").
 
 ## Commands
 
@@ -695,7 +682,7 @@ stage 1").
 
 | Block | Schematic | Layout | Current at tt |
 |---|---|---|---|
-| adfbamp | cells/adfbamp.spice | layout/adfbamp.tcl | 41.98 uA (light), 41.97 uA (heavy) |
+| adfbamp | cells/adfbamp.spice | layout/adfbamp.tcl | 42.06 uA (light), 42.05 uA (heavy) |
 | adfbamp_bias | cells/adfbamp_bias.spice | layout/adfbamp_bias.tcl | about 2.4 uA including the 1 uA delivered |
 | adfbamp_core | cells/adfbamp_core.spice | layout/adfbamp_core.tcl, with the bias diode in layout/adfbamp_diode.tcl | 1 uA bias diode |
 | adfbamp_stage1 | cells/adfbamp_stage1.spice | layout/adfbamp_stage1.tcl | 0.23 uA (light), 0.11 uA (heavy) |
