@@ -794,7 +794,7 @@ The runs:
   build/figures (thd_light, thd_heavy, offset and offset_heavy).
 - Run H: ``signoff sim signoff/adfbamp.toml op`` on the schematic at every
   corner in both ranges, nominal (``--at heavy=0,1``) and with 30 mismatch
-  seeds (``--samples 30``), on the circuit of commit 47abfe2: the operating
+  seeds (``--samples 30``), on the circuit of commit 7b7bf34: the operating
   points, the steering splits and the detector margins.
 - Run I: ``make supply-seeds`` at commit 7b7bf34, both supply rows on 100
   seeds at tt on the extraction (doc/supply_seeds.txt).
@@ -981,8 +981,8 @@ so that the small-signal path is the subtraction alone. Three dead zones on
 vbn keep the knee's standing current (0.53 to 2.3 nA) out at rest: XMQ
 (0.42/8) before the v2 pull-down, XMD (1.05/8) before the falling clamp and
 the deep boost's own, with 4.35, 17.7 and 42.0 times to spare at ff_cold and
-1.76, 7.68 and 17.4 times in the worst of 30 seeds (op bench on the schematic
-of the knee's design; the pull-down's size does not enter these margins). The
+1.76, 7.68 and 17.4 times in the worst of 30 seeds (run H). At rest the
+square law carries at most 5.1 nA in any of the 30 seeds (ff_cold). The
 boost and the clamp are off in the power-up state, while the stage-2 hold is
 asserted or stage 2's supply detector reads the supply below about 1.4 to
 1.5 V, and a copy of stage 1's release current cancels them below the input
@@ -1213,6 +1213,46 @@ the 55 deg of the heavy range's rows.
    level 2.84 us (tt) and 3.94 us (ss_hot) after the rising edge. In the
    heavy range out settles 0.54 mV (tt) and 0.68 mV (ss_hot) above its level
    in the light range.
+
+Input low-pass
+--------------
+
+Both input pairs, stage 1's and the feedback block's, take inp through one RC
+low-pass (cells/adfbamp_lpf.spice): two 31.5 um res_high_po segments, 30 kOhm,
+into the node ni, which a 13.2 pF nfet_01v8 MOSCAP (22 fingers of 8/10, gate
+on ni, channel at vss) loads. With the 10 kOhm source its pole is near
+300 kHz, between the loop's crossing (230 to 326 kHz at 100 pF, run A) and the
+peak that the closed loop made through inp's path into the block (1.71 dB at
+871 kHz at ss_cold into 120 pF, before the low-pass). Because both pairs take
+the same node, the block's two inputs stay alike and the loop gain is that of
+the buffer without it, which a low-pass in the block's input alone was not
+(doc/failures.rst, attempt 6 of "A class-AB sink of five times its quiescent
+current"). The MOSCAP stays inverted over the input range above about 0.6 V;
+below it the pole only moves up. The resistor's thermal noise is in series
+with the input: the noise bench reads the resistance back from the noise at
+ni as 30.7 kOhm at tt and 35.5 kOhm at ss_hot (schematic), about 22 nV/rtHz
+beside 300 to 361 nV/rtHz of input noise (row noise, run A).
+
+In the light range out over inp no longer peaks, by at most 0.03 dB at
+106 kHz (ss_hot, 220 pF), and a 50 mV step overshoots by less than 0.1 mV at
+every corner into 100 and 220 pF. The heavy range's own loop, with 63.1 deg of
+phase margin at worst (heavy_phase_margin), still peaks by 1.27 to 1.72 dB at 133 to 188 kHz, where
+the low-pass takes little, and a 50 mV step into 1 nF overshoots by 3.4 to
+5.0 mV rising and 6.5 to 11.5 mV falling (ss_cold), 7 to 23% of the step;
+the 200 mV rows of the heavy range stay met (Results). The DC load moves out
+by @DCLOAD@, and a 1 pC kick settles within 0.1 mV in @KICK@ (run J).
+
+.. figure:: overshoot.png
+
+   Overshoot of the 200 mV step with 1 us edges against the load at every
+   corner, on the extraction: the light range from 80 to 330 pF (solid) and
+   the heavy range from 330 pF to 1 nF (dashed), with the rows' 20 mV limit.
+   Run J, drawn by ``doc/edges.py``.
+
+The tables of run J, written by ``doc/edges.py``:
+
+.. literalinclude:: edges.txt
+   :language: none
 
 Frequency response
 ------------------

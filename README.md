@@ -200,8 +200,9 @@ deficit is fed into v1 (the falling clamp) and 1.7 times XM65's copy pulls v2
 down past its dead zone, so the loop holds M8 below the knee while out slews.
 Three dead zones keep the knee's standing current, 0.5 to 2.3 nA, out of the
 v2 pull-down, v1 and the deep boost at rest, with at least 1.76, 7.68 and 17.4
-times to spare in 30 seeds at ff_cold (op bench on the schematic), and the
-square law carries 0.16 to 1.31 nA at rest. The boost and the clamp return
+times to spare in 30 seeds at ff_cold (run H of doc/datasheet.rst, op bench
+on the schematic), and the square law carries at most 5.1 nA at rest in those
+seeds. The boost and the clamp return
 through the stage-2 hold and the supply detector, so they stay off through a
 power-up and a brown-out until the supply is in range, and the heavy range's
 source ceiling rises after a timer only in a long slew. A hold's return into
