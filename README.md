@@ -318,7 +318,11 @@ and 1.4 min in the clean-clone run of `.ci/run` at commit 4f57e67 (640 passed,
 2 listed misses). Of the rows added with the steered heavy range, range_side
 and range_side_heavy take 240 runs of supply_mc at four corners, about
 8.7 CPU-min and a little over 1 min of wall on 8 cores, and the ramp's finer
-steps add about 8 CPU-min.
+steps add about 8 CPU-min. The step rows at 150 and 220 pF and under DC
+current add 55 extracted step runs (10 at the two loads, 20 with 20 uA either
+way at 100 and 330 pF, 15 pushed at 80 pF and 10 in the heavy range at 1 nF),
+about 17.4 CPU-s each (75 such runs took 21.7 CPU-min), so about 16 CPU-min
+and 2 min of wall on 8 cores; the against rows read the same runs.
 
 ## Integration
 
