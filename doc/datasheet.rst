@@ -1239,8 +1239,11 @@ every corner into 100 and 220 pF. The heavy range's own loop, with 63.1 deg of
 phase margin at worst (heavy_phase_margin), still peaks by 1.27 to 1.72 dB at 133 to 188 kHz, where
 the low-pass takes little, and a 50 mV step into 1 nF overshoots by 3.4 to
 5.0 mV rising and 6.5 to 11.5 mV falling (ss_cold), 7 to 23% of the step;
-the 200 mV rows of the heavy range stay met (Results). The DC load moves out
-by @DCLOAD@, and a 1 pC kick settles within 0.1 mV in @KICK@ (run J).
+the 200 mV rows of the heavy range stay met (Results). A DC load of 20 uA moves out by
+9.5 to 27.0 uV either way in both ranges, and out stays within 1 mV of its
+unloaded level up to 32.1 to 49.1 uA pushed into it and 28.7 to 50.1 uA drawn
+from it. A 1 pC kick in 10 ns settles within 0.1 mV in 1.16 to 1.64 us into
+100 pF and 1.97 to 2.73 us into 1 nF (run J).
 
 .. figure:: overshoot.png
 

@@ -185,6 +185,18 @@ peaks (`make edges`, doc/edges.txt). The resistor's thermal noise shows in
 .noise (the noise bench reads the resistance back as 30.7 kOhm at tt), about
 22 nV/rtHz in series with the input.
 
+![overshoot](doc/overshoot.png)
+
+The overshoot of the 200 mV step against the load at every corner (run J of
+doc/datasheet.rst, `make edges`). The same run gives the datasheet's figures
+outside the rows (doc/edges.txt). In the light range out over inp peaks by at
+most 0.03 dB and a 50 mV step overshoots by less than 0.1 mV, while the heavy
+range's own loop peaks by 1.27 to 1.72 dB at 133 to 188 kHz and a 50 mV step
+into 1 nF overshoots by up to 11.5 mV (ss_cold, falling). A DC load of 20 uA
+moves out by 9.5 to 27.0 uV either way, out stays within 1 mV up to 32.1 to
+49.1 uA pushed and 28.7 to 50.1 uA drawn, and a 1 pC kick settles within
+0.1 mV in 1.16 to 1.64 us into 100 pF and 1.97 to 2.73 us into 1 nF.
+
 Stage 3's sink is the linear subtraction above a knee near 7.5 uA in M8 (two
 more whole fingers of M8 against 0.3 of a unit). Below the knee the boost's
 gain rises from zero as M8 falls. Twice the deficit runs down a stack of two
