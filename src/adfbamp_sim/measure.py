@@ -701,13 +701,10 @@ def closed_figures(frequency, gain, label):
     peak = int(np.argmax(db))
     half = low + 10 * math.log10(0.5)
     segments, fractions = level_crossings(db, half)
-    falling = segments[db[segments] > db[segments + 1]]
-    if falling.size == 0:
+    falling = db[segments] > db[segments + 1]
+    if not falling.any():
         raise MeasureError(f"{label}: the gain never falls 3 dB in the sweep")
-    k = falling[0]
-    fraction = (half - db[k]) / (db[k + 1] - db[k])
-    log_f = np.log10(frequency)
-    bandwidth = 10 ** (log_f[k] + fraction * (log_f[k + 1] - log_f[k]))
+    bandwidth = 10 ** along(np.log10(frequency), segments[falling], fractions[falling])[0]
     return [("peak_db", max(0.0, float(db[peak] - low))),
             ("peak_khz", float(frequency[peak]) / 1e3),
             ("bw_khz", float(bandwidth) / 1e3)]
@@ -725,9 +722,9 @@ def measure_closed(args):
 
 # DC LOAD
 # Two DC sweeps from zero, one of current pushed into out and one of current
-# drawn from it, each by a source whose sweep rises. The error is out - inp against its value at zero current, and
-# each sweep gives the error at --at uA and the largest current before the error
-# first passes --limit mV.
+# drawn from it, each by a source whose sweep rises. The error is out - inp
+# against its value at zero current, and each sweep gives the error at --at uA
+# and the largest current before the error first passes --limit mV.
 
 def measure_dcload(args):
     if not (args.at > 0 and args.limit > 0):
@@ -778,7 +775,7 @@ def measure_kick(args):
     for number, (kick, end) in enumerate(zip(kicks, kicks[1:] + [time[-1]]), start=1):
         label = f"kick {number}"
         level = mean(time, out, kick - US, kick, f"{label}: before the kick")
-        t, moved = window(time, out - level, kick, end, label)
+        _, moved = window(time, out - level, kick, end, label)
         peak = float(moved[np.argmax(np.abs(moved))])
         if abs(peak) <= band:
             raise MeasureError(f"{label}: out moves only {peak * 1e3:+.3g} mV, inside the band")
