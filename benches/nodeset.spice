@@ -9,7 +9,16 @@
 * The values are the light range's point at tt, inp at 0.9 V, taken from vdd
 * where the node follows it. A node the netlist lacks is ignored by ngspice.
 .nodeset v(out)=0.9
-+ v(xdut.xcore.v1)={vdd - 0.35}
++ v(xdut.xcore.v1)={vdd - 0.6}
++ v(xdut.xcore.x1.na)={vdd - 0.69}
++ v(xdut.xcore.x1.nb)={vdd - 0.69}
++ v(xdut.xcore.x1.sa)={vdd - 0.15}
++ v(xdut.xcore.x1.sb)={vdd - 0.15}
++ v(xdut.xcore.x1.s81)={vdd - 0.15}
++ v(xdut.xcore.x1.s82)={vdd - 0.15}
++ v(xdut.xcore.x1.nt)=1.18
++ v(xdut.xcore.x1.s83)=0.55
++ v(xdut.xcore.x1.s84)=0.55
 + v(xdut.xcore.v2)={vdd - 1.0}
 + v(xdut.xcore.vf)=0.12
 + v(xdut.xcore.nr)={vdd - 0.55}

@@ -60,7 +60,9 @@ let node_v1_mv = 1000*v(xdut.xcore.v1)
 let node_v2_mv = 1000*v(xdut.xcore.v2)
 let node_vf_mv = 1000*v(xdut.xcore.vf)
 let node_nr_mv = 1000*v(xdut.xcore.nr)
-let node_nd_mv = 1000*v(xdut.xcore.x1.nd)
+let node_nd_mv = 1000*v(xdut.xcore.x1.na)
+let node_nb_mv = 1000*v(xdut.xcore.x1.nb)
+let node_nt_mv = 1000*v(xdut.xcore.x1.nt)
 let node_tail_mv = 1000*v(xdut.xcore.x1.tail)
 let node_ftail_mv = 1000*v(xdut.xcore.xf.ftail)
 let node_ibias_mv = 1000*v(xdut.ibias)
@@ -72,6 +74,8 @@ echo "node_v2_mv = $&node_v2_mv"
 echo "node_vf_mv = $&node_vf_mv"
 echo "node_nr_mv = $&node_nr_mv"
 echo "node_nd_mv = $&node_nd_mv"
+echo "node_nb_mv = $&node_nb_mv"
+echo "node_nt_mv = $&node_nt_mv"
 echo "node_tail_mv = $&node_tail_mv"
 echo "node_ftail_mv = $&node_ftail_mv"
 echo "node_ibias_mv = $&node_ibias_mv"
@@ -91,7 +95,8 @@ echo "node_out_mv = $&node_out_mv"
 * and sits in triode at ff_hot (-16 mV), which gates nothing. The kit reports pfet voltages as
 * magnitudes, and every current below is positive in normal conduction.
 set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
-+ stage1 xcore.x1 m4 pfet_01v8_lvt 1 stage1 xcore.x1 m5 nfet_01v8 1
++ stage1 xcore.x1 m81 pfet_01v8_lvt 1 stage1 xcore.x1 m82 pfet_01v8_lvt 1
++ stage1 xcore.x1 m84 nfet_01v8 1 stage1 xcore.x1 m5 nfet_01v8 1
 + stage1 xcore.x1 m25 nfet_01v8 0 stage1 xcore.x1 m26 nfet_01v8 0
 + stage2 xcore.x2 m6 pfet_01v8_lvt 1 stage2 xcore.x2 m7 nfet_01v8 1
 + stage2 xcore.x2 m20 pfet_01v8_lvt 1 stage2 xcore.x2 m21 nfet_01v8 0
@@ -140,6 +145,7 @@ end
 
 * DIODES AND MOSCAP
 set diodes = ( core xcore m0 nfet_01v8 stage1 xcore.x1 m3 pfet_01v8_lvt
++ stage1 xcore.x1 m4 pfet_01v8_lvt stage1 xcore.x1 m83 nfet_01v8
 + stage2 xcore.x2 m23 pfet_01v8 fb xcore.xf m15 pfet_01v8_lvt fb xcore.xf mc nfet_01v8
 + bias xbias n1 nfet_01v8 bias xbias p1 pfet_01v8_lvt )
 let field = 0

@@ -2,7 +2,7 @@
 
 * COMMON SOURCE
 * lvt and wide, so its source-gate drop keeps v1 high at ss_cold
-XM6 v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=12.33 pd=100.64 ps=107.97
+XM6 v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * SINK
 * three 0.5 uA units, so gm6 over the v2 capacitance places the local loop's crossing
@@ -16,7 +16,7 @@ XM7 v2 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 
 * 5.3 times the quiescent current, nc rises and XM24 feeds v1, holding v1 about
 * 60 mV below its operating point. In normal operation nc sits near ground, so
 * XM24 is off and does not load v1.
-XM20 nc v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM20 nc v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.625 l=2 ad=0.18 as=0.18 pd=1.83 ps=1.83
 XM21 nc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM22 gi nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM23 gi gi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -140,7 +140,7 @@ XM69 nz nu vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * while the inputs sit below the range. Without it the falling clamp overrode the
 * release: out rose 23 mV and fell back as the catcher became ready in a 1 ms
 * ramp (ff_cold), and a hold at 0 V rang by 15 mV (ss_cold, 330 pF).
-XMR nk nl vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMR nk nl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CATCHER
 * Keeps nk a few nA short of XM62's conduction while M8 carries more than the
