@@ -5,12 +5,14 @@ proc draw_adfbamp_stage2 {} {
     draw::frame
 
     # FLOORPLAN
-    # The lvt row holds a dummy, XM20, the 16 fingers of XM6 and a dummy, with
-    # the XM23/XM24 pair at its left end. Its gates are contacted on top, so the
-    # v1 stub leaves to the left without crossing nc, which drops from the XM20
-    # drain to XM21 and XM22 in the nfet ring below.
-    # The left dummy has its own diffusion because the XM20 drain is the end
-    # strip of the row, and a dummy sharing it would not be shorted.
+    # The lvt row holds XM20 on a diffusion of its own, then the two fingers
+    # of XM6 between two dummies on one diffusion. XM20 is narrower than XM6
+    # and has its top edge on XM6's, so that every gate is contacted on top on
+    # one line. The v1 stub leaves to the left without crossing nc, which
+    # drops from the XM20 drain to XM21 and XM22 in the nfet ring below, and
+    # reaches the XM6 gates on metal2 over the left dummy's gate. The ring keeps
+    # the width it had for 16 fingers of XM6, which the rings above are drawn
+    # against.
     # The timer's MOS capacitor has its own p-tap ring right of the sink ring,
     # over the heavy, nu and gh pads, and the heavy-range raise has a p-tap row
     # of its own above the top ring.
@@ -25,9 +27,12 @@ proc draw_adfbamp_stage2 {} {
     set p_top [expr {$p_gate + 1.0}]
     set p_mid [expr {$p_y0 + 2.5}]
 
-    set row_x0 7.505
-    set row_pitch 1.29
-    set dummy_x0 [expr {$row_x0 - 0.145 - 0.28 - 0.145 - $row_pitch}]
+    set row_x0 7.505               ;# XM20 drain strip
+    set row_pitch 1.29             ;# the ring's former finger pitch
+    set xm20_w 0.625
+    set xm6_l 2
+    set xm6_pitch [expr {$xm6_l + 0.29}]
+    set xm6_x0 10.5                ;# left dummy's outer strip
     set pair_x0 [expr {$ring_left + 0.545}]
     set pair_pitch 0.79
     set pair_y0 [expr {$p_gate - 0.5}]
@@ -42,10 +47,10 @@ proc draw_adfbamp_stage2 {} {
     set pad_right [expr {$p_right + 1.93}]
 
     # DEVICES
-    draw::device_by_strip xm6_row sky130_fd_pr__pfet_01v8_lvt pdc $row_x0 $p_y0 \
-        {w 5 l 1 nf 18 guard 0 topc 1 botc 0}
-    draw::device_by_strip xm6_dummy sky130_fd_pr__pfet_01v8_lvt pdc $dummy_x0 $p_y0 \
-        {w 5 l 1 nf 1 guard 0 topc 1 botc 0}
+    draw::device_by_strip xm20 sky130_fd_pr__pfet_01v8_lvt pdc $row_x0 [expr {$p_y0 + 5.0 - $xm20_w}] \
+        [list w $xm20_w l $xm6_l nf 1 guard 0 topc 1 botc 0]
+    draw::device_by_strip xm6_row sky130_fd_pr__pfet_01v8_lvt pdc $xm6_x0 $p_y0 \
+        [list w 5 l $xm6_l nf 4 guard 0 topc 1 botc 0]
     draw::device_by_strip xm23_xm24 sky130_fd_pr__pfet_01v8 pdc $pair_x0 $pair_y0 \
         {w 1 l 0.5 nf 2 guard 0 topc 0 botc 1}
     draw::device_by_strip xm21_xm7 sky130_fd_pr__nfet_01v8 ndc $sink_x0 $n_y0 \
@@ -59,34 +64,44 @@ proc draw_adfbamp_stage2 {} {
         [expr {$p_right + 0.385}] [expr {$p_top + 0.385}]
 
     # LVT ROW
-    # strip 0 is nc (XM20 drain), even strips 2 to 16 are v2, the rest vdd
-    for {set s 1} {$s <= 18} {incr s} {
-        set x [expr {$row_x0 + $s*$row_pitch}]
-        if {$s <= 16 && $s % 2 == 0} {
+    # XM6 strips: 2 is v2, the rest vdd with the XM20 source
+    set x [expr {$row_x0 + $xm6_pitch}]
+    draw::rect m1 [expr {$x - 0.115}] $p_bottom [expr {$x + 0.115}] [expr {$p_y0 + 5.05 - $xm20_w}]
+    set xs {}
+    for {set s 0} {$s <= 4} {incr s} {
+        set x [expr {$xm6_x0 + $s*$xm6_pitch}]
+        if {$s == 2} {
+            set x_v2 $x
             draw::kit via1_draw [expr {$x - 0.13}] [expr {$p_mid - 0.3}] \
                 [expr {$x + 0.13}] [expr {$p_mid + 0.3}]
         } else {
-            draw::rect m1 [expr {$x - 0.115}] $p_bottom [expr {$x + 0.115}] [expr {$p_y0 + 0.05}]
+            lappend xs $x
         }
     }
-    foreach x [list $dummy_x0 [expr {$dummy_x0 + $row_pitch}]] {
+    foreach x $xs {
         draw::rect m1 [expr {$x - 0.115}] $p_bottom [expr {$x + 0.115}] [expr {$p_y0 + 0.05}]
     }
-    foreach x [list [expr {$dummy_x0 + 0.645}] [expr {$row_x0 + 17.5*$row_pitch}]] {
+    # dummy gates up to the ring
+    foreach s {0 3} {
+        set x [expr {$xm6_x0 + ($s + 0.5)*$xm6_pitch}]
         draw::rect m1 [expr {$x - 0.25}] $p_gate [expr {$x + 0.25}] $p_top
     }
 
-    # v1 gate bar of XM20 and XM6, with its stub to the pad over the XM24 drain
-    set g0 [expr {$row_x0 + 0.5*$row_pitch}]
-    set g1 [expr {$row_x0 + 16.5*$row_pitch}]
-    draw::rect m1 [expr {$g0 - 0.48}] [expr {$p_gate - 0.115}] [expr {$g1 + 0.48}] [expr {$p_gate + 0.215}]
-    draw::kit via1_draw [expr {$g0 - 0.3}] [expr {$p_gate - 0.08}] [expr {$g0 + 0.3}] [expr {$p_gate + 0.18}]
-    draw::rect m2 0.1 [expr {$p_gate - 0.13}] [expr {$g0 + 0.3}] [expr {$p_gate + 0.23}]
+    # v1 gates of XM20 and XM6, with the stub to the pad over the XM24 drain
+    set g0 [expr {$row_x0 + 0.5*$xm6_pitch}]
+    set g1 [expr {$xm6_x0 + 1.5*$xm6_pitch}]
+    set g2 [expr {$xm6_x0 + 2.5*$xm6_pitch}]
+    draw::rect m1 [expr {$g0 - 0.48}] [expr {$p_gate - 0.115}] [expr {$g0 + 0.48}] [expr {$p_gate + 0.215}]
+    draw::rect m1 [expr {$g1 - 0.48}] [expr {$p_gate - 0.115}] [expr {$g2 + 0.48}] [expr {$p_gate + 0.215}]
+    foreach x [list $g0 $g1] {
+        draw::kit via1_draw [expr {$x - 0.3}] [expr {$p_gate - 0.08}] [expr {$x + 0.3}] [expr {$p_gate + 0.18}]
+    }
+    draw::rect m2 0.1 [expr {$p_gate - 0.13}] [expr {$g1 + 0.3}] [expr {$p_gate + 0.23}]
     set x [expr {$pair_x0 + 2*$pair_pitch}]
     draw::kit via1_draw [expr {$x - 0.13}] [expr {$p_gate - 0.08}] [expr {$x + 0.13}] [expr {$p_gate + 0.18}]
 
     # v2 drain bar out to the right edge
-    draw::rect m2 [expr {$row_x0 + 2*$row_pitch - 0.2}] [expr {$p_mid - 0.4}] \
+    draw::rect m2 [expr {min($x_v2, $row_x0 + 4*$row_pitch) - 0.2}] [expr {$p_mid - 0.4}] \
         [expr {$pad_right - 0.1}] [expr {$p_mid + 0.4}]
 
     # XM23 AND XM24
@@ -126,9 +141,10 @@ proc draw_adfbamp_stage2 {} {
     draw::rect m2 [expr {$x - 0.2}] [expr {$n_mid - 0.35}] [expr {$x + 0.2}] [expr {$p_mid + 0.4}]
 
     # nc straight down from the XM20 drain to the XM21 drain, then to the XM22 gate in metal1
-    draw::kit via1_draw [expr {$row_x0 - 0.13}] [expr {$p_y0 + 0.3}] [expr {$row_x0 + 0.13}] [expr {$p_y0 + 0.9}]
+    set y_nc [expr {$p_y0 + 5.0 - $xm20_w / 2.0}]
+    draw::kit via1_draw [expr {$row_x0 - 0.13}] [expr {$y_nc - 0.13}] [expr {$row_x0 + 0.13}] [expr {$y_nc + 0.13}]
     draw::kit via1_draw [expr {$sink_x0 - 0.13}] [expr {$n_mid - 0.3}] [expr {$sink_x0 + 0.13}] [expr {$n_mid + 0.3}]
-    draw::rect m2 [expr {$row_x0 - 0.2}] [expr {$n_mid - 0.35}] [expr {$row_x0 + 0.2}] [expr {$p_y0 + 0.95}]
+    draw::rect m2 [expr {$row_x0 - 0.2}] [expr {$n_mid - 0.35}] [expr {$row_x0 + 0.2}] [expr {$y_nc + 0.2}]
     draw::rect m1 [expr {$sink_x0 - 0.6}] $n_y0 [expr {$sink_x0 + 0.115}] [expr {$n_y0 + 0.4}]
     draw::rect m1 [expr {$sink_x0 - 0.6}] [expr {$n_gate - 0.115}] [expr {$sink_x0 - 0.3}] [expr {$n_y0 + 0.4}]
     draw::rect m1 [expr {$xm22_gate - 0.23}] [expr {$n_gate - 0.115}] [expr {$sink_x0 - 0.3}] [expr {$n_gate + 0.115}]
@@ -247,13 +263,12 @@ proc draw_adfbamp_stage2 {} {
     }
     set hold_p_right [expr {$x - $gap + 0.47}]
 
-    # v1 from the lvt gate bar straight up to the drains of XM52 and XM50,
-    # which are joined in metal1 across the gap between the two devices
+    # v1 from the lvt row's metal2 line straight up to the drains of XM52 and
+    # XM50, which are joined in metal1 across the gap between the two devices
     set v1_x $nstrip(xm50_xm51,v1)
     set v1_y [expr {$n_row + 0.34}]
-    set bar_x $v1_x
-    draw::kit via1_draw [expr {$bar_x - 0.13}] [expr {$p_gate - 0.08}] [expr {$bar_x + 0.13}] [expr {$p_gate + 0.18}]
-    draw::rect m2 [expr {$v1_x - 0.2}] [expr {$p_gate - 0.13}] [expr {$bar_x + 0.2}] [expr {$v1_y + 0.2}]
+    if {$v1_x > $g1} {error "the v1 riser at $v1_x misses the lvt row's metal2 line"}
+    draw::rect m2 [expr {$v1_x - 0.2}] [expr {$p_gate - 0.13}] [expr {$v1_x + 0.2}] [expr {$v1_y + 0.2}]
     draw::via1 $v1_x $v1_y
     draw::rect m1 [expr {$nstrip(xm52,v1) - 0.115}] [expr {$n_row + 0.13}] [expr {$v1_x + 0.115}] [expr {$n_row + 0.55}]
 

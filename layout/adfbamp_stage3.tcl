@@ -1,16 +1,16 @@
 source [file join [file dirname [file normalize [info script]]] adfbamp_draw.tcl]
 
 # KNEE ROW HELPERS
-# A knee row is a list of devices, each {name device w l strips gates}, placed
-# left to right with 1.2 um between the end strips of neighbours. A gate list of
-# one net covers every finger.
+# A knee row is a list of devices, each {name device w l strips gates ?room?},
+# placed left to right with room (1.2 um unless given) between the end strips
+# of neighbours. A gate list of one net covers every finger.
 namespace eval stage3 {}
 
 proc stage3::place {devices x0} {
     set row [dict create]
     set x $x0
     foreach device $devices {
-        lassign $device name kind w l strips gates
+        lassign $device name kind w l strips gates room
         set nf [expr {[llength $strips] - 1}]
         if {[llength $gates] == 1} {set gates [lrepeat $nf $gates]}
         if {[llength $gates] != $nf} {error "$name has $nf fingers and [llength $gates] gates"}
@@ -18,7 +18,7 @@ proc stage3::place {devices x0} {
         set xs {}
         for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$x + $k*$pitch}]}
         dict set row $name [dict create kind $kind w $w l $l strips $strips gates $gates xs $xs]
-        set x [expr {[lindex $xs end] + 1.2}]
+        set x [expr {[lindex $xs end] + ($room eq "" ? 1.2 : $room)}]
     }
     return $row
 }
@@ -453,7 +453,8 @@ proc draw_adfbamp_stage3 {} {
     # XM73 and XM71 side by side and the diode XM72. The n-tap row holds the
     # copies of the knee diode as fourteen 1/0.5 fingers on one diffusion: XM62
     # at the nk end, XM65/XMF/XM65 as pairs with XMF centred, XM70 as a pair
-    # and XM76 as five fingers at the nd end. Then XMR as six 1/1 fingers, XMC
+    # and XM76 as five fingers at the nd end. Then XMR as one 1/1 finger in the
+    # room its six fingers had, so that the rest of the row keeps its place, XMC
     # as two lvt 1/0.5 fingers, XMB2, XMB1 as two pairs of 1/0.5 fingers, and
     # the pair XMI/XMJ. A dummy that is not shorted would be a device of its
     # own, so each row has dummies only where both strips are on its ring's
@@ -482,7 +483,7 @@ proc draw_adfbamp_stage3 {} {
     ] $ring_x0]
     set pk [stage3::place {
         {knee_mirror pfet_01v8 1 0.5 {nk vdd nq vdd nv vdd nq vdd nt vdd nd vdd nd vdd nd} nk}
-        {xmr pfet_01v8 1 1 {vdd nk vdd nk vdd nk vdd} nl}
+        {xmr pfet_01v8 1 1 {vdd nk} nl 7.65}
         {xmc pfet_01v8_lvt 1 0.5 {nk ns nk} p2}
         {xmb2 pfet_01v8_lvt 1 0.5 {p2 p1} p2}
         {xmb1 pfet_01v8 1 0.5 {p1 vdd p1} p1}
@@ -571,7 +572,7 @@ proc draw_adfbamp_stage3 {} {
 
     # nk: the XM60 drain, the n-tap row's line (XM62, XMR, XMC) and XM61
     set xs [list $x_nk $x_nk2]
-    foreach {name k} {knee_mirror 0 xmr 1 xmr 3 xmr 5 xmc 0 xmc 2} {
+    foreach {name k} {knee_mirror 0 xmr 1 xmc 0 xmc 2} {
         set x [stage3::strip $pk $name $k]
         stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nk
         lappend xs $x
