@@ -43,8 +43,8 @@ set right 117.5
 set ports [list \
     vdd m3 $left 48.61 -2.5 50.21 \
     vss m3 $left -2.4 -3.9 -1.2 \
-    inp m3 $left 72.5 -3.0 73.1 \
-    inn m3 $left 11.825 -3.0 12.425 \
+    inp m3 $left 127.7 -3.0 128.3 \
+    inn m3 $left 90.475 -3.0 91.075 \
     out m3 112.0 -7.9 $right -6.9 \
     heavy m3 $left -36.6 -3.9 -36.0]
 foreach {name layer x0 y0 x1 y1} $ports {

@@ -42,15 +42,16 @@ proc jog {from to x track} {
 # PLACEMENT
 # The gain stages sit in one row in signal order, with the feedback block and
 # the load-range block below a channel of metal3 tracks. Stage pads on the
-# row's bottom edge rise to the tracks on metal4. The input low-pass lies over
-# the whole row, above the vdd track.
+# row's bottom edge rise to the tracks on metal4. Stage 1 also spreads over the
+# row, above the vdd track, with its input pair and resistor array, and the
+# input low-pass lies over that.
 set s1 {0 0}
 set s2 {33.0 0}
 set s3 {69.2 0}
 set fb {18.5 -33.3}
 set range {63.8 -33.225}
 set diode {-3.45 -25.0}
-set lpf {0.5 51.2}
+set lpf {0.5 106.4}
 draw::subcell adfbamp_stage1 x1 {*}$s1
 draw::subcell adfbamp_stage2 x2 {*}$s2
 draw::subcell adfbamp_stage3 x3 {*}$s3
@@ -62,6 +63,7 @@ draw::subcell adfbamp_lpf xl {*}$lpf origin
 proc pad_at {origin pads name} {
     draw::at $origin {*}[dict get $pads $name]
 }
+proc s1_pad {name} {pad_at $::s1 $::adfbamp_stage1_pads $name}
 proc fb_pad {name} {pad_at $::fb $::adfbamp_fb_pads $name}
 proc s3_pad {name} {pad_at $::s3 $::adfbamp_stage3_pads $name}
 proc range_pad {name} {pad_at $::range $::adfbamp_range_pads $name}
@@ -97,11 +99,9 @@ track $y_vss_fb -3.9 [expr {[lindex [range_pad vss] 0] + 0.5}] 1.2
 # SUPPLIES
 # Pads on the row's bottom edge reach the vss track on metal3. The other
 # supplies rise on metal4, and both pairs of tracks are joined at the ends.
-foreach {origin x y} [list $s1 15.55 22.85 $s2 21.39 13.895] {
-    draw::riser {*}[draw::at $origin $x $y] $y_vdd 0.6 {2 2}
-}
-# Stage 3's vdd pad lies on the vdd track itself.
-foreach x [list [lindex [draw::at $s1 3.0 0] 0] [lindex [draw::at $s2 5.0 0] 0] [lindex [s3_pad vss] 0]] {
+draw::riser {*}[draw::at $s2 21.39 13.895] $y_vdd 0.6 {2 2}
+# Stage 1's and stage 3's vdd pads lie on the vdd track itself.
+foreach x [list [lindex [s1_pad vss] 0] [lindex [draw::at $s2 5.0 0] 0] [lindex [s3_pad vss] 0]] {
     draw::rect m3 [expr {$x - 0.5}] $y_vss [expr {$x + 0.5}] 0.6
 }
 draw::riser {*}[fb_pad vdd] $y_vdd_fb 0.6 {2 2}
@@ -116,7 +116,7 @@ draw::rect m3 [expr {$x - 0.5}] $y_vss_fb [expr {$x + 0.5}] $y
 draw::riser -3.5 $y_vss_fb $y_vss 0.6 {2 2}
 
 # BIAS
-draw::riser {*}[draw::at $s1 16.695 0.6] $y_ibias
+draw::riser {*}[s1_pad vbn] $y_ibias
 draw::riser {*}[draw::at $s2 13.23 0.6] $y_ibias
 draw::riser {*}[s3_pad vbn] $y_ibias
 draw::riser {*}[diode_pad ibias] $y_ibias
@@ -128,7 +128,7 @@ draw::riser 14.5 $y $y_ibias
 # V1
 # Stage 1 to stage 2 in the gap between them, then down to the MOSCAP's gate
 # and along to stage 3's falling clamp
-jog [draw::at $s1 30.2 13.1] [draw::at $s2 0.6 11.945] 31.9 $y_v1
+jog [s1_pad v1] [draw::at $s2 0.6 11.945] 31.9 $y_v1
 draw::riser {*}[fb_pad v1] $y_v1
 draw::riser {*}[s3_pad v1] $y_v1
 
@@ -153,11 +153,11 @@ draw::riser $x_out_fb $y $y_out 0.6 {2 2}
 lassign [fb_pad inp] x y
 draw::rect m3 [expr {$x_ni_fb - 0.3}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 draw::riser $x_ni_fb $y $y_ni
-foreach y_pad {8.275 12.125} {
-    lassign [draw::at $s1 0.6 $y_pad] x y
+foreach name {inp inn} {
+    lassign [s1_pad $name] x y
     draw::rect m3 -3.0 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
 }
-set y_ni_pad [lindex [draw::at $s1 0 8.275] 1]
+set y_ni_pad [lindex [s1_pad inp] 1]
 draw::riser -1.5 $y_ni_pad $y_ni
 draw::riser {*}[lpf_pad ni] $y_ni_pad
 
@@ -173,7 +173,7 @@ draw::via2 -1.0 $y_heavy 2 2
 track $y_heavy -3.9 -0.6
 draw::rect m2 -1.0 [expr {$y_heavy - 0.3}] $x [expr {$y_heavy + 0.3}]
 draw::riser {*}[range_pad hb] $y_hb
-draw::riser {*}[draw::at $s1 27.105 0.6] $y_hb
+draw::riser {*}[s1_pad hb] $y_hb
 lassign [fb_pad ramp] xa ya
 lassign [range_pad ramp] xb yb
 draw::rect m3 $xa [expr {min($ya, $yb) - 0.3}] $xb [expr {max($ya, $yb) + 0.3}]
@@ -208,7 +208,7 @@ proc m2_run {from to y} {
     foreach x [list $from $to] {stub $x $y}
     draw::rect m2 $from [expr {$y - 0.15}] $to [expr {$y + 0.15}]
 }
-m1_run [lindex [draw::at $s1 8.0 0] 0] [lindex [s3_pad nl] 0] $y_nl
+m1_run [lindex [s1_pad nl] 0] [lindex [s3_pad nl] 0] $y_nl
 m2_run [lindex [draw::at $s2 29.6 0] 0] [lindex [s3_pad gh] 0] $y_gh
 m2_run [lindex [draw::at $s2 28.0 0] 0] [lindex [s3_pad nu] 0] $y_nu
 lassign [range_pad heavy] x y
@@ -252,7 +252,7 @@ draw::rect m1 115.3 [expr {$y_vss - 0.115}] 116.0 [expr {$y_vss + 0.115}]
 port_pin vdd m3 0.0 $y_vdd
 port_pin vss m3 0.0 $y_vss
 port_pin inp m3 -2.7 [lindex [lpf_pad inp] 1]
-port_pin inn m3 -2.7 [lindex [draw::at $s1 0 12.125] 1]
+port_pin inn m3 -2.7 [lindex [s1_pad inn] 1]
 port_pin out m3 110.0 $y_out
 port_pin ibias m3 10.0 $y_ibias
 port_pin heavy m3 -3.6 $y_heavy

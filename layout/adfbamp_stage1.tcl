@@ -1,305 +1,553 @@
 source [file join [file dirname [file normalize [info script]]] adfbamp_draw.tcl]
 
+# HELPERS
+namespace eval stage1 {}
+
+# metal1 pad on li at (x, y) through one mcon
+proc stage1::li_m1 {x y} {
+    draw::mcon $x $y
+    draw::pad m1 $x $y 0.115 0.145
+}
+
+# From metal1 at (x, y) up to metal3: a via1, a metal2 pad and a via2 of two cuts
+# side by side
+proc stage1::up {x y} {
+    draw::via1 $x $y
+    draw::via2 $x $y
+}
+
+# A vertical line ends flush with the via2 pads at its ends, which leaves no
+# notch for the spacing rule.
+proc stage1::vline {layer x y0 y1 {half 0.2}} {
+    set end [expr {$layer eq "m3" ? 0.17 : 0.19}]
+    draw::rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $end}] [expr {$x + $half}] [expr {max($y0, $y1) + $end}]
+}
+
+proc stage1::hline {layer y x0 x1 {half 0.2}} {
+    draw::rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+}
+
+# metal1 riser from y_from to a metal2 track at y, with its via1
+proc stage1::pick {x y_from y} {
+    draw::rect m1 [expr {$x - 0.115}] [expr {min($y_from, $y)}] [expr {$x + 0.115}] [expr {max($y_from, $y)}]
+    draw::via1 $x $y
+}
+
+# metal1 bridge between the heads of resistor segments at x and x + 0.83 um
+proc stage1::bridge {x res_y head} {
+    draw::rect m1 [expr {$x - 0.125}] [expr {$res_y + [lindex $head 0]}] [expr {$x + 0.83 + 0.125}] [expr {$res_y + [lindex $head 1]}]
+}
+
+# Column of metal3 at x from y0 to y1, with a via2 onto the metal2 track at each
+# y of drops
+proc stage1::column {x y0 y1 drops} {
+    vline m3 $x $y0 $y1
+    foreach y $drops {draw::via2 $x $y}
+}
+
 proc draw_adfbamp_stage1 {} {
-    set cell adfbamp_stage1
+    draw::cell adfbamp_stage1
+    draw::frame
 
-    # Coordinates are in nm and every value is a multiple of 5 nm.
-    draw::cell $cell
-    draw::frame 0.001
+    # FLOORPLAN
+    # Two parts. The lower one sits under the core's vdd track, left of stage
+    # 2: the nfet row of the tail, the turnaround and its capacitors over the
+    # pads, the two bypass capacitors of the turnaround in an n-well, the
+    # release row and the release diode. The upper one lies over the gain row:
+    # the diodes and copies in one row, a channel of metal2 tracks, the input
+    # pair left and the resistor array right. Metal3 columns join the parts
+    # and cross the vdd track on metal2.
+    set y_vdd 49.41               ;# the core's vdd track
+    set slot_right 31.3
 
-    # GRID
-    set pitch 2790                ;# l plus twice the 0.145 um gate to contact centre
-    set x0 1600                   ;# column 0
-    for {set k 0} {$k <= 10} {incr k} {
-        set col($k) [expr {$x0 + $k * $pitch}]
+    # lower part
+    set n_ring {1.0 0.6 30.6 11.7}
+    set n_top 4.2                 ;# top edge of the nfet row's diffusion
+    set n_bar [expr {$n_top + 0.275}]
+    set cap_ring {0.5 12.9 31.3 30.9}
+    set cap_strip 21.9
+    set r_ring {0.4 32.2 32.34 39.2}
+    set r_y0 33.0                 ;# release row diffusion, 5 um
+    set diode_ring {1.0 40.2 5.0 44.2}
+    set y_transit 47.3            ;# columns step from metal2 to metal3
+
+    # upper part
+    set m_ring {1.0 51.2 47.2 54.2}
+    set m_y0 52.0                 ;# copy row diffusion, 1 um
+    set channel_y0 55.0
+    set channel_pitch 0.7
+    set p_ring {1.03 62.8 55.07 91.6}
+    set p_pitch 5.29              ;# l plus 0.29 um
+    set p_x0 1.6
+    set row_pitch 7.2
+    set res_x 57.2                ;# resistor array, lower left corner
+    set res_y 62.5
+
+    # channel tracks of the upper part
+    set nets {tail nb na v1 nt sa sb s81 s82 s83 s84}
+    foreach net $nets {
+        set track($net) [expr {$channel_y0 + [lsearch $nets $net] * $channel_pitch}]
     }
-    for {set j 0} {$j < 10} {incr j} {
-        set gate($j) [expr {$col($j) + $pitch / 2}]
+    # tracks of the nfet row's channel
+    set n_nets {tail v1 nt s83 s84 s81 s82 vbn hb}
+    foreach net $n_nets {
+        set ntrack($net) [expr {5.3 + [lsearch $n_nets $net] * 0.7}]
     }
-    set width 30800
-    set height 23450
-    set ring_left [expr {$col(0) - 570}]
-    set ring_right [expr {$col(10) + 570}]
-    set psub_bottom 600
-    set psub_top 12600
-    set nwell_bottom 13565
-    set nwell_top 22850
-    set y_tail 1885               ;# XM5 centre
-    set y_bypass 2750             ;# XM26 centre, same gate contact row as XM5
-    set y_release 6550            ;# XM25 centre
-    set y_pair 10200              ;# input pair centre
-    set y_mirror 18200            ;# mirror centre
+    # metal3 columns of the lower part
+    set col [dict create tail 12.0 nb 13.1 v1 14.2 nt 15.3 s81 16.4 s82 17.5 s83 18.6 s84 19.7 \
+        nl 8.0 vbn 24.84 hb 27.105]
 
     # INPUT PAIR
-    # Columns 1 to 9 alternate tail and drain, so the pairs of fingers
-    # read D1 XM1 XM1 XM2 XM2 XM2 XM2 XM1 XM1 D2 around one centroid.
-    set nparams {w 2.5 l 2.5 guard 0 topc 1 botc 1 viagate 0}
-    draw::device_by_gate DN1 sky130_fd_pr__nfet_01v8 [list nf 1 {*}$nparams] $gate(0) $y_pair 1
-    draw::device_by_gate XM1A sky130_fd_pr__nfet_01v8 [list nf 2 {*}$nparams] $col(2) $y_pair 1
-    draw::device_by_gate XM2 sky130_fd_pr__nfet_01v8 [list nf 4 {*}$nparams] $col(5) $y_pair 1
-    draw::device_by_gate XM1B sky130_fd_pr__nfet_01v8 [list nf 2 {*}$nparams] $col(8) $y_pair 1
-    draw::device_by_gate DN2 sky130_fd_pr__nfet_01v8 [list nf 1 {*}$nparams] $gate(9) $y_pair 1
-
-    # TAIL
-    # XM5, then the switched segment XM31 and its switch XM32, all with their
-    # gate contacts on the row shared with XM26
-    set x_tail [expr {$col(5) + 2145}]
-    set x_seg [expr {$x_tail + 4290 + 590}]
-    set x_switch [expr {$x_seg + 2145 + 590 + 395}]
-    set y_seg 1965
-    set y_switch 2000
-    draw::device_by_gate XM5 sky130_fd_pr__nfet_01v8 {w 0.77 l 4 nf 1 guard 0 topc 1 botc 1 viagate 0} $x_tail $y_tail 1
-    draw::device_by_gate XM31 sky130_fd_pr__nfet_01v8 {w 0.93 l 4 nf 1 guard 0 topc 1 botc 1 viagate 0} $x_seg $y_seg 1
-    draw::device_by_gate XM32 sky130_fd_pr__nfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 1 botc 1 viagate 0} $x_switch $y_switch 1
-
-    # LOW-INPUT RELEASE
-    # XM25 sits under XM2 on the pair's columns, and its drains rise straight
-    # into the v1 strips. Its drain strips get no metal1 beside the gates,
-    # which keeps v1 light. XM26 shares the bottom row with XM5.
-    draw::device_by_gate XM25 sky130_fd_pr__nfet_01v8 \
-        {w 2.5 l 2.5 nf 4 guard 0 topc 0 botc 1 viagate 0 viasrc 0} $col(5) $y_release 1
-    set bypass_pitch 1540          ;# l plus 0.29 um
-    for {set k 0} {$k <= 8} {incr k} {
-        set strip($k) [expr {$col(0) + $k * $bypass_pitch}]
+    # Four rows of eight 5/5 fingers between two dummies, in pairs of fingers
+    # on one drain strip: A B B A, B A A B, B A A B and A B B A, where A is XM1
+    # and B is XM2, so that both devices have their centroid at the middle of
+    # the array. The dummies have gate, source and drain on tail. XM1 is
+    # contacted at the bottom of each row, XM2 at the top.
+    for {set k 0} {$k <= 10} {incr k} {
+        set pc($k) [expr {$p_x0 + $k * $p_pitch}]
     }
-    draw::device_by_gate XM26 sky130_fd_pr__nfet_01v8 \
-        {w 2.5 l 1.25 nf 8 guard 0 topc 0 botc 1 viagate 0} [expr {($strip(0) + $strip(8)) / 2}] $y_bypass 1
+    lassign $p_ring p_left p_bottom p_right p_top
+    set patterns {{A B B A} {B A A B} {B A A B} {A B B A}}
+    set device [dict create A XM1 B XM2]
+    set drain [dict create A na B nb]
+    set x_inp 2.2
+    set x_inn 3.6
+    set x_na 6.0
+    set x_tail 7.2
+    set x_nb 8.4
+    set rows {}
+    foreach pattern $patterns r {0 1 2 3} {
+        set y [expr {$p_bottom + 3.6 + $r * $row_pitch}]
+        lappend rows $y
+        if {[lindex $pattern 0] eq "A"} {
+            set groups [list D 0 1 A 1 2 B 3 4 A 7 2 D 9 1]
+        } else {
+            set groups [list D 0 1 B 1 2 A 3 4 B 7 2 D 9 1]
+        }
+        set n 0
+        foreach {kind first nf} $groups {
+            set contacts [expr {$kind eq "B" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+            set x [expr {($pc($first) + $pc([expr {$first + $nf}])) / 2.0}]
+            draw::device_by_gate pair${r}_$n sky130_fd_pr__nfet_01v8 \
+                [list w 5 l 5 nf $nf guard 0 {*}$contacts viagate 0] $x $y 1
+            incr n
+        }
 
-    # MIRROR
-    # Same columns as the pair, XM3 (diode) on the outer pairs of fingers.
-    set pparams {w 5 l 2.5 guard 0 topc 1 botc 1 viagate 0}
-    draw::device_by_gate DP1 sky130_fd_pr__pfet_01v8_lvt [list nf 1 {*}$pparams] $gate(0) $y_mirror 1
-    draw::device_by_gate XM3A sky130_fd_pr__pfet_01v8_lvt [list nf 2 {*}$pparams] $col(2) $y_mirror 1
-    draw::device_by_gate XM4 sky130_fd_pr__pfet_01v8_lvt [list nf 4 {*}$pparams] $col(5) $y_mirror 1
-    draw::device_by_gate XM3B sky130_fd_pr__pfet_01v8_lvt [list nf 2 {*}$pparams] $col(8) $y_mirror 1
-    draw::device_by_gate DP2 sky130_fd_pr__pfet_01v8_lvt [list nf 1 {*}$pparams] $gate(9) $y_mirror 1
+        # strips: tail on the odd ones and the ends, drains on 2, 4, 6 and 8
+        foreach k {0 1 3 5 7 9 10} {
+            draw::via1 $pc($k) $y
+        }
+        foreach k {2 4 6 8} kind [concat $pattern] {
+            set net [dict get $drain $kind]
+            draw::via1 $pc($k) [expr {$net eq "na" ? $y + 1.4 : $y - 1.4}]
+        }
+        foreach dy {1.4 0 -1.4} {
+            stage1::hline m2 [expr {$y + $dy}] [expr {$pc(0) - 0.1}] [expr {$pc(10) + 0.1}]
+        }
+        draw::via2 $x_na [expr {$y + 1.4}]
+        draw::via2 $x_tail $y
+        draw::via2 $x_nb [expr {$y - 1.4}]
 
-    # GUARD RINGS
-    draw::kit subconn_guard_draw $ring_left $psub_bottom $ring_right $psub_top
-    draw::kit nwell_draw $ring_left $nwell_bottom $ring_right $nwell_top
+        # gate bars: XM1 along the bottom, XM2 along the top
+        set y_bottom [expr {$y - 2.775}]
+        set y_top [expr {$y + 2.775}]
+        set a_fingers [expr {[lindex $pattern 0] eq "A" ? {1 8} : {3 6}}]
+        set b_fingers [expr {[lindex $pattern 0] eq "B" ? {1 8} : {3 6}}]
+        lassign $a_fingers f0 f1
+        draw::rect li [expr {$pc($f0) + 0.225}] [expr {$y_bottom - 0.085}] \
+            [expr {$pc([expr {$f1 + 1}]) - 0.225}] [expr {$y_bottom + 0.085}]
+        set x_via [expr {$pc($f0) + $p_pitch / 2.0}]
+        stage1::li_m1 $x_via $y_bottom
+        draw::via1 $x_via $y_bottom
+        stage1::hline m2 $y_bottom $x_inp $x_via
+        draw::via2 $x_inp $y_bottom
+        lassign $b_fingers f0 f1
+        draw::rect li [expr {$pc($f0) + 0.225}] [expr {$y_top - 0.085}] \
+            [expr {$pc([expr {$f1 + 1}]) - 0.225}] [expr {$y_top + 0.085}]
+        set x_via [expr {$pc($f0) + $p_pitch / 2.0}]
+        stage1::li_m1 $x_via $y_top
+        draw::via1 $x_via $y_top
+        stage1::hline m2 $y_top $x_inn $x_via
+        draw::via2 $x_inn $y_top
 
-    # both strapped on metal1, open where the drain columns cross
-    set columns {}
-    foreach k {2 4 6 8} {
-        lappend columns [list [expr {$col($k) - 115}] [expr {$col($k) + 115}]]
+        # dummy gates down to the tail strips at the row ends
+        draw::rect li [expr {$pc(0) - 0.085}] [expr {$y_bottom - 0.085}] [expr {$pc(0) + 0.5}] [expr {$y - 2.4}]
+        draw::rect li [expr {$pc(10) - 0.5}] [expr {$y_bottom - 0.085}] [expr {$pc(10) + 0.085}] [expr {$y - 2.4}]
+
+        # tap strip above every row but the last
+        if {$r < 3} {
+            draw::tap_strip ptap x [expr {$y + $row_pitch / 2.0}] $p_left $p_right {} both
+        }
     }
-    draw::strap_ring $ring_left $psub_bottom $ring_right $psub_top [dict create top $columns]
-    draw::strap_ring $ring_left $nwell_bottom $ring_right $nwell_top [dict create bottom $columns]
+    draw::kit subconn_guard_draw {*}$p_ring
+    draw::strap_ring {*}$p_ring
 
-    # GATE STRAPS
-    # Pair gate contacts sit 0.275 um off the diffusion, mirror ones 0.32 um.
-    # The inp and inn straps run 0.2 um outside the contact rows and pick up
-    # their own fingers through short stubs.
-    set nbot [expr {$y_pair - 1250 - 275}]
-    set ntop [expr {$y_pair + 1250 + 275}]
-    set y_inp [expr {$nbot - 85 - 200 - 115}]
-    set y_inn [expr {$ntop + 85 + 200 + 115}]
-    draw::rect li [expr {$gate(1) - 300}] [expr {$y_inp - 115}] [expr {$gate(8) + 300}] [expr {$y_inp + 115}]
-    foreach j {1 2 7 8} {
-        draw::rect li [expr {$gate($j) - 300}] $y_inp [expr {$gate($j) + 300}] $nbot
-    }
-    draw::rect li [expr {$gate(3) - 300}] [expr {$y_inn - 115}] [expr {$gate(6) + 300}] [expr {$y_inn + 115}]
-    foreach j {3 4 5 6} {
-        draw::rect li [expr {$gate($j) - 300}] $ntop [expr {$gate($j) + 300}] $y_inn
-    }
+    # inp and inn down the left side, with their pads at the ends
+    set y_inp [expr {[lindex $rows 0] - 2.775}]
+    set y_inn [expr {[lindex $rows 3] + 2.775}]
+    stage1::vline m3 $x_inp $y_inp [expr {[lindex $rows 3] - 2.775}] 0.37
+    stage1::vline m3 $x_inn [expr {[lindex $rows 0] + 2.775}] $y_inn 0.37
+    stage1::hline m3 $y_inp 0.6 $x_inp 0.3
+    stage1::hline m3 $y_inn 0.6 $x_inn 0.3
 
-    set pbot [expr {$y_mirror - 2500 - 320}]
-    set ptop [expr {$y_mirror + 2500 + 320}]
-    draw::rect li [expr {$gate(1) - 1250}] [expr {$pbot - 85}] [expr {$gate(8) + 1250}] [expr {$pbot + 85}]
-
-    # DUMMY GATES
-    # The pair dummies have gate, source and drain on tail, so the diffusion
-    # stays continuous to the row ends and LVS drops them as shorted.
-    draw::rect li [expr {$col(0) - 85}] [expr {$y_pair + 1150}] [expr {$col(0) + 200}] [expr {$ntop + 85}]
-    draw::rect li [expr {$col(10) - 200}] [expr {$y_pair + 1150}] [expr {$col(10) + 85}] [expr {$ntop + 85}]
-    draw::rect li [expr {$ring_left - 85}] [expr {$ptop - 85}] [expr {$gate(0) - 1250}] [expr {$ptop + 85}]
-    draw::rect li [expr {$gate(9) + 1250}] [expr {$ptop - 85}] [expr {$ring_right + 85}] [expr {$ptop + 85}]
-
-    # DRAIN COLUMNS
-    # nd (columns 2 and 8) and v1 (columns 4 and 6) run straight up from
-    # the pair to the mirror on metal1, over the li of both rings.
-    foreach k {2 4 6 8} {
-        draw::rect m1 [expr {$col($k) - 115}] [expr {$y_pair + 1250}] [expr {$col($k) + 115}] [expr {$y_mirror - 2500}]
-    }
-    foreach k {2 8} {
-        draw::mcon $col($k) $pbot
-    }
-
-    # TAIL NET
-    # Column 5 runs from the drain of XM5 through the middle source of XM25
-    # to the pair. A bar between the bottom rows takes the other sources.
-    set y_track $y_pair
-    draw::rect m2 [expr {$col(0) - 200}] [expr {$y_track - 300}] [expr {$col(10) + 200}] [expr {$y_track + 300}]
-    foreach k {0 1 3 5 7 9 10} {
-        draw::via1 $col($k) $y_track
-    }
-    set release_bottom [expr {$y_release - 1250}]
-    set release_top [expr {$y_release + 1250}]
-    draw::rect m1 [expr {$col(5) - 115}] [expr {$y_tail + 385}] [expr {$col(5) + 115}] $release_bottom
-    draw::rect m1 [expr {$col(5) - 115}] $release_top [expr {$col(5) + 115}] [expr {$y_pair - 1250}]
-    set y_bar 4250                ;# between the bottom rows, under the tap strip
-    set x_switch_drain [expr {$x_switch + 395}]
-    draw::rect m1 [expr {$strip(0) - 160}] [expr {$y_bar - 110}] [expr {$x_switch_drain + 115}] [expr {$y_bar + 110}]
-    draw::rect m1 [expr {$x_switch_drain - 115}] [expr {$y_switch + 400}] [expr {$x_switch_drain + 115}] $y_bar
-    foreach k {3 7} {
-        draw::rect m1 [expr {$col($k) - 115}] [expr {$y_bar - 150}] [expr {$col($k) + 115}] $release_bottom
-    }
-    foreach k {0 2 4 6 8} {
-        draw::rect m1 [expr {$strip($k) - 160}] [expr {$y_bypass + 1250}] [expr {$strip($k) + 160}] $y_bar
+    # collectors down to the channel
+    foreach net {na tail nb} x [list $x_na $x_tail $x_nb] dy {1.4 0 -1.4} {
+        set y [expr {[lindex $rows 3] + $dy}]
+        stage1::column $x $y $track($net) [list $track($net)]
     }
 
-    # RELEASE DRAINS
-    # XM25 drains to the v1 strips of XM2 across the inp strap
-    foreach k {4 6} {
-        draw::mcon $col($k) [expr {$release_top - 200}]
-        draw::rect m1 [expr {$col($k) - 115}] [expr {$release_top - 345}] [expr {$col($k) + 115}] [expr {$y_pair - 1250}]
+    # DIODES AND COPIES
+    # One row of 1/2 lvt fingers, each device on a diffusion of its own: a
+    # dummy, XM3 and XM4 as three fingers each, the copies XM81 and XM82, XM4
+    # and XM3 again and a dummy. XM3 and XM4 share the row's middle as
+    # centroid, and XM81 and XM82 stand on either side of it, a finger pitch
+    # apart. Every strip and gate rises on metal1 to its track in the channel.
+    lassign $m_ring m_left m_bottom m_right m_top
+    set m_bar [expr {$m_y0 + 1.0 + 0.32}]
+    set copies {
+        DP1 1 {vdd vdd} vdd
+        XM3A 3 {sa na sa na} na
+        XM4A 3 {sb nb sb nb} nb
+        XM81 1 {s81 v1} na
+        XM82 1 {nt s82} nb
+        XM4B 3 {nb sb nb sb} nb
+        XM3B 3 {na sa na sa} na
+        DP2 1 {vdd vdd} vdd
+    }
+    set x 1.8                     ;# left edge of the first diffusion
+    set crossings {}
+    foreach {name nf strips gate} $copies {
+        set width [expr {$nf * 2.29 + 0.29}]
+        draw::device_by_gate $name sky130_fd_pr__pfet_01v8_lvt \
+            [list w 1 l 2 nf $nf guard 0 topc 1 botc 0 viagate 0] [expr {$x + $width / 2.0}] [expr {$m_y0 + 0.5}] 1
+        set x_strip [expr {$x + 0.145}]
+        foreach net $strips {
+            if {$net eq "vdd"} {
+                draw::rect m1 [expr {$x_strip - 0.115}] $m_bottom [expr {$x_strip + 0.115}] [expr {$m_y0 + 0.05}]
+            } else {
+                stage1::pick $x_strip [expr {$m_y0 + 0.95}] $track($net)
+                lappend crossings [list [expr {$x_strip - 0.16}] [expr {$x_strip + 0.16}]]
+            }
+            set x_strip [expr {$x_strip + 2.29}]
+        }
+        # one gate bar a device, picked up over its first finger
+        draw::rect li [expr {$x + 0.225}] [expr {$m_bar - 0.085}] [expr {$x + $width - 0.225}] [expr {$m_bar + 0.085}]
+        set x_gate [expr {$x + 0.145 + 1.145}]
+        stage1::li_m1 $x_gate $m_bar
+        if {$gate eq "vdd"} {
+            draw::rect m1 [expr {$x_gate - 0.115}] $m_bar [expr {$x_gate + 0.115}] $m_top
+        } else {
+            stage1::pick $x_gate $m_bar $track($gate)
+            lappend crossings [list [expr {$x_gate - 0.16}] [expr {$x_gate + 0.16}]]
+        }
+        set x [expr {$x + $width + 0.8}]
+    }
+    draw::kit nwell_draw {*}$m_ring
+    draw::strap_ring {*}$m_ring [dict create top $crossings]
+    # vdd down to the core's track
+    set x_vdd 40.0
+    stage1::up $x_vdd $m_bottom
+    stage1::vline m3 $x_vdd $y_vdd $m_bottom
+
+    # RESISTOR ARRAY
+    # Sixty 33 um segments side by side, a dummy at each end on vss. Each
+    # matched pair shares the array's middle as centroid: XR83 on segments 1
+    # to 11 and 48 to 58, XR84 on 12 to 22 and 37 to 47, XR81 on 23 to 25 and
+    # 34 to 36, XR82 on 26 to 28 and 31 to 33, with XR3 and XR4 on the two
+    # middle segments. Each half of a chain runs in series through metal1
+    # bridges at alternate ends and the halves are joined on metal2 over the
+    # top, so every chain has both ends at the bottom. XR3 and XR4 have their
+    # vdd ends at the top.
+    set segments 60
+    draw::device_at xres sky130_fd_pr__res_xhigh_po_0p35 $res_x $res_y \
+        [list w 0.35 l 33 nx $segments guard 1]
+    for {set p 0} {$p < $segments} {incr p} {
+        set xr($p) [expr {$res_x + 1.005 + 0.83 * $p}]
+    }
+    set res_w [expr {2.01 + 0.83 * ($segments - 1)}]
+    set res_h 38.82
+    set ring_b [expr {$res_y + 0.265}]
+    set ring_t [expr {$res_y + $res_h - 0.265}]
+    set head_b {0.86 2.965}
+    set head_t [list [expr {$res_h - 2.965}] [expr {$res_h - 0.86}]]
+    set chains {
+        s83 vss {1 11} {48 58}
+        s84 vss {12 22} {37 47}
+        s81 vdd {23 25} {34 36}
+        s82 vdd {26 28} {31 33}
+    }
+    set link_tracks {s82 s81 s84 s83}
+    set bottom_gaps {}
+    set top_gaps {}
+    foreach {net end half0 half1} $chains {
+        # first half from the bottom of its first segment, second half back down
+        set side b
+        foreach half [list $half0 $half1] {
+            lassign $half p0 p1
+            set step [expr {$p1 >= $p0 ? 1 : -1}]
+            for {set p $p0} {$p != $p1} {incr p $step} {
+                set side [expr {$side eq "b" ? "t" : "b"}]
+                stage1::bridge $xr([expr {min($p, $p + $step)}]) $res_y [expr {$side eq "b" ? $head_b : $head_t}]
+            }
+            set side [expr {$side eq "b" ? "t" : "b"}]
+        }
+        # the link over the top
+        set y_link [expr {$ring_t + 0.65 + [lsearch $link_tracks $net] * 0.7}]
+        foreach p [list [lindex $half0 1] [lindex $half1 0]] {
+            stage1::pick $xr($p) [expr {$res_y + [lindex $head_t 1] - 0.3}] $y_link
+            lappend top_gaps [list [expr {$xr($p) - 0.16}] [expr {$xr($p) + 0.16}]]
+        }
+        stage1::hline m2 $y_link $xr([lindex $half0 1]) $xr([lindex $half1 0])
+        # the ends: the device's at the first segment, the supply's at the last
+        set p [lindex $half0 0]
+        stage1::pick $xr($p) [expr {$res_y + [lindex $head_b 0] + 0.3}] $track($net)
+        lappend bottom_gaps [list [expr {$xr($p) - 0.16}] [expr {$xr($p) + 0.16}]]
+        set p [lindex $half1 1]
+        if {$end eq "vss"} {
+            draw::rect m1 [expr {$xr($p) - 0.115}] $ring_b [expr {$xr($p) + 0.115}] [expr {$res_y + 1.2}]
+        } else {
+            set x_supply($p) $xr($p)
+            stage1::pick $xr($p) [expr {$res_y + [lindex $head_b 0] + 0.3}] 51.0
+            draw::via2 $xr($p) 51.0
+            stage1::vline m3 $xr($p) $y_vdd 51.0
+            lappend bottom_gaps [list [expr {$xr($p) - 0.16}] [expr {$xr($p) + 0.16}]]
+        }
+    }
+    # XR3 and XR4: device ends down to the channel, vdd ends joined at the top
+    foreach p {29 30} net {sa sb} {
+        stage1::pick $xr($p) [expr {$res_y + [lindex $head_b 0] + 0.3}] $track($net)
+        lappend bottom_gaps [list [expr {$xr($p) - 0.16}] [expr {$xr($p) + 0.16}]]
+    }
+    stage1::bridge $xr(29) $res_y $head_t
+    set x_top [expr {($xr(29) + $xr(30)) / 2.0}]
+    set y_top_vdd [expr {$ring_t + 0.65 + 4 * 0.7}]
+    stage1::pick $x_top [expr {$res_y + [lindex $head_t 1] - 0.3}] $y_top_vdd
+    lappend top_gaps [list [expr {$x_top - 0.16}] [expr {$x_top + 0.16}]]
+    draw::via2 $x_top $y_top_vdd
+    draw::pad m2 $x_top $y_top_vdd 0.45 0.25
+    stage1::vline m3 $x_top $y_top_vdd 50.8
+    stage1::hline m3 50.8 $x_top $x_supply(36) 0.2
+    # dummies on vss at both ends
+    foreach p [list 0 [expr {$segments - 1}]] {
+        foreach head [list $head_b $head_t] ring [list $ring_b $ring_t] {
+            set y [expr {$res_y + ([lindex $head 0] + [lindex $head 1]) / 2.0}]
+            draw::rect m1 [expr {$xr($p) - 0.115}] [expr {min($y, $ring)}] [expr {$xr($p) + 0.115}] [expr {max($y, $ring)}]
+        }
+    }
+    set res_right [expr {$res_x + $res_w - 0.265}]
+    draw::strap_ring [expr {$res_x + 0.265}] $ring_b $res_right $ring_t \
+        [dict create bottom $bottom_gaps top $top_gaps]
+
+    # CHANNEL
+    # Each track spans its pins: the strips and gates of the copy row from
+    # below, the resistor ends from above, the pair's collectors and the
+    # columns down to the lower part.
+    set span [dict create \
+        tail [list $x_tail [dict get $col tail]] \
+        nb [list $x_nb [dict get $col nb] 33.0] \
+        na [list $x_na 43.0] \
+        v1 [list [dict get $col v1] 23.6] \
+        nt [list [dict get $col nt] 24.7] \
+        sa [list 5.3 $xr(29)] \
+        sb [list 13.2 $xr(30)] \
+        s81 [list [dict get $col s81] $xr(23)] \
+        s82 [list [dict get $col s82] $xr(26)] \
+        s83 [list [dict get $col s83] $xr(1)] \
+        s84 [list [dict get $col s84] $xr(12)]]
+    dict for {net xs} $span {
+        stage1::hline m2 $track($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
 
-    # BYPASS DRAINS
-    # XM26 drains to nl on a metal2 bar, which the XM27 drain and the nl pad
-    # reach from above and below
-    set y_bypass_nl [expr {$y_bypass + 950}]
-    draw::rect m2 [expr {$strip(1) - 200}] [expr {$y_bypass_nl - 250}] [expr {$strip(7) + 200}] [expr {$y_bypass_nl + 250}]
-    foreach k {1 3 5 7} {
-        draw::via1 $strip($k) $y_bypass_nl
+    # columns from the channel to the lower part, on metal2 across the vdd track
+    set y_step [expr {$m_top + 0.2}]
+    foreach net {tail nb v1 nt s81 s82 s83 s84} {
+        set x [dict get $col $net]
+        stage1::vline m3 $x $y_step $track($net) 0.37
+        draw::via2 $x $track($net)
+        draw::via2 $x $y_step
+        stage1::vline m2 $x $y_transit $y_step
+        draw::via2 $x $y_transit
     }
+
+    # RELEASE ROW
+    # XM26, XM25 and XM26 again on one diffusion, twenty 5/1.25 fingers with
+    # their sources on tail and one gate bar on vbn along the top.
+    lassign $r_ring r_left r_bottom r_right r_top
+    set r_pitch 1.54
+    set r_x0 [expr {$r_left + 0.57}]
+    for {set k 0} {$k <= 20} {incr k} {
+        set rc($k) [expr {$r_x0 + $k * $r_pitch}]
+    }
+    set r_mid [expr {$r_y0 + 2.5}]
+    foreach {name first nf} {XM26A 0 8 XM25 8 4 XM26B 12 8} {
+        draw::device_by_gate $name sky130_fd_pr__nfet_01v8 \
+            [list w 5 l 1.25 nf $nf guard 0 topc 1 botc 0 viagate 0] \
+            [expr {($rc($first) + $rc([expr {$first + $nf}])) / 2.0}] $r_mid 1
+    }
+    set r_track [dict create nb [expr {$r_mid - 1.4}] tail $r_mid nl [expr {$r_mid + 1.4}]]
+    for {set k 0} {$k <= 20} {incr k} {
+        set net [expr {$k % 2 == 0 ? "tail" : ($k == 9 || $k == 11 ? "nb" : "nl")}]
+        draw::via1 $rc($k) [dict get $r_track $net]
+    }
+    dict for {net y} $r_track {
+        stage1::hline m2 $y [expr {$rc(0) - 0.1}] [expr {$rc(20) + 0.1}]
+    }
+    set r_bar [expr {$r_y0 + 5.0 + 0.275}]
+    draw::rect li [expr {$rc(0) + 0.225}] [expr {$r_bar - 0.085}] [expr {$rc(20) - 0.225}] [expr {$r_bar + 0.085}]
+    set x_vbn [dict get $col vbn]
+    stage1::li_m1 $x_vbn $r_bar
+    stage1::up $x_vbn $r_bar
+    draw::kit subconn_guard_draw {*}$r_ring
+    draw::strap_ring {*}$r_ring
 
     # RELEASE DIODE
-    # XM27 has its own n-well and n-tap ring in the free corner left of XM25,
-    # between the tap strip and the pair.
-    set diode_left 2000
-    set diode_bottom 5500
-    set x_diode [expr {$diode_left + 300}]
-    set y_diode [expr {$diode_bottom + 400}]
-    set diode_right [expr {$x_diode + 1940 + 300}]
-    set diode_top [expr {$y_diode + 2200}]
-    draw::device_at XM27 sky130_fd_pr__pfet_01v8 $x_diode $y_diode \
-        {w 1 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0}
-    draw::ring ntap $diode_left $diode_bottom $diode_right $diode_top
-    draw::rect nwell [expr {$diode_left - 385}] [expr {$diode_bottom - 385}] \
-        [expr {$diode_right + 385}] [expr {$diode_top + 385}]
-    set diode_source [expr {$x_diode + 325}]
-    set diode_drain [expr {$x_diode + 1615}]
-    set diode_gate [expr {$x_diode + 970}]
-    set y_diode_gate [expr {$y_diode + 1630}]
-    draw::rect m1 [expr {$diode_source - 115}] $diode_bottom [expr {$diode_source + 115}] [expr {$y_diode + 500}]
-    draw::mcon $diode_gate $y_diode_gate
-    draw::rect m1 [expr {$diode_gate - 115}] [expr {$y_diode_gate - 145}] [expr {$diode_drain + 115}] [expr {$y_diode_gate + 145}]
-    draw::rect m1 [expr {$diode_drain - 115}] [expr {$y_diode + 1000}] [expr {$diode_drain + 115}] [expr {$y_diode_gate + 145}]
-    set y_diode_nl [expr {$y_diode + 600}]
-    draw::via1 $diode_drain $y_diode_nl
-    draw::rect m2 [expr {$diode_drain - 200}] [expr {$y_bypass_nl - 250}] [expr {$diode_drain + 200}] [expr {$y_diode_nl + 200}]
+    # XM27 in an n-tap ring of its own above the release row
+    lassign $diode_ring d_left d_bottom d_right d_top
+    set x27 3.0
+    set y27 [expr {$d_bottom + 1.3}]
+    draw::device_by_gate XM27 sky130_fd_pr__pfet_01v8 {w 1 l 1 nf 1 guard 0 topc 1 botc 0 viagate 0} $x27 $y27 1
+    set d27 [expr {$x27 + 0.645}]
+    set s27 [expr {$x27 - 0.645}]
+    set bar27 [expr {$y27 + 0.5 + 0.32}]
+    draw::rect li [expr {$x27 - 0.42}] [expr {$bar27 - 0.085}] [expr {$d27 + 0.085}] [expr {$bar27 + 0.085}]
+    draw::rect li [expr {$d27 - 0.085}] [expr {$y27 + 0.45}] [expr {$d27 + 0.085}] $bar27
+    draw::rect m1 [expr {$s27 - 0.115}] $d_bottom [expr {$s27 + 0.115}] [expr {$y27 - 0.45}]
+    draw::via1 $d27 $y27
+    stage1::hline m2 $y27 $d27 [dict get $col nl]
+    draw::via2 [dict get $col nl] $y27
+    draw::kit nwell_draw {*}$diode_ring
+    draw::strap_ring {*}$diode_ring
+    set x_vdd27 4.2
+    stage1::up $x_vdd27 $d_top
+    stage1::vline m3 $x_vdd27 $d_top $y_vdd
 
-    # nl down to its pad
-    set x_nl 8000
-    draw::rect m2 [expr {$x_nl - 200}] 600 [expr {$x_nl + 200}] $y_bypass_nl
-
-    # XM5 and XM31 sources to the ring
-    foreach x [list [expr {$x_tail + 2145}] [expr {$x_seg - 2145}]] {
-        draw::rect m1 [expr {$x - 115}] [expr {$psub_bottom - 150}] [expr {$x + 115}] [expr {$y_tail - 300}]
-        draw::mcon $x $psub_bottom
+    # TURNAROUND CAPACITORS
+    # XC83 and XC84, each two 7/14 fingers with source and drain on vdd, one
+    # over the other with a tap strip between them, gates contacted on top
+    lassign $cap_ring c_left c_bottom c_right c_top
+    set x_cap [expr {($c_left + $c_right) / 2.0}]
+    set cap_rows [list XC83 [expr {$c_bottom + 0.8}] $c_bottom s83 XC84 [expr {$cap_strip + 0.8}] $cap_strip s84]
+    foreach {name y0 tap net} $cap_rows {
+        draw::device_by_gate $name sky130_fd_pr__pfet_01v8 {w 7 l 14 nf 2 guard 0 topc 1 botc 0 viagate 0} \
+            $x_cap [expr {$y0 + 3.5}] 1
+        set x0 [expr {$x_cap - 14.29}]
+        foreach k {0 1 2} {
+            set x [expr {$x0 + $k * 14.29}]
+            draw::rect m1 [expr {$x - 0.115}] $tap [expr {$x + 0.115}] [expr {$y0 + 0.05}]
+        }
+        set bar [expr {$y0 + 7.0 + 0.32}]
+        draw::rect li [expr {$x0 + 0.225}] [expr {$bar - 0.085}] [expr {$x0 + 28.58 - 0.225}] [expr {$bar + 0.085}]
+        set x [dict get $col $net]
+        stage1::li_m1 $x $bar
+        stage1::up $x $bar
     }
+    draw::kit nwell_draw {*}$cap_ring
+    draw::tap_strip ntap x $cap_strip $c_left $c_right {} both
+    draw::strap_ring {*}$cap_ring
+    set x_vdd_cap 29.0
+    stage1::up $x_vdd_cap $c_top
+    stage1::vline m3 $x_vdd_cap $c_top $y_vdd
 
-    # seg across the diffusion break
-    draw::rect m1 [expr {$x_seg + 2145 - 115}] [expr {$y_seg - 150}] [expr {$x_switch - 395 + 115}] [expr {$y_seg + 150}]
-
-    # SUPPLY AND DRAIN TRACKS
-    set y_vdd [expr {$y_mirror + 2000}]
-    set y_nd $y_mirror
-    set y_v1 13100                ;# between the rings, clear of the mirror gates
-    draw::rect m2 [expr {$ring_left - 200}] [expr {$y_vdd - 300}] [expr {$ring_right + 200}] [expr {$y_vdd + 300}]
-    foreach k {0 1 3 5 7 9 10} {
-        draw::via1 $col($k) $y_vdd
+    # NFET ROW
+    # XM5, XM31, XM32, XC81, XM83, XM84 and XC82 with their top edges on one
+    # line and every gate contacted on top; metal1 rises from strips and gates
+    # to the tracks above
+    lassign $n_ring n_left n_bottom n_right n_ring_top
+    set n_devices {
+        XM5 3.2 2.25 2 {vss tail}
+        XM31 6.6 2.75 2 {vss seg}
+        XM32 9.2 1 0.5 {seg tail}
+        XC81 11.8 1.5 1.5 {vss vss}
+        XM83 15.0 2 2 {s83 nt}
+        XM84 18.6 2 2 {s84 v1}
+        XC82 21.8 1.5 1.5 {vss vss}
     }
-    foreach x [list $ring_left $ring_right] {
-        draw::mcon $x $y_vdd
-        draw::via1 $x $y_vdd
+    foreach {name x w l strips} $n_devices {
+        draw::device_by_gate $name sky130_fd_pr__nfet_01v8 \
+            [list w $w l $l nf 1 guard 0 topc 1 botc 0 viagate 0] $x [expr {$n_top - $w / 2.0}] 1
+        set half [expr {$l / 2.0 + 0.145}]
+        set bars($name) [list [expr {$x - $l / 2.0 + 0.08}] [expr {$x + $l / 2.0 - 0.08}]]
+        foreach net $strips xs [list [expr {$x - $half}] [expr {$x + $half}]] {
+            set strip($name,$net) $xs
+            if {$net eq "vss"} {
+                draw::rect m1 [expr {$xs - 0.115}] $n_bottom [expr {$xs + 0.115}] [expr {$n_top - $w + 0.05}]
+            } elseif {[info exists ntrack($net)]} {
+                stage1::pick $xs [expr {$n_top - 0.05}] $ntrack($net)
+            }
+        }
     }
-
-    # left edge column down to the XM27 ring
-    set y_diode_vdd [expr {$diode_bottom + 1300}]
-    draw::rect m2 190 [expr {$y_vdd - 300}] $ring_left [expr {$y_vdd + 300}]
-    draw::rect m1 190 $y_diode_vdd 510 $y_vdd
-    draw::via1 350 $y_vdd
-    draw::via1 350 $y_diode_vdd
-    draw::via1 $diode_left $y_diode_vdd
-    draw::rect m2 150 [expr {$y_diode_vdd - 200}] [expr {$diode_left + 200}] [expr {$y_diode_vdd + 200}]
-    draw::rect m2 [expr {$col(2) - 200}] [expr {$y_nd - 300}] [expr {$col(8) + 200}] [expr {$y_nd + 300}]
-    foreach k {2 8} {
-        draw::via1 $col($k) $y_nd
+    # gate bars: vbn on XM5 and XM31, nt on XM83 and XM84 with the XM83 drain
+    foreach {first last} {XM5 XM31 XM32 XM32 XC81 XC81 XM83 XM84 XC82 XC82} {
+        draw::rect li [lindex $bars($first) 0] [expr {$n_bar - 0.085}] [lindex $bars($last) 1] [expr {$n_bar + 0.085}]
     }
-    draw::rect m2 [expr {$col(4) - 200}] [expr {$y_v1 - 200}] [expr {$width - 400}] [expr {$y_v1 + 200}]
-    foreach k {4 6} {
-        draw::via1 $col($k) $y_v1
+    set x $strip(XM83,nt)
+    draw::rect li [expr {$x - 0.085}] [expr {$n_top - 0.05}] [expr {$x + 0.085}] $n_bar
+    foreach {x net} [list 3.2 vbn 11.8 s81 18.6 nt 21.8 s82] {
+        stage1::li_m1 $x $n_bar
+        stage1::pick $x $n_bar $ntrack($net)
     }
+    # hb taken off the short XM32 gate on li, clear of its strips
+    set x_hb 8.3
+    draw::rect li 9.115 $n_bar 9.285 4.985
+    draw::rect li $x_hb 4.815 9.285 4.985
+    draw::rect li [expr {$x_hb - 0.085}] 4.815 [expr {$x_hb + 0.085}] 4.985
+    stage1::li_m1 $x_hb 4.9
+    stage1::pick $x_hb 4.9 $ntrack(hb)
+    # seg across the gap between XM31 and XM32
+    draw::rect m1 [expr {$strip(XM31,seg) - 0.115}] 3.2 [expr {$strip(XM32,seg) + 0.115}] 3.6
 
-    # INPUT EXITS
-    draw::mcon $gate(1) $y_inp
-    draw::via1 $gate(1) $y_inp
-    draw::rect m2 400 [expr {$y_inp - 200}] [expr {$gate(1) + 200}] [expr {$y_inp + 200}]
-    draw::mcon $gate(3) $y_inn
-    draw::via1 $gate(3) $y_inn
-    draw::rect m2 400 [expr {$y_inn - 200}] [expr {$gate(3) + 200}] [expr {$y_inn + 200}]
-
-    # BIAS INPUT
-    # XM26 and XM5 share one gate strap, and a riser between them reaches
-    # the strap under XM25.
-    set y_gate5 [expr {$y_tail - 385 - 275}]
-    set x_vbn [expr {$col(5) + 1145}]
-    draw::mcon $x_vbn $y_gate5
-    draw::via1 $x_vbn $y_gate5
-    draw::rect m2 [expr {$x_vbn - 200}] 400 [expr {$x_vbn + 200}] [expr {$y_gate5 + 200}]
-    draw::rect li [expr {$strip(0) + 145}] [expr {$y_gate5 - 85}] [expr {$x_tail - 1000}] [expr {$y_gate5 + 85}]
-    draw::rect li $x_tail [expr {$y_gate5 - 85}] $x_seg [expr {$y_gate5 + 85}]
-
-    # HEAVY-RANGE SWITCH
-    # picked up clear of the switch's strips
-    set x_hb [expr {$x_switch + 1400}]
-    set x_pick [expr {$x_switch + 1000}]
-    draw::rect li $x_switch [expr {$y_gate5 - 85}] $x_pick [expr {$y_gate5 + 85}]
-    draw::mcon $x_pick $y_gate5
-    draw::via1 $x_pick $y_gate5
-    draw::rect m2 [expr {$x_pick - 200}] [expr {$y_gate5 - 200}] [expr {$x_hb + 200}] [expr {$y_gate5 + 200}]
-    draw::rect m2 [expr {$x_hb - 200}] 400 [expr {$x_hb + 200}] [expr {$y_gate5 + 200}]
-    set y_gate25 [expr {$release_bottom - 275}]
-    draw::rect li [expr {$gate(3) - 1250}] [expr {$y_gate25 - 85}] [expr {$gate(6) + 1250}] [expr {$y_gate25 + 85}]
-    set x_riser [expr {($strip(8) + $col(5)) / 2}]
-    draw::rect li [expr {$x_riser - 85}] [expr {$y_gate5 - 85}] [expr {$x_riser + 85}] [expr {$y_gate25 + 85}]
-
-    # TAP STRIP
-    # A p-tap strip from side to side of the ring between the bottom row and
-    # XM25 brings XM25 within 5 um of a tap. It breaks where the li riser to
-    # the gate of XM25 passes, and its strap opens at the tail columns.
-    set y_strip 4620
-    set crossings {}
-    foreach k {3 5 7} {
-        lappend crossings [list [expr {$col($k) - 160}] [expr {$col($k) + 160}]]
+    set nspan [dict create \
+        tail [list $strip(XM5,tail) [dict get $col tail]] \
+        v1 [list [dict get $col v1] 30.2] \
+        nt [list [dict get $col nt] 18.6] \
+        s83 [list $strip(XM83,s83) [dict get $col s83]] \
+        s84 [list $strip(XM84,s84) [dict get $col s84]] \
+        s81 [list 11.8 [dict get $col s81]] \
+        s82 [list [dict get $col s82] 21.8] \
+        vbn [list 3.2 [dict get $col vbn]] \
+        hb [list $x_hb [dict get $col hb]]]
+    dict for {net xs} $nspan {
+        stage1::hline m2 $ntrack($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
-    set break [expr {85 + 170 + 80}]
-    draw::tap_strip ptap x $y_strip $ring_left [expr {$x_riser - $break}] $crossings a
-    draw::tap_strip ptap x $y_strip [expr {$x_riser + $break}] $ring_right $crossings b
+    draw::kit subconn_guard_draw {*}$n_ring
+    draw::strap_ring {*}$n_ring
 
-    # SUPPLY STACKS
-    set x_vss 3000
-    draw::via1 $x_vss $psub_bottom 2
-    set x_vdd $col(5)
-    draw::via1 $x_vdd $nwell_top 2
+    # COLUMNS OF THE LOWER PART
+    stage1::column [dict get $col tail] $ntrack(tail) $y_transit [list $ntrack(tail) [dict get $r_track tail]]
+    stage1::column [dict get $col nb] [dict get $r_track nb] $y_transit [list [dict get $r_track nb]]
+    foreach net {v1 nt s81 s82} {
+        stage1::column [dict get $col $net] $ntrack($net) $y_transit [list $ntrack($net)]
+    }
+    stage1::column [dict get $col s83] $ntrack(s83) $y_transit [list $ntrack(s83)]
+    stage1::column [dict get $col s84] $ntrack(s84) $y_transit [list $ntrack(s84)]
+    stage1::column [dict get $col nl] 0.6 $y27 [list [dict get $r_track nl]]
+    stage1::column $x_vbn 0.6 $r_bar [list $ntrack(vbn)]
+    stage1::column [dict get $col hb] 0.6 $ntrack(hb) [list $ntrack(hb)]
+
+    # SUPPLIES
+    set x_vss 3.0
+    draw::via1 $x_vss $n_bottom 2
 
     # PORT PADS
-    # nd and tail stay unlabelled, so that a flattened parent cannot join
-    # them by name to a net of another block.
+    # na, nb, nt, tail and the resistor nodes stay unlabelled, so that a
+    # flattened parent cannot join them by name to a net of another block.
     set pads [list \
-        vdd [expr {$x_vdd - 600}] [expr {$height - 1200}] [expr {$x_vdd + 600}] $height \
-        vss [expr {$x_vss - 600}] 0 [expr {$x_vss + 600}] 1200 \
-        inp 0 [expr {$y_inp - 600}] 1200 [expr {$y_inp + 600}] \
-        inn 0 [expr {$y_inn - 600}] 1200 [expr {$y_inn + 600}] \
-        v1 [expr {$width - 1200}] [expr {$y_v1 - 600}] $width [expr {$y_v1 + 600}] \
-        vbn [expr {$x_vbn - 600}] 0 [expr {$x_vbn + 600}] 1200 \
-        hb [expr {$x_hb - 600}] 0 [expr {$x_hb + 600}] 1200 \
-        nl [expr {$x_nl - 600}] 0 [expr {$x_nl + 600}] 1200]
+        vss [expr {$x_vss - 0.6}] 0 [expr {$x_vss + 0.6}] 1.2 \
+        inp 0 [expr {$y_inp - 0.6}] 1.2 [expr {$y_inp + 0.6}] \
+        inn 0 [expr {$y_inn - 0.6}] 1.2 [expr {$y_inn + 0.6}] \
+        v1 [expr {30.2 - 0.6}] [expr {$ntrack(v1) - 0.6}] [expr {30.2 + 0.6}] [expr {$ntrack(v1) + 0.6}] \
+        vbn [expr {$x_vbn - 0.6}] 0 [expr {$x_vbn + 0.6}] 1.2 \
+        hb [expr {[dict get $col hb] - 0.6}] 0 [expr {[dict get $col hb] + 0.6}] 1.2 \
+        nl [expr {[dict get $col nl] - 0.6}] 0 [expr {[dict get $col nl] + 0.6}] 1.2]
+    set ::adfbamp_stage1_pads [dict create]
     foreach {name px0 py0 px1 py1} $pads {
-        draw::port_pad $name $px0 $py0 $px1 $py1 [expr {$name in {vdd vss} ? {2 2} : {2 1}}]
+        draw::port_pad $name $px0 $py0 $px1 $py1 [expr {$name eq "vss" ? {2 2} : {2 1}}]
+        dict set ::adfbamp_stage1_pads $name [list [expr {($px0 + $px1) / 2.0}] [expr {($py0 + $py1) / 2.0}]]
     }
+    draw::area [expr {$x_vdd_cap - 0.3}] [expr {$y_vdd - 0.3}] [expr {$x_vdd_cap + 0.3}] [expr {$y_vdd + 0.3}]
+    label vdd c metal3
+    port make
+    dict set ::adfbamp_stage1_pads vdd [list $x_vdd_cap $y_vdd]
 
     select clear
     box values 0 0 0 0
