@@ -98,21 +98,20 @@ class Layout:
         return self.net_at(layer, inside_point(polygon))
 
     # The innermost cell other than a device that holds a point, and the
-    # point in that cell's frame
+    # point in that cell's frame. Where the boxes of two blocks overlap, the
+    # smaller box holds the point.
     def block_at(self, point):
         cell = self.top
         trans = db.ICplxTrans()
         while True:
             local = trans.inverted() * point
-            for instance in cell.each_inst():
-                if instance.cell.name.startswith("sky130_fd_pr__"):
-                    continue
-                if instance.bbox().contains(local):
-                    trans = trans * instance.cplx_trans
-                    cell = instance.cell
-                    break
-            else:
+            holders = [instance for instance in cell.each_inst()
+                       if not instance.cell.name.startswith("sky130_fd_pr__") and instance.bbox().contains(local)]
+            if not holders:
                 break
+            instance = min(holders, key=lambda holder: holder.bbox().area())
+            trans = trans * instance.cplx_trans
+            cell = instance.cell
         local = trans.inverted() * point
         return cell.name, (local.x * self.dbu, local.y * self.dbu)
 

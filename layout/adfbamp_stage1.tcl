@@ -528,6 +528,22 @@ proc draw_adfbamp_stage1 {} {
     set x_vss 3.0
     draw::via1 $x_vss $n_bottom 2
 
+    # The release ring, the pair's ring and through it the resistor's ring are
+    # tied on metal to the nfet ring, so that every p-tap is on vss in metal
+    # as well as through the substrate.
+    set x_vss_col 22.0
+    set y_pair_ring [lindex $p_ring 1]
+    foreach y [list $n_ring_top $r_bottom $y_pair_ring] {
+        stage1::up $x_vss_col $y
+    }
+    stage1::vline m3 $x_vss_col $n_ring_top $y_transit
+    draw::via2 $x_vss_col $y_transit
+    stage1::vline m2 $x_vss_col $y_transit $y_step
+    draw::via2 $x_vss_col $y_step
+    stage1::vline m3 $x_vss_col $y_step $y_pair_ring
+    set y_tie [lindex $rows 2]
+    draw::rect m1 [expr {$p_right - 0.1}] [expr {$y_tie - 0.2}] [expr {$res_x + 0.365}] [expr {$y_tie + 0.2}]
+
     # PORT PADS
     # na, nb, nt, tail and the resistor nodes stay unlabelled, so that a
     # flattened parent cannot join them by name to a net of another block.
