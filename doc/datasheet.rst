@@ -1714,7 +1714,7 @@ Drawn blocks
 
 .. figure:: adfbamp.png
 
-   The macro, 123.5 by 162.14 um, rendered by ``make png`` from the GDS that
+   The macro, 123.5 by 217.34 um, rendered by ``make png`` from the GDS that
    ``layout/adfbamp.tcl`` writes, with the core above and the bias generator
    below. Run B, ``signoff run`` of the three configurations of kind analog,
    passes DRC, LVS, extraction and the LEF, and each configuration ends
@@ -1722,7 +1722,7 @@ Drawn blocks
    and stage 3's square-law and deep boosts.
 
 Every block is drawn from the kit's device generators, with no router. The
-blocks are joined by 28 metal4 risers between metal3 pads and tracks, with
+blocks are joined by 27 metal4 risers between metal3 pads and tracks, with
 these via3 cuts at each end:
 
 .. list-table::
@@ -1732,7 +1732,7 @@ these via3 cuts at each end:
      - Nets
      - via3 cuts at each end
      - Stack under a pad end
-   * - 10 (6 vdd, 2 vss, 2 out)
+   * - 9 (5 vdd, 2 vss, 2 out)
      - vdd, vss, out
      - 4 (2 x 2)
      - via2 2 x 2, and via1 2 x 2 where the pad has one, or two rows of 14
@@ -1743,9 +1743,10 @@ these via3 cuts at each end:
      - a via2 pair at least
 
 The ibias riser from the bias generator continues the core's riser from its
-bias diode, so that the two share one via site, and 148 via3 cuts are drawn
+bias diode, so that the two share one via site, and 140 via3 cuts are drawn
 in all. No via2 is a single cut. Stage 3's vdd pad, with the same two rows of
-cuts, lies on the core's vdd track and needs no riser.
+cuts, lies on the core's vdd track and needs no riser, and so do stage 1's
+n-tap rings, which reach the track on metal3.
 
 The bias generator's pfet mirror (xp1, xp2, xp3a and xp3b, each 12/12) is
 drawn as single 6/12 fingers, one of each device in each row. The lower row
@@ -1766,13 +1767,14 @@ Every gate lies within 5 um of a tap of its type (an nfet of a p-tap on vss, a
 pfet of an n-tap on vdd). In the bias generator, p-tap columns stand between
 the nfet units and the islands of xs5, and n-tap strips run along both mirror
 rows, between their gate bars, between the start-up pull-ups xs8 and xs4 and
-over xs1. In stage 1 a p-tap strip runs between the tail row and the release
-device XM25. Every tap ring is strapped on metal1 with mcon over its li, and
+over xs1. In stage 1 p-tap strips run between the rows of the input pair and
+an n-tap strip between the two bypass capacitors of the turnaround. Every tap ring is strapped on metal1 with mcon over its li, and
 opens only where metal1 of another net crosses it. The core's guard ring is
 tied to both vss tracks, one at each end, through 2 x 2 via1 and via2.
 
 inp enters the input low-pass at the macro's top left corner. The low-pass
-lies over the gain row, above the vdd track, with its MOSCAP as two rows of
+lies over stage 1's input pair and resistor array, which lie over the gain
+row above the vdd track, with its MOSCAP as two rows of
 eleven 8/10 fingers whose tap rings share their middle side. ni comes down
 the core's left edge on metal4, and ni and inn reach stage 1 alike, on metal3
 from the core's edge to their pads. ni's branch to the feedback block leaves
@@ -1781,7 +1783,7 @@ pad, so that out stays at least 2.65 um from ni on metal2 to metal4.
 
 ``doc/layout_counts.py`` reads the counts below from the GDS with KLayout's
 Python module and writes ``doc/layout_counts.txt``. They are for the drawing
-of commit 01497f2.
+of commit 8c82659.
 
 .. list-table::
    :header-rows: 1
@@ -1789,22 +1791,22 @@ of commit 01497f2.
    * - Count
      - Figure
    * - Bounding boxes
-     - macro 123.5 by 162.13 um (162.14 um in its LEF), core 120.92 by
-       113.24 um, input low-pass 118.04 by 22.93 um, bias generator 105.62 by
-       46.61 um, load-range block 44.21 by 18.05 um
+     - macro 123.5 by 217.33 um (217.34 um in its LEF), core 120.92 by
+       168.44 um, stage 1 108.12 by 104.75 um (over stage 2 and stage 3),
+       input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um,
+       load-range block 44.21 by 18.05 um
    * - Farthest point of a gate from a tap of its type
-     - nfet 4.54 um (the low-pass's MOSCAP), pfet 4.56 um (stage-1 mirror),
-       of 486 gates
+     - nfet 4.54 um (the low-pass's MOSCAP), pfet 4.49 um (feedback block),
+       of 519 gates
    * - Largest gap between contacts along a tap ring
-     - 1.53 um (stage 2's top n-tap ring), 1.51 um on the bias generator's
-       n-tap ring
+     - 1.71 um (stage 1's resistor ring), 1.53 um on stage 2's top n-tap ring
    * - via2 groups
-     - 128: 95 of 2 cuts, 28 of 4, 2 of 18, 3 of 28
+     - 201: 169 of 2 cuts, 27 of 4, 2 of 18, 3 of 28
    * - Least spacing of out to ni
      - 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2
    * - Empty area
-     - 19.3% of the macro in 5 um tiles with no diffusion, tap, poly, li or
-       metal1, 7.8% outside every tap ring
+     - 16.1% of the macro in 5 um tiles with no diffusion, tap, poly, li or
+       metal1, 6.4% outside every tap ring
 
 Not covered
 -----------

@@ -338,16 +338,16 @@ and 2 min of wall on 8 cores; the against rows read the same runs.
 
 ## Integration
 
-The buffer is delivered as one macro, 123.5 um by 162.14 um, with every port on
+The buffer is delivered as one macro, 123.5 um by 217.34 um, with every port on
 metal3 at its edge. Coordinates below are from the macro's lower-left corner, as
 in its LEF.
 
 | Port | Direction | Layer | Pin (um) | Description |
 |---|---|---|---|---|
-| vdd | supply | met3 | x 0 to 21.19, y 135.325 to 136.925, left edge | 1.62 to 1.98 V |
+| vdd | supply | met3 | x 0 to 60.03, y 135.325 to 136.925, left edge | 1.62 to 1.98 V |
 | vss | supply | met3 | x 0 to 2.14, y 84.315 to 85.515, left edge | ground, also the substrate |
-| inp | input | met3 | x 0 to 7.81, y 159.215 to 159.815, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
-| inn | input | met3 | x 0 to 6.26, y 98.54 to 99.14, left edge | tie to out |
+| inp | input | met3 | x 0 to 7.81, y 214.415 to 215.015, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
+| inn | input | met3 | x 0 to 6.26, y 177.19 to 177.79, left edge | tie to out |
 | out | output | met3 | x 118.01 to 123.5, y 78.815 to 79.815, right edge | 80 to 330 pF to ground with heavy low, 330 pF to 1 nF with heavy high |
 | heavy | input | met3 | x 0 to 4.66, y 50.115 to 50.715, left edge | high selects the heavy load range; left open, it is pulled to vss by about 60 nA and selects the light range |
 
@@ -460,12 +460,12 @@ wiring itself, with no router.
 
 - The core (`layout/adfbamp_core.tcl`) has the gain stages in one row in
   signal order, and the feedback block and the load-range block below them,
-  with a channel of metal3 tracks between, and the input low-pass over the
-  whole row, above the vdd track. A p-tap ring surrounds the core. Its tap
-  spans 120.67 um by 112.89 um and is tied to the left end of the lower vss
+  with a channel of metal3 tracks between. Stage 1's upper part lies over the
+  row, above the vdd track, and the input low-pass over that. A p-tap ring
+  surrounds the core. Its tap spans 120.67 um by 168.09 um and is tied to the left end of the lower vss
   track and the right end of the upper one, each through 2 x 2 via1 and via2.
   The low-pass's rings reach the ring's right side on metal2. The core's
-  bounding box is 120.92 um by 113.24 um. v1, v2, ni, vf, nr, ramp and vmid
+  bounding box is 120.92 um by 168.44 um. v1, v2, ni, vf, nr, ramp and vmid
   are labelled in the core's top cell. heavy enters on metal3 at the core's left edge and runs on metal2
   along the core's bottom edge to the load-range block, and stage 2 takes it
   from the load-range block's pad on metal1 under the gain row, beside nl from
@@ -489,15 +489,43 @@ wiring itself, with no router.
   column at the left. The two 31.5 um resistor segments lie above, in a
   ring of their own, in series through a metal1 bridge at their right ends,
   with inp's and ni's heads both at the left.
-- Stage 1 has its input pair common-centroid with dummies, its mirror
-  interleaved with dummies and the release devices under the pair on its own
-  columns. The tail XM5, the switched segment XM31 and its switch XM32 sit in
-  one row with XM26, all with their gate contacts on the same line. XM26's
-  drains run on a metal2 bar to the nl pad, and the diode XM27 sits left of
-  XM25 in an n-tap ring of its own. A p-tap strip crosses the ring between
-  that row and XM25, broken where the li riser to the gate of XM25 passes.
-- Stage 2 has its lvt row (XM20, the 16 fingers of XM6 and a dummy at each
-  end, with XM23 and XM24 at its left end) over the nfet ring of XM22, XM21
+- Stage 1 (`layout/adfbamp_stage1.tcl`) has two parts, joined by metal3
+  columns that cross the core's vdd track on metal2. Its bounding box,
+  108.12 um by 104.75 um, takes in those of stage 2 and stage 3, where it
+  draws nothing.
+  - The upper part lies over the gain row. The input pair is four rows of
+    eight 5/5 fingers between two dummies, in pairs of fingers on one drain
+    strip that read A B B A, B A A B, B A A B and A B B A (A for XM1, B for
+    XM2), so both devices have their centroid at the middle of the array.
+    The dummies have every terminal on tail, and p-tap strips run between
+    the rows. Below the pair a channel of metal2 tracks carries na, nb,
+    tail, v1, nt and the resistor nodes, and below that the diodes and
+    copies are one n-tap row of 1/2 lvt fingers, each device on a diffusion
+    of its own: a dummy, XM3 and XM4 as three fingers each, XM81, XM82, XM4
+    and XM3 again and a dummy. XM3 and XM4 share the row's middle as
+    centroid, and XM81 and XM82 stand on either side of it.
+  - The resistor array, right of the pair, is sixty 33 um segments side by
+    side in the generator's ring, with a dummy on vss at each end. XR83 takes
+    segments 1 to 11 and 48 to 58, XR84 12 to 22 and 37 to 47, XR81 23 to 25
+    and 34 to 36 and XR82 26 to 28 and 31 to 33, so each of these pairs has
+    its centroid at the array's middle. XR3 and XR4 are one segment each, on
+    the two middle segments, half the 0.83 um pitch either side of it. The
+    halves of a chain run in series through metal1 bridges at alternate
+    ends and are joined on metal2 over the top, so the device ends of every
+    chain are at the bottom, over the channel.
+  - The lower part sits under the vdd track, left of stage 2. The nfet row
+    holds XM5, XM31, XM32, XC81, XM83, XM84 and XC82 with their gate
+    contacts on one line and a channel of metal2 tracks above them. The
+    bypass capacitors XC83 and XC84 are two 7/14 fingers each, one over the
+    other in an n-tap ring with a tap strip between them. The release row
+    is twenty 5/1.25 fingers on one diffusion (eight of XM26, four of XM25
+    and eight of XM26) with one vbn gate bar, and XM27 has an n-tap ring of
+    its own above it.
+  - Each n-tap ring reaches the core's vdd track on metal3, so stage 1 needs
+    no vdd riser. The release, pair and resistor rings are tied on metal to
+    the nfet ring, whose vss pad meets the core's vss track.
+- Stage 2 has its lvt row (XM20 on a diffusion of its own, then the two 5/2
+  fingers of XM6 between two dummies, with XM23 and XM24 at its left end) over the nfet ring of XM22, XM21
   and XM7. The rising clamp and the start-up hold sit above the lvt row in
   three rings of their own. Their nfets share one row in a p-tap ring, where
   XM49, the two 2/2 fingers of XM41 and the stack XM61 over XM61B are five vbn
@@ -508,7 +536,7 @@ wiring itself, with no router.
   (0.5/2), the lvt 1/1 XM62 and XM42 beside them. XM48 is a single 1/1 finger of M8's
   kind, with its channel along the same axis. The internal nets run on metal2
   lines between the p-tap ring and the top ring. v1 reaches the drains of
-  XM50 and XM52 on 4.2 um of metal2 from the lvt row's gate bar, and v2
+  XM50 and XM52 on 4.2 um of metal2 from the lvt row's gate line, and v2
   reaches XM43 and the gate of XM48 on about 8 um of metal2 from the row's
   drain bar. The heavy range's extra ceiling unit XM55, a 1.5/2 finger with
   XM49's length and direction, replaces XM44 in the hold row next to XM49,
@@ -546,7 +574,8 @@ wiring itself, with no router.
   side and the diode XM72. The n-tap row beside M8 holds the copies of the
   knee diode as fourteen 1/0.5 fingers on one diffusion: XM62 at the nk end,
   XM65 as two pairs on either side of XMF's pair, XM70 as a pair and XM76 as
-  five fingers at the nd end. Then come XMR as six 1/1 fingers, XMC as two
+  five fingers at the nd end. Then come XMR as one 1/1 finger, in the room that
+  its six fingers had, XMC as two
   lvt 1/0.5 fingers, XMB2, XMB1 as two pairs of 1/0.5 fingers and the
   XMI/XMJ pair, whose v1 pad stays left of the XMJ drain, clear of the
   load-range block's heavy riser in the core. nt reaches XM71 on a metal3
@@ -592,8 +621,8 @@ wiring itself, with no router.
   ibias 20 um up on metal4 to the core's bias diode, clear of every out wire,
   and brings the ports to its edges. The same script writes the LEF.
 
-The 28 metal4 risers (`draw::riser`) have two via3 cuts at each end, stacked
-along the riser, and the ten on vdd, vss or out have 2 x 2. Every via2 has
+The 27 metal4 risers (`draw::riser`) have two via3 cuts at each end, stacked
+along the riser, and the nine on vdd, vss or out have 2 x 2. Every via2 has
 two cuts at least (`draw::via2` draws a pair along the wire), so every signal
 pad under a riser has a pair and the supply and out pads 2 x 2 or larger
 arrays. Every tap ring, the generators' own rings around the resistors and
@@ -604,17 +633,17 @@ inside the rings (`draw::tap_strip`) are strapped the same way.
 `doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
 module and writes them to `doc/layout_counts.txt`
 (`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
-after `make layout`). For the drawing of commit 01497f2:
+after `make layout`). For the drawing of commit 8c82659:
 
 | Count | Figure |
 |---|---|
-| Bounding boxes | macro 123.5 um by 162.13 um (162.14 um in its LEF), core 120.92 by 113.24 um, input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 50.01 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
-| Risers | 29 on 26 metal4 shapes (the ibias riser from the bias generator continues the core's), 150 via3 cuts |
-| via2 groups | 128, none a single cut: 95 of 2 cuts, 28 of 4, 2 of 18, 3 of 28 |
-| Farthest point of a gate from a tap of its type | nfet 4.54 um (the low-pass's MOSCAP), pfet 4.56 um (stage-1 mirror), none of 486 gates over 5 um |
-| Largest gap between contacts along a tap ring | 1.53 um (stage 2's top n-tap ring), 1.51 um on the bias generator's n-tap ring |
+| Bounding boxes | macro 123.5 um by 217.33 um (217.34 um in its LEF), core 120.92 by 168.44 um, stage 1 108.12 by 104.75 um (over stage 2 and stage 3), input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 50.01 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
+| Risers | 28 on 25 metal4 shapes (the ibias riser from the bias generator continues the core's), 142 via3 cuts |
+| via2 groups | 201, none a single cut: 169 of 2 cuts, 27 of 4, 2 of 18, 3 of 28 |
+| Farthest point of a gate from a tap of its type | nfet 4.54 um (the low-pass's MOSCAP), pfet 4.49 um (feedback block), none of 519 gates over 5 um |
+| Largest gap between contacts along a tap ring | 1.71 um (stage 1's resistor ring), 1.53 um on stage 2's top n-tap ring |
 | out beside ni | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
-| Empty area | 19.3% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 7.8% outside every tap ring |
+| Empty area | 16.1% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 6.4% outside every tap ring |
 
 Wiring capacitance of the extractions of commit 933c0c4 (the netlists that
 `signoff run` extracts for the three configurations of kind analog, every
