@@ -70,5 +70,22 @@ let vn_ni_1k_nv = 1e9*onoise_spectrum[0]
 let lpf_noise_kohm = (onoise_spectrum[0]^2 - noise1.source_v2)/(4*1.380649e-23*noise1.kelvin)/1e3
 echo "vn_ni_1k_nv = $&vn_ni_1k_nv"
 echo "lpf_noise_kohm = $&lpf_noise_kohm"
+
+* BIOPOTENTIAL BAND
+* Input-referred noise integrated from 0.5 to 150 Hz, and the share of the 10 kOhm
+* source resistor in it
+noise v(out) vsrc dec 20 0.5 150
+setplot noise6
+let vn_band_uv = 1e6*inoise_total
+let vn_band_source_uv = 1e6*sqrt(noise1.source_v2*(150 - 0.5))
+echo "vn_band_uv = $&vn_band_uv"
+echo "vn_band_source_uv = $&vn_band_source_uv"
+
+* SPECTRUM FOR THE DATASHEET
+noise v(out) vsrc dec 5 0.5 100k
+setplot noise7
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -96,7 +96,7 @@ echo "node_out_mv = $&node_out_mv"
 * magnitudes, and every current below is positive in normal conduction.
 set devices = ( stage1 xcore.x1 m1 nfet_01v8 1 stage1 xcore.x1 m2 nfet_01v8 1
 + stage1 xcore.x1 m81 pfet_01v8_lvt 1 stage1 xcore.x1 m82 pfet_01v8_lvt 1
-+ stage1 xcore.x1 m84 nfet_01v8 1 stage1 xcore.x1 m5 nfet_01v8 1
++ stage1 xcore.x1 m84 nfet_01v8_lvt 1 stage1 xcore.x1 m5 nfet_01v8 1
 + stage1 xcore.x1 m25 nfet_01v8 0 stage1 xcore.x1 m26 nfet_01v8 0
 + stage2 xcore.x2 m6 pfet_01v8_lvt 1 stage2 xcore.x2 m7 nfet_01v8 1
 + stage2 xcore.x2 m20 pfet_01v8_lvt 1 stage2 xcore.x2 m21 nfet_01v8 0
@@ -145,7 +145,7 @@ end
 
 * DIODES AND MOSCAP
 set diodes = ( core xcore m0 nfet_01v8 stage1 xcore.x1 m3 pfet_01v8_lvt
-+ stage1 xcore.x1 m4 pfet_01v8_lvt stage1 xcore.x1 m83 nfet_01v8
++ stage1 xcore.x1 m4 pfet_01v8_lvt stage1 xcore.x1 m83 nfet_01v8_lvt
 + stage2 xcore.x2 m23 pfet_01v8 fb xcore.xf m15 pfet_01v8_lvt fb xcore.xf mc nfet_01v8
 + bias xbias n1 nfet_01v8 bias xbias p1 pfet_01v8_lvt )
 let field = 0

@@ -42,10 +42,12 @@ XC81 vss s81 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5
 XC82 vss s82 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.5
 
 * TURNAROUND
-* 0.55 V of degeneration, where the room is (below v1), which keeps the nfet's
-* flicker and shot noise out; it also puts nt near v1's middle, so the copies'
-* drain voltages differ by little and the systematic offset stays near zero.
-XM83 nt nt s83 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.6 V of degeneration, where the room is (below v1), on 24 segments, which
+* keeps the devices' own flicker and shot noise out. lvt, which lowers nt by
+* about 0.15 V and gives XM82 the drain room that the supply rejection needs
+* (XM82 at 2/2 regular-Vt sat 132 mV from triode at ss_hot); the lvt devices
+* were also 10 nV/rtHz quieter there.
+XM83 nt nt s83 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XR83A s83 r83_1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
 XR83B r83_1 r83_2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
 XR83C r83_2 r83_3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
@@ -67,8 +69,10 @@ XR83R r83_17 r83_18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
 XR83S r83_18 r83_19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
 XR83T r83_19 r83_20 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
 XR83U r83_20 r83_21 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
-XR83V r83_21 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
-XM84 v1 nt s84 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR83V r83_21 r83_22 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
+XR83W r83_22 r83_23 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
+XR83X r83_23 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
+XM84 v1 nt s84 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XR84A s84 r84_1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
 XR84B r84_1 r84_2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
 XR84C r84_2 r84_3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
@@ -90,7 +94,9 @@ XR84R r84_17 r84_18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
 XR84S r84_18 r84_19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
 XR84T r84_19 r84_20 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
 XR84U r84_20 r84_21 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
-XR84V r84_21 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
+XR84V r84_21 r84_22 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
+XR84W r84_22 r84_23 vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
+XR84X r84_23 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=33
 * Bypass of both sources alike, so the 1:1 ratio holds at every frequency: the
 * 5.3 MOhm degeneration put the nt pole under 1 MHz, and above about 20 kHz the
 * devices now run undegenerated.
