@@ -11,7 +11,7 @@ CORE_GDS := build/layout/adfbamp_core.gds
 LAYOUT_CELLS := adfbamp_core adfbamp_bias adfbamp
 
 .PHONY: all typical test deps unit layout extracted signoff clean op png plots figures model-params records \
-  supply-seeds edges
+  supply-seeds edges noise
 
 all: typical
 
@@ -227,3 +227,15 @@ supply-seeds: extracted
 	@$(call sim,$(SEED_RUN),$(SEEDS)/run.log)
 	$(PYTHON) doc/supply_seeds.py --runs $(SEEDS)/run --samples $(SEED_SAMPLES) --out doc/supply_seeds.txt \
 	  --source "make supply-seeds (signoff sim $(SEED_RUN), then doc/supply_seeds.py)"
+
+# INPUT NOISE AT EVERY CORNER
+# The noise bench on the extraction, for the spectrum plot and the table of its
+# band figures (doc/noise.png, doc/noise.txt)
+NOISE := build/noise
+NOISE_RUN := $(CONFIG) noise --corner $(ALL_CORNERS) -j 2 --out $(NOISE)
+
+noise: extracted
+	@mkdir -p build
+	@$(call sim,$(NOISE_RUN),$(NOISE).log)
+	$(PYTHON) doc/noise.py --runs $(NOISE) --out doc \
+	  --source "make noise (signoff sim $(NOISE_RUN), then doc/noise.py)"

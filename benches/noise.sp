@@ -82,7 +82,9 @@ echo "vn_band_uv = $&vn_band_uv"
 echo "vn_band_source_uv = $&vn_band_source_uv"
 
 * SPECTRUM FOR THE DATASHEET
-noise v(out) vsrc dec 5 0.5 100k
+* A decade sweep ends on the last point of its grid below the stop frequency,
+* which for 100 kHz would be 79 kHz, so the sweep is taken on to 200 kHz.
+noise v(out) vsrc dec 5 0.5 200k
 setplot noise7
 set wr_singlescale
 set wr_vecnames

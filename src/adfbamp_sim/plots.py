@@ -221,10 +221,10 @@ def figure(rows=1, columns=1, **options):
     return plt.subplots(rows, columns, figsize=(WIDTH, HEIGHT), dpi=DPI, **options)
 
 
-def save(fig, path, runs):
+def save(fig, path, runs, script=SCRIPT):
     fig.tight_layout()
-    fig.savefig(path, dpi=DPI, metadata={"Software": SCRIPT,
-                                         "Description": f"drawn by {SCRIPT} from {runs}"})
+    fig.savefig(path, dpi=DPI, metadata={"Software": script,
+                                         "Description": f"drawn by {script} from {runs}"})
     plt.close(fig)
 
 

@@ -1,0 +1,164 @@
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from adfbamp_sim import ROOT
+from adfbamp_sim.measure import MeasureError, read_table
+from adfbamp_sim.plots import COLOURS, CORNERS, PlotError, figure, printed, save
+
+PLOT_CORNERS = ["tt", "ss_hot"]
+NAMES = ["vn_1k_nv", "vn_band_uv", "vn_band_source_uv"]
+SPAN = (0.5, 100e3)  # Hz, of the datasheet spectrum
+BAND = (0.5, 150.0)  # Hz, as integrated in benches/noise.sp
+SPOT = 1e3  # Hz, of vn_1k_nv and the noise row
+SPOT_AGREEMENT = 0.05  # spectrum at 1 kHz against vn_1k_nv, relative
+
+LIMITS = ROOT / "signoff" / "adfbamp.limits.toml"
+ROW = "noise"
+SCRIPT = "doc/noise.py"
+
+
+# READING
+
+def run_folder(runs, corner):
+    return Path(runs) / "spec" / "noise" / corner
+
+
+def noise_limit(path=LIMITS):
+    """The noise row's limit on vn_1k_nv, in nV/rtHz."""
+    try:
+        with open(path, "rb") as handle:
+            specs = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"cannot read the limits in {path}: {error}")
+    rows = [spec for spec in specs if spec.get("name") == ROW]
+    if len(rows) != 1 or rows[0].get("figure") != "noise.vn_1k_nv" or "max" not in rows[0]:
+        raise PlotError(f"{path}: no single row {ROW} with a max on noise.vn_1k_nv")
+    return float(rows[0]["max"])
+
+
+def spectrum(runs, corner):
+    """Input-referred noise density of one corner, in V/rtHz, checked to cover SPAN."""
+    path = run_folder(runs, corner) / "noise.txt"
+    if not path.is_file():
+        raise PlotError(f"no spectrum {path}; run 'make noise' to simulate it")
+    try:
+        data = read_table(path, "frequency", real=["inoise_spectrum"])
+    except MeasureError as error:
+        raise PlotError(str(error))
+    frequency, density = data["frequency"], data["inoise_spectrum"]
+    if np.any(density <= 0):
+        raise PlotError(f"{path}: inoise_spectrum is not positive everywhere")
+
+    # Relative slack for the printed digits of ngspice's grid
+    if frequency[0] > SPAN[0] * (1 + 1e-6) or frequency[-1] < SPAN[1] * (1 - 1e-6):
+        raise PlotError(f"{path}: the spectrum runs from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                        f"not over {SPAN[0]:g} Hz to {SPAN[1]:g} Hz")
+    return data
+
+
+def at_spot(data):
+    """The spectrum at 1 kHz, interpolated on log axes, in V/rtHz."""
+    return float(np.exp(np.interp(math.log(SPOT), np.log(data["frequency"]),
+                                  np.log(data["inoise_spectrum"]))))
+
+
+def corner_figures(runs, corner):
+    path = run_folder(runs, corner) / "run.log"
+    values = printed(path, NAMES)
+    for name, value in values.items():
+        if value <= 0:
+            raise PlotError(f"{path}: {name} = {value:g} is not positive")
+    if values["vn_band_source_uv"] > values["vn_band_uv"]:
+        raise PlotError(f"{path}: vn_band_source_uv exceeds vn_band_uv, which holds it")
+
+    # The source takes its share of the band's power, not of its rms voltage.
+    values["source_percent"] = 100 * (values["vn_band_source_uv"] / values["vn_band_uv"]) ** 2
+    return values
+
+
+def read_all(runs):
+    """Figures and spectrum of every corner. A spectrum from another run than the figures
+    beside it is caught at 1 kHz."""
+    loaded = {}
+    for corner in CORNERS:
+        if not run_folder(runs, corner).is_dir():
+            raise PlotError(f"no run of corner {corner} in {runs}; run 'make noise'")
+        values = corner_figures(runs, corner)
+        data = spectrum(runs, corner)
+        spot = at_spot(data) * 1e9
+        if abs(spot / values["vn_1k_nv"] - 1) > SPOT_AGREEMENT:
+            raise PlotError(f"{run_folder(runs, corner)}: noise.txt reads {spot:.4g} nV/rtHz at 1 kHz, "
+                            f"run.log {values['vn_1k_nv']:.4g}")
+        loaded[corner] = {"figures": values, "spectrum": data}
+    return loaded
+
+
+# DRAWING AND WRITING
+
+def noise_plot(path, runs, loaded, limit):
+    fig, axis = figure()
+    axis.axvspan(*BAND, color="0.88", label=f"{BAND[0]:g} to {BAND[1]:g} Hz band")
+    for corner in PLOT_CORNERS:
+        data, values = loaded[corner]["spectrum"], loaded[corner]["figures"]
+        axis.loglog(data["frequency"], data["inoise_spectrum"] * 1e9, color=COLOURS[corner],
+                    label=f"{corner}, {values['vn_band_uv']:.3g} uVrms in the band")
+        axis.plot(SPOT, values["vn_1k_nv"], "o", color=COLOURS[corner], markersize=4)
+    axis.plot([SPOT / 1.6, SPOT * 1.6], [limit, limit], color="k", linewidth=1.6,
+              label=f"limit at 1 kHz, {limit:g} nV/rtHz")
+    axis.set_xlim(*SPAN)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise, 10 kOhm source included (nV/rtHz)")
+    axis.legend(loc="upper right")
+    save(fig, path, runs, script=SCRIPT)
+
+
+def table_text(source, loaded):
+    lines = [f"Generated by {source}.",
+             "Do not edit. Rerun make noise after a change to the circuit.", "",
+             "Input-referred noise of the buffer with its 10 kOhm source, which is included in",
+             f"every figure. The band runs from {BAND[0]:g} to {BAND[1]:g} Hz, and the source's "
+             "share is its part",
+             "of the band's noise power.", "",
+             f"{'corner':<9}" + "".join(f"{head:>15}" for head in
+                                       ("1 kHz nV/rtHz", "band uVrms", "source uVrms", "source %"))]
+    for corner, entry in loaded.items():
+        values = entry["figures"]
+        lines.append(f"{corner:<9}" + "".join(f"{values[name]:>15.4g}" for name in
+                                              NAMES + ["source_percent"]))
+    return "\n".join(lines)
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Noise spectrum and band table from the run "
+                                                 "folder of 'make noise'.")
+    parser.add_argument("--runs", default="build/noise", help="--out folder of signoff sim noise")
+    parser.add_argument("--out", default="doc", help="folder for noise.png and noise.txt")
+    parser.add_argument("--source", help="the command that made the runs, for the table's first line")
+    args = parser.parse_args(argv)
+    source = args.source or f"{SCRIPT} from the runs in {args.runs}"
+
+    # Everything is read before anything is written, so a bad run leaves the old outputs alone.
+    try:
+        limit = noise_limit()
+        loaded = read_all(args.runs)
+    except PlotError as error:
+        print(f"noise.py: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    noise_plot(out / "noise.png", args.runs, loaded, limit)
+    (out / "noise.txt").write_text(table_text(source, loaded) + "\n")
+
+    for corner, entry in loaded.items():
+        values = entry["figures"]
+        print(f"noise {corner}: {values['vn_1k_nv']:.4g} nV/rtHz at 1 kHz, "
+              f"{values['vn_band_uv']:.4g} uVrms in the band, source {values['vn_band_source_uv']:.4g} "
+              f"uVrms ({values['source_percent']:.3g} % of the power)")
+    print(f"wrote {out / 'noise.png'} and {out / 'noise.txt'}")
+    return 0

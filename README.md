@@ -677,6 +677,7 @@ so XM67 is drawn at 1.68/0.5, which meets every edge of the step rows
 | `make figures` | the datasheet's tables outside the rows: the thd bench at tt in both ranges, and the offset benches at 0.8, 0.9 and 1.0 V with 30 seeds at tt and each range's worst corner, into `build/figures/`, printing each run's values |
 | `make edges` | the 200 mV step at every corner into 80 to 330 pF (light) and 330 pF to 1 nF (heavy), and the closed-loop gain, a 50 mV step, DC load sweeps and 1 pC kicks at every corner in both ranges, into `build/edges/`, then `doc/edges.py`, which draws `doc/overshoot.png` and writes `doc/edges.txt`; not run in CI |
 | `make supply-seeds` | both supply rows, supply_spread and supply_spread_heavy, at tt on 100 seeds of the extraction (`signoff sim` with `--samples 100 -j 4`, into `build/supply_seeds/`), writing each range's mean, sample sigma, mean plus 3 sigma and largest seed against the 48.7 uA design budget into `doc/supply_seeds.txt`; not run in CI |
+| `make noise` | the noise bench at every corner on the extraction (`signoff sim` with `-j 2`, into `build/noise/`), then `doc/noise.py`, which draws the input-referred spectrum at tt and ss_hot into `doc/noise.png` and writes each corner's noise at 1 kHz, its 0.5 to 150 Hz band figure and the 10 kOhm source's share of that band into `doc/noise.txt`; not run in CI |
 | `python3 doc/results.py --run "run A, ... at commit X"` | after `signoff run signoff/adfbamp.toml`, writes the results tables of this README and of the datasheet from the run's `build/signoff/adfbamp/spec/table.md`, and fails on a row without a figure or a row that the configuration does not hold |
 
 `.ci/run` calls `make test`.
