@@ -1607,9 +1607,9 @@ The model is the stages' small-signal network over v1, v2, out, vf and nr:
    * - Node
      - Elements
    * - v1
-     - stage 1's pair, gm1, half of it through the mirror's pole 1/(2 tau1),
-       limited to the tail current; g_v1 and c_v1; the MOSCAP cc to vf and
-       cgd2 to v2
+     - stage 1, gm1 (1 - s theta1) / (1 + s tau1) from each input, fitted
+       up to 3 MHz, limited to ilim_up into v1 and ilim_down out of it; g_v1
+       and c_v1; the MOSCAP cc to vf and cgd2 to v2
    * - v2
      - stage 2, gm2 with the lag tau2; g_v2, c_v2 and cgd3 to out
    * - out

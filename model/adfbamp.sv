@@ -23,7 +23,8 @@ module adfbamp #(
   real cload, rsource;
   real vdd[2], vin[2], op[2][N];
   real r_lpf[2], c_lpf[2];  // input low-pass ahead of both pairs
-  real gm1[2], tau1p[2], tau1n[2], ilim[2], vsf[2];
+  real gm1[2], tau1p[2], tau1n[2], theta1p[2], theta1n[2];  // stage 1, a pole and a zero an input
+  real ilim_up[2], ilim_down[2], vsf[2];  // stage 1's limits into and out of v1
   real gm2[2];
   real gb[2], irep_up[2], irep_down[2];
   real ga_p[2], ga_n[2];
@@ -43,7 +44,7 @@ module adfbamp #(
   // STATE
   real node[N];  // deviation of each node from its range's operating point, V
   real ni;  // input behind the low-pass, V
-  real mirror_p, mirror_n;  // stage-1 mirror's share of each input, V
+  real mirror_p, mirror_n;  // each input behind stage 1's pole, V
   real sink, sink_target;  // class-AB sink current and its law's value in the step before, A
   real timer;  // stage 2's ceiling timer, as the time its leak takes to empty it, s
   int  range;
@@ -54,10 +55,10 @@ module adfbamp #(
   function automatic bit known(input string key);
     case (key)
       "heavy", "vdd", "vin", "op_v1", "op_v2", "op_out", "op_vf", "op_nr", "gm1", "tau1p", "tau1n",
-      "ilim", "vsf", "g_v1", "c_v1", "cc", "gm2", "tau2", "cgd2", "g_v2", "c_v2", "gm3", "tau3",
-      "cgd3", "g_out", "c_out", "iq", "gm8", "m8_slope", "ifloor", "ipeak", "iknee", "ifeed",
-      "ifeed_on", "ipull", "iceil", "iceil_raised", "gceil", "timer_hold", "timer_on", "timer_full",
-      "timer_top",
+      "theta1p", "theta1n", "ilim_up", "ilim_down", "vsf", "g_v1", "c_v1", "cc", "gm2", "tau2",
+      "cgd2", "g_v2", "c_v2", "gm3", "tau3", "cgd3", "g_out", "c_out", "iq", "gm8", "m8_slope",
+      "ifloor", "ipeak", "iknee", "ifeed", "ifeed_on", "ipull", "iceil", "iceil_raised", "gceil",
+      "timer_hold", "timer_on", "timer_full", "timer_top",
       "irep_up", "irep_down", "ga_p", "ga_n", "gb", "g_nr", "c_nr", "gf",
       "g_vf", "c_vf", "r_lpf", "c_lpf", "knee_power", "feed_power", "ideep", "ideep_on",
       "deep_power", "ipull_on", "pull_power": return 1;
@@ -73,7 +74,7 @@ module adfbamp #(
     value = values[key];
     if (!(value - value == 0.0)) $fatal(1, "adfbamp: %s: %s is not finite", path, key);
     if (positive && !(value > 0.0)) $fatal(1, "adfbamp: %s: %s = %g must be positive", path, key, value);
-    if (!positive && value < 0.0 && key.substr(0, 2) != "tau")
+    if (!positive && value < 0.0 && key.substr(0, 2) != "tau" && key.substr(0, 4) != "theta")
       $fatal(1, "adfbamp: %s: %s = %g must not be negative", path, key, value);
     return value;
   endfunction
@@ -126,7 +127,10 @@ module adfbamp #(
     gm1[r] = take(path, values, "gm1", 1);
     tau1p[r] = take(path, values, "tau1p", 0);
     tau1n[r] = take(path, values, "tau1n", 0);
-    ilim[r] = take(path, values, "ilim", 1);
+    theta1p[r] = take(path, values, "theta1p", 0);
+    theta1n[r] = take(path, values, "theta1n", 0);
+    ilim_up[r] = take(path, values, "ilim_up", 1);
+    ilim_down[r] = take(path, values, "ilim_down", 1);
     vsf[r] = take(path, values, "vsf", 1);
     gm2[r] = take(path, values, "gm2", 1);
     irep_up[r] = take(path, values, "irep_up", 1);
@@ -136,7 +140,7 @@ module adfbamp #(
     r_lpf[r] = take(path, values, "r_lpf", 1);
     c_lpf[r] = take(path, values, "c_lpf", 1);
     if (tau1p[r] <= 0.0 || tau1n[r] <= 0.0)
-      $fatal(1, "adfbamp: %s: the stage-1 mirror's lags must be positive", path);
+      $fatal(1, "adfbamp: %s: stage 1's lags must be positive", path);
     load_class_ab(r, path, values);
 
     // NETWORK
@@ -416,14 +420,17 @@ module adfbamp #(
     lag = (rsource + r_lpf[r]) * c_lpf[r];
     ni = (ni + STEP / lag * inp) / (1.0 + STEP / lag);
 
-    // STAGE 1 PAIR
-    // Half of each input's current passes the mirror's pole at 1/(2 tau).
+    // STAGE 1
+    // gm1 (1 - s theta) / (1 + s tau) from each input: behind the pole m, the zero gives
+    // m - theta dm/dt = (1 + theta / tau) m - theta / tau x. The sum is limited either way.
     error_p = ni - vin[r];
     error_n = inn - op[r][OUT];
-    mirror_p = (mirror_p + STEP / (2.0 * tau1p[r]) * error_p) / (1.0 + STEP / (2.0 * tau1p[r]));
-    mirror_n = (mirror_n + STEP / (2.0 * tau1n[r]) * error_n) / (1.0 + STEP / (2.0 * tau1n[r]));
-    pair = 0.5 * gm1[r] * (error_p + mirror_p - error_n - mirror_n);
-    pair = ilim[r] * $tanh(pair / ilim[r]);
+    mirror_p = (mirror_p + STEP / tau1p[r] * error_p) / (1.0 + STEP / tau1p[r]);
+    mirror_n = (mirror_n + STEP / tau1n[r] * error_n) / (1.0 + STEP / tau1n[r]);
+    pair = gm1[r] * ((1.0 + theta1p[r] / tau1p[r]) * mirror_p - theta1p[r] / tau1p[r] * error_p
+                     - (1.0 + theta1n[r] / tau1n[r]) * mirror_n + theta1n[r] / tau1n[r] * error_n);
+    if (pair > 0.0) pair = ilim_up[r] * $tanh(pair / ilim_up[r]);
+    else pair = ilim_down[r] * $tanh(pair / ilim_down[r]);
 
     // FEEDBACK BLOCK PAIR
     // Linear in the network; the share that its limit removes is taken from out of the step before.

@@ -28,9 +28,12 @@ GA, GB, RN, GF, RF, CF, CC = 60e-6, 30e-6, 100e3, 10e-6, 28e3, 1e-12, 850e-15
 CLOAD = 100e-12
 
 
+# Stage 1's limits into and out of v1 in tests/cases/model_linear.spice
+LIMIT_UP, LIMIT_DOWN = 0.24e-6, 0.18e-6
+
 # The clamped stages' drive limits, as test_drive_limits_of_the_clamped_stages reads them
-DRIVE = {"irise": 50.024e-6, "isink": 478.4e-6, "v1_high": 1.402589, "v1_low": 1.316,
-         "irep_up": 105.84e-6, "irep_down": 3.2624e-6}
+DRIVE = {"irise": 50.024e-6, "isink": 478.4e-6, "v1_high": 1.402589, "v1_low": 1.322,
+         "irep_up": 98.28e-6, "irep_down": 3.2624e-6}
 
 
 # CLASS-AB LAW OF tests/cases/model_classab.spice
@@ -97,8 +100,10 @@ def linear_stages(tmp_path, text=None, drive=True):
     netlist.write_text(text if text is not None else (CASES / "model_linear.spice").read_text())
     measured = extract.stage_admittances(tmp_path, CASES / "model_linear_header.spice", netlist,
                                          LINEAR_OP, 1.8)
+    measured["slew"] = extract.slew_run(tmp_path, CASES / "model_linear_header.spice", netlist,
+                                        LINEAR_OP, 1.8)
     measured["drive"] = (extract.drive_limits(tmp_path, CASES / "model_linear_header.spice",
-                                              netlist, LINEAR_OP, 1.8, 0.24e-6,
+                                              netlist, LINEAR_OP, 1.8, LIMIT_UP, LIMIT_DOWN,
                                               measured["stages"]["adfbamp_fb"]["dc"]["nr"])
                          if drive else dict(DRIVE))
     # The linear stage 3 has M8's gm at 307 uS of its 460 uS, and a peak sink above the
@@ -154,28 +159,32 @@ def test_linear_stages_read_back(tmp_path):
     assert stages["adfbamp_stage1"]["y"][("v1", "inn")][0].real == near(GM1, rel=1e-6)
     assert stages["adfbamp_stage1"]["y"][("v1", "inp")][0].real == near(-GM1, rel=1e-6)
     assert stages["adfbamp_stage2"]["y"][("v2", "v2")][0].real == near(1 / R2, rel=1e-6)
-    assert stages["adfbamp_stage1"]["dc"]["vss"] == near(0.24e-6, rel=1e-6)
+    assert stages["adfbamp_stage1"]["dc"]["vss"] == near(1.44e-6, rel=1e-6)
 
 
 def test_drive_limits_of_the_clamped_stages(tmp_path):
     netlist = tmp_path / "stages.spice"
     netlist.write_text((CASES / "model_linear.spice").read_text())
     limits = extract.drive_limits(tmp_path, CASES / "model_linear_header.spice", netlist,
-                                  LINEAR_OP, 1.8, 0.24e-6, -(0.8 / RN + GB * 0.76))
+                                  LINEAR_OP, 1.8, LIMIT_UP, LIMIT_DOWN, -(0.8 / RN + GB * 0.76))
     assert limits["irise"] == near(50.024e-6, rel=1e-4)
-    # The replica follows v2 either way: 4.288 V with v1 on the anti-windup clamp, 0.6513 V on
+    # The replica follows v2 either way: 4.036 V with v1 on the anti-windup clamp, 0.6513 V on
     # the rising clamp
-    assert limits["irep_up"] == near(GB * (4.288 - 0.76), rel=1e-4)
+    assert limits["irep_up"] == near(GB * (4.036 - 0.76), rel=1e-4)
     assert limits["irep_down"] == near(GB * (0.76 - (0.76 - 50.024e-6 / 460e-6)), rel=1e-4)
     assert limits["isink"] == near(460e-6 * 1.04, rel=1e-4)
     assert limits["v1_high"] == near(1.4 + 50.024e-6 / 460e-6 / 42, rel=1e-5)
-    assert limits["v1_low"] == near(1.316, rel=1e-5)
+    # The anti-windup clamp's 10 uA/V takes the pull-down limit, not the push-up one
+    assert limits["v1_low"] == near(1.34 - LIMIT_DOWN / 10e-6, rel=1e-5)
 
 
-def test_drive_limits_refuse_a_dead_tail(tmp_path):
-    with pytest.raises(ExtractError, match="tail current"):
+@pytest.mark.parametrize("up, down, message", [(0.0, LIMIT_DOWN, "limit into v1 is 0"),
+                                               (LIMIT_UP, -1e-9, "limit out of v1 is -1e-09")],
+                         ids=["dead_up", "dead_down"])
+def test_drive_limits_refuse_a_dead_limit(tmp_path, up, down, message):
+    with pytest.raises(ExtractError, match=message):
         extract.drive_limits(tmp_path, CASES / "model_linear_header.spice",
-                             CASES / "model_linear.spice", LINEAR_OP, 1.8, 0.0, 0.0)
+                             CASES / "model_linear.spice", LINEAR_OP, 1.8, up, down, 0.0)
 
 
 def test_range_controls_are_held(tmp_path):
@@ -207,8 +216,9 @@ def test_linear_parameters(tmp_path):
                 "gm2": GM2, "g_v2": 1 / R2, "c_v2": C2, "cgd3": CM3, "gm3": GM3, "g_out": 1 / R3,
                 "c_out": C3 + 30e-15, "ga_p": GA, "ga_n": GA, "gb": GB, "g_nr": 1 / RN,
                 "c_nr": 1e-15, "gf": GF, "g_vf": 1 / RF, "c_vf": CF + 1e-15,
-                "ilim": 0.24e-6, "vsf": 0.24e-6 / GM1, "irep_up": 105.84e-6,
-                "irep_down": 3.2624e-6, "heavy": 1, "vdd": 1.8, "vin": 0.9, "op_v1": 1.4,
+                "ilim_up": LIMIT_UP, "ilim_down": LIMIT_DOWN,
+                "vsf": (LIMIT_UP + LIMIT_DOWN) / (2 * GM1), "irep_up": DRIVE["irep_up"],
+                "irep_down": DRIVE["irep_down"], "heavy": 1, "vdd": 1.8, "vin": 0.9, "op_v1": 1.4,
                 "op_nr": 0.8, "r_lpf": 30e3, "c_lpf": 13.5e-12, **dict(LAW, ipeak=600e-6)}
     for key, value in expected.items():
         assert values[key] == near(value, rel=1e-3), key
@@ -219,8 +229,9 @@ def test_linear_parameters(tmp_path):
         assert values[key] == near((level - 0.4) / 0.25e6 + bottom, rel=1e-3), key
     for key in ("tau2", "tau3"):
         assert abs(values[key]) < 1e-13, key
-    # The ideal pair has no mirror, so its lag is nil
-    assert abs(values["tau1p"]) < 1e-13 and abs(values["tau1n"]) < 1e-13
+    # The ideal pair has no mirror, so it has neither pole nor zero
+    for key in ("tau1p", "tau1n", "theta1p", "theta1n"):
+        assert abs(values[key]) < 1e-13, key
     assert notes["a"] == near(GA * RN * GF * RF, rel=1e-6)
     assert notes["b"] == near(GB * RN * GF * RF, rel=1e-6)
 
@@ -244,15 +255,108 @@ def test_named_network_is_the_measured_one(tmp_path):
                                                  1.0, "expected"), rel=1e-6)
 
 
-def test_mirror_lag_reads_back():
-    # Half the pair's current through a mirror pole at 1/(2 tau)
-    frequency = np.logspace(-3, 9, 241)
-    tau = 60e-9
-    s = 2j * math.pi * frequency
-    stage = extract.pair(s, tau)
-    k = int(np.argmin(np.abs(np.log(frequency / 1e3))))
-    assert -stage[k].imag / (2 * math.pi * frequency[k]) == near(tau, rel=1e-3)
-    assert abs(extract.pair(np.array([1j * 1e12]), tau)[0]) == pytest.approx(0.5, abs=1e-3)
+# STAGE 1
+
+STAGE1_FREQUENCY = np.logspace(-3, 9, 241)
+
+
+def stage1_column(tau=15e-9, theta=36e-9, frequency=STAGE1_FREQUENCY):
+    return extract.stage1(2j * math.pi * frequency, tau, theta)
+
+
+def test_stage1_pole_and_zero_read_back():
+    # A pole at 10.6 MHz and a zero in the right half-plane at 4.4 MHz, as the divided stage has
+    tau, theta, departure = extract.stage1_fit(STAGE1_FREQUENCY, stage1_column(), "stage 1")
+    assert (tau, theta) == (near(15e-9), near(36e-9))
+    assert departure < 1e-9
+    # Its gain climbs to theta / tau far above both, with the sign turned
+    far = extract.stage1(np.array([2j * math.pi * 1e12]), tau, theta)[0]
+    assert far.real == pytest.approx(-36 / 15, rel=1e-3)
+
+
+def test_stage1_zero_in_the_left_half_plane_reads_back():
+    tau, theta, _ = extract.stage1_fit(STAGE1_FREQUENCY, stage1_column(40e-9, -10e-9), "stage 1")
+    assert (tau, theta) == (near(40e-9), near(-10e-9))
+
+
+@pytest.mark.parametrize("column, message", [
+    (lambda s: 1 / ((1 + s / (2 * math.pi * 300e3)) * (1 + s / (2 * math.pi * 1e6))),
+     "departs from one pole and one zero"),
+    (lambda s: 1 / (1 - s * 50e-9), "pole in the right half-plane"),
+], ids=["two_low_poles", "pole_in_the_right_half_plane"])
+def test_stage1_fit_refuses_what_it_cannot_follow(column, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.stage1_fit(STAGE1_FREQUENCY, column(2j * math.pi * STAGE1_FREQUENCY), "stage 1")
+
+
+def test_stage1_fit_refuses_a_sweep_outside_its_band():
+    frequency = np.logspace(7, 9, 41)
+    with pytest.raises(ExtractError, match="too few points"):
+        extract.stage1_fit(frequency, stage1_column(frequency=frequency), "stage 1")
+
+
+def test_named_network_takes_stage1_pole_and_zero(tmp_path):
+    measured = linear_stages(tmp_path)
+    e = dict(extract.elements(measured, []), gm8=GM8)
+    shaped = dict(e, tau1n=15e-9, theta1n=36e-9, tau1p=20e-9, theta1p=30e-9)
+    frequency = np.array([1e3, 3e6])
+    inputs = {name: extract.named_network(shaped, frequency, CLOAD)[1][name][:, 0]
+              for name in extract.INPUTS}
+    assert inputs["inn"] == pytest.approx(GM1 * stage1_column(15e-9, 36e-9, frequency), rel=1e-9)
+    assert inputs["inp"] == pytest.approx(-GM1 * stage1_column(20e-9, 30e-9, frequency), rel=1e-9)
+
+
+def slew_table(up=LIMIT_UP, down=LIMIT_DOWN, gm=GM1, level=5e-9):
+    """Stage 1's current into v1 against inp - inn, a tanh of gm up to each limit, on a level."""
+    apart = np.linspace(-extract.SLEW_APART, extract.SLEW_APART,
+                        int(round(2 * extract.SLEW_APART / extract.SLEW_STEP)) + 1)
+    current = np.where(apart > 0, up * np.tanh(gm * apart / up), down * np.tanh(gm * apart / down))
+    return {"v-sweep": apart, "sl_v1": current + level}
+
+
+def test_slew_limits_of_known_curves():
+    # For a tanh the current reaches tanh(1) of its limit at limit / gm: 80 and 60 mV
+    limits = extract.slew_limits(slew_table(), GM1)
+    assert limits["ilim_up"] == near(LIMIT_UP, rel=1e-3)
+    assert limits["ilim_down"] == near(LIMIT_DOWN, rel=1e-3)
+    assert limits["vsf"] == near((LIMIT_UP + LIMIT_DOWN) / (2 * GM1), rel=1e-3)
+
+
+def test_slew_limits_of_the_linear_stage(tmp_path):
+    netlist = tmp_path / "stages.spice"
+    netlist.write_text((CASES / "model_linear.spice").read_text())
+    table = extract.slew_run(tmp_path, CASES / "model_linear_header.spice", netlist, LINEAR_OP, 1.8)
+    assert "bl_inn l_inn 0 v = 0.9 - 0.5 * v(l_apart)" in (tmp_path / "model_slew.sp").read_text()
+    limits = extract.slew_limits(table, GM1)
+    # The tail's 1.44 uA into vss is no limit of the current into v1
+    assert limits["ilim_up"] == near(LIMIT_UP, rel=1e-3)
+    assert limits["ilim_down"] == near(LIMIT_DOWN, rel=1e-3)
+    assert limits["vsf"] == near(0.07, rel=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: dict(table, sl_v1=-table["sl_v1"]), "sign is swapped"),
+    (lambda table: dict(table, sl_v1=GM1 * table["v-sweep"]), "does not limit into v1"),
+    (lambda table: dict(table, sl_v1=np.where(table["v-sweep"] < 0, GM1 * table["v-sweep"] + 5e-9,
+                                              table["sl_v1"])), "does not limit out of v1"),
+    (lambda table: {key: value[250:] for key, value in table.items()}, "misses their operating"),
+    (lambda table: slew_table(gm=2 * GM1), "against its gm1"),
+], ids=["swapped", "no_limit_up", "no_limit_down", "no_operating_point", "gm_doubled"])
+def test_slew_limits_refuse_bad_curves(change, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.slew_limits(change(slew_table()), GM1)
+
+
+def test_slew_run_without_its_levels_or_stage_fails(tmp_path):
+    header = CASES / "model_linear_header.spice"
+    op = {key: value for key, value in LINEAR_OP.items() if key != "hb"}
+    with pytest.raises(ExtractError, match="adfbamp_stage1: no operating level for hb"):
+        extract.slew_run(tmp_path, header, CASES / "model_linear.spice", op, 1.8)
+    netlist = tmp_path / "stages.spice"
+    netlist.write_text((CASES / "model_linear.spice").read_text().replace(
+        ".subckt adfbamp_stage1", ".subckt adfbamp_other"))
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        extract.slew_run(tmp_path, header, netlist, LINEAR_OP, 1.8)
 
 
 def test_dropped_term_is_refused(tmp_path):
@@ -293,8 +397,8 @@ def test_sink_pole_keeps_stage_3_lag():
     assert extract.sink_lag(e) == near(640e-6 * 30e-9 / 240e-6)
     stage3 = {"g_v1": 1e-9, "c_v1": 0, "g_v2": 1e-9, "c_v2": 0, "g_out": 1e-9, "c_out": 0,
               "g_vf": 1e-9, "c_vf": 0, "g_nr": 1e-9, "c_nr": 0, "cc": 0, "cgd2": 0, "cgd3": 0,
-              "gm1": 0, "tau1p": 0, "tau1n": 0, "gm2": 0, "tau2": 0, "ga_p": 0, "ga_n": 0,
-              "gb": 0, "gf": 0, **e}
+              "gm1": 0, "tau1p": 0, "tau1n": 0, "theta1p": 0, "theta1n": 0, "gm2": 0, "tau2": 0,
+              "ga_p": 0, "ga_n": 0, "gb": 0, "gf": 0, **e}
     matrix, _ = extract.named_network(stage3, np.array([1e3, 1e10]), 0)
     y = matrix[:, extract.NODES.index("out"), extract.NODES.index("v2")]
     assert y[0].real == near(640e-6, rel=1e-6)
@@ -346,7 +450,7 @@ def test_class_ab_sweep_of_the_known_stages(tmp_path):
     assert levels[:2] == (near(0.5, rel=1e-5), near(0.7, rel=1e-5))
 
     # The 0.3 pF timer empties at 76 nA, 0.2533 V/us, after the rising drive lets go
-    run = extract.timer_run(tmp_path, header, netlist, LINEAR_OP, 1.8, ILIM, 1e-12)
+    run = extract.timer_run(tmp_path, header, netlist, LINEAR_OP, 1.8, ILIM, 0.75 * ILIM, 1e-12)
     start = 0.98 * (1.6 + (ILIM - 76e-9) / 1e-3)
     times = extract.timer_times(run, levels)
     for time, level in zip(times, (0.5, 0.7, start)):

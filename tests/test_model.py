@@ -74,8 +74,7 @@ def chain_formula(frequency, values, cload):
 def network_formula(frequency, v, cload):
     """T = -out/inn of the model's equations, its nodal matrix written out by hand."""
     s = 2j * math.pi * frequency
-    mirror_p = 0.5 * (1 + 1 / (1 + 2 * s * v["tau1p"]))
-    mirror_n = 0.5 * (1 + 1 / (1 + 2 * s * v["tau1n"]))
+    stage1_n = (1 - s * v["theta1n"]) / (1 + s * v["tau1n"])
     # Stage 3: M8's gm at once and the sink's behind its pole, which keeps stage 3's lag tau3
     sink_pole = v["gm3"] * v["tau3"] / (v["gm3"] - v["gm8"])
     # nodes v1, v2, out, vf, nr
@@ -88,7 +87,7 @@ def network_formula(frequency, v, cload):
         [-s * v["cc"], 0, 0, v["g_vf"] + s * (v["c_vf"] + v["cc"]), v["gf"]],
         [0, v["gb"], -v["ga_n"], 0, v["g_nr"] + s * v["c_nr"]]])
     # inn drives v1 alone; inp is held
-    node = np.linalg.solve(y, np.array([-v["gm1"] * mirror_n, 0, 0, 0, 0]))
+    node = np.linalg.solve(y, np.array([-v["gm1"] * stage1_n, 0, 0, 0, 0]))
     return -node[2]
 
 
@@ -321,9 +320,11 @@ def slope(time, out, start, low, high):
 
 # Stage 3 made an integrator into 1 nF behind stages 1 and 2 of high gain, so that v2 swings far
 # and stage 3's class-AB law sets both edges. Its law is the circuit's in round numbers, with M8's
-# gm 0.625 of stage 3's. Stage 1's tail and every current into v1 are a tenth of the circuit's,
-# so that the pair stays at its tail through the edge and v1's own conductance draws little.
-SLEW_CHAIN = {"g_v1": 1e-9, "c_v1": 1e-15, "gm2": 1e-3, "gm3": 4e-4, "g_out": 1e-9, "ilim": 24e-9,
+# gm 0.625 of stage 3's. Stage 1's limits and every current into v1 are a tenth of the circuit's,
+# so that the pair stays at its limit through the edge and v1's own conductance draws little. The
+# limit out of v1 is the smaller, as in the light range at tt.
+SLEW_CHAIN = {"g_v1": 1e-9, "c_v1": 1e-15, "gm2": 1e-3, "gm3": 4e-4, "g_out": 1e-9,
+              "ilim_up": 24e-9, "ilim_down": 18e-9,
               "iq": 27.5e-6, "gm8": 250e-6, "m8_slope": 0.05, "ifloor": 8e-6, "ipeak": 200e-6,
               "iknee": 12e-6, "ideep_on": 12e-6, "ifeed": 36e-9, "ifeed_on": 11.5e-6,
               "ipull": 0.8e-6, "ipull_on": 12e-6,
@@ -348,11 +349,11 @@ def sink_law(current, law=SLEW_CHAIN):
 
 
 def test_rising_slew_holds_m8_at_the_ceiling(binary):
-    # The rising clamp draws stage 1's whole tail current from v1, with M8 ilim / gceil past the
-    # ceiling, and the sink is at its floor.
+    # The rising clamp draws stage 1's limit into v1, with M8 ilim_up / gceil past the ceiling,
+    # and the sink is at its floor.
     time, inp, out = slew_run(binary)
     assert inp[np.searchsorted(time, SLEW_EDGES[1] + 1e-6)] == pytest.approx(0.9)
-    current = SLEW_CHAIN["iceil"] + SLEW_CHAIN["ilim"] / SLEW_CHAIN["gceil"]
+    current = SLEW_CHAIN["iceil"] + SLEW_CHAIN["ilim_up"] / SLEW_CHAIN["gceil"]
     assert slope(time, out, SLEW_EDGES[1], 0.6, 0.9) == pytest.approx(
         (current - SLEW_CHAIN["ifloor"]) / 1e-9, rel=0.02)
 
@@ -364,13 +365,14 @@ def test_rising_slew_holds_m8_at_the_ceiling(binary):
                                      {"knee_power": 2.0, "ideep": 100e-6, "ideep_on": 6e-6}],
                          ids=["straight", "knee_square", "feed_square", "deep_boost"])
 def test_falling_clamp_holds_m8_below_the_knee(binary, changes):
-    # The falling clamp feeds stage 1's tail current back into v1, which holds M8 where the feed
-    # equals it, ifeed_on (1 - (ilim / ifeed)^(1 / feed_power)), and the sink follows its law there.
+    # The falling clamp feeds stage 1's limit out of v1 back into it, which holds M8 where the feed
+    # equals it, ifeed_on (1 - (ilim_down / ifeed)^(1 / feed_power)), and the sink follows its law
+    # there.
     law = dict(SLEW_CHAIN, **changes)
     feed_power = law.get("feed_power", 1.0)
     time, inp, out = slew_run(binary, **changes)
     assert inp[np.searchsorted(time, SLEW_EDGES[0] + 1e-6)] == pytest.approx(0.6)
-    current = law["ifeed_on"] * (1 - (law["ilim"] / law["ifeed"]) ** (1 / feed_power))
+    current = law["ifeed_on"] * (1 - (law["ilim_down"] / law["ifeed"]) ** (1 / feed_power))
     assert slope(time, out, SLEW_EDGES[0], 0.6, 0.9) == pytest.approx(
         -(sink_law(current, law) - current) / 1e-9, rel=0.02)
 
@@ -378,7 +380,7 @@ def test_falling_clamp_holds_m8_below_the_knee(binary, changes):
 @pytest.mark.parametrize("changes", [{}, {"ideep": 100e-6, "ideep_on": 6e-6}],
                          ids=["soft", "deep_boost"])
 def test_sink_reaches_its_peak_with_a_weak_clamp(binary, changes):
-    # A feed short of stage 1's tail cannot hold v1, so M8 turns off and the sink peaks.
+    # A feed short of stage 1's limit cannot hold v1, so M8 turns off and the sink peaks.
     time, _, out = slew_run(binary, ifeed=10e-9, **changes)
     assert slope(time, out, SLEW_EDGES[0], 0.6, 0.9) == pytest.approx(
         -SLEW_CHAIN["ipeak"] / 1e-9, rel=0.02)
@@ -388,13 +390,13 @@ def test_heavy_range_raises_the_ceiling_after_its_delay(binary):
     light_time, _, light = slew_run(binary, heavy=0)
     time, _, out = slew_run(binary, heavy=1)
     assert np.array_equal(time, light_time)
-    raised = SLEW_CHAIN["iceil_raised"] + SLEW_CHAIN["ilim"] / SLEW_CHAIN["gceil"]
+    raised = SLEW_CHAIN["iceil_raised"] + SLEW_CHAIN["ilim_up"] / SLEW_CHAIN["gceil"]
     assert slope(time, out, SLEW_EDGES[1] + 2e-6, 0.6, 0.9) == pytest.approx(
         (raised - SLEW_CHAIN["ifloor"]) / 1e-9, rel=0.02)
-    # The timer counts up at ilim / timer_hold - 1 from the clamp's start, and the raise begins
+    # The timer counts up at ilim_up / timer_hold - 1 from the clamp's start, and the raise begins
     # an eighth of its span before timer_on.
     start = np.flatnonzero((time > SLEW_EDGES[1]) & (out > 0.6 + 1e-3))[0]
-    rate = SLEW_CHAIN["ilim"] / SLEW_CHAIN["timer_hold"] - 1
+    rate = SLEW_CHAIN["ilim_up"] / SLEW_CHAIN["timer_hold"] - 1
     delay = (SLEW_CHAIN["timer_on"] - (SLEW_CHAIN["timer_full"] - SLEW_CHAIN["timer_on"]) / 8) / rate
     before = (time > time[start]) & (time < time[start] + 0.8 * delay)
     after = (time > time[start] + 1.5 * delay) & (time < time[start] + 3 * delay)
@@ -492,7 +494,10 @@ def rewritten(tmp_path, source, change):
     (("gm2", "gm2 0"), "must be positive"),
     (("gm2", "gm2 -3e-05"), "must be positive"),
     (("c_v2", "c_v2 -1e-15"), "must not be negative"),
-    (("tau1p", "tau1p 0"), "mirror's lags must be positive"),
+    (("tau1p", "tau1p 0"), "stage 1's lags must be positive"),
+    (("theta1n", None), "has no theta1n"),
+    (("ilim_down", "ilim_down 0"), "ilim_down = 0 must be positive"),
+    (("ilim", "ilim 1e-05"), "unknown key ilim"),
     (("gm4", "gm4 1e-05"), "unknown key gm4"),
     (("vin", "gm2 1e-04"), "gm2 given twice"),
     (("gm8", "gm8 1e-02"), "must be below gm3"),
@@ -512,7 +517,8 @@ def rewritten(tmp_path, source, change):
     (("ipull_on", None), "has no ipull_on"),
     (("pull_power", "pull_power 0"), "pull_power = 0 must be positive"),
 ], ids=["missing", "three_words", "garbled", "second_exponent", "infinite", "zero", "negative",
-        "negative_capacitance", "no_mirror_lag", "unknown", "repeated", "m8_above_stage_3",
+        "negative_capacitance", "no_stage1_lag", "no_stage1_zero", "no_limit_out_of_v1",
+        "single_limit", "unknown", "repeated", "m8_above_stage_3",
         "m8_beyond_weak_inversion",
         "negative_sink_lag", "peak_below_subtraction", "knee_above_iq", "ceiling_below_iq",
         "timer_levels_reversed", "no_lpf_resistance", "no_lpf_capacitance", "negative_knee_power",

@@ -56,7 +56,8 @@ POWER = (0.3, 8.0)
 RANGES = {
     "heavy": (0, 1), "vdd": (1.0, 2.5), "vin": LEVEL,
     "op_v1": LEVEL, "op_v2": LEVEL, "op_out": LEVEL, "op_vf": LEVEL, "op_nr": LEVEL,
-    "gm1": (1e-8, 1e-3), "tau1p": LAG, "tau1n": LAG, "ilim": (1e-9, 1e-4), "vsf": (0.02, 0.5),
+    "gm1": (1e-8, 1e-3), "tau1p": LAG, "tau1n": LAG, "theta1p": LAG, "theta1n": LAG,
+    "ilim_up": (1e-9, 1e-4), "ilim_down": (1e-9, 1e-4), "vsf": (0.02, 0.5),
     "g_v1": CONDUCTANCE, "c_v1": CAPACITANCE, "cc": (1e-14, 1e-11),
     "gm2": (1e-7, 1e-2), "tau2": LAG, "cgd2": CAPACITANCE, "g_v2": CONDUCTANCE,
     "c_v2": CAPACITANCE,
@@ -283,14 +284,14 @@ def stage_admittances(folder, header, netlist, op, vdd, stages=STAGES):
 
 
 # LARGE SIGNAL
-# Stages 2 and 3 together, with v1 driven by stage 1's whole tail current either way
-# and out held at its level: the output current is the class-AB stage's slew
+# Stages 2 and 3 together, with v1 driven by stage 1's limit either way and out held
+# at its level: the output current is the class-AB stage's slew
 # current as its clamps let it go, and v1 settles where the clamps hold it. The
 # supply detector is held low, the power-up state, in which the knee boost, the
 # falling clamp and the ceiling's raise are off, so that M8 turns fully off, the
 # ceiling keeps its base and the replica's whole range shows.
 
-DRIVE_DECK = """adfbamp model extraction, stages 2 and 3 driven by stage 1's whole tail current
+DRIVE_DECK = """adfbamp model extraction, stages 2 and 3 driven by stage 1's limits
 .options num_threads=1
 .include {header}
 .include {netlist}
@@ -332,16 +333,17 @@ quit 0
 BLOCK_HELD = ("out", "inp", "v1", "vf", "nr", "ramp", "vmid")
 
 
-def drive_limits(folder, header, netlist, op, vdd, ilim, block_nr):
-    """Output current, v1 and the block's current at nr with v1 pushed up and pulled down by
-    ilim; block_nr is the block's current at nr at the operating point."""
-    if not ilim > 0:
-        raise ExtractError(f"stage 1's tail current is {ilim:.3g} A")
+def drive_limits(folder, header, netlist, op, vdd, ilim_up, ilim_down, block_nr):
+    """Output current, v1 and the block's current at nr with v1 pushed up by ilim_up and pulled
+    down by ilim_down; block_nr is the block's current at nr at the operating point."""
+    for label, limit in (("into", ilim_up), ("out of", ilim_down)):
+        if not limit > 0:
+            raise ExtractError(f"stage 1's limit {label} v1 is {limit:.3g} A")
     levels = dict(op, inn=op["out"])
     block = "\n".join(f"vf_{port} f_{port} 0 dc {levels[port]:.9g}" for port in BLOCK_HELD)
     deck = DRIVE_DECK.format(header=header, netlist=netlist, vdd=vdd, vbn=op["vbn"],
-                             heavy=op["heavy"], out=op["out"], v1=op["v1"], v2=op["v2"], ilim=ilim,
-                             sink=-ilim, block=block)
+                             heavy=op["heavy"], out=op["out"], v1=op["v1"], v2=op["v2"],
+                             ilim=ilim_up, sink=-ilim_down, block=block)
     text = run_ngspice(folder, "model_drive", deck)
     values = read_values(text, ["drive_rise", "drive_v1_high", "drive_nr_rise", "drive_sink",
                                 "drive_v1_low", "drive_nr_fall"], "stages 2 and 3 driven")
@@ -354,6 +356,99 @@ def drive_limits(folder, header, netlist, op, vdd, ilim, block_nr):
     if not limits["v1_low"] < op["v1"] < limits["v1_high"]:
         raise ExtractError(f"v1 driven either way sits at {limits['v1_low']:.3f} and "
                            f"{limits['v1_high']:.3f} V, not either side of {op['v1']:.3f} V")
+    return limits
+
+
+# STAGE 1 LIMITS
+# Stage 1 alone with v1 held at its operating level and the inputs driven apart about
+# their own levels, inp up and inn down by half the difference each. Only a copy of
+# each diode's current reaches v1, so the stage limits at a share of its tail, and
+# the side that sinks through the turnaround can limit lower.
+# The limits are the current at either end of the sweep less that at the operating
+# point, and vsf is the difference at which the current reaches tanh(1) of its
+# limit, the mean of both sides, which is ilim / gm1 for a pair in weak inversion.
+SLEW_APART = 0.4  # V, either way
+SLEW_STEP = 2e-3  # V
+SLEW_SETTLED = 0.02  # of the limit, between three quarters of the sweep and its end
+SLEW_SLOPE = 0.05  # of gm1, the sweep's slope at the operating point
+
+SLEW_DECK = """adfbamp model extraction, stage 1 alone with its inputs driven apart
+.options num_threads=1
+.include {header}
+.include {netlist}
+{instance}
+{levels}
+vl_apart l_apart 0 dc 0
+bl_inp l_inp 0 v = {inp:.9g} + 0.5 * v(l_apart)
+bl_inn l_inn 0 v = {inn:.9g} - 0.5 * v(l_apart)
+
+.control
+dc vl_apart {start:.9g} {stop:.9g} {step:.9g}
+let sl_v1 = i(vl_v1)
+set wr_singlescale
+set wr_vecnames
+wrdata model_slew.txt sl_v1
+quit 0
+.endc
+.end
+"""
+
+
+def slew_run(folder, header, netlist, op, vdd):
+    """Stage 1's current into v1 against inp - inn, as a table with the difference under
+    'v-sweep'."""
+    ports = STAGES["adfbamp_stage1"]
+    levels = dict(normal_levels(vdd), **op)
+    held = [port for port in ports if port not in INPUTS]
+    missing = [port for port in held if port not in levels]
+    if missing:
+        raise ExtractError(f"adfbamp_stage1: no operating level for {', '.join(missing)}")
+    deck = SLEW_DECK.format(header=header, netlist=netlist, inp=op["inp"], inn=op["out"],
+                            instance=f"xl {' '.join(f'l_{port}' for port in ports)} adfbamp_stage1",
+                            levels="\n".join(f"vl_{port} l_{port} 0 dc {levels[port]:.9g}"
+                                             for port in held),
+                            start=-SLEW_APART, stop=SLEW_APART, step=SLEW_STEP)
+    (folder / "model_slew.txt").unlink(missing_ok=True)
+    run_ngspice(folder, "model_slew", deck)
+    try:
+        return read_table(folder / "model_slew.txt", "v-sweep", real=["sl_v1"],
+                          min_rows=int(2 * SLEW_APART / SLEW_STEP))
+    except SpiceError as error:
+        raise ExtractError(str(error))
+
+
+def slew_limits(table, gm1):
+    """Stage 1's largest currents into and out of v1, A, and the difference at which it
+    limits, V."""
+    apart, current = table["v-sweep"], table["sl_v1"]
+    at = int(np.argmin(np.abs(apart)))
+    if not 0 < at < apart.size - 1 or abs(apart[at]) > 0.51 * SLEW_STEP:
+        raise ExtractError("the sweep of stage 1's inputs misses their operating point")
+    slope = float((current[at + 1] - current[at - 1]) / (apart[at + 1] - apart[at - 1]))
+    if not slope > 0:
+        raise ExtractError(f"stage 1 puts {slope:.3g} A/V into v1 as inp rises above inn: the "
+                           "path's sign is swapped")
+    if abs(slope / gm1 - 1) > SLEW_SLOPE:
+        raise ExtractError(f"stage 1's current into v1 rises at {slope:.4g} A/V about the "
+                           f"operating point, against its gm1 of {gm1:.4g} S")
+
+    limits, knees = {}, []
+    for key, label, sign, side in (("ilim_up", "into", 1, slice(at, None)),
+                                   ("ilim_down", "out of", -1, slice(at, None, -1))):
+        along = sign * apart[side]
+        swing = sign * (current[side] - current[at])
+        limit = float(swing[-1])
+        if not limit > 0:
+            raise ExtractError(f"stage 1 puts {limit:.3g} A {label} v1 with its inputs "
+                               f"{SLEW_APART:g} V apart")
+        short = 1 - float(np.interp(0.75 * along[-1], along, swing)) / limit
+        if short > SLEW_SETTLED:
+            raise ExtractError(f"stage 1 does not limit {label} v1: its current there grows by "
+                               f"{100 * short:.1f}% over the last quarter of the sweep")
+        limits[key] = limit
+        knees.append(rising_through(along, swing, math.tanh(1) * limit,
+                                    f"stage 1's current {label} v1"))
+    limits["vsf"] = float(np.mean(knees))
     return limits
 
 
@@ -688,7 +783,7 @@ def class_ab_laws(table, op_v2, gm3, ilim):
     laws["departures"] = (knee_departure, feed_departure, pull_departure)
 
     # The rising clamp's draw from v1 is read as the straight line through the points at
-    # which it takes stage 1's tail current and three times that.
+    # which it takes stage 1's limit into v1 and three times that.
     rising = slice(at, None, -1)
     for key, column in (("iceil", "ab_base"), ("iceil_raised", "ab_raised")):
         draw = table[column] - table[column][at]
@@ -724,8 +819,8 @@ def class_ab_laws(table, op_v2, gm3, ilim):
     return laws
 
 
-# The timer after the rising clamp lets go: stages 2 and 3 driven up by stage 1's tail
-# current, so that the timer is charged, and then down, which turns the clamp off. v1
+# The timer after the rising clamp lets go: stages 2 and 3 driven up by stage 1's limit,
+# so that the timer is charged, and then down by its other limit, which turns the clamp off. v1
 # carries its capacitance in the buffer, without which the two stages ring.
 TIMER_START = 1e-6  # s
 TIMER_STOP = 20e-6  # s
@@ -757,12 +852,13 @@ quit 0
 """
 
 
-def timer_run(folder, header, netlist, op, vdd, ilim, cv1):
+def timer_run(folder, header, netlist, op, vdd, ilim_up, ilim_down, cv1):
     """Stage 2's timer against time as a table with time under 'time'."""
     held = {"vdd": "t_vdd", "vss": "0", "vbn": "t_vbn", "gh": "t_vdd", "nl": "t_vdd",
             "nu": "t_vdd", "v1": "t_v1", "v2": "t_v2"}
     deck = TIMER_DECK.format(header=header, netlist=netlist, vdd=vdd, vbn=op["vbn"], out=op["out"],
-                             v1=op["v1"], v2=op["v2"], cv1=cv1, ilim=ilim, sink=-ilim,
+                             v1=op["v1"], v2=op["v2"], cv1=cv1, ilim=ilim_up,
+                             sink=-ilim_down,
                              start=TIMER_START, edge=TIMER_START + 10e-9, stop=TIMER_STOP,
                              stage2=instance("x2", "adfbamp_stage2", dict(held, heavy="t_vdd")),
                              stage3=instance("x3", "adfbamp_stage3", dict(held, out="t_out")),
@@ -971,8 +1067,51 @@ def check_signs(stages):
 # NAMED ELEMENTS
 # Each stage's admittances reduce to conductances at DC and capacitances read near
 # 1 kHz, below every internal pole. A transadmittance that lags is gm (1 - s tau)
-# there, so its capacitive part beyond the coupling capacitor gives tau. Stage 1's
-# lag is its mirror's pole, which carries half of the pair's current, at 1/(2 tau).
+# there, so its capacitive part beyond the coupling capacitor gives tau.
+#
+# Stage 1 is read over the band of the loop instead, because each input reaches v1
+# half through a diode and its copy and half through the other diode and the
+# turnaround, and the copies' bypassed degeneration lifts the gain as the diode
+# nodes lag. Up to a few MHz this follows one pole and one zero in the right
+# half-plane, gm1 (1 - s theta) / (1 + s tau), fitted to each input's column by
+# least squares on H (1 + s tau) = 1 - s theta, reweighted by the fit's own
+# denominator (Sanathanan and Koerner).
+STAGE1_BAND = (1e3, 3e6)  # Hz
+STAGE1_FIT = 0.04  # of |H|, the fit's largest departure in the band
+STAGE1_PASSES = 5
+
+
+def stage1(s, tau, theta):
+    """Stage 1's transadmittance to v1 as a share of gm1."""
+    return (1 - s * theta) / (1 + s * tau)
+
+
+def stage1_fit(frequency, h, label):
+    """tau and theta of stage 1's column h, normalised to 1 at DC, and the largest departure."""
+    band = (frequency >= STAGE1_BAND[0]) & (frequency <= STAGE1_BAND[1])
+    if np.count_nonzero(band) < 4:
+        raise ExtractError(f"{label}: the sweep has too few points between "
+                           f"{STAGE1_BAND[0]:g} and {STAGE1_BAND[1]:g} Hz")
+    s, part = 2j * math.pi * frequency[band], h[band]
+    weight = 1 / np.abs(part)
+    for _ in range(STAGE1_PASSES):
+        columns = np.stack([part * s, s], axis=1) * weight[:, None]
+        target = (1 - part) * weight
+        solution = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
+                                   np.concatenate([target.real, target.imag]), rcond=None)[0]
+        tau, theta = (float(value) for value in solution)
+        weight = 1 / np.abs(part * (1 + s * tau))
+    if tau < 0:
+        raise ExtractError(f"{label} fits a pole in the right half-plane, tau = {tau:.3g} s")
+    departure = np.abs(stage1(s, tau, theta) / part - 1)
+    worst = int(np.argmax(departure))
+    if departure[worst] > STAGE1_FIT:
+        raise ExtractError(f"{label} departs from one pole and one zero by "
+                           f"{100 * departure[worst]:.1f}% at "
+                           f"{frequency[band][worst] / 1e3:.4g} kHz (tau {tau * 1e9:.4g} ns, "
+                           f"theta {theta * 1e9:.4g} ns)")
+    return tau, theta, float(departure[worst])
+
 
 COUPLINGS = {"cc": ("v1", "vf"), "cgd2": ("v1", "v2"), "cgd3": ("v2", "out")}
 
@@ -1003,9 +1142,13 @@ def elements(measured, capacitors):
             grounded[node] += value
 
     e = {}
+    y1 = stages["adfbamp_stage1"]["y"]
     e["gm1"] = g("adfbamp_stage1", "v1", "inn")
-    e["tau1p"] = cap("adfbamp_stage1", "v1", "inp") / e["gm1"]
-    e["tau1n"] = -cap("adfbamp_stage1", "v1", "inn") / e["gm1"]
+    e["tau1p"], e["theta1p"], from_inp = stage1_fit(frequency, -y1[("v1", "inp")] / e["gm1"],
+                                                    "stage 1 from inp to v1")
+    e["tau1n"], e["theta1n"], from_inn = stage1_fit(frequency, y1[("v1", "inn")] / e["gm1"],
+                                                    "stage 1 from inn to v1")
+    e["stage1_departures"] = (from_inp, from_inn)
     e["cc"] = -cap("adfbamp_fb", "vf", "v1") + wire["cc"]
     e["cgd2"] = -cap("adfbamp_stage2", "v1", "v2") + wire["cgd2"]
     e["gm2"] = g("adfbamp_stage2", "v2", "v1")
@@ -1031,18 +1174,12 @@ def elements(measured, capacitors):
         e[f"g_{node}"] = total_g
         e[f"c_{node}"] = total_c
 
-    e["ilim"] = float(stages["adfbamp_stage1"]["dc"]["vss"])
     # The block's pair is the input pair's device in weak inversion, so it
-    # switches at the same differential voltage.
-    e["vsf"] = e["ilim"] / e["gm1"]
+    # switches at the same differential voltage, vsf.
+    e.update(slew_limits(measured["slew"], e["gm1"]))
     for key in ("irep_up", "irep_down"):
         e[key] = float(measured["drive"][key])
     return e
-
-
-def pair(s, tau):
-    """Half of each input's current reaches v1 directly and half through the mirror's pole."""
-    return 0.5 * (1 + 1 / (1 + 2 * s * tau))
 
 
 def sink_lag(e):
@@ -1071,8 +1208,8 @@ def named_network(e, frequency, cload):
         add(first, second, -s * e[name])
         add(second, first, -s * e[name])
     add("out", "out", s * cload)
-    add("v1", "inp", -e["gm1"] * pair(s, e["tau1p"]))
-    add("v1", "inn", e["gm1"] * pair(s, e["tau1n"]))
+    add("v1", "inp", -e["gm1"] * stage1(s, e["tau1p"], e["theta1p"]))
+    add("v1", "inn", e["gm1"] * stage1(s, e["tau1n"], e["theta1n"]))
     add("v2", "v1", e["gm2"] * (1 - s * e["tau2"]))
     add("out", "v2", e["gm8"] + (e["gm3"] - e["gm8"]) / (1 + s * sink_lag(e)))
     add("nr", "inp", e["ga_p"])
@@ -1103,7 +1240,7 @@ def agreement(measured, capacitors, e, loads=LOADS):
 def class_ab(measured, e, op):
     """The class-AB law's constants, with the timer's levels as the times that its leak takes to
     empty it from them."""
-    laws = class_ab_laws(measured["classab"], op["v2"], e["gm3"], e["ilim"])
+    laws = class_ab_laws(measured["classab"], op["v2"], e["gm3"], e["ilim_up"])
     times = timer_times(measured["timer"], laws.pop("timer_levels"))
     laws.update(zip(("timer_on", "timer_full", "timer_top"), times))
     if not laws["ipeak"] > measured["drive"]["isink"]:
@@ -1117,6 +1254,7 @@ def class_ab(measured, e, op):
 
 def parameters(measured, capacitors, op, vdd, heavy):
     e = elements(measured, capacitors)
+    stage1_departures = e.pop("stage1_departures")
     laws = class_ab(measured, e, op)
     departures = laws.pop("departures")
     e.update(laws)
@@ -1128,7 +1266,7 @@ def parameters(measured, capacitors, op, vdd, heavy):
     notes = {"agreement": rows,
              "a": e["ga_n"] * e["gf"] / (e["g_nr"] * e["g_vf"]),
              "b": e["gb"] * e["gf"] / (e["g_nr"] * e["g_vf"]),
-             "departures": departures}
+             "departures": departures, "stage1_departures": stage1_departures}
     return values, notes
 
 
@@ -1157,6 +1295,10 @@ def write_parameters(path, values, notes, corner, source):
              f"with M8 off: knee boost {100 * notes['departures'][0]:.1f}%, falling clamp's feed "
              f"{100 * notes['departures'][1]:.1f}%, knee's pull "
              f"{100 * notes['departures'][2]:.1f}%",
+             "# stage 1 against one pole and one zero up to "
+             f"{STAGE1_BAND[1] / 1e6:g} MHz, largest departure: from inp "
+             f"{100 * notes['stage1_departures'][0]:.1f}%, from inn "
+             f"{100 * notes['stage1_departures'][1]:.1f}%",
              *(["# no deep boost: ideep is 0, and ideep_on and deep_power are the soft onset's "
                 "knee and 1"] if values["ideep"] == 0 else []),
              "# load, measured network against named network: unity gain (kHz), phase margin (deg)"]
@@ -1192,14 +1334,17 @@ def extract(folder, header, netlist, corner, vdd, vin, heavy):
     # The operating point does not depend on the load, so any load of the range serves.
     op = buffer_op(folder, header, netlist, cells, vdd, vin, 330e-12, heavy)
     measured = stage_admittances(folder, header, netlist, op, vdd)
-    measured["drive"] = drive_limits(folder, header, netlist, op, vdd,
-                                     measured["stages"]["adfbamp_stage1"]["dc"]["vss"],
+    measured["slew"] = slew_run(folder, header, netlist, op, vdd)
+    gm1 = float(measured["stages"]["adfbamp_stage1"]["y"][("v1", "inn")][0].real)
+    limits = slew_limits(measured["slew"], gm1)
+    measured["drive"] = drive_limits(folder, header, netlist, op, vdd, limits["ilim_up"],
+                                     limits["ilim_down"],
                                      measured["stages"]["adfbamp_fb"]["dc"]["nr"])
     measured["classab"] = classab_sweep(folder, header, netlist, cells, op, vdd)
     measured["lpf"] = lpf_run(folder, header, netlist, cells, op["inp"])
     e = elements(measured, capacitors)
-    measured["timer"] = timer_run(folder, header, netlist, op, vdd, e["ilim"],
-                                  e["c_v1"] + e["cc"])
+    measured["timer"] = timer_run(folder, header, netlist, op, vdd, e["ilim_up"],
+                                  e["ilim_down"], e["c_v1"] + e["cc"])
     values, notes = parameters(measured, capacitors, op, vdd, heavy)
     return values, notes, source
 
