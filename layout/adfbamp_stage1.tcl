@@ -250,15 +250,25 @@ proc draw_adfbamp_stage1 {} {
     stage1::vline m3 $x_vdd $y_vdd $m_bottom
 
     # RESISTOR ARRAY
-    # Sixty 33 um segments side by side, a dummy at each end on vss. Each
-    # matched pair shares the array's middle as centroid: XR83 on segments 1
-    # to 11 and 48 to 58, XR84 on 12 to 22 and 37 to 47, XR81 on 23 to 25 and
-    # 34 to 36, XR82 on 26 to 28 and 31 to 33, with XR3 and XR4 on the two
-    # middle segments. Each half of a chain runs in series through metal1
-    # bridges at alternate ends and the halves are joined on metal2 over the
-    # top, so every chain has both ends at the bottom. XR3 and XR4 have their
-    # vdd ends at the top.
-    set segments 60
+    # One row of 33 um segments side by side, a dummy at each end on vss. From
+    # the outside in, the halves of XR83, XR84, XR81 and XR82 are mirrored
+    # about the middle, so each of these pairs has its centroid there, and XR3
+    # and XR4 take the two middle segments. Each half runs in series through
+    # metal1 bridges at alternate ends, and the halves of a chain are joined
+    # on metal2 at the end where the first half leaves: over the top, or on a
+    # track of the channel. The device end of every chain is at the bottom.
+    # The segment counts follow the schematic.
+    set chains {s83 vss 24 s84 vss 24 s81 vdd 6 s82 vdd 6}
+    set p 1
+    set halves {}
+    foreach {net end count} $chains {
+        set half [expr {$count / 2}]
+        dict set halves $net [list $p [expr {$p + $half - 1}]]
+        incr p $half
+    }
+    set p_sa $p
+    set p_sb [expr {$p + 1}]
+    set segments [expr {2 * $p + 2}]
     draw::device_at xres sky130_fd_pr__res_xhigh_po_0p35 $res_x $res_y \
         [list w 0.35 l 33 nx $segments guard 1]
     for {set p 0} {$p < $segments} {incr p} {
@@ -268,70 +278,87 @@ proc draw_adfbamp_stage1 {} {
     set res_h 38.82
     set ring_b [expr {$res_y + 0.265}]
     set ring_t [expr {$res_y + $res_h - 0.265}]
-    set head_b {0.86 2.965}
-    set head_t [list [expr {$res_h - 2.965}] [expr {$res_h - 0.86}]]
-    set chains {
-        s83 vss {1 11} {48 58}
-        s84 vss {12 22} {37 47}
-        s81 vdd {23 25} {34 36}
-        s82 vdd {26 28} {31 33}
-    }
-    set link_tracks {s82 s81 s84 s83}
+    set head(b) {0.86 2.965}
+    set head(t) [list [expr {$res_h - 2.965}] [expr {$res_h - 0.86}]]
+    set ring(b) $ring_b
+    set ring(t) $ring_t
+    set top_links 0
+    set bottom_links {tail nb}     ;# channel tracks that end before the array
     set bottom_gaps {}
     set top_gaps {}
-    foreach {net end half0 half1} $chains {
-        # first half from the bottom of its first segment, second half back down
+    set x_supply {}
+    foreach {net end count} $chains {
+        lassign [dict get $halves $net] p0 p1
+        set half1 [list [expr {$segments - 1 - $p1}] [expr {$segments - 1 - $p0}]]
         set side b
-        foreach half [list $half0 $half1] {
-            lassign $half p0 p1
-            set step [expr {$p1 >= $p0 ? 1 : -1}]
-            for {set p $p0} {$p != $p1} {incr p $step} {
+        foreach half [list [list $p0 $p1] $half1] {
+            lassign $half first last
+            for {set p $first} {$p < $last} {incr p} {
                 set side [expr {$side eq "b" ? "t" : "b"}]
-                stage1::bridge $xr([expr {min($p, $p + $step)}]) $res_y [expr {$side eq "b" ? $head_b : $head_t}]
+                stage1::bridge $xr($p) $res_y $head($side)
             }
             set side [expr {$side eq "b" ? "t" : "b"}]
+            if {$first == $p0} {set link_side $side}
         }
-        # the link over the top
-        set y_link [expr {$ring_t + 0.65 + [lsearch $link_tracks $net] * 0.7}]
-        foreach p [list [lindex $half0 1] [lindex $half1 0]] {
-            stage1::pick $xr($p) [expr {$res_y + [lindex $head_t 1] - 0.3}] $y_link
-            lappend top_gaps [list [expr {$xr($p) - 0.16}] [expr {$xr($p) + 0.16}]]
-        }
-        stage1::hline m2 $y_link $xr([lindex $half0 1]) $xr([lindex $half1 0])
-        # the ends: the device's at the first segment, the supply's at the last
-        set p [lindex $half0 0]
-        stage1::pick $xr($p) [expr {$res_y + [lindex $head_b 0] + 0.3}] $track($net)
-        lappend bottom_gaps [list [expr {$xr($p) - 0.16}] [expr {$xr($p) + 0.16}]]
-        set p [lindex $half1 1]
-        if {$end eq "vss"} {
-            draw::rect m1 [expr {$xr($p) - 0.115}] $ring_b [expr {$xr($p) + 0.115}] [expr {$res_y + 1.2}]
+        set end_side $side
+
+        # the link between the halves
+        set ends [list $p1 [lindex $half1 0]]
+        if {$link_side eq "t"} {
+            set y_link [expr {$ring_t + 0.65 + $top_links * 0.7}]
+            incr top_links
+            foreach p $ends {
+                stage1::pick $xr($p) [expr {$res_y + [lindex $head(t) 1] - 0.3}] $y_link
+                lappend top_gaps [list [expr {$xr($p) - 0.16}] [expr {$xr($p) + 0.16}]]
+            }
         } else {
-            set x_supply($p) $xr($p)
-            stage1::pick $xr($p) [expr {$res_y + [lindex $head_b 0] + 0.3}] 51.0
+            set y_link $track([lindex $bottom_links 0])
+            set bottom_links [lrange $bottom_links 1 end]
+            foreach p $ends {
+                stage1::pick $xr($p) [expr {$res_y + [lindex $head(b) 0] + 0.3}] $y_link
+                lappend bottom_gaps [list [expr {$xr($p) - 0.16}] [expr {$xr($p) + 0.16}]]
+            }
+        }
+        stage1::hline m2 $y_link $xr([lindex $ends 0]) $xr([lindex $ends 1])
+
+        # the device end at the first segment, the supply end at the last
+        stage1::pick $xr($p0) [expr {$res_y + [lindex $head(b) 0] + 0.3}] $track($net)
+        lappend bottom_gaps [list [expr {$xr($p0) - 0.16}] [expr {$xr($p0) + 0.16}]]
+        set p [lindex $half1 1]
+        set y_head [expr {$res_y + ([lindex $head($end_side) 0] + [lindex $head($end_side) 1]) / 2.0}]
+        if {$end eq "vss"} {
+            draw::rect m1 [expr {$xr($p) - 0.115}] [expr {min($y_head, $ring($end_side))}] \
+                [expr {$xr($p) + 0.115}] [expr {max($y_head, $ring($end_side))}]
+        } elseif {$end_side eq "b"} {
+            lappend x_supply $xr($p)
+            stage1::pick $xr($p) [expr {$res_y + [lindex $head(b) 0] + 0.3}] 51.0
             draw::via2 $xr($p) 51.0
             stage1::vline m3 $xr($p) $y_vdd 51.0
             lappend bottom_gaps [list [expr {$xr($p) - 0.16}] [expr {$xr($p) + 0.16}]]
+        } else {
+            error "$net ends on vdd at the top, where no vdd line is drawn"
         }
     }
     # XR3 and XR4: device ends down to the channel, vdd ends joined at the top
-    foreach p {29 30} net {sa sb} {
-        stage1::pick $xr($p) [expr {$res_y + [lindex $head_b 0] + 0.3}] $track($net)
+    foreach p [list $p_sa $p_sb] net {sa sb} {
+        stage1::pick $xr($p) [expr {$res_y + [lindex $head(b) 0] + 0.3}] $track($net)
         lappend bottom_gaps [list [expr {$xr($p) - 0.16}] [expr {$xr($p) + 0.16}]]
     }
-    stage1::bridge $xr(29) $res_y $head_t
-    set x_top [expr {($xr(29) + $xr(30)) / 2.0}]
-    set y_top_vdd [expr {$ring_t + 0.65 + 4 * 0.7}]
-    stage1::pick $x_top [expr {$res_y + [lindex $head_t 1] - 0.3}] $y_top_vdd
+    stage1::bridge $xr($p_sa) $res_y $head(t)
+    set x_top [expr {($xr($p_sa) + $xr($p_sb)) / 2.0}]
+    set y_top_vdd [expr {$ring_t + 0.65 + $top_links * 0.7}]
+    stage1::pick $x_top [expr {$res_y + [lindex $head(t) 1] - 0.3}] $y_top_vdd
     lappend top_gaps [list [expr {$x_top - 0.16}] [expr {$x_top + 0.16}]]
     draw::via2 $x_top $y_top_vdd
     draw::pad m2 $x_top $y_top_vdd 0.45 0.25
     stage1::vline m3 $x_top $y_top_vdd 50.8
-    stage1::hline m3 50.8 $x_top $x_supply(36) 0.2
+    stage1::hline m3 50.8 $x_top [tcl::mathfunc::max {*}$x_supply] 0.2
     # dummies on vss at both ends
     foreach p [list 0 [expr {$segments - 1}]] {
-        foreach head [list $head_b $head_t] ring [list $ring_b $ring_t] {
-            set y [expr {$res_y + ([lindex $head 0] + [lindex $head 1]) / 2.0}]
-            draw::rect m1 [expr {$xr($p) - 0.115}] [expr {min($y, $ring)}] [expr {$xr($p) + 0.115}] [expr {max($y, $ring)}]
+        foreach side {b t} {
+            set y [expr {$res_y + ([lindex $head($side) 0] + [lindex $head($side) 1]) / 2.0}]
+            draw::rect m1 [expr {$xr($p) - 0.115}] [expr {min($y, $ring($side))}] \
+                [expr {$xr($p) + 0.115}] [expr {max($y, $ring($side))}]
         }
     }
     set res_right [expr {$res_x + $res_w - 0.265}]
@@ -348,12 +375,12 @@ proc draw_adfbamp_stage1 {} {
         na [list $x_na 43.0] \
         v1 [list [dict get $col v1] 23.6] \
         nt [list [dict get $col nt] 24.7] \
-        sa [list 5.3 $xr(29)] \
-        sb [list 13.2 $xr(30)] \
-        s81 [list [dict get $col s81] $xr(23)] \
-        s82 [list [dict get $col s82] $xr(26)] \
-        s83 [list [dict get $col s83] $xr(1)] \
-        s84 [list [dict get $col s84] $xr(12)]]
+        sa [list 5.3 $xr($p_sa)] \
+        sb [list 13.2 $xr($p_sb)] \
+        s81 [list [dict get $col s81] $xr([lindex [dict get $halves s81] 0])] \
+        s82 [list [dict get $col s82] $xr([lindex [dict get $halves s82] 0])] \
+        s83 [list [dict get $col s83] $xr([lindex [dict get $halves s83] 0])] \
+        s84 [list [dict get $col s84] $xr([lindex [dict get $halves s84] 0])]]
     dict for {net xs} $span {
         stage1::hline m2 $track($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
@@ -454,16 +481,16 @@ proc draw_adfbamp_stage1 {} {
     # to the tracks above
     lassign $n_ring n_left n_bottom n_right n_ring_top
     set n_devices {
-        XM5 3.2 2.25 2 {vss tail}
-        XM31 6.6 2.75 2 {vss seg}
-        XM32 9.2 1 0.5 {seg tail}
-        XC81 11.8 1.5 1.5 {vss vss}
-        XM83 15.0 2 2 {s83 nt}
-        XM84 18.6 2 2 {s84 v1}
-        XC82 21.8 1.5 1.5 {vss vss}
+        XM5 3.2 2.25 2 {vss tail} nfet_01v8
+        XM31 6.6 2.75 2 {vss seg} nfet_01v8
+        XM32 9.2 1 0.5 {seg tail} nfet_01v8
+        XC81 11.8 1.5 1.5 {vss vss} nfet_01v8
+        XM83 15.5 3 3 {s83 nt} nfet_01v8_lvt
+        XM84 20.0 3 3 {s84 v1} nfet_01v8_lvt
+        XC82 23.7 1.5 1.5 {vss vss} nfet_01v8
     }
-    foreach {name x w l strips} $n_devices {
-        draw::device_by_gate $name sky130_fd_pr__nfet_01v8 \
+    foreach {name x w l strips kind} $n_devices {
+        draw::device_by_gate $name sky130_fd_pr__$kind \
             [list w $w l $l nf 1 guard 0 topc 1 botc 0 viagate 0] $x [expr {$n_top - $w / 2.0}] 1
         set half [expr {$l / 2.0 + 0.145}]
         set bars($name) [list [expr {$x - $l / 2.0 + 0.08}] [expr {$x + $l / 2.0 - 0.08}]]
@@ -482,7 +509,7 @@ proc draw_adfbamp_stage1 {} {
     }
     set x $strip(XM83,nt)
     draw::rect li [expr {$x - 0.085}] [expr {$n_top - 0.05}] [expr {$x + 0.085}] $n_bar
-    foreach {x net} [list 3.2 vbn 11.8 s81 18.6 nt 21.8 s82] {
+    foreach {x net} [list 3.2 vbn 11.8 s81 20.0 nt 23.7 s82] {
         stage1::li_m1 $x $n_bar
         stage1::pick $x $n_bar $ntrack($net)
     }
@@ -499,11 +526,11 @@ proc draw_adfbamp_stage1 {} {
     set nspan [dict create \
         tail [list $strip(XM5,tail) [dict get $col tail]] \
         v1 [list [dict get $col v1] 30.2] \
-        nt [list [dict get $col nt] 18.6] \
+        nt [list [dict get $col nt] 20.0] \
         s83 [list $strip(XM83,s83) [dict get $col s83]] \
         s84 [list $strip(XM84,s84) [dict get $col s84]] \
         s81 [list 11.8 [dict get $col s81]] \
-        s82 [list [dict get $col s82] 21.8] \
+        s82 [list [dict get $col s82] 23.7] \
         vbn [list 3.2 [dict get $col vbn]] \
         hb [list $x_hb [dict get $col hb]]]
     dict for {net xs} $nspan {
