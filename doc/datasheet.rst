@@ -1714,7 +1714,7 @@ Drawn blocks
 
 .. figure:: adfbamp.png
 
-   The macro, 123.5 by 217.34 um, rendered by ``make png`` from the GDS that
+   The macro, 123.5 by 215.94 um, rendered by ``make png`` from the GDS that
    ``layout/adfbamp.tcl`` writes, with the core above and the bias generator
    below. Run B, ``signoff run`` of the three configurations of kind analog,
    passes DRC, LVS, extraction and the LEF, and each configuration ends
@@ -1783,7 +1783,7 @@ pad, so that out stays at least 2.65 um from ni on metal2 to metal4.
 
 ``doc/layout_counts.py`` reads the counts below from the GDS with KLayout's
 Python module and writes ``doc/layout_counts.txt``. They are for the drawing
-of commit 8c82659.
+of commit 68a812f.
 
 .. list-table::
    :header-rows: 1
@@ -1791,21 +1791,21 @@ of commit 8c82659.
    * - Count
      - Figure
    * - Bounding boxes
-     - macro 123.5 by 217.33 um (217.34 um in its LEF), core 120.92 by
-       168.44 um, stage 1 108.12 by 104.75 um (over stage 2 and stage 3),
+     - macro 123.5 by 215.93 um (215.94 um in its LEF), core 120.92 by
+       167.04 um, stage 1 111.45 by 103.36 um (over stage 2 and stage 3),
        input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um,
        load-range block 44.21 by 18.05 um
    * - Farthest point of a gate from a tap of its type
      - nfet 4.54 um (the low-pass's MOSCAP), pfet 4.49 um (feedback block),
        of 519 gates
    * - Largest gap between contacts along a tap ring
-     - 1.71 um (stage 1's resistor ring), 1.53 um on stage 2's top n-tap ring
+     - 1.87 um (stage 1's resistor ring), 1.53 um on stage 2's top n-tap ring
    * - via2 groups
      - 201: 169 of 2 cuts, 27 of 4, 2 of 18, 3 of 28
    * - Least spacing of out to ni
      - 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2
    * - Empty area
-     - 16.1% of the macro in 5 um tiles with no diffusion, tap, poly, li or
+     - 14.8% of the macro in 5 um tiles with no diffusion, tap, poly, li or
        metal1, 6.4% outside every tap ring
 
 Not covered

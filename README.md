@@ -338,7 +338,7 @@ and 2 min of wall on 8 cores; the against rows read the same runs.
 
 ## Integration
 
-The buffer is delivered as one macro, 123.5 um by 217.34 um, with every port on
+The buffer is delivered as one macro, 123.5 um by 215.94 um, with every port on
 metal3 at its edge. Coordinates below are from the macro's lower-left corner, as
 in its LEF.
 
@@ -346,7 +346,7 @@ in its LEF.
 |---|---|---|---|---|
 | vdd | supply | met3 | x 0 to 60.03, y 135.325 to 136.925, left edge | 1.62 to 1.98 V |
 | vss | supply | met3 | x 0 to 2.14, y 84.315 to 85.515, left edge | ground, also the substrate |
-| inp | input | met3 | x 0 to 7.81, y 214.415 to 215.015, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
+| inp | input | met3 | x 0 to 7.81, y 213.015 to 213.615, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
 | inn | input | met3 | x 0 to 6.26, y 177.19 to 177.79, left edge | tie to out |
 | out | output | met3 | x 118.01 to 123.5, y 78.815 to 79.815, right edge | 80 to 330 pF to ground with heavy low, 330 pF to 1 nF with heavy high |
 | heavy | input | met3 | x 0 to 4.66, y 50.115 to 50.715, left edge | high selects the heavy load range; left open, it is pulled to vss by about 60 nA and selects the light range |
@@ -462,10 +462,10 @@ wiring itself, with no router.
   signal order, and the feedback block and the load-range block below them,
   with a channel of metal3 tracks between. Stage 1's upper part lies over the
   row, above the vdd track, and the input low-pass over that. A p-tap ring
-  surrounds the core. Its tap spans 120.67 um by 168.09 um and is tied to the left end of the lower vss
+  surrounds the core. Its tap spans 120.67 um by 166.69 um and is tied to the left end of the lower vss
   track and the right end of the upper one, each through 2 x 2 via1 and via2.
   The low-pass's rings reach the ring's right side on metal2. The core's
-  bounding box is 120.92 um by 168.44 um. v1, v2, ni, vf, nr, ramp and vmid
+  bounding box is 120.92 um by 167.04 um. v1, v2, ni, vf, nr, ramp and vmid
   are labelled in the core's top cell. heavy enters on metal3 at the core's left edge and runs on metal2
   along the core's bottom edge to the load-range block, and stage 2 takes it
   from the load-range block's pad on metal1 under the gain row, beside nl from
@@ -491,7 +491,7 @@ wiring itself, with no router.
   with inp's and ni's heads both at the left.
 - Stage 1 (`layout/adfbamp_stage1.tcl`) has two parts, joined by metal3
   columns that cross the core's vdd track on metal2. Its bounding box,
-  108.12 um by 104.75 um, takes in those of stage 2 and stage 3, where it
+  111.45 um by 103.36 um, takes in those of stage 2 and stage 3, where it
   draws nothing.
   - The upper part lies over the gain row. The input pair is four rows of
     eight 5/5 fingers between two dummies, in pairs of fingers on one drain
@@ -504,17 +504,18 @@ wiring itself, with no router.
     of its own: a dummy, XM3 and XM4 as three fingers each, XM81, XM82, XM4
     and XM3 again and a dummy. XM3 and XM4 share the row's middle as
     centroid, and XM81 and XM82 stand on either side of it.
-  - The resistor array, right of the pair, is sixty 33 um segments side by
+  - The resistor array, right of the pair, is 64 segments of 33 um side by
     side in the generator's ring, with a dummy on vss at each end. XR83 takes
-    segments 1 to 11 and 48 to 58, XR84 12 to 22 and 37 to 47, XR81 23 to 25
-    and 34 to 36 and XR82 26 to 28 and 31 to 33, so each of these pairs has
+    segments 1 to 12 and 51 to 62, XR84 13 to 24 and 39 to 50, XR81 25 to 27
+    and 36 to 38 and XR82 28 to 30 and 33 to 35, so each of these pairs has
     its centroid at the array's middle. XR3 and XR4 are one segment each, on
     the two middle segments, half the 0.83 um pitch either side of it. The
     halves of a chain run in series through metal1 bridges at alternate
-    ends and are joined on metal2 over the top, so the device ends of every
-    chain are at the bottom, over the channel.
+    ends. Those of XR81 and XR82 are joined on metal2 over the top, those of
+    XR83 and XR84 on tracks of the channel, whose other nets end left of the
+    array. The device end of every chain is at the bottom, over the channel.
   - The lower part sits under the vdd track, left of stage 2. The nfet row
-    holds XM5, XM31, XM32, XC81, XM83, XM84 and XC82 with their gate
+    holds XM5, XM31, XM32, XC81, the lvt XM83 and XM84 and XC82 with their gate
     contacts on one line and a channel of metal2 tracks above them. The
     bypass capacitors XC83 and XC84 are two 7/14 fingers each, one over the
     other in an n-tap ring with a tap strip between them. The release row
@@ -633,17 +634,17 @@ inside the rings (`draw::tap_strip`) are strapped the same way.
 `doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
 module and writes them to `doc/layout_counts.txt`
 (`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
-after `make layout`). For the drawing of commit 8c82659:
+after `make layout`). For the drawing of commit 68a812f:
 
 | Count | Figure |
 |---|---|
-| Bounding boxes | macro 123.5 um by 217.33 um (217.34 um in its LEF), core 120.92 by 168.44 um, stage 1 108.12 by 104.75 um (over stage 2 and stage 3), input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 50.01 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
+| Bounding boxes | macro 123.5 um by 215.93 um (215.94 um in its LEF), core 120.92 by 167.04 um, stage 1 111.45 by 103.36 um (over stage 2 and stage 3), input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 50.01 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
 | Risers | 28 on 25 metal4 shapes (the ibias riser from the bias generator continues the core's), 142 via3 cuts |
 | via2 groups | 201, none a single cut: 169 of 2 cuts, 27 of 4, 2 of 18, 3 of 28 |
 | Farthest point of a gate from a tap of its type | nfet 4.54 um (the low-pass's MOSCAP), pfet 4.49 um (feedback block), none of 519 gates over 5 um |
-| Largest gap between contacts along a tap ring | 1.71 um (stage 1's resistor ring), 1.53 um on stage 2's top n-tap ring |
+| Largest gap between contacts along a tap ring | 1.87 um (stage 1's resistor ring), 1.53 um on stage 2's top n-tap ring |
 | out beside ni | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
-| Empty area | 16.1% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 6.4% outside every tap ring |
+| Empty area | 14.8% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 6.4% outside every tap ring |
 
 Wiring capacitance of the extractions of commit 933c0c4 (the netlists that
 `signoff run` extracts for the three configurations of kind analog, every
