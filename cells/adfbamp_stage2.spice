@@ -1,8 +1,10 @@
 .subckt adfbamp_stage2 vdd vss v1 v2 vbn gh heavy nu
 
 * COMMON SOURCE
-* lvt and wide, so its source-gate drop keeps v1 high at ss_cold
-XM6 v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* lvt, so its source-gate drop keeps v1 high enough at ss_cold for the MOSCAP, and
+* only 5/2, so that it leaves stage 1's v1-side copy XM81 its degeneration and
+* saturation at ff_hot (vdd - v1 is 0.47 V there against 0.17 V at 80/1)
+XM6 v2 v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * SINK
 * three 0.5 uA units, so gm6 over the v2 capacitance places the local loop's crossing
@@ -12,11 +14,12 @@ XM7 v2 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 
 * ANTI-WINDUP CLAMP
 * While the output slews down, M8 is off and stage 1 would wind v1 down to its
 * tail, so recovery took as long as the slew and the loop limit-cycled at 120 pF.
-* One finger of XM6 copies its current (0.09 uA) against one unit (0.5 uA); past
-* 5.3 times the quiescent current, nc rises and XM24 feeds v1, holding v1 about
-* 60 mV below its operating point. In normal operation nc sits near ground, so
+* XM20 copies about a tenth of XM6's current against one unit (0.5 uA); past
+* several times the quiescent current, nc rises and XM24 feeds v1, holding v1
+* below its operating point. A 0.42 um copy carries more than its W/L says, so
+* XM20 is 4.3 um long against XM6's 2 (ratio 10.2 at ff_cold, op bench). In normal operation nc sits near ground, so
 * XM24 is off and does not load v1.
-XM20 nc v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.625 l=2 ad=0.18 as=0.18 pd=1.83 ps=1.83
+XM20 nc v1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM21 nc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM22 gi nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM23 gi gi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,24 +30,26 @@ XM24 v1 gi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * fully on. Past 67 uA in M8 the class-AB control's replica takes its whole
 * reference, past 175 uA the feedback block's replica takes its whole tail and vf
 * sits at 0, and M8 then stayed on for microseconds after out passed inp. One finger
-* of M8 (1:100) is compared with one unit, and the excess past 50 uA is mirrored
-* out of v1. Four times the excess made the clamp limit-cycle with inp held at 1.7 V
+* of M8 (1:100) is compared with 0.8 of a unit, and the excess past 40 uA is
+* mirrored out of v1. At 50 uA, with XM6 at 5/2, out overshot the end of its
+* slew at the hand-back of a 1 ms supply ramp and then moved back 16 mV (tt,
+* 80 pF). Four times the excess made the clamp limit-cycle with inp held at 1.7 V
 * (ss_cold). In normal operation nm sits near ground and XM50 is off.
 XM48 nm v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM49 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM49 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 0.8 of a unit
 XM51 nm nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* In the heavy range a further 0.75 of a unit joins XM49 once the clamp has held
+* In the heavy range a further 0.95 of a unit joins XM49 once the clamp has held
 * M8 at the ceiling for several microseconds, so a hold's return into 1 nF slews
-* at about 87 uA (16.1 us at most, against 23 us at 50 uA). The timer lets a 200 mV
-* edge finish at 50 uA, because a raise at once took its rising overshoot into
+* at about 87 uA, as with the earlier 50 uA ceiling and 0.75 of a unit. The timer
+* lets a 200 mV edge finish at the light ceiling, because a raise at once took its rising overshoot into
 * 330 pF to 23 mV, and a 13 nA leak left nt settling for 37 us after a slew. The raise stays off through power-up and brown-out, until the supply
 * detector reads the supply in range.
 XM53 nm heavy nm1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM58 nm1 nu nm3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM59 nm3 nt nm2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM55 nm2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM55 nm2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 0.95 of a unit
 * Timer: the clamp's excess charges 0.3 pF against a 52 nA leak. While the heavy
 * range's stage 1 slews the excess is about its tail, 1.42 (ff_cold) to 1.74
 * (ss_cold) times the leak (1.17 in the worst of 30 seeds, ff_cold), so the raise
