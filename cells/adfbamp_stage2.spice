@@ -30,26 +30,27 @@ XM24 v1 gi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * fully on. Past 67 uA in M8 the class-AB control's replica takes its whole
 * reference, past 175 uA the feedback block's replica takes its whole tail and vf
 * sits at 0, and M8 then stayed on for microseconds after out passed inp. One finger
-* of M8 (1:100) is compared with 0.8 of a unit, and the excess past 40 uA is
-* mirrored out of v1. At 50 uA, with XM6 at 5/2, out overshot the end of its
-* slew at the hand-back of a 1 ms supply ramp and then moved back 16 mV (tt,
-* 80 pF). Four times the excess made the clamp limit-cycle with inp held at 1.7 V
-* (ss_cold). In normal operation nm sits near ground and XM50 is off.
+* of M8 (1:100) is compared with 0.8 of a unit, and about a fifth of the excess
+* past 40 uA is mirrored out of v1. At 50 uA, with XM6 at 5/2, out overshot the
+* end of its slew at the hand-back of a 1 ms supply ramp and then moved back
+* 16 mV (tt, 80 pF). With XM6 at 5/2 the whole excess made the clamp
+* limit-cycle by 14 mV with inp held at 1.6 V (ss_cold, 120 pF), and four times
+* it did so before with XM6 at 80/1. In normal operation nm sits near ground and XM50 is off.
 XM48 nm v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM49 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 0.8 of a unit
 XM51 nm nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a fifth of XM51
 
-* In the heavy range a further 0.95 of a unit joins XM49 once the clamp has held
+* In the heavy range a further 0.75 of a unit joins XM49 once the clamp has held
 * M8 at the ceiling for several microseconds, so a hold's return into 1 nF slews
-* at about 87 uA, as with the earlier 50 uA ceiling and 0.75 of a unit. The timer
-* lets a 200 mV edge finish at the light ceiling, because a raise at once took its rising overshoot into
+* faster (16.9 us at most on the schematic, against 23 us at the light ceiling).
+* The timer lets a 200 mV edge finish at the light ceiling, because a raise at once took its rising overshoot into
 * 330 pF to 23 mV, and a 13 nA leak left nt settling for 37 us after a slew. The raise stays off through power-up and brown-out, until the supply
 * detector reads the supply in range.
 XM53 nm heavy nm1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM58 nm1 nu nm3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM59 nm3 nt nm2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM55 nm2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 0.95 of a unit
+XM55 nm2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * Timer: the clamp's excess charges 0.3 pF against a 52 nA leak. While the heavy
 * range's stage 1 slews the excess is about its tail, 1.42 (ff_cold) to 1.74
 * (ss_cold) times the leak (1.17 in the worst of 30 seeds, ff_cold), so the raise
