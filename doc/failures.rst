@@ -1257,3 +1257,38 @@ the schematic changed alike:
   330 pF.
 
 The stage is drawn with XM67 at 1.68.
+
+Stage 1's division: headroom at v1 and the large-signal controls
+----------------------------------------------------------------
+
+The division's v1-side copy XM81 needs its degeneration plus its saturation
+below vdd - v1, which was 0.17 V at ff_hot with stage 2's M6 at 80/1. In a copy
+of the schematic with M6 at 80/1, XM81 was in triode at ff_hot with as little
+as 0.05 V of degeneration, and with less degeneration the copy's own noise took
+ss_hot to 148 to 154 nV/rtHz (stage 1 alone). M6 went to 10/2 and then 5/2,
+which gives vdd - v1 of 0.40 and 0.47 V at ff_hot. Each step cost gain margin
+at 80 pF (19.0 dB at 80/1, 17.3 dB at 10/2, 15.9 dB at 5/2 with the old stage 1,
+ss_cold, schematic).
+
+With M6 at 5/2 three large-signal rows broke, each in a control around stage 2:
+
+- The 1 ms supply ramp. At the hand-back out slewed at M8's ceiling up to its
+  level in about 1 us and then moved back 16 mV (ramp_monotonic 34 mV at tt,
+  42 mV at ss_hot, 80 pF; 27 to 32 mV with M6 at 5/2 and the old stage 1).
+  Slowing the diode nodes, a capacitor on v2 and other XM20 sizes changed
+  nothing; without the rising clamp it read 80 mV. The clamp's ceiling at 40 uA
+  (XM49 at 0.8 of a unit) took it to 0.3 and 2.0 mV.
+- The high hold. With inp held at 1.6 and 1.7 V, at ss_cold into 120 pF, the
+  rising clamp limit-cycled by 11 to 23 mV. Half of the clamp's excess still
+  gave 11 to 14 mV, and a capacitor on nm changed nothing. A fifth (XM50 at
+  0.42/2) gives 7.0 and 3.5 mV.
+- The heavy range's timer. Halving the excess through its diode XM51 starved
+  the timer's copy XMT3, the raise never came on, and a 0 V hold took 26.5 us
+  to return into 1 nF at ff_cold. The timer counts stage 1's push into v1
+  against its leak. That push is B times the heavy range's tail, which at 0.45
+  of the tail was 12% under the former heavy tail. The fixed tail segment at
+  0.51 of the tail restores it, and the return takes 16.8 us.
+
+The release devices keep their ratios to the pair, XM25 at the pair's W/L and
+XM26 at four times it. At a quarter of those the supply ramp read 452 mV at
+ss_cold into 80 pF.
