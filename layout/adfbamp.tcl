@@ -43,8 +43,8 @@ set right 117.5
 set ports [list \
     vdd m3 $left 48.61 -2.5 50.21 \
     vss m3 $left -2.4 -3.9 -1.2 \
-    inp m3 $left 126.3 -3.0 126.9 \
-    inn m3 $left 90.475 -3.0 91.075 \
+    inp m3 $left 251.41 -3.0 252.01 \
+    inn m3 $left 92.975 -3.0 93.575 \
     out m3 112.0 -7.9 $right -6.9 \
     heavy m3 $left -36.6 -3.9 -36.0]
 foreach {name layer x0 y0 x1 y1} $ports {

@@ -51,7 +51,7 @@ set s3 {69.2 0}
 set fb {18.5 -33.3}
 set range {63.8 -33.225}
 set diode {-3.45 -25.0}
-set lpf {0.5 105.0}
+set lpf [list 0.5 [expr {[lindex [dict get $adfbamp_stage1_pads top] 1] + 3.7}]]
 draw::subcell adfbamp_stage1 x1 {*}$s1
 draw::subcell adfbamp_stage2 x2 {*}$s2
 draw::subcell adfbamp_stage3 x3 {*}$s3

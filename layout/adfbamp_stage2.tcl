@@ -5,14 +5,13 @@ proc draw_adfbamp_stage2 {} {
     draw::frame
 
     # FLOORPLAN
-    # The lvt row holds XM20 on a diffusion of its own, then the two fingers
-    # of XM6 between two dummies on one diffusion. XM20 is narrower than XM6
-    # and has its top edge on XM6's, so that every gate is contacted on top on
-    # one line. The v1 stub leaves to the left without crossing nc, which
-    # drops from the XM20 drain to XM21 and XM22 in the nfet ring below, and
-    # reaches the XM6 gates on metal2 over the left dummy's gate. The ring keeps
-    # the width it had for 16 fingers of XM6, which the rings above are drawn
-    # against.
+    # The lvt row holds XM20 and the single finger of XM6, each on a diffusion
+    # of its own. XM20 is narrower than XM6 and has its top edge on XM6's, so
+    # that every gate is contacted on top on one line. The v1 stub leaves to
+    # the left without crossing nc, which drops from the XM20 drain to XM21 and
+    # XM22 in the nfet ring below, and reaches the XM6 gate on metal2. The ring
+    # keeps the width it had for 16 fingers of XM6, which the rings above are
+    # drawn against.
     # The timer's MOS capacitor has its own p-tap ring right of the sink ring,
     # over the heavy, nu and gh pads, and the heavy-range raise has a p-tap row
     # of its own above the top ring.
@@ -29,10 +28,12 @@ proc draw_adfbamp_stage2 {} {
 
     set row_x0 7.505               ;# XM20 drain strip
     set row_pitch 1.29             ;# the ring's former finger pitch
-    set xm20_w 0.625
+    set xm20_w 0.42
+    set xm20_l 4.3
+    set xm20_pitch [expr {$xm20_l + 0.29}]
     set xm6_l 2
     set xm6_pitch [expr {$xm6_l + 0.29}]
-    set xm6_x0 10.5                ;# left dummy's outer strip
+    set xm6_x0 [expr {$row_x0 + $xm20_pitch + 0.705}]   ;# XM6 source strip
     set pair_x0 [expr {$ring_left + 0.545}]
     set pair_pitch 0.79
     set pair_y0 [expr {$p_gate - 0.5}]
@@ -48,9 +49,9 @@ proc draw_adfbamp_stage2 {} {
 
     # DEVICES
     draw::device_by_strip xm20 sky130_fd_pr__pfet_01v8_lvt pdc $row_x0 [expr {$p_y0 + 5.0 - $xm20_w}] \
-        [list w $xm20_w l $xm6_l nf 1 guard 0 topc 1 botc 0]
-    draw::device_by_strip xm6_row sky130_fd_pr__pfet_01v8_lvt pdc $xm6_x0 $p_y0 \
-        [list w 5 l $xm6_l nf 4 guard 0 topc 1 botc 0]
+        [list w $xm20_w l $xm20_l nf 1 guard 0 topc 1 botc 0]
+    draw::device_by_strip xm6 sky130_fd_pr__pfet_01v8_lvt pdc $xm6_x0 $p_y0 \
+        [list w 5 l $xm6_l nf 1 guard 0 topc 1 botc 0]
     draw::device_by_strip xm23_xm24 sky130_fd_pr__pfet_01v8 pdc $pair_x0 $pair_y0 \
         {w 1 l 0.5 nf 2 guard 0 topc 0 botc 1}
     draw::device_by_strip xm21_xm7 sky130_fd_pr__nfet_01v8 ndc $sink_x0 $n_y0 \
@@ -64,36 +65,19 @@ proc draw_adfbamp_stage2 {} {
         [expr {$p_right + 0.385}] [expr {$p_top + 0.385}]
 
     # LVT ROW
-    # XM6 strips: 2 is v2, the rest vdd with the XM20 source
-    set x [expr {$row_x0 + $xm6_pitch}]
+    # XM20's source and XM6's source on vdd, XM6's drain on v2
+    set x [expr {$row_x0 + $xm20_pitch}]
     draw::rect m1 [expr {$x - 0.115}] $p_bottom [expr {$x + 0.115}] [expr {$p_y0 + 5.05 - $xm20_w}]
-    set xs {}
-    for {set s 0} {$s <= 4} {incr s} {
-        set x [expr {$xm6_x0 + $s*$xm6_pitch}]
-        if {$s == 2} {
-            set x_v2 $x
-            draw::kit via1_draw [expr {$x - 0.13}] [expr {$p_mid - 0.3}] \
-                [expr {$x + 0.13}] [expr {$p_mid + 0.3}]
-        } else {
-            lappend xs $x
-        }
-    }
-    foreach x $xs {
-        draw::rect m1 [expr {$x - 0.115}] $p_bottom [expr {$x + 0.115}] [expr {$p_y0 + 0.05}]
-    }
-    # dummy gates up to the ring
-    foreach s {0 3} {
-        set x [expr {$xm6_x0 + ($s + 0.5)*$xm6_pitch}]
-        draw::rect m1 [expr {$x - 0.25}] $p_gate [expr {$x + 0.25}] $p_top
-    }
+    draw::rect m1 [expr {$xm6_x0 - 0.115}] $p_bottom [expr {$xm6_x0 + 0.115}] [expr {$p_y0 + 0.05}]
+    set x_v2 [expr {$xm6_x0 + $xm6_pitch}]
+    draw::kit via1_draw [expr {$x_v2 - 0.13}] [expr {$p_mid - 0.3}] \
+        [expr {$x_v2 + 0.13}] [expr {$p_mid + 0.3}]
 
     # v1 gates of XM20 and XM6, with the stub to the pad over the XM24 drain
-    set g0 [expr {$row_x0 + 0.5*$xm6_pitch}]
-    set g1 [expr {$xm6_x0 + 1.5*$xm6_pitch}]
-    set g2 [expr {$xm6_x0 + 2.5*$xm6_pitch}]
-    draw::rect m1 [expr {$g0 - 0.48}] [expr {$p_gate - 0.115}] [expr {$g0 + 0.48}] [expr {$p_gate + 0.215}]
-    draw::rect m1 [expr {$g1 - 0.48}] [expr {$p_gate - 0.115}] [expr {$g2 + 0.48}] [expr {$p_gate + 0.215}]
+    set g0 [expr {$row_x0 + 0.5*$xm20_pitch}]
+    set g1 [expr {$xm6_x0 + 0.5*$xm6_pitch}]
     foreach x [list $g0 $g1] {
+        draw::rect m1 [expr {$x - 0.48}] [expr {$p_gate - 0.115}] [expr {$x + 0.48}] [expr {$p_gate + 0.215}]
         draw::kit via1_draw [expr {$x - 0.3}] [expr {$p_gate - 0.08}] [expr {$x + 0.3}] [expr {$p_gate + 0.18}]
     }
     draw::rect m2 0.1 [expr {$p_gate - 0.13}] [expr {$g1 + 0.3}] [expr {$p_gate + 0.23}]
@@ -200,8 +184,8 @@ proc draw_adfbamp_stage2 {} {
     set hold_p_left 0.4
     set hold_p_bottom 14.9
     set hold_p_top 18.5
-    set hold_n_left 28.6
-    set hold_n_right 33.0
+    set hold_n_left 29.2
+    set hold_n_right 33.6
     set hold_n_bottom [expr {$p_top + 0.75}]
     set hold_n_top [expr {$hold_n_bottom + 3.1}]
     set top_bottom 22.1
@@ -218,23 +202,25 @@ proc draw_adfbamp_stage2 {} {
     # NFET ROW
     # XM52, XM50 and XM51, XM55 and the vbn units, gates on top. Each entry gives
     # the device, its finger width and length, the nets of its strips from the
-    # left and the net of its gates. The mirror XM50/XM51 shares one diffusion,
-    # and so do XM49, the two fingers of XM41 and the stack XM61 over XM61B,
-    # five 2/2 units on nm, vss, nh, vss, nd1, nd. The gates of a shared
-    # diffusion are joined by an li bar over the strips and leave through one
-    # stub. XM55 stands next to XM49 with
-    # the same length and the same drain-to-source direction, so that the raised
-    # ceiling keeps its ratio to the clamp's own unit.
+    # left, the net of its gates, and whether the next device shares its last
+    # strip. The mirror XM50/XM51 shares one diffusion, and so do the two
+    # fingers of XM41 and the stack XM61 over XM61B, four 2/2 units on vss, nh,
+    # vss, nd1, nd. XM49 is 1.6 wide and has a diffusion of its own. The gates
+    # of a shared diffusion are joined by an li bar over the strips and leave
+    # through one stub. XM55 stands next to XM49 with the same length and the
+    # same drain-to-source direction, so that the raised ceiling keeps its
+    # ratio to the clamp's own unit.
     set nfets {
-        xm52 0.42 8 {vss v1} nh
-        xm50_xm51 1 1 {v1 vss nm} nm
-        xm55 1.5 2 {nm2 vss} vbn
-        xm49_xm41_xm61 2 2 {nm vss nh vss nd1 nd} vbn
+        xm52 0.42 8 {vss v1} nh 0
+        xm50_xm51 1 1 {v1 vss nm} nm 0
+        xm55 1.9 2 {nm2 vss} vbn 0
+        xm49 1.6 2 {nm vss} vbn 0
+        xm41_xm61 2 2 {vss nh vss nd1 nd} vbn 0
     }
     set gap 0.27
     set lines [dict create vbn $y_vbn nm $y_nm nd $y_nd gh $y_gh nh $y_nh]
     set x [expr {$hold_p_left + 0.5}]
-    foreach {name width length strips gate_net} $nfets {
+    foreach {name width length strips gate_net abut} $nfets {
         set fingers [expr {[llength $strips] - 1}]
         set pitch [expr {$length + 0.29}]
         draw::device_at $name sky130_fd_pr__nfet_01v8 $x $n_row \
@@ -259,7 +245,7 @@ proc draw_adfbamp_stage2 {} {
         set gate_x [expr {$x + 0.145 + $pitch / 2}]
         apply $gate $gate_x $gate_y
         apply $stub $gate_x $gate_y [dict get $lines $gate_net]
-        set x [expr {$x + $fingers * $pitch + 0.29 + $gap}]
+        set x [expr {$x + $fingers * $pitch + ($abut ? 0 : 0.29 + $gap)}]
     }
     set hold_p_right [expr {$x - $gap + 0.47}]
 
@@ -577,7 +563,7 @@ proc draw_adfbamp_stage2 {} {
     draw::rect nwell [expr {$hold_n_left - 0.385}] [expr {$p_top}] \
         [expr {$hold_n_right + 0.385}] [expr {$hold_n_top + 0.385}]
     # vdd from the lvt ring's top side up through the small ring to the top ring
-    foreach x [list $hold_n_left [expr {$xm43_x - 0.1}]] {
+    foreach x [list $hold_n_left [expr {min($xm43_x - 0.1, $p_right)}]] {
         apply $tie $x $p_top $hold_n_bottom
     }
     apply $tie $hold_n_right $hold_n_top $top_bottom
