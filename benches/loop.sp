@@ -1,5 +1,8 @@
 adfbamp loop gain, broken at the inverting input, into cload
-.options num_threads=1
+.options num_threads=1 sparse
+* KLU at pivrel=1e-2 gave numerical noise in place of the loop gain above 2 kHz on
+* the extracted core with the high-poly division (ss_cold, 80 pF); the sparse
+* solver at the same pivrel agrees with KLU at its default pivrel to 0.1 deg.
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .param heavy=0 cload=100p
