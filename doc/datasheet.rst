@@ -1714,7 +1714,7 @@ Drawn blocks
 
 .. figure:: adfbamp.png
 
-   The macro, 123.5 by 215.94 um, rendered by ``make png`` from the GDS that
+   The macro, 123.5 by 341.05 um, rendered by ``make png`` from the GDS that
    ``layout/adfbamp.tcl`` writes, with the core above and the bias generator
    below. Run B, ``signoff run`` of the three configurations of kind analog,
    passes DRC, LVS, extraction and the LEF, and each configuration ends
@@ -1760,8 +1760,18 @@ beside the K = 4 units.
 The core's bias diode XM0 over XM0B and stage 3's reference XM32 over XM32B
 are each eight fingers on one diffusion, 2.05/2 and 2.3/2, with the lower half
 on the first three fingers and the last and the upper half on the four
-between. The reference has a dummy finger at each end. Stage 2's XM49, the
-two 2/2 fingers of XM41 and XM61 share one diffusion of vbn units.
+between. The reference has a dummy finger at each end. Stage 2's two 2/2
+fingers of XM41 and XM61 share one diffusion of vbn units.
+
+Stage 1's resistor array is two rows of 105 res_high_po segments of 56.75 um.
+The lower row holds the mirror image of the upper, so each chain has half its
+segments in each row at mirrored places, and XR83 and XR84, XR81 and XR82,
+and XR3 and XR4 each sit cross-coupled about the array's middle. XR84's 67th
+segment takes the middle of the lower row, so its centroid lies 0.51 um below
+the others'. A dummy on vss ends each row and fills the middle of the upper
+one. The input pair is four rows of sixteen 5/2.5 fingers common-centroid
+between dummies, and the release devices continue its rows, XM26 as 64
+fingers of 5 um, so that no gate lies more than 5 um from a tap.
 
 Every gate lies within 5 um of a tap of its type (an nfet of a p-tap on vss, a
 pfet of an n-tap on vdd). In the bias generator, p-tap columns stand between
@@ -1783,7 +1793,7 @@ pad, so that out stays at least 2.65 um from ni on metal2 to metal4.
 
 ``doc/layout_counts.py`` reads the counts below from the GDS with KLayout's
 Python module and writes ``doc/layout_counts.txt``. They are for the drawing
-of commit 68a812f.
+of commit 7f9b312.
 
 .. list-table::
    :header-rows: 1
@@ -1791,22 +1801,23 @@ of commit 68a812f.
    * - Count
      - Figure
    * - Bounding boxes
-     - macro 123.5 by 215.93 um (215.94 um in its LEF), core 120.92 by
-       167.04 um, stage 1 111.45 by 103.36 um (over stage 2 and stage 3),
-       input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um,
-       load-range block 44.21 by 18.05 um
+     - macro 123.5 by 341.04 um (341.05 um in its LEF), core 120.92 by
+       292.15 um, stage 1 96.59 by 226.36 um (over stage 2 and part of
+       stage 3), input low-pass 118.04 by 22.93 um, bias generator 105.62 by
+       46.61 um, load-range block 44.21 by 18.05 um
    * - Farthest point of a gate from a tap of its type
      - nfet 4.54 um (the low-pass's MOSCAP), pfet 4.49 um (feedback block),
-       of 519 gates
+       of 610 gates
    * - Largest gap between contacts along a tap ring
-     - 1.87 um (stage 1's resistor ring), 1.53 um on stage 2's top n-tap ring
+     - 5.74 um (the ring of stage 1's lower resistor row, open for the
+       chains between the rows), 1.51 um on stage 2's top n-tap ring
    * - via2 groups
-     - 201: 169 of 2 cuts, 27 of 4, 2 of 18, 3 of 28
+     - 212: 180 of 2 cuts, 27 of 4, 2 of 18, 3 of 28
    * - Least spacing of out to ni
      - 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2
    * - Empty area
-     - 14.8% of the macro in 5 um tiles with no diffusion, tap, poly, li or
-       metal1, 6.4% outside every tap ring
+     - 18.0% of the macro in 5 um tiles with no diffusion, tap, poly, li or
+       metal1, 4.9% outside every tap ring
 
 Not covered
 -----------

@@ -338,7 +338,7 @@ and 2 min of wall on 8 cores; the against rows read the same runs.
 
 ## Integration
 
-The buffer is delivered as one macro, 123.5 um by 215.94 um, with every port on
+The buffer is delivered as one macro, 123.5 um by 341.05 um, with every port on
 metal3 at its edge. Coordinates below are from the macro's lower-left corner, as
 in its LEF.
 
@@ -346,8 +346,8 @@ in its LEF.
 |---|---|---|---|---|
 | vdd | supply | met3 | x 0 to 60.03, y 135.325 to 136.925, left edge | 1.62 to 1.98 V |
 | vss | supply | met3 | x 0 to 2.14, y 84.315 to 85.515, left edge | ground, also the substrate |
-| inp | input | met3 | x 0 to 7.81, y 213.015 to 213.615, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
-| inn | input | met3 | x 0 to 6.26, y 177.19 to 177.79, left edge | tie to out |
+| inp | input | met3 | x 0 to 7.81, y 338.125 to 338.725, left edge | 0.8 to 1.0 V through up to 10 kOhm, edges of 1 us or slower |
+| inn | input | met3 | x 0 to 6.26, y 179.69 to 180.29, left edge | tie to out |
 | out | output | met3 | x 118.01 to 123.5, y 78.815 to 79.815, right edge | 80 to 330 pF to ground with heavy low, 330 pF to 1 nF with heavy high |
 | heavy | input | met3 | x 0 to 4.66, y 50.115 to 50.715, left edge | high selects the heavy load range; left open, it is pulled to vss by about 60 nA and selects the light range |
 
@@ -462,10 +462,10 @@ wiring itself, with no router.
   signal order, and the feedback block and the load-range block below them,
   with a channel of metal3 tracks between. Stage 1's upper part lies over the
   row, above the vdd track, and the input low-pass over that. A p-tap ring
-  surrounds the core. Its tap spans 120.67 um by 166.69 um and is tied to the left end of the lower vss
+  surrounds the core. Its tap spans 120.67 um by 291.8 um and is tied to the left end of the lower vss
   track and the right end of the upper one, each through 2 x 2 via1 and via2.
   The low-pass's rings reach the ring's right side on metal2. The core's
-  bounding box is 120.92 um by 167.04 um. v1, v2, ni, vf, nr, ramp and vmid
+  bounding box is 120.92 um by 292.15 um. v1, v2, ni, vf, nr, ramp and vmid
   are labelled in the core's top cell. heavy enters on metal3 at the core's left edge and runs on metal2
   along the core's bottom edge to the load-range block, and stage 2 takes it
   from the load-range block's pad on metal1 under the gain row, beside nl from
@@ -491,46 +491,60 @@ wiring itself, with no router.
   with inp's and ni's heads both at the left.
 - Stage 1 (`layout/adfbamp_stage1.tcl`) has two parts, joined by metal3
   columns that cross the core's vdd track on metal2. Its bounding box,
-  111.45 um by 103.36 um, takes in those of stage 2 and stage 3, where it
-  draws nothing.
-  - The upper part lies over the gain row. The input pair is four rows of
-    eight 5/5 fingers between two dummies, in pairs of fingers on one drain
-    strip that read A B B A, B A A B, B A A B and A B B A (A for XM1, B for
-    XM2), so both devices have their centroid at the middle of the array.
-    The dummies have every terminal on tail, and p-tap strips run between
-    the rows. Below the pair a channel of metal2 tracks carries na, nb,
-    tail, v1, nt and the resistor nodes, and below that the diodes and
-    copies are one n-tap row of 1/2 lvt fingers, each device on a diffusion
-    of its own: a dummy, XM3 and XM4 as three fingers each, XM81, XM82, XM4
-    and XM3 again and a dummy. XM3 and XM4 share the row's middle as
-    centroid, and XM81 and XM82 stand on either side of it.
-  - The resistor array, right of the pair, is 64 segments of 33 um side by
-    side in the generator's ring, with a dummy on vss at each end. XR83 takes
-    segments 1 to 12 and 51 to 62, XR84 13 to 24 and 39 to 50, XR81 25 to 27
-    and 36 to 38 and XR82 28 to 30 and 33 to 35, so each of these pairs has
-    its centroid at the array's middle. XR3 and XR4 are one segment each, on
-    the two middle segments, half the 0.83 um pitch either side of it. The
-    halves of a chain run in series through metal1 bridges at alternate
-    ends. Those of XR81 and XR82 are joined on metal2 over the top, those of
-    XR83 and XR84 on tracks of the channel, whose other nets end left of the
-    array. The device end of every chain is at the bottom, over the channel.
+  96.59 um by 226.36 um, takes in that of stage 2 and part of stage 3's,
+  where it draws nothing.
+  - The upper part lies over the gain row. The diodes and copies are one
+    n-tap row of 2/4 lvt fingers, each device on a diffusion of its own: a
+    dummy, XM3 and XM4 as four fingers each, XM81, XM82, XM4 and XM3 again
+    and a dummy. XM3 and XM4 share the row's middle as centroid, and XM81
+    and XM82 stand on either side of it. Above the row a channel of metal2
+    tracks carries na, nb, tail, v1, nt, the resistor chains' device ends,
+    nl and vbn.
+  - The input pair is four rows of sixteen 5/2.5 fingers between two
+    dummies, in pairs of fingers on one drain strip that read
+    A B B A A B B A in the outer rows and B A A B B A A B in the inner ones
+    (A for XM1, B for XM2), so both devices have their centroid at the
+    middle of the pair. The dummies have every terminal on tail, and p-tap
+    strips run between the rows. The right dummy shares its outer tail
+    strip with the release devices, which continue every row: eight 5/1.25
+    fingers of XM26, four of XM25 and eight of XM26, with one vbn gate bar
+    a row. XM26 is drawn as 64 fingers of 5 um against the schematic's 32
+    of 10 um, which would leave a finger's middle more than 5 um from the
+    nearest tap. nl and vbn leave the rows on metal3 columns at their right
+    end.
+  - The resistor array lies over the pair in two rows of 105 res_high_po
+    segments of 56.75 um, each row in the generator's ring. Row A, the
+    upper, holds from the left a dummy, XR83 on segments 1 to 33, XR81 on
+    34 to 49, XR3 on 50 and 51, a dummy on 52, XR4 on 53 and 54, XR82 on 55
+    to 70, XR84 on 71 to 103 and a dummy. Row B holds the mirror image, so
+    that each chain has half its segments in each row at mirrored places
+    and each pair sits cross-coupled about the array's middle, except that
+    XR84's 67th segment takes row B's segment 52. Every chain has its
+    centroid at the middle, and XR84's lies 0.51 um below it. The counts are
+    read from the schematic. Each chain starts at its device end in row B,
+    runs in series through metal1 bridges at alternate ends and reaches row
+    A on a metal2 track between the rows (XR84 first reaches its odd
+    segment on a track under row B). The device ends drop on metal3 columns
+    over the pair to the channel, the vdd ends meet on the highest track
+    between the rows, which drops on one metal3 column to the core's vdd
+    track, and the vss ends and the dummies are tied to the rings.
   - The lower part sits under the vdd track, left of stage 2. The nfet row
-    holds XM5, XM31, XM32, XC81, the lvt XM83 and XM84 and XC82 with their gate
-    contacts on one line and a channel of metal2 tracks above them. The
-    bypass capacitors XC83 and XC84 are two 7/14 fingers each, one over the
-    other in an n-tap ring with a tap strip between them. The release row
-    is twenty 5/1.25 fingers on one diffusion (eight of XM26, four of XM25
-    and eight of XM26) with one vbn gate bar, and XM27 has an n-tap ring of
-    its own above it.
+    holds XM5, XM31, XM32 and the lvt XM83 and XM84 with their gate contacts
+    on one line and a channel of metal2 tracks above them. The bypass
+    capacitors XC83 and XC84 are two 7/14 fingers each, one over the other
+    in an n-tap ring with a tap strip between them, and XM27 has an n-tap
+    ring of its own above them.
   - Each n-tap ring reaches the core's vdd track on metal3, so stage 1 needs
-    no vdd riser. The release, pair and resistor rings are tied on metal to
-    the nfet ring, whose vss pad meets the core's vss track.
-- Stage 2 has its lvt row (XM20 on a diffusion of its own, then the two 5/2
-  fingers of XM6 between two dummies, with XM23 and XM24 at its left end) over the nfet ring of XM22, XM21
+    no vdd riser. The resistor rings are tied on metal1 to each other and to
+    the pair's ring, and that to the nfet ring, whose vss pad meets the
+    core's vss track.
+- Stage 2 has its lvt row (XM20 at 0.42/4.3 and the single 5/2 finger of
+  XM6, each on a diffusion of its own, with XM23 and XM24 at its left end) over the nfet ring of XM22, XM21
   and XM7. The rising clamp and the start-up hold sit above the lvt row in
   three rings of their own. Their nfets share one row in a p-tap ring, where
-  XM49, the two 2/2 fingers of XM41 and the stack XM61 over XM61B are five vbn
-  units on one diffusion and the mirror XM50/XM51 has a diffusion of its own.
+  the two 2/2 fingers of XM41 and the stack XM61 over XM61B are four vbn
+  units on one diffusion, XM49 (1.6/2) and the mirror XM50/XM51 each have a
+  diffusion of their own.
   That ring reaches into the block's left margin. XM48 and
   XM43 sit in a small n-tap ring at the v2 end, and the four 0.42/20 pull-ups
   XM40, XM45, XM46 and XM47 are stacked in an n-tap ring at the top with XM60
@@ -539,7 +553,7 @@ wiring itself, with no router.
   lines between the p-tap ring and the top ring. v1 reaches the drains of
   XM50 and XM52 on 4.2 um of metal2 from the lvt row's gate line, and v2
   reaches XM43 and the gate of XM48 on about 8 um of metal2 from the row's
-  drain bar. The heavy range's extra ceiling unit XM55, a 1.5/2 finger with
+  drain bar. The heavy range's extra ceiling unit XM55, a 1.9/2 finger with
   XM49's length and direction, replaces XM44 in the hold row next to XM49,
   and XM44 moved up into a p-tap ring above the top ring, which holds the
   series switches XM53, XM58 and XM59 on one diffusion with XM57, XMT3 and
@@ -634,17 +648,17 @@ inside the rings (`draw::tap_strip`) are strapped the same way.
 `doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
 module and writes them to `doc/layout_counts.txt`
 (`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
-after `make layout`). For the drawing of commit 68a812f:
+after `make layout`). For the drawing of commit 7f9b312:
 
 | Count | Figure |
 |---|---|
-| Bounding boxes | macro 123.5 um by 215.93 um (215.94 um in its LEF), core 120.92 by 167.04 um, stage 1 111.45 by 103.36 um (over stage 2 and stage 3), input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um, stage 2 33.38 by 33.94 um, stage 3 43.3 by 50.01 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
+| Bounding boxes | macro 123.5 um by 341.04 um (341.05 um in its LEF), core 120.92 by 292.15 um, stage 1 96.59 by 226.36 um (over stage 2 and part of stage 3), input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um, stage 2 33.98 by 33.94 um, stage 3 43.3 by 50.01 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
 | Risers | 28 on 25 metal4 shapes (the ibias riser from the bias generator continues the core's), 142 via3 cuts |
-| via2 groups | 201, none a single cut: 169 of 2 cuts, 27 of 4, 2 of 18, 3 of 28 |
-| Farthest point of a gate from a tap of its type | nfet 4.54 um (the low-pass's MOSCAP), pfet 4.49 um (feedback block), none of 519 gates over 5 um |
-| Largest gap between contacts along a tap ring | 1.87 um (stage 1's resistor ring), 1.53 um on stage 2's top n-tap ring |
+| via2 groups | 212, none a single cut: 180 of 2 cuts, 27 of 4, 2 of 18, 3 of 28 |
+| Farthest point of a gate from a tap of its type | nfet 4.54 um (the low-pass's MOSCAP), pfet 4.49 um (feedback block), none of 610 gates over 5 um |
+| Largest gap between contacts along a tap ring | 5.74 um on the ring of stage 1's lower resistor row, whose top side opens for the chains' metal1 between the rows, 2.43 um on the upper row's, 1.51 um on stage 2's top n-tap ring |
 | out beside ni | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
-| Empty area | 14.8% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 6.4% outside every tap ring |
+| Empty area | 18.0% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 4.9% outside every tap ring |
 
 Wiring capacitance of the extractions of commit 933c0c4 (the netlists that
 `signoff run` extracts for the three configurations of kind analog, every
