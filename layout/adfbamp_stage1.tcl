@@ -251,8 +251,8 @@ proc draw_adfbamp_stage1 {} {
     # One row of 2/4 lvt fingers, each device on a diffusion of its own: a
     # dummy, XM3 and XM4 as four fingers each, the copies XM81 and XM82, XM4
     # and XM3 again and a dummy. XM3 and XM4 share the row's middle as
-    # centroid, and XM81 and XM82 stand on either side of it, a finger pitch
-    # apart. Every strip and gate rises on metal1 to its track in the channel.
+    # centroid, and XM81 and XM82 stand on either side of it, 5.38 um apart.
+    # Every strip and gate rises on metal1 to its track in the channel.
     set m_pitch [expr {$m_l + 0.29}]
     set m_bar [expr {$m_y0 + $m_w + 0.32}]
     set m_bottom 51.2
@@ -312,8 +312,9 @@ proc draw_adfbamp_stage1 {} {
     # other at mirrored places, and its centroid at the middle of the array.
     # Row A holds, from the left, a dummy, halves of XR83, XR81 and XR3, a
     # dummy in the middle, halves of XR4, XR82 and XR84 and a dummy. XR84's
-    # odd segment takes row B's middle. Each pair therefore sits cross-coupled
-    # about the middle. A chain starts in row B at its device end, runs in
+    # odd segment takes row B's middle, which puts its centroid 1/134 of the
+    # row pitch below the others'. Each pair sits cross-coupled about the
+    # middle. A chain starts in row B at its device end, runs in
     # series through metal1 bridges at alternate ends, and reaches row A
     # through a metal2 track between the rows. Device ends drop on metal3
     # columns to the channel, vdd ends meet on the top track between the rows,
