@@ -184,8 +184,8 @@ proc draw_adfbamp_stage2 {} {
     set hold_p_left 0.4
     set hold_p_bottom 14.9
     set hold_p_top 18.5
-    set hold_n_left 29.2
-    set hold_n_right 33.6
+    set hold_n_left 30.8
+    set hold_n_right 35.2
     set hold_n_bottom [expr {$p_top + 0.75}]
     set hold_n_top [expr {$hold_n_bottom + 3.1}]
     set top_bottom 22.1
@@ -200,27 +200,27 @@ proc draw_adfbamp_stage2 {} {
     set y_nh 21.5
 
     # NFET ROW
-    # XM52, XM50 and XM51, XM55 and the vbn units, gates on top. Each entry gives
+    # XM52, XM50, XM55, the vbn units and XM51, gates on top. Each entry gives
     # the device, its finger width and length, the nets of its strips from the
-    # left, the net of its gates, and whether the next device shares its last
-    # strip. The mirror XM50/XM51 shares one diffusion, and so do the two
-    # fingers of XM41 and the stack XM61 over XM61B, four 2/2 units on vss, nh,
-    # vss, nd1, nd. XM49 is 1.6 wide and has a diffusion of its own. The gates
-    # of a shared diffusion are joined by an li bar over the strips and leave
-    # through one stub. XM55 stands next to XM49 with the same length and the
-    # same drain-to-source direction, so that the raised ceiling keeps its
-    # ratio to the clamp's own unit.
+    # left and the net of its gates. The two fingers of XM41 and the stack XM61
+    # over XM61B share one diffusion, four 2/2 units on vss, nh, vss, nd1, nd.
+    # XM49 (1.6/2) and the mirror's XM50 (0.42/2) and diode XM51 (1/1) have
+    # diffusions of their own, XM51 at the row's right end. The gates of a shared diffusion are joined by an
+    # li bar over the strips and leave through one stub. XM55 stands next to
+    # XM49 with the same length and the same drain-to-source direction, so that
+    # the raised ceiling keeps its ratio to the clamp's own unit.
     set nfets {
-        xm52 0.42 8 {vss v1} nh 0
-        xm50_xm51 1 1 {v1 vss nm} nm 0
-        xm55 1.9 2 {nm2 vss} vbn 0
-        xm49 1.6 2 {nm vss} vbn 0
-        xm41_xm61 2 2 {vss nh vss nd1 nd} vbn 0
+        xm52 0.42 8 {vss v1} nh
+        xm50 0.42 2 {v1 vss} nm
+        xm55 1.5 2 {nm2 vss} vbn
+        xm49 1.6 2 {nm vss} vbn
+        xm41_xm61 2 2 {vss nh vss nd1 nd} vbn
+        xm51 1 1 {vss nm} nm
     }
     set gap 0.27
     set lines [dict create vbn $y_vbn nm $y_nm nd $y_nd gh $y_gh nh $y_nh]
     set x [expr {$hold_p_left + 0.5}]
-    foreach {name width length strips gate_net abut} $nfets {
+    foreach {name width length strips gate_net} $nfets {
         set fingers [expr {[llength $strips] - 1}]
         set pitch [expr {$length + 0.29}]
         draw::device_at $name sky130_fd_pr__nfet_01v8 $x $n_row \
@@ -245,13 +245,13 @@ proc draw_adfbamp_stage2 {} {
         set gate_x [expr {$x + 0.145 + $pitch / 2}]
         apply $gate $gate_x $gate_y
         apply $stub $gate_x $gate_y [dict get $lines $gate_net]
-        set x [expr {$x + $fingers * $pitch + ($abut ? 0 : 0.29 + $gap)}]
+        set x [expr {$x + $fingers * $pitch + 0.29 + $gap}]
     }
     set hold_p_right [expr {$x - $gap + 0.47}]
 
     # v1 from the lvt row's metal2 line straight up to the drains of XM52 and
     # XM50, which are joined in metal1 across the gap between the two devices
-    set v1_x $nstrip(xm50_xm51,v1)
+    set v1_x $nstrip(xm50,v1)
     set v1_y [expr {$n_row + 0.34}]
     if {$v1_x > $g1} {error "the v1 riser at $v1_x misses the lvt row's metal2 line"}
     draw::rect m2 [expr {$v1_x - 0.2}] [expr {$p_gate - 0.13}] [expr {$v1_x + 0.2}] [expr {$v1_y + 0.2}]
@@ -288,6 +288,8 @@ proc draw_adfbamp_stage2 {} {
     draw::via1 $xm43_drain [expr {$hn_strip0 + 0.2}]
     draw::rect m2 [expr {$xm48_gate_x - 0.2}] [expr {$xm48_gate_y - 0.2}] [expr {$xm43_drain + 0.2}] [expr {$hn_strip0 + 0.4}]
     draw::rect m2 [expr {$xm43_drain - 0.2}] [expr {$p_mid + 0.1}] [expr {$xm43_drain + 0.2}] [expr {$hn_strip0 + 0.4}]
+    # the lvt row's drain bar runs on past the v2 pad to XM43's drain
+    draw::rect m2 [expr {$pad_right - 0.5}] [expr {$p_mid - 0.4}] [expr {$xm43_drain + 0.2}] [expr {$p_mid + 0.4}]
     apply $tie [expr {$xm48_x + 0.325}] [expr {$hn_strip0 + 0.5}] $hold_n_top
     apply $stub [expr {$xm48_x + 1.615}] [expr {$hn_strip0 + 0.5}] $y_nm
     apply $tie [expr {$xm43_x + 1.115}] [expr {$hn_strip0 + 0.5}] $hold_n_top
