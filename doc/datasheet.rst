@@ -1793,7 +1793,7 @@ pad, so that out stays at least 2.65 um from ni on metal2 to metal4.
 
 ``doc/layout_counts.py`` reads the counts below from the GDS with KLayout's
 Python module and writes ``doc/layout_counts.txt``. They are for the drawing
-of commit 7f9b312.
+of commit 7a5e88e.
 
 .. list-table::
    :header-rows: 1
@@ -1810,7 +1810,7 @@ of commit 7f9b312.
        of 610 gates
    * - Largest gap between contacts along a tap ring
      - 5.74 um (the ring of stage 1's lower resistor row, open for the
-       chains between the rows), 1.51 um on stage 2's top n-tap ring
+       chains between the rows), 1.59 um on stage 2's hold row ring
    * - via2 groups
      - 212: 180 of 2 cuts, 27 of 4, 2 of 18, 3 of 28
    * - Least spacing of out to ni

@@ -543,8 +543,9 @@ wiring itself, with no router.
   and XM7. The rising clamp and the start-up hold sit above the lvt row in
   three rings of their own. Their nfets share one row in a p-tap ring, where
   the two 2/2 fingers of XM41 and the stack XM61 over XM61B are four vbn
-  units on one diffusion, XM49 (1.6/2) and the mirror XM50/XM51 each have a
-  diffusion of their own.
+  units on one diffusion, and XM49 (1.6/2) and the clamp mirror's XM50
+  (0.42/2) and diode XM51 (1/1) each have a diffusion of their own, XM51 at
+  the row's right end.
   That ring reaches into the block's left margin. XM48 and
   XM43 sit in a small n-tap ring at the v2 end, and the four 0.42/20 pull-ups
   XM40, XM45, XM46 and XM47 are stacked in an n-tap ring at the top with XM60
@@ -552,8 +553,8 @@ wiring itself, with no router.
   kind, with its channel along the same axis. The internal nets run on metal2
   lines between the p-tap ring and the top ring. v1 reaches the drains of
   XM50 and XM52 on 4.2 um of metal2 from the lvt row's gate line, and v2
-  reaches XM43 and the gate of XM48 on about 8 um of metal2 from the row's
-  drain bar. The heavy range's extra ceiling unit XM55, a 1.9/2 finger with
+  reaches XM43 and the gate of XM48 on about 9 um of metal2 from the row's
+  drain bar. The heavy range's extra ceiling unit XM55, a 1.5/2 finger with
   XM49's length and direction, replaces XM44 in the hold row next to XM49,
   and XM44 moved up into a p-tap ring above the top ring, which holds the
   series switches XM53, XM58 and XM59 on one diffusion with XM57, XMT3 and
@@ -648,15 +649,15 @@ inside the rings (`draw::tap_strip`) are strapped the same way.
 `doc/layout_counts.py` reads these counts from the GDS with KLayout's Python
 module and writes them to `doc/layout_counts.txt`
 (`$PYTHON_EXE doc/layout_counts.py build/layout/adfbamp.gds --out doc/layout_counts.txt`,
-after `make layout`). For the drawing of commit 7f9b312:
+after `make layout`). For the drawing of commit 7a5e88e:
 
 | Count | Figure |
 |---|---|
-| Bounding boxes | macro 123.5 um by 341.04 um (341.05 um in its LEF), core 120.92 by 292.15 um, stage 1 96.59 by 226.36 um (over stage 2 and part of stage 3), input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um, stage 2 33.98 by 33.94 um, stage 3 43.3 by 50.01 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
+| Bounding boxes | macro 123.5 um by 341.04 um (341.05 um in its LEF), core 120.92 by 292.15 um, stage 1 96.59 by 226.36 um (over stage 2 and part of stage 3), input low-pass 118.04 by 22.93 um, bias generator 105.62 by 46.61 um, stage 2 35.59 by 33.94 um, stage 3 43.3 by 50.01 um, feedback block 43.9 by 21.3 um, load-range block 44.21 by 18.05 um, bias diode 19.88 by 4.59 um |
 | Risers | 28 on 25 metal4 shapes (the ibias riser from the bias generator continues the core's), 142 via3 cuts |
 | via2 groups | 212, none a single cut: 180 of 2 cuts, 27 of 4, 2 of 18, 3 of 28 |
 | Farthest point of a gate from a tap of its type | nfet 4.54 um (the low-pass's MOSCAP), pfet 4.49 um (feedback block), none of 610 gates over 5 um |
-| Largest gap between contacts along a tap ring | 5.74 um on the ring of stage 1's lower resistor row, whose top side opens for the chains' metal1 between the rows, 2.43 um on the upper row's, 1.51 um on stage 2's top n-tap ring |
+| Largest gap between contacts along a tap ring | 5.74 um on the ring of stage 1's lower resistor row, whose top side opens for the chains' metal1 between the rows, 2.43 um on the upper row's, 1.59 um on stage 2's hold row ring |
 | out beside ni | 2.65 um on metal4, 2.70 um on metal3, 4.77 um on metal2 at the least |
 | Empty area | 18.0% of the macro in 5 um tiles with no diffusion, tap, poly, li or metal1, 4.9% outside every tap ring |
 
