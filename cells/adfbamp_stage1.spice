@@ -261,6 +261,6 @@ XM32 tail hb seg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * it, as before the division; at a quarter of those the 1 ms supply ramp moved
 * out by 452 mV against its net rise (ss_cold, 80 pF).
 XM25 nb vbn tail vss sky130_fd_pr__nfet_01v8 w=80 l=1.25 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-XM26 nl vbn tail vss sky130_fd_pr__nfet_01v8 w=320 l=1.25 nf=32 ad=46.4 as=47.85 pd=329.3 ps=339.6
+XM26 nl vbn tail vss sky130_fd_pr__nfet_01v8 w=320 l=1.25 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ four times the W/L of XM25, 5 um fingers for the taps
 XM27 nl nl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for stage 3's copy of the release current
 .ends adfbamp_stage1
