@@ -1,5 +1,7 @@
 adfbamp loop gain in the heavy range, broken at the inverting input, then again with heavy low
-.options num_threads=1
+.options num_threads=1 sparse
+* KLU at pivrel=1e-2 gives numerical noise in place of the loop gain on the
+* extracted core with the high-poly division, as in bench loop.
 .include $ROOT/cells/adfbamp.spice
 .include $ROOT/cells/adfbamp_core.spice
 .param heavy=1 cload=1n
