@@ -763,21 +763,22 @@ stand. The results of rows 65, 69, 70, 74 and 78 come from run A at commit
        its degenerated v1-side device leaves saturation at ff_hot.
      - serious
      - a plain v1-side device and a 1.3 uA tail, paid for by row 69's current
-     - open: the noise row of the divided stage 1
-     - not built
+     - the noise row and the op bench's saturation spare (see "The divided
+       stage 1" below)
+     - closed below
    * - 72
      - The systematic offset misses 0.5 mV in the heavy range, and the
        division adds to it.
      - minor
      - a cascode on the turnaround output
-     - open: the divided stage 1's op bench offsets
-     - not built
+     - the op bench's offsets (see "The divided stage 1" below)
+     - closed below
    * - 73
      - Stage 3's release copy follows stage 1's tail.
      - minor
      - XMR rescaled or fed from the moved release device
-     - open: the hold and ramp rows of the divided stage 1
-     - not built
+     - the hold and ramp rows (see "The divided stage 1" below)
+     - closed below
    * - 74
      - The heavy range is only part-steered at ff_hot: the ramp settles 7 mV
        above vmid and XM14B splits 130/206 nA.
