@@ -1292,3 +1292,78 @@ With M6 at 5/2 three large-signal rows broke, each in a control around stage 2:
 The release devices keep their ratios to the pair, XM25 at the pair's W/L and
 XM26 at four times it. At a quarter of those the supply ramp read 452 mV at
 ss_cold into 80 pF.
+
+Rows the drawn division still misses
+------------------------------------
+
+Drawn and extracted, the divided stage 1 meets the noise row and every loop
+row, and four rows that the buffer met before now miss (run A of the README).
+Each was tried on the extraction with the schematic changed alike, at the case
+that misses.
+
+The rising clamp's ceiling (XM49) sets three rows against each other. The ramp
+is the 1 ms supply ramp into 80 pF at ff_hot (ramp_monotonic, at most 20 mV),
+the high hold is inp held at 1.6 V into 120 pF at ss_cold (hold_high_quiet, at
+most 10 mV), and the heavy rise is the 200 mV rising step into 1 nF with 20 uA
+drawn at ff_cold (overshoot_rise_dc_heavy, at most 20 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - XM49
+     - Ceiling
+     - Ramp
+     - High hold
+     - Heavy rise
+   * - 1.4/2
+     - 35 uA
+     - 2.8 mV
+     - 1.9 mV
+     - 31.3 mV
+   * - 1.45/2
+     - 36 uA
+     - 7.3 mV
+     - 5.4 mV
+     - 26.6 mV
+   * - 1.5/2
+     - 37.5 uA
+     - 13.0 mV
+     - 8.3 mV
+     - 22.2 mV
+   * - 1.55/2
+     - 39 uA
+     - 19.9 mV
+     - 10.4 mV
+     - 17.9 mV
+   * - 1.575/2
+     - 39 uA
+     - 23.3 mV
+     - 11.2 mV
+     - 15.8 mV
+   * - 1.6/2
+     - 40 uA
+     - 26.9 mV
+     - 11.8 mV
+     - under 20 mV
+
+No ceiling meets all three, and the clamp is drawn at 1.5/2, which leaves the
+heavy rise with 20 uA drawn as the miss.
+
+- hold_recovery_heavy: the return from a hold at 1.98 V into 1 nF at ff_cold
+  takes 20.5 us with XM49 at 1.6, 20.8 with the clamp's mirror XM50 at 0.42/3,
+  20.3 with XM49 at 1.4, and 20.3 with the anti-windup copy XM20 at 0.42/3.5
+  or 0.42/5.5 (limit 20 us). It is a fall, which none of the rising clamp's
+  sizes moves.
+- against_fall_heavy: the 200 mV fall into 330 pF at ss_cold moves 2.9 mV
+  against its edge (limit 1 mV) with XM49 at 1.4 and 1.6. With stage 3's v2
+  pull-down XM67 at 2.1 um it moves 0 mV and overshoots 4.2 mV, at 2.52 um 0 mV
+  and 8.4 mV, and at 1.26 um 0.76 mV. A single 2.1 um finger shorts v2 to vss
+  in the knee row's drawing, and as two fingers it shifts the row under its
+  fixed wiring, so XM67 stays at 1.68 until the row is redrawn.
+- psrr (stretch): 58.0 dB at ss_cold against 60 dB, from 74.4 dB before the
+  division. The v1-side copy XM81 sees vdd - v1, which follows vdd, while XM82's
+  drain sits at the turnaround's nt, which does not, so the turnaround's input
+  moves with vdd. In stage 1 alone with v1 riding on vdd, the stage's error
+  reads 46.7 dB at ss_hot as first built, 47.1 with a cascode on the
+  turnaround's output, 51.3 with the turnaround's degeneration at 0.3 V, and
+  51.1 with the lvt turnaround that the cells now use.
