@@ -24,6 +24,7 @@ module adfbamp #(
   real vdd[2], vin[2], op[2][N];
   real r_lpf[2], c_lpf[2];  // input low-pass ahead of both pairs
   real gm1[2], tau1p[2], tau1n[2], theta1p[2], theta1n[2];  // stage 1, a pole and a zero an input
+  real lag1p[2], lag1n[2];  // stage 1's second pole an input, 0 s where there is none
   real ilim_up[2], ilim_down[2], vsf[2];  // stage 1's limits into and out of v1
   real gm2[2];
   real gb[2], irep_up[2], irep_down[2];
@@ -45,6 +46,7 @@ module adfbamp #(
   real node[N];  // deviation of each node from its range's operating point, V
   real ni;  // input behind the low-pass, V
   real mirror_p, mirror_n;  // each input behind stage 1's pole, V
+  real second_p, second_n;  // each input behind stage 1's second pole, V
   real sink, sink_target;  // class-AB sink current and its law's value in the step before, A
   real timer;  // stage 2's ceiling timer, as the time its leak takes to empty it, s
   int  range;
@@ -55,7 +57,8 @@ module adfbamp #(
   function automatic bit known(input string key);
     case (key)
       "heavy", "vdd", "vin", "op_v1", "op_v2", "op_out", "op_vf", "op_nr", "gm1", "tau1p", "tau1n",
-      "theta1p", "theta1n", "ilim_up", "ilim_down", "vsf", "g_v1", "c_v1", "cc", "gm2", "tau2",
+      "theta1p", "theta1n", "lag1p", "lag1n", "ilim_up", "ilim_down", "vsf", "g_v1", "c_v1", "cc",
+      "gm2", "tau2",
       "cgd2", "g_v2", "c_v2", "gm3", "tau3", "cgd3", "g_out", "c_out", "iq", "gm8", "m8_slope",
       "ifloor", "ipeak", "iknee", "ifeed", "ifeed_on", "ipull", "iceil", "iceil_raised", "gceil",
       "timer_hold", "timer_on", "timer_full", "timer_top",
@@ -129,6 +132,8 @@ module adfbamp #(
     tau1n[r] = take(path, values, "tau1n", 0);
     theta1p[r] = take(path, values, "theta1p", 0);
     theta1n[r] = take(path, values, "theta1n", 0);
+    lag1p[r] = take(path, values, "lag1p", 0);
+    lag1n[r] = take(path, values, "lag1n", 0);
     ilim_up[r] = take(path, values, "ilim_up", 1);
     ilim_down[r] = take(path, values, "ilim_down", 1);
     vsf[r] = take(path, values, "vsf", 1);
@@ -392,6 +397,8 @@ module adfbamp #(
     for (int k = 0; k < N; k++) node[k] += op[range][k] - op[r][k];
     mirror_p += vin[range] - vin[r];
     mirror_n += op[range][OUT] - op[r][OUT];
+    second_p += vin[range] - vin[r];
+    second_n += op[range][OUT] - op[r][OUT];
     range = r;
   endtask
 
@@ -409,6 +416,8 @@ module adfbamp #(
       ni = inp;
       mirror_p = inp - vin[r];
       mirror_n = inn - op[r][OUT];
+      second_p = mirror_p;
+      second_n = mirror_n;
       sink = iq[r];
       sink_target = iq[r];
       started = 1;
@@ -421,14 +430,19 @@ module adfbamp #(
     ni = (ni + STEP / lag * inp) / (1.0 + STEP / lag);
 
     // STAGE 1
-    // gm1 (1 - s theta) / (1 + s tau) from each input: behind the pole m, the zero gives
-    // m - theta dm/dt = (1 + theta / tau) m - theta / tau x. The sum is limited either way.
+    // gm1 (1 - s theta) / ((1 + s tau) (1 + s lag)) from each input: x behind the second pole,
+    // then behind the pole m, the zero gives m - theta dm/dt = (1 + theta / tau) m - theta / tau x.
+    // The sum is limited either way.
     error_p = ni - vin[r];
     error_n = inn - op[r][OUT];
-    mirror_p = (mirror_p + STEP / tau1p[r] * error_p) / (1.0 + STEP / tau1p[r]);
-    mirror_n = (mirror_n + STEP / tau1n[r] * error_n) / (1.0 + STEP / tau1n[r]);
-    pair = gm1[r] * ((1.0 + theta1p[r] / tau1p[r]) * mirror_p - theta1p[r] / tau1p[r] * error_p
-                     - (1.0 + theta1n[r] / tau1n[r]) * mirror_n + theta1n[r] / tau1n[r] * error_n);
+    second_p = lag1p[r] > 0.0 ? (second_p + STEP / lag1p[r] * error_p) / (1.0 + STEP / lag1p[r])
+                              : error_p;
+    second_n = lag1n[r] > 0.0 ? (second_n + STEP / lag1n[r] * error_n) / (1.0 + STEP / lag1n[r])
+                              : error_n;
+    mirror_p = (mirror_p + STEP / tau1p[r] * second_p) / (1.0 + STEP / tau1p[r]);
+    mirror_n = (mirror_n + STEP / tau1n[r] * second_n) / (1.0 + STEP / tau1n[r]);
+    pair = gm1[r] * ((1.0 + theta1p[r] / tau1p[r]) * mirror_p - theta1p[r] / tau1p[r] * second_p
+                     - (1.0 + theta1n[r] / tau1n[r]) * mirror_n + theta1n[r] / tau1n[r] * second_n);
     if (pair > 0.0) pair = ilim_up[r] * $tanh(pair / ilim_up[r]);
     else pair = ilim_down[r] * $tanh(pair / ilim_down[r]);
 

@@ -33,7 +33,7 @@ LIMIT_UP, LIMIT_DOWN = 0.24e-6, 0.18e-6
 
 # The clamped stages' drive limits, as test_drive_limits_of_the_clamped_stages reads them
 DRIVE = {"irise": 50.024e-6, "isink": 478.4e-6, "v1_high": 1.402589, "v1_low": 1.322,
-         "irep_up": 98.28e-6, "irep_down": 3.2624e-6}
+         "v1_rest": 1.34, "irep_up": 98.28e-6, "irep_down": 3.2624e-6}
 
 
 # CLASS-AB LAW OF tests/cases/model_classab.spice
@@ -58,22 +58,35 @@ LAW = {"iq": IQ, "gm8": GM8, "m8_slope": SLOPE, "ifloor": 8e-6, "ipeak": 200e-6,
 TIMER_LEVELS = (0.5, 0.7)  # V, a tenth and nine tenths of the raise
 
 
+def clamp_draw(excess, bend=None):
+    """The rising clamp's draw past its ceiling: gceil times the excess, or bent over as
+    gceil bend ln(1 + excess / bend), whose gain falls to half at an excess of bend."""
+    excess = np.maximum(excess, 0)
+    return LAW["gceil"] * (excess if bend is None else bend * np.log1p(excess / bend))
+
+
+def clamp_excess(draw, bend=None):
+    """The excess past the ceiling at which the clamp draws draw."""
+    return draw / LAW["gceil"] if bend is None else bend * np.expm1(draw / (LAW["gceil"] * bend))
+
+
 def law_table(rho=0.6, peak=LAW["ipeak"], start=0.51, offset=0.0, knee_power=1.0,
-              feed_power=1.0, deep=(0.0, 1e-6, 1.0)):
+              feed_power=1.0, deep=(0.0, 1e-6, 1.0), bend=None):
     """The sweep of tests/cases/model_classab.spice, written out from its laws, with the onsets
-    below the knee as powers of M8's shortfall and a deep boost of (amplitude, onset, power)."""
+    below the knee as powers of M8's shortfall, a deep boost of (amplitude, onset, power) and
+    the rising clamp's draw as clamp_draw with bend."""
     v2 = start + 1e-3 * np.arange(int(round((1.8 - start) / 1e-3)) + 1)
     m8 = ekv_m8(v2)
     knee = np.maximum(1 - m8 / LAW["iknee"], 0) ** knee_power
     sink = (np.maximum(IQ + rho * (IQ - m8), LAW["ifloor"])
             + (peak - (1 + rho) * IQ - deep[0]) * knee
             + deep[0] * np.maximum(1 - m8 / deep[1], 0) ** deep[2])
-    base = LAW["gceil"] * np.maximum(m8 - LAW["iceil"], 0)
-    full = LAW["gceil"] * np.maximum(m8 - LAW["iceil_raised"], 0)
+    base = clamp_draw(m8 - LAW["iceil"], bend)
+    full = clamp_draw(m8 - LAW["iceil_raised"], bend)
     hold = LAW["timer_hold"]
     # The timer is empty while the clamp draws less than its leak, at its top once the raised
     # clamp draws more, and between them holds the draw at the leak with the raise part way.
-    share = np.clip((m8 - hold / LAW["gceil"] - LAW["iceil"])
+    share = np.clip((m8 - clamp_excess(hold, bend) - LAW["iceil"])
                     / (LAW["iceil_raised"] - LAW["iceil"]), 0, 1)
     timer = np.where(base <= hold, 0.0, np.where(full >= hold, 1.6 + (full - hold) / 1e-3,
                                                    0.5 + (share - 0.1) / 4))
@@ -176,6 +189,19 @@ def test_drive_limits_of_the_clamped_stages(tmp_path):
     assert limits["v1_high"] == near(1.4 + 50.024e-6 / 460e-6 / 42, rel=1e-5)
     # The anti-windup clamp's 10 uA/V takes the pull-down limit, not the push-up one
     assert limits["v1_low"] == near(1.34 - LIMIT_DOWN / 10e-6, rel=1e-5)
+    # Undriven, v1 has no path but gmin and the anti-windup clamp, which holds it at its edge
+    assert limits["v1_rest"] == near(1.34, rel=1e-6)
+
+
+def test_drive_limits_refuse_a_drive_of_the_wrong_sign(tmp_path, monkeypatch):
+    # Reversed, the push limit takes v1 down the anti-windup clamp's 10 uA/V
+    monkeypatch.setattr(extract, "DRIVE_DECK",
+                        extract.DRIVE_DECK.replace("id_v1 0 d_v1", "id_v1 d_v1 0"))
+    with pytest.raises(ExtractError, match=r"sits at 1\.4026 and 1\.3160 V, not either side "
+                                           r"of its 1\.3400 V undriven"):
+        extract.drive_limits(tmp_path, CASES / "model_linear_header.spice",
+                             CASES / "model_linear.spice", LINEAR_OP, 1.8, LIMIT_UP, LIMIT_DOWN,
+                             0.0)
 
 
 @pytest.mark.parametrize("up, down, message", [(0.0, LIMIT_DOWN, "limit into v1 is 0"),
@@ -260,14 +286,18 @@ def test_named_network_is_the_measured_one(tmp_path):
 STAGE1_FREQUENCY = np.logspace(-3, 9, 241)
 
 
-def stage1_column(tau=15e-9, theta=36e-9, frequency=STAGE1_FREQUENCY):
-    return extract.stage1(2j * math.pi * frequency, tau, theta)
+STAGE1_TOP = 3e6  # Hz
+
+
+def stage1_column(tau=15e-9, theta=36e-9, frequency=STAGE1_FREQUENCY, lag=0.0):
+    return extract.stage1(2j * math.pi * frequency, tau, theta, lag)
 
 
 def test_stage1_pole_and_zero_read_back():
     # A pole at 10.6 MHz and a zero in the right half-plane at 4.4 MHz, as the divided stage has
-    tau, theta, departure = extract.stage1_fit(STAGE1_FREQUENCY, stage1_column(), "stage 1")
-    assert (tau, theta) == (near(15e-9), near(36e-9))
+    tau, theta, lag, departure = extract.stage1_fit(STAGE1_FREQUENCY, stage1_column(), "stage 1",
+                                                    STAGE1_TOP)
+    assert (tau, theta, lag) == (near(15e-9), near(36e-9), 0.0)
     assert departure < 1e-9
     # Its gain climbs to theta / tau far above both, with the sign turned
     far = extract.stage1(np.array([2j * math.pi * 1e12]), tau, theta)[0]
@@ -275,24 +305,53 @@ def test_stage1_pole_and_zero_read_back():
 
 
 def test_stage1_zero_in_the_left_half_plane_reads_back():
-    tau, theta, _ = extract.stage1_fit(STAGE1_FREQUENCY, stage1_column(40e-9, -10e-9), "stage 1")
-    assert (tau, theta) == (near(40e-9), near(-10e-9))
+    tau, theta, lag, _ = extract.stage1_fit(STAGE1_FREQUENCY, stage1_column(40e-9, -10e-9),
+                                            "stage 1", STAGE1_TOP)
+    assert (tau, theta, lag) == (near(40e-9), near(-10e-9), 0.0)
+
+
+def test_stage1_second_pole_reads_back():
+    # The heavy range's path from inn: 100 ns, a second pole of 17 ns and a zero at 40 ns
+    tau, theta, lag, departure = extract.stage1_fit(
+        STAGE1_FREQUENCY, stage1_column(100e-9, 40e-9, lag=17e-9), "stage 1", STAGE1_TOP)
+    assert (tau, theta, lag) == (near(100e-9, 1e-6), near(40e-9, 1e-6), near(17e-9, 1e-6))
+    assert departure < 1e-6
+    # Read only up to 100 kHz, where one pole follows, the second is not taken
+    _, _, lag, _ = extract.stage1_fit(STAGE1_FREQUENCY, stage1_column(100e-9, 40e-9, lag=17e-9),
+                                      "stage 1", 1e5)
+    assert lag == 0.0
 
 
 @pytest.mark.parametrize("column, message", [
-    (lambda s: 1 / ((1 + s / (2 * math.pi * 300e3)) * (1 + s / (2 * math.pi * 1e6))),
-     "departs from one pole and one zero"),
+    (lambda s: 1 / ((1 + s / (2 * math.pi * 300e3)) * (1 + s / (2 * math.pi * 3e6)) ** 2),
+     "departs from one pole and one zero by .*, and from two poles"),
+    (lambda s: 1 / (1 + s * 60e-9 + (s * 60e-9) ** 2),
+     "a second pole fits no real pair"),
     (lambda s: 1 / (1 - s * 50e-9), "pole in the right half-plane"),
-], ids=["two_low_poles", "pole_in_the_right_half_plane"])
+], ids=["three_low_poles", "complex_pair", "pole_in_the_right_half_plane"])
 def test_stage1_fit_refuses_what_it_cannot_follow(column, message):
     with pytest.raises(ExtractError, match=message):
-        extract.stage1_fit(STAGE1_FREQUENCY, column(2j * math.pi * STAGE1_FREQUENCY), "stage 1")
+        extract.stage1_fit(STAGE1_FREQUENCY, column(2j * math.pi * STAGE1_FREQUENCY), "stage 1",
+                           STAGE1_TOP)
 
 
 def test_stage1_fit_refuses_a_sweep_outside_its_band():
     frequency = np.logspace(7, 9, 41)
     with pytest.raises(ExtractError, match="too few points"):
-        extract.stage1_fit(frequency, stage1_column(frequency=frequency), "stage 1")
+        extract.stage1_fit(frequency, stage1_column(frequency=frequency), "stage 1", STAGE1_TOP)
+
+
+def test_loop_reach_takes_the_latest_load(tmp_path):
+    measured = linear_stages(tmp_path)
+    frequency, stages = measured["frequency"], measured["stages"]
+    expected = {cload: extract.log_crossing(frequency, np.abs(expected_loop(frequency, cload)),
+                                            0.1, "expected") for cload in (80e-12, 1e-9)}
+    assert expected[80e-12] > 2 * expected[1e-9]
+    for loads in ((80e-12, 1e-9), (1e-9, 80e-12)):
+        assert extract.loop_reach(frequency, stages, [], loads) == near(expected[80e-12], rel=1e-6)
+    with pytest.raises(ExtractError, match="does not fall through 0.1"):
+        extract.loop_reach(frequency[:40], {cell: {"y": {key: y[:40] for key, y in stage["y"].items()}}
+                                            for cell, stage in stages.items()}, [], (80e-12,))
 
 
 def test_named_network_takes_stage1_pole_and_zero(tmp_path):
@@ -397,7 +456,8 @@ def test_sink_pole_keeps_stage_3_lag():
     assert extract.sink_lag(e) == near(640e-6 * 30e-9 / 240e-6)
     stage3 = {"g_v1": 1e-9, "c_v1": 0, "g_v2": 1e-9, "c_v2": 0, "g_out": 1e-9, "c_out": 0,
               "g_vf": 1e-9, "c_vf": 0, "g_nr": 1e-9, "c_nr": 0, "cc": 0, "cgd2": 0, "cgd3": 0,
-              "gm1": 0, "tau1p": 0, "tau1n": 0, "theta1p": 0, "theta1n": 0, "gm2": 0, "tau2": 0,
+              "gm1": 0, "tau1p": 0, "tau1n": 0, "theta1p": 0, "theta1n": 0, "lag1p": 0,
+              "lag1n": 0, "gm2": 0, "tau2": 0,
               "ga_p": 0, "ga_n": 0, "gb": 0, "gf": 0, **e}
     matrix, _ = extract.named_network(stage3, np.array([1e3, 1e10]), 0)
     y = matrix[:, extract.NODES.index("out"), extract.NODES.index("v2")]
@@ -434,6 +494,33 @@ def test_class_ab_laws_of_known_curves():
         assert laws[key] == near(value, rel=1e-3), key
     assert levels[:2] == (near(TIMER_LEVELS[0], rel=1e-3), near(TIMER_LEVELS[1], rel=1e-3))
     assert levels[2] == near(1.6 + (LAW["gceil"] * (ekv_m8(0.51) - 86e-6) - 76e-9) / 1e-3)
+
+
+def test_raise_of_a_bent_clamp():
+    # The draw's gain falls to half 100 uA past the ceiling, so the straight line through the
+    # draws at half ILIM and ILIM gives neither ceiling, but both by the same 36 uA, and the
+    # raise is read where the base clamp draws what the raised one holds.
+    laws = extract.class_ab_laws(law_table(bend=100e-6), 0.76, 1.6 * GM8, ILIM)
+    whole, half = clamp_excess(ILIM, 100e-6), clamp_excess(0.5 * ILIM, 100e-6)
+    assert laws["gceil"] == near(0.5 * ILIM / (whole - half), rel=1e-3)
+    assert laws["iceil"] == near(LAW["iceil"] + whole - 2 * (whole - half), rel=1e-3)
+    assert laws["iceil_raised"] - laws["iceil"] == near(36e-6, rel=1e-3)
+    assert laws["timer_levels"][:2] == (near(TIMER_LEVELS[0], rel=1e-4),
+                                        near(TIMER_LEVELS[1], rel=1e-4))
+    assert laws["timer_hold"] == near(LAW["timer_hold"], rel=1e-6)
+
+
+def test_raise_held_at_twice_the_draw_is_refused():
+    # Twice the hold's draw reads about 0.21 less of the raise at every timer level. Stage 1's
+    # limit is doubled so that the ceilings are read above the doubled draw, as the unchanged
+    # table shows.
+    table = law_table(bend=100e-6)
+    levels = extract.class_ab_laws(table, 0.76, 1.6 * GM8, 2 * ILIM)["timer_levels"]
+    assert levels[:2] == (near(TIMER_LEVELS[0], rel=1e-4), near(TIMER_LEVELS[1], rel=1e-4))
+    partial = (table["ab_timer"] > 0) & (table["ab_timer"] < 1.6)
+    table["ab_raised"] = np.where(partial, 2 * table["ab_raised"], table["ab_raised"])
+    with pytest.raises(ExtractError, match=r"the raise goes from -0\.2\d to 0\.7\d of its whole"):
+        extract.class_ab_laws(table, 0.76, 1.6 * GM8, 2 * ILIM)
 
 
 def test_class_ab_sweep_of_the_known_stages(tmp_path):

@@ -74,7 +74,7 @@ def chain_formula(frequency, values, cload):
 def network_formula(frequency, v, cload):
     """T = -out/inn of the model's equations, its nodal matrix written out by hand."""
     s = 2j * math.pi * frequency
-    stage1_n = (1 - s * v["theta1n"]) / (1 + s * v["tau1n"])
+    stage1_n = (1 - s * v["theta1n"]) / ((1 + s * v["tau1n"]) * (1 + s * v["lag1n"]))
     # Stage 3: M8's gm at once and the sink's behind its pole, which keeps stage 3's lag tau3
     sink_pole = v["gm3"] * v["tau3"] / (v["gm3"] - v["gm8"])
     # nodes v1, v2, out, vf, nr
@@ -242,7 +242,8 @@ def test_chain_follows_its_load(binary, cload, frequency):
     assert phase_error(measured, expected) == pytest.approx(0, abs=0.3)
 
 
-# The extracted network of the buffer at tt in both ranges, against its nodal equations
+# The extracted network of the buffer at tt in both ranges, against its nodal equations, with a
+# second stage-1 pole from inn of 17 ns in the heavy range
 @pytest.mark.parametrize("heavy, cload", [(0, 100e-12), (0, 330e-12), (1, 330e-12), (1, 1e-9)])
 @pytest.mark.parametrize("frequency", [30e3, 150e3, 300e3, 1e6])
 def test_network_follows_its_equations(binary, heavy, cload, frequency):
@@ -496,6 +497,8 @@ def rewritten(tmp_path, source, change):
     (("c_v2", "c_v2 -1e-15"), "must not be negative"),
     (("tau1p", "tau1p 0"), "stage 1's lags must be positive"),
     (("theta1n", None), "has no theta1n"),
+    (("lag1p", None), "has no lag1p"),
+    (("lag1n", "lag1n -1e-09"), "lag1n = -1e-09 must not be negative"),
     (("ilim_down", "ilim_down 0"), "ilim_down = 0 must be positive"),
     (("ilim", "ilim 1e-05"), "unknown key ilim"),
     (("gm4", "gm4 1e-05"), "unknown key gm4"),
@@ -517,7 +520,8 @@ def rewritten(tmp_path, source, change):
     (("ipull_on", None), "has no ipull_on"),
     (("pull_power", "pull_power 0"), "pull_power = 0 must be positive"),
 ], ids=["missing", "three_words", "garbled", "second_exponent", "infinite", "zero", "negative",
-        "negative_capacitance", "no_stage1_lag", "no_stage1_zero", "no_limit_out_of_v1",
+        "negative_capacitance", "no_stage1_lag", "no_stage1_zero", "no_second_pole",
+        "negative_second_pole", "no_limit_out_of_v1",
         "single_limit", "unknown", "repeated", "m8_above_stage_3",
         "m8_beyond_weak_inversion",
         "negative_sink_lag", "peak_below_subtraction", "knee_above_iq", "ceiling_below_iq",

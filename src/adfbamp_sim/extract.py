@@ -57,6 +57,7 @@ RANGES = {
     "heavy": (0, 1), "vdd": (1.0, 2.5), "vin": LEVEL,
     "op_v1": LEVEL, "op_v2": LEVEL, "op_out": LEVEL, "op_vf": LEVEL, "op_nr": LEVEL,
     "gm1": (1e-8, 1e-3), "tau1p": LAG, "tau1n": LAG, "theta1p": LAG, "theta1n": LAG,
+    "lag1p": (0.0, LAG[1]), "lag1n": (0.0, LAG[1]),
     "ilim_up": (1e-9, 1e-4), "ilim_down": (1e-9, 1e-4), "vsf": (0.02, 0.5),
     "g_v1": CONDUCTANCE, "c_v1": CAPACITANCE, "cc": (1e-14, 1e-11),
     "gm2": (1e-7, 1e-2), "tau2": LAG, "cgd2": CAPACITANCE, "g_v2": CONDUCTANCE,
@@ -290,6 +291,10 @@ def stage_admittances(folder, header, netlist, op, vdd, stages=STAGES):
 # supply detector is held low, the power-up state, in which the knee boost, the
 # falling clamp and the ceiling's raise are off, so that M8 turns fully off, the
 # ceiling keeps its base and the replica's whole range shows.
+# Each drive is judged against v1 with the source at zero in the same deck, not against
+# the buffer's v1. The rising clamp takes the whole push within about 1 mV of v1, and
+# these stages are the schematic's in the power-up state, which rest up to 2 mV from the
+# extracted buffer's v1 (ss_cold).
 
 DRIVE_DECK = """adfbamp model extraction, stages 2 and 3 driven by stage 1's limits
 .options num_threads=1
@@ -324,6 +329,10 @@ let drive_nr_fall = i(vf_nr)
 echo "drive_sink = $&drive_sink"
 echo "drive_v1_low = $&drive_v1_low"
 echo "drive_nr_fall = $&drive_nr_fall"
+alter id_v1 dc = 0
+op
+let drive_v1_rest = v(d_v1)
+echo "drive_v1_rest = $&drive_v1_rest"
 quit 0
 .endc
 .end
@@ -346,16 +355,19 @@ def drive_limits(folder, header, netlist, op, vdd, ilim_up, ilim_down, block_nr)
                              ilim=ilim_up, sink=-ilim_down, block=block)
     text = run_ngspice(folder, "model_drive", deck)
     values = read_values(text, ["drive_rise", "drive_v1_high", "drive_nr_rise", "drive_sink",
-                                "drive_v1_low", "drive_nr_fall"], "stages 2 and 3 driven")
+                                "drive_v1_low", "drive_nr_fall", "drive_v1_rest"],
+                         "stages 2 and 3 driven")
     # The replica of M8 moves the current into the block at nr (minus the holding source's)
     # with v2, up as M8 lets go
     limits = {"irise": values["drive_rise"], "isink": values["drive_sink"],
               "v1_high": values["drive_v1_high"], "v1_low": values["drive_v1_low"],
+              "v1_rest": values["drive_v1_rest"],
               "irep_up": block_nr - values["drive_nr_fall"],
               "irep_down": values["drive_nr_rise"] - block_nr}
-    if not limits["v1_low"] < op["v1"] < limits["v1_high"]:
-        raise ExtractError(f"v1 driven either way sits at {limits['v1_low']:.3f} and "
-                           f"{limits['v1_high']:.3f} V, not either side of {op['v1']:.3f} V")
+    if not limits["v1_low"] < limits["v1_rest"] < limits["v1_high"]:
+        raise ExtractError(f"v1 driven either way sits at {limits['v1_low']:.4f} and "
+                           f"{limits['v1_high']:.4f} V, not either side of its "
+                           f"{limits['v1_rest']:.4f} V undriven")
     return limits
 
 
@@ -783,33 +795,42 @@ def class_ab_laws(table, op_v2, gm3, ilim):
     laws["departures"] = (knee_departure, feed_departure, pull_departure)
 
     # The rising clamp's draw from v1 is read as the straight line through the points at
-    # which it takes stage 1's limit into v1 and three times that.
+    # which it takes half of stage 1's limit into v1 and the whole, the span that it holds
+    # in a slew. The fifth-of-the-excess mirror bends the draw, and the line through the
+    # limit and three times it put the ceiling at 20.8 uA against iq's 21.1 uA (ss_cold) and
+    # ran past the sweep at ss_hot.
     rising = slice(at, None, -1)
     for key, column in (("iceil", "ab_base"), ("iceil_raised", "ab_raised")):
         draw = table[column] - table[column][at]
-        first = rising_through(m8[rising], draw[rising], ilim, "the rising clamp")
-        third = rising_through(m8[rising], draw[rising], 3 * ilim, "the rising clamp")
-        gain = 2 * ilim / (third - first)
-        laws[key] = first - ilim / gain
+        half = rising_through(m8[rising], draw[rising], 0.5 * ilim, "the rising clamp")
+        whole = rising_through(m8[rising], draw[rising], ilim, "the rising clamp")
+        gain = 0.5 * ilim / (whole - half)
+        laws[key] = whole - ilim / gain
         if key == "iceil":
             laws["gceil"] = gain
 
     # The timer's levels at a tenth and nine tenths of the raise come from the points where
     # the timer holds the raise part way, where the clamp's draw is the one that balances the
     # timer's leak, and its top from the clamp fully on.
+    # The raise adds to the clamp's reference, so the raised clamp draws what the base clamp
+    # draws at an M8 lower by its share of the whole raise. The share is read from that M8 on
+    # the base clamp's own curve, because the straight line misses the bent draw at the hold
+    # and put the raise's start at 0.25 of the whole (tt).
     if not laws["iceil_raised"] > 1.01 * laws["iceil"]:
         raise ExtractError(f"the raised ceiling of {laws['iceil_raised'] * 1e6:.4g} uA is no higher "
                            f"than its base of {laws['iceil'] * 1e6:.4g} uA")
     timer = table["ab_timer"]
     top = float(timer[0])
+    base = table["ab_base"] - table["ab_base"][at]
     raised = table["ab_raised"] - table["ab_raised"][at]
-    onsets = m8 - raised / laws["gceil"]
-    share = (onsets - laws["iceil"]) / (laws["iceil_raised"] - laws["iceil"])
     partial = np.nonzero((raised > 0.1 * ilim) & (timer > 0.02 * top) & (timer < 0.98 * top))[0]
     if partial.size < 3:
         raise ExtractError("the raise of the ceiling shows no partial state inside the sweep")
+    same = np.array([rising_through(m8[rising], base[rising], raised[k], "the base clamp")
+                     for k in partial])
+    share = (m8[partial] - same) / (laws["iceil_raised"] - laws["iceil"])
     order = np.argsort(timer[partial])
-    levels, shares = timer[partial][order], share[partial][order]
+    levels, shares = timer[partial][order], share[order]
     if np.any(np.diff(shares) < -0.02) or not shares[0] < 0.1 < 0.9 < shares[-1]:
         raise ExtractError(f"the raise goes from {shares[0]:.2f} to {shares[-1]:.2f} of its "
                            "whole, not steadily across a tenth and nine tenths, as the timer rises")
@@ -1076,41 +1097,78 @@ def check_signs(stages):
 # half-plane, gm1 (1 - s theta) / (1 + s tau), fitted to each input's column by
 # least squares on H (1 + s tau) = 1 - s theta, reweighted by the fit's own
 # denominator (Sanathanan and Koerner).
-STAGE1_BAND = (1e3, 3e6)  # Hz
+# The band ends where the measured loop falls to a tenth at its lightest load, above
+# which a stage-1 error reaches the loop ten times smaller. The turnaround's node nt
+# adds a second pole near 9 MHz on the heavy range's half tail, which took the path
+# from inn 8.8% off one pole at 2.5 MHz (tt), so a column that one pole does not follow
+# is fitted with a second, gm1 (1 - s theta) / ((1 + s tau) (1 + s lag)).
+STAGE1_LOW = 1e3  # Hz
+STAGE1_REACH = 0.1  # of unity, the loop gain at the band's end
 STAGE1_FIT = 0.04  # of |H|, the fit's largest departure in the band
 STAGE1_PASSES = 5
 
 
-def stage1(s, tau, theta):
+def stage1(s, tau, theta, lag=0.0):
     """Stage 1's transadmittance to v1 as a share of gm1."""
-    return (1 - s * theta) / (1 + s * tau)
+    return (1 - s * theta) / ((1 + s * tau) * (1 + s * lag))
 
 
-def stage1_fit(frequency, h, label):
-    """tau and theta of stage 1's column h, normalised to 1 at DC, and the largest departure."""
-    band = (frequency >= STAGE1_BAND[0]) & (frequency <= STAGE1_BAND[1])
-    if np.count_nonzero(band) < 4:
-        raise ExtractError(f"{label}: the sweep has too few points between "
-                           f"{STAGE1_BAND[0]:g} and {STAGE1_BAND[1]:g} Hz")
-    s, part = 2j * math.pi * frequency[band], h[band]
+def loop_reach(frequency, stages, capacitors, loads=LOADS):
+    """The highest frequency at which the measured loop falls through STAGE1_REACH over the
+    loads, Hz."""
+    return max(log_crossing(frequency, np.abs(responses(network(frequency, stages, capacitors,
+                                                                cload))[0]),
+                            STAGE1_REACH, f"network at {cload:.3g} F") for cload in loads)
+
+
+def stage1_poles(s, part, second):
+    """The fit's tau, theta and lag, with lag 0 unless second."""
     weight = 1 / np.abs(part)
     for _ in range(STAGE1_PASSES):
-        columns = np.stack([part * s, s], axis=1) * weight[:, None]
+        terms = [part * s, s] + ([part * s * s] if second else [])
+        columns = np.stack(terms, axis=1) * weight[:, None]
         target = (1 - part) * weight
         solution = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
                                    np.concatenate([target.real, target.imag]), rcond=None)[0]
-        tau, theta = (float(value) for value in solution)
-        weight = 1 / np.abs(part * (1 + s * tau))
+        total, theta = float(solution[0]), float(solution[1])
+        product = float(solution[2]) if second else 0.0
+        weight = 1 / np.abs(part * (1 + s * total + s * s * product))
+    # Poles of 1 + s total + s^2 product, the slower as tau
+    if product == 0.0:
+        return total, theta, 0.0
+    if not (total > 0 and product > 0 and total * total >= 4 * product):
+        return None
+    tau = 0.5 * (total + math.sqrt(total * total - 4 * product))
+    return tau, theta, product / tau
+
+
+def stage1_fit(frequency, h, label, top):
+    """tau, theta and lag of stage 1's column h, normalised to 1 at DC, fitted up to top, Hz,
+    and the largest departure."""
+    band = (frequency >= STAGE1_LOW) & (frequency <= top)
+    if np.count_nonzero(band) < 4:
+        raise ExtractError(f"{label}: the sweep has too few points between "
+                           f"{STAGE1_LOW:g} and {top:g} Hz")
+    s, part = 2j * math.pi * frequency[band], h[band]
+    tau, theta, lag = stage1_poles(s, part, False)
     if tau < 0:
         raise ExtractError(f"{label} fits a pole in the right half-plane, tau = {tau:.3g} s")
     departure = np.abs(stage1(s, tau, theta) / part - 1)
     worst = int(np.argmax(departure))
+    if departure[worst] <= STAGE1_FIT:
+        return tau, theta, 0.0, float(departure[worst])
+    reason = (f"{label} departs from one pole and one zero by {100 * departure[worst]:.1f}% at "
+              f"{frequency[band][worst] / 1e3:.4g} kHz (tau {tau * 1e9:.4g} ns, "
+              f"theta {theta * 1e9:.4g} ns)")
+    second = stage1_poles(s, part, True)
+    if second is None:
+        raise ExtractError(f"{reason}, and a second pole fits no real pair in the left half-plane")
+    departure = np.abs(stage1(s, *second) / part - 1)
+    worst = int(np.argmax(departure))
     if departure[worst] > STAGE1_FIT:
-        raise ExtractError(f"{label} departs from one pole and one zero by "
-                           f"{100 * departure[worst]:.1f}% at "
-                           f"{frequency[band][worst] / 1e3:.4g} kHz (tau {tau * 1e9:.4g} ns, "
-                           f"theta {theta * 1e9:.4g} ns)")
-    return tau, theta, float(departure[worst])
+        raise ExtractError(f"{reason}, and from two poles by {100 * departure[worst]:.1f}% at "
+                           f"{frequency[band][worst] / 1e3:.4g} kHz")
+    return (*second, float(departure[worst]))
 
 
 COUPLINGS = {"cc": ("v1", "vf"), "cgd2": ("v1", "v2"), "cgd3": ("v2", "out")}
@@ -1144,11 +1202,12 @@ def elements(measured, capacitors):
     e = {}
     y1 = stages["adfbamp_stage1"]["y"]
     e["gm1"] = g("adfbamp_stage1", "v1", "inn")
-    e["tau1p"], e["theta1p"], from_inp = stage1_fit(frequency, -y1[("v1", "inp")] / e["gm1"],
-                                                    "stage 1 from inp to v1")
-    e["tau1n"], e["theta1n"], from_inn = stage1_fit(frequency, y1[("v1", "inn")] / e["gm1"],
-                                                    "stage 1 from inn to v1")
-    e["stage1_departures"] = (from_inp, from_inn)
+    top = loop_reach(frequency, stages, capacitors)
+    e["tau1p"], e["theta1p"], e["lag1p"], from_inp = stage1_fit(
+        frequency, -y1[("v1", "inp")] / e["gm1"], "stage 1 from inp to v1", top)
+    e["tau1n"], e["theta1n"], e["lag1n"], from_inn = stage1_fit(
+        frequency, y1[("v1", "inn")] / e["gm1"], "stage 1 from inn to v1", top)
+    e["stage1_departures"] = (from_inp, from_inn, top)
     e["cc"] = -cap("adfbamp_fb", "vf", "v1") + wire["cc"]
     e["cgd2"] = -cap("adfbamp_stage2", "v1", "v2") + wire["cgd2"]
     e["gm2"] = g("adfbamp_stage2", "v2", "v1")
@@ -1208,8 +1267,8 @@ def named_network(e, frequency, cload):
         add(first, second, -s * e[name])
         add(second, first, -s * e[name])
     add("out", "out", s * cload)
-    add("v1", "inp", -e["gm1"] * stage1(s, e["tau1p"], e["theta1p"]))
-    add("v1", "inn", e["gm1"] * stage1(s, e["tau1n"], e["theta1n"]))
+    add("v1", "inp", -e["gm1"] * stage1(s, e["tau1p"], e["theta1p"], e["lag1p"]))
+    add("v1", "inn", e["gm1"] * stage1(s, e["tau1n"], e["theta1n"], e["lag1n"]))
     add("v2", "v1", e["gm2"] * (1 - s * e["tau2"]))
     add("out", "v2", e["gm8"] + (e["gm3"] - e["gm8"]) / (1 + s * sink_lag(e)))
     add("nr", "inp", e["ga_p"])
@@ -1295,8 +1354,9 @@ def write_parameters(path, values, notes, corner, source):
              f"with M8 off: knee boost {100 * notes['departures'][0]:.1f}%, falling clamp's feed "
              f"{100 * notes['departures'][1]:.1f}%, knee's pull "
              f"{100 * notes['departures'][2]:.1f}%",
-             "# stage 1 against one pole and one zero up to "
-             f"{STAGE1_BAND[1] / 1e6:g} MHz, largest departure: from inp "
+             "# stage 1 against its poles and zero up to "
+             f"{notes['stage1_departures'][2] / 1e6:.3g} MHz, where the loop falls to "
+             f"{STAGE1_REACH:g}, largest departure: from inp "
              f"{100 * notes['stage1_departures'][0]:.1f}%, from inn "
              f"{100 * notes['stage1_departures'][1]:.1f}%",
              *(["# no deep boost: ideep is 0, and ideep_on and deep_power are the soft onset's "

@@ -416,12 +416,19 @@ with `model/adfbamp_text.sv`, the text parsing that it shares with its testbench
 the simulated netlist in the range asked for, sweeps each stage alone from its
 schematic at that operating point, and adds the extraction's wire capacitance.
 Each stage reduces to named elements: conductances at DC, capacitances near
-1 kHz, and the lags of stage 1's mirror, stage 2 and the class-AB control. It
+1 kHz, and the lags of stage 1's mirror, stage 2 and the class-AB control.
+Stage 1 is fitted up to the frequency at which the measured loop falls to a
+tenth at its lightest load, and a path that one pole does not follow there
+takes a second (the turnaround's node nt from inn in the heavy range). It
 then sweeps v2 through stages 2 and 3 together, with the supply detector low
 (the power-up ceiling) and with the heavy range's raise enabled, for M8's law,
 the sink's floor, knee, peak and onset shape, the falling clamp's feed, the
 knee's pull and the two ceilings, reads the timer from a transient, and drives
-the stages in the power-up state for the replica's range. The input low-pass
+the stages in the power-up state for the replica's range. Each ceiling is the
+straight line through the clamp's draws at half and the whole of stage 1's
+limit, the span that it holds in a slew, and the raise's share at each timer
+level is read against the base clamp's own curve, because the
+fifth-of-the-excess mirror bends the draw. The input low-pass
 alone gives r_lpf at DC and c_lpf, the MOS capacitor at the input level, at
 its pole. The named network must cross
 within 3% of the measured network at every load from 80 pF to 1 nF, or the
