@@ -30,16 +30,15 @@ XM24 v1 gi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * fully on. Past 67 uA in M8 the class-AB control's replica takes its whole
 * reference, past 175 uA the feedback block's replica takes its whole tail and vf
 * sits at 0, and M8 then stayed on for microseconds after out passed inp. One finger
-* of M8 (1:100) is compared with 0.75 of a unit, and about a fifth of the
-* excess past 37.5 uA is mirrored out of v1. At 50 uA, with XM6 at 5/2, out
-* overshot the end of its slew at the hand-back of a 1 ms supply ramp and then
-* moved back 16 mV (tt, 80 pF); at 40 uA the drawn buffer still moved back 27 mV
-* at ff_hot. The ceiling trades that ramp and the high hold against the heavy
-* range's rise with 20 uA drawn (doc/failures.rst). With XM6 at 5/2 the whole excess made the clamp
+* of M8 (1:100) is compared with 0.7 of a unit, and about a fifth of the excess
+* past 35 uA is mirrored out of v1. At 50 uA, with XM6 at 5/2, out overshot the
+* end of its slew at the hand-back of a 1 ms supply ramp and then moved back
+* 16 mV (tt, 80 pF); at 40 uA the drawn buffer still moved back 27 mV at
+* ff_hot. With XM6 at 5/2 the whole excess made the clamp
 * limit-cycle by 14 mV with inp held at 1.6 V (ss_cold, 120 pF), and four times
 * it did so before with XM6 at 80/1. In normal operation nm sits near ground and XM50 is off.
 XM48 nm v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM49 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 of a unit
+XM49 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 0.7 of a unit
 XM51 nm nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM50 v1 nm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a fifth of XM51
 

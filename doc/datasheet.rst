@@ -1257,6 +1257,69 @@ The tables of run J, written by ``doc/edges.py``:
 .. literalinclude:: edges.txt
    :language: none
 
+
+Noise
+-----
+
+Stage 1 divides its signal current after the pair, so that the pair's gm sets
+the noise and B = 1/8 of it sets Gm1 (doc/noise_attempts.rst, attempt 5). The
+pair is 160/2.5 a device on a 1.5 uA tail. Its drain currents feed PMOS diodes
+on 227 um of high poly, and one-finger copies on eight times that resistor
+carry 1/8 of each to v1, one of them through a 1:1 lvt turnaround on 0.4 V of
+degeneration. The degeneration turns each copy's shot noise into the thermal
+noise of its resistor, and every resistor is res_high_po, whose body makes its
+thermal noise in ngspice (res_xhigh_po makes none there).
+
+The noise bench gives the input-referred noise at 1 kHz (row noise), its
+integral from 0.5 to 150 Hz and the 10 kOhm source resistor's share of that
+band, with the source included in every figure. The figures are from run K
+(``make noise``, the noise bench at every corner on the extraction, which
+writes doc/noise.txt and doc/noise.png).
+
+.. noise: figures of run K
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At 1 kHz (nV/rtHz)
+     - 0.5 to 150 Hz (uVrms)
+     - Source resistor in the band (uVrms)
+   * - tt
+     - NOISE_TT_1K
+     - NOISE_TT_BAND
+     - NOISE_TT_SRC
+   * - ss_cold
+     - NOISE_SS_COLD_1K
+     - NOISE_SS_COLD_BAND
+     - NOISE_SS_COLD_SRC
+   * - ss_hot
+     - NOISE_SS_HOT_1K
+     - NOISE_SS_HOT_BAND
+     - NOISE_SS_HOT_SRC
+   * - ff_cold
+     - NOISE_FF_COLD_1K
+     - NOISE_FF_COLD_BAND
+     - NOISE_FF_COLD_SRC
+   * - ff_hot
+     - NOISE_FF_HOT_1K
+     - NOISE_FF_HOT_BAND
+     - NOISE_FF_HOT_SRC
+
+.. image:: noise.png
+
+The band is almost all flicker noise of the pair and of the copies. The
+source resistor's share is about 0.1% of the band's power. Before the
+division the same band read 15.1 uVrms at tt and 16.6 at ss_hot, and 1 kHz
+read 300 to 361 nV/rtHz.
+
+The division costs area and phase. Its 205 segments of 56.75 um of high poly,
+11.6 mm and 11.6 MOhm, fill two rows over the input pair, and the macro grew
+from 123.5 x 162.14 um to 123.5 x 341.05 um. The division's mirrors and the
+narrower stage-2 device M6 (5/2, which leaves the v1-side copy its
+degeneration) took the loop's margins close to their rows: see the results
+tables and doc/failures.rst.
+
 Frequency response
 ------------------
 

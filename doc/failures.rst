@@ -1346,8 +1346,9 @@ drawn at ff_cold (overshoot_rise_dc_heavy, at most 20 mV).
      - 11.8 mV
      - under 20 mV
 
-No ceiling meets all three, and the clamp is drawn at 1.5/2, which leaves the
-heavy rise with 20 uA drawn as the miss.
+No ceiling meets all three. The clamp is drawn at 1.4/2, which keeps the ramp
+and the high hold well inside their rows and leaves the heavy rise with 20 uA
+drawn as the miss.
 
 - hold_recovery_heavy: the return from a hold at 1.98 V into 1 nF at ff_cold
   takes 20.5 us with XM49 at 1.6, 20.8 with the clamp's mirror XM50 at 0.42/3,

@@ -204,7 +204,7 @@ proc draw_adfbamp_stage2 {} {
     # the device, its finger width and length, the nets of its strips from the
     # left and the net of its gates. The two fingers of XM41 and the stack XM61
     # over XM61B share one diffusion, four 2/2 units on vss, nh, vss, nd1, nd.
-    # XM49 (1.5/2) and the mirror's XM50 (0.42/2) and diode XM51 (1/1) have
+    # XM49 (1.4/2) and the mirror's XM50 (0.42/2) and diode XM51 (1/1) have
     # diffusions of their own, XM51 at the row's right end. The gates of a shared diffusion are joined by an
     # li bar over the strips and leave through one stub. XM55 stands next to
     # XM49 with the same length and the same drain-to-source direction, so that
@@ -213,7 +213,7 @@ proc draw_adfbamp_stage2 {} {
         xm52 0.42 8 {vss v1} nh
         xm50 0.42 2 {v1 vss} nm
         xm55 1.5 2 {nm2 vss} vbn
-        xm49 1.5 2 {nm vss} vbn
+        xm49 1.4 2 {nm vss} vbn
         xm41_xm61 2 2 {vss nh vss nd1 nd} vbn
         xm51 1 1 {vss nm} nm
     }
