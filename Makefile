@@ -198,8 +198,8 @@ MODEL_RUNS := build/model
 
 model-params: extracted
 	@mkdir -p model/params $(MODEL_RUNS)
-	@$(call sim,$(CONFIG) model --corner $(ALL_CORNERS) -j 2 --out $(MODEL_RUNS)/light,$(MODEL_RUNS)/light.log)
-	@$(call sim,$(CONFIG) model_heavy --corner $(ALL_CORNERS) -j 2 --out $(MODEL_RUNS)/heavy,$(MODEL_RUNS)/heavy.log)
+	@$(call sim,$(CONFIG) model --corner $(ALL_CORNERS) -j 4 --out $(MODEL_RUNS)/light,$(MODEL_RUNS)/light.log)
+	@$(call sim,$(CONFIG) model_heavy --corner $(ALL_CORNERS) -j 4 --out $(MODEL_RUNS)/heavy,$(MODEL_RUNS)/heavy.log)
 	@for corner in $(CORNERS); do \
 	  run=$$(ls -d $(MODEL_RUNS)/heavy/spec/model_heavy/$$corner $(MODEL_RUNS)/heavy/spec/model_heavy/$${corner}_cload_* 2>/dev/null); \
 	  [ $$(echo "$$run" | wc -w) -eq 1 ] || { echo "error: no single run of model_heavy at $$corner"; exit 1; }; \

@@ -70,7 +70,7 @@ leakage.
 
 .. results: written by doc/results.py, do not edit by hand
 
-Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit 7b7bf34.
+Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit 5266cba.
 
 Light range, heavy low:
 
@@ -86,67 +86,67 @@ Light range, heavy low:
    * - Open-loop DC gain
      - dc_gain
      - at least 90
-     - 107.76 dB
+     - 119.38 dB
      - ff_hot cload=100p
      - met
    * - Unity-gain bandwidth into 100 pF
      - ugb
      - at least 200
-     - 230.46 kHz
-     - ss_hot cload=100p
+     - 204.28 kHz
+     - ff_cold cload=100p
      - met
    * - Phase margin, 80 to 120 pF
      - phase_margin
      - at least 55
-     - 74.612 deg
+     - 69.98 deg
      - ss_cold cload=120p
      - met
    * - Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF
      - gain_margin
      - at least 10
-     - 16.882 dB
-     - ss_cold cload=120p
+     - 10.617 dB
+     - ss_cold cload=80p
      - met
    * - Supply current including bias
      - supply_current
      - at most 50
-     - 42.057 uA
+     - 43.395 uA
      - tt
      - met
    * - 200 mV step into 100 pF, settling to 0.1%
      - settling
      - at most 20
-     - 4.5246 us
-     - ff_cold cload=100p
+     - 4.9526 us
+     - ss_hot cload=100p
      - met
    * - Wrong-way output excursion on a 200 mV step (0.1% of the step)
      - no_reversal
      - at most 0.2
-     - 6.8e-07 mV
-     - ss_hot cload=100p
+     - 0 mV
+     - tt cload=100p
      - met
    * - Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating)
      - quiet
      - at most 1
-     - 0.0097097 mV
-     - ss_hot cload=80p
+     - 0.025076 mV
+     - ss_hot cload=120p
      - met
    * - Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF
      - local_phase_margin
      - at least 30
-     - 42.17 deg
+     - 34.576 deg
      - ff_hot cload=80p
      - met
    * - Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF
      - local_gain_margin
      - at least 10
-     - 16.457 dB
+     - 20.995 dB
      - ff_hot cload=80p
      - met
    * - Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V
      - offset
      - at least -12, at most 12
-     - -6.4105 mV
+     - -2.3275 mV
      - ff_hot vin=0.8, 3sigma of 30 samples
      - met
    * - Bias start-up from a 10 us supply ramp, under mismatch
@@ -158,67 +158,67 @@ Light range, heavy low:
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical
      - function_tt
      - at most 12
-     - 0.33116 mV
+     - 0.07724 mV
      - tt
      - met
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V
      - function
      - at most 12
-     - 0.57847 mV
+     - 0.42996 mV
      - ff_hot
      - met
    * - Real-number model against transistors, unity-gain bandwidth
      - model_ugb
      - at most 15
-     - 0.8363 %
-     - tt
-     - met on the schematic
+     - %
+     - 
+     - not measured
    * - Input noise at 1 kHz, from .noise
      - noise
      - at most 150
-     - 360.51 nV/rtHz
+     - 129.58 nV/rtHz
      - ss_hot
-     - missed (stretch)
+     - met (stretch)
    * - Supply rejection at DC
      - psrr
      - at least 60
-     - 74.41 dB
-     - ff_hot
-     - met (stretch)
+     - 58.046 dB
+     - ss_cold
+     - missed (stretch)
    * - Phase margin in the light range, 220 and 330 pF
      - mid_phase_margin
      - at least 55
-     - 58.132 deg
+     - 55.466 deg
      - ss_cold cload=330p
      - met
    * - Gain margin in the light range, 220 and 330 pF
      - mid_gain_margin
      - at least 10
-     - 14.945 dB
+     - 10.438 dB
      - ss_cold cload=330p
      - met
    * - Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF
      - mid_local_phase_margin
      - at least 30
-     - 57.372 deg
+     - 61.593 deg
      - ff_hot cload=220p
      - met
    * - Local loop gain margin, same cut, light range, 220 and 330 pF
      - mid_local_gain_margin
      - at least 10
-     - 17.444 dB
+     - 21.648 dB
      - ff_hot cload=220p
      - met
    * - 200 mV step into 330 pF, light range, settling to 0.1%
      - mid_settling
      - at most 20
-     - 4.927 us
+     - 5.2051 us
      - ss_hot cload=330p
      - met
    * - Wrong-way output excursion on a 200 mV step into 330 pF, light range
      - mid_no_reversal
      - at most 0.2
-     - 6.5e-07 mV
+     - 5.91e-06 mV
      - ss_hot cload=330p
      - met
 
@@ -236,75 +236,75 @@ Heavy range, heavy high:
    * - Open-loop DC gain, heavy range, 1 nF
      - heavy_dc_gain
      - at least 90
-     - 107.93 dB
+     - 115.7 dB
      - ff_hot cload=1n heavy=1
      - met
    * - Phase margin, heavy range, 330 pF to 1 nF
      - heavy_phase_margin
      - at least 55
-     - 63.059 deg
+     - 59.379 deg
      - ss_cold cload=1n heavy=1
      - met
    * - Gain margin, heavy range, 330 pF to 1 nF
      - heavy_gain_margin
      - at least 10
-     - 16.879 dB
+     - 10.949 dB
      - ss_cold cload=1n heavy=1
      - met
    * - Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF
      - heavy_local_phase_margin
      - at least 30
-     - 52.886 deg
-     - ss_cold cload=330p heavy=1
+     - 41.999 deg
+     - ff_hot cload=330p heavy=1
      - met
    * - Local loop gain margin, same cut, heavy range, 330 pF to 1 nF
      - heavy_local_gain_margin
      - at least 10
-     - 26.138 dB
+     - 29.017 dB
      - ff_hot cload=330p heavy=1
      - met
    * - 200 mV step into 1 nF, heavy range, settling to 0.1%
      - heavy_settling
      - at most 20
-     - 9.4357 us
-     - ss_cold cload=1n heavy=1
+     - 9.1144 us
+     - ss_hot cload=1n heavy=1
      - met
    * - Wrong-way output excursion on a 200 mV step into 1 nF, heavy range
      - heavy_no_reversal
      - at most 0.2
-     - 1.058e-05 mV
-     - ss_hot cload=1n heavy=1
+     - 0.00013235 mV
+     - ss_cold cload=1n heavy=1
      - met
    * - Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF
      - heavy_quiet
      - at most 1
-     - 0.01306 mV
-     - ss_hot cload=330p heavy=1
+     - 0.089766 mV
+     - ss_hot cload=1n heavy=1
      - met
    * - Supply current including bias, heavy range, into 1 nF
      - heavy_supply_current
      - at most 50
-     - 42.052 uA
+     - 42.827 uA
      - tt cload=1n heavy=1
      - met
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF
      - heavy_function
      - at most 12
-     - 1.1515 mV
+     - 1.4311 mV
      - ff_hot cload=1n heavy=1
      - met
    * - Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF
      - heavy_offset
      - at least -12, at most 12
-     - 6.3999 mV
-     - ff_hot cload=1n heavy=1 vin=0.9, 3sigma of 30 samples
+     - -4.3319 mV
+     - ff_cold cload=1n heavy=1 vin=0.9, 3sigma of 30 samples
      - met
    * - Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF
      - heavy_model_ugb
      - at most 15
-     - 0.48884 %
-     - tt cload=1n heavy=1
-     - met on the schematic
+     - %
+     - 
+     - not measured
 
 Rows of the project, both ranges:
 
@@ -320,235 +320,235 @@ Rows of the project, both ranges:
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range
      - hold_quiet
      - at most 10
-     - 5.316e-05 mV
-     - ff_hot cload=120p vhold=0.7
+     - 0.00093901 mV
+     - ss_cold cload=80p vhold=0.7
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range
      - hold_recovery
      - at most 20
-     - 4.2353 us
-     - ss_hot cload=120p vhold=0.5
+     - 5.1476 us
+     - ss_cold cload=120p vhold=0.5
      - met
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd
      - hold_high_quiet
      - at most 10
-     - 6.365e-05 mV
-     - ff_hot cload=120p vhold=1.98
+     - 6.2592 mV
+     - ss_cold cload=120p vhold=1.5
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range
      - hold_high_recovery
      - at most 20
-     - 3.7761 us
+     - 4.073 us
      - ff_cold cload=80p vhold=1.98
      - met
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range
      - hold_quiet_heavy
      - at most 10
-     - 3.6362 mV
+     - 2.7995 mV
      - ss_cold cload=330p heavy=1 vhold=1.7
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range
      - hold_recovery_heavy
      - at most 20
-     - 18.572 us
+     - 20.287 us
      - ff_cold cload=1n heavy=1 vhold=1.98
-     - met
+     - missed
    * - 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V
      - ramp_monotonic
      - at most 20
-     - 18.549 mV
-     - ss_cold cload=80p
+     - 2.8286 mV
+     - ff_hot cload=80p
      - met
    * - 1 ms supply ramp: the largest supply current
      - ramp_current
      - at most 100
-     - 78.377 uA
+     - 76.031 uA
      - ff_hot cload=120p
      - met
    * - 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V
      - ramp_monotonic_heavy
      - at most 20
-     - 0.5221 mV
+     - 0.59177 mV
      - ss_cold cload=330p heavy=1
      - met
    * - 1 ms supply ramp, heavy range: the largest supply current
      - ramp_current_heavy
      - at most 100
-     - 89.948 uA
-     - ff_hot cload=1n heavy=1
+     - 79.758 uA
+     - ff_hot cload=330p heavy=1
      - met
    * - v1 and vf beyond vdd or vss through a 1 or 10 us power-up
      - powerup_rails
      - at most 300
-     - 42.322 mV
-     - ss_cold cload=120p tramp=1u
+     - 113.31 mV
+     - ff_cold cload=80p tramp=1u
      - met
    * - out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up
      - powerup_overshoot
      - at most 50
-     - 1.6225 mV
+     - 28.324 mV
      - ss_hot cload=80p tramp=1u
      - met
    * - v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range
      - powerup_rails_heavy
      - at most 300
-     - 40.066 mV
-     - ss_cold cload=330p heavy=1 tramp=1u
+     - 114.36 mV
+     - ff_cold cload=330p heavy=1 tramp=1u
      - met
    * - out above inp after a 1 or 10 us power-up, heavy range
      - powerup_overshoot_heavy
      - at most 50
-     - 7.5481 mV
-     - ss_cold cload=1n heavy=1 tramp=10u
+     - 19.599 mV
+     - ss_cold cload=1n heavy=1 tramp=1u
      - met
    * - v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point
      - brownout_rails
      - at most 300
-     - -37.791 mV
-     - ff_cold cload=120p
+     - 8.6796 mV
+     - ss_cold cload=80p
      - met
    * - out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V
      - brownout_overshoot
      - at most 50
-     - -0.0045747 mV
-     - ss_hot cload=120p
+     - 7.457 mV
+     - ss_cold cload=80p
      - met
    * - v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range
      - brownout_rails_heavy
      - at most 300
-     - 27.263 mV
-     - ff_cold cload=330p heavy=1
+     - 26.007 mV
+     - ff_cold cload=1n heavy=1
      - met
    * - out above inp after a brown-out to 0.9 V, heavy range
      - brownout_overshoot_heavy
      - at most 50
-     - 7.224 mV
+     - 16.487 mV
      - ss_cold cload=1n heavy=1
      - met
    * - Unity-gain bandwidth with heavy high over that with heavy low, 1 nF
      - range_proof
      - at most 0.75
-     - 0.6523
-     - ff_cold cload=1n heavy=1
+     - 0.70875
+     - ss_cold cload=1n heavy=1
      - met
    * - Largest move of out from its settled level after heavy is toggled, either way, 330 pF
      - range_glitch
      - at most 10
-     - 8.0914 mV
-     - ff_hot cload=330p
+     - 3.6774 mV
+     - ff_cold cload=330p
      - met
    * - Time from each heavy edge for out to come back within 0.9 mV of its new settled level
      - range_recovery
      - at most 20
-     - 12.169 us
+     - 12.615 us
      - ff_cold cload=330p
      - met
    * - Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF
      - supply_spread
      - at most 50
-     - 45.961 uA
+     - 47.028 uA
      - tt cload=100p, 3sigma of 30 samples
      - met
    * - Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF
      - supply_spread_heavy
      - at most 50
-     - 46.157 uA
+     - 46.447 uA
      - tt cload=1n heavy=1, 3sigma of 30 samples
      - met
    * - Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, light range, into 100 pF
      - range_side
      - at least 160
-     - 352.63 mV
-     - ss_hot cload=100p sample 8
+     - 355.02 mV
+     - ss_hot cload=100p sample 15
      - met
    * - Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, heavy range, into 1 nF
      - range_side_heavy
      - at least 160
-     - 202.97 mV
-     - ff_hot cload=1n heavy=1 sample 9
+     - 209.03 mV
+     - ff_hot cload=1n heavy=1 sample 1
      - met
    * - Overshoot of a 200 mV rising step with a 1 us edge, light range
      - overshoot_rise
      - at most 20
-     - 3.1672 mV
-     - ss_hot cload=330p
+     - 0.95938 mV
+     - ss_cold cload=330p
      - met
    * - Overshoot of a 200 mV falling step with a 1 us edge, light range
      - overshoot_fall
      - at most 20
-     - 5.0465 mV
-     - ss_hot cload=330p
+     - 9.4208 mV
+     - ss_cold cload=330p
      - met
    * - Overshoot of a 200 mV rising step with a 1 us edge, heavy range
      - overshoot_rise_heavy
      - at most 20
-     - 1.2376 mV
-     - ff_hot cload=330p heavy=1
+     - 8.1824 mV
+     - ss_cold cload=1n heavy=1
      - met
    * - Overshoot of a 200 mV falling step with a 1 us edge, heavy range
      - overshoot_fall_heavy
      - at most 20
-     - 7.91 mV
+     - 10.192 mV
      - ss_cold cload=1n heavy=1
      - met
    * - Largest move against the edge before out first reaches its level, 200 mV rising step, light range
      - against_rise
      - at most 1
-     - 1.08e-06 mV
-     - ss_hot cload=120p
+     - 5.91e-06 mV
+     - ss_hot cload=330p
      - met
    * - Largest move against the edge before out first reaches its level, 200 mV falling step, light range
      - against_fall
      - at most 1
-     - 0.0010749 mV
-     - ss_hot cload=100p
+     - 0.0047479 mV
+     - ff_hot cload=220p
      - met
    * - Largest move against the edge before out first reaches its level, 200 mV rising step, heavy range
      - against_rise_heavy
      - at most 1
-     - 1.058e-05 mV
-     - ss_hot cload=1n heavy=1
+     - 0.00013235 mV
+     - ss_cold cload=1n heavy=1
      - met
    * - Largest move against the edge before out first reaches its level, 200 mV falling step, heavy range
      - against_fall_heavy
      - at most 1
-     - 0 mV
-     - tt cload=330p heavy=1
-     - met
+     - 2.9273 mV
+     - ss_cold cload=330p heavy=1
+     - missed
    * - Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, light range
      - overshoot_rise_dc
      - at most 20
-     - 6.6211 mV
-     - ss_hot cload=330p ipush=20u
+     - 3.4964 mV
+     - ss_cold cload=330p ipush=20u
      - met
    * - Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, light range
      - overshoot_fall_dc
      - at most 20
-     - 9.9874 mV
-     - ss_hot cload=330p ipush=-20u
+     - 7.3061 mV
+     - ss_hot cload=330p ipush=20u
      - met
    * - Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, light range
      - against_rise_dc
      - at most 1
-     - 1.16e-06 mV
+     - 9.64e-06 mV
      - ss_hot cload=330p ipush=-20u
      - met
    * - Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, light range
      - against_fall_dc
      - at most 1
-     - 0.0024048 mV
-     - ss_hot cload=100p ipush=-20u
+     - 0.01054 mV
+     - ss_cold cload=100p ipush=20u
      - met
    * - Overshoot of a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF
      - overshoot_rise_pushed
      - at most 20
-     - 0.0048669 mV
-     - ss_hot cload=80p ipush=20u
+     - 0.0010716 mV
+     - ss_hot cload=80p ipush=5u
      - met
    * - Overshoot of a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF
      - overshoot_fall_pushed
      - at most 20
-     - 4.517e-05 mV
+     - 9.2249e-05 mV
      - ff_cold cload=80p ipush=20u
      - met
    * - Largest move against a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF
@@ -560,37 +560,37 @@ Rows of the project, both ranges:
    * - Largest move against a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF
      - against_fall_pushed
      - at most 1
-     - 0 mV
+     - 0.0019245 mV
      - tt cload=80p ipush=5u
      - met
    * - Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range
      - overshoot_rise_dc_heavy
      - at most 20
-     - 3.616 mV
-     - ss_cold cload=1n heavy=1 ipush=20u
-     - met
+     - 31.321 mV
+     - ff_cold cload=1n heavy=1 ipush=-20u
+     - missed
    * - Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range
      - overshoot_fall_dc_heavy
      - at most 20
-     - 11.562 mV
-     - ss_cold cload=1n heavy=1 ipush=-20u
+     - 6.826 mV
+     - ss_hot cload=1n heavy=1 ipush=20u
      - met
    * - Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range
      - against_rise_dc_heavy
      - at most 1
-     - 1.091e-05 mV
-     - ss_hot cload=1n heavy=1 ipush=-20u
+     - 0.45203 mV
+     - ss_cold cload=1n heavy=1 ipush=-20u
      - met
    * - Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range
      - against_fall_dc_heavy
      - at most 1
-     - 0 mV
-     - tt cload=1n heavy=1 ipush=20u
+     - 0.77209 mV
+     - tt cload=1n heavy=1 ipush=-20u
      - met
    * - Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V
      - classab_sink
      - at least 5
-     - 6.1591
+     - 6.0965
      - ss_cold
      - met
 
@@ -600,8 +600,14 @@ The settling rows are judged at 100 pF, 330 pF and 1 nF. At 120 pF, as an extra
 figure, a 200 mV step settles in 3.53 us at worst (ss_hot, step bench of run
 A).
 
-Every row is met except the noise stretch row, which stands in
-signoff/pending. The step rows judge the 200 mV step at 80, 100, 120, 150, 220
+Every row is met except three rows of the heavy range and the supply-rejection
+stretch row, which stand in signoff/pending with their attempts
+(doc/failures.rst, "Rows the drawn division still misses"): hold_recovery_heavy
+(20.29 us against 20 us), against_fall_heavy (2.93 mV against 1 mV),
+overshoot_rise_dc_heavy (31.3 mV against 20 mV) and psrr (58.0 dB against
+60 dB). The model rows model_ugb and heavy_model_ugb were not measured in run A,
+whose model benches predate the model's readings of the divided stage; run C
+gives them. The step rows judge the 200 mV step at 80, 100, 120, 150, 220
 and 330 pF in the light range and at 330 pF and 1 nF in the heavy range, with
 20 uA pushed into out or drawn from it at 100 and 330 pF and at 1 nF, and with
 5, 10 and 20 uA pushed at 80 pF. Each edge's overshoot is held to 20 mV and
@@ -755,26 +761,31 @@ the figure of row offset in run A) and 6.58 mV in the heavy range (ff_hot,
 
 The runs:
 
-- Run A: ``signoff run signoff/adfbamp.toml`` at commit 7b7bf34, whole. Its
+- Run A: ``signoff run signoff/adfbamp.toml`` at commit 5266cba, whole. Its
   spec check ran every row above on the extractions of the drawn core and bias
   generator, each written with its parallel alike fingers merged (``make
-  extracted``), with the top level from ``cells/adfbamp.spice``, and passed
-  all 79 items (the noise row is a stretch row, missed and on
-  signoff/pending). Its fault check caught all seven planted faults of that
-  configuration, and the run ended SIGNOFF PASS after 15.4 min wall and
-  71.1 CPU-min, beside runs C and J on the same cores. The start-up
-  row runs the bias generator alone into the core's bias diode, the offset
-  rows read the operating point, and the held-input and brown-out rows start
-  from it. The starting guesses of benches/nodeset.spice were compared at
-  commit 1f19130 only, where the offset benches at tt read within 1.6 uV of
-  the same benches without them on all 120 runs of both ranges. That
-  comparison was not repeated on this circuit.
+  extracted``), with the top level from ``cells/adfbamp.spice``. It passed 74 of
+  79 items: the three heavy-range rows and the stretch row psrr above missed,
+  and model_ugb and heavy_model_ugb gave no figure, because the model's
+  extraction of that commit could not yet read the divided stage (it was
+  mended afterwards, and run C measures them). Its fault check caught all seven
+  planted faults, the run ended SIGNOFF FAIL on the spec check, and it took
+  26.5 min wall and 113 CPU-min beside trial runs on the same cores. The
+  commits after it change the model's extraction and the documents, not the
+  circuit or the drawing. The start-up row runs the bias generator alone into
+  the core's bias diode, the offset rows read the operating point, and the
+  held-input and brown-out rows start from it. The starting guesses of
+  benches/nodeset.spice were compared at commit 1f19130 only, where the offset
+  benches at tt read within 1.6 uV of the same benches without them on all
+  120 runs of both ranges. That comparison was not repeated on this circuit.
 - Run B: ``signoff run`` on signoff/adfbamp_core.toml, adfbamp_bias.toml and
-  adfbamp_top.toml on the circuit and drawing of commit 7b7bf34: DRC (Magic and KLayout), LVS, extraction and the row of
-  each drawn block alone, the macro's LEF and the three planted faults of
-  those configurations. Each ended SIGNOFF PASS, with core_phase_margin
-  74.61 deg (ss_cold, 120 pF), bias_startup 16.41 us (ss_hot, sample 12) and
-  top_function 0.578 mV (ff_hot).
+  adfbamp_top.toml on the drawing of the divided stage 1 (commit d7af780, the
+  same drawing as run A but for the rising clamp's XM49, XM50 and XM55): DRC
+  (Magic and KLayout), LVS, extraction and the row of each drawn block alone,
+  the macro's LEF and the three planted faults of those configurations. Each
+  ended SIGNOFF PASS, with core_phase_margin 69.95 deg (ss_cold, 120 pF),
+  bias_startup 16.41 us (ss_hot, sample 12) and top_function 0.429 mV
+  (ff_hot). The CI run of the closing commit repeats all three.
 - Run C: ``make model-params`` on the circuit and drawing of commit 7b7bf34,
   the model benches of both ranges at every corner, with their runs in
   build/model (light and heavy).
@@ -1272,11 +1283,10 @@ thermal noise in ngspice (res_xhigh_po makes none there).
 
 The noise bench gives the input-referred noise at 1 kHz (row noise), its
 integral from 0.5 to 150 Hz and the 10 kOhm source resistor's share of that
-band, with the source included in every figure. The figures are from run K
-(``make noise``, the noise bench at every corner on the extraction, which
-writes doc/noise.txt and doc/noise.png).
-
-.. noise: figures of run K
+band, with the source included in every figure. The table is from run A (row
+noise and the same bench's band figures) and the plot from run K (``make
+noise``, the noise bench at every corner on the extraction, which writes
+doc/noise.txt and doc/noise.png).
 
 .. list-table::
    :header-rows: 1
@@ -1286,35 +1296,35 @@ writes doc/noise.txt and doc/noise.png).
      - 0.5 to 150 Hz (uVrms)
      - Source resistor in the band (uVrms)
    * - tt
-     - NOISE_TT_1K
-     - NOISE_TT_BAND
-     - NOISE_TT_SRC
+     - 111.86
+     - 4.12
+     - 0.157
    * - ss_cold
-     - NOISE_SS_COLD_1K
-     - NOISE_SS_COLD_BAND
-     - NOISE_SS_COLD_SRC
+     - 112.32
+     - 4.04
+     - 0.150
    * - ss_hot
-     - NOISE_SS_HOT_1K
-     - NOISE_SS_HOT_BAND
-     - NOISE_SS_HOT_SRC
+     - 129.58
+     - 4.54
+     - 0.172
    * - ff_cold
-     - NOISE_FF_COLD_1K
-     - NOISE_FF_COLD_BAND
-     - NOISE_FF_COLD_SRC
+     - 109.09
+     - 3.89
+     - 0.150
    * - ff_hot
-     - NOISE_FF_HOT_1K
-     - NOISE_FF_HOT_BAND
-     - NOISE_FF_HOT_SRC
+     - 116.47
+     - 4.37
+     - 0.172
 
 .. image:: noise.png
 
 The band is almost all flicker noise of the pair and of the copies. The
-source resistor's share is about 0.1% of the band's power. Before the
-division the same band read 15.1 uVrms at tt and 16.6 at ss_hot, and 1 kHz
-read 300 to 361 nV/rtHz.
+source resistor's share is 0.14 to 0.16% of the band's power (doc/noise.txt). Before the
+division the same band read 15.1 uVrms at tt and 16.6 at ss_hot (design
+review, finding 46), and 1 kHz read 300 to 361 nV/rtHz.
 
 The division costs area and phase. Its 205 segments of 56.75 um of high poly,
-11.6 mm and 11.6 MOhm, fill two rows over the input pair, and the macro grew
+11.6 mm and about 11.7 MOhm at tt, fill two rows over the input pair, and the macro grew
 from 123.5 x 162.14 um to 123.5 x 341.05 um. The division's mirrors and the
 narrower stage-2 device M6 (5/2, which leaves the v1-side copy its
 degeneration) took the loop's margins close to their rows: see the results
@@ -1885,16 +1895,13 @@ of commit 7a5e88e.
 Not covered
 -----------
 
-- Input noise at 1 kHz misses its stretch figure: 299 to 360 nV/rtHz over
-  corners (ss_hot the worst, run A) against 150 nV/rtHz. Four attempts are in
-  doc/noise_attempts.rst, made on earlier circuits and not rerun. The fourth,
-  on the class-AB buffer, met the noise on the schematic but its gm1 rose
-  2.5 times against Af Cc's 1.6, so it missed the gain margin at 80 pF and the
-  phase margin at 330 pF and 1 nF, and it is not adopted.
-- The overshoot of a 200 mV step with 1 us edges into 80 to 120 pF in the
-  light range is missed (22.5 mV rising at ss_cold, 26.3 mV falling at
-  ff_cold, against 20 mV), the closed loop's own response (figures after the
-  results tables).
+- Three rows of the heavy range miss on the drawn division (hold_recovery_heavy,
+  against_fall_heavy and overshoot_rise_dc_heavy), and the supply rejection
+  misses its stretch figure (58.0 dB at ss_cold against 60 dB). They stand in
+  signoff/pending with their attempts in doc/failures.rst.
+- The loop rows are met with little to spare on the extraction: gain margin
+  10.44 dB at ss_cold into 330 pF, mid_phase_margin 55.47 deg, and the
+  unity-gain bandwidth 204.3 kHz at ff_cold into 100 pF.
 - There is no power-down and no figure above 85 C or below 0 C.
 - Mismatch is judged on 30 fixed seeds at each corner, not on a yield run.
 - The model has no supply or temperature input (each corner is its own pair of

@@ -826,3 +826,80 @@ stand. The results of rows 65, 69, 70, 74 and 78 come from run A at commit
      - the range rows at every corner; both supply rows on 100 seeds
      - the replacement moves with XM14B at the crossing by its own lvt pair;
        range_recovery 12.17 us at most; 1.94 uA freed
+
+The divided stage 1
+-------------------
+
+Work order 8 divided stage 1's signal current after a larger pair
+(doc/noise_attempts.rst, attempt 5). These rows close the findings of the
+plan's noise reviews. Results come from run A of the README (``signoff run
+signoff/adfbamp.toml`` at commit 5266cba, extracted), and device figures from
+``signoff sim signoff/adfbamp.toml op --schematic`` at every corner on the same
+cells, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 46
+     - Flicker noise dominates the biopotential band: 15.1 uVrms from 0.5 to
+       150 Hz at tt.
+     - serious
+     - a 400 um2 pair on a 1.5 uA tail, its signal current divided by 8
+     - the noise bench's band figure at every corner (datasheet, Noise)
+     - 4.12 uVrms at tt, 3.89 to 4.54 uVrms over the corners
+   * - 47
+     - A divided stage 1 without degeneration is noisier than the undivided
+       one.
+     - serious
+     - every division device degenerated, the diodes and copies by 0.17 V and
+       the turnaround by 0.4 V, all on res_high_po, whose body makes its
+       thermal noise in ngspice (res_xhigh_po makes none there)
+     - row noise at every corner
+     - 111.86 nV/rtHz at tt, 109.09 to 129.58 over the corners (ss_hot)
+   * - 52
+     - v1 has 0.17 V of headroom at ff_hot, too little for a degenerated
+       v1-side device.
+     - serious
+     - stage 2's M6 at 5/2 in place of 80/1, so vdd - v1 is 0.47 V at ff_hot
+     - the op bench's saturation spare of every division device
+     - at least 115 mV (XM81, ff_hot); XM82 547 mV and XM84 630 mV at worst
+       (op, schematic of commit 247fefd, the same stage 1)
+   * - 55
+     - The estimate left out the turnaround, its doublet and its area.
+     - serious
+     - an lvt turnaround whose degeneration is bypassed above about 10 kHz,
+       which keeps the nt pole near 10 MHz; the area in the datasheet
+     - mid_phase_margin at every corner; the macro's LEF
+     - 55.47 deg at ss_cold into 330 pF; the macro is 123.5 x 341.05 um (was
+       123.5 x 162.14)
+   * - 71
+     - The noise table was optimistic at ss_hot, and a degenerated v1-side
+       device left saturation at ff_hot.
+     - serious
+     - the v1-side device degenerated after all, with M6 narrowed (row 52),
+       and a 1.5 uA tail
+     - row noise at ss_hot; the op bench's saturation spare
+     - 129.58 nV/rtHz at ss_hot; XM81's spare as in row 52
+   * - 72
+     - The division adds to the systematic offset.
+     - minor
+     - the turnaround's output segment count one above its input's (1.5%),
+       which centres the light range over the corners
+     - the op bench's out_dc_mv, light range, every corner
+     - -0.27 to +0.34 mV (op, schematic of commit 247fefd); the heavy range
+       was not read here
+   * - 73
+     - Stage 3's release copy follows stage 1's tail.
+     - minor
+     - XMR at one finger, the tail's growth against its six
+     - hold and ramp rows at every corner, both ranges
+     - hold_quiet and hold_recovery met; ramp_monotonic 2.83 mV and
+       ramp_monotonic_heavy met; hold_recovery_heavy misses by 0.29 us
+       (signoff/pending)

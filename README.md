@@ -65,108 +65,126 @@ FETs and high poly"). ff_hot keeps the highest currents and leakage.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit 7b7bf34.
+Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit 5266cba.
 
 Light range, heavy low:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain | dc_gain | at least 90 | 107.76 dB | ff_hot cload=100p | met |
-| Unity-gain bandwidth into 100 pF | ugb | at least 200 | 230.46 kHz | ss_hot cload=100p | met |
-| Phase margin, 80 to 120 pF | phase_margin | at least 55 | 74.612 deg | ss_cold cload=120p | met |
-| Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF | gain_margin | at least 10 | 16.882 dB | ss_cold cload=120p | met |
-| Supply current including bias | supply_current | at most 50 | 42.057 uA | tt | met |
-| 200 mV step into 100 pF, settling to 0.1% | settling | at most 20 | 4.5246 us | ff_cold cload=100p | met |
-| Wrong-way output excursion on a 200 mV step (0.1% of the step) | no_reversal | at most 0.2 | 6.8e-07 mV | ss_hot cload=100p | met |
-| Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating) | quiet | at most 1 | 0.0097097 mV | ss_hot cload=80p | met |
-| Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF | local_phase_margin | at least 30 | 42.17 deg | ff_hot cload=80p | met |
-| Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF | local_gain_margin | at least 10 | 16.457 dB | ff_hot cload=80p | met |
-| Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V | offset | at least -12, at most 12 | -6.4105 mV | ff_hot vin=0.8, 3sigma of 30 samples | met |
+| Open-loop DC gain | dc_gain | at least 90 | 119.38 dB | ff_hot cload=100p | met |
+| Unity-gain bandwidth into 100 pF | ugb | at least 200 | 204.28 kHz | ff_cold cload=100p | met |
+| Phase margin, 80 to 120 pF | phase_margin | at least 55 | 69.98 deg | ss_cold cload=120p | met |
+| Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF | gain_margin | at least 10 | 10.617 dB | ss_cold cload=80p | met |
+| Supply current including bias | supply_current | at most 50 | 43.395 uA | tt | met |
+| 200 mV step into 100 pF, settling to 0.1% | settling | at most 20 | 4.9526 us | ss_hot cload=100p | met |
+| Wrong-way output excursion on a 200 mV step (0.1% of the step) | no_reversal | at most 0.2 | 0 mV | tt cload=100p | met |
+| Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating) | quiet | at most 1 | 0.025076 mV | ss_hot cload=120p | met |
+| Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF | local_phase_margin | at least 30 | 34.576 deg | ff_hot cload=80p | met |
+| Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF | local_gain_margin | at least 10 | 20.995 dB | ff_hot cload=80p | met |
+| Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V | offset | at least -12, at most 12 | -2.3275 mV | ff_hot vin=0.8, 3sigma of 30 samples | met |
 | Bias start-up from a 10 us supply ramp, under mismatch | startup | at most 20 | 16.212 us | ss_hot sample 7 | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical | function_tt | at most 12 | 0.33116 mV | tt | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V | function | at most 12 | 0.57847 mV | ff_hot | met |
-| Real-number model against transistors, unity-gain bandwidth | model_ugb | at most 15 | 0.8363 % | tt | met on the schematic |
-| Input noise at 1 kHz, from .noise | noise | at most 150 | 360.51 nV/rtHz | ss_hot | missed (stretch) |
-| Supply rejection at DC | psrr | at least 60 | 74.41 dB | ff_hot | met (stretch) |
-| Phase margin in the light range, 220 and 330 pF | mid_phase_margin | at least 55 | 58.132 deg | ss_cold cload=330p | met |
-| Gain margin in the light range, 220 and 330 pF | mid_gain_margin | at least 10 | 14.945 dB | ss_cold cload=330p | met |
-| Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF | mid_local_phase_margin | at least 30 | 57.372 deg | ff_hot cload=220p | met |
-| Local loop gain margin, same cut, light range, 220 and 330 pF | mid_local_gain_margin | at least 10 | 17.444 dB | ff_hot cload=220p | met |
-| 200 mV step into 330 pF, light range, settling to 0.1% | mid_settling | at most 20 | 4.927 us | ss_hot cload=330p | met |
-| Wrong-way output excursion on a 200 mV step into 330 pF, light range | mid_no_reversal | at most 0.2 | 6.5e-07 mV | ss_hot cload=330p | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical | function_tt | at most 12 | 0.07724 mV | tt | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V | function | at most 12 | 0.42996 mV | ff_hot | met |
+| Real-number model against transistors, unity-gain bandwidth | model_ugb | at most 15 | % |  | not measured |
+| Input noise at 1 kHz, from .noise | noise | at most 150 | 129.58 nV/rtHz | ss_hot | met (stretch) |
+| Supply rejection at DC | psrr | at least 60 | 58.046 dB | ss_cold | missed (stretch) |
+| Phase margin in the light range, 220 and 330 pF | mid_phase_margin | at least 55 | 55.466 deg | ss_cold cload=330p | met |
+| Gain margin in the light range, 220 and 330 pF | mid_gain_margin | at least 10 | 10.438 dB | ss_cold cload=330p | met |
+| Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF | mid_local_phase_margin | at least 30 | 61.593 deg | ff_hot cload=220p | met |
+| Local loop gain margin, same cut, light range, 220 and 330 pF | mid_local_gain_margin | at least 10 | 21.648 dB | ff_hot cload=220p | met |
+| 200 mV step into 330 pF, light range, settling to 0.1% | mid_settling | at most 20 | 5.2051 us | ss_hot cload=330p | met |
+| Wrong-way output excursion on a 200 mV step into 330 pF, light range | mid_no_reversal | at most 0.2 | 5.91e-06 mV | ss_hot cload=330p | met |
 
 Heavy range, heavy high:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain, heavy range, 1 nF | heavy_dc_gain | at least 90 | 107.93 dB | ff_hot cload=1n heavy=1 | met |
-| Phase margin, heavy range, 330 pF to 1 nF | heavy_phase_margin | at least 55 | 63.059 deg | ss_cold cload=1n heavy=1 | met |
-| Gain margin, heavy range, 330 pF to 1 nF | heavy_gain_margin | at least 10 | 16.879 dB | ss_cold cload=1n heavy=1 | met |
-| Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF | heavy_local_phase_margin | at least 30 | 52.886 deg | ss_cold cload=330p heavy=1 | met |
-| Local loop gain margin, same cut, heavy range, 330 pF to 1 nF | heavy_local_gain_margin | at least 10 | 26.138 dB | ff_hot cload=330p heavy=1 | met |
-| 200 mV step into 1 nF, heavy range, settling to 0.1% | heavy_settling | at most 20 | 9.4357 us | ss_cold cload=1n heavy=1 | met |
-| Wrong-way output excursion on a 200 mV step into 1 nF, heavy range | heavy_no_reversal | at most 0.2 | 1.058e-05 mV | ss_hot cload=1n heavy=1 | met |
-| Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF | heavy_quiet | at most 1 | 0.01306 mV | ss_hot cload=330p heavy=1 | met |
-| Supply current including bias, heavy range, into 1 nF | heavy_supply_current | at most 50 | 42.052 uA | tt cload=1n heavy=1 | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF | heavy_function | at most 12 | 1.1515 mV | ff_hot cload=1n heavy=1 | met |
-| Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF | heavy_offset | at least -12, at most 12 | 6.3999 mV | ff_hot cload=1n heavy=1 vin=0.9, 3sigma of 30 samples | met |
-| Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF | heavy_model_ugb | at most 15 | 0.48884 % | tt cload=1n heavy=1 | met on the schematic |
+| Open-loop DC gain, heavy range, 1 nF | heavy_dc_gain | at least 90 | 115.7 dB | ff_hot cload=1n heavy=1 | met |
+| Phase margin, heavy range, 330 pF to 1 nF | heavy_phase_margin | at least 55 | 59.379 deg | ss_cold cload=1n heavy=1 | met |
+| Gain margin, heavy range, 330 pF to 1 nF | heavy_gain_margin | at least 10 | 10.949 dB | ss_cold cload=1n heavy=1 | met |
+| Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF | heavy_local_phase_margin | at least 30 | 41.999 deg | ff_hot cload=330p heavy=1 | met |
+| Local loop gain margin, same cut, heavy range, 330 pF to 1 nF | heavy_local_gain_margin | at least 10 | 29.017 dB | ff_hot cload=330p heavy=1 | met |
+| 200 mV step into 1 nF, heavy range, settling to 0.1% | heavy_settling | at most 20 | 9.1144 us | ss_hot cload=1n heavy=1 | met |
+| Wrong-way output excursion on a 200 mV step into 1 nF, heavy range | heavy_no_reversal | at most 0.2 | 0.00013235 mV | ss_cold cload=1n heavy=1 | met |
+| Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF | heavy_quiet | at most 1 | 0.089766 mV | ss_hot cload=1n heavy=1 | met |
+| Supply current including bias, heavy range, into 1 nF | heavy_supply_current | at most 50 | 42.827 uA | tt cload=1n heavy=1 | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF | heavy_function | at most 12 | 1.4311 mV | ff_hot cload=1n heavy=1 | met |
+| Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF | heavy_offset | at least -12, at most 12 | -4.3319 mV | ff_cold cload=1n heavy=1 vin=0.9, 3sigma of 30 samples | met |
+| Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF | heavy_model_ugb | at most 15 | % |  | not measured |
 
 Rows of the project, both ranges:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range | hold_quiet | at most 10 | 5.316e-05 mV | ff_hot cload=120p vhold=0.7 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range | hold_recovery | at most 20 | 4.2353 us | ss_hot cload=120p vhold=0.5 | met |
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd | hold_high_quiet | at most 10 | 6.365e-05 mV | ff_hot cload=120p vhold=1.98 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range | hold_high_recovery | at most 20 | 3.7761 us | ff_cold cload=80p vhold=1.98 | met |
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range | hold_quiet_heavy | at most 10 | 3.6362 mV | ss_cold cload=330p heavy=1 vhold=1.7 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range | hold_recovery_heavy | at most 20 | 18.572 us | ff_cold cload=1n heavy=1 vhold=1.98 | met |
-| 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic | at most 20 | 18.549 mV | ss_cold cload=80p | met |
-| 1 ms supply ramp: the largest supply current | ramp_current | at most 100 | 78.377 uA | ff_hot cload=120p | met |
-| 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic_heavy | at most 20 | 0.5221 mV | ss_cold cload=330p heavy=1 | met |
-| 1 ms supply ramp, heavy range: the largest supply current | ramp_current_heavy | at most 100 | 89.948 uA | ff_hot cload=1n heavy=1 | met |
-| v1 and vf beyond vdd or vss through a 1 or 10 us power-up | powerup_rails | at most 300 | 42.322 mV | ss_cold cload=120p tramp=1u | met |
-| out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up | powerup_overshoot | at most 50 | 1.6225 mV | ss_hot cload=80p tramp=1u | met |
-| v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range | powerup_rails_heavy | at most 300 | 40.066 mV | ss_cold cload=330p heavy=1 tramp=1u | met |
-| out above inp after a 1 or 10 us power-up, heavy range | powerup_overshoot_heavy | at most 50 | 7.5481 mV | ss_cold cload=1n heavy=1 tramp=10u | met |
-| v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point | brownout_rails | at most 300 | -37.791 mV | ff_cold cload=120p | met |
-| out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V | brownout_overshoot | at most 50 | -0.0045747 mV | ss_hot cload=120p | met |
-| v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range | brownout_rails_heavy | at most 300 | 27.263 mV | ff_cold cload=330p heavy=1 | met |
-| out above inp after a brown-out to 0.9 V, heavy range | brownout_overshoot_heavy | at most 50 | 7.224 mV | ss_cold cload=1n heavy=1 | met |
-| Unity-gain bandwidth with heavy high over that with heavy low, 1 nF | range_proof | at most 0.75 | 0.6523 | ff_cold cload=1n heavy=1 | met |
-| Largest move of out from its settled level after heavy is toggled, either way, 330 pF | range_glitch | at most 10 | 8.0914 mV | ff_hot cload=330p | met |
-| Time from each heavy edge for out to come back within 0.9 mV of its new settled level | range_recovery | at most 20 | 12.169 us | ff_cold cload=330p | met |
-| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF | supply_spread | at most 50 | 45.961 uA | tt cload=100p, 3sigma of 30 samples | met |
-| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF | supply_spread_heavy | at most 50 | 46.157 uA | tt cload=1n heavy=1, 3sigma of 30 samples | met |
-| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, light range, into 100 pF | range_side | at least 160 | 352.63 mV | ss_hot cload=100p sample 8 | met |
-| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, heavy range, into 1 nF | range_side_heavy | at least 160 | 202.97 mV | ff_hot cload=1n heavy=1 sample 9 | met |
-| Overshoot of a 200 mV rising step with a 1 us edge, light range | overshoot_rise | at most 20 | 3.1672 mV | ss_hot cload=330p | met |
-| Overshoot of a 200 mV falling step with a 1 us edge, light range | overshoot_fall | at most 20 | 5.0465 mV | ss_hot cload=330p | met |
-| Overshoot of a 200 mV rising step with a 1 us edge, heavy range | overshoot_rise_heavy | at most 20 | 1.2376 mV | ff_hot cload=330p heavy=1 | met |
-| Overshoot of a 200 mV falling step with a 1 us edge, heavy range | overshoot_fall_heavy | at most 20 | 7.91 mV | ss_cold cload=1n heavy=1 | met |
-| Largest move against the edge before out first reaches its level, 200 mV rising step, light range | against_rise | at most 1 | 1.08e-06 mV | ss_hot cload=120p | met |
-| Largest move against the edge before out first reaches its level, 200 mV falling step, light range | against_fall | at most 1 | 0.0010749 mV | ss_hot cload=100p | met |
-| Largest move against the edge before out first reaches its level, 200 mV rising step, heavy range | against_rise_heavy | at most 1 | 1.058e-05 mV | ss_hot cload=1n heavy=1 | met |
-| Largest move against the edge before out first reaches its level, 200 mV falling step, heavy range | against_fall_heavy | at most 1 | 0 mV | tt cload=330p heavy=1 | met |
-| Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, light range | overshoot_rise_dc | at most 20 | 6.6211 mV | ss_hot cload=330p ipush=20u | met |
-| Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, light range | overshoot_fall_dc | at most 20 | 9.9874 mV | ss_hot cload=330p ipush=-20u | met |
-| Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, light range | against_rise_dc | at most 1 | 1.16e-06 mV | ss_hot cload=330p ipush=-20u | met |
-| Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, light range | against_fall_dc | at most 1 | 0.0024048 mV | ss_hot cload=100p ipush=-20u | met |
-| Overshoot of a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF | overshoot_rise_pushed | at most 20 | 0.0048669 mV | ss_hot cload=80p ipush=20u | met |
-| Overshoot of a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF | overshoot_fall_pushed | at most 20 | 4.517e-05 mV | ff_cold cload=80p ipush=20u | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range | hold_quiet | at most 10 | 0.00093901 mV | ss_cold cload=80p vhold=0.7 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range | hold_recovery | at most 20 | 5.1476 us | ss_cold cload=120p vhold=0.5 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd | hold_high_quiet | at most 10 | 6.2592 mV | ss_cold cload=120p vhold=1.5 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range | hold_high_recovery | at most 20 | 4.073 us | ff_cold cload=80p vhold=1.98 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range | hold_quiet_heavy | at most 10 | 2.7995 mV | ss_cold cload=330p heavy=1 vhold=1.7 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range | hold_recovery_heavy | at most 20 | 20.287 us | ff_cold cload=1n heavy=1 vhold=1.98 | missed |
+| 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic | at most 20 | 2.8286 mV | ff_hot cload=80p | met |
+| 1 ms supply ramp: the largest supply current | ramp_current | at most 100 | 76.031 uA | ff_hot cload=120p | met |
+| 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic_heavy | at most 20 | 0.59177 mV | ss_cold cload=330p heavy=1 | met |
+| 1 ms supply ramp, heavy range: the largest supply current | ramp_current_heavy | at most 100 | 79.758 uA | ff_hot cload=330p heavy=1 | met |
+| v1 and vf beyond vdd or vss through a 1 or 10 us power-up | powerup_rails | at most 300 | 113.31 mV | ff_cold cload=80p tramp=1u | met |
+| out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up | powerup_overshoot | at most 50 | 28.324 mV | ss_hot cload=80p tramp=1u | met |
+| v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range | powerup_rails_heavy | at most 300 | 114.36 mV | ff_cold cload=330p heavy=1 tramp=1u | met |
+| out above inp after a 1 or 10 us power-up, heavy range | powerup_overshoot_heavy | at most 50 | 19.599 mV | ss_cold cload=1n heavy=1 tramp=1u | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point | brownout_rails | at most 300 | 8.6796 mV | ss_cold cload=80p | met |
+| out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V | brownout_overshoot | at most 50 | 7.457 mV | ss_cold cload=80p | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range | brownout_rails_heavy | at most 300 | 26.007 mV | ff_cold cload=1n heavy=1 | met |
+| out above inp after a brown-out to 0.9 V, heavy range | brownout_overshoot_heavy | at most 50 | 16.487 mV | ss_cold cload=1n heavy=1 | met |
+| Unity-gain bandwidth with heavy high over that with heavy low, 1 nF | range_proof | at most 0.75 | 0.70875 | ss_cold cload=1n heavy=1 | met |
+| Largest move of out from its settled level after heavy is toggled, either way, 330 pF | range_glitch | at most 10 | 3.6774 mV | ff_cold cload=330p | met |
+| Time from each heavy edge for out to come back within 0.9 mV of its new settled level | range_recovery | at most 20 | 12.615 us | ff_cold cload=330p | met |
+| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF | supply_spread | at most 50 | 47.028 uA | tt cload=100p, 3sigma of 30 samples | met |
+| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF | supply_spread_heavy | at most 50 | 46.447 uA | tt cload=1n heavy=1, 3sigma of 30 samples | met |
+| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, light range, into 100 pF | range_side | at least 160 | 355.02 mV | ss_hot cload=100p sample 15 | met |
+| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, heavy range, into 1 nF | range_side_heavy | at least 160 | 209.03 mV | ff_hot cload=1n heavy=1 sample 1 | met |
+| Overshoot of a 200 mV rising step with a 1 us edge, light range | overshoot_rise | at most 20 | 0.95938 mV | ss_cold cload=330p | met |
+| Overshoot of a 200 mV falling step with a 1 us edge, light range | overshoot_fall | at most 20 | 9.4208 mV | ss_cold cload=330p | met |
+| Overshoot of a 200 mV rising step with a 1 us edge, heavy range | overshoot_rise_heavy | at most 20 | 8.1824 mV | ss_cold cload=1n heavy=1 | met |
+| Overshoot of a 200 mV falling step with a 1 us edge, heavy range | overshoot_fall_heavy | at most 20 | 10.192 mV | ss_cold cload=1n heavy=1 | met |
+| Largest move against the edge before out first reaches its level, 200 mV rising step, light range | against_rise | at most 1 | 5.91e-06 mV | ss_hot cload=330p | met |
+| Largest move against the edge before out first reaches its level, 200 mV falling step, light range | against_fall | at most 1 | 0.0047479 mV | ff_hot cload=220p | met |
+| Largest move against the edge before out first reaches its level, 200 mV rising step, heavy range | against_rise_heavy | at most 1 | 0.00013235 mV | ss_cold cload=1n heavy=1 | met |
+| Largest move against the edge before out first reaches its level, 200 mV falling step, heavy range | against_fall_heavy | at most 1 | 2.9273 mV | ss_cold cload=330p heavy=1 | missed |
+| Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, light range | overshoot_rise_dc | at most 20 | 3.4964 mV | ss_cold cload=330p ipush=20u | met |
+| Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, light range | overshoot_fall_dc | at most 20 | 7.3061 mV | ss_hot cload=330p ipush=20u | met |
+| Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, light range | against_rise_dc | at most 1 | 9.64e-06 mV | ss_hot cload=330p ipush=-20u | met |
+| Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, light range | against_fall_dc | at most 1 | 0.01054 mV | ss_cold cload=100p ipush=20u | met |
+| Overshoot of a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF | overshoot_rise_pushed | at most 20 | 0.0010716 mV | ss_hot cload=80p ipush=5u | met |
+| Overshoot of a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF | overshoot_fall_pushed | at most 20 | 9.2249e-05 mV | ff_cold cload=80p ipush=20u | met |
 | Largest move against a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF | against_rise_pushed | at most 1 | 0 mV | tt cload=80p ipush=5u | met |
-| Largest move against a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF | against_fall_pushed | at most 1 | 0 mV | tt cload=80p ipush=5u | met |
-| Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range | overshoot_rise_dc_heavy | at most 20 | 3.616 mV | ss_cold cload=1n heavy=1 ipush=20u | met |
-| Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range | overshoot_fall_dc_heavy | at most 20 | 11.562 mV | ss_cold cload=1n heavy=1 ipush=-20u | met |
-| Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range | against_rise_dc_heavy | at most 1 | 1.091e-05 mV | ss_hot cload=1n heavy=1 ipush=-20u | met |
-| Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range | against_fall_dc_heavy | at most 1 | 0 mV | tt cload=1n heavy=1 ipush=20u | met |
-| Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V | classab_sink | at least 5 | 6.1591 | ss_cold | met |
+| Largest move against a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF | against_fall_pushed | at most 1 | 0.0019245 mV | tt cload=80p ipush=5u | met |
+| Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range | overshoot_rise_dc_heavy | at most 20 | 31.321 mV | ff_cold cload=1n heavy=1 ipush=-20u | missed |
+| Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range | overshoot_fall_dc_heavy | at most 20 | 6.826 mV | ss_hot cload=1n heavy=1 ipush=20u | met |
+| Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range | against_rise_dc_heavy | at most 1 | 0.45203 mV | ss_cold cload=1n heavy=1 ipush=-20u | met |
+| Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range | against_fall_dc_heavy | at most 1 | 0.77209 mV | tt cload=1n heavy=1 ipush=-20u | met |
+| Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V | classab_sink | at least 5 | 6.0965 | ss_cold | met |
 
 <!-- end of results -->
 
-Every row is met except the noise stretch row, which stands in
-`signoff/pending`. The 200 mV step is judged at every load and DC current of
+The noise row is met at every corner: 109.1 to 129.6 nV/rtHz at 1 kHz and
+3.89 to 4.54 uVrms from 0.5 to 150 Hz (4.12 at tt), against 300 to 361
+nV/rtHz and 15.1 uVrms before stage 1 divided its signal current (run A, and
+the datasheet's Noise section). Three rows that the buffer met before now
+miss in the heavy range, and the supply-rejection stretch row misses. They
+stand in `signoff/pending` with their attempts (doc/failures.rst, "Rows the
+drawn division still misses"), so `signoff run signoff/adfbamp.toml` ends
+SIGNOFF OPEN:
+
+- hold_recovery_heavy, 20.29 us against 20 us (ff_cold, 1 nF, a hold at 1.98 V);
+- against_fall_heavy, 2.93 mV against 1 mV (ss_cold, 330 pF);
+- overshoot_rise_dc_heavy, 31.3 mV against 20 mV (ff_cold, 1 nF, 20 uA drawn);
+- psrr (stretch), 58.0 dB against 60 dB (ss_cold).
+
+The loop rows are met with little to spare (run A): the gain margin is
+10.62 dB at ss_cold into 80 pF and 10.44 dB into 330 pF, mid_phase_margin
+55.47 deg at ss_cold into 330 pF, and the unity-gain bandwidth 204.3 kHz at
+ff_cold into 100 pF.
+
+The 200 mV step is judged at every load and DC current of
 the range: 80, 100, 120, 150, 220 and 330 pF in the light range and 330 pF
 and 1 nF in the heavy range, with 20 uA pushed into out or drawn from it at
 100 and 330 pF and at 1 nF, and with 5, 10 and 20 uA pushed at 80 pF. Each
@@ -279,7 +297,7 @@ sixteen units to twelve and then ten.
 The local loop also has a conditionally stable dip below its crossing, where
 the phase passes -180 deg with 20.6 to 32.6 dB of loop gain (bench local,
 `gain_reduction_db`, run A). What is not met stands in `signoff/pending`, which
-CI prints: the two rows above and the missed stretch row. Design failures met so far are in `doc/failures.rst`, and the design review
+CI prints: the three heavy-range rows and the missed stretch row above. Design failures met so far are in `doc/failures.rst`, and the design review
 with the run that covers each finding is in `doc/design_review.rst`.
 
 Run A labels no row "met on the schematic" except model_ugb and
