@@ -786,15 +786,17 @@ The runs:
   ended SIGNOFF PASS, with core_phase_margin 69.95 deg (ss_cold, 120 pF),
   bias_startup 16.41 us (ss_hot, sample 12) and top_function 0.429 mV
   (ff_hot). The CI run of the closing commit repeats all three.
-- Run C: ``make model-params`` on the circuit and drawing of commit 7b7bf34,
-  the model benches of both ranges at every corner, with their runs in
-  build/model (light and heavy).
+- Run C: ``make model-params`` on the circuit and drawing of run A (commit
+  5266cba) with the model's extraction of commit b8e03a9, the model benches of
+  both ranges at every corner, with their runs in build/model (light and
+  heavy).
+- Run K: ``make noise`` on the circuit and drawing of run A, the noise bench
+  at every corner on the extraction (doc/noise.txt and doc/noise.png).
 - Run D: ``make plots`` at commit e14d820, whose circuit and drawing are those
   of commit e33ada1, the runs behind the plots of both load ranges below and
   the operating points, with its runs in build/plots, one folder a bench.
-- Run E: ``make records`` on the circuit of commit 7b7bf34, the long records
-  through the model with the parameter files of run C (Real-number model,
-  below).
+- Run E: ``make records`` with the parameter files of run C, the long records
+  through the model (Real-number model, below).
 - Run F: ``make figures`` at commit e14d820, on the circuit and drawing of
   commit e33ada1: bench classab at every corner (``build/figures/classab``),
   supply_step at tt, ss_cold and ff_hot (``build/figures/supply_step``), loop
@@ -807,7 +809,8 @@ The runs:
   corner in both ranges, nominal (``--at heavy=0,1``) and with 30 mismatch
   seeds (``--samples 30``), on the circuit of commit 7b7bf34: the operating
   points, the steering splits and the detector margins.
-- Run I: ``make supply-seeds`` at commit 7b7bf34, both supply rows on 100
+- Run I: ``make supply-seeds`` at commit 7b7bf34, before the divided stage 1
+  and not rerun on it (run A's supply_spread rows cover 30 seeds), both supply rows on 100
   seeds at tt on the extraction (doc/supply_seeds.txt).
 - Run J: the commands of ``make edges`` at commit 7b7bf34 on the extraction,
   with their runs in build/edges: the 200 mV step at every corner into 80 to
@@ -1753,31 +1756,25 @@ model under Verilator at the same corner. model (row model_ugb) runs the light
 range at 80, 100, 120 and 330 pF, and model_heavy (row heavy_model_ugb) the
 heavy range at 330 pF and 1 nF. model_heavy gives no figure unless the model's
 heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
-At tt the model crosses at 304.8 kHz against the transistors' 307.4 kHz at
-100 pF in the light range (0.84%, row model_ugb) and at 140.7 against
-141.4 kHz at 1 nF in the heavy range (0.49%, row heavy_model_ugb), against the
-15% of the specification (run A). Over every corner and load of both ranges
-the largest difference is -4.63% (light range, ss_cold, 80 pF) and the phase
-margins agree within 3.5 deg (run C).
+At tt the model crosses at 247.9 kHz against the transistors' 246.4 kHz at
+100 pF in the light range (0.60%, row model_ugb) and at 131.3 against
+131.6 kHz at 1 nF in the heavy range (0.29%, row heavy_model_ugb), against the
+15% of the specification (run C). Over every corner and load of both ranges
+the largest difference is -4.78% (heavy range, ss_cold, 330 pF) and the phase
+margins agree within 6.4 deg (run C).
 
 Model against the extracted transistors at every corner and load, and the
 settling of the 200 mV step at each range's row load (run C):
 
 .. include:: model_agreement.rst
 
-Settling is held to no limit in the model. At tt the model settles within
--1.4% (light, 100 pF) and -4.9% (heavy, 1 nF) of the transistors, with the
-input low-pass's lag in both; over the other corners it reads -2.1 to -1.0%
-in the light range and -10.3 to +5.1% in the heavy range, where the largest
-differences are at ss_cold and ff_cold.
-The long records of run E, steps and slew in both ranges at 80 pF, 330 pF and
-1 nF, the range change and the reference under a slow sine, are in
-``doc/model_records.txt``. None of its records fails. The heavy range at
-80 pF, outside that range's own span and marked so, now settles in the model
-in 2.5 to 4.3 us at tt, where on the circuit of commit 5a00f2b every such
-record read that the step never settled (run E of that commit); the
-transistors' local loop there keeps 6.6 to 20.8 deg (Class-AB output and the
-load range, above), and the transistors' step at 80 pF was not rerun.
+Settling is held to no limit in the model. At tt the model settles 14.4%
+faster than the transistors in the light range (3.81 against 4.46 us, 100 pF)
+and 10.4% faster in the heavy range (7.43 against 8.29 us, 1 nF); over the
+other corners it reads -16.9 to +17.4% (run C). Before the divided stage 1 it
+read within -1.4 and -4.9% at tt. The model's rising clamp is a straight line
+through the clamp's draw at half and the whole of stage 1's limit, while the
+drawn clamp's draw bends, which is the likely cause.
 
 The buffer has no logic (no enable, trim or clock), so there is no RTL beyond
 the model, no reset test and no OpenROAD flow.

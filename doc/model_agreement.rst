@@ -14,203 +14,203 @@
    * - light
      - tt
      - 80 pF
-     - 304.8 kHz
-     - 307.3 kHz
-     - -0.81%
-     - 80.0 deg
-     - 79.5 deg
+     - 247.7 kHz
+     - 246.2 kHz
+     - +0.62%
+     - 78.6 deg
+     - 74.9 deg
    * - light
      - tt
      - 120 pF
-     - 304.5 kHz
-     - 307.1 kHz
-     - -0.86%
-     - 76.7 deg
-     - 76.1 deg
+     - 247.9 kHz
+     - 246.5 kHz
+     - +0.58%
+     - 75.9 deg
+     - 72.2 deg
    * - light
      - tt
      - 330 pF
-     - 289.3 kHz
-     - 291.8 kHz
-     - -0.86%
-     - 61.6 deg
-     - 60.7 deg
+     - 241.0 kHz
+     - 239.9 kHz
+     - +0.46%
+     - 63.2 deg
+     - 59.5 deg
    * - light
      - ss_cold
      - 80 pF
-     - 268.3 kHz
-     - 281.4 kHz
-     - -4.63%
+     - 235.7 kHz
+     - 244.6 kHz
+     - -3.65%
+     - 78.0 deg
+     - 73.1 deg
+   * - light
+     - ss_cold
+     - 120 pF
+     - 235.9 kHz
+     - 244.8 kHz
+     - -3.65%
+     - 75.2 deg
+     - 70.0 deg
+   * - light
+     - ss_cold
+     - 330 pF
+     - 228.7 kHz
+     - 235.5 kHz
+     - -2.87%
+     - 61.9 deg
+     - 55.5 deg
+   * - light
+     - ss_hot
+     - 80 pF
+     - 210.2 kHz
+     - 214.8 kHz
+     - -2.14%
      - 79.7 deg
-     - 78.3 deg
-   * - light
-     - ss_cold
-     - 120 pF
-     - 268.1 kHz
-     - 281.1 kHz
-     - -4.63%
-     - 76.5 deg
-     - 74.6 deg
-   * - light
-     - ss_cold
-     - 330 pF
-     - 255.6 kHz
-     - 265.0 kHz
-     - -3.53%
-     - 61.6 deg
-     - 58.1 deg
-   * - light
-     - ss_hot
-     - 80 pF
-     - 224.0 kHz
-     - 230.4 kHz
-     - -2.81%
-     - 81.4 deg
-     - 80.5 deg
+     - 75.5 deg
    * - light
      - ss_hot
      - 120 pF
-     - 223.8 kHz
-     - 230.3 kHz
-     - -2.82%
-     - 78.8 deg
-     - 77.7 deg
+     - 210.4 kHz
+     - 215.0 kHz
+     - -2.15%
+     - 77.3 deg
+     - 72.9 deg
    * - light
      - ss_hot
      - 330 pF
-     - 216.7 kHz
-     - 221.8 kHz
-     - -2.31%
-     - 66.4 deg
-     - 64.3 deg
+     - 205.7 kHz
+     - 209.4 kHz
+     - -1.74%
+     - 65.7 deg
+     - 60.5 deg
    * - light
      - ff_cold
      - 80 pF
-     - 297.7 kHz
-     - 290.6 kHz
-     - +2.45%
+     - 212.9 kHz
+     - 204.2 kHz
+     - +4.29%
      - 79.4 deg
-     - 79.7 deg
+     - 76.6 deg
    * - light
      - ff_cold
      - 120 pF
-     - 297.0 kHz
-     - 290.3 kHz
-     - +2.30%
-     - 75.6 deg
-     - 76.2 deg
+     - 212.9 kHz
+     - 204.3 kHz
+     - +4.23%
+     - 76.7 deg
+     - 74.2 deg
    * - light
      - ff_cold
      - 330 pF
-     - 277.4 kHz
-     - 274.5 kHz
-     - +1.05%
-     - 58.9 deg
-     - 60.3 deg
+     - 206.2 kHz
+     - 199.5 kHz
+     - +3.35%
+     - 64.0 deg
+     - 62.6 deg
    * - light
      - ff_hot
      - 80 pF
-     - 333.6 kHz
-     - 325.6 kHz
-     - +2.45%
-     - 80.7 deg
-     - 80.8 deg
+     - 266.5 kHz
+     - 256.2 kHz
+     - +4.02%
+     - 78.9 deg
+     - 76.0 deg
    * - light
      - ff_hot
      - 120 pF
-     - 333.2 kHz
-     - 325.5 kHz
-     - +2.36%
-     - 77.6 deg
-     - 77.9 deg
+     - 266.8 kHz
+     - 256.6 kHz
+     - +3.97%
+     - 76.4 deg
+     - 73.7 deg
    * - light
      - ff_hot
      - 330 pF
-     - 317.6 kHz
-     - 312.7 kHz
-     - +1.56%
-     - 63.0 deg
+     - 260.4 kHz
+     - 251.9 kHz
+     - +3.35%
+     - 64.4 deg
+     - 62.5 deg
+   * - heavy
+     - tt
+     - 330 pF
+     - 133.8 kHz
+     - 134.2 kHz
+     - -0.29%
+     - 78.0 deg
+     - 74.9 deg
+   * - heavy
+     - tt
+     - 1 nF
+     - 131.3 kHz
+     - 131.6 kHz
+     - -0.29%
+     - 66.4 deg
+     - 63.3 deg
+   * - heavy
+     - ss_cold
+     - 330 pF
+     - 126.8 kHz
+     - 133.2 kHz
+     - -4.78%
+     - 77.2 deg
+     - 72.8 deg
+   * - heavy
+     - ss_cold
+     - 1 nF
+     - 124.2 kHz
+     - 129.4 kHz
+     - -4.07%
+     - 65.1 deg
+     - 59.4 deg
+   * - heavy
+     - ss_hot
+     - 330 pF
+     - 113.3 kHz
+     - 116.7 kHz
+     - -2.93%
+     - 78.9 deg
+     - 75.4 deg
+   * - heavy
+     - ss_hot
+     - 1 nF
+     - 111.6 kHz
+     - 114.5 kHz
+     - -2.55%
+     - 68.4 deg
      - 64.0 deg
    * - heavy
-     - tt
-     - 330 pF
-     - 145.4 kHz
-     - 146.0 kHz
-     - -0.45%
-     - 78.5 deg
-     - 78.0 deg
-   * - heavy
-     - tt
-     - 1 nF
-     - 140.7 kHz
-     - 141.4 kHz
-     - -0.49%
-     - 65.7 deg
-     - 65.1 deg
-   * - heavy
-     - ss_cold
-     - 330 pF
-     - 126.4 kHz
-     - 131.9 kHz
-     - -4.19%
-     - 78.3 deg
-     - 76.8 deg
-   * - heavy
-     - ss_cold
-     - 1 nF
-     - 122.7 kHz
-     - 127.1 kHz
-     - -3.51%
-     - 65.8 deg
-     - 63.1 deg
-   * - heavy
-     - ss_hot
-     - 330 pF
-     - 105.4 kHz
-     - 108.1 kHz
-     - -2.46%
-     - 80.2 deg
-     - 79.3 deg
-   * - heavy
-     - ss_hot
-     - 1 nF
-     - 103.3 kHz
-     - 105.6 kHz
-     - -2.14%
-     - 69.9 deg
-     - 68.2 deg
-   * - heavy
      - ff_cold
      - 330 pF
-     - 144.0 kHz
-     - 140.2 kHz
-     - +2.72%
-     - 77.5 deg
-     - 77.9 deg
+     - 115.3 kHz
+     - 111.4 kHz
+     - +3.52%
+     - 78.4 deg
+     - 76.5 deg
    * - heavy
      - ff_cold
      - 1 nF
-     - 137.6 kHz
-     - 135.2 kHz
-     - +1.83%
-     - 63.1 deg
-     - 64.5 deg
+     - 112.7 kHz
+     - 109.5 kHz
+     - +2.95%
+     - 66.9 deg
+     - 65.9 deg
    * - heavy
      - ff_hot
      - 330 pF
-     - 160.8 kHz
-     - 156.5 kHz
-     - +2.76%
-     - 79.1 deg
-     - 79.4 deg
+     - 145.3 kHz
+     - 140.6 kHz
+     - +3.35%
+     - 78.4 deg
+     - 76.3 deg
    * - heavy
      - ff_hot
      - 1 nF
-     - 155.6 kHz
-     - 152.3 kHz
-     - +2.21%
-     - 66.7 deg
-     - 67.7 deg
+     - 142.8 kHz
+     - 138.7 kHz
+     - +2.94%
+     - 67.3 deg
+     - 65.9 deg
 
 Settling of the 200 mV step to 0.1% at the row's load (100 pF light, 1 nF heavy):
 
@@ -224,51 +224,51 @@ Settling of the 200 mV step to 0.1% at the row's load (100 pF light, 1 nF heavy)
      - Difference
    * - light
      - tt
-     - 4.03 us
-     - 4.09 us
-     - -1.4%
+     - 3.81 us
+     - 4.46 us
+     - -14.4%
    * - light
      - ss_cold
-     - 4.26 us
-     - 4.35 us
-     - -2.1%
+     - 4.15 us
+     - 4.79 us
+     - -13.3%
    * - light
      - ss_hot
-     - 4.06 us
-     - 4.13 us
-     - -1.8%
+     - 4.11 us
+     - 4.95 us
+     - -16.9%
    * - light
      - ff_cold
-     - 4.48 us
-     - 4.52 us
-     - -1.1%
+     - 4.04 us
+     - 4.71 us
+     - -14.2%
    * - light
      - ff_hot
-     - 3.75 us
-     - 3.79 us
-     - -1.0%
+     - 3.50 us
+     - 4.17 us
+     - -16.0%
    * - heavy
      - tt
-     - 8.11 us
-     - 8.53 us
-     - -4.9%
+     - 7.43 us
+     - 8.29 us
+     - -10.4%
    * - heavy
      - ss_cold
-     - 8.47 us
-     - 9.44 us
-     - -10.3%
+     - 7.75 us
+     - 9.09 us
+     - -14.7%
    * - heavy
      - ss_hot
-     - 8.52 us
-     - 9.30 us
-     - -8.4%
+     - 8.11 us
+     - 9.11 us
+     - -11.0%
    * - heavy
      - ff_cold
-     - 9.70 us
-     - 9.23 us
-     - +5.1%
+     - 9.10 us
+     - 7.75 us
+     - +17.4%
    * - heavy
      - ff_hot
-     - 6.35 us
-     - 6.14 us
-     - +3.3%
+     - 6.72 us
+     - 6.67 us
+     - +0.9%

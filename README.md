@@ -85,7 +85,7 @@ Light range, heavy low:
 | Bias start-up from a 10 us supply ramp, under mismatch | startup | at most 20 | 16.212 us | ss_hot sample 7 | met |
 | Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical | function_tt | at most 12 | 0.07724 mV | tt | met |
 | Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V | function | at most 12 | 0.42996 mV | ff_hot | met |
-| Real-number model against transistors, unity-gain bandwidth | model_ugb | at most 15 | % |  | not measured |
+| Real-number model against transistors, unity-gain bandwidth | model_ugb | at most 15 | 0.59979 % (run C) | tt | met on the schematic |
 | Input noise at 1 kHz, from .noise | noise | at most 150 | 129.58 nV/rtHz | ss_hot | met (stretch) |
 | Supply rejection at DC | psrr | at least 60 | 58.046 dB | ss_cold | missed (stretch) |
 | Phase margin in the light range, 220 and 330 pF | mid_phase_margin | at least 55 | 55.466 deg | ss_cold cload=330p | met |
@@ -110,7 +110,7 @@ Heavy range, heavy high:
 | Supply current including bias, heavy range, into 1 nF | heavy_supply_current | at most 50 | 42.827 uA | tt cload=1n heavy=1 | met |
 | Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF | heavy_function | at most 12 | 1.4311 mV | ff_hot cload=1n heavy=1 | met |
 | Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF | heavy_offset | at least -12, at most 12 | -4.3319 mV | ff_cold cload=1n heavy=1 vin=0.9, 3sigma of 30 samples | met |
-| Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF | heavy_model_ugb | at most 15 | % |  | not measured |
+| Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF | heavy_model_ugb | at most 15 | 0.28893 % (run C) | tt cload=1n heavy=1 | met on the schematic |
 
 Rows of the project, both ranges:
 
@@ -455,19 +455,13 @@ heavy_model_ugb) run the transistors' loop and step and the model under
 Verilator at the same corner, at 80, 100, 120 and 330 pF in the light range and
 330 pF and 1 nF in the heavy range. model_heavy gives no figure unless the
 model's heavy range crosses at most 0.75 of its light range's frequency at 1 nF.
-At tt the model crosses at 304.8 kHz against the transistors'
-307.4 kHz at 100 pF in the light range (0.84%) and at 140.7 against
-141.4 kHz at 1 nF in the heavy range (0.49%) (run A). Over every corner and
-load of both ranges it is within 4.7% in unity-gain bandwidth and 3.5 deg in
-phase margin, and at tt it settles the 200 mV step in 4.03 against 4.09 us
-at 100 pF (-1.4%) and in 8.11 against 8.53 us at 1 nF (-4.9%), the input
-low-pass included; the agreement table gives the settling at every corner,
-from -10.3% (ss_cold) to +5.1% (ff_cold) in the heavy range (run C of
-doc/datasheet.rst, `make model-params` on the circuit of commit 7b7bf34).
-`make model-params` runs both benches at every corner, writes
-`model/params/CORNER_RANGE.txt` and the agreement table
-`doc/model_agreement.rst` (run C). The model's tests are in
-`tests/test_extract.py` and `tests/test_model.py`.
+At tt the model crosses at 247.9 kHz against the transistors' 246.4 kHz at
+100 pF in the light range (0.60%) and at 131.3 against 131.6 kHz at 1 nF in the
+heavy range (0.29%), and over every corner and load of both ranges within
+4.78% (run C of doc/datasheet.rst, `make model-params` on the circuit of run
+A). The model settles the 200 mV step 14.4% faster than the transistors at
+100 pF and 10.4% faster at 1 nF at tt; no row judges settling, and before the
+divided stage 1 it read within 1.4 and 4.9%.
 
 The buffer has no logic (no enable, trim or clock), so there is no RTL beyond
 the model, no reset test and no OpenROAD flow.
