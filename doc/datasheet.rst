@@ -779,13 +779,14 @@ The runs:
   benches at tt read within 1.6 uV of the same benches without them on all
   120 runs of both ranges. That comparison was not repeated on this circuit.
 - Run B: ``signoff run`` on signoff/adfbamp_core.toml, adfbamp_bias.toml and
-  adfbamp_top.toml on the drawing of the divided stage 1 (commit d7af780, the
-  same drawing as run A but for the rising clamp's XM49, XM50 and XM55): DRC
-  (Magic and KLayout), LVS, extraction and the row of each drawn block alone,
-  the macro's LEF and the three planted faults of those configurations. Each
-  ended SIGNOFF PASS, with core_phase_margin 69.95 deg (ss_cold, 120 pF),
-  bias_startup 16.41 us (ss_hot, sample 12) and top_function 0.429 mV
-  (ff_hot). The CI run of the closing commit repeats all three.
+  adfbamp_top.toml in the clean-clone run of ``.ci/run`` at commit 2de9de5,
+  whose circuit and drawing are those of run A: DRC (Magic and KLayout), LVS,
+  extraction and the row of each drawn block alone, the macro's LEF and the
+  three planted faults of those configurations. Each ended SIGNOFF PASS, with
+  core_phase_margin 69.98 deg (ss_cold, 120 pF), bias_startup 16.41 us (ss_hot,
+  sample 12) and top_function 0.430 mV (ff_hot). The same CI run repeated run
+  A's spec check with the same figures, and the model rows, which ended met,
+  and ended SIGNOFF OPEN on the three pending rows.
 - Run C: ``make model-params`` on the circuit and drawing of run A (commit
   5266cba) with the model's extraction of commit b8e03a9, the model benches of
   both ranges at every corner, with their runs in build/model (light and

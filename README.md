@@ -334,7 +334,7 @@ project:
 | Command | Prints | Time on 8 cores |
 |---|---|---|
 | `make` | `wrote build/layout/...` for the core, the bias generator, the macro and its LEF, then the row tables of the function, loop and step benches at tt on the extraction (supply current, output error, DC gain, unity-gain bandwidth, phase and gain margins, settling, wrong-way excursion and ring), each row met or missed | about 1 min wall, 1.9 CPU-min (`time make` at commit c7d368a) |
-| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF PASS for signoff/adfbamp.toml, whose only pending row is the noise stretch row, and for the three drawn blocks), and last `signoff/pending` | about 15.4 min wall and 94.5 CPU-min (`.ci/run` on a clean clone of commit abbc22c): pytest 1.4 min on every core (738 tests, 2 of them listed misses), `signoff run signoff/adfbamp.toml` about 12 min, the three drawn blocks about 2 min (run B) |
+| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml, whose open rows are the three heavy-range rows of `signoff/pending`, and SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | about 24.0 min wall and 120 CPU-min (`.ci/run` on a clean clone of commit 2de9de5): pytest 1.4 min on every core (781 passed, 2 listed misses), `signoff run signoff/adfbamp.toml` about 20 min (spec 12 min, faults 7.6 min), the three drawn blocks about 2 min |
 
 `make` exits 0 whenever every bench ran, even with a missed row. `make test`
 is what `.ci/run` runs, and it fails on SIGNOFF FAIL or ERROR.
@@ -344,7 +344,7 @@ The tests run on every core through pytest-xdist (`make unit`, the first step of
 any order and on any worker. On 8 cores, beside other simulations, the suite
 took 1.9 min wall against 4.6 min on one core, 621 passed and 2 listed misses
 both times (`time make unit` at commit 206abe8, one core at commit 0e392e6),
-and 1.4 min in the clean-clone run of `.ci/run` at commit abbc22c (736 passed,
+and 1.4 min in the clean-clone run of `.ci/run` at commit 2de9de5 (781 passed,
 2 listed misses). Of the rows added with the steered heavy range, range_side
 and range_side_heavy take 240 runs of supply_mc at four corners, about
 8.7 CPU-min and a little over 1 min of wall on 8 cores, and the ramp's finer
