@@ -702,13 +702,14 @@ capacitor on the net summed, coupling included):
 The node rs left the feedback block with its new replacement current (commit
 4594465), whose nodes pr and pt are not in this table.
 
-Run B, `signoff run` on the three configurations of kind analog on the
-circuit and drawing of commit 7b7bf34, passes DRC (Magic and KLayout), LVS and
-extraction on the core, the bias generator and the macro, and the macro's LEF,
-and each configuration ends SIGNOFF PASS. The rows of each block alone read
-core_phase_margin 74.6 deg (ss_cold, 120 pF), bias_startup 16.4 us (ss_hot,
-sample 12) and top_function 0.578 mV (ff_hot), and the three planted faults of
-those configurations are caught. In the bias generator the six lvt pull-ups source 100 to 330 nA over
+Run B, `signoff run` on the three configurations of kind analog in the
+clean-clone CI run at commit 2de9de5 (the circuit and drawing of run A),
+passes DRC (Magic and KLayout), LVS and extraction on the core, the bias
+generator and the macro, and the macro's LEF, and each configuration ends
+SIGNOFF PASS. The rows of each block alone read core_phase_margin 70.0 deg
+(ss_cold, 120 pF), bias_startup 16.4 us (ss_hot, sample 12) and top_function
+0.430 mV (ff_hot), and the three planted faults of those configurations are
+caught. In the bias generator the six lvt pull-ups source 100 to 330 nA over
 the corners. Once the loop runs, xs5 at three times xn1's width sinks 3.6 times
 the pull-ups' current at ff_cold with vst at the bench's 0.25 V off threshold
 (3.5 in the worst of 30 seeds, op on the schematic), and vst settles at
