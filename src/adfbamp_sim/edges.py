@@ -88,7 +88,7 @@ def overshoot_plot(path, runs, found):
         axis.set_title(f"200 mV {'rising' if number == 1 else 'falling'} step", fontsize=8)
     axes[0].set_ylabel("overshoot (mV)")
     axes[1].legend(loc="upper right", ncol=2)
-    save(fig, path, runs)
+    save(fig, path, runs, script=SCRIPT)
 
 
 def table_text(runs, tables):
