@@ -1,0 +1,38 @@
+.subckt adfbamp_track vdd vss v1 v2 out nv
+
+* TRACKING CEILING OF THE RISING CLAMP
+* Stage 2's clamp compares one finger of M8 with a fixed 0.7 of a unit, which a DC
+* load drawn from out reaches: 20 uA drawn took M8 past it and left 15 mV of error
+* at ss_cold. Here a second finger of M8 is compared with 1.24 times M8's own
+* current low-passed over about 15 us. The clamp's pull on v1 (XM50 in stage 2)
+* flows through XM50B, so it acts only while both ceilings are passed: a slew
+* from rest meets the fixed one, and a DC load moves the tracking one with it.
+XM90 nmt v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of M8
+XM51B nmt nmt vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM51
+XM50B v1 nmt nv vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM50, in series with it
+
+* LOW-PASS COPY
+* The copy of M8 is divided by 100 (50 fingers against a stack of two) and turned
+* around, so that the low-pass node nfx carries 2.5 nA and settles in about 15 us
+* on XM94's own gates and a small MOS capacitor. XM94 multiplies it back by 124,
+* and the stacks on both sides cancel, so the ratio of the ceiling to the average
+* is 1.24 at every corner. nfx starts from vss, so the tracking ceiling is low
+* through a power-up and the fixed one governs there.
+XM92 nfd v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of M8
+XM97 nfd nfd vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=50 ad=7.25 as=7.54 pd=79 ps=82.16
+XM98 nfp nfd nfs vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM98B nfs nfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM99 nfp nfp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM95 nfc nfp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM93 nfx nfx nfy vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM93B nfy nfx vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM94 nmt nfx vss vss sky130_fd_pr__nfet_01v8 w=62 l=2 nf=62 ad=8.99 as=9.28 pd=97.98 ps=101.14
+XMC1 vss nfx vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+
+* OUTPUT IN RANGE
+* The copy reaches nfx only while out is well below vdd. With inp held above its
+* range, out sits near vdd, M8 is in triode and its finger copies read far more
+* than it carries, and the tracking ceiling rose without bound: the loop then
+* wound v2 to vss and stuck there (ss_cold, inp at 1.6 V, 120 pF, schematic).
+XM96 nfx out nfc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends adfbamp_track
