@@ -922,6 +922,220 @@ def test_dcload_missing_or_garbled_file_fails(tmp_path, which):
     assert failed(dcload(paths))
 
 
+# DC LOAD IN STEPS
+
+LOAD_EDGES = (20e-6, 100e-6, 120e-6)
+LOAD_STOP = 200e-6
+
+
+def load_current(time, draw=20e-6, push=20e-6):
+    """Current drawn from out: draw from the first edge to the second, push pushed in from the third."""
+    ramp = lambda edge: np.clip((time - edge) / 1e-6, 0, 1)
+    first, second, third = LOAD_EDGES
+    return draw * (ramp(first) - ramp(second)) - push * ramp(third)
+
+
+def load_out(time, draw_error, push_error, rest=0.9003, tau=3e-6):
+    """out falling by draw_error under the drawn load and rising by push_error under the
+    pushed one, each settling with tau from its edge and back again after the release."""
+    first, second, third = LOAD_EDGES
+    settle = lambda edge: np.where(time > edge, 1 - np.exp(-np.clip(time - edge, 0, None) / tau), 0)
+    return rest - draw_error * (settle(first) - settle(second)) + push_error * settle(third)
+
+
+def dcstep_file(tmp_path, draw_error=0.05e-3, push_error=0.3e-3, out=None, load=None, vin=None,
+                stop=LOAD_STOP):
+    time = np.arange(int(round(stop / 50e-9)) + 1) * 50e-9
+    columns = [("time", time),
+               ("vin", np.full_like(time, 0.9) if vin is None else vin),
+               ("out", load_out(time, draw_error, push_error) if out is None else out),
+               ("iload", load_current(time) if load is None else load)]
+    return write_table(tmp_path / "dcstep.txt", columns)
+
+
+def dcstep(path, *options, edges=LOAD_EDGES, stop=LOAD_STOP):
+    return run("dcstep", "--file", str(path), "--edges", ",".join(str(edge) for edge in edges),
+               "--stop", str(stop), *options)
+
+
+def load_time():
+    return np.arange(int(round(LOAD_STOP / 50e-9)) + 1) * 50e-9
+
+
+def test_dcstep_rc_from_ngspice(tmp_path):
+    # 2.5 Ohm: 20 uA drawn reads 0.05 mV, 120 uA pushed 0.3 mV
+    values = figures(dcstep(simulate("dcstep_rc.cir", tmp_path)))
+    assert values["draw_mv"] == pytest.approx(0.05, abs=1e-4)
+    assert values["push_mv"] == pytest.approx(0.3, abs=1e-4)
+    assert values["rest_mv"] == pytest.approx(0.3, abs=1e-4)
+    assert values["draw_ua"] == pytest.approx(20, rel=1e-6)
+    assert values["push_ua"] == pytest.approx(120, rel=1e-6)
+
+
+@pytest.mark.parametrize("errors", [(0.05e-3, 0.3e-3), (0.3e-3, 0.05e-3)])
+def test_dcstep_known_errors(tmp_path, errors):
+    values = figures(dcstep(dcstep_file(tmp_path, *errors)))
+    assert values["draw_mv"] == pytest.approx(errors[0] * 1e3, rel=1e-4)
+    assert values["push_mv"] == pytest.approx(errors[1] * 1e3, rel=1e-4)
+    assert values["rest_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert values["draw_ua"] == pytest.approx(20, rel=1e-6)
+    assert values["push_ua"] == pytest.approx(20, rel=1e-6)
+
+
+@pytest.mark.parametrize("errors", [(-0.05e-3, 0.3e-3), (0.05e-3, -0.3e-3)])
+def test_dcstep_error_either_way(tmp_path, errors):
+    values = figures(dcstep(dcstep_file(tmp_path, *errors)))
+    assert values["draw_mv"] == pytest.approx(abs(errors[0]) * 1e3, rel=1e-4)
+    assert values["push_mv"] == pytest.approx(abs(errors[1]) * 1e3, rel=1e-4)
+
+
+def test_dcstep_ringing_counts_its_swing(tmp_path):
+    # A 2 us ring of 0.2 mV about the rest level over the push window, mean zero
+    time = load_time()
+    out = load_out(time, 0.05e-3, 0.0)
+    held = time > 150e-6
+    out[held] += 0.2e-3 * np.cos(2 * np.pi * (time[held] - 150e-6) / 2e-6)
+    values = figures(dcstep(dcstep_file(tmp_path, out=out)))
+    assert values["push_mv"] == pytest.approx(0.2, rel=1e-4)
+    assert values["draw_mv"] == pytest.approx(0.05, rel=1e-4)
+
+
+def recovering(time, edge, end, peak, final, tau):
+    """Move of out jumping to peak at edge and coming back to final with tau, up to end."""
+    after = (time > edge) & (time <= end)
+    move = np.zeros_like(time)
+    move[after] = final + (peak - final) * np.exp(-(time[after] - edge) / tau)
+    return move
+
+
+def test_dcstep_moving_output_counts_its_end(tmp_path):
+    # Under the drawn load out still falls 1.5 uV/us, and is 0.12 mV down at the window's end
+    time = load_time()
+    out = load_out(time, 0.0, 0.3e-3)
+    moving = (time > 20e-6) & (time <= 100e-6)
+    out[moving] -= 0.12e-3 * (time[moving] - 20e-6) / 80e-6
+    values = figures(dcstep(dcstep_file(tmp_path, out=out)))
+    assert values["draw_mv"] == pytest.approx(0.12, rel=1e-3)
+
+
+def test_dcstep_recovering_output_counts_its_start(tmp_path):
+    # A load tracked with 30 us: 1 mV at the edge, 70 us before the window starts
+    time = load_time()
+    out = 0.9003 - recovering(time, 20e-6, 100e-6, 1e-3, 0.0, 30e-6) \
+        + recovering(time, 120e-6, 200e-6, 2e-3, 0.02e-3, 20e-6)
+    values = figures(dcstep(dcstep_file(tmp_path, out=out)))
+    assert values["draw_mv"] == pytest.approx(math.exp(-70 / 30), rel=1e-4)
+    assert values["push_mv"] == pytest.approx(0.02 + 1.98 * math.exp(-70 / 20), rel=1e-4)
+
+
+def test_dcstep_rest_is_the_mean_before_the_load(tmp_path):
+    # A ripple of 0.02 mV over five whole periods of the rest window moves nothing
+    time = load_time()
+    out = load_out(time, 0.05e-3, 0.3e-3)
+    resting = (time >= 10e-6) & (time <= 20e-6)
+    out[resting] += 0.02e-3 * np.sin(2 * np.pi * (time[resting] - 10e-6) / 2e-6)
+    out[time < 9e-6] += 1e-3
+    values = figures(dcstep(dcstep_file(tmp_path, out=out)))
+    assert values["draw_mv"] == pytest.approx(0.05, abs=1e-5)
+    assert values["push_mv"] == pytest.approx(0.3, abs=1e-5)
+
+
+def test_dcstep_window_option(tmp_path):
+    time = load_time()
+    out = 0.9003 - recovering(time, 20e-6, 100e-6, 1e-3, 0.05e-3, 15e-6) \
+        + recovering(time, 120e-6, 200e-6, 1e-3, 0.3e-3, 15e-6)
+    values = figures(dcstep(dcstep_file(tmp_path, out=out), "--window", "15"))
+    assert values["draw_mv"] == pytest.approx(0.05 + 0.95 * math.exp(-65 / 15), rel=1e-4)
+    assert values["push_mv"] == pytest.approx(0.3 + 0.7 * math.exp(-65 / 15), rel=1e-4)
+
+
+def test_dcstep_other_load_levels(tmp_path):
+    time = load_time()
+    values = figures(dcstep(dcstep_file(tmp_path, load=load_current(time, 5e-6, 40e-6))))
+    assert values["draw_ua"] == pytest.approx(5, rel=1e-6)
+    assert values["push_ua"] == pytest.approx(40, rel=1e-6)
+
+
+@pytest.mark.parametrize("offset, passes", [(15e-3, True), (-15e-3, True), (25e-3, False),
+                                            (-25e-3, False)])
+def test_dcstep_not_at_the_operating_point_fails(tmp_path, offset, passes):
+    time = load_time()
+    result = dcstep(dcstep_file(tmp_path, vin=np.full_like(time, 0.9003 - offset)))
+    assert (result.returncode == 0) == passes
+    if not passes:
+        assert failed(result)
+
+
+def test_dcstep_load_the_wrong_way_fails(tmp_path):
+    time = load_time()
+    assert failed(dcstep(dcstep_file(tmp_path, load=-load_current(time))))
+
+
+def test_dcstep_load_before_the_first_edge_fails(tmp_path):
+    time = load_time()
+    assert failed(dcstep(dcstep_file(tmp_path, load=load_current(time) + 1e-6)))
+
+
+@pytest.mark.parametrize("edges, stop", [((25e-6, 100e-6, 120e-6), LOAD_STOP),
+                                         ((20e-6, 100.5e-6, 120e-6), LOAD_STOP),
+                                         ((20e-6, 100e-6, 110e-6), 125e-6)],
+                         ids=["rest", "draw", "push"])
+def test_dcstep_window_on_an_edge_fails(tmp_path, edges, stop):
+    # The data's own edges fall inside the rest, draw or push window
+    assert failed(dcstep(dcstep_file(tmp_path), edges=edges, stop=stop))
+
+
+@pytest.mark.parametrize("edges, stop", [((100e-6, 20e-6, 120e-6), LOAD_STOP),
+                                         ((20e-6, 100e-6), LOAD_STOP),
+                                         ((20e-6, 100e-6, 120e-6, 150e-6), LOAD_STOP),
+                                         ((20e-6, 100e-6, 120e-6), 110e-6),
+                                         ((20e-6, 25e-6, 120e-6), LOAD_STOP)])
+def test_dcstep_bad_edges_fail(tmp_path, edges, stop):
+    assert failed(dcstep(dcstep_file(tmp_path), edges=edges, stop=stop))
+
+
+def test_dcstep_short_data_fails(tmp_path):
+    assert failed(dcstep(dcstep_file(tmp_path, stop=150e-6)))
+
+
+def test_dcstep_nonpositive_window_fails(tmp_path):
+    assert failed(dcstep(dcstep_file(tmp_path), "--window", "0"))
+
+
+def test_dcstep_missing_or_garbled_file_fails(tmp_path):
+    path = dcstep_file(tmp_path)
+    path.unlink()
+    assert failed(dcstep(path))
+    path = dcstep_file(tmp_path)
+    edit_lines(path, lambda lines: lines[:2000] + ["1.0e-4 0.9 garbled 2e-5"] + lines[2001:])
+    assert failed(dcstep(path))
+    path = dcstep_file(tmp_path)
+    edit_lines(path, lambda lines: lines[:1000] + ["  ".join(lines[1000].split()[:3])] + lines[1001:])
+    assert failed(dcstep(path))
+
+
+def test_dcstep_proof(tmp_path):
+    path = dcstep_file(tmp_path)
+    given, low = proof_files(tmp_path, 1e4, 2e4)
+    values = figures(dcstep(path, "--loop-file", str(given), "--low-file", str(low), "--proof", "0.75"))
+    assert values["ugb_ratio"] == pytest.approx(0.5, rel=0.002)
+    assert values["draw_mv"] == pytest.approx(0.05, rel=1e-4)
+
+
+def test_dcstep_proof_without_range_change_withholds(tmp_path):
+    path = dcstep_file(tmp_path)
+    given, low = proof_files(tmp_path, 1e4, 1e4)
+    values = withheld(dcstep(path, "--loop-file", str(given), "--low-file", str(low), "--proof", "0.75"))
+    assert set(values) == {"proof_ugb_khz", "proof_ugb_low_khz", "ugb_ratio"}
+
+
+def test_dcstep_proof_missing_low_file_fails(tmp_path):
+    path = dcstep_file(tmp_path)
+    given, low = proof_files(tmp_path, 1e4, 2e4)
+    low.unlink()
+    assert failed(dcstep(path, "--loop-file", str(given), "--low-file", str(low), "--proof", "0.75"))
+
+
 # CHARGE KICK
 
 KICKS = (20e-6, 60e-6)
@@ -984,6 +1198,7 @@ VALID = {
     "classab": lambda tmp_path: classab_file(tmp_path),
     "thd": lambda tmp_path: thd_file(tmp_path),
     "closed": lambda tmp_path: closed_file(tmp_path, peaked_follower(closed_sweep(), 500e3, 1.0)),
+    "dcstep": lambda tmp_path: dcstep_file(tmp_path),
     "kick": lambda tmp_path: kick_file(tmp_path),
 }
 OPTIONS = {
@@ -1000,6 +1215,7 @@ OPTIONS = {
     "classab": ["--edges", "2e-6,8e-6"],
     "thd": ["--frequency", "1e3", "--window", "1e-3,3e-3"],
     "closed": [],
+    "dcstep": ["--edges", ",".join(map(str, LOAD_EDGES)), "--stop", str(LOAD_STOP)],
     "kick": ["--kicks", ",".join(map(str, KICKS))],
 }
 KINDS = list(VALID)
@@ -1105,7 +1321,8 @@ def test_not_a_number_fails(tmp_path, kind, value):
     ("range", "pin"), ("range", "supply"), ("range", "out"),
     ("classab", "vin"), ("classab", "out"), ("classab", "iload"), ("classab", "im8"),
     ("thd", "inp"), ("thd", "out"),
-    ("closed", "h"), ("closed", "hs"), ("kick", "out"),
+    ("closed", "h"), ("closed", "hs"), ("dcstep", "vin"), ("dcstep", "out"), ("dcstep", "iload"),
+    ("kick", "out"),
 ])
 def test_missing_column_fails(tmp_path, kind, column):
     path = VALID[kind](tmp_path)
@@ -1118,7 +1335,8 @@ def test_missing_column_fails(tmp_path, kind, column):
                                          ("supply", "frequency"),
                                          ("hold", "frequency"), ("ramp", "frequency"),
                                          ("powerup", "frequency"), ("range", "frequency"),
-                                         ("classab", "frequency"), ("thd", "frequency")])
+                                         ("classab", "frequency"), ("thd", "frequency"),
+                                         ("dcstep", "frequency")])
 def test_wrong_scale_fails(tmp_path, kind, scale):
     path = VALID[kind](tmp_path)
     edit_lines(path, lambda lines: [lines[0].replace(lines[0].split()[0], scale, 1)] + lines[1:])

@@ -757,6 +757,69 @@ def measure_dcload(args):
     return figures
 
 
+# DC LOAD IN STEPS
+# The load is drawn from out from the first edge to the second and pushed into it
+# from the third to the end of the run. Each figure is the largest move of out
+# over the last --window us of its segment from out's mean over the --window us
+# before the first edge, so an out still moving or ringing reads as its swing.
+
+def measure_dcstep(args):
+    edges, stop = list(args.edges), args.stop
+    if len(edges) != 3:
+        raise MeasureError("dcstep: --edges takes the draw, release and push edge times")
+    if np.any(np.diff(edges) <= 0) or edges[-1] >= stop:
+        raise MeasureError("dcstep: the edges must increase and end before the stop time")
+    if not args.window > 0:
+        raise MeasureError("dcstep: --window must be positive")
+    span = args.window * US
+    if edges[1] - span <= edges[0] or stop - span <= edges[2]:
+        raise MeasureError(f"dcstep: a loaded segment is shorter than the {args.window:g} us window")
+    data = read_table(default_path("dcstep", args.file), "time", real=["vin", "out", "iload"])
+    time, vin, out, load = data["time"], data["vin"], data["out"], data["iload"]
+
+    # Load levels
+    # The current must be flat over each figure's window and of the right sign, so
+    # that a window that catches an edge, or a deck whose load runs the other way,
+    # gives no figure.
+    windows = {"rest": (edges[0] - span, edges[0]), "draw": (edges[1] - span, edges[1]),
+               "push": (stop - span, stop)}
+    levels = {}
+    for name, sign, way in (("draw", 1, "drawn from"), ("push", -1, "pushed into")):
+        _, current = window(time, load, *windows[name], f"dcstep: {name} window")
+        level = float(np.mean(current))
+        if sign * level <= 0:
+            raise MeasureError(f"dcstep: the load is {level / US:+.4g} uA in the {name} window, "
+                               f"so it is not {way} out")
+        if np.ptp(current) > 0.01 * abs(level):
+            raise MeasureError(f"dcstep: the load moves {np.ptp(current) / US:.4g} uA in the "
+                               f"{name} window, so the window is not past its edge")
+        levels[name] = level
+    _, rest_load = window(time, load, *windows["rest"], "dcstep: rest window")
+    if np.max(np.abs(rest_load)) > 0.01 * min(abs(value) for value in levels.values()):
+        raise MeasureError(f"dcstep: the load reaches {np.max(np.abs(rest_load)) / US:.4g} uA "
+                           "before the first edge")
+
+    # The run starts at the operating point, which a self-biased loop could miss.
+    rest = mean(time, out, *windows["rest"], "dcstep: rest window")
+    offset = rest - mean(time, vin, *windows["rest"], "dcstep: rest window")
+    if abs(offset) > 20e-3:
+        raise MeasureError(f"dcstep: out - inp is {offset * 1e3:.1f} mV before the load, so the "
+                           "run did not start at the buffer's operating point")
+
+    moves = {}
+    for name in ("draw", "push"):
+        _, held = window(time, out, *windows[name], f"dcstep: {name} window")
+        moves[name] = float(np.max(np.abs(held - rest)))
+    figures = [("draw_mv", moves["draw"] * 1e3),
+               ("push_mv", moves["push"] * 1e3),
+               ("rest_mv", offset * 1e3),
+               ("draw_ua", levels["draw"] / US),
+               ("push_ua", -levels["push"] / US)]
+    if args.proof is not None:
+        figures += range_proof(args.loop_file, args.low_file, args.proof, "dcstep")
+    return figures
+
+
 # CHARGE KICK
 # Each kick is a short current pulse into out. Its figures are out's largest move
 # from its level before the kick and the time from the kick until out stays
@@ -991,15 +1054,25 @@ def parser():
     dcload.add_argument("--draw-file", help="drawn sweep (default $SIGNOFF_DIR/dcload_draw.txt)")
     dcload.set_defaults(measure=measure_dcload)
 
+    dcstep = kinds.add_parser("dcstep", help="DC load drawn from out and pushed into it in steps, "
+                              "from dcstep.txt")
+    dcstep.add_argument("--edges", type=times, required=True,
+                        help="start of the draw edge, of its release and of the push edge, s")
+    dcstep.add_argument("--stop", type=number, required=True, help="end of the pushed segment, s")
+    dcstep.add_argument("--window", type=number, default=10.0,
+                        help="rest window before the first edge and held window at the end of each "
+                             "loaded segment, us")
+    dcstep.set_defaults(measure=measure_dcstep)
+
     kick = kinds.add_parser("kick", help="charge kicks into out from kick.txt")
     kick.add_argument("--kicks", type=times, required=True, help="kick start times, s")
     kick.add_argument("--band", type=number, default=0.1, help="settling band about the level, mV")
     kick.set_defaults(measure=measure_kick)
 
     for sub in (loop, step, startup, function, supply, offset, hold, ramp, powerup, change, classab,
-                thd, closed, kick):
+                thd, closed, dcstep, kick):
         sub.add_argument("--file", help="data file (default $SIGNOFF_DIR/KIND.txt)")
-    for sub in (step, function, offset):
+    for sub in (step, function, offset, dcstep):
         sub.add_argument("--proof", type=number,
                          help="refuse unless the UGB in loop.txt is at most this share of loop_low.txt's")
         sub.add_argument("--loop-file", help="loop gain (default $SIGNOFF_DIR/loop.txt)")
