@@ -784,7 +784,7 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | tests/faults/fb_outer_pair_swapped.patch | the feedback block's out and inp ports are exchanged, in the core's schematic and its layout script, so the outer loop turns positive | row function_tt, signoff/adfbamp.toml |
 | tests/faults/startup_never_released.patch | the bias generator's start-up sense device is drawn with fingers of 0.42 um (1.68 um in all, against 40 um), so the start-up branch never turns off | row bias_startup (999 us in every run), signoff/adfbamp_bias.toml |
 | tests/faults/stage1_tail_schematic_only.patch | both stage-1 tail segments are twice as wide in the schematic as in the drawn core | `make extracted`, which writes the netlist that the rows simulate only for a drawing that matches its schematic, and stops with "the layout does not match the schematic" (a command fault of signoff/adfbamp.toml) |
-| tests/faults/release_gates_on_vss.patch | the gates of stage 1's release devices are tied to vss in the schematic and the layout, so stage 1 never gives up below the input range | row hold_quiet, signoff/adfbamp.toml |
+| tests/faults/release_gates_on_vss.patch | the gates of stage 1's release devices are tied to vss in the schematic and the layout, so stage 1 never gives up below the input range | row powerup_overshoot (669 mV at ss_cold, 1 us into 80 pF), signoff/adfbamp.toml |
 | tests/faults/classab_sink_from_replica.patch | the class-AB control's na line across stage 3's third knee row runs on to the v2 riser, in the layout and the schematic, so the sink copies the replica's side of the subtraction and holds out near vss | row function_tt, signoff/adfbamp.toml |
 | tests/faults/knee_boost_gate_on_vss.patch | the gate of the deep boost's mirror XM79 is on vss, in the layout and the schematic, so only the square-law boost reaches the sink, which peaks at 3.06 (ss_cold) to 4.99 (ff_hot) times the quiescent current | row classab_sink, signoff/adfbamp.toml |
 | tests/faults/heavy_unconnected.patch | the range block's and stage 2's heavy inputs are cut from the core's heavy port, in the core's schematic and its layout script (the riser from the range block's pad to the heavy track left out), so the buffer stays in the light range whatever the pin does | row range_proof, signoff/adfbamp.toml (every heavy bench then withholds its figures) |
