@@ -70,16 +70,19 @@ XM61 nk vbn ns vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 p
 XM62 nk nk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * V2 PULL-DOWN
-* XM67 pulls v2 down by about 1.7 times XM65's copy past the dead zone, so the
+* XM67 pulls v2 down by about 2.1 times XM65's copy past the dead zone, so the
 * loop holds M8 below the knee while out slews. Without it the pushed fall
 * overshot 101 mV (ss_cold, 80 pF, 20 uA pushed, schematic, the linear boost in
 * place). At 0.84 the schematic met every edge, but the drawing's 15 fF on nk
 * slows the knee, and the extracted 100 pF fall at ss_cold with 20 uA pushed
-* moved back 9.07 mV (13.2 mV at 330 pF), against none at 1.68. At 2.1 the
-* miss moved to 220 pF with 5 uA pushed (0.68 mV), at 1.26 to 330 pF (3.0 mV).
+* moved back 9.07 mV. At 1.68 the heavy range's 330 pF fall moved back 2.93 mV
+* at ss_cold, and at 2.1 it moves back at no corner, but the 1 nF fall with
+* 20 uA drawn moves back 1.20 mV at tt (0.77 at 1.68, 0.99 at 1.89) and the
+* light range's 330 pF fall overshoots 14.1 mV at ss_cold (9.42 at 1.68, all
+* extracted).
 XM65 nq nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM66 nq nq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM67 v2 nq vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XM67 v2 nq vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * A dead zone of 24 to 55 nA takes XM65's copy of the knee's standing current,
 * so none reaches v2 at rest. Its reach is 4.34 (ff_cold) to 10.8 (ss_hot) times
 * XM65's copy at rest, 1.76 in the worst of 30 seeds at ff_cold (op bench,

@@ -1,23 +1,27 @@
 source [file join [file dirname [file normalize [info script]]] adfbamp_draw.tcl]
 
 # KNEE ROW HELPERS
-# A knee row is a list of devices, each {name device w l strips gates ?room?},
-# placed left to right with room (1.2 um unless given) between the end strips
-# of neighbours. A gate list of one net covers every finger.
+# A knee row is a list of devices, each {name device w l strips gates ?room?
+# ?lower?}, placed left to right with room (1.2 um unless given) between the
+# end strips of neighbours. A gate list of one net covers every finger. A
+# device given lower sits that far below the row's line, with its gate bar, so
+# that a wider finger still clears the ring above.
 namespace eval stage3 {}
 
 proc stage3::place {devices x0} {
     set row [dict create]
     set x $x0
     foreach device $devices {
-        lassign $device name kind w l strips gates room
+        lassign $device name kind w l strips gates room lower
         set nf [expr {[llength $strips] - 1}]
         if {[llength $gates] == 1} {set gates [lrepeat $nf $gates]}
         if {[llength $gates] != $nf} {error "$name has $nf fingers and [llength $gates] gates"}
         set pitch [expr {$l + 0.29}]
         set xs {}
         for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$x + $k*$pitch}]}
-        dict set row $name [dict create kind $kind w $w l $l strips $strips gates $gates xs $xs]
+        if {$lower eq ""} {set lower 0}
+        dict set row $name [dict create kind $kind w $w l $l strips $strips gates $gates xs $xs \
+            lower $lower]
         set x [expr {[lindex $xs end] + ($room eq "" ? 1.2 : $room)}]
     }
     return $row
@@ -42,14 +46,16 @@ proc stage3::draw_row {row y0 tap ring_net ring_left ring_bottom ring_right ring
     set y_gate [expr {$y0 - $gpc}]
     dict for {name device} $row {
         dict with device {}
+        set y_strip [expr {$y0 - $lower}]
+        set y_bar [expr {$y_gate - $lower}]
         set nf [llength $gates]
         set contact [expr {[string match pfet* $kind] ? "pdc" : "ndc"}]
-        draw::device_by_strip $name sky130_fd_pr__$kind $contact [lindex $xs 0] $y0 \
+        draw::device_by_strip $name sky130_fd_pr__$kind $contact [lindex $xs 0] $y_strip \
             [list w $w l $l nf $nf guard 0 topc 0 botc 1]
         set half [expr {$l/2 - 0.02}]
         foreach net $strips x $xs {
             if {$net eq $ring_net} {
-                draw::rect m1 [expr {$x - 0.115}] [expr {$y0 + $w - 0.05}] [expr {$x + 0.115}] $ring_top
+                draw::rect m1 [expr {$x - 0.115}] [expr {$y_strip + $w - 0.05}] [expr {$x + 0.115}] $ring_top
             }
         }
         set run {}
@@ -61,22 +67,22 @@ proc stage3::draw_row {row y0 tap ring_net ring_left ring_bottom ring_right ring
                 set x1 [expr {[finger $row $name $last] + $half}]
                 if {$first == 0 && [lindex $strips 0] eq $gate} {
                     set x [lindex $xs 0]
-                    draw::rect m1 [expr {$x - 0.115}] [expr {$y_gate - 0.115}] [expr {$x + 0.115}] [expr {$y0 + 0.1}]
+                    draw::rect m1 [expr {$x - 0.115}] [expr {$y_bar - 0.115}] [expr {$x + 0.115}] [expr {$y_strip + 0.1}]
                     set x0 [expr {$x - 0.115}]
                 }
                 if {$last == $nf - 1 && [lindex $strips end] eq $gate} {
                     set x [lindex $xs end]
-                    draw::rect m1 [expr {$x - 0.115}] [expr {$y_gate - 0.115}] [expr {$x + 0.115}] [expr {$y0 + 0.1}]
+                    draw::rect m1 [expr {$x - 0.115}] [expr {$y_bar - 0.115}] [expr {$x + 0.115}] [expr {$y_strip + 0.1}]
                     set x1 [expr {$x + 0.115}]
                 }
-                draw::rect m1 $x0 [expr {$y_gate - 0.115}] $x1 [expr {$y_gate + 0.115}]
+                draw::rect m1 $x0 [expr {$y_bar - 0.115}] $x1 [expr {$y_bar + 0.115}]
                 set run {}
             }
             if {$net eq ""} break
             if {$net eq $ring_net} {
                 set x [finger $row $name $f]
                 set drop [expr {min($half, 0.25)}]
-                draw::rect m1 [expr {$x - $drop}] $ring_bottom [expr {$x + $drop}] $y_gate
+                draw::rect m1 [expr {$x - $drop}] $ring_bottom [expr {$x + $drop}] $y_bar
                 continue
             }
             if {[llength $run]} {lset run 2 $f} else {set run [list $net $f $f]}
@@ -442,10 +448,13 @@ proc draw_adfbamp_stage3 {} {
 
 
     # KNEE ROWS
-    # The first row holds XM67, the diode XM66, the pair XMG/XMH, the deep
-    # boost's dead zone XM77 as four 0.6/2 fingers beside the half unit XM61
-    # of the same finger, the power-up switches XM63/XM69 on one diffusion and
-    # the 0.42/8 dead zone XMQ. The second holds the other dead zone XMD
+    # The first row holds XM67 as one 2.1/0.5 finger set 0.42 um below the
+    # row's line with its gate bar, so that its diffusion ends 0.385 um short
+    # of the tap above, where a 1.68 um finger ended. Then come the diode
+    # XM66, the pair XMG/XMH, the deep boost's dead zone XM77 as four 0.6/2
+    # fingers beside the half unit XM61 of the same finger, the power-up
+    # switches XM63/XM69 on one diffusion and the 0.42/8 dead zone XMQ. The
+    # second holds the other dead zone XMD
     # (1.05/8), the catcher's sink XMB3 (0.42/16) and the follower's sink XM74
     # (0.42/4). The third holds the deep boost's mirror XM78/XM79 as 25 1/0.5
     # fingers on one diffusion with the diode at its left end and a dummy at
@@ -460,7 +469,7 @@ proc draw_adfbamp_stage3 {} {
     # own, so each row has dummies only where both strips are on its ring's
     # net.
     set n2 [stage3::place {
-        {xm67 nfet_01v8 1.68 0.5 {v2 vss} nq}
+        {xm67 nfet_01v8 2.1 0.5 {v2 vss} nq {} 0.42}
         {xm66 nfet_01v8 1 0.5 {nq vss} nq}
         {xmg_xmh nfet_01v8 1 0.5 {nv vss nw} nv}
         {xm77 nfet_01v8 0.6 2 {vss nd vss nd vss} vbn}
@@ -509,7 +518,9 @@ proc draw_adfbamp_stage3 {} {
     lassign $top(replica) x_rep yr
     lassign $top(knee) x_nk yk
     set x_v2 $ng_trunk
-    set x_nq [expr {([stage3::strip $n2 xm67 1] + [stage3::strip $n2 xm66 0]) / 2}]
+    # nq stands right of the gap's middle, where its gate via clears the source
+    # strip of the lowered XM67
+    set x_nq [expr {([stage3::strip $n2 xm67 1] + [stage3::strip $n2 xm66 0]) / 2 + 0.05}]
     set x_nv [stage3::strip $n2 xmg_xmh 0]
     # nw rises clear of the knee drain's column
     set x_nw [expr {[stage3::strip $n2 xmg_xmh 2] + 0.9}]
@@ -530,12 +541,16 @@ proc draw_adfbamp_stage3 {} {
     set x_nu 26.6
     set x_tie 10.5
 
-    # bars across the breaks: nq from XM67 to XM66, ns from XM61 to XM63, nt
-    # from XM73 to XM71, p2 from XMC to XMB2, p1 from XMB2 to XMB1 and on to
-    # its second pair, and vbn from the gate bar of XMD to that of XMB3 and
-    # on to XM74
+    # bars across the breaks: nq from XM67's lowered bar up a riser under the
+    # nq gate via to XM66, ns from XM61 to XM63, nt from XM73 to XM71, p2 from
+    # XMC to XMB2, p1 from XMB2 to XMB1 and on to its second pair, and vbn
+    # from the gate bar of XMD to that of XMB3 and on to XM74. The riser is as
+    # wide as the via's metal1, which leaves no notch under it.
     set x [stage3::finger $n2 xm67 0]
-    draw::rect m1 [expr {$x - 0.23}] [expr {$n2_gate - 0.115}] \
+    set y [expr {$n2_gate - [dict get $n2 xm67 lower]}]
+    draw::rect m1 [expr {$x - 0.23}] [expr {$y - 0.115}] $x_nq [expr {$y + 0.115}]
+    draw::rect m1 [expr {$x_nq - 0.35}] [expr {$y - 0.115}] [expr {$x_nq + 0.35}] $n2_gate
+    draw::rect m1 $x_nq [expr {$n2_gate - 0.115}] \
         [expr {[stage3::strip $n2 xm66 0] + 0.115}] [expr {$n2_gate + 0.115}]
     draw::rect m1 [stage3::strip $n2 xm61 1] [expr {$n2_y0 + 0.05}] \
         [stage3::strip $n2 xm63_xm69 0] [expr {$n2_y0 + 0.95}]
