@@ -986,7 +986,7 @@ M8. Below it their deficit flows in a pfet diode, and three copies of it act.
   reference, which only a fall that turns M8 off reaches, and 24 fingers
   return it into the remainder diode. The 1:30 mirror carries both boosts,
   and the sink reaches 130 uA (ss_cold) to 443 uA (ff_hot) in bench classab (run A).
-- The v2 pull-down, 1.7 times XM65's copy past the dead zone XMQ, and the
+- The v2 pull-down, 2.1 times XM65's copy past the dead zone XMQ, and the
   falling clamp, twice the deficit into v1, hold M8 below the knee while out
   slews down, and keep v1 near its operating point instead of winding down
   onto the anti-windup clamp.

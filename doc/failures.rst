@@ -1293,6 +1293,32 @@ The release devices keep their ratios to the pair, XM25 at the pair's W/L and
 XM26 at four times it. At a quarter of those the supply ramp read 452 mV at
 ss_cold into 80 pF.
 
+The v2 pull-down at 2.1 um
+--------------------------
+
+A single 2.1/0.5 finger of XM67, placed like the rest of the first knee row,
+would reach into the p-tap ring above it, with its v2 strip on the ring's
+metal1. XM67 now sits 0.42 um below the row's line with its own gate bar, so
+that its diffusion ends where the 1.68 um finger ended, and the bar joins nq
+on a metal1 riser under the nq gate via. Two DRC failures followed:
+
+- The lowered source strip ran 0.135 um from the gate via's metal1 (met1.2).
+  The nq column moved 0.05 um right.
+- The riser left a 0.125 um notch under the via's metal1 ledge (m1.2). The
+  riser is as wide as the via's metal1.
+
+Drawn and extracted, the 200 mV fall in the heavy range moves back 0 mV at
+every corner into 330 pF and 1 nF (2.93 mV at ss_cold and 1.27 mV at tt into
+330 pF with XM67 at 1.68), and overshoots 4.21 mV at ss_cold into 330 pF. The
+falls into 220 pF and up overshoot more, at most 14.1 mV (ss_cold, 330 pF,
+light range, from 9.42 mV). The fall into 1 nF with 20 uA drawn now moves back
+1.20 mV at tt (against_fall_dc_heavy, at most 1 mV, from 0.77 mV) and 0.91 mV
+at ss_hot (from 0.47 mV). With XM67 at 1.89 that fall read 0.99 mV at tt, but
+the 330 pF fall in the heavy range moved back 2.11 mV there. The return from a
+hold at 1.98 V into 1 nF at ff_cold (hold_recovery_heavy) takes 20.86 us
+against 20.29 us with XM67 at 1.68. These figures are from ``signoff sim`` of
+benches step_heavy, step and hold on the extraction.
+
 Rows the drawn division still misses
 ------------------------------------
 
@@ -1354,13 +1380,13 @@ drawn as the miss.
   takes 20.5 us with XM49 at 1.6, 20.8 with the clamp's mirror XM50 at 0.42/3,
   20.3 with XM49 at 1.4, and 20.3 with the anti-windup copy XM20 at 0.42/3.5
   or 0.42/5.5 (limit 20 us). It is a fall, which none of the rising clamp's
-  sizes moves.
-- against_fall_heavy: the 200 mV fall into 330 pF at ss_cold moves 2.9 mV
+  sizes moves. With stage 3's XM67 drawn at 2.1 um it takes 20.86 us.
+- against_fall_heavy: the 200 mV fall into 330 pF at ss_cold moved 2.9 mV
   against its edge (limit 1 mV) with XM49 at 1.4 and 1.6. With stage 3's v2
-  pull-down XM67 at 2.1 um it moves 0 mV and overshoots 4.2 mV, at 2.52 um 0 mV
-  and 8.4 mV, and at 1.26 um 0.76 mV. A single 2.1 um finger shorts v2 to vss
-  in the knee row's drawing, and as two fingers it shifts the row under its
-  fixed wiring, so XM67 stays at 1.68 until the row is redrawn.
+  pull-down XM67 at 2.1 um it moved 0 mV and overshot 4.2 mV, at 2.52 um 0 mV
+  and 8.4 mV, and at 1.26 um 0.76 mV, in a copy of the extraction. XM67 is
+  now drawn at 2.1 um, and the row is met at every corner, but
+  against_fall_dc_heavy misses at tt ("The v2 pull-down at 2.1 um").
 - psrr (stretch): 58.0 dB at ss_cold against 60 dB, from 74.4 dB before the
   division. The v1-side copy XM81 sees vdd - v1, which follows vdd, while XM82's
   drain sits at the turnaround's nt, which does not, so the turnaround's input

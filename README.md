@@ -721,8 +721,11 @@ n-tap row. It slows the knee, and with the v2 pull-down XM67 at 0.84/0.5, the
 size that met every edge on the schematic, the extracted 100 pF fall at
 ss_cold with 20 uA pushed moved back 9.07 mV. Scaled in a copy of the netlist,
 nk's capacitors at a half, a quarter and a tenth gave 4.82, 2.18 and 0.76 mV,
-so XM67 is drawn at 1.68/0.5, which meets every edge of the step rows
-(doc/failures.rst, "The knee's hand-back with current pushed into out").
+so XM67 went to 1.68/0.5, which met every edge of the step rows
+(doc/failures.rst, "The knee's hand-back with current pushed into out"). It
+is now drawn as one 2.1/0.5 finger set 0.42 um below the first knee row's
+line, which meets against_fall_heavy at every corner and misses
+against_fall_dc_heavy at tt (doc/failures.rst, "The v2 pull-down at 2.1 um").
 
 ## Commands
 
