@@ -1319,6 +1319,56 @@ hold at 1.98 V into 1 nF at ff_cold (hold_recovery_heavy) takes 20.86 us
 against 20.29 us with XM67 at 1.68. These figures are from ``signoff sim`` of
 benches step_heavy, step and hold on the extraction.
 
+The rising clamp's fixed ceiling against a DC load
+--------------------------------------------------
+
+The rising clamp compared one finger of M8 with a fixed 0.7 of a unit. Above the
+knee the class-AB law gives M8 - sink = 1.6 (M8 - Iq), which is the load current
+plus CL dVout/dt, so a DC load uses up the same ceiling as a slew. With 20 uA
+drawn, M8 rose about 12.5 uA above its rest, past the ceiling, and the clamp took
+v1 from the loop: 15.04 mV of error at ss_cold into 100 pF and 28.5 mV at
+ff_cold into 1 nF (bench dcstep, extracted). A fixed ceiling high enough for
+20 uA had already broken the supply ramp and the high hold on the extraction, so
+the clamp now tells a load from a slew by time. The new block adfbamp_track
+compares a second finger of M8 with 1.24 times M8's own current low-passed over
+about 15 us, and stage 2's pull on v1 (XM50) flows through its XM50B, so the
+clamp acts only while both ceilings are passed. On the way, on the schematic:
+
+- A tracking copy in series with a vbn limiter on the comparison node left the
+  copy 64 mV of drain voltage, and the limiter's own source degeneration took
+  the copy below M8's finger at rest at ff_cold. The comparator sat active at
+  rest and 20 uA drawn still moved out 3.96 mV. The limiter is gone, and the
+  tracking ceiling is bounded by the output gate below instead.
+- A comparison finger of 16 parallel 1/16 devices, chosen to match the
+  low-pass copy's geometry, put 256 um2 of gate on v2. The 100 pF fall moved
+  back 4.4 mV at ss_cold, and with inp held at 1.6 V the tracking ceiling rose
+  without bound, wound v2 to vss and left the buffer stuck (hold recovery 999 at
+  ss_cold, 120 pF). Both copies are now single 1/1 fingers, and the copy reaches
+  the low-pass only while out sits well below vdd (XM96, gate on out).
+- A single long pfet as the divided copy (1/16, then 0.42/10) carried 1.21 to
+  1.48 and then 1.68 to 3.80 times its intended share of a 1/1 finger over the
+  corners. The division is now 50 fingers against a stack of two, and the stacks
+  on both sides of the low-pass cancel.
+- With the low-pass capacitor on the pfet diode's gate, referenced to vss, the
+  gate lagged vdd through a power-up, the tracking ceiling rose far above the
+  fixed one, and out overshot inp by 386 mV at tt and 577 mV at ss_cold (10 us
+  ramp, 120 pF). The capacitor now sits on the nfet stack's node nfx, which
+  starts from vss, so the fixed ceiling governs a power-up.
+
+Heavy return from a hold at vdd: the falling clamp's reach
+----------------------------------------------------------
+
+A return from a hold at vdd into 1 nF is a fall of about 1.06 V. Through it the
+falling clamp holds M8 near the knee, with a deficit near half of stage 1's pull
+plus XMD's reach, and the sink stayed near 50 uA, so out fell at 50 mV/us and
+came back in 21.2 us at ff_cold (21.8 us with XM67 at 2.1, schematic). The
+division had lowered stage 1's pull on v1. A wider XMD for both ranges helped
+(1.45/8: 18.1 us, 1.5/8: 17.2 us) but at 1.6/8 the light 330 pF fall with 20 uA
+pushed moved back 4.8 mV at ss_cold. So XMD2 (0.6/8, behind a switch on heavy)
+widens the reach in the heavy range only: 9.6 to 14.9 us over the corners on the
+schematic, with the heavy 1 nF fall's overshoot at most 17.1 mV (tt, 20 uA
+drawn). At 0.8/8 the return took at most 13.0 us but that fall overshot 19.5 mV.
+
 Rows the drawn division still misses
 ------------------------------------
 
