@@ -19,15 +19,15 @@ XM50B v1 nmt nv vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.
 * is 1.24 at every corner. nfx starts from vss, so the tracking ceiling is low
 * through a power-up and the fixed one governs there.
 XM92 nfd v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of M8
-XM97 nfd nfd vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=50 ad=7.25 as=7.54 pd=79 ps=82.16
+XM97 nfd nfd vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=50 ad=7.54 as=9.86 pd=82.16 ps=107.44
 XM98 nfp nfd nfs vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM98B nfs nfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM99 nfp nfp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM95 nfc nfp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM93 nfx nfx nfy vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM93B nfy nfx vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM94 nmt nfx vss vss sky130_fd_pr__nfet_01v8 w=62 l=2 nf=62 ad=8.99 as=9.28 pd=97.98 ps=101.14
-XMC1 vss nfx vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XM94 nmt nfx vss vss sky130_fd_pr__nfet_01v8 w=62 l=2 nf=62 ad=9.28 as=12.18 pd=101.12 ps=132.72
+XMC1 vss nfx vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
 * OUTPUT IN RANGE
 * The copy reaches nfx only while out is well below vdd. With inp held above its

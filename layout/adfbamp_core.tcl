@@ -1,6 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here adfbamp_draw.tcl]
-foreach block {adfbamp_lpf adfbamp_stage1 adfbamp_stage2 adfbamp_stage3 adfbamp_fb adfbamp_range adfbamp_diode} {
+foreach block {adfbamp_lpf adfbamp_stage1 adfbamp_stage2 adfbamp_track adfbamp_stage3 adfbamp_fb adfbamp_range adfbamp_diode} {
     source [file join $here $block.tcl]
 }
 set output [expr {[info exists env(ADFBAMP_GDS)] ? $env(ADFBAMP_GDS) : "build/layout/adfbamp_core.gds"}]
@@ -8,7 +8,7 @@ set output [expr {[info exists env(ADFBAMP_GDS)] ? $env(ADFBAMP_GDS) : "build/la
 # BLOCKS
 drc off
 snap internal
-foreach block {adfbamp_lpf adfbamp_stage1 adfbamp_stage2 adfbamp_stage3 adfbamp_fb adfbamp_range adfbamp_diode} {
+foreach block {adfbamp_lpf adfbamp_stage1 adfbamp_stage2 adfbamp_track adfbamp_stage3 adfbamp_fb adfbamp_range adfbamp_diode} {
     draw_$block
 }
 
@@ -52,6 +52,7 @@ set fb {18.5 -33.3}
 set range {63.8 -33.225}
 set diode {-3.45 -25.0}
 set lpf [list 0.5 [expr {[lindex [dict get $adfbamp_stage1_pads top] 1] + 3.7}]]
+set track [list 98.0 [expr {[lindex [dict get $adfbamp_stage3_pads vdd] 1] + 0.8}]]   ;# on the vdd track's upper edge
 draw::subcell adfbamp_stage1 x1 {*}$s1
 draw::subcell adfbamp_stage2 x2 {*}$s2
 draw::subcell adfbamp_stage3 x3 {*}$s3
@@ -59,6 +60,7 @@ draw::subcell adfbamp_fb xf {*}$fb
 draw::subcell adfbamp_range xr {*}$range
 draw::subcell adfbamp_diode xm0 {*}$diode origin
 draw::subcell adfbamp_lpf xl {*}$lpf origin
+draw::subcell adfbamp_track xt {*}$track origin
 
 proc pad_at {origin pads name} {
     draw::at $origin {*}[dict get $pads $name]
@@ -69,6 +71,7 @@ proc s3_pad {name} {pad_at $::s3 $::adfbamp_stage3_pads $name}
 proc range_pad {name} {pad_at $::range $::adfbamp_range_pads $name}
 proc diode_pad {name} {pad_at $::diode $::adfbamp_diode_pads $name}
 proc lpf_pad {name} {pad_at $::lpf $::adfbamp_lpf_pads $name}
+proc track_pad {name} {pad_at $::track $::adfbamp_track_pads $name}
 
 # TRACKS
 set y_vdd [lindex [s3_pad vdd] 1]   ;# on stage 3's vdd pad, the row's highest
@@ -183,6 +186,47 @@ set x [expr {($xa + $xb) / 2}]
 draw::rect m3 $xa [expr {$ya - 0.3}] [expr {$x + 0.3}] [expr {$ya + 0.3}]
 draw::rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$ya + 0.3}]
 draw::rect m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] $xb [expr {$yb + 0.3}]
+
+# TRACKING CEILING
+# The block stands on the vdd track right of stage 1's arrays, above stage 3.
+# Its pads reach the track on metal3 (vdd) and the guard ring's right side on
+# metal2 (vss). v2 leaves the gap column's top corner on metal4 over the top
+# of stage 3, and out climbs on past stage 3's pad. v1 runs on along its track
+# to the right edge and rises there, and nv comes from stage 2's top edge over
+# the bottom of stage 1.
+proc bend {from corner to} {
+    foreach {a b} [list $from $corner $corner $to] {
+        lassign $a xa ya
+        lassign $b xb yb
+        draw::rect m4 [expr {min($xa, $xb) - 0.3}] [expr {min($ya, $yb) - 0.3}] \
+            [expr {max($xa, $xb) + 0.3}] [expr {max($ya, $yb) + 0.3}]
+    }
+    foreach end [list $from $to] next [list $corner $corner] {
+        lassign $end x y
+        set along_x [expr {abs([lindex $next 1] - $y) < 0.001}]
+        draw::via3 $x $y {*}[expr {$along_x ? {2 1} : {1 2}}]
+    }
+}
+lassign [track_pad vdd] x y
+draw::rect m3 [expr {$x - 0.6}] $y_vdd [expr {$x + 0.6}] $y
+foreach xy [dict get $adfbamp_track_pads vss] {
+    lassign [draw::at $track {*}$xy] x y
+    foreach dy {-0.3 0.3} {
+        draw::via1 $x [expr {$y + $dy}]
+        draw::via1 116.0 [expr {$y + $dy}]
+    }
+    draw::rect m2 [expr {$x - 0.2}] [expr {$y - 0.6}] 116.2 [expr {$y + 0.6}]
+}
+lassign [s3_pad v2] x y
+lassign [track_pad v2] x_pad y_pad
+bend [list [expr {$x - 1.2}] $y] [list $x_pad $y] [list $x_pad $y_pad]
+draw::riser {*}[s3_pad out] [lindex [track_pad out] 1] 1.0 {2 2}
+lassign [track_pad v1] x y
+draw::rect m3 [lindex [s3_pad v1] 0] [expr {$y_v1 - 0.3}] [expr {$x + 0.3}] [expr {$y_v1 + 0.3}]
+draw::riser $x $y_v1 $y
+lassign [draw::at $s2 9.895 33.125] x y
+lassign [track_pad nv] x_pad y_pad
+bend [list $x $y] [list $x $y_pad] [list $x_pad $y_pad]
 
 # STAGE 3'S CONTROL INPUTS
 # nl from stage 1 and heavy to stage 2 run on metal1 just under the row, gh and

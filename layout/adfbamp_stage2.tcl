@@ -211,7 +211,7 @@ proc draw_adfbamp_stage2 {} {
     # the raised ceiling keeps its ratio to the clamp's own unit.
     set nfets {
         xm52 0.42 8 {vss v1} nh
-        xm50 0.42 2 {v1 vss} nm
+        xm50 0.42 2 {nv vss} nm
         xm55 1.5 2 {nm2 vss} vbn
         xm49 1.4 2 {nm vss} vbn
         xm41_xm61 2 2 {vss nh vss nd1 nd} vbn
@@ -249,14 +249,19 @@ proc draw_adfbamp_stage2 {} {
     }
     set hold_p_right [expr {$x - $gap + 0.47}]
 
-    # v1 from the lvt row's metal2 line straight up to the drains of XM52 and
-    # XM50, which are joined in metal1 across the gap between the two devices
-    set v1_x $nstrip(xm50,v1)
+    # v1 from the lvt row's metal2 line straight up to the XM52 drain. The
+    # XM50 drain beside it (nv) rises on metal3 to its pad on the top edge,
+    # where the core takes it to the tracking ceiling.
+    set v1_x $nstrip(xm52,v1)
     set v1_y [expr {$n_row + 0.34}]
     if {$v1_x > $g1} {error "the v1 riser at $v1_x misses the lvt row's metal2 line"}
     draw::rect m2 [expr {$v1_x - 0.2}] [expr {$p_gate - 0.13}] [expr {$v1_x + 0.2}] [expr {$v1_y + 0.2}]
     draw::via1 $v1_x $v1_y
-    draw::rect m1 [expr {$nstrip(xm52,v1) - 0.115}] [expr {$n_row + 0.13}] [expr {$v1_x + 0.115}] [expr {$n_row + 0.55}]
+    set nv_x $nstrip(xm50,nv)
+    set nv_y [expr {$v1_y + 0.8}]
+    draw::via1 $nv_x $v1_y
+    draw::rect m2 [expr {$nv_x - 0.19}] [expr {$v1_y - 0.2}] [expr {$nv_x + 0.19}] $nv_y
+    draw::via2 $nv_x $nv_y 1 2
 
     # vss from the stage's pad on metal3 to the ring's bottom side
     draw::rect m3 4.7 0.6 5.3 [expr {$hold_p_bottom + 0.3}]
@@ -592,6 +597,8 @@ proc draw_adfbamp_stage2 {} {
     lappend pads v1 [list 0 [expr {$y - 0.6}] 1.2 [expr {$y + 0.6}]]
     lappend pads v2 [list [expr {$pad_right - 1.4}] [expr {$p_mid - 0.6}] $pad_right [expr {$p_mid + 0.6}]]
     lappend pads vbn [list [expr {$vbn_x - 0.6}] 0 [expr {$vbn_x + 0.6}] 1.2]
+    draw::rect m3 [expr {$nv_x - 0.2}] $nv_y [expr {$nv_x + 0.2}] [expr {$band_top - 0.6}]
+    lappend pads nv [list [expr {$nv_x - 0.6}] [expr {$band_top - 1.2}] [expr {$nv_x + 0.6}] $band_top]
     foreach {name x} [list heavy $x_heavy nu $x_nu gh $x_gh] {
         lappend pads $name [list [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.2]
     }
