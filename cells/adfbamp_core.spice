@@ -18,7 +18,7 @@ xl vss inp ni adfbamp_lpf
 x1 vdd vss ni inn v1 ibias hb nl adfbamp_stage1
 x2 vdd vss v1 v2 ibias gh heavy nu nv adfbamp_stage2
 xt vdd vss v1 v2 out nv adfbamp_track
-x3 vdd vss v2 out ibias gh v1 nl nu adfbamp_stage3
+x3 vdd vss v2 out ibias gh v1 nl nu heavy adfbamp_stage3
 
 * COMPENSATION
 xf vdd vss out ni v2 v1 ibias vf nr ramp vmid adfbamp_fb
