@@ -222,6 +222,11 @@ stub $x_s2 $y_heavy_run
 draw::via1 $x_s2 $y_heavy_run
 draw::rect m1 $x_s2 [expr {$y_heavy_run - 0.15}] $x [expr {$y_heavy_run + 0.15}]
 
+# heavy up from its run to stage 3's pad
+lassign [s3_pad heavy] x
+stub $x $y_heavy_run
+draw::via1 $x $y_heavy_run
+
 # GUARD RING
 # Tied through 2 x 2 via1 and via2 to the left end of the lower vss track and
 # to the right end of the upper one. The low-pass's rings reach the guard

@@ -151,9 +151,10 @@ proc draw_adfbamp_stage3 {} {
 
     # Knee rows between the control row and XM8: three p-tap rings that share
     # their sides, then an n-tap ring under the lowest XM8 row. The first row
-    # has a metal2 line under its gate bars (vbn and nu), the second one over
-    # its strips (nv, nx and p2) and the third one over its strips (na). The
-    # n-tap row has three over its strips (nk, nv beside nw, and nt).
+    # has a metal2 line under its gate bars (vbn and nu) and one over its
+    # strips (nx), the second one over its strips (nv and p2) and the third one
+    # over its strips (na). The n-tap row has three over its strips (nk, nv
+    # beside nw, and nt).
     set n2_bottom [expr {$c_top + 1.4}]
     set n2_below [expr {$n2_bottom + 0.6}]
     set n2_gate [expr {$n2_below + 0.6}]
@@ -453,21 +454,22 @@ proc draw_adfbamp_stage3 {} {
     # of the tap above, where a 1.68 um finger ended. Then come the diode
     # XM66, the pair XMG/XMH, the deep boost's dead zone XM77 as four 0.6/2
     # fingers beside the half unit XM61 of the same finger, the power-up
-    # switches XM63/XM69 on one diffusion and the 0.42/8 dead zone XMQ. The
-    # second holds the other dead zone XMD
-    # (1.05/8), the catcher's sink XMB3 (0.42/16) and the follower's sink XM74
-    # (0.42/4). The third holds the deep boost's mirror XM78/XM79 as 25 1/0.5
-    # fingers on one diffusion with the diode at its left end and a dummy at
-    # its right, the square-law sink XM75 as six fingers, then the lvt pair
-    # XM73 and XM71 side by side and the diode XM72. The n-tap row holds the
-    # copies of the knee diode as fourteen 1/0.5 fingers on one diffusion: XM62
-    # at the nk end, XM65/XMF/XM65 as pairs with XMF centred, XM70 as a pair
-    # and XM76 as five fingers at the nd end. Then XMR as one 1/1 finger in the
-    # room its six fingers had, so that the rest of the row keeps its place, XMC
-    # as two lvt 1/0.5 fingers, XMB2, XMB1 as two pairs of 1/0.5 fingers, and
-    # the pair XMI/XMJ. A dummy that is not shorted would be a device of its
-    # own, so each row has dummies only where both strips are on its ring's
-    # net.
+    # switches XM63/XM69 on one diffusion, the 0.42/8 dead zone XMQ and the
+    # follower's sink XM74 (0.42/4). The second holds the other dead zone XMD
+    # (1.05/8) with its nv drain on the right, the heavy range's dead zone XMD2
+    # (0.6/8), whose nv drain faces XMD's across the break, its switch XMS
+    # (1/0.5) and the catcher's sink XMB3 (0.42/16). The third holds the deep
+    # boost's mirror XM78/XM79 as 25 1/0.5 fingers on one diffusion with the
+    # diode at its left end and a dummy at its right, the square-law sink XM75
+    # as six fingers, then the lvt pair XM73 and XM71 side by side and the
+    # diode XM72. The n-tap row holds the copies of the knee diode as fourteen
+    # 1/0.5 fingers on one diffusion: XM62 at the nk end, XM65/XMF/XM65 as
+    # pairs with XMF centred, XM70 as a pair and XM76 as five fingers at the nd
+    # end. Then XMR as one 1/1 finger in the room its six fingers had, so that
+    # the rest of the row keeps its place, XMC as two lvt 1/0.5 fingers, XMB2,
+    # XMB1 as two pairs of 1/0.5 fingers, and the pair XMI/XMJ. A dummy that
+    # is not shorted would be a device of its own, so each row has dummies only
+    # where both strips are on its ring's net.
     set n2 [stage3::place {
         {xm67 nfet_01v8 2.1 0.5 {v2 vss} nq {} 0.42}
         {xm66 nfet_01v8 1 0.5 {nq vss} nq}
@@ -476,11 +478,13 @@ proc draw_adfbamp_stage3 {} {
         {xm61 nfet_01v8 0.6 2 {nk ns} vbn}
         {xm63_xm69 nfet_01v8 1 0.5 {ns nz vss} {gh nu}}
         {xmq nfet_01v8 0.42 8 {nq vss} vbn}
+        {xm74 nfet_01v8 0.42 4 {nx vss} vbn}
     } $ring_x0]
     set n1 [stage3::place {
-        {xmd nfet_01v8 1.05 8 {nv vss} vbn}
-        {xmb3 nfet_01v8 0.42 16 {vss p2} vbn}
-        {xm74 nfet_01v8 0.42 4 {nx vss} vbn}
+        {xmd nfet_01v8 1.05 8 {vss nv} vbn}
+        {xmd2 nfet_01v8 0.6 8 {nv nvh} vbn}
+        {xms nfet_01v8 1 0.5 {nvh vss} heavy}
+        {xmb3 nfet_01v8 0.42 16 {p2 vss} vbn}
     } $ring_x0]
     set n0 [stage3::place [list \
         [list xm78_xm79 nfet_01v8 1 0.5 [concat nd vss [lrepeat 12 na vss] vss] \
@@ -503,7 +507,7 @@ proc draw_adfbamp_stage3 {} {
     # that ends on the middle of another puts its tap contacts too close to
     # the other's.
     set n2_right $ring_right
-    foreach {row name k} [list $n2 xmq 1 $n1 xm74 1 $n0 xm72 2] {
+    foreach {row name k} [list $n2 xm74 1 $n1 xmb3 1 $n0 xm72 2] {
         set n2_right [expr {max([stage3::strip $row $name $k] + 0.545, $n2_right)}]
     }
     stage3::draw_row $n2 $n2_y0 ptap vss $ring_left $n2_bottom $n2_right $n2_top
@@ -539,13 +543,15 @@ proc draw_adfbamp_stage3 {} {
     set x_v1_pad 28.335
     set x_gh 25.0
     set x_nu 26.6
+    set x_heavy_pad 17.155
     set x_tie 10.5
 
     # bars across the breaks: nq from XM67's lowered bar up a riser under the
     # nq gate via to XM66, ns from XM61 to XM63, nt from XM73 to XM71, p2 from
-    # XMC to XMB2, p1 from XMB2 to XMB1 and on to its second pair, and vbn
-    # from the gate bar of XMD to that of XMB3 and on to XM74. The riser is as
-    # wide as the via's metal1, which leaves no notch under it.
+    # XMC to XMB2, p1 from XMB2 to XMB1 and on to its second pair, nv from XMD
+    # to XMD2, nvh from XMD2 to XMS, and vbn from the gate bar of XMD to that
+    # of XMD2 and from XMQ to XM74. The riser is as wide as the via's metal1,
+    # which leaves no notch under it.
     set x [stage3::finger $n2 xm67 0]
     set y [expr {$n2_gate - [dict get $n2 xm67 lower]}]
     draw::rect m1 [expr {$x - 0.23}] [expr {$y - 0.115}] $x_nq [expr {$y + 0.115}]
@@ -564,10 +570,14 @@ proc draw_adfbamp_stage3 {} {
         [stage3::strip $pk xmb1 0] [expr {$pk_y0 + 0.95}]
     draw::rect m1 [stage3::strip $pk xmb1 2] [expr {$pk_y0 + 0.05}] \
         [stage3::strip $pk xmb1b 0] [expr {$pk_y0 + 0.95}]
+    foreach {left right} {xmd xmd2 xmd2 xms} {
+        draw::rect m1 [stage3::strip $n1 $left 1] [expr {$n1_y0 + 0.05}] \
+            [stage3::strip $n1 $right 0] [expr {$n1_y0 + 0.55}]
+    }
     draw::rect m1 [expr {[stage3::finger $n1 xmd 0] + 3.8}] [expr {$n1_gate - 0.115}] \
-        [expr {[stage3::finger $n1 xmb3 0] - 7.8}] [expr {$n1_gate + 0.115}]
-    draw::rect m1 [expr {[stage3::finger $n1 xmb3 0] + 7.8}] [expr {$n1_gate - 0.115}] \
-        [stage3::finger $n1 xm74 0] [expr {$n1_gate + 0.115}]
+        [expr {[stage3::finger $n1 xmd2 0] - 3.8}] [expr {$n1_gate + 0.115}]
+    draw::rect m1 [expr {[stage3::finger $n2 xmq 0] + 3.8}] [expr {$n2_gate - 0.115}] \
+        [expr {[stage3::finger $n2 xm74 0] - 1.8}] [expr {$n2_gate + 0.115}]
 
     # na: the replica drain down to the third row's line, which joins the
     # XM79 and XM75 drains, and on down to the reference's na bar
@@ -627,8 +637,8 @@ proc draw_adfbamp_stage3 {} {
     set x [stage3::strip $pk xmi_xmj 0]
     stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nv
     stage3::line $pk_nv [list $x_nw $x]
-    set x0 [stage3::strip $n1 xmd 0]
-    set x1 [stage3::strip $n1 xmb3 1]
+    set x0 [stage3::strip $n1 xmd 1]
+    set x1 [stage3::strip $n1 xmb3 0]
     stage3::stub $x0 [expr {$n1_y0 + 0.37}] $n1_line
     stage3::stub $x1 [expr {$n1_y0 + 0.37}] $n1_line
     stage3::line $n1_line [list $x0 $x_nv]
@@ -685,13 +695,13 @@ proc draw_adfbamp_stage3 {} {
     # gate bar of XM75. The XM73 drain reaches the n-tap ring above on its
     # own column. Both via2 stand upright, because the two strips are one
     # finger apart.
-    set x [stage3::strip $n1 xm74 0]
-    stage3::stub $x [expr {$n1_y0 + 0.37}] $n1_line
-    stage3::line $n1_line [list $x $x_nx]
-    draw::via2 $x_nx $n1_line
+    set x [stage3::strip $n2 xm74 0]
+    stage3::stub $x [expr {$n2_y0 + 0.37}] $n2_line
+    stage3::line $n2_line [list $x $x_nx]
+    draw::via2 $x_nx $n2_line
     stage3::stack $x_nx $n0_mid 0
     draw::via2 $x_nx $n0_mid 1 2
-    stage3::column $x_nx $n1_line $n0_mid
+    stage3::column $x_nx $n2_line $n0_mid
     set x [stage3::finger $n0 xm75 5]
     stage3::gate_via $x $n0_gate 0
     draw::rect m2 [expr {$x_nx - 0.2}] [expr {$n0_gate - 0.23}] [expr {$x_nx + 0.2}] $n0_mid
@@ -726,7 +736,8 @@ proc draw_adfbamp_stage3 {} {
 
     # vbn from the trunk to XM77 and XM61 on the first row's lower line, and
     # to the second row at XMD's gate bar, which XMQ's gate bar joins on
-    # metal2 where it lies over the bar from XMB3 to XM74
+    # metal2 where it lies over XMB3's gate bar. XMD2's gate bar reaches XMB3's
+    # on a metal2 loop under the heavy gate via of XMS.
     foreach {name f} {xm77 0 xm61 0} {
         stage3::stub [stage3::finger $n2 $name $f] [expr {$n2_gate - 0.1}] $n2_below
     }
@@ -740,6 +751,26 @@ proc draw_adfbamp_stage3 {} {
     stage3::gate_via $x $n2_gate 0
     stage3::gate_via $x $n1_gate 0
     draw::rect m2 [expr {$x - 0.2}] $n2_gate [expr {$x + 0.2}] $n1_gate
+    set y_loop [expr {$n1_gate - 0.66}]
+    set x0 [expr {[stage3::finger $n1 xmd2 0] + 3.5}]
+    set x1 [expr {[stage3::finger $n1 xmb3 0] - 7.5}]
+    foreach x [list $x0 $x1] {
+        stage3::gate_via $x $n1_gate 0
+        draw::rect m2 [expr {$x - 0.35}] [expr {$y_loop - 0.15}] [expr {$x + 0.35}] $n1_gate
+    }
+    draw::rect m2 [expr {$x0 - 0.35}] [expr {$y_loop - 0.15}] [expr {$x1 + 0.35}] [expr {$y_loop + 0.15}]
+
+    # heavy from the gate of XMS down to its pad between those of nl and vss.
+    # The gate via stands left of the finger, clear of the ns via2 in the
+    # first row, and the column crosses over in the gap above the control row.
+    set x [stage3::finger $n1 xms 0]
+    set x_heavy [expr {[stage3::strip $n1 xms 0] - 0.125}]
+    draw::rect m1 $x_heavy [expr {$n1_gate - 0.115}] $x [expr {$n1_gate + 0.115}]
+    stage3::gate_via $x_heavy $n1_gate
+    set y_jog [expr {($c_top + $n2_bottom) / 2}]
+    stage3::column $x_heavy $y_jog [expr {$n1_gate - 0.05}]
+    draw::rect m3 [expr {$x_heavy_pad - 0.2}] [expr {$y_jog - 0.2}] [expr {$x_heavy + 0.2}] [expr {$y_jog + 0.2}]
+    stage3::column $x_heavy_pad 0.6 $y_jog
 
     # gh on the gate level and nu on the lower line, down to their pads
     set x [stage3::finger $n2 xm63_xm69 0]
@@ -808,7 +839,7 @@ proc draw_adfbamp_stage3 {} {
     lappend pads out [list [expr {$ox0 - 0.1}] [expr {$y - 1.5}] [expr {$ox1 + 0.1}] [expr {$y + 1.5}]]
     set y [expr {[lindex $vbn_stubs 0] - 0.05}]
     lappend pads vbn [list 0 [expr {$y - 0.6}] 1.2 [expr {$y + 0.6}]]
-    foreach {name x} [list nl $x_nl gh $x_gh nu $x_nu v1 $x_v1_pad] {
+    foreach {name x} [list nl $x_nl gh $x_gh nu $x_nu v1 $x_v1_pad heavy $x_heavy_pad] {
         lappend pads $name [list [expr {$x - 0.6}] 0 [expr {$x + 0.6}] 1.2]
     }
 
