@@ -176,13 +176,14 @@ XMC ns p2 nk vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2
 * back 1.7 mV at ss_cold.
 XMF nv nk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD nv vbn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=8 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* In the heavy range XMD2 widens the reach to 1.65/8, so a long fall into 1 nF
+* In the heavy range XMD2 widens the reach to 1.5/8, so a long fall into 1 nF
 * carries a larger deficit and more boost. A return from a hold at vdd into 1 nF
-* took 21.8 us at ff_cold with the light range's reach alone and 14.9 us with
-* it, and the heavy 1 nF fall with 20 uA drawn overshot 17.1 mV at tt (0.8/8:
-* 12.6 us and 19.5 mV; schematic). In the light range a reach of 1.6/8 moved the
-* 330 pF fall with 20 uA pushed back 4.8 mV at ss_cold, so the light reach stays.
-XMD2 nv vbn nvh vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* took 20.9 us at ff_cold with the light range's reach alone and 18.3 us with
+* it, while the heavy 1 nF fall with 20 uA drawn overshoots 18.6 mV at ss_hot
+* (0.6/8: 16.6 us and 20.8 mV; 0.52/8: 18.0 us and 19.6 mV; extracted). In the
+* light range a reach of 1.6/8 moved the 330 pF fall with 20 uA pushed back
+* 4.8 mV at ss_cold (schematic), so the light reach stays.
+XMD2 nv vbn nvh vss sky130_fd_pr__nfet_01v8 w=0.45 l=8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XMS nvh heavy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMG nv nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMH nw nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

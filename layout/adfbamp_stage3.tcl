@@ -457,7 +457,7 @@ proc draw_adfbamp_stage3 {} {
     # switches XM63/XM69 on one diffusion, the 0.42/8 dead zone XMQ and the
     # follower's sink XM74 (0.42/4). The second holds the other dead zone XMD
     # (1.05/8) with its nv drain on the right, the heavy range's dead zone XMD2
-    # (0.6/8), whose nv drain faces XMD's across the break, its switch XMS
+    # (0.45/8), whose nv drain faces XMD's across the break, its switch XMS
     # (1/0.5) and the catcher's sink XMB3 (0.42/16). The third holds the deep
     # boost's mirror XM78/XM79 as 25 1/0.5 fingers on one diffusion with the
     # diode at its left end and a dummy at its right, the square-law sink XM75
@@ -482,7 +482,7 @@ proc draw_adfbamp_stage3 {} {
     } $ring_x0]
     set n1 [stage3::place {
         {xmd nfet_01v8 1.05 8 {vss nv} vbn}
-        {xmd2 nfet_01v8 0.6 8 {nv nvh} vbn}
+        {xmd2 nfet_01v8 0.45 8 {nv nvh} vbn}
         {xms nfet_01v8 1 0.5 {nvh vss} heavy}
         {xmb3 nfet_01v8 0.42 16 {p2 vss} vbn}
     } $ring_x0]
