@@ -3,7 +3,8 @@
 
 module adfbamp #(
   parameter real CLOAD = 100e-12,  // F, load on out; +adfbamp_cload overrides it
-  parameter real RSOURCE = 10e3  // Ohm, source behind inp; +adfbamp_rsource overrides it
+  parameter real RSOURCE = 10e3,  // Ohm, source behind inp; +adfbamp_rsource overrides it
+  parameter real ILOAD = 0.0  // A, drawn from out; +adfbamp_iload overrides it
 ) (
   input  real  inp,
   input  real  inn,
@@ -20,7 +21,7 @@ module adfbamp #(
   localparam int V1 = 0, V2 = 1, OUT = 2, VF = 3, NR = 4;
 
   // PARAMETERS, ONE SET A RANGE
-  real cload, rsource;
+  real cload, rsource, iload;
   real vdd[2], vin[2], op[2][N];
   real r_lpf[2], c_lpf[2];  // input low-pass ahead of both pairs
   real gm1[2], tau1p[2], tau1n[2], theta1p[2], theta1n[2];  // stage 1, a pole and a zero an input
@@ -37,6 +38,7 @@ module adfbamp #(
   real ifeed[2], ifeed_on[2], feed_power[2];
   real ipull[2], ipull_on[2], pull_power[2];
   real iceil[2], iceil_raised[2], gceil[2];
+  real track_gain[2], track_tau[2], track_cut[2];  // tracking ceiling on M8's average
   real timer_hold[2], timer_on[2], timer_full[2], timer_top[2];
 
   // Network of each range, C/STEP + G with the load, and its inverse
@@ -49,6 +51,7 @@ module adfbamp #(
   real second_p, second_n;  // each input behind stage 1's second pole, V
   real sink, sink_target;  // class-AB sink current and its law's value in the step before, A
   real timer;  // stage 2's ceiling timer, as the time its leak takes to empty it, s
+  real m8_average;  // M8's current low-passed for the tracking ceiling, A
   int  range;
   bit  started;
 
@@ -64,7 +67,7 @@ module adfbamp #(
       "timer_hold", "timer_on", "timer_full", "timer_top",
       "irep_up", "irep_down", "ga_p", "ga_n", "gb", "g_nr", "c_nr", "gf",
       "g_vf", "c_vf", "r_lpf", "c_lpf", "knee_power", "feed_power", "ideep", "ideep_on",
-      "deep_power", "ipull_on", "pull_power": return 1;
+      "deep_power", "ipull_on", "pull_power", "track_gain", "track_tau", "track_cut": return 1;
       default: return 0;
     endcase
   endfunction
@@ -218,6 +221,9 @@ module adfbamp #(
     timer_on[r] = take(path, values, "timer_on", 1);
     timer_full[r] = take(path, values, "timer_full", 1);
     timer_top[r] = take(path, values, "timer_top", 1);
+    track_gain[r] = take(path, values, "track_gain", 1);
+    track_tau[r] = take(path, values, "track_tau", 1);
+    track_cut[r] = take(path, values, "track_cut", 1);
     if (!(ifloor[r] < iq[r])) $fatal(1, "adfbamp: %s: the sink's floor must lie below iq", path);
     if (!(ipeak[r] > (1.0 + rho[r]) * iq[r] + ideep[r]))
       $fatal(1, "adfbamp: %s: the peak sink must exceed the subtraction's %g A with M8 off and the deep boost's %g A",
@@ -229,6 +235,9 @@ module adfbamp #(
     if (!(iq[r] < iceil[r] && iceil[r] <= iceil_raised[r]))
       $fatal(1, "adfbamp: %s: the ceilings must lie above iq, the raised one at or above the other",
              path);
+    if (!(track_gain[r] > 1.0))
+      $fatal(1, "adfbamp: %s: track_gain = %g must exceed 1, or the rising clamp acts at DC", path,
+             track_gain[r]);
     if (!(timer_on[r] < timer_full[r] && timer_full[r] < timer_top[r]))
       $fatal(1, "adfbamp: %s: the timer's levels must rise from timer_on to timer_full to timer_top",
              path);
@@ -314,6 +323,19 @@ module adfbamp #(
     if (share > 1.0) share = 1.0;
     return iceil[r] + share * (iceil_raised[r] - iceil[r]);
   endfunction
+
+  // TRACKING CEILING
+  // The low-pass node is a diode in weak inversion that carries a copy of M8, so its time
+  // constant is track_tau at iq and scales inversely with the average, as the extraction fits
+  // it. A fixed tau would hold the average up for a whole tau once the copy is cut, where the
+  // diode discharges as 1 / t. The copy is cut while out is at or above track_cut.
+  task automatic track(input int r, input real current, input real level);
+    real lag, feed;
+
+    lag = track_tau[r] * iq[r] / m8_average;
+    feed = level < track_cut[r] ? current : 0.0;
+    m8_average = (m8_average + STEP / lag * feed) / (1.0 + STEP / lag);
+  endtask
 
   // The sink's pole is that of the remainder mirror's diodes, which run in weak inversion, so its
   // lag scales inversely with their current, the sink beyond its floor. It is taken from the step
@@ -406,7 +428,7 @@ module adfbamp #(
   task automatic advance();
     real source[N], free[N];
     real error_p, error_n, pair, block, block_limit, excess, replica, held;
-    real onset, low, high, u, next, into_out, into_v1, into_v2, target, residual, slope;
+    real fixed, onset, low, high, u, next, into_out, into_v1, into_v2, target, residual, slope;
     real f_low, f_high, unused, draw, lag;
     int  r;
 
@@ -420,6 +442,7 @@ module adfbamp #(
       second_n = mirror_n;
       sink = iq[r];
       sink_target = iq[r];
+      m8_average = iq[r];
       started = 1;
     end
     if (r != range) enter(r);
@@ -465,6 +488,7 @@ module adfbamp #(
     if (held < -irep_down[r]) held = -irep_down[r];
 
     source[V1] += pair;
+    source[OUT] -= iload;
     source[NR] -= ga_p[r] * error_p - excess;
     source[NR] += replica - held;
     for (int a = 0; a < N; a++) begin
@@ -475,8 +499,10 @@ module adfbamp #(
     // STAGE 3 AND THE CLAMPS
     // v2 is solved with the class-AB law by Newton's method, kept inside a bracket that halves
     // whenever a step would leave it. F rises with u, so a bracket whose ends share a sign puts
-    // v2 on that rail.
-    onset = ceiling(r);
+    // v2 on that rail. The rising clamp's pull runs through both of its comparisons in series,
+    // so it acts past the larger of the two ceilings.
+    fixed = ceiling(r);
+    onset = fixed > track_gain[r] * m8_average ? fixed : track_gain[r] * m8_average;
     low = -op[r][V2];
     high = vdd[r] - op[r][V2];
     class_ab(r, low, onset, free[V2], into_out, into_v1, into_v2, target, f_low, unused);
@@ -506,7 +532,9 @@ module adfbamp #(
     sink_target = target;
 
     // The timer charges with the rising clamp's draw against its leak, which equals timer_hold.
-    draw = m8(r, u) > onset ? gceil[r] * (m8(r, u) - onset) : 0.0;
+    // It mirrors the fixed comparison's own diode, so it counts the fixed ceiling's excess
+    // whether or not the tracking one lets the clamp act.
+    draw = m8(r, u) > fixed ? gceil[r] * (m8(r, u) - fixed) : 0.0;
     timer += STEP * (draw / timer_hold[r] - 1.0);
     if (timer < 0.0) timer = 0.0;
     if (timer > timer_top[r]) timer = timer_top[r];
@@ -517,6 +545,7 @@ module adfbamp #(
       if (op[r][a] + node[a] < 0.0) node[a] = -op[r][a];
     end
     out = op[r][OUT] + node[OUT];
+    track(r, m8(r, u), out);
   endtask
 
   // TIME
@@ -535,6 +564,12 @@ module adfbamp #(
       if (!adfbamp_text::number(text, value) || !(value - value == 0.0))
         $fatal(1, "adfbamp: +adfbamp_rsource=%s is not a number", text);
       rsource = value;
+    end
+    iload = ILOAD;
+    if ($value$plusargs("adfbamp_iload=%s", text)) begin
+      if (!adfbamp_text::number(text, value) || !(value - value == 0.0))
+        $fatal(1, "adfbamp: +adfbamp_iload=%s is not a number", text);
+      iload = value;
     end
     if (!(rsource >= 0.0)) $fatal(1, "adfbamp: source resistance %g Ohm must not be negative", rsource);
     if (!(cload >= LOAD_MIN * 0.999999 && cload <= LOAD_MAX * 1.000001))

@@ -106,6 +106,7 @@ module tb_adfbamp;
     int samples;
     real vin, frequency, amplitude, settle, stop, at, injection, rise, fall;
     longint periods, runin, every, first, last;
+    bit average;
 
     if (dut.STEP != STEP)
       $fatal(1, "tb_adfbamp: the model steps by %g s, this testbench by %g s", dut.STEP, STEP);
@@ -143,6 +144,7 @@ module tb_adfbamp;
       last = longint'($floor(stop / STEP + 1e-6));
       if (last < 2 * every) $fatal(1, "tb_adfbamp: +stop leaves fewer than two samples");
       first = every;
+      average = $test$plusargs("average");
     end else begin
       $fatal(1, "tb_adfbamp: +mode=%s, expected loop or pwl", mode);
     end
@@ -150,6 +152,7 @@ module tb_adfbamp;
     samples = $fopen(path, "w");
     if (samples == 0) $fatal(1, "tb_adfbamp: cannot write %s", path);
     if (mode == "loop") $fwrite(samples, "t inp inn out\n");
+    else if (average) $fwrite(samples, "t inp out average\n");
     else $fwrite(samples, "t inp out\n");
 
     #(0.5 * STEP * 1s);
@@ -159,6 +162,7 @@ module tb_adfbamp;
       if (k > first && (k - 1 - first) % every == 0) begin
         at = (k - 1) * STEP;
         if (mode == "loop") $fwrite(samples, "%.12e %.12e %.12e %.12e\n", at, inp, inn, out);
+        else if (average) $fwrite(samples, "%.12e %.12e %.12e %.12e\n", at, inp, out, dut.m8_average);
         else $fwrite(samples, "%.12e %.12e %.12e\n", at, inp, out);
       end
       if (k > last) break;

@@ -108,6 +108,40 @@ def timer_table(top=1.6, slopes=(0.25e6, 0.5e6), corner=0.4):
     return {"time": time, "tm_timer": level}
 
 
+# TRACKING CEILING OF KNOWN LAWS
+# M8 rises e-fold every 50 mV of v2 below 0.76 V from iq, and nfx is a diode of 60 mV a decade
+# carrying the average. The held block draws gain TRACK_DRAW past track_gain iq; a step of M8 to
+# 1.25 iq at 2 us moves the average a share fast of its way at once and then along
+# dy/dt = y (i - y) / (tau iq); the copy falls off linearly within 50 mV of the cut.
+TRACK = {"track_gain": 1.24, "track_tau": 15e-6, "track_cut": 1.65}
+TRACK_DRAW = 4e-3
+
+
+def diode(average):
+    return 0.4 + 0.06 * np.log10(average / IQ)
+
+
+def track_tables(gain=1.24, tau=15e-6, cut=1.65, fast=0.3, step=1.25, stop=300e-6):
+    v2 = np.arange(0.41, 0.91, 1e-3)
+    m8 = IQ * np.exp((0.76 - v2) / 0.05)
+    out = np.arange(0.9, 1.8 + 1e-9, 1e-3)
+    copy = IQ * np.clip((cut + 0.05 - out) / 0.1, 1e-3, 1)
+    time = np.arange(0, stop, 20e-9)
+    current = step * IQ
+    after = np.maximum(time - extract.TRACK_EDGE, 0)
+    jumped = IQ + fast * (current - IQ)
+    average = np.where(time > extract.TRACK_EDGE,
+                       current / (1 + (current / jumped - 1) * np.exp(-current * after / (tau * IQ))),
+                       IQ)
+    return {"iq": IQ,
+            "average": {"v-sweep": v2, "tk_m8": m8, "tk_nfx": diode(m8)},
+            "out": {"v-sweep": out, "tk_nfx": diode(copy)},
+            "held": {"v-sweep": v2, "tk_m8": m8,
+                     "tk_draw": TRACK_DRAW * np.maximum(m8 - gain * IQ, 0)},
+            "step": {"time": time, "tk_m8": np.where(time > extract.TRACK_EDGE, current, IQ),
+                     "tk_nfx": diode(average)}}
+
+
 def linear_stages(tmp_path, text=None, drive=True):
     netlist = tmp_path / "stages.spice"
     netlist.write_text(text if text is not None else (CASES / "model_linear.spice").read_text())
@@ -124,6 +158,7 @@ def linear_stages(tmp_path, text=None, drive=True):
     measured["classab"] = law_table(rho=GM3 / GM8 - 1, peak=600e-6)
     measured["timer"] = timer_table()
     measured["lpf"] = lpf_table()
+    measured["track"] = track_tables()
     return measured
 
 
@@ -670,6 +705,68 @@ def test_class_ab_sweep_without_the_timer_fails(tmp_path):
                               extract.subcircuits(text), LINEAR_OP, 1.8)
 
 
+# TRACKING CEILING
+
+@pytest.mark.parametrize("gain, tau, cut", [(1.24, 15e-6, 1.65), (1.6, 40e-6, 1.4)])
+def test_tracking_ceiling_of_known_laws(gain, tau, cut):
+    laws = extract.track_laws(track_tables(gain, tau, cut), ILIM)
+    assert laws["track_gain"] == near(gain, rel=1e-3)
+    assert laws["track_tau"] == near(tau, rel=5e-3)
+    assert laws["track_cut"] == near(cut, rel=1e-3)
+    # A share 0.3 at once and the slow law's own for 0.5 us more
+    current, jumped = 1.25 * IQ, IQ + 0.3 * 0.25 * IQ
+    later = current / (1 + (current / jumped - 1) * math.exp(-current * 0.5e-6 / (tau * IQ)))
+    assert laws["track_fast"] == pytest.approx((later - IQ) / (0.25 * IQ), abs=2e-3)
+
+
+def test_tracking_time_constant_holds_at_any_step():
+    # tau iq / y is the law, so a larger step settles faster and still reads back the same tau
+    for step in (1.15, 2.0):
+        runs = track_tables(step=step)
+        average = extract.track_average(runs["average"], runs["step"]["tk_nfx"])
+        assert extract.track_tau(runs["step"], average, IQ)[0] == near(15e-6, rel=5e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda runs: runs["held"].update(tk_draw=1e-5 * runs["held"]["tk_draw"]),
+     "the tracking clamp does not reach"),
+    (lambda runs: runs.update(track_tables(step=1.05)), "too little to time the low-pass"),
+    (lambda runs: runs.update(track_tables(tau=2e-3)), "does not settle"),
+    (lambda runs: runs["average"].update(tk_nfx=runs["average"]["tk_nfx"][::-1].copy()),
+     "does not rise steadily"),
+    (lambda runs: runs["out"].update(tk_nfx=runs["out"]["tk_nfx"] + 0.02),
+     "at the operating point"),
+    (lambda runs: runs["step"].update(tk_nfx=runs["step"]["tk_nfx"] + 0.5), "leaves the"),
+], ids=["weak_draw", "small_step", "slow_average", "falling_calibration", "average_off_iq",
+        "outside_calibration"])
+def test_tracking_ceiling_refuses_bad_curves(change, message):
+    runs = track_tables()
+    change(runs)
+    with pytest.raises(ExtractError, match=message):
+        extract.track_laws(runs, ILIM)
+
+
+def test_tracking_block_missing_or_without_its_node_fails(tmp_path):
+    header = (CASES / "model_linear_header.spice").resolve()
+    with pytest.raises(ExtractError, match="no .subckt adfbamp_track"):
+        extract.track_runs(tmp_path, header, CASES / "model_linear.spice",
+                           extract.subcircuits((CASES / "model_classab.spice").read_text()),
+                           LINEAR_OP, 1.8)
+    cells = extract.subcircuits((CASES / "model_linear.spice").read_text())
+    with pytest.raises(ExtractError, match="has no net nfx"):
+        extract.held_track(cells["adfbamp_track"])
+    cells["adfbamp_track"]["ports"] = ["vdd", "vss", "v1", "v2", "nv", "out"]
+    with pytest.raises(ExtractError, match="ports vdd vss v1 v2 nv out"):
+        extract.track_cell(cells)
+
+
+def test_held_block_makes_its_node_a_port():
+    cell = {"ports": extract.TRACK_PORTS, "body": ["XM94 nmt nfx vss vss nfet w=62 l=2"]}
+    assert extract.held_track(cell).splitlines() == [
+        ".subckt adfbamp_track_held vdd vss v1 v2 out nv nfx", "XM94 nmt nfx vss vss nfet w=62 l=2",
+        ".ends adfbamp_track_held"]
+
+
 # INPUT LOW-PASS
 
 def test_low_pass_of_the_known_cell(tmp_path):
@@ -759,6 +856,12 @@ def test_ranges(good_values):
     del values["gm3"]
     with pytest.raises(ExtractError, match="gm3"):
         extract.check_ranges(values)
+    for key in TRACK:
+        assert good_values[key] == near(TRACK[key], rel=5e-3), key
+        values = dict(good_values)
+        del values[key]
+        with pytest.raises(ExtractError, match=f"no value for {key}"):
+            extract.check_ranges(values)
 
 
 def test_garbled_operating_point_fails():

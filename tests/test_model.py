@@ -405,6 +405,64 @@ def test_heavy_range_raises_the_ceiling_after_its_delay(binary):
     assert np.min(out[after] - light[after]) > 1e-3
 
 
+# TRACKING CEILING
+# The circuit at tt with its present fixed ceiling, 30.9 uA at a gain of 3.63 mA/A. 20 uA
+# drawn from out takes M8 to about 38 uA, past it. A track_cut below out never feeds the
+# average, which leaves the fixed ceiling alone.
+FIXED = {"iceil": 30.9e-6, "iceil_raised": 67.8e-6, "gceil": 3.63e-3}
+UNFED = {"track_cut": 0.1}
+
+
+def held_run(binary, changes, iload, points=((0, 0.9),), stop=200e-6):
+    chosen = model(CIRCUIT, 100e-12, light=dict(FIXED, **changes))
+    chosen["iload"] = iload
+    return verilator.pwl_run(binary, chosen, points, stop, every=100, average=True)
+
+
+def test_dc_load_moves_the_tracking_ceiling_past_m8(binary):
+    time, _, rest, _ = held_run(binary, {}, 0.0)
+    time, _, loaded, average = held_run(binary, {}, 20e-6)
+    _, _, fixed, _ = held_run(binary, UNFED, 20e-6)
+    settled = time > 100e-6
+    assert np.max(np.abs(loaded[settled] - rest[settled])) < 0.05e-3
+    assert np.min(rest[settled] - fixed[settled]) > 5e-3
+    # The average settles at M8's own current, 20 uA / (1 + rho) above iq
+    values = parameters(CIRCUIT["light"])
+    rho = values["gm3"] / values["gm8"] - 1
+    assert average[-1] == pytest.approx(values["iq"] + 20e-6 / (1 + rho), rel=0.02)
+
+
+def test_average_falls_while_out_is_pinned_near_vdd(binary):
+    # inp above the supply pins out at vdd, where M8's law carries milliamperes. The cut copy
+    # lets the diode discharge as 1 / t; fed, the average follows M8.
+    points = ((0, 0.9), (10e-6, 0.9), (11e-6, 1.9))
+    time, _, out, average = held_run(binary, {}, 0.0, points)
+    pinned = time > 20e-6
+    assert np.min(out[pinned]) > 1.79
+    assert np.all(np.diff(average[pinned]) <= 0)
+    values = parameters(CIRCUIT["light"])
+    late = average[-1]
+    assert 1 / late - 1 / average[np.searchsorted(time, 100e-6)] == pytest.approx(
+        (time[-1] - time[np.searchsorted(time, 100e-6)]) / (values["track_tau"] * values["iq"]),
+        rel=0.02)
+    _, _, _, fed = held_run(binary, {"track_cut": 2.5}, 0.0, points)
+    assert fed[-1] > 20 * values["iq"]
+
+
+def test_step_from_rest_meets_the_fixed_ceiling(binary):
+    # The chain's tracking ceiling at rest is 1.24 iq, 34 uA, below its fixed 50 uA, so a rising
+    # slew holds M8 at the fixed ceiling as it does with the average unfed, until the average
+    # has risen by a third.
+    time, inp, tracked = slew_run(binary)
+    _, _, fixed = slew_run(binary, track_cut=0.1)
+    edge = (time > SLEW_EDGES[1]) & (tracked < 0.75)
+    assert np.count_nonzero(edge) > 100
+    assert np.max(np.abs(tracked[edge] - fixed[edge])) < 0.2e-3
+    current = SLEW_CHAIN["iceil"] + SLEW_CHAIN["ilim_up"] / SLEW_CHAIN["gceil"]
+    assert slope(time, tracked, SLEW_EDGES[1], 0.6, 0.75) == pytest.approx(
+        (current - SLEW_CHAIN["ifloor"]) / 1e-9, rel=0.02)
+
+
 # The chain's DC loop gain is 100, so out moves by 100/101 of a step on inp.
 def test_closed_loop_settles_to_its_gain(binary):
     time, inp, out = verilator.pwl_run(binary, model(), [(0, 0.9), (5e-6, 0.9), (6e-6, 1.0)],
@@ -519,6 +577,10 @@ def rewritten(tmp_path, source, change):
     (("ideep_on", "ideep_on 2e-3"), "deep boost must start at or below the knee"),
     (("ipull_on", None), "has no ipull_on"),
     (("pull_power", "pull_power 0"), "pull_power = 0 must be positive"),
+    (("track_gain", None), "has no track_gain"),
+    (("track_gain", "track_gain 0.9"), "track_gain = 0.9 must exceed 1"),
+    (("track_tau", None), "has no track_tau"),
+    (("track_cut", "track_cut 0"), "track_cut = 0 must be positive"),
 ], ids=["missing", "three_words", "garbled", "second_exponent", "infinite", "zero", "negative",
         "negative_capacitance", "no_stage1_lag", "no_stage1_zero", "no_second_pole",
         "negative_second_pole", "no_limit_out_of_v1",
@@ -527,7 +589,8 @@ def rewritten(tmp_path, source, change):
         "negative_sink_lag", "peak_below_subtraction", "knee_above_iq", "ceiling_below_iq",
         "timer_levels_reversed", "no_lpf_resistance", "no_lpf_capacitance", "negative_knee_power",
         "no_feed_power", "deep_boost_beyond_the_peak", "negative_deep_boost", "deep_boost_above_the_knee",
-        "no_pull_onset", "no_pull_power"])
+        "no_pull_onset", "no_pull_power", "no_track_gain", "track_gain_below_1", "no_track_tau",
+        "no_track_cut"])
 def test_bad_parameter_file_stops_the_model(binary, tmp_path, change, message):
     bad = rewritten(tmp_path, CHAIN["light"], change)
     result = run_binary(binary, *model_args(light=bad), *pwl_args(tmp_path))

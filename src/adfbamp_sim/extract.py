@@ -24,14 +24,16 @@ INPUTS = ["inp", "inn"]
 # The range controls (hb, ramp, vmid) are static and held like the bias. The range
 # block carries no loop node, so it enters only through their levels. So do the
 # hold and supply detector (gh, nu) and the release diode (nl), which are held at
-# their levels in normal operation.
+# their levels in normal operation. The rising clamp's middle node nv is held at v1's
+# level, since both of its devices are off in normal operation.
 STAGES = {
     "adfbamp_stage1": ["vdd", "vss", "inp", "inn", "v1", "vbn", "hb", "nl"],
-    "adfbamp_stage2": ["vdd", "vss", "v1", "v2", "vbn", "gh", "heavy", "nu"],
+    "adfbamp_stage2": ["vdd", "vss", "v1", "v2", "vbn", "gh", "heavy", "nu", "nv"],
+    "adfbamp_track": ["vdd", "vss", "v1", "v2", "out", "nv"],
     "adfbamp_stage3": ["vdd", "vss", "v2", "out", "vbn", "gh", "v1", "nl", "nu"],
     "adfbamp_fb": ["vdd", "vss", "out", "inp", "v2", "v1", "vbn", "vf", "nr", "ramp", "vmid"],
 }
-SUPPLIES = {"vdd", "vss", "vbn", "hb", "ramp", "vmid", "gh", "heavy", "nu", "nl"}
+SUPPLIES = {"vdd", "vss", "vbn", "hb", "ramp", "vmid", "gh", "heavy", "nu", "nl", "nv"}
 
 # The input low-pass ahead of both pairs, and its node
 LPF = "adfbamp_lpf"
@@ -76,6 +78,7 @@ RANGES = {
     "r_lpf": (1e3, 1e6), "c_lpf": (1e-13, 1e-10), "knee_power": POWER, "feed_power": POWER,
     "ideep": (0.0, 1e-2), "ideep_on": (1e-8, 1e-3), "deep_power": POWER,
     "ipull_on": (1e-8, 1e-3), "pull_power": POWER,
+    "track_gain": (1.0, 4.0), "track_tau": (1e-7, 1e-3), "track_cut": LEVEL,
 }
 KEYS = list(RANGES)
 
@@ -214,6 +217,8 @@ def stage_deck(header, netlist, op, vdd, stages):
     # In unity gain inn is out
     if "out" in op:
         levels.setdefault("inn", op["out"])
+    if "v1" in op:
+        levels.setdefault("nv", op["v1"])
     control = ["op"]
     for index, (cell, ports) in enumerate(stages.items(), start=1):
         missing = [port for port in ports if port not in levels]
@@ -300,7 +305,7 @@ DRIVE_DECK = """adfbamp model extraction, stages 2 and 3 driven by stage 1's lim
 .options num_threads=1
 .include {header}
 .include {netlist}
-x2 d_vdd 0 d_v1 d_v2 d_vbn d_vdd d_heavy 0 adfbamp_stage2
+x2 d_vdd 0 d_v1 d_v2 d_vbn d_vdd d_heavy 0 d_v1 adfbamp_stage2
 x3 d_vdd 0 d_v2 d_out d_vbn d_vdd d_v1 d_vdd 0 adfbamp_stage3
 vd_vdd d_vdd 0 dc {vdd:.9g}
 vd_heavy d_heavy 0 dc {heavy:.9g}
@@ -472,6 +477,8 @@ def slew_limits(table, gm1):
 # supply detector low (the power-up state, in which the ceiling keeps its base) and
 # with it and heavy high, so that the raised ceiling and its timer show in both
 # ranges. The model raises the ceiling in the heavy range only, as the circuit does.
+# Stage 2's clamp drains straight into v1 here (nv on v1), so the draw is the fixed
+# ceiling's alone, and the tracking ceiling is read on its own block below.
 
 TIMER_NODE = "nt"  # stage 2's timer capacitor
 SWEEP_BELOW = 0.25  # V, from v2's operating point down
@@ -557,9 +564,9 @@ def classab_sweep(folder, header, netlist, cells, op, vdd):
     stage3 = instance("x3", "adfbamp_stage3",
                       dict(held, v2="m3_v2", out="m3_out", v1="m3_v1", nu="c_vdd"))
     base = instance("x2a", "adfbamp_stage2",
-                    dict(held, v1="m2a_v1", v2="c_v2", heavy="c_heavy", nu="0"))
+                    dict(held, v1="m2a_v1", nv="m2a_v1", v2="c_v2", heavy="c_heavy", nu="0"))
     raised = instance("x2b", "adfbamp_stage2",
-                      dict(held, v1="m2b_v1", v2="c_v2", heavy="c_vdd", nu="c_vdd"))
+                      dict(held, v1="m2b_v1", nv="m2b_v1", v2="c_v2", heavy="c_vdd", nu="c_vdd"))
     copy = f"{letter}sense_m8 s_m8 c_v2 {supply[source]} {supply[bulk]} {rest}"
     deck = CLASSAB_DECK.format(header=header, netlist=netlist, vdd=vdd, vbn=op["vbn"],
                                heavy=op["heavy"], v2=op["v2"], out=op["out"], v1=op["v1"],
@@ -876,7 +883,7 @@ quit 0
 def timer_run(folder, header, netlist, op, vdd, ilim_up, ilim_down, cv1):
     """Stage 2's timer against time as a table with time under 'time'."""
     held = {"vdd": "t_vdd", "vss": "0", "vbn": "t_vbn", "gh": "t_vdd", "nl": "t_vdd",
-            "nu": "t_vdd", "v1": "t_v1", "v2": "t_v2"}
+            "nu": "t_vdd", "v1": "t_v1", "nv": "t_v1", "v2": "t_v2"}
     deck = TIMER_DECK.format(header=header, netlist=netlist, vdd=vdd, vbn=op["vbn"], out=op["out"],
                              v1=op["v1"], v2=op["v2"], cv1=cv1, ilim=ilim_up,
                              sink=-ilim_down,
@@ -915,6 +922,232 @@ def timer_times(table, levels):
 
     bottom = reached(TIMER_BOTTOM * start)
     return [bottom - reached(min(value, start)) for value in levels]
+
+
+# TRACKING CEILING
+# The block adfbamp_track alone at the buffer's operating point, with its clamp's
+# middle node nv held at vss, so that its own draw from v1 shows. M8's current comes
+# from a copy of M8, as in the class-AB sweep, and the average is read from the
+# low-pass node nfx through a DC sweep of v2, in which the average is M8's current.
+# The first run gives that sweep, nfx at the operating point and a DC sweep of out.
+# The second holds nfx at its operating level in a copy of the block with nfx made a
+# port, so that a DC sweep of v2 gives the ceiling at a fixed average, and steps M8
+# up by a quarter to time the low-pass.
+TRACK = "adfbamp_track"
+TRACK_PORTS = ["vdd", "vss", "v1", "v2", "out", "nv"]
+TRACK_NODE = "nfx"  # the low-pass node
+TRACK_ABOVE = 0.15  # V, the sweep of v2 above its operating point
+TRACK_BELOW = 0.35  # V, and below it
+TRACK_SWEEP = 1e-3  # V
+TRACK_STEP = 1.25  # of iq, M8 after the step
+TRACK_EDGE = 2e-6  # s
+TRACK_STOP = 300e-6  # s
+# The average is fitted from 2 us after the edge, between these shares of the step. XM94's
+# channel couples nfx to nmt, and a step moved the average by a third of its way at once (tt).
+TRACK_SETTLE = 2e-6  # s
+TRACK_WINDOW = (0.4, 0.85)
+TRACK_FAST = 0.5e-6  # s after the edge, where the fast share is read for the notes
+
+TRACK_DC_DECK = """adfbamp model extraction, the tracking ceiling's low-pass at the buffer's operating point
+.options num_threads=1
+.include {header}
+.include {netlist}
+vk_vdd k_vdd 0 dc {vdd:.9g}
+vk_v1 k_v1 0 dc {v1:.9g}
+vk_v2 k_v2 0 dc {v2:.9g}
+vk_out k_out 0 dc {out:.9g}
+vk_nv k_nv 0 dc 0
+xk k_vdd 0 k_v1 k_v2 k_out k_nv {cell}
+{copy}
+vk_m8 k_m8 0 dc {out:.9g}
+
+.control
+op
+let tk_iq = i(vk_m8)
+let tk_hold = v(xk.{node})
+echo "tk_iq = $&tk_iq"
+echo "tk_hold = $&tk_hold"
+set wr_singlescale
+set wr_vecnames
+dc vk_v2 {low:.9g} {high:.9g} {step:.9g}
+let tk_m8 = i(vk_m8)
+let tk_nfx = v(xk.{node})
+wrdata model_track_average.txt tk_m8 tk_nfx
+dc vk_out {out:.9g} {vdd:.9g} {step:.9g}
+let tk_nfx = v(xk.{node})
+wrdata model_track_out.txt tk_nfx
+quit 0
+.endc
+.end
+"""
+
+TRACK_TRAN_DECK = """adfbamp model extraction, the tracking ceiling at a held average and its low-pass's step
+.options num_threads=1
+.include {header}
+.include {netlist}
+{held}
+vk_vdd k_vdd 0 dc {vdd:.9g}
+vk_v1 k_v1 0 dc {v1:.9g}
+vk_out k_out 0 dc {out:.9g}
+
+* Average held at the operating point
+xh k_vdd 0 k_v1 h_v2 k_out h_nv h_nfx {cell}_held
+vh_v2 h_v2 0 dc {v2:.9g}
+vh_nv h_nv 0 dc 0
+vh_nfx h_nfx 0 dc {hold:.9g}
+{copy_held}
+vh_m8 h_m8 0 dc {out:.9g}
+
+* M8 stepped up
+xs k_vdd 0 k_v1 s_v2 k_out s_nv {cell}
+vs_v2 s_v2 0 dc {v2:.9g} pwl(0 {v2:.9g} {edge:.9g} {v2:.9g} {end:.9g} {stepped:.9g})
+vs_nv s_nv 0 dc 0
+{copy_step}
+vs_m8 s_m8 0 dc {out:.9g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vh_v2 {low:.9g} {high:.9g} {step:.9g}
+let tk_m8 = i(vh_m8)
+let tk_draw = i(vh_nv)
+wrdata model_track_held.txt tk_m8 tk_draw
+tran 10n {stop:.9g} 0 50n
+let tk_m8 = i(vs_m8)
+let tk_nfx = v(xs.{node})
+wrdata model_track_step.txt tk_m8 tk_nfx
+quit 0
+.endc
+.end
+"""
+
+
+def track_cell(cells):
+    cell = cells.get(TRACK)
+    if cell is None:
+        raise ExtractError(f"the netlist has no .subckt {TRACK}")
+    if [port.lower() for port in cell["ports"]] != TRACK_PORTS:
+        raise ExtractError(f"{TRACK} has the ports {' '.join(cell['ports'])}, expected "
+                           f"{' '.join(TRACK_PORTS)}")
+    return cell
+
+
+def held_track(cell):
+    """The block with its low-pass node made a port, as a subcircuit of its own."""
+    if not any(TRACK_NODE in [word.lower() for word in line.split()[1:]] for line in cell["body"]):
+        raise ExtractError(f"{TRACK} has no net {TRACK_NODE}")
+    return "\n".join([f".subckt {TRACK}_held {' '.join(TRACK_PORTS)} {TRACK_NODE}",
+                      *cell["body"], f".ends {TRACK}_held"])
+
+
+def track_runs(folder, header, netlist, cells, op, vdd):
+    """The block's tables: the average's sweep, out's sweep, the held ceiling and the step,
+    with M8's current and nfx at the operating point."""
+    cell = track_cell(cells)
+    letter, source, bulk, rest = output_device(cells)
+    supply = {"vdd": "k_vdd", "vss": "0"}
+
+    def copy(name, gate, drain):
+        return f"{letter}{name} {drain} {gate} {supply[source]} {supply[bulk]} {rest}"
+
+    low, high = max(op["v2"] - TRACK_BELOW, 0.0), min(op["v2"] + TRACK_ABOVE, vdd)
+    sweep = dict(header=header, netlist=netlist, vdd=vdd, v1=op["v1"], v2=op["v2"], out=op["out"],
+                 cell=TRACK, node=TRACK_NODE, low=low, high=high, step=TRACK_SWEEP)
+    for name in ("average", "out", "held", "step"):
+        (folder / f"model_track_{name}.txt").unlink(missing_ok=True)
+    text = run_ngspice(folder, "model_track_dc",
+                       TRACK_DC_DECK.format(copy=copy("sense_m8", "k_v2", "k_m8"), **sweep))
+    values = read_values(text, ["tk_iq", "tk_hold"], "the tracking ceiling's operating point")
+    try:
+        runs = {"average": read_table(folder / "model_track_average.txt", "v-sweep",
+                                      real=["tk_m8", "tk_nfx"], min_rows=10),
+                "out": read_table(folder / "model_track_out.txt", "v-sweep", real=["tk_nfx"],
+                                  min_rows=10)}
+        stepped = float(np.interp(-TRACK_STEP * values["tk_iq"], -runs["average"]["tk_m8"],
+                                  runs["average"]["v-sweep"]))
+        run_ngspice(folder, "model_track_tran", TRACK_TRAN_DECK.format(
+            held=held_track(cell), hold=values["tk_hold"], edge=TRACK_EDGE,
+            end=TRACK_EDGE + 10e-9, stepped=stepped, stop=TRACK_STOP,
+            copy_held=copy("held_m8", "h_v2", "h_m8"), copy_step=copy("step_m8", "s_v2", "s_m8"),
+            **sweep))
+        runs["held"] = read_table(folder / "model_track_held.txt", "v-sweep",
+                                  real=["tk_m8", "tk_draw"], min_rows=10)
+        runs["step"] = read_table(folder / "model_track_step.txt", "time",
+                                  real=["tk_m8", "tk_nfx"], min_rows=100)
+    except SpiceError as error:
+        raise ExtractError(str(error))
+    runs["iq"] = values["tk_iq"]
+    return runs
+
+
+def track_average(table, level):
+    """The average, A of M8, at nfx levels, through the DC sweep in which it is M8's current."""
+    order = np.argsort(table["tk_nfx"])
+    nfx, m8 = table["tk_nfx"][order], table["tk_m8"][order]
+    if not (np.all(np.diff(nfx) > 0) and np.all(np.diff(m8) > 0)):
+        raise ExtractError(f"the low-pass node {TRACK_NODE} does not rise steadily with M8's "
+                           "current")
+    level = np.asarray(level, dtype=float)
+    if np.any(level < nfx[0]) or np.any(level > nfx[-1]):
+        raise ExtractError(f"{TRACK_NODE} leaves the {nfx[0]:.4f} to {nfx[-1]:.4f} V that the "
+                           "sweep of v2 calibrates")
+    return np.interp(level, nfx, m8)
+
+
+def track_gain(table, iq, ilim):
+    """The tracking ceiling as a multiple of the average, read as the rising clamp's base is."""
+    m8 = table["tk_m8"]
+    order = np.argsort(m8)
+    m8 = m8[order]
+    draw = table["tk_draw"][order] - table["tk_draw"][order][0]
+    half = rising_through(m8, draw, 0.5 * ilim, "the tracking clamp")
+    whole = rising_through(m8, draw, ilim, "the tracking clamp")
+    return (2 * half - whole) / iq
+
+
+def track_tau(table, average, iq):
+    """The low-pass's time constant at iq, s.
+
+    The diode runs in weak inversion, so its time constant is tau iq / y at an average y, and
+    after a step of M8 to i the average follows dy/dt = y (i - y) / (tau iq), along which
+    ln(i / y - 1) falls at i / (tau iq)."""
+    time = table["time"]
+    after = time > TRACK_EDGE + TRACK_SETTLE
+    current = float(np.median(table["tk_m8"][after]))
+    start = float(average[0])
+    if not current > 1.1 * start:
+        raise ExtractError(f"M8 steps from {start * 1e6:.4g} to {current * 1e6:.4g} uA, too "
+                           "little to time the low-pass")
+    share = (average - start) / (current - start)
+    window = after & (share > TRACK_WINDOW[0]) & (share < TRACK_WINDOW[1])
+    if not np.any(after & (share >= TRACK_WINDOW[1])) or np.count_nonzero(window) < 10:
+        raise ExtractError(f"the average does not settle to {100 * TRACK_WINDOW[1]:.0f}% of its "
+                           f"step within {time[-1] * 1e6:.4g} us")
+    slope = np.polyfit(time[window], np.log(current / average[window] - 1), 1)[0]
+    if not slope < 0:
+        raise ExtractError("the average does not rise towards M8's current after its step")
+    fast = float(np.interp(TRACK_EDGE + TRACK_FAST, time, share))
+    return float(-current / (slope * iq)), fast
+
+
+def track_cut(table, calibration, iq):
+    """out's level at which the copy into the low-pass has fallen to half, V."""
+    out, nfx = table["v-sweep"], table["tk_nfx"]
+    start = float(track_average(calibration, nfx[0]))
+    if not abs(start / iq - 1) < 0.05:
+        raise ExtractError(f"the average is {start * 1e6:.4g} uA at the operating point, "
+                           f"against M8's {iq * 1e6:.4g} uA")
+    order = np.argsort(calibration["tk_m8"])
+    half = float(np.interp(0.5 * iq, calibration["tk_m8"][order], calibration["tk_nfx"][order]))
+    return rising_through(out, -nfx, -half, "the copy's cut as out rises")
+
+
+def track_laws(runs, ilim):
+    iq = runs["iq"]
+    tau, fast = track_tau(runs["step"], track_average(runs["average"], runs["step"]["tk_nfx"]), iq)
+    return {"track_gain": track_gain(runs["held"], iq, ilim), "track_tau": tau,
+            "track_cut": track_cut(runs["out"], runs["average"], iq),
+            "track_fast": fast}
 
 
 # INPUT LOW-PASS
@@ -1318,6 +1551,9 @@ def parameters(measured, capacitors, op, vdd, heavy):
     departures = laws.pop("departures")
     e.update(laws)
     e.update(lpf_elements(measured["lpf"], node_wire(capacitors, LPF_NODE)))
+    track = track_laws(measured["track"], e["ilim_up"])
+    fast = track.pop("track_fast")
+    e.update(track)
     rows = agreement(measured, capacitors, e)
     values = dict(e, heavy=heavy, vdd=vdd, vin=op["inp"],
                   **{f"op_{node}": op[node] for node in NODES})
@@ -1325,7 +1561,8 @@ def parameters(measured, capacitors, op, vdd, heavy):
     notes = {"agreement": rows,
              "a": e["ga_n"] * e["gf"] / (e["g_nr"] * e["g_vf"]),
              "b": e["gb"] * e["gf"] / (e["g_nr"] * e["g_vf"]),
-             "departures": departures, "stage1_departures": stage1_departures}
+             "departures": departures, "stage1_departures": stage1_departures,
+             "track_fast": fast}
     return values, notes
 
 
@@ -1349,6 +1586,9 @@ def write_parameters(path, values, notes, corner, source):
     lines = ["# adfbamp model parameters, written by model/extract.py; do not edit",
              f"# corner {corner}, {RANGE_NAMES[int(values['heavy'])]} range, {source}",
              "# the raised ceiling and its timer act in the heavy range only",
+             "# tracking ceiling's average: a first-order low-pass fitted from 2 us after a step "
+             f"of M8, which moved it by {100 * notes['track_fast']:.0f}% of its way within "
+             f"{TRACK_FAST * 1e6:g} us",
              f"# block gains a {notes['a']:.4g} and b {notes['b']:.4g}",
              "# onset laws against their curves, largest departure as a share of the value "
              f"with M8 off: knee boost {100 * notes['departures'][0]:.1f}%, falling clamp's feed "
@@ -1402,6 +1642,7 @@ def extract(folder, header, netlist, corner, vdd, vin, heavy):
                                      measured["stages"]["adfbamp_fb"]["dc"]["nr"])
     measured["classab"] = classab_sweep(folder, header, netlist, cells, op, vdd)
     measured["lpf"] = lpf_run(folder, header, netlist, cells, op["inp"])
+    measured["track"] = track_runs(folder, header, netlist, cells, op, vdd)
     e = elements(measured, capacitors)
     measured["timer"] = timer_run(folder, header, netlist, op, vdd, e["ilim_up"],
                                   e["ilim_down"], e["c_v1"] + e["cc"])

@@ -90,7 +90,8 @@ def corner_files(folder, corner):
 
 def model_plusargs(model, folder):
     """Plusargs of a model given as {'light': file, 'heavy': file, 'cload': F}, with the source
-    resistance behind inp under 'rsource' (Ohm) when it is not the model's default."""
+    resistance behind inp under 'rsource' (Ohm) when it is not the model's default, and a DC
+    current drawn from out under 'iload' (A)."""
     missing = [key for key in (*RANGES, "cload") if key not in model]
     if missing:
         raise ModelError(f"the model needs {', '.join(missing)}")
@@ -98,6 +99,8 @@ def model_plusargs(model, folder):
                 f"+adfbamp_cload={float(model['cload'])!r}"]
     if "rsource" in model:
         plusargs.append(f"+adfbamp_rsource={float(model['rsource'])!r}")
+    if "iload" in model:
+        plusargs.append(f"+adfbamp_iload={float(model['iload'])!r}")
     return plusargs
 
 
@@ -219,8 +222,9 @@ def phase(gain):
 # PIECEWISE-LINEAR RUN
 
 def pwl_run(binary, model, points, stop, every=10, heavy=0, heavy_rise=None, heavy_fall=None,
-            folder=None):
-    """Time, inp and out of a unity-gain run with inp along points (time, value).
+            folder=None, average=False):
+    """Time, inp and out of a unity-gain run with inp along points (time, value), and the
+    tracking ceiling's average of M8 after them if average.
 
     heavy is the range at the start; heavy_rise and heavy_fall, in s, change it during the run.
     """
@@ -235,8 +239,12 @@ def pwl_run(binary, model, points, stop, every=10, heavy=0, heavy_rise=None, hea
         for name, at in (("heavy_rise", heavy_rise), ("heavy_fall", heavy_fall)):
             if at is not None:
                 options[name] = repr(float(at))
+        if average:
+            options["average"] = 1
         path = simulate(binary, model, work, options)
-        data = read_table(path, "t", real=["inp", "out"])
+        data = read_table(path, "t", real=["inp", "out", *(["average"] if average else [])])
+    if average:
+        return data["t"], data["inp"], data["out"], data["average"]
     return data["t"], data["inp"], data["out"]
 
 

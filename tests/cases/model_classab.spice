@@ -10,7 +10,7 @@
 * needs heavy and nu high and comes in between 0.475 and 0.725 V of the timer
 * nt, a tenth of it at 0.5 V and nine tenths at 0.7 V. The timer charges 0.3 pF
 * with the clamp's draw against a 76 nA leak up to 1.6 V.
-.subckt adfbamp_stage2 vdd vss v1 v2 vbn gh heavy nu
+.subckt adfbamp_stage2 vdd vss v1 v2 vbn gh heavy nu nv
 vref ref 0 1.4
 vlevel level 0 0.76
 g2 v2 level v1 ref 30u

@@ -15,7 +15,7 @@ itail vdd vss 1.44u
 * v2 sits at 0.76 V with v1 at 1.4 V. Past 50 uA of stage-3 current the rising
 * clamp sinks ten times the excess from v1, and below 1.34 V the anti-windup clamp
 * sources 10 uA a volt into v1; both are off at the operating point.
-.subckt adfbamp_stage2 vdd vss v1 v2 vbn gh heavy nu
+.subckt adfbamp_stage2 vdd vss v1 v2 vbn gh heavy nu nv
 vref ref 0 1.4
 vlevel level 0 0.76
 g2 v2 level v1 ref 30u
@@ -25,6 +25,11 @@ cgd v1 v2 10f
 brise v1 0 i = 10*max(0, 460u*(0.76 - v(v2)) - 50u)
 bwind 0 v1 i = 10u*max(0, 1.34 - v(v1))
 .ends adfbamp_stage2
+
+* The tracking ceiling's block loads no loop node.
+.subckt adfbamp_track vdd vss v1 v2 out nv
+rnv nv vss 1g
+.ends adfbamp_track
 
 * Driven up by stage 1's 0.24 uA, stage 3 delivers 50.024 uA against the rising clamp
 * (v1 at 1.40259 V). Pulled down by its 0.18 uA, it sinks 478.4 uA with v1 on the
