@@ -4,7 +4,7 @@
 * Stage 2's clamp compares one finger of M8 with a fixed 0.7 of a unit, which a DC
 * load drawn from out reaches: 20 uA drawn took M8 past it and left 15 mV of error
 * at ss_cold. Here a second finger of M8 is compared with 1.24 times M8's own
-* current low-passed over about 15 us. The clamp's pull on v1 (XM50 in stage 2)
+* current low-passed over about 29 us at tt. The clamp's pull on v1 (XM50 in stage 2)
 * flows through XM50B, so it acts only while both ceilings are passed: a slew
 * from rest meets the fixed one, and a DC load moves the tracking one with it.
 XM90 nmt v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of M8
@@ -13,8 +13,8 @@ XM50B v1 nmt nv vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.
 
 * LOW-PASS COPY
 * The copy of M8 is divided by 100 (50 fingers against a stack of two) and turned
-* around, so that the low-pass node nfx carries 2.5 nA and settles in about 15 us
-* on XM94's own gates and a small MOS capacitor. XM94 multiplies it back by 124,
+* around, so that the low-pass node nfx carries 2.5 nA and settles in about 29 us
+* (tt, at M8's quiescent current) on XM94's own gates and a small MOS capacitor. XM94 multiplies it back by 124,
 * and the stacks on both sides cancel, so the ratio of the ceiling to the average
 * is 1.24 at every corner. nfx starts from vss, so the tracking ceiling is low
 * through a power-up and the fixed one governs there.
