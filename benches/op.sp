@@ -21,6 +21,7 @@ cl out 0 100p
 xsdq xdut.ibias adfbamp_sense_deadzone w=0.42
 xsdd xdut.ibias adfbamp_sense_deadzone w=1.05
 xsdk xdut.ibias adfbamp_sense_deadzone w=2.4 l=2 nf=4
+xstr xdut.xcore.xt.nfx adfbamp_sense_track
 
 * DETECTOR THRESHOLDS
 * Each detector's node reaches a source at its threshold through 1e15 Ohm, which
@@ -324,6 +325,18 @@ echo "square_rest_na = $&square_rest_na"
 echo "deep_copy_na = $&deep_copy_na"
 echo "deep_deadzone_na = $&deep_deadzone_na"
 echo "deep_deadzone_margin = $&deep_deadzone_margin"
+
+* Tracking ceiling at rest: XM94's capacity, read off its sense copy, against
+* M8's finger XM90 that it must hold off, and the low-pass copy XM95's
+* saturation spare with out at the operating point
+let track_capacity_na = 1e9*i(v.xstr.vd)
+let track_finger_na = 1e9*@m.xdut.xcore.xt.xm90.msky130_fd_pr__pfet_01v8[id]
+let track_margin = track_capacity_na/track_finger_na
+let track_copy_spare_mv = 1000*(abs(@m.xdut.xcore.xt.xm95.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xt.xm95.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "track_capacity_na = $&track_capacity_na"
+echo "track_finger_na = $&track_finger_na"
+echo "track_margin = $&track_margin"
+echo "track_copy_spare_mv = $&track_copy_spare_mv"
 
 * Heavy ceiling timer: while the heavy range's stage 1 slews, the clamp's excess
 * is about its tail, the fixed segment, which must beat the timer's leak, read

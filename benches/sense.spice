@@ -49,3 +49,13 @@ vn n 0 0.3
 vd n d 0
 xcopy d g 0 0 sky130_fd_pr__nfet_01v8 w={w} l={l} nf={nf} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 .ends adfbamp_sense_deadzone
+
+* tracking ceiling's copy XM94 of adfbamp_track, its drain at 0.45 V, where nmt
+* sits while the tracking comparator conducts, so vd reads its capacity while the
+* device in the buffer sits in triode at rest
+.subckt adfbamp_sense_track nfx mismatch_factor=0
+egate g 0 nfx 0 1
+vn n 0 0.45
+vd n d 0
+xcopy d g 0 0 sky130_fd_pr__nfet_01v8 w=62 l=2 nf=62 ad=8.99 as=9.28 pd=97.98 ps=101.14
+.ends adfbamp_sense_track
