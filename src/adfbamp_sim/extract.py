@@ -30,7 +30,7 @@ STAGES = {
     "adfbamp_stage1": ["vdd", "vss", "inp", "inn", "v1", "vbn", "hb", "nl"],
     "adfbamp_stage2": ["vdd", "vss", "v1", "v2", "vbn", "gh", "heavy", "nu", "nv"],
     "adfbamp_track": ["vdd", "vss", "v1", "v2", "out", "nv"],
-    "adfbamp_stage3": ["vdd", "vss", "v2", "out", "vbn", "gh", "v1", "nl", "nu"],
+    "adfbamp_stage3": ["vdd", "vss", "v2", "out", "vbn", "gh", "v1", "nl", "nu", "heavy"],
     "adfbamp_fb": ["vdd", "vss", "out", "inp", "v2", "v1", "vbn", "vf", "nr", "ramp", "vmid"],
 }
 SUPPLIES = {"vdd", "vss", "vbn", "hb", "ramp", "vmid", "gh", "heavy", "nu", "nl", "nv"}
@@ -306,7 +306,7 @@ DRIVE_DECK = """adfbamp model extraction, stages 2 and 3 driven by stage 1's lim
 .include {header}
 .include {netlist}
 x2 d_vdd 0 d_v1 d_v2 d_vbn d_vdd d_heavy 0 d_v1 adfbamp_stage2
-x3 d_vdd 0 d_v2 d_out d_vbn d_vdd d_v1 d_vdd 0 adfbamp_stage3
+x3 d_vdd 0 d_v2 d_out d_vbn d_vdd d_v1 d_vdd 0 d_heavy adfbamp_stage3
 vd_vdd d_vdd 0 dc {vdd:.9g}
 vd_heavy d_heavy 0 dc {heavy:.9g}
 vd_vbn d_vbn 0 dc {vbn:.9g}
@@ -562,7 +562,7 @@ def classab_sweep(folder, header, netlist, cells, op, vdd):
     supply = {"vdd": "c_vdd", "vss": "0"}
     held = {"vdd": "c_vdd", "vss": "0", "vbn": "c_vbn", "gh": "c_vdd", "nl": "c_vdd"}
     stage3 = instance("x3", "adfbamp_stage3",
-                      dict(held, v2="m3_v2", out="m3_out", v1="m3_v1", nu="c_vdd"))
+                      dict(held, v2="m3_v2", out="m3_out", v1="m3_v1", nu="c_vdd", heavy="c_heavy"))
     base = instance("x2a", "adfbamp_stage2",
                     dict(held, v1="m2a_v1", nv="m2a_v1", v2="c_v2", heavy="c_heavy", nu="0"))
     raised = instance("x2b", "adfbamp_stage2",
@@ -889,7 +889,7 @@ def timer_run(folder, header, netlist, op, vdd, ilim_up, ilim_down, cv1):
                              sink=-ilim_down,
                              start=TIMER_START, edge=TIMER_START + 10e-9, stop=TIMER_STOP,
                              stage2=instance("x2", "adfbamp_stage2", dict(held, heavy="t_vdd")),
-                             stage3=instance("x3", "adfbamp_stage3", dict(held, out="t_out")),
+                             stage3=instance("x3", "adfbamp_stage3", dict(held, out="t_out", heavy="t_vdd")),
                              timer=TIMER_NODE)
     (folder / "model_timer.txt").unlink(missing_ok=True)
     run_ngspice(folder, "model_timer", deck)

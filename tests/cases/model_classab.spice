@@ -28,7 +28,7 @@ cnt nt 0 0.3p
 * 12 uA a boost adds (200 uA - 1.6 iq) (1 - i8 / 12 uA), so that it peaks at 200 uA
 * with M8 off. Below 11.5 uA the falling clamp feeds 0.36 uA (1 - i8 / 11.5 uA) into
 * v1, and below the knee 0.8 uA (1 - i8 / 12 uA) is pulled from v2.
-.subckt adfbamp_stage3 vdd vss v2 out vbn gh v1 nl nu
+.subckt adfbamp_stage3 vdd vss v2 out vbn gh v1 nl nu heavy
 xm8 out v2 vdd vdd pekv
 bsink out 0 i = max(iq8 + 0.6*(iq8 - 16u*pow(ln(1 + exp((v(vdd) - v(v2) - 0.94)/0.1)), 2)), 8u)
 + + (200u - 1.6*iq8)*max(1 - 16u*pow(ln(1 + exp((v(vdd) - v(v2) - 0.94)/0.1)), 2)/12u, 0)

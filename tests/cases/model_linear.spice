@@ -34,7 +34,7 @@ rnv nv vss 1g
 * Driven up by stage 1's 0.24 uA, stage 3 delivers 50.024 uA against the rising clamp
 * (v1 at 1.40259 V). Pulled down by its 0.18 uA, it sinks 478.4 uA with v1 on the
 * anti-windup clamp at 1.322 V, where v2 is past 1.8 V and the stage's current stops.
-.subckt adfbamp_stage3 vdd vss v2 out vbn gh v1 nl nu
+.subckt adfbamp_stage3 vdd vss v2 out vbn gh v1 nl nu heavy
 vhalf half 0 0.9
 b3 out 0 i = 460u*(min(max(v(v2), 0), 1.8) - 0.76)
 r3 out half 240k
