@@ -34,5 +34,10 @@ XMC1 vss nfx vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 nf=2 ad=2.32 as=2.32 pd=1
 * range, out sits near vdd, M8 is in triode and its finger copies read far more
 * than it carries, and the tracking ceiling rose without bound: the loop then
 * wound v2 to vss and stuck there (ss_cold, inp at 1.6 V, 120 pF, schematic).
+* The cut lies about 85 mV below vdd at tt. At ff_hot this lvt device passes the
+* 2.5 nA copy even with its gate at vdd, so there the copy is never cut, and the
+* holds at 1.5 V to vdd still stay within 1.3 mV (extracted). A regular-Vt device
+* cut it 0.52 V below vdd at ff_hot but left XM95 20 mV out of saturation at
+* ss_cold, where the tracking ceiling then sat below M8's finger at rest (0.74).
 XM96 nfx out nfc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends adfbamp_track

@@ -142,6 +142,12 @@ def track_tables(gain=1.24, tau=15e-6, cut=1.65, fast=0.3, step=1.25, stop=300e-
                      "tk_nfx": diode(average)}}
 
 
+def test_tracking_cut_beyond_the_sweep_is_its_top():
+    tables = track_tables(cut=1.9)
+    assert extract.track_cut(tables["out"], tables["average"], IQ) == near(1.8, rel=1e-9)
+    tables = track_tables(cut=1.7)
+    assert extract.track_cut(tables["out"], tables["average"], IQ) == near(1.7, rel=1e-3)
+
 def linear_stages(tmp_path, text=None, drive=True):
     netlist = tmp_path / "stages.spice"
     netlist.write_text(text if text is not None else (CASES / "model_linear.spice").read_text())

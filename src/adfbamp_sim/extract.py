@@ -1139,6 +1139,10 @@ def track_cut(table, calibration, iq):
                            f"against M8's {iq * 1e6:.4g} uA")
     order = np.argsort(calibration["tk_m8"])
     half = float(np.interp(0.5 * iq, calibration["tk_m8"][order], calibration["tk_nfx"][order]))
+    # The sweep ends at vdd. Where the lvt gate still passes half of the copy there (ff_hot,
+    # whose leakage at zero gate drive is of the copy's 2.5 nA), the copy is never cut.
+    if nfx[-1] > half:
+        return float(out[-1])
     return rising_through(out, -nfx, -half, "the copy's cut as out rises")
 
 
