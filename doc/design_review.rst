@@ -903,3 +903,66 @@ cells, unless a row names another run.
      - hold_quiet and hold_recovery met; ramp_monotonic 2.83 mV and
        ramp_monotonic_heavy met; hold_recovery_heavy misses by 0.29 us
        (signoff/pending)
+
+The rising clamp and the heavy rows
+-----------------------------------
+
+Work order 11's first part: the rising clamp tells a DC load from a slew, the
+DC-load rows, and the three heavy-range rows that the division cost. Results
+come from run L of the README (``signoff run signoff/adfbamp.toml``, extracted),
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 79
+     - The rising clamp's fixed ceiling caps the DC current that out can
+       source: 20 uA drawn moves out 15.0 mV at ss_cold into 100 pF and
+       28.5 mV at ff_cold into 1 nF.
+     - serious
+     - a second ceiling at 1.24 times M8's own current low-passed over about
+       29 us (the block adfbamp_track), with the clamp's pull on v1 through
+       both
+     - rows dcload_draw, dcload_push, dcload_draw_heavy and dcload_push_heavy
+       at every corner (bench dcstep); the planted fault
+       track_copy_gate_on_vdd
+     - RESULT_79
+   * - 82
+     - Three rows that the buffer met before the division stood in
+       signoff/pending: hold_recovery_heavy, against_fall_heavy and
+       overshoot_rise_dc_heavy.
+     - serious
+     - XM67 at 2.1 um with the knee row redrawn; the tracking ceiling for the
+       rise with 20 uA drawn; a heavy-only dead-zone segment XMD2 (0.45/8)
+       for the return from a hold at vdd
+     - the three rows at every corner
+     - RESULT_82
+   * - 84
+     - The release fault reran the 1 ms supply ramp at every corner.
+     - minor
+     - the fault aimed at powerup_overshoot (20 runs of about 8 CPU-s)
+     - the fault entry of signoff/adfbamp.toml
+     - RESULT_84
+   * - 86
+     - A ceiling on M8 less the sink cannot tell a DC load from a slew.
+     - fatal
+     - the tracking ceiling follows M8's average, so a load moves it and a
+       slew of a few microseconds does not; the copy is cut while out sits
+       within about 85 mV of vdd, where M8 is in triode and its copies read
+       more than it carries
+     - ramp_monotonic, hold_high_quiet and the DC-load rows together
+     - RESULT_86
+   * - 87
+     - The DC-load rows on the 200 uA sweep would cost more than CI has left.
+     - fatal
+     - a 200 us transient with 20 uA drawn and then pushed (bench dcstep,
+       200 ns steps); the sweep stays in make edges
+     - CI time on a clean clone
+     - RESULT_87

@@ -1354,6 +1354,14 @@ clamp acts only while both ceilings are passed. On the way, on the schematic:
   fixed one, and out overshot inp by 386 mV at tt and 577 mV at ss_cold (10 us
   ramp, 120 pF). The capacitor now sits on the nfet stack's node nfx, which
   starts from vss, so the fixed ceiling governs a power-up.
+- The lvt output gate XM96 does not cut the 2.5 nA copy at ff_hot, where it
+  passes it even with its gate at vdd (the model's extraction found nfx at
+  0.369 V with out at vdd against 0.371 V at rest). A regular-Vt XM96 cut it
+  0.52 V below vdd there, but at ss_cold it left XM95 20 mV out of saturation
+  with out at 0.9 V, and the tracking ceiling sat at 0.74 of M8's finger at
+  rest. The lvt device stays, and the holds at 1.5 V to vdd at ff_hot stay
+  within 1.3 mV peak-to-peak and return in 2.9 to 3.3 us (bench hold,
+  extracted), because a 50 us hold leaves the average too little time to grow.
 
 Heavy return from a hold at vdd: the falling clamp's reach
 ----------------------------------------------------------

@@ -754,7 +754,7 @@ against_fall_dc_heavy at tt (doc/failures.rst, "The v2 pull-down at 2.1 um").
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/adfbamp.toml | models | every locked row and the project's rows in both load ranges, on the extractions of the core and the bias generator, and six planted faults |
+| signoff/adfbamp.toml | models | every locked row and the project's rows in both load ranges, on the extractions of the core and the bias generator, and eight planted faults |
 | signoff/adfbamp_core.toml | analog | the drawn core: DRC, LVS, extraction, core_phase_margin, one planted fault |
 | signoff/adfbamp_bias.toml | analog | the drawn bias generator: DRC, LVS, extraction, bias_startup, two planted faults |
 | signoff/adfbamp_top.toml | analog | the drawn macro: DRC, LVS, extraction, LEF, top_function |
@@ -773,6 +773,7 @@ stage 1").
 | adfbamp_core | cells/adfbamp_core.spice | layout/adfbamp_core.tcl, with the bias diode in layout/adfbamp_diode.tcl | 1 uA bias diode |
 | adfbamp_stage1 | cells/adfbamp_stage1.spice | layout/adfbamp_stage1.tcl | 0.23 uA (light), 0.11 uA (heavy) |
 | adfbamp_stage2 | cells/adfbamp_stage2.spice | layout/adfbamp_stage2.tcl | about 2.75 uA with the clamps, the hold and the supply detector |
+| adfbamp_track | cells/adfbamp_track.spice | layout/adfbamp_track.tcl | about 0.52 uA in its two fingers of M8 (XM90 262 nA, op bench, tt, schematic) and 5 nA in the low-pass copy |
 | adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 25.9 uA in M8 and its sink, about 1.9 uA in the class-AB control and 0.53 uA in the knee's two M8 fingers |
 | adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | about 8.1 uA (light), 8.3 uA (heavy) |
 | adfbamp_range | cells/adfbamp_range.spice | layout/adfbamp_range.tcl | about 0.2 uA |
@@ -790,7 +791,8 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | tests/faults/release_gates_on_vss.patch | the gates of stage 1's release devices are tied to vss in the schematic and the layout, so stage 1 never gives up below the input range | row powerup_overshoot (669 mV at ss_cold, 1 us into 80 pF), signoff/adfbamp.toml |
 | tests/faults/classab_sink_from_replica.patch | the class-AB control's na line across stage 3's third knee row runs on to the v2 riser, in the layout and the schematic, so the sink copies the replica's side of the subtraction and holds out near vss | row function_tt, signoff/adfbamp.toml |
 | tests/faults/knee_boost_gate_on_vss.patch | the gate of the deep boost's mirror XM79 is on vss, in the layout and the schematic, so only the square-law boost reaches the sink, which peaks at 3.06 (ss_cold) to 4.99 (ff_hot) times the quiescent current | row classab_sink, signoff/adfbamp.toml |
-| tests/faults/heavy_unconnected.patch | the range block's and stage 2's heavy inputs are cut from the core's heavy port, in the core's schematic and its layout script (the riser from the range block's pad to the heavy track left out), so the buffer stays in the light range whatever the pin does | row range_proof, signoff/adfbamp.toml (every heavy bench then withholds its figures) |
+| tests/faults/track_copy_gate_on_vdd.patch | the gate of the tracking ceiling's XM96 is on vdd instead of out, in the schematic and the layout, so the low-pass copy never reaches nfx and the fixed ceiling alone decides the rising clamp | row dcload_draw (9.39 mV at ss_cold into 100 pF with 20 uA drawn), signoff/adfbamp.toml |
+| tests/faults/heavy_unconnected.patch | the range block's, stage 2's and stage 3's heavy inputs are cut from the core's heavy port, in the core's schematic and its layout script (the riser from the range block's pad to the heavy track left out), so the buffer stays in the light range whatever the pin does | row range_proof, signoff/adfbamp.toml (every heavy bench then withholds its figures) |
 | tests/faults/dropout_gate_on_nh.patch | the drop-out device XM62 has its gate on nh instead of nd, in the schematic and the layout script, so the stage-2 hold stays asserted and out sits at 0 V | row function_tt, signoff/adfbamp.toml |
 | tests/faults/moscap_gate_open.patch | the riser from the MOSCAP's gate pad to v1 is left out of the layout script | lvs, signoff/adfbamp_core.toml |
 | tests/faults/bias_segment_bypassed.patch | a resistor bridge of the bias generator is drawn one pad too far, which bypasses a segment | lvs, signoff/adfbamp_bias.toml |
