@@ -1361,7 +1361,7 @@ clamp acts only while both ceilings are passed. On the way, on the schematic:
   with out at 0.9 V, and the tracking ceiling sat at 0.74 of M8's finger at
   rest. The lvt device stays, and the holds at 1.5 V to vdd at ff_hot stay
   within 1.3 mV peak-to-peak and return in 2.9 to 3.3 us (bench hold,
-  extracted), because a 50 us hold leaves the average too little time to grow.
+  extracted). Holds longer than the bench's 50 us were not run there.
 
 Heavy return from a hold at vdd: the falling clamp's reach
 ----------------------------------------------------------
