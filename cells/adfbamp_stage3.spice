@@ -183,8 +183,13 @@ XMD nv vbn vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=8 ad=0.3045 as=0.3045 pd=2.6
 * (0.6/8: 16.6 us and 20.8 mV; 0.52/8: 18.0 us and 19.6 mV; extracted). In the
 * light range a reach of 1.6/8 moved the 330 pF fall with 20 uA pushed back
 * 4.8 mV at ss_cold (schematic), so the light reach stays.
-XMD2 nv vbn nvh vss sky130_fd_pr__nfet_01v8 w=0.45 l=8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XMS nvh heavy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The switch XMS sits on nv and XMD2 below it, so that the light range's nv
+* carries no floating device, only XMS's off drain. With XMD2 on nv its
+* source floated, and its inverted channel moved the light range's 200 mV
+* fall with 20 uA pushed back 1.85 mV at ss_cold into 80 pF. It now moves
+* back 0.67 mV (0.60 mV without the pair, extracted).
+XMS nv heavy nvh vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2 nvh vbn vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XMG nv nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMH nw nv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI nw nw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1377,6 +1377,14 @@ widens the reach in the heavy range only: 9.6 to 14.9 us over the corners on the
 schematic, with the heavy 1 nF fall's overshoot at most 17.1 mV (tt, 20 uA
 drawn). At 0.8/8 the return took at most 13.0 us but that fall overshot 19.5 mV.
 
+The segment first hung from nv with its switch XMS below it. In the light range
+its source then floated and its inverted channel loaded nv, so the light 200 mV
+fall into 80 pF with 20 uA pushed moved back 1.85 mV at ss_cold, against a limit
+of 1 mV and 0.60 mV without the segment (extracted). XMS now sits on nv with
+XMD2 below it, and that edge moves back 0.67 mV. The heavy range reads as before
+on the extraction: 18.3 us for the return at ff_cold, and 18.6 mV of overshoot
+for the 1 nF fall with 20 uA drawn at ss_hot.
+
 Rows the drawn division still misses
 ------------------------------------
 

@@ -457,8 +457,9 @@ proc draw_adfbamp_stage3 {} {
     # switches XM63/XM69 on one diffusion, the 0.42/8 dead zone XMQ and the
     # follower's sink XM74 (0.42/4). The second holds the other dead zone XMD
     # (1.05/8) with its nv drain on the right, the heavy range's dead zone XMD2
-    # (0.45/8), whose nv drain faces XMD's across the break, its switch XMS
-    # (1/0.5) and the catcher's sink XMB3 (0.42/16). The third holds the deep
+    # (0.45/8) with its source on the left and its nvh drain on the right, its
+    # switch XMS (1/0.5) with nvh on the left and nv on the right, and the
+    # catcher's sink XMB3 (0.42/16). The third holds the deep
     # boost's mirror XM78/XM79 as 25 1/0.5 fingers on one diffusion with the
     # diode at its left end and a dummy at its right, the square-law sink XM75
     # as six fingers, then the lvt pair XM73 and XM71 side by side and the
@@ -482,8 +483,8 @@ proc draw_adfbamp_stage3 {} {
     } $ring_x0]
     set n1 [stage3::place {
         {xmd nfet_01v8 1.05 8 {vss nv} vbn}
-        {xmd2 nfet_01v8 0.45 8 {nv nvh} vbn}
-        {xms nfet_01v8 1 0.5 {nvh vss} heavy}
+        {xmd2 nfet_01v8 0.45 8 {vss nvh} vbn}
+        {xms nfet_01v8 1 0.5 {nvh nv} heavy}
         {xmb3 nfet_01v8 0.42 16 {p2 vss} vbn}
     } $ring_x0]
     set n0 [stage3::place [list \
@@ -548,10 +549,10 @@ proc draw_adfbamp_stage3 {} {
 
     # bars across the breaks: nq from XM67's lowered bar up a riser under the
     # nq gate via to XM66, ns from XM61 to XM63, nt from XM73 to XM71, p2 from
-    # XMC to XMB2, p1 from XMB2 to XMB1 and on to its second pair, nv from XMD
-    # to XMD2, nvh from XMD2 to XMS, and vbn from the gate bar of XMD to that
-    # of XMD2 and from XMQ to XM74. The riser is as wide as the via's metal1,
-    # which leaves no notch under it.
+    # XMC to XMB2, p1 from XMB2 to XMB1 and on to its second pair, nvh from
+    # XMD2 to XMS, and vbn from the gate bar of XMD to that of XMD2 and from
+    # XMQ to XM74. The riser is as wide as the via's metal1, which leaves no
+    # notch under it.
     set x [stage3::finger $n2 xm67 0]
     set y [expr {$n2_gate - [dict get $n2 xm67 lower]}]
     draw::rect m1 [expr {$x - 0.23}] [expr {$y - 0.115}] $x_nq [expr {$y + 0.115}]
@@ -570,10 +571,8 @@ proc draw_adfbamp_stage3 {} {
         [stage3::strip $pk xmb1 0] [expr {$pk_y0 + 0.95}]
     draw::rect m1 [stage3::strip $pk xmb1 2] [expr {$pk_y0 + 0.05}] \
         [stage3::strip $pk xmb1b 0] [expr {$pk_y0 + 0.95}]
-    foreach {left right} {xmd xmd2 xmd2 xms} {
-        draw::rect m1 [stage3::strip $n1 $left 1] [expr {$n1_y0 + 0.05}] \
-            [stage3::strip $n1 $right 0] [expr {$n1_y0 + 0.55}]
-    }
+    draw::rect m1 [stage3::strip $n1 xmd2 1] [expr {$n1_y0 + 0.05}] \
+        [stage3::strip $n1 xms 0] [expr {$n1_y0 + 0.55}]
     draw::rect m1 [expr {[stage3::finger $n1 xmd 0] + 3.8}] [expr {$n1_gate - 0.115}] \
         [expr {[stage3::finger $n1 xmd2 0] - 3.8}] [expr {$n1_gate + 0.115}]
     draw::rect m1 [expr {[stage3::finger $n2 xmq 0] + 3.8}] [expr {$n2_gate - 0.115}] \
@@ -629,8 +628,8 @@ proc draw_adfbamp_stage3 {} {
     draw::via2 $x_nq $n1_run
 
     # nv and nw: the XMF drain and the XMI diode down to the XMG/XMH pair,
-    # nv through the line of the second row to the XMD drain. nw leaves the
-    # XMH drain on a short metal2 jog.
+    # nv through the line of the second row to the XMD and XMS drains. nw
+    # leaves the XMH drain on a short metal2 jog.
     set x [stage3::strip $pk knee_mirror 4]
     stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nv
     stage3::line $pk_nv [list $x_nv $x]
@@ -638,10 +637,10 @@ proc draw_adfbamp_stage3 {} {
     stage3::stub $x [expr {$pk_y0 + 0.95}] $pk_nv
     stage3::line $pk_nv [list $x_nw $x]
     set x0 [stage3::strip $n1 xmd 1]
+    set xs [stage3::strip $n1 xms 1]
     set x1 [stage3::strip $n1 xmb3 0]
-    stage3::stub $x0 [expr {$n1_y0 + 0.37}] $n1_line
-    stage3::stub $x1 [expr {$n1_y0 + 0.37}] $n1_line
-    stage3::line $n1_line [list $x0 $x_nv]
+    foreach x [list $x0 $xs $x1] {stage3::stub $x [expr {$n1_y0 + 0.37}] $n1_line}
+    stage3::line $n1_line [list $x_nv $xs]
     stage3::line $n1_line [list $x_p2 $x1]
     foreach x [list $x_nv $x_nw] {
         draw::via2 $x $pk_nv
