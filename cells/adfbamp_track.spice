@@ -7,9 +7,15 @@
 * current low-passed over about 29 us at tt. The clamp's pull on v1 (XM50 in stage 2)
 * flows through XM50B, so it acts only while both ceilings are passed: a slew
 * from rest meets the fixed one, and a DC load moves the tracking one with it.
+* At rest XM94's capacity, read saturated off a copy, is 1.26 (ss_cold) to 1.36
+* (ff_hot) times XM90's finger (op bench, schematic). Under mismatch it spreads
+* widely: 0.93 to 2.10 in 30 seeds at ss_cold (mean 1.29, sigma 0.27), from
+* single fingers of XM90 and XM92 and the small devices of the low-pass chain
+* in weak inversion. In a seed below 1 the tracking comparator is on at rest, the
+* pull on v1 then follows the fixed ceiling alone, and a DC load meets it again.
 XM90 nmt v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of M8
 XM51B nmt nmt vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM51
-XM50B v1 nmt nv vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XM50, in series with it
+XM50B v1 nmt nv vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five times XM50, in series with it
 
 * LOW-PASS COPY
 * The copy of M8 is divided by 100 (50 fingers against a stack of two) and turned
@@ -20,12 +26,10 @@ XM50B v1 nmt nv vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.
 * through a power-up and the fixed one governs there.
 XM92 nfd v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of M8
 XM97 nfd nfd vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=50 ad=7.54 as=9.86 pd=82.16 ps=107.44
-XM98 nfp nfd nfs vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM98B nfs nfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM98 nfp nfd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.29 pd=5.16 ps=2.58
 XM99 nfp nfp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM95 nfc nfp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM93 nfx nfx nfy vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM93B nfy nfx vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM93 nfx nfx vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XM94 nmt nfx vss vss sky130_fd_pr__nfet_01v8 w=62 l=2 nf=62 ad=9.28 as=12.18 pd=101.12 ps=132.72
 XMC1 vss nfx vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
 

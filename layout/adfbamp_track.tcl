@@ -127,14 +127,14 @@ proc draw_adfbamp_track {} {
     # current from v1 to nv.
     set others [track::row {
         {xm51b nfet_01v8 1 1 2.5 {nmt vss}}
-        {xm50b nfet_01v8 0.42 2 8.5 {nv v1}}
+        {xm50b nfet_01v8 1 1 8.5 {nv v1}}
     } $s_base nmt vss $b_bottom]
     set y_switch [expr {$s_base + 0.21}]
     track::stack $x_nmt [expr {$s_base + $y_strip}]
-    foreach x {8.5 10.79} {
+    foreach x {8.5 9.79} {
         draw::via1 $x $y_switch
     }
-    draw::rect m2 10.59 [expr {$y_switch - 0.2}] 16.6 [expr {$y_switch + 0.2}]
+    draw::rect m2 9.59 [expr {$y_switch - 0.2}] 16.6 [expr {$y_switch + 0.2}]
     draw::ring ptap $left $s_bottom $right $b_bottom
 
     # XM94 AND ITS STACK
@@ -150,7 +150,7 @@ proc draw_adfbamp_track {} {
         if {$k == 5} {
             set devices {
                 {xm94_5a nfet_01v8 1 2 3.59 {vss nmt}}
-                {xm93_xm93b nfet_01v8 1 2 7.08 {vss nfy nfx}}
+                {xm93 nfet_01v8 1 2 7.08 {vss nfx vss}}
                 {xm94_5b nfet_01v8 1 2 12.86 {nmt vss}}
             }
             set x_gate 14.005
@@ -207,7 +207,7 @@ proc draw_adfbamp_track {} {
         if {$k == 4} {
             set devices {
                 {xm97_4a nfet_01v8 1 2 3.59 {vss nfd}}
-                {xm98_xm98b nfet_01v8 1 2 7.08 {nfp nfs vss}}
+                {xm98 nfet_01v8 1 2 7.08 {nfp vss nfp}}
                 {xm97_4b nfet_01v8 1 2 12.86 {nfd vss}}
             }
             set x_gate 4.735
@@ -219,6 +219,8 @@ proc draw_adfbamp_track {} {
         if {$k == 4} {
             set y_nfp_end [expr {$base + $y_strip}]
             track::stack $x_nfp $y_nfp_end
+            draw::via1 11.66 $y_nfp_end
+            draw::rect m2 [expr {$x_nfp - 0.2}] [expr {$y_nfp_end - 0.2}] 11.86 [expr {$y_nfp_end + 0.2}]
         }
         draw::via1 $x_gate $gate
         draw::rect m2 [expr {min($x_gate, $x_nfd) - 0.16}] [expr {$gate - 0.19}] \
