@@ -82,7 +82,7 @@ XM62 nk nk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * extracted).
 XM65 nq nk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM66 nq nq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM67 v2 nq vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XM67 v2 nq vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * A dead zone of 24 to 55 nA takes XM65's copy of the knee's standing current,
 * so none reaches v2 at rest. Its reach is 4.34 (ff_cold) to 10.8 (ss_hot) times
 * XM65's copy at rest, 1.76 in the worst of 30 seeds at ff_cold (op bench,

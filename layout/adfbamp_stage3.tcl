@@ -472,7 +472,7 @@ proc draw_adfbamp_stage3 {} {
     # is not shorted would be a device of its own, so each row has dummies only
     # where both strips are on its ring's net.
     set n2 [stage3::place {
-        {xm67 nfet_01v8 2.1 0.5 {v2 vss} nq {} 0.42}
+        {xm67 nfet_01v8 1.68 0.5 {v2 vss} nq {} 0}
         {xm66 nfet_01v8 1 0.5 {nq vss} nq}
         {xmg_xmh nfet_01v8 1 0.5 {nv vss nw} nv}
         {xm77 nfet_01v8 0.6 2 {vss nd vss nd vss} vbn}
