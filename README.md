@@ -791,7 +791,7 @@ Each is a patch that `signoff run` applies to a copy of the project.
 | tests/faults/release_gates_on_vss.patch | the gates of stage 1's release devices are tied to vss in the schematic and the layout, so stage 1 never gives up below the input range | row powerup_overshoot (669 mV at ss_cold, 1 us into 80 pF), signoff/adfbamp.toml |
 | tests/faults/classab_sink_from_replica.patch | the class-AB control's na line across stage 3's third knee row runs on to the v2 riser, in the layout and the schematic, so the sink copies the replica's side of the subtraction and holds out near vss | row function_tt, signoff/adfbamp.toml |
 | tests/faults/knee_boost_gate_on_vss.patch | the gate of the deep boost's mirror XM79 is on vss, in the layout and the schematic, so only the square-law boost reaches the sink, which peaks at 3.06 (ss_cold) to 4.99 (ff_hot) times the quiescent current | row classab_sink, signoff/adfbamp.toml |
-| tests/faults/track_copy_gate_on_vdd.patch | the gate of the tracking ceiling's XM96 is on vdd instead of out, in the schematic and the layout, so the low-pass copy never reaches nfx and the fixed ceiling alone decides the rising clamp | row dcload_draw (9.39 mV at ss_cold into 100 pF with 20 uA drawn), signoff/adfbamp.toml |
+| tests/faults/track_copy_gate_on_vdd.patch | the gate of the tracking ceiling's XM96 is on vdd instead of out, in the schematic and the layout, so the low-pass copy never reaches nfx and the fixed ceiling alone decides the rising clamp | row dcload_draw (9.80 mV at ss_cold into 100 pF with 20 uA drawn), signoff/adfbamp.toml |
 | tests/faults/heavy_unconnected.patch | the range block's, stage 2's and stage 3's heavy inputs are cut from the core's heavy port, in the core's schematic and its layout script (the riser from the range block's pad to the heavy track left out), so the buffer stays in the light range whatever the pin does | row range_proof, signoff/adfbamp.toml (every heavy bench then withholds its figures) |
 | tests/faults/dropout_gate_on_nh.patch | the drop-out device XM62 has its gate on nh instead of nd, in the schematic and the layout script, so the stage-2 hold stays asserted and out sits at 0 V | row function_tt, signoff/adfbamp.toml |
 | tests/faults/moscap_gate_open.patch | the riser from the MOSCAP's gate pad to v1 is left out of the layout script | lvs, signoff/adfbamp_core.toml |
