@@ -244,12 +244,15 @@ XC84 vdd s84 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14
 
 * TAIL
 * three 0.5 uA units in the light range. The heavy range opens the switch and
-* keeps the fixed segment alone, 0.51 of the tail, so that B times it is the
-* 0.1 uA that stage 1 put into v1 in the heavy range before the division; the
-* rising clamp's timer counts that current against its leak, and at 0.45 it
-* left the raise off and a 0 V hold took 26.5 us to return (ff_cold, 1 nF).
-XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.08 l=2 ad=0.8932 as=0.8932 pd=6.74 ps=6.74 $ fixed segment
-XM31 seg vbn vss vss sky130_fd_pr__nfet_01v8 w=2.92 l=2 ad=0.8468 as=0.8468 pd=6.42 ps=6.42 $ switched segment
+* keeps the fixed segment alone, 0.483 of the tail, near the 0.1 uA that stage 1
+* put into v1 in the heavy range before the division. The rising clamp's timer
+* counts that current against its leak, and at 0.45 it left the raise off and a
+* 0 V hold took 26.5 us to return (ff_cold, 1 nF). At 0.51 the range proof's
+* bandwidth ratio reached 0.760 in 2 of 30 seeds at ss_cold (extracted, against
+* the benches' 0.75), and 0.483 takes the worst of those seeds on the schematic
+* from 0.728 to 0.687.
+XM5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=2 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ fixed segment
+XM31 seg vbn vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=2 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ switched segment
 XM32 tail hb seg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while heavy is low
 
 * LOW-INPUT RELEASE

@@ -579,8 +579,8 @@ proc draw_adfbamp_stage1 {} {
     # tracks above
     lassign $n_ring n_left n_bottom n_right n_ring_top
     set n_devices {
-        XM5 3.2 3.08 2 {vss tail} nfet_01v8
-        XM31 6.6 2.92 2 {vss seg} nfet_01v8
+        XM5 3.2 2.9 2 {vss tail} nfet_01v8
+        XM31 6.6 3.1 2 {vss seg} nfet_01v8
         XM32 9.2 1 0.5 {seg tail} nfet_01v8
         XM83 15.5 3 3 {s83 nt} nfet_01v8_lvt
         XM84 20.0 3 3 {s84 v1} nfet_01v8_lvt
