@@ -1319,6 +1319,15 @@ hold at 1.98 V into 1 nF at ff_cold (hold_recovery_heavy) takes 20.86 us
 against 20.29 us with XM67 at 1.68. These figures are from ``signoff sim`` of
 benches step_heavy, step and hold on the extraction.
 
+XM67 went back to 1.68 um, drawn on the row's line with the lowering option
+unused. With the tracking ceiling the light range holds a 20 uA DC load, and
+with XM67 at 2.1 the 200 mV fall into 330 pF with 20 uA drawn then overshot
+23.5 mV at ss_cold (overshoot_fall_dc, at most 20 mV). With XM67 at 1.68 and
+the heavy range's dead-zone segment XMD2, the heavy falls at the rows' points
+move back at most 0.22 mV (ff_cold, 330 pF) and 0 mV at ss_cold, so the wider
+finger is no longer needed for against_fall_heavy (bench step_heavy,
+extracted).
+
 The rising clamp's fixed ceiling against a DC load
 --------------------------------------------------
 
@@ -1354,6 +1363,18 @@ clamp acts only while both ceilings are passed. On the way, on the schematic:
   fixed one, and out overshot inp by 386 mV at tt and 577 mV at ss_cold (10 us
   ramp, 120 pF). The capacitor now sits on the nfet stack's node nfx, which
   starts from vss, so the fixed ceiling governs a power-up.
+- With the copy divided by 100, the low-pass node charged from vss at about
+  4 mV/us after a power-up with 20 uA drawn, and the buffer reached its loaded
+  level only after about 110 us at ss_hot. The step bench's edges with 20 uA
+  drawn into 100 pF then never settled at ss_hot (schematic and extracted), so
+  the rows of that point gave no figure. The copy is now divided by 25 and
+  turned back by 31, each divider two parallel 1/2 fingers, so the node carries
+  four times the current and the same edges settle in 4.3 to 10.6 us.
+- With XM50B at 0.42/2 in series with XM50, the pull on v1 was too weak when v1
+  sat low at the end of a brown-out, M8 reached 115 uA as the hold let go, and
+  out overshot inp by 50.9 mV at ss_cold into 80 pF (brownout_overshoot, at
+  most 50 mV, extracted). XM50B is now a whole 1/1 finger, five times XM50,
+  under XM50 on the vss side, and the same return overshoots 28.0 mV.
 - The lvt output gate XM96 does not cut the 2.5 nA copy at ff_hot, where it
   passes it even with its gate at vdd (the model's extraction found nfx at
   0.369 V with out at vdd against 0.371 V at rest). A regular-Vt XM96 cut it
@@ -1384,6 +1405,23 @@ of 1 mV and 0.60 mV without the segment (extracted). XMS now sits on nv with
 XMD2 below it, and that edge moves back 0.67 mV. The heavy range reads as before
 on the extraction: 18.3 us for the return at ff_cold, and 18.6 mV of overshoot
 for the 1 nF fall with 20 uA drawn at ss_hot.
+
+Range proof under mismatch
+--------------------------
+
+Every heavy-range bench withholds its figures unless the loop's unity-gain
+bandwidth at 1 nF with heavy high is at most 0.75 of that with heavy low. At
+ss_cold the 30 seeds of heavy_offset spread from about 0.65 to 0.76 with the
+fixed tail segment at 0.51 of the tail, and once the tracking block and the
+heavy switch were drawn, 2 of the 30 seeds read 0.751 and 0.760 (extracted), so
+the row had no figure there. The circuit's own change does not move the ratio:
+one unconnected dummy finger added to the schematic reshuffled the mismatch
+draws and moved single seeds by up to 0.13. The spread comes from the fixed
+and switched tail segments, single 3/2 fingers, and from the light range's
+thin phase margin at 1 nF. The fixed segment is now 0.483 of the tail (XM5 at
+2.9 um, XM31 at 3.1 um): the worst of the 150 seeds over the five corners
+reads 0.687, and the return from a hold at vdd into 1 nF stays at 17.0 us at
+ff_cold on the schematic.
 
 Rows the drawn division still misses
 ------------------------------------
