@@ -40,7 +40,7 @@ XM24 v1 gi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 XM48 nm v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM49 nm vbn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 0.7 of a unit
 XM51 nm nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM50 v1 nm nv vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a fifth of XM51, through the tracking ceiling's XM50B
+XM50 nv nm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a fifth of XM51, through the tracking ceiling's XM50B
 
 * In the heavy range a further 0.75 of a unit joins XM49 once the clamp has held
 * M8 at the ceiling for several microseconds, so a hold's return into 1 nF slews

@@ -15,7 +15,7 @@
 * pull on v1 then follows the fixed ceiling alone, and a DC load meets it again.
 XM90 nmt v2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of M8
 XM51B nmt nmt vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM51
-XM50B nv nmt vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five times XM50, in series with it
+XM50B v1 nmt nv vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five times XM50, in series with it
 
 * LOW-PASS COPY
 * The copy of M8 is divided by 100 (50 fingers against a stack of two) and turned

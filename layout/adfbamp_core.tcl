@@ -224,7 +224,7 @@ draw::riser {*}[s3_pad out] [lindex [track_pad out] 1] 1.0 {2 2}
 lassign [track_pad v1] x y
 draw::rect m3 [lindex [s3_pad v1] 0] [expr {$y_v1 - 0.3}] [expr {$x + 0.3}] [expr {$y_v1 + 0.3}]
 draw::riser $x $y_v1 $y
-lassign [draw::at $s2 12.185 33.125] x y
+lassign [draw::at $s2 9.895 33.125] x y
 lassign [track_pad nv] x_pad y_pad
 bend [list $x $y] [list $x $y_pad] [list $x_pad $y_pad]
 

@@ -211,7 +211,7 @@ proc draw_adfbamp_stage2 {} {
     # the raised ceiling keeps its ratio to the clamp's own unit.
     set nfets {
         xm52 0.42 8 {vss v1} nh
-        xm50 0.42 2 {v1 nv} nm
+        xm50 0.42 2 {nv vss} nm
         xm55 1.5 2 {nm2 vss} vbn
         xm49 1.4 2 {nm vss} vbn
         xm41_xm61 2 2 {vss nh vss nd1 nd} vbn
@@ -257,7 +257,6 @@ proc draw_adfbamp_stage2 {} {
     if {$v1_x > $g1} {error "the v1 riser at $v1_x misses the lvt row's metal2 line"}
     draw::rect m2 [expr {$v1_x - 0.2}] [expr {$p_gate - 0.13}] [expr {$v1_x + 0.2}] [expr {$v1_y + 0.2}]
     draw::via1 $v1_x $v1_y
-    draw::rect m1 [expr {$nstrip(xm52,v1) - 0.115}] [expr {$n_row + 0.13}] [expr {$nstrip(xm50,v1) + 0.115}] [expr {$n_row + 0.55}]
     set nv_x $nstrip(xm50,nv)
     set nv_y [expr {$v1_y + 0.8}]
     draw::via1 $nv_x $v1_y

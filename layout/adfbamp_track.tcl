@@ -127,11 +127,14 @@ proc draw_adfbamp_track {} {
     # current from v1 to nv.
     set others [track::row {
         {xm51b nfet_01v8 1 1 2.5 {nmt vss}}
-        {xm50b nfet_01v8 1 1 8.5 {nv vss}}
+        {xm50b nfet_01v8 1 1 8.5 {nv v1}}
     } $s_base nmt vss $b_bottom]
     set y_switch [expr {$s_base + 0.21}]
     track::stack $x_nmt [expr {$s_base + $y_strip}]
-    draw::via1 8.5 $y_switch
+    foreach x {8.5 9.79} {
+        draw::via1 $x $y_switch
+    }
+    draw::rect m2 9.59 [expr {$y_switch - 0.2}] 16.6 [expr {$y_switch + 0.2}]
     draw::ring ptap $left $s_bottom $right $b_bottom
 
     # XM94 AND ITS STACK
