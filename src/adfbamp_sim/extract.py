@@ -24,8 +24,8 @@ INPUTS = ["inp", "inn"]
 # The range controls (hb, ramp, vmid) are static and held like the bias. The range
 # block carries no loop node, so it enters only through their levels. So do the
 # hold and supply detector (gh, nu) and the release diode (nl), which are held at
-# their levels in normal operation. The rising clamp's middle node nv is held at vss,
-# so that stage 2 alone draws from v1 as the clamp with both of its devices on does.
+# their levels in normal operation. The rising clamp's middle node nv is held at v1's
+# level, since both of its devices are off in normal operation.
 STAGES = {
     "adfbamp_stage1": ["vdd", "vss", "inp", "inn", "v1", "vbn", "hb", "nl"],
     "adfbamp_stage2": ["vdd", "vss", "v1", "v2", "vbn", "gh", "heavy", "nu", "nv"],
@@ -218,7 +218,7 @@ def stage_deck(header, netlist, op, vdd, stages):
     if "out" in op:
         levels.setdefault("inn", op["out"])
     if "v1" in op:
-        levels.setdefault("nv", 0.0)
+        levels.setdefault("nv", op["v1"])
     control = ["op"]
     for index, (cell, ports) in enumerate(stages.items(), start=1):
         missing = [port for port in ports if port not in levels]
@@ -305,7 +305,7 @@ DRIVE_DECK = """adfbamp model extraction, stages 2 and 3 driven by stage 1's lim
 .options num_threads=1
 .include {header}
 .include {netlist}
-x2 d_vdd 0 d_v1 d_v2 d_vbn d_vdd d_heavy 0 0 adfbamp_stage2
+x2 d_vdd 0 d_v1 d_v2 d_vbn d_vdd d_heavy 0 d_v1 adfbamp_stage2
 x3 d_vdd 0 d_v2 d_out d_vbn d_vdd d_v1 d_vdd 0 d_heavy adfbamp_stage3
 vd_vdd d_vdd 0 dc {vdd:.9g}
 vd_heavy d_heavy 0 dc {heavy:.9g}
@@ -564,9 +564,9 @@ def classab_sweep(folder, header, netlist, cells, op, vdd):
     stage3 = instance("x3", "adfbamp_stage3",
                       dict(held, v2="m3_v2", out="m3_out", v1="m3_v1", nu="c_vdd", heavy="c_heavy"))
     base = instance("x2a", "adfbamp_stage2",
-                    dict(held, v1="m2a_v1", nv="0", v2="c_v2", heavy="c_heavy", nu="0"))
+                    dict(held, v1="m2a_v1", nv="m2a_v1", v2="c_v2", heavy="c_heavy", nu="0"))
     raised = instance("x2b", "adfbamp_stage2",
-                      dict(held, v1="m2b_v1", nv="0", v2="c_v2", heavy="c_vdd", nu="c_vdd"))
+                      dict(held, v1="m2b_v1", nv="m2b_v1", v2="c_v2", heavy="c_vdd", nu="c_vdd"))
     copy = f"{letter}sense_m8 s_m8 c_v2 {supply[source]} {supply[bulk]} {rest}"
     deck = CLASSAB_DECK.format(header=header, netlist=netlist, vdd=vdd, vbn=op["vbn"],
                                heavy=op["heavy"], v2=op["v2"], out=op["out"], v1=op["v1"],
@@ -883,7 +883,7 @@ quit 0
 def timer_run(folder, header, netlist, op, vdd, ilim_up, ilim_down, cv1):
     """Stage 2's timer against time as a table with time under 'time'."""
     held = {"vdd": "t_vdd", "vss": "0", "vbn": "t_vbn", "gh": "t_vdd", "nl": "t_vdd",
-            "nu": "t_vdd", "v1": "t_v1", "nv": "0", "v2": "t_v2"}
+            "nu": "t_vdd", "v1": "t_v1", "nv": "t_v1", "v2": "t_v2"}
     deck = TIMER_DECK.format(header=header, netlist=netlist, vdd=vdd, vbn=op["vbn"], out=op["out"],
                              v1=op["v1"], v2=op["v2"], cv1=cv1, ilim=ilim_up,
                              sink=-ilim_down,
@@ -956,7 +956,7 @@ vk_vdd k_vdd 0 dc {vdd:.9g}
 vk_v1 k_v1 0 dc {v1:.9g}
 vk_v2 k_v2 0 dc {v2:.9g}
 vk_out k_out 0 dc {out:.9g}
-vk_nv k_nv 0 dc {v1:.9g}
+vk_nv k_nv 0 dc 0
 xk k_vdd 0 k_v1 k_v2 k_out k_nv {cell}
 {copy}
 vk_m8 k_m8 0 dc {out:.9g}
@@ -993,7 +993,7 @@ vk_out k_out 0 dc {out:.9g}
 * Average held at the operating point
 xh k_vdd 0 k_v1 h_v2 k_out h_nv h_nfx {cell}_held
 vh_v2 h_v2 0 dc {v2:.9g}
-vh_nv h_nv 0 dc {v1:.9g}
+vh_nv h_nv 0 dc 0
 vh_nfx h_nfx 0 dc {hold:.9g}
 {copy_held}
 vh_m8 h_m8 0 dc {out:.9g}
@@ -1001,7 +1001,7 @@ vh_m8 h_m8 0 dc {out:.9g}
 * M8 stepped up
 xs k_vdd 0 k_v1 s_v2 k_out s_nv {cell}
 vs_v2 s_v2 0 dc {v2:.9g} pwl(0 {v2:.9g} {edge:.9g} {v2:.9g} {end:.9g} {stepped:.9g})
-vs_nv s_nv 0 dc {v1:.9g}
+vs_nv s_nv 0 dc 0
 {copy_step}
 vs_m8 s_m8 0 dc {out:.9g}
 
@@ -1010,7 +1010,7 @@ set wr_singlescale
 set wr_vecnames
 dc vh_v2 {low:.9g} {high:.9g} {step:.9g}
 let tk_m8 = i(vh_m8)
-let tk_draw = -i(vh_nv)
+let tk_draw = i(vh_nv)
 wrdata model_track_held.txt tk_m8 tk_draw
 tran 10n {stop:.9g} 0 50n
 let tk_m8 = i(vs_m8)
