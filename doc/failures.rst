@@ -1374,7 +1374,9 @@ clamp acts only while both ceilings are passed. On the way, on the schematic:
   sat low at the end of a brown-out, M8 reached 115 uA as the hold let go, and
   out overshot inp by 50.9 mV at ss_cold into 80 pF (brownout_overshoot, at
   most 50 mV, extracted). XM50B is now a whole 1/1 finger, five times XM50,
-  under XM50 on the vss side, and the same return overshoots 28.0 mV.
+  and the same return overshoots 28.0 mV. With XM50B moved under XM50, on the
+  vss side, the heavy range's 200 mV fall into 330 pF moved 3.14 mV against its
+  edge at ss_cold, so XM50B stays on the v1 side.
 - The lvt output gate XM96 does not cut the 2.5 nA copy at ff_hot, where it
   passes it even with its gate at vdd (the model's extraction found nfx at
   0.369 V with out at vdd against 0.371 V at rest). A regular-Vt XM96 cut it
