@@ -19,7 +19,7 @@ Results
 
 Each figure is the worst over the five corners below and, where the row names
 them, over the loads and 30 fixed mismatch seeds. Every figure is from the
-C-only extraction of the drawn core and bias generator, in run A below, except
+C-only extraction of the drawn core and bias generator, in run L below, except
 model_ugb and heavy_model_ugb, whose benches build the real-number model from
 each stage's schematic and set it against that extraction. The rows under
 "Rows of the project" are the project's own.
@@ -70,7 +70,7 @@ leakage.
 
 .. results: written by doc/results.py, do not edit by hand
 
-Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit 5266cba.
+Every figure below comes from run L (signoff run signoff/adfbamp.toml at commit 1a4495f, extracted).
 
 Light range, heavy low:
 
@@ -86,37 +86,37 @@ Light range, heavy low:
    * - Open-loop DC gain
      - dc_gain
      - at least 90
-     - 119.38 dB
+     - 128.04 dB
      - ff_hot cload=100p
      - met
    * - Unity-gain bandwidth into 100 pF
      - ugb
      - at least 200
-     - 204.28 kHz
+     - 204.6 kHz
      - ff_cold cload=100p
      - met
    * - Phase margin, 80 to 120 pF
      - phase_margin
      - at least 55
-     - 69.98 deg
+     - 69.921 deg
      - ss_cold cload=120p
      - met
    * - Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF
      - gain_margin
      - at least 10
-     - 10.617 dB
+     - 10.434 dB
      - ss_cold cload=80p
      - met
    * - Supply current including bias
      - supply_current
      - at most 50
-     - 43.395 uA
+     - 43.938 uA
      - tt
      - met
    * - 200 mV step into 100 pF, settling to 0.1%
      - settling
      - at most 20
-     - 4.9526 us
+     - 5.0705 us
      - ss_hot cload=100p
      - met
    * - Wrong-way output excursion on a 200 mV step (0.1% of the step)
@@ -128,25 +128,25 @@ Light range, heavy low:
    * - Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating)
      - quiet
      - at most 1
-     - 0.025076 mV
-     - ss_hot cload=120p
+     - 0.023946 mV
+     - ff_hot cload=100p
      - met
    * - Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF
      - local_phase_margin
      - at least 30
-     - 34.576 deg
+     - 33.332 deg
      - ff_hot cload=80p
      - met
    * - Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF
      - local_gain_margin
      - at least 10
-     - 20.995 dB
+     - 21.257 dB
      - ff_hot cload=80p
      - met
    * - Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V
      - offset
      - at least -12, at most 12
-     - -2.3275 mV
+     - -2.7682 mV
      - ff_hot vin=0.8, 3sigma of 30 samples
      - met
    * - Bias start-up from a 10 us supply ramp, under mismatch
@@ -158,67 +158,67 @@ Light range, heavy low:
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical
      - function_tt
      - at most 12
-     - 0.07724 mV
+     - 0.076185 mV
      - tt
      - met
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V
      - function
      - at most 12
-     - 0.42996 mV
+     - 0.4243 mV
      - ff_hot
      - met
    * - Real-number model against transistors, unity-gain bandwidth
      - model_ugb
      - at most 15
-     - %
-     - 
-     - not measured
+     - 0.54566 %
+     - tt
+     - met on the schematic
    * - Input noise at 1 kHz, from .noise
      - noise
      - at most 150
-     - 129.58 nV/rtHz
+     - 129.53 nV/rtHz
      - ss_hot
      - met (stretch)
    * - Supply rejection at DC
      - psrr
      - at least 60
-     - 58.046 dB
+     - 58.051 dB
      - ss_cold
      - missed (stretch)
    * - Phase margin in the light range, 220 and 330 pF
      - mid_phase_margin
      - at least 55
-     - 55.466 deg
+     - 55.323 deg
      - ss_cold cload=330p
      - met
    * - Gain margin in the light range, 220 and 330 pF
      - mid_gain_margin
      - at least 10
-     - 10.438 dB
+     - 10.3 dB
      - ss_cold cload=330p
      - met
    * - Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF
      - mid_local_phase_margin
      - at least 30
-     - 61.593 deg
+     - 61.071 deg
      - ff_hot cload=220p
      - met
    * - Local loop gain margin, same cut, light range, 220 and 330 pF
      - mid_local_gain_margin
      - at least 10
-     - 21.648 dB
+     - 21.92 dB
      - ff_hot cload=220p
      - met
    * - 200 mV step into 330 pF, light range, settling to 0.1%
      - mid_settling
      - at most 20
-     - 5.2051 us
+     - 5.2164 us
      - ss_hot cload=330p
      - met
    * - Wrong-way output excursion on a 200 mV step into 330 pF, light range
      - mid_no_reversal
      - at most 0.2
-     - 5.91e-06 mV
+     - 2.81e-06 mV
      - ss_hot cload=330p
      - met
 
@@ -236,75 +236,75 @@ Heavy range, heavy high:
    * - Open-loop DC gain, heavy range, 1 nF
      - heavy_dc_gain
      - at least 90
-     - 115.7 dB
+     - 127.97 dB
      - ff_hot cload=1n heavy=1
      - met
    * - Phase margin, heavy range, 330 pF to 1 nF
      - heavy_phase_margin
      - at least 55
-     - 59.379 deg
+     - 60.567 deg
      - ss_cold cload=1n heavy=1
      - met
    * - Gain margin, heavy range, 330 pF to 1 nF
      - heavy_gain_margin
      - at least 10
-     - 10.949 dB
+     - 11.118 dB
      - ss_cold cload=1n heavy=1
      - met
    * - Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF
      - heavy_local_phase_margin
      - at least 30
-     - 41.999 deg
+     - 41.182 deg
      - ff_hot cload=330p heavy=1
      - met
    * - Local loop gain margin, same cut, heavy range, 330 pF to 1 nF
      - heavy_local_gain_margin
      - at least 10
-     - 29.017 dB
+     - 29.294 dB
      - ff_hot cload=330p heavy=1
      - met
    * - 200 mV step into 1 nF, heavy range, settling to 0.1%
      - heavy_settling
      - at most 20
-     - 9.1144 us
+     - 8.8471 us
      - ss_hot cload=1n heavy=1
      - met
    * - Wrong-way output excursion on a 200 mV step into 1 nF, heavy range
      - heavy_no_reversal
      - at most 0.2
-     - 0.00013235 mV
+     - 0.00012601 mV
      - ss_cold cload=1n heavy=1
      - met
    * - Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF
      - heavy_quiet
      - at most 1
-     - 0.089766 mV
+     - 0.075326 mV
      - ss_hot cload=1n heavy=1
      - met
    * - Supply current including bias, heavy range, into 1 nF
      - heavy_supply_current
      - at most 50
-     - 42.827 uA
+     - 43.322 uA
      - tt cload=1n heavy=1
      - met
    * - Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF
      - heavy_function
      - at most 12
-     - 1.4311 mV
+     - 1.5692 mV
      - ff_hot cload=1n heavy=1
      - met
    * - Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF
      - heavy_offset
      - at least -12, at most 12
-     - -4.3319 mV
+     - -5.3111 mV
      - ff_cold cload=1n heavy=1 vin=0.9, 3sigma of 30 samples
      - met
    * - Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF
      - heavy_model_ugb
      - at most 15
-     - %
-     - 
-     - not measured
+     - 0.36694 %
+     - tt cload=1n heavy=1
+     - met on the schematic
 
 Rows of the project, both ranges:
 
@@ -320,277 +320,301 @@ Rows of the project, both ranges:
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range
      - hold_quiet
      - at most 10
-     - 0.00093901 mV
+     - 0.00094597 mV
      - ss_cold cload=80p vhold=0.7
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range
      - hold_recovery
      - at most 20
-     - 5.1476 us
+     - 4.7967 us
      - ss_cold cload=120p vhold=0.5
      - met
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd
      - hold_high_quiet
      - at most 10
-     - 6.2592 mV
-     - ss_cold cload=120p vhold=1.5
+     - 3.0439 mV
+     - ss_cold cload=80p vhold=1.5
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range
      - hold_high_recovery
      - at most 20
-     - 4.073 us
+     - 4.0513 us
      - ff_cold cload=80p vhold=1.98
      - met
    * - Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range
      - hold_quiet_heavy
      - at most 10
-     - 2.7995 mV
-     - ss_cold cload=330p heavy=1 vhold=1.7
+     - 0.3867 mV
+     - ss_cold cload=1n heavy=1 vhold=0.5
      - met
    * - Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range
      - hold_recovery_heavy
      - at most 20
-     - 20.287 us
+     - 17.838 us
      - ff_cold cload=1n heavy=1 vhold=1.98
-     - missed
+     - met
    * - 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V
      - ramp_monotonic
      - at most 20
-     - 2.8286 mV
+     - 9.9656 mV
      - ff_hot cload=80p
      - met
    * - 1 ms supply ramp: the largest supply current
      - ramp_current
      - at most 100
-     - 76.031 uA
+     - 79.121 uA
      - ff_hot cload=120p
      - met
    * - 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V
      - ramp_monotonic_heavy
      - at most 20
-     - 0.59177 mV
+     - 0.68512 mV
      - ss_cold cload=330p heavy=1
      - met
    * - 1 ms supply ramp, heavy range: the largest supply current
      - ramp_current_heavy
      - at most 100
-     - 79.758 uA
+     - 82.626 uA
      - ff_hot cload=330p heavy=1
      - met
    * - v1 and vf beyond vdd or vss through a 1 or 10 us power-up
      - powerup_rails
      - at most 300
-     - 113.31 mV
+     - 105.05 mV
      - ff_cold cload=80p tramp=1u
      - met
    * - out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up
      - powerup_overshoot
      - at most 50
-     - 28.324 mV
+     - 40.744 mV
      - ss_hot cload=80p tramp=1u
      - met
    * - v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range
      - powerup_rails_heavy
      - at most 300
-     - 114.36 mV
+     - 104.25 mV
      - ff_cold cload=330p heavy=1 tramp=1u
      - met
    * - out above inp after a 1 or 10 us power-up, heavy range
      - powerup_overshoot_heavy
      - at most 50
-     - 19.599 mV
+     - 19.15 mV
      - ss_cold cload=1n heavy=1 tramp=1u
      - met
    * - v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point
      - brownout_rails
      - at most 300
-     - 8.6796 mV
+     - 8.9146 mV
      - ss_cold cload=80p
      - met
    * - out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V
      - brownout_overshoot
      - at most 50
-     - 7.457 mV
+     - 24.772 mV
      - ss_cold cload=80p
      - met
    * - v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range
      - brownout_rails_heavy
      - at most 300
-     - 26.007 mV
+     - 27.509 mV
      - ff_cold cload=1n heavy=1
      - met
    * - out above inp after a brown-out to 0.9 V, heavy range
      - brownout_overshoot_heavy
      - at most 50
-     - 16.487 mV
-     - ss_cold cload=1n heavy=1
+     - 41.444 mV
+     - ff_cold cload=1n heavy=1
      - met
    * - Unity-gain bandwidth with heavy high over that with heavy low, 1 nF
      - range_proof
      - at most 0.75
-     - 0.70875
+     - 0.66761
      - ss_cold cload=1n heavy=1
      - met
    * - Largest move of out from its settled level after heavy is toggled, either way, 330 pF
      - range_glitch
      - at most 10
-     - 3.6774 mV
-     - ff_cold cload=330p
+     - 4.1306 mV
+     - ff_hot cload=330p
      - met
    * - Time from each heavy edge for out to come back within 0.9 mV of its new settled level
      - range_recovery
      - at most 20
-     - 12.615 us
+     - 12.747 us
      - ff_cold cload=330p
      - met
    * - Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF
      - supply_spread
      - at most 50
-     - 47.028 uA
+     - 49.225 uA
      - tt cload=100p, 3sigma of 30 samples
      - met
    * - Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF
      - supply_spread_heavy
      - at most 50
-     - 46.447 uA
+     - 48.799 uA
      - tt cload=1n heavy=1, 3sigma of 30 samples
      - met
    * - Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, light range, into 100 pF
      - range_side
      - at least 160
-     - 355.02 mV
-     - ss_hot cload=100p sample 15
+     - 353.32 mV
+     - ss_hot cload=100p sample 4
      - met
    * - Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, heavy range, into 1 nF
      - range_side_heavy
      - at least 160
-     - 209.03 mV
-     - ff_hot cload=1n heavy=1 sample 1
+     - 219.41 mV
+     - ff_hot cload=1n heavy=1 sample 14
      - met
    * - Overshoot of a 200 mV rising step with a 1 us edge, light range
      - overshoot_rise
      - at most 20
-     - 0.95938 mV
-     - ss_cold cload=330p
+     - 0.70015 mV
+     - ff_cold cload=330p
      - met
    * - Overshoot of a 200 mV falling step with a 1 us edge, light range
      - overshoot_fall
      - at most 20
-     - 9.4208 mV
-     - ss_cold cload=330p
+     - 8.7567 mV
+     - ss_hot cload=330p
      - met
    * - Overshoot of a 200 mV rising step with a 1 us edge, heavy range
      - overshoot_rise_heavy
      - at most 20
-     - 8.1824 mV
-     - ss_cold cload=1n heavy=1
+     - 7.8833 mV
+     - ff_hot cload=1n heavy=1
      - met
    * - Overshoot of a 200 mV falling step with a 1 us edge, heavy range
      - overshoot_fall_heavy
      - at most 20
-     - 10.192 mV
-     - ss_cold cload=1n heavy=1
+     - 10.87 mV
+     - ss_hot cload=1n heavy=1
      - met
    * - Largest move against the edge before out first reaches its level, 200 mV rising step, light range
      - against_rise
      - at most 1
-     - 5.91e-06 mV
-     - ss_hot cload=330p
+     - 0.24235 mV
+     - ss_cold cload=330p
      - met
    * - Largest move against the edge before out first reaches its level, 200 mV falling step, light range
      - against_fall
      - at most 1
-     - 0.0047479 mV
+     - 0.0047502 mV
      - ff_hot cload=220p
      - met
    * - Largest move against the edge before out first reaches its level, 200 mV rising step, heavy range
      - against_rise_heavy
      - at most 1
-     - 0.00013235 mV
+     - 0.00012601 mV
      - ss_cold cload=1n heavy=1
      - met
    * - Largest move against the edge before out first reaches its level, 200 mV falling step, heavy range
      - against_fall_heavy
      - at most 1
-     - 2.9273 mV
+     - 2.8772 mV
      - ss_cold cload=330p heavy=1
      - missed
    * - Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, light range
      - overshoot_rise_dc
      - at most 20
-     - 3.4964 mV
-     - ss_cold cload=330p ipush=20u
+     - 9.3797 mV
+     - ff_cold cload=330p ipush=-20u
      - met
    * - Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, light range
      - overshoot_fall_dc
      - at most 20
-     - 7.3061 mV
-     - ss_hot cload=330p ipush=20u
+     - 17.506 mV
+     - ss_cold cload=330p ipush=-20u
      - met
    * - Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, light range
      - against_rise_dc
      - at most 1
-     - 9.64e-06 mV
-     - ss_hot cload=330p ipush=-20u
+     - 0.003467 mV
+     - tt cload=100p ipush=-20u
      - met
    * - Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, light range
      - against_fall_dc
      - at most 1
-     - 0.01054 mV
+     - 0.012468 mV
      - ss_cold cload=100p ipush=20u
      - met
    * - Overshoot of a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF
      - overshoot_rise_pushed
      - at most 20
-     - 0.0010716 mV
-     - ss_hot cload=80p ipush=5u
+     - 0.0053609 mV
+     - ss_cold cload=80p ipush=5u
      - met
    * - Overshoot of a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF
      - overshoot_fall_pushed
      - at most 20
-     - 9.2249e-05 mV
-     - ff_cold cload=80p ipush=20u
+     - 0.0030374 mV
+     - ss_cold cload=80p ipush=10u
      - met
    * - Largest move against a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF
      - against_rise_pushed
      - at most 1
-     - 0 mV
-     - tt cload=80p ipush=5u
+     - 0.0066483 mV
+     - ff_cold cload=80p ipush=10u
      - met
    * - Largest move against a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF
      - against_fall_pushed
      - at most 1
-     - 0.0019245 mV
-     - tt cload=80p ipush=5u
+     - 0.028853 mV
+     - ss_cold cload=80p ipush=20u
      - met
    * - Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range
      - overshoot_rise_dc_heavy
      - at most 20
-     - 31.321 mV
-     - ff_cold cload=1n heavy=1 ipush=-20u
-     - missed
+     - 15.137 mV
+     - ss_cold cload=1n heavy=1 ipush=-20u
+     - met
    * - Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range
      - overshoot_fall_dc_heavy
      - at most 20
-     - 6.826 mV
-     - ss_hot cload=1n heavy=1 ipush=20u
+     - 12.935 mV
+     - ss_hot cload=1n heavy=1 ipush=-20u
      - met
    * - Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range
      - against_rise_dc_heavy
      - at most 1
-     - 0.45203 mV
+     - 0.00051707 mV
      - ss_cold cload=1n heavy=1 ipush=-20u
      - met
    * - Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range
      - against_fall_dc_heavy
      - at most 1
-     - 0.77209 mV
-     - tt cload=1n heavy=1 ipush=-20u
+     - 0 mV
+     - tt cload=1n heavy=1 ipush=20u
+     - met
+   * - Largest move of out from its unloaded level over the last 10 us of 80 us with 20 uA drawn from out, light range, 100 pF
+     - dcload_draw
+     - at most 0.1
+     - 0.0020361 mV
+     - ff_hot cload=100p
+     - met
+   * - Largest move of out from its unloaded level over the last 10 us of 80 us with 20 uA pushed into out, light range, 100 pF
+     - dcload_push
+     - at most 0.1
+     - 0.0018051 mV
+     - ff_hot cload=100p
+     - met
+   * - Largest move of out from its unloaded level over the last 10 us of 80 us with 20 uA drawn from out, heavy range, 1 nF
+     - dcload_draw_heavy
+     - at most 0.1
+     - 0.0021037 mV
+     - ff_hot cload=1n heavy=1
+     - met
+   * - Largest move of out from its unloaded level over the last 10 us of 80 us with 20 uA pushed into out, heavy range, 1 nF
+     - dcload_push_heavy
+     - at most 0.1
+     - 0.0020724 mV
+     - ss_cold cload=1n heavy=1
      - met
    * - Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V
      - classab_sink
      - at least 5
-     - 6.0965
+     - 6.0981
      - ss_cold
      - met
 
@@ -778,6 +802,15 @@ The runs:
   benches/nodeset.spice were compared at commit 1f19130 only, where the offset
   benches at tt read within 1.6 uV of the same benches without them on all
   120 runs of both ranges. That comparison was not repeated on this circuit.
+- Run L: ``signoff run signoff/adfbamp.toml`` at commit 1a4495f, whole, on the
+  extractions of the drawn core (with the tracking block adfbamp_track and the
+  heavy range's dead-zone segment XMD2) and bias generator. Its spec check
+  missed against_fall_heavy and the stretch row psrr, met every other row, and
+  flagged the five rows of signoff/pending under which nothing failed any more,
+  which were then removed. It caught all eight planted faults and took 14.3 min
+  wall and 96 CPU-min. The results tables above are
+  its figures. Runs A and C to K below describe earlier circuits and were not
+  rerun on this one.
 - Run B: ``signoff run`` on signoff/adfbamp_core.toml, adfbamp_bias.toml and
   adfbamp_top.toml in the clean-clone run of ``.ci/run`` at commit 2de9de5,
   whose circuit and drawing are those of run A: DRC (Magic and KLayout), LVS,
@@ -1003,14 +1036,26 @@ asserted or stage 2's supply detector reads the supply below about 1.4 to
 1.5 V, and a copy of stage 1's release current cancels them below the input
 range.
 
-In the heavy range the rising clamp's ceiling rises from one unit, about 50 uA
-in M8, to 1.75 units once the clamp has held M8 at the ceiling for several
-microseconds (a timer that the clamp's excess charges against a 52 nA leak).
-A 200 mV edge therefore ends at 50 uA, and a return from a hold into 1 nF
-slews at about 87 uA. The raise stays off in the power-up state. Every
-detector's comparison and its margins at the five corners and under mismatch
-are written beside its devices in cells/adfbamp_stage2.spice and
-cells/adfbamp_stage3.spice, from the op bench.
+The rising clamp has two ceilings and pulls on v1 only while M8 passes both.
+Stage 2's fixed ceiling compares one finger of M8 with 0.7 of a unit, about
+35 uA in M8 at tt, and in the heavy range a further 0.75 of a unit joins it once
+the clamp has held M8 there for several microseconds (a timer that the clamp's
+excess charges against a 52 nA leak). The tracking ceiling, in the block
+adfbamp_track, compares a second finger of M8 with 1.24 times M8's own current
+low-passed with a time constant of about 7 us at tt (the model's extraction of
+run L reads 6.8 us and a ratio of 1.37). A DC load moves the tracking ceiling
+with it, so out holds its level within 2.1 uV with 20 uA drawn or pushed at
+every corner in both ranges (rows dcload_*, run L), while an edge from rest
+meets the fixed ceiling. The copy into the low-pass is cut while out sits
+within about 145 mV of vdd at tt, so a hold of inp above the range leaves the
+fixed ceiling in charge; at ff_hot the lvt gate never cuts it, and the holds at
+1.5 V to vdd there stay within 1.3 mV. Under mismatch the tracking ceiling at
+rest spreads widely against M8's finger (cells/adfbamp_track.spice), and in a
+seed where it falls below the finger the clamp follows the fixed ceiling alone,
+as before the tracking ceiling. Every detector's comparison and its margins at
+the five corners and under mismatch are written beside its devices in
+cells/adfbamp_stage2.spice, cells/adfbamp_stage3.spice and
+cells/adfbamp_track.spice, from the op bench.
 
 The output stage's currents from bench classab on the extraction (run A), in
 the light range: inp falls from 0.9 to 0.2 V and then rises to 1.2 V into
@@ -1255,9 +1300,9 @@ phase margin at worst (heavy_phase_margin), still peaks by 1.27 to 1.72 dB at 13
 the low-pass takes little, and a 50 mV step into 1 nF overshoots by 3.4 to
 5.0 mV rising and 6.5 to 11.5 mV falling (ss_cold), 7 to 23% of the step;
 the 200 mV rows of the heavy range stay met (Results). A DC load of 20 uA moves out by
-9.5 to 27.0 uV either way in both ranges, and out stays within 1 mV of its
-unloaded level up to 32.1 to 49.1 uA pushed into it and 28.7 to 50.1 uA drawn
-from it. A 1 pC kick in 10 ns settles within 0.1 mV in 1.16 to 1.64 us into
+at most 2.1 uV either way in both ranges (rows dcload_*, run L); run J's DC
+sweeps to the largest currents describe the circuit before the tracking
+ceiling and were not rerun on it. A 1 pC kick in 10 ns settles within 0.1 mV in 1.16 to 1.64 us into
 100 pF and 1.97 to 2.73 us into 1 nF (run J).
 
 .. figure:: overshoot.png

@@ -928,41 +928,50 @@ unless a row names another run.
        28.5 mV at ff_cold into 1 nF.
      - serious
      - a second ceiling at 1.24 times M8's own current low-passed over about
-       29 us (the block adfbamp_track), with the clamp's pull on v1 through
+       7 us (the block adfbamp_track), with the clamp's pull on v1 through
        both
      - rows dcload_draw, dcload_push, dcload_draw_heavy and dcload_push_heavy
        at every corner (bench dcstep); the planted fault
        track_copy_gate_on_vdd
-     - RESULT_79
+     - dcload_draw 2.04 uV and dcload_push 1.81 uV (ff_hot), dcload_draw_heavy
+       2.10 uV and dcload_push_heavy 2.07 uV; the fault moves dcload_draw to
+       9.80 mV at ss_cold and is caught
    * - 82
      - Three rows that the buffer met before the division stood in
        signoff/pending: hold_recovery_heavy, against_fall_heavy and
        overshoot_rise_dc_heavy.
      - serious
-     - XM67 at 2.1 um with the knee row redrawn; the tracking ceiling for the
-       rise with 20 uA drawn; a heavy-only dead-zone segment XMD2 (0.45/8)
-       for the return from a hold at vdd
+     - the tracking ceiling for the rise with 20 uA drawn; a heavy-only
+       dead-zone segment XMD2 (0.45/8) behind a switch on nv for the return
+       from a hold at vdd; XM67 at 2.1 um met against_fall_heavy but took the
+       light 330 pF fall with 20 uA drawn to 23.5 mV, so it stays at 1.68
      - the three rows at every corner
-     - RESULT_82
+     - hold_recovery_heavy 17.84 us (ff_cold, a hold at vdd) and
+       overshoot_rise_dc_heavy 15.14 mV (ss_cold) met; against_fall_heavy
+       misses 2.88 mV at ss_cold into 330 pF (signoff/pending)
    * - 84
      - The release fault reran the 1 ms supply ramp at every corner.
      - minor
      - the fault aimed at powerup_overshoot (20 runs of about 8 CPU-s)
      - the fault entry of signoff/adfbamp.toml
-     - RESULT_84
+     - caught, powerup_overshoot 669 mV at ss_cold with the fault against
+       19.3 mV without (bench powerup, extracted); 8 of 8 faults caught
    * - 86
      - A ceiling on M8 less the sink cannot tell a DC load from a slew.
      - fatal
      - the tracking ceiling follows M8's average, so a load moves it and a
        slew of a few microseconds does not; the copy is cut while out sits
-       within about 85 mV of vdd, where M8 is in triode and its copies read
-       more than it carries
+       within about 145 mV of vdd at tt, where M8 is in triode and its copies
+       read more than it carries (not at ff_hot, where the lvt gate never cuts
+       it)
      - ramp_monotonic, hold_high_quiet and the DC-load rows together
-     - RESULT_86
+     - ramp_monotonic 9.97 mV (ff_hot, 80 pF), hold_high_quiet 3.04 mV
+       (ss_cold, 80 pF) and the four DC-load rows within 2.1 uV, all met
    * - 87
      - The DC-load rows on the 200 uA sweep would cost more than CI has left.
      - fatal
-     - a 200 us transient with 20 uA drawn and then pushed (bench dcstep,
-       200 ns steps); the sweep stays in make edges
+     - a 200 us transient with 20 uA drawn and then pushed (benches dcstep and
+       dcstep_heavy, 200 ns steps); the sweep stays in make edges
      - CI time on a clean clone
-     - RESULT_87
+     - the ten runs cost about 1 to 1.5 CPU-min (single-corner runs timed
+       with ``time``); run L's whole spec check took 14.3 min and 96 CPU-min

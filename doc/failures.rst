@@ -1340,7 +1340,7 @@ ff_cold into 1 nF (bench dcstep, extracted). A fixed ceiling high enough for
 20 uA had already broken the supply ramp and the high hold on the extraction, so
 the clamp now tells a load from a slew by time. The new block adfbamp_track
 compares a second finger of M8 with 1.24 times M8's own current low-passed over
-about 29 us at tt, and stage 2's pull on v1 (XM50) flows through its XM50B, so the
+about 7 us at tt, and stage 2's pull on v1 (XM50) flows through its XM50B, so the
 clamp acts only while both ceilings are passed. On the way, on the schematic:
 
 - A tracking copy in series with a vbn limiter on the comparison node left the

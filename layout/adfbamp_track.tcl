@@ -73,8 +73,8 @@ proc draw_adfbamp_track {} {
     # FLOORPLAN
     # One column of rings, 2 um fingers at the pitch of six in a row. From the
     # bottom: the pfets in an n-tap ring over the pad row, then a p-tap ladder
-    # of the clamp's switch, XM94 with its stack, the MOS capacitor and XM97
-    # with its stack. Four metal3 columns carry nmt, nfd, nfp and nfx up from
+    # of the clamp's switch, XM94 with its divider XM93, the MOS capacitor and
+    # XM97 with its divider XM98. Four metal3 columns carry nmt, nfd, nfp and nfx up from
     # the pfets, each at the x of its strip there.
     set left 1.9                   ;# ring sides
     set right 16.84
@@ -137,10 +137,10 @@ proc draw_adfbamp_track {} {
     draw::rect m2 9.59 [expr {$y_switch - 0.2}] 16.6 [expr {$y_switch + 0.2}]
     draw::ring ptap $left $s_bottom $right $b_bottom
 
-    # XM94 AND ITS STACK
+    # XM94 AND ITS DIVIDER
     # Eleven rows, ten of six fingers and a middle row with one finger of XM94
-    # on each side of the stack XM93 over XM93B. The rows are symmetric about
-    # the stack, so XM94 and the stack share one centroid. nmt leaves every row
+    # on each side of XM93's two fingers. The rows are symmetric about XM93, so
+    # XM94 and XM93 share one centroid. nmt leaves every row
     # on a metal2 line over its drains.
     set full {vss nmt vss nmt vss nmt vss}
     for {set k 0} {$k < 11} {incr k} {
@@ -195,10 +195,9 @@ proc draw_adfbamp_track {} {
         if {$k == 1} {set y_nfx_end $gate}
     }
 
-    # XM97 AND ITS STACK
+    # XM97 AND ITS DIVIDER
     # Nine rows, eight of six fingers and a middle row with one finger of
-    # XM97 on each side of the stack XM98 over XM98B, with one centroid as
-    # above. XM97 is a diode, so its drains are tied to the gate bars.
+    # XM97 on each side of XM98's two fingers, with one centroid as above. XM97 is a diode, so its drains are tied to the gate bars.
     set full {vss nfd vss nfd vss nfd vss}
     for {set k 0} {$k < 9} {incr k} {
         set y [expr {$a_bottom + $k * $row_h}]

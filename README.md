@@ -65,123 +65,139 @@ FETs and high poly"). ff_hot keeps the highest currents and leakage.
 
 <!-- results: written by doc/results.py, do not edit by hand -->
 
-Every figure below comes from run A, signoff run signoff/adfbamp.toml at commit 5266cba.
+Every figure below comes from run L (signoff run signoff/adfbamp.toml at commit 1a4495f, extracted).
 
 Light range, heavy low:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain | dc_gain | at least 90 | 119.38 dB | ff_hot cload=100p | met |
-| Unity-gain bandwidth into 100 pF | ugb | at least 200 | 204.28 kHz | ff_cold cload=100p | met |
-| Phase margin, 80 to 120 pF | phase_margin | at least 55 | 69.98 deg | ss_cold cload=120p | met |
-| Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF | gain_margin | at least 10 | 10.617 dB | ss_cold cload=80p | met |
-| Supply current including bias | supply_current | at most 50 | 43.395 uA | tt | met |
-| 200 mV step into 100 pF, settling to 0.1% | settling | at most 20 | 4.9526 us | ss_hot cload=100p | met |
+| Open-loop DC gain | dc_gain | at least 90 | 128.04 dB | ff_hot cload=100p | met |
+| Unity-gain bandwidth into 100 pF | ugb | at least 200 | 204.6 kHz | ff_cold cload=100p | met |
+| Phase margin, 80 to 120 pF | phase_margin | at least 55 | 69.921 deg | ss_cold cload=120p | met |
+| Gain margin of the same loop, worst phase crossing of -180 deg up to 1 GHz, 80 to 120 pF | gain_margin | at least 10 | 10.434 dB | ss_cold cload=80p | met |
+| Supply current including bias | supply_current | at most 50 | 43.938 uA | tt | met |
+| 200 mV step into 100 pF, settling to 0.1% | settling | at most 20 | 5.0705 us | ss_hot cload=100p | met |
 | Wrong-way output excursion on a 200 mV step (0.1% of the step) | no_reversal | at most 0.2 | 0 mV | tt cload=100p | met |
-| Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating) | quiet | at most 1 | 0.025076 mV | ss_hot cload=120p | met |
-| Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF | local_phase_margin | at least 30 | 34.576 deg | ff_hot cload=80p | met |
-| Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF | local_gain_margin | at least 10 | 20.995 dB | ff_hot cload=80p | met |
-| Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V | offset | at least -12, at most 12 | -2.3275 mV | ff_hot vin=0.8, 3sigma of 30 samples | met |
+| Peak-to-peak of the feedback-block output in the last 5 us before each edge (no loop left oscillating) | quiet | at most 1 | 0.023946 mV | ff_hot cload=100p | met |
+| Phase margin with every loop cut at once at the stage-2 gate, so the Miller loops through the MOSCAP are judged too, 80 to 120 pF | local_phase_margin | at least 30 | 33.332 deg | ff_hot cload=80p | met |
+| Gain margin of the same cut, at every phase crossing of -180 deg where the loop gain is below 1, 80 to 120 pF | local_gain_margin | at least 10 | 21.257 dB | ff_hot cload=80p | met |
+| Untrimmed input offset, mean and 3 sigma, 0.8 to 1.0 V | offset | at least -12, at most 12 | -2.7682 mV | ff_hot vin=0.8, 3sigma of 30 samples | met |
 | Bias start-up from a 10 us supply ramp, under mismatch | startup | at most 20 | 16.212 us | ss_hot sample 7 | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical | function_tt | at most 12 | 0.07724 mV | tt | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V | function | at most 12 | 0.42996 mV | ff_hot | met |
-| Real-number model against transistors, unity-gain bandwidth | model_ugb | at most 15 | 0.59979 % (run C) | tt | met on the schematic |
-| Input noise at 1 kHz, from .noise | noise | at most 150 | 129.58 nV/rtHz | ss_hot | met (stretch) |
-| Supply rejection at DC | psrr | at least 60 | 58.046 dB | ss_cold | missed (stretch) |
-| Phase margin in the light range, 220 and 330 pF | mid_phase_margin | at least 55 | 55.466 deg | ss_cold cload=330p | met |
-| Gain margin in the light range, 220 and 330 pF | mid_gain_margin | at least 10 | 10.438 dB | ss_cold cload=330p | met |
-| Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF | mid_local_phase_margin | at least 30 | 61.593 deg | ff_hot cload=220p | met |
-| Local loop gain margin, same cut, light range, 220 and 330 pF | mid_local_gain_margin | at least 10 | 21.648 dB | ff_hot cload=220p | met |
-| 200 mV step into 330 pF, light range, settling to 0.1% | mid_settling | at most 20 | 5.2051 us | ss_hot cload=330p | met |
-| Wrong-way output excursion on a 200 mV step into 330 pF, light range | mid_no_reversal | at most 0.2 | 5.91e-06 mV | ss_hot cload=330p | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, typical | function_tt | at most 12 | 0.076185 mV | tt | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V | function | at most 12 | 0.4243 mV | ff_hot | met |
+| Real-number model against transistors, unity-gain bandwidth | model_ugb | at most 15 | 0.54566 % | tt | met on the schematic |
+| Input noise at 1 kHz, from .noise | noise | at most 150 | 129.53 nV/rtHz | ss_hot | met (stretch) |
+| Supply rejection at DC | psrr | at least 60 | 58.051 dB | ss_cold | missed (stretch) |
+| Phase margin in the light range, 220 and 330 pF | mid_phase_margin | at least 55 | 55.323 deg | ss_cold cload=330p | met |
+| Gain margin in the light range, 220 and 330 pF | mid_gain_margin | at least 10 | 10.3 dB | ss_cold cload=330p | met |
+| Local loop phase margin, cut at the stage-2 gate, light range, 220 and 330 pF | mid_local_phase_margin | at least 30 | 61.071 deg | ff_hot cload=220p | met |
+| Local loop gain margin, same cut, light range, 220 and 330 pF | mid_local_gain_margin | at least 10 | 21.92 dB | ff_hot cload=220p | met |
+| 200 mV step into 330 pF, light range, settling to 0.1% | mid_settling | at most 20 | 5.2164 us | ss_hot cload=330p | met |
+| Wrong-way output excursion on a 200 mV step into 330 pF, light range | mid_no_reversal | at most 0.2 | 2.81e-06 mV | ss_hot cload=330p | met |
 
 Heavy range, heavy high:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Open-loop DC gain, heavy range, 1 nF | heavy_dc_gain | at least 90 | 115.7 dB | ff_hot cload=1n heavy=1 | met |
-| Phase margin, heavy range, 330 pF to 1 nF | heavy_phase_margin | at least 55 | 59.379 deg | ss_cold cload=1n heavy=1 | met |
-| Gain margin, heavy range, 330 pF to 1 nF | heavy_gain_margin | at least 10 | 10.949 dB | ss_cold cload=1n heavy=1 | met |
-| Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF | heavy_local_phase_margin | at least 30 | 41.999 deg | ff_hot cload=330p heavy=1 | met |
-| Local loop gain margin, same cut, heavy range, 330 pF to 1 nF | heavy_local_gain_margin | at least 10 | 29.017 dB | ff_hot cload=330p heavy=1 | met |
-| 200 mV step into 1 nF, heavy range, settling to 0.1% | heavy_settling | at most 20 | 9.1144 us | ss_hot cload=1n heavy=1 | met |
-| Wrong-way output excursion on a 200 mV step into 1 nF, heavy range | heavy_no_reversal | at most 0.2 | 0.00013235 mV | ss_cold cload=1n heavy=1 | met |
-| Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF | heavy_quiet | at most 1 | 0.089766 mV | ss_hot cload=1n heavy=1 | met |
-| Supply current including bias, heavy range, into 1 nF | heavy_supply_current | at most 50 | 42.827 uA | tt cload=1n heavy=1 | met |
-| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF | heavy_function | at most 12 | 1.4311 mV | ff_hot cload=1n heavy=1 | met |
-| Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF | heavy_offset | at least -12, at most 12 | -4.3319 mV | ff_cold cload=1n heavy=1 vin=0.9, 3sigma of 30 samples | met |
-| Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF | heavy_model_ugb | at most 15 | 0.28893 % (run C) | tt cload=1n heavy=1 | met on the schematic |
+| Open-loop DC gain, heavy range, 1 nF | heavy_dc_gain | at least 90 | 127.97 dB | ff_hot cload=1n heavy=1 | met |
+| Phase margin, heavy range, 330 pF to 1 nF | heavy_phase_margin | at least 55 | 60.567 deg | ss_cold cload=1n heavy=1 | met |
+| Gain margin, heavy range, 330 pF to 1 nF | heavy_gain_margin | at least 10 | 11.118 dB | ss_cold cload=1n heavy=1 | met |
+| Local loop phase margin, cut at the stage-2 gate, heavy range, 330 pF to 1 nF | heavy_local_phase_margin | at least 30 | 41.182 deg | ff_hot cload=330p heavy=1 | met |
+| Local loop gain margin, same cut, heavy range, 330 pF to 1 nF | heavy_local_gain_margin | at least 10 | 29.294 dB | ff_hot cload=330p heavy=1 | met |
+| 200 mV step into 1 nF, heavy range, settling to 0.1% | heavy_settling | at most 20 | 8.8471 us | ss_hot cload=1n heavy=1 | met |
+| Wrong-way output excursion on a 200 mV step into 1 nF, heavy range | heavy_no_reversal | at most 0.2 | 0.00012601 mV | ss_cold cload=1n heavy=1 | met |
+| Peak-to-peak of the feedback-block output before each edge, heavy range, 330 pF and 1 nF | heavy_quiet | at most 1 | 0.075326 mV | ss_hot cload=1n heavy=1 | met |
+| Supply current including bias, heavy range, into 1 nF | heavy_supply_current | at most 50 | 43.322 uA | tt cload=1n heavy=1 | met |
+| Whole buffer from power-up, output error at 0.8, 0.9 and 1.0 V, heavy range, into 1 nF | heavy_function | at most 12 | 1.5692 mV | ff_hot cload=1n heavy=1 | met |
+| Untrimmed input offset, mean and 3 sigma, heavy range, 0.9 V, into 1 nF | heavy_offset | at least -12, at most 12 | -5.3111 mV | ff_cold cload=1n heavy=1 vin=0.9, 3sigma of 30 samples | met |
+| Real-number model against transistors, unity-gain bandwidth, heavy range, 1 nF | heavy_model_ugb | at most 15 | 0.36694 % | tt cload=1n heavy=1 | met on the schematic |
 
 Rows of the project, both ranges:
 
 | Row | Name | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range | hold_quiet | at most 10 | 0.00093901 mV | ss_cold cload=80p vhold=0.7 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range | hold_recovery | at most 20 | 5.1476 us | ss_cold cload=120p vhold=0.5 | met |
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd | hold_high_quiet | at most 10 | 6.2592 mV | ss_cold cload=120p vhold=1.5 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range | hold_high_recovery | at most 20 | 4.073 us | ff_cold cload=80p vhold=1.98 | met |
-| Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range | hold_quiet_heavy | at most 10 | 2.7995 mV | ss_cold cload=330p heavy=1 vhold=1.7 | met |
-| Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range | hold_recovery_heavy | at most 20 | 20.287 us | ff_cold cload=1n heavy=1 vhold=1.98 | missed |
-| 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic | at most 20 | 2.8286 mV | ff_hot cload=80p | met |
-| 1 ms supply ramp: the largest supply current | ramp_current | at most 100 | 76.031 uA | ff_hot cload=120p | met |
-| 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic_heavy | at most 20 | 0.59177 mV | ss_cold cload=330p heavy=1 | met |
-| 1 ms supply ramp, heavy range: the largest supply current | ramp_current_heavy | at most 100 | 79.758 uA | ff_hot cload=330p heavy=1 | met |
-| v1 and vf beyond vdd or vss through a 1 or 10 us power-up | powerup_rails | at most 300 | 113.31 mV | ff_cold cload=80p tramp=1u | met |
-| out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up | powerup_overshoot | at most 50 | 28.324 mV | ss_hot cload=80p tramp=1u | met |
-| v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range | powerup_rails_heavy | at most 300 | 114.36 mV | ff_cold cload=330p heavy=1 tramp=1u | met |
-| out above inp after a 1 or 10 us power-up, heavy range | powerup_overshoot_heavy | at most 50 | 19.599 mV | ss_cold cload=1n heavy=1 tramp=1u | met |
-| v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point | brownout_rails | at most 300 | 8.6796 mV | ss_cold cload=80p | met |
-| out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V | brownout_overshoot | at most 50 | 7.457 mV | ss_cold cload=80p | met |
-| v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range | brownout_rails_heavy | at most 300 | 26.007 mV | ff_cold cload=1n heavy=1 | met |
-| out above inp after a brown-out to 0.9 V, heavy range | brownout_overshoot_heavy | at most 50 | 16.487 mV | ss_cold cload=1n heavy=1 | met |
-| Unity-gain bandwidth with heavy high over that with heavy low, 1 nF | range_proof | at most 0.75 | 0.70875 | ss_cold cload=1n heavy=1 | met |
-| Largest move of out from its settled level after heavy is toggled, either way, 330 pF | range_glitch | at most 10 | 3.6774 mV | ff_cold cload=330p | met |
-| Time from each heavy edge for out to come back within 0.9 mV of its new settled level | range_recovery | at most 20 | 12.615 us | ff_cold cload=330p | met |
-| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF | supply_spread | at most 50 | 47.028 uA | tt cload=100p, 3sigma of 30 samples | met |
-| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF | supply_spread_heavy | at most 50 | 46.447 uA | tt cload=1n heavy=1, 3sigma of 30 samples | met |
-| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, light range, into 100 pF | range_side | at least 160 | 355.02 mV | ss_hot cload=100p sample 15 | met |
-| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, heavy range, into 1 nF | range_side_heavy | at least 160 | 209.03 mV | ff_hot cload=1n heavy=1 sample 1 | met |
-| Overshoot of a 200 mV rising step with a 1 us edge, light range | overshoot_rise | at most 20 | 0.95938 mV | ss_cold cload=330p | met |
-| Overshoot of a 200 mV falling step with a 1 us edge, light range | overshoot_fall | at most 20 | 9.4208 mV | ss_cold cload=330p | met |
-| Overshoot of a 200 mV rising step with a 1 us edge, heavy range | overshoot_rise_heavy | at most 20 | 8.1824 mV | ss_cold cload=1n heavy=1 | met |
-| Overshoot of a 200 mV falling step with a 1 us edge, heavy range | overshoot_fall_heavy | at most 20 | 10.192 mV | ss_cold cload=1n heavy=1 | met |
-| Largest move against the edge before out first reaches its level, 200 mV rising step, light range | against_rise | at most 1 | 5.91e-06 mV | ss_hot cload=330p | met |
-| Largest move against the edge before out first reaches its level, 200 mV falling step, light range | against_fall | at most 1 | 0.0047479 mV | ff_hot cload=220p | met |
-| Largest move against the edge before out first reaches its level, 200 mV rising step, heavy range | against_rise_heavy | at most 1 | 0.00013235 mV | ss_cold cload=1n heavy=1 | met |
-| Largest move against the edge before out first reaches its level, 200 mV falling step, heavy range | against_fall_heavy | at most 1 | 2.9273 mV | ss_cold cload=330p heavy=1 | missed |
-| Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, light range | overshoot_rise_dc | at most 20 | 3.4964 mV | ss_cold cload=330p ipush=20u | met |
-| Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, light range | overshoot_fall_dc | at most 20 | 7.3061 mV | ss_hot cload=330p ipush=20u | met |
-| Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, light range | against_rise_dc | at most 1 | 9.64e-06 mV | ss_hot cload=330p ipush=-20u | met |
-| Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, light range | against_fall_dc | at most 1 | 0.01054 mV | ss_cold cload=100p ipush=20u | met |
-| Overshoot of a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF | overshoot_rise_pushed | at most 20 | 0.0010716 mV | ss_hot cload=80p ipush=5u | met |
-| Overshoot of a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF | overshoot_fall_pushed | at most 20 | 9.2249e-05 mV | ff_cold cload=80p ipush=20u | met |
-| Largest move against a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF | against_rise_pushed | at most 1 | 0 mV | tt cload=80p ipush=5u | met |
-| Largest move against a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF | against_fall_pushed | at most 1 | 0.0019245 mV | tt cload=80p ipush=5u | met |
-| Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range | overshoot_rise_dc_heavy | at most 20 | 31.321 mV | ff_cold cload=1n heavy=1 ipush=-20u | missed |
-| Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range | overshoot_fall_dc_heavy | at most 20 | 6.826 mV | ss_hot cload=1n heavy=1 ipush=20u | met |
-| Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range | against_rise_dc_heavy | at most 1 | 0.45203 mV | ss_cold cload=1n heavy=1 ipush=-20u | met |
-| Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range | against_fall_dc_heavy | at most 1 | 0.77209 mV | tt cload=1n heavy=1 ipush=-20u | met |
-| Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V | classab_sink | at least 5 | 6.0965 | ss_cold | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp below its range | hold_quiet | at most 10 | 0.00094597 mV | ss_cold cload=80p vhold=0.7 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold below its range | hold_recovery | at most 20 | 4.7967 us | ss_cold cload=120p vhold=0.5 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp above its range, up to vdd | hold_high_quiet | at most 10 | 3.0439 mV | ss_cold cload=80p vhold=1.5 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after inp returns to 0.9 V from a hold above its range | hold_high_recovery | at most 20 | 4.0513 us | ff_cold cload=80p vhold=1.98 | met |
+| Output peak-to-peak over the last 20 us of a 50 us hold of inp outside its range, heavy range | hold_quiet_heavy | at most 10 | 0.3867 mV | ss_cold cload=1n heavy=1 vhold=0.5 | met |
+| Time for out to come back within 0.9 mV of its level before the hold after a hold outside its range, heavy range | hold_recovery_heavy | at most 20 | 17.838 us | ff_cold cload=1n heavy=1 vhold=1.98 | met |
+| 1 ms supply ramp, inp at vdd/2 through 10 kOhm: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic | at most 20 | 9.9656 mV | ff_hot cload=80p | met |
+| 1 ms supply ramp: the largest supply current | ramp_current | at most 100 | 79.121 uA | ff_hot cload=120p | met |
+| 1 ms supply ramp, heavy range: total variation of out beyond its net change from vdd = 0.9 V | ramp_monotonic_heavy | at most 20 | 0.68512 mV | ss_cold cload=330p heavy=1 | met |
+| 1 ms supply ramp, heavy range: the largest supply current | ramp_current_heavy | at most 100 | 82.626 uA | ff_hot cload=330p heavy=1 | met |
+| v1 and vf beyond vdd or vss through a 1 or 10 us power-up | powerup_rails | at most 300 | 105.05 mV | ff_cold cload=80p tramp=1u | met |
+| out above inp from the supply's rise through 0.95 V, 1 or 10 us power-up | powerup_overshoot | at most 50 | 40.744 mV | ss_hot cload=80p tramp=1u | met |
+| v1 and vf beyond the rails through a 1 or 10 us power-up, heavy range | powerup_rails_heavy | at most 300 | 104.25 mV | ff_cold cload=330p heavy=1 tramp=1u | met |
+| out above inp after a 1 or 10 us power-up, heavy range | powerup_overshoot_heavy | at most 50 | 19.15 mV | ss_cold cload=1n heavy=1 tramp=1u | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V for 100 us with a 10 us return, from the operating point | brownout_rails | at most 300 | 8.9146 mV | ss_cold cload=80p | met |
+| out above inp from the supply's return through 0.95 V after a brown-out to 0.9 V | brownout_overshoot | at most 50 | 24.772 mV | ss_cold cload=80p | met |
+| v1 and vf beyond the rails through a brown-out to 0.9 V, heavy range | brownout_rails_heavy | at most 300 | 27.509 mV | ff_cold cload=1n heavy=1 | met |
+| out above inp after a brown-out to 0.9 V, heavy range | brownout_overshoot_heavy | at most 50 | 41.444 mV | ff_cold cload=1n heavy=1 | met |
+| Unity-gain bandwidth with heavy high over that with heavy low, 1 nF | range_proof | at most 0.75 | 0.66761 | ss_cold cload=1n heavy=1 | met |
+| Largest move of out from its settled level after heavy is toggled, either way, 330 pF | range_glitch | at most 10 | 4.1306 mV | ff_hot cload=330p | met |
+| Time from each heavy edge for out to come back within 0.9 mV of its new settled level | range_recovery | at most 20 | 12.747 us | ff_cold cload=330p | met |
+| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, into 100 pF | supply_spread | at most 50 | 49.225 uA | tt cload=100p, 3sigma of 30 samples | met |
+| Supply current including bias, mean plus three sigma of 30 seeds at tt, where the specification takes it, heavy range, into 1 nF | supply_spread_heavy | at most 50 | 48.799 uA | tt cload=1n heavy=1, 3sigma of 30 samples | met |
+| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, light range, into 100 pF | range_side | at least 160 | 353.32 mV | ss_hot cload=100p sample 4 | met |
+| Ramp of the range block past vmid on the side that heavy selects, every one of 30 seeds, heavy range, into 1 nF | range_side_heavy | at least 160 | 219.41 mV | ff_hot cload=1n heavy=1 sample 14 | met |
+| Overshoot of a 200 mV rising step with a 1 us edge, light range | overshoot_rise | at most 20 | 0.70015 mV | ff_cold cload=330p | met |
+| Overshoot of a 200 mV falling step with a 1 us edge, light range | overshoot_fall | at most 20 | 8.7567 mV | ss_hot cload=330p | met |
+| Overshoot of a 200 mV rising step with a 1 us edge, heavy range | overshoot_rise_heavy | at most 20 | 7.8833 mV | ff_hot cload=1n heavy=1 | met |
+| Overshoot of a 200 mV falling step with a 1 us edge, heavy range | overshoot_fall_heavy | at most 20 | 10.87 mV | ss_hot cload=1n heavy=1 | met |
+| Largest move against the edge before out first reaches its level, 200 mV rising step, light range | against_rise | at most 1 | 0.24235 mV | ss_cold cload=330p | met |
+| Largest move against the edge before out first reaches its level, 200 mV falling step, light range | against_fall | at most 1 | 0.0047502 mV | ff_hot cload=220p | met |
+| Largest move against the edge before out first reaches its level, 200 mV rising step, heavy range | against_rise_heavy | at most 1 | 0.00012601 mV | ss_cold cload=1n heavy=1 | met |
+| Largest move against the edge before out first reaches its level, 200 mV falling step, heavy range | against_fall_heavy | at most 1 | 2.8772 mV | ss_cold cload=330p heavy=1 | missed |
+| Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, light range | overshoot_rise_dc | at most 20 | 9.3797 mV | ff_cold cload=330p ipush=-20u | met |
+| Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, light range | overshoot_fall_dc | at most 20 | 17.506 mV | ss_cold cload=330p ipush=-20u | met |
+| Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, light range | against_rise_dc | at most 1 | 0.003467 mV | tt cload=100p ipush=-20u | met |
+| Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, light range | against_fall_dc | at most 1 | 0.012468 mV | ss_cold cload=100p ipush=20u | met |
+| Overshoot of a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF | overshoot_rise_pushed | at most 20 | 0.0053609 mV | ss_cold cload=80p ipush=5u | met |
+| Overshoot of a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF | overshoot_fall_pushed | at most 20 | 0.0030374 mV | ss_cold cload=80p ipush=10u | met |
+| Largest move against a 200 mV rising step with 5 to 20 uA pushed into out, 80 pF | against_rise_pushed | at most 1 | 0.0066483 mV | ff_cold cload=80p ipush=10u | met |
+| Largest move against a 200 mV falling step with 5 to 20 uA pushed into out, 80 pF | against_fall_pushed | at most 1 | 0.028853 mV | ss_cold cload=80p ipush=20u | met |
+| Overshoot of a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range | overshoot_rise_dc_heavy | at most 20 | 15.137 mV | ss_cold cload=1n heavy=1 ipush=-20u | met |
+| Overshoot of a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range | overshoot_fall_dc_heavy | at most 20 | 12.935 mV | ss_hot cload=1n heavy=1 ipush=-20u | met |
+| Largest move against a 200 mV rising step with 20 uA pushed into out or drawn from it, heavy range | against_rise_dc_heavy | at most 1 | 0.00051707 mV | ss_cold cload=1n heavy=1 ipush=-20u | met |
+| Largest move against a 200 mV falling step with 20 uA pushed into out or drawn from it, heavy range | against_fall_dc_heavy | at most 1 | 0 mV | tt cload=1n heavy=1 ipush=20u | met |
+| Largest move of out from its unloaded level over the last 10 us of 80 us with 20 uA drawn from out, light range, 100 pF | dcload_draw | at most 0.1 | 0.0020361 mV | ff_hot cload=100p | met |
+| Largest move of out from its unloaded level over the last 10 us of 80 us with 20 uA pushed into out, light range, 100 pF | dcload_push | at most 0.1 | 0.0018051 mV | ff_hot cload=100p | met |
+| Largest move of out from its unloaded level over the last 10 us of 80 us with 20 uA drawn from out, heavy range, 1 nF | dcload_draw_heavy | at most 0.1 | 0.0021037 mV | ff_hot cload=1n heavy=1 | met |
+| Largest move of out from its unloaded level over the last 10 us of 80 us with 20 uA pushed into out, heavy range, 1 nF | dcload_push_heavy | at most 0.1 | 0.0020724 mV | ss_cold cload=1n heavy=1 | met |
+| Peak sink current over the quiescent output current, inp falling from 0.9 to 0.2 V into 2 nF while out stays above 0.35 V | classab_sink | at least 5 | 6.0981 | ss_cold | met |
 
 <!-- end of results -->
 
 The noise row is met at every corner: 109.1 to 129.6 nV/rtHz at 1 kHz and
 3.89 to 4.54 uVrms from 0.5 to 150 Hz (4.12 at tt), against 300 to 361
 nV/rtHz and 15.1 uVrms before stage 1 divided its signal current (run A, and
-the datasheet's Noise section). Three rows that the buffer met before now
-miss in the heavy range, and the supply-rejection stretch row misses. They
-stand in `signoff/pending` with their attempts (doc/failures.rst, "Rows the
-drawn division still misses"), so `signoff run signoff/adfbamp.toml` ends
-SIGNOFF OPEN:
+the datasheet's Noise section). One row that the buffer met before the division
+still misses, and the supply-rejection stretch row misses. Both stand in
+`signoff/pending` with their attempts (doc/failures.rst), so `signoff run
+signoff/adfbamp.toml` ends SIGNOFF OPEN:
 
-- hold_recovery_heavy, 20.29 us against 20 us (ff_cold, 1 nF, a hold at 1.98 V);
-- against_fall_heavy, 2.93 mV against 1 mV (ss_cold, 330 pF);
-- overshoot_rise_dc_heavy, 31.3 mV against 20 mV (ff_cold, 1 nF, 20 uA drawn);
-- psrr (stretch), 58.0 dB against 60 dB (ss_cold).
+- against_fall_heavy, 2.88 mV against 1 mV (ss_cold, 330 pF, run L);
+- psrr (stretch), 58.05 dB against 60 dB (ss_cold, run L).
 
-The loop rows are met with little to spare (run A): the gain margin is
-10.62 dB at ss_cold into 80 pF and 10.44 dB into 330 pF, mid_phase_margin
-55.47 deg at ss_cold into 330 pF, and the unity-gain bandwidth 204.3 kHz at
+The output holds a DC load. The rising clamp has two ceilings and pulls on v1
+only while M8 passes both: stage 2's fixed one, one finger of M8 against 0.7 of
+a bias unit, and a tracking one in the block adfbamp_track, a second finger
+against 1.24 times M8's own current low-passed over about 7 us at tt. A DC load
+moves the tracking ceiling with it, while an edge from rest meets the fixed
+one. With 20 uA drawn from out or pushed into it, out stays within 2.1 uV of
+its unloaded level at every corner in both ranges (rows dcload_*, run L),
+against 15.0 mV drawn at ss_cold into 100 pF and 28.5 mV into 1 nF before. The
+low-pass copy is cut while out sits within about 145 mV of vdd at tt, so holds
+of inp above the range leave the fixed ceiling in charge, but at ff_hot the
+lvt gate never cuts it. Under mismatch the tracking ceiling at rest spreads
+widely against M8's finger (cells/adfbamp_track.spice gives the figures), and
+in a seed where it falls below the finger the clamp follows the fixed ceiling
+alone again.
+
+The loop rows are met with little to spare (run L): the gain margin is
+10.43 dB at ss_cold into 80 pF and 10.30 dB into 330 pF, mid_phase_margin
+55.32 deg at ss_cold into 330 pF, and the unity-gain bandwidth 204.6 kHz at
 ff_cold into 100 pF.
 
 The 200 mV step is judged at every load and DC current of
@@ -210,10 +226,10 @@ doc/datasheet.rst, `make edges`). The same run gives the datasheet's figures
 outside the rows (doc/edges.txt). In the light range out over inp peaks by at
 most 0.03 dB and a 50 mV step overshoots by less than 0.1 mV, while the heavy
 range's own loop peaks by 1.27 to 1.72 dB at 133 to 188 kHz and a 50 mV step
-into 1 nF overshoots by up to 11.5 mV (ss_cold, falling). A DC load of 20 uA
-moves out by 9.5 to 27.0 uV either way, out stays within 1 mV up to 32.1 to
-49.1 uA pushed and 28.7 to 50.1 uA drawn, and a 1 pC kick settles within
-0.1 mV in 1.16 to 1.64 us into 100 pF and 1.97 to 2.73 us into 1 nF.
+into 1 nF overshoots by up to 11.5 mV (ss_cold, falling), and a 1 pC kick
+settles within 0.1 mV in 1.16 to 1.64 us into 100 pF and 1.97 to 2.73 us into
+1 nF. Run J's DC sweeps describe the circuit before the tracking ceiling and
+were not rerun on it (the DC-load rows above are run L's).
 
 Stage 3's sink is the linear subtraction above a knee near 7.5 uA in M8 (two
 more whole fingers of M8 against 0.3 of a unit). Below the knee the boost's
@@ -235,8 +251,10 @@ on the schematic), and the square law carries at most 5.1 nA at rest in those
 seeds. The boost and the clamp return
 through the stage-2 hold and the supply detector, so they stay off through a
 power-up and a brown-out until the supply is in range, and the heavy range's
-source ceiling rises after a timer only in a long slew. A hold's return into
-1 nF takes 18.6 us at most (hold_recovery_heavy, run A). The attempts are
+source ceiling rises after a timer only in a long slew. In the heavy range a
+further dead zone XMD2, behind a switch on heavy, widens the falling clamp's
+reach, and a hold's return into 1 nF takes 17.8 us at most (hold_recovery_heavy,
+ff_cold, a hold at vdd, run L). The attempts are
 recorded in doc/failures.rst ("A class-AB sink of five times its quiescent
 current", "Edges between the rows' loads and the closed loop's peaking" and
 "The knee's hand-back with current pushed into out").
@@ -773,7 +791,7 @@ stage 1").
 | adfbamp_core | cells/adfbamp_core.spice | layout/adfbamp_core.tcl, with the bias diode in layout/adfbamp_diode.tcl | 1 uA bias diode |
 | adfbamp_stage1 | cells/adfbamp_stage1.spice | layout/adfbamp_stage1.tcl | 0.23 uA (light), 0.11 uA (heavy) |
 | adfbamp_stage2 | cells/adfbamp_stage2.spice | layout/adfbamp_stage2.tcl | about 2.75 uA with the clamps, the hold and the supply detector |
-| adfbamp_track | cells/adfbamp_track.spice | layout/adfbamp_track.tcl | about 0.52 uA in its two fingers of M8 (XM90 262 nA, op bench, tt, schematic) and 5 nA in the low-pass copy |
+| adfbamp_track | cells/adfbamp_track.spice | layout/adfbamp_track.tcl | about 0.52 uA in its two fingers of M8 (XM90 262 nA, op bench, tt, schematic) and about 20 nA in the low-pass copy and its turnaround |
 | adfbamp_stage3 | cells/adfbamp_stage3.spice | layout/adfbamp_stage3.tcl | 25.9 uA in M8 and its sink, about 1.9 uA in the class-AB control and 0.53 uA in the knee's two M8 fingers |
 | adfbamp_fb | cells/adfbamp_fb.spice | layout/adfbamp_fb.tcl | about 8.1 uA (light), 8.3 uA (heavy) |
 | adfbamp_range | cells/adfbamp_range.spice | layout/adfbamp_range.tcl | about 0.2 uA |
