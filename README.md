@@ -315,7 +315,7 @@ sixteen units to twelve and then ten.
 The local loop also has a conditionally stable dip below its crossing, where
 the phase passes -180 deg with 20.6 to 32.6 dB of loop gain (bench local,
 `gain_reduction_db`, run A). What is not met stands in `signoff/pending`, which
-CI prints: the three heavy-range rows and the missed stretch row above. Design failures met so far are in `doc/failures.rst`, and the design review
+CI prints: against_fall_heavy and the missed stretch row above. Design failures met so far are in `doc/failures.rst`, and the design review
 with the run that covers each finding is in `doc/design_review.rst`.
 
 Run A labels no row "met on the schematic" except model_ugb and
@@ -352,7 +352,7 @@ project:
 | Command | Prints | Time on 8 cores |
 |---|---|---|
 | `make` | `wrote build/layout/...` for the core, the bias generator, the macro and its LEF, then the row tables of the function, loop and step benches at tt on the extraction (supply current, output error, DC gain, unity-gain bandwidth, phase and gain margins, settling, wrong-way excursion and ring), each row met or missed | about 1 min wall, 1.9 CPU-min (`time make` at commit c7d368a) |
-| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml, whose open rows are the three heavy-range rows of `signoff/pending`, and SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | about 24.0 min wall and 120 CPU-min (`.ci/run` on a clean clone of commit 2de9de5): pytest 1.4 min on every core (781 passed, 2 listed misses), `signoff run signoff/adfbamp.toml` about 20 min (spec 12 min, faults 7.6 min), the three drawn blocks about 2 min |
+| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml, whose open row is against_fall_heavy of `signoff/pending`, and SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | about 24.0 min wall and 120 CPU-min (`.ci/run` on a clean clone of commit 2de9de5): pytest 1.4 min on every core (781 passed, 2 listed misses), `signoff run signoff/adfbamp.toml` about 20 min (spec 12 min, faults 7.6 min), the three drawn blocks about 2 min |
 
 `make` exits 0 whenever every bench ran, even with a missed row. `make test`
 is what `.ci/run` runs, and it fails on SIGNOFF FAIL or ERROR.
