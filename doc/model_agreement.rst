@@ -14,203 +14,203 @@
    * - light
      - tt
      - 80 pF
-     - 247.8 kHz
-     - 246.4 kHz
+     - 248.0 kHz
+     - 246.6 kHz
      - +0.56%
-     - 78.6 deg
+     - 78.5 deg
      - 74.8 deg
    * - light
      - tt
      - 120 pF
-     - 248.0 kHz
-     - 246.7 kHz
-     - +0.52%
+     - 248.2 kHz
+     - 246.9 kHz
+     - +0.53%
      - 75.9 deg
      - 72.2 deg
    * - light
      - tt
      - 330 pF
-     - 241.3 kHz
-     - 240.3 kHz
-     - +0.40%
+     - 241.4 kHz
+     - 240.5 kHz
+     - +0.41%
      - 63.2 deg
      - 59.4 deg
    * - light
      - ss_cold
      - 80 pF
-     - 235.7 kHz
-     - 244.8 kHz
+     - 235.9 kHz
+     - 245.0 kHz
      - -3.72%
-     - 78.0 deg
+     - 77.9 deg
      - 73.1 deg
    * - light
      - ss_cold
      - 120 pF
-     - 236.0 kHz
-     - 245.1 kHz
+     - 236.2 kHz
+     - 245.3 kHz
      - -3.73%
      - 75.2 deg
      - 69.9 deg
    * - light
      - ss_cold
      - 330 pF
-     - 228.9 kHz
-     - 235.9 kHz
-     - -2.95%
+     - 229.1 kHz
+     - 236.1 kHz
+     - -2.94%
      - 61.8 deg
      - 55.3 deg
    * - light
      - ss_hot
      - 80 pF
-     - 210.3 kHz
-     - 215.0 kHz
-     - -2.21%
+     - 210.4 kHz
+     - 215.2 kHz
+     - -2.20%
      - 79.7 deg
      - 75.5 deg
    * - light
      - ss_hot
      - 120 pF
-     - 210.4 kHz
-     - 215.2 kHz
+     - 210.6 kHz
+     - 215.4 kHz
      - -2.22%
      - 77.3 deg
      - 72.9 deg
    * - light
      - ss_hot
      - 330 pF
-     - 205.9 kHz
-     - 209.7 kHz
-     - -1.81%
+     - 206.0 kHz
+     - 209.8 kHz
+     - -1.80%
      - 65.6 deg
      - 60.4 deg
    * - light
      - ff_cold
      - 80 pF
-     - 213.0 kHz
-     - 204.3 kHz
+     - 213.2 kHz
+     - 204.5 kHz
      - +4.24%
      - 79.4 deg
      - 76.6 deg
    * - light
      - ff_cold
      - 120 pF
-     - 213.0 kHz
-     - 204.5 kHz
-     - +4.17%
+     - 213.2 kHz
+     - 204.6 kHz
+     - +4.18%
      - 76.7 deg
      - 74.2 deg
    * - light
      - ff_cold
      - 330 pF
-     - 206.3 kHz
-     - 199.8 kHz
-     - +3.29%
+     - 206.5 kHz
+     - 199.9 kHz
+     - +3.30%
      - 63.9 deg
      - 62.5 deg
    * - light
      - ff_hot
      - 80 pF
-     - 266.6 kHz
-     - 256.4 kHz
-     - +3.96%
+     - 266.8 kHz
+     - 256.6 kHz
+     - +3.97%
      - 78.9 deg
      - 75.9 deg
    * - light
      - ff_hot
      - 120 pF
-     - 266.9 kHz
-     - 256.8 kHz
-     - +3.91%
+     - 267.1 kHz
+     - 257.0 kHz
+     - +3.92%
      - 76.4 deg
-     - 73.7 deg
+     - 73.6 deg
    * - light
      - ff_hot
      - 330 pF
-     - 260.6 kHz
-     - 252.3 kHz
-     - +3.28%
+     - 260.8 kHz
+     - 252.5 kHz
+     - +3.30%
      - 64.3 deg
      - 62.4 deg
    * - heavy
      - tt
      - 330 pF
-     - 133.9 kHz
-     - 134.3 kHz
-     - -0.35%
-     - 77.9 deg
-     - 74.9 deg
+     - 125.6 kHz
+     - 126.1 kHz
+     - -0.36%
+     - 78.3 deg
+     - 75.4 deg
    * - heavy
      - tt
      - 1 nF
-     - 131.4 kHz
-     - 131.8 kHz
-     - -0.35%
-     - 66.3 deg
-     - 63.2 deg
+     - 123.6 kHz
+     - 124.0 kHz
+     - -0.37%
+     - 67.4 deg
+     - 64.4 deg
    * - heavy
      - ss_cold
      - 330 pF
-     - 126.8 kHz
-     - 133.3 kHz
-     - -4.85%
-     - 77.1 deg
-     - 72.7 deg
+     - 119.0 kHz
+     - 125.2 kHz
+     - -4.90%
+     - 77.6 deg
+     - 73.3 deg
    * - heavy
      - ss_cold
      - 1 nF
-     - 124.3 kHz
-     - 129.7 kHz
-     - -4.15%
+     - 116.9 kHz
+     - 122.1 kHz
+     - -4.28%
+     - 66.1 deg
+     - 60.6 deg
+   * - heavy
+     - ss_hot
+     - 330 pF
+     - 106.6 kHz
+     - 109.9 kHz
+     - -3.02%
+     - 79.3 deg
+     - 75.8 deg
+   * - heavy
+     - ss_hot
+     - 1 nF
+     - 105.2 kHz
+     - 108.1 kHz
+     - -2.69%
+     - 69.3 deg
      - 65.0 deg
-     - 59.3 deg
-   * - heavy
-     - ss_hot
-     - 330 pF
-     - 113.3 kHz
-     - 116.8 kHz
-     - -3.00%
-     - 78.9 deg
-     - 75.4 deg
-   * - heavy
-     - ss_hot
-     - 1 nF
-     - 111.7 kHz
-     - 114.7 kHz
-     - -2.63%
-     - 68.3 deg
-     - 63.9 deg
    * - heavy
      - ff_cold
      - 330 pF
-     - 115.3 kHz
-     - 111.5 kHz
+     - 108.2 kHz
+     - 104.5 kHz
      - +3.47%
-     - 78.4 deg
-     - 76.5 deg
+     - 78.8 deg
+     - 76.9 deg
    * - heavy
      - ff_cold
      - 1 nF
-     - 112.8 kHz
-     - 109.6 kHz
-     - +2.90%
-     - 66.8 deg
-     - 65.8 deg
+     - 106.1 kHz
+     - 103.0 kHz
+     - +2.97%
+     - 67.9 deg
+     - 66.9 deg
    * - heavy
      - ff_hot
      - 330 pF
-     - 145.4 kHz
-     - 140.8 kHz
-     - +3.28%
-     - 78.4 deg
-     - 76.3 deg
+     - 136.4 kHz
+     - 132.1 kHz
+     - +3.29%
+     - 78.8 deg
+     - 76.7 deg
    * - heavy
      - ff_hot
      - 1 nF
-     - 142.9 kHz
-     - 138.9 kHz
-     - +2.86%
-     - 67.3 deg
-     - 65.8 deg
+     - 134.3 kHz
+     - 130.5 kHz
+     - +2.92%
+     - 68.3 deg
+     - 66.9 deg
 
 Settling of the 200 mV step to 0.1% at the row's load (100 pF light, 1 nF heavy):
 
@@ -224,51 +224,51 @@ Settling of the 200 mV step to 0.1% at the row's load (100 pF light, 1 nF heavy)
      - Difference
    * - light
      - tt
-     - 3.81 us
-     - 4.68 us
-     - -18.7%
+     - 3.74 us
+     - 4.58 us
+     - -18.4%
    * - light
      - ss_cold
-     - 4.14 us
-     - 5.03 us
-     - -17.7%
+     - 4.08 us
+     - 5.00 us
+     - -18.3%
    * - light
      - ss_hot
-     - 4.08 us
-     - 5.20 us
-     - -21.6%
+     - 3.90 us
+     - 5.07 us
+     - -23.0%
    * - light
      - ff_cold
-     - 4.00 us
-     - 4.94 us
-     - -19.0%
+     - 3.90 us
+     - 4.86 us
+     - -19.8%
    * - light
      - ff_hot
-     - 3.50 us
-     - 4.19 us
-     - -16.3%
+     - 3.47 us
+     - 4.17 us
+     - -16.7%
    * - heavy
      - tt
-     - 7.45 us
-     - 8.22 us
-     - -9.4%
+     - 7.36 us
+     - 7.79 us
+     - -5.6%
    * - heavy
      - ss_cold
-     - 7.91 us
-     - 7.83 us
-     - +1.0%
+     - 7.66 us
+     - 8.13 us
+     - -5.8%
    * - heavy
      - ss_hot
-     - 8.41 us
-     - 9.24 us
-     - -9.0%
+     - 8.31 us
+     - 8.85 us
+     - -6.1%
    * - heavy
      - ff_cold
-     - 8.53 us
-     - 8.75 us
-     - -2.5%
+     - 8.64 us
+     - 7.25 us
+     - +19.1%
    * - heavy
      - ff_hot
-     - 6.67 us
-     - 6.94 us
-     - -4.0%
+     - 6.80 us
+     - 5.83 us
+     - +16.7%
