@@ -802,6 +802,13 @@ The runs:
   benches/nodeset.spice were compared at commit 1f19130 only, where the offset
   benches at tt read within 1.6 uV of the same benches without them on all
   120 runs of both ranges. That comparison was not repeated on this circuit.
+- Run M: ``.ci/run`` on a clean clone of commit cf7bd0f (the circuit and
+  drawing of run L) with an empty HOME, which exited 0 in 20.8 min wall and
+  127 CPU-min. Its spec check of signoff/adfbamp.toml gave the same table as
+  run L and ended SIGNOFF OPEN on against_fall_heavy, its fault check caught
+  all eight faults, and signoff/adfbamp_core.toml, adfbamp_bias.toml and
+  adfbamp_top.toml ended SIGNOFF PASS (core_phase_margin 69.9 deg at ss_cold,
+  bias_startup 16.4 us at ss_hot, top_function 0.424 mV at ff_hot).
 - Run L: ``signoff run signoff/adfbamp.toml`` at commit 1a4495f, whole, on the
   extractions of the drawn core (with the tracking block adfbamp_track and the
   heavy range's dead-zone segment XMD2) and bias generator. Its spec check

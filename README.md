@@ -352,7 +352,7 @@ project:
 | Command | Prints | Time on 8 cores |
 |---|---|---|
 | `make` | `wrote build/layout/...` for the core, the bias generator, the macro and its LEF, then the row tables of the function, loop and step benches at tt on the extraction (supply current, output error, DC gain, unity-gain bandwidth, phase and gain margins, settling, wrong-way excursion and ring), each row met or missed | about 1 min wall, 1.9 CPU-min (`time make` at commit c7d368a) |
-| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml, whose open row is against_fall_heavy of `signoff/pending`, and SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | about 24.0 min wall and 120 CPU-min (`.ci/run` on a clean clone of commit 2de9de5): pytest 1.4 min on every core (781 passed, 2 listed misses), `signoff run signoff/adfbamp.toml` about 20 min (spec 12 min, faults 7.6 min), the three drawn blocks about 2 min |
+| `make test` | pytest's summary, the drawn cells, then each configuration's `signoff run` report ending in its verdict (SIGNOFF OPEN for signoff/adfbamp.toml, whose open row is against_fall_heavy of `signoff/pending`, and SIGNOFF PASS for the three drawn blocks), and last `signoff/pending` | about 20.8 min wall and 127 CPU-min (`.ci/run` on a clean clone of commit cf7bd0f with an empty HOME): pytest 1.2 min on every core (846 passed, 2 listed misses), `signoff run signoff/adfbamp.toml` about 17 min (spec 13.1 min, faults 3.4 min), the three drawn blocks about 2 min |
 
 `make` exits 0 whenever every bench ran, even with a missed row. `make test`
 is what `.ci/run` runs, and it fails on SIGNOFF FAIL or ERROR.
@@ -720,13 +720,13 @@ capacitor on the net summed, coupling included):
 The node rs left the feedback block with its new replacement current (commit
 4594465), whose nodes pr and pt are not in this table.
 
-Run B, `signoff run` on the three configurations of kind analog in the
-clean-clone CI run at commit 2de9de5 (the circuit and drawing of run A),
+Run M, `signoff run` on the three configurations of kind analog in the
+clean-clone CI run at commit cf7bd0f (the circuit and drawing of run L),
 passes DRC (Magic and KLayout), LVS and extraction on the core, the bias
 generator and the macro, and the macro's LEF, and each configuration ends
-SIGNOFF PASS. The rows of each block alone read core_phase_margin 70.0 deg
+SIGNOFF PASS. The rows of each block alone read core_phase_margin 69.9 deg
 (ss_cold, 120 pF), bias_startup 16.4 us (ss_hot, sample 12) and top_function
-0.430 mV (ff_hot), and the three planted faults of those configurations are
+0.424 mV (ff_hot), and the three planted faults of those configurations are
 caught. In the bias generator the six lvt pull-ups source 100 to 330 nA over
 the corners. Once the loop runs, xs5 at three times xn1's width sinks 3.6 times
 the pull-ups' current at ff_cold with vst at the bench's 0.25 V off threshold
