@@ -140,8 +140,8 @@ proc draw_adfbamp_track {} {
     # XM94 AND ITS DIVIDER
     # Eleven rows, ten of six fingers and a middle row with one finger of XM94
     # on each side of XM93's two fingers. The rows are symmetric about XM93, so
-    # XM94 and XM93 share one centroid. nmt leaves every row
-    # on a metal2 line over its drains.
+    # XM94 and XM93 share one centroid. nmt leaves every row on a metal2 line
+    # over its drains.
     set full {vss nmt vss nmt vss nmt vss}
     for {set k 0} {$k < 11} {incr k} {
         set y [expr {$b_bottom + $k * $row_h}]
@@ -197,7 +197,8 @@ proc draw_adfbamp_track {} {
 
     # XM97 AND ITS DIVIDER
     # Nine rows, eight of six fingers and a middle row with one finger of
-    # XM97 on each side of XM98's two fingers, with one centroid as above. XM97 is a diode, so its drains are tied to the gate bars.
+    # XM97 on each side of XM98's two fingers, with one centroid as above.
+    # XM97 is a diode, so its drains are tied to the gate bars.
     set full {vss nfd vss nfd vss nfd vss}
     for {set k 0} {$k < 9} {incr k} {
         set y [expr {$a_bottom + $k * $row_h}]
