@@ -624,12 +624,11 @@ The settling rows are judged at 100 pF, 330 pF and 1 nF. At 120 pF, as an extra
 figure, a 200 mV step settles in 3.53 us at worst (ss_hot, step bench of run
 A).
 
-Every row is met except three rows of the heavy range and the supply-rejection
-stretch row, which stand in signoff/pending with their attempts
-(doc/failures.rst, "Rows the drawn division still misses"): hold_recovery_heavy
-(20.29 us against 20 us), against_fall_heavy (2.93 mV against 1 mV),
-overshoot_rise_dc_heavy (31.3 mV against 20 mV) and psrr (58.0 dB against
-60 dB). The model rows model_ugb and heavy_model_ugb were not measured in run A,
+Every row is met except against_fall_heavy (2.8772 mV against 1 mV, ss_cold
+into 330 pF) and the supply-rejection stretch row psrr (58.051 dB against
+60 dB, ss_cold), which stand in signoff/pending with their attempts
+(doc/failures.rst, "The v2 pull-down at 2.1 um", "Range proof under mismatch"
+and "Rows the drawn division still misses"). The model rows model_ugb and heavy_model_ugb were not measured in run A,
 whose model benches predate the model's readings of the divided stage; run C
 gives them. The step rows judge the 200 mV step at 80, 100, 120, 150, 220
 and 330 pF in the light range and at 330 pF and 1 nF in the heavy range, with
@@ -1392,10 +1391,13 @@ Frequency response
 .. figure:: loop.png
 
    Loop gain T = -v(out)/v(inn), broken at inn, of the extracted buffer at tt
-   (100 pF) and at ss_cold (100 and 120 pF). Run D: ``signoff sim
+   (100 pF) and at ss_cold (100 and 120 pF). The curves are of an earlier
+   circuit, that of commit e33ada1 (run D: ``signoff sim
    signoff/adfbamp.toml loop --corner tt,ss_cold --at cload=100p,120p -j 2
-   --out build/plots/loop``. Unity gain at 306.0 kHz with 78.1 deg at tt, and
-   at 279.6 kHz with 75.0 deg at ss_cold, 120 pF.
+   --out build/plots/loop``), and were not redrawn. The present circuit
+   crosses unity at 246.4 kHz at tt into 100 pF (run C), and its worst figures
+   in run L are 204.6 kHz into 100 pF (row ugb, ff_cold) and 69.9 deg from 80
+   to 120 pF (row phase_margin, ss_cold, 120 pF).
 
 Every loop of the buffer passes v1, so the local bench cuts v1 between the
 stage-1 side and the stage-2 gates and finds the loop that the main-loop figures
@@ -1409,23 +1411,26 @@ local_heavy, run A).
 .. figure:: local.png
 
    Local loop, every loop cut at the stage-2 gate, on the extraction at tt
-   (100 pF) and at ff_hot (80 pF). Run D: ``signoff sim
-   signoff/adfbamp.toml local --corner tt,ff_hot --at cload=80p,100p -j 2
-   --out build/plots/local``. Phase margin 46.9 deg at tt (100 pF) and
-   40.6 deg at ff_hot (80 pF), gain margin 19.2 and 16.4 dB. The row's worst
-   is 39.6 deg at ss_cold, 80 pF (run A).
+   (100 pF) and at ff_hot (80 pF). The curves are of an earlier circuit, that
+   of commit e33ada1 (run D: ``signoff sim signoff/adfbamp.toml local
+   --corner tt,ff_hot --at cload=80p,100p -j 2 --out build/plots/local``), and
+   were not redrawn. On the present circuit the rows' worst figures are
+   33.3 deg of phase margin and 21.3 dB of gain margin, both at ff_hot into
+   80 pF (rows local_phase_margin and local_gain_margin, run L).
 
 .. figure:: loop_ranges.png
 
    Loop gain of both load ranges on the extraction: the light range at 100 pF
-   (tt and ss_cold) and the heavy range at 1 nF (tt and ff_cold, where row
-   range_proof is worst in run A). Run D: ``signoff sim signoff/adfbamp.toml
-   loop --corner tt,ss_cold --at cload=100p,120p -j 2 --out build/plots/loop``
-   and ``signoff sim signoff/adfbamp.toml loop_heavy --corner tt,ff_cold --at
-   cload=1n -j 2 --out build/plots/loop_heavy``. Unity gain at 306.0 kHz with
-   78.1 deg (tt) and 279.9 kHz with 76.8 deg (ss_cold) in the light range, and
-   at 140.5 kHz with 65.3 deg (tt) and 134.2 kHz with 64.6 deg (ff_cold) in
-   the heavy range.
+   (tt and ss_cold) and the heavy range at 1 nF (tt and ff_cold). The curves
+   are of an earlier circuit, that of commit e33ada1 (run D: ``signoff sim
+   signoff/adfbamp.toml loop --corner tt,ss_cold --at cload=100p,120p -j 2
+   --out build/plots/loop`` and ``signoff sim signoff/adfbamp.toml loop_heavy
+   --corner tt,ff_cold --at cload=1n -j 2 --out build/plots/loop_heavy``), and
+   were not redrawn. On the present circuit the light range crosses unity at
+   246.4 kHz at tt into 100 pF (run C). In the heavy range the worst phase
+   margin is 60.6 deg (row heavy_phase_margin) and the crossing at 1 nF is at
+   most 0.668 of the light range's (row range_proof), both at ss_cold into
+   1 nF (run L).
 
 Large signals
 -------------
@@ -1709,8 +1714,9 @@ must drive at every corner.
   at 18 MHz and 2 V/us (doc/failures.rst, the limit cycle at 120 pF).
 - The block's lvt devices, stage 1's release devices, the bias generator's
   lvt mirror and bounded start-up, and the stage-2 hold make the loop fail safe
-  outside the input range and through any power-up or brown-out, which the
-  paper does not treat.
+  outside the input range and through the power-ups and brown-outs of the rows,
+  but not with the supply held between the stage-2 hold's release and the
+  supply detector's level. The paper treats none of these conditions.
 - The crossing is gm1/(2 pi a Cc). The paper's equation 6, GBW = gm1/CC,
   leaves out the gain of the block in series with the capacitor.
 
@@ -1945,13 +1951,14 @@ of commit 7a5e88e.
 Not covered
 -----------
 
-- Three rows of the heavy range miss on the drawn division (hold_recovery_heavy,
-  against_fall_heavy and overshoot_rise_dc_heavy), and the supply rejection
-  misses its stretch figure (58.0 dB at ss_cold against 60 dB). They stand in
-  signoff/pending with their attempts in doc/failures.rst.
-- The loop rows are met with little to spare on the extraction: gain margin
-  10.44 dB at ss_cold into 330 pF, mid_phase_margin 55.47 deg, and the
-  unity-gain bandwidth 204.3 kHz at ff_cold into 100 pF.
+- In run L against_fall_heavy misses (2.8772 mV at ss_cold into 330 pF
+  against 1 mV), and the supply rejection misses its stretch figure (psrr,
+  58.051 dB at ss_cold against 60 dB). Both stand in signoff/pending with their
+  attempts in doc/failures.rst.
+- The loop rows are met with little to spare on the extraction (run L): gain
+  margin 10.43 dB at ss_cold into 80 pF and 10.30 dB into 330 pF,
+  mid_phase_margin 55.32 deg at ss_cold into 330 pF, and the unity-gain
+  bandwidth 204.6 kHz at ff_cold into 100 pF.
 - There is no power-down and no figure above 85 C or below 0 C.
 - Mismatch is judged on 30 fixed seeds at each corner, not on a yield run.
 - The model has no supply or temperature input (each corner is its own pair of

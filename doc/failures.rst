@@ -1425,6 +1425,34 @@ thin phase margin at 1 nF. The fixed segment is now 0.483 of the tail (XM5 at
 reads 0.687, and the return from a hold at vdd into 1 nF stays at 17.0 us at
 ff_cold on the schematic.
 
+Oscillation with the supply held below its range
+------------------------------------------------
+
+With the supply held between the stage-2 hold's release (1.00 to 1.09 V) and
+the supply detector's level (about 1.4 to 1.5 V), the class-AB boost and the
+falling clamp are off while the loop runs, and with inp above the release
+level (vbn plus about 50 mV) the light range can leave its operating point.
+The figures below come from 60 us transients of the extracted macro from the
+operating point at the held supply, inn on out, 100 pF, inp through 10 kOhm,
+which no bench of the project repeats:
+
+- ss_cold, 1.1 V, inp at 0.7 V: out leaves its level after about 22 us and
+  settles into a limit cycle from 0.13 to 0.85 V (710 mV peak to peak) with a
+  period of 4.8 us, the same with the time step halved. At 1.15 V it swings
+  474 mV.
+- ss_hot, inp at 0.9 V: 15.9 mV peak to peak at 1.1 V and 24.6 mV at 1.05 V.
+- At 1.0 V and from 1.2 V up, at tt and ff_cold from 1.0 to 1.5 V, and in the
+  heavy range into 1 nF, out stays quiet.
+- A 1 ms ramp at ss_cold with inp rising with the supply to 0.9 V swings out
+  between 0 and 0.67 V for about 50 us while the supply passes 1.11 to 1.20 V.
+
+No row saw it, because the ramp rows keep inp at vdd/2, which passes the
+release level only near 1.34 V of supply, and the brown-out rows dip to 0.9 V,
+below the hold's release. The specification binds from 1.62 V, so the circuit
+is unchanged. The README and the datasheet now say that the supply must pass
+through that window and not sit in it, and that inp must stay below the release
+level during a slow power-up until the supply is in its range.
+
 Rows the drawn division still misses
 ------------------------------------
 

@@ -14,9 +14,10 @@ clamp holds the loop near its operating point. Both input pairs take inp
 through one RC low-pass, which keeps the closed loop's peaking out of the
 output's edges at every load. Every block is transistors from the PDK, and there is no trim. The
 whole buffer is drawn in Magic as one macro with its core and bias generator as
-subcells, every row is judged on the extraction of the drawn blocks, and the
-buffer neither oscillates nor latches with its input held anywhere from 0 V to
-vdd or through a power-up or brown-out. A real-number SystemVerilog model,
+subcells, and every row is judged on the extraction of the drawn blocks. With
+the supply in its range the buffer neither oscillates nor latches with its
+input held anywhere from 0 V to vdd. Below the range it can oscillate
+(Integration). A real-number SystemVerilog model,
 whose parameters come from the transistors' operating points at each corner,
 serves the chip's simulations in the light range. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
@@ -402,12 +403,17 @@ An integrator takes:
   of a corner (`model/params/CORNER_light.txt` and `CORNER_heavy.txt`), for the
   chip's real-number simulations.
 
-The supply may come up at any rate from 1 us to 1 ms and may sit anywhere from
-0 to 1.98 V. The bias generator reaches its full current at about 0.9 V, and a
-hold in stage 2 keeps v2 at vdd, so the output device off, while the bias is
-starting and while the supply is too low for the output device to carry
-100 uA. Until inp passes vbn plus about 50 mV (0.67 V at ss_cold, 0.6 V at
-ff_hot) the output sits at 0 V. Held inputs are run from 0 V to vdd: below the
+The supply may come up at any rate from 1 us to 1 ms. The bias generator
+reaches its full current at about 0.9 V, and a hold in stage 2 keeps v2 at
+vdd, so the output device off, while the bias is starting and while the supply
+is too low for the output device to carry 100 uA. The output sits at 0 V
+until inp passes the release level, vbn plus about 50 mV (0.67 V at ss_cold,
+0.6 V at ff_hot). With the supply held below its range, between the stage-2
+hold's release and the supply detector's level, and inp above the release
+level, the loop can oscillate widely at the slow corner. The supply must pass
+through that window, not sit in it. During a slow power-up inp must stay below
+the release level until the supply is in its range, as inp at vdd/2 through
+10 kOhm does in the ramp rows. Held inputs are run from 0 V to vdd: below the
 input range the output goes to 0 V, above it the output follows inp until it
 clips 23 to 41 mV below vdd, and the buffer comes back once inp returns
 (figures in the results above). Input edges must be 1 us or slower, as in the specification. A
