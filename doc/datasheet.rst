@@ -628,8 +628,8 @@ Every row is met except against_fall_heavy (2.8772 mV against 1 mV, ss_cold
 into 330 pF) and the supply-rejection stretch row psrr (58.051 dB against
 60 dB, ss_cold), which stand in signoff/pending with their attempts
 (doc/failures.rst, "The v2 pull-down at 2.1 um", "Range proof under mismatch"
-and "Rows the drawn division still misses"). The model rows model_ugb and heavy_model_ugb were not measured in run A,
-whose model benches predate the model's readings of the divided stage; run C
+and "Rows the drawn division still misses"). The model rows model_ugb and
+heavy_model_ugb were not measured in run A, whose model benches predate the model's readings of the divided stage; run C
 gives them. The step rows judge the 200 mV step at 80, 100, 120, 150, 220
 and 330 pF in the light range and at 330 pF and 1 nF in the heavy range, with
 20 uA pushed into out or drawn from it at 100 and 330 pF and at 1 nF, and with

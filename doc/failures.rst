@@ -1440,7 +1440,8 @@ which no bench of the project repeats:
   settles into a limit cycle from 0.13 to 0.85 V (710 mV peak to peak) with a
   period of 4.8 us, the same with the time step halved. At 1.15 V it swings
   474 mV.
-- ss_hot, inp at 0.9 V: 15.9 mV peak to peak at 1.1 V and 24.6 mV at 1.05 V.
+- ss_hot, inp at 0.9 V: 15.9 mV peak to peak over the last 20 us at 1.1 V,
+  with a period of 4.7 us, and 24.6 mV at 1.05 V.
 - At 1.0 V and from 1.2 V up, at tt and ff_cold from 1.0 to 1.5 V, and in the
   heavy range into 1 nF, out stays quiet.
 - A 1 ms ramp at ss_cold with inp rising with the supply to 0.9 V swings out
